@@ -1,0 +1,55 @@
+# spice/: the blocks of rannoch-clock
+
+One hand-written subcircuit a file, `spice/NAME.sp`, defining `.subckt NAME ...` and any helpers it
+needs, named with the block's prefix (`vco_stage`, `pfd_edge`): signoff reads every file, and a name
+defined twice is an error. `pll.sp` is the top level (not a listed cell); it defines no leaf.
+
+## Conventions
+- ASAP7 BSIM-CMG devices, names start with N: `N1 d g s b nmos_rvt l=20n nfin=2`. Flavours
+  `nmos_rvt`, `pmos_rvt`, `nmos_lvt`, `pmos_lvt`, `nmos_slvt`, `pmos_slvt`; size by `nfin` (and `m`),
+  `l=20n` nominal (longer where flicker or matching needs it). Every device has a short comment on
+  the same line or the line above giving the reason for its size.
+- Bulk of NMOS to `vss`, of PMOS to `vdd`.
+- Every internal net carries `C... net vss {cwl*cfac}`; ports get their crossing load in pll.sp
+  (`{cwx*cfac}`), and a bench that holds a block alone adds `{cwx*cfac}` on each of its ports.
+- Resistors `{R*rfac}`, capacitors `{C*cfac}`: ASAP7 has no passive devices. No MOS capacitor on
+  vctrl or C1 (gate tunnelling leaks).
+- No ideal source, switch, delay or amplifier inside a block.
+- Logic levels 0 / vdd; every `en` is active high.
+- Supplies are always the last two ports: `vdd vss`.
+
+## Ports (in → out, then supplies)
+
+| cell | ports |
+|---|---|
+| refbuf | `refclk_in ref vdd vss` |
+| pfd | `ref fb en up upb dn dnb vdd vss` |
+| cp | `up upb dn dnb icp0 icp1 icp2 icp3 en ibias vctrl vdd vss` |
+| lpf | `vctrl vmid preset vdd vss` |
+| vco | `vctrl band0 band1 band2 band3 ibias en byp ckp ckn vdd vss` |
+| div2 | `ck ck2 vdd vss` |
+| fbdiv | `ck2 sel0 sel1 fb vdd vss` |
+| bias | `en ibias_cp ibias_vco ibias_dd vmid vlo vhi vdd vss` |
+| outbuf | `ckp ckn trim0 trim1 trim2 trim3 trim4 trim5 oe clk_out vdd vss` |
+| dutydet | `clk_out chop clk ibias dec vdd vss` |
+| lockwin | `up dn ref wide vdd vss` |
+| vwin | `vctrl vlo vhi clk lo hi vdd vss` |
+
+- Bias currents: each `ibias*` port carries a nominal 5 µA that the bias block **sinks** (an NMOS
+  mirror output in bias) from a diode-connected PMOS to vdd inside the receiving block; the receiver
+  mirrors it up as it needs. `ibias_cp` and `ibias_vco` come from one branch (their spread cancels in
+  Icp·Kvco).
+- `icp[3:0]`: pump current = code × 2.5 µA (code 1…15); bit 0 is the least significant.
+- `band[3:0]`: binary code 0…15, decoded inside vco to 15 graded thermometer units; code 0 is the
+  fastest band (least capacitance), 15 the slowest.
+- `byp` (vco): high bypasses the filter on the VCO's fixed bias, for start-up; low in operation.
+- `sel1 sel0` (fbdiv): 00 → ÷5, 01 → ÷6, 10 → ÷7, 11 → ÷8, so N = 2 × (5 + sel) = 10, 12, 14, 16.
+- `trim[5:0]` (outbuf): code 32 is the middle (no correction); lower codes lower the duty.
+- `preset` (lpf): high connects `vmid` to vctrl and to C1's node.
+- `vwin`: clocked on `clk` (ref); `lo` = vctrl below vlo, `hi` = vctrl above vhi, held until the
+  next decision.
+
+## Design-time runs
+`tools/simdeck.sh DECK CORNER RUNDIR CELL... [-- vdd=0.665 temp=-40 ...]` runs one plain deck outside
+signoff with the same header and netlist that signoff hands a command bench. Decks in `benches/`
+write `.include $SIGNOFF_HEADER` and `.include $SIGNOFF_NETLIST`.
