@@ -1,0 +1,58 @@
+# rannoch-clock: build of the C++ measurement library, the bench driver and the unit tests.
+#
+#   make          build/lib/libmeas.a, build/bin/rbench, build/bin/meas_tests
+#   make unit     run the unit tests (they need ngspice on PATH; without it they fail)
+#   make clean    remove build/
+#
+# Sources are found by wildcard: a new meas/*.cpp, tools/rbench/bench_*.cpp or tests/unit/*.cpp is
+# built without editing this file. Header dependencies come from the compiler (-MMD -MP).
+
+CXX      ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+CPPFLAGS += -Imeas/include -Itools/rbench
+BUILD    := build
+
+MEAS_SRC   := $(wildcard meas/*.cpp)
+RBENCH_SRC := $(wildcard tools/rbench/*.cpp)
+DRIVER_SRC := tools/rbench/driver.cpp
+TEST_SRC   := $(wildcard tests/unit/*.cpp)
+
+obj = $(patsubst %.cpp,$(BUILD)/obj/%.o,$(1))
+
+MEAS_OBJ   := $(call obj,$(MEAS_SRC))
+RBENCH_OBJ := $(call obj,$(RBENCH_SRC))
+TEST_OBJ   := $(call obj,$(TEST_SRC)) $(call obj,$(DRIVER_SRC))
+
+LIBMEAS    := $(BUILD)/lib/libmeas.a
+RBENCH     := $(BUILD)/bin/rbench
+MEAS_TESTS := $(BUILD)/bin/meas_tests
+
+.PHONY: all unit clean
+all: $(LIBMEAS) $(RBENCH) $(MEAS_TESTS)
+
+$(LIBMEAS): $(MEAS_OBJ)
+	@mkdir -p $(dir $@)
+	rm -f $@
+	ar rcs $@ $^
+
+# The bench objects are linked directly (not from an archive) so that each bench's static
+# registration is kept.
+$(RBENCH): $(RBENCH_OBJ) $(LIBMEAS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $(RBENCH_OBJ) $(LIBMEAS)
+
+$(MEAS_TESTS): $(TEST_OBJ) $(LIBMEAS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $(TEST_OBJ) $(LIBMEAS)
+
+$(BUILD)/obj/%.o: %.cpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -MMD -MP -c $< -o $@
+
+unit: $(MEAS_TESTS)
+	$(MEAS_TESTS)
+
+clean:
+	rm -rf $(BUILD)
+
+-include $(MEAS_OBJ:.o=.d) $(RBENCH_OBJ:.o=.d) $(TEST_OBJ:.o=.d)

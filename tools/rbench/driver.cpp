@@ -1,0 +1,295 @@
+// rbench driver: environment, deck rendering, ngspice runs with log and raw-file checks, figures.
+#include "driver.hpp"
+
+#include <fcntl.h>
+#include <limits.h>
+#include <sys/stat.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+
+namespace rannoch::bench {
+
+using meas::Error;
+
+// ---- registry ----------------------------------------------------------------------------
+
+std::vector<BenchEntry>& registry() {
+    static std::vector<BenchEntry> table;  // function-local: safe across static initialisation order
+    return table;
+}
+
+const BenchEntry* find_bench(const std::string& name) {
+    for (const BenchEntry& e : registry())
+        if (e.name == name) return &e;
+    return nullptr;
+}
+
+Registrar::Registrar(const char* name, const char* about, BenchFn fn) {
+    if (find_bench(name)) {
+        std::fprintf(stderr, "rbench: bench '%s' registered twice\n", name);
+        std::abort();
+    }
+    registry().push_back(BenchEntry{name, about, fn});
+}
+
+// ---- helpers -----------------------------------------------------------------------------
+
+namespace {
+
+bool is_dir(const std::string& p) {
+    struct stat st;
+    return ::stat(p.c_str(), &st) == 0 && S_ISDIR(st.st_mode);
+}
+
+bool is_file(const std::string& p) {
+    struct stat st;
+    return ::stat(p.c_str(), &st) == 0 && S_ISREG(st.st_mode);
+}
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw Error("cannot read " + path);
+    std::ostringstream ss;
+    ss << in.rdbuf();
+    return ss.str();
+}
+
+void write_text(const std::string& path, const std::string& text) {
+    std::ofstream out(path, std::ios::binary | std::ios::trunc);
+    out << text;
+    out.close();
+    if (!out) throw Error("cannot write " + path);
+}
+
+std::string dirname_of(const std::string& p) {
+    std::size_t s = p.rfind('/');
+    if (s == std::string::npos) return ".";
+    if (s == 0) return "/";
+    return p.substr(0, s);
+}
+
+std::string find_root() {
+    const char* r = std::getenv("RANNOCH_ROOT");
+    if (r && *r) return r;
+    char buf[PATH_MAX];
+    ssize_t n = ::readlink("/proc/self/exe", buf, sizeof buf - 1);
+    if (n > 0) {
+        buf[n] = '\0';
+        std::string up = dirname_of(dirname_of(dirname_of(buf)));  // .../build/bin/rbench -> ...
+        if (is_dir(up + "/benches")) return up;
+    }
+    if (::getcwd(buf, sizeof buf)) return buf;
+    throw Error("cannot find the project root; set RANNOCH_ROOT");
+}
+
+void mkdirs(const std::string& path) {
+    std::string acc;
+    std::stringstream ss(path);
+    std::string part;
+    if (!path.empty() && path[0] == '/') acc = "/";
+    while (std::getline(ss, part, '/')) {
+        if (part.empty()) continue;
+        acc += part + "/";
+        if (!is_dir(acc) && ::mkdir(acc.c_str(), 0777) != 0 && !is_dir(acc))
+            throw Error("cannot create folder " + acc + ": " + std::strerror(errno));
+    }
+}
+
+std::string tail_lines(const std::string& text, std::size_t n) {
+    std::vector<std::string> lines;
+    std::istringstream in(text);
+    std::string line;
+    while (std::getline(in, line)) lines.push_back(line);
+    std::string out;
+    for (std::size_t k = lines.size() > n ? lines.size() - n : 0; k < lines.size(); ++k) out += lines[k] + "\n";
+    return out;
+}
+
+}  // namespace
+
+std::string replace_all(std::string text, const std::string& from, const std::string& to) {
+    if (from.empty()) return text;
+    std::size_t pos = 0;
+    while ((pos = text.find(from, pos)) != std::string::npos) {
+        text.replace(pos, from.size(), to);
+        pos += to.size();
+    }
+    return text;
+}
+
+std::string render_text(const std::string& text, const Vars& fixed, const Vars& vars, const std::string& what) {
+    std::string out = text;
+    for (const auto& [token, value] : fixed) out = replace_all(out, token, value);
+    for (const auto& [key, value] : vars) {
+        const std::string token = "{{" + key + "}}";
+        if (out.find(token) == std::string::npos)
+            throw Error(what + ": value given for {{" + key + "}} but the template never uses it");
+        out = replace_all(out, token, value);
+    }
+    std::size_t open = out.find("{{");
+    if (open != std::string::npos) {
+        std::size_t close = out.find("}}", open);
+        std::string key = close == std::string::npos ? out.substr(open, 20) : out.substr(open, close + 2 - open);
+        throw Error(what + ": no value for " + key);
+    }
+    return out;
+}
+
+std::string log_error(const std::string& log_text) {
+    static const std::regex bad(
+        R"(aborted|Timestep too small|timestep too small|doAnalyses|^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=))"
+        R"(|\b[Ee]rror:|interrupted due to error|no such command|is not a valid .* line, ignored)"
+        R"(|^\s*Undefined parameter|Unable to open input file|Too (few|many) parameters for subcircuit)"
+        R"(|Could not find include file|could not find a valid modelname)");
+    std::istringstream in(log_text);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        if (std::regex_search(line, bad)) return line;
+    }
+    return "";
+}
+
+// ---- Context -----------------------------------------------------------------------------
+
+Context::Context(std::string bench_name) : bench_(std::move(bench_name)), root_(find_root()) {}
+
+std::string Context::env(const std::string& name) {
+    const char* v = std::getenv(name.c_str());
+    if (!v || !*v)
+        throw Error("environment variable " + name +
+                    " is not set (signoff sets it for a command bench; by hand, see the top of tools/rbench/main.cpp)");
+    return v;
+}
+
+std::string Context::env_or(const std::string& name, const std::string& fallback) {
+    const char* v = std::getenv(name.c_str());
+    return (v && *v) ? std::string(v) : fallback;
+}
+
+double Context::env_number(const std::string& name) {
+    std::string s = env(name);
+    char* end = nullptr;
+    double x = std::strtod(s.c_str(), &end);
+    while (end && *end == ' ') ++end;
+    if (end == s.c_str() || *end != '\0' || !std::isfinite(x))
+        throw Error("environment variable " + name + " = '" + s + "' is not a number");
+    return x;
+}
+
+void Context::write_spiceinit() const {
+    const std::string pdk = env("PDK_ROOT");
+    const std::string osdi = pdk + "/asap7/models/osdi/bsimcmg.osdi";
+    if (!is_file(osdi)) throw Error("the kit's OSDI model " + osdi + " is missing");
+    mkdirs(dir());
+    write_text(dir() + "/.spiceinit", "set num_threads=1\nset norefvalue\nosdi " + osdi + "\n");
+}
+
+std::string Context::render(const std::string& name, const Vars& vars, const std::string& out_name) const {
+    const std::string src = root_ + "/benches/" + name + ".sp";
+    if (!is_file(src)) throw Error("deck template " + src + " is missing");
+    const std::string text = read_text(src);
+    Vars fixed;
+    // Only the tokens the template uses are looked up, so a deck that needs no netlist runs
+    // without SIGNOFF_NETLIST. $SIGNOFF_DIR is listed after the longer tokens on purpose: none of
+    // them is a prefix of another, so the order does not matter.
+    for (const char* token : {"SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"}) {
+        if (text.find(std::string("$") + token) != std::string::npos) fixed[std::string("$") + token] = env(token);
+    }
+    fixed["$ROOT"] = root_;
+    for (const char* token : {"$SIGNOFF_HEADER", "$SIGNOFF_NETLIST"}) {
+        auto it = fixed.find(token);
+        if (it != fixed.end() && !is_file(it->second))
+            throw Error(std::string(token) + " = " + it->second + " is not a file");
+    }
+    const std::string out = render_text(text, fixed, vars, src);
+    mkdirs(dir());
+    const std::string path = dir() + "/" + (out_name.empty() ? name + ".run.sp" : out_name);
+    write_text(path, out);
+    return path;
+}
+
+RunResult Context::run(const std::string& name, const Vars& vars, const std::string& tag, const RunOptions& opt) const {
+    const std::string base = tag.empty() ? name : tag;
+    const std::string folder = dir();
+    mkdirs(folder);
+    write_spiceinit();
+    RunResult res;
+    res.deck = render(name, vars, base + ".run.sp");
+    const std::string log_path = folder + "/" + base + ".log";
+    const std::string raw_name = opt.raw_name.empty() ? base + ".raw" : opt.raw_name;
+    const std::string raw_path = folder + "/" + raw_name;
+    ::unlink(log_path.c_str());
+    ::unlink(raw_path.c_str());  // never read a raw file left by an earlier run
+
+    std::vector<std::string> args = {"ngspice", "-b", base + ".run.sp"};
+    if (opt.pass_r) {
+        args.push_back("-r");
+        args.push_back(raw_name);
+    }
+    std::fflush(stdout);
+    std::fflush(stderr);
+    const auto t0 = std::chrono::steady_clock::now();
+    pid_t pid = ::fork();
+    if (pid < 0) throw Error("fork failed: " + std::string(std::strerror(errno)));
+    if (pid == 0) {
+        if (::chdir(folder.c_str()) != 0) _exit(126);
+        int fd = ::open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0666);
+        int in = ::open("/dev/null", O_RDONLY);
+        if (fd < 0 || in < 0) _exit(126);
+        ::dup2(in, 0);
+        ::dup2(fd, 1);
+        ::dup2(fd, 2);
+        std::vector<char*> argv;
+        for (std::string& a : args) argv.push_back(a.data());
+        argv.push_back(nullptr);
+        ::execvp("ngspice", argv.data());
+        _exit(127);
+    }
+    int status = 0;
+    while (::waitpid(pid, &status, 0) < 0) {
+        if (errno != EINTR) throw Error("waitpid failed: " + std::string(std::strerror(errno)));
+    }
+    res.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    res.log = is_file(log_path) ? read_text(log_path) : "";
+    std::fprintf(stderr, "rbench %s: ngspice %s took %.1f s\n", bench_.c_str(), (base + ".run.sp").c_str(), res.seconds);
+
+    const std::string where = " (deck " + res.deck + ", log " + log_path + ")";
+    if (WIFEXITED(status) && WEXITSTATUS(status) == 127)
+        throw Error("ngspice could not be started (is it on PATH?)" + where);
+    if (WIFEXITED(status) && WEXITSTATUS(status) == 126) throw Error("could not enter " + folder + " or open the log");
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+        std::string first = log_error(res.log);
+        throw Error("ngspice failed (" +
+                    (WIFEXITED(status) ? "exit " + std::to_string(WEXITSTATUS(status))
+                                       : "signal " + std::to_string(WTERMSIG(status))) +
+                    ")" + where + (first.empty() ? "; last lines:\n" + tail_lines(res.log, 5) : ": " + first));
+    }
+    if (std::string bad = log_error(res.log); !bad.empty()) throw Error("ngspice log shows: " + bad + where);
+    if (opt.read_raw) {
+        if (!is_file(raw_path)) throw Error("ngspice wrote no raw file " + raw_path + where);
+        res.raw = raw_path;
+        res.data = meas::read_raw(raw_path);  // throws on a short or garbled file
+    }
+    return res;
+}
+
+void Context::figure(const std::string& name, double value) const {
+    static const std::regex ok(R"([A-Za-z_][A-Za-z0-9_]*)");
+    if (!std::regex_match(name, ok)) throw Error("bad figure name '" + name + "'");
+    if (!std::isfinite(value)) throw Error("figure " + name + " is not finite");
+    std::printf("%s = %.6g\n", name.c_str(), value);
+    std::fflush(stdout);
+}
+
+}  // namespace rannoch::bench
