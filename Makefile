@@ -2,6 +2,10 @@
 #
 #   make          build/lib/libmeas.a, build/bin/rbench, build/bin/meas_tests
 #   make unit     run the unit tests (they need ngspice on PATH; without it they fail)
+#   make test     what CI runs: build, unit tests, `signoff run` whole on each configuration in
+#                 signoff/, then signoff/pending printed; fails on SIGNOFF FAIL or ERROR
+#   make loop-tt  the main job: the closed loop on transistors at the typical corner
+#   make plots    docs/plots/*.png from the last recorded runs (needs gnuplot)
 #   make clean    remove build/
 #
 # Sources are found by wildcard: a new meas/*.cpp, tools/rbench/bench_*.cpp or tests/unit/*.cpp is
@@ -27,7 +31,7 @@ LIBMEAS    := $(BUILD)/lib/libmeas.a
 RBENCH     := $(BUILD)/bin/rbench
 MEAS_TESTS := $(BUILD)/bin/meas_tests
 
-.PHONY: all unit clean
+.PHONY: all unit test loop-tt plots clean
 all: $(LIBMEAS) $(RBENCH) $(MEAS_TESTS)
 
 $(LIBMEAS): $(MEAS_OBJ)
@@ -51,6 +55,20 @@ $(BUILD)/obj/%.o: %.cpp
 
 unit: $(MEAS_TESTS)
 	$(MEAS_TESTS)
+
+# signoff run exits 0 on SIGNOFF PASS and OPEN (every failure listed in signoff/pending), 1 on FAIL
+# and 2 on ERROR; each configuration of signoff/ is run whole, then the pending list is printed.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: all
+	$(MEAS_TESTS)
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@echo "== signoff/pending (open items)"; grep -v '^#' signoff/pending | grep -v '^$$'
+
+loop-tt: all
+	signoff sim signoff/rannoch.toml loop --corner tt
+
+plots:
+	gnuplot docs/plots/lock-transient.gp
 
 clean:
 	rm -rf $(BUILD)

@@ -1,5 +1,5 @@
 * rannoch-clock closed loop on transistors at N = 16 (4.8 GHz): every analog block of spice/pll.sp.
-* Template for build/bin/rbench loop, which fills the {{...}} fields: the preset band and pump codes,
+* Template for build/bin/rbench loop, which fills the double-braced fields: the preset band and pump codes,
 * the preset control voltage (.ic on vctrl and on C1's node), the reference's first edge and the time
 * at which the pump is enabled, the stop time and the nodes saved.
 .include $SIGNOFF_HEADER
@@ -34,9 +34,9 @@ Xs0 s0 tie 0 loop_tie v={vdd}
 Xs1 s1 tie 0 loop_tie v={vdd}
 Xen en tie 0 loop_tie v={vdd}
 Xpre pre tie 0 loop_tie v=0
-Xbyp byp tie 0 loop_tie v=0
 Xoe oe tie 0 loop_tie v={vdd}
 Xchop chop tie 0 loop_tie v=0
+Xbyp byp tie 0 loop_tie v=0
 * pump enable: a real edge through 1 kOhm, between two reference edges
 Vcpen cpsrc 0 PWL(0 0 {{t_cpen}} 0 {{{t_cpen}}+tedge} {vdd})
 Rcpen cpsrc cp_en 1k
@@ -52,7 +52,11 @@ Xpll refclk_in clk_out b0 b1 b2 b3 i0 i1 i2 i3 t0 t1 t2 t3 t4 t5 s0 s1 en cp_en 
 Cload clk_out 0 {20f*cfac}
 
 .ic v(vctrl)={{vctrl0}} {{ic_extra}}
-.options method=trap
-.save v(ref) v(fb) v(vctrl) i(vdd) v(clk_out) v(up) v(dn) {{save_extra}}
+* The run starts from the operating point with the preset voltage held on vctrl and C1's node and
+* one ring pair held apart (.ic), so the VCO's filtered bias starts settled. The operating point
+* needs KLU, and 1 GOhm from every node to ground (rshunt) for the nodes of dynamic logic that
+* have no DC path; on vctrl that leaks 0.35 nA against the pump's 20 uA.
+.options method=trap klu rshunt=1e9
+.save v(ref) v(fb) v(vctrl) i(vdd) v(clk_out) {{save_extra}}
 .tran {{tstep}} {{tstop}} 0 {{tmax}}
 .end

@@ -1,0 +1,59 @@
+* bias: self-biased current reference, bias outputs, vmid buffer and window thresholds.
+* Reference: beta multiplier in weak inversion, I = n*Vt*ln(K)/R1 with K = 8 (PTAT). The PTAT rise
+* with temperature and the resistor's spread move the other way at the CI corners (ss hot, R high;
+* ff cold, R low), which keeps the unit inside +-25 %.
+* Outputs ibias_cp, ibias_vco, ibias_dd: NMOS mirrors of the reference's NMOS diode (one branch for
+* cp and vco), each sinking 5 uA from a PMOS diode in the receiving block.
+* vmid = vdd/2 from the threshold divider through a 5-transistor OTA follower (400 uA tail) that
+* moves 15.7 pF by 0.35 V to within 5 mV in ~50 ns; vlo/vhi straight from the divider (gate loads only).
+* en low: PMOS gates high, NMOS gates low, divider and start-up off.
+* Figures from the design-time deck benches/bias_dev.sp (schematic).
+.subckt bias_inv a y vdd vss
+N1 y a vdd vdd pmos_rvt l=20n nfin=2   $ control inverter, light load
+N2 y a vss vss nmos_rvt l=20n nfin=2   $ control inverter
+.ends bias_inv
+
+.subckt bias en ibias_cp ibias_vco ibias_dd vmid vlo vhi vdd vss
+Xi1 en enb vdd vss bias_inv
+* --- reference core ---
+N1 n1 n1 vss vss nmos_rvt l=40n nfin=4 m=2     $ diode, 8 fins: weak inversion at 5 uA; 2x length for matching/flicker
+N2 n3 n1 s2 vss nmos_rvt l=40n nfin=4 m=16     $ K = 8 times N1: sets dVgs = n Vt ln 8 across R1
+R1 s2 vss {13e3*rfac}                           $ I = n Vt ln8 / R1 ~ 5 uA
+N3 n1 n3 vdd vdd pmos_lvt l=40n nfin=4 m=2     $ PMOS mirror 1:1, 2x length for output resistance
+N4 n3 n3 vdd vdd pmos_lvt l=40n nfin=4 m=2     $ PMOS diode
+* --- start-up: x high while n1 is low pulls n3 down and n1 up through N6 ---
+R2 vdd x {2e6*rfac}                              $ weak pull-up, 0.35 uA once started
+N5 x n1 vss vss nmos_lvt l=20n nfin=2           $ holds x low once the core runs (n1 ~ 0.3 V)
+N6 n1 x n3 vss nmos_lvt l=20n nfin=1            $ start-up injector, off once x is low
+N7 x enb vss vss nmos_lvt l=20n nfin=2          $ en low: start-up held off
+* --- en off switches ---
+N8 n3 en vdd vdd pmos_lvt l=20n nfin=2          $ en low: PMOS gates to vdd
+N9 n1 enb vss vss nmos_lvt l=20n nfin=2         $ en low: NMOS gates to vss
+* --- outputs: same device as N1, 5 uA each ---
+N10 ibias_cp n1 vss vss nmos_rvt l=40n nfin=4 m=2    $ pump bias, same branch as the vco's
+N11 ibias_vco n1 vss vss nmos_rvt l=40n nfin=4 m=2   $ vco bias
+N12 ibias_dd n1 vss vss nmos_rvt l=40n nfin=4 m=2    $ duty-detector bias
+* --- divider: vhi = 0.643 vdd, vmid = vdd/2, vlo = 0.357 vdd (0.45 / 0.35 / 0.25 V at 0.7 V) ---
+R3 vdd vhi {250e3*rfac}                          $ 0.7 uA string; 2.5:1:1:2.5
+R4 vhi dm {100e3*rfac}
+R5 dm vlo {100e3*rfac}
+R6 vlo dbot {250e3*rfac}
+N13 dbot en vss vss nmos_lvt l=20n nfin=2        $ en low: divider off (R6 >> its on resistance)
+* --- vmid buffer: NMOS-input 5T OTA in unity feedback ---
+N14 tl n1 vss vss nmos_rvt l=40n nfin=4 m=160    $ tail 80 x N1 = 400 uA: slews 15.7 pF at 25 mV/ns
+N15 da dm tl vss nmos_slvt l=20n nfin=8 m=8      $ input pair, slvt: headroom at vmid = 0.33 V (ss)
+N16 vmid vmid tl vss nmos_slvt l=20n nfin=8 m=8  $ feedback side, same as N15
+N17 da da vdd vdd pmos_lvt l=20n nfin=8 m=8      $ mirror load
+N18 vmid da vdd vdd pmos_lvt l=20n nfin=8 m=8    $ mirror output
+Cc vmid vss {200e-15*cfac}                       $ keeps the follower damped when the preset switch is open
+* --- internal wiring load ---
+Cw1 enb vss {cwl*cfac}
+Cw2 n1 vss {cwl*cfac}
+Cw3 n3 vss {cwl*cfac}
+Cw4 s2 vss {cwl*cfac}
+Cw5 x vss {cwl*cfac}
+Cw6 dm vss {cwl*cfac}
+Cw7 dbot vss {cwl*cfac}
+Cw8 tl vss {cwl*cfac}
+Cw9 da vss {cwl*cfac}
+.ends bias

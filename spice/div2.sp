@@ -1,0 +1,41 @@
+* div2: TSPC divide-by-2 on the VCO's single-ended output.
+* ck (full swing, up to the VCO's top frequency) -> input inverter -> ckn clocks a 9-device
+* true single-phase-clock flip-flop whose stage-3 output qb (= D inverted) is fed back to D, so
+* it toggles on every falling edge of ck. qb -> two inverters -> ck2 (drives fbdiv's clock input
+* plus the crossing wire). Stage 3 is dynamic while ckn is low; the lowest input used (2 GHz)
+* leaves it floating for <= 250 ps.
+.subckt div2 ck ck2 vdd vss
+* input inverter: the only gate on ck, 2 fins each keeps the VCO's load near 0.5 fF
+Ni1p ckn ck vdd vdd pmos_rvt l=20n nfin=2
+Ni1n ckn ck vss vss nmos_rvt l=20n nfin=2
+* stage 1 (p-latch, transparent while ckn low): x = not qb
+N1p a qb vdd vdd pmos_rvt l=20n nfin=2
+* series clock PMOS: 2 fins so x rises within a half period at ss
+N2p x ckn a vdd pmos_rvt l=20n nfin=2
+* pull-down on the data: 1 fin, x is a light node
+N1n x qb vss vss nmos_rvt l=20n nfin=1
+* stage 2 (precharge y while ckn low, evaluate y = not x when high)
+N3p y ckn vdd vdd pmos_rvt l=20n nfin=1
+* evaluate stack: 2 fins each, y must fall early in the short high phase
+N2n y x b vss nmos_rvt l=20n nfin=2
+N3n b ckn vss vss nmos_rvt l=20n nfin=2
+* stage 3 (qb = not y while ckn high, holds while low)
+* pull-up 2 fins: the rising qb edge sets the next half period's x
+N4p qb y vdd vdd pmos_rvt l=20n nfin=2
+N4n qb ckn c vss nmos_rvt l=20n nfin=2
+N5n c y vss vss nmos_rvt l=20n nfin=2
+* output buffer: a 1-fin inverter keeps qb light, a 2-fin one drives fbdiv and 1 fF of wire
+Nb1p qo qb vdd vdd pmos_rvt l=20n nfin=1
+Nb1n qo qb vss vss nmos_rvt l=20n nfin=1
+Nb2p ck2 qo vdd vdd pmos_rvt l=20n nfin=2
+Nb2n ck2 qo vss vss nmos_rvt l=20n nfin=2
+* local wiring
+Cw1 ckn vss {cwl*cfac}
+Cw2 a vss {cwl*cfac}
+Cw3 x vss {cwl*cfac}
+Cw4 y vss {cwl*cfac}
+Cw5 b vss {cwl*cfac}
+Cw6 qb vss {cwl*cfac}
+Cw7 c vss {cwl*cfac}
+Cw8 qo vss {cwl*cfac}
+.ends div2

@@ -1,0 +1,25 @@
+* lpf: passive second-order loop filter, rannoch-clock.
+* R in series with C1 from vctrl to vss, C2 from vctrl to vss (plain elements, x rfac / x cfac; no
+* MOS capacitor: gate tunnelling would leak into vctrl). r, c1, c2 are parameters so the loop can be
+* redesigned from the measured Kvco (defaults: fc about 5 MHz at Icp 20 uA, C1/C2 about 20).
+* Preset: transmission gates put vmid on C1's node (nc1) and on vctrl while preset is high; an
+* inverter inside makes the complement. Off, each gate has Vgs about -0.2 V or beyond (vmid and vctrl
+* sit 0.2 V or more from either rail), so they leak little although they are low-Vt and wide.
+* Bulk of NMOS to vss, of PMOS to vdd.
+.subckt lpf vctrl vmid preset vdd vss r=10k c1=15p c2=0.73p
+R1 vctrl nc1 {r*rfac}
+C1 nc1 vss {c1*cfac}
+C2 vctrl vss {c2*cfac}
+* preset complement: rvt nfin=2 inverter (drives two TG gates of ~0.1 pF total, settles in < 1 ns)
+Ni1 presetb preset vss vss nmos_rvt l=20n nfin=2
+Ni2 presetb preset vdd vdd pmos_rvt l=20n nfin=2
+* vmid -> nc1: lvt TG, nfin=28 each, Ron about 0.25 kOhm at vmid = vdd/2 at the slow corner, so that
+* C1 (16.5 pF at ss) settles to 1 mV within about 50 ns from a buffered vmid (see benches/lpf_dev.sp)
+Nc1n nc1 preset vmid vss nmos_lvt l=20n nfin=28
+Nc1p nc1 presetb vmid vdd pmos_lvt l=20n nfin=28
+* vmid -> vctrl: C2 is 20x smaller than C1, nfin=6 settles it as fast; vctrl also sees nc1 via R
+Nc2n vctrl preset vmid vss nmos_lvt l=20n nfin=6
+Nc2p vctrl presetb vmid vdd pmos_lvt l=20n nfin=6
+Cw1 nc1 vss {cwl*cfac}
+Cw2 presetb vss {cwl*cfac}
+.ends lpf

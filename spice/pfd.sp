@@ -1,0 +1,168 @@
+* pfd: edge-detector phase-frequency detector with no reset pulse outside its dead zone.
+* After M. Divya and K. Sundaram, "A Novel Blind Zone Free, Low Power Phase Frequency Detector for
+* Fast Locking of Charge Pump Phase Locked Loops", Section 2: each output is set by a short window on
+* its own clock's rising edge (RH, FH) and cleared by the other clock's window; a reset pulse (both
+* outputs high) exists only inside the dead zone.
+* Per edge, in each half (pfd_half):
+*   xd  - decision node, precharged while the clock is low and evaluated once, in a sampling window
+*         on the clock's first 3 chain stages: it falls when the other output is already high. It is
+*         then frozen (full keeper) until the clock falls, so the other output falling later cannot
+*         turn this edge into a set: the lagging output never sets outside the dead zone.
+*   set window (rh, NOR2 of chain taps, ~3 stages, opens 2 stages after sampling ends) pulls ub low
+*         through xd and xs: sets the output when xd stayed high.
+*   kill window (NAND3 of chain taps and xdb) pulls the OTHER half's ub high when xd fell: the
+*         lagging edge ends the leading output, with no reset pulse. It opens one chain tap after the
+*         set window, so the leader's width is ~phi. A PMOS gated by that half's own rh blocks the
+*         kill while its own set window is open (set dominates: an edge 20 ps after the other's
+*         still sets).
+*   xs  - one-shot set enable: precharged while the clock is low, discharged once this output is
+*         high after its own set window opened, so an edge sets its output at most once.
+* Inside the dead zone both decisions stay high, both outputs set, the NAND of both plus two inverters
+* (rstn) clears both; xs keeps either from setting again in what is left of its window.
+* en low: ub held high (up, dn low); the input NAND stops the clock, so no window opens.
+* Outputs up/upb, dn/dnb drive the pump's switch gates: up = ui buffered by two inverters, upb = ui
+* through an always-on transmission gate (one inverter's delay) and an inverter.
+* Schematic runs (benches/pfd_dev.sp, each output loaded with 0.3 fF + cwx; 2 ps max step):
+*   right sign for every tested phi up to +-3313 ps at tt, ss, ff (ud = mean (up - dn) high time
+*   per cycle); |ud - phi| <= 2.5 ps, except ss at +-3313 ps, where up (dn) never drops in the
+*   20 ps gap (ud = +-3332 ps); lagging output never above 0.01 vdd outside the dead zone.
+*   Dead zone (both outputs pulse): |phi| < 20..40 ps ff, 40..50 tt, 50..200 ss; reset pulse at
+*   phi = 0: 19 ps ff, 25 ps tt, 35 ps ss. Slope d(ud)/dphi over -10..+10 ps in 1 ps steps:
+*   >= 0.83 tt, 1.06 ss, 0.94 ff (no zero-gain region). ref to up ~56 / 75 / 104 ps (ff/tt/ss).
+*   en low (tt, variant of pfd_dev with en tied low): up, dn below 1 uV.
+*   Not run: mismatch, frequency error, the pump's full switch-gate load.
+
+.subckt pfd_half ck oth en killi killo rstn ui o ob vdd vss
+* input: NAND with en, then an inverter: one light gate on the clock line, edge squared
+Np0 c0b ck vdd vdd pmos_lvt l=20n nfin=2   $ input NAND with en: light load on the clock net
+Np0e c0b en vdd vdd pmos_lvt l=20n nfin=1  $ en low: c0b high, no windows, nodes stay precharged
+Nn0 c0b ck n0s vss nmos_lvt l=20n nfin=3   $ NAND stack, sized for a rise like the fall
+Nn0e n0s en vss vss nmos_lvt l=20n nfin=3  $ NAND stack
+Np1 c1 c0b vdd vdd pmos_lvt l=20n nfin=3   $ drives the chain, two precharge gates and the eval stacks
+Nn1 c1 c0b vss vss nmos_lvt l=20n nfin=3   $ as above
+* delay chain: one stage sets the time unit of sampling and windows (tracks the set time over corners)
+Np2 c2b c1 vdd vdd pmos_lvt l=20n nfin=1   $ chain stage, minimum: only the next stage loads it
+Nn2 c2b c1 vss vss nmos_lvt l=20n nfin=1   $ chain stage
+Np3 c3 c2b vdd vdd pmos_lvt l=20n nfin=1   $ chain stage
+Nn3 c3 c2b vss vss nmos_lvt l=20n nfin=1   $ chain stage
+Np4 c4b c3 vdd vdd pmos_lvt l=20n nfin=2   $ ends the sampling window; also drives the eval gate
+Nn4 c4b c3 vss vss nmos_lvt l=20n nfin=2   $ as above
+Np5 c5 c4b vdd vdd pmos_lvt l=20n nfin=1   $ chain stage
+Nn5 c5 c4b vss vss nmos_lvt l=20n nfin=1   $ chain stage
+Np6 c6b c5 vdd vdd pmos_lvt l=20n nfin=1   $ opens the set window
+Nn6 c6b c5 vss vss nmos_lvt l=20n nfin=1   $ chain stage
+Np7 c7 c6b vdd vdd pmos_lvt l=20n nfin=1   $ opens the kill window, a stage after the set window:
+*                                          the kill's path is a gate shorter, so the leader's width stays ~phi
+Nn7 c7 c6b vss vss nmos_lvt l=20n nfin=1   $ chain stage
+Np8 c8b c7 vdd vdd pmos_lvt l=20n nfin=1   $ chain stage
+Nn8 c8b c7 vss vss nmos_lvt l=20n nfin=1   $ chain stage
+Np9 c9 c8b vdd vdd pmos_lvt l=20n nfin=1   $ closes the set window (3 stages wide)
+Nn9 c9 c8b vss vss nmos_lvt l=20n nfin=1   $ chain stage
+Np10 c10b c9 vdd vdd pmos_lvt l=20n nfin=1 $ closes the kill window (3 stages wide)
+Nn10 c10b c9 vss vss nmos_lvt l=20n nfin=1 $ chain stage
+* decision node xd: precharged while c1 is low, evaluated only while c1 high and c4b still high
+Nxp xd c1 vdd vdd pmos_lvt l=20n nfin=2    $ precharge, restores xd well inside the clock's low half
+Nxe1 xd oth xe1 vss nmos_lvt l=20n nfin=3  $ other output high -> this edge is the lagging one (top: no charge sharing)
+Nxe2 xe1 c1 xe2 vss nmos_lvt l=20n nfin=3  $ eval stack of three: sized to discharge xd in ~2 stages
+Nxe3 xe2 c4b vss vss nmos_lvt l=20n nfin=3 $ closes the sampling window
+Nxip xdb xd vdd vdd pmos_lvt l=20n nfin=1  $ xd's inverter, drives the kill NAND and the keeper
+Nxin xdb xd vss vss nmos_lvt l=20n nfin=1  $ as above
+Nxkp xd xdb vdd vdd pmos_rvt l=40n nfin=1  $ weak keeper (long): holds xd frozen, loses to eval/precharge
+Nxkn xd xdb vss vss nmos_rvt l=40n nfin=1  $ weak keeper (long), low side
+* one-shot set enable xs: discharged once this output is high after its own set window opened
+* (an output still high from the last cycle, being cleared by the other edge, does not count)
+Nsp xs c1 vdd vdd pmos_lvt l=20n nfin=1    $ precharge while the clock is low
+Nse1 xs c7 se1 vss nmos_lvt l=20n nfin=2   $ discharge once the set window is open (c7) ...
+Nse2 se1 ui vss vss nmos_lvt l=20n nfin=2  $ ... and the output has been set
+Nsip xsb xs vdd vdd pmos_lvt l=20n nfin=1  $ keeper's inverter
+Nsin xsb xs vss vss nmos_lvt l=20n nfin=1  $ keeper's inverter
+Nskp xs xsb vdd vdd pmos_rvt l=40n nfin=1  $ weak keeper (long)
+Nskn xs xsb vss vss nmos_rvt l=40n nfin=1  $ weak keeper (long)
+* set window: rh = c5 high and c9 low = NOR2(c6b, c9)
+Nrp1 rh1 c6b vdd vdd pmos_lvt l=20n nfin=3  $ NOR2 pull-up stack, widened for a sharp window edge
+Nrp2 rh c9 rh1 vdd pmos_lvt l=20n nfin=3    $ NOR2 stack
+Nrn1 rh c6b vss vss nmos_lvt l=20n nfin=1   $ NOR2 pull-down (before the window)
+Nrn2 rh c9 vss vss nmos_lvt l=20n nfin=1    $ NOR2 pull-down (closes the window)
+* set stack on ub: window, decision, one-shot
+Nst1 ub rh st1 vss nmos_lvt l=20n nfin=4   $ set stack of three, 4 fins: beats the keeper in ~1 stage
+Nst2 st1 xd st2 vss nmos_lvt l=20n nfin=4  $ as above
+Nst3 st2 xs vss vss nmos_lvt l=20n nfin=4  $ as above
+* kill window: killo low while c7 high, c10b high and xd has fallen (xdb high)
+Nkp1 killo c7 vdd vdd pmos_lvt l=20n nfin=1   $ NAND3 pull-up
+Nkp2 killo c10b vdd vdd pmos_lvt l=20n nfin=1  $ NAND3 pull-up
+Nkp3 killo xdb vdd vdd pmos_lvt l=20n nfin=1  $ NAND3 pull-up
+Nkn1 killo xdb kn1 vss nmos_lvt l=20n nfin=4  $ NAND3 stack, drives the other half's kill gate (xdb on top: no charge sharing)
+Nkn2 kn1 c7 kn2 vss nmos_lvt l=20n nfin=4     $ NAND3 stack
+Nkn3 kn2 c10b vss vss nmos_lvt l=20n nfin=4    $ NAND3 stack
+* storage node ub (low = output set): pulled high by the other half's kill (unless this half's own
+* set window is open: set dominates, for an edge just after the other's), by reset, by en low
+Nkl ub killi kb vdd pmos_lvt l=20n nfin=7   $ kill from the other edge, sized so the leader ends ~phi after its start
+Nkb kb rh vdd vdd pmos_lvt l=20n nfin=7      $ own set window blocks the kill: an edge 20 ps after the other's still sets
+Nrs ub rstn vdd vdd pmos_lvt l=20n nfin=3    $ dead-zone reset
+Nen ub en vdd vdd pmos_lvt l=20n nfin=1      $ en low holds the output low (static)
+Nup ui ub vdd vdd pmos_lvt l=20n nfin=4      $ ub's inverter: internal output, drives buffers and cross logic (~0.6 fF)
+Nun ui ub vss vss nmos_lvt l=20n nfin=4      $ as above
+Nukp ub ui vdd vdd pmos_rvt l=40n nfin=1     $ weak keeper (long): holds ub between set and clear
+Nukn ub ui vss vss nmos_rvt l=40n nfin=1     $ weak keeper (long)
+* outputs to the pump's switch gates (1.3 fF each)
+Nob1p o1 ui vdd vdd pmos_lvt l=20n nfin=1    $ first output inverter, light load on ui
+Nob1n o1 ui vss vss nmos_lvt l=20n nfin=1    $ first output inverter
+Nob2p o o1 vdd vdd pmos_lvt l=20n nfin=3     $ output driver: ~1.3 fF switch gate plus wire
+Nob2n o o1 vss vss nmos_lvt l=20n nfin=3     $ output driver
+Ntgn t1 vdd ui vss nmos_lvt l=20n nfin=1     $ always-on transmission gate: one inverter's delay
+Ntgp t1 vss ui vdd pmos_lvt l=20n nfin=1     $ so that ob crosses o at mid-rail
+Nobbp ob t1 vdd vdd pmos_lvt l=20n nfin=3    $ complement driver: ~1.3 fF switch gate plus wire
+Nobbn ob t1 vss vss nmos_lvt l=20n nfin=3    $ complement driver
+C1 c0b vss {cwl*cfac}
+C2 c1 vss {cwl*cfac}
+C3 c2b vss {cwl*cfac}
+C4 c3 vss {cwl*cfac}
+C5 c4b vss {cwl*cfac}
+C6 c5 vss {cwl*cfac}
+C7 c6b vss {cwl*cfac}
+C8 c7 vss {cwl*cfac}
+C9 c8b vss {cwl*cfac}
+C10 c9 vss {cwl*cfac}
+C28 c10b vss {cwl*cfac}
+C29 kb vss {cwl*cfac}
+C11 xd vss {cwl*cfac}
+C12 xe1 vss {cwl*cfac}
+C13 xe2 vss {cwl*cfac}
+C14 xdb vss {cwl*cfac}
+C15 xs vss {cwl*cfac}
+C16 se1 vss {cwl*cfac}
+C17 xsb vss {cwl*cfac}
+C18 rh1 vss {cwl*cfac}
+C19 n0s vss {cwl*cfac}
+C20 rh vss {cwl*cfac}
+C21 st1 vss {cwl*cfac}
+C22 st2 vss {cwl*cfac}
+C23 kn1 vss {cwl*cfac}
+C24 kn2 vss {cwl*cfac}
+C25 ub vss {cwl*cfac}
+C26 o1 vss {cwl*cfac}
+C27 t1 vss {cwl*cfac}
+.ends pfd_half
+
+.subckt pfd ref fb en up upb dn dnb vdd vss
+Xu ref dni en killd killu rstn upi up upb vdd vss pfd_half   $ ref half: sets up, kills dn
+Xd fb upi en killu killd rstn dni dn dnb vdd vss pfd_half    $ fb half: sets dn, kills up
+* dead-zone reset: both outputs high -> NAND, then two inverters: the reset pulse is the time for
+* this loop (NAND, 2 inverters, ub pull-up, output buffers), kept above the pump's turn-on time
+Nr0p r0 upi vdd vdd pmos_lvt l=20n nfin=1    $ NAND2 pull-up
+Nr0q r0 dni vdd vdd pmos_lvt l=20n nfin=1    $ NAND2 pull-up
+Nr0n r0 upi r0s vss nmos_lvt l=20n nfin=2    $ NAND2 stack
+Nr0m r0s dni vss vss nmos_lvt l=20n nfin=2   $ NAND2 stack
+Nr1p r1 r0 vdd vdd pmos_lvt l=20n nfin=1     $ delay stage: pulse-width unit
+Nr1n r1 r0 vss vss nmos_lvt l=20n nfin=1     $ delay stage
+Nr2p rstn r1 vdd vdd pmos_lvt l=20n nfin=2   $ drives both reset gates
+Nr2n rstn r1 vss vss nmos_lvt l=20n nfin=2   $ drives both reset gates
+C1 upi vss {cwl*cfac}
+C2 dni vss {cwl*cfac}
+C3 killu vss {cwl*cfac}
+C4 killd vss {cwl*cfac}
+C5 rstn vss {cwl*cfac}
+C7 r0 vss {cwl*cfac}
+C8 r0s vss {cwl*cfac}
+C9 r1 vss {cwl*cfac}
+.ends pfd

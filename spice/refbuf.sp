@@ -1,0 +1,18 @@
+* refbuf: reference clock input buffer, non-inverting (two inverters).
+* refclk_in carries the input pad's 50 fF (inside the block) and is driven off-chip through
+* 50 ohm with 20-30 ps edges at 300 MHz, 0 to vdd; the 2.5 ps RC keeps its edges near the
+* source's. ref drives pfd, lockwin and the logic's clock: about 3 fF plus 1 fF of wire.
+* Sizes from benches/refbuf_dev.sp at ss (30 ps source edges): 8/3 fins gave a 25 ps rise,
+* these give about 15 ps.
+.subckt refbuf refclk_in ref vdd vss
+* input pad capacitance
+Cpad refclk_in vss {50f*cfac}
+* stage 1: PMOS 6 / NMOS 4 fins (PMOS the weaker per fin at ss) so stage 2's input edge stays
+* sharp from a 20-30 ps input edge; its gate load is small beside the pad's 50 fF
+N1p r1 refclk_in vdd vdd pmos_rvt l=20n nfin=6
+N1n r1 refclk_in vss vss nmos_rvt l=20n nfin=4
+* stage 2: PMOS 16 / NMOS 12 fins, 10-90 % edge on 4 fF inside 20 ps at ss with margin
+N2p ref r1 vdd vdd pmos_rvt l=20n nfin=16
+N2n ref r1 vss vss nmos_rvt l=20n nfin=12
+Cw1 r1 vss {cwl*cfac}
+.ends refbuf
