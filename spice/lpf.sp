@@ -1,12 +1,15 @@
 * lpf: passive second-order loop filter, rannoch-clock.
 * R in series with C1 from vctrl to vss, C2 from vctrl to vss (plain elements, x rfac / x cfac; no
-* MOS capacitor: gate tunnelling would leak into vctrl). r, c1, c2 are parameters so the loop can be
-* redesigned from the measured Kvco (defaults: fc about 5 MHz at Icp 20 uA, C1/C2 about 20).
+* MOS capacitor: gate tunnelling would leak into vctrl). r, c1, c2 are parameters. Defaults from the
+* oscillator's measured gain (2.67 GHz/V at 4.8 GHz, tt, loop bench) and the pump at 37.5 uA (code
+* 15): crossover about 10 MHz, zero at 0.53 MHz, pole at 22 MHz, phase margin about 57 deg with the
+* reference's sampling delay; C1 = 30 pF (not 15) keeps the zero's slow settling tail after a phase
+* step small (docs/notes/loop-tail-and-offset.md).
 * Preset: transmission gates put vmid on C1's node (nc1) and on vctrl while preset is high; an
 * inverter inside makes the complement. Off, each gate has Vgs about -0.2 V or beyond (vmid and vctrl
 * sit 0.2 V or more from either rail), so they leak little although they are low-Vt and wide.
 * Bulk of NMOS to vss, of PMOS to vdd.
-.subckt lpf vctrl vmid preset vdd vss r=10k c1=15p c2=0.73p
+.subckt lpf vctrl vmid preset vdd vss r=10k c1=30p c2=0.73p
 R1 vctrl nc1 {r*rfac}
 C1 nc1 vss {c1*cfac}
 C2 vctrl vss {c2*cfac}

@@ -38,7 +38,7 @@ constexpr double kTedge = 25e-12;      // the reference source's edges (as in be
 constexpr int kN = 16;                 // N = 2 x 8: sel = 11
 constexpr double kFout = 4.8e9;        // target output
 constexpr double kPhi0 = 100e-12;      // starting phase error, fb lagging
-constexpr int kIcpCode = 8;            // register value for N = 16: 8 x 2.5 uA = 20 uA (docs/loop-design.md)
+constexpr int kIcpCode = 15;           // register value for N = 16: 15 x 2.5 uA = 37.5 uA (docs/notes/loop-tail-and-offset.md)
 constexpr int kFirstBand = 7;          // a middle band to start the preset search
 constexpr double kBandStep = 1.075;    // the band bank's near-geometric step
 constexpr int kSettleCycles = 35;      // closed run length, reference periods

@@ -18,3 +18,11 @@ clk_out with a fast, threshold-matched stage before the resistor; and a stiffer 
 (the reset could equalise n1 with a replica of C1 on the reference side instead of dumping into
 vref). With the present block the trim loop would settle near 51 % at tt, inside 50 +- 2 % but above
 the 0.5 % detector budget.
+
+**Also seen at ss (open).** Same bench at ss (0.665 V, 125 C): dec = 0 at 48.79, 50.64 and 51.93 %
+and 1 at 53.98 %, in both chop phases. At 51.93 % n2 - r2 is +1.27 mV at the decision and stays
+there for 0.4 ns, yet both detectors (chop 0 and chop 1) decided "n2 below r2": an error that moves
+with the signal through the chop switches rather than with the comparator, so chopping does not
+cancel it. Not traced yet; suspects are the chop TGs (lvt, 2 fins, at vdd/2 with 0.33 V of gate
+drive at ss) against the 16-fin input pair's gate tunnelling and kickback, which would let cip/cim
+differ from n2/r2 at the decision.
