@@ -11,4 +11,6 @@ current straight into N25. The static en-low current (`.op`, en = 0, ibias sink 
 
 **Fix.** None needed for the static figure; the measurement has to wait for pg. The second cut's
 pull-up (N13) is a 4-fin rvt device with twice the minimum length (leakage, vco-pg-leak-ss.md), so
-the decay is no shorter: the tuning deck reads the en-low current 1, 2, 4 and 7.5 ns after en falls.
+the decay is no shorter. Second-cut tuning decks (schematic) read the vco current 1 / 2 / 4 / 7.5 ns
+after en falls: tt 1.10 mA / 0.35 mA / 42 uA / 17 uA, ss 1.80 / 1.29 / 0.56 / 0.13 mA, ff 0.44 mA /
+65 / 24 / 16 uA; ckp stays at 0. Static `.op` at tt with the second cut: 120 nA.

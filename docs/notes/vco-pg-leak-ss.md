@@ -9,7 +9,7 @@ gave 1.86 mA instead of 2.24 mA.
 ~0.35 V and leaks ~9 nA at 125 C (2e-10 A at tt) into the 2.9 MOhm filter resistor (R x rfac). The
 first cut's ss table (runs/vco-tuning-first-cut.txt) ran at this lowered header current.
 
-**Fix.** Pull-up N13 as pmos_rvt, l = 40 nm, 4 fins: in the same check the offset falls to 8.4 mV at
+**Fix (in the second cut, spice/next/vco.sp, not yet in the loop).** Pull-up N13 as pmos_rvt, l = 40 nm, 4 fins: in the same check the offset falls to 8.4 mV at
 ss and 1.4 mV at tt (what remains is mostly other currents into pg, the header's gate current among
 them; not separated). Every device on pg is now either rvt/long or held off with a
 negative Vgs (the start-up switch, vco-zero-volt-start.md). Any device added on pg must be checked
