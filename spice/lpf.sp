@@ -17,7 +17,8 @@ C2 vctrl vss {c2*cfac}
 Ni1 presetb preset vss vss nmos_rvt l=20n nfin=2
 Ni2 presetb preset vdd vdd pmos_rvt l=20n nfin=2
 * vmid -> nc1: lvt TG, nfin=28 each, Ron about 0.25 kOhm at vmid = vdd/2 at the slow corner, so that
-* C1 (16.5 pF at ss) settles to 1 mV within about 50 ns from a buffered vmid (see benches/lpf_dev.sp)
+* C1 settled to 1 mV within 47 ns at ss from a buffered vmid when it was 15 pF (benches/lpf_dev.sp);
+* at 30 pF the same switch takes about twice that (not rerun)
 Nc1n nc1 preset vmid vss nmos_lvt l=20n nfin=28
 Nc1p nc1 presetb vmid vdd pmos_lvt l=20n nfin=28
 * vmid -> vctrl: C2 is 20x smaller than C1, nfin=6 settles it as fast; vctrl also sees nc1 via R

@@ -14,7 +14,7 @@
  * By hand, from the project's root after `make` (a header like the one signoff writes; the
  * netlist is the cells a bench needs, concatenated; selftest needs none):
  *
- *   export SIGNOFF_DIR=/tmp/rbench-tt SIGNOFF_CORNER=tt SIGNOFF_VDD=0.7 SIGNOFF_TEMP=25 \
+ *   export SIGNOFF_DIR=$PWD/build/rbench-tt SIGNOFF_CORNER=tt SIGNOFF_VDD=0.7 SIGNOFF_TEMP=25 \
  *          SIGNOFF_RFAC=1.0 SIGNOFF_CFAC=1.0 SIGNOFF_CWL=0.15e-15 SIGNOFF_CWX=1.0e-15
  *   mkdir -p $SIGNOFF_DIR
  *   printf '.include %s\n.temp 25\n.param vdd=0.7\n.param rfac=1.0\n.param cfac=1.0\n.param cwl=0.15e-15\n.param cwx=1.0e-15\n' \

@@ -27,7 +27,34 @@ is the top level.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the loop bench (`tools/rbench/bench_loop.cpp`, `benches/loop.sp`) in a CI run of
+`signoff run signoff/rannoch.toml` on a clean clone (recorded in `runs/loop-ci.txt`). All come from
+the **schematic** (every block's SPICE with estimated wire loads; no layout is drawn on this kit);
+nothing here comes from the model, which is not built yet.
+
+| row | figure | limit | corner | from | run | state |
+|---|---|---|---|---|---|---|
+| lock_typical | 8.97 ps (largest phase error, last 10 of 35 reference cycles) | ≤ 20 ps | tt | schematic | loop bench, CI run | met |
+| power | 2.20 mW (analog blocks; the logic is not built) | ≤ 12 mW | tt | schematic | loop bench, CI run | met |
+| lock | tt 8.97 ps; ss 75.0 ps (not settled in 35 cycles); ff no figure (the start probe's operating point failed) | ≤ 20 ps | every corner | schematic | loop bench, CI run | pending |
+| model_agreement | — | ≤ 20 % | every corner | — | model not built | pending |
+| range_low, range_high, band_overlap | — | ≤ 3.0 GHz, ≥ 4.8 GHz, ≥ 10 % | every corner | — | osc bench not built | pending |
+| pfd_range, pfd_dead_zone | — | ≥ 3313.33 ps, ≤ 2 ps | every corner | — | pfdcp bench not built | pending |
+| static_phase_error | — (tt, no seeds: −8.5 ps in the loop run) | ≤ 20 ps | every corner, seeds | — | spe bench not built | pending |
+| duty_trimmed | — | 48–52 % | every corner, seeds | — | dcc bench not built | pending |
+| bandwidth_low/high, phase_margin, lock_time, relock_time, random_jitter | — | 4–16 MHz, ≥ 50°, ≤ 2 µs, ≤ 1.5 µs, ≤ 5 ps | every corner | — | model not built | pending |
+| logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | — | 0, 0, 0, ≥ 0 ns, ≥ 0 ns | tt | — | logic not built | pending |
+
+The loop at tt (the same CI run): started 100 ps off (fb lagging) with band 6 and the control voltage
+the probes found for 4.8 GHz (0.3785 V, 0.05 % off in frequency), it was within 20 ps after 23 ns and
+settled to a static error of −8.5 ps, at 4.7999 GHz; Kvco measured 2.68 GHz/V. Wall time at tt:
+328 s of open-loop probes and 1699 s for the 117 ns closed run, **34 minutes, over the 30 minutes a
+corner** that the specification allows the whole transistor loop: the two-run form (behavioural
+oscillator and dividers for the settling, `benches/loop_behav.sp`, and ten cycles on transistors) is
+to take its place once the model stands. The lock transient is `docs/plots/lock-transient.png`
+(generator `docs/plots/lock-transient.gp`, data `runs/loop-tt-phase-error.txt`).
+
+![lock transient at tt](docs/plots/lock-transient.png)
 
 ## Sign-off
 
