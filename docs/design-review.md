@@ -14,7 +14,7 @@ are in the notes named.
 | R3 | the lock count is read while fb's counter changes | read on ref's falling edge, ±1 matches, loss needs ±2 or `wide` (`docs/logic.md`) | the logic bench's jittered-fb case | open: logic not built |
 | R4 | `wide` cleared before the logic reads it | `spice/lockwin.sp`: the sticky stage is captured by a flip-flop on ref's rising edge (ref delayed past the PFD's pulse) and only then cleared | `benches/lockwin_dev.sp`, schematic, tt/ss/ff, driven by the PFD: `wide` set at ±150 ps, clear at ±50, ±5 and 0 ps (`docs/notes/lockwin-tau-and-capture.md`) | answered on the schematic; a signoff lockwin bench is pending |
 | R5 | reference loss freezes the ref-clocked sequencer | sticky `ref_lost` from an fb-domain watchdog (`docs/logic.md`) | logic-bench case: ref stopped 1 µs | open: logic not built |
-| R6 | phase margin and bandwidth have less room than claimed | `spice/lpf.sp`: C1/C2 = 15 pF / 0.73 pF ≈ 20; `spice/bias.sp`: `ibias_cp` and `ibias_vco` mirror one branch | the model's loop-gain spread at every corner and ratio | open: model not built; Kvco at ss halves (R2's note), which the model must show |
+| R6 | phase margin and bandwidth have less room than claimed | `spice/lpf.sp`: R = 10 kΩ, C1 = 30 pF, C2 = 0.73 pF (C1/C2 ≈ 41), redesigned from the measured Kvco with the pump at 37.5 µA: crossover ≈ 10 MHz between a 0.53 MHz zero and a 22 MHz pole, ≈ 57° with the sampling delay by hand at tt (`docs/notes/loop-tail-and-offset.md`); `spice/bias.sp`: `ibias_cp` and `ibias_vco` mirror one branch | the model's loop-gain spread at every corner and ratio | open: model not built; Kvco at ss halves (R2's note), which the model must show |
 | R7 | the bias block's noise reaches the VCO unfiltered | `spice/vco.sp`: the fixed header's gate through 2.5 MΩ × 1 pF (64 kHz at tt), bypassed by `byp` | a `.noise` run of the filtered node; the model's jitter by source | open: no `.noise` run yet, model not built |
 | R8 | chopped decisions can't trim below the comparator's offset; trim range short | `spice/outbuf.sp`: 6-bit trim; `spice/dutydet.sp`: integrator reset per decision, chopped comparator | `benches/outbuf_dev.sp`, `benches/dutydet_dev.sp` (schematic); the `dcc` bench with seeds | open: outbuf's trim (6-bit mixer of a high- and a low-duty copy) gives −8.3/+7.5 % at tt in steps ≤ 0.29 %, but ss steps reach 0.415 % and ff's range only −6.5/+5.9 % (`docs/notes/outbuf-trim-corner-spread.md`); the detector flips near 51 %, not 50 % (`docs/notes/dutydet-mean-vs-crossing.md`); `dcc` bench and the logic's trim search not built |
 | R9 | the closed-loop bench and CI time; vmid's preset settling | `tools/rbench/bench_loop.cpp` measures only the oscillator's frequency and gain near 4.8 GHz before the closed run; `spice/bias.sp`: vmid through a transistor follower | loop bench wall times in a CI run (`runs/loop-ci.txt`): tt 328 s of probes + 1699 s closed, ss 421 + 1650 s, ff failed at its start probe; `benches/bias_dev.sp`: preset of 15.7 pF settles to 5 mV in 38 / 54 / 28 ns (tt / ss / ff); C1 is now 30 pF, about twice that | open: the whole transistor loop takes 34 min at tt, over 30 min a corner, so the two-run form is to take its place (pending `loop-two-run`); the loop bench starts from an operating point with vctrl preset by `.ic`, so vmid's preset settling is not in its printout |
