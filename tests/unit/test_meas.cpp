@@ -3,7 +3,7 @@
 // rising/falling edge or a swapped sign; worst-value picking in both orders; raw files written
 // here (binary and ASCII) read back, and truncated, garbled, NaN-holding or missing-variable inputs
 // that must throw; one real ngspice raw file made from a tiny RC deck (fails if ngspice is absent).
-// Prints one line per case and ends with "N passed, M failed"; exits non-zero on any failure.
+// Cases register with UNIT_CASE or unit::Registrar (tests/unit/unit.hpp); tests/unit/main.cpp runs them.
 #include <cmath>
 #include <complex>
 #include <cstdio>
@@ -18,48 +18,13 @@
 
 #include "driver.hpp"
 #include "rannoch/meas.hpp"
+#include "unit.hpp"
 
 namespace fs = std::filesystem;
 using namespace rannoch::meas;
 
 namespace {
 
-struct Failure {
-    std::string what;
-};
-
-#define CHECK(cond)                                                                                   \
-    do {                                                                                              \
-        if (!(cond)) throw Failure{std::string("line ") + std::to_string(__LINE__) + ": " #cond}; \
-    } while (0)
-
-#define CHECK_NEAR(a, b, tol)                                                                             \
-    do {                                                                                                  \
-        const double a_ = (a), b_ = (b);                                                                  \
-        if (!(std::fabs(a_ - b_) <= (tol)))                                                               \
-            throw Failure{std::string("line ") + std::to_string(__LINE__) + ": " #a " = " + fmt(a_) + \
-                          ", expected " + fmt(b_) + " +- " + fmt(tol)};                                   \
-    } while (0)
-
-// The expression must throw rannoch::meas::Error (any other outcome fails the case).
-#define CHECK_THROWS(expr)                                                                               \
-    do {                                                                                                 \
-        bool thrown_ = false;                                                                            \
-        try {                                                                                            \
-            (void)(expr);                                                                                \
-        } catch (const Error&) {                                                                         \
-            thrown_ = true;                                                                              \
-        }                                                                                                \
-        if (!thrown_) throw Failure{std::string("line ") + std::to_string(__LINE__) + ": no error from " #expr}; \
-    } while (0)
-
-std::string fmt(double x) {
-    char b[40];
-    std::snprintf(b, sizeof b, "%.9g", x);
-    return b;
-}
-
-fs::path g_tmp;  // this run's temp folder
 
 // ---- synthetic waveforms ------------------------------------------------------------------
 
@@ -137,7 +102,7 @@ std::string write_raw_text(const std::vector<TPlot>& plots, bool binary, long po
 }
 
 std::string put(const std::string& name, const std::string& bytes) {
-    fs::path p = g_tmp / name;
+    fs::path p = ::unit::tmp() / name;
     std::ofstream f(p, std::ios::binary);
     f << bytes;
     return p.string();
@@ -429,7 +394,7 @@ void raw_truncated() {
     CHECK_THROWS(read_raw(put("cut9.raw", write_raw_text({sample_plots()[0]}, false, 60))));
     // Fewer promised than written: trailing data is refused too.
     CHECK_THROWS(read_raw(put("cut10.raw", write_raw_text({sample_plots()[0]}, true, 40))));
-    CHECK_THROWS(read_raw((g_tmp / "does_not_exist.raw").string()));
+    CHECK_THROWS(read_raw((::unit::tmp() / "does_not_exist.raw").string()));
 }
 
 void raw_garbled_header() {
@@ -437,7 +402,7 @@ void raw_garbled_header() {
     auto garble = [&](const std::string& from, const std::string& to) {
         std::string s = good;
         std::size_t p = s.find(from);
-        if (p == std::string::npos) throw Failure{"test setup: '" + from + "' not in the file"};
+        if (p == std::string::npos) throw ::unit::Failure{"test setup: '" + from + "' not in the file"};
         s.replace(p, from.size(), to);
         return put("garbled.raw", s);
     };
@@ -484,8 +449,8 @@ void raw_missing_variable_and_plot() {
 // A real ngspice raw file: tiny RC deck with op, tran, ac and noise, binary and ASCII.
 void raw_real_ngspice() {
     if (std::system("command -v ngspice > /dev/null 2>&1") != 0)
-        throw Failure{"ngspice is not on PATH: this check cannot run, so it fails"};
-    fs::path dir = g_tmp / "ngspice";
+        throw ::unit::Failure{"ngspice is not on PATH: this check cannot run, so it fails"};
+    fs::path dir = ::unit::tmp() / "ngspice";
     fs::create_directories(dir);
     {
         std::ofstream d(dir / "rc.sp");
@@ -575,60 +540,27 @@ void driver_render() {
 
 }  // namespace
 
-int main() {
-    const std::vector<std::pair<const char*, void (*)()>> cases = {
-        {"edges_rising_falling", edges_rising_falling},
-        {"edges_interpolation_exact", edges_interpolation_exact},
-        {"edges_hysteresis_glitch", edges_hysteresis_glitch},
-        {"edges_start_time_and_unknown_start", edges_start_time_and_unknown_start},
-        {"period_4ghz", period_4ghz},
-        {"duty_30_percent", duty_30_percent},
-        {"duty_refuses_two_falls_in_a_cycle", duty_refuses_two_falls_in_a_cycle},
-        {"phase_error_sign", phase_error_sign},
-        {"phase_error_nearest_edge", phase_error_nearest_edge},
-        {"worst_both_orders", worst_both_orders},
-        {"stats_known", stats_known},
-        {"time_mean_nonuniform", time_mean_nonuniform},
-        {"mean_power_sign_and_value", mean_power_sign_and_value},
-        {"input_checks", input_checks},
-        {"spur_from_edges", spur_from_edges},
-        {"raw_binary_roundtrip", raw_binary_roundtrip},
-        {"raw_ascii_roundtrip", raw_ascii_roundtrip},
-        {"raw_truncated", raw_truncated},
-        {"raw_garbled_header", raw_garbled_header},
-        {"raw_nan_refused", raw_nan_refused},
-        {"raw_missing_variable_and_plot", raw_missing_variable_and_plot},
-        {"raw_real_ngspice", raw_real_ngspice},
-        {"driver_log_check", driver_log_check},
-        {"driver_render", driver_render},
-    };
-    std::string tmpl = (fs::temp_directory_path() / "meas_tests.XXXXXX").string();
-    if (!::mkdtemp(tmpl.data())) {
-        std::printf("FAIL setup: cannot make a temp folder\n0 passed, 1 failed\n");
-        return 1;
-    }
-    g_tmp = tmpl;
-    int passed = 0, failed = 0;
-    for (const auto& [name, fn] : cases) {
-        std::string why;
-        try {
-            fn();
-        } catch (const Failure& f) {
-            why = f.what;
-        } catch (const std::exception& e) {
-            why = std::string("unexpected error: ") + e.what();
-        }
-        if (why.empty()) {
-            ++passed;
-            std::printf("PASS %s\n", name);
-        } else {
-            ++failed;
-            std::printf("FAIL %s: %s\n", name, why.c_str());
-        }
-        std::fflush(stdout);
-    }
-    std::error_code ec;
-    fs::remove_all(g_tmp, ec);
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed ? 1 : 0;
-}
+static ::unit::Registrar reg_edges_rising_falling("edges_rising_falling", edges_rising_falling);
+static ::unit::Registrar reg_edges_interpolation_exact("edges_interpolation_exact", edges_interpolation_exact);
+static ::unit::Registrar reg_edges_hysteresis_glitch("edges_hysteresis_glitch", edges_hysteresis_glitch);
+static ::unit::Registrar reg_edges_start_time_and_unknown_start("edges_start_time_and_unknown_start", edges_start_time_and_unknown_start);
+static ::unit::Registrar reg_period_4ghz("period_4ghz", period_4ghz);
+static ::unit::Registrar reg_duty_30_percent("duty_30_percent", duty_30_percent);
+static ::unit::Registrar reg_duty_refuses_two_falls_in_a_cycle("duty_refuses_two_falls_in_a_cycle", duty_refuses_two_falls_in_a_cycle);
+static ::unit::Registrar reg_phase_error_sign("phase_error_sign", phase_error_sign);
+static ::unit::Registrar reg_phase_error_nearest_edge("phase_error_nearest_edge", phase_error_nearest_edge);
+static ::unit::Registrar reg_worst_both_orders("worst_both_orders", worst_both_orders);
+static ::unit::Registrar reg_stats_known("stats_known", stats_known);
+static ::unit::Registrar reg_time_mean_nonuniform("time_mean_nonuniform", time_mean_nonuniform);
+static ::unit::Registrar reg_mean_power_sign_and_value("mean_power_sign_and_value", mean_power_sign_and_value);
+static ::unit::Registrar reg_input_checks("input_checks", input_checks);
+static ::unit::Registrar reg_spur_from_edges("spur_from_edges", spur_from_edges);
+static ::unit::Registrar reg_raw_binary_roundtrip("raw_binary_roundtrip", raw_binary_roundtrip);
+static ::unit::Registrar reg_raw_ascii_roundtrip("raw_ascii_roundtrip", raw_ascii_roundtrip);
+static ::unit::Registrar reg_raw_truncated("raw_truncated", raw_truncated);
+static ::unit::Registrar reg_raw_garbled_header("raw_garbled_header", raw_garbled_header);
+static ::unit::Registrar reg_raw_nan_refused("raw_nan_refused", raw_nan_refused);
+static ::unit::Registrar reg_raw_missing_variable_and_plot("raw_missing_variable_and_plot", raw_missing_variable_and_plot);
+static ::unit::Registrar reg_raw_real_ngspice("raw_real_ngspice", raw_real_ngspice);
+static ::unit::Registrar reg_driver_log_check("driver_log_check", driver_log_check);
+static ::unit::Registrar reg_driver_render("driver_render", driver_render);
