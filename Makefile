@@ -1,6 +1,7 @@
 # rannoch-clock: build of the C++ measurement library, the bench driver and the unit tests.
 #
-#   make          build/lib/libmeas.a, build/bin/rbench, build/bin/meas_tests
+#   make          build/lib/libmeas.a, build/bin/rbench, build/bin/meas_tests, build/bin/jrule
+#                 (the junction rule of spice/README.md: `jrule apply FILE...`, `jrule check FILE...`)
 #   make unit     run the unit tests (they need ngspice on PATH; without it they fail)
 #   make test     what CI runs: build, unit tests, `signoff run` whole on each configuration in
 #                 signoff/, then signoff/pending printed; fails on SIGNOFF FAIL or ERROR
@@ -30,9 +31,11 @@ TEST_OBJ   := $(call obj,$(TEST_SRC)) $(call obj,$(DRIVER_SRC))
 LIBMEAS    := $(BUILD)/lib/libmeas.a
 RBENCH     := $(BUILD)/bin/rbench
 MEAS_TESTS := $(BUILD)/bin/meas_tests
+JRULE      := $(BUILD)/bin/jrule
+JRULE_OBJ  := $(call obj,tools/jrule/main.cpp)
 
 .PHONY: all unit test loop-tt plots clean
-all: $(LIBMEAS) $(RBENCH) $(MEAS_TESTS)
+all: $(LIBMEAS) $(RBENCH) $(MEAS_TESTS) $(JRULE)
 
 $(LIBMEAS): $(MEAS_OBJ)
 	@mkdir -p $(dir $@)
@@ -48,6 +51,10 @@ $(RBENCH): $(RBENCH_OBJ) $(LIBMEAS)
 $(MEAS_TESTS): $(TEST_OBJ) $(LIBMEAS)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $(TEST_OBJ) $(LIBMEAS)
+
+$(JRULE): $(JRULE_OBJ) $(LIBMEAS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $(JRULE_OBJ) $(LIBMEAS)
 
 $(BUILD)/obj/%.o: %.cpp
 	@mkdir -p $(dir $@)
@@ -73,4 +80,4 @@ plots:
 clean:
 	rm -rf $(BUILD)
 
--include $(MEAS_OBJ:.o=.d) $(RBENCH_OBJ:.o=.d) $(TEST_OBJ:.o=.d)
+-include $(MEAS_OBJ:.o=.d) $(RBENCH_OBJ:.o=.d) $(TEST_OBJ:.o=.d) $(JRULE_OBJ:.o=.d)

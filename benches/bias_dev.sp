@@ -15,23 +15,23 @@ Ven en 0 PWL(0 0 10n 0 10.05n {vdd})
 Xb en icp ivco idd vmid vlo vhi vdd 0 bias
 * receivers' PMOS diodes (separate supply so the block's own current is Vdd's)
 Vmc vdl pc 0
-N1 icp icp pc vdl pmos_lvt l=40n nfin=2
+N1 icp icp pc vdl pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Vmv vdl pv 0
-N2 ivco ivco pv vdl pmos_lvt l=40n nfin=2
+N2 ivco ivco pv vdl pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Vmd vdl pd 0
-N3 idd idd pd vdl pmos_lvt l=40n nfin=2
+N3 idd idd pd vdl pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * window comparators' gates (clocked latch inputs), gate load only
-N4 0 vlo 0 0 nmos_lvt l=20n nfin=4
-N5 0 vhi 0 0 nmos_lvt l=20n nfin=4
+N4 0 vlo 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+N5 0 vhi 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 * preset-like switches onto the filter capacitors
 Vsa sa 0 PWL(0 0 200n 0 200.05n {vdd} 350n {vdd} 350.05n 0)
 Vsb sb 0 PWL(0 0 400n 0 400.05n {vdd} 550n {vdd} 550.05n 0)
 Xia sa sab vdl 0 bias_inv
 Xib sb sbb vdl 0 bias_inv
-N6 vmid sa ca 0 nmos_lvt l=20n nfin=32
-N7 vmid sab ca vdl pmos_lvt l=20n nfin=32
-N8 vmid sb cb 0 nmos_lvt l=20n nfin=32
-N9 vmid sbb cb vdl pmos_lvt l=20n nfin=32
+N6 vmid sa ca 0 nmos_lvt l=20n nfin=32 asej=1.166e-14 adej=2.333e-14 psej=2.7e-08 pdej=9.18e-07
+N7 vmid sab ca vdl pmos_lvt l=20n nfin=32 asej=1.166e-14 adej=2.333e-14 psej=2.7e-08 pdej=9.18e-07
+N8 vmid sb cb 0 nmos_lvt l=20n nfin=32 asej=1.166e-14 adej=2.333e-14 psej=2.7e-08 pdej=9.18e-07
+N9 vmid sbb cb vdl pmos_lvt l=20n nfin=32 asej=1.166e-14 adej=2.333e-14 psej=2.7e-08 pdej=9.18e-07
 Cla ca 0 {15.73e-12*cfac}
 Clb cb 0 {15.73e-12*cfac}
 .ic v(ca)=0 v(cb)={vdd}

@@ -18,8 +18,8 @@ Vi2 i2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vi3 i3 0 {vdd*floor(code/8)}
 Ven en 0 {vdd}
 .subckt cpb_inv a y vdd vss
-N1 y a vss vss nmos_rvt l=20n nfin=4
-N2 y a vdd vdd pmos_rvt l=20n nfin=4
+N1 y a vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+N2 y a vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 .ends cpb_inv
 * source idle high -> up (after the inverter) idle low; the b source makes upb
 Vaup aup 0 PWL(0p {vdd} 1000p {vdd} 1010p 0 1010p 0 1020p {vdd} 3000p {vdd} 3010p 0 3015p 0 3025p {vdd} 5000p {vdd} 5010p 0 5020p 0 5030p {vdd} 7000p {vdd} 7010p 0 7030p 0 7040p {vdd} 9000p {vdd} 9010p 0 9060p 0 9070p {vdd} 11000p {vdd} 11010p 0 11110p 0 11120p {vdd} 13000p {vdd} 13010p 0 13210p 0 13220p {vdd} 29000p {vdd} 29010p 0 29010p 0 29020p {vdd} 31000p {vdd} 31010p 0 31015p 0 31025p {vdd} 33000p {vdd} 33010p 0 33020p 0 33030p {vdd} 35000p {vdd} 35010p 0 35030p 0 35040p {vdd} 37000p {vdd} 37010p 0 37060p 0 37070p {vdd} 39000p {vdd} 39010p 0 39110p 0 39120p {vdd} 41000p {vdd} 41010p 0 41210p 0 41220p {vdd})

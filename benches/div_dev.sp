@@ -27,10 +27,10 @@ Vd2 vd2 0 {vdd}
 Vfb vf 0 {vdd}
 * stimulus
 Vsrc src 0 PULSE(0 {vdd} 0 {trs} {trs} {0.5/fin-trs} {1/fin})
-Nb1p s1 src vb vb pmos_rvt l=20n nfin=4
-Nb1n s1 src 0 0 nmos_rvt l=20n nfin=4
-Nb2p ck s1 vb vb pmos_rvt l=20n nfin=4
-Nb2n ck s1 0 0 nmos_rvt l=20n nfin=4
+Nb1p s1 src vb vb pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nb1n s1 src 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nb2p ck s1 vb vb pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nb2n ck s1 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 * ammeter on div2's input, for its input charge
 Vm ck ckd 0
 Cck ck 0 {cwx*cfac}

@@ -19,8 +19,8 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Vck ck0 0 PULSE(0 {vdd} 0 20p 20p 1646.667p 3333.333p)
 Rck ck0 ck1 50
-Nckp ck ck1 vdd vdd pmos_lvt l=20n nfin=4
-Nckn ck ck1 0 0 nmos_lvt l=20n nfin=4
+Nckp ck ck1 vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nckn ck ck1 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Cck ck 0 {cwx*cfac}
 Vc0 chop0 0 0
 Vc1 c1 0 {vdd}
@@ -410,8 +410,8 @@ Vs s 0 PWL(0 0 0.000p 0 10.000p {vdd} 104.167p {vdd} 114.167p 0 208.333p 0 218.3
 + {vdd} 137817.903p 0 137916.653p 0 137926.653p {vdd} 138016.236p {vdd} 138026.236p 0 138124.986p 0 138134.986p
 + {vdd} 138224.570p {vdd} 138234.570p 0)
 Rs s si 50
-Nsp co si vdd vdd pmos_lvt l=20n nfin=8
-Nsn co si 0 0 nmos_lvt l=20n nfin=8
+Nsp co si vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nsn co si 0 0 nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
 Cl co 0 {20f*cfac}
 Cx co 0 {cwx*cfac}
 Rb0 ib0 0 70k

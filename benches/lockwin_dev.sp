@@ -17,14 +17,14 @@ Vf sf 0 PULSE(0 {vdd} {tdf} 15p 15p {T/2-15p} {T})
 Rr sr gr 1k
 Rf sf gf 1k
 * bench drivers (stimulus, not IP): two inverters each
-Nbr1p rb gr vdd vdd pmos_rvt l=20n nfin=2
-Nbr1n rb gr vss vss nmos_rvt l=20n nfin=2
-Nbr2p ref rb vdd vdd pmos_rvt l=20n nfin=3
-Nbr2n ref rb vss vss nmos_rvt l=20n nfin=3
-Nbf1p fbb gf vdd vdd pmos_rvt l=20n nfin=2
-Nbf1n fbb gf vss vss nmos_rvt l=20n nfin=2
-Nbf2p fb fbb vdd vdd pmos_rvt l=20n nfin=3
-Nbf2n fb fbb vss vss nmos_rvt l=20n nfin=3
+Nbr1p rb gr vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nbr1n rb gr vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nbr2p ref rb vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Nbr2n ref rb vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Nbf1p fbb gf vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nbf1n fbb gf vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nbf2p fb fbb vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Nbf2n fb fbb vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
 Xp ref fb en up upb dn dnb vdd vss pfd
 Xw up dn ref wide vdd vss lockwin
 Cref ref vss {cwx*cfac}

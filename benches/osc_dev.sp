@@ -32,10 +32,10 @@ Vb2 b2 0 PULSE(0 {vdd} {tst+12*tw} {tr} {tr} {12*tw-tr} {24*tw})
 Vb3 b3 0 PULSE(0 {vdd} {tst+24*tw} {tr} {tr} {24*tw-tr} {48*tw})
 Xvco vctrl b0 b1 b2 b3 ibias en byp ckp ckn vdd 0 vco
 * TSPC-like input loads, 1 fF wire each
-N1 ldp ckp vdl vdl pmos_rvt l=20n nfin=2
-N2 ldp ckp 0 0 nmos_rvt l=20n nfin=2
-N3 ldn ckn vdl vdl pmos_rvt l=20n nfin=2
-N4 ldn ckn 0 0 nmos_rvt l=20n nfin=2
+N1 ldp ckp vdl vdl pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+N2 ldp ckp 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+N3 ldn ckn vdl vdl pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+N4 ldn ckn 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
 Cwp ckp 0 1f
 Cwn ckn 0 1f
 * crossing loads on the vco's ports

@@ -19,14 +19,14 @@ Vsp sp0 0 PULSE(0 {vdd} 50p 15p 15p 89.2p 208.333p)
 Vsn sn0 0 PULSE(0 {vdd} 154.167p 15p 15p 89.2p 208.333p)
 Rsp sp0 sp1 50
 Rsn sn0 sn1 50
-Nsp1p sp2 sp1 vdd vdd pmos_lvt l=20n nfin=2
-Nsp1n sp2 sp1 0 0 nmos_lvt l=20n nfin=2
-Nsp2p ckp sp2 vdd vdd pmos_lvt l=20n nfin=2
-Nsp2n ckp sp2 0 0 nmos_lvt l=20n nfin=2
-Nsn1p sn2 sn1 vdd vdd pmos_lvt l=20n nfin=2
-Nsn1n sn2 sn1 0 0 nmos_lvt l=20n nfin=2
-Nsn2p ckn sn2 vdd vdd pmos_lvt l=20n nfin=2
-Nsn2n ckn sn2 0 0 nmos_lvt l=20n nfin=2
+Nsp1p sp2 sp1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nsp1n sp2 sp1 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nsp2p ckp sp2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nsp2n ckp sp2 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nsn1p sn2 sn1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nsn1n sn2 sn1 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nsn2p ckn sn2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nsn2n ckn sn2 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * --- trim code and oe (logic levels through 1 kohm)
 Vt0 tr0 0 PWL(0.0p 0 4333.3p 0 4353.3p {vdd} 6000.0p {vdd} 6020.0p 0 9333.3p 0 9353.3p {vdd} 17666.7p {vdd} 17686.7p 0 19333.3p 0 19353.3p {vdd} 22666.7p {vdd} 22686.7p 0 24333.3p 0 24353.3p {vdd})
 Vt1 tr1 0 PWL(0.0p 0 6000.0p 0 6020.0p {vdd} 7666.7p {vdd} 7686.7p 0 9333.3p 0 9353.3p {vdd} 11000.0p {vdd} 11020.0p 0 12666.7p 0 12686.7p {vdd} 14333.3p {vdd} 14353.3p 0 16000.0p 0 16020.0p {vdd} 17666.7p {vdd} 17686.7p 0 22666.7p 0 22686.7p {vdd})

@@ -9,7 +9,7 @@ c1 out 0 {cself*cfac}
 * One kit FinFET on its own supply, apart from the RC: the deck fails unless .spiceinit loaded the
 * BSIM-CMG OSDI and the header loaded the corner's models.
 vdev dev 0 {vdd}
-n1 dev dev 0 0 nmos_rvt l=20n nfin=2
+n1 dev dev 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 .options method=trap
 .tran 0.5p 1.2n 0 0.5p
 .end

@@ -15,9 +15,9 @@
 .param tck = 3.3333n
 Vdd vdd 0 {vdd}
 Vck ckin 0 PULSE({vdd} 0 {tck/2} 20p 20p {tck/2-20p} {tck})
-N1 clk ckin 0 0 nmos_rvt l=20n nfin=4
+N1 clk ckin 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Vdd2 vdd2 0 {vdd}
-N2 clk ckin vdd2 vdd2 pmos_rvt l=20n nfin=4
+N2 clk ckin vdd2 vdd2 pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Vlo vlo 0 0.25
 Vhi vhi 0 {vdd-0.25}
 Vr1 vctrl1 0 PWL(0 0.238 {2*tck} 0.238 {14*tck} 0.262 {14*tck+10p} {vdd-0.262} {26*tck} {vdd-0.238})

@@ -9,42 +9,42 @@
 * en low: PMOS gates high, NMOS gates low, divider and start-up off.
 * Figures from the design-time deck benches/bias_dev.sp (schematic).
 .subckt bias_inv a y vdd vss
-N1 y a vdd vdd pmos_rvt l=20n nfin=2   $ control inverter, light load
-N2 y a vss vss nmos_rvt l=20n nfin=2   $ control inverter
+N1 y a vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ control inverter, light load
+N2 y a vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ control inverter
 .ends bias_inv
 
 .subckt bias en ibias_cp ibias_vco ibias_dd vmid vlo vhi vdd vss
 Xi1 en enb vdd vss bias_inv
 * --- reference core ---
-N1 n1 n1 vss vss nmos_rvt l=40n nfin=4 m=2     $ diode, 8 fins: weak inversion at 5 uA; 2x length for matching/flicker
-N2 n3 n1 s2 vss nmos_rvt l=40n nfin=4 m=16     $ K = 8 times N1: sets dVgs = n Vt ln 8 across R1
+N1 n1 n1 vss vss nmos_rvt l=40n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ diode, 8 fins: weak inversion at 5 uA; 2x length for matching/flicker
+N2 n3 n1 s2 vss nmos_rvt l=40n nfin=4 m=16 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ K = 8 times N1: sets dVgs = n Vt ln 8 across R1
 R1 s2 vss {13e3*rfac}                           $ I = n Vt ln8 / R1 ~ 5 uA
-N3 n1 n3 vdd vdd pmos_lvt l=40n nfin=4 m=2     $ PMOS mirror 1:1, 2x length for output resistance
-N4 n3 n3 vdd vdd pmos_lvt l=40n nfin=4 m=2     $ PMOS diode
+N3 n1 n3 vdd vdd pmos_lvt l=40n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ PMOS mirror 1:1, 2x length for output resistance
+N4 n3 n3 vdd vdd pmos_lvt l=40n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ PMOS diode
 * --- start-up: x high while n1 is low pulls n3 down and n1 up through N6 ---
 R2 vdd x {2e6*rfac}                              $ weak pull-up, 0.35 uA once started
-N5 x n1 vss vss nmos_lvt l=20n nfin=2           $ holds x low once the core runs (n1 ~ 0.3 V)
-N6 n1 x n3 vss nmos_lvt l=20n nfin=1            $ start-up injector, off once x is low
-N7 x enb vss vss nmos_lvt l=20n nfin=2          $ en low: start-up held off
+N5 x n1 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ holds x low once the core runs (n1 ~ 0.3 V)
+N6 n1 x n3 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ start-up injector, off once x is low
+N7 x enb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ en low: start-up held off
 * --- en off switches ---
-N8 n3 en vdd vdd pmos_lvt l=20n nfin=2          $ en low: PMOS gates to vdd
-N9 n1 enb vss vss nmos_lvt l=20n nfin=2         $ en low: NMOS gates to vss
+N8 n3 en vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ en low: PMOS gates to vdd
+N9 n1 enb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ en low: NMOS gates to vss
 * --- outputs: same device as N1, 5 uA each ---
-N10 ibias_cp n1 vss vss nmos_rvt l=40n nfin=4 m=2    $ pump bias, same branch as the vco's
-N11 ibias_vco n1 vss vss nmos_rvt l=40n nfin=4 m=2   $ vco bias
-N12 ibias_dd n1 vss vss nmos_rvt l=40n nfin=4 m=2    $ duty-detector bias
+N10 ibias_cp n1 vss vss nmos_rvt l=40n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pump bias, same branch as the vco's
+N11 ibias_vco n1 vss vss nmos_rvt l=40n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ vco bias
+N12 ibias_dd n1 vss vss nmos_rvt l=40n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ duty-detector bias
 * --- divider: vhi = 0.643 vdd, vmid = vdd/2, vlo = 0.357 vdd (0.45 / 0.35 / 0.25 V at 0.7 V) ---
 R3 vdd vhi {250e3*rfac}                          $ 0.7 uA string; 2.5:1:1:2.5
 R4 vhi dm {100e3*rfac}
 R5 dm vlo {100e3*rfac}
 R6 vlo dbot {250e3*rfac}
-N13 dbot en vss vss nmos_lvt l=20n nfin=2        $ en low: divider off (R6 >> its on resistance)
+N13 dbot en vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ en low: divider off (R6 >> its on resistance)
 * --- vmid buffer: NMOS-input 5T OTA in unity feedback ---
-N14 tl n1 vss vss nmos_rvt l=40n nfin=4 m=160    $ tail 80 x N1 = 400 uA: slews 15.7 pF at 25 mV/ns
-N15 da dm tl vss nmos_slvt l=20n nfin=8 m=8      $ input pair, slvt: headroom at vmid = 0.33 V (ss)
-N16 vmid vmid tl vss nmos_slvt l=20n nfin=8 m=8  $ feedback side, same as N15
-N17 da da vdd vdd pmos_lvt l=20n nfin=8 m=8      $ mirror load
-N18 vmid da vdd vdd pmos_lvt l=20n nfin=8 m=8    $ mirror output
+N14 tl n1 vss vss nmos_rvt l=40n nfin=4 m=160 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ tail 80 x N1 = 400 uA: slews 15.7 pF at 25 mV/ns
+N15 da dm tl vss nmos_slvt l=20n nfin=8 m=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ input pair, slvt: headroom at vmid = 0.33 V (ss)
+N16 vmid vmid tl vss nmos_slvt l=20n nfin=8 m=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ feedback side, same as N15
+N17 da da vdd vdd pmos_lvt l=20n nfin=8 m=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ mirror load
+N18 vmid da vdd vdd pmos_lvt l=20n nfin=8 m=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ mirror output
 Cc vmid vss {200e-15*cfac}                       $ keeps the follower damped when the preset switch is open
 * --- internal wiring load ---
 Cw1 enb vss {cwl*cfac}

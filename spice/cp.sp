@@ -23,24 +23,24 @@
 * tm = tail current in pump units (2.5 uA); b = output mirror ratio.
 .subckt cp_ota inp inn out vbp vbnf vdd vss tm=2 b=1
 * tails: same device as the pump unit (pmos/nmos_lvt l=60n nfin=2) so they mirror the bias lines
-Ntp tp vbp vdd vdd pmos_lvt l=60n nfin=2 m={tm}
-Ntn tn vbnf vss vss nmos_lvt l=60n nfin=2 m={tm}
+Ntp tp vbp vdd vdd pmos_lvt l=60n nfin=2 m={tm} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ntn tn vbnf vss vss nmos_lvt l=60n nfin=2 m={tm} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * input pairs: slvt for the lowest Vgs (range), nfin=4 keeps them in weak inversion (gm/I high)
-Nn1 pa inp tn vss nmos_slvt l=20n nfin=4
-Nn2 pb inn tn vss nmos_slvt l=20n nfin=4
-Np1 na inp tp vdd pmos_slvt l=20n nfin=4
-Np2 nb inn tp vdd pmos_slvt l=20n nfin=4
+Nn1 pa inp tn vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nn2 pb inn tn vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Np1 na inp tp vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Np2 nb inn tp vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 * diode loads: slvt l=40n, nfin=4 -> about 0.2 V drop, leaves headroom for the pairs at 0.665 V
-Ndpa pa pa vdd vdd pmos_slvt l=40n nfin=4
-Ndpb pb pb vdd vdd pmos_slvt l=40n nfin=4
-Ndna na na vss vss nmos_slvt l=40n nfin=4
-Ndnb nb nb vss vss nmos_slvt l=40n nfin=4
+Ndpa pa pa vdd vdd pmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Ndpb pb pb vdd vdd pmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Ndna na na vss vss nmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Ndnb nb nb vss vss nmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 * cross mirrors: PMOS pair's nb current flipped into pa, NMOS pair's pb current into na (1:1)
-Nxn pa nb vss vss nmos_slvt l=40n nfin=4
-Nxp na pb vdd vdd pmos_slvt l=40n nfin=4
+Nxn pa nb vss vss nmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nxp na pb vdd vdd pmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 * output mirrors, ratio b: source = b*I(pa), sink = b*I(na)
-Nop out pa vdd vdd pmos_slvt l=40n nfin=4 m={b}
-Non out na vss vss nmos_slvt l=40n nfin=4 m={b}
+Nop out pa vdd vdd pmos_slvt l=40n nfin=4 m={b} asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Non out na vss vss nmos_slvt l=40n nfin=4 m={b} asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Cw1 tp vss {cwl*cfac}
 Cw2 tn vss {cwl*cfac}
 Cw3 pa vss {cwl*cfac}
@@ -54,20 +54,20 @@ Cw6 nb vss {cwl*cfac}
 * bias line and off by e/eb (e = icp bit AND en); steering pairs of slvt switches.
 .subckt cp_leg up upb dn dnb e eb vbp vbn vctrl dump vdd vss k=1
 * gate switches: transmission gates onto the bias lines, nfin=2 (no DC current, only settling)
-Ntgp1 gp e vbp vss nmos_rvt l=20n nfin=2
-Ntgp2 gp eb vbp vdd pmos_rvt l=20n nfin=2
-Noffp gp e vdd vdd pmos_rvt l=20n nfin=2
-Ntgn1 gn e vbn vss nmos_rvt l=20n nfin=2
-Ntgn2 gn eb vbn vdd pmos_rvt l=20n nfin=2
-Noffn gn eb vss vss nmos_rvt l=20n nfin=2
+Ntgp1 gp e vbp vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ntgp2 gp eb vbp vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Noffp gp e vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ntgn1 gn e vbn vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ntgn2 gn eb vbn vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Noffn gn eb vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * unit source/sink: lvt l=60n nfin=2 (1.25 uA/fin, Vsd,sat about 0.1 V; long for output resistance)
-Nsrc sp gp vdd vdd pmos_lvt l=60n nfin=2 m={k}
-Nsnk sn gn vss vss nmos_lvt l=60n nfin=2 m={k}
+Nsrc sp gp vdd vdd pmos_lvt l=60n nfin=2 m={k} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nsnk sn gn vss vss nmos_lvt l=60n nfin=2 m={k} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * steering switches: slvt nfin=2 per unit, enough at vctrl = 0.2 V (PMOS) / vdd-0.2 V (NMOS)
-Nsuo sp upb vctrl vdd pmos_slvt l=20n nfin=2 m={k}
-Nsud sp up dump vdd pmos_slvt l=20n nfin=2 m={k}
-Nsdo sn dn vctrl vss nmos_slvt l=20n nfin=2 m={k}
-Nsdd sn dnb dump vss nmos_slvt l=20n nfin=2 m={k}
+Nsuo sp upb vctrl vdd pmos_slvt l=20n nfin=2 m={k} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nsud sp up dump vdd pmos_slvt l=20n nfin=2 m={k} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nsdo sn dn vctrl vss nmos_slvt l=20n nfin=2 m={k} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nsdd sn dnb dump vss nmos_slvt l=20n nfin=2 m={k} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Cw1 gp vss {cwl*cfac}
 Cw2 gn vss {cwl*cfac}
 Cw3 sp vss {cwl*cfac}
@@ -76,29 +76,29 @@ Cw4 sn vss {cwl*cfac}
 
 * cp_en: e = bit AND en, eb = its complement (NAND2 + inverter, rvt nfin=2: static control)
 .subckt cp_en bit en e eb vdd vss
-Na1 eb bit x vss nmos_rvt l=20n nfin=2
-Na2 x en vss vss nmos_rvt l=20n nfin=2
-Na3 eb bit vdd vdd pmos_rvt l=20n nfin=2
-Na4 eb en vdd vdd pmos_rvt l=20n nfin=2
-Ni1 e eb vss vss nmos_rvt l=20n nfin=2
-Ni2 e eb vdd vdd pmos_rvt l=20n nfin=2
+Na1 eb bit x vss nmos_rvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07
+Na2 x en vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+Na3 eb bit vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Na4 eb en vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ni1 e eb vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ni2 e eb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Cw1 x vss {cwl*cfac}
 .ends cp_en
 
 * ---------------------------------------------------------------------------------------------
 .subckt cp up upb dn dnb icp0 icp1 icp2 icp3 en ibias vctrl vdd vss
 * reference diode: 2 units (5 uA from the bias block's sink); vbp = ibias
-Ndio ibias ibias vdd vdd pmos_lvt l=60n nfin=2 m=2
+Ndio ibias ibias vdd vdd pmos_lvt l=60n nfin=2 m=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * vbp filter against switch kicks through the sources' Cgd
 Cbp ibias vdd {0.3p*cfac}
 * fixed NMOS bias for the OTA tails: one 5 uA branch into an NMOS diode (2 units)
-Nbf1 vbnf ibias vdd vdd pmos_lvt l=60n nfin=2 m=2
-Nbf2 vbnf vbnf vss vss nmos_lvt l=60n nfin=2 m=2
+Nbf1 vbnf ibias vdd vdd pmos_lvt l=60n nfin=2 m=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nbf2 vbnf vbnf vss vss nmos_lvt l=60n nfin=2 m=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * replica leg, 2 units, always steered to its middle node rr (switches held on)
-Nrs rs ibias vdd vdd pmos_lvt l=60n nfin=2 m=2
-Nrsw rs vss rr vdd pmos_slvt l=20n nfin=2 m=2
-Nrnw rn vdd rr vss nmos_slvt l=20n nfin=2 m=2
-Nrn rn vbn vss vss nmos_lvt l=60n nfin=2 m=2
+Nrs rs ibias vdd vdd pmos_lvt l=60n nfin=2 m=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+Nrsw rs vss rr vdd pmos_slvt l=20n nfin=2 m=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+Nrnw rn vdd rr vss nmos_slvt l=20n nfin=2 m=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+Nrn rn vbn vss vss nmos_lvt l=60n nfin=2 m=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
 * replica amplifier: rr above vctrl -> raise vbn (more sink). Tails 1 unit, b=1. Cc sets the
 * dominant pole at vbn (loop through the replica sink's gm into rr's high impedance)
 Xra rr vctrl vbn ibias vbnf vdd vss cp_ota tm=1 b=1

@@ -6,29 +6,29 @@
 * leaves it floating for <= 250 ps.
 .subckt div2 ck ck2 vdd vss
 * input inverter: the only gate on ck, 2 fins each keeps the VCO's load near 0.5 fF
-Ni1p ckn ck vdd vdd pmos_rvt l=20n nfin=2
-Ni1n ckn ck vss vss nmos_rvt l=20n nfin=2
+Ni1p ckn ck vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ni1n ckn ck vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * stage 1 (p-latch, transparent while ckn low): x = not qb
-N1p a qb vdd vdd pmos_rvt l=20n nfin=2
+N1p a qb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
 * series clock PMOS: 2 fins so x rises within a half period at ss
-N2p x ckn a vdd pmos_rvt l=20n nfin=2
+N2p x ckn a vdd pmos_rvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07
 * pull-down on the data: 1 fin, x is a light node
-N1n x qb vss vss nmos_rvt l=20n nfin=1
+N1n x qb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * stage 2 (precharge y while ckn low, evaluate y = not x when high)
-N3p y ckn vdd vdd pmos_rvt l=20n nfin=1
+N3p y ckn vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * evaluate stack: 2 fins each, y must fall early in the short high phase
-N2n y x b vss nmos_rvt l=20n nfin=2
-N3n b ckn vss vss nmos_rvt l=20n nfin=2
+N2n y x b vss nmos_rvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07
+N3n b ckn vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
 * stage 3 (qb = not y while ckn high, holds while low)
 * pull-up 2 fins: the rising qb edge sets the next half period's x
-N4p qb y vdd vdd pmos_rvt l=20n nfin=2
-N4n qb ckn c vss nmos_rvt l=20n nfin=2
-N5n c y vss vss nmos_rvt l=20n nfin=2
+N4p qb y vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+N4n qb ckn c vss nmos_rvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07
+N5n c y vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
 * output buffer: a 1-fin inverter keeps qb light, a 2-fin one drives fbdiv and 1 fF of wire
-Nb1p qo qb vdd vdd pmos_rvt l=20n nfin=1
-Nb1n qo qb vss vss nmos_rvt l=20n nfin=1
-Nb2p ck2 qo vdd vdd pmos_rvt l=20n nfin=2
-Nb2n ck2 qo vss vss nmos_rvt l=20n nfin=2
+Nb1p qo qb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nb1n qo qb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nb2p ck2 qo vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nb2n ck2 qo vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * local wiring
 Cw1 ckn vss {cwl*cfac}
 Cw2 a vss {cwl*cfac}

@@ -32,94 +32,94 @@
 
 .subckt dutydet clk_out chop clk ibias dec vdd vss
 * --- bias receiver
-Nib ibias ibias vdd vdd pmos_rvt l=20n nfin=2          $ diode load for the bias block's 5 uA sink
+Nib ibias ibias vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ diode load for the bias block's 5 uA sink
 * --- reference vdd/2 (ratio of equal resistors), bypassed
 Rra vdd vref {40k*rfac}                                $ 8.75 uA divider: recovers vref within a frame
 Rrb vref vss {40k*rfac}
 Cref vref vss {1p*cfac}                                $ 5x C1: a reset moves vref < 1/5 of n1's swing
 * --- integrator
 R1 clk_out na {50k*rfac}                               $ +-7 uA from a full-swing clk_out
-Nwn na intg n1 vss nmos_lvt l=20n nfin=2               $ window switch (TG), near vref: same R both ways
-Nwp na intb n1 vdd pmos_lvt l=20n nfin=2
-Ndn na intb vref vss nmos_lvt l=20n nfin=2             $ dump switch: holds na at vref outside the window
-Ndp na intg vref vdd pmos_lvt l=20n nfin=2
+Nwn na intg n1 vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ window switch (TG), near vref: same R both ways
+Nwp na intb n1 vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ndn na intb vref vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ dump switch: holds na at vref outside the window
+Ndp na intg vref vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 C1 n1 vss {200f*cfac}                                  $ tau1 = 10 ns: ~5 mV per % of duty in 13.3 ns
 R2 n1 n2 {10k*rfac}                                    $ ripple filter, 1 ns
 C2 n2 vss {100f*cfac}
 R2r vref r2 {10k*rfac}                                 $ same impedance on the reference input
 C2r r2 vss {100f*cfac}
-Nr1n n1 rst vref vss nmos_lvt l=20n nfin=4             $ reset TG: 4 fins, n1 settles in << 3.3 ns
-Nr1p n1 rstb vref vdd pmos_lvt l=20n nfin=4
-Nr2n n2 rst vref vss nmos_lvt l=20n nfin=2             $ reset TG for n2
-Nr2p n2 rstb vref vdd pmos_lvt l=20n nfin=2
+Nr1n n1 rst vref vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ reset TG: 4 fins, n1 settles in << 3.3 ns
+Nr1p n1 rstb vref vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nr2n n2 rst vref vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ reset TG for n2
+Nr2p n2 rstb vref vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * --- chop swap: chop = 0: cip = n2, cim = r2; chop = 1: cip = r2, cim = n2
-Nc1n n2 chopb cip vss nmos_lvt l=20n nfin=2            $ TGs at vdd/2: both halves conduct
-Nc1p n2 chop cip vdd pmos_lvt l=20n nfin=2
-Nc2n r2 chopb cim vss nmos_lvt l=20n nfin=2
-Nc2p r2 chop cim vdd pmos_lvt l=20n nfin=2
-Nc3n n2 chop cim vss nmos_lvt l=20n nfin=2
-Nc3p n2 chopb cim vdd pmos_lvt l=20n nfin=2
-Nc4n r2 chop cip vss nmos_lvt l=20n nfin=2
-Nc4p r2 chopb cip vdd pmos_lvt l=20n nfin=2
-Nci_p chopb chop vdd vdd pmos_rvt l=20n nfin=1         $ chop inverse, static
-Nci_n chopb chop vss vss nmos_rvt l=20n nfin=1
+Nc1n n2 chopb cip vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ TGs at vdd/2: both halves conduct
+Nc1p n2 chop cip vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nc2n r2 chopb cim vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nc2p r2 chop cim vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nc3n n2 chop cim vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nc3p n2 chopb cim vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nc4n r2 chop cip vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nc4p r2 chopb cip vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nci_p chopb chop vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chop inverse, static
+Nci_n chopb chop vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * --- latch comparator (StrongARM), evaluates while lat is high; oa falls when cip > cim
-Nk0 tn lat vss vss nmos_lvt l=20n nfin=4               $ tail switch
-Nk1 xa cip tn vss nmos_lvt l=20n nfin=16               $ input pair: 16 fins, sigma(Vos) ~ 5 mV = ~1 % duty
-Nk2 xb cim tn vss nmos_lvt l=20n nfin=16
-Nk3 oa ob xa vss nmos_lvt l=20n nfin=2                 $ cross-coupled pair
-Nk4 ob oa xb vss nmos_lvt l=20n nfin=2
-Nk5 oa ob vdd vdd pmos_lvt l=20n nfin=2
-Nk6 ob oa vdd vdd pmos_lvt l=20n nfin=2
-Nk7 oa lat vdd vdd pmos_lvt l=20n nfin=1               $ precharge while lat is low
-Nk8 ob lat vdd vdd pmos_lvt l=20n nfin=1
-Nk9 xa lat vdd vdd pmos_lvt l=20n nfin=1
-Nk10 xb lat vdd vdd pmos_lvt l=20n nfin=1
+Nk0 tn lat vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ tail switch
+Nk1 xa cip tn vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ input pair: 16 fins, sigma(Vos) ~ 5 mV = ~1 % duty
+Nk2 xb cim tn vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
+Nk3 oa ob xa vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ cross-coupled pair
+Nk4 ob oa xb vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nk5 oa ob vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nk6 ob oa vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nk7 oa lat vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ precharge while lat is low
+Nk8 ob lat vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nk9 xa lat vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nk10 xb lat vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * --- SR latch (NAND pair): q = 1 after oa falls (cip > cim), q = 0 after ob falls
-Nq1a q oa vdd vdd pmos_rvt l=20n nfin=1                $ minimum gates: loads oa/ob equally
-Nq1b q qb vdd vdd pmos_rvt l=20n nfin=1
-Nq1c q oa s1 vss nmos_rvt l=20n nfin=1
-Nq1d s1 qb vss vss nmos_rvt l=20n nfin=1
-Nq2a qb ob vdd vdd pmos_rvt l=20n nfin=1
-Nq2b qb q vdd vdd pmos_rvt l=20n nfin=1
-Nq2c qb ob s2 vss nmos_rvt l=20n nfin=1
-Nq2d s2 q vss vss nmos_rvt l=20n nfin=1
+Nq1a q oa vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ minimum gates: loads oa/ob equally
+Nq1b q qb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nq1c q oa s1 vss nmos_rvt l=20n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nq1d s1 qb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nq2a qb ob vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nq2b qb q vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nq2c qb ob s2 vss nmos_rvt l=20n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nq2d s2 q vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
 * --- output: m = chop ? q : qb, dec = not m
-Nm1n qb chopb m vss nmos_rvt l=20n nfin=1              $ TG mux, minimum
-Nm1p qb chop m vdd pmos_rvt l=20n nfin=1
-Nm2n q chop m vss nmos_rvt l=20n nfin=1
-Nm2p q chopb m vdd pmos_rvt l=20n nfin=1
-No_p dec m vdd vdd pmos_rvt l=20n nfin=2               $ drives the logic's input and the crossing wire
-No_n dec m vss vss nmos_rvt l=20n nfin=2
+Nm1n qb chopb m vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ TG mux, minimum
+Nm1p qb chop m vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nm2n q chop m vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nm2p q chopb m vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+No_p dec m vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ drives the logic's input and the crossing wire
+No_n dec m vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * --- frame counter: Johnson q0 -> q1 -> q2, d0 = not(q2 or (q1 and not q0)) (self-correcting)
 Xf0 d0 clk q0 q0n vdd vss dutydet_dff
 Xf1 q0 clk q1 q1n vdd vss dutydet_dff
 Xf2 q1 clk q2 q2n vdd vss dutydet_dff
-Na1 d0 q2 vss vss nmos_rvt l=20n nfin=1                $ AOI21, minimum (300 MHz)
-Na2 d0 q1 a1 vss nmos_rvt l=20n nfin=1
-Na3 a1 q0n vss vss nmos_rvt l=20n nfin=1
-Na4 a2 q2 vdd vdd pmos_rvt l=20n nfin=1
-Na5 d0 q1 a2 vdd pmos_rvt l=20n nfin=1
-Na6 d0 q0n a2 vdd pmos_rvt l=20n nfin=1
+Na1 d0 q2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ AOI21, minimum (300 MHz)
+Na2 d0 q1 a1 vss nmos_rvt l=20n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Na3 a1 q0n vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Na4 a2 q2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Na5 d0 q1 a2 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Na6 d0 q0n a2 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * rst = S0 = nor(q0, q2)
-Nr_a rst q0 vss vss nmos_rvt l=20n nfin=1              $ NOR2, drives the reset TGs' NMOS
-Nr_b rst q2 vss vss nmos_rvt l=20n nfin=1
-Nr_c rst q2 a3 vdd pmos_rvt l=20n nfin=2
-Nr_d a3 q0 vdd vdd pmos_rvt l=20n nfin=2
-Nrb_p rstb rst vdd vdd pmos_rvt l=20n nfin=1           $ reset inverse
-Nrb_n rstb rst vss vss nmos_rvt l=20n nfin=1
+Nr_a rst q0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NOR2, drives the reset TGs' NMOS
+Nr_b rst q2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nr_c rst q2 a3 vdd pmos_rvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07
+Nr_d a3 q0 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+Nrb_p rstb rst vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ reset inverse
+Nrb_n rstb rst vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * intg = S1..S4 = q0 or q1; intb = nor(q0, q1)
-Ni_a intb q0 vss vss nmos_rvt l=20n nfin=1             $ NOR2
-Ni_b intb q1 vss vss nmos_rvt l=20n nfin=1
-Ni_c intb q1 a4 vdd pmos_rvt l=20n nfin=2
-Ni_d a4 q0 vdd vdd pmos_rvt l=20n nfin=2
-Nig_p intg intb vdd vdd pmos_rvt l=20n nfin=1          $ window enable
-Nig_n intg intb vss vss nmos_rvt l=20n nfin=1
+Ni_a intb q0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NOR2
+Ni_b intb q1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ni_c intb q1 a4 vdd pmos_rvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07
+Ni_d a4 q0 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+Nig_p intg intb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ window enable
+Nig_n intg intb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * lat = S5 = q2 and not q1 = nor(q2n, q1)
-Nl_a lat q2n vss vss nmos_rvt l=20n nfin=2             $ NOR2, drives the comparator's tail and precharge
-Nl_b lat q1 vss vss nmos_rvt l=20n nfin=2
-Nl_c lat q1 a5 vdd pmos_rvt l=20n nfin=4
-Nl_d a5 q2n vdd vdd pmos_rvt l=20n nfin=4
+Nl_a lat q2n vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ NOR2, drives the comparator's tail and precharge
+Nl_b lat q1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nl_c lat q1 a5 vdd pmos_rvt l=20n nfin=4 asej=1.458e-15 adej=2.916e-15 psej=2.7e-08 pdej=1.62e-07
+Nl_d a5 q2n vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=1.458e-15 psej=1.62e-07 pdej=2.7e-08
 * internal wire loads
 Cw1 vref vss {cwl*cfac}
 Cw2 na vss {cwl*cfac}
@@ -160,28 +160,28 @@ Cw35 a5 vss {cwl*cfac}
 
 * Rising-edge static master-slave flip-flop with both outputs (q takes d at ck's rising edge).
 .subckt dutydet_dff d ck q qn vdd vss
-Nc1_p cb ck vdd vdd pmos_rvt l=20n nfin=1      $ local clock inverters, minimum (300 MHz)
-Nc1_n cb ck vss vss nmos_rvt l=20n nfin=1
-Nc2_p cc cb vdd vdd pmos_rvt l=20n nfin=1
-Nc2_n cc cb vss vss nmos_rvt l=20n nfin=1
-Nm1_n d cb m vss nmos_rvt l=20n nfin=1         $ master TG, open while ck is low
-Nm1_p d cc m vdd pmos_rvt l=20n nfin=1
-Nm2_p mb m vdd vdd pmos_rvt l=20n nfin=1       $ master latch
-Nm2_n mb m vss vss nmos_rvt l=20n nfin=1
-Nm3_p mf mb vdd vdd pmos_rvt l=20n nfin=1
-Nm3_n mf mb vss vss nmos_rvt l=20n nfin=1
-Nm4_n mf cc m vss nmos_rvt l=20n nfin=1        $ master feedback, closed while ck is high
-Nm4_p mf cb m vdd pmos_rvt l=20n nfin=1
-Ns1_n mb cc s vss nmos_rvt l=20n nfin=1        $ slave TG, open while ck is high
-Ns1_p mb cb s vdd pmos_rvt l=20n nfin=1
-Ns2_p q s vdd vdd pmos_rvt l=20n nfin=1        $ output inverter
-Ns2_n q s vss vss nmos_rvt l=20n nfin=1
-Ns3_p sf q vdd vdd pmos_rvt l=20n nfin=1       $ slave feedback
-Ns3_n sf q vss vss nmos_rvt l=20n nfin=1
-Ns4_n sf cb s vss nmos_rvt l=20n nfin=1        $ closed while ck is low
-Ns4_p sf cc s vdd pmos_rvt l=20n nfin=1
-Nn_p qn q vdd vdd pmos_rvt l=20n nfin=1        $ inverse output
-Nn_n qn q vss vss nmos_rvt l=20n nfin=1
+Nc1_p cb ck vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ local clock inverters, minimum (300 MHz)
+Nc1_n cb ck vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nc2_p cc cb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nc2_n cc cb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nm1_n d cb m vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ master TG, open while ck is low
+Nm1_p d cc m vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nm2_p mb m vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ master latch
+Nm2_n mb m vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nm3_p mf mb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nm3_n mf mb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nm4_n mf cc m vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ master feedback, closed while ck is high
+Nm4_p mf cb m vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ns1_n mb cc s vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ slave TG, open while ck is high
+Ns1_p mb cb s vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ns2_p q s vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ output inverter
+Ns2_n q s vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ns3_p sf q vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ slave feedback
+Ns3_n sf q vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ns4_n sf cb s vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ closed while ck is low
+Ns4_p sf cc s vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nn_p qn q vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ inverse output
+Nn_n qn q vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 Cw1 cb vss {cwl*cfac}
 Cw2 cc vss {cwl*cfac}
 Cw3 m vss {cwl*cfac}

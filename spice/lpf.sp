@@ -14,16 +14,16 @@ R1 vctrl nc1 {r*rfac}
 C1 nc1 vss {c1*cfac}
 C2 vctrl vss {c2*cfac}
 * preset complement: rvt nfin=2 inverter (drives two TG gates of ~0.1 pF total, settles in < 1 ns)
-Ni1 presetb preset vss vss nmos_rvt l=20n nfin=2
-Ni2 presetb preset vdd vdd pmos_rvt l=20n nfin=2
+Ni1 presetb preset vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ni2 presetb preset vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * vmid -> nc1: lvt TG, nfin=28 each, Ron about 0.25 kOhm at vmid = vdd/2 at the slow corner, so that
 * C1 settled to 1 mV within 47 ns at ss from a buffered vmid when it was 15 pF (benches/lpf_dev.sp);
 * at 30 pF the same switch takes about twice that (not rerun)
-Nc1n nc1 preset vmid vss nmos_lvt l=20n nfin=28
-Nc1p nc1 presetb vmid vdd pmos_lvt l=20n nfin=28
+Nc1n nc1 preset vmid vss nmos_lvt l=20n nfin=28 asej=2.041e-14 adej=2.041e-14 psej=8.1e-07 pdej=8.1e-07
+Nc1p nc1 presetb vmid vdd pmos_lvt l=20n nfin=28 asej=2.041e-14 adej=2.041e-14 psej=8.1e-07 pdej=8.1e-07
 * vmid -> vctrl: C2 is 20x smaller than C1, nfin=6 settles it as fast; vctrl also sees nc1 via R
-Nc2n vctrl preset vmid vss nmos_lvt l=20n nfin=6
-Nc2p vctrl presetb vmid vdd pmos_lvt l=20n nfin=6
+Nc2n vctrl preset vmid vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07
+Nc2p vctrl presetb vmid vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07
 Cw1 nc1 vss {cwl*cfac}
 Cw2 presetb vss {cwl*cfac}
 .ends lpf

@@ -32,135 +32,135 @@
 
 .subckt outbuf ckp ckn trim0 trim1 trim2 trim3 trim4 trim5 oe clk_out vdd vss
 * --- input stage: one fin each side so ckp/ckn see about 1 fin of gate each
-Nia_p ap ckp vdd vdd pmos_lvt l=20n nfin=1   $ minimum input load on the VCO
-Nia_n ap ckp vss vss nmos_lvt l=20n nfin=1   $ minimum input load on the VCO
-Nib_p an ckn vdd vdd pmos_lvt l=20n nfin=1   $ mirror of the ckp side
-Nib_n an ckn vss vss nmos_lvt l=20n nfin=1   $ mirror of the ckp side
+Nia_p ap ckp vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ minimum input load on the VCO
+Nia_n ap ckp vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ minimum input load on the VCO
+Nib_p an ckn vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ mirror of the ckp side
+Nib_n an ckn vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ mirror of the ckp side
 * weak cross-coupled pair: about half the input inverter, aligns ap/an without fighting the VCO
-Nxa_p an ap vdd vdd pmos_rvt l=20n nfin=1    $ weak (rvt) so the input inverters win
-Nxa_n an ap vss vss nmos_rvt l=20n nfin=1    $ weak (rvt) so the input inverters win
-Nxb_p ap an vdd vdd pmos_rvt l=20n nfin=1    $ weak (rvt) so the input inverters win
-Nxb_n ap an vss vss nmos_rvt l=20n nfin=1    $ weak (rvt) so the input inverters win
+Nxa_p an ap vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak (rvt) so the input inverters win
+Nxa_n an ap vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak (rvt) so the input inverters win
+Nxb_p ap an vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak (rvt) so the input inverters win
+Nxb_n ap an vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak (rvt) so the input inverters win
 * second stage: ap -> b -> c (buffers up to the skewed pair's gate load); an drives a matched dummy
-Nb_p b ap vdd vdd pmos_lvt l=20n nfin=3      $ fan-out ~3 from the 1-fin input inverter
-Nb_n b ap vss vss nmos_lvt l=20n nfin=3
-Nbd_p bd an vdd vdd pmos_lvt l=20n nfin=3    $ dummy: same load on an as on ap
-Nbd_n bd an vss vss nmos_lvt l=20n nfin=3
+Nb_p b ap vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ fan-out ~3 from the 1-fin input inverter
+Nb_n b ap vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Nbd_p bd an vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08   $ dummy: same load on an as on ap
+Nbd_n bd an vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08
 Cbd bd vss {3f*cfac}                         $ dummy load, about c's gate load seen by b
-Nc_p c b vdd vdd pmos_lvt l=20n nfin=8       $ drives both skewed inverters
-Nc_n c b vss vss nmos_lvt l=20n nfin=8
+Nc_p c b vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ drives both skewed inverters
+Nc_n c b vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
 * --- skewed pair: pH early rise / late fall (duty up), pL late rise / early fall (duty down)
-NsH_p pH c vdd vdd pmos_lvt l=20n nfin=6     $ strong pull-up: 6 against 3 sets the upper end (about +7.5 % at tt)
-NsH_n pH c vss vss nmos_lvt l=20n nfin=3     $ weak pull-down
-NsL_p pL c vdd vdd pmos_lvt l=20n nfin=3     $ weak pull-up
-NsL_n pL c vss vss nmos_lvt l=20n nfin=8     $ strong pull-down: 8 against 3 sets the lower end; the asymmetry against pH centres code 32
+NsH_p pH c vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07   $ strong pull-up: 6 against 3 sets the upper end (about +7.5 % at tt)
+NsH_n pH c vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ weak pull-down
+NsL_p pL c vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ weak pull-up
+NsL_n pL c vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ strong pull-down: 8 against 3 sets the lower end; the asymmetry against pH centres code 32
 * --- trim interpolator: x = inverse of a k/63 : (63-k)/63 mix of pH and pL (k = trim code).
 * 63 identical tristate units (binary groups by m), all driving x at all codes, so x's edge shape
 * stays the same and the duty moves linearly with the share of units fed by pH.
 * leg 0: 1 unit(s); the pH half is on when trim0 = 1, the pL half when trim0 = 0
-Nh0dp x0hp pH vdd vdd pmos_rvt l=20n nfin=1 m=1     $ unit = 1 fin: the smallest step
-Nh0ep x tb0 x0hp vdd pmos_rvt l=20n nfin=1 m=1
-Nh0en x tt0 x0hn vss nmos_rvt l=20n nfin=1 m=1
-Nh0dn x0hn pH vss vss nmos_rvt l=20n nfin=1 m=1
-Nl0dp x0lp pL vdd vdd pmos_rvt l=20n nfin=1 m=1
-Nl0ep x tt0 x0lp vdd pmos_rvt l=20n nfin=1 m=1
-Nl0en x tb0 x0ln vss nmos_rvt l=20n nfin=1 m=1
-Nl0dn x0ln pL vss vss nmos_rvt l=20n nfin=1 m=1
-Nt0p ta0 trim0 vdd vdd pmos_rvt l=20n nfin=1             $ the port sees one fin
-Nt0n ta0 trim0 vss vss nmos_rvt l=20n nfin=1
-Nv0p tt0 ta0 vdd vdd pmos_rvt l=20n nfin=1             $ enable (true), one fin per 2 units: holds the gates against x's kick
-Nv0n tt0 ta0 vss vss nmos_rvt l=20n nfin=1
-Nu0p tb0 tt0 vdd vdd pmos_rvt l=20n nfin=1             $ enable (inverse), same sizing
-Nu0n tb0 tt0 vss vss nmos_rvt l=20n nfin=1
+Nh0dp x0hp pH vdd vdd pmos_rvt l=20n nfin=1 m=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08   $ unit = 1 fin: the smallest step
+Nh0ep x tb0 x0hp vdd pmos_rvt l=20n nfin=1 m=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nh0en x tt0 x0hn vss nmos_rvt l=20n nfin=1 m=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nh0dn x0hn pH vss vss nmos_rvt l=20n nfin=1 m=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nl0dp x0lp pL vdd vdd pmos_rvt l=20n nfin=1 m=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nl0ep x tt0 x0lp vdd pmos_rvt l=20n nfin=1 m=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nl0en x tb0 x0ln vss nmos_rvt l=20n nfin=1 m=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nl0dn x0ln pL vss vss nmos_rvt l=20n nfin=1 m=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nt0p ta0 trim0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ the port sees one fin
+Nt0n ta0 trim0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nv0p tt0 ta0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ enable (true), one fin per 2 units: holds the gates against x's kick
+Nv0n tt0 ta0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nu0p tb0 tt0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ enable (inverse), same sizing
+Nu0n tb0 tt0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * leg 1: 2 unit(s); the pH half is on when trim1 = 1, the pL half when trim1 = 0
-Nh1dp x1hp pH vdd vdd pmos_rvt l=20n nfin=1 m=2     $ unit = 1 fin: the smallest step
-Nh1ep x tb1 x1hp vdd pmos_rvt l=20n nfin=1 m=2
-Nh1en x tt1 x1hn vss nmos_rvt l=20n nfin=1 m=2
-Nh1dn x1hn pH vss vss nmos_rvt l=20n nfin=1 m=2
-Nl1dp x1lp pL vdd vdd pmos_rvt l=20n nfin=1 m=2
-Nl1ep x tt1 x1lp vdd pmos_rvt l=20n nfin=1 m=2
-Nl1en x tb1 x1ln vss nmos_rvt l=20n nfin=1 m=2
-Nl1dn x1ln pL vss vss nmos_rvt l=20n nfin=1 m=2
-Nt1p ta1 trim1 vdd vdd pmos_rvt l=20n nfin=1             $ the port sees one fin
-Nt1n ta1 trim1 vss vss nmos_rvt l=20n nfin=1
-Nv1p tt1 ta1 vdd vdd pmos_rvt l=20n nfin=1             $ enable (true), one fin per 2 units: holds the gates against x's kick
-Nv1n tt1 ta1 vss vss nmos_rvt l=20n nfin=1
-Nu1p tb1 tt1 vdd vdd pmos_rvt l=20n nfin=1             $ enable (inverse), same sizing
-Nu1n tb1 tt1 vss vss nmos_rvt l=20n nfin=1
+Nh1dp x1hp pH vdd vdd pmos_rvt l=20n nfin=1 m=2 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08   $ unit = 1 fin: the smallest step
+Nh1ep x tb1 x1hp vdd pmos_rvt l=20n nfin=1 m=2 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nh1en x tt1 x1hn vss nmos_rvt l=20n nfin=1 m=2 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nh1dn x1hn pH vss vss nmos_rvt l=20n nfin=1 m=2 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nl1dp x1lp pL vdd vdd pmos_rvt l=20n nfin=1 m=2 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nl1ep x tt1 x1lp vdd pmos_rvt l=20n nfin=1 m=2 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nl1en x tb1 x1ln vss nmos_rvt l=20n nfin=1 m=2 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nl1dn x1ln pL vss vss nmos_rvt l=20n nfin=1 m=2 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nt1p ta1 trim1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ the port sees one fin
+Nt1n ta1 trim1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nv1p tt1 ta1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ enable (true), one fin per 2 units: holds the gates against x's kick
+Nv1n tt1 ta1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nu1p tb1 tt1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ enable (inverse), same sizing
+Nu1n tb1 tt1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * leg 2: 4 unit(s); the pH half is on when trim2 = 1, the pL half when trim2 = 0
-Nh2dp x2hp pH vdd vdd pmos_rvt l=20n nfin=1 m=4     $ unit = 1 fin: the smallest step
-Nh2ep x tb2 x2hp vdd pmos_rvt l=20n nfin=1 m=4
-Nh2en x tt2 x2hn vss nmos_rvt l=20n nfin=1 m=4
-Nh2dn x2hn pH vss vss nmos_rvt l=20n nfin=1 m=4
-Nl2dp x2lp pL vdd vdd pmos_rvt l=20n nfin=1 m=4
-Nl2ep x tt2 x2lp vdd pmos_rvt l=20n nfin=1 m=4
-Nl2en x tb2 x2ln vss nmos_rvt l=20n nfin=1 m=4
-Nl2dn x2ln pL vss vss nmos_rvt l=20n nfin=1 m=4
-Nt2p ta2 trim2 vdd vdd pmos_rvt l=20n nfin=1             $ the port sees one fin
-Nt2n ta2 trim2 vss vss nmos_rvt l=20n nfin=1
-Nv2p tt2 ta2 vdd vdd pmos_rvt l=20n nfin=2             $ enable (true), one fin per 2 units: holds the gates against x's kick
-Nv2n tt2 ta2 vss vss nmos_rvt l=20n nfin=2
-Nu2p tb2 tt2 vdd vdd pmos_rvt l=20n nfin=2             $ enable (inverse), same sizing
-Nu2n tb2 tt2 vss vss nmos_rvt l=20n nfin=2
+Nh2dp x2hp pH vdd vdd pmos_rvt l=20n nfin=1 m=4 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08   $ unit = 1 fin: the smallest step
+Nh2ep x tb2 x2hp vdd pmos_rvt l=20n nfin=1 m=4 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nh2en x tt2 x2hn vss nmos_rvt l=20n nfin=1 m=4 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nh2dn x2hn pH vss vss nmos_rvt l=20n nfin=1 m=4 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nl2dp x2lp pL vdd vdd pmos_rvt l=20n nfin=1 m=4 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nl2ep x tt2 x2lp vdd pmos_rvt l=20n nfin=1 m=4 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nl2en x tb2 x2ln vss nmos_rvt l=20n nfin=1 m=4 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nl2dn x2ln pL vss vss nmos_rvt l=20n nfin=1 m=4 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nt2p ta2 trim2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ the port sees one fin
+Nt2n ta2 trim2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nv2p tt2 ta2 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ enable (true), one fin per 2 units: holds the gates against x's kick
+Nv2n tt2 ta2 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nu2p tb2 tt2 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ enable (inverse), same sizing
+Nu2n tb2 tt2 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * leg 3: 8 unit(s); the pH half is on when trim3 = 1, the pL half when trim3 = 0
-Nh3dp x3hp pH vdd vdd pmos_rvt l=20n nfin=1 m=8     $ unit = 1 fin: the smallest step
-Nh3ep x tb3 x3hp vdd pmos_rvt l=20n nfin=1 m=8
-Nh3en x tt3 x3hn vss nmos_rvt l=20n nfin=1 m=8
-Nh3dn x3hn pH vss vss nmos_rvt l=20n nfin=1 m=8
-Nl3dp x3lp pL vdd vdd pmos_rvt l=20n nfin=1 m=8
-Nl3ep x tt3 x3lp vdd pmos_rvt l=20n nfin=1 m=8
-Nl3en x tb3 x3ln vss nmos_rvt l=20n nfin=1 m=8
-Nl3dn x3ln pL vss vss nmos_rvt l=20n nfin=1 m=8
-Nt3p ta3 trim3 vdd vdd pmos_rvt l=20n nfin=1             $ the port sees one fin
-Nt3n ta3 trim3 vss vss nmos_rvt l=20n nfin=1
-Nv3p tt3 ta3 vdd vdd pmos_rvt l=20n nfin=4             $ enable (true), one fin per 2 units: holds the gates against x's kick
-Nv3n tt3 ta3 vss vss nmos_rvt l=20n nfin=4
-Nu3p tb3 tt3 vdd vdd pmos_rvt l=20n nfin=4             $ enable (inverse), same sizing
-Nu3n tb3 tt3 vss vss nmos_rvt l=20n nfin=4
+Nh3dp x3hp pH vdd vdd pmos_rvt l=20n nfin=1 m=8 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08   $ unit = 1 fin: the smallest step
+Nh3ep x tb3 x3hp vdd pmos_rvt l=20n nfin=1 m=8 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nh3en x tt3 x3hn vss nmos_rvt l=20n nfin=1 m=8 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nh3dn x3hn pH vss vss nmos_rvt l=20n nfin=1 m=8 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nl3dp x3lp pL vdd vdd pmos_rvt l=20n nfin=1 m=8 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nl3ep x tt3 x3lp vdd pmos_rvt l=20n nfin=1 m=8 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nl3en x tb3 x3ln vss nmos_rvt l=20n nfin=1 m=8 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nl3dn x3ln pL vss vss nmos_rvt l=20n nfin=1 m=8 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nt3p ta3 trim3 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ the port sees one fin
+Nt3n ta3 trim3 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nv3p tt3 ta3 vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ enable (true), one fin per 2 units: holds the gates against x's kick
+Nv3n tt3 ta3 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nu3p tb3 tt3 vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ enable (inverse), same sizing
+Nu3n tb3 tt3 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 * leg 4: 16 unit(s); the pH half is on when trim4 = 1, the pL half when trim4 = 0
-Nh4dp x4hp pH vdd vdd pmos_rvt l=20n nfin=1 m=16     $ unit = 1 fin: the smallest step
-Nh4ep x tb4 x4hp vdd pmos_rvt l=20n nfin=1 m=16
-Nh4en x tt4 x4hn vss nmos_rvt l=20n nfin=1 m=16
-Nh4dn x4hn pH vss vss nmos_rvt l=20n nfin=1 m=16
-Nl4dp x4lp pL vdd vdd pmos_rvt l=20n nfin=1 m=16
-Nl4ep x tt4 x4lp vdd pmos_rvt l=20n nfin=1 m=16
-Nl4en x tb4 x4ln vss nmos_rvt l=20n nfin=1 m=16
-Nl4dn x4ln pL vss vss nmos_rvt l=20n nfin=1 m=16
-Nt4p ta4 trim4 vdd vdd pmos_rvt l=20n nfin=1             $ the port sees one fin
-Nt4n ta4 trim4 vss vss nmos_rvt l=20n nfin=1
-Nv4p tt4 ta4 vdd vdd pmos_rvt l=20n nfin=8             $ enable (true), one fin per 2 units: holds the gates against x's kick
-Nv4n tt4 ta4 vss vss nmos_rvt l=20n nfin=8
-Nu4p tb4 tt4 vdd vdd pmos_rvt l=20n nfin=8             $ enable (inverse), same sizing
-Nu4n tb4 tt4 vss vss nmos_rvt l=20n nfin=8
+Nh4dp x4hp pH vdd vdd pmos_rvt l=20n nfin=1 m=16 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08   $ unit = 1 fin: the smallest step
+Nh4ep x tb4 x4hp vdd pmos_rvt l=20n nfin=1 m=16 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nh4en x tt4 x4hn vss nmos_rvt l=20n nfin=1 m=16 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nh4dn x4hn pH vss vss nmos_rvt l=20n nfin=1 m=16 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nl4dp x4lp pL vdd vdd pmos_rvt l=20n nfin=1 m=16 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nl4ep x tt4 x4lp vdd pmos_rvt l=20n nfin=1 m=16 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nl4en x tb4 x4ln vss nmos_rvt l=20n nfin=1 m=16 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nl4dn x4ln pL vss vss nmos_rvt l=20n nfin=1 m=16 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nt4p ta4 trim4 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ the port sees one fin
+Nt4n ta4 trim4 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nv4p tt4 ta4 vdd vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ enable (true), one fin per 2 units: holds the gates against x's kick
+Nv4n tt4 ta4 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nu4p tb4 tt4 vdd vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ enable (inverse), same sizing
+Nu4n tb4 tt4 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
 * leg 5: 32 unit(s); the pH half is on when trim5 = 1, the pL half when trim5 = 0
-Nh5dp x5hp pH vdd vdd pmos_rvt l=20n nfin=1 m=32     $ unit = 1 fin: the smallest step
-Nh5ep x tb5 x5hp vdd pmos_rvt l=20n nfin=1 m=32
-Nh5en x tt5 x5hn vss nmos_rvt l=20n nfin=1 m=32
-Nh5dn x5hn pH vss vss nmos_rvt l=20n nfin=1 m=32
-Nl5dp x5lp pL vdd vdd pmos_rvt l=20n nfin=1 m=32
-Nl5ep x tt5 x5lp vdd pmos_rvt l=20n nfin=1 m=32
-Nl5en x tb5 x5ln vss nmos_rvt l=20n nfin=1 m=32
-Nl5dn x5ln pL vss vss nmos_rvt l=20n nfin=1 m=32
-Nt5p ta5 trim5 vdd vdd pmos_rvt l=20n nfin=1             $ the port sees one fin
-Nt5n ta5 trim5 vss vss nmos_rvt l=20n nfin=1
-Nv5p tt5 ta5 vdd vdd pmos_rvt l=20n nfin=16             $ enable (true), one fin per 2 units: holds the gates against x's kick
-Nv5n tt5 ta5 vss vss nmos_rvt l=20n nfin=16
-Nu5p tb5 tt5 vdd vdd pmos_rvt l=20n nfin=16             $ enable (inverse), same sizing
-Nu5n tb5 tt5 vss vss nmos_rvt l=20n nfin=16
+Nh5dp x5hp pH vdd vdd pmos_rvt l=20n nfin=1 m=32 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08   $ unit = 1 fin: the smallest step
+Nh5ep x tb5 x5hp vdd pmos_rvt l=20n nfin=1 m=32 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nh5en x tt5 x5hn vss nmos_rvt l=20n nfin=1 m=32 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nh5dn x5hn pH vss vss nmos_rvt l=20n nfin=1 m=32 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nl5dp x5lp pL vdd vdd pmos_rvt l=20n nfin=1 m=32 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nl5ep x tt5 x5lp vdd pmos_rvt l=20n nfin=1 m=32 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nl5en x tb5 x5ln vss nmos_rvt l=20n nfin=1 m=32 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nl5dn x5ln pL vss vss nmos_rvt l=20n nfin=1 m=32 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nt5p ta5 trim5 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ the port sees one fin
+Nt5n ta5 trim5 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nv5p tt5 ta5 vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ enable (true), one fin per 2 units: holds the gates against x's kick
+Nv5n tt5 ta5 vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
+Nu5p tb5 tt5 vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ enable (inverse), same sizing
+Nu5n tb5 tt5 vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
 Cxx x vss {40f*cfac}                         $ slows x so the pH and pL edges blend (interpolation linearity)
 * --- x -> y, the internal clock
-Ny_p y x vdd vdd pmos_lvt l=20n nfin=4       $ restores x's blended edges; drives NAND + flip-flop clocks
-Ny_n y x vss vss nmos_lvt l=20n nfin=4
+Ny_p y x vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ restores x's blended edges; drives NAND + flip-flop clocks
+Ny_n y x vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 * --- oe resynchronisation on y's falling edge (two flip-flops against metastability)
 Xf1 oe y s1 vdd vss outbuf_dffn
 Xf2 s1 y en vdd vss outbuf_dffn
 * --- gate and driver: z = NAND(y, en), clk_out = NOT z
-Ng_pa z y vdd vdd pmos_lvt l=20n nfin=6      $ NAND sized to drive the 40-fin driver (fan-out ~3)
-Ng_pb z en vdd vdd pmos_lvt l=20n nfin=6
-Ng_na z y g1 vss nmos_lvt l=20n nfin=8       $ series pair, twice the pull-up for a balanced fall
-Ng_nb g1 en vss vss nmos_lvt l=20n nfin=8
-Ndr_p clk_out z vdd vdd pmos_lvt l=20n nfin=22 $ 21 fF at 4.8 GHz: 8 fins gave 40 ps 20-80 % edges
-Ndr_n clk_out z vss vss nmos_lvt l=20n nfin=18 $ NMOS a little stronger per fin: 18 against 22
+Ng_pa z y vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07   $ NAND sized to drive the 40-fin driver (fan-out ~3)
+Ng_pb z en vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07
+Ng_na z y g1 vss nmos_lvt l=20n nfin=8 asej=2.916e-15 adej=5.832e-15 psej=2.7e-08 pdej=2.7e-07   $ series pair, twice the pull-up for a balanced fall
+Ng_nb g1 en vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-08
+Ndr_p clk_out z vdd vdd pmos_lvt l=20n nfin=22 asej=1.604e-14 adej=1.604e-14 psej=6.48e-07 pdej=6.48e-07   $ 21 fF at 4.8 GHz: 8 fins gave 40 ps 20-80 % edges
+Ndr_n clk_out z vss vss nmos_lvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=5.4e-07 pdej=5.4e-07   $ NMOS a little stronger per fin: 18 against 22
 * internal wire loads
 Cw1 ap vss {cwl*cfac}
 Cw2 an vss {cwl*cfac}
@@ -222,28 +222,28 @@ Cwu5 tt5 vss {cwl*cfac}
 * Falling-edge static master-slave flip-flop: q takes d at ck's falling edge.
 * Master transparent while ck is high, slave while ck is low; both latches hold by clocked feedback.
 .subckt outbuf_dffn d ck q vdd vss
-Nc1_p cb ck vdd vdd pmos_rvt l=20n nfin=1     $ local clock inverter, 1 fin: light load on y
-Nc1_n cb ck vss vss nmos_rvt l=20n nfin=1
-Nc2_p cc cb vdd vdd pmos_rvt l=20n nfin=1     $ second inverter: cc is ck delayed, pairs with cb
-Nc2_n cc cb vss vss nmos_rvt l=20n nfin=1
+Nc1_p cb ck vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ local clock inverter, 1 fin: light load on y
+Nc1_n cb ck vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nc2_p cc cb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ second inverter: cc is ck delayed, pairs with cb
+Nc2_n cc cb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * master: d -> m while cc high
-Nm1_n d cc m vss nmos_rvt l=20n nfin=1        $ transmission gate, minimum
-Nm1_p d cb m vdd pmos_rvt l=20n nfin=1
-Nm2_p mb m vdd vdd pmos_rvt l=20n nfin=1      $ latch inverter, minimum
-Nm2_n mb m vss vss nmos_rvt l=20n nfin=1
-Nm3_p mf mb vdd vdd pmos_rvt l=20n nfin=1     $ feedback inverter, minimum
-Nm3_n mf mb vss vss nmos_rvt l=20n nfin=1
-Nm4_n mf cb m vss nmos_rvt l=20n nfin=1       $ feedback gate, closed while cc low
-Nm4_p mf cc m vdd pmos_rvt l=20n nfin=1
+Nm1_n d cc m vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ transmission gate, minimum
+Nm1_p d cb m vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nm2_p mb m vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ latch inverter, minimum
+Nm2_n mb m vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nm3_p mf mb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ feedback inverter, minimum
+Nm3_n mf mb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nm4_n mf cb m vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ feedback gate, closed while cc low
+Nm4_p mf cc m vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 * slave: mb -> s while cc low
-Ns1_n mb cb s vss nmos_rvt l=20n nfin=1       $ transmission gate, minimum
-Ns1_p mb cc s vdd pmos_rvt l=20n nfin=1
-Ns2_p q s vdd vdd pmos_rvt l=20n nfin=2       $ output inverter drives the next stage
-Ns2_n q s vss vss nmos_rvt l=20n nfin=2
-Ns3_p sf q vdd vdd pmos_rvt l=20n nfin=1      $ feedback inverter, minimum
-Ns3_n sf q vss vss nmos_rvt l=20n nfin=1
-Ns4_n sf cc s vss nmos_rvt l=20n nfin=1       $ feedback gate, closed while cc high
-Ns4_p sf cb s vdd pmos_rvt l=20n nfin=1
+Ns1_n mb cb s vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ transmission gate, minimum
+Ns1_p mb cc s vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ns2_p q s vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ output inverter drives the next stage
+Ns2_n q s vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ns3_p sf q vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ feedback inverter, minimum
+Ns3_n sf q vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ns4_n sf cc s vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ feedback gate, closed while cc high
+Ns4_p sf cb s vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 Cw1 cb vss {cwl*cfac}
 Cw2 cc vss {cwl*cfac}
 Cw3 m vss {cwl*cfac}

@@ -34,85 +34,85 @@
 
 .subckt pfd_half ck oth en killi killo rstn ui o ob vdd vss
 * input: NAND with en, then an inverter: one light gate on the clock line, edge squared
-Np0 c0b ck vdd vdd pmos_lvt l=20n nfin=2   $ input NAND with en: light load on the clock net
-Np0e c0b en vdd vdd pmos_lvt l=20n nfin=1  $ en low: c0b high, no windows, nodes stay precharged
-Nn0 c0b ck n0s vss nmos_lvt l=20n nfin=3   $ NAND stack, sized for a rise like the fall
-Nn0e n0s en vss vss nmos_lvt l=20n nfin=3  $ NAND stack
-Np1 c1 c0b vdd vdd pmos_lvt l=20n nfin=3   $ drives the chain, two precharge gates and the eval stacks
-Nn1 c1 c0b vss vss nmos_lvt l=20n nfin=3   $ as above
+Np0 c0b ck vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ input NAND with en: light load on the clock net
+Np0e c0b en vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ en low: c0b high, no windows, nodes stay precharged
+Nn0 c0b ck n0s vss nmos_lvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07   $ NAND stack, sized for a rise like the fall
+Nn0e n0s en vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08   $ NAND stack
+Np1 c1 c0b vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ drives the chain, two precharge gates and the eval stacks
+Nn1 c1 c0b vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ as above
 * delay chain: one stage sets the time unit of sampling and windows (tracks the set time over corners)
-Np2 c2b c1 vdd vdd pmos_lvt l=20n nfin=1   $ chain stage, minimum: only the next stage loads it
-Nn2 c2b c1 vss vss nmos_lvt l=20n nfin=1   $ chain stage
-Np3 c3 c2b vdd vdd pmos_lvt l=20n nfin=1   $ chain stage
-Nn3 c3 c2b vss vss nmos_lvt l=20n nfin=1   $ chain stage
-Np4 c4b c3 vdd vdd pmos_lvt l=20n nfin=2   $ ends the sampling window; also drives the eval gate
-Nn4 c4b c3 vss vss nmos_lvt l=20n nfin=2   $ as above
-Np5 c5 c4b vdd vdd pmos_lvt l=20n nfin=1   $ chain stage
-Nn5 c5 c4b vss vss nmos_lvt l=20n nfin=1   $ chain stage
-Np6 c6b c5 vdd vdd pmos_lvt l=20n nfin=1   $ opens the set window
-Nn6 c6b c5 vss vss nmos_lvt l=20n nfin=1   $ chain stage
-Np7 c7 c6b vdd vdd pmos_lvt l=20n nfin=1   $ opens the kill window, a stage after the set window:
+Np2 c2b c1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage, minimum: only the next stage loads it
+Nn2 c2b c1 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
+Np3 c3 c2b vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
+Nn3 c3 c2b vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
+Np4 c4b c3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ ends the sampling window; also drives the eval gate
+Nn4 c4b c3 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ as above
+Np5 c5 c4b vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
+Nn5 c5 c4b vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
+Np6 c6b c5 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ opens the set window
+Nn6 c6b c5 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
+Np7 c7 c6b vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ opens the kill window, a stage after the set window:
 *                                          the kill's path is a gate shorter, so the leader's width stays ~phi
-Nn7 c7 c6b vss vss nmos_lvt l=20n nfin=1   $ chain stage
-Np8 c8b c7 vdd vdd pmos_lvt l=20n nfin=1   $ chain stage
-Nn8 c8b c7 vss vss nmos_lvt l=20n nfin=1   $ chain stage
-Np9 c9 c8b vdd vdd pmos_lvt l=20n nfin=1   $ closes the set window (3 stages wide)
-Nn9 c9 c8b vss vss nmos_lvt l=20n nfin=1   $ chain stage
-Np10 c10b c9 vdd vdd pmos_lvt l=20n nfin=1 $ closes the kill window (3 stages wide)
-Nn10 c10b c9 vss vss nmos_lvt l=20n nfin=1 $ chain stage
+Nn7 c7 c6b vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
+Np8 c8b c7 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
+Nn8 c8b c7 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
+Np9 c9 c8b vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ closes the set window (3 stages wide)
+Nn9 c9 c8b vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
+Np10 c10b c9 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ closes the kill window (3 stages wide)
+Nn10 c10b c9 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
 * decision node xd: precharged while c1 is low, evaluated only while c1 high and c4b still high
-Nxp xd c1 vdd vdd pmos_lvt l=20n nfin=2    $ precharge, restores xd well inside the clock's low half
-Nxe1 xd oth xe1 vss nmos_lvt l=20n nfin=3  $ other output high -> this edge is the lagging one (top: no charge sharing)
-Nxe2 xe1 c1 xe2 vss nmos_lvt l=20n nfin=3  $ eval stack of three: sized to discharge xd in ~2 stages
-Nxe3 xe2 c4b vss vss nmos_lvt l=20n nfin=3 $ closes the sampling window
-Nxip xdb xd vdd vdd pmos_lvt l=20n nfin=1  $ xd's inverter, drives the kill NAND and the keeper
-Nxin xdb xd vss vss nmos_lvt l=20n nfin=1  $ as above
-Nxkp xd xdb vdd vdd pmos_rvt l=40n nfin=1  $ weak keeper (long): holds xd frozen, loses to eval/precharge
-Nxkn xd xdb vss vss nmos_rvt l=40n nfin=1  $ weak keeper (long), low side
+Nxp xd c1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ precharge, restores xd well inside the clock's low half
+Nxe1 xd oth xe1 vss nmos_lvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07   $ other output high -> this edge is the lagging one (top: no charge sharing)
+Nxe2 xe1 c1 xe2 vss nmos_lvt l=20n nfin=3 asej=1.093e-15 adej=1.093e-15 psej=2.7e-08 pdej=2.7e-08   $ eval stack of three: sized to discharge xd in ~2 stages
+Nxe3 xe2 c4b vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08   $ closes the sampling window
+Nxip xdb xd vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ xd's inverter, drives the kill NAND and the keeper
+Nxin xdb xd vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ as above
+Nxkp xd xdb vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak keeper (long): holds xd frozen, loses to eval/precharge
+Nxkn xd xdb vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak keeper (long), low side
 * one-shot set enable xs: discharged once this output is high after its own set window opened
 * (an output still high from the last cycle, being cleared by the other edge, does not count)
-Nsp xs c1 vdd vdd pmos_lvt l=20n nfin=1    $ precharge while the clock is low
-Nse1 xs c7 se1 vss nmos_lvt l=20n nfin=2   $ discharge once the set window is open (c7) ...
-Nse2 se1 ui vss vss nmos_lvt l=20n nfin=2  $ ... and the output has been set
-Nsip xsb xs vdd vdd pmos_lvt l=20n nfin=1  $ keeper's inverter
-Nsin xsb xs vss vss nmos_lvt l=20n nfin=1  $ keeper's inverter
-Nskp xs xsb vdd vdd pmos_rvt l=40n nfin=1  $ weak keeper (long)
-Nskn xs xsb vss vss nmos_rvt l=40n nfin=1  $ weak keeper (long)
+Nsp xs c1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ precharge while the clock is low
+Nse1 xs c7 se1 vss nmos_lvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07   $ discharge once the set window is open (c7) ...
+Nse2 se1 ui vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08   $ ... and the output has been set
+Nsip xsb xs vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ keeper's inverter
+Nsin xsb xs vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ keeper's inverter
+Nskp xs xsb vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak keeper (long)
+Nskn xs xsb vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak keeper (long)
 * set window: rh = c5 high and c9 low = NOR2(c6b, c9)
-Nrp1 rh1 c6b vdd vdd pmos_lvt l=20n nfin=3  $ NOR2 pull-up stack, widened for a sharp window edge
-Nrp2 rh c9 rh1 vdd pmos_lvt l=20n nfin=3    $ NOR2 stack
-Nrn1 rh c6b vss vss nmos_lvt l=20n nfin=1   $ NOR2 pull-down (before the window)
-Nrn2 rh c9 vss vss nmos_lvt l=20n nfin=1    $ NOR2 pull-down (closes the window)
+Nrp1 rh1 c6b vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08   $ NOR2 pull-up stack, widened for a sharp window edge
+Nrp2 rh c9 rh1 vdd pmos_lvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07   $ NOR2 stack
+Nrn1 rh c6b vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NOR2 pull-down (before the window)
+Nrn2 rh c9 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NOR2 pull-down (closes the window)
 * set stack on ub: window, decision, one-shot
-Nst1 ub rh st1 vss nmos_lvt l=20n nfin=4   $ set stack of three, 4 fins: beats the keeper in ~1 stage
-Nst2 st1 xd st2 vss nmos_lvt l=20n nfin=4  $ as above
-Nst3 st2 xs vss vss nmos_lvt l=20n nfin=4  $ as above
+Nst1 ub rh st1 vss nmos_lvt l=20n nfin=4 asej=1.458e-15 adej=2.916e-15 psej=2.7e-08 pdej=1.62e-07   $ set stack of three, 4 fins: beats the keeper in ~1 stage
+Nst2 st1 xd st2 vss nmos_lvt l=20n nfin=4 asej=1.458e-15 adej=1.458e-15 psej=2.7e-08 pdej=2.7e-08   $ as above
+Nst3 st2 xs vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=1.458e-15 psej=1.62e-07 pdej=2.7e-08   $ as above
 * kill window: killo low while c7 high, c10b high and xd has fallen (xdb high)
-Nkp1 killo c7 vdd vdd pmos_lvt l=20n nfin=1   $ NAND3 pull-up
-Nkp2 killo c10b vdd vdd pmos_lvt l=20n nfin=1  $ NAND3 pull-up
-Nkp3 killo xdb vdd vdd pmos_lvt l=20n nfin=1  $ NAND3 pull-up
-Nkn1 killo xdb kn1 vss nmos_lvt l=20n nfin=4  $ NAND3 stack, drives the other half's kill gate (xdb on top: no charge sharing)
-Nkn2 kn1 c7 kn2 vss nmos_lvt l=20n nfin=4     $ NAND3 stack
-Nkn3 kn2 c10b vss vss nmos_lvt l=20n nfin=4    $ NAND3 stack
+Nkp1 killo c7 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NAND3 pull-up
+Nkp2 killo c10b vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NAND3 pull-up
+Nkp3 killo xdb vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NAND3 pull-up
+Nkn1 killo xdb kn1 vss nmos_lvt l=20n nfin=4 asej=1.458e-15 adej=2.916e-15 psej=2.7e-08 pdej=1.62e-07   $ NAND3 stack, drives the other half's kill gate (xdb on top: no charge sharing)
+Nkn2 kn1 c7 kn2 vss nmos_lvt l=20n nfin=4 asej=1.458e-15 adej=1.458e-15 psej=2.7e-08 pdej=2.7e-08   $ NAND3 stack
+Nkn3 kn2 c10b vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=1.458e-15 psej=1.62e-07 pdej=2.7e-08   $ NAND3 stack
 * storage node ub (low = output set): pulled high by the other half's kill (unless this half's own
 * set window is open: set dominates, for an edge just after the other's), by reset, by en low
-Nkl ub killi kb vdd pmos_lvt l=20n nfin=7   $ kill from the other edge, sized so the leader ends ~phi after its start
-Nkb kb rh vdd vdd pmos_lvt l=20n nfin=7      $ own set window blocks the kill: an edge 20 ps after the other's still sets
-Nrs ub rstn vdd vdd pmos_lvt l=20n nfin=3    $ dead-zone reset
-Nen ub en vdd vdd pmos_lvt l=20n nfin=1      $ en low holds the output low (static)
-Nup ui ub vdd vdd pmos_lvt l=20n nfin=4      $ ub's inverter: internal output, drives buffers and cross logic (~0.6 fF)
-Nun ui ub vss vss nmos_lvt l=20n nfin=4      $ as above
-Nukp ub ui vdd vdd pmos_rvt l=40n nfin=1     $ weak keeper (long): holds ub between set and clear
-Nukn ub ui vss vss nmos_rvt l=40n nfin=1     $ weak keeper (long)
+Nkl ub killi kb vdd pmos_lvt l=20n nfin=7 asej=2.552e-15 adej=5.103e-15 psej=2.7e-08 pdej=2.43e-07   $ kill from the other edge, sized so the leader ends ~phi after its start
+Nkb kb rh vdd vdd pmos_lvt l=20n nfin=7 asej=5.103e-15 adej=2.552e-15 psej=2.43e-07 pdej=2.7e-08   $ own set window blocks the kill: an edge 20 ps after the other's still sets
+Nrs ub rstn vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ dead-zone reset
+Nen ub en vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ en low holds the output low (static)
+Nup ui ub vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ ub's inverter: internal output, drives buffers and cross logic (~0.6 fF)
+Nun ui ub vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ as above
+Nukp ub ui vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak keeper (long): holds ub between set and clear
+Nukn ub ui vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak keeper (long)
 * outputs to the pump's switch gates (1.3 fF each)
-Nob1p o1 ui vdd vdd pmos_lvt l=20n nfin=1    $ first output inverter, light load on ui
-Nob1n o1 ui vss vss nmos_lvt l=20n nfin=1    $ first output inverter
-Nob2p o o1 vdd vdd pmos_lvt l=20n nfin=3     $ output driver: ~1.3 fF switch gate plus wire
-Nob2n o o1 vss vss nmos_lvt l=20n nfin=3     $ output driver
-Ntgn t1 vdd ui vss nmos_lvt l=20n nfin=1     $ always-on transmission gate: one inverter's delay
-Ntgp t1 vss ui vdd pmos_lvt l=20n nfin=1     $ so that ob crosses o at mid-rail
-Nobbp ob t1 vdd vdd pmos_lvt l=20n nfin=3    $ complement driver: ~1.3 fF switch gate plus wire
-Nobbn ob t1 vss vss nmos_lvt l=20n nfin=3    $ complement driver
+Nob1p o1 ui vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ first output inverter, light load on ui
+Nob1n o1 ui vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ first output inverter
+Nob2p o o1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ output driver: ~1.3 fF switch gate plus wire
+Nob2n o o1 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ output driver
+Ntgn t1 vdd ui vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ always-on transmission gate: one inverter's delay
+Ntgp t1 vss ui vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ so that ob crosses o at mid-rail
+Nobbp ob t1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ complement driver: ~1.3 fF switch gate plus wire
+Nobbn ob t1 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ complement driver
 C1 c0b vss {cwl*cfac}
 C2 c1 vss {cwl*cfac}
 C3 c2b vss {cwl*cfac}
@@ -149,14 +149,14 @@ Xu ref dni en killd killu rstn upi up upb vdd vss pfd_half   $ ref half: sets up
 Xd fb upi en killu killd rstn dni dn dnb vdd vss pfd_half    $ fb half: sets dn, kills up
 * dead-zone reset: both outputs high -> NAND, then two inverters: the reset pulse is the time for
 * this loop (NAND, 2 inverters, ub pull-up, output buffers), kept above the pump's turn-on time
-Nr0p r0 upi vdd vdd pmos_lvt l=20n nfin=1    $ NAND2 pull-up
-Nr0q r0 dni vdd vdd pmos_lvt l=20n nfin=1    $ NAND2 pull-up
-Nr0n r0 upi r0s vss nmos_lvt l=20n nfin=2    $ NAND2 stack
-Nr0m r0s dni vss vss nmos_lvt l=20n nfin=2   $ NAND2 stack
-Nr1p r1 r0 vdd vdd pmos_lvt l=20n nfin=1     $ delay stage: pulse-width unit
-Nr1n r1 r0 vss vss nmos_lvt l=20n nfin=1     $ delay stage
-Nr2p rstn r1 vdd vdd pmos_lvt l=20n nfin=2   $ drives both reset gates
-Nr2n rstn r1 vss vss nmos_lvt l=20n nfin=2   $ drives both reset gates
+Nr0p r0 upi vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NAND2 pull-up
+Nr0q r0 dni vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NAND2 pull-up
+Nr0n r0 upi r0s vss nmos_lvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07   $ NAND2 stack
+Nr0m r0s dni vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08   $ NAND2 stack
+Nr1p r1 r0 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage: pulse-width unit
+Nr1n r1 r0 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage
+Nr2p rstn r1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ drives both reset gates
+Nr2n rstn r1 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ drives both reset gates
 C1 upi vss {cwl*cfac}
 C2 dni vss {cwl*cfac}
 C3 killu vss {cwl*cfac}

@@ -9,10 +9,10 @@
 Cpad refclk_in vss {50f*cfac}
 * stage 1: PMOS 6 / NMOS 4 fins (PMOS the weaker per fin at ss) so stage 2's input edge stays
 * sharp from a 20-30 ps input edge; its gate load is small beside the pad's 50 fF
-N1p r1 refclk_in vdd vdd pmos_rvt l=20n nfin=6
-N1n r1 refclk_in vss vss nmos_rvt l=20n nfin=4
+N1p r1 refclk_in vdd vdd pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07
+N1n r1 refclk_in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 * stage 2: PMOS 16 / NMOS 12 fins, 10-90 % edge on 4 fF inside 20 ps at ss with margin
-N2p ref r1 vdd vdd pmos_rvt l=20n nfin=16
-N2n ref r1 vss vss nmos_rvt l=20n nfin=12
+N2p ref r1 vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
+N2n ref r1 vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=3.78e-07 pdej=3.78e-07
 Cw1 r1 vss {cwl*cfac}
 .ends refbuf

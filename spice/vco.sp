@@ -10,45 +10,45 @@
 
 * --- helpers (vdd powered static CMOS) ---
 .subckt vco_inv a y vdd vss
-N1 y a vdd vdd pmos_rvt l=20n nfin=2   $ logic drive for a cap-bank line or a buffer
-N2 y a vss vss nmos_rvt l=20n nfin=2   $ matches the PMOS (ASAP7 p/n near equal per fin)
+N1 y a vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ logic drive for a cap-bank line or a buffer
+N2 y a vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ matches the PMOS (ASAP7 p/n near equal per fin)
 .ends vco_inv
 .subckt vco_nand2 a b y vdd vss
-N1 y a vdd vdd pmos_rvt l=20n nfin=2   $ parallel pull-up, one per input
-N2 y b vdd vdd pmos_rvt l=20n nfin=2   $ parallel pull-up
-N3 y a x vss nmos_rvt l=20n nfin=3     $ series pull-down, 1.5x for the stack
-N4 x b vss vss nmos_rvt l=20n nfin=3   $ series pull-down
+N1 y a vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ parallel pull-up, one per input
+N2 y b vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ parallel pull-up
+N3 y a x vss nmos_rvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07   $ series pull-down, 1.5x for the stack
+N4 x b vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08   $ series pull-down
 Cx x vss {cwl*cfac}
 .ends vco_nand2
 .subckt vco_nor2 a b y vdd vss
-N1 x a vdd vdd pmos_rvt l=20n nfin=3   $ series pull-up, 1.5x for the stack
-N2 y b x vdd pmos_rvt l=20n nfin=3     $ series pull-up
-N3 y a vss vss nmos_rvt l=20n nfin=2   $ parallel pull-down
-N4 y b vss vss nmos_rvt l=20n nfin=2   $ parallel pull-down
+N1 x a vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08   $ series pull-up, 1.5x for the stack
+N2 y b x vdd pmos_rvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07   $ series pull-up
+N3 y a vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ parallel pull-down
+N4 y b vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ parallel pull-down
 Cx x vss {cwl*cfac}
 .ends vco_nor2
 * y = !(a | (b & c))
 .subckt vco_aoi21 a b c y vdd vss
-N1 x a vdd vdd pmos_rvt l=20n nfin=3   $ pull-up: a in series with (b || c), 1.5x for the stack
-N2 y b x vdd pmos_rvt l=20n nfin=3     $ pull-up branch b
-N3 y c x vdd pmos_rvt l=20n nfin=3     $ pull-up branch c
-N4 y a vss vss nmos_rvt l=20n nfin=2   $ pull-down a alone
-N5 y b z vss nmos_rvt l=20n nfin=3     $ pull-down b & c in series, 1.5x for the stack
-N6 z c vss vss nmos_rvt l=20n nfin=3   $ pull-down
+N1 x a vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ pull-up: a in series with (b || c), 1.5x for the stack
+N2 y b x vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ pull-up branch b
+N3 y c x vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ pull-up branch c
+N4 y a vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ pull-down a alone
+N5 y b z vss nmos_rvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07   $ pull-down b & c in series, 1.5x for the stack
+N6 z c vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08   $ pull-down
 Cx x vss {cwl*cfac}
 Cz z vss {cwl*cfac}
 .ends vco_aoi21
 
 * one ring stage: two starved inverters (supply vr) and a cross-coupled latch pair between outputs
 .subckt vco_stage ia ib oa ob vr vdd vss
-N1 oa ia vr vdd pmos_slvt l=40n nfin=6 m=16   $ ring pull-up: 2x length for flicker; slvt for speed from the starved supply
-N2 oa ia vss vss nmos_slvt l=40n nfin=6 m=16   $ ring pull-down, same strength as the pull-up (symmetric edges)
-N3 ob ib vr vdd pmos_slvt l=40n nfin=6 m=16   $ other half, identical
-N4 ob ib vss vss nmos_slvt l=40n nfin=6 m=16   $ other half, identical
-N5 oa ob vr vdd pmos_slvt l=40n nfin=4 m=8   $ latch: about half the ring inverter, keeps oa/ob complementary
-N6 oa ob vss vss nmos_slvt l=40n nfin=4 m=8   $ latch pull-down
-N7 ob oa vr vdd pmos_slvt l=40n nfin=4 m=8   $ latch, other side
-N8 ob oa vss vss nmos_slvt l=40n nfin=4 m=8   $ latch, other side
+N1 oa ia vr vdd pmos_slvt l=40n nfin=6 m=16 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07   $ ring pull-up: 2x length for flicker; slvt for speed from the starved supply
+N2 oa ia vss vss nmos_slvt l=40n nfin=6 m=16 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07   $ ring pull-down, same strength as the pull-up (symmetric edges)
+N3 ob ib vr vdd pmos_slvt l=40n nfin=6 m=16 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07   $ other half, identical
+N4 ob ib vss vss nmos_slvt l=40n nfin=6 m=16 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07   $ other half, identical
+N5 oa ob vr vdd pmos_slvt l=40n nfin=4 m=8 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ latch: about half the ring inverter, keeps oa/ob complementary
+N6 oa ob vss vss nmos_slvt l=40n nfin=4 m=8 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ latch pull-down
+N7 ob oa vr vdd pmos_slvt l=40n nfin=4 m=8 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ latch, other side
+N8 ob oa vss vss nmos_slvt l=40n nfin=4 m=8 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ latch, other side
 .ends vco_stage
 
 * band bank on one ring node: NMOS capacitors, gate on line k, source and drain on the node.
@@ -57,22 +57,22 @@ N8 ob oa vss vss nmos_slvt l=40n nfin=4 m=8   $ latch, other side
 * slvt, l=100n: large on/off ratio per fin (~0.2 / 0.023 fF, tt). Unit sizes graded so each
 * code step lowers f by ~7.5 %.
 .subckt vco_bank n l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss
-N1 n l1 n vss nmos_slvt l=100n nfin=1 m=26   $ unit 1
-N2 n l2 n vss nmos_slvt l=100n nfin=1 m=28   $ unit 2
-N3 n l3 n vss nmos_slvt l=100n nfin=1 m=31   $ unit 3
-N4 n l4 n vss nmos_slvt l=100n nfin=1 m=33   $ unit 4
-N5 n l5 n vss nmos_slvt l=100n nfin=1 m=35   $ unit 5
-N6 n l6 n vss nmos_slvt l=100n nfin=1 m=38   $ unit 6
-N7 n l7 n vss nmos_slvt l=100n nfin=1 m=41   $ unit 7
-N8 n l8 n vss nmos_slvt l=100n nfin=1 m=44   $ unit 8
-N9 n l9 n vss nmos_slvt l=100n nfin=1 m=47   $ unit 9
-N10 n l10 n vss nmos_slvt l=100n nfin=1 m=51   $ unit 10
-N11 n l11 n vss nmos_slvt l=100n nfin=1 m=55   $ unit 11
-N12 n l12 n vss nmos_slvt l=100n nfin=1 m=59   $ unit 12
-N13 n l13 n vss nmos_slvt l=100n nfin=1 m=63   $ unit 13
-N14 n l14 n vss nmos_slvt l=100n nfin=1 m=68   $ unit 14
-N15 n l15 n vss nmos_slvt l=100n nfin=1 m=73   $ unit 15
-N16 n vdd n vss nmos_slvt l=100n nfin=1 m=105   $ fixed base capacitance (sets the top band)
+N1 n l1 n vss nmos_slvt l=100n nfin=1 m=26 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 1
+N2 n l2 n vss nmos_slvt l=100n nfin=1 m=28 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 2
+N3 n l3 n vss nmos_slvt l=100n nfin=1 m=31 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 3
+N4 n l4 n vss nmos_slvt l=100n nfin=1 m=33 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 4
+N5 n l5 n vss nmos_slvt l=100n nfin=1 m=35 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 5
+N6 n l6 n vss nmos_slvt l=100n nfin=1 m=38 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 6
+N7 n l7 n vss nmos_slvt l=100n nfin=1 m=41 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 7
+N8 n l8 n vss nmos_slvt l=100n nfin=1 m=44 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 8
+N9 n l9 n vss nmos_slvt l=100n nfin=1 m=47 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 9
+N10 n l10 n vss nmos_slvt l=100n nfin=1 m=51 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 10
+N11 n l11 n vss nmos_slvt l=100n nfin=1 m=55 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 11
+N12 n l12 n vss nmos_slvt l=100n nfin=1 m=59 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 12
+N13 n l13 n vss nmos_slvt l=100n nfin=1 m=63 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 13
+N14 n l14 n vss nmos_slvt l=100n nfin=1 m=68 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 14
+N15 n l15 n vss nmos_slvt l=100n nfin=1 m=73 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 15
+N16 n vdd n vss nmos_slvt l=100n nfin=1 m=105 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ fixed base capacitance (sets the top band)
 .ends vco_bank
 
 .subckt vco vctrl band0 band1 band2 band3 ibias en byp ckp ckn vdd vss
@@ -80,21 +80,21 @@ N16 n vdd n vss nmos_slvt l=100n nfin=1 m=105   $ fixed base capacitance (sets t
 Xien en enb vdd vss vco_inv        $ enb for the ring-supply clamp and bias pull-ups
 Xibp byp bypb vdd vss vco_inv      $ complement for the bypass transmission gate
 * --- fixed bias: ibias (5 uA sunk by the bias block) into a PMOS diode, filtered, mirrored up ---
-N10 ibias ibias vdd vdd pmos_lvt l=40n nfin=2   $ diode, 2x length for flicker and output resistance; 5 uA
+N10 ibias ibias vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ diode, 2x length for flicker and output resistance; 5 uA
 R10 ibias pg {2.5e+06*rfac}   $ filter R: with C10 and the header gate, corner below 100 kHz at ff
 C10 pg vdd {1e-12*cfac}   $ filter C to vdd, so the header's Vsg tracks vdd
-N11 ibias byp pg vss nmos_lvt l=20n nfin=4   $ bypass switch (byp high) for start-up, NMOS half
-N12 ibias bypb pg vdd pmos_lvt l=20n nfin=4   $ bypass switch, PMOS half (pg sits near vdd - 0.3 V)
-N13 pg en vdd vdd pmos_lvt l=20n nfin=2   $ en low: header gate to vdd, fixed current off (restart: byp high until pg settles)
-N14 vr pg vdd vdd pmos_lvt l=40n nfin=2 m=360   $ fixed header, 360:1 of the diode (2x length: flicker, mirror accuracy)
+N11 ibias byp pg vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ bypass switch (byp high) for start-up, NMOS half
+N12 ibias bypb pg vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ bypass switch, PMOS half (pg sits near vdd - 0.3 V)
+N13 pg en vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ en low: header gate to vdd, fixed current off (restart: byp high until pg settles)
+N14 vr pg vdd vdd pmos_lvt l=40n nfin=2 m=360 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ fixed header, 360:1 of the diode (2x length: flicker, mirror accuracy)
 * --- V-I: vctrl on a source-degenerated NMOS, its current mirrored up into vr ---
-N20 pv pv vdd vdd pmos_lvt l=40n nfin=2 m=2   $ V-I diode, same device as the header
-N21 pv vctrl sv vss nmos_slvt l=40n nfin=8   $ V-I input: slvt conducts from vctrl = 0.2 V; gate only, no DC path
+N20 pv pv vdd vdd pmos_lvt l=40n nfin=2 m=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ V-I diode, same device as the header
+N21 pv vctrl sv vss nmos_slvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ V-I input: slvt conducts from vctrl = 0.2 V; gate only, no DC path
 R20 sv sw {5000*rfac}   $ degeneration: linearises the V-I over the window
-N22 sw en vss vss nmos_lvt l=20n nfin=4   $ en switch in the V-I leg, small against R20
-N23 pv en vdd vdd pmos_lvt l=20n nfin=2   $ en low: V-I header gate to vdd
-N24 vr pv vdd vdd pmos_lvt l=40n nfin=2 m=62   $ V-I header, 62:2 of the diode
-N25 vr enb vss vss nmos_lvt l=20n nfin=8   $ en low: ring supply to ground, ring stops
+N22 sw en vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ en switch in the V-I leg, small against R20
+N23 pv en vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ en low: V-I header gate to vdd
+N24 vr pv vdd vdd pmos_lvt l=40n nfin=2 m=62 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ V-I header, 62:2 of the diode
+N25 vr enb vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ en low: ring supply to ground, ring stops
 * --- band decoder: tK = (code >= K); line lK = tK (line high = unit on) ---
 Xd1 band3 band2 a1n vdd vss vco_nor2   $ a1 = b3|b2
 Xd2 a1n a1 vdd vss vco_inv
@@ -148,16 +148,16 @@ Xb_b3r b3r l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss vco_bank
 Xb_a4 a4 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss vco_bank
 Xb_b4 b4 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss vco_bank
 * --- output buffers: vdd-powered, gated by en (en low: ckp = ckn = 0) ---
-N30 o1a b4 vdd vdd pmos_rvt l=20n nfin=2   $ first buffer: small load on the ring node
-N31 o1a b4 vss vss nmos_lvt l=20n nfin=3   $ strong pull-down lowers the threshold toward vr/2
-N32 o1b a4 vdd vdd pmos_rvt l=20n nfin=2   $ same on the other output
-N33 o1b a4 vss vss nmos_lvt l=20n nfin=3   $ same on the other output
+N30 o1a b4 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ first buffer: small load on the ring node
+N31 o1a b4 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ strong pull-down lowers the threshold toward vr/2
+N32 o1b a4 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ same on the other output
+N33 o1b a4 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ same on the other output
 Xo2a o1a en o2a vdd vss vco_nand2   $ en gate
 Xo2b o1b en o2b vdd vss vco_nand2   $ en gate
-N34 ckp o2a vdd vdd pmos_rvt l=20n nfin=4   $ output driver: TSPC input + wire, ~2.5 fF
-N35 ckp o2a vss vss nmos_rvt l=20n nfin=4   $ output driver
-N36 ckn o2b vdd vdd pmos_rvt l=20n nfin=4   $ output driver
-N37 ckn o2b vss vss nmos_rvt l=20n nfin=4   $ output driver
+N34 ckp o2a vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ output driver: TSPC input + wire, ~2.5 fF
+N35 ckp o2a vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ output driver
+N36 ckn o2b vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ output driver
+N37 ckn o2b vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ output driver
 * --- internal wiring load ---
 Cw_enb enb vss {cwl*cfac}
 Cw_bypb bypb vss {cwl*cfac}

@@ -1,6 +1,9 @@
 // rbench driver: environment, deck rendering, ngspice runs with log and raw-file checks, figures.
 #include "driver.hpp"
 
+#include "rannoch/mismatch.hpp"
+#include "rannoch/netlist.hpp"
+
 #include <fcntl.h>
 #include <limits.h>
 #include <sys/stat.h>
@@ -290,6 +293,15 @@ void Context::figure(const std::string& name, double value) const {
     if (!std::isfinite(value)) throw Error("figure " + name + " is not finite");
     std::printf("%s = %.6g\n", name.c_str(), value);
     std::fflush(stdout);
+}
+
+std::string Context::mismatch_alters(const std::string& deck_path, std::uint64_t seed, std::size_t* n_devices) const {
+    const meas::Netlist net = meas::parse_netlist_files({deck_path}, true);
+    const std::vector<meas::FlatDevice> devices = meas::flatten_transistors(net);
+    if (devices.empty()) throw Error("mismatch: no transistor under the top level of " + deck_path);
+    if (n_devices) *n_devices = devices.size();
+    if (seed == 0) return "";
+    return meas::alter_lines(meas::draw_offsets(devices, seed));
 }
 
 }  // namespace rannoch::bench

@@ -8,6 +8,7 @@
 // main() turns that into a message on stderr and a non-zero exit.
 #pragma once
 
+#include <cstdint>
 #include <map>
 #include <string>
 #include <vector>
@@ -98,6 +99,14 @@ public:
     // missing, short or garbled. One ngspice at a time: runs are sequential.
     RunResult run(const std::string& name, const Vars& vars = {}, const std::string& tag = "",
                   const RunOptions& opt = {}) const;
+
+    // Mismatch (rannoch/mismatch.hpp): the ngspice `alter` lines that give every transistor under
+    // the deck's top level (its .include files followed, the kit's model files skipped) its own
+    // delvtrand for this seed; "" for seed 0. Place them in the deck's .control block before the
+    // analysis. The deck may still hold {{key}} fields (render it first with them empty, or pass
+    // the template's rendered copy). n_devices, when given, receives the transistor count.
+    std::string mismatch_alters(const std::string& deck_path, std::uint64_t seed,
+                                std::size_t* n_devices = nullptr) const;
 
     // Prints "name = value" (%.6g) on stdout; a non-finite value is an Error.
     void figure(const std::string& name, double value) const;

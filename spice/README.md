@@ -10,6 +10,8 @@ defined twice is an error. `pll.sp` is the top level (not a listed cell); it def
   `l=20n` nominal (longer where flicker or matching needs it). Every device has a short comment on
   the same line or the line above giving the reason for its size.
 - Bulk of NMOS to `vss`, of PMOS to `vdd`.
+- Junction areas and perimeters on every transistor, by one geometric rule (below); `build/bin/jrule
+  apply FILE` writes them, and a unit test holds every netlist in `spice/` and `benches/` to it.
 - Every internal net carries `C... net vss {cwl*cfac}`; ports get their crossing load in pll.sp
   (`{cwx*cfac}`), and a bench that holds a block alone adds `{cwx*cfac}` on each of its ports.
 - Resistors `{R*rfac}`, capacitors `{C*cfac}`: ASAP7 has no passive devices. No MOS capacitor on
@@ -48,6 +50,29 @@ defined twice is an error. `pll.sp` is the top level (not a listed cell); it def
 - `preset` (lpf): high connects `vmid` to vctrl and to C1's node.
 - `vwin`: clocked on `clk` (ref); `lo` = vctrl below vlo, `hi` = vctrl above vhi, held until the
   next decision.
+
+## Junction rule
+The kit's model file leaves its junction section empty and its own cell netlists set no areas, but
+BSIM-CMG's instance parameters `asej adej psej pdej` are live with the model's default junction
+capacitances, and the sidewall term dominates. Every transistor carries them from its fin count
+(`nfin`, times `nf`) and the kit's geometry: fin pitch fp = 27 nm; a diffusion's length along the
+channel ld = 27 nm, half the contacted gate pitch of 54 nm (a contacted diffusion lies between two
+gates and is shared with the neighbouring device). For each source and drain:
+- contacted: area = nfin·fp·ld, perimeter = nfin·fp + 2·ld (the three edges not under the gate);
+- shared: a node that is the source or drain of exactly two transistors and of nothing else but
+  capacitors (no gate, no port, no resistor or other element) is one uncontacted diffusion between
+  two gates of a stack, counted once: each of the two carries half of it, area nfin·fp·ld/2 and
+  perimeter ld (half of its two open sides).
+`m` is left to ngspice (each of the m devices has its own junctions). The rule is
+`rannoch::meas::junction_rule` (`meas/netlist.cpp`); the values are written as numbers on each
+line (`asej=1.458e-15 adej=... psej=1.08e-07 pdej=...` for a contacted 2-fin device).
+
+## Mismatch
+ASAP7 has no mismatch models. A bench that runs with mismatch gives every flattened transistor
+instance its own `delvtrand` (an `alter` line before the analysis), drawn with sigma = 20 mV /
+√(nfin·nf·m) from one generator keyed by the seed and the instance's flattened name
+(`rannoch/mismatch.hpp`; `Context::mismatch_alters` in the bench driver), so two instances of one
+subcircuit draw apart.
 
 ## Design-time runs
 `tools/simdeck.sh DECK CORNER RUNDIR CELL... [-- vdd=0.665 temp=-40 ...]` runs one plain deck outside
