@@ -9,8 +9,10 @@
 #   make plots    docs/plots/*.png from the last recorded runs (needs gnuplot)
 #   make clean    remove build/
 #
-# Sources are found by wildcard: a new meas/*.cpp, tools/rbench/bench_*.cpp or tests/unit/*.cpp is
-# built without editing this file. Header dependencies come from the compiler (-MMD -MP).
+# Sources are found by wildcard: a new meas/*.cpp, tools/rbench/*.cpp or tests/unit/*.cpp is built
+# without editing this file. Header dependencies come from the compiler (-MMD -MP). The logic and
+# the model add their own rules in mk/*.mk: they append libraries to RBENCH_LIBS and TEST_LIBS (linked
+# before libmeas), include folders to CPPFLAGS, and prerequisites to `all`.
 
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
@@ -21,6 +23,9 @@ MEAS_SRC   := $(wildcard meas/*.cpp)
 RBENCH_SRC := $(wildcard tools/rbench/*.cpp)
 DRIVER_SRC := tools/rbench/driver.cpp
 TEST_SRC   := $(wildcard tests/unit/*.cpp)
+
+RBENCH_LIBS :=
+TEST_LIBS   :=
 
 obj = $(patsubst %.cpp,$(BUILD)/obj/%.o,$(1))
 
@@ -37,6 +42,8 @@ JRULE_OBJ  := $(call obj,tools/jrule/main.cpp)
 .PHONY: all unit test loop-tt plots clean
 all: $(LIBMEAS) $(RBENCH) $(MEAS_TESTS) $(JRULE)
 
+-include $(sort $(wildcard mk/*.mk))
+
 $(LIBMEAS): $(MEAS_OBJ)
 	@mkdir -p $(dir $@)
 	rm -f $@
@@ -44,13 +51,13 @@ $(LIBMEAS): $(MEAS_OBJ)
 
 # The bench objects are linked directly (not from an archive) so that each bench's static
 # registration is kept.
-$(RBENCH): $(RBENCH_OBJ) $(LIBMEAS)
+$(RBENCH): $(RBENCH_OBJ) $(RBENCH_LIBS) $(LIBMEAS)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -o $@ $(RBENCH_OBJ) $(LIBMEAS)
+	$(CXX) $(CXXFLAGS) -o $@ $(RBENCH_OBJ) $(RBENCH_LIBS) $(LIBMEAS)
 
-$(MEAS_TESTS): $(TEST_OBJ) $(LIBMEAS)
+$(MEAS_TESTS): $(TEST_OBJ) $(TEST_LIBS) $(LIBMEAS)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -o $@ $(TEST_OBJ) $(LIBMEAS)
+	$(CXX) $(CXXFLAGS) -o $@ $(TEST_OBJ) $(TEST_LIBS) $(LIBMEAS)
 
 $(JRULE): $(JRULE_OBJ) $(LIBMEAS)
 	@mkdir -p $(dir $@)

@@ -12,9 +12,35 @@ code on ref's falling edge (at lock fb's edge sits on ref's rising edge); a coun
 expected one is a match. `rst_n`: asynchronous assert, synchronised release.
 
 ## Ports
-To the SoC: `en`, `ratio[1:0]`, register port (`we, addr[3:0], wdata[7:0], rdata[7:0]`, ref domain),
-`lock`, `ready`, `cal_fail`. To the analog blocks: `band[3:0]`, `icp[3:0]`, `trim[5:0]`, `preset`,
-`cp_en`, `byp`, `oe`, `chop`, `div_sel[1:0]`. From them: `fb`, `dec`, `wide`, `lo`, `hi`.
+`rannoch_ctrl`, in this order:
+
+| port | dir | width | to / from |
+|---|---|---|---|
+| `clk_ref` | in | 1 | refbuf's `ref` |
+| `clk_fb` | in | 1 | fbdiv's `fb` |
+| `rst_n` | in | 1 | SoC reset, active low (asynchronous assert, synchronised release) |
+| `en` | in | 1 | SoC enable |
+| `ratio` | in | 2 | SoC: 0..3 → N = 10, 12, 14, 16 |
+| `we`, `addr`, `wdata` | in | 1, 4, 8 | SoC register port (ref domain) |
+| `wide` | in | 1 | lockwin |
+| `lo`, `hi` | in | 1, 1 | vwin |
+| `dec` | in | 1 | dutydet (1 = duty above 50 %) |
+| `rdata` | out | 8 | SoC register port |
+| `lock`, `ready`, `cal_fail` | out | 1 each | SoC |
+| `aen` | out | 1 | analog enable: bias `en`, vco `en` |
+| `band` | out | 4 | vco |
+| `icp` | out | 4 | cp |
+| `trim` | out | 6 | outbuf |
+| `div_sel` | out | 2 | fbdiv `sel[1:0]` |
+| `preset`, `cp_en`, `byp`, `oe` | out | 1 each | lpf, pfd and cp, vco, outbuf |
+| `chop`, `dclk` | out | 1 each | dutydet |
+
+The loop model drives the logic through `model/include/rannoch/controller.hpp` (the same pins).
+
+The duty-trim search is its own module, `rtl/rannoch_trim.sv`, instantiated by `rannoch_ctrl` and
+stepped alone by the `dcc` bench: ports `clk` (ref), `rst_n`, `start` (a one-cycle pulse that
+begins a search), `dec` (in), `trim[5:0]`, `chop`, `dclk`, `busy`, `done`, `flip0[5:0]`,
+`flip1[5:0]` (the flip codes found in chop phases 0 and 1; `trim` ends at their midpoint).
 
 ## Sequence
 OFF → BIAS → SEARCH → ACQUIRE → LOCKED → TRIM → READY.
