@@ -8,8 +8,13 @@
 #pragma once
 
 #include <cstdint>
+#include <memory>
+#include <string>
+#include <vector>
 
 namespace rannoch::model {
+
+struct CornerParams;  // rannoch/params.hpp
 
 struct CtrlInputs {
     bool en = false;         // SoC: enable
@@ -50,6 +55,50 @@ public:
     virtual void ref_edge(bool rising) = 0;  // clk_ref
     virtual void fb_edge(bool rising) = 0;   // clk_fb
     virtual CtrlOutputs outputs() const = 0;
+};
+
+// ---- named makers -------------------------------------------------------------------------------
+// A program that links a controller registers a maker under a name, so that the model's runs (the
+// `model` bench, `make long`) can ask for it without naming its class: the logic's build registers
+// the Verilated rannoch_ctrl as "rtl" from an object that the link keeps (an object linked directly,
+// or one that the program references), e.g.
+//     static rannoch::model::ControllerRegistrar reg("rtl", [](const CornerParams& p) { ... });
+// The maker gets the corner's parameters (e.g. the BIAS state's time from bias.t_settle_s).
+using ControllerMaker = std::unique_ptr<Controller> (*)(const CornerParams&);
+
+struct ControllerRegistrar {
+    ControllerRegistrar(const char* name, ControllerMaker maker);  // a name registered twice aborts
+};
+
+// The maker registered under name, or nullptr when none is.
+ControllerMaker find_controller(const std::string& name);
+// The names registered, in order of registration.
+std::vector<std::string> controller_names();
+
+// ---- a controller that holds its outputs ---------------------------------------------------------
+// No logic acts: the outputs stay as given (codes, enables) whatever the inputs and clocks do. For
+// runs that start from preset codes with the logic held, such as the step response that the loop
+// bench compares with the transistors. Counts the clock edges it was given.
+class HeldController : public Controller {
+public:
+    explicit HeldController(const CtrlOutputs& held) : out_(held) {}
+    void reset(bool asserted) override { in_reset_ = asserted; }
+    void set_inputs(const CtrlInputs& in) override { in_ = in; }
+    void ref_edge(bool rising) override { if (rising) ++ref_rises_; }
+    void fb_edge(bool rising) override { if (rising) ++fb_rises_; }
+    CtrlOutputs outputs() const override { return out_; }
+
+    void hold(const CtrlOutputs& o) { out_ = o; }
+    const CtrlInputs& inputs() const { return in_; }
+    long ref_rises() const { return ref_rises_; }
+    long fb_rises() const { return fb_rises_; }
+    bool in_reset() const { return in_reset_; }
+
+private:
+    CtrlOutputs out_;
+    CtrlInputs in_;
+    long ref_rises_ = 0, fb_rises_ = 0;
+    bool in_reset_ = false;
 };
 
 }  // namespace rannoch::model

@@ -1,0 +1,42 @@
+# mk/model.mk: the loop model (model/, C++17): build/lib/librannoch_model.a, headers in model/include.
+#
+#   make lib    the model's library and the measurement library it uses, with their headers copied to
+#               build/include (link a program with -Lbuild/lib -lrannoch_model -lmeas)
+#   make long   10^6 reference cycles with seeded noise at each corner's parameters
+#               (tests/cases/params-CORNER.txt), recorded in runs/long-CORNER.txt, pass or fail
+#
+# Sources: every model/*.cpp (model/ctrl/ is the logic's wrapper and has its own rules). The library
+# is linked before libmeas into rbench and the unit tests.
+
+MODEL_SRC := $(wildcard model/*.cpp)
+MODEL_OBJ := $(call obj,$(MODEL_SRC))
+LIBMODEL  := $(BUILD)/lib/librannoch_model.a
+
+CPPFLAGS    += -Imodel/include
+RBENCH_LIBS += $(LIBMODEL)
+TEST_LIBS   += $(LIBMODEL)
+
+all: $(LIBMODEL)
+
+$(LIBMODEL): $(MODEL_OBJ)
+	@mkdir -p $(dir $@)
+	rm -f $@
+	ar rcs $@ $^
+
+.PHONY: lib long
+lib: $(LIBMODEL) $(LIBMEAS)
+	@mkdir -p $(BUILD)/include/rannoch
+	cp model/include/rannoch/*.hpp meas/include/rannoch/*.hpp $(BUILD)/include/rannoch/
+	@echo "lib: $(LIBMODEL) $(LIBMEAS), headers in $(BUILD)/include"
+
+# Each corner whose parameters the model bench has written (tests/cases/params-CORNER.txt); a corner
+# without its file fails the target.
+LONG_CORNERS ?= tt ss ff
+long: all
+	@set -e; for c in $(LONG_CORNERS); do \
+	  echo "== long run, corner $$c"; \
+	  RANNOCH_LONG_PARAMS=tests/cases/params-$$c.txt RANNOCH_LONG_OUT=runs/long-$$c.txt \
+	    $(RBENCH) model-long; \
+	done
+
+-include $(MODEL_OBJ:.o=.d)
