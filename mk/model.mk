@@ -29,14 +29,14 @@ lib: $(LIBMODEL) $(LIBMEAS)
 	cp model/include/rannoch/*.hpp meas/include/rannoch/*.hpp $(BUILD)/include/rannoch/
 	@echo "lib: $(LIBMODEL) $(LIBMEAS), headers in $(BUILD)/include"
 
-# Each corner whose parameters the model bench has written (tests/cases/params-CORNER.txt); a corner
-# without its file fails the target.
-LONG_CORNERS ?= tt ss ff
+# Every corner runs, and its record is written, even when an earlier one fails; the target fails when
+# any corner fails or could not run (a missing tests/cases/params-CORNER.txt, no linked logic).
+LONG_CORNERS := tt ss ff
 long: all
-	@set -e; for c in $(LONG_CORNERS); do \
+	@fail=0; for c in $(LONG_CORNERS); do \
 	  echo "== long run, corner $$c"; \
 	  RANNOCH_LONG_PARAMS=tests/cases/params-$$c.txt RANNOCH_LONG_OUT=runs/long-$$c.txt \
-	    $(RBENCH) model-long; \
-	done
+	    $(RBENCH) model-long || fail=1; \
+	done; exit $$fail
 
 -include $(MODEL_OBJ:.o=.d)
