@@ -180,4 +180,36 @@ LongRun long_run(const CornerParams& p, ControllerMaker make, int ratio, long n_
     return lr;
 }
 
+std::vector<CycleRecord> step_response(const CornerParams& p, const StepStart& s, int n_cycles) {
+    if (n_cycles < 1) throw Error("step_response: needs at least one cycle");
+    const double t_ref = 1 / p.f_ref_hz;
+    if (!(s.phi0_s > -t_ref && s.phi0_s < t_ref)) throw Error("step_response: phi0 must lie inside (-T, T)");
+    if (s.band < 0 || s.band > 15 || s.icp_code < 0 || s.icp_code > 15 || s.div_sel < 0 || s.div_sel > 3)
+        throw Error("step_response: band 0..15, pump code 0..15, div_sel 0..3");
+    CtrlOutputs o;
+    o.aen = true;
+    o.cp_en = true;
+    o.band = static_cast<std::uint8_t>(s.band);
+    o.icp = static_cast<std::uint8_t>(s.icp_code);
+    o.div_sel = static_cast<std::uint8_t>(s.div_sel);
+    HeldController ctrl(o);
+    // the first reference edge reaches the PFD at T + refbuf; the first fb edge phi0 later, div_s
+    // after the oscillator edge that ends the first count
+    const double f0 = interp_held(p.vco.vctrl, p.vco.f_hz[s.band], s.vctrl_v).value;
+    const double t_end = t_ref + p.delays.refbuf_s + s.phi0_s - p.delays.div_s;  // the first count's end
+    if (!(t_end > 0)) throw Error("step_response: the first count would end before t = 0");
+    const double cycles = t_end * f0;
+    LoopStart st;
+    st.vctrl_v = st.vc1_v = s.vctrl_v;
+    st.t_first_ref = t_ref;
+    st.bias_on = true;
+    st.vco_bias_settled = true;
+    st.modulus = static_cast<int>(std::floor(cycles)) + 2;
+    st.fb_phase = 1 - cycles / st.modulus;
+    Loop loop(p, ctrl, st);
+    while (static_cast<int>(loop.records().size()) < n_cycles) loop.run_cycles(1);
+    std::vector<CycleRecord> out(loop.records().begin(), loop.records().begin() + n_cycles);
+    return out;
+}
+
 }  // namespace rannoch::model

@@ -2,7 +2,8 @@
 // read_params, read_params_file.
 //
 // One "key = value" line each; '#' starts a comment; blank lines are skipped. Numbers are written
-// with %.17g, so that a file read back gives the same doubles. The reader is strict: every key
+// with up to 17 significant digits (the fewest of 15, 16, 17 that read back exactly), so that a file
+// read back gives the same doubles. The reader is strict: every key
 // below must appear exactly once and no other; a number that does not parse whole, or is NaN or
 // infinite, throws; grids must be strictly increasing; every table has the length of its grid.
 #include "rannoch/params.hpp"
@@ -24,9 +25,13 @@ using meas::Error;
 
 namespace {
 
+// The shortest of %.15g, %.16g, %.17g that reads back as the same double.
 std::string num(double x) {
     char b[40];
-    std::snprintf(b, sizeof b, "%.17g", x);
+    for (int digits = 15; digits <= 17; ++digits) {
+        std::snprintf(b, sizeof b, "%.*g", digits, x);
+        if (std::strtod(b, nullptr) == x) break;
+    }
     return b;
 }
 

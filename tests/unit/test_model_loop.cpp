@@ -474,3 +474,20 @@ UNIT_CASE(model_long_run_short) {
     const LongRun c = long_run(p, make_standin, 3, 2000, tight);
     CHECK(!c.pass || !c.locked);
 }
+
+UNIT_CASE(model_step_response) {
+    // the first pairing at phi0 (fb leading: exactly; fb lagging: the pump's first 100 ps already
+    // speed the oscillator a little), then a decay to below 1 ps; a step of the other sign mirrors it
+    const CornerParams p = standin::params();
+    const double v = 0.35 + 2 * (4.8e9 * std::pow(1.075, 3) / 6e9 - 1);  // f(band 3, v) = 4.8 GHz
+    const StepStart up{3, 9, 3, v, 100e-12}, dn{3, 9, 3, v, -100e-12};
+    const std::vector<CycleRecord> a = step_response(p, up, 600), b = step_response(p, dn, 600);
+    CHECK(a.size() == 600 && b.size() == 600);
+    CHECK_NEAR(a[0].phase_error_s, 100e-12, 0.5e-12);
+    CHECK_NEAR(b[0].phase_error_s, -100e-12, 1e-15);
+    CHECK_NEAR(a[1].t - a[0].t, kT, 1e-12);
+    CHECK(std::fabs(a.back().phase_error_s) < 1e-12 && std::fabs(b.back().phase_error_s) < 1e-12);
+    for (std::size_t k = 0; k < 50; ++k) CHECK_NEAR(a[k].phase_error_s, -b[k].phase_error_s, 2e-12);
+    CHECK_THROWS(step_response(p, StepStart{3, 9, 3, v, 4e-9}, 10));
+    CHECK_THROWS(step_response(p, StepStart{16, 9, 3, v, 0}, 10));
+}

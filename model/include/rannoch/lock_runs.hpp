@@ -14,6 +14,7 @@
 
 #include <cstdint>
 #include <string>
+#include <vector>
 
 #include "rannoch/controller.hpp"
 #include "rannoch/loop_model.hpp"
@@ -62,5 +63,18 @@ struct LongRun {
     std::string why;
 };
 LongRun long_run(const CornerParams& p, ControllerMaker make, int ratio, long n_cycles, const LockOptions& o);
+
+// The response to a reference phase step from preset codes, with the logic held (HeldController:
+// aen, cp_en on; preset, byp off; the bias and the VCO's filtered bias settled): vctrl and C1's node
+// at vctrl_v, and the first fb rising edge at the PFD phi0 after the first reference rising edge at
+// the PFD (fb lagging positive), as the oscillator would place it at f(band, vctrl_v) (the first
+// count's modulus is stretched to put it there). Returns the first n_cycles records from the first
+// reference edge on: the model's side of the loop bench's comparison (rannoch::meas::step_mismatch_pct).
+struct StepStart {
+    int band = 0, icp_code = 0, div_sel = 3;
+    double vctrl_v = 0;
+    double phi0_s = 0;   // -T < phi0 < T
+};
+std::vector<CycleRecord> step_response(const CornerParams& p, const StepStart& s, int n_cycles);
 
 }  // namespace rannoch::model

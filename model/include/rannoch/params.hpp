@@ -3,7 +3,10 @@
 //
 // Every quantity is in SI units (s, Hz, V, A, F, Ohm). Tables are sampled on increasing grids and
 // read by linear interpolation; a value asked for outside a grid is an error, never an
-// extrapolation. A block bench fills its own part:
+// extrapolation (rannoch/tables.hpp: interp). The loop model, which must follow vctrl wherever the
+// loop takes it, holds a table's end value outside its grid and counts the time spent there
+// (Loop::stats), so that a run that leaves the measured window says so. A block bench fills its
+// own part:
 //   vco        f(band, vctrl) over the control window, every band         (oscillator bench code)
 //   vco_bias   the filtered fixed bias after `byp` falls                    (oscillator bench code)
 //   pump       I_up, I_dn against vctrl for every code; leakage when off   (pump bench code)
@@ -20,7 +23,8 @@
 
 namespace rannoch::model {
 
-// f(band, vctrl): f_hz[band][k] at vctrl[k], for all 16 band codes (0 fastest).
+// f(band, vctrl): f_hz[band][k] at vctrl[k], for all 16 band codes (0 fastest): the oscillator in
+// operation, byp low and its filtered bias settled (VcoBiasSettling gives f with byp high).
 struct VcoTable {
     std::vector<double> vctrl;                    // V, increasing
     std::array<std::vector<double>, 16> f_hz;     // Hz, each the size of vctrl
@@ -90,7 +94,14 @@ struct CornerParams {
 };
 
 // Text form: one "key = value ..." line each, '#' comments; arrays as blank-separated numbers
-// (e.g. "vco.f_hz.7 = 3.1e9 3.3e9 ..."). write_params and read_params round-trip exactly (%.17g).
+// (e.g. "vco.f_hz.7 = 3.1e9 3.3e9 ..."). write_params and read_params round-trip exactly (up to 17
+// significant digits). Keys: corner, origin, vdd, temp_c, f_ref_hz, vco.vctrl, vco.f_hz.0..15,
+// vco_bias.rel_step, vco_bias.tau_s, pump.vctrl, pump.i_up.1..15, pump.i_dn.1..15, pump.leak_a,
+// pfd.phi_s, pfd.t_up_s, pfd.t_dn_s, filter.r_ohm, filter.c1_f, filter.c2_f, delays.refbuf_s,
+// delays.div_s, bias.t_settle_s, bias.vmid_v, bias.vlo_v, bias.vhi_v, bias.t_preset_s,
+// lockwin.tau_s, icp_code (four codes). Besides the errors below it refuses values out of their
+// physical range (a frequency, R or C not positive, vlo < vmid < vhi broken, a code outside
+// 1..15, the PFD's grid not inside (-T, T) or not spanning both signs).
 // read_params throws rannoch::meas::Error on a missing key, an unknown key, a short or unsorted
 // table, or a non-finite number.
 std::string write_params(const CornerParams& p);
