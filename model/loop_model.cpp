@@ -89,22 +89,33 @@ double Loop::vco_frequency() const {
     return bias_factor(t_) * vco_bias_factor(t_) * s.value + df_noise_;
 }
 
+// One pump output's current at v from its table; beyond the grid it falls linearly from the grid's
+// end value to zero at its rail (up at vdd, dn at 0 V: the output devices leave saturation), and is
+// zero past the rail, so the pump cannot drive vctrl beyond the supply.
+double Loop::pump_leg(const std::vector<double>& table, double v, bool up, bool* outside) const {
+    const auto& g = p_.pump.vctrl;
+    const Sample s = interp_held(g, table, v);
+    if (s.inside) return s.value;
+    *outside = true;
+    if (up && v > g.back()) {
+        if (v >= p_.vdd || g.back() >= p_.vdd) return 0;
+        return s.value * (p_.vdd - v) / (p_.vdd - g.back());
+    }
+    if (!up && v < g.front()) {
+        if (v <= 0 || g.front() <= 0) return 0;
+        return s.value * v / g.front();
+    }
+    return s.value;  // the other end: the output is far from its rail, held at the grid's end value
+}
+
 double Loop::pump_current(double v, bool* outside) const {
     const bool u = on(up_, t_), d = on(dn_, t_);
     if (!u && !d) return p_.pump.leak_a;
     const int code = out_.icp & 15;
     const double b = bias_factor(t_);
     double i = 0;
-    if (u) {
-        const Sample s = interp_held(p_.pump.vctrl, p_.pump.i_up[code], v);
-        i += b * s.value;
-        if (!s.inside) *outside = true;
-    }
-    if (d) {
-        const Sample s = interp_held(p_.pump.vctrl, p_.pump.i_dn[code], v);
-        i -= b * s.value;
-        if (!s.inside) *outside = true;
-    }
+    if (u) i += b * pump_leg(p_.pump.i_up[code], v, true, outside);
+    if (d) i -= b * pump_leg(p_.pump.i_dn[code], v, false, outside);
     return i;
 }
 

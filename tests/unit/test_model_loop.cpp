@@ -491,3 +491,22 @@ UNIT_CASE(model_step_response) {
     CHECK_THROWS(step_response(p, StepStart{3, 9, 3, v, 4e-9}, 10));
     CHECK_THROWS(step_response(p, StepStart{16, 9, 3, v, 0}, 10));
 }
+
+UNIT_CASE(model_pump_rails) {
+    // an oscillator far too slow holds up on: vctrl climbs past the pump's table (0.1 ... 0.5 V here)
+    // towards vdd and stops at it; far too fast, it falls towards 0 V and stops there
+    for (double ratio : {0.5, 2.0}) {
+        CornerParams p = flat(4.8e9 * ratio);
+        p.pump.vctrl = {0.1, 0.2, 0.3, 0.4, 0.5};
+        for (int c = 0; c < 16; ++c) {
+            p.pump.i_up[c].assign(5, c * 2.5e-6);
+            p.pump.i_dn[c].assign(5, c * 2.5e-6);
+        }
+        HeldController c(held(true));
+        Loop l(p, c, start_with(100e-12));
+        l.run_cycles(3000);
+        if (ratio < 1) CHECK(l.vctrl() > 0.69 && l.stats().vctrl_max_v <= 0.7 + 1e-3);
+        else CHECK(l.vctrl() < 0.01 && l.stats().vctrl_min_v >= -1e-3);
+        CHECK(l.stats().t_pump_outside_table_s > 0);
+    }
+}

@@ -11,7 +11,9 @@
 // Lock (rannoch/lock_runs.hpp) around the controller named "rtl" (the Verilated logic):
 // lock_time_us_nN, the worst of 16 starting phases of the divider (a full period of starting
 // phase); lock_time_us, the worst ratio; relock_time_us_nA_nB for each of the twelve ratio changes
-// and relock_time_us, the worst. A run that does not lock within its limit prints no time: its
+// and relock_time_us, the worst (each change from a locked loop, whose state is the same whatever
+// its own start was: the model has no noise here, so the relock has one starting phase, the one
+// that the preset and the check count of the ratio change leave). A run that does not lock within its limit prints no time: its
 // row then has no figure (and fails), `lock_unlocked_runs` / `relock_unlocked_runs` count such
 // runs, and stderr says what each was doing at its end. Without a linked "rtl" controller the lock
 // runs are not made, stderr says so, and their figures are absent. Also printed: the BIAS state's

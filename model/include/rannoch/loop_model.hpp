@@ -31,7 +31,9 @@
 //               lost (no blind zone, cycle slips of a tri-state PFD do not occur).
 //   pump        I_up(vctrl), I_dn(vctrl) of the logic's code (PumpTable) times b(t), while the
 //               outputs are on (vctrl taken at the segment's start; segments of at most 50 ps while
-//               an output is on); leak_a while neither is on.
+//               an output is on); leak_a while neither is on. Beyond the table's grid towards its
+//               rail an output's current falls linearly to zero at the rail (up at vdd, dn at 0 V),
+//               so that vctrl stays within the supply; the time spent there is counted.
 //   filter      R, C1, C2 solved exactly between events for the segment's constant current
 //               (LoopFilter); preset: both nodes relax to vmid with tau_p = t_preset / ln(vmid / 1 mV)
 //               (Bias: C1's node within 1 mV of vmid from 0 V at t_preset).
@@ -183,6 +185,7 @@ private:
     double vco_bias_factor(double t) const;  // g(t)
     bool vco_running() const;
     double pump_current(double v, bool* outside) const;
+    double pump_leg(const std::vector<double>& table, double v, bool up, bool* outside) const;
     double next_pfd_transition() const;
 
     void on_ref_rise();
