@@ -250,7 +250,12 @@ void Loop::segment(double t1) {
 }
 
 void Loop::vco_edge(bool count_end, double t) {
-    const double t_pfd = t + p_.delays.div_s;
+    double t_pfd = t + p_.delays.div_s;
+    if (fb_jitter_ > 0) {
+        t_pfd += fb_jitter_ * (2 * fb_rng_.uniform() - 1);
+        if (!fb_pending_.empty()) t_pfd = std::max(t_pfd, fb_pending_.back().first + 1e-15);
+        t_pfd = std::max(t_pfd, t_ + 1e-15);
+    }
     if (!count_end) {
         fall_done_ = true;
         fb_pending_.emplace_back(t_pfd, false);
@@ -396,8 +401,17 @@ void Loop::pfd_reset() {
     }
 }
 
+namespace {
+bool same(const CtrlOutputs& a, const CtrlOutputs& b) {
+    return a.aen == b.aen && a.band == b.band && a.icp == b.icp && a.trim == b.trim && a.div_sel == b.div_sel &&
+           a.preset == b.preset && a.cp_en == b.cp_en && a.byp == b.byp && a.oe == b.oe && a.chop == b.chop &&
+           a.dclk == b.dclk && a.lock == b.lock && a.ready == b.ready && a.cal_fail == b.cal_fail && a.rdata == b.rdata;
+}
+}  // namespace
+
 void Loop::apply_outputs() {
     const CtrlOutputs n = ctrl_.outputs();
+    const bool changed = !same(n, out_);
     if (n.aen && !out_.aen) t_aen_ = t_;
     if (n.byp != out_.byp) {  // either way the filtered bias starts from the bypassed value
         s_vb_ = 0;
@@ -413,6 +427,7 @@ void Loop::apply_outputs() {
         const double off = out_.chop ? -d.detector_offset : d.detector_offset;
         in_.dec = out_.oe && out_.aen && duty + off > 0.5;
     }
+    if (changed && on_outputs_) on_outputs_(t_, out_);
 }
 
 // ---- the SoC's pins and the hooks ----------------------------------------------------------------
@@ -445,6 +460,20 @@ void Loop::start_ref() {
     ref_running_ = true;
     ref_nominal_next_ = t_ - p_.delays.refbuf_s;
     schedule_next_rise();
+}
+
+void Loop::stop_ref_for(double duration_s) {
+    if (!(duration_s >= 0) || !std::isfinite(duration_s)) throw Error("loop: stop duration must be finite, >= 0");
+    stop_ref();
+    ref_running_ = true;
+    ref_nominal_next_ = t_ + duration_s - p_.delays.refbuf_s;
+    ref_rise_at_ = std::max(t_ + duration_s, ref_fall_at_ < kInf ? ref_fall_at_ + 1e-12 : t_ + 1e-15);
+}
+
+void Loop::set_fb_jitter(double amplitude_s, std::uint64_t seed) {
+    if (!(amplitude_s >= 0) || !std::isfinite(amplitude_s)) throw Error("loop: fb jitter must be finite, >= 0");
+    fb_jitter_ = amplitude_s;
+    fb_rng_ = Rng(seed);
 }
 
 void Loop::jump_ref_phase(double dt_s) {

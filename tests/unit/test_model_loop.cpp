@@ -510,3 +510,51 @@ UNIT_CASE(model_pump_rails) {
         CHECK(l.stats().t_pump_outside_table_s > 0);
     }
 }
+
+UNIT_CASE(model_fb_jitter_stop_for_and_output_changes) {
+    const CornerParams p = flat(4.8e9);
+    // fb jittered by up to +-50 ps: open-loop errors spread inside 100 ps +- 50 ps, repeatably
+    auto run = [&](std::uint64_t seed) {
+        HeldController c(held(false));
+        Loop l(p, c, start_with(100e-12));
+        l.set_fb_jitter(50e-12, seed);
+        l.run_cycles(400);
+        std::vector<double> pe;
+        for (const CycleRecord& r : l.records()) pe.push_back(r.phase_error_s);
+        return pe;
+    };
+    const std::vector<double> a = run(5), b = run(5), c6 = run(6);
+    CHECK(a == b && a != c6);
+    double lo = 1, hi = -1;
+    for (std::size_t k = 1; k < a.size(); ++k) {
+        lo = std::min(lo, a[k]);
+        hi = std::max(hi, a[k]);
+    }
+    CHECK(lo >= 50e-12 - 1e-15 && hi <= 150e-12 + 1e-15);
+    CHECK(lo < 60e-12 && hi > 140e-12);
+    // stopped for 1 us: no rising edge before, one exactly at the end
+    HeldController c(held(false));
+    Loop l(p, c, start_with(100e-12));
+    l.run_cycles(3);
+    const long n = l.stats().ref_rises;
+    const double t = l.now();
+    l.stop_ref_for(1e-6);
+    l.run_until(t + 1e-6 - 1e-12);
+    CHECK(l.stats().ref_rises == n);
+    l.run_cycles(1);
+    CHECK_NEAR(l.now(), t + 1e-6, 1e-15);
+    l.run_cycles(1);
+    CHECK_NEAR(l.now(), t + 1e-6 + kT, 1e-15);
+    // output changes reported once, at the edge that applies them
+    std::vector<double> when;
+    l.on_outputs([&](double tc, const CtrlOutputs& o) {
+        when.push_back(tc);
+        CHECK(o.band == 5);
+    });
+    CtrlOutputs o = held(false);
+    o.band = 5;
+    c.hold(o);
+    l.run_cycles(3);
+    CHECK(when.size() == 1);
+    CHECK(when[0] > t + 1e-6 + kT);
+}

@@ -142,6 +142,7 @@ public:
     // ---- reference hooks
     void stop_ref();                       // no edge after the pending falling one
     void start_ref();                      // the next rising edge one period from now
+    void stop_ref_for(double duration_s);  // stopped now; the next rising edge duration_s from now
     void jump_ref_phase(double dt_s);      // later edges move by dt_s (positive: later); a negative
                                            // jump never moves the next rising edge before now or
                                            // before a pending falling edge
@@ -152,10 +153,15 @@ public:
     // ---- analog hooks
     AnalogOffsets& offsets() { return off_; }
     void set_modulus_hook(ModulusHook hook) { hook_ = std::move(hook); }
+    // Every fb edge (rising and falling, at the PFD and the logic) moved by a uniform deviate in
+    // [-amplitude, +amplitude] from its own generator (seeded); 0 turns it off. Edges keep their order.
+    void set_fb_jitter(double amplitude_s, std::uint64_t seed);
 
     // ---- observation
     void keep_records(bool keep) { keep_ = keep; }
     void on_cycle(std::function<void(const CycleRecord&)> f) { on_cycle_ = std::move(f); }
+    // Called after each clock edge (or reset) that changed any of the logic's outputs, with the time.
+    void on_outputs(std::function<void(double, const CtrlOutputs&)> f) { on_outputs_ = std::move(f); }
     const std::vector<CycleRecord>& records() const { return records_; }
     void clear_records() { records_.clear(); }
     const LoopStats& stats() const { return stats_; }
@@ -253,6 +259,9 @@ private:
     ModulusHook hook_;
     bool keep_ = true;
     std::function<void(const CycleRecord&)> on_cycle_;
+    std::function<void(double, const CtrlOutputs&)> on_outputs_;
+    double fb_jitter_ = 0;
+    Rng fb_rng_{0};
     std::vector<CycleRecord> records_;
     std::deque<CycleRecord> pending_;
     LoopStats stats_;
