@@ -28,7 +28,7 @@ bool run_to_lock(Loop& loop, double t0, const LockOptions& o) {
         for (; seen < rs.size(); ++seen) {
             const CycleRecord& r = rs[seen];
             if (r.t < t0) continue;
-            if (!r.lock) run_flag = kNaN;
+            if (!r.out.lock) run_flag = kNaN;
             else if (std::isnan(run_flag)) run_flag = r.t;
             if (std::fabs(r.phase_error_s) > o.tol_s) run_settle = kNaN;
             else if (std::isnan(run_settle)) run_settle = r.t;
@@ -51,7 +51,7 @@ void measure(const Loop& loop, double t0, const LockOptions& o, LockRun& r) {
     for (const CycleRecord& c : loop.records()) {
         if (c.t < t0) continue;
         t.push_back(c.t);
-        flag.push_back(c.lock ? 1 : 0);
+        flag.push_back(c.out.lock ? 1 : 0);
         pe.push_back(c.phase_error_s);
     }
     const meas::SettleTime s = meas::settle_time(t, flag, pe, t0, o.tol_s, min_tail(loop.params(), o));
@@ -74,8 +74,8 @@ std::string unlocked_why(const Loop& loop, const LockOptions& o) {
     if (rs.empty()) return w + "no cycle recorded";
     const CycleRecord& r = rs.back();
     char b[200];
-    std::snprintf(b, sizeof b, "at the end lock=%d, phase error %.1f ps, band %d, vctrl %.3f V, f %.4f GHz", r.lock ? 1 : 0,
-                  r.phase_error_s * 1e12, r.band, r.vctrl_v, r.f_vco_hz * 1e-9);
+    std::snprintf(b, sizeof b, "at the end lock=%d, phase error %.1f ps, band %d, vctrl %.3f V, f %.4f GHz", r.out.lock ? 1 : 0,
+                  r.phase_error_s * 1e12, r.out.band, r.vctrl_v, r.f_vco_hz * 1e-9);
     return w + b;
 }
 
@@ -158,7 +158,7 @@ LongRun long_run(const CornerParams& p, ControllerMaker make, int ratio, long n_
     auto take = [&](const CycleRecord& r) {
         if (r.t <= t_lock || lr.cycles >= n_cycles) return;
         const double e = r.phase_error_s;
-        if (!r.lock) ++lr.flag_drops;
+        if (!r.out.lock) ++lr.flag_drops;
         if (std::fabs(e) > o.tol_s) ++lr.over_tol;
         if (lr.worst_cycle < 0 || std::fabs(e) > std::fabs(lr.worst_error_s)) {
             lr.worst_error_s = e;

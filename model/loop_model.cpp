@@ -313,16 +313,8 @@ void Loop::on_ref_rise() {
     r.vctrl_v = fs_.v2;
     r.vc1_v = fs_.v1;
     r.f_vco_hz = vco_frequency();
-    r.band = out_.band;
-    r.icp = out_.icp;
-    r.div_sel = out_.div_sel;
     r.modulus = mod_;
-    r.lock = out_.lock;
-    r.cp_en = out_.cp_en;
-    r.preset = out_.preset;
-    r.aen = out_.aen;
-    r.byp = out_.byp;
-    r.oe = out_.oe;
+    r.out = out_;
     r.wide = wide;
     r.lo = lo;
     r.hi = hi;

@@ -108,10 +108,9 @@ struct CycleRecord {
     double vctrl_v = 0;         // at t
     double vc1_v = 0;
     double f_vco_hz = 0;        // the oscillator's frequency at t (0 while it is off)
-    int band = 0, icp = 0, div_sel = 0, modulus = 0;
-    // the logic's outputs after its edge at t, and the inputs captured for its next edge
-    bool lock = false, cp_en = false, preset = false, aen = false, byp = false, oe = false;
-    bool wide = false, lo = false, hi = false;
+    int modulus = 0;            // the divider's present count
+    CtrlOutputs out;            // the logic's outputs after its edge at t
+    bool wide = false, lo = false, hi = false;  // captured at t, for the logic's next edge
 };
 
 struct LoopStats {
