@@ -318,6 +318,11 @@ void Loop::on_ref_rise() {
     r.wide = wide;
     r.lo = lo;
     r.hi = hi;
+    if (on_ref_) {
+        CycleRecord now = r;
+        now.phase_error_s = std::numeric_limits<double>::quiet_NaN();
+        on_ref_(now);
+    }
     pending_.push_back(r);
 }
 

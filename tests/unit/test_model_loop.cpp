@@ -558,3 +558,19 @@ UNIT_CASE(model_fb_jitter_stop_for_and_output_changes) {
     CHECK(when.size() == 1);
     CHECK(when[0] > t + 1e-6 + kT);
 }
+
+UNIT_CASE(model_on_ref_at_once) {
+    // with the oscillator off there is no fb edge: records stay incomplete, on_ref still sees each edge
+    const CornerParams p = flat(4.8e9);
+    CtrlOutputs o = held(false);
+    o.aen = false;
+    HeldController c(o);
+    Loop l(p, c, start_with(100e-12));
+    int seen = 0;
+    l.on_ref([&](const CycleRecord& r) {
+        ++seen;
+        CHECK(std::isnan(r.phase_error_s) && !r.out.aen);
+    });
+    l.run_cycles(10);
+    CHECK(seen == 10 && l.records().empty());
+}

@@ -159,6 +159,10 @@ public:
     // ---- observation
     void keep_records(bool keep) { keep_ = keep; }
     void on_cycle(std::function<void(const CycleRecord&)> f) { on_cycle_ = std::move(f); }
+    // Called at each reference rising edge at once, before the record is complete: phase_error_s
+    // is NaN there (the nearest fb edge may still come); the complete record follows through
+    // on_cycle and records().
+    void on_ref(std::function<void(const CycleRecord&)> f) { on_ref_ = std::move(f); }
     // Called after each clock edge (or reset) that changed any of the logic's outputs, with the time.
     void on_outputs(std::function<void(double, const CtrlOutputs&)> f) { on_outputs_ = std::move(f); }
     const std::vector<CycleRecord>& records() const { return records_; }
@@ -259,6 +263,7 @@ private:
     bool keep_ = true;
     std::function<void(const CycleRecord&)> on_cycle_;
     std::function<void(double, const CtrlOutputs&)> on_outputs_;
+    std::function<void(const CycleRecord&)> on_ref_;
     double fb_jitter_ = 0;
     Rng fb_rng_{0};
     std::vector<CycleRecord> records_;

@@ -41,18 +41,20 @@ loop.set_reset(true);
 loop.run_cycles(4);
 loop.set_reset(false);
 loop.run_until(loop.now() + 3e-6);
-for (const auto& r : loop.records()) { /* r.t, r.phase_error_s, r.vctrl_v, r.band, r.lock ... */ }
+for (const auto& r : loop.records()) { /* r.t, r.phase_error_s, r.vctrl_v, r.out.band, r.out.lock ... */ }
 ```
 
 Steps: `run_cycles(n)` (reference rising edges) or `run_until(t)`. The SoC's pins: `set_reset`,
 `set_enable`, `set_ratio`, `write_register` (we for one reference edge). Perturbations: the
-reference (`stop_ref`, `start_ref`, `jump_ref_phase`, `set_ref_frequency`), the analog side
+reference (`stop_ref`, `start_ref`, `stop_ref_for`, `jump_ref_phase`, `set_ref_frequency`), fb's
+edges (`set_fb_jitter`, uniform and seeded), the analog side
 (`offsets()`: vwin's thresholds, the output duty and the duty detector's offset), and the divider's
 modulus (`set_modulus_hook`, called at every terminal count: the integer ratio's 2 × (5 + div_sel)
 by default; a delta-sigma modulator for a fractional ratio drives the same hook). Each reference
 rising edge gives a `CycleRecord` (phase error at the PFD, fb lagging positive, as
 `rannoch::meas::phase_errors` defines it; vctrl; the logic's outputs; the inputs it will see);
-`on_cycle` streams them for long runs. `stats()` counts the time vctrl spent outside the measured
+`on_cycle` streams them for long runs, `on_ref` gives each at its edge (its phase error not yet
+known), `on_outputs` reports every change of the logic's outputs with its time. `stats()` counts the time vctrl spent outside the measured
 tables (the model holds the end value there).
 
 ## What the model leaves out
