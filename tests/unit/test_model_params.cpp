@@ -1,10 +1,12 @@
 // Unit tests of the model's parameter files (model/params.cpp): an exact round trip, and every kind
 // of defect the reader must refuse (missing, unknown or repeated key; short, long or unsorted table;
 // a non-finite or garbled number; a code out of range; a missing file).
+#include <array>
 #include <cmath>
 #include <fstream>
 #include <string>
 
+#include "rannoch/param_sources.hpp"
 #include "rannoch/params.hpp"
 #include "test_model_standin.hpp"
 #include "unit.hpp"
@@ -89,4 +91,61 @@ UNIT_CASE(model_params_refused) {
     CHECK_THROWS(read_params_file((unit::tmp() / "no-such-file.txt").string()));
     // the PFD grid must lie inside (-T, T) and span both signs
     CHECK_THROWS(read_params(edit(t, "f_ref_hz", "f_ref_hz = 600e6"), "grid beyond T"));
+}
+
+namespace {
+void write(const std::string& path, const std::string& text) { std::ofstream(path) << text; }
+
+// A register file behind the controller interface: ICP10..ICP16 at 1..4, rdata registered.
+class Regs : public rannoch::model::Controller {
+public:
+    std::array<int, 4> icp{};
+    void reset(bool) override {}
+    void set_inputs(const CtrlInputs& in) override { in_ = in; }
+    void ref_edge(bool rising) override {
+        if (!rising) return;
+        out_.rdata = static_cast<std::uint8_t>(in_.addr >= 1 && in_.addr <= 4 ? icp[in_.addr - 1] : 0);
+    }
+    void fb_edge(bool) override {}
+    CtrlOutputs outputs() const override { return out_; }
+
+private:
+    CtrlInputs in_;
+    CtrlOutputs out_;
+};
+}  // namespace
+
+UNIT_CASE(model_filter_from_netlist) {
+    // R = 20k from the instance (the default 10k overridden) x rfac 1.15; C1 = 15p x cfac 1.1 plus a
+    // wire of cwl x cfac on its node; C2 = 0.5p x 1.1 plus 2 x cwl x 1.1 on vctrl
+    const std::string lpf = (unit::tmp() / "lpf.sp").string(), pll = (unit::tmp() / "pll.sp").string();
+    write(lpf, "* lpf\n.subckt lpf vctrl vmid preset vdd vss r=10k c1=15p c2=0.5p\nR1 vctrl nc1 {r*rfac}\n"
+               "C1 nc1 vss {c1*cfac}\nC2 vctrl vss {c2*cfac}\nCw1 nc1 vss {cwl*cfac}\nCw2 vss vctrl {2*cwl*cfac}\n"
+               "Cw3 presetb vss {cwl*cfac}\n.ends lpf\n");
+    write(pll, "* pll\n.subckt pll vctrl vmid preset vdd vss\nXlpf vctrl vmid preset vdd vss lpf r=20k\n"
+               "Cx vctrl vss {cwx*cfac}\n.ends pll\n");
+    const Filter f = filter_from_netlist(lpf, pll, 1.15, 1.1, 0.15e-15, 1e-15);
+    CHECK_NEAR(f.r_ohm, 23e3, 1e-9);
+    CHECK_NEAR(f.c1_f, (15e-12 + 0.15e-15) * 1.1, 1e-24);
+    CHECK_NEAR(f.c2_f, (0.5e-12 + 0.3e-15) * 1.1, 1e-24);
+    // two resistors, a capacitor not to vss, no pll instance, a missing file: refused
+    write(lpf, "* lpf\n.subckt lpf vctrl vmid preset vdd vss\nR1 vctrl nc1 10k\nR2 nc1 nc2 1k\nC1 nc2 vss 15p\n"
+               "C2 vctrl vss 1p\n.ends lpf\n");
+    CHECK_THROWS(filter_from_netlist(lpf, pll, 1, 1, 0, 0));
+    write(lpf, "* lpf\n.subckt lpf vctrl vmid preset vdd vss\nR1 vctrl nc1 10k\nC1 nc1 vmid 15p\nC2 vctrl vss 1p\n.ends lpf\n");
+    CHECK_THROWS(filter_from_netlist(lpf, pll, 1, 1, 0, 0));
+    write(lpf, "* lpf\n.subckt lpf vctrl vmid preset vdd vss\nR1 vctrl nc1 10k\nC1 nc1 vss 15p\nC2 vctrl vss 1p\n.ends lpf\n");
+    CHECK_NEAR(filter_from_netlist(lpf, pll, 1, 1, 0, 0).c1_f, 15e-12, 1e-24);
+    write(pll, "* pll\n.subckt pll a b\nR9 a b 1k\n.ends pll\n");
+    CHECK_THROWS(filter_from_netlist(lpf, pll, 1, 1, 0, 0));
+    CHECK_THROWS(filter_from_netlist((unit::tmp() / "none.sp").string(), pll, 1, 1, 0, 0));
+}
+
+UNIT_CASE(model_icp_codes_from_logic) {
+    Regs r;
+    r.icp = {5, 7, 9, 15};
+    const std::array<int, 4> c = icp_codes_from_logic(r);
+    CHECK(c[0] == 5 && c[1] == 7 && c[2] == 9 && c[3] == 15);
+    r.icp = {5, 0, 9, 15};
+    CHECK_THROWS(icp_codes_from_logic(r));
 }
