@@ -80,14 +80,13 @@ std::string unlocked_why(const Loop& loop, const LockOptions& o) {
 }
 
 // Reset asserted with en high and the ratio set, then released at a reference falling edge.
-double release(Loop& loop, const CornerParams& p, int ratio, const LockOptions& o) {
+double release(Loop& loop, int ratio, const LockOptions& o) {
     loop.set_ratio(ratio);
     loop.set_enable(true);
     loop.set_reset(true);
     loop.run_cycles(o.reset_cycles);
     loop.run_until(loop.now() + 0.5 * loop.ref_period());  // the falling edge after the last rising one
     loop.set_reset(false);
-    (void)p;
     return loop.now();
 }
 
@@ -109,7 +108,7 @@ LockRun lock_run(const CornerParams& p, ControllerMaker make, int ratio, double 
     LockRun r;
     r.ratio = ratio;
     r.fb_phase = fb_phase;
-    const double t0 = release(loop, p, ratio, o);
+    const double t0 = release(loop, ratio, o);
     if (run_to_lock(loop, t0, o)) measure(loop, t0, o, r);
     else r.why = unlocked_why(loop, o);
     finish(loop, t0, r);
@@ -123,7 +122,7 @@ LockRun relock_run(const CornerParams& p, ControllerMaker make, int from, int to
     LockRun r;
     r.from = from;
     r.ratio = to;
-    const double t_rel = release(loop, p, from, o);
+    const double t_rel = release(loop, from, o);
     if (!run_to_lock(loop, t_rel, o)) {
         r.why = "the first lock (ratio " + std::to_string(from) + ") failed: " + unlocked_why(loop, o);
         finish(loop, t_rel, r);
@@ -143,7 +142,7 @@ LongRun long_run(const CornerParams& p, ControllerMaker make, int ratio, long n_
     std::unique_ptr<Controller> ctrl = make_ctrl(make, p);
     Loop loop(p, *ctrl, LoopStart{}, o.noise);
     LongRun lr;
-    const double t0 = release(loop, p, ratio, o);
+    const double t0 = release(loop, ratio, o);
     if (!run_to_lock(loop, t0, o)) {
         lr.why = unlocked_why(loop, o);
         return lr;
