@@ -1,14 +1,35 @@
-// The loop model's parameters from the block benches' functions (model_blocks.hpp).
+// The loop model's parameters from the block benches' functions (model_blocks.hpp). Each part is
+// measured by its block's own function, in this run at this corner; the part's key figures are
+// printed (names prefixed p_) so that each parameter traces to its run. A part whose function is
+// not in the tree makes the whole measurement throw, naming every missing part.
 #include "model_blocks.hpp"
 
+#include <chrono>
+#include <cmath>
 #include <ctime>
 #include <memory>
+#include <string>
 
 #include "rannoch/param_sources.hpp"
+
+#if __has_include("blocks_meas.hpp")
+#include "blocks_meas.hpp"
+#define RANNOCH_HAVE_BLOCKS_MEAS 1
+#endif
+#if __has_include("pump_table.hpp")
+#include "pump_table.hpp"
+#define RANNOCH_HAVE_PUMP_TABLE 1
+#endif
 
 namespace rannoch::bench {
 
 using meas::Error;
+
+namespace {
+[[maybe_unused]] double seconds_since(std::chrono::steady_clock::time_point t0) {
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+}
+}  // namespace
 
 model::CornerParams measure_params(const Context& cx) {
     model::CornerParams p;
@@ -19,20 +40,62 @@ model::CornerParams measure_params(const Context& cx) {
     char when[32];
     const std::time_t now = std::time(nullptr);
     std::strftime(when, sizeof when, "%Y-%m-%d %H:%M:%S UTC", std::gmtime(&now));
-    p.origin = "rbench model, corner " + p.corner + ", " + when;
+    p.origin = "rbench model, corner " + p.corner + ", " + when + ": block simulations on transistors in this run";
+
+    // filter: the netlist's values at the corner's spreads
     p.filter = model::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(), cx.cfac(),
                                           cx.cwl(), cx.cwx());
+    cx.figure("p_r_kohm", p.filter.r_ohm * 1e-3);
+    cx.figure("p_c1_pf", p.filter.c1_f * 1e12);
+    cx.figure("p_c2_pf", p.filter.c2_f * 1e12);
+
+    // pump codes: the logic's register reset values
     model::ControllerMaker rtl = model::find_controller("rtl");
     if (!rtl) throw Error("model parameters: the pump codes per ratio are the logic's; no controller 'rtl' is linked");
     {
         std::unique_ptr<model::Controller> c = rtl(p);
         p.icp_code = model::icp_codes_from_logic(*c);
     }
-    // the blocks' measurements (each block bench's function, in this run at this corner)
-    throw Error(
-        "model parameters: not measured: the oscillator's table (tools/rbench/vco_table.*), the pump's table "
-        "(tools/rbench/pump_table.*), the PFD's transfer and lockwin (tools/rbench/pfd_transfer.*), the delays, "
-        "bias and vwin (tools/rbench/blocks_meas.*) are not built yet");
+
+    std::string missing;
+#ifdef RANNOCH_HAVE_BLOCKS_MEAS
+    {
+        auto t0 = std::chrono::steady_clock::now();
+        p.delays = measure_delays(cx);
+        p.bias = measure_bias(cx);
+        const VwinTrips v = measure_vwin(cx, 0);
+        // the thresholds the logic sees: each comparator's trip, the mean of rising and falling
+        // vctrl (the model's vwin has no hysteresis; the bias block's outputs are printed too)
+        const double vlo_bias = p.bias.vlo_v, vhi_bias = p.bias.vhi_v;
+        p.bias.vlo_v = 0.5 * (v.lo_up_v + v.lo_down_v);
+        p.bias.vhi_v = 0.5 * (v.hi_up_v + v.hi_down_v);
+        cx.figure("p_div_delay_ps", p.delays.div_s * 1e12);
+        cx.figure("p_refbuf_delay_ps", p.delays.refbuf_s * 1e12);
+        cx.figure("p_bias_settle_ns", p.bias.t_settle_s * 1e9);
+        cx.figure("p_preset_settle_ns", p.bias.t_preset_s * 1e9);
+        cx.figure("p_vmid_v", p.bias.vmid_v);
+        cx.figure("p_vlo_bias_v", vlo_bias);
+        cx.figure("p_vhi_bias_v", vhi_bias);
+        cx.figure("p_vwin_lo_trip_v", p.bias.vlo_v);
+        cx.figure("p_vwin_hi_trip_v", p.bias.vhi_v);
+        cx.figure("p_blocks_wall_s", seconds_since(t0));
+    }
+#else
+    missing += " the delays, bias and vwin (tools/rbench/blocks_meas.*);";
+#endif
+#ifdef RANNOCH_HAVE_PUMP_TABLE
+    {
+        auto t0 = std::chrono::steady_clock::now();
+        p.pump = measure_pump_table(cx, pump_grid(cx.vdd()));
+        cx.figure("p_pump_leak_na", p.pump.leak_a * 1e9);
+        cx.figure("p_pump_wall_s", seconds_since(t0));
+    }
+#else
+    missing += " the pump's table (tools/rbench/pump_table.*);";
+#endif
+    missing += " the oscillator's table and its bias settling (tools/rbench/vco_table.*);";
+    missing += " the PFD's transfer and lockwin (tools/rbench/pfd_transfer.*);";
+    throw Error("model parameters: not measured, their functions are not built yet:" + missing);
     return p;
 }
 
