@@ -61,7 +61,15 @@ void measure(const Loop& loop, double t0, const LockOptions& o, LockRun& r) {
     r.t_settle_s = s.t_settle - t0;
 }
 
-void finish(const Loop& loop, double t0, LockRun& r) {
+void finish(const Loop& loop, double t0, LockRun& r, std::vector<CycleRecord>* trace) {
+    if (trace) {
+        trace->clear();
+        for (CycleRecord c : loop.records())
+            if (c.t >= t0) {
+                c.t -= t0;
+                trace->push_back(c);
+            }
+    }
     r.t_end_s = loop.now() - t0;
     r.band = loop.outputs().band;
     r.vctrl_v = loop.vctrl();
@@ -99,7 +107,8 @@ std::unique_ptr<Controller> make_ctrl(ControllerMaker make, const CornerParams& 
 
 }  // namespace
 
-LockRun lock_run(const CornerParams& p, ControllerMaker make, int ratio, double fb_phase, const LockOptions& o) {
+LockRun lock_run(const CornerParams& p, ControllerMaker make, int ratio, double fb_phase, const LockOptions& o,
+                 std::vector<CycleRecord>* trace) {
     if (ratio < 0 || ratio > 3) throw Error("lock_run: ratio must be 0..3");
     std::unique_ptr<Controller> ctrl = make_ctrl(make, p);
     LoopStart st;
@@ -111,11 +120,12 @@ LockRun lock_run(const CornerParams& p, ControllerMaker make, int ratio, double 
     const double t0 = release(loop, ratio, o);
     if (run_to_lock(loop, t0, o)) measure(loop, t0, o, r);
     else r.why = unlocked_why(loop, o);
-    finish(loop, t0, r);
+    finish(loop, t0, r, trace);
     return r;
 }
 
-LockRun relock_run(const CornerParams& p, ControllerMaker make, int from, int to, const LockOptions& o) {
+LockRun relock_run(const CornerParams& p, ControllerMaker make, int from, int to, const LockOptions& o,
+                   std::vector<CycleRecord>* trace) {
     if (from < 0 || from > 3 || to < 0 || to > 3 || from == to) throw Error("relock_run: two different ratios 0..3");
     std::unique_ptr<Controller> ctrl = make_ctrl(make, p);
     Loop loop(p, *ctrl, LoopStart{}, o.noise);
@@ -125,7 +135,7 @@ LockRun relock_run(const CornerParams& p, ControllerMaker make, int from, int to
     const double t_rel = release(loop, from, o);
     if (!run_to_lock(loop, t_rel, o)) {
         r.why = "the first lock (ratio " + std::to_string(from) + ") failed: " + unlocked_why(loop, o);
-        finish(loop, t_rel, r);
+        finish(loop, t_rel, r, trace);
         return r;
     }
     loop.run_until(loop.now() + 0.5 * loop.ref_period());  // a falling edge: the change lands between rising edges
@@ -133,7 +143,7 @@ LockRun relock_run(const CornerParams& p, ControllerMaker make, int from, int to
     const double t0 = loop.now();
     if (run_to_lock(loop, t0, o)) measure(loop, t0, o, r);
     else r.why = unlocked_why(loop, o);
-    finish(loop, t0, r);
+    finish(loop, t0, r, trace);
     return r;
 }
 

@@ -23,6 +23,19 @@ constexpr int kPhases = 16;  // starting phases of the divider over its count (>
 
 std::string nsuffix(int ratio) { return "_n" + std::to_string(2 * (5 + ratio)); }
 
+// A lock run's trace for plots: one line a reference cycle.
+void write_trace(const Context& cx, const std::string& name, const std::string& what,
+                 const std::vector<model::CycleRecord>& trace) {
+    const std::string path = cx.dir() + "/" + name;
+    std::FILE* f = std::fopen(path.c_str(), "w");
+    if (!f) throw Error("model: cannot write " + path);
+    std::fprintf(f, "# loop model, corner %s: %s\n# t_us phase_error_ps vctrl_v band lock\n", cx.corner().c_str(),
+                 what.c_str());
+    for (const model::CycleRecord& r : trace)
+        std::fprintf(f, "%.5f %.3f %.5f %d %d\n", r.t * 1e6, r.phase_error_s * 1e12, r.vctrl_v, r.out.band, r.out.lock ? 1 : 0);
+    std::fclose(f);
+}
+
 }  // namespace
 
 void run_model(const Context& cx, const model::CornerParams& p, model::ControllerMaker rtl) {
@@ -90,6 +103,11 @@ void run_model(const Context& cx, const model::CornerParams& p, model::Controlle
             }
             if (static_cast<int>(times.size()) == kPhases) {
                 const meas::Latest w = meas::latest(times);
+                std::vector<model::CycleRecord> trace;
+                model::lock_run(p, rtl, r, static_cast<double>(w.index) / kPhases, o, &trace);
+                write_trace(cx, "model_lock" + nsuffix(r) + ".txt",
+                            "lock from reset release at N = " + std::to_string(2 * (5 + r)) + ", the worst starting phase",
+                            trace);
                 cx.figure("lock_time_us" + nsuffix(r), w.value * 1e6);
                 cx.figure("lock_worst_phase" + nsuffix(r), static_cast<double>(w.index) / kPhases);
                 worst_per_ratio.push_back(w.value);

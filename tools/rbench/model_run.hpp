@@ -18,7 +18,8 @@
 // runs, and stderr says what each was doing at its end. Without a linked "rtl" controller the lock
 // runs are not made, stderr says so, and their figures are absent. Also printed: the BIAS state's
 // analog need (bias_preset_ns = bias.t_settle + bias.t_preset), the longest time any lock run spent
-// with vctrl outside the oscillator's table (vco_outside_table_ns), and model_wall_s.
+// with vctrl outside the oscillator's table (vco_outside_table_ns), and model_wall_s. The worst lock
+// run of each ratio is written to $SIGNOFF_DIR/model_lock_nN.txt (a line a reference cycle).
 #pragma once
 
 #include "driver.hpp"

@@ -44,9 +44,12 @@ struct LockRun {
 };
 
 // Lock from cold at a ratio, the divider starting at fb_phase (0 <= fb_phase < 1) of its count.
-LockRun lock_run(const CornerParams& p, ControllerMaker make, int ratio, double fb_phase, const LockOptions& o = {});
-// Lock at `from`, then change the ratio input to `to` and relock.
-LockRun relock_run(const CornerParams& p, ControllerMaker make, int from, int to, const LockOptions& o = {});
+// trace, when given, receives every cycle's record from t0 on (times from t0).
+LockRun lock_run(const CornerParams& p, ControllerMaker make, int ratio, double fb_phase, const LockOptions& o = {},
+                 std::vector<CycleRecord>* trace = nullptr);
+// Lock at `from`, then change the ratio input to `to` and relock (trace: from the change on).
+LockRun relock_run(const CornerParams& p, ControllerMaker make, int from, int to, const LockOptions& o = {},
+                   std::vector<CycleRecord>* trace = nullptr);
 
 // The long run: lock from cold at `ratio` with the noise of o.noise, then n_cycles reference
 // cycles. Pass: the lock flag never drops and |phase error| <= tol at every cycle after lock.
