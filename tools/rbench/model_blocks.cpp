@@ -16,6 +16,10 @@
 #include "blocks_meas.hpp"
 #define RANNOCH_HAVE_BLOCKS_MEAS 1
 #endif
+#if __has_include("pfd_transfer.hpp")
+#include "pfd_transfer.hpp"
+#define RANNOCH_HAVE_PFD_TRANSFER 1
+#endif
 #if __has_include("pump_table.hpp")
 #include "pump_table.hpp"
 #define RANNOCH_HAVE_PUMP_TABLE 1
@@ -93,8 +97,22 @@ model::CornerParams measure_params(const Context& cx) {
 #else
     missing += " the pump's table (tools/rbench/pump_table.*);";
 #endif
-    missing += " the oscillator's table and its bias settling (tools/rbench/vco_table.*);";
+#ifdef RANNOCH_HAVE_PFD_TRANSFER
+    {
+        // the transfer at the pump code of N = 16 (the on-times are the PFD's; the code sets the load)
+        auto t0 = std::chrono::steady_clock::now();
+        const PfdMeasurement m = measure_pfd(cx, p.icp_code[3]);
+        p.pfd = m.transfer;
+        p.lockwin = lockwin_model(m);
+        cx.figure("p_pfd_points", static_cast<double>(p.pfd.phi_s.size()));
+        cx.figure("p_pfd_reset_pulse_ps", m.reset_pulse * 1e12);
+        cx.figure("p_lockwin_tau_ps", p.lockwin.tau_s * 1e12);
+        cx.figure("p_pfd_wall_s", seconds_since(t0));
+    }
+#else
     missing += " the PFD's transfer and lockwin (tools/rbench/pfd_transfer.*);";
+#endif
+    missing += " the oscillator's table and its bias settling (tools/rbench/vco_table.*);";
     throw Error("model parameters: not measured, their functions are not built yet:" + missing);
     return p;
 }
