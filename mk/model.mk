@@ -33,9 +33,10 @@ lib: $(LIBMODEL) $(LIBMEAS)
 # any corner fails or could not run (a missing tests/cases/params-CORNER.txt, no linked logic).
 LONG_CORNERS := tt ss ff
 long: all
-	@fail=0; for c in $(LONG_CORNERS); do \
+	@fail=0; label="make long, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD 2>/dev/null || echo ' with local changes')"; \
+	for c in $(LONG_CORNERS); do \
 	  echo "== long run, corner $$c"; \
-	  RANNOCH_LONG_PARAMS=tests/cases/params-$$c.txt RANNOCH_LONG_OUT=runs/long-$$c.txt \
+	  RANNOCH_LONG_PARAMS=tests/cases/params-$$c.txt RANNOCH_LONG_OUT=runs/long-$$c.txt RANNOCH_LONG_RUN="$$label" \
 	    $(RBENCH) model-long || fail=1; \
 	done; exit $$fail
 

@@ -3,7 +3,8 @@
 // the model bench wrote), locked from cold at N = 16, then 10^6 reference cycles with seeded noise.
 // Pass: after lock, the lock flag never drops and |phase error| <= 20 ps at every cycle. The record
 // goes to $RANNOCH_LONG_OUT (runs/long-CORNER.txt): the result, the worst error and its cycle, the
-// noise levels used and the wall time; a run that cannot be made is recorded as such, and the
+// noise levels used, the run's label ($RANNOCH_LONG_RUN: make long gives the date and the commit
+// built) and the wall time; a run that cannot be made is recorded as such, and the
 // command then exits non-zero, as it does on a fail.
 //
 // The noise levels are stated here, not estimated: they are not the random-jitter row's estimate
@@ -44,6 +45,7 @@ void bench_model_long(Context&) {
            "# Pass: after lock, no cycle with the lock flag low and |phase error| <= 20 ps at every cycle.\n"
            "# Noise (stated levels, not the random-jitter estimate): seed 1; reference 0.2 ps rms per edge;\n"
            "# oscillator white FM -95 dBc/Hz and flicker FM -95 dBc/Hz at 1 MHz (flicker bank 100 Hz to 100 MHz).\n"
+        << "run = " << Context::env_or("RANNOCH_LONG_RUN", "rbench model-long (no label given)") << "\n"
         << "params = " << params << "\n";
     const auto t0 = std::chrono::steady_clock::now();
     std::string result, why;
