@@ -4,6 +4,7 @@
 // not in the tree makes the whole measurement throw, naming every missing part.
 #include "model_blocks.hpp"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <ctime>
@@ -15,6 +16,10 @@
 #if __has_include("blocks_meas.hpp")
 #include "blocks_meas.hpp"
 #define RANNOCH_HAVE_BLOCKS_MEAS 1
+#endif
+#if __has_include("vco_table.hpp")
+#include "vco_table.hpp"
+#define RANNOCH_HAVE_VCO_TABLE 1
 #endif
 #if __has_include("pfd_transfer.hpp")
 #include "pfd_transfer.hpp"
@@ -112,8 +117,23 @@ model::CornerParams measure_params(const Context& cx) {
 #else
     missing += " the PFD's transfer and lockwin (tools/rbench/pfd_transfer.*);";
 #endif
+#ifdef RANNOCH_HAVE_VCO_TABLE
+    {
+        auto t0 = std::chrono::steady_clock::now();
+        p.vco = measure_vco_table(cx);
+        const VcoBiasRun b = measure_vco_bias_settling(cx);
+        p.vco_bias = b.settling;
+        cx.figure("p_vco_points", static_cast<double>(p.vco.vctrl.size()));
+        cx.figure("p_vco_fmax_ghz", *std::max_element(p.vco.f_hz[0].begin(), p.vco.f_hz[0].end()) * 1e-9);
+        cx.figure("p_vco_fmin_ghz", *std::min_element(p.vco.f_hz[15].begin(), p.vco.f_hz[15].end()) * 1e-9);
+        cx.figure("p_vco_bias_rel_step_pct", p.vco_bias.rel_step * 100);
+        cx.figure("p_vco_bias_tau_us", p.vco_bias.tau_s * 1e6);
+        cx.figure("p_vco_wall_s", seconds_since(t0));
+    }
+#else
     missing += " the oscillator's table and its bias settling (tools/rbench/vco_table.*);";
-    throw Error("model parameters: not measured, their functions are not built yet:" + missing);
+#endif
+    if (!missing.empty()) throw Error("model parameters: not measured, their functions are not built yet:" + missing);
     return p;
 }
 
