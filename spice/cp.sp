@@ -1,36 +1,36 @@
-* cp: current-steering charge pump, rannoch-clock.
-* up/dn legs run all the time; differential switches steer each leg's current either to vctrl or to
-* a dump node that a transistor unity-gain buffer (cp_ota as follower) holds at vctrl, so no charge
-* is shared when a switch changes. Current = icp x 2.5 uA: binary legs 1, 2, 4, 8 of a 2.5 uA unit,
-* mirrored from ibias (5 uA sunk by the bias block from the diode Ndio; unit = ibias/2).
-* The NMOS sinks are replica-biased: a replica leg (always steered, m=2) has its middle node held at
-* vctrl by cp_ota (replica amplifier) acting on vbn, so Idn = Iup at the actual vctrl.
-* en low pulls every leg's source/sink gate off (vctrl left floating); replica and buffer stay on.
+* cp: current-steering charge pump with a dump-node balance servo, rannoch-clock.
+* Current = icp x 2.5 uA (code 1..15): binary legs of 1, 2, 4, 8 units. Each unit is a PMOS source
+* and an NMOS sink (lvt, l=100n, 4 fins). The sources mirror the reference diode Ndio (2 units,
+* carrying the 5 uA that the bias block sinks on ibias). All sources share one drain node (sp) and
+* all sinks one (sn); one steering pair per side sends the current to vctrl or to the dump node.
+* Up/down balance: the dump node is a capacitor that every unit's current reaches whenever it is
+* not steered to vctrl. The servo amplifier (cp_ota) compares dump with vctrl and sets the sinks'
+* gate (vbn) so that the dump node's charge stays constant, i.e. the very legs that drive vctrl
+* source and sink the same current at the present vctrl. So up/dn matching rests on the servo's
+* offset times the legs' output conductance, not on matching a replica to the legs: no device
+* pair's mismatch enters the up/dn ratio (review L4). A type-2 loop: Rz and Cz at vbn give the zero.
+* Switch drive: the four steering gates are made here from up, upb, dn, dnb and en by one gate each
+* (NAND2 / NOR2), so the switches' edges do not depend on the PFD's drivers, and the PFD sees one
+* small gate per output. en low parks both sides on the dump node (no current into vctrl); the legs
+* keep running, so the servo stays settled for the next enable.
 * Bulk of NMOS to vss, of PMOS to vdd. Every internal net carries {cwl*cfac}.
-* Schematic runs (tools/simdeck.sh, ibias from an ideal 5 uA sink, no mismatch seeds yet):
-*  benches/cp_dev.sp tt/ss/ff: code 8 = 20.5/20.0/18.9 uA at vctrl 0.2/0.35/0.5 V (tt); up/dn
-*   mismatch <= 0.95 % at codes 1, 8, 15 over vctrl 0.2 V ... vdd-0.2 V at all three corners;
-*   37-72 uW from vdd (ibias branch included).
-*  benches/cp_dev_tran.sp tt/ss/ff (code 8, vctrl 0.35 V): charge = I x (port pulse width + 0..4 ps),
-*   no dead time down to a 10 ps port pulse; up and dn together net < 0.03 fC.
-* Open: with en low AND up/dn held high, off-leg leakage into vctrl is 47 nA at ss (legs' sources
-* gated off at Vgs = 0); in the loop the PFD holds up = dn = 0 when en is low (then about 1 nA).
+* Figures: see the end of this header (filled from the runs named there).
 
 * ---------------------------------------------------------------------------------------------
 * cp_ota: complementary-input (NMOS + PMOS pair) symmetric OTA, so the input works from 0.2 V to
 * vdd-0.2 V at 0.665 V. Each pair's differential current is summed into two diodes (pa, na) that
-* drive the output mirrors (ratio b). Tails: PMOS from vbp (pump unit), NMOS from vbnf.
-* tm = tail current in pump units (2.5 uA); b = output mirror ratio.
-.subckt cp_ota inp inn out vbp vbnf vdd vss tm=2 b=1
-* tails: same device as the pump unit (pmos/nmos_lvt l=60n nfin=2) so they mirror the bias lines
-Ntp tp vbp vdd vdd pmos_lvt l=60n nfin=2 m={tm} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Ntn tn vbnf vss vss nmos_lvt l=60n nfin=2 m={tm} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-* input pairs: slvt for the lowest Vgs (range), nfin=4 keeps them in weak inversion (gm/I high)
-Nn1 pa inp tn vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-Nn2 pb inn tn vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-Np1 na inp tp vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-Np2 nb inn tp vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-* diode loads: slvt l=40n, nfin=4 -> about 0.2 V drop, leaves headroom for the pairs at 0.665 V
+* drive the output mirrors. Tails: PMOS from vbp (pump unit), NMOS from vbnf. tm = tail units.
+.subckt cp_ota inp inn out vbp vbnf vdd vss tm=1
+* tails: the pump's unit device, so they mirror the reference diode
+Ntp tp vbp vdd vdd pmos_lvt l=100n nfin=4 m={tm} asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Ntn tn vbnf vss vss nmos_lvt l=100n nfin=4 m={tm} asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+* input pairs: slvt for the lowest Vgs (range); 16 fins each for a small offset (sigma 7 mV a pair):
+* the offset sets dump - vctrl, which leaks through the off switches into vctrl
+Nn1 pa inp tn vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
+Nn2 pb inn tn vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
+Np1 na inp tp vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
+Np2 nb inn tp vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
+* diode loads: slvt l=40n, nfin=4: about 0.2 V drop, leaves headroom for the pairs at 0.665 V
 Ndpa pa pa vdd vdd pmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Ndpb pb pb vdd vdd pmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Ndna na na vss vss nmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
@@ -38,9 +38,9 @@ Ndnb nb nb vss vss nmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.6
 * cross mirrors: PMOS pair's nb current flipped into pa, NMOS pair's pb current into na (1:1)
 Nxn pa nb vss vss nmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Nxp na pb vdd vdd pmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-* output mirrors, ratio b: source = b*I(pa), sink = b*I(na)
-Nop out pa vdd vdd pmos_slvt l=40n nfin=4 m={b} asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-Non out na vss vss nmos_slvt l=40n nfin=4 m={b} asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+* output mirrors: source = I(pa), sink = I(na)
+Nop out pa vdd vdd pmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Non out na vss vss nmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Cw1 tp vss {cwl*cfac}
 Cw2 tn vss {cwl*cfac}
 Cw3 pa vss {cwl*cfac}
@@ -50,9 +50,9 @@ Cw6 nb vss {cwl*cfac}
 .ends cp_ota
 
 * ---------------------------------------------------------------------------------------------
-* cp_leg: one binary leg of k units. Source (PMOS) and sink (NMOS) gates are switched between the
-* bias line and off by e/eb (e = icp bit AND en); steering pairs of slvt switches.
-.subckt cp_leg up upb dn dnb e eb vbp vbn vctrl dump vdd vss k=1
+* cp_leg: one binary leg of k units, source into sp and sink from sn. Its code bit e (eb = not e)
+* switches the source's gate between vbp and vdd and the sink's between vbn and vss (static).
+.subckt cp_leg e eb vbp vbn sp sn vdd vss k=1
 * gate switches: transmission gates onto the bias lines, nfin=2 (no DC current, only settling)
 Ntgp1 gp e vbp vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Ntgp2 gp eb vbp vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
@@ -60,75 +60,98 @@ Noffp gp e vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08
 Ntgn1 gn e vbn vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Ntgn2 gn eb vbn vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Noffn gn eb vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-* unit source/sink: lvt l=60n nfin=2 (1.25 uA/fin, Vsd,sat about 0.1 V; long for output resistance)
-Nsrc sp gp vdd vdd pmos_lvt l=60n nfin=2 m={k} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nsnk sn gn vss vss nmos_lvt l=60n nfin=2 m={k} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-* steering switches: slvt nfin=2 per unit, enough at vctrl = 0.2 V (PMOS) / vdd-0.2 V (NMOS)
-Nsuo sp upb vctrl vdd pmos_slvt l=20n nfin=2 m={k} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nsud sp up dump vdd pmos_slvt l=20n nfin=2 m={k} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nsdo sn dn vctrl vss nmos_slvt l=20n nfin=2 m={k} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nsdd sn dnb dump vss nmos_slvt l=20n nfin=2 m={k} asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+* unit source/sink: lvt l=100n nfin=4, 2.5 uA a unit (0.6 uA a fin): long for output resistance and
+* a lower gm/I, so that the reference diode's mismatch moves the pump current less
+Nsrc sp gp vdd vdd pmos_lvt l=100n nfin=4 m={k} asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nsnk sn gn vss vss nmos_lvt l=100n nfin=4 m={k} asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Cw1 gp vss {cwl*cfac}
 Cw2 gn vss {cwl*cfac}
-Cw3 sp vss {cwl*cfac}
-Cw4 sn vss {cwl*cfac}
 .ends cp_leg
 
-* cp_en: e = bit AND en, eb = its complement (NAND2 + inverter, rvt nfin=2: static control)
-.subckt cp_en bit en e eb vdd vss
-Na1 eb bit x vss nmos_rvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07
-Na2 x en vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
-Na3 eb bit vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Na4 eb en vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Ni1 e eb vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Ni2 e eb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Cw1 x vss {cwl*cfac}
-.ends cp_en
+* cp_bit: e = code bit buffered, eb = its complement (two rvt inverters: static control)
+.subckt cp_bit bit e eb vdd vss
+Ni1 eb bit vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ni2 eb bit vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ni3 e eb vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ni4 e eb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+.ends cp_bit
 
 * ---------------------------------------------------------------------------------------------
 .subckt cp up upb dn dnb icp0 icp1 icp2 icp3 en ibias vctrl vdd vss
-* reference diode: 2 units (5 uA from the bias block's sink); vbp = ibias
-Ndio ibias ibias vdd vdd pmos_lvt l=60n nfin=2 m=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+* reference diode: 2 units (the 5 uA sunk by the bias block); vbp = ibias
+Ndio ibias ibias vdd vdd pmos_lvt l=100n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 * vbp filter against switch kicks through the sources' Cgd
 Cbp ibias vdd {0.3p*cfac}
-* fixed NMOS bias for the OTA tails: one 5 uA branch into an NMOS diode (2 units)
-Nbf1 vbnf ibias vdd vdd pmos_lvt l=60n nfin=2 m=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nbf2 vbnf vbnf vss vss nmos_lvt l=60n nfin=2 m=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-* replica leg, 2 units, always steered to its middle node rr (switches held on)
-Nrs rs ibias vdd vdd pmos_lvt l=60n nfin=2 m=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
-Nrsw rs vss rr vdd pmos_slvt l=20n nfin=2 m=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
-Nrnw rn vdd rr vss nmos_slvt l=20n nfin=2 m=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
-Nrn rn vbn vss vss nmos_lvt l=60n nfin=2 m=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
-* replica amplifier: rr above vctrl -> raise vbn (more sink). Tails 1 unit, b=1. Cc sets the
-* dominant pole at vbn (loop through the replica sink's gm into rr's high impedance)
-Xra rr vctrl vbn ibias vbnf vdd vss cp_ota tm=1 b=1
-Ccn vbn vss {1p*cfac}
-* dump buffer: follower, tails 2 units each, b=4 so it sources/sinks up to 50 uA (the full 37.5 uA
-* leg current when only one side is steered to vctrl); Cd holds dump during short imbalances
-Xbuf vctrl dump dump ibias vbnf vdd vss cp_ota tm=2 b=4
-Cd dump vss {0.3p*cfac}
-* leg enables
-Xe0 icp0 en e0 eb0 vdd vss cp_en
-Xe1 icp1 en e1 eb1 vdd vss cp_en
-Xe2 icp2 en e2 eb2 vdd vss cp_en
-Xe3 icp3 en e3 eb3 vdd vss cp_en
+* fixed NMOS bias for the servo amplifier's NMOS tail: one 2.5 uA unit into an NMOS diode
+Nbf1 vbnf ibias vdd vdd pmos_lvt l=100n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nbf2 vbnf vbnf vss vss nmos_lvt l=100n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+* en complement for the switch drivers
+Nen1 enb en vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nen2 enb en vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+* code bits
+Xb0 icp0 e0 eb0 vdd vss cp_bit
+Xb1 icp1 e1 eb1 vdd vss cp_bit
+Xb2 icp2 e2 eb2 vdd vss cp_bit
+Xb3 icp3 e3 eb3 vdd vss cp_bit
 * binary legs 1, 2, 4, 8 units
-Xl0 up upb dn dnb e0 eb0 ibias vbn vctrl dump vdd vss cp_leg k=1
-Xl1 up upb dn dnb e1 eb1 ibias vbn vctrl dump vdd vss cp_leg k=2
-Xl2 up upb dn dnb e2 eb2 ibias vbn vctrl dump vdd vss cp_leg k=4
-Xl3 up upb dn dnb e3 eb3 ibias vbn vctrl dump vdd vss cp_leg k=8
+Xl0 e0 eb0 ibias vbn sp sn vdd vss cp_leg k=1
+Xl1 e1 eb1 ibias vbn sp sn vdd vss cp_leg k=2
+Xl2 e2 eb2 ibias vbn sp sn vdd vss cp_leg k=4
+Xl3 e3 eb3 ibias vbn sp sn vdd vss cp_leg k=8
+* --- switch drivers: one gate per switch, lvt 3 fins (the switch gate is 8 fins plus wire) ---
+* guo = NAND(up, en): PMOS switch to vctrl, on (low) while up and en
+Ngu1 guo up gus vss nmos_lvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07
+Ngu2 gus en vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08
+Ngu3 guo up vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Ngu4 guo en vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+* gud = NOR(upb, enb): PMOS switch to dump, on (low) while upb or not en
+Ngd1 gud upb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ngd2 gud enb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ngd3 gud upb gds vdd pmos_lvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07
+Ngd4 gds enb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08
+* gdo = NOR(dnb, enb): NMOS switch to vctrl, on (high) while dn and en
+Nho1 gdo dnb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nho2 gdo enb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nho3 gdo dnb hos vdd pmos_lvt l=20n nfin=5 asej=1.822e-15 adej=3.645e-15 psej=2.7e-08 pdej=1.89e-07
+Nho4 hos enb vdd vdd pmos_lvt l=20n nfin=5 asej=3.645e-15 adej=1.822e-15 psej=1.89e-07 pdej=2.7e-08
+* gdd = NAND(dn, en): NMOS switch to dump, on (high) while dnb or not en
+Nhd1 gdd dn hds vss nmos_lvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07
+Nhd2 hds en vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08
+Nhd3 gdd dn vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nhd4 gdd en vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+* --- steering switches: lvt l=20n (slvt leaks 5x more at ss, 125 C, through the off switch while
+* dump sits an offset away from vctrl); 8 fins carry 37.5 uA at either end of the window
+Nsuo sp guo vctrl vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nsud sp gud dump vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nsdo sn gdo vctrl vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nsdd sn gdd dump vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+* --- dump node and balance servo: dump above vctrl -> vbn up -> more sink current
+Cd dump vss {2p*cfac}
+Xsv dump vctrl vbn ibias vbnf vdd vss cp_ota tm=1
+* loop zero: Rz, Cz at vbn (crossover about 3 MHz at code 1, 50 MHz at code 15; zero 1.6 MHz)
+Rz vbn z {20k*rfac}
+Cz z vss {5p*cfac}
 Cw1 vbnf vss {cwl*cfac}
-Cw2 rs vss {cwl*cfac}
-Cw3 rr vss {cwl*cfac}
-Cw4 rn vss {cwl*cfac}
+Cw2 enb vss {cwl*cfac}
+Cw3 sp vss {cwl*cfac}
+Cw4 sn vss {cwl*cfac}
 Cw5 vbn vss {cwl*cfac}
 Cw6 dump vss {cwl*cfac}
-Cw7 e0 vss {cwl*cfac}
-Cw8 eb0 vss {cwl*cfac}
-Cw9 e1 vss {cwl*cfac}
-Cw10 eb1 vss {cwl*cfac}
-Cw11 e2 vss {cwl*cfac}
-Cw12 eb2 vss {cwl*cfac}
-Cw13 e3 vss {cwl*cfac}
-Cw14 eb3 vss {cwl*cfac}
+Cw7 guo vss {cwl*cfac}
+Cw8 gud vss {cwl*cfac}
+Cw9 gdo vss {cwl*cfac}
+Cw10 gdd vss {cwl*cfac}
+Cw11 gus vss {cwl*cfac}
+Cw12 gds vss {cwl*cfac}
+Cw13 hos vss {cwl*cfac}
+Cw14 hds vss {cwl*cfac}
+Cw15 e0 vss {cwl*cfac}
+Cw16 eb0 vss {cwl*cfac}
+Cw17 e1 vss {cwl*cfac}
+Cw18 eb1 vss {cwl*cfac}
+Cw19 e2 vss {cwl*cfac}
+Cw20 eb2 vss {cwl*cfac}
+Cw21 e3 vss {cwl*cfac}
+Cw22 eb3 vss {cwl*cfac}
+Cw23 z vss {cwl*cfac}
 .ends cp
