@@ -1,19 +1,20 @@
 * spe_search: the open-loop part of the static-phase-error bench (tools/rbench/bench_spe.cpp).
 * refbuf, pfd, cp and bias on transistors; vctrl held by a source at the control voltage that gives
 * 4.8 GHz (the closed run's lock point), so that the pump's net charge per reference cycle can be
-* read against the phase error at the PFD's inputs. The reference enters through 50 Ohm from a
-* source with 25 ps edges; fb comes from a source with 25 ps edges through 1 kOhm, its edges placed
-* by the bench (one phase error per reference cycle). Codes and enables through 1 kOhm from a tie
-* supply. Mismatch: the bench puts its alter lines in the control block ({{alters}}).
-* Fields: {{icp0}}..{{icp3}} (0 or {vdd}), {{vctrl}}, {{t_ref}} (first reference edge), {{t_en}}, {{fb_pwl}},
-* {{tstop}}, {{tmax}}, {{raw}}.
+* read against the phase error at the PFD's inputs. fb comes from the same behavioural source as in
+* the closed run (benches/spe_loop.sp): a clock whose phase in cycles is fref*time - 1/4 + theta,
+* with edges of about 20 ps (10-90 %), through 1 kOhm; theta (node thp) is stepped by the bench in
+* the middle of fb's low half, one value per reference cycle: a larger theta moves fb earlier.
+* Fields: <icp0>..<icp3> (0 or {vdd}), <vctrl>, <t_en>, <t_ref_shift>, <theta_pwl>,
+* <tstop>, <tmax>, <alters> (mismatch), <raw>.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param tref = {1/300e6}
+.param fref = 300e6
 .param tedge = 25p
 
 Vdd vdd 0 {vdd}
-Vtie tie 0 {vdd}
+* codes and static enables through 1 kOhm from supply-level sources
 .subckt spe_tie out vss v=0
 R1 out n {1k}
 Vx n vss {v}
@@ -23,20 +24,18 @@ Xi1 i1 0 spe_tie v={{icp1}}
 Xi2 i2 0 spe_tie v={{icp2}}
 Xi3 i3 0 spe_tie v={{icp3}}
 Xen en 0 spe_tie v={vdd}
-* pump and PFD enable: low at the operating point (PFD outputs held low, the pump's legs parked
-* on its dump node, so its balance servo starts settled), rising with a real edge at {{t_en}}
+* pump and PFD enable: low at the operating point (PFD outputs held low, the pump's legs parked on
+* its dump node, so its balance servo starts settled), rising with a real edge at <t_en>
 Vcpen cpsrc 0 PWL(0 0 {{t_en}} 0 {{{t_en}}+tedge} {vdd})
 Rcpen cpsrc cp_en 1k
 
 Xbias en ibias_cp ibias_vco ibias_dd vmid vlo vhi vdd 0 bias
-* the bias block's other outputs, loaded as in their blocks: the diodes of the vco and dutydet
+* the bias block's other outputs, loaded as in their blocks (the vco's and dutydet's diodes)
 Nlv ibias_vco ibias_vco vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Nld ibias_dd ibias_dd vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Xrefbuf refclk_in ref vdd 0 refbuf
 Xpfd ref fb cp_en up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb i0 i1 i2 i3 cp_en ibias_cp vctrl vdd 0 cp
-* vctrl held at the lock point; its current is the pump's output (positive into the source = up)
-Vvc vctrl 0 {{vctrl}}
 
 * crossing-wire loads on the nets between blocks, as in spice/pll.sp
 Cx_ref ref 0 {cwx*cfac}
@@ -45,6 +44,7 @@ Cx_up up 0 {cwx*cfac}
 Cx_upb upb 0 {cwx*cfac}
 Cx_dn dn 0 {cwx*cfac}
 Cx_dnb dnb 0 {cwx*cfac}
+Cx_vctrl vctrl 0 {cwx*cfac}
 Cx_ibcp ibias_cp 0 {cwx*cfac}
 Cx_vmid vmid 0 {cwx*cfac}
 Cx_i0 i0 0 {cwx*cfac}
@@ -54,15 +54,25 @@ Cx_i3 i3 0 {cwx*cfac}
 Cx_en en 0 {cwx*cfac}
 Cx_cpen cp_en 0 {cwx*cfac}
 
-Vref refsrc 0 PULSE(0 {vdd} {{t_ref}} {tedge} {tedge} {tref/2-tedge} {tref})
+* reference: 300 MHz from a source with 25 ps edges through the 50 Ohm of the line; its edges'
+* mid-points at (k + 1/4) tref plus <t_ref_shift>
+Vref refsrc 0 PULSE(0 {vdd} {tref/4-tedge/2+({{t_ref_shift}})} {tedge} {tedge} {tref/2-tedge} {tref})
 Rref refsrc refclk_in 50
-Vfb fbsrc 0 PWL({{fb_pwl}})
+* vctrl held at the lock point; its current is the pump's output (positive: into vctrl)
+Vvc vctrl 0 {{vctrl}}
+
+* fb: behavioural clock (the only behavioural part), edges through 1 kOhm
+Vth thp 0 PWL({{theta_pwl}})
+Bfb fbsrc 0 V={vdd}/2*(1+tanh(50*sin(2*pi*({fref}*time-0.25+v(thp)))))
 Rfb fbsrc fb 1k
 
-.options method=trap klu rshunt=1e9
+* rshunt: 1 GOhm from every node to ground for the PFD's dynamic nodes at the operating point;
+* chgtol: the kit's fF-scale charges need it for the step control (the default lets the step run
+* over the PFD's delay chain and the run aborts)
+.options method=trap klu rshunt=1e9 chgtol=1e-16
 .control
 {{alters}}
 tran 1p {{tstop}} 0 {{tmax}}
-write {{raw}} v(ref) v(fb) i(vvc) v(up) v(dn)
+write {{raw}} v(ref) v(fb) i(vvc) v(thp)
 .endc
 .end

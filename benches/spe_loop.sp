@@ -1,0 +1,79 @@
+* spe_loop: the closed run of the static-phase-error bench (tools/rbench/bench_spe.cpp).
+* refbuf, pfd, cp, lpf and bias on transistors, closed through a behavioural oscillator and
+* divider: the only behavioural parts. Oscillator and divide-by-16 as one phase: fb's phase in
+* cycles is fref*time - 1/4 + theta0 + ph, where ph integrates (kvco/16)*(vctrl - v0) (node ph,
+* 1 F), kvco and v0 being the oscillator's gain and 4.8 GHz point measured on transistors in the
+* same run at this corner; fb's edges (about 20 ps, 10-90 %) reach the PFD through 1 kOhm.
+* Started in lock: vctrl and C1's node at v0 (.ic), theta0 from the open-loop search.
+* Fields: <icp0>..<icp3>, <t_en>, <t_ref_shift>, <v0>, <kvn> (kvco/16 in Hz/V),
+* <theta0>, <tstop>, <tmax>, <alters>, <raw>.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param tref = {1/300e6}
+.param fref = 300e6
+.param tedge = 25p
+
+Vdd vdd 0 {vdd}
+* codes and static enables through 1 kOhm from supply-level sources
+.subckt spe_tie out vss v=0
+R1 out n {1k}
+Vx n vss {v}
+.ends spe_tie
+Xi0 i0 0 spe_tie v={{icp0}}
+Xi1 i1 0 spe_tie v={{icp1}}
+Xi2 i2 0 spe_tie v={{icp2}}
+Xi3 i3 0 spe_tie v={{icp3}}
+Xen en 0 spe_tie v={vdd}
+* pump and PFD enable: low at the operating point (PFD outputs held low, the pump's legs parked on
+* its dump node, so its balance servo starts settled), rising with a real edge at <t_en>
+Vcpen cpsrc 0 PWL(0 0 {{t_en}} 0 {{{t_en}}+tedge} {vdd})
+Rcpen cpsrc cp_en 1k
+
+Xbias en ibias_cp ibias_vco ibias_dd vmid vlo vhi vdd 0 bias
+* the bias block's other outputs, loaded as in their blocks (the vco's and dutydet's diodes)
+Nlv ibias_vco ibias_vco vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nld ibias_dd ibias_dd vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Xrefbuf refclk_in ref vdd 0 refbuf
+Xpfd ref fb cp_en up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb i0 i1 i2 i3 cp_en ibias_cp vctrl vdd 0 cp
+
+* crossing-wire loads on the nets between blocks, as in spice/pll.sp
+Cx_ref ref 0 {cwx*cfac}
+Cx_fb fb 0 {cwx*cfac}
+Cx_up up 0 {cwx*cfac}
+Cx_upb upb 0 {cwx*cfac}
+Cx_dn dn 0 {cwx*cfac}
+Cx_dnb dnb 0 {cwx*cfac}
+Cx_vctrl vctrl 0 {cwx*cfac}
+Cx_ibcp ibias_cp 0 {cwx*cfac}
+Cx_vmid vmid 0 {cwx*cfac}
+Cx_i0 i0 0 {cwx*cfac}
+Cx_i1 i1 0 {cwx*cfac}
+Cx_i2 i2 0 {cwx*cfac}
+Cx_i3 i3 0 {cwx*cfac}
+Cx_en en 0 {cwx*cfac}
+Cx_cpen cp_en 0 {cwx*cfac}
+
+* reference: 300 MHz from a source with 25 ps edges through the 50 Ohm of the line; its edges'
+* mid-points at (k + 1/4) tref plus <t_ref_shift>
+Vref refsrc 0 PULSE(0 {vdd} {tref/4-tedge/2+({{t_ref_shift}})} {tedge} {tedge} {tref/2-tedge} {tref})
+Rref refsrc refclk_in 50
+Xlpf vctrl vmid pre vdd 0 lpf
+Xpre pre 0 spe_tie v=0
+Cx_pre pre 0 {cwx*cfac}
+
+* oscillator and divider (behavioural), edges through 1 kOhm
+Bph 0 ph I={{kvn}}*(v(vctrl)-{{v0}})
+Cph ph 0 1
+Bfb fbsrc 0 V={vdd}/2*(1+tanh(50*sin(2*pi*({fref}*time-0.25+{{theta0}}+v(ph)))))
+Rfb fbsrc fb 1k
+
+.ic v(vctrl)={{v0}} v(xlpf.nc1)={{v0}} v(ph)=0
+* rshunt and chgtol as in spe_search.sp; rshunt's 1 GOhm on vctrl draws 0.4 nA (0.06 ps at 22.5 uA)
+.options method=trap klu rshunt=1e9 chgtol=1e-16
+.control
+{{alters}}
+tran 1p {{tstop}} 0 {{tmax}}
+write {{raw}} v(ref) v(fb) v(vctrl) v(ph)
+.endc
+.end

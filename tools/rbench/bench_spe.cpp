@@ -1,0 +1,328 @@
+// spe: static phase error at N = 16 with mismatch, untrimmed: refbuf, pfd, cp, lpf and bias on
+// transistors, closed through the oscillator's gain measured on transistors in the same run at
+// this corner; the reference spur from the control voltage's ripple at lock.
+//
+// 1. Oscillator (benches/spe_vco.sp, a minimal probe to be replaced by the oscillator bench's table
+//    code): vco with the bias block, two control voltages a run; from a middle band, step bands
+//    until 4.8 GHz falls inside vwin's window (0.25 V .. vdd - 0.25 V), then measure the gain kvco
+//    and the control voltage v0 of 4.8 GHz from a pair of voltages 40 mV apart around it.
+// 2. For each seed 1..kSeeds (every transistor's delvtrand drawn by Context::mismatch_alters):
+//    a. the pump's I_up and I_dn at v0 and the pump code (benches/spe_pump.sp, pump_table.cpp);
+//    b. open-loop search (benches/spe_search.sp): vctrl held at v0, fb's phase stepped cycle by
+//       cycle; the zero of the net pump charge per cycle against fb's phase gives the equilibrium;
+//    c. closed run (benches/spe_loop.sp): lpf in, fb from the behavioural oscillator and divider
+//       (gain kvco, 4.8 GHz at v0), started at that equilibrium with vctrl and C1 at v0; the phase
+//       error at the PFD's inputs must hold (span and drift over the judged cycles); its mean is the
+//       seed's static phase error, and the ripple of vctrl at 300 MHz over those cycles gives the
+//       reference spur with kvco.
+// Figures: static_error_ps (|mean|, once per seed), spur_dbc (once per seed), and per seed sK:
+// static_error_signed_ps_sK (fb lagging positive), hold_span_ps_sK, hold_drift_ps_per_cycle_sK,
+// zero_charge_phase_ps_sK, search_gain_ua_sK, iup_ua_sK, idn_ua_sK, updn_mismatch_pct_sK,
+// ripple_uv_sK, seed_wall_s_sK; and band, vctrl_lock_v, kvco_ghz_per_v, icp_code, vco_wall_s,
+// wall_s.
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include "driver.hpp"
+#include "pump_table.hpp"
+#include "rannoch/meas.hpp"
+#include "rannoch/spe.hpp"
+
+namespace {
+
+using rannoch::bench::Context;
+using rannoch::bench::RunOptions;
+using rannoch::bench::Vars;
+using rannoch::meas::Error;
+using rannoch::meas::Slope;
+using rannoch::meas::Vec;
+namespace meas = rannoch::meas;
+namespace bench = rannoch::bench;
+
+constexpr double kFref = 300e6;
+constexpr double kTref = 1.0 / kFref;
+constexpr int kN = 16;
+constexpr double kFout = kN * kFref;  // 4.8 GHz
+constexpr int kIcpCode = 9;           // 22.5 uA: the architecture's example for N = 16 (spice/lpf.sp's defaults)
+constexpr int kSeeds = 10;
+constexpr int kFirstBand = 7;
+constexpr double kBandStep = 1.075;   // the band bank's near-geometric step (code up = slower)
+constexpr double kVwinMargin = 0.25;  // vwin's thresholds: 0.25 V and vdd - 0.25 V
+constexpr double kProbeHalf = 0.02;   // half the voltage step of the gain probe
+constexpr double kTen = 0.35e-9;      // cp_en rises (before the first reference edge at tref/4)
+constexpr double kTmax = 20e-12;      // largest step of the PFD decks (see their .options)
+constexpr double kSearchStep = 8e-12; // the search's phase steps, seconds of fb's edge
+constexpr int kClosedCycles = 9;      // reference edges in the closed run
+constexpr int kJudged = 6;            // the last cycles judged for the hold and the mean
+constexpr double kHoldSpan = 1.5e-12; // the phase error must stay within this span over them ...
+constexpr double kHoldDrift = 0.15e-12;  // ... and drift less than this a cycle
+
+std::string num(double x) {
+    char b[40];
+    std::snprintf(b, sizeof b, "%.9g", x);
+    return b;
+}
+
+// ---- 1. the oscillator's gain near 4.8 GHz --------------------------------------------------
+
+struct VcoProbe {
+    double fa = 0, fb = 0;  // Hz at va, vb
+    double seconds = 0;
+};
+
+VcoProbe vco_probe(const Context& cx, int band, double va, double vb, const std::string& tag) {
+    const double vdd = cx.vdd();
+    Vars v;
+    for (int b = 0; b < 4; ++b) v["band" + std::to_string(b)] = (band >> b) & 1 ? "{vdd}" : "0";
+    v["va"] = num(va);
+    v["vb"] = num(vb);
+    v["raw"] = tag + ".raw";
+    RunOptions opt;
+    opt.pass_r = false;
+    opt.raw_name = tag + ".raw";
+    const auto run = cx.run("spe_vco", v, tag, opt);
+    const auto& tr = run.data.plot("transient");
+    const Vec ck = meas::edge_times(tr.scale(), tr.real("v(ckp)"), Slope::Rising, vdd / 2, 0.1 * vdd);
+    // the control voltage steps at 1.2 ns (deck); windows leave the ring's start and the step
+    const Vec a = meas::window(ck, 0.5e-9, 1.2e-9), b = meas::window(ck, 1.5e-9, 2.4e-9);
+    if (a.size() < 3 || b.size() < 3)
+        throw Error("spe: the oscillator gave too few edges in probe " + tag + " (band " + std::to_string(band) + ")");
+    VcoProbe p;
+    p.fa = 1.0 / meas::periods(a).mean;
+    p.fb = 1.0 / meas::periods(b).mean;
+    p.seconds = run.seconds;
+    return p;
+}
+
+struct VcoPoint {
+    int band = 0;
+    double v0 = 0;    // control voltage of 4.8 GHz
+    double kvco = 0;  // Hz/V at v0
+    double seconds = 0;
+};
+
+VcoPoint find_vco_point(const Context& cx) {
+    const double vdd = cx.vdd();
+    const double vlo = kVwinMargin, vhi = vdd - kVwinMargin, vmid = vdd / 2;
+    VcoPoint out;
+    int band = kFirstBand, nprobe = 0;
+    double va = vmid - kProbeHalf, vb = vmid + kProbeHalf;
+    for (int iter = 0; iter < 8; ++iter) {
+        const VcoProbe p = vco_probe(cx, band, va, vb, "vco" + std::to_string(nprobe++));
+        out.seconds += p.seconds;
+        const double k = (p.fb - p.fa) / (vb - va);
+        if (!(k > 0)) throw Error("spe: the oscillator's gain is not positive (" + num(k) + " Hz/V, band " + std::to_string(band) + ")");
+        const double v0 = va + (kFout - p.fa) / k;
+        const bool near = std::fabs(v0 - 0.5 * (va + vb)) <= kProbeHalf;
+        if (v0 >= vlo && v0 <= vhi) {
+            if (near) {
+                out.band = band;
+                out.v0 = v0;
+                out.kvco = k;
+                return out;
+            }
+            va = v0 - kProbeHalf;  // re-centre the pair on the 4.8 GHz point
+            vb = v0 + kProbeHalf;
+            continue;
+        }
+        // outside the window: step bands by the predicted number of codes (code up = slower)
+        const double fmid = 0.5 * (p.fa + p.fb);
+        int step = static_cast<int>(std::lround(std::log(fmid / kFout) / std::log(kBandStep)));
+        if (step == 0) step = v0 > vhi ? -1 : 1;
+        const int nb = std::min(15, std::max(0, band + step));
+        if (nb == band)
+            throw Error("spe: no band reaches 4.8 GHz inside the control window at this corner (band " +
+                        std::to_string(band) + ": " + num(p.fa * 1e-9) + " GHz at " + num(va) + " V, " +
+                        num(p.fb * 1e-9) + " GHz at " + num(vb) + " V)");
+        band = nb;
+        va = vmid - kProbeHalf;
+        vb = vmid + kProbeHalf;
+    }
+    throw Error("spe: the search for the oscillator's 4.8 GHz point did not converge in 8 probes");
+}
+
+// ---- 2. per seed ---------------------------------------------------------------------------
+
+Vars code_vars() {
+    Vars v;
+    for (int b = 0; b < 4; ++b) v["icp" + std::to_string(b)] = (kIcpCode >> b) & 1 ? "{vdd}" : "0";
+    return v;
+}
+
+// Runs a deck with the seed's mismatch alters in its control block and the raw file it writes.
+rannoch::bench::RunResult run_seeded(const Context& cx, const std::string& deck, Vars vars, std::uint64_t seed,
+                                     const std::string& tag) {
+    vars["raw"] = tag + ".raw";
+    vars["alters"] = "";
+    const std::string plain = cx.render(deck, vars, tag + ".plain.sp");
+    vars["alters"] = cx.mismatch_alters(plain, seed);
+    RunOptions opt;
+    opt.pass_r = false;
+    opt.raw_name = tag + ".raw";
+    return cx.run(deck, vars, tag, opt);
+}
+
+// Phase errors at the PFD's inputs, one per reference edge after t_from (fb lagging positive).
+Vec pfd_phase_errors(const meas::Plot& tr, double vdd, double t_from, Vec* ref_out = nullptr) {
+    const Vec& t = tr.scale();
+    const Vec ref = meas::edge_times(t, tr.real("v(ref)"), Slope::Rising, vdd / 2, 0.1 * vdd, t_from);
+    const Vec fb = meas::edge_times(t, tr.real("v(fb)"), Slope::Rising, vdd / 2, 0.1 * vdd, t_from - 0.5 * kTref);
+    if (ref.empty() || fb.empty()) throw Error("spe: no reference or fb edge at the PFD's inputs");
+    if (ref_out) *ref_out = ref;
+    return meas::phase_errors(ref, fb);
+}
+
+struct Search {
+    double theta0 = 0;   // fb's phase offset (cycles) of zero net charge
+    double phi0 = 0;     // the phase error at the PFD there (s)
+    double gain = 0;     // net charge's slope against the phase error (A)
+    double seconds = 0;
+};
+
+// One search run: cycle 0 at theta_c (warm-up), then theta_c - d, theta_c + d, theta_c.
+Search search_once(const Context& cx, double v0, double theta_c, std::uint64_t seed, const std::string& tag) {
+    const double vdd = cx.vdd();
+    const double d = kSearchStep / kTref;
+    const std::vector<double> th = {theta_c, theta_c - d, theta_c + d, theta_c};
+    // theta for fb's edge k (at about (k + 1/4) tref) changes in the middle of fb's low half before
+    // it, at k tref, over 40 ps
+    std::string pwl = "0 " + num(th[0]);
+    for (std::size_t k = 1; k < th.size(); ++k) {
+        const double tk = k * kTref;
+        pwl += " " + num(tk - 20e-12) + " " + num(th[k - 1]) + " " + num(tk + 20e-12) + " " + num(th[k]);
+    }
+    const double tstop = (th.size() - 1 + 0.25 + 0.5) * kTref;
+    Vars v = code_vars();
+    v["vctrl"] = num(v0);
+    v["t_en"] = num(kTen);
+    v["t_ref_shift"] = "0";
+    v["theta_pwl"] = pwl;
+    v["tstop"] = num(tstop);
+    v["tmax"] = num(kTmax);
+    const auto run = run_seeded(cx, "spe_search", v, seed, tag);
+    const auto& tr = run.data.plot("transient");
+    Vec ref;
+    const Vec pe = pfd_phase_errors(tr, vdd, 0.5 * kTref / 4, &ref);
+    if (pe.size() != th.size())
+        throw Error("spe: " + std::to_string(pe.size()) + " reference edges in search " + tag + ", expected " +
+                    std::to_string(th.size()));
+    // the charge of each cycle: from half a period before its reference edge to half after
+    Vec bounds;
+    for (double r : ref) bounds.push_back(std::max(tr.scale().front(), r - 0.5 * kTref));
+    bounds.push_back(ref.back() + 0.45 * kTref);
+    const Vec q = meas::window_charges(tr.scale(), tr.real("i(vvc)"), bounds);
+    const Vec x_th(th.begin() + 1, th.end()), x_pe(pe.begin() + 1, pe.end()), y_q(q.begin() + 1, q.end());
+    Search s;
+    // a later fb (larger phase error) gives more up charge; a larger theta moves fb earlier
+    s.theta0 = meas::zero_crossing(x_th, y_q, -1);
+    s.gain = meas::line_fit(x_pe, y_q).slope;
+    const meas::LineFit pe_of_theta = meas::line_fit(x_th, x_pe);
+    s.phi0 = pe_of_theta.intercept + pe_of_theta.slope * s.theta0;
+    s.seconds = run.seconds;
+    return s;
+}
+
+struct Closed {
+    meas::Hold hold{};
+    double ripple = 0;   // V, peak at 300 MHz
+    double seconds = 0;
+    Vec pe;
+};
+
+Closed closed_run(const Context& cx, double v0, double kvco, double theta0, std::uint64_t seed, const std::string& tag) {
+    const double vdd = cx.vdd();
+    Vars v = code_vars();
+    v["t_en"] = num(kTen);
+    v["t_ref_shift"] = "0";
+    v["v0"] = num(v0);
+    v["kvn"] = num(kvco / kN);
+    v["theta0"] = num(theta0);
+    v["tstop"] = num((kClosedCycles - 1 + 0.25 + 0.5) * kTref);
+    v["tmax"] = num(kTmax);
+    const auto run = run_seeded(cx, "spe_loop", v, seed, tag);
+    const auto& tr = run.data.plot("transient");
+    Vec ref;
+    Closed c;
+    c.pe = pfd_phase_errors(tr, vdd, 0.5 * kTref / 4, &ref);
+    if (c.pe.size() != static_cast<std::size_t>(kClosedCycles))
+        throw Error("spe: " + std::to_string(c.pe.size()) + " reference edges in closed run " + tag + ", expected " +
+                    std::to_string(kClosedCycles));
+    const Vec judged(c.pe.end() - kJudged, c.pe.end());
+    c.hold = meas::hold_stats(judged);
+    // vctrl's ripple over the judged cycles: a whole number of periods, from half a period before
+    // the first judged reference edge
+    const double t0 = ref[ref.size() - kJudged] - 0.5 * kTref;
+    const double t1 = t0 + (kJudged - 1) * kTref;
+    c.ripple = meas::tone_amplitude(tr.scale(), tr.real("v(vctrl)"), kFref, t0, t1);
+    c.seconds = run.seconds;
+    return c;
+}
+
+void bench_spe(Context& cx) {
+    const auto t_start = std::chrono::steady_clock::now();
+    // 1. the oscillator
+    const VcoPoint vp = find_vco_point(cx);
+    cx.figure("band", vp.band);
+    cx.figure("vctrl_lock_v", vp.v0);
+    cx.figure("kvco_ghz_per_v", vp.kvco * 1e-9);
+    cx.figure("icp_code", kIcpCode);
+    cx.figure("vco_wall_s", vp.seconds);
+
+    // 2. the seeds
+    double theta_c = 0;  // the search's centre: the previous seed's equilibrium
+    std::vector<std::string> unsettled;
+    for (int s = 1; s <= kSeeds; ++s) {
+        const std::string sk = "_s" + std::to_string(s);
+        double seconds = 0;
+        // a. pump currents at the lock point
+        const bench::PumpRun pr = bench::measure_pump(cx, {{kIcpCode, vp.v0}}, {}, s, "pump" + sk);
+        seconds += pr.seconds;
+        const meas::UpDn ud = meas::up_dn(pr.points[0].i_up, pr.points[0].i_dn);
+        cx.figure("iup_ua" + sk, pr.points[0].i_up * 1e6);
+        cx.figure("idn_ua" + sk, pr.points[0].i_dn * 1e6);
+        cx.figure("updn_mismatch_pct" + sk, ud.mismatch_pct);
+        // b. open-loop search (again, centred on its result, when the zero lies outside its steps)
+        Search se = search_once(cx, vp.v0, theta_c, s, "search" + sk);
+        seconds += se.seconds;
+        if (std::fabs(se.theta0 - theta_c) * kTref > kSearchStep) {
+            se = search_once(cx, vp.v0, se.theta0, s, "search2" + sk);
+            seconds += se.seconds;
+        }
+        theta_c = se.theta0;
+        cx.figure("zero_charge_phase_ps" + sk, se.phi0 * 1e12);
+        cx.figure("search_gain_ua" + sk, se.gain * 1e6);
+        // c. closed run from that equilibrium
+        const Closed c = closed_run(cx, vp.v0, vp.kvco, se.theta0, s, "closed" + sk);
+        seconds += c.seconds;
+        cx.figure("hold_span_ps" + sk, c.hold.span * 1e12);
+        cx.figure("hold_drift_ps_per_cycle" + sk, c.hold.drift_per_cycle * 1e12);
+        cx.figure("ripple_uv" + sk, c.ripple * 1e6);
+        cx.figure("seed_wall_s" + sk, seconds);
+        if (c.hold.span > kHoldSpan || std::fabs(c.hold.drift_per_cycle) > kHoldDrift) {
+            std::string errs;
+            for (double e : c.pe) errs += " " + num(e * 1e12);
+            std::fprintf(stderr, "spe: seed %d: the phase error did not hold (ps, per cycle):%s\n", s, errs.c_str());
+            unsettled.push_back(std::to_string(s));
+            continue;  // no static error for a run that did not settle
+        }
+        cx.figure("static_error_signed_ps" + sk, c.hold.mean * 1e12);
+        cx.figure("static_error_ps", std::fabs(c.hold.mean) * 1e12);
+        cx.figure("spur_dbc", meas::ripple_spur_dbc(c.ripple, vp.kvco, kFref));
+    }
+    cx.figure("wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count());
+    if (!unsettled.empty()) {
+        std::string list;
+        for (const auto& u : unsettled) list += " " + u;
+        throw Error("spe: the closed run did not hold its phase error for seed(s)" + list +
+                    " (span > " + num(kHoldSpan * 1e12) + " ps or drift > " + num(kHoldDrift * 1e12) + " ps a cycle)");
+    }
+}
+
+}  // namespace
+
+RBENCH_REGISTER("spe", "static phase error with mismatch seeds, closed through the measured oscillator gain; reference spur",
+                bench_spe);

@@ -1,0 +1,138 @@
+// pump_table: the charge pump's currents into vctrl on transistors (see pump_table.hpp).
+#include "pump_table.hpp"
+
+#include <cmath>
+#include <cstdio>
+
+#include "rannoch/meas.hpp"
+#include "rannoch/spe.hpp"
+
+namespace rannoch::bench {
+
+using meas::Error;
+
+namespace {
+
+// The pulse plan of benches/spe_pump.sp (its .param line): both-pulses at a1, a2 and up-alone pulses
+// at a3, a4, of widths w1, w2 (the sources' 20 ps edges add the same to each width).
+constexpr double kA1 = 0.3e-9, kA2 = 0.8e-9, kA3 = 1.3e-9, kA4 = 1.8e-9;
+constexpr double kW1 = 60e-12, kW2 = 120e-12;
+constexpr double kStop = 2.4e-9;   // each point's transient
+constexpr double kTmax = 5e-12;    // largest step
+
+std::string num(double x) {
+    char b[40];
+    std::snprintf(b, sizeof b, "%.9g", x);
+    return b;
+}
+
+std::string code_lines(int code, double vdd) {
+    std::string s;
+    for (int b = 0; b < 4; ++b) s += "alter vc" + std::to_string(b) + " dc = " + ((code >> b) & 1 ? num(vdd) : "0") + "\n";
+    return s;
+}
+
+}  // namespace
+
+std::vector<double> pump_grid(double vdd, int n) {
+    if (n < 2) throw Error("pump_grid: fewer than two points");
+    const double lo = 0.2, hi = vdd - 0.2;
+    if (!(hi > lo)) throw Error("pump_grid: no control window at vdd = " + num(vdd));
+    std::vector<double> g;
+    for (int k = 0; k < n; ++k) g.push_back(lo + (hi - lo) * k / (n - 1));
+    return g;
+}
+
+PumpRun measure_pump(const Context& cx, const std::vector<std::pair<int, double>>& points,
+                     const std::vector<double>& leak_vctrl, std::uint64_t seed, const std::string& tag) {
+    if (points.empty()) throw Error("measure_pump: no points");
+    const double vdd = cx.vdd();
+    const std::string raw = tag + ".raw";
+    std::string lines;
+    for (const auto& [code, v] : points) {
+        if (code < 1 || code > 15) throw Error("measure_pump: code " + std::to_string(code) + " outside 1..15");
+        lines += code_lines(code, vdd);
+        lines += "alter vvc dc = " + num(v) + "\n";
+        lines += "tran 1p " + num(kStop) + " 0 " + num(kTmax) + "\n";
+        lines += "write " + raw + " i(vvc)\n";
+    }
+    std::string leak;
+    for (double v : leak_vctrl) leak += "alter vvc dc = " + num(v) + "\nop\nwrite " + raw + " i(vvc)\n";
+    Vars vars{{"points", lines}, {"leak_points", leak}, {"alters", ""}};
+    if (seed > 0) {
+        const std::string plain = cx.render("spe_pump", vars, tag + ".plain.sp");
+        vars["alters"] = cx.mismatch_alters(plain, seed);
+    }
+    RunOptions opt;
+    opt.pass_r = false;
+    opt.raw_name = raw;
+    const RunResult run = cx.run("spe_pump", vars, tag, opt);
+
+    // plots in order: one transient per point, then one operating point per leakage voltage
+    std::vector<const meas::Plot*> tran, op;
+    for (const meas::Plot& p : run.data.plots) {
+        const std::string name = p.plotname;
+        if (name.rfind("Transient", 0) == 0) tran.push_back(&p);
+        else if (name.rfind("Operating", 0) == 0) op.push_back(&p);
+        else throw Error("measure_pump: unexpected plot '" + name + "' in " + run.raw);
+    }
+    if (tran.size() != points.size())
+        throw Error("measure_pump: " + std::to_string(tran.size()) + " transients for " + std::to_string(points.size()) +
+                    " points in " + run.raw);
+    if (op.size() != leak_vctrl.size())
+        throw Error("measure_pump: " + std::to_string(op.size()) + " operating points for " +
+                    std::to_string(leak_vctrl.size()) + " leakage voltages in " + run.raw);
+
+    PumpRun out;
+    out.seconds = run.seconds;
+    const double dw = kW2 - kW1;
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        const meas::Plot& p = *tran[k];
+        // windows around each pulse: from 0.1 ns before it to 0.1 ns before the next
+        const meas::Vec bounds = {kA1 - 0.1e-9, kA2 - 0.1e-9, kA3 - 0.1e-9, kA4 - 0.1e-9, kStop - 0.05e-9};
+        const meas::Vec q = meas::window_charges(p.scale(), p.real("i(vvc)"), bounds);
+        PumpPoint pt;
+        pt.code = points[k].first;
+        pt.vctrl = points[k].second;
+        const double up_minus_dn = (q[1] - q[0]) / dw;
+        pt.i_up = (q[3] - q[2]) / dw;
+        pt.i_dn = pt.i_up - up_minus_dn;
+        if (!(pt.i_up > 0) || !(pt.i_dn > 0))
+            throw Error("measure_pump: code " + std::to_string(pt.code) + " at " + num(pt.vctrl) +
+                        " V gives I_up " + num(pt.i_up) + " A, I_dn " + num(pt.i_dn) + " A (" + run.raw + ")");
+        out.points.push_back(pt);
+    }
+    for (std::size_t k = 0; k < leak_vctrl.size(); ++k) {
+        const meas::Vec& i = op[k]->real("i(vvc)");
+        if (i.size() != 1) throw Error("measure_pump: the leakage operating point holds " + std::to_string(i.size()) + " values");
+        out.leak_vctrl.push_back(leak_vctrl[k]);
+        out.leak_a.push_back(i[0]);  // current into vctrl (into the holding source's + node)
+    }
+    return out;
+}
+
+model::PumpTable measure_pump_table(const Context& cx, const std::vector<double>& grid) {
+    if (grid.size() < 2) throw Error("measure_pump_table: fewer than two grid points");
+    for (std::size_t k = 1; k < grid.size(); ++k)
+        if (!(grid[k] > grid[k - 1])) throw Error("measure_pump_table: the grid does not increase");
+    std::vector<std::pair<int, double>> pts;
+    for (int code = 1; code <= 15; ++code)
+        for (double v : grid) pts.emplace_back(code, v);
+    const PumpRun run = measure_pump(cx, pts, grid, 0, "pump_table");
+    model::PumpTable t;
+    t.vctrl = grid;
+    for (int code = 0; code < 16; ++code) {
+        t.i_up[code].assign(grid.size(), 0.0);
+        t.i_dn[code].assign(grid.size(), 0.0);
+    }
+    std::size_t k = 0;
+    for (int code = 1; code <= 15; ++code)
+        for (std::size_t g = 0; g < grid.size(); ++g, ++k) {
+            t.i_up[code][g] = run.points[k].i_up;
+            t.i_dn[code][g] = run.points[k].i_dn;
+        }
+    t.leak_a = meas::worst(run.leak_a);
+    return t;
+}
+
+}  // namespace rannoch::bench

@@ -1,0 +1,53 @@
+// pump_table: the charge pump's currents into vctrl, measured on transistors (spice/cp.sp with the
+// bias block, benches/spe_pump.sp), for the loop model's PumpTable and for the static-phase-error
+// bench's per-seed up/down currents.
+//
+// The pump balances up and down with a servo on its dump node, so its currents are read from short
+// pulses started at the settled operating point (see the deck's header): the slope of the charge
+// against the pulse width, up and dn together (I_up - I_dn) and up alone (I_up), with the edges'
+// fixed charge cancelling in the slopes. One ngspice run serves every point.
+#pragma once
+
+#include <cstdint>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "driver.hpp"
+// The model's parameter structs (header only here; the model's make rules add model/include to the
+// include path, this relative path works with or without them).
+#include "../../model/include/rannoch/params.hpp"
+
+namespace rannoch::bench {
+
+struct PumpPoint {
+    int code = 0;
+    double vctrl = 0;   // V
+    double i_up = 0;    // A, sourced into vctrl while up is on
+    double i_dn = 0;    // A, sunk from vctrl while dn is on (positive)
+};
+
+struct PumpRun {
+    std::vector<PumpPoint> points;   // in the order asked
+    std::vector<double> leak_vctrl;  // V
+    std::vector<double> leak_a;      // A, net current into vctrl with cp_en low, up = dn = 0
+    double seconds = 0;              // ngspice wall time
+};
+
+// Measures every (code, vctrl) point, and the off-state leakage at each voltage of leak_vctrl, in one
+// run of benches/spe_pump.sp at the context's corner. seed > 0 applies that seed's mismatch to every
+// transistor (the same instance names as the static-phase-error bench's decks: Xcp, Xbias). tag
+// names the run's files in SIGNOFF_DIR. Throws on a failed run, a missing plot or a current that is
+// not positive.
+PumpRun measure_pump(const Context& cx, const std::vector<std::pair<int, double>>& points,
+                     const std::vector<double>& leak_vctrl, std::uint64_t seed, const std::string& tag);
+
+// The control window's grid for the table: n points from 0.2 V to vdd - 0.2 V (n >= 2).
+std::vector<double> pump_grid(double vdd, int n = 5);
+
+// The model's pump table at the context's corner: I_up and I_dn for every code 1..15 on the grid,
+// and leak_a, the off-state current with the largest magnitude over the grid (signed, positive
+// raises vctrl). No mismatch.
+model::PumpTable measure_pump_table(const Context& cx, const std::vector<double>& grid);
+
+}  // namespace rannoch::bench
