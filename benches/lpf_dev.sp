@@ -1,64 +1,86 @@
-* lpf_dev: design-time bench of the loop filter's preset (spice/lpf.sp), alone.
-* vmid from a DC source at vdd/2 through 100 Ohm (a buffer's output impedance); C1 and vctrl start
-* at 0 V (power-up). preset rises at 1 ns (20 ps edge), falls at 100 ns. Prints the time for C1's node
-* (nc1) and vctrl to come within 1 mV of vmid, the step on vctrl and nc1 when preset opens, and the
-* off-state leakage into vctrl (DC, second copy, vctrl held at 0.2 V and vdd-0.2 V, vmid at vdd/2).
-* Run: tools/simdeck.sh benches/lpf_dev.sp CORNER RUNDIR lpf
+* lpf_dev: design-time bench of the loop filter's preset (spice/lpf.sp), with the bias block's
+* buffered vmid (its ibias outputs loaded by diodes as in their blocks). C1 at 20 pF (the largest
+* the preset is sized for), R and C2 at the defaults. C1's node and vctrl start at 0 V (power-up);
+* preset rises at 40 ns (bias settled), 20 ps edge through 1 kOhm, and falls at 160 ns. Prints the
+* time for C1's node (nc1) and vctrl to come within 1 mV of vmid's final value, the same for a copy
+* whose vmid is a stiff source (vdd/2 through 100 Ohm: the switch alone), the steps on vctrl
+* and nc1 when preset opens, and the off-state leakage into vctrl and into nc1 (DC, second copy,
+* vctrl and nc1 held at 0.2 V, vdd/2 and vdd - 0.2 V, vmid from the same bias block).
+* rshunt (1 GOhm on every node) lets the bias block's operating point be found at ff; in DC it draws
+* v/1 GOhm from vctrl2 and from the copy's C1 node (at the same voltage): added back.
+* Run: tools/simdeck.sh benches/lpf_dev.sp CORNER RUNDIR bias lpf
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 Vdd vdd 0 {vdd}
-Vm vm0 0 {vdd/2}
-Rm vm0 vmid 100
-Vpre preset 0 PWL(0 0 1n 0 1.02n {vdd} 100n {vdd} 100.02n 0)
-X1 vctrl vmid preset vdd 0 lpf
+Ven en 0 {vdd}
+Xbias en ibias_cp ibias_vco ibias_dd vmid vlo vhi vdd 0 bias
+Nlc ibias_cp ibias_cp vdd vdd pmos_lvt l=100n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nlv ibias_vco ibias_vco vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nld ibias_dd ibias_dd vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Vpre ps 0 PWL(0 0 40n 0 40.02n {vdd} 160n {vdd} 160.02n 0)
+Rpre ps preset 1k
+X1 vctrl vmid preset vdd 0 lpf c1=20p
 Cx1 vctrl 0 {cwx*cfac}
 Cx2 vmid 0 {cwx*cfac}
 Cx3 preset 0 {cwx*cfac}
-* leakage copy: preset held low, vctrl2 held by a source
-Vm2 vmid2 0 {vdd/2}
+* stiff-source copy: vmid3 at vdd/2 through 100 Ohm, same preset, C1 from 0 V (the switch alone)
+Vm3 vm3 0 {vdd/2}
+Rm3 vm3 vmid3 100
+X3 vctrl3 vmid3 preset vdd 0 lpf c1=20p
+Cx4 vctrl3 0 {cwx*cfac}
+* leakage copy: preset held low, vctrl2 held by a source, nc1 by another (through the copy's node)
 Vp2 preset2 0 0
 Vvc2 vctrl2 0 0.2
-X2 vctrl2 vmid2 preset2 vdd 0 lpf
-.ic v(vctrl)=0 v(x1.nc1)=0
-.options method=trap
-.tran 10p 200n 0 10p uic
+X2 vctrl2 vmid preset2 vdd 0 lpf c1=20p
+.ic v(vctrl)=0 v(x1.nc1)=0 v(vctrl3)=0 v(x3.nc1)=0
+.options method=trap klu rshunt=1e9
+.tran 20p 240n 0 50p uic
 .control
 run
-let vm = v(vmid)[length(v(vmid))-1]
-let vmt = 0.5*v(vdd)[0]
+let vmt = v(vmid)[length(v(vmid))-1]
 let tgt = vmt - 1m
 set tgt = "$&tgt"
 meas tran tnc1 when v(x1.nc1)=$tgt cross=1
 meas tran tvc when v(vctrl)=$tgt cross=1
-meas tran vnc1_on find v(x1.nc1) at=99n
-meas tran vvc_on find v(vctrl) at=99n
-meas tran vvc_off find v(vctrl) at=101n
-meas tran vnc1_off find v(x1.nc1) at=101n
-meas tran vvc_end find v(vctrl) at=200n
-let t1 = 1e9*(tnc1 - 1n)
-let t2 = 1e9*(tvc - 1n)
+let tgt3 = 0.5*v(vdd)[0] - 1m
+set tgt3 = "$&tgt3"
+meas tran tnc3 when v(x3.nc1)=$tgt3 cross=1
+meas tran vnc1_on find v(x1.nc1) at=159n
+meas tran vvc_on find v(vctrl) at=159n
+meas tran vvc_off find v(vctrl) at=161n
+meas tran vnc1_off find v(x1.nc1) at=161n
+meas tran vvc_end find v(vctrl) at=240n
+let t1 = 1e9*(tnc1 - 40n)
+let t2 = 1e9*(tvc - 40n)
+let t3 = 1e9*(tnc3 - 40n)
 let s1 = 1e3*(vvc_off - vvc_on)
 let s2 = 1e3*(vnc1_off - vnc1_on)
 let e1 = 1e3*(vnc1_on - vmt)
 let d1 = 1e3*(vvc_end - vvc_off)
+let vm1 = 1e3*vmt
+echo "vmid_mv = $&vm1"
 echo "settle_nc1_1mv_ns = $&t1"
 echo "settle_vctrl_1mv_ns = $&t2"
-echo "err_nc1_at_99ns_mv = $&e1"
+echo "settle_nc1_stiff_vmid_1mv_ns = $&t3"
+echo "err_nc1_at_159ns_mv = $&e1"
 echo "step_vctrl_open_mv = $&s1"
 echo "step_nc1_open_mv = $&s2"
-echo "drift_vctrl_100ns_mv = $&d1"
-* leakage, preset low (second copy)
+echo "drift_vctrl_80ns_mv = $&d1"
+* leakage, preset low (second copy): current into vctrl2 (the R keeps nc1 at vctrl2 in DC, so this
+* is the whole filter's leakage: both switches)
 let vdv = v(vdd)[0]
 set vd = "$&vdv"
 let x = $vd - 0.2
 set vhi = "$&x"
-foreach vv 0.2 $vhi
+let x = $vd/2
+set vmd = "$&x"
+foreach vv 0.2 $vmd $vhi
   alter vvc2 dc = $vv
   op
-  let il = 1e12*i(vvc2)
+  let il = 1e12*(i(vvc2) + 2*$vv/1e9)
   let xm = floor(1000*$vv + 0.5)
   set xm = "$&xm"
-  echo "leak_into_vctrl_pa_v{$xm} = $&il"
+  echo "leak_into_filter_pa_v{$xm} = $&il"
 end
 .endc
 .end

@@ -70,7 +70,7 @@ Rfb fbsrc fb 1k
 
 .ic v(vctrl)={{v0}} v(xlpf.nc1)={{v0}} v(ph)=0
 * rshunt and chgtol as in spe_search.sp; rshunt's 1 GOhm on vctrl draws 0.4 nA (0.06 ps at 22.5 uA)
-.options method=trap klu rshunt=1e9 chgtol=1e-16
+.options method=trap {{solver}} rshunt=1e9 chgtol=1e-16
 .control
 {{alters}}
 tran 1p {{tstop}} 0 {{tmax}}

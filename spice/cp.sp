@@ -14,7 +14,18 @@
 * small gate per output. en low parks both sides on the dump node (no current into vctrl); the legs
 * keep running, so the servo stays settled for the next enable.
 * Bulk of NMOS to vss, of PMOS to vdd. Every internal net carries {cwl*cfac}.
-* Figures: see the end of this header (filled from the runs named there).
+* Schematic runs (ibias from the bias block; notes docs/notes/cp-*.md, pump-table-pulses.md):
+*  benches/cp_dev.sp, code 9, vctrl 0.2 V / vdd/2 / vdd-0.2 V: I_up 24.1/23.8/22.3 uA (tt),
+*   28.2/27.3/24.5 (ss), 22.5/22.2/21.2 (ff); up/dn mismatch within 1.03 %; servo offset (dump -
+*   vctrl) -0.2 ... -3.0 mV; en low: leakage into vctrl -0.4 ... -1.1 nA at every corner (the bias
+*   block's share of the supply power dominates the deck's 0.30 mW; the pump's legs, servo and
+*   biases take about 50 uW at code 9).
+*  rbench pump (tt, every code, 5 points over the window): worst up/dn mismatch 2.5 % (code 1).
+*  benches/cp_dev_tran.sp, equal up/dn pulses of 25/35/45 ps at vctrl 0.35 V: net +0.001/+0.011/
+*   +0.014 fC (tt), -0.061/-0.025/-0.014 (ss), -0.002/+0.003/+0.005 (ff); ss at 0.2 V
+*   -0.128/-0.056/-0.036 fC (the first cut's net charge with the PFD was about 0.2 fC).
+*  spe bench with mismatch (ten seeds, stand-in oscillator, docs/notes/cp-spe-flow-runs.md):
+*   up/dn mismatch at the lock point -5.3 ... +2.2 % over the three corners.
 
 * ---------------------------------------------------------------------------------------------
 * cp_ota: complementary-input (NMOS + PMOS pair) symmetric OTA, so the input works from 0.2 V to

@@ -1,26 +1,32 @@
 * lpf: passive second-order loop filter, rannoch-clock.
 * R in series with C1 from vctrl to vss, C2 from vctrl to vss (plain elements, x rfac / x cfac; no
-* MOS capacitor: gate tunnelling would leak into vctrl). r, c1, c2 are parameters. Defaults from the
-* oscillator's measured gain (2.67 GHz/V at 4.8 GHz, tt, loop bench) and the pump at 37.5 uA (code
-* 15): crossover about 10 MHz, zero at 0.53 MHz, pole at 22 MHz, phase margin about 57 deg with the
-* reference's sampling delay; C1 = 30 pF (not 15) keeps the zero's slow settling tail after a phase
-* step small (docs/notes/loop-tail-and-offset.md).
+* MOS capacitor: gate tunnelling would leak into vctrl). r, c1, c2 are parameters; their final
+* values and the pump code per ratio follow from the loop model's bandwidth and margin at every
+* corner and ratio (target -3 dB 9-10 MHz at tt, 4-16 MHz with PM >= 50 deg everywhere,
+* R*C1 <= 200 ns). Until the loop is redesigned on the model they default to the architecture's
+* example: 12 kOhm, 15 pF, 0.45 pF with the pump at 22.5 uA (code 9): R*C1 = 180 ns, C1/C2 = 33.
+* By hand (linear loop with the reference's sampling delay, Kvco 2.65 GHz/V at tt and 1.39 at ss
+* from the loop bench's measurements, I_up of benches/cp_dev.sp at code 9): -3 dB about 11.4 MHz
+* at tt and 7.6 MHz at ss, PM 65-67 deg; not the model's figures.
 * Preset: transmission gates put vmid on C1's node (nc1) and on vctrl while preset is high; an
 * inverter inside makes the complement. Off, each gate has Vgs about -0.2 V or beyond (vmid and vctrl
 * sit 0.2 V or more from either rail), so they leak little although they are low-Vt and wide.
+* Schematic runs, benches/lpf_dev.sp (C1 = 20 pF from 0 V, docs/notes/lpf-preset-vmid-ss.md): from
+* the bias block's vmid, C1's node within 1 mV of vmid 60 ns (tt) and 84 ns (ss) after preset rises,
+* vmid's follower being the limit; from a stiff 100 Ohm source (a copy in the same deck), 47 ns at ss. Off-state leakage into
+* the filter (vctrl and C1's node at 0.2 V, vdd/2, vdd-0.2 V): at most 0.09 nA (tt), 0.64 nA (ss).
 * Bulk of NMOS to vss, of PMOS to vdd.
-.subckt lpf vctrl vmid preset vdd vss r=10k c1=30p c2=0.73p
+.subckt lpf vctrl vmid preset vdd vss r=12k c1=15p c2=0.45p
 R1 vctrl nc1 {r*rfac}
 C1 nc1 vss {c1*cfac}
 C2 vctrl vss {c2*cfac}
 * preset complement: rvt nfin=2 inverter (drives two TG gates of ~0.1 pF total, settles in < 1 ns)
 Ni1 presetb preset vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Ni2 presetb preset vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-* vmid -> nc1: lvt TG, nfin=28 each, Ron about 0.25 kOhm at vmid = vdd/2 at the slow corner, so that
-* C1 settled to 1 mV within 47 ns at ss from a buffered vmid when it was 15 pF (benches/lpf_dev.sp);
-* at 30 pF the same switch takes about twice that (not rerun)
-Nc1n nc1 preset vmid vss nmos_lvt l=20n nfin=28 asej=2.041e-14 adej=2.041e-14 psej=8.1e-07 pdej=8.1e-07
-Nc1p nc1 presetb vmid vdd pmos_lvt l=20n nfin=28 asej=2.041e-14 adej=2.041e-14 psej=8.1e-07 pdej=8.1e-07
+* vmid -> nc1: lvt TG, nfin=40 each: C1 up to 20 pF (22 pF at ss) settles to 1 mV within 47 ns at
+* ss from a stiff vmid (benches/lpf_dev.sp); 28 fins took 46.5 ns for 16.5 pF
+Nc1n nc1 preset vmid vss nmos_lvt l=20n nfin=40 asej=2.916e-14 adej=2.916e-14 psej=1.134e-06 pdej=1.134e-06
+Nc1p nc1 presetb vmid vdd pmos_lvt l=20n nfin=40 asej=2.916e-14 adej=2.916e-14 psej=1.134e-06 pdej=1.134e-06
 * vmid -> vctrl: C2 is 20x smaller than C1, nfin=6 settles it as fast; vctrl also sees nc1 via R
 Nc2n vctrl preset vmid vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07
 Nc2p vctrl presetb vmid vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07

@@ -61,6 +61,8 @@ constexpr int kJudged = 6;            // the last cycles judged for the hold and
 constexpr double kHoldSpan = 1.5e-12; // the phase error must stay within this span over them ...
 constexpr double kHoldDrift = 0.15e-12;  // ... and drift less than this a cycle
 
+int g_sparse_retries = 0;  // runs that needed Sparse 1.3 for their operating point
+
 std::string num(double x) {
     char b[40];
     std::snprintf(b, sizeof b, "%.9g", x);
@@ -89,7 +91,8 @@ VcoProbe vco_probe(const Context& cx, int band, double va, double vb, const std:
     const Vec ck = meas::edge_times(tr.scale(), tr.real("v(ckp)"), Slope::Rising, vdd / 2, 0.1 * vdd);
     // the control voltage steps at 1.2 ns (deck); windows leave the ring's start and the step
     const Vec a = meas::window(ck, 0.5e-9, 1.2e-9), b = meas::window(ck, 1.5e-9, 2.4e-9);
-    if (a.size() < 3 || b.size() < 3)
+    // one whole period in each window at least (0.7 ns: about 3.4 periods at 4.8 GHz, 2 at 2.9 GHz)
+    if (a.size() < 2 || b.size() < 2)
         throw Error("spe: the oscillator gave too few edges in probe " + tag + " (band " + std::to_string(band) + ")");
     VcoProbe p;
     p.fa = 1.0 / meas::periods(a).mean;
@@ -158,12 +161,17 @@ rannoch::bench::RunResult run_seeded(const Context& cx, const std::string& deck,
                                      const std::string& tag) {
     vars["raw"] = tag + ".raw";
     vars["alters"] = "";
+    vars["solver"] = "klu";
     const std::string plain = cx.render(deck, vars, tag + ".plain.sp");
+    vars.erase("solver");
     vars["alters"] = cx.mismatch_alters(plain, seed);
     RunOptions opt;
     opt.pass_r = false;
     opt.raw_name = tag + ".raw";
-    return cx.run(deck, vars, tag, opt);
+    bool retried = false;
+    auto run = bench::run_with_solver_fallback(cx, deck, vars, tag, opt, &retried);
+    if (retried) ++g_sparse_retries;
+    return run;
 }
 
 // Phase errors at the PFD's inputs, one per reference edge after t_from (fb lagging positive).
@@ -313,6 +321,7 @@ void bench_spe(Context& cx) {
         cx.figure("static_error_ps", std::fabs(c.hold.mean) * 1e12);
         cx.figure("spur_dbc", meas::ripple_spur_dbc(c.ripple, vp.kvco, kFref));
     }
+    cx.figure("sparse_retries", g_sparse_retries);
     cx.figure("wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count());
     if (!unsettled.empty()) {
         std::string list;

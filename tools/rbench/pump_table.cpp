@@ -19,6 +19,7 @@ constexpr double kA1 = 0.3e-9, kA2 = 0.8e-9, kA3 = 1.3e-9, kA4 = 1.8e-9;
 constexpr double kW1 = 60e-12, kW2 = 120e-12;
 constexpr double kStop = 2.4e-9;   // each point's transient
 constexpr double kTmax = 5e-12;    // largest step
+constexpr double kRshunt = 1e9;    // the deck's .options rshunt
 
 std::string num(double x) {
     char b[40];
@@ -33,6 +34,38 @@ std::string code_lines(int code, double vdd) {
 }
 
 }  // namespace
+
+RunResult run_with_solver_fallback(const Context& cx, const std::string& deck, Vars vars, const std::string& tag,
+                                   const RunOptions& opt, bool* retried) {
+    if (retried) *retried = false;
+    vars["solver"] = "klu";
+    try {
+        return cx.run(deck, vars, tag, opt);
+    } catch (const Error& e) {
+        const std::string m = e.what();
+        const bool op = m.find("op failed") != std::string::npos || m.find("initial timepoint") != std::string::npos ||
+                        m.find("operating point") != std::string::npos;
+        if (!op) throw;
+        std::fprintf(stderr, "rbench %s: %s: no operating point with KLU; running it again with Sparse 1.3\n",
+                     cx.bench().c_str(), tag.c_str());
+    }
+    vars["solver"] = "sparse";
+    RunOptions o2 = opt;
+    if (!o2.raw_name.empty()) {
+        // the deck writes its raw file itself: point it at the retry's name
+        const std::string old_raw = o2.raw_name;
+        o2.raw_name = tag + "_sparse.raw";
+        for (auto& [k, v] : vars) {
+            std::size_t pos = 0;
+            while ((pos = v.find(old_raw, pos)) != std::string::npos) {
+                v.replace(pos, old_raw.size(), o2.raw_name);
+                pos += o2.raw_name.size();
+            }
+        }
+    }
+    if (retried) *retried = true;
+    return cx.run(deck, vars, tag + "_sparse", o2);
+}
 
 std::vector<double> pump_grid(double vdd, int n) {
     if (n < 2) throw Error("pump_grid: fewer than two points");
@@ -60,13 +93,15 @@ PumpRun measure_pump(const Context& cx, const std::vector<std::pair<int, double>
     for (double v : leak_vctrl) leak += "alter vvc dc = " + num(v) + "\nop\nwrite " + raw + " i(vvc)\n";
     Vars vars{{"points", lines}, {"leak_points", leak}, {"alters", ""}};
     if (seed > 0) {
-        const std::string plain = cx.render("spe_pump", vars, tag + ".plain.sp");
+        Vars plain_vars = vars;
+        plain_vars["solver"] = "klu";
+        const std::string plain = cx.render("spe_pump", plain_vars, tag + ".plain.sp");
         vars["alters"] = cx.mismatch_alters(plain, seed);
     }
     RunOptions opt;
     opt.pass_r = false;
     opt.raw_name = raw;
-    const RunResult run = cx.run("spe_pump", vars, tag, opt);
+    const RunResult run = run_with_solver_fallback(cx, "spe_pump", vars, tag, opt);
 
     // plots in order: one transient per point, then one operating point per leakage voltage
     std::vector<const meas::Plot*> tran, op;
@@ -106,7 +141,10 @@ PumpRun measure_pump(const Context& cx, const std::vector<std::pair<int, double>
         const meas::Vec& i = op[k]->real("i(vvc)");
         if (i.size() != 1) throw Error("measure_pump: the leakage operating point holds " + std::to_string(i.size()) + " values");
         out.leak_vctrl.push_back(leak_vctrl[k]);
-        out.leak_a.push_back(i[0]);  // current into vctrl (into the holding source's + node)
+        // current into vctrl (into the holding source's + node); the deck's rshunt (1 GOhm from
+        // every node to ground) draws v/1 GOhm from the held vctrl: added back, so that leak_a is
+        // the pump's own
+        out.leak_a.push_back(i[0] + leak_vctrl[k] / kRshunt);
     }
     return out;
 }
@@ -136,3 +174,31 @@ model::PumpTable measure_pump_table(const Context& cx, const std::vector<double>
 }
 
 }  // namespace rannoch::bench
+
+// ---- `rbench pump`: the table printed, for design and for the planted pump fault -------------
+namespace {
+
+void bench_pump(rannoch::bench::Context& cx) {
+    using rannoch::bench::measure_pump_table;
+    using rannoch::bench::pump_grid;
+    const std::vector<double> grid = pump_grid(cx.vdd(), 5);
+    const rannoch::model::PumpTable t = measure_pump_table(cx, grid);
+    rannoch::meas::Vec mism;
+    for (int code = 1; code <= 15; ++code)
+        for (std::size_t g = 0; g < grid.size(); ++g) {
+            const std::string k = "_c" + std::to_string(code) + "_v" + std::to_string(std::lround(grid[g] * 1e3));
+            const rannoch::meas::UpDn ud = rannoch::meas::up_dn(t.i_up[code][g], t.i_dn[code][g]);
+            mism.push_back(ud.mismatch_pct);
+            if (code == 1 || code == 9 || code == 15) {
+                cx.figure("iup_ua" + k, t.i_up[code][g] * 1e6);
+                cx.figure("idn_ua" + k, t.i_dn[code][g] * 1e6);
+            }
+        }
+    cx.figure("updn_mismatch_worst_pct", rannoch::meas::worst(mism));
+    cx.figure("leak_off_na", t.leak_a * 1e9);
+}
+
+}  // namespace
+
+RBENCH_REGISTER("pump", "pump table: I_up, I_dn over the window for every code, off-state leakage (no mismatch)",
+                bench_pump);

@@ -1,0 +1,17 @@
+# cp: PFD-and-pump decks abort with large time steps
+
+**Seen.** The spe search deck (refbuf, pfd, cp, bias) with a 20 ps largest step aborted ("Timestep
+too small", trouble reported at a 1 kOhm code input) at the first PFD event; 10 ps aborted a few
+cycles later; 5 ps ran (37 s for 8 reference cycles at tt). Changing the integration method
+(gear), abstol, vntol, gmin or trtol did not help.
+
+**Cause.** ngspice's step control rests on the charge of each capacitance, with chgtol = 1e-14 C by
+default; the kit's nodes hold fF-scale charges (0.15 fC of wire per node), so the estimate never
+limits the step: before the abort the step had grown to 14.5 ps while the PFD's delay chain (1-fin
+inverters) swung rail to rail inside one step, and Newton then failed.
+
+**Fix.** `chgtol=1e-16` in the decks' options: the step follows the chain's edges and stays long
+between them; 274 steps a cycle, 16 s for the same 8 cycles with a 20 ps largest step, and the
+same charges as the 5 ps run. At ff, with some seeds' mismatch, KLU found no operating point where
+Sparse 1.3 did (the PFD's keepers; seed 7): the bench reruns such a deck once with Sparse 1.3 and
+counts it (`sparse_retries`).

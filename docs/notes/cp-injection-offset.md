@@ -1,0 +1,30 @@
+# cp: fixed net charge while up and dn pulse together (pending pump-injection)
+
+**Seen.** The first loop settled with fb leading by 5-8 ps: about 0.2 fC of net up charge a cycle
+while both PFD outputs pulse in the dead zone (docs/notes/loop-tail-and-offset.md).
+
+**Measured on the new pump alone.** `benches/cp_dev_tran.sp` drives up/upb and dn/dnb from two copies
+of a PFD-like output stage fed from one source, so the pulses at the pump's pins are equal, and
+integrates the current into a held vctrl (code 9, fine steps: 1 ps, reltol 1e-4; the default steps
+leave about 0.02 fC of noise). With the switch drivers first sized alike (NAND2 pull-up 2 fins, NOR2
+pull-up stack 3 fins): +0.06 fC at tt and +0.09 fC at ss for 35 ps pulses (vctrl 0.35 V); up alone
+gave 0.829 fC and dn alone 0.764 fC for the same 35 ps, so dn's vctrl switch conducted about 2.6 ps
+less than up's.
+
+**Cause.** The vctrl switches' gates come from a NAND2 (up side, active low) and a NOR2 (dn side,
+active high). The NOR2's turn-on edge goes through a series PMOS stack, slower than the NAND2's
+series NMOS stack, and its turn-off through parallel NMOS, faster than the NAND2's parallel PMOS: the
+dn switch opens late and closes early.
+
+**Fix.** The dn-side NOR2's pull-up stack 5 fins, the up-side NAND2's pull-ups 3 fins. Net charge of
+equal 25/35/45 ps pulses (cp_dev_tran, vctrl 0.35 V): tt +0.001/+0.011/+0.014 fC; ss
+-0.061/-0.025/-0.014 fC; ff -0.002/+0.003/+0.005 fC; at ss and vctrl 0.2 V -0.128/-0.056/-0.036 fC.
+So the pump's own fixed charge is now at most 0.06 fC at 35 ps (about 2 ps of phase at 27 uA), a
+third or less of the 0.2 fC before, with no larger current.
+
+**Left.** With the PFD in front (the spe bench's open-loop search, vctrl held at the 4.8 GHz point),
+the zero of net charge still sits at -3 ... -9 ps at tt (fb leading) and -1 ... -7 ps at ss over ten
+seeds. At zero phase error between the PFD's input pins, its up output rises about 3 ps before dn
+(pulse widths at the pump's pins from the same deck: up 34.3 ps, dn 33.3 ps, with fb 2 ps ahead),
+so most of what remains is the PFD's and its input edges' (ref from refbuf, fb from a 1 kOhm driver):
+a find for the PFD.

@@ -1,0 +1,16 @@
+# pump: currents from short pulses, not from DC
+
+The pump's up/down balance is a servo on its dump node (docs/notes/cp-replica-mismatch.md), so a DC
+operating point with dn held on is not the pump at work: the dump node then receives the up
+current with nothing to sink it, and the servo runs vbn to a rail. The pump table
+(tools/rbench/pump_table.cpp, benches/spe_pump.sp) therefore starts every point from the settled
+operating point (both sides on the dump node) and reads the charge of short pulses into a held
+vctrl: up and dn together for 60 and 120 ps (the dump node sees neither current, so the servo is not
+disturbed; slope = I_up - I_dn), then up alone for 60 and 120 ps (slope = I_up; the servo acts on
+the sinks only). The edges' fixed charge cancels in the slopes. A dn pulse alone would move the
+servo during the pulse (its proportional path reacts within about 1/(crossover), 3 to 30 ns) and
+bias I_dn by about 1 % per 100 ps of pulse.
+
+Cost: 75 points (15 codes, 5 voltages) and 5 leakage points in one ngspice run, 115 s at tt
+(`rbench pump`). The off-state leakage is read with cp_en low and up = dn = 0;
+the deck's rshunt share on vctrl (v / 1 GOhm) is added back.
