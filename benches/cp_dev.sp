@@ -5,8 +5,8 @@
 * (slope = I_up). For code `code` at vctrl = 0.2 V, vdd/2 and vdd - 0.2 V it prints I_up, I_dn, their
 * mismatch, the servo's offset (dump - vctrl) and vbn at the operating point, and the pump's own
 * supply power (its own source; the bias block's 5 uA branch into the pump's diode is not in it);
-* then, with cp_en low and up = dn = 0, the leakage into vctrl at the same voltages (the 1 GOhm
-* rshunt's share on vctrl, v/1 GOhm, added back).
+* then, with cp_en low and up = dn = 0, the leakage into vctrl at the same voltages. No rshunt: it
+* would add about 1 GOhm on vctrl and on each device terminal's internal node there (a few nA).
 * Run: tools/simdeck.sh benches/cp_dev.sp CORNER RUNDIR bias cp   (edit code on the .param line)
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -44,7 +44,7 @@ Cx4 upb 0 {cwx*cfac}
 Cx5 dn 0 {cwx*cfac}
 Cx6 dnb 0 {cwx*cfac}
 Cx7 cp_en 0 {cwx*cfac}
-.options method=trap klu rshunt=1e9 chgtol=1e-16
+.options method=trap klu chgtol=1e-16
 .control
 op
 let vdv = v(vdd)
@@ -82,7 +82,7 @@ foreach vv 0.2 $vmd $vhi
   let xm = floor(1000*$vv + 0.5)
   set xm = "$&xm"
   op
-  let il = 1e12*(i(vvc) + $vv/1e9)
+  let il = 1e12*i(vvc)
   echo "leak_en0_pa_v{$xm} = $&il"
 end
 .endc

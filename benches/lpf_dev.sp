@@ -4,10 +4,10 @@
 * preset rises at 40 ns (bias settled), 20 ps edge through 1 kOhm, and falls at 160 ns. Prints the
 * time for C1's node (nc1) and vctrl to come within 1 mV of vmid's final value, the same for a copy
 * whose vmid is a stiff source (vdd/2 through 100 Ohm: the switch alone), the steps on vctrl
-* and nc1 when preset opens, and the off-state leakage into vctrl and into nc1 (DC, second copy,
-* vctrl and nc1 held at 0.2 V, vdd/2 and vdd - 0.2 V, vmid from the same bias block).
-* rshunt (1 GOhm on every node) lets the bias block's operating point be found at ff; in DC it draws
-* v/1 GOhm from vctrl2 and from the copy's C1 node (at the same voltage): added back.
+* and nc1 when preset opens, and the off-state leakage into the filter (three copies with preset
+* low, vctrl held at 0.2 V, vdd/2 and vdd - 0.2 V, vmid from the same bias block: their currents at
+* the operating point).
+* No rshunt: it would read as a few nA of leakage.
 * Run: tools/simdeck.sh benches/lpf_dev.sp CORNER RUNDIR bias lpf
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -28,14 +28,27 @@ Vm3 vm3 0 {vdd/2}
 Rm3 vm3 vmid3 100
 X3 vctrl3 vmid3 preset vdd 0 lpf c1=20p
 Cx4 vctrl3 0 {cwx*cfac}
-* leakage copy: preset held low, vctrl2 held by a source, nc1 by another (through the copy's node)
+* leakage copies: preset held low, vctrl held by a source at 0.2 V, vdd/2 and vdd - 0.2 V; their
+* current at the operating point is the filter's leakage (C1's node follows through R)
 Vp2 preset2 0 0
-Vvc2 vctrl2 0 0.2
-X2 vctrl2 vmid preset2 vdd 0 lpf c1=20p
+Vla vla 0 0.2
+Vlb vlb 0 {vdd/2}
+Vlc vlc 0 {vdd-0.2}
+X2a vla vmid preset2 vdd 0 lpf c1=20p
+X2b vlb vmid preset2 vdd 0 lpf c1=20p
+X2c vlc vmid preset2 vdd 0 lpf c1=20p
 .ic v(vctrl)=0 v(x1.nc1)=0 v(vctrl3)=0 v(x3.nc1)=0
-.options method=trap klu rshunt=1e9
+.options method=trap klu
 .tran 20p 240n 0 50p uic
 .control
+* leakage into the filter: the operating point, before the run (preset low in the copies)
+op
+let la_p = 1e12*i(vla)
+let lb_p = 1e12*i(vlb)
+let lc_p = 1e12*i(vlc)
+echo "leak_into_filter_pa_v200 = $&la_p"
+echo "leak_into_filter_pa_vmid = $&lb_p"
+echo "leak_into_filter_pa_vtop = $&lc_p"
 run
 let vmt = v(vmid)[length(v(vmid))-1]
 let tgt = vmt - 1m
@@ -66,21 +79,5 @@ echo "err_nc1_at_159ns_mv = $&e1"
 echo "step_vctrl_open_mv = $&s1"
 echo "step_nc1_open_mv = $&s2"
 echo "drift_vctrl_80ns_mv = $&d1"
-* leakage, preset low (second copy): current into vctrl2 (the R keeps nc1 at vctrl2 in DC, so this
-* is the whole filter's leakage: both switches)
-let vdv = v(vdd)[0]
-set vd = "$&vdv"
-let x = $vd - 0.2
-set vhi = "$&x"
-let x = $vd/2
-set vmd = "$&x"
-foreach vv 0.2 $vmd $vhi
-  alter vvc2 dc = $vv
-  op
-  let il = 1e12*(i(vvc2) + 2*$vv/1e9)
-  let xm = floor(1000*$vv + 0.5)
-  set xm = "$&xm"
-  echo "leak_into_filter_pa_v{$xm} = $&il"
-end
 .endc
 .end

@@ -15,18 +15,18 @@
 * keep running, so the servo stays settled for the next enable.
 * Bulk of NMOS to vss, of PMOS to vdd. Every internal net carries {cwl*cfac}.
 * Schematic runs (ibias from the bias block; notes docs/notes/cp-*.md, pump-table-pulses.md):
-*  benches/cp_dev.sp, code 9, vctrl 0.2 V / vdd/2 / vdd-0.2 V: I_up 24.1/23.8/22.3 uA (tt),
-*   28.2/27.3/24.5 (ss), 22.5/22.2/21.2 (ff); up/dn mismatch within 1.03 %; servo offset (dump -
-*   vctrl) -0.2 ... -3.0 mV; en low: leakage into vctrl -0.4 ... -1.1 nA at every corner (the bias
-*   block's share of the supply power dominates the deck's 0.30 mW; the pump's legs, servo and
-*   biases take about 50 uW at code 9).
+*  benches/cp_dev.sp, code 9, vctrl 0.2 V / vdd/2 / vdd-0.2 V: I_up 24.0/23.8/22.3 uA (tt),
+*   28.2/27.3/24.5 (ss), 22.4/22.1/21.2 (ff); up/dn mismatch within 1.05 %; servo offset (dump -
+*   vctrl) -0.2 ... -3.1 mV; the pump's own supply power 28-33 uW; en low (up = dn = 0): leakage
+*   into vctrl at most 14 pA (tt), 0.29 nA (ss), 25 pA (ff).
 *  rbench pump (tt, every code, 5 points over the window): worst up/dn mismatch 2.5 % (code 1).
-*  benches/cp_dev_tran.sp, equal up/dn pulses of 25/35/45 ps at vctrl 0.35 V: net +0.001/+0.011/
-*   +0.014 fC (tt), -0.061/-0.025/-0.014 (ss), -0.002/+0.003/+0.005 (ff); ss at 0.2 V
-*   -0.128/-0.056/-0.036 fC (the first cut's net charge with the PFD was about 0.2 fC).
+*  benches/cp_dev_tran.sp, equal up/dn pulses of 25/35/45 ps at vctrl 0.35 V: net +0.007/+0.019/
+*   +0.023 fC (tt), -0.053/-0.008/+0.005 (ss), +0.004/+0.010/+0.013 (ff); at ss and 0.2 V
+*   -0.133/-0.041/-0.018 fC (the first cut's net charge with the PFD was about 0.2 fC).
+*  A 1 ns up-alone pulse (dump node 2-18 mV off) settles back to 0.05 mV in 140-250 ns at codes
+*   1, 9, 15, tt/ss/ff, with no ringing (a design-time deck, not kept).
 *  spe bench with mismatch (ten seeds, stand-in oscillator, docs/notes/cp-spe-flow-runs.md):
-*   up/dn mismatch at the lock point -5.3 ... +2.2 % over the three corners.
-
+*   up/dn mismatch at the lock point -5.3 ... +2.8 % over the three corners.
 * ---------------------------------------------------------------------------------------------
 * cp_ota: complementary-input (NMOS + PMOS pair) symmetric OTA, so the input works from 0.2 V to
 * vdd-0.2 V at 0.665 V. Each pair's differential current is summed into two diodes (pa, na) that

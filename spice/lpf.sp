@@ -5,16 +5,17 @@
 * corner and ratio (target -3 dB 9-10 MHz at tt, 4-16 MHz with PM >= 50 deg everywhere,
 * R*C1 <= 200 ns). Until the loop is redesigned on the model they default to the architecture's
 * example: 12 kOhm, 15 pF, 0.45 pF with the pump at 22.5 uA (code 9): R*C1 = 180 ns, C1/C2 = 33.
-* By hand (linear loop with the reference's sampling delay, Kvco 2.65 GHz/V at tt and 1.39 at ss
-* from the loop bench's measurements, I_up of benches/cp_dev.sp at code 9): -3 dB about 11.4 MHz
+* By hand (linear loop with the reference's sampling delay, Kvco 2.65 GHz/V at tt and 1.39 at ss, the
+* first loop bench's figures before junction areas, I_up of benches/cp_dev.sp at code 9): -3 dB 11.4 MHz
 * at tt and 7.6 MHz at ss, PM 65-67 deg; not the model's figures.
 * Preset: transmission gates put vmid on C1's node (nc1) and on vctrl while preset is high; an
 * inverter inside makes the complement. Off, each gate has Vgs about -0.2 V or beyond (vmid and vctrl
 * sit 0.2 V or more from either rail), so they leak little although they are low-Vt and wide.
 * Schematic runs, benches/lpf_dev.sp (C1 = 20 pF from 0 V, docs/notes/lpf-preset-vmid-ss.md): from
-* the bias block's vmid, C1's node within 1 mV of vmid 60 ns (tt) and 84 ns (ss) after preset rises,
-* vmid's follower being the limit; from a stiff 100 Ohm source (a copy in the same deck), 47 ns at ss. Off-state leakage into
-* the filter (vctrl and C1's node at 0.2 V, vdd/2, vdd-0.2 V): at most 0.09 nA (tt), 0.64 nA (ss).
+* the bias block's vmid, C1's node within 1 mV of vmid 60 / 84 / 44 ns (tt / ss / ff) after preset
+* rises, vmid's follower being the limit; from a stiff vmid (100 Ohm source, a copy in the same deck)
+* 34 / 47 / 25 ns. Off-state leakage into the filter (vctrl and C1's node at 0.2 V, vdd/2,
+* vdd-0.2 V): at most 0.09 / 0.64 / 0.11 nA.
 * Bulk of NMOS to vss, of PMOS to vdd.
 .subckt lpf vctrl vmid preset vdd vss r=12k c1=15p c2=0.45p
 R1 vctrl nc1 {r*rfac}

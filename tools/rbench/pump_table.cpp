@@ -19,7 +19,6 @@ constexpr double kA1 = 0.3e-9, kA2 = 0.8e-9, kA3 = 1.3e-9, kA4 = 1.8e-9;
 constexpr double kW1 = 60e-12, kW2 = 120e-12;
 constexpr double kStop = 2.4e-9;   // each point's transient
 constexpr double kTmax = 5e-12;    // largest step
-constexpr double kRshunt = 1e9;    // the deck's .options rshunt
 
 std::string num(double x) {
     char b[40];
@@ -141,10 +140,7 @@ PumpRun measure_pump(const Context& cx, const std::vector<std::pair<int, double>
         const meas::Vec& i = op[k]->real("i(vvc)");
         if (i.size() != 1) throw Error("measure_pump: the leakage operating point holds " + std::to_string(i.size()) + " values");
         out.leak_vctrl.push_back(leak_vctrl[k]);
-        // current into vctrl (into the holding source's + node); the deck's rshunt (1 GOhm from
-        // every node to ground) draws v/1 GOhm from the held vctrl: added back, so that leak_a is
-        // the pump's own
-        out.leak_a.push_back(i[0] + leak_vctrl[k] / kRshunt);
+        out.leak_a.push_back(i[0]);  // current into vctrl (into the holding source's + node)
     }
     return out;
 }

@@ -17,14 +17,14 @@ series NMOS stack, and its turn-off through parallel NMOS, faster than the NAND2
 dn switch opens late and closes early.
 
 **Fix.** The dn-side NOR2's pull-up stack 5 fins, the up-side NAND2's pull-ups 3 fins. Net charge of
-equal 25/35/45 ps pulses (cp_dev_tran, vctrl 0.35 V): tt +0.001/+0.011/+0.014 fC; ss
--0.061/-0.025/-0.014 fC; ff -0.002/+0.003/+0.005 fC; at ss and vctrl 0.2 V -0.128/-0.056/-0.036 fC.
-So the pump's own fixed charge is now at most 0.06 fC at 35 ps (about 2 ps of phase at 27 uA), a
-third or less of the 0.2 fC before, with no larger current.
+equal 25/35/45 ps pulses (`benches/cp_dev_tran.sp`, vctrl 0.35 V): tt +0.007/+0.019/+0.023 fC; ss
+-0.053/-0.008/+0.005 fC; ff +0.004/+0.010/+0.013 fC; at ss and vctrl 0.2 V -0.133/-0.041/-0.018 fC.
+So the pump's own fixed charge at 35 ps is now at most 0.04 fC (about 1.5 ps of phase at 27 uA),
+a fifth of the 0.2 fC before, with no larger current.
 
 **Left.** With the PFD in front (the spe bench's open-loop search, vctrl held at the 4.8 GHz point),
-the zero of net charge still sits at -3 ... -9 ps at tt (fb leading) and -1 ... -7 ps at ss over ten
-seeds. At zero phase error between the PFD's input pins, its up output rises about 3 ps before dn
+the zero of net charge still sits at -8.8 ... +0.1 ps at tt (fb leading), -10.6 ... -1.6 ps at ss and
+-8.6 ... +3.0 ps at ff over ten seeds (docs/notes/cp-spe-flow-runs.md). At zero phase error between the PFD's input pins, its up output rises about 3 ps before dn
 (pulse widths at the pump's pins from the same deck: up 34.3 ps, dn 33.3 ps, with fb 2 ps ahead),
 so most of what remains is the PFD's and its input edges' (ref from refbuf, fb from a 1 kOhm driver):
 a find for the PFD.

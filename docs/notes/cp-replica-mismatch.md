@@ -23,9 +23,9 @@ sinks are 4-fin, 100 nm units (2.5 uA); one steering pair per side (lvt, 8 fins)
 reference diode is 2 units (8 fins, 100 nm).
 
 **Figures** (schematic). Nominal, `rbench pump` at tt (every code, vctrl 0.2 ... 0.5 V): worst up/dn mismatch 2.5 % (code 1 at 0.2 V); code 9: 22.2-24.0 uA up, within 1 % of dn.
-`benches/cp_dev.sp` code 9 at 0.2 V, vdd/2, vdd - 0.2 V: |mismatch| <= 1.03 % at tt, ss and ff. With
+`benches/cp_dev.sp` code 9 at 0.2 V, vdd/2, vdd - 0.2 V: |mismatch| <= 1.05 % at tt, ss and ff. With
 mismatch, the spe bench's seeds 1-10 at the 4.8 GHz point (flow runs in a scratch copy with a
-stand-in oscillator, see cp-spe-flow-runs.md): -4.4 ... +2.2 % at tt, -4.5 ... +1.8 % at ss,
+stand-in oscillator, see cp-spe-flow-runs.md): -4.4 ... +2.2 % at tt, -4.5 ... +2.8 % at ss,
 -5.3 ... +2.2 % at ff (limit 10 % at the worst seed).
 
 The absolute current is another matter: with mismatch it spread from 13.9 to 44.7 uA at tt over the

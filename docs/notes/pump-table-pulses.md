@@ -13,4 +13,5 @@ bias I_dn by about 1 % per 100 ps of pulse.
 
 Cost: 75 points (15 codes, 5 voltages) and 5 leakage points in one ngspice run, 115 s at tt
 (`rbench pump`). The off-state leakage is read with cp_en low and up = dn = 0;
-the deck's rshunt share on vctrl (v / 1 GOhm) is added back.
+the deck has no rshunt (1 GOhm on every node, including each device terminal's internal node on
+vctrl, read as a few nA of leakage in a first version: -2 nS times vctrl beyond vctrl's own share).
