@@ -5,8 +5,8 @@
 * corner and ratio (target -3 dB 9-10 MHz at tt, 4-16 MHz with PM >= 50 deg everywhere,
 * R*C1 <= 200 ns). Until the loop is redesigned on the model they default to the architecture's
 * example: 12 kOhm, 15 pF, 0.45 pF with the pump at 22.5 uA (code 9): R*C1 = 180 ns, C1/C2 = 33.
-* By hand (linear loop with the reference's sampling delay, Kvco 2.65 GHz/V at tt and 1.39 at ss, the
-* first loop bench's figures before junction areas, I_up of benches/cp_dev.sp at code 9): -3 dB 11.4 MHz
+* By hand (linear loop with the reference's sampling delay, Kvco 2.68 GHz/V at tt and 1.39 at ss, the
+* first loop bench's figures before junction areas, I_up of benches/cp_dev.sp at code 9): -3 dB about 11.4 MHz
 * at tt and 7.6 MHz at ss, PM 65-67 deg; not the model's figures.
 * Preset: transmission gates put vmid on C1's node (nc1) and on vctrl while preset is high; an
 * inverter inside makes the complement. Off, each gate has Vgs about -0.2 V or beyond (vmid and vctrl

@@ -15,3 +15,11 @@ Cost: 75 points (15 codes, 5 voltages) and 5 leakage points in one ngspice run, 
 (`rbench pump`). The off-state leakage is read with cp_en low and up = dn = 0;
 the deck has no rshunt (1 GOhm on every node, including each device terminal's internal node on
 vctrl, read as a few nA of leakage in a first version: -2 nS times vctrl beyond vctrl's own share).
+
+The planted fault tests/cases/faults/pump-mirror.patch (reference diode m=8 in place of m=2), in
+`benches/cp_dev.sp` at code 9 (vctrl 0.2 V / vdd/2 / vdd - 0.2 V): I_up 6.31/6.13/5.86 uA at tt
+(24.0/23.8/22.3 without it), 7.63/7.37/7.03 at ss (28.2/27.3/24.5), 5.84/5.70/5.45 at ff
+(22.4/22.1/21.2; that run needed Sparse 1.3 for its operating point): 0.26-0.29 of the pump's
+current. By hand (linear loop, the filter's defaults, Kvco 2.68 / 1.39 GHz/V at tt / ss), that
+moves the -3 dB bandwidth from about 11.4 to 2.9 MHz at tt and from 7.6 to 2.0 MHz at ss; the
+model's figure is the model bench's.
