@@ -14,9 +14,7 @@
 #include <vector>
 
 #include "driver.hpp"
-// The model's parameter structs (header only here; the model's make rules add model/include to the
-// include path, this relative path works with or without them).
-#include "../../model/include/rannoch/params.hpp"
+#include "rannoch/params.hpp"  // the model's PumpTable (model/include, on the path by mk/model.mk)
 
 namespace rannoch::bench {
 
