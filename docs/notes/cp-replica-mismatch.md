@@ -32,3 +32,11 @@ The absolute current is another matter: with mismatch it spread from 13.9 to 44.
 ten seeds (code 9, nominal 23.8 uA). The pump's own share (reference diode 8 fins against 36 fins of
 legs) is a sigma of about 9 %; most of the rest comes from the bias block's ibias_cp mirror (8 fins
 against 8, weak inversion). It moves each seed's loop gain, not its static error.
+
+**What is left of the seeds' mismatch.** Seed 2 (-4.4 % at tt) with mismatch on the servo
+amplifier's devices alone gives -3.6 % and a servo offset (dump - vctrl) of -21.7 mV; with mismatch
+on the legs alone -0.5 % (the nominal figure): the servo's offset, mostly from its mirror devices
+(4-fin slvt; their share equals the input pairs' in weak inversion), times the legs' output
+conductance (about 1.4 /V for up and dn together at this point). Doubling the mirrors (8 fins,
+100 nm) moved seed 2 only to -3.5 % in a trial (not kept): a smaller offset needs a different
+amplifier (or longer legs), which the 10 % limit does not ask for today.
