@@ -15,7 +15,7 @@ these.
 
 **Runs.** `signoff sim signoff/rannoch.toml spe --corner C` in that copy, this tree's cp, lpf
 (12 kOhm, 15 pF, 0.45 pF), pfd, refbuf, bias; pump code 9; seeds 1-10 (schematic, mismatch on every
-transistor). Wall times: runs/spe-times.txt.
+transistor). Wall times: runs/spe-times.txt; every printed figure: runs/spe-flow-runs.txt.
 
 | corner | oscillator point | static error, signed, seeds 1-10 (ps, fb lagging +) | worst | up/dn mismatch at lock | I_up at lock | spur, worst seed |
 |---|---|---|---|---|---|---|
