@@ -70,8 +70,8 @@ Rfb fbsrc fb 1k
 
 .ic v(vctrl)={{v0}} v(xlpf.nc1)={{v0}} v(ph)=0
 * rshunt and chgtol as in spe_search.sp. rshunt puts 1 GOhm on every node, the devices' internal
-* terminal nodes included: the design-time decks read it as about 8 nS from vctrl and C1's node to
-* ground (benches/cp_dev.sp, lpf_dev.sp with and without it), about 3 nA at 0.37 V, which shifts the
+* terminal nodes included: the design-time decks read it as 6-7 nS from vctrl and C1's node to
+* ground (benches/cp_dev.sp, lpf_dev.sp with and without it), about 2.5 nA at 0.37 V, which shifts the
 * static error by about +0.4 ps at 22.5 uA (fb later).
 .options method=trap {{solver}} rshunt=1e9 chgtol=1e-16
 .control
