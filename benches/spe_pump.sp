@@ -4,10 +4,10 @@
 * 20 ps edges through 1 kOhm, codes and cp_en through 1 kOhm.
 * The pump's up/dn balance comes from a servo on its dump node (spice/cp.sp), so its currents are
 * read from short pulses started at the settled operating point, not from DC:
-*   both up and dn on for w1 = 60 ps (at 0.3 ns) and w2 = 120 ps (at 0.8 ns): the dump node sees
+*   both up and dn on for w1 = 60 ps (at 0.15 ns) and w2 = 120 ps (at 0.45 ns): the dump node sees
 *     neither current, so the servo is not disturbed; the charge's slope against the width is
 *     I_up - I_dn;
-*   up alone for w1 (at 1.3 ns) and w2 (at 1.8 ns): the slope is I_up (the servo acts on the sinks
+*   up alone for w1 (at 0.75 ns) and w2 (at 1.05 ns): the slope is I_up (the servo acts on the sinks
 *     only).
 * Fixed charge of the edges cancels in the slopes. The control block runs one transient per point
 * <points> (lines "alter ... / tran / write", appended into one raw file), then the leakage:
@@ -41,9 +41,9 @@ Nld ibias_dd ibias_dd vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-1
 Xcp up upb dn dnb i0 i1 i2 i3 cp_en ibias_cp vctrl vdd 0 cp
 Vvc vctrl 0 0.35
 
-* up: both-pulses at 0.3 ns (60 ps) and 0.8 ns (120 ps), up-alone pulses at 1.3 ns and 1.8 ns;
+* up: both-pulses at 0.15 ns (60 ps) and 0.45 ns (120 ps), up-alone pulses at 0.75 ns and 1.05 ns;
 * dn: the both-pulses only. Complements cross at mid-rail.
-.param a1=0.3n a2=0.8n a3=1.3n a4=1.8n w1=60p w2=120p
+.param a1=0.15n a2=0.45n a3=0.75n a4=1.05n w1=60p w2=120p
 Vup us 0 PWL(0 0 {a1} 0 {a1+tedge} {vdd} {a1+w1} {vdd} {a1+w1+tedge} 0 {a2} 0 {a2+tedge} {vdd} {a2+w2} {vdd} {a2+w2+tedge} 0
 + {a3} 0 {a3+tedge} {vdd} {a3+w1} {vdd} {a3+w1+tedge} 0 {a4} 0 {a4+tedge} {vdd} {a4+w2} {vdd} {a4+w2+tedge} 0)
 Vupb ubs 0 PWL(0 {vdd} {a1} {vdd} {a1+tedge} 0 {a1+w1} 0 {a1+w1+tedge} {vdd} {a2} {vdd} {a2+tedge} 0 {a2+w2} 0 {a2+w2+tedge} {vdd}

@@ -15,9 +15,9 @@ namespace {
 
 // The pulse plan of benches/spe_pump.sp (its .param line): both-pulses at a1, a2 and up-alone pulses
 // at a3, a4, of widths w1, w2 (the sources' 20 ps edges add the same to each width).
-constexpr double kA1 = 0.3e-9, kA2 = 0.8e-9, kA3 = 1.3e-9, kA4 = 1.8e-9;
+constexpr double kA1 = 0.15e-9, kA2 = 0.45e-9, kA3 = 0.75e-9, kA4 = 1.05e-9;
 constexpr double kW1 = 60e-12, kW2 = 120e-12;
-constexpr double kStop = 2.4e-9;   // each point's transient
+constexpr double kStop = 1.35e-9;  // each point's transient
 constexpr double kTmax = 5e-12;    // largest step
 
 std::string num(double x) {
