@@ -73,7 +73,7 @@ Rfb fbsrc fb 1k
 * terminal nodes included: the design-time decks read it as 6-7 nS from vctrl and C1's node to
 * ground (benches/cp_dev.sp, lpf_dev.sp with and without it), about 2.5 nA at 0.37 V, which shifts the
 * static error by about +0.4 ps at 22.5 uA (fb later).
-.options method=trap {{solver}} rshunt=1e9 chgtol=1e-16
+.options {{numerics}} rshunt=1e9 chgtol=1e-16
 .control
 {{alters}}
 tran 1p {{tstop}} 0 {{tmax}}

@@ -69,7 +69,7 @@ Cx_i3 i3 0 {cwx*cfac}
 Cx_en en 0 {cwx*cfac}
 Cx_cpen cp_en 0 {cwx*cfac}
 
-.options method=trap {{solver}} chgtol=1e-16
+.options {{numerics}} chgtol=1e-16
 .control
 set appendwrite
 {{alters}}

@@ -69,7 +69,7 @@ Rfb fbsrc fb 1k
 * rshunt: 1 GOhm from every node to ground for the PFD's dynamic nodes at the operating point;
 * chgtol: the kit's fF-scale charges need it for the step control (the default lets the step run
 * over the PFD's delay chain and the run aborts)
-.options method=trap {{solver}} rshunt=1e9 chgtol=1e-16
+.options {{numerics}} rshunt=1e9 chgtol=1e-16
 .control
 {{alters}}
 tran 1p {{tstop}} 0 {{tmax}}

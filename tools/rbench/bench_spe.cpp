@@ -19,7 +19,7 @@
 // static_error_signed_ps_sK (fb lagging positive), hold_span_ps_sK, hold_drift_ps_per_cycle_sK,
 // zero_charge_phase_ps_sK, search_gain_ua_sK, iup_ua_sK, idn_ua_sK, updn_mismatch_pct_sK,
 // ripple_uv_sK, seed_wall_s_sK; and band, vctrl_lock_v, kvco_ghz_per_v, icp_code, vco_wall_s,
-// sparse_retries (decks rerun with Sparse 1.3 for their operating point), wall_s.
+// numerics_retries (decks run again with Sparse 1.3 or gear, pump_table.hpp), wall_s.
 #include <algorithm>
 #include <chrono>
 #include <cmath>
@@ -61,7 +61,7 @@ constexpr int kJudged = 6;            // the last cycles judged for the hold and
 constexpr double kHoldSpan = 1.5e-12; // the phase error must stay within this span over them ...
 constexpr double kHoldDrift = 0.15e-12;  // ... and drift less than this a cycle
 
-int g_sparse_retries = 0;  // runs that needed Sparse 1.3 for their operating point
+int g_retries = 0;  // decks run a second time with other numerics (pump_table.hpp)
 
 std::string num(double x) {
     char b[40];
@@ -161,16 +161,16 @@ rannoch::bench::RunResult run_seeded(const Context& cx, const std::string& deck,
                                      const std::string& tag) {
     vars["raw"] = tag + ".raw";
     vars["alters"] = "";
-    vars["solver"] = "klu";
+    vars["numerics"] = "method=trap klu";
     const std::string plain = cx.render(deck, vars, tag + ".plain.sp");
-    vars.erase("solver");
+    vars.erase("numerics");
     vars["alters"] = cx.mismatch_alters(plain, seed);
     RunOptions opt;
     opt.pass_r = false;
     opt.raw_name = tag + ".raw";
     bool retried = false;
-    auto run = bench::run_with_solver_fallback(cx, deck, vars, tag, opt, &retried);
-    if (retried) ++g_sparse_retries;
+    auto run = bench::run_with_fallback(cx, deck, vars, tag, opt, &retried);
+    if (retried) ++g_retries;
     return run;
 }
 
@@ -321,7 +321,7 @@ void bench_spe(Context& cx) {
         cx.figure("static_error_ps", std::fabs(c.hold.mean) * 1e12);
         cx.figure("spur_dbc", meas::ripple_spur_dbc(c.ripple, vp.kvco, kFref));
     }
-    cx.figure("sparse_retries", g_sparse_retries);
+    cx.figure("numerics_retries", g_retries);
     cx.figure("wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count());
     if (!unsettled.empty()) {
         std::string list;

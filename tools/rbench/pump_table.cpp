@@ -34,26 +34,37 @@ std::string code_lines(int code, double vdd) {
 
 }  // namespace
 
-RunResult run_with_solver_fallback(const Context& cx, const std::string& deck, Vars vars, const std::string& tag,
+RunResult run_with_fallback(const Context& cx, const std::string& deck, Vars vars, const std::string& tag,
                                    const RunOptions& opt, bool* retried) {
     if (retried) *retried = false;
-    vars["solver"] = "klu";
+    vars["numerics"] = "method=trap klu";
+    std::string numerics, suffix;
     try {
         return cx.run(deck, vars, tag, opt);
     } catch (const Error& e) {
         const std::string m = e.what();
         const bool op = m.find("op failed") != std::string::npos || m.find("initial timepoint") != std::string::npos ||
                         m.find("operating point") != std::string::npos;
-        if (!op) throw;
-        std::fprintf(stderr, "rbench %s: %s: no operating point with KLU; running it again with Sparse 1.3\n",
-                     cx.bench().c_str(), tag.c_str());
+        const bool step = m.find("imestep too small") != std::string::npos;
+        if (op) {
+            numerics = "method=trap sparse";
+            suffix = "_sparse";
+        } else if (step) {
+            numerics = "method=gear klu";
+            suffix = "_gear";
+        } else {
+            throw;
+        }
+        std::fprintf(stderr, "rbench %s: %s: %s; running it again with %s\n", cx.bench().c_str(), tag.c_str(),
+                     op ? "no operating point with KLU" : "the transient stopped (timestep too small)",
+                     numerics.c_str());
     }
-    vars["solver"] = "sparse";
+    vars["numerics"] = numerics;
     RunOptions o2 = opt;
     if (!o2.raw_name.empty()) {
         // the deck writes its raw file itself: point it at the retry's name
         const std::string old_raw = o2.raw_name;
-        o2.raw_name = tag + "_sparse.raw";
+        o2.raw_name = tag + suffix + ".raw";
         for (auto& [k, v] : vars) {
             std::size_t pos = 0;
             while ((pos = v.find(old_raw, pos)) != std::string::npos) {
@@ -63,7 +74,7 @@ RunResult run_with_solver_fallback(const Context& cx, const std::string& deck, V
         }
     }
     if (retried) *retried = true;
-    return cx.run(deck, vars, tag + "_sparse", o2);
+    return cx.run(deck, vars, tag + suffix, o2);
 }
 
 std::vector<double> pump_grid(double vdd, int n) {
@@ -93,14 +104,14 @@ PumpRun measure_pump(const Context& cx, const std::vector<std::pair<int, double>
     Vars vars{{"points", lines}, {"leak_points", leak}, {"alters", ""}};
     if (seed > 0) {
         Vars plain_vars = vars;
-        plain_vars["solver"] = "klu";
+        plain_vars["numerics"] = "method=trap klu";
         const std::string plain = cx.render("spe_pump", plain_vars, tag + ".plain.sp");
         vars["alters"] = cx.mismatch_alters(plain, seed);
     }
     RunOptions opt;
     opt.pass_r = false;
     opt.raw_name = raw;
-    const RunResult run = run_with_solver_fallback(cx, "spe_pump", vars, tag, opt);
+    const RunResult run = run_with_fallback(cx, "spe_pump", vars, tag, opt);
 
     // plots in order: one transient per point, then one operating point per leakage voltage
     std::vector<const meas::Plot*> tran, op;

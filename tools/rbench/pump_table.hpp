@@ -40,11 +40,14 @@ struct PumpRun {
 PumpRun measure_pump(const Context& cx, const std::vector<std::pair<int, double>>& points,
                      const std::vector<double>& leak_vctrl, std::uint64_t seed, const std::string& tag);
 
-// Runs a deck whose .options line holds {{solver}}: first with KLU; when ngspice finds no
-// operating point (with KLU it sometimes fails where Sparse 1.3 converges, e.g. the PFD's keepers
-// at ff with some seeds' mismatch), once more with Sparse 1.3 (tag + "_sparse"), saying so on
-// stderr. Any other failure, or a second one, throws. retried (when given) is set to true on a retry.
-RunResult run_with_solver_fallback(const Context& cx, const std::string& deck, Vars vars, const std::string& tag,
+// Runs a deck whose .options line holds {{numerics}}: first "method=trap klu". When ngspice finds no
+// operating point (with KLU it sometimes fails where Sparse 1.3 converges, e.g. the PFD's keepers at
+// ff with some seeds' mismatch) it runs once more with "method=trap sparse" (tag + "_sparse"); when
+// a transient stops on "Timestep too small" after its operating point (trapezoidal steps over an
+// isolated fast edge, e.g. fb's behavioural edge well away from the reference's), once more with
+// "method=gear klu" (tag + "_gear"). It says so on stderr; any other failure, or a second one, throws.
+// retried (when given) is set to true on a retry.
+RunResult run_with_fallback(const Context& cx, const std::string& deck, Vars vars, const std::string& tag,
                                    const RunOptions& opt, bool* retried = nullptr);
 
 // The control window's grid for the table: n points from 0.2 V to vdd - 0.2 V (n >= 2).
