@@ -49,15 +49,16 @@ RunResult run_with_fallback(const Context& cx, const std::string& deck, Vars var
         if (op) {
             numerics = "method=trap sparse";
             suffix = "_sparse";
-        } else if (step) {
-            numerics = "method=gear klu";
-            suffix = "_gear";
+        } else if (step && vars.count("tmax")) {
+            numerics = "method=trap klu";
+            suffix = "_step10";
+            vars["tmax"] = "10e-12";
         } else {
             throw;
         }
         std::fprintf(stderr, "rbench %s: %s: %s; running it again with %s\n", cx.bench().c_str(), tag.c_str(),
                      op ? "no operating point with KLU" : "the transient stopped (timestep too small)",
-                     numerics.c_str());
+                     op ? "Sparse 1.3" : "a 10 ps largest step");
     }
     vars["numerics"] = numerics;
     RunOptions o2 = opt;

@@ -15,10 +15,11 @@ between them; 274 steps a cycle, 16 s for the same 8 cycles with a 20 ps largest
 same charges as the 5 ps run. At ff, with some seeds' mismatch, KLU found no operating point where
 Sparse 1.3 did (the PFD's keepers; seed 7): the bench reruns such a deck once with Sparse 1.3.
 
-**Seen later.** A closed run started with fb 200 ps behind the reference (an acquisition, outside
-the bench's runs, which start at the equilibrium) stopped the same way at fb's first edge, which then
-lay far from the reference's PFD activity: trtol=1 or method=gear ran it (gear: 12 ns in 9 s),
-chgtol=1e-17 or Sparse 1.3 did not, a 10 ps largest step did (2.6 s a cycle). The bench reruns a
-transient that stops on "Timestep too small" once with gear. Gear against trapezoidal on the whole
-bench at tt (stand-in oscillator): static errors within 0.8 ps seed by seed, 291 s against 262 s.
-Reruns are counted (`numerics_retries`).
+**Seen later.** A closed run started with fb 200 ps behind the reference and 10 mV low on vctrl (an
+acquisition, outside the bench's runs, which start at the equilibrium) stopped the same way at fb's
+first edge, which then lay far from the reference's PFD activity: chgtol=1e-17 and Sparse 1.3 did
+not help; trtol=1 and method=gear ran 12 ns, but gear stopped at 12.7 ns in a 40-cycle run; a 10 ps
+largest step ran 60 cycles (2.6 s a cycle). The bench runs a transient that stops on "Timestep too
+small" once more with a 10 ps largest step, and counts reruns (`numerics_retries`). For the record,
+gear against trapezoidal on the whole bench at tt (stand-in oscillator): static errors within
+0.8 ps seed by seed, 291 s against 262 s.
