@@ -19,7 +19,7 @@
 // static_error_signed_ps_sK (fb lagging positive), hold_span_ps_sK, hold_drift_ps_per_cycle_sK,
 // zero_charge_phase_ps_sK, search_gain_ua_sK, iup_ua_sK, idn_ua_sK, updn_mismatch_pct_sK,
 // ripple_uv_sK, seed_wall_s_sK; and band, vctrl_lock_v, kvco_ghz_per_v, icp_code, vco_wall_s,
-// numerics_retries (decks run again with Sparse 1.3 or gear, pump_table.hpp), wall_s.
+// numerics_retries (decks run again with Sparse 1.3 or a 10 ps step, pump_table.hpp), wall_s.
 #include <algorithm>
 #include <chrono>
 #include <cmath>
