@@ -33,3 +33,10 @@ small because the up and dn pulses are nearly equal and simultaneous.
 **Reading.** The static error sits near -5 ps at every corner, fb leading: the zero of net charge
 of the PFD and pump together (cp-injection-offset.md); the seeds' spread (about +-4 ps) is the
 PFD's and pump's mismatch. The worst seed is 10.2 ps against the 20 ps limit.
+
+**The pump's servo in an acquisition** (a design-time run of benches/spe_loop.sp by hand, tt, no
+mismatch, the stand-in's gain 2.65 GHz/V, a 10 ps largest step: see cp-deck-timestep.md): started
+with fb 189 ps behind the reference at the PFD and vctrl 10 mV below the 4.8 GHz point (0.55 % in
+frequency), the phase error fell smoothly to 49 ps in 130 ns (40 cycles), with the loop's slow tail
+(R C1 = 180 ns); the dump node stayed within 1.7 mV of vctrl and the sinks' gate moved by 3 mV
+(about 1 % of the down current), with no ringing.
