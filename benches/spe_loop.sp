@@ -36,6 +36,17 @@ Nld ibias_dd ibias_dd vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-1
 Xrefbuf refclk_in ref vdd 0 refbuf
 Xpfd ref fb cp_en up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb i0 i1 i2 i3 cp_en ibias_cp vctrl vdd 0 cp
+* the other loads of ref, up and dn in spice/pll.sp, as their input gates (lockwin and vwin are not in
+* this deck): lockwin's NOR2 on up and dn; on ref, one inverter with the gate of vwin's two latches'
+* clock devices (8 NMOS and 12 PMOS fins) and lockwin's first delay stage (1 and 1)
+Nlw1 lw1 up vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+Nlw2 lwo dn lw1 vdd pmos_lvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07
+Nlw3 lwo up 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nlw4 lwo dn 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Cx_lwo lwo 0 {cwl*cfac}
+Nrl1 rlo ref vdd vdd pmos_lvt l=20n nfin=13 asej=9.477e-15 adej=4.738e-15 psej=4.05e-07 pdej=2.7e-08
+Nrl2 rlo ref 0 0 nmos_lvt l=20n nfin=9 asej=6.561e-15 adej=3.28e-15 psej=2.97e-07 pdej=2.7e-08
+Cx_rlo rlo 0 {cwl*cfac}
 
 * crossing-wire loads on the nets between blocks, as in spice/pll.sp
 Cx_ref ref 0 {cwx*cfac}
