@@ -14,12 +14,13 @@
 //       (gain kvco, 4.8 GHz at v0), started at that equilibrium with vctrl and C1 at v0; the phase
 //       error at the PFD's inputs must hold (span and drift over the judged cycles); its mean is the
 //       seed's static phase error, and the ripple of vctrl at 300 MHz over those cycles gives the
-//       reference spur with kvco.
+//       reference spur with kvco. A run that does not hold is made once more from its own mean
+//       phase error (the open-loop zero can be a ps off the closed equilibrium), and judged again.
 // Figures: static_error_ps (|mean|, once per seed), spur_dbc (once per seed), and per seed sK:
 // static_error_signed_ps_sK (fb lagging positive), hold_span_ps_sK, hold_drift_ps_per_cycle_sK,
-// zero_charge_phase_ps_sK, search_gain_ua_sK, iup_ua_sK, idn_ua_sK, updn_mismatch_pct_sK,
-// ripple_uv_sK, seed_wall_s_sK; and band, vctrl_lock_v, kvco_ghz_per_v, icp_code, vco_wall_s,
-// numerics_retries (decks run again with Sparse 1.3 or a 10 ps step, pump_table.hpp), wall_s.
+// zero_charge_phase_ps_sK, search_gain_ua_sK, closed_restarts_sK, iup_ua_sK, idn_ua_sK,
+// updn_mismatch_pct_sK, ripple_uv_sK, seed_wall_s_sK; and band, vctrl_lock_v, kvco_ghz_per_v,
+// icp_code, vco_wall_s, numerics_retries (decks run again with Sparse 1.3 or a 10 ps step, pump_table.hpp), wall_s.
 #include <algorithm>
 #include <chrono>
 #include <cmath>
@@ -188,6 +189,7 @@ struct Search {
     double theta0 = 0;   // fb's phase offset (cycles) of zero net charge
     double phi0 = 0;     // the phase error at the PFD there (s)
     double gain = 0;     // net charge's slope against the phase error (A)
+    double dphi_dtheta = 0;  // the phase error's slope against theta (s a cycle; about -tref)
     double seconds = 0;
 };
 
@@ -230,6 +232,8 @@ Search search_once(const Context& cx, double v0, double theta_c, std::uint64_t s
     s.gain = meas::line_fit(x_pe, y_q).slope;
     const meas::LineFit pe_of_theta = meas::line_fit(x_th, x_pe);
     s.phi0 = pe_of_theta.intercept + pe_of_theta.slope * s.theta0;
+    s.dphi_dtheta = pe_of_theta.slope;
+    if (!(s.dphi_dtheta < 0)) throw Error("spe: fb's phase does not move earlier with theta in search " + tag);
     s.seconds = run.seconds;
     return s;
 }
@@ -303,9 +307,21 @@ void bench_spe(Context& cx) {
         theta_c = se.theta0;
         cx.figure("zero_charge_phase_ps" + sk, se.phi0 * 1e12);
         cx.figure("search_gain_ua" + sk, se.gain * 1e6);
-        // c. closed run from that equilibrium
-        const Closed c = closed_run(cx, vp.v0, vp.kvco, se.theta0, s, "closed" + sk);
+        // c. closed run from that equilibrium. The open-loop zero can lie up to about a ps from the
+        //    closed run's equilibrium (the per-cycle charges carry some 0.02 fC of numerical noise,
+        //    and vctrl rides on the filter), so the judged cycles may still hold part of the loop's
+        //    settling: when the phase error does not hold, the run is made once more from its own
+        //    mean phase error, and that second run is judged.
+        Closed c = closed_run(cx, vp.v0, vp.kvco, se.theta0, s, "closed" + sk);
         seconds += c.seconds;
+        int restarts = 0;
+        if (c.hold.span > kHoldSpan || std::fabs(c.hold.drift_per_cycle) > kHoldDrift) {
+            const double theta1 = se.theta0 + (c.hold.mean - se.phi0) / se.dphi_dtheta;
+            c = closed_run(cx, vp.v0, vp.kvco, theta1, s, "closed2" + sk);
+            seconds += c.seconds;
+            restarts = 1;
+        }
+        cx.figure("closed_restarts" + sk, restarts);
         cx.figure("hold_span_ps" + sk, c.hold.span * 1e12);
         cx.figure("hold_drift_ps_per_cycle" + sk, c.hold.drift_per_cycle * 1e12);
         cx.figure("ripple_uv" + sk, c.ripple * 1e6);
