@@ -26,7 +26,8 @@
 *  A 1 ns up-alone pulse (dump node 2-18 mV off) settles back to 0.05 mV in 140-250 ns at codes
 *   1, 9, 15, tt/ss/ff, with no ringing (a design-time deck, not kept).
 *  spe bench with mismatch (ten seeds, stand-in oscillator, docs/notes/cp-spe-flow-runs.md):
-*   up/dn mismatch at the lock point -5.3 ... +2.8 % over the three corners.
+*   up/dn mismatch at the lock point -5.3 ... +2.4 % over the three corners; static phase error
+*   (with the PFD) at worst 8.9 / 10.1 / 8.1 ps at tt / ss / ff.
 * ---------------------------------------------------------------------------------------------
 * cp_ota: complementary-input (NMOS + PMOS pair) symmetric OTA, so the input works from 0.2 V to
 * vdd-0.2 V at 0.665 V. Each pair's differential current is summed into two diodes (pa, na) that

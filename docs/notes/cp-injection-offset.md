@@ -23,8 +23,8 @@ So the pump's own fixed charge at 35 ps is now at most 0.04 fC (about 1.5 ps of 
 a fifth of the 0.2 fC before, with no larger current.
 
 **Left.** With the PFD in front (the spe bench's open-loop search, vctrl held at the 4.8 GHz point),
-the zero of net charge still sits at -8.8 ... +0.1 ps at tt (fb leading), -10.6 ... -1.6 ps at ss and
--8.6 ... +3.0 ps at ff over ten seeds (docs/notes/cp-spe-flow-runs.md). At zero phase error between the PFD's input pins, its up output rises about 3 ps before dn
+the zero of net charge still sits at -9.0 ... +0.1 ps at tt (fb leading), -10.0 ... -0.8 ps at ss and
+-8.7 ... +4.0 ps at ff over ten seeds (docs/notes/cp-spe-flow-runs.md). At zero phase error between the PFD's input pins, its up output rises about 3 ps before dn
 (pulse widths at the pump's pins from the same deck: up 34.3 ps, dn 33.3 ps, with fb 2 ps ahead),
 so most of what remains is the PFD's and its input edges' (ref from refbuf, fb from a 1 kOhm driver):
 a find for the PFD.

@@ -25,11 +25,11 @@ reference diode is 2 units (8 fins, 100 nm).
 **Figures** (schematic). Nominal, `rbench pump` at tt (every code, vctrl 0.2 ... 0.5 V): worst up/dn mismatch 2.5 % (code 1 at 0.2 V); code 9: 22.2-24.0 uA up, within 1 % of dn.
 `benches/cp_dev.sp` code 9 at 0.2 V, vdd/2, vdd - 0.2 V: |mismatch| <= 1.05 % at tt, ss and ff. With
 mismatch, the spe bench's seeds 1-10 at the 4.8 GHz point (flow runs in a scratch copy with a
-stand-in oscillator, see cp-spe-flow-runs.md): -4.4 ... +2.2 % at tt, -4.5 ... +2.8 % at ss,
--5.3 ... +2.2 % at ff (limit 10 % at the worst seed).
+stand-in oscillator, see cp-spe-flow-runs.md): -4.4 ... +1.7 % at tt, -4.4 ... +2.4 % at ss,
+-5.3 ... +1.7 % at ff (limit 10 % at the worst seed).
 
 The absolute current is another matter: with mismatch it spread from 13.9 to 44.7 uA at tt over the
-ten seeds (code 9, nominal 23.8 uA). The pump's own share (reference diode 8 fins against 36 fins of
+ten seeds (code 9, nominal 23.8 uA; 13.8 ... 44.7 uA in the final runs). The pump's own share (reference diode 8 fins against 36 fins of
 legs) is a sigma of about 9 %; most of the rest comes from the bias block's ibias_cp mirror (8 fins
 against 8, weak inversion). It moves each seed's loop gain, not its static error.
 

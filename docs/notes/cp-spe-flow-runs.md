@@ -19,20 +19,26 @@ transistor). Wall times: runs/spe-times.txt; every printed figure: runs/spe-flow
 
 | corner | oscillator point | static error, signed, seeds 1-10 (ps, fb lagging +) | worst | up/dn mismatch at lock | I_up at lock | spur, worst seed |
 |---|---|---|---|---|---|---|
-| tt | band 6, 0.375 V, 2.65 GHz/V (probe) | -4.13 -3.26 0.05 -3.30 -6.30 -8.94 -7.49 -5.43 -6.52 -6.22 | 8.94 | -4.4 ... +2.2 % | 13.9 ... 44.7 uA | -83.6 dBc |
-| ss | band 4, 0.266 V, 1.81 GHz/V (probe) | -3.39 -4.80 -1.30 -4.04 -7.00 -10.18 -7.40 -4.25 -6.19 -6.14 | 10.18 | -4.5 ... +2.8 % | 20.1 ... 43.3 uA | -90.4 dBc |
-| ff | band 6, 0.40 V, 3.0 GHz/V (by hand) | -3.48 -0.82 2.84 -2.88 -4.68 -8.15 -6.12 -4.36 -5.09 -6.25 | 8.15 | -5.3 ... +2.2 % | 10.5 ... 50.4 uA | -80.1 dBc |
+| tt | band 6, 0.375 V, 2.65 GHz/V (probe) | -4.77 -3.26 0.05 -3.29 -6.03 -8.94 -7.22 -5.59 -6.18 -6.07 | 8.94 | -4.4 ... +1.7 % | 13.8 ... 44.7 uA | -82.1 dBc |
+| ss | band 4, 0.266 V, 1.81 GHz/V (probe) | -2.75 -4.74 -0.63 -3.74 -6.31 -10.14 -7.53 -4.56 -5.67 -5.80 | 10.14 | -4.4 ... +2.4 % | 20.1 ... 43.3 uA | -88.8 dBc |
+| ff | band 6, 0.40 V, 3.0 GHz/V (by hand) | -3.36 -0.67 3.29 -3.05 -5.06 -8.13 -6.20 -4.80 -5.11 -5.91 | 8.13 | -5.3 ... +1.7 % | 10.4 ... 50.3 uA | -85.6 dBc |
 
-Every seed held: over the six judged cycles the phase error's span was at most 0.41 / 0.33 /
-0.67 ps and its drift at most 0.07 / 0.06 / 0.13 ps a cycle (tt / ss / ff; the bench fails a seed
-above 1.5 ps or 0.15 ps a cycle). The closed run starts at the zero of the open-loop search and
-stays there: its mean differs from the search's zero by a few tenths of a ps. vctrl's ripple at
-300 MHz was 1-20 uV, so the spur from it is far below the -35 dBc stretch row; the ripple at lock is
-small because the up and dn pulses are nearly equal and simultaneous.
+These are the decks as committed (with lockwin's and vwin's input gates on up, dn and ref); a first
+set of runs without those loads gave 8.94 / 10.18 / 8.15 ps at the worst seed. Every seed held: over
+the six judged cycles the phase error's span was at most 0.64 / 0.70 / 0.72 ps and its drift at most
+0.13 / 0.15 / 0.12 ps a cycle (tt / ss / ff; the bench's limits 1.5 ps and 0.15 ps a cycle). The
+closed run's mean differs from the open-loop zero by up to 1.0 ps (the per-cycle charges carry some
+0.02 fC of numerical noise, and vctrl rides on the filter); the seeds that start that far off still
+drift at the end of the run. The bench therefore makes a closed run that does not hold once more
+from its own mean: with the drift limit lowered to 0.10 ps a cycle in the scratch copy, seed 8 at
+ss (0.146 ps a cycle) was run again and held at 0.023 ps a cycle, its mean moving from -4.56 to
+-4.50 ps. vctrl's ripple at 300 MHz was 1.4-18 uV, so the spur from it is far below the -35 dBc
+stretch row; the ripple at lock is small because the up and dn pulses are nearly equal and
+simultaneous.
 
 **Reading.** The static error sits near -5 ps at every corner, fb leading: the zero of net charge
 of the PFD and pump together (cp-injection-offset.md); the seeds' spread (about +-4 ps) is the
-PFD's and pump's mismatch. The worst seed is 10.2 ps against the 20 ps limit.
+PFD's and pump's mismatch. The worst seed is 10.1 ps against the 20 ps limit.
 
 **The pump's servo in an acquisition** (a design-time run of benches/spe_loop.sp by hand, tt, no
 mismatch, the stand-in's gain 2.65 GHz/V, a 10 ps largest step: see cp-deck-timestep.md): started
