@@ -35,9 +35,11 @@ std::string code_lines(int code, double vdd) {
 }  // namespace
 
 RunResult run_with_fallback(const Context& cx, const std::string& deck, Vars vars, const std::string& tag,
-                                   const RunOptions& opt, bool* retried) {
+                            const RunOptions& opt, bool* retried, bool sparse_first) {
     if (retried) *retried = false;
-    vars["numerics"] = "method=trap klu";
+    const std::string first = sparse_first ? "method=trap sparse" : "method=trap klu";
+    const std::string other = sparse_first ? "method=trap klu" : "method=trap sparse";
+    vars["numerics"] = first;
     std::string numerics, suffix;
     try {
         return cx.run(deck, vars, tag, opt);
@@ -47,18 +49,19 @@ RunResult run_with_fallback(const Context& cx, const std::string& deck, Vars var
                         m.find("operating point") != std::string::npos;
         const bool step = m.find("imestep too small") != std::string::npos;
         if (op) {
-            numerics = "method=trap sparse";
-            suffix = "_sparse";
+            numerics = other;
+            suffix = sparse_first ? "_klu" : "_sparse";
         } else if (step && vars.count("tmax")) {
-            numerics = "method=trap klu";
+            numerics = first;
             suffix = "_step10";
             vars["tmax"] = "10e-12";
         } else {
             throw;
         }
         std::fprintf(stderr, "rbench %s: %s: %s; running it again with %s\n", cx.bench().c_str(), tag.c_str(),
-                     op ? "no operating point with KLU" : "the transient stopped (timestep too small)",
-                     op ? "Sparse 1.3" : "a 10 ps largest step");
+                     op ? (sparse_first ? "no operating point with Sparse 1.3" : "no operating point with KLU")
+                        : "the transient stopped (timestep too small)",
+                     op ? (sparse_first ? "KLU" : "Sparse 1.3") : "a 10 ps largest step");
     }
     vars["numerics"] = numerics;
     RunOptions o2 = opt;
@@ -105,14 +108,16 @@ PumpRun measure_pump(const Context& cx, const std::vector<std::pair<int, double>
     Vars vars{{"points", lines}, {"leak_points", leak}, {"alters", ""}};
     if (seed > 0) {
         Vars plain_vars = vars;
-        plain_vars["numerics"] = "method=trap klu";
+        plain_vars["numerics"] = "method=trap sparse";
         const std::string plain = cx.render("spe_pump", plain_vars, tag + ".plain.sp");
         vars["alters"] = cx.mismatch_alters(plain, seed);
     }
     RunOptions opt;
     opt.pass_r = false;
     opt.raw_name = raw;
-    const RunResult run = run_with_fallback(cx, "spe_pump", vars, tag, opt);
+    // Sparse 1.3 first: at ff KLU lost the operating point of one of the 80 analyses (rbench pump),
+    // which cost the whole run twice; for this small deck the two take about the same time
+    const RunResult run = run_with_fallback(cx, "spe_pump", vars, tag, opt, nullptr, true);
 
     // plots in order: one transient per point, then one operating point per leakage voltage
     std::vector<const meas::Plot*> tran, op;

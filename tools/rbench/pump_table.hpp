@@ -40,15 +40,16 @@ struct PumpRun {
 PumpRun measure_pump(const Context& cx, const std::vector<std::pair<int, double>>& points,
                      const std::vector<double>& leak_vctrl, std::uint64_t seed, const std::string& tag);
 
-// Runs a deck whose .options line holds {{numerics}}: first "method=trap klu". When ngspice finds no
-// operating point (with KLU it sometimes fails where Sparse 1.3 converges, e.g. the PFD's keepers at
-// ff with some seeds' mismatch) it runs once more with "method=trap sparse" (tag + "_sparse"); when
+// Runs a deck whose .options line holds {{numerics}}: first "method=trap klu" (or, with sparse_first,
+// "method=trap sparse"). When ngspice finds no operating point (with KLU it sometimes fails where
+// Sparse 1.3 converges, e.g. the PFD's keepers at ff with some seeds' mismatch) it runs once more
+// with the other solver (tag + "_sparse" or "_klu"); when
 // a transient stops on "Timestep too small" after its operating point and the deck has a {{tmax}}
 // field (a 20 ps largest step can run over an isolated fast edge, e.g. fb's behavioural edge well
 // away from the reference's), once more with a 10 ps largest step (tag + "_step10"). It says so on
 // stderr; any other failure, or a second one, throws. retried (when given) is set on a retry.
 RunResult run_with_fallback(const Context& cx, const std::string& deck, Vars vars, const std::string& tag,
-                                   const RunOptions& opt, bool* retried = nullptr);
+                            const RunOptions& opt, bool* retried = nullptr, bool sparse_first = false);
 
 // The control window's grid for the table: n points from 0.2 V to vdd - 0.2 V (n >= 2).
 std::vector<double> pump_grid(double vdd, int n = 5);

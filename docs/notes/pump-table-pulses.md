@@ -11,9 +11,14 @@ the sinks only). The edges' fixed charge cancels in the slopes. A dn pulse alone
 servo during the pulse (its proportional path reacts within about 1/(crossover), 3 to 30 ns) and
 bias I_dn by about 1 % per 100 ps of pulse.
 
-Cost: 75 points (15 codes, 5 voltages) and 5 leakage points in one ngspice run, 82 s at tt
-(`rbench pump`; 110 s with the pulses 0.5 ns apart, whose figures it matches within 0.72 %; a
-10 ps largest step saved another 13 s but moved figures by up to 6 %). The off-state leakage is read with cp_en low and up = dn = 0;
+Cost: 75 points (15 codes, 5 voltages) and 5 leakage points in one ngspice run (`rbench pump`):
+82 s at tt with KLU (110 s with the pulses 0.5 ns apart, whose figures it matches within 0.72 %; a
+10 ps largest step saved another 13 s but moved figures by up to 6 %). At ff KLU lost the operating
+point of one of the 80 analyses after 108 s and the run was made again with Sparse 1.3 (3.5 min in
+all), so the deck now runs with Sparse 1.3 first (KLU if that fails): 109 s at tt (figures within
+0.02 % of KLU's), 97 s at ff; with KLU, 77 s at ss. Worst up/dn mismatch over every code and the
+window: 2.5 % (tt), -2.1 % (ss), -2.0 % (ff); off-state leakage at most 0.013 / 0.72 / 0.025 nA.
+The off-state leakage is read with cp_en low and up = dn = 0;
 the deck has no rshunt (1 GOhm on every node, including each device terminal's internal node on
 vctrl, read as a few nA of leakage in a first version: -2 nS times vctrl beyond vctrl's own share).
 
