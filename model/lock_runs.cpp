@@ -87,7 +87,12 @@ std::string unlocked_why(const Loop& loop, const LockOptions& o) {
     return w + b;
 }
 
-// Reset asserted with en high and the ratio set, then released at a reference falling edge.
+// Reset asserted with en high and the ratio set, then released at a reference falling edge (t0,
+// returned); then the corner's pump codes (icp_code) are written into the logic's registers ICP10..
+// ICP16 (addresses 1..4, docs/logic.md), one a reference cycle from the fourth cycle after the
+// release (the logic's reset synchroniser), all well inside the BIAS state, so that the codes the
+// loop runs with are the parameters' (the same as the logic's reset values when the model bench
+// read them from the logic).
 double release(Loop& loop, int ratio, const LockOptions& o) {
     loop.set_ratio(ratio);
     loop.set_enable(true);
@@ -95,7 +100,13 @@ double release(Loop& loop, int ratio, const LockOptions& o) {
     loop.run_cycles(o.reset_cycles);
     loop.run_until(loop.now() + 0.5 * loop.ref_period());  // the falling edge after the last rising one
     loop.set_reset(false);
-    return loop.now();
+    const double t0 = loop.now();
+    loop.run_cycles(3);
+    for (int r = 0; r < 4; ++r) {
+        loop.write_register(1 + r, loop.params().icp_code[r]);
+        loop.run_cycles(1);
+    }
+    return t0;
 }
 
 std::unique_ptr<Controller> make_ctrl(ControllerMaker make, const CornerParams& p) {

@@ -4,7 +4,9 @@
 // Lock: the loop starts cold (vctrl and C1 at 0 V, the bias off, the divider at fb_phase of its
 // first count, the reference's first edge at t = 0), the controller held in reset with en high and
 // the ratio set for reset_cycles reference cycles; reset is released at t0 (a reference falling
-// edge: between rising edges, as an SoC's reset would). Lock time = from t0 to the later of the
+// edge: between rising edges, as an SoC's reset would); during the BIAS state that follows, the
+// corner's pump codes (icp_code) are written into the logic's ICP registers (addresses 1..4), so
+// that the loop runs with the parameters' codes. Lock time = from t0 to the later of the
 // lock flag's last rise and the phase error's last entry into +-tol, both staying so to the end
 // (rannoch::meas::settle_time); the run goes on hold_s past the later of the two, or stops at
 // t_max_s after t0 with locked = false.
