@@ -1,192 +1,248 @@
-* dutydet: duty-cycle detector of rannoch-clock (for the duty-trim search of outbuf).
+* dutydet: duty-cycle detector of rannoch-clock (the duty-trim search of outbuf decides on it).
 *
-* dec = 1 when clk_out's duty cycle (share of the period above vdd/2, as the time average of the
-* full-swing waveform) is above 50 %, in both chop phases (chop only moves the comparator's offset
-* from one side to the other; the logic takes the midpoint of the two phases' flip codes).
+* dec = 1 when clk_out's crossing duty (the share of the period that clk_out spends above vdd/2,
+* judged at its vdd/2 crossings) is above 50 %, in both chop phases.
 *
-* Timing (clk = the 300 MHz reference, or slower): a 6-state self-correcting Johnson counter
-* (q0 q1 q2) on clk's rising edges makes one frame of 6 clk cycles:
-*   S0        reset    : n1, n2 (integrator and its filter) tied to vref; the input resistor's
-*                        inner end tied to vref too, so no charge is stored on it
-*   S1 .. S4  integrate: exactly 4 clk cycles; clk_out -> R1 -> C1 (current +-vdd/2R1 when high/low)
-*   S5        decide   : R1 disconnected, the latch comparator evaluates at the rising clk edge
-*                        that enters S5 and its result is held in an SR latch for the whole frame
-* dec changes only a few hundred ps after the rising clk edge that enters S5 (once every 6 clk
-* cycles) and holds until the same edge of the next frame. A trim or chop change made just after
-* a rising clk edge is fully reflected in dec sampled on the 11th rising clk edge after that change
-* (or later): the frame in progress may mix old and new; the next one is clean. The counter has no
-* reset: it falls into the 6-state cycle within two clk cycles from any power-up state.
-* In lock clk_out's period divides clk's exactly, so the 4-cycle window holds a whole number of
-* clk_out cycles and the window's edges add no partial-cycle error.
+* How it judges the crossing, not the mean:
+*   input network: gi = 0.41 clk_out + 0.37 vdd (Ri1-3: 0.41 of its swing, centred at 0.57 vdd),
+*     gr = the same network with
+*     clk_out replaced by vdd/2 (Rr1-4, bypassed by Cgr): gi = gr exactly when clk_out crosses
+*     vdd/2, at every corner (equal resistors, one spread).
+*   threshold stage: an NMOS pair compares ga with gb (tail from ibias); each drain current is
+*     mirrored into a resistor to vss (ya, yb). A second pair (PMOS, its conducting gate always the
+*     lower copy, so its tail stays steady) compares ya with yb, so it switches where the two drain
+*     currents are equal, whatever the first tail carries in each state; its currents are mirrored
+*     into resistors from vdd (za, zb) and two inverters per side give the rail-to-rail copies x
+*     (high while clk_out is above vdd/2, chop 0) and xb (its complement).
+*   integrator: x and xb each through a window switch and 20 k into 60 fF (A, B), reset to vss
+*     before each window: A - B grows with mean(x) - mean(xb) = vdd (2 duty - 1) over whole cycles.
+*     x and xb make one rising and one falling edge per cycle each, from identical paths, so their
+*     edge shapes and their inverters' thresholds cancel in the difference. About 9 mV of A - B per
+*     1 % of duty at tt.
+*   comparator: PMOS-input StrongARM latch on A, B (near 0.25 V at the decision), an SR latch, the
+*     chop multiplexer and an output inverter.
+*   chop = 0: ga = gi, gb = gr; chop = 1: ga = gr, gb = gi. The swap sits at the first pair's
+*     gates, so every offset after it (pairs, mirrors, inverters, integrator, comparator) changes
+*     sign with chop, and the output's sense is restored after the latch (dec = q xor chop):
+*     dec = 1 always means duty above 50 %.
 *
-* Integrator: clk_out -> R1 (50 k) -> window switch -> n1 with C1 (200 fF), tau1 = 10 ns; n1 starts
-* at vref = vdd/2 (resistive divider, 1 pF) and moves by about 4 mV per 1 % of duty at the
-* decision (tt; about 6 mV at ff). The integrator measures the waveform's time average: with
-* clk_out's unequal edge shapes that sits about 0.8 % below the vdd/2-crossing duty, so dec flips
-* near 51 % crossing duty at tt and ff (docs/notes/dutydet-mean-vs-crossing.md). R2/C2 (10 k, 100 fF) filter the 4.8 GHz ripple into n2; vref reaches the other
-* comparator input through an equal R2/C2 (r2), so both inputs have the same impedance for kickback.
-* Chop: chop = 0 puts n2 on the comparator's + input and r2 on its - input; chop = 1 swaps them, and
-* a chop-driven multiplexer inverts the latched result, so dec keeps its meaning.
-* ibias: the bias block sinks its 5 uA from the diode-connected PMOS Nib; this first cut takes the
-* integration current from R1 (symmetric high/low by construction), so nothing mirrors Nib.
+* Decision timing (clk = dclk from the logic, rtl/rannoch_trim.sv):
+*   During a search the logic gates its reference clock onto dclk: dclk is high for the first half
+*   of every reference cycle. The logic sets trim (and chop) at the rising reference edge.
+*   reset   : A and B are held at vss whenever the window is closed, except during the decision.
+*   window  : w = dclk sampled by two flip-flops on xb's rising edges (clk_out's edges): the window
+*             opens on the second clk_out edge after dclk rises and closes on the second after dclk
+*             falls, so it holds a whole number of clk_out cycles (8 at 4.8 GHz from a 300 MHz
+*             reference) at any frequency and starts at least one clk_out cycle after the trim or
+*             chop change.
+*   decide  : when the window has closed and dclk is low (lat = nor(dclk, w)), the StrongARM
+*             evaluates; a pulse of about 100 ps (lat and not lat delayed) holds A and B for it,
+*             then the reset starts. dec settles within about 0.7 ns of dclk's fall and holds until
+*             the next decision.
+*   read    : the logic samples dec at the next rising reference edge: one decision per reference
+*             cycle, on the code set at the edge before.
+* ibias: the bias block sinks 5 uA from the diode Nib; Nm1/Nm2 mirror it into the first pair's tail
+* (40 uA) and Nt2 into the second pair's (20 uA). Its spread moves the swings, not the crossing.
+*
+* Figures: benches/dutydet_dev.sp (schematic, design-time runs); see the notes docs/notes/dutydet-*.md.
 
 .subckt dutydet clk_out chop clk ibias dec vdd vss
-* --- bias receiver
-Nib ibias ibias vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ diode load for the bias block's 5 uA sink
-* --- reference vdd/2 (ratio of equal resistors), bypassed
-Rra vdd vref {40k*rfac}                                $ 8.75 uA divider: recovers vref within a frame
-Rrb vref vss {40k*rfac}
-Cref vref vss {1p*cfac}                                $ 5x C1: a reset moves vref < 1/5 of n1's swing
-* --- integrator
-R1 clk_out na {50k*rfac}                               $ +-7 uA from a full-swing clk_out
-Nwn na intg n1 vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ window switch (TG), near vref: same R both ways
-Nwp na intb n1 vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Ndn na intb vref vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ dump switch: holds na at vref outside the window
-Ndp na intg vref vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-C1 n1 vss {200f*cfac}                                  $ tau1 = 10 ns: ~5 mV per % of duty in 13.3 ns
-R2 n1 n2 {10k*rfac}                                    $ ripple filter, 1 ns
-C2 n2 vss {100f*cfac}
-R2r vref r2 {10k*rfac}                                 $ same impedance on the reference input
-C2r r2 vss {100f*cfac}
-Nr1n n1 rst vref vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ reset TG: 4 fins, n1 settles in << 3.3 ns
-Nr1p n1 rstb vref vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-Nr2n n2 rst vref vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ reset TG for n2
-Nr2p n2 rstb vref vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-* --- chop swap: chop = 0: cip = n2, cim = r2; chop = 1: cip = r2, cim = n2
-Nc1n n2 chopb cip vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ TGs at vdd/2: both halves conduct
-Nc1p n2 chop cip vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nc2n r2 chopb cim vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nc2p r2 chop cim vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nc3n n2 chop cim vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nc3p n2 chopb cim vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nc4n r2 chop cip vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nc4p r2 chopb cip vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+* --- input network: gi = (clk_out/7.5k + vdd/8.2k) / (1/7.5k + 1/8.2k + 1/13k): 0.40 of clk_out's
+* swing around 0.57 vdd; gr: clk_out replaced by the Thevenin equivalent of vdd/2 through 7.5 k
+* (15 k to vdd and 15 k to vss)
+Ri1 clk_out gi {7.5k*rfac}                 $ 0.40 of clk_out's swing: +-140 mV, the pair steers fully
+Ri2 vdd gi {8.2k*rfac}                     $ sets the gates' middle at 0.57 vdd (0.40 V)
+Ri3 gi vss {13k*rfac}
+Rr1 vdd gr {15k*rfac}                      $ Rr1 || Rr2 = 7.5 k from vdd/2: gr = gi at clk_out = vdd/2
+Rr2 gr vss {15k*rfac}
+Rr3 vdd gr {8.2k*rfac}
+Rr4 gr vss {13k*rfac}
+Cgr gr vss {30f*cfac}                      $ holds gr against the pair's kickback (90 ps with 3 k)
+* --- chop swap at the pair's gates
 Nci_p chopb chop vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chop inverse, static
 Nci_n chopb chop vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-* --- latch comparator (StrongARM), evaluates while lat is high; oa falls when cip > cim
-Nk0 tn lat vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ tail switch
-Nk1 xa cip tn vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ input pair: 16 fins, sigma(Vos) ~ 5 mV = ~1 % duty
-Nk2 xb cim tn vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
-Nk3 oa ob xa vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ cross-coupled pair
-Nk4 ob oa xb vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nk5 oa ob vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nk6 ob oa vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nk7 oa lat vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ precharge while lat is low
-Nk8 ob lat vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nk9 xa lat vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nk10 xb lat vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-* --- SR latch (NAND pair): q = 1 after oa falls (cip > cim), q = 0 after ob falls
-Nq1a q oa vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ minimum gates: loads oa/ob equally
-Nq1b q qb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nq1c q oa s1 vss nmos_rvt l=20n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
-Nq1d s1 qb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
-Nq2a qb ob vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nq2b qb q vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nq2c qb ob s2 vss nmos_rvt l=20n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
-Nq2d s2 q vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
-* --- output: m = chop ? q : qb, dec = not m
-Nm1n qb chopb m vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ TG mux, minimum
-Nm1p qb chop m vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nm2n q chop m vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nm2p q chopb m vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-No_p dec m vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ drives the logic's input and the crossing wire
-No_n dec m vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-* --- frame counter: Johnson q0 -> q1 -> q2, d0 = not(q2 or (q1 and not q0)) (self-correcting)
-Xf0 d0 clk q0 q0n vdd vss dutydet_dff
-Xf1 q0 clk q1 q1n vdd vss dutydet_dff
-Xf2 q1 clk q2 q2n vdd vss dutydet_dff
-Na1 d0 q2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ AOI21, minimum (300 MHz)
-Na2 d0 q1 a1 vss nmos_rvt l=20n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
-Na3 a1 q0n vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
-Na4 a2 q2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Na5 d0 q1 a2 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Na6 d0 q0n a2 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-* rst = S0 = nor(q0, q2)
-Nr_a rst q0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NOR2, drives the reset TGs' NMOS
-Nr_b rst q2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nr_c rst q2 a3 vdd pmos_rvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07
-Nr_d a3 q0 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
-Nrb_p rstb rst vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ reset inverse
-Nrb_n rstb rst vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-* intg = S1..S4 = q0 or q1; intb = nor(q0, q1)
-Ni_a intb q0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NOR2
-Ni_b intb q1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Ni_c intb q1 a4 vdd pmos_rvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07
-Ni_d a4 q0 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
-Nig_p intg intb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ window enable
-Nig_n intg intb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-* lat = S5 = q2 and not q1 = nor(q2n, q1)
-Nl_a lat q2n vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ NOR2, drives the comparator's tail and precharge
-Nl_b lat q1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nl_c lat q1 a5 vdd pmos_rvt l=20n nfin=4 asej=1.458e-15 adej=2.916e-15 psej=2.7e-08 pdej=1.62e-07
-Nl_d a5 q2n vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=1.458e-15 psej=1.62e-07 pdej=2.7e-08
+Nc1n gi chopb ga vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ chop 0: gi to ga (TG at 0.26..0.54 V)
+Nc1p gi chop ga vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nc2n gr chopb gb vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ chop 0: gr to gb
+Nc2p gr chop gb vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nc3n gi chop gb vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ chop 1: gi to gb
+Nc3p gi chopb gb vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nc4n gr chop ga vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ chop 1: gr to ga
+Nc4p gr chopb ga vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+* --- threshold stage: NMOS pair, tail mirrored from ibias; each drain current is mirrored by a PMOS
+* pair into a resistor to vss, so the copies ya, yb swing from vss to about 0.6 V whatever the
+* pair's common source does
+Nib ibias ibias vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ diode for the bias block's 5 uA sink
+Nm1 nb ibias vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ 5 uA into the NMOS diode
+Nm2 nb nb vss vss nmos_lvt l=100n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ NMOS diode, long like the tail
+Nt cs nb vss vss nmos_lvt l=100n nfin=2 m=8 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ tail 8 x 5 = 40 uA; 100 nm: the source moves 0.14 V between the two states
+Npa da ga cs vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=3.78e-07 pdej=3.78e-07   $ pair: 12 fins, sigma(dVt) ~ 8 mV (chopped)
+Npb db gb cs vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=3.78e-07 pdej=3.78e-07
+Nla da da vdd vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ diode load: holds the drain near vdd - 0.25 V, above the source
+Nlb db db vdd vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nya ya da vdd vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ 1:1 copy of the drain current
+Nyb yb db vdd vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Rya ya vss {15k*rfac}                           $ 40 uA x 15 k = 0.6 V when the side is on
+Ryb yb vss {15k*rfac}
+* --- second stage: compares ya with yb (a pair on both copies), so it switches where the two drain
+* currents are equal whatever the tail current is in each state. PMOS: the conducting side's gate
+* is the lower copy, near vss in both states and about 0.25 V at the crossing, so its tail keeps
+* 0.25 V or more. Each drain current is mirrored by an NMOS pair into a resistor from vdd.
+Nt2 cs2 ibias vdd vdd pmos_lvt l=40n nfin=2 m=4 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ tail 4 x 5 = 20 uA, from the ibias diode
+Nqa ea ya cs2 vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ pair on the copies
+Nqb eb yb cs2 vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nea ea ea vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ diode loads
+Neb eb eb vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nca za ea vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ 1:1 copies pulling za, zb down
+Ncb zb eb vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Rza vdd za {30k*rfac}                           $ 20 uA x 30 k = 0.6 V below vdd when the side is on
+Rzb vdd zb {30k*rfac}
+* --- regeneration: two inverters per side; x = za squared (high while clk_out is above vdd/2, chop 0)
+Nr1p ia za vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nr1n ia za vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nr2p x ia vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ drives the integrator and the dummy
+Nr2n x ia vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nr3p ib zb vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ same on the other side
+Nr3n ib zb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nr4p xb ib vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ drives the integrator and the flip-flops' clocks
+Nr4n xb ib vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+* dummy on x: the two flip-flops' clock gates on xb (4 fins of each kind), so x and xb see one load
+Nd1p xd1 x vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+Nd1n xd1 x vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+Nd2p xd2 x vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+Nd2n xd2 x vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+* --- integrator: window switches, 20 k into 60 fF, reset to vss
+Nwa1 x w ax vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ window TG, x side
+Nwa2 x wb ax vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nwb1 xb w bx vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ window TG, xb side
+Nwb2 xb wb bx vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ria ax a {20k*rfac}                             $ tau = 1.2 ns against the 1.67 ns window
+Rib bx b {20k*rfac}
+Cia a vss {60f*cfac}
+Cib b vss {60f*cfac}
+Nza a rst vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ reset: 60 fF to vss in well under 0.5 ns
+Nzb b rst vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+* --- window: dclk through two positive-edge TSPC flip-flops clocked by xb (each inverts)
+Xs1 clk xb w1 vdd vss dutydet_tspc
+Xs2 w1 xb w vdd vss dutydet_tspc
+Nwi_p wb w vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ window inverse for the TGs
+Nwi_n wb w vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+* --- control: lat = nor(dclk, w); dp = lat and not(lat delayed); rst = nor(w, dp)
+Nl1 l1 clk vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08   $ NOR2 (series pull-up)
+Nl2 lat w l1 vdd pmos_rvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07
+Nl3 lat clk vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nl4 lat w vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nl5 latb lat vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ latb: the StrongARM's tail and reset
+Nl6 latb lat vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Rld lat ld {40k*rfac}                           $ delay: 40 k into the inverter's gate and 4 fF
+Cld ld vss {4f*cfac}
+Nl7 ldb ld vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nl8 ldb ld vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nl9 latd ldb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nl10 latd ldb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Np1 p1 latb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08   $ dp = nor(latb, latd)
+Np2 dp latd p1 vdd pmos_rvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07
+Np3 dp latb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Np4 dp latd vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nq1 q1 w vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=1.458e-15 psej=1.62e-07 pdej=2.7e-08   $ rst = nor(w, dp), drives the two reset switches
+Nq2 rst dp q1 vdd pmos_rvt l=20n nfin=4 asej=1.458e-15 adej=2.916e-15 psej=2.7e-08 pdej=1.62e-07
+Nq3 rst w vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nq4 rst dp vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+* --- StrongARM, PMOS inputs (A, B near 0.25 V), outputs reset low while lat is low
+Nk0 tp latb vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ tail switch, on while lat is high
+Nk1 pa a tp vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ input pair: 16 fins, sigma(dVt) ~ 7 mV (chopped)
+Nk2 pb b tp vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
+Nk3 oa ob pa vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ cross-coupled pair
+Nk4 ob oa pb vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nk5 oa ob vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nk6 ob oa vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nk7 oa latb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ reset while lat is low
+Nk8 ob latb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nk9 pa latb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nk10 pb latb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+* --- SR latch (NOR pair): ob rises when a is above b (q = 1), oa when b is above a (q = 0)
+Ns1 s1 oa vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08   $ q = nor(oa, qb)
+Ns2 q qb s1 vdd pmos_rvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07
+Ns3 q oa vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ns4 q qb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ns5 s2 ob vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08   $ qb = nor(ob, q)
+Ns6 qb q s2 vdd pmos_rvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07
+Ns7 qb ob vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Ns8 qb q vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+* --- output: mb = chop ? q : qb, dec = not mb (= q xor chop)
+Nm3n qb chopb mb vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ TG mux, minimum
+Nm3p qb chop mb vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nm4n q chop mb vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nm4p q chopb mb vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+No_p dec mb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ drives the logic's input and the crossing wire
+No_n dec mb vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * internal wire loads
-Cw1 vref vss {cwl*cfac}
-Cw2 na vss {cwl*cfac}
-Cw3 n1 vss {cwl*cfac}
-Cw4 n2 vss {cwl*cfac}
-Cw5 r2 vss {cwl*cfac}
-Cw6 cip vss {cwl*cfac}
-Cw7 cim vss {cwl*cfac}
-Cw8 chopb vss {cwl*cfac}
-Cw9 tn vss {cwl*cfac}
-Cw10 xa vss {cwl*cfac}
-Cw11 xb vss {cwl*cfac}
-Cw12 oa vss {cwl*cfac}
-Cw13 ob vss {cwl*cfac}
-Cw14 q vss {cwl*cfac}
-Cw15 qb vss {cwl*cfac}
-Cw16 s1 vss {cwl*cfac}
-Cw17 s2 vss {cwl*cfac}
-Cw18 m vss {cwl*cfac}
-Cw19 d0 vss {cwl*cfac}
-Cw20 q0 vss {cwl*cfac}
-Cw21 q1 vss {cwl*cfac}
-Cw22 q2 vss {cwl*cfac}
-Cw23 q0n vss {cwl*cfac}
-Cw24 q1n vss {cwl*cfac}
-Cw25 q2n vss {cwl*cfac}
-Cw26 a1 vss {cwl*cfac}
-Cw27 a2 vss {cwl*cfac}
-Cw28 rst vss {cwl*cfac}
-Cw29 rstb vss {cwl*cfac}
-Cw30 a3 vss {cwl*cfac}
-Cw31 intb vss {cwl*cfac}
-Cw32 intg vss {cwl*cfac}
-Cw33 a4 vss {cwl*cfac}
-Cw34 lat vss {cwl*cfac}
-Cw35 a5 vss {cwl*cfac}
+Cw1 gi vss {cwl*cfac}
+Cw2 gr vss {cwl*cfac}
+Cw3 ga vss {cwl*cfac}
+Cw4 gb vss {cwl*cfac}
+Cw5 chopb vss {cwl*cfac}
+Cw6 nb vss {cwl*cfac}
+Cw7 cs vss {cwl*cfac}
+Cw8 da vss {cwl*cfac}
+Cw9 db vss {cwl*cfac}
+Cw43 ya vss {cwl*cfac}
+Cw44 yb vss {cwl*cfac}
+Cw45 cs2 vss {cwl*cfac}
+Cw46 ea vss {cwl*cfac}
+Cw47 eb vss {cwl*cfac}
+Cw48 za vss {cwl*cfac}
+Cw49 zb vss {cwl*cfac}
+Cw10 ia vss {cwl*cfac}
+Cw11 ib vss {cwl*cfac}
+Cw12 x vss {cwl*cfac}
+Cw13 xb vss {cwl*cfac}
+Cw14 xd1 vss {cwl*cfac}
+Cw15 xd2 vss {cwl*cfac}
+Cw16 ax vss {cwl*cfac}
+Cw17 bx vss {cwl*cfac}
+Cw18 a vss {cwl*cfac}
+Cw19 b vss {cwl*cfac}
+Cw20 w1 vss {cwl*cfac}
+Cw21 w vss {cwl*cfac}
+Cw22 wb vss {cwl*cfac}
+Cw23 l1 vss {cwl*cfac}
+Cw24 lat vss {cwl*cfac}
+Cw25 latb vss {cwl*cfac}
+Cw26 ld vss {cwl*cfac}
+Cw27 ldb vss {cwl*cfac}
+Cw28 latd vss {cwl*cfac}
+Cw29 p1 vss {cwl*cfac}
+Cw30 dp vss {cwl*cfac}
+Cw31 q1 vss {cwl*cfac}
+Cw32 rst vss {cwl*cfac}
+Cw33 tp vss {cwl*cfac}
+Cw34 pa vss {cwl*cfac}
+Cw35 pb vss {cwl*cfac}
+Cw36 oa vss {cwl*cfac}
+Cw37 ob vss {cwl*cfac}
+Cw38 s1 vss {cwl*cfac}
+Cw39 s2 vss {cwl*cfac}
+Cw40 q vss {cwl*cfac}
+Cw41 qb vss {cwl*cfac}
+Cw42 mb vss {cwl*cfac}
 .ends dutydet
 
-* Rising-edge static master-slave flip-flop with both outputs (q takes d at ck's rising edge).
-.subckt dutydet_dff d ck q qn vdd vss
-Nc1_p cb ck vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ local clock inverters, minimum (300 MHz)
-Nc1_n cb ck vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nc2_p cc cb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nc2_n cc cb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nm1_n d cb m vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ master TG, open while ck is low
-Nm1_p d cc m vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nm2_p mb m vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ master latch
-Nm2_n mb m vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nm3_p mf mb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nm3_n mf mb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nm4_n mf cc m vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ master feedback, closed while ck is high
-Nm4_p mf cb m vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Ns1_n mb cc s vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ slave TG, open while ck is high
-Ns1_p mb cb s vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Ns2_p q s vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ output inverter
-Ns2_n q s vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Ns3_p sf q vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ slave feedback
-Ns3_n sf q vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Ns4_n sf cb s vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ closed while ck is low
-Ns4_p sf cc s vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nn_p qn q vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ inverse output
-Nn_n qn q vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Cw1 cb vss {cwl*cfac}
-Cw2 cc vss {cwl*cfac}
-Cw3 m vss {cwl*cfac}
-Cw4 mb vss {cwl*cfac}
-Cw5 mf vss {cwl*cfac}
-Cw6 s vss {cwl*cfac}
-Cw7 sf vss {cwl*cfac}
-.ends dutydet_dff
+* Positive-edge true single-phase clock flip-flop (nine transistors): qb takes not(d) at ck's rising
+* edge. Dynamic; its clock (xb, 4.8 GHz) never stops while the detector is in use.
+.subckt dutydet_tspc d ck qb vdd vss
+Nt1 t1 d vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08   $ stage 1: n1 = not d while ck is low
+Nt2 n1 ck t1 vdd pmos_rvt l=20n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nt3 n1 d vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Nt4 n2 ck vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ stage 2: n2 precharged while ck is low, = d after the edge
+Nt5 n2 n1 t2 vss nmos_rvt l=20n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nt6 t2 ck vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nt7 qb n2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ stage 3: qb = not n2 while ck is high, held while low
+Nt8 qb ck t3 vss nmos_rvt l=20n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Nt9 t3 n2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Cw1 t1 vss {cwl*cfac}
+Cw2 n1 vss {cwl*cfac}
+Cw3 n2 vss {cwl*cfac}
+Cw4 t2 vss {cwl*cfac}
+Cw5 t3 vss {cwl*cfac}
+.ends dutydet_tspc
