@@ -4,16 +4,18 @@
 * judged at its vdd/2 crossings) is above 50 %, in both chop phases.
 *
 * How it judges the crossing, not the mean:
-*   input network: gi = 0.41 clk_out + 0.37 vdd (Ri1-3: 0.41 of its swing, centred at 0.57 vdd),
-*     gr = the same network with
-*     clk_out replaced by vdd/2 (Rr1-4, bypassed by Cgr): gi = gr exactly when clk_out crosses
-*     vdd/2, at every corner (equal resistors, one spread).
-*   threshold stage: an NMOS pair compares ga with gb (tail from ibias); each drain current is
-*     mirrored into a resistor to vss (ya, yb). A second pair (PMOS, its conducting gate always the
-*     lower copy, so its tail stays steady) compares ya with yb, so it switches where the two drain
-*     currents are equal, whatever the first tail carries in each state; its currents are mirrored
-*     into resistors from vdd (za, zb) and two inverters per side give the rail-to-rail copies x
-*     (high while clk_out is above vdd/2, chop 0) and xb (its complement).
+*   input network: gi = 0.40 clk_out + 0.37 vdd (Ri1-3: 0.40 of its swing, centred at 0.57 vdd);
+*     gr = the same network with clk_out replaced by vdd/2 (Rr1-4, bypassed by Cgr): gi = gr
+*     exactly when clk_out crosses vdd/2, at every corner (equal resistors, one spread).
+*   threshold stage: an NMOS pair compares ga with gb (tail 80 uA from ibias), diode loads da, db.
+*     On one edge the gate turns its device on; on the other the reference device turns on only as
+*     the common source falls, which made that edge late by 1-3 ps (0.5-1.5 % of duty, the same
+*     in both chop phases, and larger as the tail current falls with mismatch). Cff couples the
+*     signal onto the common source so that both edges move it.
+*   current comparators: z1 = +I(a) - I(b), z2 = +I(b) - I(a) (PMOS copies of one drain current
+*     against NMOS copies of the other) swing rail to rail in opposite directions and switch where
+*     the drain currents are equal, whatever the tail carries and whatever the copies' mismatch.
+*     Two inverters per side give x (high while clk_out is above vdd/2, chop 0) and xb.
 *   integrator: x and xb each through a window switch and 20 k into 60 fF (A, B), reset to vss
 *     before each window: A - B grows with mean(x) - mean(xb) = vdd (2 duty - 1) over whole cycles.
 *     x and xb make one rising and one falling edge per cycle each, from identical paths, so their
@@ -41,8 +43,7 @@
 *             the next decision.
 *   read    : the logic samples dec at the next rising reference edge: one decision per reference
 *             cycle, on the code set at the edge before.
-* ibias: the bias block sinks 5 uA from the diode Nib; Nm1/Nm2 mirror it into the first pair's tail
-* (40 uA) and Nt2 into the second pair's (20 uA). Its spread moves the swings, not the crossing.
+* ibias: the bias block sinks 5 uA from the diode Nib; Nm1/Nm2 mirror it into the pair's tail (80 uA).
 *
 * Figures: benches/dutydet_dev.sp (schematic, design-time runs); see the notes docs/notes/dutydet-*.md.
 
@@ -75,35 +76,32 @@ Nc4p gr chopb ga vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.
 Nib ibias ibias vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ diode for the bias block's 5 uA sink
 Nm1 nb ibias vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ 5 uA into the NMOS diode
 Nm2 nb nb vss vss nmos_lvt l=100n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ NMOS diode, long like the tail
-Nt cs nb vss vss nmos_lvt l=100n nfin=2 m=8 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ tail 8 x 5 = 40 uA; 100 nm: the source moves 0.14 V between the two states
+Nt cs nb vss vss nmos_lvt l=100n nfin=2 m=16 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ tail 16 x 5 = 80 uA: the common source follows the reference side quickly
+Cff gi cs {1.5f*cfac}                              $ the signal pulls the common source on both edges
 Npa da ga cs vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=3.78e-07 pdej=3.78e-07   $ pair: 12 fins, sigma(dVt) ~ 8 mV (chopped)
 Npb db gb cs vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=3.78e-07 pdej=3.78e-07
-Nla da da vdd vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ diode load: holds the drain near vdd - 0.25 V, above the source
-Nlb db db vdd vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-Nya ya da vdd vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ 1:1 copy of the drain current
-Nyb yb db vdd vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-Rya ya vss {15k*rfac}                           $ 40 uA x 15 k = 0.6 V when the side is on
-Ryb yb vss {15k*rfac}
-* --- second stage: compares ya with yb (a pair on both copies), so it switches where the two drain
-* currents are equal whatever the tail current is in each state. PMOS: the conducting side's gate
-* is the lower copy, near vss in both states and about 0.25 V at the crossing, so its tail keeps
-* 0.25 V or more. Each drain current is mirrored by an NMOS pair into a resistor from vdd.
-Nt2 cs2 ibias vdd vdd pmos_lvt l=40n nfin=2 m=4 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ tail 4 x 5 = 20 uA, from the ibias diode
-Nqa ea ya cs2 vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ pair on the copies
-Nqb eb yb cs2 vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
-Nea ea ea vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ diode loads
-Neb eb eb vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-Nca za ea vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ 1:1 copies pulling za, zb down
-Ncb zb eb vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-Rza vdd za {30k*rfac}                           $ 20 uA x 30 k = 0.6 V below vdd when the side is on
-Rzb vdd zb {30k*rfac}
-* --- regeneration: two inverters per side; x = za squared (high while clk_out is above vdd/2, chop 0)
-Nr1p ia za vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nr1n ia za vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nla da da vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ diode loads: hold the drains near vdd - 0.25 V, above the source
+Nlb db db vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+* --- current comparators: z1 = +I(a) - I(b), z2 = +I(b) - I(a), each a PMOS copy of one drain current
+* against an NMOS copy of the other, on a node with no other load but the next inverter: z1 and z2
+* swing rail to rail in opposite directions and switch where the two drain currents are equal,
+* whatever the tail carries in each state and whatever the copies' mismatch (it moves the switching
+* point, and chopping takes it out)
+Nua z1 da vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ +I(a) into z1
+Nub z2 db vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ +I(b) into z2
+Nva na da vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ I(a) into the NMOS diode na
+Nvb nc db vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ I(b) into the NMOS diode nc
+Nwa na na vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ NMOS diodes
+Nwb nc nc vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nsa z1 nc vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ -I(b) from z1
+Nsb z2 na vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ -I(a) from z2
+* --- regeneration: two inverters per side; x = z1 squared (high while clk_out is above vdd/2, chop 0)
+Nr1p ia z1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nr1n ia z1 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Nr2p x ia vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ drives the integrator and the dummy
 Nr2n x ia vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nr3p ib zb vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ same on the other side
-Nr3n ib zb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nr3p ib z2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ same on the other side
+Nr3n ib z2 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Nr4p xb ib vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ drives the integrator and the flip-flops' clocks
 Nr4n xb ib vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * dummy on x: the two flip-flops' clock gates on xb (4 fins of each kind), so x and xb see one load
@@ -185,14 +183,11 @@ Cw5 chopb vss {cwl*cfac}
 Cw6 nb vss {cwl*cfac}
 Cw7 cs vss {cwl*cfac}
 Cw8 da vss {cwl*cfac}
+Cw43 z1 vss {cwl*cfac}
+Cw44 z2 vss {cwl*cfac}
+Cw45 na vss {cwl*cfac}
+Cw46 nc vss {cwl*cfac}
 Cw9 db vss {cwl*cfac}
-Cw43 ya vss {cwl*cfac}
-Cw44 yb vss {cwl*cfac}
-Cw45 cs2 vss {cwl*cfac}
-Cw46 ea vss {cwl*cfac}
-Cw47 eb vss {cwl*cfac}
-Cw48 za vss {cwl*cfac}
-Cw49 zb vss {cwl*cfac}
 Cw10 ia vss {cwl*cfac}
 Cw11 ib vss {cwl*cfac}
 Cw12 x vss {cwl*cfac}
