@@ -1,0 +1,443 @@
+// Directed tests of the Verilated rannoch_ctrl (rtl/, through rannoch::model::VerilatedController).
+//
+// The loop is open here: ref is a 300 MHz clock and fb a clock whose frequency the test sets, from
+// a stand-in table of the oscillator's frequency per band at vmid (the first-cut table at tt,
+// runs/vco-tuning-first-cut.txt, times a scale), divided by the modulus the logic selects; or fb
+// follows ref at a set offset, as a locked loop would. wide, lo and hi are set by each test. The
+// closed loop is the `logic` bench's (tools/rbench/bench_logic.cpp).
+#include <cmath>
+#include <cstdint>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "rannoch/vctrl.hpp"
+#include "unit.hpp"
+
+namespace {
+
+using rannoch::model::CtrlInputs;
+using rannoch::model::CtrlOutputs;
+using rannoch::model::VerilatedController;
+
+// f(band, vmid) of the first-cut oscillator at tt, GHz (runs/vco-tuning-first-cut.txt, vctrl 0.35 V).
+const double kVcoGHz[16] = {7.123, 6.637, 6.183, 5.747, 5.344, 4.974, 4.627, 4.303,
+                            4.002, 3.715, 3.461, 3.211, 2.990, 2.788, 2.590, 2.407};
+
+constexpr double kTref = 1.0 / 300e6;
+
+int n_of(int div_sel) { return 2 * (5 + div_sel); }
+
+// Two clocks and the controller. fb runs free at fb_hz() (recomputed at each of its edges from
+// the outputs), or, with follow = true, rises at each ref rising edge + offset (a locked loop).
+struct Bench {
+    VerilatedController c;
+    CtrlInputs in;
+    double t = 0;
+    double scale = 1.0;         // oscillator frequency x scale
+    bool follow = false;        // fb locked to ref
+    double offset = 0;          // fb's rising edge after ref's, when following
+    std::function<double()> jitter = [] { return 0.0; };
+    bool ref_on = true;
+    double t_ref = 0;           // next ref edge
+    bool ref_hi = false;
+    double t_fb = 0;            // next fb edge
+    bool fb_hi = false;
+    std::vector<std::pair<double, CtrlOutputs>> log;  // outputs after each ref rising edge
+
+    Bench() {
+        c.reset(true);
+        c.set_inputs(in);
+        for (int k = 0; k < 4; ++k) {
+            c.ref_edge(true), c.ref_edge(false), c.fb_edge(true), c.fb_edge(false);
+        }
+        c.reset(false);
+        t_ref = kTref / 2;
+        t_fb = 0.37e-9;
+    }
+
+    double fb_hz() const {
+        CtrlOutputs o = c.outputs();
+        if (!o.aen) return 0;
+        return kVcoGHz[o.band & 15] * 1e9 * scale / n_of(o.div_sel);
+    }
+
+    void set(const CtrlInputs& x) {
+        in = x;
+        c.set_inputs(in);
+    }
+
+    // Runs until time t_end; `each` is called after every ref rising edge.
+    void run(double t_end, const std::function<void(Bench&)>& each = nullptr) {
+        while (true) {
+            const double tr = ref_on ? t_ref : 1e99;
+            const double tf = follow ? 1e99 : t_fb;
+            double tn = std::min(tr, tf);
+            std::vector<double> pend;
+            if (follow && ref_on) tn = std::min(tn, t_ref);
+            if (tn > t_end) break;
+            t = tn;
+            if (tr <= tf) {
+                ref_hi = !ref_hi;
+                if (follow && ref_hi) {
+                    // a locked fb edge near this ref edge: before it when offset < 0
+                    const double off = offset + jitter();
+                    if (off < 0) fb_pulse();
+                    c.ref_edge(true);
+                    if (off >= 0) fb_pulse();
+                } else {
+                    c.ref_edge(ref_hi);
+                }
+                t_ref += kTref / 2;
+                if (ref_hi) {
+                    log.emplace_back(t, c.outputs());
+                    if (each) each(*this);
+                }
+            } else {
+                fb_hi = !fb_hi;
+                c.fb_edge(fb_hi);
+                const double f = fb_hz();
+                t_fb += f > 0 ? 0.5 / f : 1e-9;
+            }
+        }
+        t = t_end;
+    }
+    void fb_pulse() {
+        c.fb_edge(true);
+        c.fb_edge(false);
+    }
+    // Stops ref for `gap` seconds (ref low), fb running free meanwhile at the present band.
+    void stop_ref(double gap) {
+        if (ref_hi) {
+            ref_hi = false;
+            c.ref_edge(false);
+        }
+        const bool was_follow = follow;
+        follow = false;
+        t_fb = t + 0.1e-9;
+        ref_on = false;
+        run(t + gap);
+        ref_on = true;
+        t_ref = t + kTref / 2;
+        follow = was_follow;
+    }
+    CtrlOutputs out() const { return c.outputs(); }
+};
+
+// Distance of band b's frequency / N from 300 MHz (relative), for the stand-in table.
+double band_distance(int b, int div_sel, double scale) {
+    return std::fabs(kVcoGHz[b] * 1e9 * scale / n_of(div_sel) / 300e6 - 1);
+}
+
+// The band whose frequency / N lies nearest to 300 MHz.
+int nearest_band(int div_sel, double scale) {
+    int best = 0;
+    for (int b = 1; b < 16; ++b)
+        if (band_distance(b, div_sel, scale) < band_distance(best, div_sel, scale)) best = b;
+    return best;
+}
+
+// A band is nearest within a check count's resolution (one count in W_CHECK = 64, and the
+// neighbours' distances measured from the counted band): the chosen band's distance may exceed the
+// nearest one's by at most 2/64.
+bool near_enough(int band, int div_sel, double scale) {
+    return band_distance(band, div_sel, scale) <= band_distance(nearest_band(div_sel, scale), div_sel, scale) + 2.0 / 64;
+}
+
+// Runs a cold start to the end of SEARCH (byp falls); returns false if it never gets there.
+bool cold_search(Bench& b, int ratio, double t_max = 2e-6) {
+    CtrlInputs x;
+    x.en = true;
+    x.ratio = ratio;
+    b.set(x);
+    bool seen_byp = false;
+    double t_end = b.t + t_max;
+    while (b.t < t_end) {
+        b.run(b.t + 10e-9);
+        CtrlOutputs o = b.out();
+        if (o.cal_fail) return false;
+        if (o.byp) seen_byp = true;
+        if (seen_byp && !o.byp) return true;
+    }
+    return false;
+}
+
+}  // namespace
+
+UNIT_CASE(logic_ctrl_reset_outputs) {
+    Bench b;
+    CtrlOutputs o = b.out();
+    CHECK(!o.aen && !o.lock && !o.ready && !o.cal_fail && !o.oe && !o.cp_en && !o.preset && !o.byp);
+    CHECK(o.band == 7);
+    CHECK(o.trim == 32);
+    CHECK(o.div_sel == 3);
+    b.run(200e-9);  // en low: stays off
+    o = b.out();
+    CHECK(!o.aen && !o.lock);
+}
+
+UNIT_CASE(logic_ctrl_bias_then_search_byp) {
+    Bench b;
+    CtrlInputs x;
+    x.en = true;
+    b.set(x);
+    b.run(20e-9);  // en through its synchroniser, then BIAS
+    CtrlOutputs o = b.out();
+    CHECK(o.aen && o.preset && o.byp && !o.cp_en && !o.oe);
+    // BIAS lasts 40 cycles (133 ns): byp and preset stay high, the pump off, through SEARCH
+    b.run(150e-9);
+    o = b.out();
+    CHECK(o.preset && o.byp && !o.cp_en);
+}
+
+UNIT_CASE(logic_ctrl_search_picks_nearest_band) {
+    for (int ratio = 0; ratio < 4; ++ratio) {
+        for (double scale : {0.85, 1.0, 1.12}) {
+            Bench b;
+            b.scale = scale;
+            CHECK(cold_search(b, ratio));
+            CtrlOutputs o = b.out();
+            const int want = nearest_band(ratio, scale);
+            if (!near_enough(o.band, ratio, scale))
+                throw unit::Failure{"ratio " + std::to_string(ratio) + " scale " + unit::fmt(scale) + ": band " +
+                                    std::to_string(o.band) + ", nearest " + std::to_string(want)};
+            CHECK(o.cp_en && !o.preset && !o.byp && !o.cal_fail);
+            CHECK(o.div_sel == ratio);
+        }
+    }
+}
+
+UNIT_CASE(logic_ctrl_cal_fail_out_of_reach) {
+    // an oscillator at half its frequency: no band reaches 4.8 GHz
+    Bench b;
+    b.scale = 0.45;
+    CHECK(!cold_search(b, 3));
+    CtrlOutputs o = b.out();
+    CHECK(o.cal_fail);
+    b.follow = true;  // even a perfect fb afterwards never flags lock
+    b.run(b.t + 2e-6);
+    for (auto& [t, out] : b.log) CHECK(!out.lock);
+    CHECK(b.out().cal_fail && !b.out().cp_en);
+}
+
+UNIT_CASE(logic_ctrl_lock_flag_and_oe) {
+    Bench b;
+    CHECK(cold_search(b, 3));
+    b.follow = true;
+    b.offset = 5e-12;
+    const double t0 = b.t;
+    double t_lock = -1;
+    b.run(t0 + 1e-6, [&](Bench& x) {
+        if (t_lock < 0 && x.out().lock) t_lock = x.t;
+    });
+    CHECK(t_lock > 0);
+    // no wide and a matching count from the start: 16 cycles (+ the registers' latency)
+    CHECK(t_lock - t0 < 25 * kTref);
+    CHECK(b.out().oe && b.out().cp_en);
+}
+
+UNIT_CASE(logic_ctrl_loss_by_wide) {
+    Bench b;
+    CHECK(cold_search(b, 3));
+    b.follow = true;
+    b.run(b.t + 200e-9);
+    CHECK(b.out().lock);
+    // wide in 3 of 8 cycles: kept
+    int k = 0;
+    CtrlInputs x = b.in;
+    b.run(b.t + 300e-9, [&](Bench& y) {
+        x.wide = (k++ % 8) < 3;
+        y.set(x);
+    });
+    CHECK(b.out().lock);
+    // wide in 4 of 8: lost within 8 cycles
+    k = 0;
+    bool lost = false;
+    b.run(b.t + 100e-9, [&](Bench& y) {
+        x.wide = (k++ % 8) < 4;
+        y.set(x);
+        if (!y.out().lock) lost = true;
+    });
+    CHECK(lost);
+}
+
+UNIT_CASE(logic_ctrl_loss_by_count) {
+    Bench b;
+    CHECK(cold_search(b, 3));
+    b.follow = true;
+    b.run(b.t + 200e-9);
+    CHECK(b.out().lock);
+    // fb free at 3 % above ref (a count of 16.5 in 16 cycles): may stay; at 13 % (18): lost
+    b.follow = false;
+    b.t_fb = b.t + 0.1e-9;
+    b.scale = 300e6 * 16 / (kVcoGHz[b.out().band] * 1e9) * 1.13;
+    bool lost = false;
+    b.run(b.t + 200e-9, [&](Bench& y) {
+        if (!y.out().lock) lost = true;
+    });
+    CHECK(lost);
+}
+
+UNIT_CASE(logic_ctrl_jitter_at_read_edge_keeps_lock) {
+    // fb's edge jittered +-50 ps around ref's FALLING edge (where the count is read) for 10^4
+    // cycles, and around the rising edge: no loss of lock either way (R3)
+    for (double centre : {0.0, kTref / 2}) {
+        Bench b;
+        CHECK(cold_search(b, 3));
+        b.follow = true;
+        b.run(b.t + 200e-9);
+        CHECK(b.out().lock);
+        std::uint64_t s = 12345;
+        b.offset = centre;
+        b.jitter = [&s] {
+            s = s * 6364136223846793005ULL + 1442695040888963407ULL;
+            return ((s >> 11) * (1.0 / 9007199254740992.0) - 0.5) * 100e-12;
+        };
+        bool lost = false;
+        b.run(b.t + 1e4 * kTref, [&](Bench& y) {
+            if (!y.out().lock) lost = true;
+        });
+        if (lost) throw unit::Failure{"lock lost with fb jittered around offset " + unit::fmt(centre)};
+    }
+}
+
+UNIT_CASE(logic_ctrl_reference_loss) {
+    Bench b;
+    CHECK(cold_search(b, 3));
+    b.follow = true;
+    b.run(b.t + 300e-9);
+    CHECK(b.out().lock && b.out().oe && b.out().cp_en);
+    // ref stops for 1 us: lock, oe, cp_en fall while it is stopped
+    b.stop_ref(1e-6);
+    CtrlOutputs o = b.out();
+    CHECK(!o.lock && !o.oe && !o.cp_en);
+    // ref back: oe must not rise before lock is flagged anew, and lock comes back
+    int oe_rises = 0;
+    bool prev_oe = false, relock = false;
+    b.run(b.t + 1e-6, [&](Bench& y) {
+        CtrlOutputs z = y.out();
+        if (z.oe && !prev_oe) ++oe_rises;
+        if (z.oe && !z.lock) throw unit::Failure{"oe high without lock after the reference returned"};
+        prev_oe = z.oe;
+        if (z.lock) relock = true;
+    });
+    CHECK(relock);
+    CHECK(oe_rises == 1);
+}
+
+UNIT_CASE(logic_ctrl_ratio_change_predicts_band) {
+    for (int from = 0; from < 4; ++from) {
+        for (int to = 0; to < 4; ++to) {
+            if (from == to) continue;
+            Bench b;
+            CHECK(cold_search(b, from));
+            b.follow = true;
+            b.run(b.t + 200e-9);
+            CHECK(b.out().lock);
+            CtrlInputs x = b.in;
+            x.ratio = to;
+            b.set(x);
+            b.follow = false;
+            b.t_fb = b.t + 0.1e-9;
+            bool dropped = false, back = false;
+            b.run(b.t + 600e-9, [&](Bench& y) {
+                CtrlOutputs z = y.out();
+                if (!z.lock && !z.oe) dropped = true;
+                if (dropped && z.cp_en && !z.preset) back = true;
+            });
+            CHECK(dropped && back);
+            CtrlOutputs o = b.out();
+            CHECK(o.div_sel == to);
+            const int want = nearest_band(to, 1.0);
+            if (!near_enough(o.band, to, 1.0))
+                throw unit::Failure{"ratio " + std::to_string(from) + " -> " + std::to_string(to) + ": band " +
+                                    std::to_string(o.band) + ", nearest " + std::to_string(want)};
+        }
+    }
+}
+
+UNIT_CASE(logic_ctrl_acquire_steps_and_reversal) {
+    Bench b;
+    CHECK(cold_search(b, 3));
+    const int b0 = b.out().band;
+    CtrlInputs x = b.in;
+    // lo held: after the 64 ignored cycles and 8 held ones, one step slower (band + 1)
+    x.lo = true;
+    b.set(x);
+    b.run(b.t + 60 * kTref);
+    CHECK(b.out().band == b0);
+    b.run(b.t + 20 * kTref);
+    CHECK(b.out().band == b0 + 1);
+    // then hi held: the reverse step is refused, the band kept
+    x.lo = false;
+    x.hi = true;
+    b.set(x);
+    b.run(b.t + 200 * kTref);
+    CHECK(b.out().band == b0 + 1);
+    CHECK(!b.out().cal_fail);
+    // stepping stopped: lock may be flagged with hi still high
+    b.follow = true;
+    b.run(b.t + 100 * kTref);
+    CHECK(b.out().lock);
+}
+
+UNIT_CASE(logic_ctrl_acquire_past_slowest_band_fails) {
+    Bench b;
+    b.scale = 3.0 / 2.407;  // band 15 gives 3.0 GHz at vmid: the search picks it for N = 10
+    CHECK(cold_search(b, 0));
+    CHECK(b.out().band == 15);
+    CtrlInputs x = b.in;
+    x.lo = true;  // vctrl at the window's low end: slower still is wanted, and there is none
+    b.set(x);
+    b.run(b.t + 100 * kTref);
+    CHECK(b.out().cal_fail && !b.out().lock && !b.out().cp_en);
+}
+
+UNIT_CASE(logic_ctrl_watchdog_quiet_while_ref_runs) {
+    // fb free at 1/2, 1, 2 and 1/3 of ref's rate (a 1-bit toggle would alias at 1/2): cp_en
+    // stays high through ACQUIRE
+    for (double ratio : {0.5, 1.0, 2.0, 1.0 / 3}) {
+        Bench b;
+        CHECK(cold_search(b, 3));
+        b.scale = ratio * 300e6 * 16 / (kVcoGHz[b.out().band] * 1e9);
+        b.t_fb = b.t + 0.1e-9;
+        bool dropped = false;
+        b.run(b.t + 2e-6, [&](Bench& y) {
+            if (!y.out().cp_en) dropped = true;
+        });
+        if (dropped) throw unit::Failure{"cp_en fell with fb at " + unit::fmt(ratio) + " x ref"};
+    }
+}
+
+UNIT_CASE(logic_ctrl_register_pump_code_through_ratio_change) {
+    Bench b;
+    CHECK(cold_search(b, 3));
+    b.follow = true;
+    b.run(b.t + 200e-9);
+    CHECK(b.out().icp == 9);
+    // write the pump code of ratio 1 (N = 12): address 2
+    CtrlInputs x = b.in;
+    x.we = true;
+    x.addr = 2;
+    x.wdata = 0x0C;
+    b.set(x);
+    b.run(b.t + kTref);
+    x.we = false;
+    x.addr = 2;
+    b.set(x);
+    b.run(b.t + 2 * kTref);
+    CHECK(b.out().rdata == 0x0C);
+    CHECK(b.out().icp == 9);  // ratio 3 still in use
+    x.ratio = 1;
+    b.set(x);
+    b.follow = false;
+    b.t_fb = b.t + 0.1e-9;
+    b.run(b.t + 20 * kTref);
+    CHECK(b.out().div_sel == 1);
+    CHECK(b.out().icp == 12);
+    // STATUS (0x7) reads state and flags
+    x.addr = 7;
+    b.set(x);
+    b.run(b.t + 2 * kTref);
+    CHECK((b.out().rdata & 0x10) == 0);  // no lock during the ratio change
+}
