@@ -1,15 +1,51 @@
-# rannoch_ctrl: the logic's description (not built yet)
+# rannoch_ctrl: the logic
 
-The logic is SystemVerilog at the reference rate, one module a file in `rtl/`, top `rannoch_ctrl`.
-It is not built yet: `signoff/pending` lists it, with its bench, its reset test and its flow. This
-page is the description it will be built to; each rule that answers a review case names the case
-(`docs/design-review.md`).
+The logic is synthesisable SystemVerilog at the reference rate, one module a file in `rtl/`, top
+`rannoch_ctrl`. Its checks: the reset test in Icarus (`tests/cases/logic/reset_tb.sv`, row
+`logic_reset`), the self-checking bench that closes its loops around the loop model (`rbench
+logic`, row `logic_bench`), directed tests of the Verilated RTL (`tests/unit/test_logic_ctrl.cpp`,
+open loop) and the planted fault `tests/cases/faults/band-search.patch`. Each rule that answers a
+review case names the case (`docs/design-review.md`).
 
-## Clocks and reset
-`clk_ref` (300 MHz) runs everything; `clk_fb` (up to 800 MHz during band search) runs only a
-feedback counter and the reference watchdog. The count is read in the ref domain through a Gray
-code on ref's falling edge (at lock fb's edge sits on ref's rising edge); a count within ±1 of the
-expected one is a match. `rst_n`: asynchronous assert, synchronised release.
+## Modules
+
+| file | module | clock | what it does |
+|---|---|---|---|
+| `rannoch_ctrl.sv` | top | both | pins, synchronisers, wiring; lock, ready, oe, cp_en gated by `ref_lost` |
+| `rannoch_rst_sync.sv` | reset | each | asynchronous assert, release two edges later on the domain's clock |
+| `rannoch_sync.sv` | synchroniser | each | two flip-flops for one level |
+| `rannoch_fb_count.sv` | feedback counter | fb | 8-bit count of fb's rising edges, published as a registered Gray code |
+| `rannoch_count_read.sv` | count reader | ref | the Gray code sampled on ref's falling edge (two flip-flops), binary on the rising edge (R3) |
+| `rannoch_watchdog.sv` | reference watchdog | both | 3-bit Gray count of ref edges sampled by fb; sticky `ref_lost` after 16 quiet fb cycles (R5) |
+| `rannoch_band_calc.sv` | band arithmetic | ref | the band whose ratio brings a count nearest its target, one band a cycle |
+| `rannoch_search.sv` | band search | ref | coarse count, computed band, check count, ±1, `cal_fail` check; ratio-change prediction (R2) |
+| `rannoch_acquire.sv` | acquisition | ref | band steps on `lo`/`hi` held 8 cycles; ignore window (C3); no reversal (C4) |
+| `rannoch_lock_det.sv` | lock detector | ref | lock after 16 cycles with no `wide` and a count within ±1; loss on `wide` in 4 of 8 or a count off by ≥ 2 (R3) |
+| `rannoch_regs.sv` | registers | ref | the register map below |
+| `rannoch_seq.sv` | sequencer | ref | states and every registered output |
+| `rannoch_trim.sv` | duty search | ref | (the duty trim's own file) search in each chop phase, code at the midpoint of the two flip codes (R8) |
+
+## Clocks, reset and crossings
+`clk_ref` (300 MHz) runs everything but the feedback counter and the watchdog's sampling side,
+which `clk_fb` (fbdiv's `fb`, up to about 900 MHz with band 0 at the fast corner) runs. `rst_n`
+asserts every flip-flop at once and is released two edges later on each domain's own clock
+(`rannoch_rst_sync`, one per domain). The crossings, each with its scheme:
+
+| from → to | signal | scheme |
+|---|---|---|
+| fb → ref | feedback count | 8-bit Gray code, registered in fb; sampled on ref's falling edge by two flip-flops |
+| ref → fb | ref edges for the watchdog | 3-bit Gray count, registered in ref; two flip-flops in fb, a third to see it change |
+| fb → ref | `ref_lost` | two flip-flops (`rannoch_sync`); also gates lock, ready, oe and cp_en directly (an AND of two flip-flops, which acts while ref is stopped) |
+| ref → fb | `clr_req` (release of `ref_lost`) | two flip-flops |
+| SoC → ref | `en` | two flip-flops |
+| SoC → ref | `ratio[1:0]` | two flip-flops a bit, then taken when two samples agree |
+| analog → ref | `wide`, `lo`, `hi` | one register: lockwin and vwin are clocked by ref |
+| analog → ref | `dec` | the duty search's own (dutydet is clocked by `dclk`) |
+
+The count is read half a reference period away from fb's edge at lock (fb's rising edge sits on
+ref's rising edge there), so a locked loop reads an exact count; away from lock a read may land on
+an increment and the Gray code then reads the old or the new value: one count of error at most,
+which is why a count within ±1 matches (R3).
 
 ## Ports
 `rannoch_ctrl`, in this order:
@@ -19,8 +55,8 @@ expected one is a match. `rst_n`: asynchronous assert, synchronised release.
 | `clk_ref` | in | 1 | refbuf's `ref` |
 | `clk_fb` | in | 1 | fbdiv's `fb` |
 | `rst_n` | in | 1 | SoC reset, active low (asynchronous assert, synchronised release) |
-| `en` | in | 1 | SoC enable |
-| `ratio` | in | 2 | SoC: 0..3 → N = 10, 12, 14, 16 |
+| `en` | in | 1 | SoC enable (synchronised) |
+| `ratio` | in | 2 | SoC: 0..3 → N = 10, 12, 14, 16 (synchronised) |
 | `we`, `addr`, `wdata` | in | 1, 4, 8 | SoC register port (ref domain) |
 | `wide` | in | 1 | lockwin |
 | `lo`, `hi` | in | 1, 1 | vwin |
@@ -35,7 +71,10 @@ expected one is a match. `rst_n`: asynchronous assert, synchronised release.
 | `preset`, `cp_en`, `byp`, `oe` | out | 1 each | lpf, pfd and cp, vco, outbuf |
 | `chop`, `dclk` | out | 1 each | dutydet |
 
-The loop model drives the logic through `model/include/rannoch/controller.hpp` (the same pins).
+Every output is a flip-flop, or (lock, ready, oe, cp_en) an AND of two flip-flops, or (icp, trim)
+a multiplexer of register flip-flops selected by a register. The loop model drives the logic
+through `model/include/rannoch/controller.hpp` (the same pins); `model/include/rannoch/vctrl.hpp`
+is the Verilated logic behind that interface (`mk/logic.mk`).
 
 The duty-trim search is its own module, `rtl/rannoch_trim.sv`, instantiated by `rannoch_ctrl` and
 stepped alone by the `dcc` bench: ports `clk` (ref), `rst_n`, `start` (a one-cycle pulse that
@@ -43,36 +82,154 @@ begins a search), `dec` (in), `trim[5:0]`, `chop`, `dclk`, `busy`, `done`, `flip
 `flip1[5:0]` (the flip codes found in chop phases 0 and 1; `trim` ends at their midpoint).
 
 ## Sequence
-OFF → BIAS → SEARCH → ACQUIRE → LOCKED → TRIM → READY.
+OFF → BIAS → SEARCH → ACQUIRE → LOCKED → TRIM → READY, and RATIO (a ratio change), HOLD (the
+reference was lost), FAIL (calibration failed). `en` low returns to OFF from any state.
 
-- **BIAS**: bias and preset settle. `byp` is high from BIAS through the end of SEARCH, so the VCO's
-  filtered fixed bias is settled before any count is made; it drops when ACQUIRE starts
-  (second review, case 1). The BIAS state lasts until the bias block's settling from off, as
-  measured on transistors at each corner, has passed; the model includes that settling.
-- **SEARCH** (preset on, pump off): one coarse count at a middle band, W = 48; the band computed
-  from it and the design's band-ratio table; a check count, W ≥ 64, and a ±1 step to the nearest
-  centre.
-- **ACQUIRE** (preset off, pump on): the band steps when `lo` or `hi` holds for 8 cycles, with two
-  rules:
-  - `lo` and `hi` are ignored for 64 reference cycles after preset is released and after each
-    band step, so that the transient of a large starting phase error does not step away from a
-    correct band (second review, case 3);
+| state | code | aen | preset | cp_en | byp | oe | lock | ready | cal_fail | leaves on |
+|---|---|---|---|---|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `en` high → BIAS |
+| BIAS | 1 | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | BIAS_CYCLES → SEARCH (ACQUIRE with a stored band) |
+| SEARCH | 2 | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | search done → ACQUIRE, or FAIL |
+| ACQUIRE | 3 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | lock → LOCKED; step past an end band or ACQ_LIMIT → FAIL |
+| LOCKED | 4 | 1 | 0 | 1 | 0 | 1 | 1 | 0 | 0 | OE_SETTLE → TRIM; loss → ACQUIRE |
+| TRIM | 5 | 1 | 0 | 1 | 0 | 1 | 1 | 0 | 0 | duty search done (or trim fixed) → READY; loss → ACQUIRE |
+| READY | 6 | 1 | 0 | 1 | 0 | 1 | 1 | 1 | 0 | loss → ACQUIRE |
+| RATIO | 7 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | prediction and check done → ACQUIRE, or FAIL |
+| HOLD | 8 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `ref_lost` released → ACQUIRE (BIAS if no band was found yet) |
+| FAIL | 9 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | only `en` low |
+
+A ratio change (the ratio in use differs from the one asked for) is taken in ACQUIRE, LOCKED,
+TRIM and READY; one asked for during BIAS or SEARCH is taken when ACQUIRE starts. The ratio pins
+are read into the ratio in use all through BIAS, so they have passed their synchronisers when
+SEARCH counts.
+
+- **BIAS**: bias and preset settle. `byp` is high from BIAS through the end of SEARCH, so the
+  VCO's filtered fixed bias is settled before any count is made; it falls when ACQUIRE starts
+  (review C1, L3). BIAS lasts BIAS_CYCLES, which must cover the bias block's settling from off
+  and the preset's, as measured on transistors at each corner; the bench checks the corner's
+  measured figures against it.
+- **SEARCH** (preset on, pump off; `rannoch_search`): band BAND_MID; after SETTLE cycles, one
+  coarse count over W_COARSE = 48 reference cycles; the band computed from it and the band-ratio
+  table; after SETTLE cycles a check count over W_CHECK = 64 cycles at that band; the nearest
+  centre among that band and its two neighbours (a ±1 step); `cal_fail` if even that band leaves
+  the count more than CAL_WIN counts from W_CHECK.
+- **ACQUIRE** (preset off, pump on; `rannoch_acquire`): the band steps when `lo` or `hi` holds
+  for HOLD = 8 cycles: `lo` (vctrl below vlo: this band is too fast) one code slower, band + 1;
+  `hi` one code faster, band − 1. Two rules:
+  - `lo` and `hi` are ignored for IGNORE = 64 reference cycles after preset is released and after
+    each band step, so that the transient of a large starting phase error does not step away
+    from a correct band (review C3);
   - a step that would reverse the previous step is not taken: the present band is kept and
-    stepping stops for this acquisition (second review, case 4: comparator offsets can leave a
-    frequency that sits at `hi` in one band and at `lo` in the next).
-- **LOCKED**: flag after 16 cycles with no `wide` and a matching count.
-- **TRIM**: the duty search runs in each chop phase; the code is the midpoint of the two flip codes.
-- `cal_fail` when no band brings the count within its window.
+    stepping stops for this acquisition (review C4: comparator offsets can leave a frequency that
+    sits at `hi` in one band and at `lo` in the next).
+  A step past band 0 or band 15 means no band brings the loop into its window: FAIL. Lock may be
+  flagged only with `lo` and `hi` low, or once stepping has stopped.
+- **LOCKED** (`rannoch_lock_det`): flag after W_LOCK = 16 cycles with no `wide` and a count of
+  16 ± 1; `oe` rises with `lock`, and OE_SETTLE cycles later TRIM starts.
+- **TRIM**: the duty search (`rannoch_trim`) runs in each chop phase; the code is the midpoint of
+  the two flip codes (R8). With the TRIM register's fixed bit set, the search is skipped.
+- **READY**: locked and trimmed.
+- `cal_fail` when no band brings the count within its window: after the check count, or on a step
+  past an end band, or when ACQUIRE lasts ACQ_LIMIT cycles; `lock` is never flagged then (FAIL
+  holds until `en` falls).
 
-Ratio change: drop lock and `oe`, load the modulus at terminal count, predict the band from the
-stored one and the ratio table, one check count and ±1, acquire (with the rules above). Loss of
-lock: `wide` in 4 of 8 cycles, or a count off by 2 or more. Reference loss: a watchdog in the fb
-domain sets a sticky `ref_lost` when no ref edge arrives in 16 fb cycles: `lock`, `oe` and `cp_en`
-drop (vctrl holds); its release is synchronised into the ref domain and the sequencer restarts at
-ACQUIRE.
+**Ratio change** (RATIO): `lock`, `ready` and `oe` drop, the pump stops and preset puts vctrl back
+at vmid; `div_sel` takes the new ratio at once (fbdiv loads the modulus at its terminal count);
+the band is predicted from the stored one, the old and new N and the band-ratio table; after
+PRESET_CYCLES, one check count (W_CHECK) and ±1, as in SEARCH; then ACQUIRE with the rules above.
 
-## Cases its bench must hold (besides those of the plan)
-- the starting phase swept over a full reference period, in the model's lock and relock runs
-  (case 3);
-- both `vwin` thresholds shifted inwards by their worst offset (case 4);
-- bias and filter starting from off, with `byp`, at each corner's settling (case 1).
+**Loss of lock** (LOCKED, TRIM, READY): `wide` in 4 of the last 8 cycles, or a 16-cycle count off
+by 2 or more. `lock`, `ready` and `oe` drop and ACQUIRE starts again (the ignore window and the
+reversal rule start afresh); after the new lock the duty search runs again.
+
+**Reference loss** (R5): `rannoch_watchdog`, in the fb domain, sets a sticky `ref_lost` when no
+ref edge is seen in WATCH_LIMIT = 16 fb cycles; `lock`, `ready`, `oe` and `cp_en` drop at once
+(vctrl holds: the pump is off and preset stays off). When ref returns, the reference domain sees
+the flag through its synchroniser, parks the sequencer in HOLD (the registered oe, lock and cp_en
+already low), and asks for the flag's release; the fb domain clears it on the next ref edge it
+sees, and the sequencer restarts at ACQUIRE. Since the registered `oe` is low before `ref_lost`
+falls, `oe` cannot glitch high on the release.
+
+## Register map (ref domain)
+A write takes effect on the rising edge of `clk_ref` on which `we` is high. `rdata` is registered:
+it shows the register that `addr` named on the previous rising edge.
+
+| addr | name | access | bits | reset |
+|---|---|---|---|---|
+| 0x0 | RATIO | rw | [1:0] ratio; [7] 1 = the ratio in use follows [1:0], 0 = it follows the `ratio` pins. Read: [1:0] as written, [3:2] the ratio in use, [7] as written | 0x00 |
+| 0x1 | ICP10 | rw | [3:0] pump code at N = 10 (current = code × 2.5 µA) | ICP_RESET[3:0] |
+| 0x2 | ICP12 | rw | [3:0] pump code at N = 12 | ICP_RESET[7:4] |
+| 0x3 | ICP14 | rw | [3:0] pump code at N = 14 | ICP_RESET[11:8] |
+| 0x4 | ICP16 | rw | [3:0] pump code at N = 16 | ICP_RESET[15:12] |
+| 0x5 | BAND | rw | write: [3:0] a stored band, [7] 1 = a cold start takes the stored band and skips the search. Read: [3:0] the band in use, [7] as written | 0x00 (band in use BAND_MID) |
+| 0x6 | TRIM | rw | write: [5:0] a trim code, [7] 1 = the trim code is fixed and the duty search skipped. Read: [5:0] the trim code in use, [7] as written | 0x00 (code in use 32) |
+| 0x7 | STATUS | ro | [3:0] state (codes above), [4] lock, [5] ready, [6] cal_fail, [7] ref_lost | 0x00 |
+| 0x8 | FLIP0 | ro | [5:0] the duty search's flip code in chop phase 0 | the duty search's |
+| 0x9 | FLIP1 | ro | [5:0] ... in chop phase 1 | the duty search's |
+| 0xA | COUNT | ro | the last check count (W_CHECK at the target frequency) | 0x00 |
+| 0xB–0xF | — | ro | read 0 | 0x00 |
+
+The pump code in use is the ICP register of the ratio in use; a write to it acts at once. Reset
+values after `rst_n`: the band in use BAND_MID (7), the trim code 32 (no correction), the ratio
+in use 3 until BIAS reads the pins.
+
+## Parameters and their derivation
+All are module parameters of `rannoch_ctrl` (defaults below), passed down to the modules.
+
+| parameter | default | derivation |
+|---|---|---|
+| BAND_RATIO | table below | f(band, vmid) / f(BAND_MID, vmid) × 256, from the oscillator's tuning table at tt |
+| BAND_MID | 7 | the middle of the bands that reach 3.0–4.8 GHz (bands 3–12 at tt in the table below) |
+| W_COARSE | 48 | one count is 2.1 % of the frequency: a count's ±1 moves the computed band by at most one, inside the ±1 that the check count corrects; 48 cycles = 160 ns |
+| W_CHECK | 64 | one count is 1.56 %: choosing between neighbours 7.5 % apart errs by at most one count, so the chosen centre lies within 3.75 + 1.56 = 5.3 % of the target, inside a band's ±6.6 % reach at ss (R2); 213 ns |
+| W_LOCK | 16 | the specification of the lock flag (16 cycles); 53 ns |
+| SETTLE | 4 | the count reader's latency is 2.5 cycles (two falling-edge samples and a rising-edge register), so a read 4 cycles after a band change counts the new band only; the band bank switches in well under a cycle |
+| CAL_WIN | 4 | counts from W_CHECK = 6.25 %: the target lies within the band's reach (±6.6 % at ss, R2) less nothing; beyond it no band can hold the loop in its window |
+| BIAS_CYCLES | 40 | 133 ns: the preset of C1 settles in 47 ns at ss for 15 pF (`docs/notes/lpf-preset-settle-ss.md`, schematic), about twice that with C1 = 30 pF, plus the bias block's start-up; the corner's measured `bias.t_settle_s + bias.t_preset_s` must fit (the bench's check) |
+| PRESET_CYCLES | 24 | 80 ns: preset from a locked vctrl back to vmid (at most half the window) and the modulus load (≤ 8 ck2 cycles); the corner's measured `bias.t_preset_s` must fit |
+| IGNORE | 64 | review C3 |
+| HOLD | 8 | the specification of ACQUIRE |
+| OE_SETTLE | 16 | 53 ns of clk_out after `oe` before the first duty decision |
+| ACQ_LIMIT | 3000 | 10 µs, five times the lock-time limit, restarted by each band step: an acquisition that long has failed |
+| WATCH_LIMIT | 16 | the specification of the watchdog; with the 3-bit Gray count of ref edges, fb sees a change at least every 3 of its cycles while ref runs (fb ≤ 900 MHz), and reads the count unchanged only at fb = 37.5 MHz or a multiple of it (far below the slowest fb, about 140 MHz) |
+| ICP_RESET | 0x9999 | code 9 (22.5 µA) at every ratio, the pump current that the architecture's loop targets (L1); the loop design sets the codes per ratio |
+
+**Band-ratio table** (BAND_RATIO), r[b] = f(b, vmid) / f(7, vmid) × 256, from the oscillator's
+first-cut tuning table at tt, vctrl 0.35 V = vmid (`runs/vco-tuning-first-cut.txt`, schematic,
+benches/osc_dev.sp):
+
+| band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| f (GHz) | 7.123 | 6.637 | 6.183 | 5.747 | 5.344 | 4.974 | 4.627 | 4.303 | 4.002 | 3.715 | 3.461 | 3.211 | 2.990 | 2.788 | 2.590 | 2.407 |
+| r | 424 | 395 | 368 | 342 | 318 | 296 | 275 | 256 | 238 | 221 | 206 | 191 | 178 | 166 | 154 | 143 |
+
+The table is the design's, not a corner's: the search's errors from a corner's different ratios
+are what the check count's ±1 and ACQUIRE's steps absorb. It must follow the oscillator when the
+oscillator is redesigned (the `logic` bench prints the table's largest gap from the corner's
+measured ratios).
+
+The search's arithmetic (`rannoch_band_calc`): for a count C over W cycles at band b (preset:
+vctrl = vmid), band x would give the count C · r[x] / r[b]; the band chosen minimises
+|r[x] · C − W · r[b]|, which is r[b] times the distance in counts. A ratio change from N_old to
+N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
+
+## Verification
+
+- **Reset test** (Icarus 13, `tests/cases/logic/reset_tb.sv`, built by `mk/logic.mk` into
+  `build/logic/reset_tb.vvp`): every output printed after `rst_n` low, after its release with
+  `en` low, and after `en` high for 200 cycles; the `logic` bench counts the unknown bits
+  (`reset_unknowns`, row logic_reset).
+- **Directed tests** (`tests/unit/test_logic_ctrl.cpp`, Verilated RTL, open loop: ref a clock, fb
+  a clock from a stand-in oscillator table or following ref): reset values; BIAS and SEARCH
+  outputs; the searched band at every ratio for the oscillator at 0.85, 1.0 and 1.12 of the table;
+  `cal_fail` with no band in reach and no lock after; the lock flag within 25 cycles; loss by
+  `wide` (kept at 3 of 8, lost at 4 of 8) and by count; fb jittered ±50 ps around ref's rising and
+  falling edges for 10⁴ cycles with no loss; reference stopped 1 µs (lock, oe, cp_en low while
+  stopped, one rise of oe after, never without lock); every ratio change's predicted band;
+  ACQUIRE's step, the refused reversal and lock after it; a step past band 15 failing; the
+  watchdog quiet with fb at 1/3, 1/2, 1 and 2 times ref; a pump-code write followed through a
+  ratio change.
+- **Self-checking bench** (`rbench logic`, row logic_bench): the cases around the loop model are
+  listed in `tools/rbench/bench_logic.cpp`.
+- **Synthesis**: `make lint-rtl` runs Verilator's lint (-Wall) and Yosys (`read_slang`,
+  `synth -top rannoch_ctrl`, `check -assert`).
