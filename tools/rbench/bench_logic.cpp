@@ -6,24 +6,27 @@
 //   case_NAME        0 when the case passed, 1 when it missed; a miss's reason goes to stderr
 //   failures         the number of missed cases
 //
-// The cases close the logic's loops around the loop model (the model's event engine with the
-// Verilated rannoch_ctrl, rannoch/vctrl.hpp) at the typical corner's parameters. A case that
-// cannot run is a miss with its reason, never a pass.
+// The cases (logic_cases.cpp) close the logic's loops around the loop model (logic_model.cpp:
+// the model's event engine with the Verilated rannoch_ctrl, rannoch/vctrl.hpp) at the typical
+// corner's parameters, and at the slow and fast corners' for the cold start. A case that cannot
+// run is a miss with its reason, never a pass.
+#include <chrono>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
-#include <functional>
 #include <sstream>
 #include <string>
 #include <sys/wait.h>
-#include <vector>
 
 #include "driver.hpp"
+#include "logic_loop.hpp"
 #include "rannoch/logic.hpp"
 
 namespace {
 
 using rannoch::bench::Context;
 using rannoch::meas::Error;
+namespace lb = rannoch::logicbench;
 
 // Runs `vvp -n VVP` with its output in OUT; returns the output. Throws when vvp cannot run or
 // exits non-zero.
@@ -40,61 +43,70 @@ std::string run_vvp(const std::string& vvp, const std::string& out) {
     return ss.str();
 }
 
-struct Case {
-    std::string name;
-    std::string about;
-    std::function<std::string()> run;  // "" = pass, else the reason of the miss
-};
-
-std::vector<Case> closed_loop_cases() {
-    const std::string no_model = "not run: the loop model (librannoch_model) is not built on this branch";
-    auto pending = [no_model] { return no_model; };
-    return {
-        {"cold_start_tt", "cold start at the typical corner's parameters, every ratio", pending},
-        {"cold_start_ss", "cold start at the slow corner's parameters", pending},
-        {"cold_start_ff", "cold start at the fast corner's parameters", pending},
-        {"ratio_changes", "every change between the four ratios relocks", pending},
-        {"cal_fail", "calibration that can't succeed: cal_fail, no lock claimed", pending},
-        {"ref_lost", "reference stopped 1 us and restarted: lock regained, no glitch on oe (R5)", pending},
-        {"fb_jitter", "fb jittered +-50 ps around the count's read edge, 10^4 cycles: no false loss (R3)", pending},
-        {"start_phase", "starting phase swept over a full reference period (C3)", pending},
-        {"vwin_offset", "vwin thresholds shifted inwards by their worst offset (C4)", pending},
-        {"trim_chop", "duty trim in both chop phases with a detector offset (R8)", pending},
-        {"wrong_band", "a deliberately wrong first band: ACQUIRE steps to the right one (R2)", pending},
-        {"phase_jump", "a reference phase jump of T/4 drops lock and regains it", pending},
-        {"freq_step", "a frequency step past the band drops lock and regains it", pending},
-        {"register_icp", "a pump code written for one ratio, followed through a ratio change", pending},
-    };
-}
-
 void bench_logic(Context& cx) {
-    const std::string dir = cx.dir();
+    const auto t_start = std::chrono::steady_clock::now();
     // ---- reset test in Icarus
-    const std::string text = run_vvp(cx.root() + "/build/logic/reset_tb.vvp", dir + "/reset_tb.out");
+    const std::string text = run_vvp(cx.root() + "/build/logic/reset_tb.vvp", cx.dir() + "/reset_tb.out");
     const auto unknowns =
         rannoch::meas::count_unknowns(text, {"reset", "released", "enabled"}, rannoch::meas::ctrl_output_ports());
     for (const auto& [phase, n] : unknowns.by_phase)
         std::fprintf(stderr, "rbench logic: reset test, phase %s: %d unknown output bits\n", phase.c_str(), n);
     cx.figure("reset_unknowns", unknowns.total);
 
-    // ---- closed-loop cases
-    int failures = 0;
-    for (const Case& c : closed_loop_cases()) {
-        std::string why;
+    // ---- parameters: tt required; ss and ff when the model bench has written them
+    lb::CaseEnv env;
+    env.make = lb::model_loop_factory();
+    env.log = [](const std::string& line) { std::fprintf(stderr, "rbench logic:   %s\n", line.c_str()); };
+    lb::CornerParams tt, ss, ff;
+    std::string params_error;
+    try {
+        std::string origin;
+        tt = lb::load_corner_params(cx.root(), "tt", &origin);
+        env.tt = &tt;
+        std::fprintf(stderr, "rbench logic: tt parameters from %s\n", origin.c_str());
         try {
-            why = c.run();
-        } catch (const std::exception& e) {
-            why = std::string("error: ") + e.what();
+            ss = lb::load_corner_params(cx.root(), "ss", &origin);
+            env.ss = &ss;
+            std::fprintf(stderr, "rbench logic: ss parameters from %s\n", origin.c_str());
+        } catch (const Error& e) {
+            std::fprintf(stderr, "rbench logic: ss parameters: %s\n", e.what());
         }
+        try {
+            ff = lb::load_corner_params(cx.root(), "ff", &origin);
+            env.ff = &ff;
+            std::fprintf(stderr, "rbench logic: ff parameters from %s\n", origin.c_str());
+        } catch (const Error& e) {
+            std::fprintf(stderr, "rbench logic: ff parameters: %s\n", e.what());
+        }
+    } catch (const Error& e) {
+        params_error = e.what();
+    }
+
+    // ---- cases
+    int failures = 0;
+    for (const lb::Case& c : lb::logic_cases()) {
+        const auto t0 = std::chrono::steady_clock::now();
+        std::string why;
+        if (!params_error.empty()) why = params_error;
+        else {
+            try {
+                why = c.run(env);
+            } catch (const std::exception& e) {
+                why = e.what();
+            }
+        }
+        const double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
         if (!why.empty()) {
             ++failures;
-            std::fprintf(stderr, "rbench logic: MISS %s (%s): %s\n", c.name.c_str(), c.about.c_str(), why.c_str());
+            std::fprintf(stderr, "rbench logic: MISS %s (%s), %.1f s: %s\n", c.name.c_str(), c.about.c_str(), s,
+                         why.c_str());
         } else {
-            std::fprintf(stderr, "rbench logic: pass %s (%s)\n", c.name.c_str(), c.about.c_str());
+            std::fprintf(stderr, "rbench logic: pass %s (%s), %.1f s\n", c.name.c_str(), c.about.c_str(), s);
         }
         cx.figure("case_" + c.name, why.empty() ? 0 : 1);
     }
     cx.figure("failures", failures);
+    cx.figure("wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count());
 }
 
 }  // namespace

@@ -1,0 +1,645 @@
+// logic_cases.cpp: the cases of the logic's bench (docs/logic.md), each closed around the loop.
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <limits>
+
+#include "logic_loop.hpp"
+
+namespace rannoch::logicbench {
+
+using meas::Error;
+
+namespace {
+
+constexpr double kT = 1.0 / 300e6;  // the reference period
+constexpr int kStatus = 0x7;
+
+std::string fmt(const char* f, double x) {
+    char b[64];
+    std::snprintf(b, sizeof b, f, x);
+    return b;
+}
+
+int n_of(int ratio) { return 2 * (5 + ratio); }
+
+std::string join(const std::string& a, const std::string& b) {
+    if (a.empty()) return b;
+    if (b.empty()) return a;
+    return a + "; " + b;
+}
+
+// Frequency of band b at vctrl v (linear interpolation; v clamped to the table).
+double vco_f(const CornerParams& p, int b, double v) {
+    const auto& x = p.vco.vctrl;
+    const auto& y = p.vco.f_hz[b];
+    if (x.size() < 2 || y.size() != x.size()) throw Error("vco table of the parameters is short");
+    v = std::clamp(v, x.front(), x.back());
+    std::size_t k = 1;
+    while (k + 1 < x.size() && x[k] < v) ++k;
+    const double w = (v - x[k - 1]) / (x[k] - x[k - 1]);
+    return y[k - 1] + w * (y[k] - y[k - 1]);
+}
+
+// Does band b reach the target frequency with vctrl inside the window (vlo..vhi)?
+bool band_holds(const CornerParams& p, int b, double f_target) {
+    const double f1 = vco_f(p, b, p.bias.vlo_v), f2 = vco_f(p, b, p.bias.vhi_v);
+    return std::min(f1, f2) <= f_target && f_target <= std::max(f1, f2);
+}
+
+// The band in use when ACQUIRE first starts (state 3), and the bands of every later step while in
+// ACQUIRE, from the samples.
+struct Bands {
+    int searched = -1;
+    std::vector<int> steps;
+};
+Bands acquire_bands(const Run& r, double from) {
+    Bands out;
+    int prev = -1;
+    for (const RefSample& s : r.samples()) {
+        if (s.t < from) continue;
+        const int state = s.out.rdata & 0x0F;
+        if (state != 3) continue;
+        if (out.searched < 0) out.searched = s.out.band;
+        else if (s.out.band != prev) out.steps.push_back(s.out.band);
+        prev = s.out.band;
+    }
+    return out;
+}
+
+// The checks of every cold start: lock reached and held, ready, never cal_fail, oe only with lock,
+// byp and preset high through BIAS and SEARCH and falling as ACQUIRE starts, BIAS long enough.
+std::string cold_start_checks(const Run& r, const CornerParams& p, const std::string& tag,
+                              const CaseEnv& env, double* lock_s = nullptr) {
+    std::string miss;
+    const double t0 = r.t0();
+    miss = join(miss, r.never("cal_fail", &CtrlOutputs::cal_fail, t0));
+    if (!r.out().lock) miss = join(miss, "no lock at the end of the run");
+    else {
+        try {
+            const meas::LockTiming lt = r.lock_time(t0);
+            env.log(tag + ": lock " + fmt("%.3f", lt.lock_s * 1e6) + " us (flag " + fmt("%.3f", lt.flag_s * 1e6) +
+                    ", phase error inside 20 ps " + fmt("%.3f", lt.settle_s * 1e6) + "), band " +
+                    std::to_string(r.out().band));
+            if (lock_s) *lock_s = lt.lock_s;
+        } catch (const Error& e) {
+            miss = join(miss, e.what());
+        }
+    }
+    if (!r.out().ready) miss = join(miss, "not ready at the end (duty search not done)");
+    miss = join(miss, r.oe_only_with_lock(t0));
+    // byp and preset through BIAS and SEARCH
+    bool acquiring = false;
+    for (const auto& [t, o] : r.changes()) {
+        if (t < t0 || !o.aen) continue;
+        if (o.cp_en) {
+            if (o.byp || o.preset) {
+                miss = join(miss, "byp or preset still high with the pump on, " + fmt("%.1f", (t - t0) * 1e9) + " ns");
+                break;
+            }
+            acquiring = true;
+            break;
+        }
+        if (!o.byp || !o.preset) {
+            miss = join(miss, "byp or preset low before ACQUIRE, " + fmt("%.1f", (t - t0) * 1e9) + " ns");
+            break;
+        }
+    }
+    if (!acquiring) miss = join(miss, "the pump never turned on");
+    // BIAS: from state 1 to state 2 (or 3), against the bias and preset settling measured
+    double t_bias = -1, t_next = -1;
+    for (const RefSample& s : r.samples()) {
+        if (s.t < t0) continue;
+        const int state = s.out.rdata & 0x0F;
+        if (state == 1 && t_bias < 0) t_bias = s.t;
+        if (t_bias >= 0 && state != 1) {
+            t_next = s.t;
+            break;
+        }
+    }
+    if (t_bias < 0 || t_next < 0) miss = join(miss, "no BIAS state seen through STATUS");
+    else {
+        const double need = p.bias.t_settle_s + p.bias.t_preset_s;
+        if (t_next - t_bias < need)
+            miss = join(miss, "BIAS lasted " + fmt("%.1f", (t_next - t_bias) * 1e9) + " ns, bias and preset settle in " +
+                                  fmt("%.1f", need * 1e9) + " ns");
+    }
+    return miss.empty() ? "" : tag + ": " + miss;
+}
+
+std::string cold_start(const CaseEnv& env, const CornerParams* p, const char* corner) {
+    if (!p) return std::string("no parameters for ") + corner + " (tests/cases/params-" + corner + ".txt)";
+    std::string miss;
+    for (int ratio = 0; ratio < 4; ++ratio) {
+        Run r(env.make, *p);
+        r.start(ratio);
+        r.run_for(4e-6);
+        const std::string tag = std::string(corner) + " N=" + std::to_string(n_of(ratio));
+        miss = join(miss, cold_start_checks(r, *p, tag, env));
+        if (r.out().div_sel != ratio) miss = join(miss, tag + ": div_sel " + std::to_string(r.out().div_sel));
+    }
+    return miss;
+}
+
+// Runs until the logic reports READY (or the time runs out); returns whether it did.
+bool run_to_ready(Run& r, double t_max) {
+    const double t_end = r.now() + t_max;
+    while (r.now() < t_end) {
+        r.run_for(50e-9);
+        if (r.out().ready) return true;
+    }
+    return false;
+}
+
+std::string case_ratio_changes(const CaseEnv& env) {
+    const CornerParams& p = *env.tt;
+    // every one of the twelve changes once: 0 1 0 2 0 3 1 2 1 3 2 3 0
+    const int seq[] = {0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0};
+    Run r(env.make, p);
+    r.start(seq[0]);
+    if (!run_to_ready(r, 4e-6)) return "no READY after the cold start at N=" + std::to_string(n_of(seq[0]));
+    std::string miss;
+    double worst = 0;
+    for (std::size_t k = 1; k < sizeof seq / sizeof seq[0]; ++k) {
+        const std::string tag = "N=" + std::to_string(n_of(seq[k - 1])) + "->" + std::to_string(n_of(seq[k]));
+        const double tc = r.now();
+        r.soc().ratio = seq[k];
+        r.apply_soc();
+        r.run_for(3e-6);
+        std::string m;
+        // lock and oe fall within a few cycles of the change
+        double t_drop = -1;
+        for (const auto& [t, o] : r.changes())
+            if (t >= tc && !o.lock && !o.oe) {
+                t_drop = t;
+                break;
+            }
+        if (t_drop < 0 || t_drop - tc > 8 * kT) m = join(m, "lock and oe did not drop within 8 cycles");
+        if (r.out().div_sel != seq[k]) m = join(m, "div_sel " + std::to_string(r.out().div_sel));
+        m = join(m, r.never("cal_fail", &CtrlOutputs::cal_fail, tc));
+        m = join(m, r.oe_only_with_lock(tc));
+        if (!r.out().lock) m = join(m, "no relock within 3 us");
+        else {
+            try {
+                const meas::LockTiming lt = r.lock_time(tc);
+                worst = std::max(worst, lt.lock_s);
+                env.log(tag + ": relock " + fmt("%.3f", lt.lock_s * 1e6) + " us, band " + std::to_string(r.out().band));
+            } catch (const Error& e) {
+                m = join(m, e.what());
+            }
+        }
+        if (!m.empty()) miss = join(miss, tag + ": " + m);
+        if (!run_to_ready(r, 2e-6)) miss = join(miss, tag + ": no READY");
+    }
+    env.log("worst relock " + fmt("%.3f", worst * 1e6) + " us");
+    return miss;
+}
+
+CornerParams scaled_vco(const CornerParams& p, double scale) {
+    CornerParams q = p;
+    for (auto& f : q.vco.f_hz)
+        for (double& x : f) x *= scale;
+    return q;
+}
+
+std::string case_cal_fail(const CaseEnv& env) {
+    // the oscillator at half its frequency (no band reaches 4.8 GHz), and at 1.8 times it (none
+    // comes down to 3.0 GHz)
+    std::string miss;
+    const struct {
+        double scale;
+        int ratio;
+    } runs[] = {{0.5, 3}, {1.8, 0}};
+    for (const auto& c : runs) {
+        const CornerParams q = scaled_vco(*env.tt, c.scale);
+        const std::string tag = "oscillator x" + fmt("%.2f", c.scale) + " N=" + std::to_string(n_of(c.ratio));
+        Run r(env.make, q);
+        r.start(c.ratio);
+        r.run_for(6e-6);
+        std::string m = r.never("lock", &CtrlOutputs::lock, r.t0());
+        m = join(m, r.never("oe", &CtrlOutputs::oe, r.t0()));
+        if (!r.out().cal_fail) m = join(m, "cal_fail not raised");
+        else {
+            double t_fail = -1;
+            for (const auto& [t, o] : r.changes())
+                if (o.cal_fail) {
+                    t_fail = t;
+                    break;
+                }
+            env.log(tag + ": cal_fail at " + fmt("%.3f", (t_fail - r.t0()) * 1e6) + " us");
+        }
+        if (!m.empty()) miss = join(miss, tag + ": " + m);
+    }
+    return miss;
+}
+
+std::string case_ref_lost(const CaseEnv& env) {
+    Run r(env.make, *env.tt);
+    r.start(3);
+    if (!run_to_ready(r, 4e-6)) return "no READY before the reference stops";
+    const double ts = r.now();
+    const double v_before = r.samples().back().vctrl;
+    r.sim().stop_ref(1e-6);
+    r.run_for(1e-6 + 3e-6);
+    std::string miss;
+    // lock, oe and cp_en low within 100 ns (16 fb cycles and the synchronisers), and held low
+    double t_low = -1;
+    for (const auto& [t, o] : r.changes())
+        if (t >= ts && !o.lock && !o.oe && !o.cp_en) {
+            t_low = t;
+            break;
+        }
+    if (t_low < 0 || t_low - ts > 100e-9) miss = join(miss, "lock, oe and cp_en not all low within 100 ns");
+    else env.log("lock, oe and cp_en low " + fmt("%.1f", (t_low - ts) * 1e9) + " ns after the last ref edge");
+    for (const auto& [t, o] : r.changes())
+        if (t > t_low && t < ts + 1e-6 && (o.lock || o.oe || o.cp_en)) {
+            miss = join(miss, "lock, oe or cp_en high while ref is stopped");
+            break;
+        }
+    // after: oe rises once, never without lock; lock regained
+    int oe_rises = 0;
+    bool oe = false;
+    for (const auto& [t, o] : r.changes()) {
+        if (t < ts) continue;
+        if (o.oe && !oe) ++oe_rises;
+        oe = o.oe;
+    }
+    if (oe_rises != 1) miss = join(miss, "oe rose " + std::to_string(oe_rises) + " times after the stop (1 expected)");
+    miss = join(miss, r.oe_only_with_lock(ts));
+    if (!r.out().lock) miss = join(miss, "no lock 3 us after ref returned");
+    else {
+        try {
+            env.log("relock " + fmt("%.3f", r.lock_time(ts + 1e-6).lock_s * 1e6) + " us after ref returned");
+        } catch (const Error& e) {
+            miss = join(miss, e.what());
+        }
+    }
+    // vctrl held while stopped
+    for (const RefSample& s : r.samples())
+        if (s.t > ts + 1e-6) {
+            env.log("vctrl " + fmt("%.4f", v_before) + " V before the stop, " + fmt("%.4f", s.vctrl) +
+                    " V at ref's return");
+            break;
+        }
+    return miss;
+}
+
+std::string case_fb_jitter(const CaseEnv& env) {
+    Run r(env.make, *env.tt);
+    r.start(3);
+    if (!run_to_ready(r, 4e-6)) return "no READY before the jitter";
+    const double tj = r.now();
+    r.sim().fb_jitter(50e-12, 20261220);
+    r.run_for(1e4 * kT);
+    std::string miss = r.never("!lock", nullptr, tj);
+    double worst = 0;
+    for (const RefSample& s : r.samples())
+        if (s.t >= tj && std::isfinite(s.phase_error)) worst = std::max(worst, std::fabs(s.phase_error));
+    env.log("10^4 cycles with fb jittered +-50 ps: largest |phase error| " + fmt("%.1f", worst * 1e12) + " ps");
+    return miss;
+}
+
+std::string case_start_phase(const CaseEnv& env) {
+    const CornerParams& p = *env.tt;
+    std::string miss;
+    double worst = 0;
+    for (int k = 0; k < 8; ++k) {
+        const std::string tag = "start phase " + std::to_string(k) + "/8 T";
+        Run r(env.make, p);
+        r.sim().ref_phase_jump(k * kT / 8);
+        r.start(3);
+        r.run_for(4e-6);
+        double lock_s = 0;
+        std::string m = cold_start_checks(r, p, tag, env, &lock_s);
+        worst = std::max(worst, lock_s);
+        const Bands b = acquire_bands(r, r.t0());
+        if (b.searched >= 0 && band_holds(p, b.searched, n_of(3) * 300e6) && !b.steps.empty())
+            m = join(m, tag + ": stepped away from band " + std::to_string(b.searched) + ", which holds the target");
+        miss = join(miss, m);
+    }
+    env.log("worst lock over the start phases " + fmt("%.3f", worst * 1e6) + " us");
+    return miss;
+}
+
+std::string case_vwin_offset(const CaseEnv& env) {
+    // Both thresholds inwards by the comparators' worst offset: 3 sigma of the input pair's
+    // difference, 3 x sqrt(2) x 20 mV / sqrt(4) = 42 mV (spice/vwin.sp: 4-fin input pairs; no
+    // mismatch seeds of vwin run yet).
+    constexpr double kOffset = 0.042;
+    CornerParams q = *env.tt;
+    q.bias.vlo_v += kOffset;
+    q.bias.vhi_v -= kOffset;
+    std::string miss;
+    for (int ratio = 0; ratio < 4; ++ratio) {
+        const std::string tag = "vlo/vhi inwards 42 mV, N=" + std::to_string(n_of(ratio));
+        Run r(env.make, q);
+        r.start(ratio);
+        r.run_for(4e-6);
+        std::string m = cold_start_checks(r, q, tag, env);
+        const Bands b = acquire_bands(r, r.t0());
+        if (b.steps.size() > 2)
+            m = join(m, tag + ": " + std::to_string(b.steps.size()) + " band steps in one acquisition");
+        miss = join(miss, m);
+    }
+    return miss;
+}
+
+std::string case_trim_chop(const CaseEnv& env) {
+    // R8: a detector offset of 2.9 % of a period (the worst seed of an 8-fin comparator), an
+    // untrimmed duty of 53 %, 0.25 % a code: the flip codes of the two chop phases lie apart and
+    // the midpoint lands on the code nearest 50 %.
+    DutyStandIn d;
+    d.duty0 = 0.53;
+    d.step = 0.0025;
+    d.offset = 0.029;
+    Run r(env.make, *env.tt, d);
+    r.start(3);
+    if (!run_to_ready(r, 4e-6)) return "no READY (duty search not done)";
+    const int trim = r.out().trim;
+    r.soc().addr = 0x8;
+    r.apply_soc();
+    r.run_for(3 * kT);
+    const int flip0 = r.out().rdata;
+    r.soc().addr = 0x9;
+    r.apply_soc();
+    r.run_for(3 * kT);
+    const int flip1 = r.out().rdata;
+    r.soc().addr = kStatus;
+    r.apply_soc();
+    const double duty = d.duty(trim);
+    env.log("flip codes " + std::to_string(flip0) + " and " + std::to_string(flip1) + ", trim " + std::to_string(trim) +
+            ", duty " + fmt("%.3f", duty * 100) + " %");
+    std::string miss;
+    if (std::fabs(duty - 0.5) > 1.5 * d.step)
+        miss = join(miss, "trimmed duty " + fmt("%.3f", duty * 100) + " %, more than 1.5 codes from 50 %");
+    if (std::abs(flip0 - flip1) < 2 * d.offset / d.step - 3)
+        miss = join(miss, "the flip codes of the two chop phases lie closer than the offset gives");
+    return miss;
+}
+
+std::string case_wrong_band(const CaseEnv& env) {
+    const CornerParams& p = *env.tt;
+    std::string miss;
+    for (int ratio = 0; ratio < 4; ++ratio) {
+        // the band that the search finds
+        Run ref_run(env.make, p);
+        ref_run.start(ratio);
+        if (!run_to_ready(ref_run, 4e-6)) {
+            miss = join(miss, "N=" + std::to_string(n_of(ratio)) + ": no READY from the search");
+            continue;
+        }
+        const int good = ref_run.out().band;
+        for (int off : {-2, 2}) {
+            const int first = std::clamp(good + off, 0, 15);
+            if (first == good) continue;
+            const std::string tag = "N=" + std::to_string(n_of(ratio)) + " first band " + std::to_string(first) +
+                                    " (search: " + std::to_string(good) + ")";
+            Run r(env.make, p);
+            r.start(ratio, [first](Run& x) { x.write_reg(0x5, static_cast<std::uint8_t>(0x80 | first)); });
+            r.run_for(4e-6);
+            std::string m = cold_start_checks(r, p, tag, env);
+            // every step in ACQUIRE moves toward the searched band
+            const Bands b = acquire_bands(r, r.t0());
+            int at = b.searched;
+            if (at != first) m = join(m, tag + ": ACQUIRE began at band " + std::to_string(at));
+            for (int s : b.steps) {
+                if (std::abs(s - good) >= std::abs(at - good)) {
+                    m = join(m, tag + ": stepped from band " + std::to_string(at) + " to " + std::to_string(s) +
+                                    ", away from " + std::to_string(good) + " (" + std::to_string(b.steps.size()) +
+                                    " steps in all)");
+                    break;
+                }
+                at = s;
+            }
+            if (std::abs(r.out().band - good) > 1)
+                m = join(m, tag + ": ended at band " + std::to_string(r.out().band));
+            miss = join(miss, m);
+        }
+    }
+    return miss;
+}
+
+// A loss that must drop lock and regain it: `disturb` acts on the locked loop.
+std::string loss_and_relock(const CaseEnv& env, const std::function<void(Run&)>& disturb, double t_run,
+                            bool band_must_step) {
+    Run r(env.make, *env.tt);
+    r.start(3);
+    if (!run_to_ready(r, 4e-6)) return "no READY before the disturbance";
+    const int band0 = r.out().band;
+    const double td = r.now();
+    disturb(r);
+    r.run_for(t_run);
+    std::string miss;
+    double t_drop = -1;
+    for (const auto& [t, o] : r.changes())
+        if (t >= td && !o.lock) {
+            t_drop = t;
+            break;
+        }
+    if (t_drop < 0) return "lock never dropped";
+    env.log("lock dropped " + fmt("%.1f", (t_drop - td) * 1e9) + " ns after the disturbance");
+    miss = join(miss, r.oe_only_with_lock(td));
+    miss = join(miss, r.never("cal_fail", &CtrlOutputs::cal_fail, td));
+    if (band_must_step && r.out().band == band0) miss = join(miss, "the band did not step");
+    if (!r.out().lock) miss = join(miss, "lock not regained");
+    else {
+        try {
+            env.log("lock regained " + fmt("%.3f", r.lock_time(td).lock_s * 1e6) + " us after the disturbance, band " +
+                    std::to_string(band0) + " -> " + std::to_string(r.out().band));
+        } catch (const Error& e) {
+            miss = join(miss, e.what());
+        }
+    }
+    return miss;
+}
+
+std::string case_register_icp(const CaseEnv& env) {
+    Run r(env.make, *env.tt);
+    r.start(3);
+    if (!run_to_ready(r, 4e-6)) return "no READY before the write";
+    std::string miss;
+    const int before = r.out().icp;
+    const int code = before == 6 ? 7 : 6;
+    r.write_reg(0x2, static_cast<std::uint8_t>(code));  // ICP12
+    r.soc().addr = 0x2;
+    r.apply_soc();
+    r.run_for(3 * kT);
+    if (r.out().rdata != code) miss = join(miss, "ICP12 reads " + std::to_string(r.out().rdata));
+    if (r.out().icp != before) miss = join(miss, "the pump code in use changed with N=16 in use");
+    r.soc().addr = kStatus;
+    r.soc().ratio = 1;
+    const double tc = r.now();
+    r.apply_soc();
+    r.run_for(3e-6);
+    for (const RefSample& s : r.samples())
+        if (s.t > tc && s.out.div_sel == 1 && s.out.icp != code) {
+            miss = join(miss, "pump code " + std::to_string(s.out.icp) + " at N=12, written " + std::to_string(code));
+            break;
+        }
+    if (!r.out().lock) miss = join(miss, "no relock at N=12 with the written code");
+    else env.log("relock at N=12 with pump code " + std::to_string(r.out().icp) + ": " +
+                 fmt("%.3f", r.lock_time(tc).lock_s * 1e6) + " us");
+    return miss;
+}
+
+}  // namespace
+
+// ---- DutyController ------------------------------------------------------------------------
+
+bool DutyController::dec_now() const {
+    const CtrlOutputs o = logic_.outputs();
+    return duty_.duty(o.trim) + (o.chop ? -duty_.offset : duty_.offset) > 0.5;
+}
+void DutyController::refresh_dec() {
+    const bool dec = dec_now();
+    if (dec != in_.dec) {
+        in_.dec = dec;
+        logic_.set_inputs(in_);
+    }
+}
+void DutyController::reset(bool asserted) {
+    logic_.reset(asserted);
+    refresh_dec();
+}
+void DutyController::set_inputs(const CtrlInputs& in) {
+    in_ = in;
+    in_.dec = dec_now();  // the loop's own dec is replaced by the stand-in's
+    logic_.set_inputs(in_);
+}
+void DutyController::ref_edge(bool rising) {
+    logic_.ref_edge(rising);
+    refresh_dec();
+}
+void DutyController::fb_edge(bool rising) {
+    logic_.fb_edge(rising);
+    refresh_dec();
+}
+
+// ---- Run -----------------------------------------------------------------------------------
+
+Run::Run(const LoopFactory& make, const CornerParams& p, const DutyStandIn& duty) : ctrl_(duty) {
+    sim_ = make(p, ctrl_);
+    if (!sim_) throw Error("the loop factory made no loop");
+    sim_->on_ref = [this](const RefSample& s) { samples_.push_back(s); };
+    sim_->on_change = [this](double t, const CtrlOutputs& o) { changes_.emplace_back(t, o); };
+}
+
+void Run::start(int ratio, const std::function<void(Run&)>& before_en) {
+    ctrl_.reset(true);
+    soc_ = SocInputs{};
+    soc_.ratio = static_cast<std::uint8_t>(ratio);
+    sim_->set_soc(soc_);
+    sim_->run_until(sim_->now() + 20e-9);
+    ctrl_.reset(false);
+    t0_ = sim_->now();
+    sim_->run_until(sim_->now() + 4 * kT);  // the reset's release passes its synchroniser
+    if (before_en) before_en(*this);
+    soc_.en = true;
+    sim_->set_soc(soc_);
+}
+
+void Run::write_reg(std::uint8_t addr, std::uint8_t value) {
+    soc_.we = true;
+    soc_.addr = addr;
+    soc_.wdata = value;
+    sim_->set_soc(soc_);
+    sim_->run_until(sim_->now() + 2 * kT);
+    soc_.we = false;
+    soc_.addr = kStatus;
+    sim_->set_soc(soc_);
+    sim_->run_until(sim_->now() + kT);
+}
+
+std::vector<meas::FlagEvent> Run::lock_events(double from) const {
+    std::vector<meas::FlagEvent> ev;
+    bool lock = false;
+    for (const auto& [t, o] : changes_) {
+        if (t < from) {
+            lock = o.lock;
+            continue;
+        }
+        if (ev.empty() && lock) ev.push_back({from, true});
+        if (o.lock != lock) ev.push_back({t, o.lock});
+        lock = o.lock;
+    }
+    if (ev.empty() && lock) ev.push_back({from, true});
+    return ev;
+}
+
+meas::LockTiming Run::lock_time(double from, double tol) const {
+    meas::Vec t, pe;
+    for (const RefSample& s : samples_)
+        if (s.t >= from && std::isfinite(s.phase_error)) {
+            t.push_back(s.t);
+            pe.push_back(s.phase_error);
+        }
+    return meas::lock_timing(from, lock_events(from), t, pe, tol);
+}
+
+int Run::state_at(double t) const {
+    for (const RefSample& s : samples_)
+        if (s.t >= t) return s.out.rdata & 0x0F;
+    return -1;
+}
+
+std::string Run::oe_only_with_lock(double from) const {
+    double t_rise = -1;
+    bool oe = false;
+    for (const auto& [t, o] : changes_) {
+        if (t < from) {
+            oe = o.oe;
+            continue;
+        }
+        if (o.oe && !o.lock) return "oe high without lock at " + fmt("%.1f", (t - from) * 1e9) + " ns";
+        if (o.oe && !oe) t_rise = t;
+        if (!o.oe && oe && t_rise >= 0 && t - t_rise < kT)
+            return "an oe pulse of " + fmt("%.1f", (t - t_rise) * 1e12) + " ps";
+        oe = o.oe;
+    }
+    return "";
+}
+
+std::string Run::never(const char* what, bool CtrlOutputs::*flag, double from) const {
+    // flag == nullptr with what "!lock": lock must never fall
+    for (const auto& [t, o] : changes_) {
+        if (t < from) continue;
+        const bool bad = flag ? (o.*flag) : !o.lock;
+        if (bad) return std::string(what) + " at " + fmt("%.1f", (t - from) * 1e9) + " ns";
+    }
+    return "";
+}
+
+// ---- the case list -------------------------------------------------------------------------
+
+std::vector<Case> logic_cases() {
+    return {
+        {"cold_start_tt", "cold start at the typical corner's parameters, every ratio",
+         [](const CaseEnv& e) { return cold_start(e, e.tt, "tt"); }},
+        {"cold_start_ss", "cold start at the slow corner's parameters, every ratio",
+         [](const CaseEnv& e) { return cold_start(e, e.ss, "ss"); }},
+        {"cold_start_ff", "cold start at the fast corner's parameters, every ratio",
+         [](const CaseEnv& e) { return cold_start(e, e.ff, "ff"); }},
+        {"ratio_changes", "each of the twelve changes between the four ratios relocks", case_ratio_changes},
+        {"cal_fail", "calibration that can't succeed: cal_fail, no lock claimed", case_cal_fail},
+        {"ref_lost", "reference stopped 1 us and restarted: lock regained, no glitch on oe (R5)", case_ref_lost},
+        {"fb_jitter", "fb jittered +-50 ps around coincidence for 10^4 cycles: no false loss of lock (R3)",
+         case_fb_jitter},
+        {"start_phase", "starting phase swept over a reference period: lock, no step away from a good band (C3)",
+         case_start_phase},
+        {"vwin_offset", "vwin thresholds shifted inwards by their worst offset: lock, no hopping (C4)",
+         case_vwin_offset},
+        {"trim_chop", "duty trim in both chop phases with a detector offset (R8)", case_trim_chop},
+        {"wrong_band", "a first band two off: ACQUIRE steps toward the right one and locks (R2)", case_wrong_band},
+        {"phase_jump", "a reference phase jump of T/4 drops lock and regains it",
+         [](const CaseEnv& e) {
+             return loss_and_relock(e, [](Run& r) { r.sim().ref_phase_jump(kT / 4); }, 3e-6, false);
+         }},
+        {"freq_step", "a reference frequency step of +10 %, past the band: lock drops, the band steps, lock again",
+         [](const CaseEnv& e) {
+             return loss_and_relock(e, [](Run& r) { r.sim().ref_period(kT / 1.10); }, 5e-6, true);
+         }},
+        {"register_icp", "a pump code written for N=12 is used after the change to N=12", case_register_icp},
+    };
+}
+
+}  // namespace rannoch::logicbench

@@ -1,0 +1,162 @@
+// logic_loop.hpp: what the logic's bench needs of the closed loop, and a run of one case.
+//
+// LoopSim is the loop model's event engine as the cases see it: it owns the reference and the
+// analog blocks at one corner's parameters, drives the logic through rannoch::model::Controller,
+// and lets a case stop the reference, jump its phase, change its period, and jitter fb. An
+// adapter to the loop model (logic_model.cpp) makes one; the cases (logic_cases.cpp) use it.
+#pragma once
+
+#include <cstdint>
+#include <functional>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "rannoch/controller.hpp"
+#include "rannoch/logic.hpp"
+#include "rannoch/params.hpp"
+#include "rannoch/vctrl.hpp"
+
+namespace rannoch::logicbench {
+
+using model::Controller;
+using model::CornerParams;
+using model::CtrlInputs;
+using model::CtrlOutputs;
+
+// The SoC's pins (the analog inputs of CtrlInputs come from the loop).
+struct SocInputs {
+    bool en = false;
+    std::uint8_t ratio = 3;
+    bool we = false;
+    std::uint8_t addr = 7;  // STATUS, so that rdata shows the state
+    std::uint8_t wdata = 0;
+};
+
+// One rising edge of ref at the PFD.
+struct RefSample {
+    double t = 0;            // s
+    double phase_error = 0;  // s, fb lagging positive (the nearest fb edge); NaN with no fb edge
+    double vctrl = 0;        // V
+    CtrlOutputs out;         // the logic's outputs after this edge
+};
+
+class LoopSim {
+public:
+    virtual ~LoopSim() = default;
+    virtual double now() const = 0;
+    // Runs to time t; calls on_ref at each rising edge of ref, on_change after each clock edge
+    // that changed the logic's outputs.
+    virtual void run_until(double t) = 0;
+    virtual void set_soc(const SocInputs& soc) = 0;          // from now on
+    virtual void stop_ref(double duration) = 0;              // from now: ref stays low
+    virtual void ref_phase_jump(double dt) = 0;              // every later ref edge dt later
+    virtual void ref_period(double period) = 0;              // from now
+    virtual void fb_jitter(double amplitude, std::uint64_t seed) = 0;  // uniform +-amplitude; 0: off
+    std::function<void(const RefSample&)> on_ref;
+    std::function<void(double t, const CtrlOutputs&)> on_change;
+};
+
+// Makes a loop at these parameters around this controller (which outlives it).
+using LoopFactory = std::function<std::unique_ptr<LoopSim>(const CornerParams&, Controller&)>;
+
+// The duty detector as the trim search sees it, between the logic and the loop: dec = 1 when the
+// output's duty, with the detector's offset added in chop phase 0 and taken away in phase 1, is
+// above 50 %. The duty is duty0 + (trim - 32) x step (a linear trim; R8's case).
+struct DutyStandIn {
+    double duty0 = 0.515;    // untrimmed duty (fraction)
+    double step = 0.0025;    // per trim code
+    double offset = 0.012;   // the detector's offset (fraction of a period), R8's worst seed
+    double duty(int trim) const { return duty0 + (trim - 32) * step; }
+};
+
+// A Controller in front of the Verilated logic that supplies dec from DutyStandIn and the
+// logic's own trim and chop outputs; everything else passes through.
+class DutyController : public Controller {
+public:
+    explicit DutyController(const DutyStandIn& d) : duty_(d) {}
+    void reset(bool asserted) override;
+    void set_inputs(const CtrlInputs& in) override;
+    void ref_edge(bool rising) override;
+    void fb_edge(bool rising) override;
+    CtrlOutputs outputs() const override { return logic_.outputs(); }
+    const DutyStandIn& duty() const { return duty_; }
+
+private:
+    bool dec_now() const;
+    void refresh_dec();
+    model::VerilatedController logic_;
+    DutyStandIn duty_;
+    CtrlInputs in_;
+};
+
+// One run of a case: the logic, a loop around it, and what it recorded.
+class Run {
+public:
+    Run(const LoopFactory& make, const CornerParams& p, const DutyStandIn& duty = {});
+    // rst_n low for 20 ns with en low, then released; four reference cycles later (the release
+    // has passed its synchroniser) before_en runs (register writes), then en rises with the given
+    // ratio. t0() is the time of the release.
+    void start(int ratio, const std::function<void(Run&)>& before_en = nullptr);
+    void run_for(double dt) { sim_->run_until(sim_->now() + dt); }
+    void run_until(double t) { sim_->run_until(t); }
+    LoopSim& sim() { return *sim_; }
+    SocInputs& soc() { return soc_; }
+    void apply_soc() { sim_->set_soc(soc_); }
+    // Writes a register: we high for two reference periods, then low (addr back to STATUS).
+    void write_reg(std::uint8_t addr, std::uint8_t value);
+    double now() const { return sim_->now(); }
+    double t0() const { return t0_; }
+    const std::vector<RefSample>& samples() const { return samples_; }
+    const std::vector<std::pair<double, CtrlOutputs>>& changes() const { return changes_; }
+    CtrlOutputs out() const { return ctrl_.outputs(); }
+
+    // The lock flag's changes from time `from` on, as lock_timing wants them.
+    std::vector<meas::FlagEvent> lock_events(double from) const;
+    // Lock time from `from`: the later of the flag for good and |phase error| <= tol for good.
+    meas::LockTiming lock_time(double from, double tol = 20e-12) const;
+    // The sequencer's state after the first ref edge at or after t (STATUS read through rdata:
+    // valid while addr is 7).
+    int state_at(double t) const;
+    // Checks that hold over a whole run; each returns "" or what was wrong.
+    std::string oe_only_with_lock(double from) const;  // oe never high without lock, no pulse < 1 ref period
+    // The flag never high from `from` on; with flag == nullptr, lock never low.
+    std::string never(const char* what, bool CtrlOutputs::*flag, double from) const;
+
+private:
+    DutyController ctrl_;
+    std::unique_ptr<LoopSim> sim_;
+    SocInputs soc_;
+    double t0_ = 0;
+    std::vector<RefSample> samples_;
+    std::vector<std::pair<double, CtrlOutputs>> changes_;
+};
+
+// A case: a name, one line on what it holds, and its body, which returns "" on a pass and the
+// reason of a miss otherwise (a thrown error is a miss too). Lines of detail go to `log`.
+struct CaseEnv {
+    LoopFactory make;
+    const CornerParams* tt = nullptr;  // the typical corner's parameters (required)
+    const CornerParams* ss = nullptr;  // when the corner's file exists
+    const CornerParams* ff = nullptr;
+    std::function<void(const std::string&)> log;
+};
+
+struct Case {
+    std::string name;
+    std::string about;
+    std::function<std::string(const CaseEnv&)> run;
+};
+
+// The cases of docs/logic.md, in the order the bench prints them.
+std::vector<Case> logic_cases();
+
+// The loop model behind LoopSim (logic_model.cpp).
+LoopFactory model_loop_factory();
+
+// A corner's parameters: tests/cases/params-CORNER.txt (written by the model bench) under root;
+// for tt, when that file is missing, the hand-made tests/cases/logic/params-hand-tt.txt. `origin`
+// receives the file read. Throws when neither exists or the file is bad.
+CornerParams load_corner_params(const std::string& root, const std::string& corner, std::string* origin);
+
+}  // namespace rannoch::logicbench
