@@ -517,7 +517,7 @@ void DutyController::fb_edge(bool rising) {
 
 // ---- Run -----------------------------------------------------------------------------------
 
-Run::Run(const LoopFactory& make, const CornerParams& p, const DutyStandIn& duty) : ctrl_(duty) {
+Run::Run(const LoopFactory& make, const CornerParams& p, const DutyStandIn& duty) : ctrl_(duty), icp_code_(p.icp_code) {
     sim_ = make(p, ctrl_);
     if (!sim_) throw Error("the loop factory made no loop");
     sim_->on_ref = [this](const RefSample& s) { samples_.push_back(s); };
@@ -533,6 +533,9 @@ void Run::start(int ratio, const std::function<void(Run&)>& before_en) {
     ctrl_.reset(false);
     t0_ = sim_->now();
     sim_->run_until(sim_->now() + 4 * kT);  // the reset's release passes its synchroniser
+    // the pump codes of the corner's loop design, as the SoC would program them
+    for (int k = 0; k < 4; ++k)
+        if (icp_code_[k] > 0) write_reg(static_cast<std::uint8_t>(1 + k), static_cast<std::uint8_t>(icp_code_[k]));
     if (before_en) before_en(*this);
     soc_.en = true;
     sim_->set_soc(soc_);

@@ -6,6 +6,7 @@
 // adapter to the loop model (logic_model.cpp) makes one; the cases (logic_cases.cpp) use it.
 #pragma once
 
+#include <array>
 #include <cstdint>
 #include <functional>
 #include <memory>
@@ -95,8 +96,9 @@ class Run {
 public:
     Run(const LoopFactory& make, const CornerParams& p, const DutyStandIn& duty = {});
     // rst_n low for 20 ns with en low, then released; four reference cycles later (the release
-    // has passed its synchroniser) before_en runs (register writes), then en rises with the given
-    // ratio. t0() is the time of the release.
+    // has passed its synchroniser) the pump code of each ratio is written from the parameters'
+    // icp_code (where not 0), then before_en runs (more register writes), then en rises with the
+    // given ratio. t0() is the time of the release.
     void start(int ratio, const std::function<void(Run&)>& before_en = nullptr);
     void run_for(double dt) { sim_->run_until(sim_->now() + dt); }
     void run_until(double t) { sim_->run_until(t); }
@@ -128,6 +130,7 @@ private:
     std::unique_ptr<LoopSim> sim_;
     SocInputs soc_;
     double t0_ = 0;
+    std::array<int, 4> icp_code_;
     std::vector<RefSample> samples_;
     std::vector<std::pair<double, CtrlOutputs>> changes_;
 };
