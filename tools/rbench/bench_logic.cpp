@@ -5,6 +5,10 @@
 //                    mk/logic.mk into build/logic/reset_tb.vvp)
 //   case_NAME        0 when the case passed, 1 when it missed; a miss's reason goes to stderr
 //   failures         the number of missed cases
+//   skipped          cases not run because their input does not exist (the slow and fast
+//                    corners' parameter files, which the model bench writes): each is printed on
+//                    stderr as SKIPPED with its reason, and has no case_ figure
+//   wall_s           the bench's wall time
 //
 // The cases (logic_cases.cpp) close the logic's loops around the loop model (logic_model.cpp:
 // the model's event engine with the Verilated rannoch_ctrl, rannoch/vctrl.hpp) at the typical
@@ -83,7 +87,7 @@ void bench_logic(Context& cx) {
     }
 
     // ---- cases
-    int failures = 0;
+    int failures = 0, skipped = 0;
     for (const lb::Case& c : lb::logic_cases()) {
         const auto t0 = std::chrono::steady_clock::now();
         std::string why;
@@ -91,6 +95,10 @@ void bench_logic(Context& cx) {
         else {
             try {
                 why = c.run(env);
+            } catch (const lb::Skip& e) {
+                ++skipped;
+                std::fprintf(stderr, "rbench logic: SKIPPED %s (%s): %s\n", c.name.c_str(), c.about.c_str(), e.what());
+                continue;
             } catch (const std::exception& e) {
                 why = e.what();
             }
@@ -98,14 +106,15 @@ void bench_logic(Context& cx) {
         const double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
         if (!why.empty()) {
             ++failures;
-            std::fprintf(stderr, "rbench logic: MISS %s (%s), %.1f s: %s\n", c.name.c_str(), c.about.c_str(), s,
+            std::fprintf(stderr, "rbench logic: MISS %s (%s), %.2f s: %s\n", c.name.c_str(), c.about.c_str(), s,
                          why.c_str());
         } else {
-            std::fprintf(stderr, "rbench logic: pass %s (%s), %.1f s\n", c.name.c_str(), c.about.c_str(), s);
+            std::fprintf(stderr, "rbench logic: pass %s (%s), %.2f s\n", c.name.c_str(), c.about.c_str(), s);
         }
         cx.figure("case_" + c.name, why.empty() ? 0 : 1);
     }
     cx.figure("failures", failures);
+    cx.figure("skipped", skipped);
     cx.figure("wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count());
 }
 

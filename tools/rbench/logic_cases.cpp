@@ -128,7 +128,8 @@ std::string cold_start_checks(const Run& r, const CornerParams& p, const std::st
 }
 
 std::string cold_start(const CaseEnv& env, const CornerParams* p, const char* corner) {
-    if (!p) return std::string("no parameters for ") + corner + " (tests/cases/params-" + corner + ".txt)";
+    if (!p) throw Skip(std::string("no parameters for ") + corner + " (tests/cases/params-" + corner +
+                       ".txt, the model bench's copy, does not exist); this case runs when it does");
     std::string miss;
     for (int ratio = 0; ratio < 4; ++ratio) {
         Run r(env.make, *p);
@@ -349,7 +350,7 @@ std::string case_trim_chop(const CaseEnv& env) {
     // untrimmed duty of 53 %, 0.25 % a code: the flip codes of the two chop phases lie apart and
     // the midpoint lands on the code nearest 50 %.
     DutyStandIn d;
-    d.duty0 = 0.53;
+    d.duty_mid = 0.53;
     d.step = 0.0025;
     d.offset = 0.029;
     Run r(env.make, *env.tt, d);
@@ -484,53 +485,23 @@ std::string case_register_icp(const CaseEnv& env) {
 
 }  // namespace
 
-// ---- DutyController ------------------------------------------------------------------------
-
-bool DutyController::dec_now() const {
-    const CtrlOutputs o = logic_.outputs();
-    return duty_.duty(o.trim) + (o.chop ? -duty_.offset : duty_.offset) > 0.5;
-}
-void DutyController::refresh_dec() {
-    const bool dec = dec_now();
-    if (dec != in_.dec) {
-        in_.dec = dec;
-        logic_.set_inputs(in_);
-    }
-}
-void DutyController::reset(bool asserted) {
-    logic_.reset(asserted);
-    refresh_dec();
-}
-void DutyController::set_inputs(const CtrlInputs& in) {
-    in_ = in;
-    in_.dec = dec_now();  // the loop's own dec is replaced by the stand-in's
-    logic_.set_inputs(in_);
-}
-void DutyController::ref_edge(bool rising) {
-    logic_.ref_edge(rising);
-    refresh_dec();
-}
-void DutyController::fb_edge(bool rising) {
-    logic_.fb_edge(rising);
-    refresh_dec();
-}
-
 // ---- Run -----------------------------------------------------------------------------------
 
-Run::Run(const LoopFactory& make, const CornerParams& p, const DutyStandIn& duty) : ctrl_(duty), icp_code_(p.icp_code) {
+Run::Run(const LoopFactory& make, const CornerParams& p, const DutyStandIn& duty) : icp_code_(p.icp_code) {
     sim_ = make(p, ctrl_);
     if (!sim_) throw Error("the loop factory made no loop");
+    sim_->set_duty(duty);
     sim_->on_ref = [this](const RefSample& s) { samples_.push_back(s); };
     sim_->on_change = [this](double t, const CtrlOutputs& o) { changes_.emplace_back(t, o); };
 }
 
 void Run::start(int ratio, const std::function<void(Run&)>& before_en) {
-    ctrl_.reset(true);
+    sim_->set_reset(true);
     soc_ = SocInputs{};
     soc_.ratio = static_cast<std::uint8_t>(ratio);
-    sim_->set_soc(soc_);
+    apply_soc();
     sim_->run_until(sim_->now() + 20e-9);
-    ctrl_.reset(false);
+    sim_->set_reset(false);
     t0_ = sim_->now();
     sim_->run_until(sim_->now() + 4 * kT);  // the reset's release passes its synchroniser
     // the pump codes of the corner's loop design, as the SoC would program them
@@ -538,6 +509,11 @@ void Run::start(int ratio, const std::function<void(Run&)>& before_en) {
         if (icp_code_[k] > 0) write_reg(static_cast<std::uint8_t>(1 + k), static_cast<std::uint8_t>(icp_code_[k]));
     if (before_en) before_en(*this);
     soc_.en = true;
+    apply_soc();
+}
+
+void Run::apply_soc() {
+    ctrl_.set_soc(soc_);
     sim_->set_soc(soc_);
 }
 
@@ -545,11 +521,11 @@ void Run::write_reg(std::uint8_t addr, std::uint8_t value) {
     soc_.we = true;
     soc_.addr = addr;
     soc_.wdata = value;
-    sim_->set_soc(soc_);
+    apply_soc();
     sim_->run_until(sim_->now() + 2 * kT);
     soc_.we = false;
     soc_.addr = kStatus;
-    sim_->set_soc(soc_);
+    apply_soc();
     sim_->run_until(sim_->now() + kT);
 }
 

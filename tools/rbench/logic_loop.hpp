@@ -10,6 +10,7 @@
 #include <cstdint>
 #include <functional>
 #include <memory>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -34,6 +35,48 @@ struct SocInputs {
     std::uint8_t wdata = 0;
 };
 
+// The output's duty and the duty detector as the model gives them (model::DutyModel): duty =
+// duty_mid + (trim - 32) x step; the detector reads duty + offset with chop low and duty - offset
+// with chop high.
+struct DutyStandIn {
+    double duty_mid = 0.5;
+    double step = 0.0025;
+    double offset = 0;
+    double duty(int trim) const { return duty_mid + (trim - 32) * step; }
+};
+
+// The SoC's side of the logic: a Controller in front of the Verilated logic that drives en, ratio
+// and the register port (we, addr, wdata) from SocInputs and passes the loop's inputs through.
+class SocPort : public Controller {
+public:
+    void set_soc(const SocInputs& soc) {
+        soc_ = soc;
+        apply();
+    }
+    void reset(bool asserted) override { logic_.reset(asserted); }
+    void set_inputs(const CtrlInputs& in) override {
+        in_ = in;
+        apply();
+    }
+    void ref_edge(bool rising) override { logic_.ref_edge(rising); }
+    void fb_edge(bool rising) override { logic_.fb_edge(rising); }
+    CtrlOutputs outputs() const override { return logic_.outputs(); }
+
+private:
+    void apply() {
+        CtrlInputs x = in_;
+        x.en = soc_.en;
+        x.ratio = soc_.ratio;
+        x.we = soc_.we;
+        x.addr = soc_.addr;
+        x.wdata = soc_.wdata;
+        logic_.set_inputs(x);
+    }
+    model::VerilatedController logic_;
+    SocInputs soc_;
+    CtrlInputs in_;
+};
+
 // One rising edge of ref at the PFD.
 struct RefSample {
     double t = 0;            // s
@@ -46,50 +89,22 @@ class LoopSim {
 public:
     virtual ~LoopSim() = default;
     virtual double now() const = 0;
+    virtual void set_reset(bool asserted) = 0;               // the logic's rst_n, at once
     // Runs to time t; calls on_ref at each rising edge of ref, on_change after each clock edge
     // that changed the logic's outputs.
     virtual void run_until(double t) = 0;
-    virtual void set_soc(const SocInputs& soc) = 0;          // from now on
+    virtual void set_soc(const SocInputs& soc) = 0;          // the model's own SoC pins, from now on
     virtual void stop_ref(double duration) = 0;              // from now: ref stays low
     virtual void ref_phase_jump(double dt) = 0;              // every later ref edge dt later
     virtual void ref_period(double period) = 0;              // from now
     virtual void fb_jitter(double amplitude, std::uint64_t seed) = 0;  // uniform +-amplitude; 0: off
+    virtual void set_duty(const DutyStandIn& d) = 0;         // the output's duty and the detector
     std::function<void(const RefSample&)> on_ref;
     std::function<void(double t, const CtrlOutputs&)> on_change;
 };
 
 // Makes a loop at these parameters around this controller (which outlives it).
 using LoopFactory = std::function<std::unique_ptr<LoopSim>(const CornerParams&, Controller&)>;
-
-// The duty detector as the trim search sees it, between the logic and the loop: dec = 1 when the
-// output's duty, with the detector's offset added in chop phase 0 and taken away in phase 1, is
-// above 50 %. The duty is duty0 + (trim - 32) x step (a linear trim; R8's case).
-struct DutyStandIn {
-    double duty0 = 0.515;    // untrimmed duty (fraction)
-    double step = 0.0025;    // per trim code
-    double offset = 0.012;   // the detector's offset (fraction of a period), R8's worst seed
-    double duty(int trim) const { return duty0 + (trim - 32) * step; }
-};
-
-// A Controller in front of the Verilated logic that supplies dec from DutyStandIn and the
-// logic's own trim and chop outputs; everything else passes through.
-class DutyController : public Controller {
-public:
-    explicit DutyController(const DutyStandIn& d) : duty_(d) {}
-    void reset(bool asserted) override;
-    void set_inputs(const CtrlInputs& in) override;
-    void ref_edge(bool rising) override;
-    void fb_edge(bool rising) override;
-    CtrlOutputs outputs() const override { return logic_.outputs(); }
-    const DutyStandIn& duty() const { return duty_; }
-
-private:
-    bool dec_now() const;
-    void refresh_dec();
-    model::VerilatedController logic_;
-    DutyStandIn duty_;
-    CtrlInputs in_;
-};
 
 // One run of a case: the logic, a loop around it, and what it recorded.
 class Run {
@@ -104,7 +119,7 @@ public:
     void run_until(double t) { sim_->run_until(t); }
     LoopSim& sim() { return *sim_; }
     SocInputs& soc() { return soc_; }
-    void apply_soc() { sim_->set_soc(soc_); }
+    void apply_soc();  // soc() to the logic's pins (and the model's)
     // Writes a register: we high for two reference periods, then low (addr back to STATUS).
     void write_reg(std::uint8_t addr, std::uint8_t value);
     double now() const { return sim_->now(); }
@@ -126,7 +141,7 @@ public:
     std::string never(const char* what, bool CtrlOutputs::*flag, double from) const;
 
 private:
-    DutyController ctrl_;
+    SocPort ctrl_;
     std::unique_ptr<LoopSim> sim_;
     SocInputs soc_;
     double t0_ = 0;
@@ -143,6 +158,12 @@ struct CaseEnv {
     const CornerParams* ss = nullptr;  // when the corner's file exists
     const CornerParams* ff = nullptr;
     std::function<void(const std::string&)> log;
+};
+
+// Thrown by a case that the task runs only when its input exists (the slow and fast corners'
+// parameter files): the bench prints it as skipped, with the reason, and it is not a pass.
+struct Skip : std::runtime_error {
+    using std::runtime_error::runtime_error;
 };
 
 struct Case {
