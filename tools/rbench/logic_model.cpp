@@ -63,14 +63,14 @@ LoopFactory model_loop_factory() {
 }
 
 CornerParams load_corner_params(const std::string& root, const std::string& corner, std::string* origin) {
-    std::string path = root + "/tests/cases/params-" + corner + ".txt";
-    if (!is_file(path)) {
-        if (corner != "tt") throw meas::Error("no " + path + " (the model bench's parameters at " + corner + ")");
-        path = root + "/tests/cases/logic/params-hand-tt.txt";
-        if (!is_file(path)) throw meas::Error("neither tests/cases/params-tt.txt nor " + path + " exists");
+    std::string rel = "tests/cases/params-" + corner + ".txt";  // printed relative to the project's root
+    if (!is_file(root + "/" + rel)) {
+        if (corner != "tt") throw meas::Error("no " + rel + " (the model bench's parameters at " + corner + ")");
+        rel = "tests/cases/logic/params-hand-tt.txt";
+        if (!is_file(root + "/" + rel)) throw meas::Error("neither tests/cases/params-tt.txt nor " + rel + " exists");
     }
-    CornerParams p = model::read_params_file(path);
-    if (origin) *origin = path + " (origin: " + p.origin + ")";
+    CornerParams p = model::read_params_file(root + "/" + rel);
+    if (origin) *origin = rel + " (origin: " + p.origin + ")";
     return p;
 }
 
