@@ -9,7 +9,10 @@
 //   - a step that would reverse the previous one is not taken: the band is kept and stepping
 //     stops for this acquisition (`stopped`), since comparator offsets can leave a frequency that
 //     sits at hi in one band and at lo in the next (C4).
-// A step past band 0 or band 15 is impossible: `fail` (no band brings the loop into its window).
+// A step past band 0 or band 15 is not taken either, and stepping stops: the end band may still
+// hold the target with vctrl between the comparator's threshold and the control window's end (the
+// thresholds sit inside the window), or the acquisition's transient may have crossed the threshold;
+// if the loop cannot lock there, the sequencer's time limit in ACQUIRE raises cal_fail.
 // `allow` tells rannoch_lock_det that lock may be flagged: vctrl is inside the window, or stepping
 // has stopped.
 module rannoch_acquire #(
@@ -25,7 +28,6 @@ module rannoch_acquire #(
     input  logic [3:0] band,      // the band in use
     output logic       step,      // one-cycle pulse: the band in use becomes band_next
     output logic [3:0] band_next,
-    output logic       fail,      // one-cycle pulse
     output logic       allow
 );
     logic [6:0] ignore_t;   // cycles of IGNORE left
@@ -47,10 +49,8 @@ module rannoch_acquire #(
             step      <= 1'b0;
             band_next <= '0;
             stopped   <= 1'b0;
-            fail      <= 1'b0;
         end else begin
             step <= 1'b0;
-            fail <= 1'b0;
             if (start) begin
                 ignore_t <= 7'(IGNORE - 1);
                 lo_n     <= '0;
@@ -68,8 +68,7 @@ module rannoch_acquire #(
                 lo_n <= (lo && !hi) ? lo_n + 4'd1 : 4'd0;
                 hi_n <= (hi && !lo) ? hi_n + 4'd1 : 4'd0;
                 if (want_slower) begin
-                    if (last == 2'd2) stopped <= 1'b1;
-                    else if (band == 4'd15) fail <= 1'b1;
+                    if (last == 2'd2 || band == 4'd15) stopped <= 1'b1;
                     else begin
                         step      <= 1'b1;
                         band_next <= band + 4'd1;
@@ -78,8 +77,7 @@ module rannoch_acquire #(
                     end
                     lo_n <= '0;
                 end else if (want_faster) begin
-                    if (last == 2'd1) stopped <= 1'b1;
-                    else if (band == 4'd0) fail <= 1'b1;
+                    if (last == 2'd1 || band == 4'd0) stopped <= 1'b1;
                     else begin
                         step      <= 1'b1;
                         band_next <= band - 4'd1;

@@ -24,7 +24,7 @@ module rannoch_ctrl #(
     parameter int           IGNORE        = 64,    // ACQUIRE: lo/hi ignored after release or a step
     parameter int           HOLD          = 8,     // ACQUIRE: lo/hi held this long steps the band
     parameter int           OE_SETTLE     = 16,    // LOCKED: clk_out runs this long before the trim
-    parameter int           ACQ_LIMIT     = 3000,  // ACQUIRE longer than this: calibration failed
+    parameter int           ACQ_LIMIT     = 1200,  // ACQUIRE longer than this: calibration failed
     parameter int           WATCH_LIMIT   = 16,    // fb cycles with no ref edge: reference lost
     parameter logic [15:0]  ICP_RESET     = 16'h9999  // pump code per ratio (nibble k: ratio k)
 ) (
@@ -141,11 +141,11 @@ module rannoch_ctrl #(
         .band_val(search_band), .done(search_done), .fail(search_fail), .check_count(check_count));
 
     // ---- acquisition
-    logic       acq_start, acq_step, acq_fail, acq_allow;
+    logic       acq_start, acq_step, acq_allow;
     logic [3:0] acq_band;
     rannoch_acquire #(.IGNORE(IGNORE), .HOLD(HOLD)) u_acquire (
         .clk(clk_ref), .rst_n(rst_ref_n), .start(acq_start), .active(state == 4'd3),
-        .lo(lo_q), .hi(hi_q), .band(band_q), .step(acq_step), .band_next(acq_band), .fail(acq_fail),
+        .lo(lo_q), .hi(hi_q), .band(band_q), .step(acq_step), .band_next(acq_band),
         .allow(acq_allow));
 
     // ---- lock detector
@@ -171,7 +171,7 @@ module rannoch_ctrl #(
         .search_cold(search_cold), .search_ratio(search_ratio), .n_old(n_old), .n_new(n_new),
         .search_load(search_load), .search_band(search_band), .search_done(search_done),
         .search_fail(search_fail), .acq_start(acq_start), .acq_step(acq_step),
-        .acq_band(acq_band), .acq_fail(acq_fail), .lock_set(lock_set), .loss(loss),
+        .acq_band(acq_band), .lock_set(lock_set), .loss(loss),
         .trim_start(trim_start), .trim_busy(trim_busy), .trim_done(trim_done), .state(state),
         .band(band_q), .ratio_use(ratio_use), .aen(aen), .preset(preset), .cp_en(cp_en_q),
         .byp(byp), .oe(oe_q), .lock(lock_q), .ready(ready_q), .cal_fail(cal_fail_q),

@@ -23,7 +23,7 @@ module rannoch_seq #(
     parameter logic [3:0] BAND_MID    = 4'd7,
     parameter int         BIAS_CYCLES = 40,    // bias and preset settling from en (see docs)
     parameter int         OE_SETTLE   = 16,    // LOCKED: cycles of clk_out before the duty search
-    parameter int         ACQ_LIMIT   = 3000   // ACQUIRE longer than this: calibration failed
+    parameter int         ACQ_LIMIT   = 1200   // ACQUIRE longer than this: calibration failed
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -47,7 +47,6 @@ module rannoch_seq #(
     output logic       acq_start,    // one-cycle pulse
     input  logic       acq_step,
     input  logic [3:0] acq_band,
-    input  logic       acq_fail,
     // lock detector
     input  logic       lock_set,
     input  logic       loss,
@@ -96,7 +95,7 @@ module rannoch_seq #(
                 BIAS:    if (timer == 0) state_d = band_fixed ? ACQUIRE : SEARCH;
                 SEARCH:  if (search_done) state_d = search_fail ? FAIL : ACQUIRE;
                 ACQUIRE: if (ratio_change) state_d = RATIO;
-                         else if (acq_fail || timer == 12'(ACQ_LIMIT)) state_d = FAIL;
+                         else if (timer == 12'(ACQ_LIMIT)) state_d = FAIL;
                          else if (lock_set) state_d = LOCKED;
                 LOCKED:  if (ratio_change) state_d = RATIO;
                          else if (loss) state_d = ACQUIRE;

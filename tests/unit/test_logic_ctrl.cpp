@@ -381,16 +381,39 @@ UNIT_CASE(logic_ctrl_acquire_steps_and_reversal) {
     CHECK(b.out().lock);
 }
 
-UNIT_CASE(logic_ctrl_acquire_past_slowest_band_fails) {
+UNIT_CASE(logic_ctrl_acquire_past_slowest_band_stops_then_times_out) {
     Bench b;
     b.scale = 3.0 / 2.407;  // band 15 gives 3.0 GHz at vmid: the search picks it for N = 10
     CHECK(cold_search(b, 0));
     CHECK(b.out().band == 15);
+    const double t_acq = b.t;
     CtrlInputs x = b.in;
-    x.lo = true;  // vctrl at the window's low end: slower still is wanted, and there is none
+    x.lo = true;    // vctrl at the window's low end: slower still is wanted, and there is none
+    x.wide = true;  // and the loop does not lock
     b.set(x);
-    b.run(b.t + 100 * kTref);
+    b.run(b.t + 200 * kTref);
+    CHECK(b.out().band == 15);  // no step past the end, no wrap
+    CHECK(!b.out().cal_fail && b.out().cp_en);
+    // ACQUIRE's time limit (1200 cycles): cal_fail, and never lock
+    b.run(t_acq + 1150 * kTref);
+    CHECK(!b.out().cal_fail);
+    b.run(t_acq + 1250 * kTref);
     CHECK(b.out().cal_fail && !b.out().lock && !b.out().cp_en);
+    for (auto& [t, out] : b.log) CHECK(!out.lock);
+}
+
+UNIT_CASE(logic_ctrl_acquire_end_band_may_lock) {
+    // the same end band, lo high but the loop locked: stepping has stopped, so lock is flagged
+    Bench b;
+    b.scale = 3.0 / 2.407;
+    CHECK(cold_search(b, 0));
+    CtrlInputs x = b.in;
+    x.lo = true;
+    b.set(x);
+    b.run(b.t + 80 * kTref);  // the ignore window and 8 cycles of lo: the refused step
+    b.follow = true;
+    b.run(b.t + 60 * kTref);
+    CHECK(b.out().lock && b.out().band == 15);
 }
 
 UNIT_CASE(logic_ctrl_watchdog_quiet_while_ref_runs) {

@@ -420,6 +420,35 @@ std::string case_wrong_band(const CaseEnv& env) {
     return miss;
 }
 
+std::string case_band_edges(const CaseEnv& env) {
+    // R2: the target (4.8 GHz, N = 16) 5 mV inside each end of each band's control window, the
+    // oscillator's table scaled to put it there: the search and ACQUIRE find a band that holds it
+    std::string miss;
+    const CornerParams& p = *env.tt;
+    const double target = n_of(3) * p.f_ref_hz;
+    int runs = 0;
+    for (int band = 0; band < 16; ++band) {
+        for (int end = 0; end < 2; ++end) {
+            const double v = end == 0 ? p.bias.vlo_v + 0.005 : p.bias.vhi_v - 0.005;
+            const double scale = target / vco_f(p, band, v);
+            const CornerParams q = scaled_vco(p, scale);
+            const std::string tag = "band " + std::to_string(band) + (end == 0 ? " low" : " high") + " end (x" +
+                                    fmt("%.3f", scale) + ")";
+            Run r(env.make, q);
+            r.start(3);
+            r.run_for(4e-6);
+            ++runs;
+            std::string m = cold_start_checks(r, q, tag, env);
+            const double vend = r.samples().empty() ? -1 : r.samples().back().vctrl;
+            if (vend < p.bias.vlo_v - 0.01 || vend > p.bias.vhi_v + 0.01)
+                m = join(m, tag + ": vctrl " + fmt("%.3f", vend) + " V at the end, outside the window");
+            miss = join(miss, m);
+        }
+    }
+    env.log(std::to_string(runs) + " cold starts with the target at a band's edge");
+    return miss;
+}
+
 // A loss that must drop lock and regain it: `disturb` acts on the locked loop.
 std::string loss_and_relock(const CaseEnv& env, const std::function<void(Run&)>& disturb, double t_run,
                             bool band_must_step) {
@@ -608,6 +637,8 @@ std::vector<Case> logic_cases() {
         {"vwin_offset", "vwin thresholds shifted inwards by their worst offset: lock, no hopping (C4)",
          case_vwin_offset},
         {"trim_chop", "duty trim in both chop phases with a detector offset (R8)", case_trim_chop},
+        {"band_edges", "the target 5 mV inside either end of each band's window: lock inside the window (R2)",
+         case_band_edges},
         {"wrong_band", "a first band two off: ACQUIRE steps toward the right one and locks (R2)", case_wrong_band},
         {"phase_jump", "a reference phase jump of T/4 drops lock and regains it",
          [](const CaseEnv& e) {
