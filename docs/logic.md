@@ -90,7 +90,7 @@ reference was lost), FAIL (calibration failed). `en` low returns to OFF from any
 | OFF | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `en` high → BIAS |
 | BIAS | 1 | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | BIAS_CYCLES → SEARCH (ACQUIRE with a stored band) |
 | SEARCH | 2 | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | search done → ACQUIRE, or FAIL |
-| ACQUIRE | 3 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | lock → LOCKED; step past an end band or ACQ_LIMIT → FAIL |
+| ACQUIRE | 3 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | lock → LOCKED; ACQ_LIMIT → FAIL |
 | LOCKED | 4 | 1 | 0 | 1 | 0 | 1 | 1 | 0 | 0 | OE_SETTLE → TRIM; loss → ACQUIRE |
 | TRIM | 5 | 1 | 0 | 1 | 0 | 1 | 1 | 0 | 0 | duty search done (or trim fixed) → READY; loss → ACQUIRE |
 | READY | 6 | 1 | 0 | 1 | 0 | 1 | 1 | 1 | 0 | loss → ACQUIRE |
@@ -122,16 +122,19 @@ SEARCH counts.
   - a step that would reverse the previous step is not taken: the present band is kept and
     stepping stops for this acquisition (review C4: comparator offsets can leave a frequency that
     sits at `hi` in one band and at `lo` in the next).
-  A step past band 0 or band 15 means no band brings the loop into its window: FAIL. Lock may be
-  flagged only with `lo` and `hi` low, or once stepping has stopped.
+  A step past band 0 or band 15 is refused the same way, and stepping stops: the end band may still
+  hold the target with vctrl between vwin's threshold and the control window's end, and the
+  acquisition's transient may cross the threshold (`docs/notes/logic-end-band-transient.md`).
+  Lock may be flagged only with `lo` and `hi` low, or once stepping has stopped.
 - **LOCKED** (`rannoch_lock_det`): flag after W_LOCK = 16 cycles with no `wide` and a count of
   16 ± 1; `oe` rises with `lock`, and OE_SETTLE cycles later TRIM starts.
 - **TRIM**: the duty search (`rannoch_trim`) runs in each chop phase; the code is the midpoint of
   the two flip codes (R8). With the TRIM register's fixed bit set, the search is skipped.
 - **READY**: locked and trimmed.
-- `cal_fail` when no band brings the count within its window: after the check count, or on a step
-  past an end band, or when ACQUIRE lasts ACQ_LIMIT cycles; `lock` is never flagged then (FAIL
-  holds until `en` falls).
+- `cal_fail` when no band brings the count within its window: after the check count (more than
+  CAL_WIN counts off at the nearest band), or when ACQUIRE lasts ACQ_LIMIT cycles without lock
+  since it began or since its last band step; `lock` is never flagged then (FAIL holds until `en`
+  falls).
 
 **Ratio change** (RATIO): `lock`, `ready` and `oe` drop, the pump stops and preset puts vctrl back
 at vmid; `div_sel` takes the new ratio at once (fbdiv loads the modulus at its terminal count);
@@ -190,7 +193,7 @@ All are module parameters of `rannoch_ctrl` (defaults below), passed down to the
 | IGNORE | 64 | review C3 |
 | HOLD | 8 | the specification of ACQUIRE |
 | OE_SETTLE | 16 | 53 ns of clk_out after `oe` before the first duty decision |
-| ACQ_LIMIT | 3000 | 10 µs, five times the lock-time limit, restarted by each band step: an acquisition that long has failed |
+| ACQ_LIMIT | 1200 | 4 µs, twice the lock-time limit, restarted by each band step: an acquisition that long has failed (the band-edge cases lock within 1.8 µs of reset release with the hand-made typical parameters) |
 | WATCH_LIMIT | 16 | the specification of the watchdog; with the 3-bit Gray count of ref edges, fb sees a change at least every 3 of its cycles while ref runs (fb ≤ 900 MHz), and reads the count unchanged only at fb = 37.5 MHz or a multiple of it (far below the slowest fb, about 140 MHz) |
 | ICP_RESET | 0x9999 | code 9 (22.5 µA) at every ratio, the pump current that the architecture's loop targets (L1); the loop design sets the codes per ratio |
 
@@ -226,7 +229,8 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   `wide` (kept at 3 of 8, lost at 4 of 8) and by count; fb jittered ±50 ps around ref's rising and
   falling edges for 10⁴ cycles with no loss; reference stopped 1 µs (lock, oe, cp_en low while
   stopped, one rise of oe after, never without lock); every ratio change's predicted band;
-  ACQUIRE's step, the refused reversal and lock after it; a step past band 15 failing; the
+  ACQUIRE's step, the refused reversal and lock after it; a step past band 15 refused, lock
+  allowed there, and ACQUIRE's time limit raising `cal_fail`; the
   watchdog quiet with fb at 1/3, 1/2, 1 and 2 times ref; a pump-code write followed through a
   ratio change.
 - **Self-checking bench** (`rbench logic`, row logic_bench; `tools/rbench/bench_logic.cpp`, cases in
@@ -250,6 +254,7 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   | start_phase | the reference's phase at the start swept over a period in eight steps: each locks, and no step away from a searched band that holds the target inside the window (C3) |
   | vwin_offset | both thresholds 42 mV inwards (3σ of a 4-fin input pair's difference; no vwin seeds run yet): lock at every ratio, at most two steps (C4) |
   | trim_chop | the model's duty detector with an offset of 2.9 % of a period and an untrimmed duty of 53 %: the trimmed duty within 1.5 codes of 50 %, the two flip codes apart by the offset (R8) |
+  | band_edges | the oscillator's table scaled so that 4.8 GHz lies 5 mV inside either end of each band's window (32 cold starts): lock with vctrl inside the window at the end (R2) |
   | wrong_band | a stored first band two codes off the searched one, above and below, at every ratio: every ACQUIRE step moves toward the searched band, lock (R2) |
   | phase_jump | a reference phase jump of T/4 at lock: lock drops and is regained |
   | freq_step | a reference frequency step of +10 % (past the band's reach): lock drops, the band steps, lock again |
