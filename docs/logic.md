@@ -260,11 +260,14 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   | freq_step | a reference frequency step of +10 % (past the band's reach): lock drops, the band steps, lock again |
   | register_icp | a pump code written for N = 12 while N = 16 is in use: read back, not used until the change to N = 12, then used, and the loop relocks |
 
-  Results (model, hand-made typical parameters; `runs/logic-bench.txt`, with the duty search's
-  stand-in noted there): every case passed, ss and ff skipped; lock from reset release
-  1.18–1.73 µs at the four ratios, worst relock of the twelve changes 1.49 µs, lock regained
-  1.14 µs after the reference returned, the largest phase error with fb jittered 74 ps, a start
-  phase sweep moving lock time by under 4 ns; the bench's wall time 0.45 s.
+  Results (model, hand-made typical parameters with pump code 9; `runs/logic-bench.txt`, with the
+  duty search's stand-in noted there): every case passed, ss and ff skipped; lock from reset
+  release 1.33–1.84 µs at the four ratios, worst relock of the twelve changes 1.60 µs (the
+  filter's 300 ns R·C1 tail, review L2: the relock row is the model bench's), `lock`, `oe` and
+  `cp_en` low 71 ns after the reference's last edge and lock regained 1.09 µs after it returned,
+  the largest phase error with fb jittered 71 ps, the start-phase sweep within 1.846 µs, lock
+  dropped 21 ns after a T/4 phase jump and 24 ns after a +10 % frequency step; the bench's wall
+  time 0.72 s.
 - **Planted fault** (`tests/cases/faults/band-search.patch`, row logic_bench): ACQUIRE's band
   steps reversed. Run on a copy (bench as above): wrong_band, vwin_offset and freq_step miss,
   `failures = 3`; the directed test `logic_ctrl_acquire_steps_and_reversal` fails too.
