@@ -264,7 +264,7 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   duty search's stand-in noted there): every case passed, ss and ff skipped; lock from reset
   release 1.33–1.84 µs at the four ratios, worst relock of the twelve changes 1.60 µs (the
   filter's 300 ns R·C1 tail, review L2: the relock row is the model bench's), `lock`, `oe` and
-  `cp_en` low 71 ns after the reference's last edge and lock regained 1.09 µs after it returned,
+  `cp_en` low 64 ns after the reference's last edge and lock regained 1.09 µs after it returned,
   the largest phase error with fb jittered 71 ps, the start-phase sweep within 1.846 µs, lock
   dropped 21 ns after a T/4 phase jump and 24 ns after a +10 % frequency step; the bench's wall
   time 0.72 s.
