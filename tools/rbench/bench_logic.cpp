@@ -17,6 +17,7 @@
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <string>
@@ -50,6 +51,7 @@ std::string run_vvp(const std::string& vvp, const std::string& out) {
 void bench_logic(Context& cx) {
     const auto t_start = std::chrono::steady_clock::now();
     // ---- reset test in Icarus
+    std::filesystem::create_directories(cx.dir());
     const std::string text = run_vvp(cx.root() + "/build/logic/reset_tb.vvp", cx.dir() + "/reset_tb.out");
     const auto unknowns =
         rannoch::meas::count_unknowns(text, {"reset", "released", "enabled"}, rannoch::meas::ctrl_output_ports());

@@ -342,6 +342,29 @@ std::string case_vwin_offset(const CaseEnv& env) {
             m = join(m, tag + ": " + std::to_string(b.steps.size()) + " band steps in one acquisition");
         miss = join(miss, m);
     }
+    // A target in the gap that the shifted thresholds leave between band 7's top and band 6's
+    // bottom (the oscillator's table scaled to put 4.8 GHz there): one band has vctrl above vhi,
+    // the other below vlo, and the reversal rule must stop the hopping and let the loop lock.
+    const double f_top7 = vco_f(q, 7, q.bias.vhi_v), f_bot6 = vco_f(q, 6, q.bias.vlo_v);
+    if (f_bot6 > f_top7) {
+        const double scale = n_of(3) * q.f_ref_hz / (0.5 * (f_top7 + f_bot6));
+        const CornerParams g = scaled_vco(q, scale);
+        const std::string tag = "target between bands 6 and 7 (x" + fmt("%.4f", scale) + "), N=16";
+        Run r(env.make, g);
+        r.start(3);
+        r.run_for(4e-6);
+        std::string m = cold_start_checks(r, g, tag, env);
+        const Bands b = acquire_bands(r, r.t0());
+        std::string steps;
+        for (int x : b.steps) steps += " " + std::to_string(x);
+        env.log(tag + ": ACQUIRE began at band " + std::to_string(b.searched) + ", steps to:" +
+                (steps.empty() ? " none" : steps) + "; vctrl " + fmt("%.3f", r.samples().back().vctrl) +
+                " V at the end (thresholds " + fmt("%.3f", g.bias.vlo_v) + ", " + fmt("%.3f", g.bias.vhi_v) + " V)");
+        if (b.steps.size() > 2) m = join(m, tag + ": " + std::to_string(b.steps.size()) + " band steps");
+        miss = join(miss, m);
+    } else {
+        miss = join(miss, "bands 6 and 7 still overlap inside the shifted thresholds: no gap to test");
+    }
     return miss;
 }
 

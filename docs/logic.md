@@ -252,7 +252,7 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   | ref_lost | reference stopped 1 µs: `lock`, `oe`, `cp_en` low within 100 ns and held; after it `oe` rises once, never without `lock`; lock regained (R5) |
   | fb_jitter | fb's edges jittered ±50 ps (uniform, seeded) for 10⁴ cycles at lock: `lock` never falls (R3). The same jitter around ref's falling edge, where the count is read, is a directed test (`logic_ctrl_jitter_at_read_edge_keeps_lock`) |
   | start_phase | the reference's phase at the start swept over a period in eight steps: each locks, and no step away from a searched band that holds the target inside the window (C3) |
-  | vwin_offset | both thresholds 42 mV inwards (3σ of a 4-fin input pair's difference; no vwin seeds run yet): lock at every ratio, at most two steps (C4) |
+  | vwin_offset | both thresholds 42 mV inwards (3σ of a 4-fin input pair's difference; no vwin seeds run yet): lock at every ratio, at most two steps; and a target put in the gap that the shifted thresholds leave between bands 6 and 7, where the reversal rule must stop the hopping (C4; without the rule the same run hops 14 times and never locks) |
   | trim_chop | the model's duty detector with an offset of 2.9 % of a period and an untrimmed duty of 53 %: the trimmed duty within 1.5 codes of 50 %, the two flip codes apart by the offset (R8) |
   | band_edges | the oscillator's table scaled so that 4.8 GHz lies 5 mV inside either end of each band's window (32 cold starts): lock with vctrl inside the window at the end (R2) |
   | wrong_band | a stored first band two codes off the searched one, above and below, at every ratio: every ACQUIRE step moves toward the searched band, lock (R2) |
