@@ -266,8 +266,9 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   filter's 300 ns R·C1 tail, review L2: the relock row is the model bench's), `lock`, `oe` and
   `cp_en` low 64 ns after the reference's last edge and lock regained 1.09 µs after it returned,
   the largest phase error with fb jittered 71 ps, the start-phase sweep within 1.846 µs, lock
-  dropped 21 ns after a T/4 phase jump and 24 ns after a +10 % frequency step; the bench's wall
-  time 0.72 s.
+  dropped 21 ns after a T/4 phase jump and 24 ns after a +10 % frequency step, the 32 band-edge
+  targets all locked inside the window, the gap target locked in band 6 after one step with
+  vctrl 0.284 V, below the shifted vlo (the refused reversal); the bench's wall time 0.48 s.
 - **Planted fault** (`tests/cases/faults/band-search.patch`, row logic_bench): ACQUIRE's band
   steps reversed. Run on a copy (bench as above): wrong_band, vwin_offset and freq_step miss,
   `failures = 3`; the directed test `logic_ctrl_acquire_steps_and_reversal` fails too.
