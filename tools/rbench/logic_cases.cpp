@@ -292,7 +292,7 @@ std::string case_fb_jitter(const CaseEnv& env) {
     const double tj = r.now();
     r.sim().fb_jitter(50e-12, 20261220);
     r.run_for(1e4 * kT);
-    std::string miss = r.never("!lock", nullptr, tj);
+    std::string miss = r.lock_held(tj);
     double worst = 0;
     for (const RefSample& s : r.samples())
         if (s.t >= tj && std::isfinite(s.phase_error)) worst = std::max(worst, std::fabs(s.phase_error));
@@ -631,13 +631,21 @@ std::string Run::oe_only_with_lock(double from) const {
 }
 
 std::string Run::never(const char* what, bool CtrlOutputs::*flag, double from) const {
-    // flag == nullptr with what "!lock": lock must never fall
-    for (const auto& [t, o] : changes_) {
-        if (t < from) continue;
-        const bool bad = flag ? (o.*flag) : !o.lock;
-        if (bad) return std::string(what) + " at " + fmt("%.1f", (t - from) * 1e9) + " ns";
-    }
+    for (const auto& [t, o] : changes_)
+        if (t >= from && o.*flag) return std::string(what) + " at " + fmt("%.1f", (t - from) * 1e9) + " ns";
     return "";
+}
+
+std::string Run::lock_held(double from) const {
+    bool lock = false;  // before any change the outputs are the reset's: lock low
+    for (const auto& [t, o] : changes_) {
+        if (t < from) {
+            lock = o.lock;
+            continue;
+        }
+        if (!o.lock) return "lock fell at " + fmt("%.1f", (t - from) * 1e9) + " ns";
+    }
+    return lock ? "" : "lock was low when the check began";
 }
 
 // ---- the case list -------------------------------------------------------------------------

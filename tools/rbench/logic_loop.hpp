@@ -137,8 +137,10 @@ public:
     int state_at(double t) const;
     // Checks that hold over a whole run; each returns "" or what was wrong.
     std::string oe_only_with_lock(double from) const;  // oe never high without lock, no pulse < 1 ref period
-    // The flag never high from `from` on; with flag == nullptr, lock never low.
+    // The flag never high from `from` on.
     std::string never(const char* what, bool CtrlOutputs::*flag, double from) const;
+    // lock never low from `from` on.
+    std::string lock_held(double from) const;
 
 private:
     SocPort ctrl_;
