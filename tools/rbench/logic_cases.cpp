@@ -631,9 +631,16 @@ std::string Run::oe_only_with_lock(double from) const {
 }
 
 std::string Run::never(const char* what, bool CtrlOutputs::*flag, double from) const {
-    for (const auto& [t, o] : changes_)
-        if (t >= from && o.*flag) return std::string(what) + " at " + fmt("%.1f", (t - from) * 1e9) + " ns";
-    return "";
+    bool high = false;
+    for (const auto& [t, o] : changes_) {
+        if (t < from) {
+            high = o.*flag;
+            continue;
+        }
+        if (high) break;
+        if (o.*flag) return std::string(what) + " at " + fmt("%.1f", (t - from) * 1e9) + " ns";
+    }
+    return high ? std::string(what) + " already high when the check began" : "";
 }
 
 std::string Run::lock_held(double from) const {
