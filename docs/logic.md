@@ -193,7 +193,7 @@ All are module parameters of `rannoch_ctrl` (defaults below), passed down to the
 | IGNORE | 64 | review C3 |
 | HOLD | 8 | the specification of ACQUIRE |
 | OE_SETTLE | 16 | 53 ns of clk_out after `oe` before the first duty decision |
-| ACQ_LIMIT | 1200 | 4 µs, twice the lock-time limit, restarted by each band step: an acquisition that long has failed (the band-edge cases lock within 1.8 µs of reset release with the hand-made typical parameters) |
+| ACQ_LIMIT | 1200 | 4 µs, twice the lock-time limit, restarted by each band step: an acquisition that long has failed (the band-edge cases lock within 1.92 µs of reset release with the hand-made typical parameters, `runs/logic-bench.txt`) |
 | WATCH_LIMIT | 16 | the specification of the watchdog; with the 3-bit Gray count of ref edges, fb sees a change at least every 3 of its cycles while ref runs (fb ≤ 900 MHz), and reads the count unchanged only at fb = 37.5 MHz or a multiple of it (far below the slowest fb, about 140 MHz) |
 | ICP_RESET | 0x9999 | code 9 (22.5 µA) at every ratio, the pump current that the architecture's loop targets (L1); the loop design sets the codes per ratio |
 
