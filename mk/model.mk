@@ -18,6 +18,12 @@ TEST_LIBS   += $(LIBMODEL)
 
 all: $(LIBMODEL)
 
+# The model bench's parameter collection looks for the block functions' headers with __has_include:
+# its object is rebuilt when one of them appears (the compiler's dependency list can't name a header
+# that was absent).
+$(BUILD)/obj/tools/rbench/model_blocks.o: $(wildcard tools/rbench/vco_table.hpp tools/rbench/pfd_transfer.hpp \
+                                                   tools/rbench/blocks_meas.hpp)
+
 $(LIBMODEL): $(MODEL_OBJ)
 	@mkdir -p $(dir $@)
 	rm -f $@

@@ -1,7 +1,8 @@
 // The loop model's parameters from the block benches' functions (model_blocks.hpp). Each part is
 // measured by its block's own function, in this run at this corner; the part's key figures are
 // printed (names prefixed p_) so that each parameter traces to its run. A part whose function is
-// not in the tree makes the whole measurement throw, naming every missing part.
+// not in the tree yet (found with __has_include; mk/model.mk rebuilds this object when one of those
+// headers appears) makes the whole measurement throw, naming every missing part.
 #include "model_blocks.hpp"
 
 #include <algorithm>
@@ -11,6 +12,7 @@
 #include <memory>
 #include <string>
 
+#include "pump_table.hpp"
 #include "rannoch/param_sources.hpp"
 
 #if __has_include("blocks_meas.hpp")
@@ -24,10 +26,6 @@
 #if __has_include("pfd_transfer.hpp")
 #include "pfd_transfer.hpp"
 #define RANNOCH_HAVE_PFD_TRANSFER 1
-#endif
-#if __has_include("pump_table.hpp")
-#include "pump_table.hpp"
-#define RANNOCH_HAVE_PUMP_TABLE 1
 #endif
 
 namespace rannoch::bench {
@@ -92,16 +90,12 @@ model::CornerParams measure_params(const Context& cx) {
 #else
     missing += " the delays, bias and vwin (tools/rbench/blocks_meas.*);";
 #endif
-#ifdef RANNOCH_HAVE_PUMP_TABLE
     {
         auto t0 = std::chrono::steady_clock::now();
         p.pump = measure_pump_table(cx, pump_grid(cx.vdd()));
         cx.figure("p_pump_leak_na", p.pump.leak_a * 1e9);
         cx.figure("p_pump_wall_s", seconds_since(t0));
     }
-#else
-    missing += " the pump's table (tools/rbench/pump_table.*);";
-#endif
 #ifdef RANNOCH_HAVE_PFD_TRANSFER
     {
         // the transfer at the pump code of N = 16 (the on-times are the PFD's; the code sets the load)

@@ -1,12 +1,9 @@
 // The Verilated rannoch_ctrl (rannoch/vctrl.hpp, built by mk/logic.mk) registered as the loop model's
 // controller "rtl", for the `model` bench and `make long`. This object is linked into rbench directly,
-// so its registration runs; it pulls the wrapper from the logic's library. Where the logic's wrapper
-// is not in the tree, nothing is registered and the lock runs say that they were not run.
-#include "rannoch/controller.hpp"
-
-#if __has_include("rannoch/vctrl.hpp")
+// so its registration runs; it pulls the wrapper from the logic's library.
 #include <memory>
 
+#include "rannoch/controller.hpp"
 #include "rannoch/vctrl.hpp"
 
 namespace {
@@ -15,4 +12,3 @@ std::unique_ptr<rannoch::model::Controller> make_rtl(const rannoch::model::Corne
 }
 const rannoch::model::ControllerRegistrar reg("rtl", make_rtl);
 }  // namespace
-#endif
