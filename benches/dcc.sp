@@ -2,11 +2,12 @@
 * dutydet, bias; div2 as the vco's other load. Template for build/bin/rbench dcc, which runs it in
 * ngspice's shared library and drives the logic's pins from the Verilated rannoch_trim
 * (tools/rbench/bench_dcc.cpp says what runs on transistors and what does not).
-* Fields: {{band0}}..{{band3}} the band code (0 or {vdd}), {{vctrl}} the control voltage, {{save}} the
-* nodes written, {{ic}} extra initial conditions.
-* Logic-driven pins (trim0..5, chop, dclk, oe) come from EXTERNAL sources that the bench sets (20 ps
-* edges), each through 1 kohm; codes and enables tie through 1 kohm; every net between blocks
-* carries the crossing wire {cwx*cfac}.
+* Fields: {{save}} the nodes written, {{ic}} extra initial conditions.
+* Logic-driven pins (band0..3, trim0..5, chop, dclk, oe) come from EXTERNAL sources that the bench
+* sets (20 ps edges), each through 1 kohm; the control voltage from an EXTERNAL source through
+* 200 ohm into the filter's second capacitor (the filter node's impedance at 4.8 GHz, where C2
+* dominates), so that the bench can set the band and tune vctrl during a run; en high and byp low
+* through 1 kohm; every net between blocks carries the crossing wire {cwx*cfac}.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 * KLU; 1 Gohm from every node to ground (rshunt, < 1 nA) for the dynamic nodes without a DC path
@@ -14,21 +15,22 @@
 
 Vdd vdd 0 {vdd}
 Vtie tie 0 {vdd}
-* static codes and enables
-Rb0 bs0 band0 1k
-Vb0 bs0 0 {{band0}}
-Rb1 bs1 band1 1k
-Vb1 bs1 0 {{band1}}
-Rb2 bs2 band2 1k
-Vb2 bs2 0 {{band2}}
-Rb3 bs3 band3 1k
-Vb3 bs3 0 {{band3}}
+* enables
 Ren tie en 1k
 Rbyp byp 0 1k
-* control voltage through the filter's resistor, with its second capacitor
-Vvc vcs 0 {{vctrl}}
-Rvc vcs vctrl {12k*rfac}
+* control voltage: the bench's source through 200 ohm, the filter's second capacitor
+Vx_vctrl vcs 0 dc 0 external
+Rvc vcs vctrl 200
 Cvc vctrl 0 {0.45p*cfac}
+* band code: the bench's sources, 1 kohm each
+Vx_band0 s_band0 0 dc 0 external
+Vx_band1 s_band1 0 dc 0 external
+Vx_band2 s_band2 0 dc 0 external
+Vx_band3 s_band3 0 dc 0 external
+Rx_band0 s_band0 band0 1k
+Rx_band1 s_band1 band1 1k
+Rx_band2 s_band2 band2 1k
+Rx_band3 s_band3 band3 1k
 * logic-driven pins: the bench's sources, 1 kohm each
 Vx_trim0 s_trim0 0 dc 0 external
 Vx_trim1 s_trim1 0 dc 0 external

@@ -63,7 +63,7 @@ X1 co c1 dclk ibcp dec1 vddd 0 dutydet
 .tran 1p {21*tref} 0 3p
 .control
 run
-wrdata $SIGNOFF_DIR/dutydet_dev.dat v(co) v(dclk) v(dec0) v(dec1) v(x0.a) v(x0.b) v(x0.w) v(x1.a) v(x1.b) v(x0.x) v(x0.xb) v(x0.lat) v(x0.rst) v(x1.x) v(x1.xb) v(x1.w) v(x1.lat) v(x0.z1) v(x0.z2) v(x0.ia) v(x0.ib) v(x0.ga) v(x0.gb) v(x0.cs) v(x0.da) v(x0.db) v(x0.gi) v(x0.na)
+wrdata $SIGNOFF_DIR/dutydet_dev.dat v(co) v(dclk) v(dec0) v(dec1) v(x0.a) v(x0.b) v(x0.w) v(x1.a) v(x1.b) v(x0.x) v(x0.xb) v(x0.lat) v(x0.rst) v(x1.x) v(x1.xb) v(x1.w) v(x1.lat) v(x0.z1) v(x0.z2) v(x0.ia) v(x0.ib) v(x0.ga) v(x0.gb) v(x0.sa) v(x0.da) v(x0.db) v(x0.gi) v(x0.na)
 
 rusage totiter traniter tranpoints
 .endc

@@ -7,15 +7,15 @@
 *   input network: gi = 0.40 clk_out + 0.37 vdd (Ri1-3: 0.40 of its swing, centred at 0.57 vdd);
 *     gr = the same network with clk_out replaced by vdd/2 (Rr1-4, bypassed by Cgr): gi = gr
 *     exactly when clk_out crosses vdd/2, at every corner (equal resistors, one spread).
-*   threshold stage: an NMOS pair compares ga with gb (tail 80 uA from ibias), diode loads da, db.
-*     On one edge the gate turns its device on; on the other the reference device turns on only as
-*     the common source falls, which made that edge late by 1-3 ps (0.5-1.5 % of duty, the same
-*     in both chop phases, and larger as the tail current falls with mismatch). Cff couples the
-*     signal onto the common source so that both edges move it.
+*   threshold stage: two NMOS devices (16 fins) on ga and gb, each with its own 1 k source
+*     resistor to vss: no shared tail, so each current follows its own gate on both edges and no
+*     node couples them (a tailed pair made the edge where the reference device turns on late, by
+*     an amount that moved with the tail current: docs/notes/dutydet-crossing-stage.md). Their drain
+*     currents are equal exactly when ga = gb; PMOS diodes carry them.
 *   current comparators: z1 = +I(a) - I(b), z2 = +I(b) - I(a) (PMOS copies of one drain current
-*     against NMOS copies of the other) swing rail to rail in opposite directions and switch where
-*     the drain currents are equal, whatever the tail carries and whatever the copies' mismatch.
-*     Two inverters per side give x (high while clk_out is above vdd/2, chop 0) and xb.
+*     against NMOS copies of the other) swing in opposite directions and switch where the drain
+*     currents are equal, whatever the copies' mismatch. Two inverters per side give x (high while
+*     clk_out is above vdd/2, chop 0) and xb.
 *   integrator: x and xb each through a window switch and 20 k into 60 fF (A, B), reset to vss
 *     before each window: A - B grows with mean(x) - mean(xb) = vdd (2 duty - 1) over whole cycles.
 *     x and xb make one rising and one falling edge per cycle each, from identical paths, so their
@@ -23,8 +23,9 @@
 *     1 % of duty at tt.
 *   comparator: PMOS-input StrongARM latch on A, B (near 0.25 V at the decision), an SR latch, the
 *     chop multiplexer and an output inverter.
-*   chop = 0: ga = gi, gb = gr; chop = 1: ga = gr, gb = gi. The swap sits at the first pair's
-*     gates, so every offset after it (pairs, mirrors, inverters, integrator, comparator) changes
+*   chop = 0: ga = gi, gb = gr; chop = 1: ga = gr, gb = gi. The swap sits at the threshold
+*     devices' gates, so every offset after it (those devices, the copies, inverters, integrator,
+*     comparator) changes
 *     sign with chop, and the output's sense is restored after the latch (dec = q xor chop):
 *     dec = 1 always means duty above 50 %.
 *
@@ -43,7 +44,9 @@
 *             the next decision.
 *   read    : the logic samples dec at the next rising reference edge: one decision per reference
 *             cycle, on the code set at the edge before.
-* ibias: the bias block sinks 5 uA from the diode Nib; Nm1/Nm2 mirror it into the pair's tail (80 uA).
+* ibias: the bias block sinks 5 uA from the diode Nib, which is its load and nothing more: the threshold
+* stage's currents are set by its source resistors (a bias-mirrored tail is what moved the threshold
+* with mismatch), the comparator and the logic take no bias current.
 *
 * Figures: benches/dutydet_dev.sp (schematic, design-time runs); see the notes docs/notes/dutydet-*.md.
 
@@ -70,31 +73,29 @@ Nc3n gi chop gb vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.0
 Nc3p gi chopb gb vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Nc4n gr chop ga vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ chop 1: gr to ga
 Nc4p gr chopb ga vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-* --- threshold stage: NMOS pair, tail mirrored from ibias; each drain current is mirrored by a PMOS
-* pair into a resistor to vss, so the copies ya, yb swing from vss to about 0.6 V whatever the
-* pair's common source does
-Nib ibias ibias vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ diode for the bias block's 5 uA sink
-Nm1 nb ibias vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ 5 uA into the NMOS diode
-Nm2 nb nb vss vss nmos_lvt l=100n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ NMOS diode, long like the tail
-Nt cs nb vss vss nmos_lvt l=100n nfin=2 m=16 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ tail 16 x 5 = 80 uA: the common source follows the reference side quickly
-Cff gi cs {1.5f*cfac}                              $ the signal pulls the common source on both edges
-Npa da ga cs vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=3.78e-07 pdej=3.78e-07   $ pair: 12 fins, sigma(dVt) ~ 8 mV (chopped)
-Npb db gb cs vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=3.78e-07 pdej=3.78e-07
-Nla da da vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ diode loads: hold the drains near vdd - 0.25 V, above the source
-Nlb db db vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+* --- threshold stage: two NMOS devices, each with its own source resistor to vss (no shared tail:
+* each device's current follows its own gate on both edges, and no node couples the two); their
+* drain currents are equal exactly when ga = gb
+Nib ibias ibias vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ diode: the bias block's 5 uA load (nothing mirrors it, see the header)
+Npa da ga sa vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ 16 fins: sigma(dVt) ~ 7 mV (chopped; it moves the two flip codes apart)
+Npb db gb sb vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
+Rsa sa vss {1k*rfac}                            $ degeneration: about 60 uA at the crossing
+Rsb sb vss {1k*rfac}
+Nla da da vdd vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ diode loads: hold the drains near vdd - 0.25 V, above the source
+Nlb db db vdd vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
 * --- current comparators: z1 = +I(a) - I(b), z2 = +I(b) - I(a), each a PMOS copy of one drain current
 * against an NMOS copy of the other, on a node with no other load but the next inverter: z1 and z2
 * swing rail to rail in opposite directions and switch where the two drain currents are equal,
 * whatever the tail carries in each state and whatever the copies' mismatch (it moves the switching
 * point, and chopping takes it out)
-Nua z1 da vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ +I(a) into z1
-Nub z2 db vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ +I(b) into z2
-Nva na da vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ I(a) into the NMOS diode na
-Nvb nc db vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ I(b) into the NMOS diode nc
-Nwa na na vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ NMOS diodes
-Nwb nc nc vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
-Nsa z1 nc vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ -I(b) from z1
-Nsb z2 na vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ -I(a) from z2
+Nua z1 da vdd vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ +I(a) into z1
+Nub z2 db vdd vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ +I(b) into z2
+Nva na da vdd vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ I(a) into the NMOS diode na
+Nvb nc db vdd vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ I(b) into the NMOS diode nc
+Nwa na na vss vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ NMOS diodes
+Nwb nc nc vss vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
+Nsa z1 nc vss vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ -I(b) from z1
+Nsb z2 na vss vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ -I(a) from z2
 * --- regeneration: two inverters per side; x = z1 squared (high while clk_out is above vdd/2, chop 0)
 Nr1p ia z1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Nr1n ia z1 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
@@ -180,8 +181,8 @@ Cw2 gr vss {cwl*cfac}
 Cw3 ga vss {cwl*cfac}
 Cw4 gb vss {cwl*cfac}
 Cw5 chopb vss {cwl*cfac}
-Cw6 nb vss {cwl*cfac}
-Cw7 cs vss {cwl*cfac}
+Cw7 sa vss {cwl*cfac}
+Cw51 sb vss {cwl*cfac}
 Cw8 da vss {cwl*cfac}
 Cw43 z1 vss {cwl*cfac}
 Cw44 z2 vss {cwl*cfac}

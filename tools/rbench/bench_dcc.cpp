@@ -2,35 +2,41 @@
 // duty_untrimmed). Deck benches/dcc.sp: bias, vco, div2 (the vco's other load), outbuf driving
 // 20 fF and the crossing wire, dutydet; all transistors. The trim code comes from the logic's own
 // search: rtl/rannoch_trim.sv, Verilated (mk/trim.mk) and stepped here edge by edge; the deck runs
-// in ngspice's shared library (dcc_spice.hpp), halted where the bench drives the logic's pins.
+// in ngspice's shared library (dcc_spice.hpp), halted where the bench drives the logic's pins (band,
+// trim, chop, dclk, oe through 1 kohm; vctrl through 200 ohm into the filter's 0.45 pF).
 //
-// What runs on transistors and what does not (the budget, 8 minutes a corner on one thread, holds
-// about two of the detector's decisions per seed; the deck costs 5-7 s of wall time per ns):
-//   1. Preset, seed 0 (transistors): the band and control voltage that give 4.8 GHz, from short
-//      runs at a fixed control voltage (band by band from a middle code, then the gain).
-//   2. Calibration, seed 0 (transistors): clk_out's crossing duty at trim codes 32, 0, 63, and in
-//      two decision cycles of the detector (chop 0) at codes 20 and 44; from those two, the
+// What runs on transistors and what does not. The budget (8 minutes a corner, one thread) holds
+// about two decisions of the detector per seed: the deck costs 5-7 s of wall time per ns and a
+// decision takes most of a reference cycle.
+//   1. Preset and calibration, seed 0, one transistor run: the band (stepped by the measured step
+//      per band) and the control voltage for 4.8 GHz, the oscillator's gain; then two decision
+//      cycles of the detector (chop 0, codes 20 and 44): the duty curve's slope and the
 //      integrator's gain g (mV of A - B per % of duty).
-//   3. Each seed 1..10 (transistors, every device with the seed's threshold offset): the
-//      untrimmed duty (code 32); the detector's first decision of each chop phase (code 32, chop
-//      0, then chop 1), each a whole reference cycle driven by the logic's dclk, trim and chop, with
-//      the integrator's output A - B at the window's close; after the search, the trimmed duty at
-//      the logic's final code.
-//   4. The search (the Verilated logic): its 12 decisions. Decisions 1 and 7 (code 32, first of
-//      each chop phase) are the transistor decisions of step 3. The other 10 are NOT simulated:
-//      they come from the detector's integrator as measured in step 3 in that chop phase, moved by
-//      g times the duty change from code 32 to the decided code (the seed's duty at 32 plus the
-//      calibration's duty curve), against a comparator offset placed where both transistor
-//      decisions at code 32 put it (nearest to zero). That offset enters both chop phases alike,
-//      so it moves the two flip codes apart and leaves their midpoint, the trimmed code, where it is.
-// Printed per seed (in this order): duty_untrimmed_pct, duty_trimmed_pct (transistors), flip0,
+//   2. Each seed 1..10, one transistor run with every device's threshold offset for that seed:
+//      the oscillator brought within 2 % of 4.8 GHz (control voltage and, if needed, band: the
+//      loop would lock each part there); then the detector's first decision of each chop phase,
+//      code 32 (the logic's decisions 1 and 7), each a whole decision cycle driven as the logic
+//      drives it; clk_out's duty in the first one's window is the untrimmed duty; A - B at each
+//      window's close is kept; after the search, the logic's final code and the trimmed duty.
+//   3. The search (the Verilated logic, both chop phases): decisions 1 and 7 are the transistor
+//      decisions of step 2. The other 10 are NOT simulated: they come from the integrator as
+//      measured at code 32 in that chop phase, moved by g times the duty change from code 32 to the
+//      decided code (the seed's duty at 32 and the calibration's slope), against a comparator
+//      offset placed where both transistor decisions put it (nearest to zero). That offset enters
+//      both chop phases alike, so it moves the two flip codes apart and leaves their midpoint, the
+//      trimmed code, where it is, unless a flip code reaches the end of the range (flagged).
+// Timing: dclk is high for half a reference period as the logic drives it; the deck then holds it
+// low for 1.0 ns (the logic: 1.67 ns) before dec is read and the next decision starts. The
+// detector has less time to decide and reset than in the product, never more.
+// Printed per seed (in this order): seed, duty_untrimmed_pct, duty_trimmed_pct (transistors), flip0,
 // flip1, trim_code (the logic's), detector_offset_pct (half the chop-0 minus chop-1 threshold, from
-// the flip codes on the duty curve), detector_centre_pct (the threshold chopping leaves),
+// the flip codes on the seed's duty curve), detector_centre_pct (the threshold chopping leaves),
 // decisions_transistor (2), decisions_from_integrator (10), integrator_mv_chop0/1,
-// model_duty_error_pct (the duty curve's prediction at the final code less the measured duty);
-// then the corner's figures: band, vctrl_v, fout_ghz, integrator_gain_mv_per_pct, the calibration
-// duties, and the wall times. A duty curve that is not monotone at the measured codes, two
-// transistor decisions that no single comparator offset explains, or any failed run is an error.
+// comparator_offset_mv, model_duty_error_pct (the duty curve's prediction at the final code less
+// the measured duty), flip_at_range_end, fout_ghz_seed, band_seed, vctrl_v_seed; then the corner's
+// worst seeds and figures, and wall times. A duty curve that is not monotone, two transistor
+// decisions that no single comparator offset explains, an oscillator not brought to 4.8 GHz, a
+// raw file that differs from the live vectors, or any failed run is an error.
 #include <algorithm>
 #include <chrono>
 #include <cmath>
@@ -58,15 +64,20 @@ namespace meas = rannoch::meas;
 
 constexpr double kTref = 1.0 / 300e6;  // the reference period: the logic's cycle
 constexpr double kFout = 4.8e9;
-constexpr int kSeeds = 5;             // seeds 1..10
+constexpr int kSeeds = 10;             // seeds 1..10
 constexpr double kTstep = 1e-12;
-constexpr double kTmax = 3e-12;        // about 70 points a 4.8 GHz cycle
+constexpr double kTmax = 4e-12;        // 4 ps moved duties by < 0.1 % and A - B by < 0.5 mV against 3 ps        // about 70 points a 4.8 GHz cycle
 constexpr double kTstop = 80e-9;       // never reached: runs halt earlier
 constexpr double kEdge = 20e-12;       // the logic's pins: 20 ps edges through 1 kohm
 constexpr double kTcq = 20e-12;        // the logic's outputs change this long after its clock edge
-constexpr double kSettle = 0.5e-9;     // start: the ring and the output gate settle
-constexpr double kMeasure = 0.45e-9;   // a duty measurement: two cycles and more
+constexpr double kSettle = 0.25e-9;    // start: the ring and the output gate settle
+constexpr double kLowHalf = 1.0e-9;    // dclk's low half in the deck (the logic's is 1.67 ns; see above)
 constexpr double kCodeSettle = 0.15e-9;// after a code change, before measuring
+constexpr double kFinal = 0.6e-9;      // the trimmed duty's measurement: two cycles at least
+constexpr double kFreqTol = 0.02;      // each seed's oscillator within 2 % of 4.8 GHz (printed)
+constexpr double kFreqMeas = 0.5e-9;   // a frequency measurement: two cycles down to 4 GHz
+constexpr double kBandSettle = 0.15e-9;// after a band change
+constexpr double kVctrlSettle = 0.3e-9;// after a control-voltage step: 200 ohm into 0.45 pF, 3.3 time constants
 constexpr int kFirstBand = 6;
 constexpr double kBandStep = 1.075;    // the band bank's near-geometric step
 
@@ -77,20 +88,21 @@ std::string num(double x) {
 }
 
 const char* kTrimSrc[6] = {"x_trim0", "x_trim1", "x_trim2", "x_trim3", "x_trim4", "x_trim5"};
+const char* kBandSrc[4] = {"x_band0", "x_band1", "x_band2", "x_band3"};
 
-// One load of the deck in the session, and the logic pins' state.
+// One load of the deck in the session, and the pins' state.
 class Deck {
 public:
     Deck(const Context& cx, SharedSpice& s, int band, double vctrl, const std::string& tag)
         : cx_(cx), s_(s), vdd_(cx.vdd()), tag_(tag) {
         Vars v;
-        for (int b = 0; b < 4; ++b) v["band" + std::to_string(b)] = (band >> b) & 1 ? "{vdd}" : "0";
-        v["vctrl"] = num(vctrl);
-        v["save"] = "v(clk_out) v(dec) v(dclk) v(chop) v(ckp) v(xdd.a) v(xdd.b) v(xdd.w)";
+        v["save"] = "v(clk_out) v(dec) v(dclk) v(chop) v(ckp) v(vctrl) v(xdd.a) v(xdd.b) v(xdd.w)";
         v["ic"] = "";
         path_ = cx.render("dcc", v, tag + ".run.sp");
         s_.load(path_, cx.dir() + "/" + tag + ".log");
         s_.command("save " + v["save"]);  // the deck's .save does not reach a tran given as a command
+        set_band(band, -1);
+        s_.initial("x_vctrl", vctrl);
         set_code(32, -1);
         pin("x_chop", false, -1);
         pin("x_oe", true, -1);
@@ -105,6 +117,15 @@ public:
     }
     void set_code(int code, double t) {
         for (int b = 0; b < 6; ++b) pin(kTrimSrc[b], (code >> b) & 1, t);
+    }
+    void set_band(int band, double t) {
+        for (int b = 0; b < 4; ++b) pin(kBandSrc[b], (band >> b) & 1, t);
+    }
+    void set_vctrl(double v, double t) { s_.set("x_vctrl", t, v, kEdge); }
+    // the oscillator's frequency from ckp's rising edges in [t0, t1] (live vectors)
+    double freq(double t0, double t1) const {
+        Vec ck = meas::window(meas::edge_times(s_.vec("time"), s_.vec("v(ckp)"), Slope::Rising, vdd_ / 2, 0.1 * vdd_), t0, t1);
+        return 1.0 / meas::periods(ck).mean;
     }
     double run(double t) { return now_ = s_.run_until(t, kTstep, kTstop, kTmax); }
     double now() const { return now_; }
@@ -135,7 +156,7 @@ public:
         pin("x_chop", chop, w.t_edge + kTcq);
         pin("x_dclk", true, w.t_edge + kTcq);
         pin("x_dclk", false, w.t_edge + kTcq + kTref / 2);
-        w.t_read = w.t_edge + kTref;
+        w.t_read = w.t_edge + kTcq + kTref / 2 + kLowHalf;
         run(w.t_read);
         try {
             measure(s_.vec("time"), s_.vec("v(dec)"), s_.vec("v(xdd.w)"), s_.vec("v(xdd.a)"), s_.vec("v(xdd.b)"),
@@ -168,16 +189,51 @@ private:
     std::string path_;
 };
 
-// The oscillator's frequency at a fixed control voltage (seed 0)
-double probe_freq(const Context& cx, SharedSpice& s, int band, double vctrl, int idx, double& seconds) {
-    const auto t0 = std::chrono::steady_clock::now();
-    Deck d(cx, s, band, vctrl, "dcc_probe" + std::to_string(idx));
-    d.run(1.1e-9);
-    Vec ck = meas::edge_times(s.vec("time"), s.vec("v(ckp)"), Slope::Rising, cx.vdd() / 2, 0.1 * cx.vdd(), 0.35e-9);
-    s.save_log(cx.dir() + "/dcc_probe" + std::to_string(idx) + ".log");
-    seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-    const double f = 1.0 / meas::periods(ck).mean;
-    std::fprintf(stderr, "rbench dcc: probe %d: band %d, vctrl %.4f V: %.4f GHz\n", idx, band, vctrl, f * 1e-9);
+// Every device's threshold offset for this seed (none for seed 0)
+void apply_mismatch(const Context& cx, SharedSpice& s, const std::string& deck, int seed, std::size_t* ndev) {
+    const std::string alters = cx.mismatch_alters(deck, static_cast<std::uint64_t>(seed), ndev);
+    std::size_t pos = 0;
+    while (pos < alters.size()) {
+        std::size_t e = alters.find('\n', pos);
+        if (e == std::string::npos) e = alters.size();
+        const std::string line = alters.substr(pos, e - pos);
+        if (!line.empty()) s.command(line);
+        pos = e + 1;
+    }
+}
+
+// Brings the oscillator within kFreqTol of 4.8 GHz in a running deck, as the loop would lock it:
+// the frequency over two cycles, then the control voltage moved by the gain (a band further, and
+// the control voltage back to the window's middle, when that leaves the window). Returns the
+// frequency reached; `band` and `vctrl` are left at the setting.
+double tune(Deck& d, int& band, double& vctrl, double kvco, double step_log, double vlo, double vhi, double v0,
+            const std::string& what) {
+    double t = d.now();
+    double f = d.freq(t - kFreqMeas, t);
+    double k = kvco, v_prev = NAN, f_prev = NAN;  // the local gain, from the last two points of a band
+    for (int iter = 0; iter < 6 && std::fabs(f / kFout - 1) > kFreqTol; ++iter) {
+        if (std::isfinite(v_prev) && std::fabs(vctrl - v_prev) > 1e-3) {
+            const double kl = (f - f_prev) / (vctrl - v_prev);
+            if (kl > 0.2 * kvco && kl < 5 * kvco) k = kl;
+        }
+        double v = vctrl + (kFout - f) / k;
+        v_prev = vctrl;
+        f_prev = f;
+        if (v > vhi || v < vlo) {
+            const int step = static_cast<int>(std::lround(std::log(f / kFout) / step_log));
+            band = std::min(15, std::max(0, band + (step != 0 ? step : (v > vhi ? -1 : 1))));
+            v = v0;
+            v_prev = NAN;
+            k = kvco;
+            d.set_band(band, t + 10e-12);
+        }
+        vctrl = v;
+        d.set_vctrl(vctrl, t + 10e-12);
+        t = d.run(t + kVctrlSettle + kFreqMeas);
+        f = d.freq(t - kFreqMeas, t);
+    }
+    if (std::fabs(f / kFout - 1) > kFreqTol)
+        throw Error("dcc: " + what + ": the oscillator was not brought within 2 % of 4.8 GHz (" + num(f * 1e-9) + " GHz)");
     return f;
 }
 
@@ -262,48 +318,54 @@ void bench_dcc(Context& cx) {
     const double vdd = cx.vdd();
     const auto t_bench = std::chrono::steady_clock::now();
     SharedSpice s;
+    const double vlo = 0.25, vhi = vdd - 0.25, v0 = vdd / 2;  // the window comparators' thresholds
 
-    // 1. preset: band and control voltage for 4.8 GHz (seed 0)
-    const double vlo = 0.25, vhi = vdd - 0.25, v0 = vdd / 2;
-    double probe_s = 0;
-    int np = 0;
-    int band = kFirstBand;
-    double f = probe_freq(cx, s, band, v0, np++, probe_s);
-    for (int iter = 0; iter < 4; ++iter) {
-        const int step = static_cast<int>(std::lround(std::log(f / kFout) / std::log(kBandStep)));
-        const int nb = std::min(15, std::max(0, band + step));
-        if (nb == band) break;
-        band = nb;
-        f = probe_freq(cx, s, band, v0, np++, probe_s);
-    }
-    double kvco = 0, vstar = 0;
-    for (int iter = 0; iter < 3; ++iter) {
-        const double vb = v0 + 0.05;
-        const double fb = probe_freq(cx, s, band, vb, np++, probe_s);
-        kvco = (fb - f) / (vb - v0);
-        if (!(kvco > 0)) throw Error("dcc: the oscillator's gain is not positive (" + num(kvco) + " Hz/V)");
-        vstar = vb + (kFout - fb) / kvco;
-        if (vstar >= vlo && vstar <= vhi) break;
-        band += vstar > vhi ? -1 : 1;
-        if (band < 0 || band > 15) throw Error("dcc: no band reaches 4.8 GHz inside the control window");
-        f = probe_freq(cx, s, band, v0, np++, probe_s);
-    }
-    if (vstar < vlo || vstar > vhi) throw Error("dcc: the control voltage " + num(vstar) + " V is outside the window");
-
-    // 2. calibration (seed 0): duty curve and integrator gain
-    const auto t_cal = std::chrono::steady_clock::now();
+    // 1, 2. preset and calibration (seed 0), one run
     Curve curve;
-    double gain = 0, fout = 0;
+    double gain = 0, fout = 0, kvco = 0, vstar = v0, step_log = std::log(kBandStep), preset_s = 0, cal_s = 0;
+    int band = kFirstBand, nsteps = 0;
     {
-        Deck d(cx, s, band, vstar, "dcc_cal");
-        double t = d.run(kSettle + kMeasure);
-        curve.pts[32] = d.duty(kSettle, t);
-        for (int code : {0, 63}) {
-            d.set_code(code, t + kTcq);
-            const double t1 = d.run(t + kCodeSettle + kMeasure);
-            curve.pts[code] = d.duty(t + kCodeSettle, t1);
-            t = t1;
+        const auto t0 = std::chrono::steady_clock::now();
+        Deck d(cx, s, band, v0, "dcc_preset");
+        double t = d.run(kSettle + kFreqMeas);
+        double f = d.freq(t - kFreqMeas, t);
+        for (int iter = 0; iter < 6; ++iter) {  // band: by the measured step per band
+            const int step = static_cast<int>(std::lround(std::log(f / kFout) / step_log));
+            const int nb = std::min(15, std::max(0, band + step));
+            if (nb == band) break;
+            d.set_band(nb, t + 10e-12);
+            t = d.run(t + kBandSettle + kFreqMeas);
+            const double fn = d.freq(t - kFreqMeas, t);
+            const double measured = std::log(f / fn) / (nb - band);  // bands count up to slower
+            if (measured > 0.005) step_log = measured;
+            band = nb;
+            f = fn;
+            ++nsteps;
         }
+        for (int iter = 0; iter < 3; ++iter) {  // the gain, then the control voltage for 4.8 GHz
+            const double vb = v0 + 0.05;
+            d.set_vctrl(vb, t + 10e-12);
+            t = d.run(t + kVctrlSettle + kFreqMeas);
+            const double fb = d.freq(t - kFreqMeas, t);
+            kvco = (fb - f) / (vb - v0);
+            if (!(kvco > 0)) throw Error("dcc: the oscillator's gain is not positive (" + num(kvco) + " Hz/V)");
+            vstar = vb + (kFout - fb) / kvco;
+            if (vstar >= vlo && vstar <= vhi) break;
+            band += vstar > vhi ? -1 : 1;
+            if (band < 0 || band > 15) throw Error("dcc: no band reaches 4.8 GHz inside the control window");
+            d.set_band(band, t + 10e-12);
+            d.set_vctrl(v0, t + 10e-12);
+            t = d.run(t + kVctrlSettle + kFreqMeas);
+            f = d.freq(t - kFreqMeas, t);
+            ++nsteps;
+        }
+        if (vstar < vlo || vstar > vhi) throw Error("dcc: the control voltage " + num(vstar) + " V is outside the window");
+        d.set_vctrl(vstar, t + 10e-12);
+        d.run(t + kVctrlSettle + kFreqMeas);
+        fout = tune(d, band, vstar, kvco, step_log, vlo, vhi, v0, "seed 0");
+        preset_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+        // calibration: the duty curve's slope and the integrator's gain, from two decision cycles
+        const auto t1 = std::chrono::steady_clock::now();
         const Deck::Window w20 = d.decide(20, false);
         const Deck::Window w44 = d.decide(44, false);
         curve.pts[20] = w20.duty;
@@ -311,12 +373,10 @@ void bench_dcc(Context& cx) {
         curve.check_monotone();
         gain = (w44.ab_mv - w20.ab_mv) / (w44.duty - w20.duty);
         if (!(gain > 0)) throw Error("dcc: the integrator's gain is not positive (" + num(gain) + " mV per %)");
-        Vec ck = meas::edge_times(s.vec("time"), s.vec("v(ckp)"), Slope::Rising, vdd / 2, 0.1 * vdd, kSettle);
-        fout = 1.0 / meas::periods(ck).mean;
-        s.write_raw(cx.dir() + "/dcc_cal.raw");
-        s.save_log(cx.dir() + "/dcc_cal.log");
+        s.write_raw(cx.dir() + "/dcc_preset.raw");
+        s.save_log(cx.dir() + "/dcc_preset.log");
+        cal_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t1).count();
     }
-    const double cal_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_cal).count();
 
     // 3, 4. seeds
     std::vector<double> trimmed, untrimmed;
@@ -324,26 +384,24 @@ void bench_dcc(Context& cx) {
     for (int seed = 1; seed <= kSeeds; ++seed) {
         const auto t_seed = std::chrono::steady_clock::now();
         const std::string tag = "dcc_seed" + std::to_string(seed);
-        Deck d(cx, s, band, vstar, tag);
+        int sband = band;
+        double sv = vstar;
+        Deck d(cx, s, sband, sv, tag);
         std::size_t ndev = 0;
-        const std::string alters = cx.mismatch_alters(d.path(), static_cast<std::uint64_t>(seed), &ndev);
-        std::size_t pos = 0;
-        while (pos < alters.size()) {
-            std::size_t e = alters.find('\n', pos);
-            if (e == std::string::npos) e = alters.size();
-            const std::string line = alters.substr(pos, e - pos);
-            if (!line.empty()) s.command(line);
-            pos = e + 1;
-        }
+        apply_mismatch(cx, s, d.path(), seed, &ndev);
+        d.run(kSettle + kFreqMeas);
+        const double sf = tune(d, sband, sv, kvco, step_log, vlo, vhi, v0, tag);
         // untrimmed duty, then the first decision of each chop phase on transistors
-        const double t_un0 = kSettle, t_un1 = d.run(kSettle + kMeasure);
         Deck::Window w0 = d.decide(32, false);
         Deck::Window w1 = d.decide(32, true);
         const double d32 = 0.5 * (w0.duty + w1.duty);
         const bool q0 = w0.dec, q1 = !w1.dec;  // the comparator's own output in each phase
         const double offset = comparator_offset(w0.ab_mv, q0, w1.ab_mv, q1);
-        Curve dhat;  // the seed's duty curve: its duty at 32 and the calibration's shape
-        for (auto& [c, dc] : curve.pts) dhat.pts[c] = d32 + (dc - curve.pts.at(32));
+        // the seed's duty curve: its duty at 32, and the calibration's slope (codes 20 and 44)
+        // through it, extended to codes 0 and 63
+        const double slope = (curve.pts.at(44) - curve.pts.at(20)) / 24.0;
+        Curve dhat;
+        for (int c : {0, 32, 63}) dhat.pts[c] = d32 + slope * (c - 32);
         std::map<std::pair<int, bool>, bool> tdec = {{{32, false}, w0.dec}, {{32, true}, w1.dec}};
         const SearchResult sr = run_search(tdec, w0.ab_mv, w1.ab_mv, gain, d32, dhat, offset);
         if (sr.transistor != 2 || sr.model != 10)
@@ -352,7 +410,7 @@ void bench_dcc(Context& cx) {
         // the trimmed code on transistors
         const double t_code = d.now() + 10e-12;
         d.set_code(sr.trim, t_code + kTcq);
-        const double t_end = d.run(t_code + kCodeSettle + kMeasure);
+        const double t_end = d.run(t_code + kCodeSettle + kFinal);
 
         // every figure again from the raw file, and checked against the live values
         const meas::RawFile raw = s.write_raw(cx.dir() + "/" + tag + ".raw");
@@ -360,7 +418,6 @@ void bench_dcc(Context& cx) {
         const auto& tr = raw.plot("transient");
         const Vec& t = tr.scale();
         const Vec& clk = tr.real("v(clk_out)");
-        const double un = meas::crossing_duty(t, clk, vdd / 2, 0.1 * vdd, t_un0, t_un1).pct;
         const double tri = meas::crossing_duty(t, clk, vdd / 2, 0.1 * vdd, t_code + kCodeSettle, t_end).pct;
         for (Deck::Window* w : {&w0, &w1}) {
             Deck::Window again = *w;
@@ -378,7 +435,7 @@ void bench_dcc(Context& cx) {
         const bool at_end = sr.flip0 == 0 || sr.flip0 == 63 || sr.flip1 == 0 || sr.flip1 == 63;
 
         cx.figure("seed", seed);
-        cx.figure("duty_untrimmed_pct", un);
+        cx.figure("duty_untrimmed_pct", w0.duty);  // code 32, in the first decision's window
         cx.figure("duty_trimmed_pct", tri);
         cx.figure("flip0", sr.flip0);
         cx.figure("flip1", sr.flip1);
@@ -392,23 +449,26 @@ void bench_dcc(Context& cx) {
         cx.figure("comparator_offset_mv", offset);
         cx.figure("model_duty_error_pct", dhat.at(sr.trim) - tri);
         cx.figure("flip_at_range_end", at_end ? 1 : 0);
+        cx.figure("fout_ghz_seed", sf * 1e-9);
+        cx.figure("band_seed", sband);
+        cx.figure("vctrl_v_seed", sv);
         cx.figure("seed_devices", static_cast<double>(ndev));
         const double sec = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_seed).count();
         cx.figure("seed_wall_s", sec);
         seeds_s += sec;
         trimmed.push_back(tri);
-        untrimmed.push_back(un);
+        untrimmed.push_back(w0.duty);
     }
     cx.figure("duty_trimmed_worst_pct", meas::worst_duty(trimmed));
     cx.figure("duty_untrimmed_worst_pct", meas::worst_duty(untrimmed));
     cx.figure("band", band);
     cx.figure("vctrl_v", vstar);
+    cx.figure("preset_band_steps", nsteps);
     cx.figure("kvco_ghz_per_v", kvco * 1e-9);
     cx.figure("fout_ghz", fout * 1e-9);
     cx.figure("integrator_gain_mv_per_pct", gain);
     for (auto& [c, dc] : curve.pts) cx.figure("cal_duty_code" + std::to_string(c) + "_pct", dc);
-    cx.figure("probes", np);
-    cx.figure("probe_wall_s", probe_s);
+    cx.figure("preset_wall_s", preset_s);
     cx.figure("calibration_wall_s", cal_s);
     cx.figure("seeds_wall_s", seeds_s);
     cx.figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_bench).count());

@@ -7,6 +7,7 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <sstream>
 
@@ -185,6 +186,7 @@ void SharedSpice::load(const std::string& deck_path, const std::string& log_path
     }
     sources_.clear();
     started_ = false;
+    last_stop_ = 0;
     now_ = 0;
     command("source " + deck_path);
 }
@@ -209,7 +211,9 @@ void SharedSpice::set(const std::string& source, double t, double v, double edge
 
 double SharedSpice::run_until(double t, double tstep, double tstop, double tmax) {
     if (t >= tstop) throw Error("SharedSpice::run_until: " + num(t) + " s is past the stop time");
-    command("delete all");
+    // the last halt's condition stays true: delete it by its number (`delete all` would also drop
+    // the save list, and every node would be kept)
+    if (last_stop_ > 0) command("delete " + std::to_string(last_stop_));
     command("stop when time > " + num(t));
     if (!started_) {
         started_ = true;
@@ -219,6 +223,12 @@ double SharedSpice::run_until(double t, double tstep, double tstop, double tmax)
     }
     const double reached = last("time");
     if (!(reached >= t)) throw Error("ngspice stopped at " + num(reached) + " s, before " + num(t) + " s");
+    // "N : condition met: stop ..." names the condition to delete before the next halt
+    const std::size_t at = log_.rfind("condition met: stop");
+    if (at == std::string::npos) throw Error("ngspice halted without reporting its stop condition");
+    const std::size_t bol = log_.rfind('\n', at);
+    last_stop_ = std::atoi(log_.substr(bol == std::string::npos ? 0 : bol + 1).c_str());
+    if (last_stop_ <= 0) throw Error("ngspice's stop condition has no number");
     now_ = reached;
     return reached;
 }

@@ -77,6 +77,7 @@ private:
     bool exited_ = false;
     int exit_status_ = 0;
     bool started_ = false;
+    int last_stop_ = 0;  // the number of the last halt's stop condition
     double now_ = 0;
     std::map<std::string, std::vector<Point>> sources_;
 };

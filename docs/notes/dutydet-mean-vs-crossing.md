@@ -26,3 +26,8 @@ with the signal through the chop switches rather than with the comparator, so ch
 cancel it. Not traced yet; suspects are the chop TGs (lvt, 2 fins, at vdd/2 with 0.33 V of gate
 drive at ss) against the 16-fin input pair's gate tunnelling and kickback, which would let cip/cim
 differ from n2/r2 at the decision.
+
+**Fixed.** The detector was redesigned to judge the crossing: a threshold stage against vdd/2 makes
+two complementary rail-to-rail copies of clk_out, and the integrator compares their means over
+whole cycles, reset before each decision; its ibias input sets the threshold stage's tail. The
+steps and the failures on the way are in `dutydet-crossing-stage.md`.

@@ -23,3 +23,6 @@ from R*C, spread +-25 % instead of 0.8-1.5x, or a skew referred to the VCO's own
 specification's row (50 +- 2 % after trim) the present block trims to within half a step
 (<= 0.21 % at ss) wherever the untrimmed error plus detector offset stays inside the range, which
 at ff is -6.5 / +5.9 %.
+
+**Later.** The two targets also contradict each other before corners: 63 steps of at most 0.25 %
+span at most 15.75 % (`outbuf-trim-six-bits.md`, which says what the duty row needs instead).
