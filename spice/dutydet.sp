@@ -48,7 +48,14 @@
 * stage's currents are set by its source resistors (a bias-mirrored tail is what moved the threshold
 * with mismatch), the comparator and the logic take no bias current.
 *
-* Figures: benches/dutydet_dev.sp (schematic, design-time runs); see the notes docs/notes/dutydet-*.md.
+* Figures (schematic, design-time runs; docs/notes/dutydet-crossing-stage.md):
+*   benches/dutydet_dev.sp, no mismatch, a duty staircase in 0.5 % steps: the threshold that
+*   chopping leaves (midpoint of the two phases' thresholds) +0.4 / +1.3 / +0.2 % at tt / ss / ff,
+*   the two phases' thresholds 1.0 / 0.6 / 2.0 % apart; dec settles 0.4-0.7 ns after dclk falls.
+*   build/bin/rbench dcc, 10 seeds, with a stand-in oscillator (spice/vco.sp as committed reaches
+*   about 3.6 GHz): the centre per seed 50.4-51.2 % (tt), 50.1-52.1 % (ff), 51.2 % (ss, seeds 1-2);
+*   offsets up to 7 % of duty, which put one seed's flip code at the end of the range at tt and at
+*   ff; integrator gain 8.8 mV per % (tt), 10.9 (ff) (runs/dcc-times.txt).
 
 .subckt dutydet clk_out chop clk ibias dec vdd vss
 * --- input network: gi = (clk_out/7.5k + vdd/8.2k) / (1/7.5k + 1/8.2k + 1/13k): 0.40 of clk_out's

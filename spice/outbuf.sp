@@ -29,6 +29,14 @@
 *
 * Sizes are a first cut from design-time runs of benches/outbuf_dev.sp (schematic, tt, ss, ff at
 * 4.8 GHz); the trim range and step spread widely over corners (docs/notes/outbuf-trim-corner-spread.md).
+* A range of +-8 % with steps of at most 0.25 % does not fit in six bits (63 steps x 0.25 % =
+* 15.75 %), at any corner (docs/notes/outbuf-trim-six-bits.md).
+* Driven by the oscillator's own outputs (build/bin/rbench dcc, design-time runs with a stand-in
+* oscillator, since spice/vco.sp as committed reaches about 3.6 GHz; runs/dcc-times.txt): clk_out's
+* crossing duty at trim codes 20 / 44, seed 0: tt 48.4 / 54.8 % (0.27 % a code), ss 47.8 / 58.0 %
+* (0.43 %), ff 49.5 / 54.4 % (0.21 %); untrimmed (code 32), seeds 1-10: tt 51.1-53.3 %, ff
+* 51.3-53.8 %, ss 53.1 and 55.9 % (seeds 1-2); after the logic's trim: tt 50.4-51.5 %, ff 50.0-52.2 %,
+* ss 51.7-52.0 % (seeds 1-2).
 
 .subckt outbuf ckp ckn trim0 trim1 trim2 trim3 trim4 trim5 oe clk_out vdd vss
 * --- input stage: one fin each side so ckp/ckn see about 1 fin of gate each
