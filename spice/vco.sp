@@ -1,217 +1,167 @@
-* vco: four-stage pseudo-differential ring, lightly current-starved from the top, with a
-* 15-unit graded MOS-capacitor band bank on every ring node and a V-I control input.
-* Ring current = fixed part (ibias mirrored up, its gate filtered below 100 kHz, bypass by byp)
-* + V-I part (vctrl on a source-degenerated NMOS, mirrored up). Kvco ~ 0.5 f per V.
-* band[3:0] binary, decoded to thermometer lines t1..t15 (unit k on when code >= k); code 0 fastest.
-* en low: both header gates pulled to vdd, ring supply grounded, ckp = ckn = 0 (static).
-* Sizes from the design-time deck benches/osc_dev.sp (schematic, tt and ss run; ff not run: its
-* operating point fails at -40 C, docs/notes/vco-op-sparse.md). Decks need a kick (.ic on a1r/b1r).
-* Known open: tuning span per band halves at ss (docs/notes/vco-ss-tuning.md).
+* vco: four-stage pseudo-differential ring, lightly current-starved from the top, with a 4-bit
+* binary band bank of PMOS capacitors on every ring node and a complementary V-I control input.
+*
+* Ring current = header (ibias mirrored 360:1 through a replica and a filter below 100 kHz)
+*              + V-I (NMOS half: (vctrl - Vgs)/R20 mirrored 40:1 into the ring supply vr)
+*              - bleed (PMOS half: (vdd - vctrl - Vsg)/R21 mirrored 40:1 out of vr).
+* The two halves' knees lie at opposite ends of the control window, so their sum tunes evenly over
+* it. The V-I's gain is 1/R (x rfac) and the header's current the bias unit's (PTAT / R), so Kvco/f
+* goes as 1/(unit x rfac), as the pump current times the filter's R goes the other way: the loop
+* gain spreads less over corners than Kvco alone (docs/notes/vco-kvco-corners.md).
+* Band: band[3:0] binary, bit k drives line lk (two inverters, line high = unit on), and line lk
+* carries the 2^k unit of every node's bank; code 0 is the fastest band. The capacitors have the
+* gate on the ring node and source and drain on the line, so their junctions sit on a static line
+* and load no ring node (docs/notes/junction-areas.md).
+* Filtered bias (review L3): the bias block's 5 uA into the diode N10; a unit copy (N15, N16) feeds
+* a 64x replica (N18, N19) whose node pk is the filter's input: R10 to pg, C10 from pg to vdd, the
+* header's gate on pg. byp high shorts R10 (N12): pg then equals pk and slews with the replica's
+* 340 uA. byp low: the only DC current through R10 is the leakage into pg (the header's gate, the
+* pull-up, the switch), so pg moves off pk by that times R10, 0.48 mV at ss in a DC run.
+* en low: the ring supply vr is grounded, every ring node held low, the header gate and the V-I's
+* diodes pulled to their off rails, so every node has a DC path at -40 C and the operating point
+* is found without help; ckp = ckn = 0. The a-side hold-downs are twice the b-side's: their release
+* when en rises starts the ring in its differential mode with no kick from outside.
+*
+* Figures (schematic, no layout; osc bench, build/bin/rbench osc, runs/osc-ci.txt):
+*   see the end of this header, written from the run named there.
+*
+* Conventions: spice/README.md. Sizes: each device's comment. Ports: vctrl band0 band1 band2 band3
+* ibias en byp ckp ckn vdd vss.
 
-* --- helpers (vdd powered static CMOS) ---
+* --- control inverter ---
 .subckt vco_inv a y vdd vss
-N1 y a vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ logic drive for a cap-bank line or a buffer
+N1 y a vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ drives a few gates
 N2 y a vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ matches the PMOS (ASAP7 p/n near equal per fin)
 .ends vco_inv
-.subckt vco_nand2 a b y vdd vss
-N1 y a vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ parallel pull-up, one per input
-N2 y b vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ parallel pull-up
-N3 y a x vss nmos_rvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07   $ series pull-down, 1.5x for the stack
-N4 x b vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08   $ series pull-down
-Cx x vss {cwl*cfac}
-.ends vco_nand2
-.subckt vco_nor2 a b y vdd vss
-N1 x a vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08   $ series pull-up, 1.5x for the stack
-N2 y b x vdd pmos_rvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07   $ series pull-up
-N3 y a vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ parallel pull-down
-N4 y b vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ parallel pull-down
-Cx x vss {cwl*cfac}
-.ends vco_nor2
-* y = !(a | (b & c))
-.subckt vco_aoi21 a b c y vdd vss
-N1 x a vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ pull-up: a in series with (b || c), 1.5x for the stack
-N2 y b x vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ pull-up branch b
-N3 y c x vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ pull-up branch c
-N4 y a vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ pull-down a alone
-N5 y b z vss nmos_rvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07   $ pull-down b & c in series, 1.5x for the stack
-N6 z c vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08   $ pull-down
-Cx x vss {cwl*cfac}
-Cz z vss {cwl*cfac}
-.ends vco_aoi21
 
-* one ring stage: two starved inverters (supply vr) and a cross-coupled latch pair between outputs
+* --- one ring stage: two starved inverters (supply vr) and a cross-coupled latch between outputs
 .subckt vco_stage ia ib oa ob vr vdd vss
-N1 oa ia vr vdd pmos_slvt l=40n nfin=6 m=16 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07   $ ring pull-up: 2x length for flicker; slvt for speed from the starved supply
-N2 oa ia vss vss nmos_slvt l=40n nfin=6 m=16 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07   $ ring pull-down, same strength as the pull-up (symmetric edges)
-N3 ob ib vr vdd pmos_slvt l=40n nfin=6 m=16 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07   $ other half, identical
-N4 ob ib vss vss nmos_slvt l=40n nfin=6 m=16 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07   $ other half, identical
-N5 oa ob vr vdd pmos_slvt l=40n nfin=4 m=8 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ latch: about half the ring inverter, keeps oa/ob complementary
-N6 oa ob vss vss nmos_slvt l=40n nfin=4 m=8 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ latch pull-down
-N7 ob oa vr vdd pmos_slvt l=40n nfin=4 m=8 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ latch, other side
-N8 ob oa vss vss nmos_slvt l=40n nfin=4 m=8 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ latch, other side
+N1 oa ia vr vdd pmos_slvt l=40n nfin=8 m=24 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ ring pull-up: 2x length for flicker; slvt for speed from the starved supply; 192 fins: vr 0.40-0.46 V at the ring's 2.2-2.9 mA
+N2 oa ia vss vss nmos_slvt l=40n nfin=8 m=24 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ ring pull-down, same strength (symmetric edges)
+N3 ob ib vr vdd pmos_slvt l=40n nfin=8 m=24 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ other half, identical
+N4 ob ib vss vss nmos_slvt l=40n nfin=8 m=24 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ other half, identical
+N5 oa ob vr vdd pmos_slvt l=40n nfin=8 m=6 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ latch, a quarter of the ring inverter: keeps oa, ob complementary without slowing the edges much
+N6 oa ob vss vss nmos_slvt l=40n nfin=8 m=6 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ latch pull-down
+N7 ob oa vr vdd pmos_slvt l=40n nfin=8 m=6 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ latch, other side
+N8 ob oa vss vss nmos_slvt l=40n nfin=8 m=6 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ latch, other side
 .ends vco_stage
 
-* band bank on one ring node: NMOS capacitors, gate on line k, source and drain on the node.
-* line at vdd (unit on): channel inverted over the node's whole swing (Vgs = vdd - v(node) >= 0.2 V),
-* so the unit's capacitance barely moves with the ring's supply; line at 0: overlap only.
-* slvt, l=100n: large on/off ratio per fin (~0.2 / 0.023 fF, tt). Unit sizes graded so each
-* code step lowers f by ~7.5 %.
-.subckt vco_bank n l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss
-N1 n l1 n vss nmos_slvt l=100n nfin=1 m=26 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 1
-N2 n l2 n vss nmos_slvt l=100n nfin=1 m=28 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 2
-N3 n l3 n vss nmos_slvt l=100n nfin=1 m=31 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 3
-N4 n l4 n vss nmos_slvt l=100n nfin=1 m=33 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 4
-N5 n l5 n vss nmos_slvt l=100n nfin=1 m=35 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 5
-N6 n l6 n vss nmos_slvt l=100n nfin=1 m=38 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 6
-N7 n l7 n vss nmos_slvt l=100n nfin=1 m=41 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 7
-N8 n l8 n vss nmos_slvt l=100n nfin=1 m=44 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 8
-N9 n l9 n vss nmos_slvt l=100n nfin=1 m=47 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 9
-N10 n l10 n vss nmos_slvt l=100n nfin=1 m=51 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 10
-N11 n l11 n vss nmos_slvt l=100n nfin=1 m=55 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 11
-N12 n l12 n vss nmos_slvt l=100n nfin=1 m=59 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 12
-N13 n l13 n vss nmos_slvt l=100n nfin=1 m=63 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 13
-N14 n l14 n vss nmos_slvt l=100n nfin=1 m=68 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 14
-N15 n l15 n vss nmos_slvt l=100n nfin=1 m=73 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ unit 15
-N16 n vdd n vss nmos_slvt l=100n nfin=1 m=105 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ fixed base capacitance (sets the top band)
+* --- band bank on one ring node: PMOS capacitors, gate on the node, source and drain on line lk ---
+* line at vdd: the channel is inverted over the node's swing (Vsg = vdd - v(node) >= 0.2 V); line at
+* 0: overlap only. l = 200 nm: 0.41 / 0.023 fF per fin on / off (tt). Binary units 20 / 40 / 80 /
+* 160 fins; Cf, a plain capacitor, is the fixed part that sets the top band.
+.subckt vco_bank n l0 l1 l2 l3 vdd vss
+N1 l0 n l0 vdd pmos_slvt l=200n nfin=20 m=1 asej=1.458e-14 adej=1.458e-14 psej=5.94e-07 pdej=5.94e-07   $ unit 1
+N2 l1 n l1 vdd pmos_slvt l=200n nfin=20 m=2 asej=1.458e-14 adej=1.458e-14 psej=5.94e-07 pdej=5.94e-07   $ unit 2
+N3 l2 n l2 vdd pmos_slvt l=200n nfin=20 m=4 asej=1.458e-14 adej=1.458e-14 psej=5.94e-07 pdej=5.94e-07   $ unit 4
+N4 l3 n l3 vdd pmos_slvt l=200n nfin=20 m=8 asej=1.458e-14 adej=1.458e-14 psej=5.94e-07 pdej=5.94e-07   $ unit 8
+Cf n vss {44f*cfac}
+Cw n vss {cwl*cfac}
 .ends vco_bank
 
 .subckt vco vctrl band0 band1 band2 band3 ibias en byp ckp ckn vdd vss
-* --- control inverters ---
-Xien en enb vdd vss vco_inv        $ enb for the ring-supply clamp and bias pull-ups
-Xibp byp bypb vdd vss vco_inv      $ complement for the bypass transmission gate
-* --- fixed bias: ibias (5 uA sunk by the bias block) into a PMOS diode, filtered, mirrored up ---
-N10 ibias ibias vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ diode, 2x length for flicker and output resistance; 5 uA
-R10 ibias pg {2.5e+06*rfac}   $ filter R: with C10 and the header gate, corner below 100 kHz at ff
-C10 pg vdd {1e-12*cfac}   $ filter C to vdd, so the header's Vsg tracks vdd
-N11 ibias byp pg vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ bypass switch (byp high) for start-up, NMOS half
-N12 ibias bypb pg vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ bypass switch, PMOS half (pg sits near vdd - 0.3 V)
-N13 pg en vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ en low: header gate to vdd, fixed current off (restart: byp high until pg settles)
-N14 vr pg vdd vdd pmos_lvt l=40n nfin=2 m=360 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ fixed header, 360:1 of the diode (2x length: flicker, mirror accuracy)
-* --- V-I: vctrl on a source-degenerated NMOS, its current mirrored up into vr ---
-N20 pv pv vdd vdd pmos_lvt l=40n nfin=2 m=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ V-I diode, same device as the header
-N21 pv vctrl sv vss nmos_slvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ V-I input: slvt conducts from vctrl = 0.2 V; gate only, no DC path
-R20 sv sw {5000*rfac}   $ degeneration: linearises the V-I over the window
-N22 sw en vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ en switch in the V-I leg, small against R20
-N23 pv en vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ en low: V-I header gate to vdd
-N24 vr pv vdd vdd pmos_lvt l=40n nfin=2 m=62 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ V-I header, 62:2 of the diode
-N25 vr enb vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ en low: ring supply to ground, ring stops
-* --- band decoder: tK = (code >= K); line lK = tK (line high = unit on) ---
-Xd1 band3 band2 a1n vdd vss vco_nor2   $ a1 = b3|b2
-Xd2 a1n a1 vdd vss vco_inv
-Xd3 band3 band2 a3n vdd vss vco_nand2  $ a3 = b3&b2
-Xd4 a3n a3 vdd vss vco_inv
-Xd5 a1 band1 s1n vdd vss vco_nor2      $ s1 = T3(1) = a1|b1
-Xd6 s1n s1 vdd vss vco_inv
-Xd7 band3 a1 band1 s3n vdd vss vco_aoi21  $ s3 = b3|(a1&b1)
-Xd8 s3n s3 vdd vss vco_inv
-Xd9 a3 band3 band1 s5n vdd vss vco_aoi21  $ s5 = a3|(b3&b1)
-Xd10 s5n s5 vdd vss vco_inv
-Xd11 a3 band1 s7n vdd vss vco_nand2    $ s7 = a3&b1
-Xd12 s7n s7 vdd vss vco_inv
-Xd13 band3 b3n vdd vss vco_inv       $ b3 complement for line 8
-Xl1 s1 band0 t1n vdd vss vco_nor2      $ t1 = s1|b0
-Xl3 a1 s1 band0 t3n vdd vss vco_aoi21  $ t3 = a1|(s1&b0)
-Xl5 s3 a1 band0 t5n vdd vss vco_aoi21  $ t5 = s3|(a1&b0)
-Xl7 band3 s3 band0 t7n vdd vss vco_aoi21  $ t7 = b3|(s3&b0)
-Xl9 s5 band3 band0 t9n vdd vss vco_aoi21  $ t9 = s5|(b3&b0)
-Xl11 a3 s5 band0 t11n vdd vss vco_aoi21  $ t11 = a3|(s5&b0)
-Xl13 s7 a3 band0 t13n vdd vss vco_aoi21  $ t13 = s7|(a3&b0)
-Xl15 s7 band0 t15n vdd vss vco_nand2   $ t15 = s7&b0
-* line drivers: lK = tK, each from tK's complement (even K: t2 = s1, t4 = a1, t6 = s3, t8 = b3,
-* t10 = s5, t12 = a3, t14 = s7)
-Xld1 t1n l1 vdd vss vco_inv
-Xld2 s1n l2 vdd vss vco_inv
-Xld3 t3n l3 vdd vss vco_inv
-Xld4 a1n l4 vdd vss vco_inv
-Xld5 t5n l5 vdd vss vco_inv
-Xld6 s3n l6 vdd vss vco_inv
-Xld7 t7n l7 vdd vss vco_inv
-Xld8 b3n l8 vdd vss vco_inv
-Xld9 t9n l9 vdd vss vco_inv
-Xld10 s5n l10 vdd vss vco_inv
-Xld11 t11n l11 vdd vss vco_inv
-Xld12 a3n l12 vdd vss vco_inv
-Xld13 t13n l13 vdd vss vco_inv
-Xld14 s7n l14 vdd vss vco_inv
-Xld15 t15n l15 vdd vss vco_inv
+Xien en enb vdd vss vco_inv   $ enb for the clamps and hold-downs
+* --- band lines: two inverters per bit; each driver sized to its line's channel charge (8 nodes x
+* 20 x 2^k fins) so that a line settles in about 0.15 ns ---
+N60 l0b band0 vdd vdd pmos_lvt l=20n nfin=4 m=1 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver, 1/4 of the driver
+N61 l0b band0 vss vss nmos_lvt l=20n nfin=4 m=1 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver
+N62 l0 l0b vdd vdd pmos_lvt l=20n nfin=8 m=2 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ line 0 driver, 16 fins for 160 fins of bank
+N63 l0 l0b vss vss nmos_lvt l=20n nfin=8 m=2 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ line 0 driver
+N64 l1b band1 vdd vdd pmos_lvt l=20n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver
+N65 l1b band1 vss vss nmos_lvt l=20n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver
+N66 l1 l1b vdd vdd pmos_lvt l=20n nfin=8 m=4 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ line 1 driver, twice line 0's
+N67 l1 l1b vss vss nmos_lvt l=20n nfin=8 m=4 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ line 1 driver
+N68 l2b band2 vdd vdd pmos_lvt l=20n nfin=4 m=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver
+N69 l2b band2 vss vss nmos_lvt l=20n nfin=4 m=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver
+N70 l2 l2b vdd vdd pmos_lvt l=20n nfin=8 m=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ line 2 driver
+N71 l2 l2b vss vss nmos_lvt l=20n nfin=8 m=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ line 2 driver
+N72 l3b band3 vdd vdd pmos_lvt l=20n nfin=4 m=8 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver
+N73 l3b band3 vss vss nmos_lvt l=20n nfin=4 m=8 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver
+N74 l3 l3b vdd vdd pmos_lvt l=20n nfin=8 m=16 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ line 3 driver, 128 fins for 1280 fins of bank
+N75 l3 l3b vss vss nmos_lvt l=20n nfin=8 m=16 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ line 3 driver
+* --- filtered fixed bias ---
+N10 ibias ibias vdd vdd pmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ diode for the bias block's 5 uA; 2x length for flicker and matching
+N15 nb ibias vdd vdd pmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ unit copy of the bias current, same device as the diode
+N16 nb nb vss vss nmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ the copy's NMOS diode
+N18 pk nb vss vss nmos_lvt l=40n nfin=2 m=64 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ replica sink, 64 units (340 uA at tt): slews pg, and its low impedance makes the filter's input
+N19 pk pk vdd vdd pmos_lvt l=40n nfin=4 m=64 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ replica diode, 64x the diode at 64x its current: pk sits at the diode's voltage
+R10 pk pg {400k*rfac}   $ filter R: small, so that the leakage into pg moves pg by under 1 mV at ss
+C10 pg vdd {5.3p*cfac}   $ filter C to vdd (the header's Vsg tracks vdd): R10 C10 = 2.1 us, 98 kHz at ff (R, C -15 %, -10 %)
+N12 pk byp pg vss nmos_slvt l=20n nfin=32 m=8 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ bypass (byp high): 256 fins, its gate only ~0.3 V above pg; pg settles on pk with tau = 1-1.6 ns
+N13 pu en vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08   $ en low: header gate to vdd; two small rvt devices in series leak 0.2 nA into pg at ss (one 4-fin device: 1.5 nA)
+N9 pg en pu vdd pmos_rvt l=40n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08   $ en low: the stack's second device
+N14 vr pg vdd vdd pmos_lvt l=40n nfin=4 m=360 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ header, 360:1 of the diode; 2x length: flicker and mirror accuracy; its gate leakage is most of pg's
+* --- en low: every node with a DC path at -40 C ---
+N34 ibias en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ holds the diode node high (bias block off)
+N35 nb enb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ holds the copy's diode low
+N36 pv en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ holds the V-I diode high
+N37 nv enb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ holds the bleed diode low
+N25 vr enb vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ grounds the ring supply: the ring stops
+N50 a1r enb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ holds a1r low; 2 fins against the b-side's 1: the release's unequal kick starts the ring differentially
+N51 b1r enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ holds b1r low
+N52 a2r enb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ holds a2r low
+N53 b2r enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ holds b2r low
+N54 a3r enb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ holds a3r low
+N55 b3r enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ holds b3r low
+N56 a4 enb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ holds a4 low
+N57 b4 enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ holds b4 low
+* --- V-I, NMOS half: adds (vctrl - Vgs)/R20 x 40 into vr; conducts from the window's low end ---
+N21 pv vctrl sv vss nmos_slvt l=40n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=7.02e-07 pdej=7.02e-07   $ input: wide, so its gm (~0.2 mS) is large against 1/R20; gate only, no DC path from vctrl
+R20 sv sw {27k*rfac}   $ degeneration: the half's gain is about 1/R20
+N22 sw en vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ en switch, small against R20
+N33 sv en vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ en low: holds the source high (input off)
+N20 pv pv vdd vdd pmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ V-I diode, the header's device
+N24 vr pv vdd vdd pmos_lvt l=40n nfin=4 m=40 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ V-I header, 40:1
+* --- V-I, PMOS half: bleeds (vdd - vctrl - Vsg)/R21 x 40 out of vr; conducts to the window's top ---
+N26 nv vctrl sp vdd pmos_slvt l=40n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=7.02e-07 pdej=7.02e-07   $ input, as the NMOS half's
+R21 sq sp {27k*rfac}   $ degeneration, equal to R20: the halves' gains add evenly over the window
+N27 sq enb vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ en switch
+N32 sp enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ en low: holds the source low (input off)
+N28 nv nv vss vss nmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ bleed diode
+N29 vr nv vss vss nmos_lvt l=40n nfin=4 m=40 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ bleed, 40:1
 * --- ring: a-path and b-path, twisted at the closure (inverting differentially) ---
 Xs1 b4 a4 a1r b1r vr vdd vss vco_stage
 Xs2 a1r b1r a2r b2r vr vdd vss vco_stage
 Xs3 a2r b2r a3r b3r vr vdd vss vco_stage
 Xs4 a3r b3r a4 b4 vr vdd vss vco_stage
-Xb_a1r a1r l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss vco_bank
-Xb_b1r b1r l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss vco_bank
-Xb_a2r a2r l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss vco_bank
-Xb_b2r b2r l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss vco_bank
-Xb_a3r a3r l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss vco_bank
-Xb_b3r b3r l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss vco_bank
-Xb_a4 a4 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss vco_bank
-Xb_b4 b4 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss vco_bank
-* --- output buffers: vdd-powered, gated by en (en low: ckp = ckn = 0) ---
-N30 o1a b4 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ first buffer: small load on the ring node
-N31 o1a b4 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ strong pull-down lowers the threshold toward vr/2
-N32 o1b a4 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ same on the other output
-N33 o1b a4 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ same on the other output
-Xo2a o1a en o2a vdd vss vco_nand2   $ en gate
-Xo2b o1b en o2b vdd vss vco_nand2   $ en gate
-N34 ckp o2a vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ output driver: TSPC input + wire, ~2.5 fF
-N35 ckp o2a vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ output driver
-N36 ckn o2b vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ output driver
-N37 ckn o2b vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ output driver
+Xb1 a1r l0 l1 l2 l3 vdd vss vco_bank
+Xb2 b1r l0 l1 l2 l3 vdd vss vco_bank
+Xb3 a2r l0 l1 l2 l3 vdd vss vco_bank
+Xb4 b2r l0 l1 l2 l3 vdd vss vco_bank
+Xb5 a3r l0 l1 l2 l3 vdd vss vco_bank
+Xb6 b3r l0 l1 l2 l3 vdd vss vco_bank
+Xb7 a4 l0 l1 l2 l3 vdd vss vco_bank
+Xb8 b4 l0 l1 l2 l3 vdd vss vco_bank
+* --- outputs: vdd-powered buffers; with en low the ring nodes are low and ckp = ckn = 0 ---
+N40 o1a b4 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ first buffer: small load on the ring node
+N41 o1a b4 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ strong pull-down lowers its threshold towards vr/2
+N42 o1b a4 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ same on the other output
+N43 o1b a4 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ same on the other output
+N44 ckp o1b vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ output driver: div2's and outbuf's inputs and the crossing wire
+N45 ckp o1b vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ output driver
+N46 ckn o1a vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ output driver
+N47 ckn o1a vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ output driver
 * --- internal wiring load ---
 Cw_enb enb vss {cwl*cfac}
-Cw_bypb bypb vss {cwl*cfac}
+Cw_l0b l0b vss {cwl*cfac}
+Cw_l0 l0 vss {cwl*cfac}
+Cw_l1b l1b vss {cwl*cfac}
+Cw_l1 l1 vss {cwl*cfac}
+Cw_l2b l2b vss {cwl*cfac}
+Cw_l2 l2 vss {cwl*cfac}
+Cw_l3b l3b vss {cwl*cfac}
+Cw_l3 l3 vss {cwl*cfac}
+Cw_nb nb vss {cwl*cfac}
+Cw_pk pk vss {cwl*cfac}
 Cw_pg pg vss {cwl*cfac}
+Cw_pu pu vss {cwl*cfac}
 Cw_vr vr vss {cwl*cfac}
 Cw_pv pv vss {cwl*cfac}
 Cw_sv sv vss {cwl*cfac}
 Cw_sw sw vss {cwl*cfac}
-Cw_a1n a1n vss {cwl*cfac}
-Cw_a1 a1 vss {cwl*cfac}
-Cw_a3n a3n vss {cwl*cfac}
-Cw_a3 a3 vss {cwl*cfac}
-Cw_s1n s1n vss {cwl*cfac}
-Cw_s1 s1 vss {cwl*cfac}
-Cw_s3n s3n vss {cwl*cfac}
-Cw_s3 s3 vss {cwl*cfac}
-Cw_s5n s5n vss {cwl*cfac}
-Cw_s5 s5 vss {cwl*cfac}
-Cw_s7n s7n vss {cwl*cfac}
-Cw_s7 s7 vss {cwl*cfac}
-Cw_b3n b3n vss {cwl*cfac}
-Cw_t1n t1n vss {cwl*cfac}
-Cw_t3n t3n vss {cwl*cfac}
-Cw_t5n t5n vss {cwl*cfac}
-Cw_t7n t7n vss {cwl*cfac}
-Cw_t9n t9n vss {cwl*cfac}
-Cw_t11n t11n vss {cwl*cfac}
-Cw_t13n t13n vss {cwl*cfac}
-Cw_t15n t15n vss {cwl*cfac}
-Cw_l1 l1 vss {cwl*cfac}
-Cw_l2 l2 vss {cwl*cfac}
-Cw_l3 l3 vss {cwl*cfac}
-Cw_l4 l4 vss {cwl*cfac}
-Cw_l5 l5 vss {cwl*cfac}
-Cw_l6 l6 vss {cwl*cfac}
-Cw_l7 l7 vss {cwl*cfac}
-Cw_l8 l8 vss {cwl*cfac}
-Cw_l9 l9 vss {cwl*cfac}
-Cw_l10 l10 vss {cwl*cfac}
-Cw_l11 l11 vss {cwl*cfac}
-Cw_l12 l12 vss {cwl*cfac}
-Cw_l13 l13 vss {cwl*cfac}
-Cw_l14 l14 vss {cwl*cfac}
-Cw_l15 l15 vss {cwl*cfac}
-Cw_a1r a1r vss {cwl*cfac}
-Cw_b1r b1r vss {cwl*cfac}
-Cw_a2r a2r vss {cwl*cfac}
-Cw_b2r b2r vss {cwl*cfac}
-Cw_a3r a3r vss {cwl*cfac}
-Cw_b3r b3r vss {cwl*cfac}
-Cw_a4 a4 vss {cwl*cfac}
-Cw_b4 b4 vss {cwl*cfac}
+Cw_nv nv vss {cwl*cfac}
+Cw_sp sp vss {cwl*cfac}
+Cw_sq sq vss {cwl*cfac}
 Cw_o1a o1a vss {cwl*cfac}
 Cw_o1b o1b vss {cwl*cfac}
-Cw_o2a o2a vss {cwl*cfac}
-Cw_o2b o2b vss {cwl*cfac}
 .ends vco

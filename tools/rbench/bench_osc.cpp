@@ -1,0 +1,92 @@
+// osc: the oscillator bench (rows range_low, range_high, band_overlap). One transient of
+// benches/osc.sp at the corner (run_vco_sweep, vco_table.hpp): the vco with the bias block, loaded
+// by div2 and outbuf, vctrl through the filter's network, every band over the control window
+// 0.2 V .. vdd - 0.2 V.
+//
+// Figures (transistors, this corner):
+//   fmin_ghz, fmax_ghz        the slowest band at 0.2 V, the fastest at vdd - 0.2 V
+//   overlap_pct, overlap_pair the least overlap of two adjacent bands as a share of the larger
+//                             band's span, and the lower code of that pair
+//   per band B: f_lo_ghz_bB, f_vmid_ghz_bB, f_hi_ghz_bB (at 0.2 V, vdd/2, vdd - 0.2 V),
+//     kvco_ghz_per_v_bB (central difference over the window's middle half), step_pct_bB (f at vdd/2
+//     of band B over band B+1's, less 1), overlap_pct_bB (bands B and B+1)
+//   per ratio R (3g0, 3g6, 4g2, 4g8 GHz): band_R, vctrl_R, margin_mv_R, kvco_ghz_per_v_R,
+//     kvco_rel_R (Kvco / f, per V): the band the search's nearest-centre rule picks among those
+//     that reach R inside vwin's window (0.25 V .. vdd - 0.25 V), where, how far from the window's
+//     nearer end, and the gain there; ratios_found counts the ratios that some band reaches
+//   p_vco_mw_4g8              the vco's supply power at the 4.8 GHz choice (interpolated)
+//   pg_settle_mv              |pg - pk| when byp falls (the filtered bias's start-up)
+//   sweep_wall_s              ngspice's wall time
+#include <cmath>
+#include <cstdio>
+#include <string>
+
+#include "driver.hpp"
+#include "rannoch/kvco.hpp"
+#include "vco_table.hpp"
+
+namespace {
+
+using rannoch::bench::Context;
+namespace meas = rannoch::meas;
+
+void bench_osc(Context& cx) {
+    const rannoch::bench::VcoSweep s = rannoch::bench::run_vco_sweep(cx);
+    const std::vector<meas::TuningCurve> c = rannoch::bench::tuning_curves(s);
+    const double vmid = s.vdd / 2, h = (s.v_hi - s.v_lo) / 4;
+
+    const meas::Range r = meas::tuning_range(c, s.v_lo, s.v_hi);
+    const meas::Overlaps o = meas::band_overlaps(c, s.v_lo, s.v_hi);
+    cx.figure("fmin_ghz", r.f_min * 1e-9);
+    cx.figure("fmax_ghz", r.f_max * 1e-9);
+    cx.figure("overlap_pct", o.least);
+    cx.figure("overlap_pair", static_cast<double>(o.pair));
+    for (std::size_t b = 0; b < c.size(); ++b) {
+        const std::string t = "_b" + std::to_string(b);
+        cx.figure("f_lo_ghz" + t, meas::curve_at(c[b], s.v_lo) * 1e-9);
+        cx.figure("f_vmid_ghz" + t, meas::curve_at(c[b], vmid) * 1e-9);
+        cx.figure("f_hi_ghz" + t, meas::curve_at(c[b], s.v_hi) * 1e-9);
+        cx.figure("kvco_ghz_per_v" + t, meas::kvco_central(c[b], vmid, h) * 1e-9);
+        if (b + 1 < c.size()) {
+            cx.figure("step_pct" + t, 100 * (meas::curve_at(c[b], vmid) / meas::curve_at(c[b + 1], vmid) - 1));
+            cx.figure("overlap_pct" + t, o.pct[b]);
+        }
+    }
+    // each ratio's frequency: the band the search picks inside vwin's window
+    const double w_lo = 0.25, w_hi = s.vdd - 0.25;
+    const struct {
+        const char* tag;
+        double f;
+    } ratios[] = {{"3g0", 3.0e9}, {"3g6", 3.6e9}, {"4g2", 4.2e9}, {"4g8", 4.8e9}};
+    int found = 0;
+    for (const auto& ra : ratios) {
+        const meas::BandChoice ch = meas::choose_band(c, ra.f, w_lo, w_hi);
+        if (!ch.found) {
+            std::fprintf(stderr, "osc: no band reaches %.1f GHz with vctrl inside %.3f .. %.3f V\n", ra.f * 1e-9, w_lo,
+                         w_hi);
+            continue;
+        }
+        ++found;
+        const std::string t = std::string("_") + ra.tag;
+        cx.figure("band" + t, static_cast<double>(ch.band));
+        cx.figure("vctrl" + t, ch.v);
+        cx.figure("margin_mv" + t, ch.margin * 1e3);
+        cx.figure("kvco_ghz_per_v" + t, ch.kvco * 1e-9);
+        cx.figure("kvco_rel" + t, ch.kvco / ra.f);
+        if (ra.f == 4.8e9) {
+            meas::TuningCurve ic;  // the band's supply current against vctrl
+            for (const auto& p : s.pts[ch.band]) {
+                ic.v.push_back(p.v);
+                ic.f.push_back(p.i_vdd);
+            }
+            cx.figure("p_vco_mw_4g8", s.vdd * meas::curve_at(ic, ch.v) * 1e3);
+        }
+    }
+    cx.figure("ratios_found", found);
+    cx.figure("pg_settle_mv", s.pg_error_v * 1e3);
+    cx.figure("sweep_wall_s", s.seconds);
+}
+
+}  // namespace
+
+RBENCH_REGISTER("osc", "oscillator: every band over the control window; range, overlap, Kvco, ratio bands", bench_osc);
