@@ -1,46 +1,45 @@
-* osc_dev: design-time deck for the vco, one transient per corner.
-* Every band 0..15 at vctrl = 0.2 V, vmid (= vdd/2) and vdd - 0.2 V, in windows of tw; frequency from
-* rising crossings of vdd/2 on ckp over 2 cycles after 0.35 ns of settling in each window; average
-* supply current of the vco in each window. Kick: .ic on one ring pair (a1r low, b1r high); without
-* it the operating point fails at some codes (docs/notes/vco-op-sparse.md), with it the ring starts at once.
-* ibias: from the bias block (bias.sp, ibias_vco); an ideal 5 uA sink may replace it (lines below).
-* Loads: ckp and ckn each drive one TSPC-like input inverter (~0.5 fF) plus 1 fF of crossing wire.
-* Output names: f_ghz_bB_vJ and idd_ma_bB_vJ (band B, J = 0: 0.2 V, 1: vmid, 2: vdd - 0.2 V).
+* osc_dev: design-time deck for the vco, one transient per corner, outside signoff (the sign-off
+* bench is build/bin/rbench osc with benches/osc.sp). Lighter than the bench: ckp and ckn each load a
+* 2-fin inverter (div2's input) and twice the crossing wire, no outbuf, vctrl from a source through
+* 100 Ohm with no filter; the bias block is on from the start; the vco's en rises at 0.5 ns with byp
+* high throughout (pg is the replica's voltage, as in the band search).
+* Every band 0..15 at vctrl = 0.2 V, vdd/2 and vdd - 0.2 V in windows of tw; f from the last two
+* rising edges of ckp in each window; the vco's mean supply current and its ring supply vr there.
+* Output lines: "RES b= B j= J vctrl= V f= GHZ idd= MA vr= V" (J = 0, 1, 2 for the three levels);
+* a window with fewer than two rising edges says f= none (a failed measure keeps its old value).
 * Run: tools/simdeck.sh benches/osc_dev.sp CORNER RUNDIR vco bias
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .options method=trap klu
-* KLU: SPARSE 1.3 fails the vco's operating point (singular pivots); KLU solves it in one pass.
-.param tw=2.0n tst=1.2n tr=20p vmid={vdd/2}
+.param T0=15n tw=1.1n tr=20p
 Vdd vdd 0 {vdd}
-Vdl vdl 0 {vdd}
-* bias: real block (ibias_vco) ...
-Xbias en ibc ibias ibd vmidb vlo vhi vdl 0 bias
-Vibc vdl ibc 0
-Vibd vdl ibd 0
-* ... or an ideal 5 uA sink (comment the block above, uncomment this):
-* Iib ibias 0 5u
-Ven en 0 {vdd}
-Vbyp byp 0 0
-* vctrl: 0.2 -> vmid -> vdd-0.2 per band, through 10 kOhm
-Vc vc 0 PWL(0 0.2 {tw} 0.2 {tw+tr} {vmid} {2*tw} {vmid} {2*tw+tr} {vdd-0.2} {3*tw} {vdd-0.2} {3*tw+tr} 0.2) r=0 td={tst}
-Rc vc vctrl 10k
-* band code = window / 3 (binary, real edges)
-Vb0 b0 0 PULSE(0 {vdd} {tst+3*tw} {tr} {tr} {3*tw-tr} {6*tw})
-Vb1 b1 0 PULSE(0 {vdd} {tst+6*tw} {tr} {tr} {6*tw-tr} {12*tw})
-Vb2 b2 0 PULSE(0 {vdd} {tst+12*tw} {tr} {tr} {12*tw-tr} {24*tw})
-Vb3 b3 0 PULSE(0 {vdd} {tst+24*tw} {tr} {tr} {24*tw-tr} {48*tw})
+Vdb vdb 0 {vdd}
+Xbias enbias ibc ibias ibd vmidb vlo vhi vdb 0 bias
+Vbe enbias 0 {vdd}
+Nc1 ibc ibc vdb vdb pmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nc2 ibd ibd vdb vdb pmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Vens ens 0 PWL(0 0 0.5n 0 0.52n {vdd})
+Ren ens en 1k
+Vbyp byps 0 {vdd}
+Rbyp byps byp 1k
+Vc vc 0 PWL(0 0.2 {T0+16*tw} 0.2 {T0+16*tw+tr} {vdd/2} {T0+32*tw} {vdd/2} {T0+32*tw+tr} {vdd-0.2})
+Rc vc vctrl 100
+* band code = window index mod 16 (binary, real edges through 1 kOhm)
+Vb0 b0s 0 PULSE(0 {vdd} {T0+tw} {tr} {tr} {tw-tr} {2*tw})
+Vb1 b1s 0 PULSE(0 {vdd} {T0+2*tw} {tr} {tr} {2*tw-tr} {4*tw})
+Vb2 b2s 0 PULSE(0 {vdd} {T0+4*tw} {tr} {tr} {4*tw-tr} {8*tw})
+Vb3 b3s 0 PULSE(0 {vdd} {T0+8*tw} {tr} {tr} {8*tw-tr} {16*tw})
+Rb0 b0s b0 1k
+Rb1 b1s b1 1k
+Rb2 b2s b2 1k
+Rb3 b3s b3 1k
 Xvco vctrl b0 b1 b2 b3 ibias en byp ckp ckn vdd 0 vco
-* TSPC-like input loads, 1 fF wire each
-N1 ldp ckp vdl vdl pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+N1 ldp ckp vdb vdb pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
 N2 ldp ckp 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
-N3 ldn ckn vdl vdl pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+N3 ldn ckn vdb vdb pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
 N4 ldn ckn 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
-Cwp ckp 0 1f
-Cwn ckn 0 1f
-* crossing loads on the vco's ports
-Cxp ckp 0 {cwx*cfac}
-Cxn ckn 0 {cwx*cfac}
+Cxp ckp 0 {2*cwx*cfac}
+Cxn ckn 0 {2*cwx*cfac}
 Cxv vctrl 0 {cwx*cfac}
 Cxi ibias 0 {cwx*cfac}
 Cxe en 0 {cwx*cfac}
@@ -49,39 +48,31 @@ Cx0 b0 0 {cwx*cfac}
 Cx1 b1 0 {cwx*cfac}
 Cx2 b2 0 {cwx*cfac}
 Cx3 b3 0 {cwx*cfac}
-.ic v(xvco.a1r)=0 v(xvco.b1r)=0.5
-.nodeset v(ibias)=0.35 v(xvco.pg)=0.35 v(xvco.pv)=0.36 v(xvco.vr)=0.5
-.tran 2p {tst+48*tw} 0 2p
+.tran 1p {T0+48*tw} 0 3p
 .control
 run
-meas tran vddv avg v(vdd) from=0.1n to=1n
-let vh = vddv/2
-let tw = 2.0e-9
-let tst = 1.2e-9
+let vh = 0.5*v(vdd)[0]
 let k = 0
-let nbad = 0
+let tw = 1.1e-9
+let t00 = 15e-9
 while k < 48
-  let b = floor(k/3)
-  let j = k - 3*b
-  let t0 = tst + k*tw + 0.35e-9
-  let t1 = tst + (k+1)*tw
+  let b = k - 16*floor(k/16)
+  let j = floor(k/16)
+  let t1 = t00 + (k+1)*tw
+  let t0 = t1 - 0.75e-9
   meas tran ta when v(ckp)=$&vh rise=1 td=$&t0
-  meas tran tb when v(ckp)=$&vh rise=3 td=$&t0
+  meas tran tb when v(ckp)=$&vh rise=2 td=$&t0
+  meas tran vcm avg v(vctrl) from=$&t0 to=$&t1
   meas tran iw avg i(vdd) from=$&t0 to=$&t1
-  if (ta > t0) & (tb < t1) & (tb > ta)
-    let f = 2/(tb-ta)
-  else
-    let f = 0
-    let nbad = nbad + 1
-  end
-  let fg = f/1e9
+  meas tran vrm avg v(xvco.vr) from=$&t0 to=$&t1
   let ima = -iw*1e3
-  echo "f_ghz_b{$&b}_v$&j = $&fg"
-  echo "idd_ma_b{$&b}_v$&j = $&ima"
+  if (ta > t0) & (tb < t1) & (tb > ta)
+    let fg = 1/(tb-ta)/1e9
+    echo "RES b= $&b j= $&j vctrl= $&vcm f= $&fg idd= $&ima vr= $&vrm"
+  else
+    echo "RES b= $&b j= $&j vctrl= $&vcm f= none (fewer than two rising edges in the window) idd= $&ima vr= $&vrm"
+  end
   let k = k + 1
 end
-meas tran vctl_i avg i(vc) from=1n to=5n
-echo "meas_failed = $&nbad"
-echo "vdd_v = $&vddv"
 .endc
 .end

@@ -61,6 +61,7 @@ Cw n vss {cwl*cfac}
 
 .subckt vco vctrl band0 band1 band2 band3 ibias en byp ckp ckn vdd vss
 Xien en enb vdd vss vco_inv   $ enb for the clamps and hold-downs
+Xibp byp bypb vdd vss vco_inv   $ bypb for the bypass's PMOS half
 * --- band lines: two inverters per bit; each driver sized to its line's channel charge (8 nodes x
 * 20 x 2^k fins) so that a line settles in about 0.15 ns ---
 N60 l0b band0 vdd vdd pmos_lvt l=20n nfin=4 m=1 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver, 1/4 of the driver
@@ -87,7 +88,8 @@ N18 pk nb vss vss nmos_lvt l=40n nfin=2 m=64 asej=1.458e-15 adej=1.458e-15 psej=
 N19 pk pk vdd vdd pmos_lvt l=40n nfin=4 m=64 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ replica diode, 64x the diode at 64x its current: pk sits at the diode's voltage
 R10 pk pg {400k*rfac}   $ filter R: small, so that the leakage into pg moves pg by under 1 mV at ss
 C10 pg vdd {5.3p*cfac}   $ filter C to vdd (the header's Vsg tracks vdd): R10 C10 = 2.1 us, 98 kHz at ff (R, C -15 %, -10 %)
-N12 pk byp pg vss nmos_slvt l=20n nfin=32 m=8 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ bypass (byp high): 256 fins, its gate only ~0.3 V above pg; pg settles on pk with tau = 1-1.6 ns
+N12 pk byp pg vss nmos_slvt l=20n nfin=32 m=8 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ bypass (byp high), NMOS half: 256 fins, its gate only ~0.3 V above pg
+N11 pk bypb pg vdd pmos_slvt l=20n nfin=32 m=8 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ bypass, PMOS half, the same size: its gate's rise cancels the NMOS gate's fall on pg when byp falls
 N13 pu en vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08   $ en low: header gate to vdd; two small rvt devices in series leak 0.2 nA into pg at ss (one 4-fin device: 1.5 nA)
 N9 pg en pu vdd pmos_rvt l=40n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08   $ en low: the stack's second device
 N14 vr pg vdd vdd pmos_lvt l=40n nfin=4 m=360 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ header, 360:1 of the diode; 2x length: flicker and mirror accuracy; its gate leakage is most of pg's
@@ -143,6 +145,7 @@ N46 ckn o1a vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.6
 N47 ckn o1a vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ output driver
 * --- internal wiring load ---
 Cw_enb enb vss {cwl*cfac}
+Cw_bypb bypb vss {cwl*cfac}
 Cw_l0b l0b vss {cwl*cfac}
 Cw_l0 l0 vss {cwl*cfac}
 Cw_l1b l1b vss {cwl*cfac}

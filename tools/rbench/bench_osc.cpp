@@ -87,6 +87,38 @@ void bench_osc(Context& cx) {
     cx.figure("sweep_wall_s", s.seconds);
 }
 
+// osc-settle: the filtered bias's settling after byp falls (review L3), measure_vco_bias_settling,
+// for design runs; not a sign-off bench. RANNOCH_SETTLE_BAND, _VCTRL (V), _BEFORE, _AFTER (s), _TMAX
+// (s) override the defaults; f(t) in 1 ns bins goes to $SIGNOFF_DIR/osc_settle_ft.txt.
+void bench_osc_settle(Context& cx) {
+    rannoch::bench::VcoBiasOptions o;
+    const std::string band = Context::env_or("RANNOCH_SETTLE_BAND", "");
+    if (!band.empty()) o.band = std::stoi(band);
+    if (!Context::env_or("RANNOCH_SETTLE_VCTRL", "").empty()) o.vctrl = Context::env_number("RANNOCH_SETTLE_VCTRL");
+    if (!Context::env_or("RANNOCH_SETTLE_BEFORE", "").empty()) o.before = Context::env_number("RANNOCH_SETTLE_BEFORE");
+    if (!Context::env_or("RANNOCH_SETTLE_AFTER", "").empty()) o.after = Context::env_number("RANNOCH_SETTLE_AFTER");
+    if (!Context::env_or("RANNOCH_SETTLE_TMAX", "").empty()) o.tmax = Context::env_number("RANNOCH_SETTLE_TMAX");
+    o.trace = "osc_settle_ft.txt";
+    const rannoch::bench::VcoBiasRun r = rannoch::bench::measure_vco_bias_settling(cx, o);
+    cx.figure("band", o.band);
+    cx.figure("t_byp_ns", r.t_byp * 1e9);
+    cx.figure("f_before_ghz", r.f_before * 1e-9);
+    cx.figure("jump_pct", r.jump * 100);
+    cx.figure("rate_before_pct_per_us", r.rate_before * 1e-6 * 100);
+    cx.figure("rate_after_pct_per_us", r.rate_after * 1e-6 * 100);
+    cx.figure("rel_step_pct", r.settling.rel_step * 100);
+    cx.figure("tau_us", r.settling.tau_s * 1e6);
+    cx.figure("pg_pk_before_mv", r.pg_pk_before * 1e3);
+    cx.figure("pg_pk_end_mv", r.pg_pk_end * 1e3);
+    cx.figure("fit_tau_us", r.fit_tau_s * 1e6);
+    cx.figure("fit_step_pct", r.fit_step * 100);
+    cx.figure("r10_kohm", r.r10 * 1e-3);
+    cx.figure("c10_pf", r.c10 * 1e12);
+    cx.figure("wall_s", r.seconds);
+}
+
 }  // namespace
 
+RBENCH_REGISTER("osc-settle", "the vco's filtered bias after byp falls (design runs; not a sign-off bench)",
+                bench_osc_settle);
 RBENCH_REGISTER("osc", "oscillator: every band over the control window; range, overlap, Kvco, ratio bands", bench_osc);

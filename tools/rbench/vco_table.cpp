@@ -216,53 +216,142 @@ model::VcoTable measure_vco_table(const Context& cx, const VcoSweepOptions& opt)
     return vco_table(run_vco_sweep(cx, opt));
 }
 
-VcoBiasRun measure_vco_bias_settling(const Context& cx, int band, double vctrl, double span) {
-    if (band < 0 || band >= kBands) throw Error("vco bias settling: band out of range");
+VcoBiasRun measure_vco_bias_settling(const Context& cx, const VcoBiasOptions& opt) {
+    if (opt.band < 0 || opt.band >= kBands) throw Error("vco bias settling: band out of range");
+    if (!(opt.before >= 5e-9) || !(opt.after >= 10e-9)) throw Error("vco bias settling: spans too short");
     VcoBiasRun r;
     const double vdd = cx.vdd();
-    if (vctrl < 0) vctrl = vdd / 2;
+    const double vctrl = opt.vctrl < 0 ? vdd / 2 : opt.vctrl;
     filter_values(cx, r.r10, r.c10);
-    const double t0 = kBypFall + span;  // byp falls here, after a span of cycles with it high
-    const double tstop = t0 + span;
+    r.t_byp = kBypFall + opt.before;
+    const double tstop = r.t_byp + opt.after;
     Vars v;
     v["en_pwl"] = "0 0 " + num(kEnRise) + " 0 " + num(kEnRise + kEdge) + " " + num(vdd);
-    v["byp_pwl"] = "0 " + num(vdd) + " " + num(t0) + " " + num(vdd) + " " + num(t0 + kEdge) + " 0";
-    for (int i = 0; i < 4; ++i) v["b" + std::to_string(i) + "_pwl"] = "0 " + num((band >> i) & 1 ? vdd : 0.0);
+    v["byp_pwl"] = "0 " + num(vdd) + " " + num(r.t_byp) + " " + num(vdd) + " " + num(r.t_byp + kEdge) + " 0";
+    for (int i = 0; i < 4; ++i) v["b" + std::to_string(i) + "_pwl"] = "0 " + num((opt.band >> i) & 1 ? vdd : 0.0);
     v["vc_pwl"] = "0 " + num(vctrl);
     v["tstop"] = num(tstop);
-    v["tmax"] = num(kTmax);
-    v["save_extra"] = "";
-    RunResult run = cx.run("osc", v, "osc_byp");
+    v["tmax"] = num(opt.tmax);
+    v["save_extra"] = "v(xvco.a1r) v(xvco.a2r) v(xvco.a3r) v(xvco.a4)";
+    RunResult run = cx.run("osc_byp", v, "osc_byp");
     r.seconds = run.seconds;
     const meas::Plot& tr = run.data.plot("transient");
     const Vec& time = tr.scale();
-    const Vec edges = meas::edge_times(time, tr.real("v(ckp)"), Slope::Rising, vdd / 2, 0.1 * vdd, kBypFall);
-    // straight-line fits of the period against time, before and after byp falls (the first 2 ns
-    // after it left out: the switch's kick on pg passes through the ring within a few cycles)
-    auto fit = [&](double a, double b, double& mean_f, double& rate) {
-        const Vec e = meas::window(edges, a, b);
-        if (e.size() < 20) throw Error("vco bias settling: fewer than 20 cycles in a fit span");
-        double st = 0, sp = 0, stt = 0, stp = 0;
-        const std::size_t n = e.size() - 1;
-        for (std::size_t k = 0; k < n; ++k) {
-            const double tm = 0.5 * (e[k] + e[k + 1]) - a, p = e[k + 1] - e[k];
-            st += tm;
+    const Vec& pg = tr.real("v(xvco.pg)");
+    const Vec& pk = tr.real("v(xvco.pk)");
+    r.pg_pk_before = meas::time_mean(time, pg, r.t_byp - 1e-9, r.t_byp) - meas::time_mean(time, pk, r.t_byp - 1e-9, r.t_byp);
+    r.pg_pk_end = meas::time_mean(time, pg, time.back() - 1e-9, time.back()) -
+                  meas::time_mean(time, pk, time.back() - 1e-9, time.back());
+    // f(t): each full period of each phase, placed at its middle
+    meas::EdgeOptions eo;
+    eo.threshold = kNodeLevel;
+    eo.hysteresis = kNodeHyst;
+    eo.t_start = kBypFall;
+    std::vector<std::pair<double, double>> ft;  // (t, period)
+    for (const char* n : {"v(xvco.a1r)", "v(xvco.a2r)", "v(xvco.a3r)", "v(xvco.a4)"}) {
+        const meas::Edges e = meas::find_edges(time, tr.real(n), eo);
+        for (const Vec* x : {&e.rising, &e.falling})
+            for (std::size_t k = 1; k < x->size(); ++k) ft.emplace_back(0.5 * ((*x)[k] + (*x)[k - 1]), (*x)[k] - (*x)[k - 1]);
+    }
+    std::sort(ft.begin(), ft.end());
+    // straight-line fit of the period against time over [a, b], read at t0: mean f there and d ln f / dt
+    auto fit = [&](double a, double b, double t0, double& f_at, double& rate) {
+        double n = 0, st = 0, sp = 0, stt = 0, stp = 0;
+        for (const auto& [tm, p] : ft) {
+            if (tm < a || tm > b) continue;
+            const double x = tm - t0;
+            n += 1;
+            st += x;
             sp += p;
-            stt += tm * tm;
-            stp += tm * p;
+            stt += x * x;
+            stp += x * p;
         }
+        if (n < 40) throw Error("vco bias settling: fewer than 40 periods in a fit span");
         const double slope = (n * stp - st * sp) / (n * stt - st * st);
-        const double pmean = sp / n;
-        mean_f = 1.0 / pmean;
-        rate = -slope / pmean;  // d ln f / dt = -d ln T / dt
+        const double p0 = (sp - slope * st) / n;  // the period at t0
+        f_at = 1.0 / p0;
+        rate = -slope / p0;
     };
-    double f_after = 0;
-    fit(kBypFall + 2e-9, t0, r.f_before, r.rate_before);
-    fit(t0 + 2e-9, tstop, f_after, r.rate_after);
-    r.jump = f_after / r.f_before - 1;
-    r.settling.tau_s = r.r10 * r.c10;
-    r.settling.rel_step = (r.rate_after - r.rate_before) * r.settling.tau_s;
+    double f_after0 = 0;
+    fit(r.t_byp - std::min(opt.before, 8e-9), r.t_byp - 0.5e-9, r.t_byp, r.f_before, r.rate_before);
+    const double tau = r.r10 * r.c10;
+    const double fit_end = std::min(tstop, r.t_byp + std::min(opt.after, 0.05 * tau));
+    fit(r.t_byp + 2e-9, fit_end, r.t_byp, f_after0, r.rate_after);
+    r.jump = f_after0 / r.f_before - 1;
+    r.settling.tau_s = tau;
+    r.settling.rel_step = r.jump + tau * (r.rate_after - r.rate_before);
+    // a long run: the exponential itself, from f averaged over bins
+    if (opt.after >= 3 * tau) {
+        const double bin = opt.after / 200;
+        std::vector<double> tb, fb;
+        for (int k = 0; k < 200; ++k) {
+            const double a = r.t_byp + k * bin, b = a + bin;
+            double n = 0, s2 = 0;
+            for (const auto& [tm, p] : ft)
+                if (tm >= a && tm < b) {
+                    n += 1;
+                    s2 += p;
+                }
+            if (n > 0) {
+                tb.push_back(0.5 * (a + b) - r.t_byp);
+                fb.push_back(n / s2);
+            }
+        }
+        if (tb.size() < 100) throw Error("vco bias settling: too few cycles in the long run's bins");
+        double f_end = 0;
+        int m = 0;
+        for (std::size_t k = tb.size() * 9 / 10; k < tb.size(); ++k) {
+            f_end += fb[k];
+            ++m;
+        }
+        f_end /= m;
+        // log-linear fit of |f - f_end| over the bins where it is above a fifth of its first value
+        const double d0 = std::fabs(fb[1] - f_end);
+        double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
+        for (std::size_t k = 1; k < tb.size(); ++k) {
+            const double d = std::fabs(fb[k] - f_end);
+            if (d < 0.2 * d0 || d <= 0) break;
+            const double y = std::log(d);
+            n += 1;
+            sx += tb[k];
+            sy += y;
+            sxx += tb[k] * tb[k];
+            sxy += tb[k] * y;
+        }
+        if (n >= 5) {
+            const double slope = (n * sxy - sx * sy) / (n * sxx - sx * sx);
+            if (slope < 0) r.fit_tau_s = -1.0 / slope;
+        }
+        r.fit_step = f_end / r.f_before - 1;
+    }
+    if (!opt.trace.empty()) {  // f(t) in 1 ns bins from 2 ns after the start of the fit before byp falls
+        std::FILE* out = std::fopen((cx.dir() + "/" + opt.trace).c_str(), "w");
+        if (!out) throw Error("vco bias settling: cannot write " + opt.trace);
+        std::fprintf(out, "# f(t) of the vco, byp falling at %.6g s (corner %s, band %d, vctrl %.4f V), 1 ns bins: t_s f_hz\n",
+                     r.t_byp, cx.corner().c_str(), opt.band, vctrl);
+        std::size_t k = 0;
+        for (double a = r.t_byp - opt.before + 2e-9; a + 1e-9 <= tstop; a += 1e-9) {
+            double n = 0, sp = 0;
+            while (k < ft.size() && ft[k].first < a) ++k;
+            for (std::size_t q = k; q < ft.size() && ft[q].first < a + 1e-9; ++q) {
+                n += 1;
+                sp += ft[q].second;
+            }
+            if (n > 0) std::fprintf(out, "%.6e %.9e\n", a + 0.5e-9, n / sp);
+        }
+        std::fclose(out);
+    }
     return r;
+}
+
+VcoMeasure measure_vco(const Context& cx, const VcoSweepOptions& opt) {
+    VcoMeasure m;
+    m.sweep = run_vco_sweep(cx, opt);
+    m.bias = measure_vco_bias_settling(cx);
+    m.table = vco_table(m.sweep);
+    for (auto& row : m.table.f_hz)
+        for (double& f : row) f *= 1 + m.bias.settling.rel_step;
+    return m;
 }
 
 }  // namespace rannoch::bench

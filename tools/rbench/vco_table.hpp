@@ -9,10 +9,11 @@
 //                        code is held for a window; f from ckp's rising edges after each change
 //   tuning_curves        each band's f against the vctrl measured in its windows
 //   vco_table            those curves on one vctrl grid (rannoch::model::VcoTable)
-//   measure_vco_table    run_vco_sweep, then vco_table
+//   measure_vco_table    run_vco_sweep, then vco_table (f with byp high, as in the band search)
 //   measure_vco_bias_settling
 //                        the filtered fixed bias after byp falls (review L3), for the model
 //                        (rannoch::model::VcoBiasSettling): see its comment
+//   measure_vco          both, and the table with byp low and the bias settled
 #pragma once
 
 #include <array>
@@ -61,24 +62,50 @@ model::VcoTable vco_table(const VcoSweep& s);
 
 model::VcoTable measure_vco_table(const Context& cx, const VcoSweepOptions& opt = {});
 
-// The filtered fixed bias after byp falls (benches/osc_byp.sp): the vco with the bias block and
-// its loads at one band and vctrl, started as in the sweep; byp falls at t_byp and the ring runs on
-// for `after` seconds. The pg node then relaxes from the replica's voltage (byp high) towards
-// the replica's voltage plus the leakage into pg times R10, as exp(-t / tau) with tau = R10 * C10
-// (the header's gate capacitance, about 2 % of C10, is left out). tau_s is that product at the
-// corner (spice/vco.sp's R10 and C10 times rfac and cfac); rel_step = tau times the relative rate
-// at which f moves just after byp falls (a straight-line fit of the period against time over the
-// first `after` seconds, less the fit over the same span before byp falls), which holds while
-// `after` is much shorter than tau. Throws when the fit has too few cycles or the deck fails.
+// The filtered fixed bias after byp falls (review L3), for the model (VcoBiasSettling), from one
+// transient of benches/osc_byp.sp: the vco with the bias block at one band and vctrl, started as in
+// the sweep; byp falls at t_byp and the ring runs on. With byp high pg equals the replica's node pk;
+// after it falls, pg first moves by the bypass switch's charge (a jump of f) and then relaxes as
+// exp(-t / tau), tau = R10 C10 at the corner (spice/vco.sp's values times rfac and cfac; the header's
+// gate capacitance, about 3 % of C10, left out), towards pk plus the leakage into pg times R10.
+// f(t) comes from the ring's periods (every phase of its a-side nodes). Two straight-line fits of
+// f against time, over `before` seconds before byp falls and over `after` seconds from 2 ns after
+// it, give f_before, the jump (the two fits at t_byp) and the relative rates; while `after` is much
+// shorter than tau, rel_step = jump + tau * (rate_after - rate_before) (the model's f_after/f_before
+// - 1 once settled). The long design-time run (bench osc-settle, after >= 5 tau) records f(t)
+// itself and fits the exponential (fit_tau_s, fit_step). Throws when a span has too few cycles.
+struct VcoBiasOptions {
+    int band = 7;
+    double vctrl = -1;       // V; below 0: vdd / 2
+    double before = 20e-9;   // s of cycles with byp high before it falls
+    double after = 30e-9;    // s after it falls
+    double tmax = 3e-12;     // largest time step
+    std::string trace;       // when not empty: f(t) written to this file in SIGNOFF_DIR
+};
 struct VcoBiasRun {
     model::VcoBiasSettling settling;
-    double f_before = 0;        // Hz, mean over the span before byp falls
+    double t_byp = 0;           // s, when byp falls
+    double f_before = 0;        // Hz, the fit before byp falls, at t_byp
     double rate_before = 0;     // 1/s, relative drift of f before byp falls
-    double rate_after = 0;      // 1/s, relative drift of f after byp falls
-    double jump = 0;            // relative change of f across byp falling (the switch's kick)
+    double rate_after = 0;      // 1/s, relative drift of f just after
+    double jump = 0;            // relative change of f across byp falling (the two fits at t_byp)
     double r10 = 0, c10 = 0;    // Ohm, F at the corner
+    double pg_pk_before = 0;    // V, pg - pk over the last ns before byp falls
+    double pg_pk_end = 0;       // V, pg - pk over the last ns of the run
+    double fit_tau_s = 0;       // s, from an exponential fit of f(t) (0 when after < 3 tau)
+    double fit_step = 0;        // f_end / f_before - 1 by that fit (0 when not made)
     double seconds = 0;
 };
-VcoBiasRun measure_vco_bias_settling(const Context& cx, int band = 7, double vctrl = -1, double span = 60e-9);
+VcoBiasRun measure_vco_bias_settling(const Context& cx, const VcoBiasOptions& opt = {});
+
+// The oscillator's measurements for the model at the context's corner: the sweep (byp high, as in
+// the band search), the bias settling at band 7 and vdd/2, and the table of f with byp low and its
+// bias settled: the sweep's f times (1 + rel_step).
+struct VcoMeasure {
+    VcoSweep sweep;
+    VcoBiasRun bias;
+    model::VcoTable table;
+};
+VcoMeasure measure_vco(const Context& cx, const VcoSweepOptions& opt = {});
 
 }  // namespace rannoch::bench
