@@ -1,0 +1,111 @@
+// vco_table: the oscillator's measurements on transistors at the context's corner, shared by the
+// osc bench (bench_osc.cpp) and the benches that need the oscillator's gain (model, loop); each
+// calls them in its own run (benches share no results).
+//
+//   run_vco_sweep        one transient of benches/osc.sp: the vco with the bias block, loaded by
+//                        div2 and outbuf, vctrl through the filter's network; after the start-up
+//                        (en rising, byp high while the filtered bias slews, then low), vctrl steps
+//                        over the control window 0.2 V .. vdd - 0.2 V and, at each level, every band
+//                        code is held for a window; f from ckp's rising edges after each change
+//   tuning_curves        each band's f against the vctrl measured in its windows
+//   vco_table            those curves on one vctrl grid (rannoch::model::VcoTable)
+//   measure_vco_table    run_vco_sweep, then vco_table (f with byp high, as in the band search)
+//   measure_vco_bias_settling
+//                        the filtered fixed bias after byp falls (review L3), for the model
+//                        (rannoch::model::VcoBiasSettling): see its comment
+//   measure_vco          both, and the table with byp low and the bias settled
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+#include "driver.hpp"
+#include "rannoch/kvco.hpp"
+#include "rannoch/params.hpp"
+
+namespace rannoch::bench {
+
+struct VcoSweepOptions {
+    int levels = 4;            // vctrl levels from the window's slow end to its fast end
+    double v_outside = 0.008;  // V: the end levels lie this far outside the window, so that the
+                               // window's ends are read by interpolation, never extrapolation
+    std::string tag = "osc";   // deck and raw file name in SIGNOFF_DIR
+};
+
+struct VcoPoint {
+    double v = 0;       // vctrl, time mean over the measured cycles (V)
+    double f = 0;       // Hz, from ckp's rising edges
+    double i_vdd = 0;   // the vco's mean supply current over the same cycles (A)
+    int cycles = 0;     // periods measured
+};
+
+struct VcoSweep {
+    std::string corner;
+    double vdd = 0;
+    double v_lo = 0, v_hi = 0;                   // the control window: 0.2 V, vdd - 0.2 V
+    std::vector<double> levels;                  // the vctrl source's levels (V)
+    std::array<std::vector<VcoPoint>, 16> pts;   // [band][level]
+    double pg_error_v = 0;                       // |pg - pk| just before byp falls
+    double t_sweep = 0;                          // s, when the first window starts
+    double seconds = 0;                          // ngspice wall time
+};
+
+VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt = {});
+
+std::vector<meas::TuningCurve> tuning_curves(const VcoSweep& s);
+
+// The grid: its first point is the highest vctrl measured at the first level over all bands, its
+// last the lowest measured at the last level, the inner points the mean over bands of each inner
+// level; every band's curve is read there by interpolation (no extrapolation).
+model::VcoTable vco_table(const VcoSweep& s);
+
+model::VcoTable measure_vco_table(const Context& cx, const VcoSweepOptions& opt = {});
+
+// The filtered fixed bias after byp falls (review L3), for the model (VcoBiasSettling), from one
+// transient of benches/osc_byp.sp: the vco with the bias block at one band and vctrl, started as in
+// the sweep; byp falls at t_byp and the ring runs on. With byp high pg equals the replica's node pk;
+// after it falls, pg first moves by the bypass switch's charge (a jump of f) and then relaxes as
+// exp(-t / tau), tau = R10 C10 at the corner (spice/vco.sp's values times rfac and cfac; the header's
+// gate capacitance, about 3 % of C10, left out), towards pk plus the leakage into pg times R10.
+// f(t) comes from the ring's periods (every phase of its a-side nodes). Two straight-line fits of
+// f against time, over `before` seconds before byp falls and over `after` seconds from 2 ns after
+// it, give f_before, the jump (the two fits at t_byp) and the relative rates; while `after` is much
+// shorter than tau, rel_step = jump + tau * (rate_after - rate_before) (the model's f_after/f_before
+// - 1 once settled). The long design-time run (bench osc-settle, after >= 5 tau) records f(t)
+// itself and fits the exponential (fit_tau_s, fit_step). Throws when a span has too few cycles.
+struct VcoBiasOptions {
+    int band = 7;
+    double vctrl = -1;       // V; below 0: vdd / 2
+    double before = 20e-9;   // s of cycles with byp high before it falls
+    double after = 30e-9;    // s after it falls
+    double tmax = 3e-12;     // largest time step
+    std::string trace;       // when not empty: f(t) written to this file in SIGNOFF_DIR
+};
+struct VcoBiasRun {
+    model::VcoBiasSettling settling;
+    double t_byp = 0;           // s, when byp falls
+    double f_before = 0;        // Hz, the fit before byp falls, at t_byp
+    double rate_before = 0;     // 1/s, relative drift of f before byp falls
+    double rate_after = 0;      // 1/s, relative drift of f just after
+    double jump = 0;            // relative change of f across byp falling (the two fits at t_byp)
+    double r10 = 0, c10 = 0;    // Ohm, F at the corner
+    double pg_pk_before = 0;    // V, pg - pk over the last ns before byp falls
+    double pg_pk_end = 0;       // V, pg - pk over the last ns of the run
+    double fit_tau_s = 0;       // s, from an exponential fit of f(t) (0 when after < 3 tau)
+    double fit_step = 0;        // f_end / f_before - 1 by that fit (0 when not made)
+    double seconds = 0;
+};
+VcoBiasRun measure_vco_bias_settling(const Context& cx, const VcoBiasOptions& opt = {});
+
+// The oscillator's measurements for the model at the context's corner: the sweep (byp high, as in
+// the band search), the bias settling at band 7 and vdd/2, and the table of f with byp low and its
+// bias settled: the sweep's f times (1 + rel_step).
+struct VcoMeasure {
+    VcoSweep sweep;
+    VcoBiasRun bias;
+    model::VcoTable table;
+};
+VcoMeasure measure_vco(const Context& cx, const VcoSweepOptions& opt = {});
+
+}  // namespace rannoch::bench
