@@ -175,4 +175,81 @@ CurveTable common_grid(const std::vector<TuningCurve>& bands) {
     return t;
 }
 
+std::vector<PeriodSample> phase_periods(const std::vector<std::vector<double>>& trains) {
+    std::vector<PeriodSample> out;
+    for (const std::vector<double>& e : trains) {
+        for (std::size_t k = 0; k < e.size(); ++k) {
+            if (!std::isfinite(e[k])) throw Error("phase_periods: a non-finite edge time");
+            if (k == 0) continue;
+            if (!(e[k] > e[k - 1])) throw Error("phase_periods: an edge train that does not increase");
+            out.push_back({0.5 * (e[k] + e[k - 1]), e[k] - e[k - 1]});
+        }
+    }
+    std::sort(out.begin(), out.end(), [](const PeriodSample& x, const PeriodSample& y) { return x.t < y.t; });
+    return out;
+}
+
+Drift period_drift(const std::vector<PeriodSample>& p, double a, double b, double t0, std::size_t min_n) {
+    if (!(a < b) || !std::isfinite(a) || !std::isfinite(b) || !std::isfinite(t0))
+        throw Error("period_drift: a bad span");
+    if (min_n < 3) throw Error("period_drift: min_n must be 3 or more");
+    double n = 0, st = 0, sp = 0, stt = 0, stp = 0;
+    for (const PeriodSample& s : p) {
+        if (s.t < a || s.t > b) continue;
+        if (!std::isfinite(s.period) || !(s.period > 0)) throw Error("period_drift: a bad period");
+        const double x = s.t - t0;
+        n += 1;
+        st += x;
+        sp += s.period;
+        stt += x * x;
+        stp += x * s.period;
+    }
+    if (n < static_cast<double>(min_n))
+        throw Error("period_drift: " + std::to_string(static_cast<long>(n)) + " periods in the span, " +
+                    std::to_string(min_n) + " needed");
+    const double det = n * stt - st * st;
+    if (!(det > 0)) throw Error("period_drift: the periods in the span do not spread in time");
+    const double slope = (n * stp - st * sp) / det;
+    const double p0 = (sp - slope * st) / n;
+    if (!(p0 > 0)) throw Error("period_drift: the fit's period at t0 is not positive");
+    Drift d;
+    d.f = 1.0 / p0;
+    d.rate = -slope / p0;
+    d.n = static_cast<std::size_t>(n);
+    return d;
+}
+
+ExpSettling exp_settling(const std::vector<double>& t, const std::vector<double>& f) {
+    if (t.size() != f.size()) throw Error("exp_settling: sizes differ");
+    if (t.size() < 20) throw Error("exp_settling: fewer than 20 samples");
+    for (std::size_t k = 0; k < t.size(); ++k) {
+        if (!std::isfinite(t[k]) || !std::isfinite(f[k]) || !(f[k] > 0)) throw Error("exp_settling: a bad sample");
+        if (k > 0 && !(t[k] > t[k - 1])) throw Error("exp_settling: times do not increase");
+    }
+    ExpSettling r;
+    const std::size_t tail = t.size() - t.size() / 10;
+    double m = 0;
+    for (std::size_t k = tail; k < t.size(); ++k) m += f[k];
+    r.f_end = m / static_cast<double>(t.size() - tail);
+    const double d0 = std::fabs(f[0] - r.f_end);
+    if (std::fabs(f.back() - f[tail]) > 0.05 * d0)
+        throw Error("exp_settling: the record still moves in its last tenth by more than 5 % of its step");
+    double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (std::size_t k = 0; k < tail; ++k) {
+        const double d = std::fabs(f[k] - r.f_end);
+        if (!(d >= 0.2 * d0) || !(d > 0)) break;
+        const double y = std::log(d);
+        n += 1;
+        sx += t[k];
+        sy += y;
+        sxx += t[k] * t[k];
+        sxy += t[k] * y;
+    }
+    if (n < 5) throw Error("exp_settling: fewer than 5 samples before the record falls to a fifth of its step");
+    const double slope = (n * sxy - sx * sy) / (n * sxx - sx * sx);
+    if (!(slope < 0)) throw Error("exp_settling: the record does not decay towards its end value");
+    r.tau = -1.0 / slope;
+    return r;
+}
+
 }  // namespace rannoch::meas

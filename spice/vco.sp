@@ -14,16 +14,26 @@
 * and load no ring node (docs/notes/junction-areas.md).
 * Filtered bias (review L3): the bias block's 5 uA into the diode N10; a unit copy (N15, N16) feeds
 * a 64x replica (N18, N19) whose node pk is the filter's input: R10 to pg, C10 from pg to vdd, the
-* header's gate on pg. byp high shorts R10 (N12): pg then equals pk and slews with the replica's
-* 340 uA. byp low: the only DC current through R10 is the leakage into pg (the header's gate, the
-* pull-up, the switch), so pg moves off pk by that times R10, 0.48 mV at ss in a DC run.
+* header's gate on pg. byp high shorts R10 (N11, N12, a transmission gate): pg then equals pk and
+* slews with the replica's 340 uA. byp low: the only DC current through R10 is the leakage into pg
+* (the header's gate, the pull-up, the switch), so pg moves off pk by that times R10, about 0.6 mV
+* at ss (docs/notes/vco-bias-filter.md); the gate's two halves cancel each other's kick on pg.
 * en low: the ring supply vr is grounded, every ring node held low, the header gate and the V-I's
 * diodes pulled to their off rails, so every node has a DC path at -40 C and the operating point
 * is found without help; ckp = ckn = 0. The a-side hold-downs are twice the b-side's: their release
 * when en rises starts the ring in its differential mode with no kick from outside.
 *
-* Figures (schematic, no layout; osc bench, build/bin/rbench osc, runs/osc-ci.txt):
-*   see the end of this header, written from the run named there.
+* Figures (schematic, no layout): the osc bench (build/bin/rbench osc: with the bias block, loaded
+* by div2 and outbuf, vctrl through the filter's network, byp high), signoff sim at commit 4d39e25,
+* runs/osc-ci.txt:
+*   corner  f at 0.2 V, slowest band  f at vdd-0.2 V, fastest band  least overlap  Kvco at 4.8 GHz
+*   tt      2.25 GHz                   5.99 GHz                      60.5 %         3.34 GHz/V (0.70 f/V)
+*   ss      2.63 GHz                   5.29 GHz                      46.2 %         2.00 GHz/V (0.42 f/V)
+*   ff      1.78 GHz                   6.79 GHz                      61.6 %         4.71 GHz/V (0.98 f/V)
+*   band steps at vdd/2: tt 7.7 % (codes 0/1) .. 3.7 %, ss 5.4 .. 3.0 %, ff 11.6 .. 4.4 %; each ratio's
+*   frequency lies in a band with vctrl 44-112 mV inside vwin's window at every corner; supply power
+*   at 4.8 GHz 1.83 / 1.90 / 1.87 mW (tt / ss / ff). byp falling (ss, band 7, vdd/2; osc-settle, same
+*   commit): f moves by -0.33 % with tau = 2.7 us (docs/notes/vco-bias-filter.md).
 *
 * Conventions: spice/README.md. Sizes: each device's comment. Ports: vctrl band0 band1 band2 band3
 * ibias en byp ckp ckn vdd vss.

@@ -1,7 +1,8 @@
 // Unit tests of the tuning-curve measurements (meas/kvco.cpp): curves with known answers (straight
 // lines and a known quadratic) tight enough to catch a factor of 2 in a gain and a swapped window
 // end or band order; the worst (least) overlap picked from unequal pairs in both orders; missing,
-// garbled or out-of-range inputs that must throw; the table on one grid for the model.
+// garbled or out-of-range inputs that must throw; the table on one grid for the model; the drift
+// and first-order settling fits of the bias-settling measurement.
 #include <cmath>
 #include <string>
 #include <vector>
@@ -193,4 +194,66 @@ UNIT_CASE(kvco_common_grid) {
     miss[7].f.pop_back();
     CHECK_THROWS(common_grid(miss));
     CHECK_THROWS(common_grid({}));
+}
+
+UNIT_CASE(kvco_period_drift_known) {
+    // two phases of a clock whose f rises as f0 (1 + r t), r = 1e4 /s (1 % per us), from t = 0
+    const double f0 = 3e9, r = 1e4;
+    std::vector<std::vector<double>> trains(2);
+    for (int ph = 0; ph < 2; ++ph) {
+        double t = ph * 0.5 / f0;
+        while (t < 40e-9) {
+            trains[ph].push_back(t);
+            t += 1.0 / (f0 * (1 + r * t));
+        }
+    }
+    const std::vector<PeriodSample> p = phase_periods(trains);
+    CHECK(p.size() > 200);
+    for (std::size_t k = 1; k < p.size(); ++k) CHECK(p[k].t >= p[k - 1].t);
+    const Drift d = period_drift(p, 5e-9, 35e-9, 20e-9, 40);
+    CHECK_NEAR(d.f, f0 * (1 + r * 20e-9), f0 * 1e-5);
+    CHECK_NEAR(d.rate, r, r * 0.02);  // a factor of 2 or a sign would miss
+    // a falling f reads as a negative rate
+    std::vector<std::vector<double>> down(1);
+    for (double t = 0; t < 40e-9; t += 1.0 / (f0 * (1 - r * t))) down[0].push_back(t);
+    CHECK_NEAR(period_drift(phase_periods(down), 5e-9, 35e-9, 0, 20).rate, -r, r * 0.02);
+}
+
+UNIT_CASE(kvco_period_drift_bad_input) {
+    std::vector<std::vector<double>> e = {{0, 1e-9, 2e-9, 3e-9, 4e-9}};
+    const std::vector<PeriodSample> p = phase_periods(e);
+    CHECK(p.size() == 4);
+    CHECK_THROWS(period_drift(p, 0, 5e-9, 0, 10));      // too few
+    CHECK_THROWS(period_drift(p, 5e-9, 0, 0, 3));       // span reversed
+    CHECK_THROWS(period_drift(p, 0, 5e-9, 0, 2));       // min_n below 3
+    CHECK_THROWS(phase_periods({{0, 2e-9, 1e-9}}));     // not increasing
+    CHECK_THROWS(phase_periods({{0, std::nan("")}}));
+}
+
+UNIT_CASE(kvco_exp_settling_known) {
+    // f = 3 GHz (1 - 0.004 (1 - exp(-t / 2.7 us))), sampled every 50 ns over 5 tau
+    std::vector<double> t, f;
+    for (int k = 0; k < 270; ++k) {
+        t.push_back(k * 50e-9);
+        f.push_back(3e9 * (1 - 0.004 * (1 - std::exp(-t.back() / 2.7e-6))));
+    }
+    const ExpSettling e = exp_settling(t, f);
+    CHECK_NEAR(e.f_end, 3e9 * (1 - 0.004), 3e9 * 0.004 * 0.02);
+    CHECK_NEAR(e.tau, 2.7e-6, 2.7e-6 * 0.05);
+    // a rising settling gives the same tau
+    for (double& x : f) x = 6e9 - x;
+    CHECK_NEAR(exp_settling(t, f).tau, 2.7e-6, 2.7e-6 * 0.05);
+}
+
+UNIT_CASE(kvco_exp_settling_bad_input) {
+    std::vector<double> t(30), f(30, 3e9);
+    for (int k = 0; k < 30; ++k) t[k] = k * 1e-9;
+    CHECK_THROWS(exp_settling(t, f));  // flat: no step to fit
+    std::vector<double> grow(30);
+    for (int k = 0; k < 30; ++k) grow[k] = 3e9 * (1 + 1e-3 * k);
+    CHECK_THROWS(exp_settling(t, grow));  // runs away, never settles to its last tenth
+    CHECK_THROWS(exp_settling({0, 1e-9}, {3e9, 3e9}));
+    std::vector<double> ts = t;
+    ts[5] = ts[4];
+    CHECK_THROWS(exp_settling(ts, f));
 }

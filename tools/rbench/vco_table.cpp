@@ -247,82 +247,46 @@ VcoBiasRun measure_vco_bias_settling(const Context& cx, const VcoBiasOptions& op
     eo.threshold = kNodeLevel;
     eo.hysteresis = kNodeHyst;
     eo.t_start = kBypFall;
-    std::vector<std::pair<double, double>> ft;  // (t, period)
+    std::vector<Vec> trains;
     for (const char* n : {"v(xvco.a1r)", "v(xvco.a2r)", "v(xvco.a3r)", "v(xvco.a4)"}) {
         const meas::Edges e = meas::find_edges(time, tr.real(n), eo);
-        for (const Vec* x : {&e.rising, &e.falling})
-            for (std::size_t k = 1; k < x->size(); ++k) ft.emplace_back(0.5 * ((*x)[k] + (*x)[k - 1]), (*x)[k] - (*x)[k - 1]);
+        trains.push_back(e.rising);
+        trains.push_back(e.falling);
     }
-    std::sort(ft.begin(), ft.end());
-    // straight-line fit of the period against time over [a, b], read at t0: mean f there and d ln f / dt
-    auto fit = [&](double a, double b, double t0, double& f_at, double& rate) {
-        double n = 0, st = 0, sp = 0, stt = 0, stp = 0;
-        for (const auto& [tm, p] : ft) {
-            if (tm < a || tm > b) continue;
-            const double x = tm - t0;
-            n += 1;
-            st += x;
-            sp += p;
-            stt += x * x;
-            stp += x * p;
-        }
-        if (n < 40) throw Error("vco bias settling: fewer than 40 periods in a fit span");
-        const double slope = (n * stp - st * sp) / (n * stt - st * st);
-        const double p0 = (sp - slope * st) / n;  // the period at t0
-        f_at = 1.0 / p0;
-        rate = -slope / p0;
-    };
-    double f_after0 = 0;
-    fit(r.t_byp - std::min(opt.before, 8e-9), r.t_byp - 0.5e-9, r.t_byp, r.f_before, r.rate_before);
+    const std::vector<meas::PeriodSample> ft = meas::phase_periods(trains);
+    // before byp falls: the last 8 ns, ending half a nanosecond early (a period that spans the fall
+    // would carry its kick); after: from 2 ns on, over at most a twentieth of tau
     const double tau = r.r10 * r.c10;
+    const meas::Drift before = meas::period_drift(ft, r.t_byp - std::min(opt.before, 8e-9), r.t_byp - 0.5e-9, r.t_byp, 40);
     const double fit_end = std::min(tstop, r.t_byp + std::min(opt.after, 0.05 * tau));
-    fit(r.t_byp + 2e-9, fit_end, r.t_byp, f_after0, r.rate_after);
-    r.jump = f_after0 / r.f_before - 1;
+    const meas::Drift after = meas::period_drift(ft, r.t_byp + 2e-9, fit_end, r.t_byp, 40);
+    r.f_before = before.f;
+    r.rate_before = before.rate;
+    r.rate_after = after.rate;
+    r.jump = after.f / before.f - 1;
     r.settling.tau_s = tau;
     r.settling.rel_step = r.jump + tau * (r.rate_after - r.rate_before);
-    // a long run: the exponential itself, from f averaged over bins
+    // a long run: the exponential itself, from f averaged in 200 bins after byp falls
     if (opt.after >= 3 * tau) {
         const double bin = opt.after / 200;
-        std::vector<double> tb, fb;
-        for (int k = 0; k < 200; ++k) {
-            const double a = r.t_byp + k * bin, b = a + bin;
-            double n = 0, s2 = 0;
-            for (const auto& [tm, p] : ft)
-                if (tm >= a && tm < b) {
-                    n += 1;
-                    s2 += p;
-                }
+        Vec tb, fb;
+        std::size_t k = 0;
+        for (int q = 0; q < 200; ++q) {
+            const double a0 = r.t_byp + q * bin, a1 = a0 + bin;
+            double n = 0, sp = 0;
+            while (k < ft.size() && ft[k].t < a0) ++k;
+            for (std::size_t i = k; i < ft.size() && ft[i].t < a1; ++i) {
+                n += 1;
+                sp += ft[i].period;
+            }
             if (n > 0) {
-                tb.push_back(0.5 * (a + b) - r.t_byp);
-                fb.push_back(n / s2);
+                tb.push_back(0.5 * (a0 + a1) - r.t_byp);
+                fb.push_back(n / sp);
             }
         }
-        if (tb.size() < 100) throw Error("vco bias settling: too few cycles in the long run's bins");
-        double f_end = 0;
-        int m = 0;
-        for (std::size_t k = tb.size() * 9 / 10; k < tb.size(); ++k) {
-            f_end += fb[k];
-            ++m;
-        }
-        f_end /= m;
-        // log-linear fit of |f - f_end| over the bins where it is above a fifth of its first value
-        const double d0 = std::fabs(fb[1] - f_end);
-        double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
-        for (std::size_t k = 1; k < tb.size(); ++k) {
-            const double d = std::fabs(fb[k] - f_end);
-            if (d < 0.2 * d0 || d <= 0) break;
-            const double y = std::log(d);
-            n += 1;
-            sx += tb[k];
-            sy += y;
-            sxx += tb[k] * tb[k];
-            sxy += tb[k] * y;
-        }
-        if (n >= 5) {
-            const double slope = (n * sxy - sx * sy) / (n * sxx - sx * sx);
-            if (slope < 0) r.fit_tau_s = -1.0 / slope;
-        }
-        r.fit_step = f_end / r.f_before - 1;
+        const meas::ExpSettling e = meas::exp_settling(tb, fb);
+        r.fit_tau_s = e.tau;
+        r.fit_step = e.f_end / r.f_before - 1;
     }
     if (!opt.trace.empty()) {  // f(t) in 1 ns bins from 2 ns after the start of the fit before byp falls
         std::FILE* out = std::fopen((cx.dir() + "/" + opt.trace).c_str(), "w");
@@ -332,10 +296,10 @@ VcoBiasRun measure_vco_bias_settling(const Context& cx, const VcoBiasOptions& op
         std::size_t k = 0;
         for (double a = r.t_byp - opt.before + 2e-9; a + 1e-9 <= tstop; a += 1e-9) {
             double n = 0, sp = 0;
-            while (k < ft.size() && ft[k].first < a) ++k;
-            for (std::size_t q = k; q < ft.size() && ft[q].first < a + 1e-9; ++q) {
+            while (k < ft.size() && ft[k].t < a) ++k;
+            for (std::size_t q = k; q < ft.size() && ft[q].t < a + 1e-9; ++q) {
                 n += 1;
-                sp += ft[q].second;
+                sp += ft[q].period;
             }
             if (n > 0) std::fprintf(out, "%.6e %.9e\n", a + 0.5e-9, n / sp);
         }

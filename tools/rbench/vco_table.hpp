@@ -68,17 +68,19 @@ model::VcoTable measure_vco_table(const Context& cx, const VcoSweepOptions& opt 
 // after it falls, pg first moves by the bypass switch's charge (a jump of f) and then relaxes as
 // exp(-t / tau), tau = R10 C10 at the corner (spice/vco.sp's values times rfac and cfac; the header's
 // gate capacitance, about 3 % of C10, left out), towards pk plus the leakage into pg times R10.
-// f(t) comes from the ring's periods (every phase of its a-side nodes). Two straight-line fits of
-// f against time, over `before` seconds before byp falls and over `after` seconds from 2 ns after
-// it, give f_before, the jump (the two fits at t_byp) and the relative rates; while `after` is much
-// shorter than tau, rel_step = jump + tau * (rate_after - rate_before) (the model's f_after/f_before
-// - 1 once settled). The long design-time run (bench osc-settle, after >= 5 tau) records f(t)
-// itself and fits the exponential (fit_tau_s, fit_step). Throws when a span has too few cycles.
+// f(t) comes from the ring's periods (every phase of its a-side nodes, meas::phase_periods). Two
+// straight-line fits of the period against time (meas::period_drift), over the last 8 ns before
+// byp falls (ending 0.5 ns early) and from 2 ns after it over at most tau / 20, give f_before, the
+// jump (the two fits read at t_byp) and the relative drift rates; rel_step = jump + tau * (rate_after
+// - rate_before), the model's f_after/f_before - 1 once settled (first order: the drift just after
+// the fall is the whole remaining step over tau). A run with after >= 3 tau (the design-time bench
+// osc-settle) also fits the exponential to f(t) itself (meas::exp_settling: fit_tau_s, fit_step).
+// Throws when a span has fewer than 40 periods.
 struct VcoBiasOptions {
     int band = 7;
     double vctrl = -1;       // V; below 0: vdd / 2
-    double before = 20e-9;   // s of cycles with byp high before it falls
-    double after = 30e-9;    // s after it falls
+    double before = 10e-9;   // s of cycles with byp high before it falls (the fit uses the last 8)
+    double after = 25e-9;    // s after it falls
     double tmax = 3e-12;     // largest time step
     std::string trace;       // when not empty: f(t) written to this file in SIGNOFF_DIR
 };

@@ -14,6 +14,9 @@
 //   band_overlaps  each adjacent pair's overlap as a share of the larger band's span, and the least
 //   choose_band    among the bands that reach a frequency inside a window, the one nearest its centre
 //   common_grid    every band's curve read on one grid of control voltages (a table for the model)
+//   phase_periods  every full period of several edge trains (the phases of a ring), at its middle
+//   period_drift   a straight-line fit of those periods over a span: f and its relative drift rate
+//   exp_settling   a first-order settling fitted to a frequency's record: its end value and tau
 #pragma once
 
 #include <cstddef>
@@ -88,5 +91,35 @@ struct CurveTable {
 // there with curve_at, so nothing is extrapolated. Throws when the bands' sample counts differ,
 // the grid does not increase, or a curve is bad.
 CurveTable common_grid(const std::vector<TuningCurve>& bands);
+
+struct PeriodSample {
+    double t = 0;       // s, the middle of the period
+    double period = 0;  // s
+};
+// Every full period of each train (consecutive edges of one train), sorted by t. Each train must
+// increase strictly; throws on a non-finite time.
+std::vector<PeriodSample> phase_periods(const std::vector<std::vector<double>>& trains);
+
+struct Drift {
+    double f = 0;        // Hz, the fit read at t0
+    double rate = 0;     // 1/s, d ln f / dt
+    std::size_t n = 0;   // periods in the span
+};
+// A straight-line least-squares fit of the periods whose middle lies in [a, b] against time, read
+// at t0: f = 1 / period(t0), rate = -(d period / dt) / period(t0). Throws when fewer than min_n
+// periods lie in the span (min_n >= 3) or a >= b.
+Drift period_drift(const std::vector<PeriodSample>& p, double a, double b, double t0, std::size_t min_n);
+
+struct ExpSettling {
+    double f_end = 0;  // Hz, the mean over the record's last tenth
+    double tau = 0;    // s
+};
+// A first-order settling f(t) = f_end + (f(0) - f_end) exp(-t / tau) fitted to a record (t from
+// the step, increasing, f > 0): f_end is the mean of the last tenth of the samples, tau the slope
+// of a straight-line fit of ln |f - f_end| over the samples from the first until |f - f_end| falls
+// below a fifth of its first value. Throws on fewer than 20 samples, a record that still moves in
+// its last tenth by more than 5 % of its step (not settled), fewer than 5 in the fit, a fit that
+// does not decay, or bad input.
+ExpSettling exp_settling(const std::vector<double>& t, const std::vector<double>& f);
 
 }  // namespace rannoch::meas

@@ -15,3 +15,8 @@ in the bands where the bank dominates the node's capacitance.
 inverted over the node's whole swing (Vgs = vdd - v(node) >= 0.2 V), and what little the capacitance
 moves with vr now helps the tuning. The decoder's lines changed polarity (one driver inverter per line).
 Unit sizes were re-graded for the new capacitance per fin. Result: see runs/vco-tuning-first-cut.txt.
+
+**Now (the redesign, `vco-redesign.md`).** Both bank forms above put the capacitors' junctions on a
+ring node once junction areas were given (`junction-areas.md`). The bank is now PMOS capacitors
+with the gate on the ring node and source and drain on the band line (line at vdd = unit on): the
+same inversion over the node's swing as the gate-on-line NMOS, with the junctions on the static line.

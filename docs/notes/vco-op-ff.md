@@ -16,8 +16,8 @@ NMOS each), the bias diode, the V-I diode and the PMOS half's source high or low
 the bleed's diodes low, the ring supply grounded, the header gate high. The operating point with
 en low then solves at every corner with no .ic, no nodeset and no rshunt (osc bench, tt, ss, ff).
 The a-side hold-downs have 2 fins and the b-side's 1: when en rises their release kicks the pair
-apart, and the ring starts in its differential mode with no help (seen at every corner: the first
-ckp edges about 1 ns after pg starts to fall).
+apart, and the ring starts in its differential mode with no help (osc bench at commit 4d39e25:
+ckp's first rising edge 5.4, 4.3 and 5.9 ns after en rises at tt, ss and ff).
 
 **Still open: en high at -40 C.** A deck that starts with the vco's en high still finds no
 operating point at ff: the ring's DC point is its metastable one (every inverter at its threshold),

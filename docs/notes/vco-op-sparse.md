@@ -26,3 +26,7 @@ deck with the FF models at 25 C solves and oscillates (6.77 GHz, band 0, vctrl 0
 temperature is what breaks Newton. `optran` with 1 ps steps "succeeds" but leaves the 2.5 MOhm / 1 pF
 bias filter unsettled (ring supply 0.23 V), so its result is not an operating point. No ff tuning table
 exists yet. Next to try: an operating point at 25 C saved and loaded as `.nodeset` for the -40 C run.
+
+**Now (the redesign).** No kick: with en low every node of the vco is held at a rail, the operating
+point solves at tt, ss and ff with no .ic, nodeset or rshunt, and the ring starts by itself when en
+rises (`vco-op-ff.md`). A deck that starts with the vco's en high still fails at ff.

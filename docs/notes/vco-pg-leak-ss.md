@@ -14,3 +14,7 @@ ss and 1.4 mV at tt (what remains is mostly other currents into pg, the header's
 them; not separated). Every device on pg is now either rvt/long or held off with a
 negative Vgs (the start-up switch, vco-zero-volt-start.md). Any device added on pg must be checked
 for leakage at ss against R10 (1 nA = 2.9 mV there).
+
+**Now (the redesign).** The filter's input is a 64x replica node, R10 is 400 kOhm with C10 5.3 pF,
+the en pull-up is two 1-fin rvt devices in series (0.2 nA at ss), and the bypass is a transmission
+gate whose halves cancel their kicks: the step when byp falls is in `vco-bias-filter.md`.

@@ -35,3 +35,9 @@ Kvco/f is ~0.1-0.2 per V in the lower quarter of the window and ~0.6 in the uppe
 devices, e.g. shorter or more fins, with the bank re-graded), or a unit current that does not rise at
 125 C for the ring (the bias unit is PTAT, +17 % at ss); then re-centre the pair (vref a little below
 vdd/2) so the window's lower quarter tunes too.
+
+**Now (the redesign).** The ring runs with 0.2 V or more across the header at ss (vr 0.45-0.46 V at
+vdd = 0.665 V), and the V-I is two degenerated halves with a gain of 1/R: at ss every band tunes
+9-11 % over the window, adjacent bands overlap by 46 % or more and no band leaves a gap (osc bench,
+`runs/osc-ci.txt`). Kvco/f at ss is 0.42 per V at 4.8 GHz, below tt's 0.70 on purpose
+(`vco-kvco-corners.md`).

@@ -21,3 +21,9 @@ reference runs plus ~3 ns. Second-cut tuning decks (schematic, uic, bias block):
 ibias by 9 ns at tt, 6 ns at ss and 12 ns at ff (at 3 ns pg is still 0.55-0.69 V at every corner).
 A 3 ns bypass is not enough at any corner; 14 ns covers all three. After `byp` falls pg sits 1.4-2.7 mV
 below ibias (the replica's error) and relaxes to it with R10 x C10 = 2-3 us.
+
+**Now (the redesign).** The replica (64 units) is kept and made the filter's input: R10 runs from
+the replica's node pk to pg, and byp shorts R10 with a transmission gate. With the bias block
+already running, pg moves by 0.05 mV or less over the osc bench's sweep, which starts 14.5 ns after
+en rises (tt, ss, ff); in the chip the bias block's own start-up (about 10 ns) comes first. No DC current flows through R10
+but the leakage into pg, so byp falling no longer releases a replica error (`vco-bias-filter.md`).
