@@ -5,7 +5,7 @@
 * (32 fins each side, ~0.4 kOhm) stands for the filter's preset switch; a weaker one sets the time itself.
 * Prints the output currents, vmid/vlo/vhi, supply power, the settling time of each preset case
 * (to within 5 mV of vmid) and the current drawn with en low.
-* Run: tools/simdeck.sh benches/bias_dev.sp CORNER RUNDIR bias
+* Run: build/bin/rbench dev benches/bias_dev.sp CORNER RUNDIR bias
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .options method=trap klu

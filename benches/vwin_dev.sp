@@ -9,7 +9,7 @@
 *   (on vlo, where the PMOS latch is balanced); a 0 V source in series with the comparator's vctrl
 *   pin gives the charge it takes per decision. Prints the peak-to-peak ripple on vctrl in cycle 20
 *   and the charge in the 300 ps after clk's rising edge and over the whole cycle.
-* Run: tools/simdeck.sh benches/vwin_dev.sp CORNER RUNDIR vwin lpf
+* Run: build/bin/rbench dev benches/vwin_dev.sp CORNER RUNDIR vwin lpf
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param tck = 3.3333n

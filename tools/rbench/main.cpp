@@ -5,6 +5,10 @@
  *                    stderr; exit 0 on success, 1 when a simulation or a measurement fails,
  *                    2 on a usage error
  *   rbench --list    the registered benches
+ *   rbench dev DECK CORNER RUNDIR CELL... [-- name=value ...]
+ *                    the design-time runner (tools/rbench/dev.cpp): one plain deck outside signoff,
+ *                    with the header and netlist that signoff hands a command bench at CORNER;
+ *                    fails on an ngspice error, a failed measurement or a deck's own fail count
  *
  * signoff runs it as a command bench from the project's root, with SIGNOFF_DIR (the run folder),
  * SIGNOFF_HEADER (models, .temp, .param vdd and the corner's params), SIGNOFF_NETLIST (the cells),
@@ -22,7 +26,7 @@
  *   cat spice/vco.sp spice/div2.sp > $SIGNOFF_DIR/cells.spice
  *   SIGNOFF_HEADER=$SIGNOFF_DIR/header.spice SIGNOFF_NETLIST=$SIGNOFF_DIR/cells.spice build/bin/rbench selftest
  *
- * (tools/simdeck.sh writes the same header.spice and cells.spice for a corner into its run folder.)
+ * (`rbench dev` writes the same header.spice and cells.spice for a corner into its run folder.)
  * The project root is $RANNOCH_ROOT if set, else found from the binary's place (build/bin/..).
  *
  * Adding a bench: write tools/rbench/bench_NAME.cpp with a function `void f(rannoch::bench::Context&)`
@@ -37,10 +41,15 @@
 
 #include "driver.hpp"
 
+namespace rannoch::bench {
+int dev_main(int argc, char** argv);  // tools/rbench/dev.cpp
+}
+
 int main(int argc, char** argv) {
     using namespace rannoch::bench;
+    if (argc >= 2 && std::string(argv[1]) == "dev") return dev_main(argc - 2, argv + 2);
     auto usage = [] {
-        std::fprintf(stderr, "usage: rbench BENCH | --list\nbenches:");
+        std::fprintf(stderr, "usage: rbench BENCH | --list | dev DECK CORNER RUNDIR CELL... [-- name=value ...]\nbenches:");
         for (const BenchEntry& e : registry()) std::fprintf(stderr, " %s", e.name.c_str());
         std::fprintf(stderr, "\n");
     };

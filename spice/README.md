@@ -75,6 +75,13 @@ instance its own `delvtrand` (an `alter` line before the analysis), drawn with s
 subcircuit draw apart.
 
 ## Design-time runs
-`tools/simdeck.sh DECK CORNER RUNDIR CELL... [-- vdd=0.665 temp=-40 ...]` runs one plain deck outside
-signoff with the same header and netlist that signoff hands a command bench. Decks in `benches/`
-write `.include $SIGNOFF_HEADER` and `.include $SIGNOFF_NETLIST`.
+`build/bin/rbench dev DECK CORNER RUNDIR CELL... [-- name=value ...]` (`tools/rbench/dev.cpp`) runs one
+plain deck outside signoff with the same header and netlist that signoff hands a command bench: the
+corner's model file, `.temp`, `.param vdd` and params from `signoff/rannoch.limits.toml`, the cells'
+`spice/CELL.sp`, a `.spiceinit` with one thread and the kit's OSDI; run output stays in RUNDIR.
+After `--`, `vdd=`, `temp=`, `process=` or a corner param (`rfac`, `cfac`, `cwl`, `cwx`) moves the
+corner (`ss -- temp=-40` is the slow, cold crossing); any other `name=value` fills the deck's
+`{{name}}` field. It fails on an ngspice error or abort (the bench driver's `log_error`), on a failed
+measurement ("out of interval", "failed", an empty or reversed `from`/`to` window) and on a printed
+figure `fail` or `*_fail` that is not 0. Decks in `benches/` write `.include $SIGNOFF_HEADER` and
+`.include $SIGNOFF_NETLIST`.
