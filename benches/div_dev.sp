@@ -1,36 +1,49 @@
 * div_dev: design-time bench for div2 -> fbdiv (schematic, one corner a run).
-* Stimulus: a pulse source with 15 ps edges through two 4-fin inverters (a VCO-like drive with
-* real edges) onto ck; each block port carries the crossing wire; fb carries 1.5 fF of pfd,
-* lockwin and logic-clock input besides. The blocks start from set states (.ic, uic: every other
-* node starts at 0 V with the supply on), so no operating point is needed.
-* Runs: (1) input frequency sweep, ck2 period over 10 cycles against 2/fin, swing of ck2;
-* (2) each modulus at 4.8 GHz: fb period in input cycles, high and low times, ck->fb delay, power;
-* (3) modulus 5 and 8 at the lowest and the corner's top input frequency; (4) sel 11 -> 00 -> 11
-* mid-run, the first change straddling a loading ck2 edge: every fb period, the shortest high and
-* low pulse in ck2 periods; (5) start from several counter states and from all-zero nodes.
+* Run: build/bin/rbench dev benches/div_dev.sp CORNER RUNDIR div2 fbdiv [-- temp=125 ...]
+* Stimulus: a pulse source with 15 ps edges (shorter at the top of the sweep) through two 4-fin
+* inverters, as the VCO's 4-fin output driver, onto ck; ck also drives outbuf's 1-fin input
+* inverter. Each block port carries the crossing wire; fb carries 1.5 fF of pfd, lockwin and
+* logic-clock input besides. The blocks start from set states (.ic, uic: every other node starts at
+* 0 V with the supply on), so no operating point is needed (docs/notes/div-bench-op.md).
+* Runs:
+* (1) div2 over input frequency: flow (1 GHz, below the slowest band's bottom at every corner),
+*     2, 3, 4.8 GHz, the corner's top ftop, then 1.5 and 2 x ftop (margin): ck2's period over 5 of
+*     its periods against 2/fin, and its swing; every point must pass;
+* (2) each modulus at 4.8 GHz: fb period in input cycles (over two periods), high and low time in ck2 periods,
+*     ck -> ck2 -> fb delays, each block's power;
+* (3) /10 and /16 at flow and at ftop (the whole chain at both ends of the range);
+* (4) sel 11 -> 00 -> 11 at 4.8 GHz, the first change 20 ps before, on, and 20 ps after a loading
+*     ck2 edge: every fb period and the shortest high and low pulse in ck2 periods (no runt);
+* (5) start from several counter states and from all-zero nodes.
+* Prints div_fail (the number of failed checks); rbench dev fails when it is not 0.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param fin=4.8e9
-* source edges 15 ps, shorter at the top of the sweep
 .param trs={min(15p, 0.2/fin)}
-* top input frequency each corner must divide: ss 6, tt 7.5, ff 9 GHz (told apart by vdd)
+* top input frequency each corner must divide: ss 6, tt 7.5, ff 9 GHz (told apart by vdd); the VCO
+* reaches about 6-7 GHz in its fastest band at ff
 .param ftop={vdd < 0.69 ? 6e9 : (vdd > 0.72 ? 9e9 : 7.5e9)}
+.param flow=1e9
 .param sa0=1 sa1=1 sb0=1 sb1=1 tsw1=1 tsw2=2
 .param ke=1 iq=0 i0=0 i1=0 i2=0
 .csparam vh={vdd/2}
 .csparam vddv={vdd}
 .csparam ftopv={ftop}
+.csparam flowv={flow}
 
 * supplies: stimulus, div2 and fbdiv apart so each block's power is read alone
 Vbuf vb 0 {vdd}
 Vd2 vd2 0 {vdd}
 Vfb vf 0 {vdd}
-* stimulus
+* stimulus: the VCO's output driver (4 fins) and outbuf's input inverter (1 fin) as ck's other load
 Vsrc src 0 PULSE(0 {vdd} 0 {trs} {trs} {0.5/fin-trs} {1/fin})
 Nb1p s1 src vb vb pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Nb1n s1 src 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Nb2p ck s1 vb vb pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Nb2n ck s1 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nobp ob ck vb vb pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nobn ob ck 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Cob ob 0 {cwl*cfac}
 * ammeter on div2's input, for its input charge
 Vm ck ckd 0
 Cck ck 0 {cwx*cfac}
@@ -54,11 +67,13 @@ Cfb fb 0 {(1.5f+cwx)*cfac}
 + v(xfb.s2)={ke*i2*vdd} v(xfb.s2b)={ke*(1-i2)*vdd} v(xfb.xf2.s)={ke*(1-i2)*vdd}
 + v(xfb.xf2.m)={ke*i2*vdd} v(xfb.xf2.mb)={ke*(1-i2)*vdd} v(fb)={ke*i2*vdd}
 .options method=trap
+.save v(ck) v(ck2) v(fb) i(vd2) i(vfb) i(vm)
 
 .control
 set noaskquit
 * every vector that outlives a tran is made here, in the const plot (a tran's own plot, and
-* what is made in it, is out of sight after the next tran)
+* what is made in it, such as a meas result, is out of sight after the next tran: a value measured
+* in one run and used after the next, like c3, is copied into one of these first)
 let fail = 0
 let j = 0
 let k = 0
@@ -79,22 +94,34 @@ let t2n = 0
 let hmin = 100
 let lmin = 100
 let nper = 0
+let nbad = 0
 let st = 0
 let b0 = 0
 let b1 = 0
 let b2 = 0
 let q = 0
 let kk = 0
-let flist = vector(12)
-compose flist values 2e9 4.8e9 6e9 7.5e9 9e9 12e9 16e9 20e9 25e9 30e9 35e9 40e9
+let m = 0
+let c3s = 0
+let flist = vector(7)
+compose flist values 1e9 2e9 3e9 4.8e9 0 0 0
+let flist[0] = flowv
+let flist[4] = ftopv
+let flist[5] = 1.5*ftopv
+let flist[6] = 2*ftopv
 let cf = vector(8)
-compose cf values 4.8e9 4.8e9 4.8e9 4.8e9 2e9 2e9 0 0
+compose cf values 4.8e9 4.8e9 4.8e9 4.8e9 0 0 0 0
+let cf[4] = flowv
+let cf[5] = flowv
 let cf[6] = ftopv
 let cf[7] = ftopv
 let cs0 = vector(8)
 compose cs0 values 0 1 0 1 0 1 0 1
 let cs1 = vector(8)
 compose cs1 values 0 0 1 1 0 1 0 1
+* sel changes: offset of the first change from the loading ck2 edge
+let coff = vector(3)
+compose coff values -20e-12 0 20e-12
 * self-start cases: sel0, sel1, counter state, div2 qb, ke (0: every node starts at 0 V)
 let xs0 = vector(5)
 compose xs0 values 0 1 0 1 0
@@ -107,25 +134,27 @@ compose xq values 0 1 1 0 0
 let xk = vector(5)
 compose xk values 1 1 1 1 0
 
-* ---- (1) div2: input frequency sweep, ck2 over 10 of its periods ------------------------
+* ---- (1) div2 over input frequency: ck2 over 5 of its periods ------------------------------
 while j < length(flist)
   let f = flist[j]
   alterparam fin = $&f
   reset
+  * the step is held at 1 ps or less: with 2 ps, ngspice stopped at a clock edge after 16 ns at
+  * 1 GHz ("timestep too small")
   let ts = 1/(100*f)
   if ts > 1p
     let ts = 1p
   end
-  let tstop = 34/f
+  let tstop = 20/f
   tran $&ts $&tstop uic
   let ta = -1
   let tb = -1
-  meas tran ta when v(ck2)=$&vh rise=6
-  meas tran tb when v(ck2)=$&vh rise=16
-  let tm = 10/f
+  meas tran ta when v(ck2)=$&vh rise=3
+  meas tran tb when v(ck2)=$&vh rise=8
+  let tm = 4/f
   meas tran vmx max v(ck2) from=$&tm to=$&tstop
   meas tran vmn min v(ck2) from=$&tm to=$&tstop
-  let ratio = (tb-ta)*f/10
+  let ratio = (tb-ta)*f/5
   let ok = 0
   if ta > 0
     if tb > ta
@@ -143,19 +172,21 @@ while j < length(flist)
   echo "sweep_ratio_$&j = $&ratio"
   echo "sweep_ok_$&j = $&ok"
   if ok = 0
-    let cont = 0
+    let cont[0] = 0
+    let fail[0] = fail + 1
   end
   if cont = 1
-    let fmaxok = fg
+    let fmaxok[0] = fg
   end
   let j = j + 1
 end
-echo "div2_fmax_ghz = $&fmaxok"
-if fmaxok < ftopv/1e9
-  let fail = fail + 1
-end
+echo "div2_ok_up_to_ghz = $&fmaxok"
+let fg = flowv/1e9
+echo "div2_flow_ghz = $&fg"
+let fg = ftopv/1e9
+echo "div2_ftop_ghz = $&fg"
 
-* ---- (2) each modulus at 4.8 GHz, (3) /10 and /16 at 2 GHz and at the corner's top -------
+* ---- (2) each modulus at 4.8 GHz, (3) /10 and /16 at flow and at the corner's top ----------
 let j = 0
 while j < 8
   let f = cf[j]
@@ -172,17 +203,18 @@ while j < 8
   if ts > 1p
     let ts = 1p
   end
-  let tstop = (4*nexp + 10)/f
+  * the counter starts at its terminal count: fb's first rise comes with the first ck2 rise
+  let tstop = (2*nexp + 6)/f
   tran $&ts $&tstop uic
   let r1 = -1
   let r4 = -1
   let fl = -1
   meas tran r1 when v(fb)=$&vh rise=1
-  meas tran r4 when v(fb)=$&vh rise=4
+  meas tran r4 when v(fb)=$&vh rise=3
   meas tran fl when v(fb)=$&vh fall=1 td=$&r1
-  let ratio = (r4 - r1)*f/3
+  let ratio = (r4 - r1)*f/2
   let hi = (fl - r1)*f/2
-  let lo = (r1 + (r4-r1)/3 - fl)*f/2
+  let lo = (r1 + (r4-r1)/2 - fl)*f/2
   let fg = f/1e9
   echo "mod_fin_ghz_$&j = $&fg"
   echo "mod_sel_$&j = $&a1$&a0"
@@ -191,15 +223,15 @@ while j < 8
   echo "mod_high_ck2_$&j = $&hi"
   echo "mod_low_ck2_$&j = $&lo"
   if abs(ratio - nexp) > 0.01
-    let fail = fail + 1
+    let fail[0] = fail + 1
   end
   if r1 < 0
-    let fail = fail + 1
+    let fail[0] = fail + 1
   end
   if hi < 1
-    let fail = fail + 1
+    let fail[0] = fail + 1
   end
-  * ck -> fb: the ck2 rise before fb's 4th rise, the ck fall before it (div2 toggles on ck's fall)
+  * ck -> fb: the ck2 rise before fb's 3rd rise, the ck fall before it (div2 toggles on ck's fall)
   let tdc = r4 - 2/f
   let c2 = -1
   meas tran c2 when v(ck2)=$&vh rise=1 td=$&tdc
@@ -212,7 +244,7 @@ while j < 8
   echo "mod_delay_ck_ck2_ps_$&j = $&dck2"
   echo "mod_delay_ck2_fb_ps_$&j = $&dfb"
   echo "mod_delay_ck_fb_ps_$&j = $&dall"
-  * power over three whole fb periods
+  * power over two whole fb periods
   meas tran id2 avg i(vd2) from=$&r1 to=$&r4
   meas tran ifb avg i(vfb) from=$&r1 to=$&r4
   let pd2 = -id2*vddv*1e6
@@ -233,68 +265,91 @@ while j < 8
 end
 
 * ---- (4) sel 11 -> 00 -> 11 at 4.8 GHz ------------------------------------------------------
-* a /16 run gives the loading ck2 edge under fb's 3rd rise; the first sel change (20 ps) is
-* centred on it, the second 8.6 ns later (inside the third /10 count)
+* a /16 run gives the loading ck2 edge under fb's 3rd rise; the first sel change (20 ps long)
+* is placed at coff from it, the second 6.6 ns later (inside the fourth /10 count)
 alterparam fin = 4.8e9
 alterparam sa0 = 1
 alterparam sa1 = 1
 alterparam sb0 = 1
 alterparam sb1 = 1
 reset
-tran 1p 10n uic
+tran 1p 8n uic
 let r3 = -1
 meas tran r3 when v(fb)=$&vh rise=3
 let tdc = r3 - 417p
 meas tran c3 when v(ck2)=$&vh rise=1 td=$&tdc
-let t1 = c3 - 10p
-let t2 = t1 + 8.6n
-alterparam sb0 = 0
-alterparam sb1 = 0
-alterparam tsw1 = $&t1
-alterparam tsw2 = $&t2
-reset
-let tstop = t2 + 11n
-tran 1p $&tstop uic
-let k = 1
-while k < 12
-  let ra = -1
-  let rb = -1
-  let fa = -1
-  meas tran ra when v(fb)=$&vh rise=$&k
-  let k2 = k + 1
-  meas tran rb when v(fb)=$&vh rise=$&k2
-  meas tran fa when v(fb)=$&vh fall=1 td=$&ra
-  if ra > 0
-    if rb > ra
-      let per = (rb - ra)*4.8e9
-      let hi = (fa - ra)*2.4e9
-      let lo = (rb - fa)*2.4e9
-      let tns = ra*1e9
-      echo "chg_start_ns_$&k = $&tns"
-      echo "chg_period_$&k = $&per"
-      if hi < hmin
-        let hmin = hi
+let c3s[0] = c3 - 10p
+let m[0] = 0
+while m < length(coff)
+  let t1[0] = c3s + coff[m]
+  let t2[0] = t1 + 6.6n
+  alterparam sa0 = 1
+  alterparam sa1 = 1
+  alterparam sb0 = 0
+  alterparam sb1 = 0
+  alterparam tsw1 = $&t1
+  alterparam tsw2 = $&t2
+  reset
+  let tstop = t2 + 9.5n
+  tran 1p $&tstop uic
+  * fb's rises 1..8 all lie inside the run: 2 periods of /16, the change, 2 or 3 of /10, /16 again
+  let k = 1
+  let hmin = 100
+  let lmin = 100
+  let nper = 0
+  let nbad = 0
+  while k < 8
+    let ra = -1
+    let rb = -1
+    let fa = -1
+    meas tran ra when v(fb)=$&vh rise=$&k
+    let k2 = k + 1
+    meas tran rb when v(fb)=$&vh rise=$&k2
+    meas tran fa when v(fb)=$&vh fall=1 td=$&ra
+    if ra > 0
+      if rb > ra
+        let per = (rb - ra)*4.8e9
+        let hi = (fa - ra)*2.4e9
+        let lo = (rb - fa)*2.4e9
+        * every period is 10 or 16 input cycles
+        if abs(per - 10) > 0.05
+          if abs(per - 16) > 0.05
+            let nbad = nbad + 1
+          end
+        end
+        if hi < hmin
+          let hmin = hi
+        end
+        if lo < lmin
+          let lmin = lo
+        end
+        let nper = nper + 1
       end
-      if lo < lmin
-        let lmin = lo
-      end
-      let nper = nper + 1
     end
+    let k = k + 1
   end
-  let k = k + 1
-end
-let t1n = t1*1e9
-let t2n = t2*1e9
-echo "chg_tsw1_ns = $&t1n"
-echo "chg_tsw2_ns = $&t2n"
-echo "chg_periods = $&nper"
-echo "chg_min_high_ck2 = $&hmin"
-echo "chg_min_low_ck2 = $&lmin"
-if hmin < 1
-  let fail = fail + 1
-end
-if lmin < 1
-  let fail = fail + 1
+  let t1n = t1*1e9
+  let t2n = t2*1e9
+  let cps = coff[m]*1e12
+  echo "chg_offset_ps_$&m = $&cps"
+  echo "chg_tsw1_ns_$&m = $&t1n"
+  echo "chg_periods_$&m = $&nper"
+  echo "chg_bad_periods_$&m = $&nbad"
+  echo "chg_min_high_ck2_$&m = $&hmin"
+  echo "chg_min_low_ck2_$&m = $&lmin"
+  if hmin < 1
+    let fail[0] = fail + 1
+  end
+  if lmin < 1
+    let fail[0] = fail + 1
+  end
+  if nbad > 0
+    let fail[0] = fail + 1
+  end
+  if nper < 6
+    let fail[0] = fail + 1
+  end
+  let m[0] = m + 1
 end
 
 * ---- (5) self-start from set states -------------------------------------------------------
@@ -321,8 +376,8 @@ while j < 5
   alterparam iq = $&q
   alterparam ke = $&kk
   reset
-  * up to 8 ck2 cycles to the first load, then three whole periods
-  let tstop = (16 + 3*nexp + 20)/4.8e9
+  * up to 8 ck2 cycles to the first load, then two whole periods
+  let tstop = (16 + 3*nexp + 10)/4.8e9
   tran 1p $&tstop uic
   let r1 = -1
   let r2 = -1
@@ -339,10 +394,10 @@ while j < 5
   echo "start_ratio_$&j = $&ratio"
   echo "start_expected_$&j = $&nexp"
   if abs(ratio - nexp) > 0.01
-    let fail = fail + 1
+    let fail[0] = fail + 1
   end
   if r2 < 0
-    let fail = fail + 1
+    let fail[0] = fail + 1
   end
   let j = j + 1
 end

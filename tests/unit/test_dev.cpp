@@ -137,4 +137,18 @@ UNIT_CASE(dev_fails_on_bad_arguments) {
     CHECK(run_dev(plain() + " tt " + rundir() + " -- w=3", kGood).code == 1);  // a value no field uses
     CHECK(run_dev(plain() + " tt " + rundir() + " -- w", kGood).code == 1);    // not name=value
     CHECK(run_dev("/nonexistent/deck.sp tt " + rundir(), kGood).code == 1);
+    CHECK(run_dev("bench:nosuch tt " + rundir(), kGood).code == 1);              // no such bench
+    CHECK(run_dev("bench:selftest tt " + rundir() + " -- w=3", kGood).code == 1);  // a bench takes no fields
+}
+
+UNIT_CASE(dev_runs_a_bench_at_the_corner) {
+    // selftest through the stand-in ngspice: no raw file, so the bench fails, after the runner
+    // has written the corner's header (moved to 125 C) and named its run folder
+    Dev d = run_dev("bench:selftest ff " + rundir() + " -- temp=125", kGood);
+    CHECK(d.code == 1);
+    CHECK(d.err.find("raw file") != std::string::npos);
+    const std::string h = slurp(fs::path(rundir()) / "header.spice");
+    CHECK(h.find(".temp 125\n") != std::string::npos);
+    CHECK(h.find("7nm_FF.pm") != std::string::npos);
+    CHECK(fs::exists(fs::path(rundir()) / "selftest.run.sp"));
 }

@@ -1,6 +1,7 @@
 // rbench dev: the design-time runner for one plain deck, outside signoff.
 //
 //   rbench dev DECK CORNER RUNDIR CELL... [-- name=value ...]
+//   rbench dev bench:NAME CORNER RUNDIR CELL... [-- name=value ...]
 //
 // Writes into RUNDIR what signoff hands a command bench at CORNER: header.spice (the corner's
 // model file, .temp, .param vdd and the corner's params from signoff/rannoch.limits.toml),
@@ -19,6 +20,11 @@
 // that found no value), and when a printed figure named `fail` or ending in `_fail` is not 0 (the
 // decks' own pass/fail count). Figures ("name = number" lines of the log) go to stdout; the
 // ngspice wall time to stderr. Exit 2 on a usage error.
+//
+// With bench:NAME in place of DECK it runs the registered command bench NAME (rbench --list) in this
+// process, with SIGNOFF_DIR = RUNDIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER, _PROCESS,
+// _VDD, _TEMP and _<PARAM> set as signoff sets them, so a bench runs at a corner or a crossing
+// without signoff; it fails as the bench does. Only corner moves are allowed after `--` then.
 #include <sys/stat.h>
 #include <sys/wait.h>
 #include <fcntl.h>
@@ -292,6 +298,27 @@ int dev_main(int argc, char** argv) {
         write_file(run + "/cells.spice", net);
         write_file(run + "/.spiceinit", "set num_threads=1\nset norefvalue\nosdi " + osdi + "\n");
 
+        if (deck.rfind("bench:", 0) == 0) {
+            if (!fields.empty()) throw Error("bench:NAME takes no {{field}} values");
+            const BenchEntry* b = find_bench(deck.substr(6));
+            if (!b) throw Error("no bench named '" + deck.substr(6) + "' (rbench --list)");
+            auto set = [](const std::string& k, const std::string& v) { ::setenv(k.c_str(), v.c_str(), 1); };
+            set("SIGNOFF_DIR", run);
+            set("SIGNOFF_HEADER", run + "/header.spice");
+            set("SIGNOFF_NETLIST", run + "/cells.spice");
+            set("SIGNOFF_CORNER", corner.name);
+            set("SIGNOFF_PROCESS", corner.process);
+            set("SIGNOFF_VDD", corner.vdd);
+            set("SIGNOFF_TEMP", corner.temp);
+            for (const auto& [name, value] : corner.params) set("SIGNOFF_" + upper(name), value);
+            const auto t0 = std::chrono::steady_clock::now();
+            Context bcx(b->name);
+            b->fn(bcx);
+            const double secs = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+            std::fprintf(stderr, "rbench dev: bench %s at %s%s took %.1f s\n", b->name.c_str(), corner.name.c_str(),
+                         moved.c_str(), secs);
+            return 0;
+        }
         const std::string deck_path = absolute(deck);
         const Vars fixed = {{"$SIGNOFF_HEADER", run + "/header.spice"},
                             {"$SIGNOFF_NETLIST", run + "/cells.spice"},
