@@ -1,88 +1,221 @@
-* bias_dev: design-time deck for the bias block.
-* en rises at 10 ns (start-up from the off state); each ibias_* output sinks from a PMOS diode to vdd
-* as in the receiving blocks; vmid drives a preset-like switch (NMOS+PMOS) onto 15 pF + 0.73 pF:
-* case a from 0 V (switch closed 200..350 ns), case b from vdd (switch closed 400..550 ns). The switch
-* (32 fins each side, ~0.4 kOhm) stands for the filter's preset switch; a weaker one sets the time itself.
-* Prints the output currents, vmid/vlo/vhi, supply power, the settling time of each preset case
-* (to within 5 mV of vmid) and the current drawn with en low.
-* Run: build/bin/rbench dev benches/bias_dev.sp CORNER RUNDIR bias
+* bias_dev: design-time deck for the bias block (schematic, one corner a run).
+* Run: build/bin/rbench dev benches/bias_dev.sp CORNER RUNDIR bias cp dutydet lpf vwin -- seed=N
+* (seed=0: no mismatch; seed N: every transistor's delvtrand for seed N.)
+* The block starts from off (the operating point with en low); en comes from the logic
+* through 1 kOhm and rises at 10 ns. Its outputs go where spice/pll.sp sends them: ibias_cp into the
+* pump (disabled, code 15), ibias_dd into the duty detector (clocks still), ibias_vco into a stand-in
+* of the VCO's bias input (a 4-fin PMOS diode, l = 40 nm, with the 1 pF filter capacitor bypassed
+* onto it as while `byp` is high); vlo and vhi on the window comparators (clock still) through 0 V
+* ammeters that read their gate leakage; vmid on the filter's preset switches (the real lpf):
+* preset rises at 300 ns with C1 at 0 V, falls at 500 ns, and C1 is then pulled to vdd and
+* preset on again at 600 ns (the two directions).
+* Prints: the current drawn with en low (0..10 ns) from the block's supply and into each output;
+* each output current once settled and its ratio to the reference branch's current (the current in
+* R1: v(s2)/R1); vmid, vlo, vhi against vdd/2, 0.25 V and vdd - 0.25 V; the start-up node x; the
+* gate leakage into vlo and vhi and its share of the divider's current; the time from en to every
+* output within 1 % of its value at 290 ns; the preset's settling to 1 mV of vmid in each direction;
+* the block's supply power. bias_fail counts: a current outside 5 uA +-25 %, a start-up that fails,
+* a settling later than 250 ns, and a preset not settled to 1 mV.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.options method=trap klu
+* gear: en (1 kOhm, 1 fF) is a stiff node; with trap it rang and the run stopped at the start-up
+.options method=gear klu
+.csparam vddv={vdd}
+.csparam r1v={13e3*rfac}
+
 Vdd vdd 0 {vdd}
-Vdl vdl 0 {vdd}
-Ven en 0 PWL(0 0 10n 0 10.05n {vdd})
-Xb en icp ivco idd vmid vlo vhi vdd 0 bias
-* receivers' PMOS diodes (separate supply so the block's own current is Vdd's)
-Vmc vdl pc 0
-N1 icp icp pc vdl pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Vmv vdl pv 0
-N2 ivco ivco pv vdl pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Vmd vdl pd 0
-N3 idd idd pd vdl pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-* window comparators' gates (clocked latch inputs), gate load only
-N4 0 vlo 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-N5 0 vhi 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-* preset-like switches onto the filter capacitors
-Vsa sa 0 PWL(0 0 200n 0 200.05n {vdd} 350n {vdd} 350.05n 0)
-Vsb sb 0 PWL(0 0 400n 0 400.05n {vdd} 550n {vdd} 550.05n 0)
-Xia sa sab vdl 0 bias_inv
-Xib sb sbb vdl 0 bias_inv
-N6 vmid sa ca 0 nmos_lvt l=20n nfin=32 asej=1.166e-14 adej=2.333e-14 psej=2.7e-08 pdej=9.18e-07
-N7 vmid sab ca vdl pmos_lvt l=20n nfin=32 asej=1.166e-14 adej=2.333e-14 psej=2.7e-08 pdej=9.18e-07
-N8 vmid sb cb 0 nmos_lvt l=20n nfin=32 asej=1.166e-14 adej=2.333e-14 psej=2.7e-08 pdej=9.18e-07
-N9 vmid sbb cb vdl pmos_lvt l=20n nfin=32 asej=1.166e-14 adej=2.333e-14 psej=2.7e-08 pdej=9.18e-07
-Cla ca 0 {15.73e-12*cfac}
-Clb cb 0 {15.73e-12*cfac}
-.ic v(ca)=0 v(cb)={vdd}
-* crossing loads on the block's ports
-Cx1 en 0 {cwx*cfac}
-Cx2 icp 0 {cwx*cfac}
-Cx3 ivco 0 {cwx*cfac}
-Cx4 idd 0 {cwx*cfac}
-Cx5 vmid 0 {cwx*cfac}
-Cx6 vlo 0 {cwx*cfac}
-Cx7 vhi 0 {cwx*cfac}
-.tran 50p 600n 0 5p
+Vrx vrx 0 {vdd}
+Vens ens 0 PWL(0 0 10n 0 10.02n {vdd})
+Ren ens en 1k
+Cx_en en 0 {cwx*cfac}
+Xb en ibcp ibvco ibdd vmid vlo vhi vdd 0 bias
+Cx_ibcp ibcp 0 {cwx*cfac}
+Cx_ibvco ibvco 0 {cwx*cfac}
+Cx_ibdd ibdd 0 {cwx*cfac}
+Cx_vmid vmid 0 {cwx*cfac}
+Cx_vlo vlo 0 {cwx*cfac}
+Cx_vhi vhi 0 {cwx*cfac}
+Vmcp rcp ibcp 0
+Vmvco rvco ibvco 0
+Vmdd rdd ibdd 0
+Vmlo vlo rlo 0
+Vmhi vhi rhi 0
+* the pump, disabled (cp_en low, up/dn low), code 15
+Vlow lows 0 0
+Rlow lows lo0 1k
+Rhi1 vrx hi1 1k
+Xcp lo0 hi1 lo0 hi1 hi1 hi1 hi1 hi1 lo0 rcp vctrl vrx 0 cp
+* the duty detector, clocks still
+Xdd lo0 lo0 lo0 rdd ddec vrx 0 dutydet
+Cx_dec ddec 0 {cwx*cfac}
+* the VCO's bias input (stand-in)
+Nvd rvco rvco vrx vrx pmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Cvf rvco vrx {1p*cfac}
+* the window comparators, clock low
+Xvw vctrl rlo rhi lo0 wlo whi vrx 0 vwin
+Cx_wlo wlo 0 {cwx*cfac}
+Cx_whi whi 0 {cwx*cfac}
+* the loop filter and its preset; C1 is pulled to vdd between the two presets (a 1 kOhm pull-up
+* switched by a PMOS from the logic)
+Vpre pres 0 PWL(0 0 300n 0 300.02n {vdd} 500n {vdd} 500.02n 0 600n 0 600.02n {vdd})
+Rpre pres preset 1k
+Cx_pre preset 0 {cwx*cfac}
+Xlpf vctrl vmid preset vrx 0 lpf
+Cx_vctrl vctrl 0 {cwx*cfac}
+Vpu pus 0 PWL(0 {vdd} 510n {vdd} 510.02n 0 590n 0 590.02n {vdd})
+Npu nc1u pus vrx vrx pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Rpu nc1u xlpf.nc1 1k
+.ic v(vctrl)=0 v(xlpf.nc1)=0
+.save v(en) v(preset) v(vmid) v(vlo) v(vhi) v(vctrl) v(xlpf.nc1) v(xb.s2) v(xb.x) i(vmcp) i(vmvco) i(vmdd)
++ i(vmlo) i(vmhi) i(vdd)
+.tran 0.1n 800n 0 0.5n
+
 .control
+{{alters}}
 run
-meas tran ioff_ua avg i(vdd) from=2n to=9n
-meas tran icp_ua avg i(vmc) from=150n to=190n
-meas tran ivco_ua avg i(vmv) from=150n to=190n
-meas tran idd_ua avg i(vmd) from=150n to=190n
-meas tran ivdd avg i(vdd) from=150n to=190n
-meas tran vmid_v avg v(vmid) from=150n to=190n
-meas tran vlo_v avg v(vlo) from=150n to=190n
-meas tran vhi_v avg v(vhi) from=150n to=190n
-meas tran vdd_v avg v(vdd) from=150n to=190n
-meas tran ton when i(vmv)=2.5e-6 rise=1
-let vm = vmid_v
-let vml = vm - 5e-3
-let vmh = vm + 5e-3
-meas tran ta when v(ca)=$&vml rise=1 td=200n
-meas tran tb when v(cb)=$&vmh fall=1 td=400n
-meas tran ca_end avg v(ca) from=340n to=350n
-meas tran cb_end avg v(cb) from=540n to=550n
-let p_mw = -ivdd*vdd_v*1e3
-let ioff = -ioff_ua*1e6
-let a = icp_ua*1e6
-let b = ivco_ua*1e6
-let c = idd_ua*1e6
-let tup = (ta-200e-9)*1e9
-let tdn = (tb-400e-9)*1e9
-let tstart = (ton-10e-9)*1e9
-echo "icp_ua = $&a"
-echo "ivco_ua = $&b"
-echo "idd_ua = $&c"
+let fail = 0
+* en low: leakage
+meas tran ioff avg i(vdd) from=2n to=9n
+meas tran ioffcp avg i(vmcp) from=2n to=9n
+meas tran ioffvco avg i(vmvco) from=2n to=9n
+meas tran ioffdd avg i(vmdd) from=2n to=9n
+* settled values, before the preset
+meas tran icp avg i(vmcp) from=270n to=290n
+meas tran ivco avg i(vmvco) from=270n to=290n
+meas tran idd avg i(vmdd) from=270n to=290n
+meas tran vs2 avg v(xb.s2) from=270n to=290n
+meas tran vmid_v avg v(vmid) from=270n to=290n
+meas tran vlo_v avg v(vlo) from=270n to=290n
+meas tran vhi_v avg v(vhi) from=270n to=290n
+meas tran vx avg v(xb.x) from=270n to=290n
+meas tran ilo avg i(vmlo) from=270n to=290n
+meas tran ihi avg i(vmhi) from=270n to=290n
+meas tran ivdd avg i(vdd) from=270n to=290n
+let iref = vs2/r1v
+let a = ioff*(-1e9)
+echo "ioff_na = $&a"
+let a = ioffcp*1e9
+echo "ioff_cp_na = $&a"
+let a = ioffvco*1e9
+echo "ioff_vco_na = $&a"
+let a = ioffdd*1e9
+echo "ioff_dd_na = $&a"
+let a = iref*1e6
+echo "iref_ua = $&a"
+let a = icp*1e6
+echo "ibias_cp_ua = $&a"
+let a = ivco*1e6
+echo "ibias_vco_ua = $&a"
+let a = idd*1e6
+echo "ibias_dd_ua = $&a"
+let a = 100*(icp/iref - 1)
+echo "cp_vs_ref_pct = $&a"
+let a = 100*(ivco/iref - 1)
+echo "vco_vs_ref_pct = $&a"
+let a = 100*(idd/iref - 1)
+echo "dd_vs_ref_pct = $&a"
+let a = 100*(icp/ivco - 1)
+echo "cp_vs_vco_pct = $&a"
 echo "vmid_v = $&vmid_v"
 echo "vlo_v = $&vlo_v"
 echo "vhi_v = $&vhi_v"
-echo "power_mw = $&p_mw"
-echo "ioff_ua = $&ioff"
-echo "start_ns = $&tstart"
-echo "preset_up_ns = $&tup"
-echo "preset_down_ns = $&tdn"
-echo "ca_end_v = $&ca_end"
-echo "cb_end_v = $&cb_end"
+let a = 1e3*(vmid_v - vddv/2)
+echo "vmid_err_mv = $&a"
+let a = 1e3*(vlo_v - 0.25)
+echo "vlo_vs_250mv_mv = $&a"
+let a = 1e3*(vhi_v - (vddv - 0.25))
+echo "vhi_vs_vdd_less_250mv_mv = $&a"
+echo "x_v = $&vx"
+let a = ilo*1e12
+echo "leak_vlo_pa = $&a"
+let a = ihi*1e12
+echo "leak_vhi_pa = $&a"
+let a = -ivdd*vddv*1e6
+echo "power_uw = $&a"
+* start-up: every output within 1 % of its settled value, from en's 50 % point
+let vh = vddv/2
+meas tran ten when v(en)=$&vh rise=1
+let t1 = 0
+let k = 0
+let lo1 = 0
+let hi1 = 0
+let tlast = 0
+let lo1 = 0.99*icp
+let hi1 = 1.01*icp
+meas tran ta when i(vmcp)=$&lo1 rise=last from=10n to=290n
+let tlast = ta
+let lo1 = 0.99*ivco
+meas tran tb when i(vmvco)=$&lo1 rise=last from=10n to=290n
+if tb > tlast
+  let tlast = tb
+end
+let lo1 = 0.99*idd
+meas tran tc when i(vmdd)=$&lo1 rise=last from=10n to=290n
+if tc > tlast
+  let tlast = tc
+end
+let lo1 = 0.99*vmid_v
+meas tran td when v(vmid)=$&lo1 rise=last from=10n to=290n
+if td > tlast
+  let tlast = td
+end
+let lo1 = 0.99*vlo_v
+meas tran te when v(vlo)=$&lo1 rise=last from=10n to=290n
+if te > tlast
+  let tlast = te
+end
+let lo1 = 0.99*vhi_v
+meas tran tf when v(vhi)=$&lo1 rise=last from=10n to=290n
+if tf > tlast
+  let tlast = tf
+end
+let a = (tlast - ten)*1e9
+echo "start_to_1pct_ns = $&a"
+if tlast - ten > 250n
+  let fail = fail + 1
+end
+* preset: C1's node to 1 mV of vmid, up from 0 V and down from vdd
+let lo1 = vmid_v - 1e-3
+let hi1 = vmid_v + 1e-3
+meas tran tpu when v(xlpf.nc1)=$&lo1 rise=1 from=300n to=500n
+meas tran tpd when v(xlpf.nc1)=$&hi1 fall=1 from=600n to=800n
+meas tran c1a avg v(xlpf.nc1) from=480n to=500n
+meas tran c1b avg v(xlpf.nc1) from=780n to=800n
+meas tran c1pk max v(xlpf.nc1) from=580n to=600n
+let a = (tpu - 300n)*1e9
+echo "preset_up_ns = $&a"
+let a = (tpd - 600n)*1e9
+echo "preset_down_ns = $&a"
+let a = 1e3*(c1a - vmid_v)
+echo "preset_up_end_mv = $&a"
+let a = 1e3*(c1b - vmid_v)
+echo "preset_down_end_mv = $&a"
+echo "c1_before_down_v = $&c1pk"
+if abs(c1a - vmid_v) > 1e-3
+  let fail = fail + 1
+end
+if abs(c1b - vmid_v) > 1e-3
+  let fail = fail + 1
+end
+* 5 uA +-25 %
+if icp < 3.75e-6
+  let fail = fail + 1
+end
+if icp > 6.25e-6
+  let fail = fail + 1
+end
+if ivco < 3.75e-6
+  let fail = fail + 1
+end
+if ivco > 6.25e-6
+  let fail = fail + 1
+end
+if idd < 3.75e-6
+  let fail = fail + 1
+end
+if idd > 6.25e-6
+  let fail = fail + 1
+end
+echo "bias_fail = $&fail"
 .endc
 .end

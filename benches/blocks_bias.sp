@@ -26,10 +26,10 @@ Cx_ibdd ibdd 0 {cwx*cfac}
 Cx_vmid vmid 0 {cwx*cfac}
 Cx_vlo vlo 0 {cwx*cfac}
 Cx_vhi vhi 0 {cwx*cfac}
-* ammeters: i(vmcp) is the current that the bias block sinks from the pump
-Vmcp ibcp rcp 0
-Vmvco ibvco rvco 0
-Vmdd ibdd rdd 0
+* ammeters: i(vmcp) is the current that the bias block sinks from the pump (positive)
+Vmcp rcp ibcp 0
+Vmvco rvco ibvco 0
+Vmdd rdd ibdd 0
 
 * the pump, disabled (cp_en low, up/dn low as the PFD holds them with its enable low), code 15
 Vlow lows 0 0
@@ -54,7 +54,8 @@ Xlpf vctrl vmid preset vrx 0 lpf
 Cx_vctrl vctrl 0 {cwx*cfac}
 
 .ic v(vctrl)={{c1_ic}} v(xlpf.nc1)={{c1_ic}}
-.options method=trap
+* gear: en (1 kOhm, 1 fF) is a stiff node; with trap it rang and the run stopped at the start-up
+.options method=gear klu
 .save v(en) v(preset) v(vmid) v(vlo) v(vhi) v(vctrl) v(xlpf.nc1) i(vmcp) i(vmvco) i(vmdd) i(vdd)
-.tran 0.1n {{tstop}} 0 0.5n uic
+.tran 0.1n {{tstop}} 0 0.5n
 .end

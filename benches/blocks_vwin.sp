@@ -4,7 +4,9 @@
 * vlo and vhi from the bias block (en high, its ibias outputs into 2-fin PMOS diodes as the
 * receivers' inputs), vctrl from a source through 100 ohm onto the filter's C2. The source ramps
 * vctrl 1 or 2 mV per reference cycle up through vlo, jumps, up through vhi, then down through vhi
-* and vlo ({{vctrl_pwl}}). The deck writes its own raw file ({{raw}}) after the mismatch lines.
+* and vlo ({{vctrl_pwl}}). The bias block runs from the operating point (en high through 1 kOhm
+* from the logic): .nodeset leads it to the running state of its reference (without it ngspice found
+* no operating point). The deck writes its own raw file ({{raw}}) after the mismatch lines.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param tref={1/300e6}
@@ -12,8 +14,10 @@
 
 Vdd vdd 0 {vdd}
 Vrx vrx 0 {vdd}
-* bias block, started (its start-up circuit brings the operating point to the running state)
+* bias block, running
 Vens ens 0 {vdd}
+.nodeset v(xb.n1)=0.33 v(xb.n3)={vdd-0.27} v(xb.x)=0 v(xb.enb)=0 v(xb.dm)={vdd/2} v(vmid)={vdd/2}
++ v(vlo)={0.357*vdd} v(vhi)={0.643*vdd}
 Ren ens en 1k
 Xb en ibcp ibvco ibdd vmid vlo vhi vdd 0 bias
 Np1 ibcp ibcp vrx vrx pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
@@ -36,10 +40,12 @@ Cx_vctrl vctrl 0 {cwx*cfac}
 Xvw vctrl vlo vhi ref lo hi vdd 0 vwin
 Cx_lo lo 0 {cwx*cfac}
 Cx_hi hi 0 {cwx*cfac}
-.options method=trap
+.options method=trap klu
 .control
 {{alters}}
-tran 2p {{tstop}} 0 20p
+* the step is held at 4 ps: with 10 or 20 ps ngspice stopped at a decision ("timestep too small",
+* trouble with a node held at a rail through a resistance: en, the bias block's enb, vlo)
+tran 2p {{tstop}} 0 4p
 write {{raw}} v(ref) v(vctrl) v(lo) v(hi) v(vlo) v(vhi)
 .endc
 .end

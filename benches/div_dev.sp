@@ -12,8 +12,10 @@
 * (2) each modulus at 4.8 GHz: fb period in input cycles (over two periods), high and low time in ck2 periods,
 *     ck -> ck2 -> fb delays, each block's power;
 * (3) /10 and /16 at flow and at ftop (the whole chain at both ends of the range);
-* (4) sel 11 -> 00 -> 11 at 4.8 GHz, the first change 20 ps before, on, and 20 ps after a loading
-*     ck2 edge: every fb period and the shortest high and low pulse in ck2 periods (no runt);
+* (4) sel 11 -> 00 -> 11 at 4.8 GHz, the first change (20 ps long) ending 90, 60, 30 and 0 ps
+*     before a loading ck2 edge at fbdiv's pin, across the counter's capture of sel: every fb
+*     period (10 to 16 input cycles, an even number) and the shortest high and low pulse in ck2
+*     periods (no runt);
 * (5) start from several counter states and from all-zero nodes.
 * Prints div_fail (the number of failed checks); rbench dev fails when it is not 0.
 .include $SIGNOFF_HEADER
@@ -120,8 +122,8 @@ compose cs0 values 0 1 0 1 0 1 0 1
 let cs1 = vector(8)
 compose cs1 values 0 0 1 1 0 1 0 1
 * sel changes: offset of the first change from the loading ck2 edge
-let coff = vector(3)
-compose coff values -20e-12 0 20e-12
+let coff = vector(4)
+compose coff values -90e-12 -60e-12 -30e-12 0
 * self-start cases: sel0, sel1, counter state, div2 qb, ke (0: every node starts at 0 V)
 let xs0 = vector(5)
 compose xs0 values 0 1 0 1 0
@@ -266,7 +268,7 @@ end
 
 * ---- (4) sel 11 -> 00 -> 11 at 4.8 GHz ------------------------------------------------------
 * a /16 run gives the loading ck2 edge under fb's 3rd rise; the first sel change (20 ps long)
-* is placed at coff from it, the second 6.6 ns later (inside the fourth /10 count)
+* ends coff before it, the second 6.6 ns later (inside a /10 count)
 alterparam fin = 4.8e9
 alterparam sa0 = 1
 alterparam sa1 = 1
@@ -278,7 +280,7 @@ let r3 = -1
 meas tran r3 when v(fb)=$&vh rise=3
 let tdc = r3 - 417p
 meas tran c3 when v(ck2)=$&vh rise=1 td=$&tdc
-let c3s[0] = c3 - 10p
+let c3s[0] = c3 - 20p
 let m[0] = 0
 while m < length(coff)
   let t1[0] = c3s + coff[m]
@@ -311,11 +313,16 @@ while m < length(coff)
         let per = (rb - ra)*4.8e9
         let hi = (fa - ra)*2.4e9
         let lo = (rb - fa)*2.4e9
-        * every period is 10 or 16 input cycles
-        if abs(per - 10) > 0.05
-          if abs(per - 16) > 0.05
-            let nbad = nbad + 1
-          end
+        * every period is a whole number of ck2 periods from 10 to 16 input cycles (one period
+        * may mix the old and the new sel's bits: 12 or 14)
+        if abs(per/2 - floor(per/2 + 0.5)) > 0.025
+          let nbad = nbad + 1
+        end
+        if per < 9.95
+          let nbad = nbad + 1
+        end
+        if per > 16.05
+          let nbad = nbad + 1
         end
         if hi < hmin
           let hmin = hi

@@ -1,8 +1,11 @@
 * refbuf_dev: design-time bench for refbuf (schematic, one corner a run).
 * A 300 MHz pulse, 0 to vdd, with 20 ps and then 30 ps edges, drives refclk_in through the
-* off-chip source's 50 ohm; refclk_in carries the crossing wire, ref the pfd, lockwin and logic
-* clock inputs (3 fF) and its wire. Prints ref's 10-90 % rise and fall, the delays refclk_in ->
-* ref (50 %), the duty of ref, and refbuf's supply power.
+* off-chip source's 50 ohm; refclk_in carries the crossing wire; ref drives what it drives in
+* spice/pll.sp: the pfd (enabled; fb from a second 300 MHz source through 1 kOhm, 1 ns after ref),
+* lockwin (on the pfd's outputs), vwin's clock (vctrl, vlo, vhi held inside the window), the
+* logic's clock buffer (a 2-fin inverter) and the crossing wire. Prints ref's 10-90 % rise and
+* fall, the delays refclk_in -> ref (50 %), the duty of ref, and refbuf's supply power.
+* Run: build/bin/rbench dev benches/refbuf_dev.sp CORNER RUNDIR refbuf pfd lockwin vwin
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param trs=20p fref=300e6
@@ -12,7 +15,32 @@ Vsrc src 0 PULSE(0 {vdd} 100p {trs} {trs} {0.5/fref-trs} {1/fref})
 Rsrc src refclk_in 50
 Cin refclk_in 0 {cwx*cfac}
 Xrb refclk_in ref vd 0 refbuf
-Cref ref 0 {(3f+cwx)*cfac}
+Cref ref 0 {cwx*cfac}
+* the loads of ref, on their own supply
+Vld vl 0 {vdd}
+Vfb fbs 0 PULSE(0 {vdd} 1.1n 25p 25p {0.5/fref-25p} {1/fref})
+Rfb fbs fb 1k
+Cfb fb 0 {cwx*cfac}
+Xpfd ref fb vl up upb dn dnb vl 0 pfd
+Cup up 0 {cwx*cfac}
+Cupb upb 0 {cwx*cfac}
+Cdn dn 0 {cwx*cfac}
+Cdnb dnb 0 {cwx*cfac}
+Xlw up dn ref wide vl 0 lockwin
+Cwide wide 0 {cwx*cfac}
+Vvc vcs 0 {vdd/2}
+Rvc vcs vctrl 10k
+Cvc vctrl 0 {0.73p*cfac}
+Vvlo vls 0 {0.357*vdd}
+Rvlo vls vlo 100k
+Vvhi vhs 0 {0.643*vdd}
+Rvhi vhs vhi 100k
+Xvw vctrl vlo vhi ref lo hi vl 0 vwin
+Clo lo 0 {cwx*cfac}
+Chi hi 0 {cwx*cfac}
+Nlp lr ref vl vl pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+Nln lr ref 0 0 nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+Clr lr 0 {cwl*cfac}
 .options method=trap
 .control
 set noaskquit

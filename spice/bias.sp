@@ -5,7 +5,8 @@
 * Outputs ibias_cp, ibias_vco, ibias_dd: NMOS mirrors of the reference's NMOS diode (one branch for
 * cp and vco), each sinking 5 uA from a PMOS diode in the receiving block.
 * vmid = vdd/2 from the threshold divider through a 5-transistor OTA follower (400 uA tail) that
-* moves 15.7 pF by 0.35 V to within 5 mV in ~50 ns; vlo/vhi straight from the divider (gate loads only).
+* moves 15.7 pF by 0.35 V to within 5 mV in ~50 ns; vlo/vhi from the divider, each held by a
+* capacitor against the window comparators' kickback (docs/notes/bias-divider-kickback.md).
 * en low: PMOS gates high, NMOS gates low, divider and start-up off.
 * Figures from the design-time deck benches/bias_dev.sp (schematic).
 .subckt bias_inv a y vdd vss
@@ -34,11 +35,18 @@ N10 ibias_cp n1 vss vss nmos_rvt l=40n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 
 N11 ibias_vco n1 vss vss nmos_rvt l=40n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ vco bias
 N12 ibias_dd n1 vss vss nmos_rvt l=40n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ duty-detector bias
 * --- divider: vhi = 0.643 vdd, vmid = vdd/2, vlo = 0.357 vdd (0.45 / 0.35 / 0.25 V at 0.7 V) ---
-R3 vdd vhi {250e3*rfac}                          $ 0.7 uA string; 2.5:1:1:2.5
-R4 vhi dm {100e3*rfac}
-R5 dm vlo {100e3*rfac}
-R6 vlo dbot {250e3*rfac}
-N13 dbot en vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ en low: divider off (R6 >> its on resistance)
+* 4 uA string, 2.5:1:1:2.5: vlo and vhi see about 40 kOhm; each window comparator's decision takes
+* about 0.05 fC from its threshold, which on 40 kOhm alone swung vlo by +-50 mV at the decision
+* (the first cut's 0.7 uA string) and moved its mean by Q f R
+R3 vdd vhi {62.5e3*rfac}
+R4 vhi dm {25e3*rfac}
+R5 dm vlo {25e3*rfac}
+R6 vlo dbot {62.5e3*rfac}
+* threshold capacitors: a 0.05 fC kick moves vlo or vhi by 0.25 mV, the mean by Q f R = 0.6 mV;
+* 40 kOhm x 0.2 pF = 8 ns, so they settle with the rest of the block
+Clo vlo vss {0.2e-12*cfac}
+Chi vhi vss {0.2e-12*cfac}
+N13 dbot en vss vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ en low: divider off; 16 fins: about 2 mV across it at 4 uA (0.5 % of R6's drop)
 * --- vmid buffer: NMOS-input 5T OTA in unity feedback ---
 N14 tl n1 vss vss nmos_rvt l=40n nfin=4 m=160 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ tail 80 x N1 = 400 uA: slews 15.7 pF at 25 mV/ns
 N15 da dm tl vss nmos_slvt l=20n nfin=8 m=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ input pair, slvt: headroom at vmid = 0.33 V (ss)

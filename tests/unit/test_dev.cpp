@@ -48,6 +48,8 @@ Dev run_dev(const std::string& args, const std::string& log, int rc = 0) {
         spit(kit / "asap7/models/osdi/bsimcmg.osdi", "");
         spit(base / "deck.sp", "* deck\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n.param w={{w}}\n.end\n");
         spit(base / "plain.sp", "* deck\n.include $SIGNOFF_HEADER\n.end\n");
+        spit(base / "seeded.sp", "* deck\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n"
+                                 "Xd ck ck2 vdd 0 div2\n.control\n{{alters}}\ntran 1p 1n\n.endc\n.end\n");
     }
     spit(base / "log.txt", log);
     if (!fs::exists("build/bin/rbench")) throw unit::Failure{"build/bin/rbench is missing (run from the root after make)"};
@@ -139,6 +141,24 @@ UNIT_CASE(dev_fails_on_bad_arguments) {
     CHECK(run_dev("/nonexistent/deck.sp tt " + rundir(), kGood).code == 1);
     CHECK(run_dev("bench:nosuch tt " + rundir(), kGood).code == 1);              // no such bench
     CHECK(run_dev("bench:selftest tt " + rundir() + " -- w=3", kGood).code == 1);  // a bench takes no fields
+}
+
+UNIT_CASE(dev_fills_mismatch_for_a_seed) {
+    const std::string seeded = (unit::tmp() / "dev" / "seeded.sp").string();
+    const fs::path out = fs::path(rundir()) / "seeded.run.sp";
+    CHECK(run_dev(seeded + " tt " + rundir() + " div2 -- seed=3", kGood).code == 0);
+    const std::string a = slurp(out);
+    CHECK(a.find("delvtrand") != std::string::npos);
+    CHECK(a.find("{{alters}}") == std::string::npos);
+    // another seed draws other offsets; seed 0 none
+    CHECK(run_dev(seeded + " tt " + rundir() + " div2 -- seed=4", kGood).code == 0);
+    CHECK(slurp(out) != a);
+    CHECK(run_dev(seeded + " tt " + rundir() + " div2 -- seed=0", kGood).code == 0);
+    CHECK(slurp(out).find("delvtrand") == std::string::npos);
+    // no seed: {{alters}} has no value; a bad seed; a seed for a deck without {{alters}}
+    CHECK(run_dev(seeded + " tt " + rundir() + " div2", kGood).code == 1);
+    CHECK(run_dev(seeded + " tt " + rundir() + " div2 -- seed=x", kGood).code == 1);
+    CHECK(run_dev(plain() + " tt " + rundir() + " -- seed=1", kGood).code == 1);
 }
 
 UNIT_CASE(dev_runs_a_bench_at_the_corner) {

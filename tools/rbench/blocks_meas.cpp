@@ -43,8 +43,8 @@ DivRun delay_run(const Context& cx, int n, double fvco) {
     const double vdd = cx.vdd();
     const int sel = n / 2 - 5;  // N = 2 (5 + sel)
     if (sel < 0 || sel > 3 || n % 2) throw Error("blocks delay: no divider setting for N = " + std::to_string(n));
-    // the counter loads at the first ck2 rise; three fb edges after it and two reference periods
-    const double tstop = std::max((3.0 * n + 4) / fvco, 2.6 * kTref);
+    // the counter loads at the first ck2 rise: fb's first edge and two more, and two reference edges
+    const double tstop = std::max((2.0 * n + 4) / fvco, 2.3 * kTref);
     Vars v = {{"fvco", num(fvco)}, {"sel0", sel & 1 ? "1" : "0"}, {"sel1", sel & 2 ? "1" : "0"},
               {"tstop", num(tstop)}};
     auto run = cx.run("blocks_delay", v, "blocks_delay_n" + std::to_string(n));
@@ -145,24 +145,22 @@ BiasRun bias_run(const Context& cx, bool from_vdd) {
 
 // ---- (c) vwin ----------------------------------------------------------------------------
 
-constexpr double kVwinT0 = 0.5e-9;  // the reference source's first edge
+constexpr double kVwinT0 = 0.5e-9;      // the reference source's first edge
+constexpr int kVwinStartCycles = 1;     // a cycle before the first ramp (the bias block runs from the operating point)
 
 }  // namespace
 
 model::Delays measure_delays(const Context& cx, DelayDetail* detail) {
-    const DivRun a = delay_run(cx, 10, 3.0e9);
     const DivRun b = delay_run(cx, 16, 4.8e9);
     model::Delays d;
-    d.div_s = 0.5 * (a.div + b.div);
-    d.refbuf_s = 0.5 * (a.refbuf + b.refbuf);
+    d.div_s = b.div;
+    d.refbuf_s = b.refbuf;
     if (detail) {
-        detail->div_n10_s = a.div;
-        detail->div_n16_s = b.div;
         detail->div2_s = b.div2;
         detail->fbdiv_s = b.fbdiv;
         detail->ref_rise_s = b.rise;
         detail->ref_fall_s = b.fall;
-        detail->seconds = a.seconds + b.seconds;
+        detail->seconds = b.seconds;
     }
     return d;
 }
@@ -206,7 +204,7 @@ VwinTrips measure_vwin(const Context& cx, std::uint64_t seed) {
     // the divider's nominal thresholds; the ramps span +-range around them
     const double vlo0 = 0.357 * vdd, vhi0 = 0.643 * vdd;
     const double step = seed ? 2e-3 : 1e-3;     // per reference cycle
-    const double range = seed ? 48e-3 : 16e-3;  // each side of the nominal threshold
+    const double range = seed ? 48e-3 : 8e-3;   // each side of the nominal threshold
     const int nramp = static_cast<int>(std::lround(2 * range / step));
     // ramps: A up through vlo, B up through vhi, C down through vhi, D down through vlo; each starts
     // with 2 cycles held at its first value (the jump settles), then nramp cycles. The value at a
@@ -219,6 +217,7 @@ VwinTrips measure_vwin(const Context& cx, std::uint64_t seed) {
                                 {vhi0 + range, vhi0 - range},
                                 {vlo0 + range, vlo0 - range}};
     point(0, ramps[0][0]);
+    t = kVwinStartCycles * kTref;
     for (int r = 0; r < 4; ++r) {
         if (r > 0) point(t + 20e-12, ramps[r][0]);
         t += 2 * kTref;
@@ -245,16 +244,26 @@ VwinTrips measure_vwin(const Context& cx, std::uint64_t seed) {
     const Vec& lo = tr.real("v(lo)");
     const Vec& hi = tr.real("v(hi)");
     VwinTrips out;
-    out.vlo_v = meas::time_mean(tt, tr.real("v(vlo)"), tt.front(), tt.back());
-    out.vhi_v = meas::time_mean(tt, tr.real("v(vhi)"), tt.front(), tt.back());
+    // the thresholds over the ramps: their mean, and settled (the means over the first and the last
+    // reference cycle of the ramps differ by less than 1 mV; each decision kicks them for a moment)
+    const double ts = kVwinStartCycles * kTref;
+    for (const char* name : {"v(vlo)", "v(vhi)"}) {
+        const Vec& y = tr.real(name);
+        const double a = meas::time_mean(tt, y, ts, ts + kTref);
+        const double b = meas::time_mean(tt, y, tt.back() - kTref, tt.back());
+        if (std::fabs(a - b) > 1e-3)
+            throw Error(std::string("vwin: ") + name + " moves by " + num((b - a) * 1e3) +
+                        " mV during the ramps (the bias block has not settled)");
+        (name[3] == 'l' ? out.vlo_v : out.vhi_v) = meas::time_mean(tt, y, ts, tt.back());
+    }
     // decisions: vctrl at each ref edge, the output half a period later; ramp r covers the edges
     // after its 2 held cycles
     auto trip = [&](int r, const Vec& q, bool q_before) {
-        const double r0 = kVwinT0 + (r * (nramp + 2) + 2) * kTref;
+        const double r0 = ts + kVwinT0 + (r * (nramp + 2) + 2) * kTref;
         const double r1 = r0 + nramp * kTref;
         Vec vin, dec;
         for (double e : ref) {
-            if (e < r0 || e > r1 + 0.5 * kTref || e + 0.5 * kTref > tt.back()) continue;
+            if (e < r0 || e > r1 - 0.5 * kTref || e + 0.5 * kTref > tt.back()) continue;
             vin.push_back(meas::value_at(tt, vc, e));
             dec.push_back(meas::value_at(tt, q, e + 0.5 * kTref) > vdd / 2 ? 1 : 0);
         }
@@ -286,21 +295,19 @@ VwinTrips measure_vwin(const Context& cx, std::uint64_t seed) {
 
 namespace {
 
-// Prints every measurement of this file at the corner (schematic): delays, bias, vwin's trip points
-// without mismatch and its worst offset over seeds 1..10.
-void bench_blocks(Context& cx) {
+void print_delays(Context& cx) {
     DelayDetail dd;
     const model::Delays d = measure_delays(cx, &dd);
     cx.figure("div_delay_ps", d.div_s * 1e12);
-    cx.figure("div_delay_n10_ps", dd.div_n10_s * 1e12);
-    cx.figure("div_delay_n16_ps", dd.div_n16_s * 1e12);
     cx.figure("div2_delay_ps", dd.div2_s * 1e12);
     cx.figure("fbdiv_delay_ps", dd.fbdiv_s * 1e12);
     cx.figure("refbuf_delay_ps", d.refbuf_s * 1e12);
     cx.figure("ref_rise_ps", dd.ref_rise_s * 1e12);
     cx.figure("ref_fall_ps", dd.ref_fall_s * 1e12);
     cx.figure("delay_wall_s", dd.seconds);
+}
 
+void print_bias(Context& cx) {
     BiasDetail bd;
     const model::Bias b = measure_bias(cx, &bd);
     cx.figure("bias_settle_ns", b.t_settle_s * 1e9);
@@ -317,22 +324,48 @@ void bench_blocks(Context& cx) {
     cx.figure("bias_wall_s", bd.seconds);
     std::string slow;
     for (const auto& s : bd.slowest) slow += " " + s;
-    std::fprintf(stderr, "rbench blocks: slowest bias output:%s\n", slow.c_str());
+    std::fprintf(stderr, "rbench %s: slowest bias output:%s\n", cx.bench().c_str(), slow.c_str());
+}
 
-    const VwinTrips v0 = measure_vwin(cx, 0);
-    cx.figure("vwin_lo_up_mv", v0.lo_up_v * 1e3);
-    cx.figure("vwin_lo_down_mv", v0.lo_down_v * 1e3);
-    cx.figure("vwin_hi_up_mv", v0.hi_up_v * 1e3);
-    cx.figure("vwin_hi_down_mv", v0.hi_down_v * 1e3);
-    cx.figure("vwin_vlo_mv", v0.vlo_v * 1e3);
-    cx.figure("vwin_vhi_mv", v0.vhi_v * 1e3);
-    cx.figure("vwin_offset_mv", v0.worst_offset_v() * 1e3);
-    cx.figure("vwin_wall_s", v0.seconds);
+void print_vwin(Context& cx, std::uint64_t seed) {
+    const VwinTrips v = measure_vwin(cx, seed);
+    const std::string sfx = seed ? "_s" + std::to_string(seed) : "";
+    cx.figure("vwin_lo_up_mv" + sfx, v.lo_up_v * 1e3);
+    cx.figure("vwin_lo_down_mv" + sfx, v.lo_down_v * 1e3);
+    cx.figure("vwin_hi_up_mv" + sfx, v.hi_up_v * 1e3);
+    cx.figure("vwin_hi_down_mv" + sfx, v.hi_down_v * 1e3);
+    cx.figure("vwin_vlo_mv" + sfx, v.vlo_v * 1e3);
+    cx.figure("vwin_vhi_mv" + sfx, v.vhi_v * 1e3);
+    cx.figure("vwin_offset_mv" + sfx, v.worst_offset_v() * 1e3);
+    cx.figure("vwin_wall_s" + sfx, v.seconds);
+}
+
+// Every measurement of this file at the corner (schematic); vwin without mismatch.
+void bench_blocks(Context& cx) {
+    print_delays(cx);
+    print_bias(cx);
+    print_vwin(cx, 0);
+}
+
+// vwin's trip points for seeds 1..10 and the worst offset over them (for the logic's bench, case C4).
+void bench_vwin_seeds(Context& cx) {
+    double worst = 0;
+    for (std::uint64_t seed = 1; seed <= 10; ++seed) {
+        const VwinTrips v = measure_vwin(cx, seed);
+        cx.figure("vwin_offset_lo_mv_s" + std::to_string(seed), v.offset_lo_v() * 1e3);
+        cx.figure("vwin_offset_hi_mv_s" + std::to_string(seed), v.offset_hi_v() * 1e3);
+        if (std::fabs(v.worst_offset_v()) > std::fabs(worst)) worst = v.worst_offset_v();
+    }
+    cx.figure("vwin_worst_offset_mv", worst * 1e3);
 }
 
 }  // namespace
 
 RBENCH_REGISTER("blocks", "block measurements for the model at the corner: divider and refbuf delays, bias settling, vwin trips",
                 bench_blocks);
+RBENCH_REGISTER("blocks_delay", "the dividers' and refbuf's delays for the model (measure_delays)", print_delays);
+RBENCH_REGISTER("blocks_bias", "the bias block's settling from en and the preset (measure_bias)", print_bias);
+RBENCH_REGISTER("blocks_vwin", "vwin's trip points without mismatch (measure_vwin)", [](Context& cx) { print_vwin(cx, 0); });
+RBENCH_REGISTER("vwin_seeds", "vwin's trip points and offsets for mismatch seeds 1..10, the worst offset", bench_vwin_seeds);
 
 }  // namespace rannoch::bench

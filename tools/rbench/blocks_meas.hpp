@@ -24,18 +24,17 @@ namespace rannoch::bench {
 // (a) Delays (benches/blocks_delay.sp), with div2 -> fbdiv and refbuf loaded as in spice/pll.sp.
 //   div_s: from ckp's falling edge that ends a count (div2 toggles on ckp's falling edge: the
 //          oscillator's edge that the model counts) to fb's rising edge at the PFD's input, both at
-//          vdd/2, through the ck2 rising edge between them. Measured at N = 10 with the oscillator
-//          at 3.0 GHz and at N = 16 at 4.8 GHz (the two ends of the ratios at lock); div_s is their
-//          mean, and each is in the detail.
+//          vdd/2, through the ck2 rising edge between them. Measured at N = 16 with the oscillator
+//          at 4.8 GHz (schematic, tt: 111.4 ps; at N = 10 and 3.0 GHz 110.8 ps, so one ratio
+//          serves). The oscillator is a stand-in with sharp edges (its own driver, 4 fins).
 //   refbuf_s: from the reference source's 50 % point (the off-chip source, through the line's
 //          50 ohm and the pad's 50 fF) to ref's rising edge at vdd/2 at the PFD's input.
 struct DelayDetail {
-    double div_n10_s = 0, div_n16_s = 0;  // mean over the fb edges of each run
     double div2_s = 0;                    // ckp falling to ck2 rising (N = 16 run)
     double fbdiv_s = 0;                   // ck2 rising to fb rising (N = 16 run)
     double ref_rise_s = 0;                // ref's 10-90 % rise time
     double ref_fall_s = 0;                // ref's 90-10 % fall time
-    double seconds = 0;                   // ngspice wall time, both runs
+    double seconds = 0;                   // ngspice wall time
 };
 model::Delays measure_delays(const Context& cx, DelayDetail* detail = nullptr);
 
@@ -59,9 +58,11 @@ model::Bias measure_bias(const Context& cx, BiasDetail* detail = nullptr);
 
 // (c) vwin's trip points (benches/blocks_vwin.sp): clocked by ref through refbuf from the 300 MHz
 // source, vlo and vhi from the bias block, vctrl ramped by a source through the filter's C2 and
-// 100 ohm: up through vlo, a jump, up through vhi, then down through vhi and vlo, 1 mV per
-// reference cycle. Each trip point is the mean of vctrl at the last decision before and the first
-// after the flip (resolution +-0.5 mV); offsets are trip points less the threshold at vwin's pin.
+// 100 ohm: up through vlo, a jump, up through vhi, then down through vhi and vlo; without mismatch
+// +-8 mV around each nominal threshold at 1 mV per reference cycle, with mismatch +-48 mV at 2 mV.
+// Each trip point is the mean of vctrl at the last decision before and the first after the flip
+// (resolution +-0.5 or +-1 mV); a ramp with no flip, or more than one, is an error. Offsets are
+// trip points less the threshold at vwin's pin.
 // seed 0 runs without mismatch; seed n > 0 gives every transistor its delvtrand for seed n.
 struct VwinTrips {
     double vlo_v = 0, vhi_v = 0;            // thresholds at vwin's pins (from the bias block)

@@ -7,12 +7,15 @@
 // model file, .temp, .param vdd and the corner's params from signoff/rannoch.limits.toml),
 // cells.spice (spice/CELL.sp of each named cell, in order) and .spiceinit (one thread, the kit's
 // BSIM-CMG OSDI); renders DECK into RUNDIR/NAME.run.sp ($SIGNOFF_HEADER, $SIGNOFF_NETLIST,
-// $SIGNOFF_DIR and $ROOT replaced) and runs `ngspice -b` there, its output in RUNDIR/NAME.log.
+// $SIGNOFF_DIR and $ROOT replaced) and runs `ngspice -b` there, its output in RUNDIR/NAME.log (with
+// `-r NAME.raw` when the deck has no .control block, as the bench driver runs its templates).
 //
 // After `--`: vdd=, temp=, process= or a name among the corner's params (rfac, cfac, cwl, cwx)
 // move the corner (a crossing such as `ss -- temp=-40`); any other name=value fills the deck's
 // {{name}} field (benches/blocks_*.sp templates). A {{field}} left without a value, or a value that
-// no field uses, is an error.
+// no field uses, is an error. seed=N fills the deck's {{alters}} with the mismatch lines of seed N
+// (Context::mismatch_alters: every flattened transistor's delvtrand; none for seed 0), which the deck
+// places in its .control block before the analysis.
 //
 // It fails (exit 1, the reason on stderr) when ngspice exits non-zero, when the log shows any error
 // that the bench driver's log_error finds (aborts, "timestep too small", unknown commands,
@@ -325,9 +328,26 @@ int dev_main(int argc, char** argv) {
                             {"$SIGNOFF_DIR", run},
                             {"$ROOT", root}};
         const std::string name = base_name(deck_path);
-        const std::string rendered = render_text(read_file(deck_path), fixed, fields, deck_path);
+        const std::string text = read_file(deck_path);
+        if (auto it = fields.find("seed"); it != fields.end()) {
+            char* end = nullptr;
+            const unsigned long long seed = std::strtoull(it->second.c_str(), &end, 10);
+            if (it->second.empty() || *end != '\0') throw Error("seed=" + it->second + " is not a whole number");
+            fields.erase(it);
+            Vars probe = fields;
+            probe["alters"] = "";
+            const std::string probe_path = run + "/" + name + ".probe.sp";
+            write_file(probe_path, render_text(text, fixed, probe, deck_path));
+            fields["alters"] = cx.mismatch_alters(probe_path, seed);
+            std::fprintf(stderr, "rbench dev: mismatch seed %llu\n", seed);
+        }
+        const std::string rendered = render_text(text, fixed, fields, deck_path);
         write_file(run + "/" + name + ".run.sp", rendered);
         const std::string log_path = run + "/" + name + ".log";
+        // a deck with no .control block (a template of a command bench) runs as the driver runs it,
+        // its data into NAME.raw
+        static const std::regex control(R"((^|\n)\s*\.control\b)", std::regex::icase);
+        const bool has_control = std::regex_search(rendered, control);
 
         std::fflush(stdout);
         std::fflush(stderr);
@@ -342,8 +362,11 @@ int dev_main(int argc, char** argv) {
             ::dup2(in, 0);
             ::dup2(fd, 1);
             ::dup2(fd, 2);
-            const std::string file = name + ".run.sp";
-            ::execlp("ngspice", "ngspice", "-b", file.c_str(), static_cast<char*>(nullptr));
+            const std::string file = name + ".run.sp", raw = name + ".raw";
+            if (has_control)
+                ::execlp("ngspice", "ngspice", "-b", file.c_str(), static_cast<char*>(nullptr));
+            else
+                ::execlp("ngspice", "ngspice", "-b", file.c_str(), "-r", raw.c_str(), static_cast<char*>(nullptr));
             _exit(127);
         }
         int status = 0;
