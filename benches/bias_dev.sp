@@ -1,8 +1,8 @@
 * bias_dev: design-time deck for the bias block (schematic, one corner a run).
 * Run: build/bin/rbench dev benches/bias_dev.sp CORNER RUNDIR bias cp dutydet lpf vwin -- seed=N
 * (seed=0: no mismatch; seed N: every transistor's delvtrand for seed N.)
-* The block starts from off (the operating point with en low); en comes from the logic
-* through 1 kOhm and rises at 10 ns. Its outputs go where spice/pll.sp sends them: ibias_cp into the
+* The block starts from off (the operating point with en low); en comes from the logic through 1 kOhm
+* (20 ps edge) and rises at 10 ns. Its outputs go where spice/pll.sp sends them: ibias_cp into the
 * pump (disabled, code 15), ibias_dd into the duty detector (clocks still), ibias_vco into a stand-in
 * of the VCO's bias input (a 4-fin PMOS diode, l = 40 nm, with the 1 pF filter capacitor bypassed
 * onto it as while `byp` is high); vlo and vhi on the window comparators (clock still) through 0 V
@@ -18,10 +18,18 @@
 * a settling later than 250 ns, and a preset not settled to 1 mV.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-* gear: en (1 kOhm, 1 fF) is a stiff node; with trap it rang and the run stopped at the start-up
-.options method=gear klu
+* Backward Euler (gear, maxord=1): with trap or second-order gear, ngspice stopped now and then at
+* en's or preset's edge ("timestep too small", trouble with node en or the enable inverter's output),
+* at one corner or seed or another, with steps of 0.1 to 0.5 ns and even with en held by its source;
+* those runs went through with the kit's gate tunnelling switched off (igcmod, igbmod), so Newton
+* stalls on the gate-current model there. Backward Euler went through every such case (tt seeds
+* 4 and 6 among them) and moved the settling figures by about 1 % against second-order gear at
+* 0.1 ns steps. reltol 1e-4 and itl1 1000: the operating point of seed 8 at tt needed more
+* iterations than 100. rshunt: 1 GOhm from every node to ground gives the off pump, duty detector
+* and divider a DC path at -40 C (without it ngspice found no operating point at ff).
+.options method=gear maxord=1 klu rshunt=1e9 reltol=1e-4 itl1=1000
 .csparam vddv={vdd}
-.csparam r1v={13e3*rfac}
+.csparam r1v={13.8e3*rfac}
 
 Vdd vdd 0 {vdd}
 Vrx vrx 0 {vdd}
@@ -55,7 +63,7 @@ Cvf rvco vrx {1p*cfac}
 Xvw vctrl rlo rhi lo0 wlo whi vrx 0 vwin
 Cx_wlo wlo 0 {cwx*cfac}
 Cx_whi whi 0 {cwx*cfac}
-* the loop filter and its preset; C1 is pulled to vdd between the two presets (a 1 kOhm pull-up
+* the loop filter and its preset; C1 is pulled to vdd between the two presets (a 200 Ohm pull-up
 * switched by a PMOS from the logic)
 Vpre pres 0 PWL(0 0 300n 0 300.02n {vdd} 500n {vdd} 500.02n 0 600n 0 600.02n {vdd})
 Rpre pres preset 1k
@@ -63,8 +71,8 @@ Cx_pre preset 0 {cwx*cfac}
 Xlpf vctrl vmid preset vrx 0 lpf
 Cx_vctrl vctrl 0 {cwx*cfac}
 Vpu pus 0 PWL(0 {vdd} 510n {vdd} 510.02n 0 590n 0 590.02n {vdd})
-Npu nc1u pus vrx vrx pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
-Rpu nc1u xlpf.nc1 1k
+Npu nc1u pus vrx vrx pmos_lvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07
+Rpu nc1u xlpf.nc1 200
 .ic v(vctrl)=0 v(xlpf.nc1)=0
 .save v(en) v(preset) v(vmid) v(vlo) v(vhi) v(vctrl) v(xlpf.nc1) v(xb.s2) v(xb.x) i(vmcp) i(vmvco) i(vmdd)
 + i(vmlo) i(vmhi) i(vdd)
@@ -126,13 +134,15 @@ echo "vlo_vs_250mv_mv = $&a"
 let a = 1e3*(vhi_v - (vddv - 0.25))
 echo "vhi_vs_vdd_less_250mv_mv = $&a"
 echo "x_v = $&vx"
-let a = ilo*1e12
+* less the 1 GOhm shunt's own current (rshunt)
+let a = (ilo - vlo_v/1e9)*1e12
 echo "leak_vlo_pa = $&a"
-let a = ihi*1e12
+let a = (ihi - vhi_v/1e9)*1e12
 echo "leak_vhi_pa = $&a"
 let a = -ivdd*vddv*1e6
 echo "power_uw = $&a"
-* start-up: every output within 1 % of its settled value, from en's 50 % point
+* start-up: the currents rise from 0 and the voltages fall from vdd (the divider is off while en
+* is low): the last crossing of 99 % or 101 % of the settled value, from en's 50 % point
 let vh = vddv/2
 meas tran ten when v(en)=$&vh rise=1
 let t1 = 0
@@ -154,18 +164,18 @@ meas tran tc when i(vmdd)=$&lo1 rise=last from=10n to=290n
 if tc > tlast
   let tlast = tc
 end
-let lo1 = 0.99*vmid_v
-meas tran td when v(vmid)=$&lo1 rise=last from=10n to=290n
+let lo1 = 1.01*vmid_v
+meas tran td when v(vmid)=$&lo1 fall=last from=10n to=290n
 if td > tlast
   let tlast = td
 end
-let lo1 = 0.99*vlo_v
-meas tran te when v(vlo)=$&lo1 rise=last from=10n to=290n
+let lo1 = 1.01*vlo_v
+meas tran te when v(vlo)=$&lo1 fall=last from=10n to=290n
 if te > tlast
   let tlast = te
 end
-let lo1 = 0.99*vhi_v
-meas tran tf when v(vhi)=$&lo1 rise=last from=10n to=290n
+let lo1 = 1.01*vhi_v
+meas tran tf when v(vhi)=$&lo1 fall=last from=10n to=290n
 if tf > tlast
   let tlast = tf
 end

@@ -7,8 +7,10 @@
 * `byp` is high), vlo and vhi on the window comparators (clock still, low), vmid on the loop
 * filter's preset switches (the real lpf). A 0 V source in series with each ibias line reads its
 * current. en and preset come from the logic through 1 kOhm with 20 ps edges: en rises at 2 ns,
-* preset at {{t_preset}} s, once the bias has settled. C1's node and vctrl start at {{c1_ic}} V;
-* every other node starts at 0 V with the supplies on (uic: the block starts from off).
+* preset at {{t_preset}} s (once the bias has settled) with C1's node and vctrl at 0 V, falls 200 ns
+* later; a PMOS switch then pulls C1's node towards vdd through 200 Ohm for 80 ns, and preset rises
+* again at {{t_preset}} + 300 ns (C1 from near vdd). The block starts from off: the operating point
+* with en low.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param tpre={{t_preset}}
@@ -47,15 +49,27 @@ Xvw vctrl vlo vhi lo0 wlo whi vrx 0 vwin
 Cx_wlo wlo 0 {cwx*cfac}
 Cx_whi whi 0 {cwx*cfac}
 * the loop filter and its preset
-Vpre pres 0 PWL(0 0 {tpre} 0 {tpre+20p} {vdd})
+Vpre pres 0 PWL(0 0 {tpre} 0 {tpre+20p} {vdd} {tpre+200n} {vdd} {tpre+200.02n} 0 {tpre+300n} 0
++ {tpre+300.02n} {vdd})
 Rpre pres preset 1k
 Cx_pre preset 0 {cwx*cfac}
 Xlpf vctrl vmid preset vrx 0 lpf
 Cx_vctrl vctrl 0 {cwx*cfac}
+Vpu pus 0 PWL(0 {vdd} {tpre+210n} {vdd} {tpre+210.2n} 0 {tpre+290n} 0 {tpre+290.2n} {vdd})
+Npu nc1u pus vrx vrx pmos_lvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07
+Rpu nc1u xlpf.nc1 200
 
-.ic v(vctrl)={{c1_ic}} v(xlpf.nc1)={{c1_ic}}
-* gear: en (1 kOhm, 1 fF) is a stiff node; with trap it rang and the run stopped at the start-up
-.options method=gear klu
+.ic v(vctrl)=0 v(xlpf.nc1)=0
+* Backward Euler (gear, maxord=1): with trap or second-order gear, ngspice stopped now and then at
+* en's or preset's edge ("timestep too small", trouble with node en or the enable inverter's output),
+* at one corner or seed or another, with steps of 0.1 to 0.5 ns and even with en held by its source;
+* those runs went through with the kit's gate tunnelling switched off (igcmod, igbmod), so Newton
+* stalls on the gate-current model there. Backward Euler went through every such case (tt seeds
+* 4 and 6 among them) and moved the settling figures by about 1 % against second-order gear at
+* 0.1 ns steps. reltol 1e-4 and itl1 1000: the operating point of seed 8 at tt needed more
+* iterations than 100. rshunt: 1 GOhm from every node to ground gives the off pump, duty detector
+* and divider a DC path at -40 C (without it ngspice found no operating point at ff).
+.options method=gear maxord=1 klu rshunt=1e9 reltol=1e-4 itl1=1000
 .save v(en) v(preset) v(vmid) v(vlo) v(vhi) v(vctrl) v(xlpf.nc1) i(vmcp) i(vmvco) i(vmdd) i(vdd)
 .tran 0.1n {{tstop}} 0 0.5n
 .end

@@ -121,9 +121,10 @@ let cs0 = vector(8)
 compose cs0 values 0 1 0 1 0 1 0 1
 let cs1 = vector(8)
 compose cs1 values 0 0 1 1 0 1 0 1
-* sel changes: offset of the first change from the loading ck2 edge
+* sel changes: how long before the loading ck2 edge the first change ends (compose reads a
+* minus sign between values as a subtraction, so the values are positive)
 let coff = vector(4)
-compose coff values -90e-12 -60e-12 -30e-12 0
+compose coff values 90e-12 60e-12 30e-12 0
 * self-start cases: sel0, sel1, counter state, div2 qb, ke (0: every node starts at 0 V)
 let xs0 = vector(5)
 compose xs0 values 0 1 0 1 0
@@ -283,7 +284,7 @@ meas tran c3 when v(ck2)=$&vh rise=1 td=$&tdc
 let c3s[0] = c3 - 20p
 let m[0] = 0
 while m < length(coff)
-  let t1[0] = c3s + coff[m]
+  let t1[0] = c3s - coff[m]
   let t2[0] = t1 + 6.6n
   alterparam sa0 = 1
   alterparam sa1 = 1
@@ -313,6 +314,8 @@ while m < length(coff)
         let per = (rb - ra)*4.8e9
         let hi = (fa - ra)*2.4e9
         let lo = (rb - fa)*2.4e9
+        let mk = 100*(m + 1) + k
+        echo "chg_period_$&mk = $&per"
         * every period is a whole number of ck2 periods from 10 to 16 input cycles (one period
         * may mix the old and the new sel's bits: 12 or 14)
         if abs(per/2 - floor(per/2 + 0.5)) > 0.025
@@ -338,7 +341,7 @@ while m < length(coff)
   let t1n = t1*1e9
   let t2n = t2*1e9
   let cps = coff[m]*1e12
-  echo "chg_offset_ps_$&m = $&cps"
+  echo "chg_ends_before_ps_$&m = $&cps"
   echo "chg_tsw1_ns_$&m = $&t1n"
   echo "chg_periods_$&m = $&nper"
   echo "chg_bad_periods_$&m = $&nbad"

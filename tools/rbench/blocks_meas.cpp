@@ -85,26 +85,35 @@ DivRun delay_run(const Context& cx, int n, double fvco) {
 // ---- (b) bias ----------------------------------------------------------------------------
 
 struct BiasRun {
-    double t_settle = 0, t_preset = 0;
+    double t_settle = 0, t_preset = 0, t_preset_from0 = 0, t_preset_fromvdd = 0;
     std::vector<std::string> slowest;
     double i_cp = 0, i_vco = 0, i_dd = 0, vmid = 0, vlo = 0, vhi = 0, power = 0, seconds = 0;
 };
 
-constexpr double kPresetOn = 300e-9;  // preset rises here: after the bias has settled
-constexpr double kBiasStop = 650e-9;
+constexpr double kPresetOn = 150e-9;  // preset rises here (after the bias has settled), C1 at 0 V
+constexpr double kBiasStop = kPresetOn + 500e-9;  // preset again at +300 ns, C1 near vdd
 
-BiasRun bias_run(const Context& cx, bool from_vdd) {
+// the part of a waveform in [t0, t1]
+void slice(const Vec& t, const Vec& y, double t0, double t1, Vec& ts, Vec& ys) {
+    ts.clear();
+    ys.clear();
+    for (std::size_t k = 0; k < t.size(); ++k)
+        if (t[k] >= t0 && t[k] <= t1) ts.push_back(t[k]), ys.push_back(y[k]);
+    if (ts.size() < 2) throw Error("blocks bias: no samples in [" + num(t0) + ", " + num(t1) + "]");
+}
+
+BiasRun bias_run(const Context& cx) {
     const double vdd = cx.vdd();
-    Vars v = {{"t_preset", num(kPresetOn)}, {"tstop", num(kBiasStop)}, {"c1_ic", from_vdd ? "{vdd}" : "0"}};
-    auto run = cx.run("blocks_bias", v, from_vdd ? "blocks_bias_vdd" : "blocks_bias_0");
+    Vars v = {{"t_preset", num(kPresetOn)}, {"tstop", num(kBiasStop)}};
+    auto run = cx.run("blocks_bias", v, "blocks_bias");
     const auto& tr = run.data.plot("transient");
     const auto& t = tr.scale();
     const Vec en = meas::edge_times(t, tr.real("v(en)"), Slope::Rising, vdd / 2);
     const Vec pre = meas::edge_times(t, tr.real("v(preset)"), Slope::Rising, vdd / 2);
-    if (en.size() != 1 || pre.size() != 1) throw Error("blocks bias: en or preset did not rise once");
-    const double t_en = en[0], t_pre = pre[0];
-    // final values: the mean over the 20 ns before preset turns on
-    const double f0 = t_pre - 20e-9, f1 = t_pre - 0.1e-9;
+    if (en.size() != 1 || pre.size() != 2) throw Error("blocks bias: en did not rise once, or preset twice");
+    const double t_en = en[0];
+    // final values: the mean over the 20 ns before preset first turns on
+    const double f0 = pre[0] - 20e-9, f1 = pre[0] - 0.1e-9;
     BiasRun r;
     struct Out {
         const char* name;
@@ -114,18 +123,14 @@ BiasRun bias_run(const Context& cx, bool from_vdd) {
     const Out outs[] = {{"ibias_cp", "i(vmcp)", &r.i_cp}, {"ibias_vco", "i(vmvco)", &r.i_vco},
                         {"ibias_dd", "i(vmdd)", &r.i_dd}, {"vmid", "v(vmid)", &r.vmid},
                         {"vlo", "v(vlo)", &r.vlo},        {"vhi", "v(vhi)", &r.vhi}};
+    Vec tw, yw;
     for (const Out& o : outs) {
-        Vec y = tr.real(o.vec);
-        // currents: the sink current of the bias block (into its pin, the ammeter's sign)
+        const Vec& y = tr.real(o.vec);
         const double fin = meas::time_mean(t, y, f0, f1);
         *o.final_value = fin;
         if (!(std::fabs(fin) > 0)) throw Error(std::string("blocks bias: ") + o.name + " is zero once settled");
         // settled within 1 % over the window that ends where preset turns on
-        Vec tw, yw;
-        for (std::size_t k = 0; k < t.size() && t[k] <= f1; ++k) {
-            tw.push_back(t[k]);
-            yw.push_back(y[k]);
-        }
+        slice(t, y, t.front(), f1, tw, yw);
         const double ts = meas::settle_time(tw, yw, t_en, fin, 0.01 * std::fabs(fin));
         if (ts > r.t_settle + 1e-12) r.slowest.clear();
         if (ts >= r.t_settle - 1e-12) r.slowest.push_back(o.name);
@@ -134,10 +139,19 @@ BiasRun bias_run(const Context& cx, bool from_vdd) {
     if (t_en + r.t_settle > f0)
         throw Error("blocks bias: the outputs had not settled 20 ns before preset turned on (" +
                     num(r.t_settle * 1e9) + " ns after en)");
-    // preset: C1's node within 1 mV of vmid (its mean over the last 10 ns)
-    const Vec vm = tr.real("v(vmid)");
-    const double vmid_end = meas::time_mean(t, vm, t.back() - 10e-9, t.back());
-    r.t_preset = meas::settle_time(t, tr.real("v(xlpf.nc1)"), t_pre, vmid_end, 1e-3);
+    // preset: C1's node within 1 mV of vmid (vmid's mean over the last 10 ns of each preset)
+    const Vec& vm = tr.real("v(vmid)");
+    const Vec& c1 = tr.real("v(xlpf.nc1)");
+    const double end1 = pre[0] + 195e-9;  // preset falls at +200 ns
+    const double vm1 = meas::time_mean(t, vm, end1 - 10e-9, end1);
+    slice(t, c1, pre[0] - 1e-9, end1, tw, yw);
+    r.t_preset_from0 = meas::settle_time(tw, yw, pre[0], vm1, 1e-3);
+    const double c1_start = meas::value_at(t, c1, pre[1]);
+    if (c1_start < 0.8 * vdd) throw Error("blocks bias: C1's node reached only " + num(c1_start) + " V before the second preset");
+    const double vm2 = meas::time_mean(t, vm, t.back() - 10e-9, t.back());
+    slice(t, c1, pre[1] - 1e-9, t.back(), tw, yw);
+    r.t_preset_fromvdd = meas::settle_time(tw, yw, pre[1], vm2, 1e-3);
+    r.t_preset = std::max(r.t_preset_from0, r.t_preset_fromvdd);
     r.power = meas::mean_power(t, vdd, tr.real("i(vdd)"), f0, f1);
     r.seconds = run.seconds;
     return r;
@@ -166,23 +180,22 @@ model::Delays measure_delays(const Context& cx, DelayDetail* detail) {
 }
 
 model::Bias measure_bias(const Context& cx, BiasDetail* detail) {
-    const BiasRun a = bias_run(cx, false);
-    const BiasRun b = bias_run(cx, true);
+    const BiasRun a = bias_run(cx);
     model::Bias out;
-    out.t_settle_s = std::max(a.t_settle, b.t_settle);
+    out.t_settle_s = a.t_settle;
     out.vmid_v = a.vmid;
     out.vlo_v = a.vlo;
     out.vhi_v = a.vhi;
-    out.t_preset_s = std::max(a.t_preset, b.t_preset);
+    out.t_preset_s = a.t_preset;
     if (detail) {
         detail->i_cp_a = a.i_cp;
         detail->i_vco_a = a.i_vco;
         detail->i_dd_a = a.i_dd;
-        detail->slowest = a.t_settle >= b.t_settle ? a.slowest : b.slowest;
-        detail->t_preset_from0_s = a.t_preset;
-        detail->t_preset_fromvdd_s = b.t_preset;
+        detail->slowest = a.slowest;
+        detail->t_preset_from0_s = a.t_preset_from0;
+        detail->t_preset_fromvdd_s = a.t_preset_fromvdd;
         detail->power_w = a.power;
-        detail->seconds = a.seconds + b.seconds;
+        detail->seconds = a.seconds;
     }
     return out;
 }
@@ -203,7 +216,7 @@ VwinTrips measure_vwin(const Context& cx, std::uint64_t seed) {
     const double vdd = cx.vdd();
     // the divider's nominal thresholds; the ramps span +-range around them
     const double vlo0 = 0.357 * vdd, vhi0 = 0.643 * vdd;
-    const double step = seed ? 2e-3 : 1e-3;     // per reference cycle
+    const double step = seed ? 4e-3 : 1e-3;     // per reference cycle
     const double range = seed ? 48e-3 : 8e-3;   // each side of the nominal threshold
     const int nramp = static_cast<int>(std::lround(2 * range / step));
     // ramps: A up through vlo, B up through vhi, C down through vhi, D down through vlo; each starts

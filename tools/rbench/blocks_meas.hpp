@@ -46,7 +46,7 @@ model::Delays measure_delays(const Context& cx, DelayDetail* detail = nullptr);
 // output (the three currents, vmid, vlo, vhi) stays within 1 % of its final value (the mean over
 // the 20 ns before the preset turns on). t_preset_s: from the preset pin's 50 % point (preset turns
 // on once the bias has settled) until C1's node stays within 1 mV of vmid; the worse of C1 starting
-// at 0 V and at vdd.
+// at 0 V and near vdd (one run: preset on, off, C1 pulled up, on again).
 struct BiasDetail {
     double i_cp_a = 0, i_vco_a = 0, i_dd_a = 0;  // final output currents (sunk by the bias block)
     std::vector<std::string> slowest;             // the output(s) that set t_settle_s
@@ -59,9 +59,9 @@ model::Bias measure_bias(const Context& cx, BiasDetail* detail = nullptr);
 // (c) vwin's trip points (benches/blocks_vwin.sp): clocked by ref through refbuf from the 300 MHz
 // source, vlo and vhi from the bias block, vctrl ramped by a source through the filter's C2 and
 // 100 ohm: up through vlo, a jump, up through vhi, then down through vhi and vlo; without mismatch
-// +-8 mV around each nominal threshold at 1 mV per reference cycle, with mismatch +-48 mV at 2 mV.
+// +-8 mV around each nominal threshold at 1 mV per reference cycle, with mismatch +-48 mV at 4 mV.
 // Each trip point is the mean of vctrl at the last decision before and the first after the flip
-// (resolution +-0.5 or +-1 mV); a ramp with no flip, or more than one, is an error. Offsets are
+// (resolution +-0.5 or +-2 mV); a ramp with no flip, or more than one, is an error. Offsets are
 // trip points less the threshold at vwin's pin.
 // seed 0 runs without mismatch; seed n > 0 gives every transistor its delvtrand for seed n.
 struct VwinTrips {
