@@ -1,14 +1,28 @@
 * bias: self-biased current reference, bias outputs, vmid buffer and window thresholds.
 * Reference: beta multiplier in weak inversion, I = n*Vt*ln(K)/R1 with K = 8 (PTAT). The PTAT rise
 * with temperature and the resistor's spread move the other way at the CI corners (ss hot, R high;
-* ff cold, R low), which keeps the unit inside +-25 %.
+* ff cold, R low), which keeps the unit inside +-25 %; at the crossings they add (see below).
 * Outputs ibias_cp, ibias_vco, ibias_dd: NMOS mirrors of the reference's NMOS diode (one branch for
 * cp and vco), each sinking 5 uA from a PMOS diode in the receiving block.
-* vmid = vdd/2 from the threshold divider through a 5-transistor OTA follower (400 uA tail) that
-* moves 15.7 pF by 0.35 V to within 5 mV in ~50 ns; vlo/vhi from the divider, each held by a
-* capacitor against the window comparators' kickback (docs/notes/bias-divider-kickback.md).
-* en low: PMOS gates high, NMOS gates low, divider and start-up off.
-* Figures from the design-time deck benches/bias_dev.sp (schematic).
+* vmid = vdd/2 from the threshold divider through a 5-transistor OTA follower (400 uA tail);
+* vlo/vhi from the divider (vdd-proportional: 0.357 and 0.643 vdd), each held by a capacitor against
+* the window comparators' kickback (docs/notes/bias-divider-kickback.md).
+* en low: PMOS gates high, NMOS gates low, divider, start-up and the buffer's tail off.
+* Schematic runs, benches/bias_dev.sp (receivers: the pump, the duty detector, a stand-in of the
+* VCO's bias input, vwin, the lpf), tt / ss / ff:
+*   outputs (cp, vco, dd) 4.82 4.84 4.75 / 6.07 6.11 5.99 / 4.43 4.45 4.37 uA (-5 / +22 / -13 %
+*   of 5 uA); each output 2.5-6 % above the reference branch; cp against vco -0.4 to -0.8 %;
+*   mismatch seeds 1..10 at tt: cp 4.15-5.99, vco 3.95-5.89 uA, cp against vco -10.0 to +6.6 %
+*   (docs/notes/bias-mismatch.md);
+*   vmid - vdd/2: +2.5 to +2.9 mV (seeds: up to 14 mV); vlo 250.8 / 238.4 / 263.2 mV, vhi 450.4 /
+*   428.0 / 472.9 mV (vdd-proportional: 0.25 V and vdd - 0.25 V at tt, 12-13 mV from them at ss
+*   and ff, inside the 0.2 V .. vdd - 0.2 V window);
+*   start-up from en, every output within 1 % (tools/rbench/blocks_meas.cpp, measure_bias; vlo is
+*   the last): 63 / 79 / 49 ns; the preset of C1 (30 pF, lpf) to 1 mV of vmid, the worse of C1
+*   from 0 V and from near vdd: 111 / 152 / 80 ns; power 243 / 272 / 239 uW; with en low
+*   0.42 / 1.19 / 0.48 uA;
+*   leakage into vlo and vhi (vwin's gates) at ss, 125 C: 0.15 and 0.18 pA; the start-up node x
+*   (2 MOhm pull-up) sits at 19 / 28 / 12 mV, held by N5.
 .subckt bias_inv a y vdd vss
 N1 y a vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ control inverter, light load
 N2 y a vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ control inverter

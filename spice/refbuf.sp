@@ -1,9 +1,12 @@
 * refbuf: reference clock input buffer, non-inverting (two inverters).
 * refclk_in carries the input pad's 50 fF (inside the block) and is driven off-chip through
 * 50 ohm with 20-30 ps edges at 300 MHz, 0 to vdd; the 2.5 ps RC keeps its edges near the
-* source's. ref drives pfd, lockwin and the logic's clock: about 3 fF plus 1 fF of wire.
-* Sizes from benches/refbuf_dev.sp at ss (30 ps source edges): 8/3 fins gave a 25 ps rise,
-* these give about 15 ps.
+* source's. ref drives the pfd, lockwin, vwin's clock and the logic's clock, plus 1 fF of wire.
+* Sizes from benches/refbuf_dev.sp at ss (30 ps source edges): 8/3 fins gave a 25 ps rise
+* (docs/notes/div-refbuf-ss-edge.md). Schematic runs of that deck with ref driving the real pfd,
+* lockwin and vwin and a 2-fin inverter for the logic's clock, 20 / 30 ps source edges, tt / ss / ff:
+* ref's 10-90 % rise 7.6 / 11.4 / 5.6 ps, fall 7.2 / 10.3 / 5.5 ps (limit 20 ps); refclk_in to ref
+* (50 %) 15.7-17.9 / 19.5-21.8 / 12.8-14.8 ps; duty 49.98 %; about 1 uW.
 .subckt refbuf refclk_in ref vdd vss
 * input pad capacitance
 Cpad refclk_in vss {50f*cfac}

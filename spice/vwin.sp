@@ -7,9 +7,16 @@
 * The two latches kick vctrl in opposite directions (NMOS drains fall, PMOS drains rise), so their
 * kickback partly cancels; input devices are small for the same reason.
 * Bulk of NMOS to vss, of PMOS to vdd.
-* Schematic runs, benches/vwin_dev.sp tt/ss/ff: trip points within +-1 mV (the bench's step) of vlo
-* and vhi; kickback on vctrl (lpf network) 0.08-0.12 mV peak-to-peak, 0.03-0.04 fC per decision;
-* about 1 uW at 300 MHz. No mismatch seeds run yet.
+* Schematic runs, benches/vwin_dev.sp tt/ss/ff (ideal threshold sources): trip points within +-1 mV
+* (the bench's step) of vlo and vhi; kickback on vctrl (lpf network) 0.08-0.12 mV peak-to-peak,
+* 0.03-0.04 fC per decision; about 1 uW at 300 MHz.
+* With the bias block's own vlo and vhi and ref from refbuf (tools/rbench/blocks_meas.cpp,
+* measure_vwin, vctrl ramped 1 mV a cycle up and down through each threshold), tt / ss / ff:
+* lo trips at 250.5-251.3 / 238.0-238.8 / 263.0-263.8 mV against vlo = 250.8 / 238.5 / 263.3 mV,
+* hi at 450.5-450.7 / 428.0-428.2 / 473.0-473.2 mV against vhi = 450.5 / 428.0 / 472.9 mV: every
+* offset within the ramp's +-0.5 mV resolution, no hysteresis beyond it. The first bias cut's
+* unloaded divider let the decisions kick the thresholds by +-50 mV and shifted both trip points
+* inwards by more than 10 mV (docs/notes/bias-divider-kickback.md).
 
 * NMOS-input StrongARM + inverters + NOR SR latch: q = 1 when inp > inn at clk's rising edge
 .subckt vwin_san inp inn clk q vdd vss

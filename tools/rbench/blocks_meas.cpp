@@ -43,8 +43,9 @@ DivRun delay_run(const Context& cx, int n, double fvco) {
     const double vdd = cx.vdd();
     const int sel = n / 2 - 5;  // N = 2 (5 + sel)
     if (sel < 0 || sel > 3 || n % 2) throw Error("blocks delay: no divider setting for N = " + std::to_string(n));
-    // the counter loads at the first ck2 rise: fb's first edge and two more, and two reference edges
-    const double tstop = std::max((2.0 * n + 4) / fvco, 2.3 * kTref);
+    // the counter loads at the first ck2 rise: fb's first edge and the next (one whole count), and
+    // the reference's first rising and falling edges (deterministic: one edge each serves)
+    const double tstop = std::max((n + 5.0) / fvco, 0.5e-9 + 0.6 * kTref);
     Vars v = {{"fvco", num(fvco)}, {"sel0", sel & 1 ? "1" : "0"}, {"sel1", sel & 2 ? "1" : "0"},
               {"tstop", num(tstop)}};
     auto run = cx.run("blocks_delay", v, "blocks_delay_n" + std::to_string(n));
@@ -54,9 +55,9 @@ DivRun delay_run(const Context& cx, int n, double fvco) {
     const Vec ckf = meas::edge_times(t, tr.real("v(ckp)"), Slope::Falling, th, hy);
     const Vec ck2 = meas::edge_times(t, tr.real("v(ck2)"), Slope::Rising, th, hy);
     const Vec fb_all = meas::edge_times(t, tr.real("v(fb)"), Slope::Rising, th, hy);
-    if (fb_all.size() < 3)
+    if (fb_all.size() < 2)
         throw Error("blocks delay: " + std::to_string(fb_all.size()) + " fb edges at N = " + std::to_string(n) +
-                    ", fewer than 3 (the dividers do not divide)");
+                    ", fewer than 2 (the dividers do not divide)");
     // fb's period must be N oscillator periods (0.2 %)
     const double per = meas::periods(fb_all).mean;
     if (std::fabs(per * fvco / n - 1) > 2e-3)
