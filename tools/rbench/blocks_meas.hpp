@@ -15,9 +15,7 @@
 #include <vector>
 
 #include "driver.hpp"
-// the loop model's parameter structs (header only); a relative path, since the Makefile gives the
-// bench driver no include folder for model/
-#include "../../model/include/rannoch/params.hpp"
+#include "rannoch/params.hpp"
 
 namespace rannoch::bench {
 
