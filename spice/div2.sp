@@ -2,8 +2,12 @@
 * ck (full swing, up to the VCO's top frequency) -> input inverter -> ckn clocks a 9-device
 * true single-phase-clock flip-flop whose stage-3 output qb (= D inverted) is fed back to D, so
 * it toggles on every falling edge of ck. qb -> two inverters -> ck2 (drives fbdiv's clock input
-* plus the crossing wire). Stage 3 is dynamic while ckn is low; the lowest input used (2 GHz)
-* leaves it floating for <= 250 ps.
+* plus the crossing wire). Stage 3 is dynamic while ckn is low: at 1 GHz (below the slowest band at
+* every corner) it floats for 500 ps.
+* Schematic runs with junction areas, benches/div_dev.sp (ck from a 4-fin driver with outbuf's input
+* on it), tt / ss / ff: ck2 = ck / 2 at every point of 1, 2, 3, 4.8 GHz, the corner's top (7.5 / 6 /
+* 9 GHz) and 1.5 and 2 times it: 1 to 15 / 12 / 18 GHz; ck falling to ck2 rising 45 / 66 / 31 ps;
+* input 0.22 / 0.19 / 0.25 fF; 5.9 / 5.4 / 6.7 uW at 4.8 GHz.
 .subckt div2 ck ck2 vdd vss
 * input inverter: the only gate on ck, 2 fins each keeps the VCO's load near 0.5 fF
 Ni1p ckn ck vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07

@@ -11,6 +11,16 @@
 *   next s1 = not( (s1 xor s0) or (tc and not sel1) )
 *   next s0 = not( s0 or (tc and not sel0) )
 *   tc = not( s2 or s1 or s0 )
+* Schematic runs with junction areas, benches/div_dev.sp (after div2, fb loaded by 1.5 fF and its
+* wire), tt / ss / ff: every modulus right at 4.8 GHz in and /10, /16 at 1 GHz and at the corner's
+* top (7.5 / 6 / 9 GHz); ck2 rising to fb rising 69-70 / 101-103 / 48-49 ps; fb high 1.01 (/10) to
+* 4.02 (/16) ck2 periods, low 3.97-3.99; from five start states (all-zero nodes among them) the
+* right ratio after the first load; sel 11 -> 00 -> 11 ending 90, 60, 30 and 0 ps before a loading
+* edge: the new ratio at once (90, 60 ps; 30 ps too at ff) or one count later, shortest high / low
+* pulse 1.013 / 1.024 / 1.007 and 3.986 / 3.974 / 3.992 ck2 periods (tt / ss / ff), no runt
+* (docs/notes/div-ratio-change-window.md); 7.6 / 6.9 / 8.6 uW at
+* 4.8 GHz in. With the real pfd, lockwin and the logic's clock buffer on fb (tools/rbench/
+* blocks_meas.cpp), ckp falling to fb rising through both dividers: 111 / 162 / 78 ps.
 .subckt fbdiv ck2 sel0 sel1 fb vdd vss
 * local clock buffer: ck2 sees one 2-fin inverter; ckb and ckl each drive 12 one-fin gates
 Nc1p ckb ck2 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
