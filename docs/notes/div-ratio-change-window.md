@@ -15,6 +15,7 @@ input gate, and the clock through fbdiv's two-inverter buffer: the counter stops
 is copied into the run-to-run (const) plot, and every fb period must be an even number of input
 cycles from 10 to 16. Same deck, tt: ending 90 and 60 ps before, the new ratio is loaded at once
 (periods 16, 16, 10, 10, 10, 10, 16); ending 30 and 0 ps before, one more period of the old ratio
-(16, 16, 16, 10, 10, 16, 16). No runt in any case: the shortest fb high 1.013 and low 3.986 ck2
-periods. The circuit was not changed: s2's next state never depends on sel, so fb's high and low
+(16, 16, 16, 10, 10, 16, 16). ss: the same split; ff: 30 ps before is still taken in. No runt
+in any case: the shortest fb high 1.013 / 1.024 / 1.007 and low 3.986 / 3.974 / 3.992 ck2 periods
+(tt / ss / ff). The circuit was not changed: s2's next state never depends on sel, so fb's high and low
 pulses keep their lengths whatever the counter takes in.
