@@ -1,0 +1,351 @@
+// Unit tests of the PFD-and-pump measurements (rannoch/pfd.hpp) and of the pfdcp bench's grid and
+// transfer (tools/rbench/pfd_transfer.hpp): synthetic waveforms and cycle lists with known answers,
+// tight enough to catch a factor of 2 and a swapped sign or edge; worst and first picks in both
+// orders; missing or garbled inputs that must throw.
+#include <cmath>
+#include <functional>
+#include <vector>
+
+#include "pfd_transfer.hpp"
+#include "rannoch/pfd.hpp"
+#include "unit.hpp"
+
+// The test binary links the bench driver but no bench (Makefile), so the grid and the transfer
+// are compiled in here.
+#include "../../tools/rbench/pfd_transfer.cpp"
+
+using namespace rannoch::meas;
+
+namespace {
+
+constexpr double ps = 1e-12;
+
+// Non-uniform grid from 0 to t_end: steps alternate between 0.6 and 1.4 times dt.
+Vec grid(double t_end, double dt) {
+    Vec t;
+    double x = 0;
+    for (int k = 0; x <= t_end; ++k) {
+        t.push_back(x);
+        x += (k % 2 ? 1.4 : 0.6) * dt;
+    }
+    return t;
+}
+
+Vec sample(const Vec& t, const std::function<double(double)>& f) {
+    Vec y;
+    for (double x : t) y.push_back(f(x));
+    return y;
+}
+
+// A trapezoid pulse: 0 before a, rising linearly to v over edge, v until b, falling over edge.
+double trap(double x, double a, double b, double edge, double v) {
+    if (x <= a || x >= b + edge) return 0;
+    if (x < a + edge) return v * (x - a) / edge;
+    if (x <= b) return v;
+    return v * (1 - (x - b) / edge);
+}
+
+// A clock of period T with rising edges (mid-points) at the given times, high for T/2, edges of 10 ps.
+double clock_at(double x, const Vec& rises, double T, double v) {
+    double y = 0;
+    for (double r : rises) y = std::max(y, trap(x, r - 5 * ps, r + T / 2 - 5 * ps, 10 * ps, v));
+    return y;
+}
+
+// A synthetic detector: for each pair, the leading output pulses from its edge + lat to the lagging
+// edge + lat (5 ps edges); inside |phi| < dz both pulse, the lagging one for reset ps. The pump's
+// current follows: +i while up is high, -i while dn is high.
+struct Synth {
+    Vec t, ref, fb, up, dn, i;
+};
+Synth synth(const Vec& phis, double T, double lat, double dz, double reset, double vdd, double ipump) {
+    Vec r, f;
+    for (std::size_t k = 0; k < phis.size(); ++k) {
+        r.push_back(1e-9 + double(k) * T);
+        f.push_back(r.back() + phis[k]);
+    }
+    Synth s;
+    s.t = grid(1e-9 + double(phis.size()) * T + 1e-9, 0.5 * ps);
+    s.ref = sample(s.t, [&](double x) { return clock_at(x, r, T, vdd); });
+    s.fb = sample(s.t, [&](double x) { return clock_at(x, f, T, vdd); });
+    auto out = [&](double x, bool up) {
+        double y = 0;
+        for (std::size_t k = 0; k < phis.size(); ++k) {
+            const double lead = std::min(r[k], f[k]), lag = std::max(r[k], f[k]);
+            const bool this_leads = up ? (phis[k] >= 0) : (phis[k] < 0);
+            // the mid-point of a 5 ps edge sits 2.5 ps after its start
+            if (this_leads) y = std::max(y, trap(x, lead + lat - 2.5 * ps, lag + lat + (std::fabs(phis[k]) < dz ? reset : 0) - 2.5 * ps, 5 * ps, vdd));
+            else if (std::fabs(phis[k]) < dz) y = std::max(y, trap(x, lag + lat - 2.5 * ps, lag + lat + reset - 2.5 * ps, 5 * ps, vdd));
+        }
+        return y;
+    };
+    s.up = sample(s.t, [&](double x) { return out(x, true); });
+    s.dn = sample(s.t, [&](double x) { return out(x, false); });
+    for (std::size_t k = 0; k < s.t.size(); ++k) s.i.push_back(ipump * (s.up[k] - s.dn[k]) / vdd);
+    return s;
+}
+
+}  // namespace
+
+UNIT_CASE(pfd_running_integral_known_answers) {
+    const Vec t = grid(10.0, 0.01);
+    const RunningIntegral lin = RunningIntegral::integral(t, t);  // y = t: exact for the trapezoid
+    CHECK_NEAR(lin.between(1.0, 4.0), (16.0 - 1.0) / 2, 1e-9);
+    CHECK_NEAR(lin.between(2.5, 2.5), 0.0, 1e-12);
+    const Vec y = sample(t, [](double x) { return trap(x, 1.0, 5.0, 1.0, 1.0); });  // 0.5 at 1.5 and 5.5
+    const RunningIntegral hi = RunningIntegral::high_time(t, y, 0.5);
+    CHECK_NEAR(hi.between(0.0, 9.0), 4.0, 1e-9);
+    CHECK_NEAR(hi.between(0.0, 3.0), 1.5, 1e-9);
+    CHECK_NEAR(hi.between(5.0, 9.0), 0.5, 1e-9);
+    const RunningIntegral hi2 = RunningIntegral::high_time(t, y, 0.9);  // crossings at 1.9 and 5.1
+    CHECK_NEAR(hi2.between(0.0, 9.0), 3.2, 1e-9);
+}
+
+UNIT_CASE(pfd_running_integral_bad_input) {
+    const Vec t = {0, 1, 2}, y = {0, 1, 0};
+    CHECK_THROWS(RunningIntegral::integral(t, Vec{0, 1}));
+    CHECK_THROWS(RunningIntegral::integral(Vec{0, 2, 1}, y));
+    CHECK_THROWS(RunningIntegral::high_time(t, Vec{0, NAN, 0}, 0.5));
+    const RunningIntegral r = RunningIntegral::integral(t, y);
+    CHECK_THROWS(r.between(-0.5, 1.0));
+    CHECK_THROWS(r.between(1.0, 2.5));
+    CHECK_THROWS(r.between(1.5, 1.0));
+}
+
+UNIT_CASE(pfd_pulses_rise_to_fall) {
+    const Vec t = grid(20.0, 0.01);
+    const Vec y = sample(t, [](double x) { return std::max(trap(x, 2.0, 4.0, 1.0, 1.0), trap(x, 10.0, 15.0, 1.0, 1.0)); });
+    const auto p = pulses(t, y, 0.5, 0.1);
+    CHECK(p.size() == 2);
+    CHECK_NEAR(p[0].rise, 2.5, 1e-6);
+    CHECK_NEAR(p[0].fall, 4.5, 1e-6);
+    CHECK_NEAR(p[1].fall - p[1].rise, 5.0, 1e-6);
+    // starting high: the first pulse opens at the first sample; ending high: it closes at the last
+    const Vec z = sample(t, [](double x) { return x < 3.0 || x > 18.0 ? 1.0 : 0.0; });
+    const auto q = pulses(t, z, 0.5, 0.1);
+    CHECK(q.size() == 2);
+    CHECK_NEAR(q[0].rise, 0.0, 1e-12);
+    CHECK_NEAR(q[1].fall, t.back(), 1e-12);
+}
+
+UNIT_CASE(pfd_cycles_charge_and_pulses) {
+    const double T = 3333.33 * ps, vdd = 0.7, ip = 20e-6, lat = 60 * ps;
+    // fb lagging by 500 ps, leading by 800 ps, lagging by 3 ps (both pulse: dead zone 40 ps, reset 25 ps)
+    const Vec phis = {500 * ps, -800 * ps, 3 * ps, 0.0};
+    const Synth s = synth(phis, T, lat, 40 * ps, 25 * ps, vdd, ip);
+    const auto c = pfd_cycles(s.t, s.ref, s.fb, s.up, s.dn, s.i, vdd, 20 * ps, 3);
+    CHECK(c.size() == 3);
+    CHECK_NEAR(c[0].phi, 500 * ps, 0.05 * ps);
+    CHECK_NEAR(c[1].phi, -800 * ps, 0.05 * ps);
+    CHECK_NEAR(c[0].q, ip * 500 * ps, 0.01 * ip * 500 * ps);   // positive: fb lags, up
+    CHECK_NEAR(c[1].q, -ip * 800 * ps, 0.01 * ip * 800 * ps);  // negative: fb leads, dn
+    CHECK_NEAR(c[0].t_up, 500 * ps, 0.2 * ps);
+    CHECK_NEAR(c[0].t_dn, 0.0, 1e-15);
+    CHECK_NEAR(c[1].t_dn, 800 * ps, 0.2 * ps);
+    CHECK_NEAR(c[0].lag_pulse, 0.0, 1e-15);
+    CHECK(c[0].lead_at_lag > 0.99);
+    CHECK_NEAR(c[0].lead_rise - c[0].t_ref, lat, 0.2 * ps);
+    // the dead-zone pair: both pulse, the lagging output for 25 ps, both high for 25 ps
+    CHECK_NEAR(c[2].q, ip * 3 * ps, 0.05 * ip * 3 * ps);
+    CHECK_NEAR(c[2].lag_pulse, 25 * ps, 0.2 * ps);
+    CHECK_NEAR(c[2].t_both, 25 * ps, 0.2 * ps);
+    CHECK(c[2].lead_at_lag < 0.01);
+}
+
+UNIT_CASE(pfd_cycles_bad_input) {
+    const double T = 3333.33 * ps, vdd = 0.7;
+    const Synth s = synth({100 * ps, 0.0}, T, 60 * ps, 40 * ps, 25 * ps, vdd, 1e-5);
+    CHECK_THROWS(pfd_cycles(s.t, s.ref, s.fb, s.up, s.dn, s.i, vdd, 20 * ps, 2));  // needs 3 edges each
+    CHECK_THROWS(pfd_cycles(s.t, s.ref, s.fb, s.up, s.dn, Vec(s.t.size() - 1, 0.0), vdd, 20 * ps, 1));
+    CHECK_THROWS(pfd_cycles(s.t, s.ref, s.fb, s.up, s.dn, s.i, 0.0, 20 * ps, 1));
+    CHECK_THROWS(pfd_cycles(s.t, s.ref, s.fb, s.up, s.dn, s.i, vdd, 20 * ps, 0));
+}
+
+UNIT_CASE(pfd_sign_range_known_answers) {
+    // all right: the smaller of the two sides' largest errors
+    SignRange a = sign_range({10 * ps, 3000 * ps, -12 * ps, -2900 * ps}, {1, 9, -1, -8});
+    CHECK_NEAR(a.range, 2900 * ps, 1e-18);
+    CHECK(a.wrong == 0 && a.tested == 4);
+    CHECK(std::isnan(a.first_wrong));
+    // a wrong sign at -800 ps: the range stops at the largest tested magnitude below it
+    SignRange b = sign_range({100 * ps, 600 * ps, 1000 * ps, -100 * ps, -800 * ps, -3000 * ps}, {1, 6, 10, -1, 2, -30});
+    CHECK_NEAR(b.range, 600 * ps, 1e-18);
+    CHECK_NEAR(b.first_wrong, -800 * ps, 1e-18);
+    // two wrong ones, given in both orders: the smaller magnitude counts
+    const Vec p1 = {700 * ps, -500 * ps, 200 * ps, -200 * ps}, q1 = {-1, 1, 2, -2};
+    const Vec p2 = {-500 * ps, 700 * ps, -200 * ps, 200 * ps}, q2 = {1, -1, -2, 2};
+    CHECK_NEAR(sign_range(p1, q1).first_wrong, -500 * ps, 1e-18);
+    CHECK_NEAR(sign_range(p2, q2).first_wrong, -500 * ps, 1e-18);
+    CHECK_NEAR(sign_range(p1, q1).range, 200 * ps, 1e-18);
+    CHECK(sign_range(p2, q2).wrong == 2);
+    // a swapped sign everywhere: nothing below the first error
+    SignRange c = sign_range({50 * ps, -50 * ps}, {-1, 1});
+    CHECK_NEAR(c.range, 0.0, 1e-18);
+    // a charge of zero is not the right sign
+    CHECK(sign_range({50 * ps, -50 * ps}, {0, -1}).wrong == 1);
+}
+
+UNIT_CASE(pfd_sign_range_bad_input) {
+    CHECK_THROWS(sign_range({10 * ps, 20 * ps}, {1, 2}));            // one sign only
+    CHECK_THROWS(sign_range({10 * ps, 0.0, -10 * ps}, {1, 0, -1}));   // zero has no sign
+    CHECK_THROWS(sign_range({10 * ps, -10 * ps}, {1}));               // sizes differ
+    CHECK_THROWS(sign_range({10 * ps, NAN}, {1, -1}));
+}
+
+UNIT_CASE(pfd_grid_step_max) {
+    CHECK_NEAR(grid_step_max({10, 20, 50}, 10, 50), 30, 1e-12);
+    CHECK_NEAR(grid_step_max({50, 10, 20}, 10, 50), 30, 1e-12);   // unsorted
+    CHECK_NEAR(grid_step_max({10, 20, 50}, 10, 110), 60, 1e-12);  // uncovered top
+    CHECK_NEAR(grid_step_max({30, 35, 40}, 10, 40), 20, 1e-12);   // uncovered bottom
+    CHECK_NEAR(grid_step_max({0, 5, 10, 15, 60}, 8, 12), 5, 1e-12);  // only the steps over the span
+    CHECK_NEAR(grid_step_max({0, 5, 10, 15, 60}, 14, 20), 45, 1e-12);
+    CHECK_THROWS(grid_step_max({}, 0, 1));
+    CHECK_THROWS(grid_step_max({1, 2}, 2, 1));
+    CHECK_THROWS(grid_step_max({1, NAN}, 0, 3));
+}
+
+UNIT_CASE(pfd_charge_slope_and_dead_zone) {
+    const double ip = 20e-6;
+    Vec p, q;
+    for (int k = -40; k <= 40; ++k) {  // 0.25 ps steps over +-10 ps; flat from -1 to +1 ps
+        const double x = k * 0.25 * ps;
+        p.push_back(x);
+        q.push_back(ip * (x > 1 * ps ? x - 1 * ps : x < -1 * ps ? x + 1 * ps : 0.0) + 3e-17);
+    }
+    CHECK_NEAR(charge_slope(p, q, 2 * ps, 10 * ps), ip, 1e-3 * ip);
+    CHECK_NEAR(charge_slope(p, q, -10 * ps, -2 * ps), ip, 1e-3 * ip);
+    DeadZone d = dead_zone(p, q, ip, 10 * ps, 0.1, 0.01 * ps);
+    CHECK_NEAR(d.width, 2 * ps, 1e-3 * ps);
+    CHECK_NEAR(d.from, -1 * ps, 1e-3 * ps);
+    CHECK_NEAR(d.min_slope, 0.0, 1e-6);
+    CHECK_NEAR(d.grid_step, 0.25 * ps, 1e-6 * ps);
+    // the same points in reverse order
+    Vec pr(p.rbegin(), p.rend()), qr(q.rbegin(), q.rend());
+    CHECK_NEAR(dead_zone(pr, qr, ip, 10 * ps, 0.1, 0.01 * ps).width, 2 * ps, 1e-3 * ps);
+    // a slope of half the current everywhere is no dead zone; a swapped sign is one over the span
+    Vec qh, qs;
+    for (double x : p) {
+        qh.push_back(0.5 * ip * x);
+        qs.push_back(-ip * x);
+    }
+    CHECK_NEAR(dead_zone(p, qh, ip, 10 * ps, 0.1, 0.01 * ps).width, 0.0, 1e-18);
+    CHECK_NEAR(dead_zone(p, qh, ip, 10 * ps, 0.1, 0.01 * ps).min_slope, 0.5, 1e-6);
+    CHECK_NEAR(dead_zone(p, qs, ip, 10 * ps, 0.1, 0.01 * ps).width, 20 * ps, 1e-3 * ps);
+    // two samples at one error are averaged, not taken as a vertical step
+    Vec pd = {-1 * ps, 0.0, 0.0, 1 * ps}, qd = {-ip * ps, -1e-18, 1e-18, ip * ps};
+    CHECK_NEAR(dead_zone(pd, qd, ip, 10 * ps, 0.1, 0.01 * ps).width, 0.0, 1e-18);
+    CHECK(dead_zone(pd, qd, ip, 10 * ps, 0.1, 0.01 * ps).points == 3);
+}
+
+UNIT_CASE(pfd_dead_zone_bad_input) {
+    CHECK_THROWS(charge_slope({1 * ps, 1 * ps}, {1, 2}, 0, 2 * ps));  // one distinct error
+    CHECK_THROWS(charge_slope({1 * ps}, {1}, 0, 2 * ps));
+    CHECK_THROWS(dead_zone({-1 * ps, 0, 1 * ps}, {0, 0, 0}, 0.0, 10 * ps, 0.1, 0));        // no current
+    CHECK_THROWS(dead_zone({-1 * ps, 1 * ps}, {0, 0}, 1e-5, 10 * ps, 0.1, 0));             // two points
+    CHECK_THROWS(dead_zone({-1 * ps, 0, 20 * ps}, {0, 0, 1}, 1e-5, 10 * ps, 0.1, 0));      // two in span
+    CHECK_THROWS(dead_zone({-1 * ps, 0, 1 * ps}, {0, 0}, 1e-5, 10 * ps, 0.1, 0));          // sizes
+}
+
+UNIT_CASE(pfd_settle_time) {
+    const double tau = 10 * ps;
+    const Vec t = grid(200 * ps, 0.02 * ps);
+    const Vec y = sample(t, [&](double x) { return x < 50 * ps ? 0.0 : 2e-5 * (1 - std::exp(-(x - 50 * ps) / tau)); });
+    // within 10 %: tau ln 10 after the start
+    CHECK_NEAR(settle_time(t, y, 50 * ps, 190 * ps, 2e-5, 0.1), tau * std::log(10.0), 0.05 * ps);
+    // a falling (negative) target settles the same way
+    Vec yn;
+    for (double v : y) yn.push_back(-v);
+    CHECK_NEAR(settle_time(t, yn, 50 * ps, 190 * ps, -2e-5, 0.1), tau * std::log(10.0), 0.05 * ps);
+    CHECK_NEAR(settle_time(t, y, 150 * ps, 190 * ps, 2e-5, 0.1), 0.0, 1e-18);
+    CHECK_THROWS(settle_time(t, y, 50 * ps, 250 * ps, 2e-5, 0.1));
+    CHECK_THROWS(settle_time(t, y, 50 * ps, 190 * ps, 0.0, 0.1));
+}
+
+UNIT_CASE(pfd_turn_on_delay) {
+    // a current that rises as 1 - exp(-t/tau) after the gate: short of its plateau by tau
+    const double tau = 8 * ps, ip = 2e-5;
+    const Vec t = grid(1000 * ps, 0.05 * ps);
+    const Vec i = sample(t, [&](double x) { return x < 100 * ps ? 0.0 : ip * (1 - std::exp(-(x - 100 * ps) / tau)); });
+    CHECK_NEAR(turn_on_delay(t, i, 100 * ps, 500 * ps, 900 * ps), tau, 0.02 * ps);
+    // a gate edge taken 5 ps early adds 5 ps; a dn current (negative) gives the same delay
+    CHECK_NEAR(turn_on_delay(t, i, 95 * ps, 500 * ps, 900 * ps), tau + 5 * ps, 0.02 * ps);
+    Vec in;
+    for (double v : i) in.push_back(-v);
+    CHECK_NEAR(turn_on_delay(t, in, 100 * ps, 500 * ps, 900 * ps), tau, 0.02 * ps);
+    CHECK_THROWS(turn_on_delay(t, i, 500 * ps, 400 * ps, 900 * ps));
+    CHECK_THROWS(turn_on_delay(t, Vec(t.size(), 0.0), 100 * ps, 500 * ps, 900 * ps));
+}
+
+UNIT_CASE(pfd_lockwin_samples_expectations) {
+    const double T = 3333.33 * ps, vdd = 0.7;
+    const Vec ref = {1e-9, 1e-9 + T, 1e-9 + 2 * T, 1e-9 + 3 * T};
+    // fb lags ref 0 by 200 ps (its up pulse starts after ref 0: seen at ref 1), lags ref 1 by 40 ps
+    // (seen at ref 2), and leads ref 3 by 200 ps (its dn pulse starts before ref 3: seen at ref 3)
+    std::vector<PfdCycle> c(3);
+    c[0].phi = 200 * ps;
+    c[0].lead_rise = ref[0] + 60 * ps;
+    c[1].phi = 40 * ps;
+    c[1].lead_rise = ref[1] + 60 * ps;
+    c[2].phi = -200 * ps;
+    c[2].lead_rise = ref[3] - 200 * ps + 60 * ps;
+    const Vec t = grid(1e-9 + 4 * T, 1 * ps);
+    // the flag: high during the cycle after ref 1, low after ref 2, high after ref 3
+    const Vec wide = sample(t, [&](double x) { return (x > ref[1] + 100 * ps && x < ref[2] + 100 * ps) || x > ref[3] + 100 * ps ? vdd : 0.0; });
+    const auto s = lockwin_samples(t, wide, vdd, ref, c, T / 2, 150 * ps, 50 * ps);
+    CHECK(s.size() == 4);
+    CHECK(s[0].expect == -1);  // sees nothing
+    CHECK(s[1].expect == 1 && s[1].set);
+    CHECK(s[2].expect == 0 && !s[2].set);
+    CHECK(s[3].expect == 1 && s[3].set);
+    CHECK_NEAR(s[3].phi_max, 200 * ps, 1e-18);
+    // a flag that never rises disagrees twice
+    const Vec low(t.size(), 0.0);
+    const auto z = lockwin_samples(t, low, vdd, ref, c, T / 2, 150 * ps, 50 * ps);
+    int errors = 0;
+    for (const auto& x : z)
+        if (x.expect >= 0 && x.set != (x.expect == 1)) ++errors;
+    CHECK(errors == 2);
+    CHECK_THROWS(lockwin_samples(t, wide, vdd, {ref[1], ref[0]}, c, T / 2, 150 * ps, 50 * ps));
+    CHECK_THROWS(lockwin_samples(t, wide, vdd, ref, c, T / 2, 50 * ps, 150 * ps));
+}
+
+UNIT_CASE(pfd_grid_of_the_bench) {
+    using namespace rannoch::bench;
+    const auto g = pfdcp_grid();
+    const double T = kPfdTref;
+    Vec pos, neg, dz;
+    for (const auto& p : g) {
+        if (p.kind == PfdKind::DeadZone) dz.push_back(p.phi);
+        if (p.kind == PfdKind::Sign || p.kind == PfdKind::Lockwin) (p.phi > 0 ? pos : neg).push_back(std::fabs(p.phi));
+    }
+    // both signs reach T - 20 ps; 5 ps steps over the last 100 ps and T/2 +- 10 ps; the dead-zone
+    // grid covers +-10 ps in steps of 0.4 ps
+    CHECK(grid_step_max(pos, T - 120 * ps, T - 20 * ps) <= 5.0001 * ps);
+    CHECK(grid_step_max(neg, T - 120 * ps, T - 20 * ps) <= 5.0001 * ps);
+    CHECK(grid_step_max(pos, T / 2 - 10 * ps, T / 2 + 10 * ps) <= 5.0001 * ps);
+    CHECK(grid_step_max(neg, T / 2 - 10 * ps, T / 2 + 10 * ps) <= 5.0001 * ps);
+    CHECK(grid_step_max(dz, -10 * ps, 10 * ps) <= 0.4001 * ps);
+    // feedback edges never come closer than 300 ps (T + phi_k - phi_{k-1})
+    for (std::size_t k = 1; k < g.size(); ++k) CHECK(T + g[k].phi - g[k - 1].phi >= 300 * ps);
+    CHECK(g.back().kind == PfdKind::Trailing);
+}
+
+UNIT_CASE(pfd_transfer_sorted_and_merged) {
+    using namespace rannoch::bench;
+    std::vector<PfdCycle> c(4);
+    c[0].phi = 500 * ps, c[0].t_up = 500 * ps;
+    c[1].phi = -300 * ps, c[1].t_dn = 300 * ps;
+    c[2].phi = 0.01 * ps, c[2].t_up = 30 * ps, c[2].t_dn = 28 * ps;
+    c[3].phi = 0.03 * ps, c[3].t_up = 32 * ps, c[3].t_dn = 30 * ps;
+    const auto t = pfd_transfer(c);
+    CHECK(t.phi_s.size() == 3);
+    CHECK_NEAR(t.phi_s[0], -300 * ps, 1e-18);
+    CHECK_NEAR(t.t_dn_s[0], 300 * ps, 1e-18);
+    CHECK_NEAR(t.t_up_s[1], 31 * ps, 1e-18);  // the two near zero averaged
+    CHECK_NEAR(t.t_up_s[2], 500 * ps, 1e-18);
+    std::vector<PfdCycle> one(1);
+    CHECK_THROWS(pfd_transfer(one));
+    std::vector<PfdCycle> far(2);
+    far[1].phi = 4000 * ps;
+    CHECK_THROWS(pfd_transfer(far));
+}

@@ -1,0 +1,100 @@
+// pfdcp: the PFD and the pump as in the top level (benches/pfdcp.sp, run by pfd_transfer.cpp):
+// net pump charge per reference cycle against the phase error at the PFD's pins (fb lagging
+// positive), one phase error a cycle, at the environment's corner, pump code 9 (22.5 uA, the
+// plan's current at N = 16).
+//
+// Figures (transistors, this corner):
+//   sign_range_ps         largest |phi| up to which every tested error of either sign gives charge
+//                         of its sign (spec pfd_range); sign_tested, sign_wrong, sign_first_wrong_ps
+//   grid_step_max_ps      the sign grid's largest step from 10 ps to T - 20 ps, either sign;
+//   grid_step_end_ps      over the last 100 ps; grid_step_half_ps over T/2 +- 10 ps
+//   dead_zone_ps          widest span within +-10 ps where the charge's slope stays below a tenth of
+//                         the pump current (spec pfd_dead_zone); dz_grid_step_ps, dz_points,
+//                         dz_min_slope (least step slope / pump current)
+//   i_up_ua, i_dn_ua      the pump current from the charge's slope, 250..1300 ps of each sign
+//   offset_ps             the net charge at the zero-error cycle over the larger current
+//   reset_pulse_ps        both outputs high at the cycle nearest zero error; reset_pulse_max_ps over
+//                         the dead-zone grid; up_zero_ps, dn_zero_ps; pump_turn_on_ps (the charge
+//                         that the pump falls short of its plateau current after up or dn rises,
+//                         over that current: its effective turn-on delay, the worse of the two)
+//   lag_pulse_max_ps      widest pulse of the lagging output in cycles whose leading output was
+//                         already high at the lagging edge (R1); outside_cycles; both_pulse_phi_max_ps
+//   lockwin_errors        judged lockwin samples that disagree (set for |phi| >= 150 ps, clear when
+//                         every error seen is <= 50 ps); lockwin_checked; lockwin_set_pos150,
+//                         lockwin_set_neg150, lockwin_clear_pos50, lockwin_clear_neg50,
+//                         lockwin_clear_dead_zone (1 = as it must be); lockwin_tau_pos_ps (the
+//                         threshold for fb lagging, from 75, 100, 125 ps)
+//   vctrl_min_v, vctrl_max_v, pin_offset_ps, pfd_latency_ps, pilot_step_ps, cycles, timepoints,
+//   wall_cal_s, wall_run_s
+// The rows pfd_range and pfd_dead_zone judge sign_range_ps and dead_zone_ps; no row judges the
+// lagging pulse, the reset pulse or lockwin, whose figures are printed. The bench fails only when
+// a run or a measurement fails.
+#include <cmath>
+#include <cstdio>
+
+#include "driver.hpp"
+#include "pfd_transfer.hpp"
+
+namespace {
+
+using rannoch::bench::Context;
+
+constexpr int kIcpCode = 9;  // 9 x 2.5 uA = 22.5 uA
+
+void bench_pfdcp(Context& cx) {
+    using namespace rannoch::bench;
+    const PfdMeasurement m = measure_pfd(cx, kIcpCode);
+    const double ps = 1e12;
+    const double i_pump = std::max(m.i_up, m.i_dn);
+    cx.figure("sign_range_ps", m.sign.range * ps);
+    cx.figure("sign_tested", double(m.sign.tested));
+    cx.figure("sign_wrong", double(m.sign.wrong));
+    if (m.sign.wrong) cx.figure("sign_first_wrong_ps", m.sign.first_wrong * ps);
+    cx.figure("grid_step_max_ps", m.grid_step_max * ps);
+    cx.figure("grid_step_end_ps", m.grid_step_end * ps);
+    cx.figure("grid_step_half_ps", m.grid_step_half * ps);
+    cx.figure("dead_zone_ps", m.dead_zone.width * ps);
+    cx.figure("dz_grid_step_ps", m.dead_zone.grid_step * ps);
+    cx.figure("dz_points", double(m.dead_zone.points));
+    cx.figure("dz_min_slope", m.dead_zone.min_slope);
+    cx.figure("i_up_ua", m.i_up * 1e6);
+    cx.figure("i_dn_ua", m.i_dn * 1e6);
+    cx.figure("offset_ps", m.offset_q / i_pump * ps);
+    cx.figure("reset_pulse_ps", m.reset_pulse * ps);
+    cx.figure("reset_pulse_max_ps", m.reset_pulse_max * ps);
+    cx.figure("up_zero_ps", m.up_zero * ps);
+    cx.figure("dn_zero_ps", m.dn_zero * ps);
+    cx.figure("pump_turn_on_ps", m.pump_turn_on * ps);
+    cx.figure("lag_pulse_max_ps", m.lag_pulse_max * ps);
+    cx.figure("outside_cycles", double(m.outside_cycles));
+    cx.figure("both_pulse_phi_max_ps", m.both_pulse_phi_max * ps);
+    cx.figure("lockwin_errors", double(m.lockwin_errors));
+    cx.figure("lockwin_checked", double(m.lockwin_checked));
+    cx.figure("lockwin_set_pos150", m.lw_set_pos150);
+    cx.figure("lockwin_set_neg150", m.lw_set_neg150);
+    cx.figure("lockwin_clear_pos50", m.lw_clear_pos50);
+    cx.figure("lockwin_clear_neg50", m.lw_clear_neg50);
+    cx.figure("lockwin_clear_dead_zone", m.lw_clear_dead_zone);
+    if (std::isfinite(m.lw_tau_pos)) cx.figure("lockwin_tau_pos_ps", m.lw_tau_pos * ps);
+    if (std::isfinite(m.lw_tau_neg)) cx.figure("lockwin_tau_neg_ps", m.lw_tau_neg * ps);
+    cx.figure("vctrl_min_v", m.run.vctrl_min);
+    cx.figure("vctrl_max_v", m.run.vctrl_max);
+    cx.figure("pin_offset_ps", m.run.pin_offset * ps);
+    cx.figure("pfd_latency_ps", m.run.latency * ps);
+    cx.figure("pilot_step_ps", m.run.step * ps);
+    cx.figure("cycles", double(m.run.cycles.size()));
+    cx.figure("timepoints", double(m.run.timepoints));
+    cx.figure("wall_cal_s", m.run.seconds_cal);
+    cx.figure("wall_run_s", m.run.seconds_run);
+    // every cycle, for the record (stderr: not figures)
+    for (std::size_t k = 0; k < m.run.cycles.size(); ++k) {
+        const auto& c = m.run.cycles[k];
+        std::fprintf(stderr, "pfdcp cycle %3zu phi %10.3f ps q %9.4f fC up %8.2f dn %8.2f both %6.2f lag %6.2f lead@lag %.2f\n",
+                     k, c.phi * ps, c.q * 1e15, c.t_up * ps, c.t_dn * ps, c.t_both * ps, c.lag_pulse * ps, c.lead_at_lag);
+    }
+}
+
+}  // namespace
+
+RBENCH_REGISTER("pfdcp", "PFD and pump: sign range, dead zone, reset and lagging pulses, lockwin (benches/pfdcp.sp)",
+                bench_pfdcp);

@@ -1,0 +1,98 @@
+// pfd_transfer: the PFD-and-pump run shared by the pfdcp bench and the model bench.
+//
+// One transient (benches/pfdcp.sp) holds refbuf, pfd, cp, lpf (preset on: vctrl held at vmid),
+// bias and lockwin as in spice/pll.sp, with one phase error per reference cycle placed by the
+// feedback driver's edges; a short calibration run before it measures the two input paths' delays
+// so that the phase errors land on their targets at the PFD's pins, and the PFD's edge-to-output
+// delay, which scales the solver's step and windows. measure_pfd() runs both at the corner of the
+// environment and returns every cycle with the figures taken from them; pfd_transfer() and
+// lockwin_threshold() turn them into the loop model's parameters.
+#pragma once
+
+#include <cstddef>
+#include <string>
+#include <vector>
+
+#include "driver.hpp"
+#include "rannoch/pfd.hpp"
+// The model's parameter structs (header only; no link dependency).
+#include "../../model/include/rannoch/params.hpp"
+
+namespace rannoch::bench {
+
+constexpr double kPfdTref = 1.0 / 300e6;  // reference period
+
+enum class PfdKind { Warmup, DeadZone, Lockwin, Sign, Trailing };
+
+// One reference cycle of the plan: its phase error target at the PFD's pins (s, fb lagging
+// positive) and its role.
+struct PfdPoint {
+    double phi;
+    PfdKind kind;
+};
+
+// The grid of the pfdcp bench: warm-up; the dead-zone grid (0.38 ps steps over +-10.26 ps); the
+// lockwin points (+-150, +-50, and 75, 100, 125 ps of fb lagging for the threshold); then each
+// sign's sign-range grid up to T - 19.5 ps: coarse points, 4.5 ps steps over T/2 +- 13.5 ps and
+// from T - 123 ps to the end (targets: the measured errors at the pins move by a few tenths of a
+// ps, and the steps must stay within 5 ps); trailing cycles. Consecutive feedback edges stay at
+// least 300 ps apart.
+std::vector<PfdPoint> pfdcp_grid();
+
+struct PfdRun {
+    std::vector<PfdPoint> plan;
+    std::vector<meas::PfdCycle> cycles;          // one per plan point but the trailing ones
+    std::vector<meas::LockwinSample> lockwin;    // one per reference cycle
+    double pin_offset = 0;   // ref's source-to-pin delay less fb's (s), from the calibration run
+    double latency = 0;      // ref's edge to up's rise at zero phase error (s), calibration run
+    double step = 0;         // the pilot's step inside edge windows (s)
+    double seconds_cal = 0, seconds_run = 0;  // ngspice wall times
+    std::size_t timepoints = 0;
+    double vctrl_min = 0, vctrl_max = 0;      // control voltage over the run (V)
+};
+
+// Everything the pfdcp bench prints, from one run.
+struct PfdMeasurement {
+    PfdRun run;
+    int icp_code = 0;
+    double i_up = 0, i_dn = 0;   // pump current from the charge's slope over 250..1300 ps, each sign (A)
+    meas::SignRange sign;        // over the lockwin and sign-grid points
+    double grid_step_max = 0;    // largest step of either sign's grid from 10 ps to T - 20 ps (s)
+    double grid_step_end = 0;    // the same over the last 100 ps, T - 120 to T - 20 ps
+    double grid_step_half = 0;   // the same over T/2 +- 10 ps
+    meas::DeadZone dead_zone;    // over the dead-zone grid, +-10 ps
+    double offset_q = 0;         // net charge at the zero-error cycle (C)
+    double reset_pulse = 0;      // both outputs high at the cycle nearest zero error (s)
+    double reset_pulse_max = 0;  // the widest both-high time over the dead-zone grid (s)
+    double up_zero = 0, dn_zero = 0;  // each output's high time at that cycle (s)
+    double pump_turn_on = 0;     // the pump's turn-on delay after up (dn) rises (turn_on_delay), worse of the two (s)
+    double lag_pulse_max = 0;    // widest lagging pulse in cycles where the leader was high at the lagging edge (s)
+    double both_pulse_phi_max = 0;  // largest |phi| at which the lagging output still pulsed (s)
+    std::size_t outside_cycles = 0; // cycles whose leader was high at the lagging edge
+    std::size_t lockwin_checked = 0, lockwin_errors = 0;
+    bool lw_set_pos150 = false, lw_set_neg150 = false, lw_clear_pos50 = false, lw_clear_neg50 = false,
+         lw_clear_dead_zone = false;
+    double lw_tau_pos = 0, lw_tau_neg = 0;  // lockwin threshold of each sign (s; NaN when not bracketed)
+    model::PfdTransfer transfer;
+};
+
+// Runs the calibration and the main transient at the environment's corner with the pump at
+// icp_code (1..15) and measures. Throws on any failed run or measurement.
+PfdMeasurement measure_pfd(const Context& cx, int icp_code);
+
+// The model's transfer: each cycle's up and dn high times against its phase error (sorted; errors
+// closer than 0.05 ps averaged into one point). Needs at least two points.
+model::PfdTransfer pfd_transfer(const std::vector<meas::PfdCycle>& cycles);
+
+// The lockwin threshold of one sign (sign > 0: fb lagging): the midpoint between the largest |phi|
+// whose sample stayed clear and the smallest whose sample was set, among the samples that see
+// exactly one cycle, of that sign, with 50 ps <= |phi| <= 150 ps. NaN when they do not bracket it
+// (all set, all clear, or a clear one above a set one).
+double lockwin_tau(const std::vector<meas::PfdCycle>& cycles, const std::vector<meas::LockwinSample>& samples,
+                   const std::vector<double>& ref_edges, int sign);
+
+// The model's lockwin parameter: the fb-lagging threshold (the mean of both signs' when the
+// fb-leading one is bracketed too); throws when the fb-lagging one is NaN.
+model::Lockwin lockwin_model(const PfdMeasurement& m);
+
+}  // namespace rannoch::bench
