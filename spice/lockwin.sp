@@ -108,8 +108,16 @@ Nr16p r16 r15 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1
 Nr16n r16 r15 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage
 Nr17p r17 r16 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage
 Nr17n r17 r16 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage
-Nr18p rck r17 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ drives the flip-flop's clock and the clear chain
-Nr18n rck r17 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ as above
+Nr18p r18 r17 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage
+Nr18n r18 r17 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage
+Nr19p r19 r18 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage
+Nr19n r19 r18 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage
+Nr20p r20 r19 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage
+Nr20n r20 r19 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage
+Nr21p r21 r20 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage
+Nr21n r21 r20 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage
+Nr22p rck r21 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ drives the flip-flop's clock and the clear chain
+Nr22n rck r21 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ as above
 Xff s rck wq vdd vss lockwin_dff
 * clear pulse: clrn low from rck + 3 stages for 3 stages = NAND(rck delayed 2, rck delayed 5 inverted)
 Nc1p k1 rck vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ clear delay stage
@@ -158,6 +166,10 @@ C43 r14 vss {cwl*cfac}
 C44 r15 vss {cwl*cfac}
 C45 r16 vss {cwl*cfac}
 C46 r17 vss {cwl*cfac}
+C47 r18 vss {cwl*cfac}
+C48 r19 vss {cwl*cfac}
+C49 r20 vss {cwl*cfac}
+C50 r21 vss {cwl*cfac}
 C20 k1 vss {cwl*cfac}
 C21 k2 vss {cwl*cfac}
 C22 k3 vss {cwl*cfac}

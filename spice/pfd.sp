@@ -98,20 +98,21 @@ Nkn3 kn2 c10b vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=1.458e-15 psej=1
 * set window is open: set dominates, for an edge just after the other's), by reset, by en low
 Nkl ub killi kb vdd pmos_lvt l=20n nfin=7 asej=2.552e-15 adej=5.103e-15 psej=2.7e-08 pdej=2.43e-07   $ kill from the other edge, sized so the leader ends ~phi after its start
 Nkb kb rh vdd vdd pmos_lvt l=20n nfin=7 asej=5.103e-15 adej=2.552e-15 psej=2.43e-07 pdej=2.7e-08   $ own set window blocks the kill: an edge 20 ps after the other's still sets
-Nrs ub rstn vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ dead-zone reset
+Nrs ub rstn vdd vdd pmos_lvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=1.89e-07 pdej=1.89e-07   $ dead-zone reset, 5 fins: clears ub within one stage
 Nen ub en vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ en low holds the output low (static)
 Nup ui ub vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ ub's inverter: internal output, drives buffers and cross logic (~0.6 fF)
 Nun ui ub vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ as above
 Nukp ub ui vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak keeper (long): holds ub between set and clear
 Nukn ub ui vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak keeper (long)
-* outputs to the pump's switch gates (1.3 fF each)
+* outputs to the pump's switch gates: 30 fins of slvt gate on each of up, upb, dn, dnb, the crossing
+* wire and (up, dn) lockwin's input
 Nob1p o1 ui vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ first output inverter, light load on ui
 Nob1n o1 ui vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ first output inverter
-Nob2p o o1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ output driver: ~1.3 fF switch gate plus wire
+Nob2p o o1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ output driver: 3 fins, sized first for 1.3 fF; on the pump's 30 fins the PFD's delay is 69/93/130 ps (ff/tt/ss) and the pump still turns on within 4-5 ps of its edge
 Nob2n o o1 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ output driver
 Ntgn t1 vdd ui vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ always-on transmission gate: one inverter's delay
 Ntgp t1 vss ui vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ so that ob crosses o at mid-rail
-Nobbp ob t1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ complement driver: ~1.3 fF switch gate plus wire
+Nobbp ob t1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ complement driver, as the output driver
 Nobbn ob t1 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ complement driver
 C1 c0b vss {cwl*cfac}
 C2 c1 vss {cwl*cfac}
@@ -148,15 +149,16 @@ C27 t1 vss {cwl*cfac}
 Xu ref dni en killd killu rstn upi up upb vdd vss pfd_half   $ ref half: sets up, kills dn
 Xd fb upi en killu killd rstn dni dn dnb vdd vss pfd_half    $ fb half: sets dn, kills up
 * dead-zone reset: both outputs high -> NAND, then two inverters: the reset pulse is the time for
-* this loop (NAND, 2 inverters, ub pull-up, output buffers), kept above the pump's turn-on time
+* this loop (NAND, 2 inverters, ub pull-up, output buffers), kept above the pump's turn-on time and
+* within 40 ps; resized for the pump's load (docs/notes/pfd-reset-pulse-load.md)
 Nr0p r0 upi vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NAND2 pull-up
 Nr0q r0 dni vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NAND2 pull-up
-Nr0n r0 upi r0s vss nmos_lvt l=20n nfin=2 asej=7.29e-16 adej=1.458e-15 psej=2.7e-08 pdej=1.08e-07   $ NAND2 stack
-Nr0m r0s dni vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08   $ NAND2 stack
-Nr1p r1 r0 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage: pulse-width unit
-Nr1n r1 r0 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage
-Nr2p rstn r1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ drives both reset gates
-Nr2n rstn r1 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ drives both reset gates
+Nr0n r0 upi r0s vss nmos_lvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07   $ NAND2 stack, 3 fins (2 gave a 42 ps reset pulse at ss on the pump's load)
+Nr0m r0s dni vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08   $ NAND2 stack
+Nr1p r1 r0 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ delay stage: pulse-width unit, 2 fins
+Nr1n r1 r0 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ delay stage
+Nr2p rstn r1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ drives both reset gates
+Nr2n rstn r1 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ drives both reset gates
 C1 upi vss {cwl*cfac}
 C2 dni vss {cwl*cfac}
 C3 killu vss {cwl*cfac}

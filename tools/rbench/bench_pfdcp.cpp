@@ -11,12 +11,15 @@
 //   dead_zone_ps          widest span within +-10 ps where the charge's slope stays below a tenth of
 //                         the pump current (spec pfd_dead_zone); dz_grid_step_ps, dz_points,
 //                         dz_min_slope (least step slope / pump current)
-//   i_up_ua, i_dn_ua      the pump current from the charge's slope, 250..1300 ps of each sign
-//   offset_ps             the net charge at the zero-error cycle over the larger current
+//   i_up_ua, i_dn_ua      the charge's slope over 300..1300 ps of each sign; i_plateau_up_ua,
+//                         i_plateau_dn_ua the pump's current inside the +-1000 ps pulses, the larger
+//                         of which the dead zone is judged against
+//   offset_fc, offset_ps  the net charge at the zero-error cycle, and over that current
 //   reset_pulse_ps        both outputs high at the cycle nearest zero error; reset_pulse_max_ps over
-//                         the dead-zone grid; up_zero_ps, dn_zero_ps; pump_turn_on_ps (the charge
-//                         that the pump falls short of its plateau current after up or dn rises,
-//                         over that current: its effective turn-on delay, the worse of the two)
+//                         the dead-zone grid; up_zero_ps, dn_zero_ps; pump_turn_on_ps (up or dn
+//                         crossing vdd/2 to the pump current's first 90 % of its plateau, the
+//                         worse); pump_charge_delay_ps (the charge that the pump falls short of its
+//                         plateau after the gate rises, over that current; the worse)
 //   lag_pulse_max_ps      widest pulse of the lagging output in cycles whose leading output was
 //                         already high at the lagging edge (R1); outside_cycles; both_pulse_phi_max_ps
 //   lockwin_errors        judged lockwin samples that disagree (set for |phi| >= 150 ps, clear when
@@ -45,7 +48,6 @@ void bench_pfdcp(Context& cx) {
     using namespace rannoch::bench;
     const PfdMeasurement m = measure_pfd(cx, kIcpCode);
     const double ps = 1e12;
-    const double i_pump = std::max(m.i_up, m.i_dn);
     cx.figure("sign_range_ps", m.sign.range * ps);
     cx.figure("sign_tested", double(m.sign.tested));
     cx.figure("sign_wrong", double(m.sign.wrong));
@@ -53,28 +55,43 @@ void bench_pfdcp(Context& cx) {
     cx.figure("grid_step_max_ps", m.grid_step_max * ps);
     cx.figure("grid_step_end_ps", m.grid_step_end * ps);
     cx.figure("grid_step_half_ps", m.grid_step_half * ps);
-    cx.figure("dead_zone_ps", m.dead_zone.width * ps);
-    cx.figure("dz_grid_step_ps", m.dead_zone.grid_step * ps);
-    cx.figure("dz_points", double(m.dead_zone.points));
-    cx.figure("dz_min_slope", m.dead_zone.min_slope);
+    if (m.dead_zone_measured) {
+        cx.figure("dead_zone_ps", m.dead_zone.width * ps);
+        cx.figure("dz_grid_step_ps", m.dead_zone.grid_step * ps);
+        cx.figure("dz_points", double(m.dead_zone.points));
+        cx.figure("dz_min_slope", m.dead_zone.min_slope);
+        cx.figure("offset_ps", m.offset_q / m.i_pump * ps);
+    } else {
+        std::fprintf(stderr, "pfdcp: no pump plateau of the right sign at +-1000 ps: dead zone not measured\n");
+    }
     cx.figure("i_up_ua", m.i_up * 1e6);
     cx.figure("i_dn_ua", m.i_dn * 1e6);
-    cx.figure("offset_ps", m.offset_q / i_pump * ps);
+    cx.figure("i_plateau_up_ua", m.i_plateau_up * 1e6);
+    cx.figure("i_plateau_dn_ua", m.i_plateau_dn * 1e6);
+    cx.figure("offset_fc", m.offset_q * 1e15);
     cx.figure("reset_pulse_ps", m.reset_pulse * ps);
     cx.figure("reset_pulse_max_ps", m.reset_pulse_max * ps);
     cx.figure("up_zero_ps", m.up_zero * ps);
     cx.figure("dn_zero_ps", m.dn_zero * ps);
-    cx.figure("pump_turn_on_ps", m.pump_turn_on * ps);
+    if (std::isfinite(m.pump_turn_on)) {
+        cx.figure("pump_turn_on_ps", m.pump_turn_on * ps);
+        cx.figure("pump_charge_delay_ps", m.pump_charge_delay * ps);
+    }
     cx.figure("lag_pulse_max_ps", m.lag_pulse_max * ps);
     cx.figure("outside_cycles", double(m.outside_cycles));
     cx.figure("both_pulse_phi_max_ps", m.both_pulse_phi_max * ps);
     cx.figure("lockwin_errors", double(m.lockwin_errors));
     cx.figure("lockwin_checked", double(m.lockwin_checked));
-    cx.figure("lockwin_set_pos150", m.lw_set_pos150);
-    cx.figure("lockwin_set_neg150", m.lw_set_neg150);
-    cx.figure("lockwin_clear_pos50", m.lw_clear_pos50);
-    cx.figure("lockwin_clear_neg50", m.lw_clear_neg50);
-    cx.figure("lockwin_clear_dead_zone", m.lw_clear_dead_zone);
+    // 1 as R4 requires, 0 not; a flag that the run leaves undetermined is not printed
+    auto lw = [&](const char* name, int v) {
+        if (v >= 0) cx.figure(name, v);
+        else std::fprintf(stderr, "pfdcp: %s not determined (no pulse of its own, or a shared sample)\n", name);
+    };
+    lw("lockwin_set_pos150", m.lw_set_pos150);
+    lw("lockwin_set_neg150", m.lw_set_neg150);
+    lw("lockwin_clear_pos50", m.lw_clear_pos50);
+    lw("lockwin_clear_neg50", m.lw_clear_neg50);
+    lw("lockwin_clear_dead_zone", m.lw_clear_dead_zone);
     if (std::isfinite(m.lw_tau_pos)) cx.figure("lockwin_tau_pos_ps", m.lw_tau_pos * ps);
     if (std::isfinite(m.lw_tau_neg)) cx.figure("lockwin_tau_neg_ps", m.lw_tau_neg * ps);
     cx.figure("vctrl_min_v", m.run.vctrl_min);
@@ -82,6 +99,7 @@ void bench_pfdcp(Context& cx) {
     cx.figure("pin_offset_ps", m.run.pin_offset * ps);
     cx.figure("pfd_latency_ps", m.run.latency * ps);
     cx.figure("pilot_step_ps", m.run.step * ps);
+    cx.figure("pilot_window_scale", m.run.window_scale);
     cx.figure("cycles", double(m.run.cycles.size()));
     cx.figure("timepoints", double(m.run.timepoints));
     cx.figure("wall_cal_s", m.run.seconds_cal);

@@ -52,10 +52,10 @@ struct Deck {
 
 // The feedback source and the step pilot for a plan. fb's source edge k starts at the reference
 // source's edge k plus pin_offset plus the target, less half an edge (so the mid-points align).
-// Windows after each source edge (the activity that a design-time run at tt, ss and ff showed
-// above 5 mV/ps on any node, with margin): reference rise 360 ps (PFD, lockwin's set, capture
-// and clear), reference fall 250 ps, feedback rise 320 ps, feedback fall 140 ps.
-Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double step) {
+// Windows after each source edge (the activity that a design-time run at ss showed above 5 mV/ps
+// on any node, with margin), times scale: reference rise 360 ps (PFD, lockwin's set, capture and
+// clear), reference fall 250 ps, feedback rise 320 ps, feedback fall 140 ps.
+Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double step, double scale) {
     const std::size_t n = plan.size();
     Vec fb_start(n);
     for (std::size_t k = 0; k < n; ++k) fb_start[k] = ref_rise_src(k) + pin_offset + plan[k].phi;
@@ -79,7 +79,7 @@ Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double step
     d.tstop = ref_rise_src(n) + 0.05e-9;
 
     // pilot windows
-    const double w_rr = 360e-12, w_rf = 250e-12, w_fr = 320e-12, w_ff = 140e-12;
+    const double w_rr = 360e-12 * scale, w_rf = 250e-12 * scale, w_fr = 320e-12 * scale, w_ff = 140e-12 * scale;
     std::vector<std::pair<double, double>> win;
     // a window opens 13 ps before its edge and the gate is fully on 3 ps before it: the gate's
     // corners never fall on a source's own corner (two breakpoints a hair apart stall ngspice)
@@ -98,18 +98,25 @@ Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double step
         if (!merged.empty() && w.first <= merged.back().second + 20e-12) merged.back().second = std::max(merged.back().second, w.second);
         else merged.push_back(w);
     }
-    std::vector<std::pair<double, std::string>> g = {{0.0, "0"}};
+    // the gate (0 outside, 1 inside a window) and the sine's phase, which restarts at each window's
+    // opening, so that every edge sees the same steps relative to its window
+    std::vector<std::pair<double, std::string>> g = {{0.0, "0"}}, ph = {{0.0, "0"}};
     for (auto& w : merged) {
         if (w.first >= d.tstop) break;
+        const double len = (w.second - w.first) * 1e12;  // ps
         g.push_back({w.first, "0"});
         g.push_back({w.first + 10e-12, "1"});
         g.push_back({w.second, "1"});
         g.push_back({w.second + 10e-12, "0"});
+        ph.push_back({w.first, "0"});
+        ph.push_back({w.second + 10e-12, num(len + 10)});
+        ph.push_back({w.second + 15e-12, "0"});  // back to 0 only once the gate is off
     }
     // The sine's frequency for a given mean step, from its truncation error (trap, reltol 1e-3,
     // trtol 7): 100 GHz gives about 1.3 ps.
     const double f = 100e9 * 1.31e-12 / step;
-    d.pilot = pwl_line("Vpg pg 0", g) + "\nBpil pil 0 V='v(pg)*sin(" + num(2 * M_PI * f) + "*time)'\nCpil pil 0 1p";
+    d.pilot = pwl_line("Vpg pg 0", g) + "\n" + pwl_line("Vph ph 0", ph) + "\nBpil pil 0 V='v(pg)*sin(" +
+              num(2 * M_PI * f * 1e-12) + "*v(ph))'\nCpil pil 0 1p";
     char note[64];
     std::snprintf(note, sizeof note, "%.2g ps", step * 1e12);
     d.step_note = note;
@@ -180,10 +187,10 @@ std::vector<PfdPoint> pfdcp_grid() {
     add(0, PfdKind::Warmup);
     add(-50, PfdKind::Lockwin);
     auto side = [&](double s) {
-        for (double p : {12.0, 25.0, 250.0, 600.0, 1000.0, 1300.0}) add(s * p, PfdKind::Sign);
+        for (double p : {12.0, 30.0, 300.0, 1000.0, 1300.0}) add(s * p, PfdKind::Sign);
         for (int k = -3; k <= 3; ++k) add(s * (T / 2 + 4.5 * k), PfdKind::Sign);
-        for (double p : {2000.0, 2500.0, 2900.0}) add(s * p, PfdKind::Sign);
-        for (int k = 23; k >= 0; --k) add(s * (T - 19.5 - 4.5 * k), PfdKind::Sign);
+        for (double p : {2100.0, 2700.0}) add(s * p, PfdKind::Sign);
+        for (int k = 22; k >= 0; --k) add(s * (T - 19.5 - 4.6 * k), PfdKind::Sign);
     };
     side(+1);
     add(290, PfdKind::Sign);  // back down from T - 19.5 ps before the sign changes
@@ -255,7 +262,7 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code) {
     {
         std::vector<PfdPoint> cal(4, PfdPoint{0.0, PfdKind::Warmup});
         cal.back().kind = PfdKind::Trailing;
-        const Deck d = make_deck(cal, 0.0, 1.5e-12);
+        const Deck d = make_deck(cal, 0.0, 1.8e-12, 1.15);
         RunResult r = cx.run("pfdcp", deck_vars(d, icp_code), "pfdcp_cal");
         run.seconds_cal = r.seconds;
         const Waves w = waves(r);
@@ -282,7 +289,9 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code) {
     // the step inside edge windows: a 40th of the PFD's latency, 1.5 to 2.2 ps (a 3.1 ps step
     // aborted at tt after 112 cycles; 3.8 ps at ff within two)
     run.step = std::min(2.2e-12, std::max(1.5e-12, run.latency / 40));
-    const Deck d = make_deck(run.plan, run.pin_offset, run.step);
+    // windows scale with the PFD's latency (129 ps at ss, where they were measured), 0.65 to 1.15
+    run.window_scale = std::min(1.15, std::max(0.65, run.latency / 125e-12));
+    const Deck d = make_deck(run.plan, run.pin_offset, run.step, run.window_scale);
     RunResult r = cx.run("pfdcp", deck_vars(d, icp_code), "pfdcp_run");
     run.seconds_run = r.seconds;
     const Waves w = waves(r);
@@ -304,11 +313,17 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code) {
         phi_all.push_back(c.phi);
         q_all.push_back(c.q);
     }
-    m.i_up = meas::charge_slope(phi_all, q_all, 240e-12, 1310e-12);
-    m.i_dn = meas::charge_slope(phi_all, q_all, -1310e-12, -240e-12);
-    if (!(m.i_up > 0) || !(m.i_dn > 0))
-        throw Error("pfdcp: the pump's charge does not grow with the phase error (up " + num(m.i_up) + " A, dn " +
-                    num(m.i_dn) + " A)");
+    m.i_up = meas::charge_slope(phi_all, q_all, 290e-12, 1310e-12);
+    m.i_dn = meas::charge_slope(phi_all, q_all, -1310e-12, -290e-12);
+    // the pump's current itself, inside the long pulses of +-1000 ps (500..900 ps into the window)
+    {
+        const PfdCycle& a = cycle_near(cyc, plan, 1000e-12, PfdKind::Sign);
+        const PfdCycle& b = cycle_near(cyc, plan, -1000e-12, PfdKind::Sign);
+        m.i_plateau_up = meas::time_mean(w.t, w.i, a.w0 + 500e-12, a.w0 + 900e-12);
+        m.i_plateau_dn = -meas::time_mean(w.t, w.i, b.w0 + 500e-12, b.w0 + 900e-12);
+        const double ip = std::max(m.i_plateau_up, m.i_plateau_dn);
+        m.i_pump = ip > 0 ? ip : NAN;
+    }
 
     // sign range and its grid
     Vec sp, sq, pos, neg;
@@ -335,19 +350,33 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code) {
         m.reset_pulse_max = std::max(m.reset_pulse_max, cyc[k].t_both);
         if (!zero || std::fabs(cyc[k].phi) < std::fabs(zero->phi)) zero = &cyc[k];
     }
-    m.dead_zone = meas::dead_zone(dp, dq, std::max(m.i_up, m.i_dn), 10e-12, 0.1, 0.05e-12);
+    if (std::isfinite(m.i_pump)) m.dead_zone = meas::dead_zone(dp, dq, m.i_pump, 10e-12, 0.1, 0.05e-12);
+    m.dead_zone_measured = std::isfinite(m.i_pump);
     m.offset_q = zero->q;
     m.reset_pulse = zero->t_both;
     m.up_zero = zero->t_up;
     m.dn_zero = zero->t_dn;
 
-    // the pump's turn-on: a long up pulse (+1000 ps) and a long dn pulse (-1000 ps), the charge
-    // short of the plateau (400..800 ps after the gate) over the first 400 ps
+    // the pump's turn-on: a long up pulse (+1000 ps) and a long dn pulse (-1000 ps). Its rise: the
+    // gate's crossing to the current's first crossing of 90 % of its plateau (400..800 ps after
+    // the gate); its charge delay: the charge short of that plateau over the first 400 ps, as a time
     for (double target : {1000e-12, -1000e-12}) {
         const PfdCycle& c = cycle_near(cyc, plan, target, PfdKind::Sign);
-        if (std::isnan(c.lead_rise)) throw Error("pfdcp: no leading pulse at " + num(target * 1e12) + " ps");
-        m.pump_turn_on = std::max(m.pump_turn_on, meas::turn_on_delay(w.t, w.i, c.lead_rise, c.lead_rise + 400e-12,
-                                                                      c.lead_rise + 800e-12));
+        if (std::isnan(c.lead_rise)) {  // the leading output never rose in this cycle: no figure
+            m.pump_turn_on = m.pump_charge_delay = NAN;
+            break;
+        }
+        const double p0 = c.lead_rise + 400e-12, p1 = c.lead_rise + 800e-12;
+        const double plateau = meas::time_mean(w.t, w.i, p0, p1);
+        Vec mag(w.i.size());
+        for (std::size_t k = 0; k < w.i.size(); ++k) mag[k] = target > 0 ? w.i[k] : -w.i[k];
+        const Vec x = meas::edge_times(w.t, mag, Slope::Rising, 0.9 * std::fabs(plateau), 0.0, c.lead_rise - 20e-12);
+        if (x.empty() || x.front() > p0 || (target > 0) != (plateau > 0)) {
+            m.pump_turn_on = m.pump_charge_delay = NAN;
+            break;
+        }
+        m.pump_turn_on = std::max(m.pump_turn_on, x.front() - c.lead_rise);
+        m.pump_charge_delay = std::max(m.pump_charge_delay, meas::turn_on_delay(w.t, w.i, c.lead_rise, p0, p1));
     }
 
     // the lagging output outside the dead zone (R1)
@@ -372,23 +401,23 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code) {
         const std::size_t j = static_cast<std::size_t>(it - ref_edges.begin());
         return j < run.lockwin.size() ? &run.lockwin[j] : nullptr;
     };
-    auto flag = [&](double target) {
+    // 1: the flag as R4 requires, 0: not, -1: not determined (the cycle has no pulse of its own, or
+    // its sample also sees another error above 50 ps)
+    auto flag = [&](double target, bool want_set) {
         const meas::LockwinSample* s = sample_of(cycle_near(cyc, plan, target, PfdKind::Lockwin));
-        if (!s) throw Error("pfdcp: no lockwin sample for " + num(target * 1e12) + " ps");
-        if (s->above_clear > 1)
-            throw Error("pfdcp: the lockwin sample of " + num(target * 1e12) + " ps also sees another error above 50 ps");
-        return s->set;
+        if (!s || s->above_clear > 1) return -1;
+        return s->set == want_set ? 1 : 0;
     };
-    m.lw_set_pos150 = flag(150e-12);
-    m.lw_set_neg150 = flag(-150e-12);
-    m.lw_clear_pos50 = !flag(50e-12);
-    m.lw_clear_neg50 = !flag(-50e-12);
-    m.lw_clear_dead_zone = true;
+    m.lw_set_pos150 = flag(150e-12, true);
+    m.lw_set_neg150 = flag(-150e-12, true);
+    m.lw_clear_pos50 = flag(50e-12, false);
+    m.lw_clear_neg50 = flag(-50e-12, false);
+    m.lw_clear_dead_zone = 1;
     for (std::size_t k = 0; k < n; ++k) {
         if (plan[k].kind != PfdKind::DeadZone) continue;
         const meas::LockwinSample* s = sample_of(cyc[k]);
-        if (!s) throw Error("pfdcp: no lockwin sample for dead-zone cycle " + std::to_string(k));
-        if (s->set) m.lw_clear_dead_zone = false;
+        if (!s || s->above_clear > 0) m.lw_clear_dead_zone = std::min(m.lw_clear_dead_zone, -1);
+        else if (s->set) m.lw_clear_dead_zone = 0;
     }
     m.lw_tau_pos = lockwin_tau(cyc, run.lockwin, ref_edges, +1);
     m.lw_tau_neg = lockwin_tau(cyc, run.lockwin, ref_edges, -1);

@@ -34,9 +34,9 @@ struct PfdPoint {
 // The grid of the pfdcp bench: warm-up; the dead-zone grid (0.38 ps steps over +-10.26 ps); the
 // lockwin points (+-150, +-50, and 75, 100, 125 ps of fb lagging for the threshold); then each
 // sign's sign-range grid up to T - 19.5 ps: coarse points, 4.5 ps steps over T/2 +- 13.5 ps and
-// from T - 123 ps to the end (targets: the measured errors at the pins move by a few tenths of a
-// ps, and the steps must stay within 5 ps); trailing cycles. Consecutive feedback edges stay at
-// least 300 ps apart.
+// 4.6 ps steps from T - 120.7 ps to the end (targets: the measured errors at the pins move by a
+// few tenths of a ps, and the steps must stay within 5 ps); trailing cycles. Consecutive feedback
+// edges stay at least 300 ps apart.
 std::vector<PfdPoint> pfdcp_grid();
 
 struct PfdRun {
@@ -46,6 +46,7 @@ struct PfdRun {
     double pin_offset = 0;   // ref's source-to-pin delay less fb's (s), from the calibration run
     double latency = 0;      // ref's edge to up's rise at zero phase error (s), calibration run
     double step = 0;         // the pilot's step inside edge windows (s)
+    double window_scale = 0; // the edge windows' length, as a share of those measured at ss
     double seconds_cal = 0, seconds_run = 0;  // ngspice wall times
     std::size_t timepoints = 0;
     double vctrl_min = 0, vctrl_max = 0;      // control voltage over the run (V)
@@ -55,29 +56,36 @@ struct PfdRun {
 struct PfdMeasurement {
     PfdRun run;
     int icp_code = 0;
-    double i_up = 0, i_dn = 0;   // pump current from the charge's slope over 250..1300 ps, each sign (A)
+    double i_up = 0, i_dn = 0;   // the charge's slope over 300..1300 ps, each sign (A)
+    double i_plateau_up = 0, i_plateau_dn = 0;  // the pump's current inside the +-1000 ps pulses (A)
+    double i_pump = 0;           // the larger plateau: the current the dead zone is judged against (A; NaN if neither > 0)
     meas::SignRange sign;        // over the lockwin and sign-grid points
     double grid_step_max = 0;    // largest step of either sign's grid from 10 ps to T - 20 ps (s)
     double grid_step_end = 0;    // the same over the last 100 ps, T - 120 to T - 20 ps
     double grid_step_half = 0;   // the same over T/2 +- 10 ps
-    meas::DeadZone dead_zone;    // over the dead-zone grid, +-10 ps
+    meas::DeadZone dead_zone;    // over the dead-zone grid, +-10 ps, against i_pump
+    bool dead_zone_measured = false;  // false when i_pump is NaN
     double offset_q = 0;         // net charge at the zero-error cycle (C)
     double reset_pulse = 0;      // both outputs high at the cycle nearest zero error (s)
     double reset_pulse_max = 0;  // the widest both-high time over the dead-zone grid (s)
     double up_zero = 0, dn_zero = 0;  // each output's high time at that cycle (s)
-    double pump_turn_on = 0;     // the pump's turn-on delay after up (dn) rises (turn_on_delay), worse of the two (s)
+    // NaN when a +-1000 ps cycle shows no leading rise or no plateau of its sign:
+    double pump_turn_on = 0;     // up (dn) crossing vdd/2 to the pump current's first 90 % of its plateau, worse (s)
+    double pump_charge_delay = 0;  // the charge short of the plateau after up (dn) rises, as a time (turn_on_delay), worse (s)
     double lag_pulse_max = 0;    // widest lagging pulse in cycles where the leader was high at the lagging edge (s)
     double both_pulse_phi_max = 0;  // largest |phi| at which the lagging output still pulsed (s)
     std::size_t outside_cycles = 0; // cycles whose leader was high at the lagging edge
     std::size_t lockwin_checked = 0, lockwin_errors = 0;
-    bool lw_set_pos150 = false, lw_set_neg150 = false, lw_clear_pos50 = false, lw_clear_neg50 = false,
-         lw_clear_dead_zone = false;
+    // 1: as R4 requires, 0: not, -1: not determined (no pulse of its own, or a shared sample)
+    int lw_set_pos150 = -1, lw_set_neg150 = -1, lw_clear_pos50 = -1, lw_clear_neg50 = -1, lw_clear_dead_zone = -1;
     double lw_tau_pos = 0, lw_tau_neg = 0;  // lockwin threshold of each sign (s; NaN when not bracketed)
     model::PfdTransfer transfer;
 };
 
 // Runs the calibration and the main transient at the environment's corner with the pump at
-// icp_code (1..15) and measures. Throws on any failed run or measurement.
+// icp_code (1..15) and measures. Throws on any failed run, a missing or garbled raw file, an edge
+// count or a phase error at the pins that does not match the plan; a figure that the detector's
+// behaviour leaves undefined (no leading pulse, no plateau) is NaN, never a made-up number.
 PfdMeasurement measure_pfd(const Context& cx, int icp_code);
 
 // The model's transfer: each cycle's up and dn high times against its phase error (sorted; errors
