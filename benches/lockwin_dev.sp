@@ -1,4 +1,8 @@
 * lockwin_dev: design-time bench of lockwin driven by the PFD (schematic, one corner per run).
+* The design's figures come from the pfdcp bench (benches/pfdcp.sp: lockwin on the PFD's outputs,
+* the PFD on the pump's switch gates as in spice/pll.sp). This deck keeps the first cut's light PFD
+* load (0.3 fF plus the crossing wire per output), under which the PFD is faster than in the loop, so
+* it shows lockwin's capture with more margin than the loop has.
 * ref and fb: pulse sources with 15 ps edges through 1 kOhm into two bench inverters each; fb delayed
 * by phi (ps). The PFD's outputs carry 0.3 fF of switch gate plus {cwx*cfac} each, as in pfd_dev.
 * Per phi, 3 reference periods and a bit; over the third cycle (from 250 ps after its ref edge, past

@@ -1,4 +1,8 @@
 * pfd_dev: design-time bench of the edge-detector PFD alone (schematic, one corner per run).
+* The design's figures come from the pfdcp bench (benches/pfdcp.sp: the PFD on the pump's switch
+* gates and lockwin as in spice/pll.sp, driven by refbuf). This deck keeps the PFD's first-cut light
+* load (0.3 fF of switch gate plus the crossing wire per output) for quick checks of its logic alone;
+* with that load its delays and pulses are shorter than in the loop.
 * ref and fb: pulse sources with 15 ps edges through 1 kOhm into two bench inverters each (real
 * source impedance and real edges); fb delayed by phi (ps). Each output carries 0.3 fF of switch gate
 * plus {cwx*cfac} of crossing wire; every port carries {cwx*cfac}.

@@ -7,7 +7,7 @@
 *   sb   = sticky stage (low = flagged): pulled low by p AND qd (the pulse is still high tau after it
 *          rose), held by a keeper, cleared high by clrn.
 *   capture: a master-slave flip-flop (lockwin_dff) samples the sticky stage on the rising edge of rck,
-*          ref delayed by a little more than the PFD's own ref-to-output latency (18 stages), so that a
+*          ref delayed by more than the PFD's own ref-to-output latency (22 stages), so that a
 *          dn pulse, which ends that long after ref's rising edge, is complete when captured. `wide`
 *          holds a whole cycle.
 *   clear: clrn is a pulse that starts 3 stages after rck's rising edge (after the capture) and lasts
@@ -72,8 +72,9 @@ Nsi1 s sb vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08
 Nsi2 s sb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ sticky output
 Nsk1 sb s vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak keeper (long)
 Nsk2 sb s vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak keeper (long)
-* capture clock: ref delayed by 18 inverters, ~100 ps at tt (tracks the PFD's ref-to-output latency,
-* ~75 ps at tt, over corners)
+* capture clock: ref delayed by 22 inverters (tracks the PFD's ref-to-output latency over corners);
+* 188 ps at ss against the PFD's 129 ps on the pump's load (18 gave 155 ps, too close: a 154 ps
+* fb-leading error went uncaptured; docs/notes/lockwin-capture-after-pfd-load.md)
 Nr1p r1 ref vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage, light load on ref
 Nr1n r1 ref vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage
 Nr2p r2 r1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ delay stage

@@ -26,7 +26,8 @@
 //                         every error seen is <= 50 ps); lockwin_checked; lockwin_set_pos150,
 //                         lockwin_set_neg150, lockwin_clear_pos50, lockwin_clear_neg50,
 //                         lockwin_clear_dead_zone (1 = as it must be); lockwin_tau_pos_ps (the
-//                         threshold for fb lagging, from 75, 100, 125 ps)
+//                         threshold for fb lagging, between neighbours of 50, 75, 100, 125, 150 ps);
+//                         lockwin_tau_neg_ps (fb leading, between 50 and 150 ps only)
 //   vctrl_min_v, vctrl_max_v, pin_offset_ps, pfd_latency_ps, pilot_step_ps, cycles, timepoints,
 //   wall_cal_s, wall_run_s
 // The rows pfd_range and pfd_dead_zone judge sign_range_ps and dead_zone_ps; no row judges the

@@ -51,10 +51,13 @@ struct Deck {
 };
 
 // The feedback source and the step pilot for a plan. fb's source edge k starts at the reference
-// source's edge k plus pin_offset plus the target, less half an edge (so the mid-points align).
-// Windows after each source edge (the activity that a design-time run at ss showed above 5 mV/ps
-// on any node, with margin), times scale: reference rise 360 ps (PFD, lockwin's set, capture and
-// clear), reference fall 250 ps, feedback rise 320 ps, feedback fall 140 ps.
+// source's edge k plus pin_offset plus the target (both sources' edges last 25 ps, so the spacing
+// of their mid-points is the same).
+// Windows after each source edge, times scale: reference rise 360 ps (PFD, lockwin's set, capture
+// and clear), reference fall 300 ps, feedback rise 320 ps, feedback fall 250 ps. A design-time run at
+// ss showed activity above 5 mV/ps on some node up to 356, 249, 315 and 131 ps after them; the
+// falling edges' windows are longer than that, because a faulty detector (the planted window fault)
+// still switched 130 ps after fb's falling edge at tt, and a step left to grow there stops ngspice.
 Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double step, double scale) {
     const std::size_t n = plan.size();
     Vec fb_start(n);
@@ -79,7 +82,7 @@ Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double step
     d.tstop = ref_rise_src(n) + 0.05e-9;
 
     // pilot windows
-    const double w_rr = 360e-12 * scale, w_rf = 250e-12 * scale, w_fr = 320e-12 * scale, w_ff = 140e-12 * scale;
+    const double w_rr = 360e-12 * scale, w_rf = 300e-12 * scale, w_fr = 320e-12 * scale, w_ff = 250e-12 * scale;
     std::vector<std::pair<double, double>> win;
     // a window opens 13 ps before its edge and the gate is fully on 3 ps before it: the gate's
     // corners never fall on a source's own corner (two breakpoints a hair apart stall ngspice)
@@ -258,11 +261,14 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code) {
     m.icp_code = icp_code;
     PfdRun& run = m.run;
 
-    // 1. calibration: three cycles with the feedback's source edge on the reference's
+    // 1. calibration: three cycles with the feedback's source edge next to the reference's
     {
         std::vector<PfdPoint> cal(4, PfdPoint{0.0, PfdKind::Warmup});
         cal.back().kind = PfdKind::Trailing;
-        const Deck d = make_deck(cal, 0.0, 1.8e-12, 1.15);
+        // fb's source edges 7 ps after ref's: never on a corner of ref's source (two breakpoints a
+        // hair apart, from the two sources' own arithmetic, stall ngspice)
+        const double cal_shift = 7e-12;
+        const Deck d = make_deck(cal, cal_shift, 1.8e-12, 1.15);
         RunResult r = cx.run("pfdcp", deck_vars(d, icp_code), "pfdcp_cal");
         run.seconds_cal = r.seconds;
         const Waves w = waves(r);
@@ -274,7 +280,7 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code) {
             throw Error("pfdcp: calibration run shows too few edges (ref " + std::to_string(re.size()) + ", fb " +
                         std::to_string(fe.size()) + ", up " + std::to_string(ue.size()) + ")");
         double off = 0;
-        for (std::size_t k = 1; k < 3; ++k) off += (re[k] - ref_rise_src(k)) - (fe[k] - ref_rise_src(k));
+        for (std::size_t k = 1; k < 3; ++k) off += (re[k] - ref_rise_src(k)) - (fe[k] - ref_rise_src(k) - cal_shift);
         run.pin_offset = off / 2;
         // the PFD's latency: ref's edge (cycle 2) to up's rise that follows it
         const auto it = std::lower_bound(ue.begin(), ue.end(), re[2]);
@@ -429,7 +435,7 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code) {
 model::Lockwin lockwin_model(const PfdMeasurement& m) {
     if (!std::isfinite(m.lw_tau_pos)) throw Error("pfdcp: the lockwin threshold is not bracketed by the 50..150 ps points");
     model::Lockwin l;
-    l.tau_s = std::isfinite(m.lw_tau_neg) ? (m.lw_tau_pos + m.lw_tau_neg) / 2 : m.lw_tau_pos;
+    l.tau_s = m.lw_tau_pos;
     return l;
 }
 

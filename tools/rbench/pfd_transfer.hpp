@@ -99,8 +99,8 @@ model::PfdTransfer pfd_transfer(const std::vector<meas::PfdCycle>& cycles);
 double lockwin_tau(const std::vector<meas::PfdCycle>& cycles, const std::vector<meas::LockwinSample>& samples,
                    const std::vector<double>& ref_edges, int sign);
 
-// The model's lockwin parameter: the fb-lagging threshold (the mean of both signs' when the
-// fb-leading one is bracketed too); throws when the fb-lagging one is NaN.
+// The model's lockwin parameter: the fb-lagging threshold (75, 100, 125 ps points: 25 ps
+// resolution; the fb-leading one is bracketed by 50 and 150 ps alone); throws when it is NaN.
 model::Lockwin lockwin_model(const PfdMeasurement& m);
 
 }  // namespace rannoch::bench

@@ -13,12 +13,15 @@ cannot get back from. The kit's devices (OSDI) add no truncation error of their 
 but the maximum step keeps a step short across an edge; the wire capacitors' truncation error does
 (`chgtol=1e-18`), but that run still stopped on lockwin's slow ramp (12 ps steps) and was slower.
 Inside the edges' activity a 3.1 ps step stopped a tt run after 112 reference cycles and 3.8 ps an
-ff run within two; 2.2 ps (1.6 ps at ff) ran every corner through.
+ff run within two; 2.2 ps at tt and ss and 1.7 ps at ff (a 40th of the PFD's latency) ran every
+corner through.
 
 **Fix.** A step pilot in benches/pfdcp.sp: a sine gated by a window after every source edge, on a
 capacitor of its own (nothing of the IP touches it), whose truncation error holds the step near
 2.2 ps inside the windows (ss-measured activity, scaled by the PFD's latency); between edges the
-step grows to 50 ps. Two more causes of a stall, also fixed: a gate corner of the pilot falling a
+step grows to 50 ps. The sine's phase restarts at each window, so that each edge meets the same
+steps; a first try that let the phase run back to zero while the gate was still closing doubled
+the number of steps. Two more causes of a stall, also fixed: a gate corner of the pilot falling a
 hair from a source's corner (the windows open 13 ps before their edge), and an operating point
 with the PFD's latches at mid-rail (metastable: `.ic` now starts every storage node reset), or
 none at all at ff (`rshunt=1e9`, as the loop bench).
@@ -27,3 +30,8 @@ none at all at ff (`rshunt=1e9`, as the loop bench).
 reference cycle at 2.6 ms each: 5-6 s a cycle on this machine with the other benches running, so
 the grid that the sign range and the dead zone need (about 140 cycles) takes 10-15 minutes a
 corner, against a budget of 5. Left open (pending `pfdcp-time`).
+
+**Scatter.** The net charge per cycle carries a numerical scatter of about 0.005 fC at ff (the
+slope between dead-zone points 0.38 ps apart spread with a standard deviation of 0.45 of the pump
+current in a design-time run); one such step below a tenth of the current is enough for a 0.38 ps
+dead zone figure. A finer step in the dead-zone windows would cut it at about a third more run time.
