@@ -5,7 +5,8 @@
 #   make unit     run the unit tests (they need ngspice on PATH; without it they fail)
 #   make test     what CI runs: build, unit tests, `signoff run` whole on each configuration in
 #                 signoff/, then signoff/pending printed; fails on SIGNOFF FAIL or ERROR
-#   make loop-tt  the main job: the closed loop on transistors at the typical corner
+#   make loop-tt  the whole closed loop on transistors from preset at the typical corner (bench
+#                 loopfull: 28-35 minutes, outside CI; CI runs the two-run form, bench loop)
 #   make plots    docs/plots/*.png from the last recorded runs (needs gnuplot)
 #   make clean    remove build/
 #
@@ -79,7 +80,7 @@ test: all
 	@echo "== signoff/pending (open items)"; grep -v '^#' signoff/pending | grep -v '^$$'
 
 loop-tt: all
-	signoff sim signoff/rannoch.toml loop --corner tt
+	signoff sim signoff/rannoch.toml loopfull --corner tt
 
 plots:
 	gnuplot docs/plots/lock-transient.gp

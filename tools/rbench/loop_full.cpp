@@ -1,5 +1,8 @@
-// loop: the closed loop on transistors at N = 16 (4.8 GHz), every analog block of spice/pll.sp,
-// from benches/loop.sp.
+// loopfull: the whole closed loop on transistors from preset at N = 16 (4.8 GHz), every analog
+// block of spice/pll.sp, from benches/loop_full.sp. It takes 28-35 minutes a corner (runs/loop-ci.txt),
+// so it stays outside CI: no row of the limits file names its figures, so `signoff run` leaves it out,
+// and `make loop-tt` runs it at the typical corner. The CI's closed-loop bench is `loop`
+// (bench_loop.cpp), the specification's two-run form.
 //
 // 1. Preset (open-loop probes, pump disabled): the oscillator's frequency at a preset control
 //    voltage, band by band from a middle code, until a band reaches 4.8 GHz inside the control
@@ -34,7 +37,7 @@ using rannoch::meas::Vec;
 namespace meas = rannoch::meas;
 
 constexpr double kTref = 1.0 / 300e6;  // reference period
-constexpr double kTedge = 25e-12;      // the reference source's edges (as in benches/loop.sp)
+constexpr double kTedge = 25e-12;      // the reference source's edges (as in benches/loop_full.sp)
 constexpr int kN = 16;                 // N = 2 x 8: sel = 11
 constexpr double kFout = 4.8e9;        // target output
 constexpr double kPhi0 = 100e-12;      // starting phase error, fb lagging
@@ -86,7 +89,7 @@ Vars deck_vars(const Context& cx, int band, double vctrl0, double t_ref, double 
 Probe probe(const Context& cx, int band, double vctrl0, const std::string& tag, bool start) {
     const double vdd = cx.vdd();
     const double t_ref = 1e-9;
-    auto run = cx.run("loop", deck_vars(cx, band, vctrl0, t_ref, 1.0, start ? kStartStop : kProbeStop), tag);
+    auto run = cx.run("loop_full", deck_vars(cx, band, vctrl0, t_ref, 1.0, start ? kStartStop : kProbeStop), tag);
     const auto& tr = run.data.plot("transient");
     const auto& t = tr.scale();
     Probe p;
@@ -96,18 +99,18 @@ Probe probe(const Context& cx, int band, double vctrl0, const std::string& tag, 
     if (!start) return p;
     p.fb_rise = meas::edge_times(t, tr.real("v(fb)"), Slope::Rising, vdd / 2, 0.1 * vdd, kProbeFrom);
     Vec ref = meas::edge_times(t, tr.real("v(ref)"), Slope::Rising, vdd / 2, 0.1 * vdd, t_ref);
-    if (ref.empty()) throw Error("loop: no reference edge at the PFD's input in probe " + tag);
+    if (ref.empty()) throw Error("loopfull: no reference edge at the PFD's input in probe " + tag);
     p.ref_delay = ref[0] - (t_ref + kTedge / 2);
-    if (p.fb_rise.size() < 2) throw Error("loop: fewer than two fb edges in probe " + tag);
+    if (p.fb_rise.size() < 2) throw Error("loopfull: fewer than two fb edges in probe " + tag);
     const double f_fb = 1.0 / meas::periods(p.fb_rise).mean;
     // the divider must divide by N: fb's frequency times N equals the oscillator's within 0.5 %
     if (std::fabs(f_fb * kN / p.f_vco - 1) > 5e-3)
-        throw Error("loop: fb is not the oscillator divided by 16 in probe " + tag + " (f_vco " + num(p.f_vco) +
+        throw Error("loopfull: fb is not the oscillator divided by 16 in probe " + tag + " (f_vco " + num(p.f_vco) +
                     ", f_fb " + num(f_fb) + ")");
     return p;
 }
 
-void bench_loop(Context& cx) {
+void bench_loopfull(Context& cx) {
     const double vdd = cx.vdd();
     const double vlo = 0.25, vhi = vdd - 0.25;  // the window comparators' thresholds
     const double v0 = vdd / 2;                   // preset voltage of the band search
@@ -137,15 +140,15 @@ void bench_loop(Context& cx) {
         const double vb = v0 + 0.05;
         const Probe pb = do_probe(band, vb);
         kvco = (pb.f_vco - p.f_vco) / (vb - v0);
-        if (!(kvco > 0)) throw Error("loop: the oscillator's gain is not positive (" + num(kvco) + " Hz/V)");
+        if (!(kvco > 0)) throw Error("loopfull: the oscillator's gain is not positive (" + num(kvco) + " Hz/V)");
         vstar = vb + (kFout - pb.f_vco) / kvco;
         if (vstar >= vlo && vstar <= vhi) break;
         band += vstar > vhi ? -1 : 1;
-        if (band < 0 || band > 15) throw Error("loop: no band reaches 4.8 GHz inside the control window");
+        if (band < 0 || band > 15) throw Error("loopfull: no band reaches 4.8 GHz inside the control window");
         p = do_probe(band, v0);
     }
     if (vstar < vlo || vstar > vhi)
-        throw Error("loop: the preset control voltage " + num(vstar) + " V is outside the window");
+        throw Error("loopfull: the preset control voltage " + num(vstar) + " V is outside the window");
     const Probe ps = do_probe(band, vstar, true);  // the start: fb's edges at the preset voltage
     const double f_err = ps.f_vco / kFout - 1;
 
@@ -156,13 +159,13 @@ void bench_loop(Context& cx) {
     const double tstop = t_ref + (kSettleCycles + 0.5) * kTref;
 
     // 3. closed run
-    auto run = cx.run("loop", deck_vars(cx, band, vstar, t_ref, t_cpen, tstop), "closed");
+    auto run = cx.run("loop_full", deck_vars(cx, band, vstar, t_ref, t_cpen, tstop), "closed");
     const auto& tr = run.data.plot("transient");
     const auto& t = tr.scale();
     Vec ref = meas::edge_times(t, tr.real("v(ref)"), Slope::Rising, vdd / 2, 0.1 * vdd, t_cpen);
     Vec fb = meas::edge_times(t, tr.real("v(fb)"), Slope::Rising, vdd / 2, 0.1 * vdd, t_cpen);
     if (ref.size() < static_cast<std::size_t>(kSettleCycles))
-        throw Error("loop: only " + std::to_string(ref.size()) + " reference edges in the closed run");
+        throw Error("loopfull: only " + std::to_string(ref.size()) + " reference edges in the closed run");
     Vec pe = meas::phase_errors(ref, fb);
     const std::size_t n = pe.size();
     Vec last(pe.end() - kLastCycles, pe.end());
@@ -198,8 +201,8 @@ void bench_loop(Context& cx) {
     cx.figure("probe_wall_s", probe_seconds);
     cx.figure("closed_wall_s", run.seconds);
     // the phase error of every reference cycle, for the lock-transient plot (docs/plots)
-    std::FILE* f = std::fopen((cx.dir() + "/loop_phase_error.txt").c_str(), "w");
-    if (!f) throw Error("loop: cannot write loop_phase_error.txt");
+    std::FILE* f = std::fopen((cx.dir() + "/loopfull_phase_error.txt").c_str(), "w");
+    if (!f) throw Error("loopfull: cannot write loop_phase_error.txt");
     std::fprintf(f, "# closed loop on transistors, corner %s: t_ns phase_error_ps (fb lagging positive)\n",
                  cx.corner().c_str());
     for (std::size_t k = 0; k < n; ++k) std::fprintf(f, "%.4f %.3f\n", (ref[k] - ref[0]) * 1e9, pe[k] * 1e12);
@@ -208,4 +211,5 @@ void bench_loop(Context& cx) {
 
 }  // namespace
 
-RBENCH_REGISTER("loop", "closed loop on transistors at N = 16: lock error, power, settling", bench_loop);
+RBENCH_REGISTER("loopfull", "whole closed loop on transistors from preset at N = 16 (outside CI: make loop-tt)",
+                bench_loopfull);

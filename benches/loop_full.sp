@@ -1,7 +1,8 @@
 * rannoch-clock closed loop on transistors at N = 16 (4.8 GHz): every analog block of spice/pll.sp.
-* Template for build/bin/rbench loop, which fills the double-braced fields: the preset band and pump codes,
-* the preset control voltage (.ic on vctrl and on C1's node), the reference's first edge and the time
-* at which the pump is enabled, the stop time and the nodes saved.
+* Template for build/bin/rbench loopfull (outside CI: `make loop-tt`), which fills the double-braced
+* fields: the preset band and pump codes, the preset control voltage (.ic on vctrl and on C1's node),
+* the reference's first edge and the time at which the pump is enabled, the stop time and the nodes
+* saved.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/pll.sp
