@@ -3,14 +3,14 @@
 * The logic: rannoch_ctrl through d_cosim (Verilator; benches/cosim/loop_cosim.v, built by mk/cosim.mk).
 * Behavioural, and nothing else (review L5):
 *   Bfctl, Aosc  the oscillator and the dividers: fb's frequency f(band, vctrl)/N from the law fitted
-*                to the oscillator's bench at this corner, integrated in phase by an XSPICE controlled
-*                oscillator whose edges come the dividers' measured delay after the count ends;
+*                to the oscillator measured at this corner in the same bench, integrated in phase by
+*                an XSPICE controlled oscillator whose rising edge ends each count (the dividers'
+*                delay is a constant shift of fb, which the start's placement of fb takes in);
 *   Afbb         fb's driver: a bridge with real edges through 1 kOhm (as the logic's outputs below);
 *   Abr*, Actrl, Ad* the logic and its bridges (inputs at vdd/2; outputs through 1 kOhm).
 * Template for build/bin/rbench loop (tools/rbench/bench_loop.cpp), which fills the double-braced
-* fields: the first reference edge, the frequency law, the oscillator's starting phase and the
-* dividers' delay, the preset codes given to the logic's wrapper, the preset control voltage, the
-* stop time and the largest step.
+* fields: the first reference edge, the frequency law, the oscillator's starting phase, the preset
+* codes given to the logic's wrapper, the preset control voltage, the stop time and step control.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
@@ -58,12 +58,13 @@ Cx_lo lo 0 {cwx*cfac}
 Cx_hi hi 0 {cwx*cfac}
 
 * ---- behavioural oscillator and dividers
-* fb's frequency in GHz: the fitted law of the band on the band pins at vctrl, divided by N from div_sel
+* fb's frequency: the fitted law of the band on the band pins at vctrl, divided by N from div_sel;
+* the controlled oscillator runs at 1 MHz + 1 GHz x fctl (a control of 0 stays a positive frequency)
 Bfctl fctl 0 V={{{fctl}}}
-* fb: rises where the phase passes half a cycle, delayed by the dividers' measured delay
+* fb: rises where the phase passes half a cycle, falls at the whole cycle
 Aosc fctl fbd loop_osc
-.model loop_osc d_osc(cntl_array=[0 1] freq_array=[0 1e9] duty_cycle=0.5 init_phase={{init_phase}}
-+ rise_delay={{t_div}} fall_delay={{t_div}})
+.model loop_osc d_osc(cntl_array=[0 1] freq_array=[1e6 1.001e9] duty_cycle=0.5 init_phase={{init_phase}}
++ rise_delay=1e-12 fall_delay=1e-12)
 Afbb [fbd] [fbs] loop_drv
 Rfb fbs fb 1k
 
@@ -125,10 +126,12 @@ Cx_calf cal_fail 0 {cwx*cfac}
 Cx_held held 0 {cwx*cfac}
 
 * The run starts from the operating point with the preset voltage on vctrl and C1's node (.ic). The
-* nodes of dynamic logic that have no DC path get 1 GOhm to ground (rshunt). The largest step: the
-* kit's models lose Newton convergence in a switching cascade at larger steps (docs/notes/loop-*.md).
+* nodes of dynamic logic that have no DC path get 1 GOhm to ground (rshunt). Step control: the
+* largest step and the charge tolerance that lets the truncation error of the blocks' wire
+* capacitances hold the step down through each switching cascade; with the default tolerance the
+* step grows through a cascade and Newton fails (docs/notes/loop-settling-steps.md).
 .ic v(vctrl)={{vctrl0}} v(xlpf.nc1)={{vctrl0}}
-.options method=trap klu rshunt=1e9
+.options method=trap klu rshunt=1e9 {{options}}
 .save v(ref) v(fb) v(refsrc) v(vctrl) v(xlpf.nc1) i(vdd) v(up) v(dn) v(wide) v(lo) v(hi) v(cp_en)
 + v(preset) v(aen) v(band3) v(band2) v(band1) v(band0) v(icp3) v(icp2) v(icp1) v(icp0) v(lock)
 + v(cal_fail) v(held) v(fctl)

@@ -1,0 +1,318 @@
+// loop: the closed loop at N = 16 (4.8 GHz) in the specification's two-run form ("The check"): the
+// whole transistor loop from preset takes 28-35 minutes a corner (runs/loop-ci.txt; it stays outside
+// CI as the bench loopfull), so two runs serve in its place.
+//
+// 0. The oscillator's law f(band, vctrl) at this corner, measured in this run (loop_vco.cpp,
+//    benches/loop_vco.sp) and fitted band by band; the filter's R, C1, C2 at the corner from the
+//    netlist; the preset: the band whose law reaches 4.8 GHz nearest the middle of the window, at
+//    the law's voltage there, and the logic's pump code for N = 16 (its ICP16 reset value).
+// 1. Settling run (benches/loop_behav.sp): refbuf, pfd, cp, lpf, bias, lockwin and vwin on
+//    transistors; only the oscillator and the dividers behavioural (the fitted law, integrated in
+//    phase, through a driver with real edges); the logic rannoch_ctrl through d_cosim, started in
+//    ACQUIRE with the preset codes (benches/cosim/loop_cosim.v), reading wide, lo and hi. It starts
+//    from the preset control voltage with fb lagging the reference by about 100 ps at the PFD, and
+//    runs 3 R C1 (R, C1 at the corner) from the first reference edge that the pump acts on.
+// 2. Ten reference cycles of the whole transistor deck (spice/pll.sp, benches/loop.sp) started in
+//    lock: the settling run's band, vctrl, C1's node and last phase error; the logic's codes held.
+//    They show the count (fb edges per reference interval) and the correction's sign (the pump's
+//    net charge per cycle against the phase error), and give the power.
+// 3. The model (librannoch_model.a) on the same start, compared with the settling run's phase-error
+//    response (rannoch::meas::step_mismatch_pct), with the corner's block parameters measured in
+//    this run; printed when those parameters' bench functions exist (model_blocks.hpp).
+//
+// Figures, each naming its run: lock_error_ps (settling run: largest |phase error| at the PFD's
+// inputs over the last 10 reference cycles), settle_ns, start_error_ps, static_error_ps (only when
+// settled), lock_flag_ns, power_mw (ten-cycle run), ten_* (ten-cycle run), step_mismatch_pct
+// (model against the settling run), and each run's wall time.
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include "driver.hpp"
+#include "loop_parts.hpp"
+#include "model_blocks.hpp"
+#include "rannoch/meas.hpp"
+#include "rannoch/settling.hpp"
+
+namespace {
+
+using rannoch::bench::Context;
+using rannoch::bench::RunOptions;
+using rannoch::bench::Vars;
+using rannoch::bench::num;
+using rannoch::meas::Error;
+using rannoch::meas::Slope;
+using rannoch::meas::Vec;
+namespace meas = rannoch::meas;
+namespace bench = rannoch::bench;
+namespace model = rannoch::model;
+
+constexpr double kFref = 300e6;
+constexpr double kTref = 1.0 / kFref;
+constexpr double kTedge = 25e-12;     // the reference source's edges (benches/loop_behav.sp, loop.sp)
+constexpr int kN = 16;                // N = 2 x (5 + 3)
+constexpr double kFout = kN * kFref;  // 4.8 GHz
+constexpr double kPhi0 = 100e-12;     // starting phase error at the PFD, fb lagging
+constexpr double kSettleRc = 3.0;     // the settling run lasts this many R C1 after the pump starts
+constexpr int kLast = 10;             // cycles judged at the end
+constexpr double kTol = 20e-12;       // the lock row's limit, for the settling time
+constexpr int kTenCycles = 10;
+// Assumed delays for placing fb at the start (the start error is measured and printed): refbuf's
+// delay and fb's driver (bridge's half edge and the 1 kOhm into the PFD's input).
+constexpr double kRefbufGuess = 20e-12;
+constexpr double kFbDriver = 12e-12;
+// The settling run's step control: the largest step, and the charge tolerance that lets the
+// truncation error of the blocks' small wire capacitances hold the step in their switching
+// (docs/notes/loop-settling-steps.md).
+constexpr double kSettleTmax = 50e-12;
+constexpr double kSettleChgtol = 1e-15;
+// the ten transistor cycles: the largest step that the whole deck takes at 4.8 GHz; the probe's
+// length, and the earliest fb edge taken (the pump's enable comes 0.3 T before it, with fb low)
+constexpr double kTenTmax = 3e-12;
+constexpr double kProbeStop = 4.8e-9;
+constexpr double kProbeEarliest = 1.2e-9;
+
+struct Edges {
+    Vec ref, fb;
+};
+
+double first_rise(const Vec& t, const Vec& y, double th, const std::string& what) {
+    Vec e = meas::edge_times(t, y, Slope::Rising, th, 0.1 * th * 2);
+    if (e.empty()) throw Error("loop: " + what + " never rises");
+    return e.front();
+}
+
+double first_fall(const Vec& t, const Vec& y, double th, const std::string& what) {
+    Vec e = meas::edge_times(t, y, Slope::Falling, th, 0.1 * th * 2);
+    if (e.empty()) throw Error("loop: " + what + " never falls");
+    return e.front();
+}
+
+void bench_loop(Context& cx) {
+    const double vdd = cx.vdd();
+    const double vh = vdd / 2;
+    const double win_lo = 0.25, win_hi = vdd - 0.25;  // vwin's thresholds: the law spans them
+    double wall = 0;
+
+    // ---- 0. the oscillator's law, the filter, the preset
+    bench::VcoLaw law = bench::measure_vco_law(cx, kFout, win_lo, win_hi);
+    wall += law.seconds;
+    const bench::Preset pre = bench::choose_preset(law, kFout, win_lo, win_hi);
+    const model::Filter filt =
+        bench::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(), cx.cfac(),
+                                   cx.cwl(), cx.cwx());
+    model::ControllerMaker rtl = model::find_controller("rtl");
+    if (!rtl) throw Error("loop: the preset pump code is the logic's; no controller 'rtl' is linked");
+    int icp_code = 0;
+    {
+        model::CornerParams none;
+        std::unique_ptr<model::Controller> c = rtl(none);
+        icp_code = bench::icp_codes_from_logic(*c)[3];
+    }
+    const std::string cosim = cx.root() + "/build/cosim/loop_cosim.so";
+    if (std::FILE* f = std::fopen(cosim.c_str(), "rb")) std::fclose(f);
+    else throw Error("loop: " + cosim + " is missing (make builds it from rtl/ with mk/cosim.mk)");
+
+    // ---- 1. settling run
+    const double rc1 = filt.r_ohm * filt.c1_f;
+    const int n_settle = static_cast<int>(std::ceil(kSettleRc * rc1 / kTref));
+    const double t_ref0 = 0.25 * kTref;  // the reference source's first rising edge
+    // fb's rising edges at the PFD kPhi0 after the reference's: the oscillator runs at exactly
+    // 4.8 GHz at the preset (its own law), so every held cycle keeps that offset
+    const double t_target = t_ref0 + kTedge / 2 + kRefbufGuess + kPhi0 - kFbDriver;
+    double frac = std::fmod(t_target * kFref, 1.0);
+    const double init_phase = std::fmod(0.5 - frac + 2.0, 1.0) * 360.0;  // d_osc rises at phase 0.5
+    const int n_held_max = 24;  // the wrapper's bring-up takes fewer cycles than this
+    Vars sv;
+    sv["t_ref"] = num(t_ref0);
+    sv["fctl"] = bench::fctl_expression(law);
+    sv["init_phase"] = num(init_phase);
+    sv["vctrl0"] = num(pre.vctrl);
+    sv["tstop"] = num(t_ref0 + (n_held_max + n_settle + 0.5) * kTref);
+    sv["tmax"] = num(kSettleTmax);
+    sv["options"] = "chgtol=" + num(kSettleChgtol);
+    for (int b = 0; b < 4; ++b) {
+        const bool pb = (pre.band >> b) & 1, pi = (icp_code >> b) & 1;
+        sv["pband" + std::to_string(b)] = pb ? "loop_one" : "loop_zero";
+        sv["picp" + std::to_string(b)] = pi ? "loop_one" : "loop_zero";
+        sv["inv_b" + std::to_string(b)] = pb ? "~" : "";
+        sv["inv_i" + std::to_string(b)] = pi ? "~" : "";
+    }
+    auto srun = cx.run("loop_behav", sv, "settle");
+    wall += srun.seconds;
+    const auto& st = srun.data.plot("transient");
+    const Vec& t = st.scale();
+    const Vec ref_all = meas::edge_times(t, st.real("v(ref)"), Slope::Rising, vh, 0.1 * vdd);
+    const Vec fb_all = meas::edge_times(t, st.real("v(fb)"), Slope::Rising, vh, 0.1 * vdd);
+    const Vec src_all = meas::edge_times(t, st.real("v(refsrc)"), Slope::Rising, vh, 0.1 * vdd);
+    if (ref_all.empty() || src_all.empty()) throw Error("loop: no reference edge in the settling run");
+    const double refbuf_delay = ref_all.front() - src_all.front();
+    const double t_handover = first_fall(t, st.real("v(held)"), vh, "the wrapper's hold (held)");
+    const double t_cpen = first_rise(t, st.real("v(cp_en)"), vh, "cp_en");
+    const Vec ref = meas::window(ref_all, t_cpen, t.back());
+    if (ref.size() < static_cast<std::size_t>(n_settle))
+        throw Error("loop: the settling run holds " + std::to_string(ref.size()) + " reference edges after the pump's enable, " +
+                    std::to_string(n_settle) + " asked for (3 R C1)");
+    const Vec pe = meas::phase_errors(ref, fb_all);
+    const std::size_t n = pe.size();
+    const double lock_err = meas::max_abs_last(pe, kLast);
+    const std::size_t k_settle = meas::settle_index(pe, kTol);
+    const meas::StaticError se = meas::static_error(pe, kLast);
+    const bool settled = k_settle + kLast <= n && std::fabs(se.drift) <= 1e-12;
+    // the logic's pins through the run
+    auto level_at_end = [&](const char* name) { return st.real(name).back() > vh; };
+    int band_end = 0, icp_end = 0;
+    for (int b = 0; b < 4; ++b) {
+        band_end |= level_at_end(("v(band" + std::to_string(b) + ")").c_str()) << b;
+        icp_end |= level_at_end(("v(icp" + std::to_string(b) + ")").c_str()) << b;
+    }
+    if (!law.have[band_end])
+        throw Error("loop: the logic ended the settling run in band " + std::to_string(band_end) + ", which has no measured law");
+    const Vec& vctrl = st.real("v(vctrl)");
+    double vmin = 1e9, vmax = -1e9;
+    for (std::size_t k = 0; k < t.size(); ++k)
+        if (t[k] >= t_cpen) {
+            vmin = std::min(vmin, vctrl[k]);
+            vmax = std::max(vmax, vctrl[k]);
+        }
+    if (vmin < law.v_lo[band_end] - 0.02 || vmax > law.v_hi[band_end] + 0.02)
+        throw Error("loop: vctrl left the measured span of the law (" + num(vmin) + " .. " + num(vmax) + " V)");
+    // cycles with wide, lo, hi high at the reference edge (the logic reads them there)
+    auto count_high = [&](const char* name) {
+        const Vec& y = st.real(name);
+        int c = 0;
+        for (double tr : ref) c += meas::value_at(t, y, tr) > vh;
+        return c;
+    };
+    const int n_wide = count_high("v(wide)"), n_lo = count_high("v(lo)"), n_hi = count_high("v(hi)");
+    Vec lock_rise = meas::edge_times(t, st.real("v(lock)"), Slope::Rising, vh, 0.1 * vdd);
+    // the end state for the ten cycles: vctrl and C1's node just before the last reference edge
+    const double t_state = ref.back() - 0.3 * kTref;
+    const double vctrl_end = meas::value_at(t, vctrl, t_state);
+    const double vnc1_end = meas::value_at(t, st.real("v(xlpf.nc1)"), t_state);
+    const double pe_end = pe.back();
+
+    cx.figure("lock_error_ps", lock_err * 1e12);
+    std::printf("loop: lock_error_ps, settle_ns, start_error_ps, static_error_ps, lock_flag_ns from the settling run "
+                "(transistors but the oscillator and dividers; the logic through d_cosim)\n");
+    cx.figure("settle_ns", (k_settle < n ? ref[k_settle] - ref[0] : ref.back() - ref[0]) * 1e9);
+    cx.figure("settled", settled ? 1 : 0);
+    cx.figure("start_error_ps", pe[0] * 1e12);
+    if (settled) cx.figure("static_error_ps", se.mean * 1e12);
+    cx.figure("static_drift_ps", se.drift * 1e12);
+    if (!lock_rise.empty()) cx.figure("lock_flag_ns", (lock_rise.front() - ref[0]) * 1e9);
+    else std::printf("loop: the lock flag did not rise in the settling run\n");
+    cx.figure("settle_cycles", static_cast<double>(n));
+    cx.figure("held_cycles", static_cast<double>(meas::window(ref_all, 0, t_handover).size()));
+    cx.figure("wide_cycles", n_wide);
+    cx.figure("lo_cycles", n_lo);
+    cx.figure("hi_cycles", n_hi);
+    cx.figure("band", pre.band);
+    cx.figure("band_end", band_end);
+    cx.figure("icp_code", icp_code);
+    cx.figure("icp_end", icp_end);
+    cx.figure("vctrl_preset_v", pre.vctrl);
+    cx.figure("vctrl_end_v", vctrl_end);
+    cx.figure("kvco_ghz_per_v", (law.fit[pre.band](pre.vctrl + 0.005) - law.fit[pre.band](pre.vctrl - 0.005)) / 0.01 * 1e-9);
+    cx.figure("law_residual_mhz", law.worst_residual_hz * 1e-6);
+    cx.figure("r_c1_ns", rc1 * 1e9);
+    cx.figure("refbuf_delay_ps", refbuf_delay * 1e12);
+
+    // ---- 2. ten reference cycles of the whole transistor deck, started in lock
+    // a probe with the reference and the pump parked gives fb's edges; the run itself is the same
+    // deck until the reference's first edge, placed fb_lag before an fb edge at the PFD
+    Vars tv;
+    for (int b = 0; b < 4; ++b) {
+        tv["band" + std::to_string(b)] = (band_end >> b) & 1 ? "{vdd}" : "0";
+        tv["icp" + std::to_string(b)] = (icp_end >> b) & 1 ? "{vdd}" : "0";
+    }
+    tv["vctrl0"] = num(vctrl_end);
+    tv["vnc10"] = num(vnc1_end);
+    tv["tmax"] = num(kTenTmax);
+    tv["t_ref"] = "1e-6";
+    tv["t_cpen"] = "1e-6";
+    tv["tstop"] = num(kProbeStop);
+    auto prun = cx.run("loop", tv, "ten_probe");
+    wall += prun.seconds;
+    const auto& pt = prun.data.plot("transient");
+    const Vec fbp = meas::edge_times(pt.scale(), pt.real("v(fb)"), Slope::Rising, vh, 0.1 * vdd);
+    const Vec fbk = meas::window(fbp, kProbeEarliest, kProbeStop);
+    if (fbk.empty())
+        throw Error("loop: fb did not rise between " + num(kProbeEarliest * 1e9) + " and " + num(kProbeStop * 1e9) +
+                    " ns of the ten-cycle run's probe");
+    const double t_fbk = fbk.front();
+    // the whole deck's oscillator at the settling run's end state, against the law that stood for it
+    const Vec ckp = meas::window(meas::edge_times(pt.scale(), pt.real("v(xpll.ckp)"), Slope::Rising, vh, 0.1 * vdd),
+                                 kProbeEarliest, kProbeStop);
+    if (ckp.size() < 3) throw Error("loop: the oscillator ran fewer than two cycles in the ten-cycle run's probe");
+    const double f_probe = 1.0 / meas::periods(ckp).mean;
+    const double f_law = law.fit[band_end](vctrl_end);
+    const double t_src = t_fbk - pe_end - refbuf_delay - kTedge / 2;
+    tv["t_ref"] = num(t_src);
+    tv["t_cpen"] = num(t_fbk - 0.3 * kTref);
+    tv["tstop"] = num(t_src + (kTenCycles + 0.2) * kTref);
+    auto trun = cx.run("loop", tv, "ten");
+    wall += trun.seconds;
+    const auto& tt = trun.data.plot("transient");
+    const Vec& t2 = tt.scale();
+    const double t2_cpen = first_rise(t2, tt.real("v(cp_en)"), vh, "cp_en in the ten-cycle run");
+    const Vec ref2 = meas::window(meas::edge_times(t2, tt.real("v(ref)"), Slope::Rising, vh, 0.1 * vdd), t2_cpen, t2.back());
+    const Vec fb2 = meas::edge_times(t2, tt.real("v(fb)"), Slope::Rising, vh, 0.1 * vdd);
+    if (ref2.size() < static_cast<std::size_t>(kTenCycles + 1))
+        throw Error("loop: the ten-cycle run holds " + std::to_string(ref2.size()) + " reference edges after the pump's enable");
+    const Vec ref10(ref2.begin(), ref2.begin() + kTenCycles + 1);
+    const Vec pe2 = meas::phase_errors(ref10, fb2);
+    const std::vector<int> counts = meas::edges_per_interval(ref10, fb2);
+    const int cmin = *std::min_element(counts.begin(), counts.end());
+    const int cmax = *std::max_element(counts.begin(), counts.end());
+    // the pump's net charge in each cycle, from the filter's two nodes between quiet points (0.3 T
+    // before each reference edge): C1 dv(nc1) + C2 dv(vctrl), against that cycle's phase error
+    Vec q, phi;
+    const Vec& v2 = tt.real("v(vctrl)");
+    const Vec& n2 = tt.real("v(xpll.xlpf.nc1)");
+    for (int k = 0; k < kTenCycles; ++k) {
+        const double ta = ref10[k] - 0.3 * kTref, tb = ref10[k + 1] - 0.3 * kTref;
+        q.push_back(filt.c1_f * (meas::value_at(t2, n2, tb) - meas::value_at(t2, n2, ta)) +
+                    filt.c2_f * (meas::value_at(t2, v2, tb) - meas::value_at(t2, v2, ta)));
+        phi.push_back(pe2[k]);
+    }
+    const double slope = meas::ls_slope(phi, q);  // dQ/dphi: the pump current, positive for the right sign
+    const double power = meas::mean_power(t2, vdd, tt.real("i(vdd)"), ref10.front(), ref10.back());
+    std::printf("loop: power_mw and ten_* from ten reference cycles of the whole transistor deck (spice/pll.sp)\n");
+    cx.figure("power_mw", power * 1e3);
+    cx.figure("ten_probe_fvco_ghz", f_probe * 1e-9);
+    cx.figure("law_error_pct", (f_probe / f_law - 1) * 100);
+    cx.figure("ten_fb_per_ref_min", cmin);
+    cx.figure("ten_fb_per_ref_max", cmax);
+    cx.figure("ten_start_error_ps", pe2.front() * 1e12);
+    cx.figure("ten_end_error_ps", pe2.back() * 1e12);
+    cx.figure("ten_worst_error_ps", meas::worst(pe2) * 1e12);
+    cx.figure("ten_charge_slope_ua", slope * 1e6);
+    cx.figure("ten_correction_sign_ok", slope > 0 ? 1 : 0);
+    cx.figure("ten_fout_ghz", kN / meas::periods(meas::window(fb2, ref10.front() - 0.5 * kTref, ref10.back() + 0.5 * kTref)).mean * 1e-9);
+    for (int k = 0; k < kTenCycles; ++k)
+        std::printf("loop: ten cycle %d: phase error %.3f ps, pump charge %.4f fC, fb edges %d\n", k, phi[k] * 1e12,
+                    q[k] * 1e15, counts[k]);
+
+    // ---- 3. the model on the same start (needs the corner's block parameters, measured here)
+    // printed when the block benches' functions exist (model_blocks.hpp); see measure_params
+    cx.figure("vco_wall_s", law.seconds);
+    cx.figure("settle_wall_s", srun.seconds);
+    cx.figure("ten_wall_s", prun.seconds + trun.seconds);
+    cx.figure("sim_wall_s", wall);
+
+    // the phase error of every reference cycle of the settling run, for the lock-transient plot
+    std::FILE* f = std::fopen((cx.dir() + "/loop_phase_error.txt").c_str(), "w");
+    if (!f) throw Error("loop: cannot write loop_phase_error.txt");
+    std::fprintf(f, "# settling run of the loop bench (two-run form), corner %s: t_ns phase_error_ps (fb lagging positive) vctrl_v\n",
+                 cx.corner().c_str());
+    for (std::size_t k = 0; k < n; ++k)
+        std::fprintf(f, "%.4f %.3f %.5f\n", (ref[k] - ref[0]) * 1e9, pe[k] * 1e12, meas::value_at(t, vctrl, ref[k]));
+    std::fclose(f);
+}
+
+}  // namespace
+
+RBENCH_REGISTER("loop", "closed loop at N = 16, two-run form: settling run and ten transistor cycles", bench_loop);

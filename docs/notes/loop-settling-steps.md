@@ -1,0 +1,40 @@
+# loop: the settling run lost Newton convergence at every step size worth having
+
+**Runs.** Design-time decks of the settling run (benches/loop_behav.sp's first forms: refbuf, pfd,
+cp, lpf, bias, lockwin and vwin on transistors, 424 BSIM-CMG instances; the oscillator and dividers
+behavioural), tt unless named, one ngspice thread, in the run folder, not committed.
+
+**Symptom.** With the largest step at 50 ps (there is no 4.8 GHz node in this run, so the step could
+follow the reference's edges) ngspice stopped within the first nanosecond: "Timestep too small ...
+trouble with node i0" (or `preset`, `aen`: the first node in the list, not the cause). Every
+failing step spent the whole iteration limit, even at steps of 1e-23 s, so the run never recovered
+once Newton had failed once. Largest step against the outcome, 20 reference cycles:
+
+| largest step | outcome |
+|---|---|
+| 50 ps, 20 ps, 12 ps | stopped in the first cycles |
+| 10 ps | stopped after two cycles |
+| 8 ps | tt and ss ran (450 steps a cycle, 4.2 s a cycle); ff stopped at the pump's enable; tt stopped again once the loop reached the dead zone (both PFD outputs pulsing) |
+| 5 ps | ran (667 steps a cycle, 6.5 s a cycle at tt) |
+
+Other changes did not help at 50 ps: `trtol=1`, `method=gear`, no `rshunt`, `itl4=100`, `xmu=0.4`.
+A chain of four kit inverters runs at 100 ps steps without a rejected step, so the size of the step
+alone is not the cause.
+
+**Cause.** The step grows through a switching cascade (the PFD's delay chains, lockwin's, vwin's
+latches) until Newton fails inside it. Nothing held it down: the transient's truncation-error
+control compares each capacitor's charge error with `chgtol` (1e-14 C by default), and the blocks'
+wire capacitances (0.15 fF and 1 fF) never hold 1e-14 C, so no error estimate limited the step
+inside a cascade. The first reason found was a separate one, which the final deck also avoids: the
+first behavioural oscillator integrated its phase on a 1 F capacitor with a current of 1e12 x the
+relative frequency error, a transconductance of 5.6e11 S from vctrl.
+
+**Fix.** `.options chgtol=1e-15` with the largest step at 50 ps: the truncation error of the wire
+capacitances now holds the step down inside each cascade, and the quiet part of each cycle takes
+large steps. 40 reference cycles at tt: 102 s (182 accepted and 30 rejected steps a cycle) against
+242 s with the 5 ps step; the phase errors of the two runs, aligned at the pump's first cycle, differ
+by 0.73 ps at most over the 25 cycles they share (a 100 ps step settling to -4 ps). `chgtol=3e-16`
+took 127 s and `1e-16` more; `1e-18` took 11 s a cycle. The oscillator's phase is integrated by
+an XSPICE controlled oscillator (d_osc), whose edges are events, so fb's edges are breakpoints like
+the reference's. The settling run of the loop bench uses 50 ps and 1e-15 C
+(tools/rbench/bench_loop.cpp, kSettleTmax, kSettleChgtol).
