@@ -7,7 +7,11 @@
 *                an XSPICE controlled oscillator whose rising edge ends each count (the dividers'
 *                delay is a constant shift of fb, which the start's placement of fb takes in);
 *   Afbb         fb's driver: a bridge with real edges through 1 kOhm (as the logic's outputs below);
-*   Abr*, Actrl, Ad* the logic and its bridges (inputs at vdd/2; outputs through 1 kOhm).
+*   Abr, Apb*, Api*, Actrl, Ad  the logic, its bridges (inputs judged at vdd/2; outputs with 20 ps
+*                edges through 1 kOhm) and the preset codes given to its wrapper.
+* The blocks not in this run are stood in for by their input devices on transistors, as drawn in
+* their own netlists: the oscillator's V-I input on vctrl (Nvi, Rvi) and the bias receivers' diodes
+* in vco and dutydet (Nvd, Ndd).
 * Template for build/bin/rbench loop (tools/rbench/bench_loop.cpp), which fills the double-braced
 * fields: the first reference edge, the frequency law, the oscillator's starting phase, the preset
 * codes given to the logic's wrapper, the preset control voltage, the stop time and step control.

@@ -67,7 +67,7 @@ constexpr double kFbDriver = 12e-12;
 // truncation error of the blocks' small wire capacitances hold the step in their switching
 // (docs/notes/loop-settling-steps.md).
 constexpr double kSettleTmax = 50e-12;
-constexpr double kSettleChgtol = 1e-15;
+constexpr double kSettleChgtol = 3e-16;
 // the ten transistor cycles: the largest step that the whole deck takes at 4.8 GHz; the probe's
 // length, and the earliest fb edge taken (the pump's enable comes 0.3 T before it, with fb low)
 constexpr double kTenTmax = 3e-12;
@@ -96,13 +96,8 @@ void bench_loop(Context& cx) {
     const double win_lo = 0.25, win_hi = vdd - 0.25;  // vwin's thresholds: the law spans them
     double wall = 0;
 
-    // ---- 0. the oscillator's law, the filter, the preset
-    bench::VcoLaw law = bench::measure_vco_law(cx, kFout, win_lo, win_hi);
-    wall += law.seconds;
-    const bench::Preset pre = bench::choose_preset(law, kFout, win_lo, win_hi);
-    const model::Filter filt =
-        bench::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(), cx.cfac(),
-                                   cx.cwl(), cx.cwx());
+    // ---- 0. the logic (its pump code for N = 16, and its d_cosim library), the oscillator's law,
+    // the filter, the preset
     model::ControllerMaker rtl = model::find_controller("rtl");
     if (!rtl) throw Error("loop: the preset pump code is the logic's; no controller 'rtl' is linked");
     int icp_code = 0;
@@ -114,6 +109,12 @@ void bench_loop(Context& cx) {
     const std::string cosim = cx.root() + "/build/cosim/loop_cosim.so";
     if (std::FILE* f = std::fopen(cosim.c_str(), "rb")) std::fclose(f);
     else throw Error("loop: " + cosim + " is missing (make builds it from rtl/ with mk/cosim.mk)");
+    bench::VcoLaw law = bench::measure_vco_law(cx, kFout, win_lo, win_hi);
+    wall += law.seconds;
+    const bench::Preset pre = bench::choose_preset(law, kFout, win_lo, win_hi);
+    const model::Filter filt =
+        bench::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(), cx.cfac(),
+                                   cx.cwl(), cx.cwx());
 
     // ---- 1. settling run
     const double rc1 = filt.r_ohm * filt.c1_f;
@@ -124,7 +125,7 @@ void bench_loop(Context& cx) {
     const double t_target = t_ref0 + kTedge / 2 + kRefbufGuess + kPhi0 - kFbDriver;
     double frac = std::fmod(t_target * kFref, 1.0);
     const double init_phase = std::fmod(0.5 - frac + 2.0, 1.0) * 360.0;  // d_osc rises at phase 0.5
-    const int n_held_max = 24;  // the wrapper's bring-up takes fewer cycles than this
+    const int n_held_max = 18;  // the wrapper's bring-up holds 15 reference cycles (checked below)
     Vars sv;
     sv["t_ref"] = num(t_ref0);
     sv["fctl"] = bench::fctl_expression(law);
@@ -177,8 +178,9 @@ void bench_loop(Context& cx) {
             vmin = std::min(vmin, vctrl[k]);
             vmax = std::max(vmax, vctrl[k]);
         }
-    if (vmin < law.v_lo[band_end] - 0.02 || vmax > law.v_hi[band_end] + 0.02)
-        throw Error("loop: vctrl left the measured span of the law (" + num(vmin) + " .. " + num(vmax) + " V)");
+    if (vmin < law.v_lo[band_end] || vmax > law.v_hi[band_end])
+        throw Error("loop: vctrl left the measured span of the law (" + num(vmin) + " .. " + num(vmax) + " V against " +
+                    num(law.v_lo[band_end]) + " .. " + num(law.v_hi[band_end]) + " V)");
     // cycles with wide, lo, hi high at the reference edge (the logic reads them there)
     auto count_high = [&](const char* name) {
         const Vec& y = st.real(name);
@@ -197,6 +199,10 @@ void bench_loop(Context& cx) {
     cx.figure("lock_error_ps", lock_err * 1e12);
     std::printf("loop: lock_error_ps, settle_ns, start_error_ps, static_error_ps, lock_flag_ns from the settling run "
                 "(transistors but the oscillator and dividers; the logic through d_cosim)\n");
+    std::printf("loop: settling run: the logic drives band, icp, preset, cp_en and aen and reads ref, fb, wide, lo "
+                "and hi; byp, oe, trim, chop and dclk reach no block here (the oscillator is behavioural, outbuf "
+                "and dutydet are not in the run), dec is held low, the trim code is fixed at 32 (TRIM register), "
+                "ratio 3; BIAS_CYCLES is 2 (the bias block starts settled)\n");
     cx.figure("settle_ns", (k_settle < n ? ref[k_settle] - ref[0] : ref.back() - ref[0]) * 1e9);
     cx.figure("settled", settled ? 1 : 0);
     cx.figure("start_error_ps", pe[0] * 1e12);
@@ -264,7 +270,12 @@ void bench_loop(Context& cx) {
         throw Error("loop: the ten-cycle run holds " + std::to_string(ref2.size()) + " reference edges after the pump's enable");
     const Vec ref10(ref2.begin(), ref2.begin() + kTenCycles + 1);
     const Vec pe2 = meas::phase_errors(ref10, fb2);
-    const std::vector<int> counts = meas::edges_per_interval(ref10, fb2);
+    // fb edges per reference edge: each reference edge's own interval, from half way after the
+    // previous edge to half way before the next (the ends half a period out)
+    Vec bounds{ref10.front() - 0.5 * (ref10[1] - ref10[0])};
+    for (std::size_t k = 1; k < ref10.size(); ++k) bounds.push_back(0.5 * (ref10[k - 1] + ref10[k]));
+    bounds.push_back(ref10.back() + 0.5 * (ref10.back() - ref10[ref10.size() - 2]));
+    const std::vector<int> counts = meas::edges_per_interval(bounds, fb2);
     const int cmin = *std::min_element(counts.begin(), counts.end());
     const int cmax = *std::max_element(counts.begin(), counts.end());
     // the pump's net charge in each cycle, from the filter's two nodes between quiet points (0.3 T
@@ -292,12 +303,16 @@ void bench_loop(Context& cx) {
     cx.figure("ten_charge_slope_ua", slope * 1e6);
     cx.figure("ten_correction_sign_ok", slope > 0 ? 1 : 0);
     cx.figure("ten_fout_ghz", kN / meas::periods(meas::window(fb2, ref10.front() - 0.5 * kTref, ref10.back() + 0.5 * kTref)).mean * 1e-9);
-    for (int k = 0; k < kTenCycles; ++k)
-        std::printf("loop: ten cycle %d: phase error %.3f ps, pump charge %.4f fC, fb edges %d\n", k, phi[k] * 1e12,
-                    q[k] * 1e15, counts[k]);
+    for (int k = 0; k <= kTenCycles; ++k) {
+        std::printf("loop: ten, reference edge %d: phase error %.3f ps, fb edges %d", k, pe2[k] * 1e12, counts[k]);
+        if (k < kTenCycles) std::printf(", pump charge to the next %.4f fC", q[k] * 1e15);
+        std::printf("\n");
+    }
 
     // ---- 3. the model on the same start (needs the corner's block parameters, measured here)
-    // printed when the block benches' functions exist (model_blocks.hpp); see measure_params
+    std::printf("loop: step_mismatch_pct not measured: the model's parameters at the corner need the block "
+                "benches' functions for the pump's table, the PFD's transfer and the dividers' delay "
+                "(tools/rbench/pump_table.*, pfd_transfer.*, blocks_meas.*), which are not built here\n");
     cx.figure("vco_wall_s", law.seconds);
     cx.figure("settle_wall_s", srun.seconds);
     cx.figure("ten_wall_s", prun.seconds + trun.seconds);

@@ -29,12 +29,17 @@ inside a cascade. The first reason found was a separate one, which the final dec
 first behavioural oscillator integrated its phase on a 1 F capacitor with a current of 1e12 x the
 relative frequency error, a transconductance of 5.6e11 S from vctrl.
 
-**Fix.** `.options chgtol=1e-15` with the largest step at 50 ps: the truncation error of the wire
-capacitances now holds the step down inside each cascade, and the quiet part of each cycle takes
-large steps. 40 reference cycles at tt: 102 s (182 accepted and 30 rejected steps a cycle) against
-242 s with the 5 ps step; the phase errors of the two runs, aligned at the pump's first cycle, differ
-by 0.73 ps at most over the 25 cycles they share (a 100 ps step settling to -4 ps). `chgtol=3e-16`
-took 127 s and `1e-16` more; `1e-18` took 11 s a cycle. The oscillator's phase is integrated by
-an XSPICE controlled oscillator (d_osc), whose edges are events, so fb's edges are breakpoints like
-the reference's. The settling run of the loop bench uses 50 ps and 1e-15 C
-(tools/rbench/bench_loop.cpp, kSettleTmax, kSettleChgtol).
+**Fix.** A tighter charge tolerance with the largest step at 50 ps: the truncation error of the wire
+capacitances then holds the step down inside each cascade, and the quiet part of each cycle takes
+large steps. With `chgtol=1e-15`, 40 reference cycles at tt took 102 s (182 accepted and 30 rejected
+steps a cycle) against 242 s with the 5 ps step, and the phase errors of the two runs, aligned at the
+pump's first cycle, differ by 0.73 ps at most over the 25 cycles they share (a 100 ps step settling to
+-4 ps); ss ran its 44 cycles (121 s), but ff stopped 3 cycles after the pump's enable, and so did ff
+with `1e-15` and a 20 ps step. `chgtol=3e-16` ran ff's 44 cycles (170 s) and took 127 s for tt's 40, within 0.75 ps of the 5 ps
+run (`1e-16` more, `1e-18` 11 s a cycle; a largest step of 100 ps or 200 ps stopped at tt). The
+oscillator's phase is integrated by an XSPICE controlled oscillator (d_osc), whose edges are events,
+so fb's edges are breakpoints like the reference's. The settling run of the loop bench uses 50 ps and
+3e-16 C (tools/rbench/bench_loop.cpp, kSettleTmax, kSettleChgtol).
+
+**Open.** Nothing bounds the step in a cascade except these tolerances, so a new block or corner can
+find the failure again; the bench then fails with ngspice's "Timestep too small" (never a figure).
