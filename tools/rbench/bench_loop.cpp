@@ -311,8 +311,9 @@ void bench_loop(Context& cx) {
 
     // ---- 3. the model on the same start (needs the corner's block parameters, measured here)
     std::printf("loop: step_mismatch_pct not measured: the model's parameters at the corner need the block "
-                "benches' functions for the pump's table, the PFD's transfer and the dividers' delay "
-                "(tools/rbench/pump_table.*, pfd_transfer.*, blocks_meas.*), which are not built here\n");
+                "benches' functions for the oscillator's table over every band, the PFD's transfer and the "
+                "dividers' delay (tools/rbench/vco_table.*, pfd_transfer.*, blocks_meas.*), which are not built "
+                "here\n");
     cx.figure("vco_wall_s", law.seconds);
     cx.figure("settle_wall_s", srun.seconds);
     cx.figure("ten_wall_s", prun.seconds + trun.seconds);
