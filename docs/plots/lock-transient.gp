@@ -4,9 +4,9 @@
 # loop_phase_error.txt, with the run named in its first line). Schematic: refbuf, pfd, cp, lpf,
 # bias, lockwin and vwin on transistors; the oscillator and dividers behavioural; the logic through
 # d_cosim.
-set terminal pngcairo size 720,400 font "sans,10"
+set terminal pngcairo size 720,420 font "sans,10"
 set output "docs/plots/lock-transient.png"
-set title "rannoch-clock: settling run of the loop bench, tt, N = 16 (schematic, behavioural oscillator and dividers)"
+set title "rannoch-clock: loop bench, settling run, tt, N = 16\n(schematic; oscillator and dividers behavioural; design-time run with stand-ins for the\nlogic and the oscillator's law, named in runs/loop-tt-phase-error.txt)" font "sans,10"
 set xlabel "time from the pump's first reference edge (ns)"
 set ylabel "phase error, fb lagging positive (ps)"
 set grid

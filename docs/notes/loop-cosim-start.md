@@ -19,5 +19,7 @@ co-simulated logic has run on an accepted step, and delays every change by its `
 the operating point on. The wrapper holds all pins at the preset (pump off) while it brings the
 logic up through its own pins, and hands them over on a falling edge of fb once the logic drives the
 pump in ACQUIRE: the pump's enable must arrive while ref and fb are both low, since the PFD's input
-gates take an enable that rises while its clock is high for an edge. The start error measured at
-the PFD's inputs is then 99.1 ps for the 100 ps asked.
+NAND of clock and enable falls when the enable rises with the clock high, which the PFD takes for an
+edge (read from spice/pfd.sp, not simulated). The start error measured at the PFD's inputs is then
+99.1 ps (stand-in module) and 101.1 ps (rannoch_ctrl) at tt, 96.5 ps at ss, for the 100 ps asked:
+the bench places fb with a guessed refbuf delay of 20 ps and prints what it measured.
