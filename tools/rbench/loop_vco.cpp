@@ -55,7 +55,18 @@ Preset choose_preset(const VcoLaw& law, double f_target, double v_lo, double v_h
             best.vctrl = v;
         }
     }
-    if (best_dist > 1e8) throw Error("loop: no measured band reaches " + num(f_target * 1e-9) + " GHz inside the window");
+    if (best_dist > 1e8) {
+        double fmax = 0;
+        int bmax = -1;
+        for (int b = 0; b < 16; ++b)
+            for (double x : law.f[b])
+                if (x > fmax) {
+                    fmax = x;
+                    bmax = b;
+                }
+        throw Error("loop: no measured band reaches " + num(f_target * 1e-9) + " GHz inside the window (the fastest " +
+                    "point measured: " + num(fmax * 1e-9) + " GHz in band " + std::to_string(bmax) + ")");
+    }
     return best;
 }
 
@@ -92,7 +103,8 @@ struct Level {
     double vctrl;
 };
 
-// Runs one staircase of levels; returns the frequency in each.
+// Runs one staircase of levels; returns the frequency in each, 0 where the oscillator ran fewer than
+// two whole cycles in the level's window.
 Vec run_levels(const Context& cx, const std::vector<Level>& levels, const std::string& tag, double& seconds) {
     const double vdd = cx.vdd();
     std::array<std::string, 4> pb;
@@ -127,10 +139,8 @@ Vec run_levels(const Context& cx, const std::vector<Level>& levels, const std::s
     for (std::size_t k = 0; k < levels.size(); ++k) {
         const double t1 = kStart + (k + 1) * kLevel, t0 = (k == 0 ? 0 : kStart + k * kLevel) + kSkip;
         Vec e = meas::window(ck, t0, t1);
-        if (e.size() < 3)
-            throw Error("loop: the oscillator ran fewer than two cycles in level " + std::to_string(k) + " of " + tag +
-                        " (band " + std::to_string(levels[k].band) + ", vctrl " + num(levels[k].vctrl) + " V)");
-        f.push_back(1.0 / meas::periods(e).mean);
+        // fewer than three edges: below about 3 GHz, far from the loop's band; no point (0)
+        f.push_back(e.size() < 3 ? 0.0 : 1.0 / meas::periods(e).mean);
     }
     return f;
 }
@@ -143,6 +153,7 @@ VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v
     // the band that reaches f_target at the middle of the window, from band 7 and the band bank's
     // near-geometric step (about 7.5 % a code; docs/logic.md's band-ratio table)
     const Vec f7 = run_levels(cx, {{7, mid}}, "vco_probe", law.seconds);
+    if (!(f7[0] > 0)) throw Error("loop: the oscillator ran fewer than two cycles in band 7 at " + num(mid) + " V");
     int guess = 7 + static_cast<int>(std::lround(std::log(f7[0] / f_target) / std::log(1.075)));
     guess = std::clamp(guess, 1, 14);
     std::vector<Level> levels;
@@ -150,6 +161,7 @@ VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v
         for (double v : {v_lo, mid, v_hi}) levels.push_back({b, v});
     const Vec f = run_levels(cx, levels, "vco_law", law.seconds);
     for (std::size_t k = 0; k < levels.size(); ++k) {
+        if (!(f[k] > 0)) continue;
         law.v[levels[k].band].push_back(levels[k].vctrl);
         law.f[levels[k].band].push_back(f[k]);
     }
@@ -157,6 +169,11 @@ VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v
         law.v[7].push_back(mid);
         law.f[7].push_back(f7[0]);
     }
+    for (int b = 0; b < 16; ++b)
+        if (law.v[b].size() < 2) {  // one point is no law
+            law.v[b].clear();
+            law.f[b].clear();
+        }
     fit_vco_law(law);
     // the preset band, measured again close to its f_target voltage, so that the law is right where
     // the loop settles (a quadratic through three points across the window errs there by up to
@@ -166,6 +183,7 @@ VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v
     for (double dv : {-kNear, 0.0, kNear}) near.push_back({p.band, std::clamp(p.vctrl + dv, v_lo, v_hi)});
     const Vec fn = run_levels(cx, near, "vco_near", law.seconds);
     for (std::size_t k = 0; k < near.size(); ++k) {
+        if (!(fn[k] > 0)) throw Error("loop: the oscillator stopped near its preset in band " + std::to_string(p.band));
         law.v[p.band].push_back(near[k].vctrl);
         law.f[p.band].push_back(fn[k]);
     }
