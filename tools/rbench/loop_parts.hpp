@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "driver.hpp"
+#include "rannoch/params.hpp"
 #include "rannoch/settling.hpp"
 
 namespace rannoch::bench {
@@ -25,6 +26,11 @@ struct VcoLaw {
     std::string source;               // the run that measured it
     double seconds = 0;               // its ngspice wall time
 };
+
+// The law from the oscillator's table as the oscillator's own bench measures it
+// (rannoch::model::VcoTable: every band on one vctrl grid), fitted band by band (fit_vco_law). Not
+// called yet: it takes measure_vco_law's place once tools/rbench/vco_table.* is in the tree.
+VcoLaw law_from_table(const model::VcoTable& table, const std::string& source);
 
 // Fits each measured band about the middle of its points: a quadratic, a cubic from six points on
 // (fewer points than four: order points - 1).

@@ -38,6 +38,20 @@ void fit_vco_law(VcoLaw& law) {
     if (!any) throw Error("loop: the oscillator's law has no band");
 }
 
+VcoLaw law_from_table(const model::VcoTable& table, const std::string& source) {
+    VcoLaw law;
+    for (int b = 0; b < 16; ++b) {
+        if (table.f_hz[b].size() != table.vctrl.size())
+            throw Error("loop: the oscillator's table has " + std::to_string(table.f_hz[b].size()) + " points for band " +
+                        std::to_string(b) + " on a grid of " + std::to_string(table.vctrl.size()));
+        law.v[b] = table.vctrl;
+        law.f[b] = table.f_hz[b];
+    }
+    fit_vco_law(law);
+    law.source = source;
+    return law;
+}
+
 Preset choose_preset(const VcoLaw& law, double f_target, double v_lo, double v_hi) {
     const double mid = 0.5 * (v_lo + v_hi);
     Preset best;
