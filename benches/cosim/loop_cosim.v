@@ -51,22 +51,23 @@ module loop_cosim (
     .oe(oe), .chop(chop), .dclk(dclk));
 
   // bring-up through the logic's pins, changed on the reference's falling edges (a write acts on
-  // the rising edge on which we is high)
+  // the rising edge on which we is high; the reset's release takes two rising edges to pass its
+  // synchroniser, en two more, and the stored band is read when BIAS ends)
   always @(negedge clk_ref) begin
     if (step != 4'd15) step <= step + 4'd1;
     case (step)
       4'd1: rst_n <= 1'b1;
-      4'd4: begin we <= 1'b1; addr <= 4'h5; wdata <= {4'b1000, pband}; end  // BAND: stored, search skipped
-      4'd5: begin addr <= 4'h4; wdata <= {4'd0, picp}; end                   // ICP16
-      4'd6: begin addr <= 4'h6; wdata <= 8'h80 | 8'd32; end                  // TRIM: 32, fixed
-      4'd7: begin we <= 1'b0; addr <= 4'd0; wdata <= 8'd0; en <= 1'b1; end
+      4'd3: begin we <= 1'b1; addr <= 4'h5; wdata <= {4'b1000, pband}; end            // BAND: stored, search skipped
+      4'd4: begin addr <= 4'h4; wdata <= {4'd0, picp}; en <= 1'b1; end                  // ICP16; en
+      4'd5: begin addr <= 4'h6; wdata <= 8'h80 | 8'd32; end                             // TRIM: 32, fixed
+      4'd6: begin we <= 1'b0; addr <= 4'd0; wdata <= 8'd0; end
       default: ;
     endcase
   end
 
   // hand-over on fb's falling edge once the logic drives the pump in ACQUIRE
   always @(negedge clk_fb)
-    if (step == 4'd15 && cp_en && !preset) held <= 1'b0;
+    if (step >= 4'd7 && cp_en && !preset) held <= 1'b0;
 
   wire [16:0] at_preset = {pband, picp, 2'd3, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1};
   wire [16:0] pins = {band, icp, div_sel, preset, cp_en, byp, aen, lock, cal_fail, held};

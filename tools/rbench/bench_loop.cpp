@@ -125,7 +125,7 @@ void bench_loop(Context& cx) {
     const double t_target = t_ref0 + kTedge / 2 + kRefbufGuess + kPhi0 - kFbDriver;
     double frac = std::fmod(t_target * kFref, 1.0);
     const double init_phase = std::fmod(0.5 - frac + 2.0, 1.0) * 360.0;  // d_osc rises at phase 0.5
-    const int n_held_max = 18;  // the wrapper's bring-up holds 15 reference cycles (checked below)
+    const int n_held_max = 12;  // the wrapper's bring-up holds 10 reference cycles (checked below)
     Vars sv;
     sv["t_ref"] = num(t_ref0);
     sv["fctl"] = bench::fctl_expression(law);
