@@ -16,6 +16,7 @@ on the decks' device counts and steps, not on those.
 | whole bench | | 1433 s of ngspice, 23.9 min in all |
 
 With the first filter (C1 = 30 pF, R C1 = 380 ns at ss, 342 cycles) the same bench took 33.8 min.
+The wrapper now holds 10 cycles instead of 15 (about 18 s less; not timed whole since).
 
 **Cause.** Both transistor runs cost what their devices cost. The ten cycles of the whole deck at
 4.8 GHz take 12-15 s of wall time a nanosecond (the first loop's figure was 15-18): a 5 ps step there
