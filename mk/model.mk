@@ -18,6 +18,12 @@ TEST_LIBS   += $(LIBMODEL)
 
 all: $(LIBMODEL)
 
+# The model bench's parameter collection looks for the block functions' headers with __has_include:
+# its object is rebuilt when one of them appears (the compiler's dependency list can't name a header
+# that was absent).
+$(BUILD)/obj/tools/rbench/model_blocks.o: $(wildcard tools/rbench/vco_table.hpp tools/rbench/pfd_transfer.hpp \
+                                                   tools/rbench/blocks_meas.hpp)
+
 $(LIBMODEL): $(MODEL_OBJ)
 	@mkdir -p $(dir $@)
 	rm -f $@
@@ -33,9 +39,10 @@ lib: $(LIBMODEL) $(LIBMEAS)
 # any corner fails or could not run (a missing tests/cases/params-CORNER.txt, no linked logic).
 LONG_CORNERS := tt ss ff
 long: all
-	@fail=0; for c in $(LONG_CORNERS); do \
+	@fail=0; label="make long, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD 2>/dev/null || echo ' with local changes')"; \
+	for c in $(LONG_CORNERS); do \
 	  echo "== long run, corner $$c"; \
-	  RANNOCH_LONG_PARAMS=tests/cases/params-$$c.txt RANNOCH_LONG_OUT=runs/long-$$c.txt \
+	  RANNOCH_LONG_PARAMS=tests/cases/params-$$c.txt RANNOCH_LONG_OUT=runs/long-$$c.txt RANNOCH_LONG_RUN="$$label" \
 	    $(RBENCH) model-long || fail=1; \
 	done; exit $$fail
 

@@ -61,7 +61,15 @@ void measure(const Loop& loop, double t0, const LockOptions& o, LockRun& r) {
     r.t_settle_s = s.t_settle - t0;
 }
 
-void finish(const Loop& loop, double t0, LockRun& r) {
+void finish(const Loop& loop, double t0, LockRun& r, std::vector<CycleRecord>* trace) {
+    if (trace) {
+        trace->clear();
+        for (CycleRecord c : loop.records())
+            if (c.t >= t0) {
+                c.t -= t0;
+                trace->push_back(c);
+            }
+    }
     r.t_end_s = loop.now() - t0;
     r.band = loop.outputs().band;
     r.vctrl_v = loop.vctrl();
@@ -79,16 +87,26 @@ std::string unlocked_why(const Loop& loop, const LockOptions& o) {
     return w + b;
 }
 
-// Reset asserted with en high and the ratio set, then released at a reference falling edge.
-double release(Loop& loop, const CornerParams& p, int ratio, const LockOptions& o) {
+// Reset asserted with en high and the ratio set, then released at a reference falling edge (t0,
+// returned); then the corner's pump codes (icp_code) are written into the logic's registers ICP10..
+// ICP16 (addresses 1..4, docs/logic.md), one a reference cycle from the fourth cycle after the
+// release (the logic's reset synchroniser), all well inside the BIAS state, so that the codes the
+// loop runs with are the parameters' (the same as the logic's reset values when the model bench
+// read them from the logic).
+double release(Loop& loop, int ratio, const LockOptions& o) {
     loop.set_ratio(ratio);
     loop.set_enable(true);
     loop.set_reset(true);
     loop.run_cycles(o.reset_cycles);
     loop.run_until(loop.now() + 0.5 * loop.ref_period());  // the falling edge after the last rising one
     loop.set_reset(false);
-    (void)p;
-    return loop.now();
+    const double t0 = loop.now();
+    loop.run_cycles(3);
+    for (int r = 0; r < 4; ++r) {
+        loop.write_register(1 + r, loop.params().icp_code[r]);
+        loop.run_cycles(1);
+    }
+    return t0;
 }
 
 std::unique_ptr<Controller> make_ctrl(ControllerMaker make, const CornerParams& p) {
@@ -100,7 +118,8 @@ std::unique_ptr<Controller> make_ctrl(ControllerMaker make, const CornerParams& 
 
 }  // namespace
 
-LockRun lock_run(const CornerParams& p, ControllerMaker make, int ratio, double fb_phase, const LockOptions& o) {
+LockRun lock_run(const CornerParams& p, ControllerMaker make, int ratio, double fb_phase, const LockOptions& o,
+                 std::vector<CycleRecord>* trace) {
     if (ratio < 0 || ratio > 3) throw Error("lock_run: ratio must be 0..3");
     std::unique_ptr<Controller> ctrl = make_ctrl(make, p);
     LoopStart st;
@@ -109,24 +128,25 @@ LockRun lock_run(const CornerParams& p, ControllerMaker make, int ratio, double 
     LockRun r;
     r.ratio = ratio;
     r.fb_phase = fb_phase;
-    const double t0 = release(loop, p, ratio, o);
+    const double t0 = release(loop, ratio, o);
     if (run_to_lock(loop, t0, o)) measure(loop, t0, o, r);
     else r.why = unlocked_why(loop, o);
-    finish(loop, t0, r);
+    finish(loop, t0, r, trace);
     return r;
 }
 
-LockRun relock_run(const CornerParams& p, ControllerMaker make, int from, int to, const LockOptions& o) {
+LockRun relock_run(const CornerParams& p, ControllerMaker make, int from, int to, const LockOptions& o,
+                   std::vector<CycleRecord>* trace) {
     if (from < 0 || from > 3 || to < 0 || to > 3 || from == to) throw Error("relock_run: two different ratios 0..3");
     std::unique_ptr<Controller> ctrl = make_ctrl(make, p);
     Loop loop(p, *ctrl, LoopStart{}, o.noise);
     LockRun r;
     r.from = from;
     r.ratio = to;
-    const double t_rel = release(loop, p, from, o);
+    const double t_rel = release(loop, from, o);
     if (!run_to_lock(loop, t_rel, o)) {
         r.why = "the first lock (ratio " + std::to_string(from) + ") failed: " + unlocked_why(loop, o);
-        finish(loop, t_rel, r);
+        finish(loop, t_rel, r, trace);
         return r;
     }
     loop.run_until(loop.now() + 0.5 * loop.ref_period());  // a falling edge: the change lands between rising edges
@@ -134,7 +154,7 @@ LockRun relock_run(const CornerParams& p, ControllerMaker make, int from, int to
     const double t0 = loop.now();
     if (run_to_lock(loop, t0, o)) measure(loop, t0, o, r);
     else r.why = unlocked_why(loop, o);
-    finish(loop, t0, r);
+    finish(loop, t0, r, trace);
     return r;
 }
 
@@ -143,7 +163,7 @@ LongRun long_run(const CornerParams& p, ControllerMaker make, int ratio, long n_
     std::unique_ptr<Controller> ctrl = make_ctrl(make, p);
     Loop loop(p, *ctrl, LoopStart{}, o.noise);
     LongRun lr;
-    const double t0 = release(loop, p, ratio, o);
+    const double t0 = release(loop, ratio, o);
     if (!run_to_lock(loop, t0, o)) {
         lr.why = unlocked_why(loop, o);
         return lr;

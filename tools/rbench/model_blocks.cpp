@@ -1,94 +1,42 @@
-// The loop model's parameters from the block benches' functions (model_blocks.hpp).
+// The loop model's parameters from the block benches' functions (model_blocks.hpp). Each part is
+// measured by its block's own function, in this run at this corner; the part's key figures are
+// printed (names prefixed p_) so that each parameter traces to its run. A part whose function is
+// not in the tree yet (found with __has_include; mk/model.mk rebuilds this object when one of those
+// headers appears) makes the whole measurement throw, naming every missing part.
 #include "model_blocks.hpp"
 
+#include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <ctime>
-#include <map>
 #include <memory>
+#include <string>
 
-#include "rannoch/netlist.hpp"
+#include "pump_table.hpp"
+#include "rannoch/param_sources.hpp"
+
+#if __has_include("blocks_meas.hpp")
+#include "blocks_meas.hpp"
+#define RANNOCH_HAVE_BLOCKS_MEAS 1
+#endif
+#if __has_include("vco_table.hpp")
+#include "vco_table.hpp"
+#define RANNOCH_HAVE_VCO_TABLE 1
+#endif
+#if __has_include("pfd_transfer.hpp")
+#include "pfd_transfer.hpp"
+#define RANNOCH_HAVE_PFD_TRANSFER 1
+#endif
 
 namespace rannoch::bench {
 
 using meas::Error;
 
-model::Filter filter_from_netlist(const std::string& lpf_sp, const std::string& pll_sp, double rfac, double cfac,
-                                  double cwl, double cwx) {
-    const meas::Netlist net = meas::parse_netlist_files({lpf_sp, pll_sp}, false);
-    auto it = net.subckts.find("lpf");
-    if (it == net.subckts.end()) throw Error("filter: no subcircuit lpf in " + lpf_sp);
-    const meas::Subckt& lpf = it->second;
-    const std::map<std::string, double> globals{{"rfac", rfac}, {"cfac", cfac}, {"cwl", cwl}, {"cwx", cwx}};
-    // the lpf instance in pll.sp: its parameters override the defaults
-    std::map<std::string, double> scope;
-    for (const auto& [k, v] : lpf.defaults) scope[k] = meas::eval_value(v, scope, globals);
-    auto pll = net.subckts.find("pll");
-    if (pll == net.subckts.end()) throw Error("filter: no subcircuit pll in " + pll_sp);
-    int instances = 0;
-    for (const meas::Element& e : pll->second.elements)
-        if (e.model == "lpf") {
-            ++instances;
-            for (const auto& [k, v] : e.params) scope[k] = meas::eval_value(v, {}, globals);
-        }
-    if (instances != 1) throw Error("filter: pll.sp holds " + std::to_string(instances) + " lpf instances (one expected)");
-    if (lpf.ports.empty() || lpf.ports[0] != "vctrl") throw Error("filter: lpf's first port is not vctrl");
-    const std::string vctrl = "vctrl", gnd = "vss";
-    const meas::Element* res = nullptr;
-    for (const meas::Element& e : lpf.elements) {
-        const char k = static_cast<char>(std::tolower(static_cast<unsigned char>(e.name[0])));
-        if (k != 'r') continue;
-        if (res) throw Error("filter: lpf holds more than one resistor");
-        res = &e;
-    }
-    if (!res || res->nodes.size() != 2) throw Error("filter: lpf holds no resistor");
-    std::string n1;
-    if (res->nodes[0] == vctrl) n1 = res->nodes[1];
-    else if (res->nodes[1] == vctrl) n1 = res->nodes[0];
-    else throw Error("filter: lpf's resistor does not touch vctrl");
-    model::Filter f;
-    f.r_ohm = meas::eval_value(res->model, scope, globals);
-    for (const meas::Element& e : lpf.elements) {
-        const char k = static_cast<char>(std::tolower(static_cast<unsigned char>(e.name[0])));
-        if (k != 'c' || e.nodes.size() != 2) continue;
-        std::string a = e.nodes[0], b = e.nodes[1];
-        if (a == gnd) std::swap(a, b);
-        if (b != gnd) throw Error("filter: capacitor " + e.name + " is not to vss");
-        const double c = meas::eval_value(e.model, scope, globals);
-        if (a == vctrl) f.c2_f += c;
-        else if (a == n1) f.c1_f += c;
-    }
-    if (!(f.r_ohm > 0 && f.c1_f > 0 && f.c2_f > 0)) throw Error("filter: R, C1 or C2 is not positive");
-    return f;
+namespace {
+[[maybe_unused]] double seconds_since(std::chrono::steady_clock::time_point t0) {
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 }
-
-std::array<int, 4> icp_codes_from_logic(model::Controller& ctrl) {
-    model::CtrlInputs in;
-    ctrl.reset(true);
-    ctrl.set_inputs(in);
-    for (int k = 0; k < 2; ++k) {
-        ctrl.ref_edge(true);
-        ctrl.ref_edge(false);
-    }
-    ctrl.reset(false);
-    for (int k = 0; k < 4; ++k) {  // the reset's release on the logic's clock
-        ctrl.ref_edge(true);
-        ctrl.ref_edge(false);
-    }
-    std::array<int, 4> codes{};
-    for (int r = 0; r < 4; ++r) {
-        in.addr = static_cast<std::uint8_t>(1 + r);
-        ctrl.set_inputs(in);
-        ctrl.ref_edge(true);
-        ctrl.ref_edge(false);
-        ctrl.ref_edge(true);
-        ctrl.ref_edge(false);
-        codes[r] = ctrl.outputs().rdata & 0xF;
-        if (codes[r] < 1 || codes[r] > 15)
-            throw Error("pump codes: the logic's ICP register for N = " + std::to_string(2 * (5 + r)) + " reads " +
-                        std::to_string(codes[r]) + " (1..15 expected)");
-    }
-    return codes;
-}
+}  // namespace
 
 model::CornerParams measure_params(const Context& cx) {
     model::CornerParams p;
@@ -99,20 +47,87 @@ model::CornerParams measure_params(const Context& cx) {
     char when[32];
     const std::time_t now = std::time(nullptr);
     std::strftime(when, sizeof when, "%Y-%m-%d %H:%M:%S UTC", std::gmtime(&now));
-    p.origin = "rbench model, corner " + p.corner + ", " + when;
-    p.filter = filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(), cx.cfac(), cx.cwl(),
-                                   cx.cwx());
+    p.origin = "rbench model, corner " + p.corner + ", " + when + ": block simulations on transistors in this run";
+
+    // filter: the netlist's values at the corner's spreads
+    p.filter = model::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(), cx.cfac(),
+                                          cx.cwl(), cx.cwx());
+    cx.figure("p_r_kohm", p.filter.r_ohm * 1e-3);
+    cx.figure("p_c1_pf", p.filter.c1_f * 1e12);
+    cx.figure("p_c2_pf", p.filter.c2_f * 1e12);
+
+    // pump codes: the logic's register reset values
     model::ControllerMaker rtl = model::find_controller("rtl");
     if (!rtl) throw Error("model parameters: the pump codes per ratio are the logic's; no controller 'rtl' is linked");
     {
         std::unique_ptr<model::Controller> c = rtl(p);
-        p.icp_code = icp_codes_from_logic(*c);
+        p.icp_code = model::icp_codes_from_logic(*c);
     }
-    // the blocks' measurements (each block bench's function, in this run at this corner)
-    throw Error(
-        "model parameters: not measured: the oscillator's table (tools/rbench/vco_table.*), the pump's table "
-        "(tools/rbench/pump_table.*), the PFD's transfer and lockwin (tools/rbench/pfd_transfer.*), the delays, "
-        "bias and vwin (tools/rbench/blocks_meas.*) are not built yet");
+
+    std::string missing;
+#ifdef RANNOCH_HAVE_BLOCKS_MEAS
+    {
+        auto t0 = std::chrono::steady_clock::now();
+        p.delays = measure_delays(cx);
+        p.bias = measure_bias(cx);
+        const VwinTrips v = measure_vwin(cx, 0);
+        // the thresholds the logic sees: each comparator's trip, the mean of rising and falling
+        // vctrl (the model's vwin has no hysteresis; the bias block's outputs are printed too)
+        const double vlo_bias = p.bias.vlo_v, vhi_bias = p.bias.vhi_v;
+        p.bias.vlo_v = 0.5 * (v.lo_up_v + v.lo_down_v);
+        p.bias.vhi_v = 0.5 * (v.hi_up_v + v.hi_down_v);
+        cx.figure("p_div_delay_ps", p.delays.div_s * 1e12);
+        cx.figure("p_refbuf_delay_ps", p.delays.refbuf_s * 1e12);
+        cx.figure("p_bias_settle_ns", p.bias.t_settle_s * 1e9);
+        cx.figure("p_preset_settle_ns", p.bias.t_preset_s * 1e9);
+        cx.figure("p_vmid_v", p.bias.vmid_v);
+        cx.figure("p_vlo_bias_v", vlo_bias);
+        cx.figure("p_vhi_bias_v", vhi_bias);
+        cx.figure("p_vwin_lo_trip_v", p.bias.vlo_v);
+        cx.figure("p_vwin_hi_trip_v", p.bias.vhi_v);
+        cx.figure("p_blocks_wall_s", seconds_since(t0));
+    }
+#else
+    missing += " the delays, bias and vwin (tools/rbench/blocks_meas.*);";
+#endif
+    {
+        auto t0 = std::chrono::steady_clock::now();
+        p.pump = measure_pump_table(cx, pump_grid(cx.vdd()));
+        cx.figure("p_pump_leak_na", p.pump.leak_a * 1e9);
+        cx.figure("p_pump_wall_s", seconds_since(t0));
+    }
+#ifdef RANNOCH_HAVE_PFD_TRANSFER
+    {
+        // the transfer at the pump code of N = 16 (the on-times are the PFD's; the code sets the load)
+        auto t0 = std::chrono::steady_clock::now();
+        const PfdMeasurement m = measure_pfd(cx, p.icp_code[3]);
+        p.pfd = m.transfer;
+        p.lockwin = lockwin_model(m);
+        cx.figure("p_pfd_points", static_cast<double>(p.pfd.phi_s.size()));
+        cx.figure("p_pfd_reset_pulse_ps", m.reset_pulse * 1e12);
+        cx.figure("p_lockwin_tau_ps", p.lockwin.tau_s * 1e12);
+        cx.figure("p_pfd_wall_s", seconds_since(t0));
+    }
+#else
+    missing += " the PFD's transfer and lockwin (tools/rbench/pfd_transfer.*);";
+#endif
+#ifdef RANNOCH_HAVE_VCO_TABLE
+    {
+        auto t0 = std::chrono::steady_clock::now();
+        p.vco = measure_vco_table(cx);
+        const VcoBiasRun b = measure_vco_bias_settling(cx);
+        p.vco_bias = b.settling;
+        cx.figure("p_vco_points", static_cast<double>(p.vco.vctrl.size()));
+        cx.figure("p_vco_fmax_ghz", *std::max_element(p.vco.f_hz[0].begin(), p.vco.f_hz[0].end()) * 1e-9);
+        cx.figure("p_vco_fmin_ghz", *std::min_element(p.vco.f_hz[15].begin(), p.vco.f_hz[15].end()) * 1e-9);
+        cx.figure("p_vco_bias_rel_step_pct", p.vco_bias.rel_step * 100);
+        cx.figure("p_vco_bias_tau_us", p.vco_bias.tau_s * 1e6);
+        cx.figure("p_vco_wall_s", seconds_since(t0));
+    }
+#else
+    missing += " the oscillator's table and its bias settling (tools/rbench/vco_table.*);";
+#endif
+    if (!missing.empty()) throw Error("model parameters: not measured, their functions are not built yet:" + missing);
     return p;
 }
 

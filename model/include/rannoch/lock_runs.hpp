@@ -4,7 +4,9 @@
 // Lock: the loop starts cold (vctrl and C1 at 0 V, the bias off, the divider at fb_phase of its
 // first count, the reference's first edge at t = 0), the controller held in reset with en high and
 // the ratio set for reset_cycles reference cycles; reset is released at t0 (a reference falling
-// edge: between rising edges, as an SoC's reset would). Lock time = from t0 to the later of the
+// edge: between rising edges, as an SoC's reset would); during the BIAS state that follows, the
+// corner's pump codes (icp_code) are written into the logic's ICP registers (addresses 1..4), so
+// that the loop runs with the parameters' codes. Lock time = from t0 to the later of the
 // lock flag's last rise and the phase error's last entry into +-tol, both staying so to the end
 // (rannoch::meas::settle_time); the run goes on hold_s past the later of the two, or stops at
 // t_max_s after t0 with locked = false.
@@ -44,9 +46,12 @@ struct LockRun {
 };
 
 // Lock from cold at a ratio, the divider starting at fb_phase (0 <= fb_phase < 1) of its count.
-LockRun lock_run(const CornerParams& p, ControllerMaker make, int ratio, double fb_phase, const LockOptions& o = {});
-// Lock at `from`, then change the ratio input to `to` and relock.
-LockRun relock_run(const CornerParams& p, ControllerMaker make, int from, int to, const LockOptions& o = {});
+// trace, when given, receives every cycle's record from t0 on (times from t0).
+LockRun lock_run(const CornerParams& p, ControllerMaker make, int ratio, double fb_phase, const LockOptions& o = {},
+                 std::vector<CycleRecord>* trace = nullptr);
+// Lock at `from`, then change the ratio input to `to` and relock (trace: from the change on).
+LockRun relock_run(const CornerParams& p, ControllerMaker make, int from, int to, const LockOptions& o = {},
+                   std::vector<CycleRecord>* trace = nullptr);
 
 // The long run: lock from cold at `ratio` with the noise of o.noise, then n_cycles reference
 // cycles. Pass: the lock flag never drops and |phase error| <= tol at every cycle after lock.
