@@ -27,13 +27,14 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <memory>
 #include <string>
 #include <vector>
 
 #include "driver.hpp"
 #include "loop_parts.hpp"
-#include "model_blocks.hpp"
 #include "rannoch/meas.hpp"
+#include "rannoch/param_sources.hpp"
 #include "rannoch/settling.hpp"
 
 namespace {
@@ -104,7 +105,7 @@ void bench_loop(Context& cx) {
     {
         model::CornerParams none;
         std::unique_ptr<model::Controller> c = rtl(none);
-        icp_code = bench::icp_codes_from_logic(*c)[3];
+        icp_code = model::icp_codes_from_logic(*c)[3];
     }
     const std::string cosim = cx.root() + "/build/cosim/loop_cosim.so";
     if (std::FILE* f = std::fopen(cosim.c_str(), "rb")) std::fclose(f);
@@ -113,7 +114,7 @@ void bench_loop(Context& cx) {
     wall += law.seconds;
     const bench::Preset pre = bench::choose_preset(law, kFout, win_lo, win_hi);
     const model::Filter filt =
-        bench::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(), cx.cfac(),
+        model::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(), cx.cfac(),
                                    cx.cwl(), cx.cwx());
 
     // ---- 1. settling run
