@@ -14,11 +14,13 @@
 //    runs 3 R C1 (R, C1 at the corner) from the first reference edge that the pump acts on.
 // 2. Ten reference cycles of the whole transistor deck (spice/pll.sp, benches/loop.sp) started in
 //    lock: the settling run's band, vctrl, C1's node and last phase error; the logic's codes held.
-//    They show the count (fb edges per reference interval) and the correction's sign (the pump's
-//    net charge per cycle against the phase error), and give the power.
+//    They show the count (fb edges per reference edge, each edge's own period) and the correction's
+//    sign (the pump's net charge per cycle against the phase error), and give the power.
 // 3. The model (librannoch_model.a) on the same start, compared with the settling run's phase-error
 //    response (rannoch::meas::step_mismatch_pct), with the corner's block parameters measured in
-//    this run; printed when those parameters' bench functions exist (model_blocks.hpp).
+//    this run. Not made yet: the block functions that it needs (tools/rbench/vco_table.*,
+//    pfd_transfer.*, blocks_meas.*) are not in the tree; the bench says so and prints no
+//    step_mismatch_pct.
 //
 // Figures, each naming its run: lock_error_ps (settling run: largest |phase error| at the PFD's
 // inputs over the last 10 reference cycles), settle_ns, start_error_ps, static_error_ps (only when
@@ -74,10 +76,6 @@ constexpr double kSettleChgtol = 3e-16;
 constexpr double kTenTmax = 3e-12;
 constexpr double kProbeStop = 4.8e-9;
 constexpr double kProbeEarliest = 1.2e-9;
-
-struct Edges {
-    Vec ref, fb;
-};
 
 double first_rise(const Vec& t, const Vec& y, double th, const std::string& what) {
     Vec e = meas::edge_times(t, y, Slope::Rising, th, 0.1 * th * 2);
