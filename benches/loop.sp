@@ -1,7 +1,15 @@
-* rannoch-clock closed loop on transistors at N = 16 (4.8 GHz): every analog block of spice/pll.sp.
-* Template for build/bin/rbench loop, which fills the double-braced fields: the preset band and pump codes,
-* the preset control voltage (.ic on vctrl and on C1's node), the reference's first edge and the time
-* at which the pump is enabled, the stop time and the nodes saved.
+* rannoch-clock closed loop, N = 16 (4.8 GHz): ten reference cycles of the whole transistor deck
+* (every analog block of spice/pll.sp) started in lock, the second run of the specification's
+* two-run form. Nothing is behavioural; the logic is not in this run: its codes and controls are
+* held, each through 1 kOhm from a tie supply (band and pump code as the settling run ended, pump and
+* output enabled, preset and bypass off, trim code 32, N = 16).
+* Start in lock: vctrl and C1's node hold the settling run's values from the operating point, and
+* the ring starts at once. The bench runs this deck twice: a probe with the reference and the pump
+* parked beyond its end, which gives fb's edges; then the run itself, identical until the
+* reference's first edge, which the bench places so that fb lags it at the PFD by the settling
+* run's last phase error (refbuf's delay as measured there), with the pump enabled between two
+* edges (both low). Template for build/bin/rbench loop (tools/rbench/bench_loop.cpp), which fills
+* the double-braced fields.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/pll.sp
@@ -37,7 +45,7 @@ Xpre pre tie 0 loop_tie v=0
 Xoe oe tie 0 loop_tie v={vdd}
 Xchop chop tie 0 loop_tie v=0
 Xbyp byp tie 0 loop_tie v=0
-* pump enable: a real edge through 1 kOhm, between two reference edges
+* pump enable: a real edge through 1 kOhm
 Vcpen cpsrc 0 PWL(0 0 {{t_cpen}} 0 {{{t_cpen}}+tedge} {vdd})
 Rcpen cpsrc cp_en 1k
 * reference: 300 MHz from a source with real edges through the 50 Ohm of the line
@@ -51,12 +59,11 @@ Xpll refclk_in clk_out b0 b1 b2 b3 i0 i1 i2 i3 t0 t1 t2 t3 t4 t5 s0 s1 en cp_en 
 * the SoC's clock load: 20 fF and a crossing wire
 Cload clk_out 0 {20f*cfac}
 
-.ic v(vctrl)={{vctrl0}} {{ic_extra}}
-* The run starts from the operating point with the preset voltage held on vctrl and C1's node and
-* one ring pair held apart (.ic), so the VCO's filtered bias starts settled. The operating point
-* needs KLU, and 1 GOhm from every node to ground (rshunt) for the nodes of dynamic logic that
-* have no DC path; on vctrl that leaks 0.35 nA against the pump's 20 uA.
+* The operating point holds vctrl and C1's node at the settling run's values and one ring pair apart
+* (.ic), so that the ring starts at once with its filtered bias settled; KLU and 1 GOhm from every
+* node to ground (rshunt) for the nodes of dynamic logic that have no DC path.
+.ic v(vctrl)={{vctrl0}} v(xpll.xlpf.nc1)={{vnc10}} v(xpll.xvco.a1r)=0 v(xpll.xvco.b1r)=0.5
 .options method=trap klu rshunt=1e9
-.save v(ref) v(fb) v(vctrl) i(vdd) v(clk_out) {{save_extra}}
-.tran {{tstep}} {{tstop}} 0 {{tmax}}
+.save v(ref) v(fb) v(refsrc) v(vctrl) v(xpll.xlpf.nc1) i(vdd) v(cp_en) v(xpll.ckp) v(xpll.up) v(xpll.dn)
+.tran 1p {{tstop}} 0 {{tmax}}
 .end

@@ -1,211 +1,333 @@
-// loop: the closed loop on transistors at N = 16 (4.8 GHz), every analog block of spice/pll.sp,
-// from benches/loop.sp.
+// loop: the closed loop at N = 16 (4.8 GHz) in the specification's two-run form ("The check"): the
+// whole transistor loop from preset takes 28-35 minutes a corner (runs/loop-ci.txt; it stays outside
+// CI as the bench loopfull), so two runs serve in its place.
 //
-// 1. Preset (open-loop probes, pump disabled): the oscillator's frequency at a preset control
-//    voltage, band by band from a middle code, until a band reaches 4.8 GHz inside the control
-//    window; then the oscillator's gain from a second voltage, and the voltage that gives 4.8 GHz.
-//    These probes are the whole transistor deck with cp_en low and vctrl held by its .ic.
-// 2. Start: the last probe, at the preset voltage, gives fb's edges and the reference buffer's
-//    delay; the closed run places the reference's first edge so that fb lags ref by phi0 at the
-//    PFD's inputs, and enables the pump between two edges.
-// 3. Closed run: the same deck with the pump enabled, for settle_cycles reference periods.
+// 0. The oscillator's law f(band, vctrl) at this corner, measured in this run (loop_vco.cpp,
+//    benches/loop_vco.sp) and fitted band by band; the filter's R, C1, C2 at the corner from the
+//    netlist; the preset: the band whose law reaches 4.8 GHz nearest the middle of the window, at
+//    the law's voltage there, and the logic's pump code for N = 16 (its ICP16 reset value).
+// 1. Settling run (benches/loop_behav.sp): refbuf, pfd, cp, lpf, bias, lockwin and vwin on
+//    transistors; only the oscillator and the dividers behavioural (the fitted law, integrated in
+//    phase, through a driver with real edges); the logic rannoch_ctrl through d_cosim, started in
+//    ACQUIRE with the preset codes (benches/cosim/loop_cosim.v), reading wide, lo and hi. It starts
+//    from the preset control voltage with fb lagging the reference by about 100 ps at the PFD, and
+//    runs 3 R C1 (R, C1 at the corner) from the first reference edge that the pump acts on.
+// 2. Ten reference cycles of the whole transistor deck (spice/pll.sp, benches/loop.sp) started in
+//    lock: the settling run's band, vctrl, C1's node and last phase error; the logic's codes held.
+//    They show the count (fb edges per reference edge, each edge's own period) and the correction's
+//    sign (the pump's net charge per cycle against the phase error), and give the power.
+// 3. The model (librannoch_model.a) on the same start, compared with the settling run's phase-error
+//    response (rannoch::meas::step_mismatch_pct), with the corner's block parameters measured in
+//    this run. Not made yet: the block functions that it needs (tools/rbench/vco_table.*,
+//    pfd_transfer.*, blocks_meas.*) are not in the tree; the bench says so and prints no
+//    step_mismatch_pct.
 //
-// Figures (all from transistors, this corner): lock_error_ps (largest |phase error| at the PFD's
-// inputs over the last 10 reference cycles), power_mw (mean supply power of the IP over those
-// cycles), settle_ns (from the first edge to the last cycle with |phase error| > 20 ps),
-// start_error_ps, static_error_ps (mean over the last 10 cycles), preset_error_mv (preset control
-// voltage less the mean at lock), vctrl_lock_v, fout_ghz, fb_count_last10, band, icp_code,
-// kvco_ghz_per_v, refbuf_delay_ps, and the wall times of the probes and of the closed run.
+// Figures, each naming its run: lock_error_ps (settling run: largest |phase error| at the PFD's
+// inputs over the last 10 reference cycles), settle_ns, start_error_ps, static_error_ps (only when
+// settled), lock_flag_ns, power_mw (ten-cycle run), ten_* (ten-cycle run), step_mismatch_pct
+// (model against the settling run), and each run's wall time.
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <memory>
 #include <string>
 #include <vector>
 
 #include "driver.hpp"
+#include "loop_parts.hpp"
+#include "rannoch/meas.hpp"
+#include "rannoch/param_sources.hpp"
+#include "rannoch/settling.hpp"
 
 namespace {
 
 using rannoch::bench::Context;
 using rannoch::bench::RunOptions;
 using rannoch::bench::Vars;
+using rannoch::bench::num;
 using rannoch::meas::Error;
 using rannoch::meas::Slope;
 using rannoch::meas::Vec;
 namespace meas = rannoch::meas;
+namespace bench = rannoch::bench;
+namespace model = rannoch::model;
 
-constexpr double kTref = 1.0 / 300e6;  // reference period
-constexpr double kTedge = 25e-12;      // the reference source's edges (as in benches/loop.sp)
-constexpr int kN = 16;                 // N = 2 x 8: sel = 11
-constexpr double kFout = 4.8e9;        // target output
-constexpr double kPhi0 = 100e-12;      // starting phase error, fb lagging
-constexpr int kIcpCode = 15;           // register value for N = 16: 15 x 2.5 uA = 37.5 uA (docs/notes/loop-tail-and-offset.md)
-constexpr int kFirstBand = 7;          // a middle band to start the preset search
-constexpr double kBandStep = 1.075;    // the band bank's near-geometric step
-constexpr int kSettleCycles = 35;      // closed run length, reference periods
-constexpr int kLastCycles = 10;        // cycles judged at the end
-constexpr double kProbeStop = 4e-9;    // open-loop frequency probe length
-constexpr double kStartStop = 9e-9;    // the start probe's length: two fb edges at least
-constexpr double kProbeFrom = 1.5e-9;  // probe measurements start here (the ring starts at once)
-constexpr double kTmax = 3e-12;        // largest time step: about 70 a cycle at 4.8 GHz (4 ps aborted)
+constexpr double kFref = 300e6;
+constexpr double kTref = 1.0 / kFref;
+constexpr double kTedge = 25e-12;     // the reference source's edges (benches/loop_behav.sp, loop.sp)
+constexpr int kN = 16;                // N = 2 x (5 + 3)
+constexpr double kFout = kN * kFref;  // 4.8 GHz
+constexpr double kPhi0 = 100e-12;     // starting phase error at the PFD, fb lagging
+constexpr double kSettleRc = 3.0;     // the settling run lasts this many R C1 after the pump starts
+constexpr int kLast = 10;             // cycles judged at the end
+constexpr double kTol = 20e-12;       // the lock row's limit, for the settling time
+constexpr int kTenCycles = 10;
+// Assumed delays for placing fb at the start (the start error is measured and printed): refbuf's
+// delay and fb's driver (bridge's half edge and the 1 kOhm into the PFD's input).
+constexpr double kRefbufGuess = 20e-12;
+constexpr double kFbDriver = 12e-12;
+// The settling run's step control: the largest step, and the charge tolerance that lets the
+// truncation error of the blocks' small wire capacitances hold the step in their switching
+// (docs/notes/loop-settling-steps.md).
+constexpr double kSettleTmax = 50e-12;
+constexpr double kSettleChgtol = 3e-16;
+// the ten transistor cycles: the largest step that the whole deck takes at 4.8 GHz; the probe's
+// length, and the earliest fb edge taken (the pump's enable comes 0.3 T before it, with fb low)
+constexpr double kTenTmax = 3e-12;
+constexpr double kProbeStop = 4.8e-9;
+constexpr double kProbeEarliest = 1.2e-9;
 
-std::string num(double x) {
-    char b[64];
-    std::snprintf(b, sizeof b, "%.9g", x);
-    return b;
+double first_rise(const Vec& t, const Vec& y, double th, const std::string& what) {
+    Vec e = meas::edge_times(t, y, Slope::Rising, th, 0.1 * th * 2);
+    if (e.empty()) throw Error("loop: " + what + " never rises");
+    return e.front();
 }
 
-struct Probe {
-    double f_vco = 0;     // oscillator frequency, from ckp's rising edges
-    Vec fb_rise;          // fb's rising edges after kProbeFrom
-    double ref_delay = 0; // reference buffer: source's 50 % point to ref's 50 % point
-    double seconds = 0;
-};
-
-// Deck fields shared by probes and the closed run.
-Vars deck_vars(const Context& cx, int band, double vctrl0, double t_ref, double t_cpen, double tstop) {
-    const std::string hi = "{vdd}", lo = "0";
-    Vars v;
-    for (int b = 0; b < 4; ++b) v["band" + std::to_string(b)] = (band >> b) & 1 ? hi : lo;
-    for (int b = 0; b < 4; ++b) v["icp" + std::to_string(b)] = (kIcpCode >> b) & 1 ? hi : lo;
-    v["vctrl0"] = num(vctrl0);
-    // C1 holds the preset voltage too; one ring pair starts apart so that the ring starts at once
-    v["ic_extra"] = "v(xpll.xlpf.nc1)=" + num(vctrl0) + " v(xpll.xvco.a1r)=0 v(xpll.xvco.b1r)=0.5";
-    v["t_ref"] = num(t_ref);
-    v["t_cpen"] = num(t_cpen);
-    v["tstop"] = num(tstop);
-    v["tstep"] = "1p";
-    v["tmax"] = num(kTmax);
-    v["save_extra"] = "v(xpll.ckp)";
-    (void)cx;
-    return v;
-}
-
-// An open-loop run of the whole deck with the pump never enabled (its enable edge lies after the
-// stop time). A frequency probe (start = false) measures the oscillator alone; the start probe
-// also gives fb's edges, checks the division by N and measures the reference buffer's delay.
-Probe probe(const Context& cx, int band, double vctrl0, const std::string& tag, bool start) {
-    const double vdd = cx.vdd();
-    const double t_ref = 1e-9;
-    auto run = cx.run("loop", deck_vars(cx, band, vctrl0, t_ref, 1.0, start ? kStartStop : kProbeStop), tag);
-    const auto& tr = run.data.plot("transient");
-    const auto& t = tr.scale();
-    Probe p;
-    p.seconds = run.seconds;
-    Vec ck = meas::edge_times(t, tr.real("v(xpll.ckp)"), Slope::Rising, vdd / 2, 0.1 * vdd, kProbeFrom);
-    p.f_vco = 1.0 / meas::periods(ck).mean;
-    if (!start) return p;
-    p.fb_rise = meas::edge_times(t, tr.real("v(fb)"), Slope::Rising, vdd / 2, 0.1 * vdd, kProbeFrom);
-    Vec ref = meas::edge_times(t, tr.real("v(ref)"), Slope::Rising, vdd / 2, 0.1 * vdd, t_ref);
-    if (ref.empty()) throw Error("loop: no reference edge at the PFD's input in probe " + tag);
-    p.ref_delay = ref[0] - (t_ref + kTedge / 2);
-    if (p.fb_rise.size() < 2) throw Error("loop: fewer than two fb edges in probe " + tag);
-    const double f_fb = 1.0 / meas::periods(p.fb_rise).mean;
-    // the divider must divide by N: fb's frequency times N equals the oscillator's within 0.5 %
-    if (std::fabs(f_fb * kN / p.f_vco - 1) > 5e-3)
-        throw Error("loop: fb is not the oscillator divided by 16 in probe " + tag + " (f_vco " + num(p.f_vco) +
-                    ", f_fb " + num(f_fb) + ")");
-    return p;
+double first_fall(const Vec& t, const Vec& y, double th, const std::string& what) {
+    Vec e = meas::edge_times(t, y, Slope::Falling, th, 0.1 * th * 2);
+    if (e.empty()) throw Error("loop: " + what + " never falls");
+    return e.front();
 }
 
 void bench_loop(Context& cx) {
     const double vdd = cx.vdd();
-    const double vlo = 0.25, vhi = vdd - 0.25;  // the window comparators' thresholds
-    const double v0 = vdd / 2;                   // preset voltage of the band search
-    double probe_seconds = 0;
-    int nprobe = 0;
-    auto do_probe = [&](int band, double v, bool start = false) {
-        Probe p = probe(cx, band, v, "probe" + std::to_string(nprobe++), start);
-        probe_seconds += p.seconds;
-        return p;
-    };
+    const double vh = vdd / 2;
+    const double win_lo = 0.25, win_hi = vdd - 0.25;  // vwin's thresholds: the law spans them
+    double wall = 0;
 
-    // 1. band: start in the middle, step by the predicted number of codes (code up = slower)
-    int band = kFirstBand;
-    Probe p = do_probe(band, v0);
-    for (int iter = 0; iter < 4; ++iter) {
-        int step = static_cast<int>(std::lround(std::log(p.f_vco / kFout) / std::log(kBandStep)));
-        if (step == 0) break;
-        int nb = std::min(15, std::max(0, band + step));
-        if (nb == band) break;
-        band = nb;
-        p = do_probe(band, v0);
+    // ---- 0. the logic (its pump code for N = 16, and its d_cosim library), the oscillator's law,
+    // the filter, the preset
+    model::ControllerMaker rtl = model::find_controller("rtl");
+    if (!rtl) throw Error("loop: the preset pump code is the logic's; no controller 'rtl' is linked");
+    int icp_code = 0;
+    {
+        model::CornerParams none;
+        std::unique_ptr<model::Controller> c = rtl(none);
+        icp_code = model::icp_codes_from_logic(*c)[3];
     }
-    // control voltage for 4.8 GHz from this band's gain, measured between two points; a band
-    // whose voltage would fall outside the comparators' window is left for its neighbour
-    double kvco = 0, vstar = 0;
-    for (int iter = 0; iter < 3; ++iter) {
-        const double vb = v0 + 0.05;
-        const Probe pb = do_probe(band, vb);
-        kvco = (pb.f_vco - p.f_vco) / (vb - v0);
-        if (!(kvco > 0)) throw Error("loop: the oscillator's gain is not positive (" + num(kvco) + " Hz/V)");
-        vstar = vb + (kFout - pb.f_vco) / kvco;
-        if (vstar >= vlo && vstar <= vhi) break;
-        band += vstar > vhi ? -1 : 1;
-        if (band < 0 || band > 15) throw Error("loop: no band reaches 4.8 GHz inside the control window");
-        p = do_probe(band, v0);
+    const std::string cosim = cx.root() + "/build/cosim/loop_cosim.so";
+    if (std::FILE* f = std::fopen(cosim.c_str(), "rb")) std::fclose(f);
+    else throw Error("loop: " + cosim + " is missing (make builds it from rtl/ with mk/cosim.mk)");
+    bench::VcoLaw law = bench::measure_vco_law(cx, kFout, win_lo, win_hi);
+    wall += law.seconds;
+    const bench::Preset pre = bench::choose_preset(law, kFout, win_lo, win_hi);
+    const model::Filter filt =
+        model::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(), cx.cfac(),
+                                   cx.cwl(), cx.cwx());
+
+    // ---- 1. settling run
+    const double rc1 = filt.r_ohm * filt.c1_f;
+    const int n_settle = static_cast<int>(std::ceil(kSettleRc * rc1 / kTref));
+    const double t_ref0 = 0.25 * kTref;  // the reference source's first rising edge
+    // fb's rising edges at the PFD kPhi0 after the reference's: the oscillator runs at exactly
+    // 4.8 GHz at the preset (its own law), so every held cycle keeps that offset
+    const double t_target = t_ref0 + kTedge / 2 + kRefbufGuess + kPhi0 - kFbDriver;
+    double frac = std::fmod(t_target * kFref, 1.0);
+    const double init_phase = std::fmod(0.5 - frac + 2.0, 1.0) * 360.0;  // d_osc rises at phase 0.5
+    const int n_held_max = 12;  // the wrapper's bring-up holds 10 reference cycles (checked below)
+    Vars sv;
+    sv["t_ref"] = num(t_ref0);
+    sv["fctl"] = bench::fctl_expression(law);
+    sv["init_phase"] = num(init_phase);
+    sv["vctrl0"] = num(pre.vctrl);
+    sv["tstop"] = num(t_ref0 + (n_held_max + n_settle + 0.5) * kTref);
+    sv["tmax"] = num(kSettleTmax);
+    sv["options"] = "chgtol=" + num(kSettleChgtol);
+    for (int b = 0; b < 4; ++b) {
+        const bool pb = (pre.band >> b) & 1, pi = (icp_code >> b) & 1;
+        sv["pband" + std::to_string(b)] = pb ? "loop_one" : "loop_zero";
+        sv["picp" + std::to_string(b)] = pi ? "loop_one" : "loop_zero";
+        sv["inv_b" + std::to_string(b)] = pb ? "~" : "";
+        sv["inv_i" + std::to_string(b)] = pi ? "~" : "";
     }
-    if (vstar < vlo || vstar > vhi)
-        throw Error("loop: the preset control voltage " + num(vstar) + " V is outside the window");
-    const Probe ps = do_probe(band, vstar, true);  // the start: fb's edges at the preset voltage
-    const double f_err = ps.f_vco / kFout - 1;
-
-    // 2. start: fb's last edge in the start probe is the one the reference leads by phi0 at the PFD
-    const double t_fb = ps.fb_rise.back();
-    const double t_ref = t_fb - kPhi0 - ps.ref_delay - kTedge / 2;
-    const double t_cpen = t_fb - 0.3 * kTref;  // fb and ref both low here
-    const double tstop = t_ref + (kSettleCycles + 0.5) * kTref;
-
-    // 3. closed run
-    auto run = cx.run("loop", deck_vars(cx, band, vstar, t_ref, t_cpen, tstop), "closed");
-    const auto& tr = run.data.plot("transient");
-    const auto& t = tr.scale();
-    Vec ref = meas::edge_times(t, tr.real("v(ref)"), Slope::Rising, vdd / 2, 0.1 * vdd, t_cpen);
-    Vec fb = meas::edge_times(t, tr.real("v(fb)"), Slope::Rising, vdd / 2, 0.1 * vdd, t_cpen);
-    if (ref.size() < static_cast<std::size_t>(kSettleCycles))
-        throw Error("loop: only " + std::to_string(ref.size()) + " reference edges in the closed run");
-    Vec pe = meas::phase_errors(ref, fb);
+    auto srun = cx.run("loop_behav", sv, "settle");
+    wall += srun.seconds;
+    const auto& st = srun.data.plot("transient");
+    const Vec& t = st.scale();
+    const Vec ref_all = meas::edge_times(t, st.real("v(ref)"), Slope::Rising, vh, 0.1 * vdd);
+    const Vec fb_all = meas::edge_times(t, st.real("v(fb)"), Slope::Rising, vh, 0.1 * vdd);
+    const Vec src_all = meas::edge_times(t, st.real("v(refsrc)"), Slope::Rising, vh, 0.1 * vdd);
+    if (ref_all.empty() || src_all.empty()) throw Error("loop: no reference edge in the settling run");
+    const double refbuf_delay = ref_all.front() - src_all.front();
+    const double t_handover = first_fall(t, st.real("v(held)"), vh, "the wrapper's hold (held)");
+    const double t_cpen = first_rise(t, st.real("v(cp_en)"), vh, "cp_en");
+    const Vec ref = meas::window(ref_all, t_cpen, t.back());
+    if (ref.size() < static_cast<std::size_t>(n_settle))
+        throw Error("loop: the settling run holds " + std::to_string(ref.size()) + " reference edges after the pump's enable, " +
+                    std::to_string(n_settle) + " asked for (3 R C1)");
+    const Vec pe = meas::phase_errors(ref, fb_all);
     const std::size_t n = pe.size();
-    Vec last(pe.end() - kLastCycles, pe.end());
-    double lock_err = 0;
-    for (double e : last) lock_err = std::max(lock_err, std::fabs(e));
-    std::size_t settled = 0;  // first index from which |pe| stays within 20 ps
-    for (std::size_t k = 0; k < n; ++k)
-        if (std::fabs(pe[k]) > 20e-12) settled = k + 1;
-    const double t0 = ref[n - kLastCycles - 1], t1 = ref[n - 1];
-    const double power = meas::mean_power(t, vdd, tr.real("i(vdd)"), t0, t1);
-    const double vlock = meas::time_mean(t, tr.real("v(vctrl)"), t0, t1);
-    Vec fb_last = meas::window(fb, t0 + 0.5 * kTref, t1 + 0.5 * kTref);
-    Vec fb_span = meas::window(fb, t0 - 0.5 * kTref, t1 + 0.5 * kTref);
-    const double fout = kN / meas::periods(fb_span).mean;
-    const double settle = settled >= n ? (t1 - ref[0]) : (ref[settled] - ref[0]);
+    const double lock_err = meas::max_abs_last(pe, kLast);
+    const std::size_t k_settle = meas::settle_index(pe, kTol);
+    const meas::StaticError se = meas::static_error(pe, kLast);
+    const bool settled = k_settle + kLast <= n && std::fabs(se.drift) <= 1e-12;
+    // the logic's pins through the run
+    auto level_at_end = [&](const char* name) { return st.real(name).back() > vh; };
+    int band_end = 0, icp_end = 0;
+    for (int b = 0; b < 4; ++b) {
+        band_end |= level_at_end(("v(band" + std::to_string(b) + ")").c_str()) << b;
+        icp_end |= level_at_end(("v(icp" + std::to_string(b) + ")").c_str()) << b;
+    }
+    if (!law.have[band_end])
+        throw Error("loop: the logic ended the settling run in band " + std::to_string(band_end) + ", which has no measured law");
+    const Vec& vctrl = st.real("v(vctrl)");
+    double vmin = 1e9, vmax = -1e9;
+    for (std::size_t k = 0; k < t.size(); ++k)
+        if (t[k] >= t_cpen) {
+            vmin = std::min(vmin, vctrl[k]);
+            vmax = std::max(vmax, vctrl[k]);
+        }
+    if (vmin < law.v_lo[band_end] || vmax > law.v_hi[band_end])
+        throw Error("loop: vctrl left the measured span of the law (" + num(vmin) + " .. " + num(vmax) + " V against " +
+                    num(law.v_lo[band_end]) + " .. " + num(law.v_hi[band_end]) + " V)");
+    // cycles with wide, lo, hi high at the reference edge (the logic reads them there)
+    auto count_high = [&](const char* name) {
+        const Vec& y = st.real(name);
+        int c = 0;
+        for (double tr : ref) c += meas::value_at(t, y, tr) > vh;
+        return c;
+    };
+    const int n_wide = count_high("v(wide)"), n_lo = count_high("v(lo)"), n_hi = count_high("v(hi)");
+    Vec lock_rise = meas::edge_times(t, st.real("v(lock)"), Slope::Rising, vh, 0.1 * vdd);
+    // the end state for the ten cycles: vctrl and C1's node just before the last reference edge
+    const double t_state = ref.back() - 0.3 * kTref;
+    const double vctrl_end = meas::value_at(t, vctrl, t_state);
+    const double vnc1_end = meas::value_at(t, st.real("v(xlpf.nc1)"), t_state);
+    const double pe_end = pe.back();
 
     cx.figure("lock_error_ps", lock_err * 1e12);
-    cx.figure("power_mw", power * 1e3);
-    cx.figure("settle_ns", settle * 1e9);
-    cx.figure("settled", settled < n - kLastCycles ? 1 : 0);
+    std::printf("loop: lock_error_ps, settle_ns, start_error_ps, static_error_ps, lock_flag_ns from the settling run "
+                "(transistors but the oscillator and dividers; the logic through d_cosim)\n");
+    std::printf("loop: settling run: the logic drives band, icp, preset, cp_en and aen and reads ref, fb, wide, lo "
+                "and hi; byp, oe, trim, chop and dclk reach no block here (the oscillator is behavioural, outbuf "
+                "and dutydet are not in the run), dec is held low, the trim code is fixed at 32 (TRIM register), "
+                "ratio 3; BIAS_CYCLES is 2 (the bias block starts settled)\n");
+    cx.figure("settle_ns", (k_settle < n ? ref[k_settle] - ref[0] : ref.back() - ref[0]) * 1e9);
+    cx.figure("settled", settled ? 1 : 0);
     cx.figure("start_error_ps", pe[0] * 1e12);
-    cx.figure("static_error_ps", meas::stats(last).mean * 1e12);
-    cx.figure("preset_error_mv", (vstar - vlock) * 1e3);
-    cx.figure("preset_freq_error_pct", f_err * 100);
-    cx.figure("vctrl_lock_v", vlock);
-    cx.figure("fout_ghz", fout * 1e-9);
-    cx.figure("fb_count_last10", static_cast<double>(fb_last.size()));
-    cx.figure("band", band);
-    cx.figure("icp_code", kIcpCode);
-    cx.figure("kvco_ghz_per_v", kvco * 1e-9);
-    cx.figure("refbuf_delay_ps", ps.ref_delay * 1e12);
-    cx.figure("probes", nprobe);
-    cx.figure("probe_wall_s", probe_seconds);
-    cx.figure("closed_wall_s", run.seconds);
-    // the phase error of every reference cycle, for the lock-transient plot (docs/plots)
+    if (settled) cx.figure("static_error_ps", se.mean * 1e12);
+    cx.figure("static_drift_ps", se.drift * 1e12);
+    if (!lock_rise.empty()) cx.figure("lock_flag_ns", (lock_rise.front() - ref[0]) * 1e9);
+    else std::printf("loop: the lock flag did not rise in the settling run\n");
+    cx.figure("settle_cycles", static_cast<double>(n));
+    cx.figure("held_cycles", static_cast<double>(meas::window(ref_all, 0, t_handover).size()));
+    cx.figure("wide_cycles", n_wide);
+    cx.figure("lo_cycles", n_lo);
+    cx.figure("hi_cycles", n_hi);
+    cx.figure("band", pre.band);
+    cx.figure("band_end", band_end);
+    cx.figure("icp_code", icp_code);
+    cx.figure("icp_end", icp_end);
+    cx.figure("vctrl_preset_v", pre.vctrl);
+    cx.figure("vctrl_end_v", vctrl_end);
+    cx.figure("kvco_ghz_per_v", (law.fit[pre.band](pre.vctrl + 0.005) - law.fit[pre.band](pre.vctrl - 0.005)) / 0.01 * 1e-9);
+    cx.figure("law_residual_mhz", law.worst_residual_hz * 1e-6);
+    cx.figure("r_c1_ns", rc1 * 1e9);
+    cx.figure("refbuf_delay_ps", refbuf_delay * 1e12);
+
+    // ---- 2. ten reference cycles of the whole transistor deck, started in lock
+    // a probe with the reference and the pump parked gives fb's edges; the run itself is the same
+    // deck until the reference's first edge, placed fb_lag before an fb edge at the PFD
+    Vars tv;
+    for (int b = 0; b < 4; ++b) {
+        tv["band" + std::to_string(b)] = (band_end >> b) & 1 ? "{vdd}" : "0";
+        tv["icp" + std::to_string(b)] = (icp_end >> b) & 1 ? "{vdd}" : "0";
+    }
+    tv["vctrl0"] = num(vctrl_end);
+    tv["vnc10"] = num(vnc1_end);
+    tv["tmax"] = num(kTenTmax);
+    tv["t_ref"] = "1e-6";
+    tv["t_cpen"] = "1e-6";
+    tv["tstop"] = num(kProbeStop);
+    auto prun = cx.run("loop", tv, "ten_probe");
+    wall += prun.seconds;
+    const auto& pt = prun.data.plot("transient");
+    const Vec fbp = meas::edge_times(pt.scale(), pt.real("v(fb)"), Slope::Rising, vh, 0.1 * vdd);
+    const Vec fbk = meas::window(fbp, kProbeEarliest, kProbeStop);
+    if (fbk.empty())
+        throw Error("loop: fb did not rise between " + num(kProbeEarliest * 1e9) + " and " + num(kProbeStop * 1e9) +
+                    " ns of the ten-cycle run's probe");
+    const double t_fbk = fbk.front();
+    // the whole deck's oscillator at the settling run's end state, against the law that stood for it
+    const Vec ckp = meas::window(meas::edge_times(pt.scale(), pt.real("v(xpll.ckp)"), Slope::Rising, vh, 0.1 * vdd),
+                                 kProbeEarliest, kProbeStop);
+    if (ckp.size() < 3) throw Error("loop: the oscillator ran fewer than two cycles in the ten-cycle run's probe");
+    const double f_probe = 1.0 / meas::periods(ckp).mean;
+    const double f_law = law.fit[band_end](vctrl_end);
+    const double t_src = t_fbk - pe_end - refbuf_delay - kTedge / 2;
+    tv["t_ref"] = num(t_src);
+    tv["t_cpen"] = num(t_fbk - 0.3 * kTref);
+    tv["tstop"] = num(t_src + (kTenCycles + 0.2) * kTref);
+    auto trun = cx.run("loop", tv, "ten");
+    wall += trun.seconds;
+    const auto& tt = trun.data.plot("transient");
+    const Vec& t2 = tt.scale();
+    const double t2_cpen = first_rise(t2, tt.real("v(cp_en)"), vh, "cp_en in the ten-cycle run");
+    const Vec ref2 = meas::window(meas::edge_times(t2, tt.real("v(ref)"), Slope::Rising, vh, 0.1 * vdd), t2_cpen, t2.back());
+    const Vec fb2 = meas::edge_times(t2, tt.real("v(fb)"), Slope::Rising, vh, 0.1 * vdd);
+    if (ref2.size() < static_cast<std::size_t>(kTenCycles + 1))
+        throw Error("loop: the ten-cycle run holds " + std::to_string(ref2.size()) + " reference edges after the pump's enable");
+    const Vec ref10(ref2.begin(), ref2.begin() + kTenCycles + 1);
+    const Vec pe2 = meas::phase_errors(ref10, fb2);
+    // fb edges per reference edge: each reference edge's own interval, from half way after the
+    // previous edge to half way before the next (the ends half a period out)
+    Vec bounds{ref10.front() - 0.5 * (ref10[1] - ref10[0])};
+    for (std::size_t k = 1; k < ref10.size(); ++k) bounds.push_back(0.5 * (ref10[k - 1] + ref10[k]));
+    bounds.push_back(ref10.back() + 0.5 * (ref10.back() - ref10[ref10.size() - 2]));
+    const std::vector<int> counts = meas::edges_per_interval(bounds, fb2);
+    const int cmin = *std::min_element(counts.begin(), counts.end());
+    const int cmax = *std::max_element(counts.begin(), counts.end());
+    // the pump's net charge in each cycle, from the filter's two nodes between quiet points (0.3 T
+    // before each reference edge): C1 dv(nc1) + C2 dv(vctrl), against that cycle's phase error
+    Vec q, phi;
+    const Vec& v2 = tt.real("v(vctrl)");
+    const Vec& n2 = tt.real("v(xpll.xlpf.nc1)");
+    for (int k = 0; k < kTenCycles; ++k) {
+        const double ta = ref10[k] - 0.3 * kTref, tb = ref10[k + 1] - 0.3 * kTref;
+        q.push_back(filt.c1_f * (meas::value_at(t2, n2, tb) - meas::value_at(t2, n2, ta)) +
+                    filt.c2_f * (meas::value_at(t2, v2, tb) - meas::value_at(t2, v2, ta)));
+        phi.push_back(pe2[k]);
+    }
+    const double slope = meas::ls_slope(phi, q);  // dQ/dphi: the pump current, positive for the right sign
+    const double power = meas::mean_power(t2, vdd, tt.real("i(vdd)"), ref10.front(), ref10.back());
+    std::printf("loop: power_mw and ten_* from ten reference cycles of the whole transistor deck (spice/pll.sp)\n");
+    cx.figure("power_mw", power * 1e3);
+    cx.figure("ten_probe_fvco_ghz", f_probe * 1e-9);
+    cx.figure("law_error_pct", (f_probe / f_law - 1) * 100);
+    cx.figure("ten_fb_per_ref_min", cmin);
+    cx.figure("ten_fb_per_ref_max", cmax);
+    cx.figure("ten_start_error_ps", pe2.front() * 1e12);
+    cx.figure("ten_end_error_ps", pe2.back() * 1e12);
+    cx.figure("ten_worst_error_ps", meas::worst(pe2) * 1e12);
+    cx.figure("ten_charge_slope_ua", slope * 1e6);
+    cx.figure("ten_correction_sign_ok", slope > 0 ? 1 : 0);
+    cx.figure("ten_fout_ghz", kN / meas::periods(meas::window(fb2, ref10.front() - 0.5 * kTref, ref10.back() + 0.5 * kTref)).mean * 1e-9);
+    for (int k = 0; k <= kTenCycles; ++k) {
+        std::printf("loop: ten, reference edge %d: phase error %.3f ps, fb edges %d", k, pe2[k] * 1e12, counts[k]);
+        if (k < kTenCycles) std::printf(", pump charge to the next %.4f fC", q[k] * 1e15);
+        std::printf("\n");
+    }
+
+    // ---- 3. the model on the same start (needs the corner's block parameters, measured here)
+    std::printf("loop: step_mismatch_pct not measured: the model's parameters at the corner need the block "
+                "benches' functions for the oscillator's table over every band, the PFD's transfer and the "
+                "dividers' delay (tools/rbench/vco_table.*, pfd_transfer.*, blocks_meas.*), which are not built "
+                "here\n");
+    cx.figure("vco_wall_s", law.seconds);
+    cx.figure("settle_wall_s", srun.seconds);
+    cx.figure("ten_wall_s", prun.seconds + trun.seconds);
+    cx.figure("sim_wall_s", wall);
+
+    // the phase error of every reference cycle of the settling run, for the lock-transient plot
     std::FILE* f = std::fopen((cx.dir() + "/loop_phase_error.txt").c_str(), "w");
     if (!f) throw Error("loop: cannot write loop_phase_error.txt");
-    std::fprintf(f, "# closed loop on transistors, corner %s: t_ns phase_error_ps (fb lagging positive)\n",
+    std::fprintf(f, "# settling run of the loop bench (two-run form), corner %s: t_ns phase_error_ps (fb lagging positive) vctrl_v\n",
                  cx.corner().c_str());
-    for (std::size_t k = 0; k < n; ++k) std::fprintf(f, "%.4f %.3f\n", (ref[k] - ref[0]) * 1e9, pe[k] * 1e12);
+    for (std::size_t k = 0; k < n; ++k)
+        std::fprintf(f, "%.4f %.3f %.5f\n", (ref[k] - ref[0]) * 1e9, pe[k] * 1e12, meas::value_at(t, vctrl, ref[k]));
     std::fclose(f);
 }
 
 }  // namespace
 
-RBENCH_REGISTER("loop", "closed loop on transistors at N = 16: lock error, power, settling", bench_loop);
+RBENCH_REGISTER("loop", "closed loop at N = 16, two-run form: settling run and ten transistor cycles", bench_loop);
