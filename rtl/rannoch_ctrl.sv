@@ -26,7 +26,7 @@ module rannoch_ctrl #(
     parameter int           OE_SETTLE     = 16,    // LOCKED: clk_out runs this long before the trim
     parameter int           ACQ_LIMIT     = 1200,  // ACQUIRE longer than this: calibration failed
     parameter int           WATCH_LIMIT   = 16,    // fb cycles with no ref edge: reference lost
-    parameter logic [15:0]  ICP_RESET     = 16'h9999  // pump code per ratio (nibble k: ratio k)
+    parameter logic [15:0]  ICP_RESET     = 16'h6666  // pump code per ratio (nibble k: ratio k); code 6 = 15 uA, from the loop model (docs/notes/loop-design-filter.md)
 ) (
     input  logic       clk_ref,
     input  logic       clk_fb,

@@ -14,7 +14,7 @@
 // A write takes effect on the rising edge of clk_ref on which `we` is high. rdata is registered:
 // it shows the register that `addr` named on the previous rising edge.
 module rannoch_regs #(
-    parameter logic [15:0] ICP_RESET = 16'h9999  // nibble k: pump code at ratio k
+    parameter logic [15:0] ICP_RESET = 16'h6666  // nibble k: pump code at ratio k (code 6 = 15 uA: the loop model's bandwidth, docs/notes/loop-design-filter.md)
 ) (
     input  logic       clk,
     input  logic       rst_n,

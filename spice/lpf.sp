@@ -1,13 +1,15 @@
 * lpf: passive second-order loop filter, rannoch-clock.
 * R in series with C1 from vctrl to vss, C2 from vctrl to vss (plain elements, x rfac / x cfac; no
-* MOS capacitor: gate tunnelling would leak into vctrl). r, c1, c2 are parameters; their final
-* values and the pump code per ratio follow from the loop model's bandwidth and margin at every
-* corner and ratio (target -3 dB 9-10 MHz at tt, 4-16 MHz with PM >= 50 deg everywhere,
-* R*C1 <= 200 ns). Until the loop is redesigned on the model they default to the architecture's
-* example: 12 kOhm, 15 pF, 0.45 pF with the pump at 22.5 uA (code 9): R*C1 = 180 ns, C1/C2 = 33.
-* By hand (linear loop with the reference's sampling delay, Kvco 2.68 GHz/V at tt and 1.39 at ss, the
-* first loop bench's figures before junction areas, I_up of benches/cp_dev.sp at code 9): -3 dB about 11.4 MHz
-* at tt and 7.6 MHz at ss, PM 65-67 deg; not the model's figures.
+* MOS capacitor: gate tunnelling would leak into vctrl). The values and the pump code per ratio
+* (code 6, 15 uA, at every ratio: the logic's ICP_RESET) come from the loop model at tt, ss and ff
+* (docs/notes/loop-design-filter.md gives its figures per corner and ratio and the runs):
+*   r  = 11 kOhm: with code 6 the tt -3 dB bandwidth sits at 8.8-9.4 MHz, near the 4-16 MHz window's
+*        centre, leaving the loop gain room to fall to about 0.4x or rise to about 1.6x at tt;
+*   c1 = 8.2 pF: R*C1 = 90 ns (was 180): the zero at 1.8 MHz keeps the margin near 57-61 deg at
+*        every corner and ratio while the slow closed-loop pole's tail stays short for lock and
+*        relock at ss and for the loop bench's settling run (3 R*C1);
+*   c2 = 0.45 pF: unchanged, the ripple pole at about 34 MHz (C1/C2 = 18); the pump's pulse charge
+*        at lock lands on C2, so a smaller C2 would raise the reference spur (spe bench).
 * Preset: transmission gates put vmid on C1's node (nc1) and on vctrl while preset is high; an
 * inverter inside makes the complement. Off, each gate has Vgs about -0.2 V or beyond (vmid and vctrl
 * sit 0.2 V or more from either rail), so they leak little although they are low-Vt and wide.
@@ -17,7 +19,7 @@
 * 34 / 47 / 25 ns. Off-state leakage into the filter (vctrl and C1's node at 0.2 V, vdd/2,
 * vdd-0.2 V): at most 0.09 / 0.64 / 0.11 nA.
 * Bulk of NMOS to vss, of PMOS to vdd.
-.subckt lpf vctrl vmid preset vdd vss r=12k c1=15p c2=0.45p
+.subckt lpf vctrl vmid preset vdd vss r=11k c1=8.2p c2=0.45p
 R1 vctrl nc1 {r*rfac}
 C1 nc1 vss {c1*cfac}
 C2 vctrl vss {c2*cfac}

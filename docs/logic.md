@@ -195,7 +195,7 @@ All are module parameters of `rannoch_ctrl` (defaults below), passed down to the
 | OE_SETTLE | 16 | 53 ns of clk_out after `oe` before the first duty decision |
 | ACQ_LIMIT | 1200 | 4 µs, twice the lock-time limit, restarted by each band step: an acquisition that long has failed (the band-edge cases lock within 1.92 µs of reset release with the hand-made typical parameters, `runs/logic-bench.txt`) |
 | WATCH_LIMIT | 16 | the specification of the watchdog; with the 3-bit Gray count of ref edges, fb sees a change at least every 3 of its cycles while ref runs (fb ≤ 900 MHz), and reads the count unchanged only at fb = 37.5 MHz or a multiple of it (far below the slowest fb, about 140 MHz) |
-| ICP_RESET | 0x9999 | code 9 (22.5 µA) at every ratio, the pump current that the architecture's loop targets (L1); the loop design sets the codes per ratio |
+| ICP_RESET | 0x6666 | code 6 (15 µA) at every ratio: with the filter's 11 kΩ, 8.2 pF, 0.45 pF the loop model puts the −3 dB bandwidth near 9 MHz at tt and inside 4–16 MHz with margin ≥ 50° at every corner and ratio (review L1; docs/notes/loop-design-filter.md) |
 
 **Band-ratio table** (BAND_RATIO), r[b] = f(b, vmid) / f(7, vmid) × 256, from the oscillator's
 first-cut tuning table at tt, vctrl 0.35 V = vmid (`runs/vco-tuning-first-cut.txt`, schematic,
