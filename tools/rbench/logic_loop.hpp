@@ -157,13 +157,13 @@ private:
 struct CaseEnv {
     LoopFactory make;
     const CornerParams* tt = nullptr;  // the typical corner's parameters (required)
-    const CornerParams* ss = nullptr;  // when the corner's file exists
-    const CornerParams* ff = nullptr;
+    const CornerParams* ss = nullptr;  // the slow and fast corners' parameters (the bench
+    const CornerParams* ff = nullptr;  // fails every case when a corner's file can't be read)
     std::function<void(const std::string&)> log;
 };
 
-// Thrown by a case that the task runs only when its input exists (the slow and fast corners'
-// parameter files): the bench prints it as skipped, with the reason, and it is not a pass.
+// Thrown by a case whose input is missing (a corner's parameters): the bench counts it as a miss,
+// with the reason (a check that can't run fails).
 struct Skip : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
@@ -180,9 +180,8 @@ std::vector<Case> logic_cases();
 // The loop model behind LoopSim (logic_model.cpp).
 LoopFactory model_loop_factory();
 
-// A corner's parameters: tests/cases/params-CORNER.txt (written by the model bench) under root;
-// for tt, when that file is missing, the hand-made tests/cases/logic/params-hand-tt.txt. `origin`
-// receives the file read. Throws when neither exists or the file is bad.
+// A corner's parameters: tests/cases/params-CORNER.txt (the model bench's, copied) under root.
+// `origin` receives the file read. Throws when the file is missing or bad.
 CornerParams load_corner_params(const std::string& root, const std::string& corner, std::string* origin);
 
 }  // namespace rannoch::logicbench

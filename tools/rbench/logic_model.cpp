@@ -64,11 +64,7 @@ LoopFactory model_loop_factory() {
 
 CornerParams load_corner_params(const std::string& root, const std::string& corner, std::string* origin) {
     std::string rel = "tests/cases/params-" + corner + ".txt";  // printed relative to the project's root
-    if (!is_file(root + "/" + rel)) {
-        if (corner != "tt") throw meas::Error("no " + rel + " (the model bench's parameters at " + corner + ")");
-        rel = "tests/cases/logic/params-hand-tt.txt";
-        if (!is_file(root + "/" + rel)) throw meas::Error("neither tests/cases/params-tt.txt nor " + rel + " exists");
-    }
+    if (!is_file(root + "/" + rel)) throw meas::Error("no " + rel + " (the model bench's parameters at " + corner + ")");
     CornerParams p = model::read_params_file(root + "/" + rel);
     if (origin) *origin = rel + " (origin: " + p.origin + ")";
     return p;
