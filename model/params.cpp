@@ -141,6 +141,12 @@ std::string write_params(const CornerParams& p) {
     for (int c = 1; c < 16; ++c) o << "pump.i_up." << c << " = " << nums(p.pump.i_up[c]) << "\n";
     for (int c = 1; c < 16; ++c) o << "pump.i_dn." << c << " = " << nums(p.pump.i_dn[c]) << "\n";
     o << "pump.leak_a = " << num(p.pump.leak_a) << "\n";
+    if (!p.pump.measured_codes.empty()) {
+        o << "# the codes measured; the others are the sums of their legs' (1, 2, 4, 8) currents\n";
+        o << "pump.measured_codes =";
+        for (int c : p.pump.measured_codes) o << " " << c;
+        o << "\n";
+    }
     o << "# pfd: up and dn on-times against the phase error (fb lagging positive), s\n";
     o << "pfd.phi_s = " << nums(p.pfd.phi_s) << "\n";
     o << "pfd.t_up_s = " << nums(p.pfd.t_up_s) << "\n";
@@ -220,6 +226,18 @@ CornerParams read_params(const std::string& text, const std::string& origin) {
     p.pump.i_up[0].assign(p.pump.vctrl.size(), 0.0);
     p.pump.i_dn[0].assign(p.pump.vctrl.size(), 0.0);
     p.pump.leak_a = e.number("pump.leak_a");
+    if (e.kv.count("pump.measured_codes")) {
+        for (double c : e.numbers("pump.measured_codes")) {
+            if (c != std::floor(c) || c < 1 || c > 15) e.fail("pump.measured_codes", "codes are integers 1..15");
+            p.pump.measured_codes.push_back(static_cast<int>(c));
+        }
+        try {
+            PumpTable check = p.pump;
+            pump_codes_from_legs(check);
+        } catch (const Error& x) {
+            e.fail("pump.measured_codes", x.what());
+        }
+    }
 
     p.pfd.phi_s = e.grid("pfd.phi_s", 3);
     p.pfd.t_up_s = e.table("pfd.t_up_s", p.pfd.phi_s.size());
@@ -263,6 +281,33 @@ CornerParams read_params(const std::string& text, const std::string& origin) {
     for (const auto& kv : e.kv)
         if (!e.used.count(kv.first)) e.fail(kv.first, "unknown key");
     return p;
+}
+
+void pump_codes_from_legs(PumpTable& t) {
+    if (t.measured_codes.empty()) return;
+    std::array<bool, 16> have{};
+    int last = 0;
+    for (int c : t.measured_codes) {
+        if (c < 1 || c > 15) throw Error("pump table: measured code " + std::to_string(c) + " outside 1..15");
+        if (c <= last) throw Error("pump table: measured codes not increasing");
+        last = c;
+        have[c] = true;
+        if (t.i_up[c].size() != t.vctrl.size() || t.i_dn[c].size() != t.vctrl.size())
+            throw Error("pump table: code " + std::to_string(c) + "'s table is not the grid's size");
+    }
+    for (int leg : {1, 2, 4, 8})
+        if (!have[leg]) throw Error("pump table: leg code " + std::to_string(leg) + " not among the measured codes");
+    for (int c = 1; c < 16; ++c) {
+        if (have[c]) continue;
+        t.i_up[c].assign(t.vctrl.size(), 0.0);
+        t.i_dn[c].assign(t.vctrl.size(), 0.0);
+        for (int leg : {1, 2, 4, 8})
+            if (c & leg)
+                for (std::size_t g = 0; g < t.vctrl.size(); ++g) {
+                    t.i_up[c][g] += t.i_up[leg][g];
+                    t.i_dn[c][g] += t.i_dn[leg][g];
+                }
+    }
 }
 
 CornerParams read_params_file(const std::string& path) {

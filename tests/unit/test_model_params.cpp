@@ -149,3 +149,41 @@ UNIT_CASE(model_icp_codes_from_logic) {
     r.icp = {5, 0, 9, 15};
     CHECK_THROWS(icp_codes_from_logic(r));
 }
+
+// The pump's unmeasured codes from its legs: a known sum (unequal legs, so a swapped leg or a
+// missing one shows), the measured codes kept, the list round-tripped, and bad lists refused.
+UNIT_CASE(model_params_pump_codes_from_legs) {
+    PumpTable t;
+    t.vctrl = {0.2, 0.5};
+    const double up[16] = {0, 2.6e-6, 5.1e-6, 0, 9.8e-6, 0, 15.9e-6, 0, 19.4e-6};
+    for (int c = 0; c < 16; ++c) {
+        t.i_up[c] = {c <= 8 ? up[c] : 0.0, c <= 8 ? 0.9 * up[c] : 0.0};
+        t.i_dn[c] = {c <= 8 ? 1.01 * up[c] : 0.0, c <= 8 ? 0.95 * up[c] : 0.0};
+    }
+    t.measured_codes = {1, 2, 4, 6, 8};
+    PumpTable u = t;
+    pump_codes_from_legs(u);
+    CHECK(u.i_up[6][0] == 15.9e-6);                                     // measured: kept, not 2 + 4
+    CHECK(std::fabs(u.i_up[3][0] - 7.7e-6) < 1e-15);                    // 1 + 2
+    CHECK(std::fabs(u.i_up[12][1] - 0.9 * (9.8e-6 + 19.4e-6)) < 1e-15); // 4 + 8, second point
+    CHECK(std::fabs(u.i_dn[15][0] - 1.01 * 36.9e-6) < 1e-15);           // every leg
+    CHECK(std::fabs(u.i_up[9][0] - 22.0e-6) < 1e-15);                   // 1 + 8, not 2 + 8
+    // the list round-trips through a file; a file without it reads as every code measured
+    CornerParams p = standin::params();
+    p.pump = u;
+    const CornerParams q = read_params(write_params(p), "measured codes");
+    CHECK(q.pump.measured_codes == u.measured_codes);
+    CHECK(read_params(write_params(standin::params()), "no list").pump.measured_codes.empty());
+    // refused: a missing leg, a code out of range, an unsorted list
+    PumpTable bad = t;
+    bad.measured_codes = {1, 2, 6, 8};
+    CHECK_THROWS(pump_codes_from_legs(bad));
+    bad.measured_codes = {1, 2, 4, 8, 16};
+    CHECK_THROWS(pump_codes_from_legs(bad));
+    bad.measured_codes = {2, 1, 4, 8};
+    CHECK_THROWS(pump_codes_from_legs(bad));
+    const std::string text = write_params(p);
+    CHECK_THROWS(read_params(edit(text, "pump.measured_codes", "pump.measured_codes = 1 2 6 8"), "no leg 4"));
+    CHECK_THROWS(read_params(edit(text, "pump.measured_codes", "pump.measured_codes = 1 2 4 8 x"), "garbled"));
+    CHECK_THROWS(read_params(edit(text, "pump.measured_codes", "pump.measured_codes = 1 2 4 6.5 8"), "code 6.5"));
+}

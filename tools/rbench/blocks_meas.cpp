@@ -213,11 +213,12 @@ double VwinTrips::worst_offset_v() const {
     return meas::worst(Vec{offset_lo_v(), offset_hi_v()});
 }
 
-VwinTrips measure_vwin(const Context& cx, std::uint64_t seed) {
+VwinTrips measure_vwin(const Context& cx, std::uint64_t seed, double step_v) {
     const double vdd = cx.vdd();
     // the divider's nominal thresholds; the ramps span +-range around them
     const double vlo0 = 0.357 * vdd, vhi0 = 0.643 * vdd;
-    const double step = seed ? 4e-3 : 1e-3;     // per reference cycle
+    if (step_v < 0) throw Error("vwin: a negative ramp step");
+    const double step = step_v > 0 ? step_v : seed ? 4e-3 : 1e-3;  // per reference cycle
     const double range = seed ? 48e-3 : 8e-3;   // each side of the nominal threshold
     const int nramp = static_cast<int>(std::lround(2 * range / step));
     // ramps: A up through vlo, B up through vhi, C down through vhi, D down through vlo; each starts

@@ -62,6 +62,8 @@ model::Bias measure_bias(const Context& cx, BiasDetail* detail = nullptr);
 // (resolution +-0.5 or +-2 mV); a ramp with no flip, or more than one, is an error. Offsets are
 // trip points less the threshold at vwin's pin.
 // seed 0 runs without mismatch; seed n > 0 gives every transistor its delvtrand for seed n.
+// step_v > 0 sets the ramps' step per reference cycle in place of 1 mV (4 mV with mismatch): the
+// model bench uses 2 mV (resolution +-1 mV) for half the run.
 struct VwinTrips {
     double vlo_v = 0, vhi_v = 0;            // thresholds at vwin's pins (from the bias block)
     double lo_up_v = 0, lo_down_v = 0;      // lo falls as vctrl rises past this; rises as it falls
@@ -71,6 +73,6 @@ struct VwinTrips {
     double worst_offset_v() const;          // the larger in magnitude of the two, with its sign
     double seconds = 0;
 };
-VwinTrips measure_vwin(const Context& cx, std::uint64_t seed = 0);
+VwinTrips measure_vwin(const Context& cx, std::uint64_t seed = 0, double step_v = 0);
 
 }  // namespace rannoch::bench

@@ -8,6 +8,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <cstdio>
 #include <ctime>
 #include <memory>
 #include <string>
@@ -33,6 +34,8 @@ namespace rannoch::bench {
 using meas::Error;
 
 namespace {
+constexpr double kVwinStep = 2e-3;  // V a reference cycle on vwin's ramps: trip points to +-1 mV
+
 [[maybe_unused]] double seconds_since(std::chrono::steady_clock::time_point t0) {
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 }
@@ -70,7 +73,7 @@ model::CornerParams measure_params(const Context& cx) {
         auto t0 = std::chrono::steady_clock::now();
         p.delays = measure_delays(cx);
         p.bias = measure_bias(cx);
-        const VwinTrips v = measure_vwin(cx, 0);
+        const VwinTrips v = measure_vwin(cx, 0, kVwinStep);
         // the thresholds the logic sees: each comparator's trip, the mean of rising and falling
         // vctrl (the model's vwin has no hysteresis; the bias block's outputs are printed too)
         const double vlo_bias = p.bias.vlo_v, vhi_bias = p.bias.vhi_v;
@@ -92,7 +95,12 @@ model::CornerParams measure_params(const Context& cx) {
 #endif
     {
         auto t0 = std::chrono::steady_clock::now();
-        p.pump = measure_pump_table(cx, pump_grid(cx.vdd()));
+        p.pump = measure_pump_table(cx, pump_grid(cx.vdd()),
+                                    std::vector<int>(p.icp_code.begin(), p.icp_code.end()));
+        std::string codes;
+        for (int c : p.pump.measured_codes) codes += " " + std::to_string(c);
+        std::fprintf(stderr, "rbench %s: pump codes measured:%s (the others: the sums of their legs)\n", cx.bench().c_str(),
+                     codes.c_str());
         cx.figure("p_pump_leak_na", p.pump.leak_a * 1e9);
         cx.figure("p_pump_wall_s", seconds_since(t0));
     }

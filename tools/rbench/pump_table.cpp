@@ -1,6 +1,8 @@
 // pump_table: the charge pump's currents into vctrl on transistors (see pump_table.hpp).
 #include "pump_table.hpp"
 
+#include <algorithm>
+
 #include <cmath>
 #include <cstdio>
 
@@ -183,6 +185,37 @@ model::PumpTable measure_pump_table(const Context& cx, const std::vector<double>
             t.i_dn[code][g] = run.points[k].i_dn;
         }
     t.leak_a = meas::worst(run.leak_a);
+    return t;
+}
+
+model::PumpTable measure_pump_table(const Context& cx, const std::vector<double>& grid, std::vector<int> codes) {
+    if (grid.size() < 2) throw Error("measure_pump_table: fewer than two grid points");
+    for (std::size_t k = 1; k < grid.size(); ++k)
+        if (!(grid[k] > grid[k - 1])) throw Error("measure_pump_table: the grid does not increase");
+    for (int c : codes)
+        if (c < 1 || c > 15) throw Error("measure_pump_table: code " + std::to_string(c) + " outside 1..15");
+    codes.insert(codes.end(), {1, 2, 4, 8});
+    std::sort(codes.begin(), codes.end());
+    codes.erase(std::unique(codes.begin(), codes.end()), codes.end());
+    std::vector<std::pair<int, double>> pts;
+    for (int code : codes)
+        for (double v : grid) pts.emplace_back(code, v);
+    const PumpRun run = measure_pump(cx, pts, grid, 0, "pump_table");
+    model::PumpTable t;
+    t.vctrl = grid;
+    for (int code = 0; code < 16; ++code) {
+        t.i_up[code].assign(grid.size(), 0.0);
+        t.i_dn[code].assign(grid.size(), 0.0);
+    }
+    std::size_t k = 0;
+    for (int code : codes)
+        for (std::size_t g = 0; g < grid.size(); ++g, ++k) {
+            t.i_up[code][g] = run.points[k].i_up;
+            t.i_dn[code][g] = run.points[k].i_dn;
+        }
+    t.leak_a = meas::worst(run.leak_a);
+    t.measured_codes = codes;
+    model::pump_codes_from_legs(t);
     return t;
 }
 

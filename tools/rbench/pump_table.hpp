@@ -59,4 +59,9 @@ std::vector<double> pump_grid(double vdd, int n = 5);
 // raises vctrl). No mismatch.
 model::PumpTable measure_pump_table(const Context& cx, const std::vector<double>& grid);
 
+// The same table with only `codes` measured (the legs 1, 2, 4, 8 are added to them), every other
+// code the sum of its legs' measured currents (model::pump_codes_from_legs); measured_codes names
+// the measured ones. For the model bench: the codes the logic uses, in a third of the time.
+model::PumpTable measure_pump_table(const Context& cx, const std::vector<double>& grid, std::vector<int> codes);
+
 }  // namespace rannoch::bench

@@ -40,12 +40,22 @@ struct VcoBiasSettling {
 // Pump currents into vctrl (positive: up sources into vctrl; i_dn positive: dn sinks from it) for
 // codes 1..15 (index 0 unused, all zero), on one vctrl grid; leak_a: the net current into vctrl
 // with cp_en low (positive raises vctrl).
+// measured_codes: the codes measured on transistors, increasing; every other code's currents are
+// the sums of its binary legs' (codes 1, 2, 4, 8, which must then be among the measured; the pump's
+// legs share only their steering nodes: the sum was within 2.1 % of the measured current for every
+// code at tt, docs/notes/model-bench-time.md). Empty: every code measured.
 struct PumpTable {
     std::vector<double> vctrl;                 // V, increasing
     std::array<std::vector<double>, 16> i_up;  // A, per code
     std::array<std::vector<double>, 16> i_dn;  // A, per code
     double leak_a = 0;
+    std::vector<int> measured_codes;
 };
+
+// Fills every code of t that is not in t.measured_codes with the sum of its legs' currents. Throws
+// rannoch::meas::Error when measured_codes is not increasing inside 1..15, lacks a leg (1, 2, 4, 8),
+// or a measured code's table is not the grid's size. Does nothing when measured_codes is empty.
+void pump_codes_from_legs(PumpTable& t);
 
 // The PFD's measured transfer: for a phase error phi (s; positive when fb lags, as
 // rannoch::meas::phase_errors), the time that the pump's up and dn switches are on in that
@@ -97,7 +107,7 @@ struct CornerParams {
 // (e.g. "vco.f_hz.7 = 3.1e9 3.3e9 ..."). write_params and read_params round-trip exactly (up to 17
 // significant digits). Keys: corner, origin, vdd, temp_c, f_ref_hz, vco.vctrl, vco.f_hz.0..15,
 // vco_bias.rel_step, vco_bias.tau_s, pump.vctrl, pump.i_up.1..15, pump.i_dn.1..15, pump.leak_a,
-// pfd.phi_s, pfd.t_up_s, pfd.t_dn_s, filter.r_ohm, filter.c1_f, filter.c2_f, delays.refbuf_s,
+// pump.measured_codes (optional: absent, every code measured), pfd.phi_s, pfd.t_up_s, pfd.t_dn_s, filter.r_ohm, filter.c1_f, filter.c2_f, delays.refbuf_s,
 // delays.div_s, bias.t_settle_s, bias.vmid_v, bias.vlo_v, bias.vhi_v, bias.t_preset_s,
 // lockwin.tau_s, icp_code (four codes). Besides the errors below it refuses values out of their
 // physical range (a frequency, R or C not positive, vlo < vmid < vhi broken, a code outside
