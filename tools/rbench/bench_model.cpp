@@ -4,6 +4,27 @@
 // times around the Verilated logic. Rows bandwidth_low, bandwidth_high, phase_margin, lock_time,
 // relock_time.
 //
+// What the run measures on transistors at the corner (schematic with wire loads, no mismatch):
+//   delays    div2 -> fbdiv at N = 16 from a stand-in 4.8 GHz clock with the oscillator's driver
+//             (one whole count), refbuf from the 300 MHz source (benches/blocks_delay.sp)
+//   bias      the bias block from en rising: every output's settling, vmid, vlo and vhi; the
+//             filter's preset settling both ways (benches/blocks_bias.sp)
+//   vwin      the comparators' four trip points on 2 mV-a-cycle ramps (+-1 mV; benches/blocks_vwin.sp)
+//   pump      I_up and I_dn at 5 control voltages for the logic's reset codes (ICP_RESET) and the four
+//             binary legs (codes 1, 2, 4, 8); the off-state leakage (benches/spe_pump.sp)
+//   pfd       the PFD-and-pump transfer and lockwin's threshold at the N = 16 pump code
+//             (benches/pfdcp.sp, measure_pfd)
+//   vco       f of every band at 4 control voltages over the window with byp high (benches/osc.sp),
+//             and the filtered bias's step after byp falls, band 7 at vdd/2 (benches/osc_byp.sp)
+// What it does not measure: the pump codes other than those (each is the sum of its legs'
+// measured currents; the parameter file's pump.measured_codes names the measured ones), mismatch
+// (no seeds: the model's figures are the nominal loop's), device noise (no random-jitter figure
+// here), the oscillator's table with byp low (the sweep's f times the measured bias step stands for
+// it in the model), the dividers' delay at the other ratios (111 ps at N = 16 against 111 ps at
+// N = 10 in blocks_meas' design runs). The filter's R, C1, C2 are spice/lpf.sp's values times the
+// corner's rfac and cfac, and the pump code of each ratio the logic's reset value, both read, not
+// simulated. Each part's wall time is printed (p_*_wall_s); runs/model-times.txt keeps them.
+//
 // model-params: the same model figures from a parameter file named by $RANNOCH_MODEL_PARAMS, with
 // no block simulated (for design work; the file's origin line says where its numbers come from and
 // is printed first on stderr). Not a sign-off bench.
