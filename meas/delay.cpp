@@ -1,5 +1,6 @@
 // Delays between edge lists, transition and settling times; see rannoch/delay.hpp.
 #include "rannoch/delay.hpp"
+#include "rannoch/text.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -9,13 +10,6 @@
 namespace rannoch::meas {
 
 namespace {
-
-std::string num(double x) {
-    std::ostringstream s;
-    s.precision(6);
-    s << x;
-    return s.str();
-}
 
 void check_edges(const Vec& e, const char* what, const char* which) {
     for (std::size_t k = 0; k < e.size(); ++k) {

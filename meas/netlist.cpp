@@ -1,6 +1,7 @@
 // Reader for the project's SPICE netlists, the junction rule and the transistor flattener
 // (rannoch/netlist.hpp).
 #include "rannoch/netlist.hpp"
+#include "rannoch/text.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -17,14 +18,6 @@ namespace {
 std::string lower(std::string s) {
     for (char& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return s;
-}
-
-std::string read_file(const std::string& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw Error("netlist: cannot read " + path);
-    std::ostringstream ss;
-    ss << in.rdbuf();
-    return ss.str();
 }
 
 std::string folder_of(const std::string& p) {

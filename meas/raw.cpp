@@ -12,6 +12,7 @@
 // ngspice patches No. Points when a run ends; a file cut off mid-run promises more data than it
 // holds, or still says 0 and has data after the header: both are refused.
 #include "rannoch/raw.hpp"
+#include "rannoch/text.hpp"
 
 #include <cctype>
 #include <cerrno>
@@ -28,13 +29,6 @@ namespace {
 std::string lower(std::string s) {
     for (char& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return s;
-}
-
-std::string trim(const std::string& s) {
-    std::size_t a = 0, b = s.size();
-    while (a < b && std::isspace(static_cast<unsigned char>(s[a]))) ++a;
-    while (b > a && std::isspace(static_cast<unsigned char>(s[b - 1]))) --b;
-    return s.substr(a, b - a);
 }
 
 std::vector<std::string> split_ws(const std::string& s) {

@@ -1,5 +1,6 @@
 // Measurements on sampled waveforms; see rannoch/wave.hpp for each definition.
 #include "rannoch/wave.hpp"
+#include "rannoch/text.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -9,13 +10,6 @@
 namespace rannoch::meas {
 
 namespace {
-
-std::string num(double x) {
-    std::ostringstream s;
-    s.precision(6);
-    s << x;
-    return s.str();
-}
 
 void check_finite(const Vec& v, const char* what) {
     for (std::size_t k = 0; k < v.size(); ++k)

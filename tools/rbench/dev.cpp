@@ -46,40 +46,22 @@
 #include <vector>
 
 #include "driver.hpp"
+#include "rannoch/text.hpp"
 
 namespace rannoch::bench {
 
 namespace {
 
 using meas::Error;
+using meas::read_file;
+using meas::trim;
+using meas::write_file;
 
 struct Corner {
     std::string name, process;
     std::string vdd, temp;                            // as written
     std::vector<std::pair<std::string, std::string>> params;  // in the file's order
 };
-
-std::string read_file(const std::string& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw Error("cannot read " + path);
-    std::ostringstream ss;
-    ss << in.rdbuf();
-    return ss.str();
-}
-
-void write_file(const std::string& path, const std::string& text) {
-    std::ofstream out(path, std::ios::binary | std::ios::trunc);
-    out << text;
-    out.close();
-    if (!out) throw Error("cannot write " + path);
-}
-
-std::string trim(const std::string& s) {
-    std::size_t a = s.find_first_not_of(" \t\r");
-    if (a == std::string::npos) return "";
-    std::size_t b = s.find_last_not_of(" \t\r");
-    return s.substr(a, b - a + 1);
-}
 
 std::string unquote(const std::string& v, const std::string& what) {
     std::string s = trim(v);

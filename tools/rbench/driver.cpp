@@ -3,6 +3,7 @@
 
 #include "rannoch/mismatch.hpp"
 #include "rannoch/netlist.hpp"
+#include "rannoch/text.hpp"
 
 #include <fcntl.h>
 #include <limits.h>
@@ -23,6 +24,8 @@
 namespace rannoch::bench {
 
 using meas::Error;
+using meas::read_file;
+using meas::write_file;
 
 // ---- registry ----------------------------------------------------------------------------
 
@@ -57,21 +60,6 @@ bool is_dir(const std::string& p) {
 bool is_file(const std::string& p) {
     struct stat st;
     return ::stat(p.c_str(), &st) == 0 && S_ISREG(st.st_mode);
-}
-
-std::string read_text(const std::string& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw Error("cannot read " + path);
-    std::ostringstream ss;
-    ss << in.rdbuf();
-    return ss.str();
-}
-
-void write_text(const std::string& path, const std::string& text) {
-    std::ofstream out(path, std::ios::binary | std::ios::trunc);
-    out << text;
-    out.close();
-    if (!out) throw Error("cannot write " + path);
 }
 
 std::string dirname_of(const std::string& p) {
@@ -195,13 +183,13 @@ void Context::write_spiceinit() const {
     const std::string osdi = pdk + "/asap7/models/osdi/bsimcmg.osdi";
     if (!is_file(osdi)) throw Error("the kit's OSDI model " + osdi + " is missing");
     mkdirs(dir());
-    write_text(dir() + "/.spiceinit", "set num_threads=1\nset norefvalue\nosdi " + osdi + "\n");
+    write_file(dir() + "/.spiceinit", "set num_threads=1\nset norefvalue\nosdi " + osdi + "\n");
 }
 
 std::string Context::render(const std::string& name, const Vars& vars, const std::string& out_name) const {
     const std::string src = root_ + "/benches/" + name + ".sp";
     if (!is_file(src)) throw Error("deck template " + src + " is missing");
-    const std::string text = read_text(src);
+    const std::string text = read_file(src);
     Vars fixed;
     // Only the tokens the template uses are looked up, so a deck that needs no netlist runs
     // without SIGNOFF_NETLIST. $SIGNOFF_DIR is listed after the longer tokens on purpose: none of
@@ -218,7 +206,7 @@ std::string Context::render(const std::string& name, const Vars& vars, const std
     const std::string out = render_text(text, fixed, vars, src);
     mkdirs(dir());
     const std::string path = dir() + "/" + (out_name.empty() ? name + ".run.sp" : out_name);
-    write_text(path, out);
+    write_file(path, out);
     return path;
 }
 
@@ -264,7 +252,7 @@ RunResult Context::run(const std::string& name, const Vars& vars, const std::str
         if (errno != EINTR) throw Error("waitpid failed: " + std::string(std::strerror(errno)));
     }
     res.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-    res.log = is_file(log_path) ? read_text(log_path) : "";
+    res.log = is_file(log_path) ? read_file(log_path) : "";
     std::fprintf(stderr, "rbench %s: ngspice %s took %.1f s\n", bench_.c_str(), (base + ".run.sp").c_str(), res.seconds);
 
     const std::string where = " (deck " + res.deck + ", log " + log_path + ")";
