@@ -5,6 +5,9 @@
 #   make unit     run the unit tests (they need ngspice on PATH; without it they fail)
 #   make test     what CI runs: build, unit tests, `signoff run` whole on each configuration in
 #                 signoff/, then signoff/pending printed; fails on SIGNOFF FAIL or ERROR
+#   make lock-tt  the main job at the typical corner: the loop from cold start in the model with the
+#                 logic (Verilated rannoch_ctrl, parameters tests/cases/params-tt.txt, seconds), then
+#                 the two-run transistor loop (bench loop: settling run and ten cycles, minutes)
 #   make loop-tt  the whole closed loop on transistors from preset at the typical corner (bench
 #                 loopfull: 28-35 minutes, outside CI; CI runs the two-run form, bench loop)
 #   make plots    docs/plots/*.png from the last recorded runs (needs gnuplot)
@@ -40,7 +43,7 @@ MEAS_TESTS := $(BUILD)/bin/meas_tests
 JRULE      := $(BUILD)/bin/jrule
 JRULE_OBJ  := $(call obj,tools/jrule/main.cpp)
 
-.PHONY: all unit test loop-tt plots clean
+.PHONY: all unit test lock-tt loop-tt plots clean
 all: $(LIBMEAS) $(RBENCH) $(MEAS_TESTS) $(JRULE)
 
 -include $(sort $(wildcard mk/*.mk))
@@ -78,6 +81,12 @@ test: all
 	$(MEAS_TESTS)
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending (open items)"; grep -v '^#' signoff/pending | grep -v '^$$'
+
+lock-tt: all
+	@test -f tests/cases/params-tt.txt || { echo "lock-tt: tests/cases/params-tt.txt is missing" >&2; exit 1; }
+	@mkdir -p $(BUILD)/lock-tt
+	RANNOCH_MODEL_PARAMS=tests/cases/params-tt.txt SIGNOFF_CORNER=tt SIGNOFF_DIR=$(BUILD)/lock-tt $(RBENCH) model-params
+	signoff sim signoff/rannoch.toml loop --corner tt
 
 loop-tt: all
 	signoff sim signoff/rannoch.toml loopfull --corner tt
