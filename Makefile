@@ -10,6 +10,9 @@
 #                 the two-run transistor loop (bench loop: settling run and ten cycles, minutes)
 #   make loop-tt  the whole closed loop on transistors from preset at the typical corner (bench
 #                 loopfull: 28-35 minutes, outside CI; CI runs the two-run form, bench loop)
+#   make settle-ss  the vco's filtered bias after byp falls, f(t) for 14 us (over five time
+#                 constants) at the slow corner (bench settle: about two hours, outside CI); the
+#                 bench's printout is recorded in runs/osc-settle-ss.txt, a failure too
 #   make plots    docs/plots/*.png from the last recorded runs (needs gnuplot)
 #   make clean    remove build/
 #
@@ -43,7 +46,7 @@ MEAS_TESTS := $(BUILD)/bin/meas_tests
 JRULE      := $(BUILD)/bin/jrule
 JRULE_OBJ  := $(call obj,tools/jrule/main.cpp)
 
-.PHONY: all unit test lock-tt loop-tt plots clean
+.PHONY: all unit test lock-tt loop-tt settle-ss plots clean
 all: $(LIBMEAS) $(RBENCH) $(MEAS_TESTS) $(JRULE)
 
 -include $(sort $(wildcard mk/*.mk))
@@ -90,6 +93,14 @@ lock-tt: all
 
 loop-tt: all
 	signoff sim signoff/rannoch.toml loopfull --corner tt
+
+settle-ss: all
+	@{ echo "# make settle-ss: signoff sim signoff/rannoch.toml settle --corner ss, band 15, byp falling at"; \
+	   echo "# 35 ns, 14 us after it, 10 ps largest step; $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)"; } \
+	  > runs/osc-settle-ss.txt
+	RANNOCH_SETTLE_BAND=15 RANNOCH_SETTLE_AFTER=14e-6 RANNOCH_SETTLE_TMAX=1e-11 \
+	  signoff sim signoff/rannoch.toml settle --corner ss >> runs/osc-settle-ss.txt 2>&1; \
+	  rc=$$?; echo "# exit status $$rc" >> runs/osc-settle-ss.txt; exit $$rc
 
 plots:
 	gnuplot docs/plots/lock-transient.gp
