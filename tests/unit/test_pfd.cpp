@@ -2,6 +2,7 @@
 // transfer (tools/rbench/pfd_transfer.hpp): synthetic waveforms and cycle lists with known answers,
 // tight enough to catch a factor of 2 and a swapped sign or edge; worst and first picks in both
 // orders; missing or garbled inputs that must throw.
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <vector>
@@ -328,6 +329,29 @@ UNIT_CASE(pfd_grid_of_the_bench) {
     // feedback edges never come closer than 300 ps (T + phi_k - phi_{k-1})
     for (std::size_t k = 1; k < g.size(); ++k) CHECK(T + g[k].phi - g[k - 1].phi >= 300 * ps);
     CHECK(g.back().kind == PfdKind::Trailing);
+}
+
+UNIT_CASE(pfd_grid_of_the_model) {
+    using namespace rannoch::bench;
+    const auto g = pfd_model_grid();
+    const double T = kPfdTref;
+    double pos = 0, neg = 0;
+    std::vector<double> lw, dz;
+    for (const auto& p : g) {
+        if (p.kind == PfdKind::Sign || p.kind == PfdKind::Lockwin) (p.phi > 0 ? pos : neg) = std::max(p.phi > 0 ? pos : neg, std::fabs(p.phi));
+        if (p.kind == PfdKind::Lockwin) lw.push_back(p.phi);
+        if (p.kind == PfdKind::DeadZone) dz.push_back(p.phi);
+    }
+    // out to T - 20 ps of each sign; the lockwin threshold bracketed in 25 ps steps from 50 to
+    // 150 ps of fb lagging; points on both sides of zero and at zero
+    CHECK(pos >= T - 20 * ps && pos < T);
+    CHECK(neg >= T - 20 * ps && neg < T);
+    CHECK(grid_step_max(lw, 50 * ps, 150 * ps) <= 25.0001 * ps);
+    CHECK(*std::min_element(dz.begin(), dz.end()) < -5 * ps && *std::max_element(dz.begin(), dz.end()) > 5 * ps);
+    CHECK(std::count(dz.begin(), dz.end(), 0.0) == 1);
+    for (std::size_t k = 1; k < g.size(); ++k) CHECK(T + g[k].phi - g[k - 1].phi >= 300 * ps);
+    CHECK(g.size() <= 21);  // the model's part must stay short: <= 90 s a corner
+    CHECK(g[g.size() - 1].kind == PfdKind::Trailing && g[g.size() - 2].kind == PfdKind::Trailing);
 }
 
 UNIT_CASE(pfd_transfer_sorted_and_merged) {

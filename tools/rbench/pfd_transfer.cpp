@@ -203,6 +203,20 @@ std::vector<PfdPoint> pfdcp_grid() {
     return g;
 }
 
+std::vector<PfdPoint> pfd_model_grid() {
+    std::vector<PfdPoint> g;
+    auto add = [&](double phi_ps, PfdKind k) { g.push_back({phi_ps * 1e-12, k}); };
+    const double T = kT * 1e12;
+    add(0, PfdKind::Warmup);
+    add(0, PfdKind::Warmup);
+    for (double p : {-8.0, -3.0, 0.0, 3.0, 8.0}) add(p, PfdKind::DeadZone);
+    for (double p : {150.0, 50.0, 75.0, 100.0, 125.0}) add(p, PfdKind::Lockwin);
+    for (double p : {1000.0, T - 19.5, 290.0, -1000.0, -(T - 19.5)}) add(p, PfdKind::Sign);
+    add(0, PfdKind::Trailing);
+    add(0, PfdKind::Trailing);
+    return g;
+}
+
 model::PfdTransfer pfd_transfer(const std::vector<PfdCycle>& cycles) {
     std::vector<const PfdCycle*> s;
     for (const PfdCycle& c : cycles) s.push_back(&c);
@@ -254,11 +268,13 @@ double lockwin_tau(const std::vector<PfdCycle>& cycles, const std::vector<meas::
     return (max_clear + min_set) / 2;
 }
 
-PfdMeasurement measure_pfd(const Context& cx, int icp_code) {
+PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
     if (icp_code < 1 || icp_code > 15) throw Error("pfdcp: pump code must be 1..15");
     const double vdd = cx.vdd();
     PfdMeasurement m;
     m.icp_code = icp_code;
+    m.grid = grid;
+    const bool bench = grid == PfdGrid::Bench;
     PfdRun& run = m.run;
 
     // 1. calibration: three cycles with the feedback's source edge next to the reference's
@@ -291,7 +307,7 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code) {
     }
 
     // 2. the run
-    run.plan = pfdcp_grid();
+    run.plan = bench ? pfdcp_grid() : pfd_model_grid();
     // the step inside edge windows: a 40th of the PFD's latency, 1.5 to 2.2 ps (a 3.1 ps step
     // aborted at tt after 112 cycles; 3.8 ps at ff within two)
     run.step = std::min(2.2e-12, std::max(1.5e-12, run.latency / 40));
@@ -319,8 +335,8 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code) {
         phi_all.push_back(c.phi);
         q_all.push_back(c.q);
     }
-    m.i_up = meas::charge_slope(phi_all, q_all, 290e-12, 1310e-12);
-    m.i_dn = meas::charge_slope(phi_all, q_all, -1310e-12, -290e-12);
+    m.i_up = bench ? meas::charge_slope(phi_all, q_all, 290e-12, 1310e-12) : NAN;
+    m.i_dn = bench ? meas::charge_slope(phi_all, q_all, -1310e-12, -290e-12) : NAN;
     // the pump's current itself, inside the long pulses of +-1000 ps (500..900 ps into the window)
     {
         const PfdCycle& a = cycle_near(cyc, plan, 1000e-12, PfdKind::Sign);
@@ -339,12 +355,17 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code) {
         sq.push_back(cyc[k].q);
         (cyc[k].phi > 0 ? pos : neg).push_back(std::fabs(cyc[k].phi));
     }
-    m.sign = meas::sign_range(sp, sq);
-    const double lo = 10e-12, hi = kT - 20e-12;
-    m.grid_step_max = std::max(meas::grid_step_max(pos, lo, hi), meas::grid_step_max(neg, lo, hi));
-    m.grid_step_end = std::max(meas::grid_step_max(pos, kT - 120e-12, hi), meas::grid_step_max(neg, kT - 120e-12, hi));
-    m.grid_step_half = std::max(meas::grid_step_max(pos, kT / 2 - 10e-12, kT / 2 + 10e-12),
-                                meas::grid_step_max(neg, kT / 2 - 10e-12, kT / 2 + 10e-12));
+    if (bench) {
+        m.sign = meas::sign_range(sp, sq);
+        const double lo = 10e-12, hi = kT - 20e-12;
+        m.grid_step_max = std::max(meas::grid_step_max(pos, lo, hi), meas::grid_step_max(neg, lo, hi));
+        m.grid_step_end = std::max(meas::grid_step_max(pos, kT - 120e-12, hi), meas::grid_step_max(neg, kT - 120e-12, hi));
+        m.grid_step_half = std::max(meas::grid_step_max(pos, kT / 2 - 10e-12, kT / 2 + 10e-12),
+                                    meas::grid_step_max(neg, kT / 2 - 10e-12, kT / 2 + 10e-12));
+    } else {
+        m.sign.range = m.sign.max_pos = m.sign.max_neg = m.sign.first_wrong = NAN;
+        m.grid_step_max = m.grid_step_end = m.grid_step_half = NAN;
+    }
 
     // dead zone, reset pulse
     Vec dp, dq;
@@ -356,8 +377,9 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code) {
         m.reset_pulse_max = std::max(m.reset_pulse_max, cyc[k].t_both);
         if (!zero || std::fabs(cyc[k].phi) < std::fabs(zero->phi)) zero = &cyc[k];
     }
-    if (std::isfinite(m.i_pump)) m.dead_zone = meas::dead_zone(dp, dq, m.i_pump, 10e-12, 0.1, 0.05e-12);
-    m.dead_zone_measured = std::isfinite(m.i_pump);
+    m.dead_zone_measured = bench && std::isfinite(m.i_pump);
+    if (m.dead_zone_measured) m.dead_zone = meas::dead_zone(dp, dq, m.i_pump, 10e-12, 0.1, 0.05e-12);
+    else m.dead_zone.width = m.dead_zone.from = m.dead_zone.to = m.dead_zone.min_slope = m.dead_zone.grid_step = NAN;
     m.offset_q = zero->q;
     m.reset_pulse = zero->t_both;
     m.up_zero = zero->t_up;
@@ -415,9 +437,11 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code) {
         return s->set == want_set ? 1 : 0;
     };
     m.lw_set_pos150 = flag(150e-12, true);
-    m.lw_set_neg150 = flag(-150e-12, true);
     m.lw_clear_pos50 = flag(50e-12, false);
-    m.lw_clear_neg50 = flag(-50e-12, false);
+    if (bench) {
+        m.lw_set_neg150 = flag(-150e-12, true);
+        m.lw_clear_neg50 = flag(-50e-12, false);
+    }
     m.lw_clear_dead_zone = 1;
     for (std::size_t k = 0; k < n; ++k) {
         if (plan[k].kind != PfdKind::DeadZone) continue;

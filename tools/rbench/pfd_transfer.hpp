@@ -31,6 +31,10 @@ struct PfdPoint {
     PfdKind kind;
 };
 
+// Which grid a run uses: the pfdcp bench's (rows pfd_range and pfd_dead_zone, and every printed
+// figure), or the short grid that the model bench needs for the loop model's parameters.
+enum class PfdGrid { Bench, Model };
+
 // The grid of the pfdcp bench: warm-up; the dead-zone grid (0.38 ps steps over +-10.26 ps); the
 // lockwin points (+-150, +-50, and 75, 100, 125 ps of fb lagging for the threshold); then each
 // sign's sign-range grid up to T - 19.5 ps: coarse points, 4.5 ps steps over T/2 +- 13.5 ps and
@@ -38,6 +42,11 @@ struct PfdPoint {
 // few tenths of a ps, and the steps must stay within 5 ps); trailing cycles. Consecutive feedback
 // edges stay at least 300 ps apart.
 std::vector<PfdPoint> pfdcp_grid();
+
+// The model's grid (PfdGrid::Model): warm-up; five points over +-8 ps for the transfer's gain and
+// reset pulse near zero; the lockwin points 150, 50, 75, 100, 125 ps (fb lagging: the model's
+// threshold); +-1000 ps (the pump's plateau) and T - 19.5 ps of each sign; trailing cycles.
+std::vector<PfdPoint> pfd_model_grid();
 
 struct PfdRun {
     std::vector<PfdPoint> plan;
@@ -54,6 +63,7 @@ struct PfdRun {
 
 // Everything the pfdcp bench prints, from one run.
 struct PfdMeasurement {
+    PfdGrid grid = PfdGrid::Bench;
     PfdRun run;
     int icp_code = 0;
     double i_up = 0, i_dn = 0;   // the charge's slope over 300..1300 ps, each sign (A)
@@ -83,10 +93,14 @@ struct PfdMeasurement {
 };
 
 // Runs the calibration and the main transient at the environment's corner with the pump at
-// icp_code (1..15) and measures. Throws on any failed run, a missing or garbled raw file, an edge
+// icp_code (1..15) on the given grid and measures. On the model's grid only what that grid
+// supports is measured: the transfer, the pump's plateau and turn-on, the reset pulse and offset at
+// the cycle nearest zero, the lagging pulses and lockwin's fb-lagging threshold; the sign range,
+// the charge's slope, the grid steps and the dead zone stay NaN (dead_zone_measured false), and the
+// lockwin flags of the bench's own points stay -1. Throws on any failed run, a missing or garbled raw file, an edge
 // count or a phase error at the pins that does not match the plan; a figure that the detector's
 // behaviour leaves undefined (no leading pulse, no plateau) is NaN, never a made-up number.
-PfdMeasurement measure_pfd(const Context& cx, int icp_code);
+PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid = PfdGrid::Bench);
 
 // The model's transfer: each cycle's up and dn high times against its phase error (sorted; errors
 // closer than 0.05 ps averaged into one point). Needs at least two points.
