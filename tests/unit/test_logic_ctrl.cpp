@@ -437,7 +437,7 @@ UNIT_CASE(logic_ctrl_register_pump_code_through_ratio_change) {
     CHECK(cold_search(b, 3));
     b.follow = true;
     b.run(b.t + 200e-9);
-    CHECK(b.out().icp == 9);
+    CHECK(b.out().icp == 6);  // the reset code of every ratio (ICP_RESET = 0x6666)
     // write the pump code of ratio 1 (N = 12): address 2
     CtrlInputs x = b.in;
     x.we = true;
@@ -450,7 +450,7 @@ UNIT_CASE(logic_ctrl_register_pump_code_through_ratio_change) {
     b.set(x);
     b.run(b.t + 2 * kTref);
     CHECK(b.out().rdata == 0x0C);
-    CHECK(b.out().icp == 9);  // ratio 3 still in use
+    CHECK(b.out().icp == 6);  // the reset code of every ratio (ICP_RESET = 0x6666)  // ratio 3 still in use
     x.ratio = 1;
     b.set(x);
     b.follow = false;
