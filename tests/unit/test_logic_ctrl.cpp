@@ -450,7 +450,7 @@ UNIT_CASE(logic_ctrl_register_pump_code_through_ratio_change) {
     b.set(x);
     b.run(b.t + 2 * kTref);
     CHECK(b.out().rdata == 0x0C);
-    CHECK(b.out().icp == 6);  // the reset code of every ratio (ICP_RESET = 0x6666)  // ratio 3 still in use
+    CHECK(b.out().icp == 6);  // ratio 3 still in use, at its reset code
     x.ratio = 1;
     b.set(x);
     b.follow = false;
