@@ -12,8 +12,10 @@
 //   vwin      the comparators' four trip points on 2 mV-a-cycle ramps (+-1 mV; benches/blocks_vwin.sp)
 //   pump      I_up and I_dn at 5 control voltages for the logic's reset codes (ICP_RESET) and the four
 //             binary legs (codes 1, 2, 4, 8); the off-state leakage (benches/spe_pump.sp)
-//   pfd       the PFD-and-pump transfer and lockwin's threshold at the N = 16 pump code
-//             (benches/pfdcp.sp, measure_pfd)
+//   pfd       the PFD-and-pump transfer and lockwin's threshold at the N = 16 pump code, on the
+//             PFD's short grid for the model (benches/pfdcp.sp, measure_pfd with PfdGrid::Model:
+//             +-8 ps, lockwin's 50-150 ps points, +-1000 ps, T - 19.5 ps of each sign; the transfer
+//             is read by linear interpolation between them)
 //   vco       f of every band at 4 control voltages over the window with byp high (benches/osc.sp),
 //             and the filtered bias's step after byp falls, band 7 at vdd/2 (benches/osc_byp.sp)
 // What it does not measure: the pump codes other than those (each is the sum of its legs'

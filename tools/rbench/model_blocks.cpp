@@ -106,9 +106,11 @@ model::CornerParams measure_params(const Context& cx) {
     }
 #ifdef RANNOCH_HAVE_PFD_TRANSFER
     {
-        // the transfer at the pump code of N = 16 (the on-times are the PFD's; the code sets the load)
+        // the transfer at the pump code of N = 16 (the on-times are the PFD's; the code sets the load),
+        // on the PFD's short grid for the model (pfd_model_grid: near zero, lockwin's points, the
+        // pump's plateau and T - 19.5 ps of each sign)
         auto t0 = std::chrono::steady_clock::now();
-        const PfdMeasurement m = measure_pfd(cx, p.icp_code[3]);
+        const PfdMeasurement m = measure_pfd(cx, p.icp_code[3], PfdGrid::Model);
         p.pfd = m.transfer;
         p.lockwin = lockwin_model(m);
         cx.figure("p_pfd_points", static_cast<double>(p.pfd.phi_s.size()));
