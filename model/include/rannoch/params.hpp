@@ -42,7 +42,7 @@ struct VcoBiasSettling {
 // with cp_en low (positive raises vctrl).
 // measured_codes: the codes measured on transistors, increasing; every other code's currents are
 // the sums of its binary legs' (codes 1, 2, 4, 8, which must then be among the measured; the pump's
-// legs share only their steering nodes: the sum was within 2.1 % of the measured current for every
+// legs share only their steering nodes: the sum was within 2.2 % of the measured current for every
 // code at tt, docs/notes/model-bench-time.md). Empty: every code measured.
 struct PumpTable {
     std::vector<double> vctrl;                 // V, increasing

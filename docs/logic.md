@@ -271,6 +271,25 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   dropped 21 ns after a T/4 phase jump and 24 ns after a +10 % frequency step, the 32 band-edge
   targets all locked inside the window, the gap target locked in band 6 after one step with
   vctrl 0.284 V, below the shifted vlo (the refused reversal); the bench's wall time 0.48 s.
+  Results at the model bench's parameter files (model; tests/cases/params-{tt,ss,ff}.txt,
+  generated at 08a993c with pump code 6 and the 11 kΩ, 8.2 pF, 0.45 pF filter;
+  `runs/model-logic-cases.txt`): 11 misses of 40 cases, listed here and kept in the bench (the
+  row logic_bench fails with them):
+  - vwin_offset at tt, ss and ff: "bands 6 and 7 still overlap inside the shifted thresholds: no
+    gap to test" (the case's gap was made for the hand-made table; the measured tables leave none);
+  - band_edges at tt, ss and ff: the tables scaled by up to 0.78× or 2.7× to put 4.8 GHz at a band's
+    window end raise `cal_fail` at the extreme bands (tt band 12 low end ×1.92: `cal_fail` at
+    687 ns); at ss bands 1–3 lock with vctrl above the window at the end;
+  - wrong_band at tt, ss and ff: tt N = 10, first band 11 (search 9): ACQUIRE ends at band 11;
+    ss N = 14 steps away from the searched band (ss's oscillator bias step, below: with the step
+    set to 0 in a design-time copy of ss's file the case passes); ff N = 10 ends at its first band 9;
+  - ratio_changes at ss: N = 10 → 16 raises `cal_fail` at 397 ns (the ratio change's band
+    prediction, made from the tt table, lands more than one band off at ss:
+    docs/notes/model-relock-prediction.md), and the changes after it fail with it;
+  - fb_jitter at ss: lock fell at 3240 ns (ss's oscillator bias step after `byp` falls, −3.4 %,
+    moves vctrl out of the window during the run: docs/notes/model-lock-ss-bias-step.md; with the
+    step set to 0 in a design-time copy of ss's file the case passes, and freq_step at ss then
+    misses: "lock not regained").
 - **Planted fault** (`tests/cases/faults/band-search.patch`, row logic_bench): ACQUIRE's band
   steps reversed. Run on a copy (bench as above): wrong_band, vwin_offset and freq_step miss,
   `failures = 3`; the directed test `logic_ctrl_acquire_steps_and_reversal` fails too.

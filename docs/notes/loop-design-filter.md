@@ -55,6 +55,43 @@ filter and code as well as the new: the run ended with vctrl at vmid and the ban
 off; the estimate's oscillator table has three points a band (byp high). This is judged on the
 model bench's own ss run below, not on the estimate.
 
-## The model bench at each corner
+## The model bench at each corner (model, block parameters measured on transistors)
 
-(filled from `signoff sim signoff/rannoch.toml model --corner C` runs at this design; see below)
+Runs: `signoff sim signoff/rannoch.toml model --corner C` at commit 08a993c (this design, the pump
+table at codes 1, 2, 4, 6, 8, the PFD's short grid), one copy of the tree a corner, 2026-12-21;
+their parameter files are tests/cases/params-{tt,ss,ff}.txt. Bandwidth, margin and gain room are
+the linear model's at each ratio's operating point (the band nearest vmid inside vwin's window);
+lock is the worst of 16 starting phases; relock the worst of the twelve ratio changes.
+
+| corner | figure | N = 10 | N = 12 | N = 14 | N = 16 |
+|---|---|---|---|---|---|
+| tt | band, vctrl (V), Kvco (GHz/V), Icp (uA) | 10, 0.376, 2.39, 14.4 | 6, 0.362, 2.86, 14.4 | 3, 0.336, 3.31, 14.5 | 1, 0.334, 3.75, 14.5 |
+| | −3 dB bandwidth (MHz) | 9.28 | 9.27 | 9.23 | 9.16 |
+| | phase margin (deg) | 59.9 | 59.9 | 59.9 | 59.9 |
+| | gain room (lo_x … hi_x) | 0.38 … 1.66 | 0.38 … 1.66 | 0.39 … 1.67 | 0.39 … 1.68 |
+| | lock time (µs) | 0.88 | 0.94 | 0.95 | 0.91 |
+| ss | band, vctrl, Kvco, Icp | 12, 0.304, 1.39, 18.3 | 7, 0.309, 1.57, 18.3 | 4, 0.378, 1.49, 17.8 | 1, 0.355, 2.02, 18.0 |
+| | −3 dB bandwidth (MHz) | 7.75 | 7.32 | 5.82 | 6.92 |
+| | phase margin (deg) | 60.8 | 60.7 | 59.5 | 60.5 |
+| | gain room | 0.49 … 1.98 | 0.51 … 2.09 | 0.65 … 2.65 | 0.54 … 2.21 |
+| | lock time (µs) | 2.96 | 2.92 | 4.92 | 3.81 |
+| ff | band, vctrl, Kvco, Icp | 7, 0.343, 3.46, 13.4 | 5, 0.384, 3.88, 13.4 | 3, 0.377, 4.54, 13.4 | 1, 0.326, 5.40, 13.5 |
+| | −3 dB bandwidth (MHz) | 10.84 | 10.10 | 10.13 | 10.60 |
+| | phase margin (deg) | 58.5 | 58.1 | 58.2 | 58.4 |
+| | gain room | 0.45 … 1.44 | 0.48 … 1.55 | 0.48 … 1.54 | 0.46 … 1.48 |
+| | lock time (µs) | 0.91 | 0.90 | 0.91 | 0.98 |
+
+Relock, worst of the changes that relocked: tt 0.71 µs (all twelve); ss 1.33 µs (nine; 10 → 14,
+10 → 16 and 16 → 10 raised `cal_fail` and never relocked); ff 0.72 µs (eleven; 10 → 16 raised
+`cal_fail`). 
+
+So the filter and the code meet rows 5 at every corner and ratio (5.82–10.84 MHz, margin ≥ 58.1°),
+with the tt bandwidth at 9.2–9.3 MHz and the loop gain free to fall to 0.39× or rise to 1.66× at
+tt; lock at tt and ff and relock at tt are met. Not met, and not from the filter:
+- lock at ss, 2.9–4.9 µs: after `byp` falls the oscillator's filtered bias moves f by −3.44 % at
+  ss (measured in the same run; −0.59 % at tt, +0.05 % at ff) with τ = 2.68 µs, and the loop
+  follows that ramp 20–47 ps behind for microseconds (docs/notes/model-lock-ss-bias-step.md).
+  The lag is the ramp rate over ωn² and ωn² is fixed by the bandwidth and margin: no filter
+  inside the 16 MHz limit at ff brings it under 20 ps.
+- the failed relocks at ss and ff: the logic's band prediction for a ratio change lands more than
+  one band from the right one at those corners (docs/notes/model-relock-prediction.md).

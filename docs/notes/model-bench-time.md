@@ -1,0 +1,41 @@
+# model bench: 36 minutes a corner against a budget of 8
+
+**Failure.** The model bench's block parts took 2181 s at tt in its first design-time run
+(runs/model-times.txt's earlier version): the PFD's whole pfdcp run 1020 s, the oscillator's
+bias settling 627 s (a microsecond run then), its sweep 186 s, delays/bias/vwin 192 s (the bias deck
+aborted: "timestep too small" at the bias block's enable), the pump's table 114 s. The budget is
+8 minutes a corner, one thread (CI's 200 core-minutes for every bench at three corners).
+
+**What was done** (each part still measured on transistors in the run, by its block's function):
+- PFD: the PFD's short grid for the model (measure_pfd with PfdGrid::Model: ±8 ps, lockwin's
+  50–150 ps points, ±1000 ps, T − 19.5 ps of each sign; 15 transfer points).
+- Oscillator's bias settling: the 10 + 25 ns run by period drift now in vco_table.cpp.
+- Pump: only the logic's reset codes and the four binary legs (1, 2, 4, 8) are measured; every
+  other code is the sum of its legs' currents (model::pump_codes_from_legs) and the parameter file
+  names the measured codes (pump.measured_codes). The legs share only the steering nodes: in the
+  full table of the first design-time run at tt (every code measured) the sum of the legs was
+  within −0.64 … +2.13 % of each code's measured I_up and I_dn at every control voltage.
+- vwin: ramps of 2 mV a reference cycle in place of 1 mV (trip points to ±1 mV; without mismatch
+  they sat within 0.42 mV of the bias block's thresholds at tt in a 1 mV run of the blocks bench,
+  rbench dev bench:blocks, 2026-12-21).
+- Bias: the abort was the bias deck's (Newton stalling at the enable's logic edge); the deck runs
+  with backward Euler since the bias block's redesign on the main line, and now runs at every
+  corner (18–24 s).
+
+**Result** (runs/model-times.txt, three corners side by side on the shared machine at load 9–10):
+19.6–20.5 minutes a corner: delays + bias + vwin 138–143 s, pump 26–27 s, PFD 322–348 s, the
+oscillator's sweep 481–508 s and bias settling 183–197 s. Still over budget, by about 2.5×.
+
+**What is left, and why not done here.**
+- The oscillator's sweep (all 16 bands at 4 control voltages, byp high) is 40 % of the bench. A
+  table of only each ratio's band and its neighbours cannot serve: the band search reads f at vmid
+  for every band it visits (BAND_MID, the computed band, ±1), and the logic bench's cases at each
+  corner's parameters (cal_fail, band_edges, wrong_band) visit every band. Fewer control voltages
+  (3) would read the gain at the operating point from a 160 mV piece, about 10 % under the local
+  slope at tt. A table holding every band at vmid and full curves only for the ratios' bands ±2 is
+  the next lever; it needs a change of the parameter format and of the model's reading of it.
+- The sweep and the bias-settling run share the same 15 ns start-up; one run for both was tried
+  on paper and dropped: after the sweep's last level step, C1 (8.2 pF behind 11 kΩ, 90 ns)
+  charges for hundreds of ns and moves vctrl by about 1 mV, a frequency drift 4× the bias's own
+  drift that the settling fit cannot tell apart.
+- The PFD's short grid still takes 280–300 s of ngspice here (the PFD's bench owns that run).
