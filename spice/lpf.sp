@@ -3,13 +3,17 @@
 * MOS capacitor: gate tunnelling would leak into vctrl). The values and the pump code per ratio
 * (code 6, 15 uA, at every ratio: the logic's ICP_RESET) come from the loop model at tt, ss and ff
 * (docs/notes/loop-design-filter.md gives its figures per corner and ratio and the runs):
-*   r  = 11 kOhm: with code 6 the tt -3 dB bandwidth sits at 8.8-9.4 MHz, near the 4-16 MHz window's
-*        centre, leaving the loop gain room to fall to about 0.4x or rise to about 1.6x at tt;
-*   c1 = 8.2 pF: R*C1 = 90 ns (was 180): the zero at 1.8 MHz keeps the margin near 57-61 deg at
+*   r  = 11 kOhm: with code 6 the -3 dB bandwidth is 9.2-9.3 MHz at tt, near the 4-16 MHz window's
+*        centre, with room for the loop gain to fall to 0.39x or rise to 1.66x at tt;
+*   c1 = 8.2 pF: R*C1 = 90 ns (was 180): the zero at 1.8 MHz keeps the margin at 58-61 deg at
 *        every corner and ratio while the slow closed-loop pole's tail stays short for lock and
-*        relock at ss and for the loop bench's settling run (3 R*C1);
+*        relock and for the loop bench's settling run (3 R*C1);
 *   c2 = 0.45 pF: unchanged, the ripple pole at about 34 MHz (C1/C2 = 18); the pump's pulse charge
 *        at lock lands on C2, so a smaller C2 would raise the reference spur (spe bench).
+* The model bench at commit 08a993c (model; block parameters on transistors at each corner):
+* bandwidth 9.16-9.28 / 5.82-7.75 / 10.10-10.84 MHz and margin >= 59.9 / 59.5 / 58.1 deg at
+* tt / ss / ff over the four ratios; lock 0.95 / 4.92 / 0.98 us (ss: the oscillator's bias step
+* after byp falls, docs/notes/model-lock-ss-bias-step.md).
 * Preset: transmission gates put vmid on C1's node (nc1) and on vctrl while preset is high; an
 * inverter inside makes the complement. Off, each gate has Vgs about -0.2 V or beyond (vmid and vctrl
 * sit 0.2 V or more from either rail), so they leak little although they are low-Vt and wide.
