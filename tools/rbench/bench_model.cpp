@@ -16,8 +16,11 @@
 //             PFD's short grid for the model (benches/pfdcp.sp, measure_pfd with PfdGrid::Model:
 //             +-8 ps, lockwin's 50-150 ps points, +-1000 ps, T - 19.5 ps of each sign; the transfer
 //             is read by linear interpolation between them)
-//   vco       f of every band at 4 control voltages over the window with byp high (benches/osc.sp),
-//             and the filtered bias's step after byp falls, band 7 at vdd/2 (benches/osc_byp.sp)
+//   vco       f of every band at 4 control voltages over the window with byp high, and the filtered
+//             bias's step after byp falls, band 7 at vdd/2, both on benches/osc_byp.sp (the vco with
+//             the bias block, div2 on ckp and an inverter on ckn standing for outbuf's input: the osc
+//             bench's deck with outbuf gave the same f at band 7, vdd/2 within 0.03 % at each corner, in half
+//             the devices; docs/notes/model-bench-time.md)
 // What it does not measure: the pump codes other than those (each is the sum of its legs'
 // measured currents; the parameter file's pump.measured_codes names the measured ones), mismatch
 // (no seeds: the model's figures are the nominal loop's), device noise (no random-jitter figure

@@ -124,7 +124,11 @@ model::CornerParams measure_params(const Context& cx) {
 #ifdef RANNOCH_HAVE_VCO_TABLE
     {
         auto t0 = std::chrono::steady_clock::now();
-        p.vco = measure_vco_table(cx);
+        // the sweep on the bias-settling deck (no outbuf: half the devices, the same f; vco_table.hpp)
+        VcoSweepOptions so;
+        so.deck = "osc_byp";
+        so.tag = "vco_sweep";
+        p.vco = measure_vco_table(cx, so);
         const VcoBiasRun b = measure_vco_bias_settling(cx);
         p.vco_bias = b.settling;
         cx.figure("p_vco_points", static_cast<double>(p.vco.vctrl.size()));

@@ -137,7 +137,7 @@ VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt) {
     v["tstop"] = num(tstop);
     v["tmax"] = num(kTmax);
     v["save_extra"] = "v(xvco.a1r) v(xvco.a2r) v(xvco.a3r) v(xvco.a4)";
-    RunResult run = cx.run("osc", v, opt.tag);
+    RunResult run = cx.run(opt.deck, v, opt.tag);
     s.seconds = run.seconds;
 
     const meas::Plot& tr = run.data.plot("transient");

@@ -31,6 +31,11 @@ struct VcoSweepOptions {
     double v_outside = 0.008;  // V: the end levels lie this far outside the window, so that the
                                // window's ends are read by interpolation, never extrapolation
     std::string tag = "osc";   // deck and raw file name in SIGNOFF_DIR
+    std::string deck = "osc";  // the template: benches/osc.sp (the osc bench's: ckp and ckn loaded by
+                               // div2 and outbuf), or "osc_byp" (benches/osc_byp.sp: div2 and an
+                               // inverter on ckn in outbuf's place, about half the devices; the
+                               // model bench's sweep: f at band 7, vdd/2 equal to the osc deck's
+                               // within 0.03 % at tt, ss and ff, docs/notes/model-bench-time.md)
 };
 
 struct VcoPoint {
