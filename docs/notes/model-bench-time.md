@@ -34,6 +34,12 @@ oscillator's sweep 481–508 s and bias settling 183–197 s. Still over budget,
   (3) would read the gain at the operating point from a 160 mV piece, about 10 % under the local
   slope at tt. A table holding every band at vmid and full curves only for the ratios' bands ±2 is
   the next lever; it needs a change of the parameter format and of the model's reading of it.
+- Done after those runs: the sweep runs on the bias-settling deck (benches/osc_byp.sp: the vco with
+  the bias block, div2 on ckp, an inverter on ckn in outbuf's place), which has about half the osc
+  deck's devices (outbuf alone is 130 transistors and two flip-flops). The two decks' f at band 7,
+  vdd/2 with byp high, in the runs above: tt 3.3873 (osc_byp, 25 periods before byp falls) against
+  3.3875 GHz (osc, the sweep's table read at vdd/2), ss 3.6359 / 3.6370, ff 3.0839 / 3.0831: within
+  0.03 %. Per simulated ns the osc_byp deck ran 2.1x faster (3.8 against 8.0 s/ns at tt).
 - The sweep and the bias-settling run share the same 15 ns start-up; one run for both was tried
   on paper and dropped: after the sweep's last level step, C1 (8.2 pF behind 11 kΩ, 90 ns)
   charges for hundreds of ns and moves vctrl by about 1 mV, a frequency drift 4× the bias's own
