@@ -10,7 +10,7 @@
 *        relock and for the loop bench's settling run (3 R*C1);
 *   c2 = 0.45 pF: unchanged, the ripple pole at about 34 MHz (C1/C2 = 18); the pump's pulse charge
 *        at lock lands on C2, so a smaller C2 would raise the reference spur (spe bench).
-* The model bench at commit 08a993c (model; block parameters on transistors at each corner):
+* The model bench at commits 81d3b7c / e941464 (model; block parameters on transistors at each corner):
 * bandwidth 9.16-9.28 / 5.82-7.75 / 10.10-10.84 MHz and margin >= 59.9 / 59.5 / 58.1 deg at
 * tt / ss / ff over the four ratios; lock 0.95 / 4.92 / 0.98 us (ss: the oscillator's bias step
 * after byp falls, docs/notes/model-lock-ss-bias-step.md).

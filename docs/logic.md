@@ -272,7 +272,7 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   targets all locked inside the window, the gap target locked in band 6 after one step with
   vctrl 0.284 V, below the shifted vlo (the refused reversal); the bench's wall time 0.48 s.
   Results at the model bench's parameter files (model; tests/cases/params-{tt,ss,ff}.txt,
-  generated at 08a993c with pump code 6 and the 11 kΩ, 8.2 pF, 0.45 pF filter;
+  generated at 81d3b7c (tt) and e941464 (ss, ff) with pump code 6 and the 11 kΩ, 8.2 pF, 0.45 pF filter;
   `runs/model-logic-cases.txt`): 11 misses of 40 cases, listed here and kept in the bench (the
   row logic_bench fails with them):
   - vwin_offset at tt, ss and ff: "bands 6 and 7 still overlap inside the shifted thresholds: no

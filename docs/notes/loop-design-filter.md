@@ -58,8 +58,10 @@ model bench's own ss run below, not on the estimate.
 ## The model bench at each corner (model, block parameters measured on transistors)
 
 Runs: `signoff sim signoff/rannoch.toml model --corner C` at commit 08a993c (this design, the pump
-table at codes 1, 2, 4, 6, 8, the PFD's short grid), one copy of the tree a corner, 2026-12-21;
-their parameter files are tests/cases/params-{tt,ss,ff}.txt. Bandwidth, margin and gain room are
+table at codes 1, 2, 4, 6, 8, the PFD's short grid), one copy of the tree a corner, 2026-12-21. The
+final bench (the oscillator's sweep on the bias-settling deck) ran again at 81d3b7c (tt) and e941464
+(ss, ff) and gave the same figures to 0.05 % and the same lock and relock times and failures; its
+parameter files are tests/cases/params-{tt,ss,ff}.txt. Bandwidth, margin and gain room are
 the linear model's at each ratio's operating point (the band nearest vmid inside vwin's window);
 lock is the worst of 16 starting phases; relock the worst of the twelve ratio changes.
 

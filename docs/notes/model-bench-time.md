@@ -22,9 +22,10 @@ aborted: "timestep too small" at the bias block's enable), the pump's table 114 
   with backward Euler since the bias block's redesign on the main line, and now runs at every
   corner (18–24 s).
 
-**Result** (runs/model-times.txt, three corners side by side on the shared machine at load 9–10):
-19.6–20.5 minutes a corner: delays + bias + vwin 138–143 s, pump 26–27 s, PFD 322–348 s, the
-oscillator's sweep 481–508 s and bias settling 183–197 s. Still over budget, by about 2.5×.
+**Result** (runs/model-times.txt; every run on the shared machine at load 9–11): 17–18 minutes
+a corner with the final bench (1013–1105 s; the first runs of this work, with the sweep on the osc
+deck, 1176–1228 s). With the first runs' part times and the final sweep, about 13.5 minutes. Still
+over the 8-minute budget.
 
 **What is left, and why not done here.**
 - The oscillator's sweep (all 16 bands at 4 control voltages, byp high) is 40 % of the bench. A
