@@ -117,8 +117,26 @@ void bench_osc_settle(Context& cx) {
     cx.figure("wall_s", r.seconds);
 }
 
+// osc-bias: the filtered bias's step after byp falls from two operating points (review L3),
+// measure_vco_bias_dc, as the model bench takes it; for design runs, not a sign-off bench.
+// RANNOCH_SETTLE_BAND and _VCTRL (V) as for osc-settle.
+void bench_osc_bias(Context& cx) {
+    const std::string band = Context::env_or("RANNOCH_SETTLE_BAND", "");
+    const double vctrl = Context::env_or("RANNOCH_SETTLE_VCTRL", "").empty() ? -1 : Context::env_number("RANNOCH_SETTLE_VCTRL");
+    const rannoch::bench::VcoBiasDc r = rannoch::bench::measure_vco_bias_dc(cx, band.empty() ? 7 : std::stoi(band), vctrl);
+    cx.figure("pg_pk_high_mv", r.pg_pk_hi * 1e3);
+    cx.figure("pg_pk_low_mv", r.pg_pk_lo * 1e3);
+    cx.figure("header_current_step_pct", (r.i_lo / r.i_hi - 1) * 100);
+    cx.figure("ring_supply_step_mv", (r.vr_lo - r.vr_hi) * 1e3);
+    cx.figure("rel_step_pct", r.settling.rel_step * 100);
+    cx.figure("tau_us", r.settling.tau_s * 1e6);
+    cx.figure("wall_s", r.seconds);
+}
+
 }  // namespace
 
+RBENCH_REGISTER("osc-bias", "the vco's filtered bias step from two operating points (design runs; not a sign-off bench)",
+                bench_osc_bias);
 RBENCH_REGISTER("osc-settle", "the vco's filtered bias after byp falls (design runs; not a sign-off bench)",
                 bench_osc_settle);
 RBENCH_REGISTER("osc", "oscillator: every band over the control window; range, overlap, Kvco, ratio bands", bench_osc);

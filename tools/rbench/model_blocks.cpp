@@ -129,8 +129,21 @@ model::CornerParams measure_params(const Context& cx) {
         so.deck = "osc_byp";
         so.tag = "vco_sweep";
         p.vco = measure_vco_table(cx, so);
-        const VcoBiasRun b = measure_vco_bias_settling(cx);
-        p.vco_bias = b.settling;
+        // the bias step from two operating points (vco_table.hpp); where the ring's operating point
+        // with en high has no solution (ff at -40 C: ngspice's gmin and source stepping fail on the
+        // static ring), from the short transient's drift instead, and the bench says which
+        try {
+            const VcoBiasDc b = measure_vco_bias_dc(cx);
+            p.vco_bias = b.settling;
+            cx.figure("p_vco_bias_from_op", 1);
+            cx.figure("p_vco_bias_pg_offset_mv", b.pg_pk_lo * 1e3);
+        } catch (const Error& e) {
+            std::fprintf(stderr, "rbench model: the vco's bias step from operating points failed (%s); "
+                                 "taken from the short transient after byp falls\n", e.what());
+            const VcoBiasRun b = measure_vco_bias_settling(cx);
+            p.vco_bias = b.settling;
+            cx.figure("p_vco_bias_from_op", 0);
+        }
         cx.figure("p_vco_points", static_cast<double>(p.vco.vctrl.size()));
         cx.figure("p_vco_fmax_ghz", *std::max_element(p.vco.f_hz[0].begin(), p.vco.f_hz[0].end()) * 1e-9);
         cx.figure("p_vco_fmin_ghz", *std::min_element(p.vco.f_hz[15].begin(), p.vco.f_hz[15].end()) * 1e-9);

@@ -308,10 +308,43 @@ VcoBiasRun measure_vco_bias_settling(const Context& cx, const VcoBiasOptions& op
     return r;
 }
 
+VcoBiasDc measure_vco_bias_dc(const Context& cx, int band, double vctrl) {
+    if (band < 0 || band >= kBands) throw Error("vco bias step: band out of range");
+    VcoBiasDc r;
+    const double vdd = cx.vdd();
+    if (vctrl < 0) vctrl = vdd / 2;
+    filter_values(cx, r.r10, r.c10);
+    const char* header_ids = "i(@n.xvco.n14[ids])";  // spice/vco.sp's header device
+    for (int hi = 1; hi >= 0; --hi) {
+        Vars v;
+        v["en_pwl"] = "0 " + num(vdd);
+        v["byp_pwl"] = "0 " + num(hi ? vdd : 0.0);
+        for (int i = 0; i < 4; ++i) v["b" + std::to_string(i) + "_pwl"] = "0 " + num((band >> i) & 1 ? vdd : 0.0);
+        v["vc_pwl"] = "0 " + num(vctrl);
+        v["tstop"] = "1e-12";
+        v["tmax"] = "1e-12";
+        v["save_extra"] = "v(xvco.vr) @n.xvco.n14[ids]";
+        const std::string tag = hi ? "vco_bias_op_byp_high" : "vco_bias_op_byp_low";
+        RunResult run = cx.run("osc_byp", v, tag);
+        r.seconds += run.seconds;
+        const meas::Plot& tr = run.data.plot("transient");
+        if (tr.scale().empty()) throw Error("vco bias step: " + tag + " has no points");
+        const double pg = tr.real("v(xvco.pg)")[0], pk = tr.real("v(xvco.pk)")[0];
+        const double vr = tr.real("v(xvco.vr)")[0], id = std::fabs(tr.real(header_ids)[0]);
+        if (!(id > 0) || !(vr > 0)) throw Error("vco bias step: " + tag + " gives no header current or ring supply");
+        (hi ? r.pg_pk_hi : r.pg_pk_lo) = pg - pk;
+        (hi ? r.i_hi : r.i_lo) = id;
+        (hi ? r.vr_hi : r.vr_lo) = vr;
+    }
+    r.settling.tau_s = r.r10 * r.c10;
+    r.settling.rel_step = (r.i_lo / r.i_hi) * (r.vr_hi / r.vr_lo) - 1;
+    return r;
+}
+
 VcoMeasure measure_vco(const Context& cx, const VcoSweepOptions& opt) {
     VcoMeasure m;
     m.sweep = run_vco_sweep(cx, opt);
-    m.bias = measure_vco_bias_settling(cx);
+    m.bias = measure_vco_bias_dc(cx);
     m.table = vco_table(m.sweep);
     for (auto& row : m.table.f_hz)
         for (double& f : row) f *= 1 + m.bias.settling.rel_step;

@@ -105,12 +105,32 @@ struct VcoBiasRun {
 };
 VcoBiasRun measure_vco_bias_settling(const Context& cx, const VcoBiasOptions& opt = {});
 
+// The filtered bias's step after byp falls, for the model (VcoBiasSettling), from the operating
+// point of benches/osc_byp.sp with byp high and with byp low (review L3). With byp low the only DC
+// current through R10 is the leakage into pg, so pg settles at pk + I_leak R10; the operating point
+// gives that state directly, where a transient would need five time constants (2-3 us of a 4 GHz
+// ring: hours). The ring at its operating point is static (every stage at its balance point), so the
+// frequency step is taken from the ring's current-starved law f = I / (k C V): I the header's drain
+// current, V the ring supply vr, k C unchanged by byp, so
+//   rel_step = (I_lo / I_hi) (vr_hi / vr_lo) - 1,   tau = R10 C10 at the corner.
+// Checked against f(t) of a 14 us transient at ss (make settle-ss, runs/osc-settle-ss.txt).
+// Each operating point is the first point of a 1 ps transient with en high and byp held from t = 0.
+struct VcoBiasDc {
+    model::VcoBiasSettling settling;
+    double pg_pk_hi = 0, pg_pk_lo = 0;  // V, pg - pk with byp high and low
+    double i_hi = 0, i_lo = 0;          // A, the header's drain current (one of its m units)
+    double vr_hi = 0, vr_lo = 0;        // V, the ring supply
+    double r10 = 0, c10 = 0;            // Ohm, F at the corner
+    double seconds = 0;
+};
+VcoBiasDc measure_vco_bias_dc(const Context& cx, int band = 7, double vctrl = -1);
+
 // The oscillator's measurements for the model at the context's corner: the sweep (byp high, as in
 // the band search), the bias settling at band 7 and vdd/2, and the table of f with byp low and its
 // bias settled: the sweep's f times (1 + rel_step).
 struct VcoMeasure {
     VcoSweep sweep;
-    VcoBiasRun bias;
+    VcoBiasDc bias;
     model::VcoTable table;
 };
 VcoMeasure measure_vco(const Context& cx, const VcoSweepOptions& opt = {});
