@@ -6,7 +6,7 @@
 * same run at this corner; fb's edges (about 20 ps, 10-90 %) reach the PFD through 1 kOhm.
 * Started in lock: vctrl and C1's node at v0 (.ic), theta0 from the open-loop search.
 * Fields: <icp0>..<icp3>, <t_en>, <t_ref_shift>, <v0>, <kvn> (kvco/16 in Hz/V),
-* <theta0>, <tstop>, <tmax>, <alters>, <raw>.
+* <theta0>, <lpf_params>, <tstop>, <tmax>, <alters>, <raw>.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param tref = {1/300e6}
@@ -30,9 +30,10 @@ Vcpen cpsrc 0 PWL(0 0 {{t_en}} 0 {{{t_en}}+tedge} {vdd})
 Rcpen cpsrc cp_en 1k
 
 Xbias en ibias_cp ibias_vco ibias_dd vmid vlo vhi vdd 0 bias
-* the bias block's other outputs, loaded as in their blocks (the vco's and dutydet's diodes)
-Nlv ibias_vco ibias_vco vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nld ibias_dd ibias_dd vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+* the bias block's other outputs, loaded as in their blocks (the diodes N10 of spice/vco.sp and Nib
+* of spice/dutydet.sp)
+Nlv ibias_vco ibias_vco vdd vdd pmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nld ibias_dd ibias_dd vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Xrefbuf refclk_in ref vdd 0 refbuf
 Xpfd ref fb cp_en up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb i0 i1 i2 i3 cp_en ibias_cp vctrl vdd 0 cp
@@ -69,7 +70,8 @@ Cx_cpen cp_en 0 {cwx*cfac}
 * mid-points at (k + 1/4) tref plus <t_ref_shift>
 Vref refsrc 0 PULSE(0 {vdd} {tref/4-tedge/2+({{t_ref_shift}})} {tedge} {tedge} {tref/2-tedge} {tref})
 Rref refsrc refclk_in 50
-Xlpf vctrl vmid pre vdd 0 lpf
+* the filter with the parameters of its instance in spice/pll.sp (<lpf_params>, filled by the bench)
+Xlpf vctrl vmid pre vdd 0 lpf {{lpf_params}}
 Xpre pre 0 spe_tie v=0
 Cx_pre pre 0 {cwx*cfac}
 
@@ -88,6 +90,6 @@ Rfb fbsrc fb 1k
 .control
 {{alters}}
 tran 1p {{tstop}} 0 {{tmax}}
-write {{raw}} v(ref) v(fb) v(vctrl) v(ph)
+write {{raw}} v(ref) v(fb) v(vctrl) v(ph) v(up) v(dnb)
 .endc
 .end

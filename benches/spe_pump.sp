@@ -35,9 +35,10 @@ R3 c3 i3 1k
 Rce cen cp_en 1k
 Xen en 0 spe_tie v={vdd}
 Xbias en ibias_cp ibias_vco ibias_dd vmid vlo vhi vdd 0 bias
-* the bias block's other outputs, loaded as in their blocks (the vco's and dutydet's diodes)
-Nlv ibias_vco ibias_vco vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nld ibias_dd ibias_dd vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+* the bias block's other outputs, loaded as in their blocks (the diodes N10 of spice/vco.sp and Nib
+* of spice/dutydet.sp)
+Nlv ibias_vco ibias_vco vdd vdd pmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Nld ibias_dd ibias_dd vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Xcp up upb dn dnb i0 i1 i2 i3 cp_en ibias_cp vctrl vdd 0 cp
 Vvc vctrl 0 0.35
 

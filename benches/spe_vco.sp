@@ -1,9 +1,11 @@
-* spe_vco: a minimal probe of the oscillator's gain near 4.8 GHz for the static-phase-error bench
-* (tools/rbench/bench_spe.cpp), to be replaced by the oscillator bench's own table code once it
-* stands. vco with the bias block (its ibias_vco), loaded on ckp by div2 and on both outputs by an
-* inverter like outbuf's input stage; band code and enables through 1 kOhm; vctrl from a source
-* through 1 kOhm, stepped from <va> to <vb> at 1.2 ns. The ring is started by an initial
-* condition on one stage's pair (a1r, b1r), as in benches/loop.sp.
+* spe_vco: a probe of the oscillator's gain near 4.8 GHz for the static-phase-error bench
+* (tools/rbench/bench_spe.cpp; two points a run, cheaper than the oscillator bench's sweep of every
+* band, see the bench's header). vco with the bias block (its ibias_vco), loaded on ckp by div2 and
+* on both outputs by an inverter like outbuf's input stage; band code and enables through 1 kOhm;
+* byp low (the filtered bias at its operating point, as in lock); vctrl from a source through
+* 1 kOhm, stepped from <va> to <vb> at 1.2 ns. The ring is started by an initial condition on one
+* stage's pair (a1r, b1r), as in benches/loop_vco.sp; it runs in its differential mode (ckp and ckn
+* half a period apart in a design-time run at tt, band 2).
 * Fields: <band0>..<band3> (0 or {vdd}), <va>, <vb>, <raw>.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -21,9 +23,10 @@ Xbyp byp 0 spe_tie v=0
 Vvs vs 0 PWL(0 {{va}} 1.2n {{va}} 1.22n {{vb}})
 Rvs vs vctrl 1k
 Xbias en ibias_cp ibias_vco ibias_dd vmid vlo vhi vdd 0 bias
-* the bias block's other outputs, loaded as in their blocks (the pump's and dutydet's diodes)
+* the bias block's other outputs, loaded as in their blocks (the diodes Ndio of spice/cp.sp and Nib
+* of spice/dutydet.sp)
 Nlc ibias_cp ibias_cp vdd vdd pmos_lvt l=100n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-Nld ibias_dd ibias_dd vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nld ibias_dd ibias_dd vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Xvco vctrl b0 b1 b2 b3 ibias_vco en byp ckp ckn vdd 0 vco
 Xdiv2 ckp ck2 vdd 0 div2
 Cx_ck2 ck2 0 {cwx*cfac}

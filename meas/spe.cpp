@@ -150,4 +150,40 @@ double ripple_spur_dbc(double ripple_amp_v, double kvco_hz_per_v, double f_ref) 
     return 20.0 * std::log10(beta / 2.0);
 }
 
+namespace {
+
+// The width of the one pulse of p that rises inside [a, b]; throws on none or more than one.
+double one_width(const std::vector<Pulse>& p, double a, double b, const char* name) {
+    int n = 0;
+    double w = 0;
+    for (const Pulse& x : p) {
+        if (!std::isfinite(x.rise) || !std::isfinite(x.fall) || !(x.fall > x.rise))
+            throw Error(std::string("width_differences: a pulse of ") + name + " does not fall after it rises");
+        if (x.rise < a || x.rise > b) continue;
+        ++n;
+        w = x.fall - x.rise;
+    }
+    if (n != 1)
+        throw Error(std::string("width_differences: ") + std::to_string(n) + " pulses of " + name +
+                    " rise in a reference edge's window, expected one");
+    return w;
+}
+
+}  // namespace
+
+Vec width_differences(const Vec& ref_edges, const std::vector<Pulse>& up, const std::vector<Pulse>& dn,
+                      double before, double after) {
+    if (ref_edges.empty()) throw Error("width_differences: no reference edge");
+    if (!(before >= 0) || !(after > 0) || !std::isfinite(before) || !std::isfinite(after))
+        throw Error("width_differences: the window must be finite and not empty");
+    for (std::size_t k = 0; k < ref_edges.size(); ++k) {
+        if (!std::isfinite(ref_edges[k])) throw Error("width_differences: a reference edge is not finite");
+        if (k > 0 && !(ref_edges[k] > ref_edges[k - 1])) throw Error("width_differences: reference edges not increasing");
+    }
+    Vec out;
+    for (double r : ref_edges)
+        out.push_back(one_width(up, r - before, r + after, "up") - one_width(dn, r - before, r + after, "dn"));
+    return out;
+}
+
 }  // namespace rannoch::meas

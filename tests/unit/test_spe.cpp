@@ -154,3 +154,42 @@ UNIT_CASE(spe_worst_of_seeds) {
     CHECK_NEAR(worst(b), a[1], 1e-12);
     CHECK(worst(a) > 0);
 }
+
+// Up and dn pulses around three reference edges 3.3 ns apart: up 40, 36, 30 ps wide and rising
+// 2 ps before the edge's dn; dn 30, 36, 40 ps. The differences are +10, 0, -10 ps: the sign says
+// which output is wider, and a pulse's width, not its start, is what counts.
+UNIT_CASE(spe_width_differences_known) {
+    const Vec ref = {1e-9, 4.3e-9, 7.6e-9};
+    const double wu[] = {40e-12, 36e-12, 30e-12}, wd[] = {30e-12, 36e-12, 40e-12};
+    std::vector<Pulse> up, dn;
+    for (int k = 0; k < 3; ++k) {
+        const double r = ref[k] + 20e-12;
+        up.push_back(Pulse{r - 2e-12, r - 2e-12 + wu[k]});
+        dn.push_back(Pulse{r, r + wd[k]});
+    }
+    const Vec d = width_differences(ref, up, dn, 0.5e-9, 1.0e-9);
+    CHECK(d.size() == 3);
+    CHECK_NEAR(d[0], 10e-12, 1e-15);
+    CHECK_NEAR(d[1], 0.0, 1e-15);
+    CHECK_NEAR(d[2], -10e-12, 1e-15);
+    // up and dn swapped: every sign flips
+    const Vec e = width_differences(ref, dn, up, 0.5e-9, 1.0e-9);
+    CHECK_NEAR(e[0], -10e-12, 1e-15);
+    CHECK_NEAR(e[2], 10e-12, 1e-15);
+}
+
+UNIT_CASE(spe_width_differences_bad) {
+    const Vec ref = {1e-9, 4.3e-9};
+    const std::vector<Pulse> up = {{1.02e-9, 1.05e-9}, {4.32e-9, 4.35e-9}};
+    const std::vector<Pulse> dn = {{1.02e-9, 1.05e-9}, {4.32e-9, 4.35e-9}};
+    CHECK(width_differences(ref, up, dn, 0.5e-9, 1e-9).size() == 2);
+    CHECK_THROWS(width_differences({}, up, dn, 0.5e-9, 1e-9));                         // no edge
+    CHECK_THROWS(width_differences({4.3e-9, 1e-9}, up, dn, 0.5e-9, 1e-9));             // not increasing
+    CHECK_THROWS(width_differences(ref, {up[0]}, dn, 0.5e-9, 1e-9));                   // up missing at the 2nd edge
+    CHECK_THROWS(width_differences(ref, up, {dn[0], {1.2e-9, 1.3e-9}, dn[1]}, 0.5e-9, 1e-9));  // two dn pulses
+    CHECK_THROWS(width_differences(ref, {{1.05e-9, 1.02e-9}, up[1]}, dn, 0.5e-9, 1e-9));       // falls before it rises
+    CHECK_THROWS(width_differences(ref, up, dn, 0.5e-9, 0));                           // empty window
+    const double nan = std::nan("");
+    CHECK_THROWS(width_differences({1e-9, nan}, up, dn, 0.5e-9, 1e-9));
+}
+

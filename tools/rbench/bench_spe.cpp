@@ -2,27 +2,47 @@
 // transistors, closed through the oscillator's gain measured on transistors in the same run at
 // this corner; the reference spur from the control voltage's ripple at lock.
 //
-// 1. Oscillator (benches/spe_vco.sp, a minimal probe to be replaced by the oscillator bench's table
-//    code): vco with the bias block, two control voltages a run; from a middle band, step bands
-//    until 4.8 GHz falls inside vwin's window (0.25 V .. vdd - 0.25 V), then measure the gain kvco
-//    and the control voltage v0 of 4.8 GHz from a pair of voltages 40 mV apart around it.
-// 2. For each seed 1..kSeeds (every transistor's delvtrand drawn by Context::mismatch_alters):
+// 1. Oscillator (benches/spe_vco.sp): vco with the bias block, loaded by div2 and outbuf's input
+//    stage, two control voltages a run (byp low: the filtered bias at its operating point, as in
+//    lock); from band 2 (the 4.8 GHz band of the osc bench's table at tt and ff; 1 at ss), step
+//    bands until 4.8 GHz falls inside vwin's window (0.25 V .. vdd - 0.25 V), then measure the gain
+//    kvco and the control voltage v0 of 4.8 GHz from a pair of voltages 40 mV apart around it.
+//    The oscillator bench's sweep (vco_table.hpp, run_vco_sweep) would give the same gain but
+//    sweeps every band over the window: 160-200 s a corner (runs/osc-ci.txt) against 15-25 s for
+//    these two or three probes, which the bench's 5-minute budget can't spare.
+// 2. The pump code for N = 16 is the logic's reset value (its registers, read through the Verilated
+//    controller, rannoch/param_sources.hpp); the filter is spice/lpf.sp with the parameters of its
+//    instance in spice/pll.sp.
+// 3. For the nominal seed 0 (no mismatch) and each seed 1..kSeeds (every transistor's delvtrand
+//    drawn by Context::mismatch_alters):
 //    a. the pump's I_up and I_dn at v0 and the pump code (benches/spe_pump.sp, pump_table.cpp);
 //    b. open-loop search (benches/spe_search.sp): vctrl held at v0, fb's phase stepped cycle by
-//       cycle; the zero of the net pump charge per cycle against fb's phase gives the equilibrium;
+//       cycle (a warm-up cycle, then two phases 16 ps apart); the zero of the net pump charge per
+//       cycle against fb's phase gives the equilibrium. Seed 0's search is centred on zero phase
+//       (and made again, centred on its result, when the zero lies outside its steps), every other
+//       seed's on seed 0's zero;
 //    c. closed run (benches/spe_loop.sp): lpf in, fb from the behavioural oscillator and divider
 //       (gain kvco, 4.8 GHz at v0), started at that equilibrium with vctrl and C1 at v0; the phase
 //       error at the PFD's inputs must hold (span and drift over the judged cycles); its mean is the
 //       seed's static phase error, and the ripple of vctrl at 300 MHz over those cycles gives the
 //       reference spur with kvco. A run that does not hold is made once more from its own mean
 //       phase error (the open-loop zero can be a ps off the closed equilibrium), and judged again.
-// Figures: static_error_ps (|mean|, once per seed), spur_dbc (once per seed), and per seed sK:
-// static_error_signed_ps_sK (fb lagging positive), hold_span_ps_sK, hold_drift_ps_per_cycle_sK,
-// zero_charge_phase_ps_sK, search_gain_ua_sK, closed_restarts_sK, iup_ua_sK, idn_ua_sK,
-// updn_mismatch_pct_sK, ripple_uv_sK, seed_wall_s_sK; and band, vctrl_lock_v, kvco_ghz_per_v,
-// icp_code, vco_wall_s, numerics_retries (decks run again with Sparse 1.3 or a 10 ps step, pump_table.hpp), wall_s.
+//    Largest time step 40 ps in b and c (docs/notes/cp-spe-real-vco.md: against 10 ps it moves a
+//    seed's static error by 0.2 ps and takes half the time).
+// Figures: static_error_ps (|mean|, once per seed 1..kSeeds), spur_dbc (once per seed 1..kSeeds),
+// static_error_nominal_ps (seed 0, signed: the offset that mismatch does not explain), and per seed
+// sK (K = 0..kSeeds): static_error_signed_ps_sK (fb lagging positive), pump_share_ps_sK (up's high
+// pulse width minus dnb's low pulse width at the pump's pins, which drive its vctrl switches, over
+// the judged cycles: the width difference the pump needs for zero net charge, zero for an ideal
+// pump), pfd_share_ps_sK (the rest: the PFD's and its input edges' skew), hold_span_ps_sK,
+// hold_drift_ps_per_cycle_sK, zero_charge_phase_ps_sK, search_gain_ua_sK, closed_restarts_sK,
+// iup_ua_sK, idn_ua_sK, updn_mismatch_pct_sK, ripple_uv_sK, seed_wall_s_sK; and band, vctrl_lock_v,
+// kvco_ghz_per_v, icp_code, vco_wall_s, numerics_retries (decks run again with Sparse 1.3 or a 10 ps
+// step, pump_table.hpp), wall_s.
 #include <algorithm>
+#include <cctype>
 #include <chrono>
+#include <memory>
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -30,7 +50,10 @@
 
 #include "driver.hpp"
 #include "pump_table.hpp"
+#include "rannoch/controller.hpp"
 #include "rannoch/meas.hpp"
+#include "rannoch/netlist.hpp"
+#include "rannoch/param_sources.hpp"
 #include "rannoch/spe.hpp"
 
 namespace {
@@ -48,21 +71,22 @@ constexpr double kFref = 300e6;
 constexpr double kTref = 1.0 / kFref;
 constexpr int kN = 16;
 constexpr double kFout = kN * kFref;  // 4.8 GHz
-constexpr int kIcpCode = 9;           // 22.5 uA: the architecture's example for N = 16 (spice/lpf.sp's defaults)
 constexpr int kSeeds = 10;
-constexpr int kFirstBand = 7;
+constexpr int kFirstBand = 2;         // 4.8 GHz's band in the osc bench's table at tt and ff (1 at ss)
 constexpr double kBandStep = 1.075;   // the band bank's near-geometric step (code up = slower)
 constexpr double kVwinMargin = 0.25;  // vwin's thresholds: 0.25 V and vdd - 0.25 V
 constexpr double kProbeHalf = 0.02;   // half the voltage step of the gain probe
 constexpr double kTen = 0.35e-9;      // cp_en rises (before the first reference edge at tref/4)
-constexpr double kTmax = 20e-12;      // largest step of the PFD decks (see their .options)
+constexpr double kTmax = 40e-12;      // largest step of the PFD decks (see their .options and the header)
 constexpr double kSearchStep = 8e-12; // the search's phase steps, seconds of fb's edge
-constexpr int kClosedCycles = 9;      // reference edges in the closed run
+constexpr int kClosedCycles = 8;      // reference edges in the closed run
 constexpr int kJudged = 6;            // the last cycles judged for the hold and the mean
 constexpr double kHoldSpan = 1.5e-12; // the phase error must stay within this span over them ...
 constexpr double kHoldDrift = 0.15e-12;  // ... and drift less than this a cycle
 
 int g_retries = 0;  // decks run a second time with other numerics (pump_table.hpp)
+int g_icp_code = 0; // the logic's pump code for N = 16
+std::string g_lpf_params;  // the lpf instance's parameters in spice/pll.sp ("name=value ...")
 
 std::string num(double x) {
     char b[40];
@@ -153,7 +177,7 @@ VcoPoint find_vco_point(const Context& cx) {
 
 Vars code_vars() {
     Vars v;
-    for (int b = 0; b < 4; ++b) v["icp" + std::to_string(b)] = (kIcpCode >> b) & 1 ? "{vdd}" : "0";
+    for (int b = 0; b < 4; ++b) v["icp" + std::to_string(b)] = (g_icp_code >> b) & 1 ? "{vdd}" : "0";
     return v;
 }
 
@@ -193,11 +217,11 @@ struct Search {
     double seconds = 0;
 };
 
-// One search run: cycle 0 at theta_c (warm-up), then theta_c - d, theta_c + d, theta_c.
+// One search run: cycle 0 at theta_c (warm-up), then theta_c - d and theta_c + d.
 Search search_once(const Context& cx, double v0, double theta_c, std::uint64_t seed, const std::string& tag) {
     const double vdd = cx.vdd();
     const double d = kSearchStep / kTref;
-    const std::vector<double> th = {theta_c, theta_c - d, theta_c + d, theta_c};
+    const std::vector<double> th = {theta_c, theta_c - d, theta_c + d};
     // theta for fb's edge k (at about (k + 1/4) tref) changes in the middle of fb's low half before
     // it, at k tref, over 40 ps
     std::string pwl = "0 " + num(th[0]);
@@ -240,6 +264,7 @@ Search search_once(const Context& cx, double v0, double theta_c, std::uint64_t s
 
 struct Closed {
     meas::Hold hold{};
+    double width_diff = 0;  // s, up's pulse width minus dn's at the pump's pins, mean over the judged cycles
     double ripple = 0;   // V, peak at 300 MHz
     double seconds = 0;
     Vec pe;
@@ -253,6 +278,7 @@ Closed closed_run(const Context& cx, double v0, double kvco, double theta0, std:
     v["v0"] = num(v0);
     v["kvn"] = num(kvco / kN);
     v["theta0"] = num(theta0);
+    v["lpf_params"] = g_lpf_params;
     v["tstop"] = num((kClosedCycles - 1 + 0.25 + 0.5) * kTref);
     v["tmax"] = num(kTmax);
     const auto run = run_seeded(cx, "spe_loop", v, seed, tag);
@@ -270,72 +296,136 @@ Closed closed_run(const Context& cx, double v0, double kvco, double theta0, std:
     const double t0 = ref[ref.size() - kJudged] - 0.5 * kTref;
     const double t1 = t0 + (kJudged - 1) * kTref;
     c.ripple = meas::tone_amplitude(tr.scale(), tr.real("v(vctrl)"), kFref, t0, t1);
+    // the PFD's pulses at the pump's pins over the judged cycles: up (the gate of the pump's up
+    // switch driver) high and dnb (the dn switch driver's) low; their width difference is what the
+    // pump needs for zero net charge (its share of the static error)
+    const auto pu = meas::pulses(tr.scale(), tr.real("v(up)"), vdd / 2, 0.1 * vdd);
+    Vec dn_on = tr.real("v(dnb)");
+    for (double& x : dn_on) x = vdd - x;
+    const auto pd = meas::pulses(tr.scale(), dn_on, vdd / 2, 0.1 * vdd);
+    const Vec judged_ref(ref.end() - kJudged, ref.end());
+    c.width_diff = meas::stats(meas::width_differences(judged_ref, pu, pd, 0.25 * kTref, 0.5 * kTref)).mean;
     c.seconds = run.seconds;
     return c;
 }
 
+// The pump code for N = 16 as the logic holds it after reset.
+int logic_icp_code() {
+    rannoch::model::ControllerMaker rtl = rannoch::model::find_controller("rtl");
+    if (!rtl) throw Error("spe: the pump code is the logic's; no controller 'rtl' is linked");
+    rannoch::model::CornerParams none;
+    std::unique_ptr<rannoch::model::Controller> c = rtl(none);
+    return rannoch::model::icp_codes_from_logic(*c)[3];
+}
+
+// The parameters of the one lpf instance in spice/pll.sp, as written there ("" when it has none).
+std::string pll_lpf_params(const Context& cx) {
+    const meas::Netlist net = meas::parse_netlist_files({cx.root() + "/spice/pll.sp"}, false);
+    auto it = net.subckts.find("pll");
+    if (it == net.subckts.end()) throw Error("spe: spice/pll.sp defines no subcircuit pll");
+    std::string out;
+    int found = 0;
+    for (const meas::Element& e : it->second.elements) {
+        std::string m = e.model;
+        for (char& ch : m) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+        if ((e.name.empty() || (e.name[0] != 'X' && e.name[0] != 'x')) || m != "lpf") continue;
+        ++found;
+        for (const auto& kv : e.params) out += " " + kv.first + "=" + kv.second;
+    }
+    if (found != 1) throw Error("spe: spice/pll.sp has " + std::to_string(found) + " lpf instances, expected one");
+    return out;
+}
+
+struct SeedResult {
+    double theta0 = 0;    // the search's zero
+    bool held = false;
+    double mean = 0;      // s, the closed run's mean phase error
+    double ripple = 0;    // V
+};
+
+// One seed (0: nominal): pump currents, search, closed run; prints the seed's figures.
+SeedResult run_seed(const Context& cx, const VcoPoint& vp, int s, double theta_c) {
+    const std::string sk = "_s" + std::to_string(s);
+    double seconds = 0;
+    // a. pump currents at the lock point
+    const bench::PumpRun pr = bench::measure_pump(cx, {{g_icp_code, vp.v0}}, {}, s, "pump" + sk);
+    seconds += pr.seconds;
+    const meas::UpDn ud = meas::up_dn(pr.points[0].i_up, pr.points[0].i_dn);
+    cx.figure("iup_ua" + sk, pr.points[0].i_up * 1e6);
+    cx.figure("idn_ua" + sk, pr.points[0].i_dn * 1e6);
+    cx.figure("updn_mismatch_pct" + sk, ud.mismatch_pct);
+    // b. open-loop search (again, centred on its result, when the zero lies outside its steps)
+    Search se = search_once(cx, vp.v0, theta_c, s, "search" + sk);
+    seconds += se.seconds;
+    if (std::fabs(se.theta0 - theta_c) * kTref > kSearchStep) {
+        se = search_once(cx, vp.v0, se.theta0, s, "search2" + sk);
+        seconds += se.seconds;
+    }
+    cx.figure("zero_charge_phase_ps" + sk, se.phi0 * 1e12);
+    cx.figure("search_gain_ua" + sk, se.gain * 1e6);
+    // c. closed run from that equilibrium. The open-loop zero can lie up to about a ps from the
+    //    closed run's equilibrium (the per-cycle charges carry some 0.02 fC of numerical noise,
+    //    and vctrl rides on the filter), so the judged cycles may still hold part of the loop's
+    //    settling: when the phase error does not hold, the run is made once more from its own
+    //    mean phase error, and that second run is judged.
+    Closed c = closed_run(cx, vp.v0, vp.kvco, se.theta0, s, "closed" + sk);
+    seconds += c.seconds;
+    int restarts = 0;
+    if (c.hold.span > kHoldSpan || std::fabs(c.hold.drift_per_cycle) > kHoldDrift) {
+        const double theta1 = se.theta0 + (c.hold.mean - se.phi0) / se.dphi_dtheta;
+        c = closed_run(cx, vp.v0, vp.kvco, theta1, s, "closed2" + sk);
+        seconds += c.seconds;
+        restarts = 1;
+    }
+    cx.figure("closed_restarts" + sk, restarts);
+    cx.figure("hold_span_ps" + sk, c.hold.span * 1e12);
+    cx.figure("hold_drift_ps_per_cycle" + sk, c.hold.drift_per_cycle * 1e12);
+    cx.figure("ripple_uv" + sk, c.ripple * 1e6);
+    cx.figure("seed_wall_s" + sk, seconds);
+    SeedResult r;
+    r.theta0 = se.theta0;
+    r.held = !(c.hold.span > kHoldSpan || std::fabs(c.hold.drift_per_cycle) > kHoldDrift);
+    r.mean = c.hold.mean;
+    r.ripple = c.ripple;
+    if (!r.held) {
+        std::string errs;
+        for (double e : c.pe) errs += " " + num(e * 1e12);
+        std::fprintf(stderr, "spe: seed %d: the phase error did not hold (ps, per cycle):%s\n", s, errs.c_str());
+        return r;  // no static error for a run that did not settle
+    }
+    cx.figure("static_error_signed_ps" + sk, c.hold.mean * 1e12);
+    // static error = pump's share + PFD's share: the pulses' width difference at the pump's pins,
+    // and the rest (the PFD's and its input edges' skew between its two paths)
+    cx.figure("pump_share_ps" + sk, c.width_diff * 1e12);
+    cx.figure("pfd_share_ps" + sk, (c.hold.mean - c.width_diff) * 1e12);
+    return r;
+}
+
 void bench_spe(Context& cx) {
     const auto t_start = std::chrono::steady_clock::now();
+    g_icp_code = logic_icp_code();
+    g_lpf_params = pll_lpf_params(cx);
     // 1. the oscillator
     const VcoPoint vp = find_vco_point(cx);
     cx.figure("band", vp.band);
     cx.figure("vctrl_lock_v", vp.v0);
     cx.figure("kvco_ghz_per_v", vp.kvco * 1e-9);
-    cx.figure("icp_code", kIcpCode);
+    cx.figure("icp_code", g_icp_code);
     cx.figure("vco_wall_s", vp.seconds);
 
-    // 2. the seeds
-    double theta_c = 0;  // the search's centre: the previous seed's equilibrium
+    // 2. the nominal seed, then the seeds with mismatch, each search centred on the nominal zero
     std::vector<std::string> unsettled;
+    const SeedResult nominal = run_seed(cx, vp, 0, 0.0);
+    if (nominal.held) cx.figure("static_error_nominal_ps", nominal.mean * 1e12);
+    else unsettled.push_back("0");
     for (int s = 1; s <= kSeeds; ++s) {
-        const std::string sk = "_s" + std::to_string(s);
-        double seconds = 0;
-        // a. pump currents at the lock point
-        const bench::PumpRun pr = bench::measure_pump(cx, {{kIcpCode, vp.v0}}, {}, s, "pump" + sk);
-        seconds += pr.seconds;
-        const meas::UpDn ud = meas::up_dn(pr.points[0].i_up, pr.points[0].i_dn);
-        cx.figure("iup_ua" + sk, pr.points[0].i_up * 1e6);
-        cx.figure("idn_ua" + sk, pr.points[0].i_dn * 1e6);
-        cx.figure("updn_mismatch_pct" + sk, ud.mismatch_pct);
-        // b. open-loop search (again, centred on its result, when the zero lies outside its steps)
-        Search se = search_once(cx, vp.v0, theta_c, s, "search" + sk);
-        seconds += se.seconds;
-        if (std::fabs(se.theta0 - theta_c) * kTref > kSearchStep) {
-            se = search_once(cx, vp.v0, se.theta0, s, "search2" + sk);
-            seconds += se.seconds;
-        }
-        theta_c = se.theta0;
-        cx.figure("zero_charge_phase_ps" + sk, se.phi0 * 1e12);
-        cx.figure("search_gain_ua" + sk, se.gain * 1e6);
-        // c. closed run from that equilibrium. The open-loop zero can lie up to about a ps from the
-        //    closed run's equilibrium (the per-cycle charges carry some 0.02 fC of numerical noise,
-        //    and vctrl rides on the filter), so the judged cycles may still hold part of the loop's
-        //    settling: when the phase error does not hold, the run is made once more from its own
-        //    mean phase error, and that second run is judged.
-        Closed c = closed_run(cx, vp.v0, vp.kvco, se.theta0, s, "closed" + sk);
-        seconds += c.seconds;
-        int restarts = 0;
-        if (c.hold.span > kHoldSpan || std::fabs(c.hold.drift_per_cycle) > kHoldDrift) {
-            const double theta1 = se.theta0 + (c.hold.mean - se.phi0) / se.dphi_dtheta;
-            c = closed_run(cx, vp.v0, vp.kvco, theta1, s, "closed2" + sk);
-            seconds += c.seconds;
-            restarts = 1;
-        }
-        cx.figure("closed_restarts" + sk, restarts);
-        cx.figure("hold_span_ps" + sk, c.hold.span * 1e12);
-        cx.figure("hold_drift_ps_per_cycle" + sk, c.hold.drift_per_cycle * 1e12);
-        cx.figure("ripple_uv" + sk, c.ripple * 1e6);
-        cx.figure("seed_wall_s" + sk, seconds);
-        if (c.hold.span > kHoldSpan || std::fabs(c.hold.drift_per_cycle) > kHoldDrift) {
-            std::string errs;
-            for (double e : c.pe) errs += " " + num(e * 1e12);
-            std::fprintf(stderr, "spe: seed %d: the phase error did not hold (ps, per cycle):%s\n", s, errs.c_str());
+        const SeedResult r = run_seed(cx, vp, s, nominal.theta0);
+        if (!r.held) {
             unsettled.push_back(std::to_string(s));
-            continue;  // no static error for a run that did not settle
+            continue;
         }
-        cx.figure("static_error_signed_ps" + sk, c.hold.mean * 1e12);
-        cx.figure("static_error_ps", std::fabs(c.hold.mean) * 1e12);
-        cx.figure("spur_dbc", meas::ripple_spur_dbc(c.ripple, vp.kvco, kFref));
+        cx.figure("static_error_ps", std::fabs(r.mean) * 1e12);
+        cx.figure("spur_dbc", meas::ripple_spur_dbc(r.ripple, vp.kvco, kFref));
     }
     cx.figure("numerics_retries", g_retries);
     cx.figure("wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count());

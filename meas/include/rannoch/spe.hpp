@@ -8,6 +8,7 @@
 
 #include <cstddef>
 
+#include "rannoch/pfd.hpp"
 #include "rannoch/wave.hpp"
 
 namespace rannoch::meas {
@@ -56,5 +57,15 @@ double tone_amplitude(const Vec& t, const Vec& y, double f, double t0, double t1
 // peak amplitude a (V) at f_ref: narrow-band FM of index beta = kvco a / f_ref, each sideband at
 // 20 log10(beta / 2) dBc. Zero ripple throws (no finite dBc); negative or non-finite input throws.
 double ripple_spur_dbc(double ripple_amp_v, double kvco_hz_per_v, double f_ref);
+
+// Up's pulse width minus dn's, once per reference edge: for each edge r, the one pulse of up and the
+// one of dn that rise inside [r - before, r + after] (pulses as meas::pulses gives them, each
+// already closed by its fall). In lock both PFD outputs pulse once a cycle, so w_up - w_dn is the
+// width difference that the pump turns into zero net charge: zero for an ideal pump, and the
+// pump's share of the static phase error otherwise. A window with no pulse or more than one of
+// either output throws, as do an empty edge list, edges not increasing, a non-positive window, or
+// a pulse that does not fall after it rises.
+Vec width_differences(const Vec& ref_edges, const std::vector<Pulse>& up, const std::vector<Pulse>& dn,
+                      double before, double after);
 
 }  // namespace rannoch::meas
