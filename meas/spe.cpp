@@ -186,4 +186,23 @@ Vec width_differences(const Vec& ref_edges, const std::vector<Pulse>& up, const 
     return out;
 }
 
+Vec snap_to_samples(const Vec& t, const Vec& bounds) {
+    if (t.empty()) throw Error("snap_to_samples: no samples");
+    if (bounds.empty()) throw Error("snap_to_samples: no bounds");
+    for (std::size_t k = 0; k < t.size(); ++k) {
+        if (!std::isfinite(t[k])) throw Error("snap_to_samples: a sample time is not finite");
+        if (k > 0 && !(t[k] > t[k - 1])) throw Error("snap_to_samples: sample times not increasing");
+    }
+    Vec out;
+    out.reserve(bounds.size());
+    for (double b : bounds) {
+        if (!std::isfinite(b)) throw Error("snap_to_samples: a bound is not finite");
+        if (b < t.front() || b > t.back()) throw Error("snap_to_samples: a bound lies outside the data");
+        auto it = std::lower_bound(t.begin(), t.end(), b);  // first sample >= b
+        if (it != t.begin() && (it == t.end() || (b - *(it - 1)) <= (*it - b))) --it;
+        out.push_back(*it);
+    }
+    return out;
+}
+
 }  // namespace rannoch::meas

@@ -193,3 +193,50 @@ UNIT_CASE(spe_width_differences_bad) {
     CHECK_THROWS(width_differences({1e-9, nan}, up, dn, 0.5e-9, 1e-9));
 }
 
+// Bounds onto samples 0, 1, 3, 6 (any unit): the nearest sample, the earlier one on a tie; the
+// order of the bounds is kept.
+UNIT_CASE(spe_snap_to_samples_known) {
+    const Vec t = {0, 1, 3, 6};
+    const Vec s = snap_to_samples(t, {0.4, 0.6, 2, 2.9, 5.9, 6, 0});
+    CHECK(s.size() == 7);
+    CHECK(s[0] == 0);
+    CHECK(s[1] == 1);
+    CHECK(s[2] == 1);  // a tie between 1 and 3: the earlier
+    CHECK(s[3] == 3);
+    CHECK(s[4] == 6);
+    CHECK(s[5] == 6);
+    CHECK(s[6] == 0);
+    const Vec r = snap_to_samples(t, {5.9, 0.4});  // bounds in the other order
+    CHECK(r[0] == 6 && r[1] == 0);
+}
+
+// A current ringing from step to step as trapezoidal integration leaves it: +a, -a, ... after a
+// pulse whose charge is exactly q. The trapezoidal charge over snapped bounds is q; over a bound
+// half-way between two samples it is off by a quarter of a step's ringing.
+UNIT_CASE(spe_snap_to_samples_ringing) {
+    const double h = 40e-12, a = 16e-6;
+    Vec t, i;
+    for (int k = 0; k <= 40; ++k) {
+        t.push_back(k * h);
+        i.push_back(k < 10 ? 0.0 : (k == 10 ? 0.0 : ((k % 2) ? a : -a)));
+    }
+    // the trapezoid over each pair of ringing samples is zero: the total from 0 is
+    // 0.5 h (0 + a) for the step 10 -> 11, then zero per step
+    const double q = 0.5 * h * a;
+    const Vec b = snap_to_samples(t, {0.0, 30.5 * h});
+    CHECK_NEAR(window_charges(t, i, b)[0], q, 1e-22);
+    const Vec mid = {0.0, 30.5 * h};  // interpolated at the bound: wrong by a h / 4 in magnitude
+    CHECK(std::fabs(window_charges(t, i, mid)[0] - q) > 0.2 * a * h);
+}
+
+UNIT_CASE(spe_snap_to_samples_bad) {
+    const Vec t = {0, 1e-9, 3e-9};
+    CHECK(snap_to_samples(t, {0.5e-9}).size() == 1);
+    CHECK_THROWS(snap_to_samples({}, {0.5e-9}));
+    CHECK_THROWS(snap_to_samples(t, {}));
+    CHECK_THROWS(snap_to_samples(t, {4e-9}));       // outside
+    CHECK_THROWS(snap_to_samples(t, {-1e-9}));      // outside
+    CHECK_THROWS(snap_to_samples({0, 2e-9, 1e-9}, {0.5e-9}));  // not increasing
+    CHECK_THROWS(snap_to_samples(t, {std::nan("")}));
+}
+

@@ -26,7 +26,9 @@
 //       error at the PFD's inputs must hold (span and drift over the judged cycles); its mean is the
 //       seed's static phase error, and the ripple of vctrl at 300 MHz over those cycles gives the
 //       reference spur with kvco. A run that does not hold is made once more from its own mean
-//       phase error (the open-loop zero can be a ps off the closed equilibrium), and judged again.
+//       phase error (the open-loop zero can be a few ps off the closed equilibrium); when that one
+//       does not hold either, a third from the equilibrium that the two give by a secant (see
+//       run_seed), and the last run is judged.
 //    Largest time step 40 ps in b and c (docs/notes/cp-spe-real-vco.md: against 10 ps it moves a
 //    seed's static error by 0.2 ps and takes half the time).
 // Figures: static_error_ps (|mean|, once per seed 1..kSeeds), spur_dbc (once per seed 1..kSeeds),
@@ -248,7 +250,10 @@ Search search_once(const Context& cx, double v0, double theta_c, std::uint64_t s
     Vec bounds;
     for (double r : ref) bounds.push_back(std::max(tr.scale().front(), r - 0.5 * kTref));
     bounds.push_back(ref.back() + 0.45 * kTref);
-    const Vec q = meas::window_charges(tr.scale(), tr.real("i(vvc)"), bounds);
+    // on sample times: the holding source's current rings from step to step after each pulse
+    // (trapezoidal integration), and a bound interpolated inside that ringing was off by up to
+    // 0.13 fC at ff (docs/notes/cp-spe-real-vco.md)
+    const Vec q = meas::window_charges(tr.scale(), tr.real("i(vvc)"), meas::snap_to_samples(tr.scale(), bounds));
     const Vec x_th(th.begin() + 1, th.end()), x_pe(pe.begin() + 1, pe.end()), y_q(q.begin() + 1, q.end());
     Search s;
     // a later fb (larger phase error) gives more up charge; a larger theta moves fb earlier
@@ -363,19 +368,38 @@ SeedResult run_seed(const Context& cx, const VcoPoint& vp, int s, double theta_c
     }
     cx.figure("zero_charge_phase_ps" + sk, se.phi0 * 1e12);
     cx.figure("search_gain_ua" + sk, se.gain * 1e6);
-    // c. closed run from that equilibrium. The open-loop zero can lie up to about a ps from the
-    //    closed run's equilibrium (the per-cycle charges carry some 0.02 fC of numerical noise,
-    //    and vctrl rides on the filter), so the judged cycles may still hold part of the loop's
-    //    settling: when the phase error does not hold, the run is made once more from its own
-    //    mean phase error, and that second run is judged.
+    // c. closed run from that equilibrium. The open-loop zero can lie a few ps from the closed
+    //    run's equilibrium (the per-cycle charges carry some 0.02 fC of numerical noise, and vctrl
+    //    rides on the filter), and eight cycles hold only part of the loop's settling from there
+    //    (its slow pole is R C1), so the judged cycles may still drift: when the phase error does
+    //    not hold, the run is made once more from its own mean phase error. When that one does not
+    //    hold either, the two runs give the equilibrium by a secant: every run starts with the
+    //    oscillator on frequency and only the phase differs, so the judged mean is, to first
+    //    order, eq + a (p - eq) for a start p (the first cycle's phase error) with one a; the
+    //    third run starts at that eq and is judged.
+    auto holds = [](const Closed& x) {
+        return !(x.hold.span > kHoldSpan || std::fabs(x.hold.drift_per_cycle) > kHoldDrift);
+    };
     Closed c = closed_run(cx, vp.v0, vp.kvco, se.theta0, s, "closed" + sk);
     seconds += c.seconds;
     int restarts = 0;
-    if (c.hold.span > kHoldSpan || std::fabs(c.hold.drift_per_cycle) > kHoldDrift) {
-        const double theta1 = se.theta0 + (c.hold.mean - se.phi0) / se.dphi_dtheta;
+    if (!holds(c)) {
+        const Closed c1 = c;
+        const double theta1 = se.theta0 + (c1.hold.mean - c1.pe.front()) / se.dphi_dtheta;
         c = closed_run(cx, vp.v0, vp.kvco, theta1, s, "closed2" + sk);
         seconds += c.seconds;
         restarts = 1;
+        const double dp = c.pe.front() - c1.pe.front();
+        if (!holds(c) && std::fabs(dp) > 0.1e-12) {
+            const double a = (c.hold.mean - c1.hold.mean) / dp;
+            if (std::isfinite(a) && a < 0.9) {
+                const double eq = (c1.hold.mean - a * c1.pe.front()) / (1 - a);
+                const double theta2 = theta1 + (eq - c.pe.front()) / se.dphi_dtheta;
+                c = closed_run(cx, vp.v0, vp.kvco, theta2, s, "closed3" + sk);
+                seconds += c.seconds;
+                restarts = 2;
+            }
+        }
     }
     cx.figure("closed_restarts" + sk, restarts);
     cx.figure("hold_span_ps" + sk, c.hold.span * 1e12);
@@ -384,7 +408,7 @@ SeedResult run_seed(const Context& cx, const VcoPoint& vp, int s, double theta_c
     cx.figure("seed_wall_s" + sk, seconds);
     SeedResult r;
     r.theta0 = se.theta0;
-    r.held = !(c.hold.span > kHoldSpan || std::fabs(c.hold.drift_per_cycle) > kHoldDrift);
+    r.held = holds(c);
     r.mean = c.hold.mean;
     r.ripple = c.ripple;
     if (!r.held) {

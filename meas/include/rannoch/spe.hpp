@@ -18,6 +18,14 @@ namespace rannoch::meas {
 // must increase strictly and lie inside [t.front(), t.back()].
 Vec window_charges(const Vec& t, const Vec& i, const Vec& bounds);
 
+// Each bound moved to the nearest sample time of t (the earlier one on a tie). A current that the
+// trapezoidal rule has integrated rings from step to step after a fast event (each sample pair's
+// mean is right, each sample is not), so its trapezoidal integral is exact between sample times
+// and wrong by up to half a step's ringing at an interpolated bound: window_charges over snapped
+// bounds has no such error. t must increase strictly; an empty t or bounds, a non-finite bound or
+// one outside [t.front(), t.back()] throws.
+Vec snap_to_samples(const Vec& t, const Vec& bounds);
+
 // Least-squares straight line y = intercept + slope * x through at least two points whose x are
 // not all equal.
 struct LineFit {
