@@ -81,8 +81,8 @@ constexpr double kProbeHalf = 0.02;   // half the voltage step of the gain probe
 constexpr double kTen = 0.35e-9;      // cp_en rises (before the first reference edge at tref/4)
 constexpr double kTmax = 40e-12;      // largest step of the PFD decks (see their .options and the header)
 constexpr double kSearchStep = 8e-12; // the search's phase steps, seconds of fb's edge
-constexpr int kClosedCycles = 8;      // reference edges in the closed run
-constexpr int kJudged = 6;            // the last cycles judged for the hold and the mean
+constexpr int kClosedCycles = 7;      // reference edges in the closed run
+constexpr int kJudged = 5;            // the last cycles judged for the hold and the mean
 constexpr double kHoldSpan = 1.5e-12; // the phase error must stay within this span over them ...
 constexpr double kHoldDrift = 0.15e-12;  // ... and drift less than this a cycle
 
@@ -370,7 +370,7 @@ SeedResult run_seed(const Context& cx, const VcoPoint& vp, int s, double theta_c
     cx.figure("search_gain_ua" + sk, se.gain * 1e6);
     // c. closed run from that equilibrium. The open-loop zero can lie a few ps from the closed
     //    run's equilibrium (the per-cycle charges carry some 0.02 fC of numerical noise, and vctrl
-    //    rides on the filter), and eight cycles hold only part of the loop's settling from there
+    //    rides on the filter), and seven cycles hold only part of the loop's settling from there
     //    (its slow pole is R C1), so the judged cycles may still drift: when the phase error does
     //    not hold, the run is made once more from its own mean phase error. When that one does not
     //    hold either, the two runs give the equilibrium by a secant: every run starts with the
