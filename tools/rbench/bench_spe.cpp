@@ -13,14 +13,16 @@
 // 2. The pump code for N = 16 is the logic's reset value (its registers, read through the Verilated
 //    controller, rannoch/param_sources.hpp); the filter is spice/lpf.sp with the parameters of its
 //    instance in spice/pll.sp.
-// 3. For the nominal seed 0 (no mismatch) and each seed 1..kSeeds (every transistor's delvtrand
-//    drawn by Context::mismatch_alters):
+// 3. For each seed 1..kSeeds (every transistor's delvtrand drawn by Context::mismatch_alters), and
+//    first for the nominal seed 0 (no mismatch) when the environment sets RANNOCH_SPE_NOMINAL=1 (a
+//    design-time run; the bench's five minutes a corner don't hold an eleventh seed at this
+//    machine's load):
 //    a. the pump's I_up and I_dn at v0 and the pump code (benches/spe_pump.sp, pump_table.cpp);
 //    b. open-loop search (benches/spe_search.sp): vctrl held at v0, fb's phase stepped cycle by
 //       cycle (a warm-up cycle, then two phases 16 ps apart); the zero of the net pump charge per
-//       cycle against fb's phase gives the equilibrium. Seed 0's search is centred on zero phase
-//       (and made again, centred on its result, when the zero lies outside its steps), every other
-//       seed's on seed 0's zero;
+//       cycle against fb's phase gives the equilibrium. The first seed's search is centred on zero
+//       phase, every other seed's on the previous seed's zero, and made again, centred on its
+//       result, when the zero lies outside its two steps;
 //    c. closed run (benches/spe_loop.sp): lpf in, fb from the behavioural oscillator and divider
 //       (gain kvco, 4.8 GHz at v0), started at that equilibrium with vctrl and C1 at v0; the phase
 //       error at the PFD's inputs must hold (span and drift over the judged cycles); its mean is the
@@ -32,8 +34,8 @@
 //    Largest time step 40 ps in b and c (docs/notes/cp-spe-real-vco.md: against 10 ps it moves a
 //    seed's static error by 0.2 ps and takes half the time).
 // Figures: static_error_ps (|mean|, once per seed 1..kSeeds), spur_dbc (once per seed 1..kSeeds),
-// static_error_nominal_ps (seed 0, signed: the offset that mismatch does not explain), and per seed
-// sK (K = 0..kSeeds): static_error_signed_ps_sK (fb lagging positive), pump_share_ps_sK (up's high
+// static_error_nominal_ps (seed 0, when run; signed: the offset that mismatch does not explain), and
+// per seed sK: static_error_signed_ps_sK (fb lagging positive), pump_share_ps_sK (up's high
 // pulse width minus dnb's low pulse width at the pump's pins, which drive its vctrl switches, over
 // the judged cycles: the width difference the pump needs for zero net charge, zero for an ideal
 // pump), pfd_share_ps_sK (the rest: the PFD's and its input edges' skew), hold_span_ps_sK,
@@ -47,6 +49,7 @@
 #include <memory>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <string>
 #include <vector>
 
@@ -231,7 +234,9 @@ Search search_once(const Context& cx, double v0, double theta_c, std::uint64_t s
         const double tk = k * kTref;
         pwl += " " + num(tk - 20e-12) + " " + num(th[k - 1]) + " " + num(tk + 20e-12) + " " + num(th[k]);
     }
-    const double tstop = (th.size() - 1 + 0.25 + 0.5) * kTref;
+    // the last reference edge near (n - 1 + 1/4) tref plus refbuf's delay; its window ends 0.3 tref
+    // later, long after its pulses (about 0.15 ns)
+    const double tstop = (th.size() - 1 + 0.25 + 0.4) * kTref;
     Vars v = code_vars();
     v["vctrl"] = num(v0);
     v["t_en"] = num(kTen);
@@ -249,7 +254,7 @@ Search search_once(const Context& cx, double v0, double theta_c, std::uint64_t s
     // the charge of each cycle: from half a period before its reference edge to half after
     Vec bounds;
     for (double r : ref) bounds.push_back(std::max(tr.scale().front(), r - 0.5 * kTref));
-    bounds.push_back(ref.back() + 0.45 * kTref);
+    bounds.push_back(ref.back() + 0.3 * kTref);
     // on sample times: the holding source's current rings from step to step after each pulse
     // (trapezoidal integration), and a bound interpolated inside that ringing was off by up to
     // 0.13 fC at ff (docs/notes/cp-spe-real-vco.md)
@@ -284,7 +289,7 @@ Closed closed_run(const Context& cx, double v0, double kvco, double theta0, std:
     v["kvn"] = num(kvco / kN);
     v["theta0"] = num(theta0);
     v["lpf_params"] = g_lpf_params;
-    v["tstop"] = num((kClosedCycles - 1 + 0.25 + 0.5) * kTref);
+    v["tstop"] = num((kClosedCycles - 1 + 0.25 + 0.35) * kTref);  // the last edge's pulses end about 0.15 ns after it
     v["tmax"] = num(kTmax);
     const auto run = run_seeded(cx, "spe_loop", v, seed, tag);
     const auto& tr = run.data.plot("transient");
@@ -437,13 +442,23 @@ void bench_spe(Context& cx) {
     cx.figure("icp_code", g_icp_code);
     cx.figure("vco_wall_s", vp.seconds);
 
-    // 2. the nominal seed, then the seeds with mismatch, each search centred on the nominal zero
+    // 2. the seeds with mismatch, each search centred on the previous seed's zero; first the nominal
+    //    seed 0 when RANNOCH_SPE_NOMINAL=1 (a design-time run: it costs a seed's time, and the
+    //    bench's five minutes a corner do not hold it at this machine's load)
     std::vector<std::string> unsettled;
-    const SeedResult nominal = run_seed(cx, vp, 0, 0.0);
-    if (nominal.held) cx.figure("static_error_nominal_ps", nominal.mean * 1e12);
-    else unsettled.push_back("0");
+    double theta_c = 0;
+    const char* nom = std::getenv("RANNOCH_SPE_NOMINAL");
+    if (nom && std::string(nom) == "1") {
+        const SeedResult nominal = run_seed(cx, vp, 0, theta_c);
+        if (nominal.held) cx.figure("static_error_nominal_ps", nominal.mean * 1e12);
+        else unsettled.push_back("0");
+        theta_c = nominal.theta0;
+    } else if (nom && *nom && std::string(nom) != "0") {
+        throw Error("spe: RANNOCH_SPE_NOMINAL must be 0 or 1, not '" + std::string(nom) + "'");
+    }
     for (int s = 1; s <= kSeeds; ++s) {
-        const SeedResult r = run_seed(cx, vp, s, nominal.theta0);
+        const SeedResult r = run_seed(cx, vp, s, theta_c);
+        theta_c = r.theta0;
         if (!r.held) {
             unsettled.push_back(std::to_string(s));
             continue;
