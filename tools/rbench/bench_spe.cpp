@@ -6,10 +6,10 @@
 //    stage, two control voltages a run (byp low: the filtered bias at its operating point, as in
 //    lock); from band 2 (the 4.8 GHz band of the osc bench's table at tt and ff; 1 at ss), step
 //    bands until 4.8 GHz falls inside vwin's window (0.25 V .. vdd - 0.25 V), then measure the gain
-//    kvco and the control voltage v0 of 4.8 GHz from a pair of voltages 40 mV apart around it.
-//    The oscillator bench's sweep (vco_table.hpp, run_vco_sweep) would give the same gain but
-//    sweeps every band over the window: 160-200 s a corner (runs/osc-ci.txt) against 15-25 s for
-//    these two or three probes, which the bench's 5-minute budget can't spare.
+//    kvco and the control voltage v0 of 4.8 GHz from a pair of voltages 40 mV apart whose centre
+//    lies within 40 mV of it. The oscillator bench's sweep (vco_table.hpp, run_vco_sweep) would
+//    give the same gain but sweeps every band over the window: 160-200 s a corner (runs/osc-ci.txt)
+//    against 7-25 s for these one to three probes, which the bench's 5-minute budget can't spare.
 // 2. The pump code for N = 16 is the logic's reset value (its registers, read through the Verilated
 //    controller, rannoch/param_sources.hpp); the filter is spice/lpf.sp with the parameters of its
 //    instance in spice/pll.sp.
@@ -19,10 +19,11 @@
 //    machine's load):
 //    a. the pump's I_up and I_dn at v0 and the pump code (benches/spe_pump.sp, pump_table.cpp);
 //    b. open-loop search (benches/spe_search.sp): vctrl held at v0, fb's phase stepped cycle by
-//       cycle (a warm-up cycle, then two phases 16 ps apart); the zero of the net pump charge per
-//       cycle against fb's phase gives the equilibrium. The first seed's search is centred on zero
-//       phase, every other seed's on the previous seed's zero, and made again, centred on its
-//       result, when the zero lies outside its two steps;
+//       cycle (a warm-up cycle, then two phases 24 ps apart); the zero of the net pump charge per
+//       cycle against fb's phase gives the equilibrium. The first seed's search is centred on the
+//       nominal seed's zero when it ran, else on zero phase; every other seed's on the mean of the
+//       seeds' zeros so far; a search is made again, centred on its result, when the zero lies
+//       outside its two steps (+-12 ps);
 //    c. closed run (benches/spe_loop.sp): lpf in, fb from the behavioural oscillator and divider
 //       (gain kvco, 4.8 GHz at v0), started at that equilibrium with vctrl and C1 at v0; the phase
 //       error at the PFD's inputs must hold (span and drift over the judged cycles); its mean is the
@@ -83,7 +84,9 @@ constexpr double kVwinMargin = 0.25;  // vwin's thresholds: 0.25 V and vdd - 0.2
 constexpr double kProbeHalf = 0.02;   // half the voltage step of the gain probe
 constexpr double kTen = 0.35e-9;      // cp_en rises (before the first reference edge at tref/4)
 constexpr double kTmax = 40e-12;      // largest step of the PFD decks (see their .options and the header)
-constexpr double kSearchStep = 8e-12; // the search's phase steps, seconds of fb's edge
+constexpr double kSearchStep = 12e-12; // the search's phase steps, seconds of fb's edge: inside the
+                                       // PFD's dead zone (both outputs pulse; 20-40 ps wide at ff, more
+                                       // elsewhere) around a zero within the seeds' spread
 constexpr int kClosedCycles = 7;      // reference edges in the closed run
 constexpr int kJudged = 5;            // the last cycles judged for the hold and the mean
 constexpr double kHoldSpan = 1.5e-12; // the phase error must stay within this span over them ...
@@ -150,7 +153,10 @@ VcoPoint find_vco_point(const Context& cx) {
         const double k = (p.fb - p.fa) / (vb - va);
         if (!(k > 0)) throw Error("spe: the oscillator's gain is not positive (" + num(k) + " Hz/V, band " + std::to_string(band) + ")");
         const double v0 = va + (kFout - p.fa) / k;
-        const bool near = std::fabs(v0 - 0.5 * (va + vb)) <= kProbeHalf;
+        // near enough: the 4.8 GHz point within twice the half-step of the pair's centre (the gain
+        // read up to 40 mV from it: a few % of kvco, which sets only the closed run's dynamics
+        // and the spur's estimate; v0 from the line, about 1 mV off by the curve's bend)
+        const bool near = std::fabs(v0 - 0.5 * (va + vb)) <= 2 * kProbeHalf;
         if (v0 >= vlo && v0 <= vhi) {
             if (near) {
                 out.band = band;
@@ -442,11 +448,12 @@ void bench_spe(Context& cx) {
     cx.figure("icp_code", g_icp_code);
     cx.figure("vco_wall_s", vp.seconds);
 
-    // 2. the seeds with mismatch, each search centred on the previous seed's zero; first the nominal
+    // 2. the seeds with mismatch, each search centred on the mean of the zeros so far; first the nominal
     //    seed 0 when RANNOCH_SPE_NOMINAL=1 (a design-time run: it costs a seed's time, and the
     //    bench's five minutes a corner do not hold it at this machine's load)
     std::vector<std::string> unsettled;
     double theta_c = 0;
+    std::vector<double> zeros;  // the seeds' zeros (theta), nominal seed excluded
     const char* nom = std::getenv("RANNOCH_SPE_NOMINAL");
     if (nom && std::string(nom) == "1") {
         const SeedResult nominal = run_seed(cx, vp, 0, theta_c);
@@ -458,7 +465,9 @@ void bench_spe(Context& cx) {
     }
     for (int s = 1; s <= kSeeds; ++s) {
         const SeedResult r = run_seed(cx, vp, s, theta_c);
-        theta_c = r.theta0;
+        zeros.push_back(r.theta0);
+        theta_c = 0;  // the next search's centre: the mean of the zeros so far
+        for (double z : zeros) theta_c += z / zeros.size();
         if (!r.held) {
             unsettled.push_back(std::to_string(s));
             continue;
