@@ -25,9 +25,13 @@
 *   -0.133/-0.041/-0.018 fC (the first cut's net charge with the PFD was about 0.2 fC).
 *  A 1 ns up-alone pulse (dump node 2-18 mV off) settles back to 0.05 mV in 140-250 ns at codes
 *   1, 9, 15, tt/ss/ff, with no ringing (a design-time deck, not kept).
-*  spe bench with mismatch (ten seeds, stand-in oscillator, docs/notes/cp-spe-flow-runs.md):
-*   up/dn mismatch at the lock point -5.3 ... +2.4 % over the three corners; static phase error
-*   (with the PFD) at worst 8.9 / 10.1 / 8.1 ps at tt / ss / ff.
+*  spe bench (signoff sim signoff/rannoch.toml spe --corner C at commit 466ab56, runs/spe-flow-runs.txt;
+*   code 6, the redesigned vco's gain, ten seeds with mismatch): I_up/I_dn at the lock point within
+*   -4.2 ... +1.5 % over the three corners; static phase error (with the PFD) at worst 8.9 / 9.8 /
+*   8.5 ps at tt / ss / ff. Nominal seed (no mismatch): -3.5 / -4.5 / -2.3 ps, of which -2.8 / -4.8 /
+*   -1.4 ps is the pump's share (the pulse-width difference at its pins that it needs for zero net
+*   charge: with equal widths from the real PFD it delivers 0.04-0.09 fC of net up charge), so the
+*   fixed charge is not cancelled with the real PFD's edges (docs/notes/cp-spe-real-vco.md).
 * ---------------------------------------------------------------------------------------------
 * cp_ota: complementary-input (NMOS + PMOS pair) symmetric OTA, so the input works from 0.2 V to
 * vdd-0.2 V at 0.665 V. Each pair's differential current is summed into two diodes (pa, na) that

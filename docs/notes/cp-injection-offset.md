@@ -28,3 +28,10 @@ the zero of net charge still sits at -9.0 ... +0.1 ps at tt (fb leading), -10.0 
 (pulse widths at the pump's pins from the same deck: up 34.3 ps, dn 33.3 ps, with fb 2 ps ahead),
 so most of what remains is the PFD's and its input edges' (ref from refbuf, fb from a 1 kOhm driver):
 a find for the PFD.
+
+**Later, on the redesigned oscillator** (docs/notes/cp-spe-real-vco.md; spe bench, code 6): the
+bench now splits each seed's static error at the pump's pins. The nominal seed's error is -3.5 /
+-4.5 / -2.3 ps at tt / ss / ff, and the pump's share of it -2.8 / -4.8 / -1.4 ps: with equal pulse
+widths from the real PFD the pump delivers 0.04-0.09 fC of net up charge, more than the
++0.007 ... +0.023 fC above with PFD-like drivers. The PFD's share is within 0.8 ps.
+

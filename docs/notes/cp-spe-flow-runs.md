@@ -1,5 +1,8 @@
 # cp: the spe bench's first runs, closed through a stand-in oscillator
 
+Superseded by the runs on the redesigned oscillator (docs/notes/cp-spe-real-vco.md); kept as the
+record of these first runs.
+
 **Why a stand-in.** The spe bench closes the loop through the oscillator's gain near 4.8 GHz,
 measured on transistors in the same run (its probe: benches/spe_vco.sp). With junction areas (L6)
 no band of the present spice/vco.sp reaches 4.8 GHz inside the control window: at tt the bench

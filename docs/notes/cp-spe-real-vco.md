@@ -27,10 +27,13 @@ Also: the search has a warm-up cycle and two phases (a line through two points; 
 only checked the line), the closed run eight cycles (six judged, as before), the probe starts at
 band 2. With these, tt took 283 s at a load average of 9-10.
 
-**Seed 0 and the shares.** The bench runs the nominal seed (no mismatch) first and centres every
-seed's search on its zero. It prints, per seed, the static error's split at the pump's pins: the
-pump's share is up's high pulse width minus dnb's low pulse width (the two inputs of the pump's
-vctrl switch drivers) over the judged cycles, zero for an ideal pump; the PFD's share is the rest.
+**Seed 0 and the shares.** The bench can run the nominal seed (no mismatch) first
+(RANNOCH_SPE_NOMINAL=1; see "Time" below for why CI does not). It prints, per seed, the static
+error's split at the pump's pins: the pump's share is up's high pulse width minus dnb's low pulse
+width (the two inputs of the pump's vctrl switch drivers) over the judged cycles, zero for an ideal
+pump; the PFD's share is the rest. The split reads widths at vdd/2, while the pump's NAND2 and NOR2
+switch at their own thresholds, so a seed whose PFD edges are slower on one side moves a ps or two
+from one share to the other; the sum is the measured static error.
 
 **Seen next: ff seeds that do not hold.** At ff four of eleven closed runs needed the restart, and
 seed 1's did not hold after it (drift -0.18 ps a cycle, the error moving from -1.2 to -2.3 ps over
@@ -53,3 +56,57 @@ before the charges are summed: seed 1's cycles then read 0.0008 / 0.1467 / -0.10
 a closed run that still does not hold after its restart, a second restart from the equilibrium
 that the two runs give by a secant: both start on frequency and differ only in phase, so each
 judged mean is eq + a (p - eq) for its start p (the first cycle's phase error), one a for both.
+
+**Time.** With the filter of the "filter:" commit (pump code 6, 15 uA, R·C1 = 90 ns) merged, the
+bench with the nominal seed first took 326 s at tt and 321 s at ss (load average 9-10): over the
+300 s. The nominal seed now runs only when the environment sets RANNOCH_SPE_NOMINAL=1 (a
+design-time run); the search steps are +-12 ps around the mean of the seeds' zeros so far (a
+second search only for the first seed), the probe's pair counts as near within 40 mV of the
+4.8 GHz point, and the closed run has seven cycles, five judged. As committed (466ab56): 279 / 240
+/ 291 s of bench at tt / ss / ff, 4.7 / 4.0 / 4.9 minutes in all, at a load average of 9-11;
+runs/spe-times.txt.
+
+**Figures** (schematic; `signoff sim signoff/rannoch.toml spe --corner C`, commit 466ab56;
+runs/spe-flow-runs.txt): pump code 6 from the logic; ten seeds with mismatch.
+
+| corner | oscillator point | static error, signed, seeds 1-10 (ps, fb lagging +) | worst | up/dn current mismatch | I_up | spur, worst seed |
+|---|---|---|---|---|---|---|
+| tt | band 2, 0.417 V, 3.23 GHz/V | -3.29 -2.64 2.13 -3.39 -6.13 -8.88 -7.98 -5.89 -5.95 -5.81 | 8.88 | -3.6 ... +1.3 % | 10.5 ... 21.7 uA | -86.6 dBc |
+| ss | band 1, 0.349 V, 1.96 GHz/V | -3.03 -4.91 -0.99 -4.53 -7.57 -9.80 -8.10 -6.83 -6.67 -5.23 | 9.80 | -3.8 ... +1.2 % | 14.9 ... 23.4 uA | -86.3 dBc |
+| ff | band 2, 0.404 V, 4.80 GHz/V | -2.20 -0.30 5.35 -2.98 -4.93 -8.45 -5.78 -4.08 -3.91 -6.43 | 8.45 | -4.2 ... +1.5 % | 8.7 ... 23.4 uA | -81.0 dBc |
+
+Every closed run held at its first start (span at most 0.55 ps, drift at most 0.14 ps a cycle over
+the five judged cycles); no deck was rerun with other numerics. vctrl's ripple at 300 MHz was 2.6 to
+14.9 uV.
+
+**The nominal seed and review L4.** Seed 0 (no mismatch): -3.55 ps at tt and -4.51 ps at ss (runs
+at commit 985981f, where the bench ran it first), -2.26 ps at ff (RANNOCH_SPE_NOMINAL=1 at 466ab56).
+Of these the pump's share is -2.85 / -4.85 / -1.44 ps and the PFD's -0.70 / +0.33 / -0.82 ps. So:
+- the pump's current ratio no longer rests on a replica pair: over the ten seeds at the three
+  corners I_up/I_dn stays within -4.2 ... +1.5 % (L4 feared a sigma of 18-30 %); at the both-on
+  time of about 30 ps that is about 1 ps of static error at most;
+- its fixed charge is not cancelled with the real PFD in front: with equal pulse widths at its pins
+  it delivers net up charge, about 0.04 fC at tt (2.85 ps at 14.3 uA) and 0.09 fC at ss; the
+  design-time deck benches/cp_dev_tran.sp, with equal pulses from PFD-like drivers, had read
+  +0.007 ... +0.023 fC at code 9 (cp-injection-offset.md). The nominal static error is therefore
+  -2.3 to -4.5 ps, not near zero;
+- the seeds spread about +-5 ps around it (seed mean -4.8 / -5.8 / -3.4 ps at tt / ss / ff), and
+  most of that spread is in the pump's share (-12.1 ... +6.9 ps over the three corners), which the
+  current mismatch does not explain (seed 8 at ss: +0.4 % of current, -12.1 ps of share): it is
+  timing, the mismatch of the pump's small switch drivers (NAND2 and NOR2 of 2 to 5 fins, sigma
+  10-14 mV a device) and of the PFD's output edges, which the split at vdd/2 shares out only
+  roughly (the two shares of one seed often move in opposite directions).
+The row holds at every corner with the worst seed at 8.5-9.8 ps against 20 ps.
+
+**Experiment on the pump's drivers** (design-time, outside the tree: the nominal seed's second
+search deck at tt from the run at commit 985981f, cp varied in the netlist, zero read from the
+snapped window charges): as it stands -3.59 ps; the up switch's NAND2 pull-down stack 2 fins
+instead of 3: -2.96 ps; the dn switch's NOR2 pull-up stack 7 fins instead of 5: -2.87 ps; all four
+steering switches 4 fins instead of 8: -4.64 ps. A driver step moves the offset by about 0.7 ps,
+so cancelling 3-5 ps by driver skew would take several steps, and smaller drivers would add to the
+timing mismatch that already sets the spread; nothing was changed in spice/cp.sp.
+
+**Left** (pending pump-injection): a pump whose fixed charge with the real PFD's edges is
+cancelled (e.g. the dn switch driven through the same gate type as the up switch, or dummy
+switches) and larger switch drivers for their matching, each checked with this bench's nominal
+seed and with the pfdcp bench.
