@@ -32,6 +32,7 @@ a find for the PFD.
 **Later, on the redesigned oscillator** (docs/notes/cp-spe-real-vco.md; spe bench, code 6): the
 bench now splits each seed's static error at the pump's pins. The nominal seed's error is -3.5 /
 -4.5 / -2.3 ps at tt / ss / ff, and the pump's share of it -2.8 / -4.8 / -1.4 ps: with equal pulse
-widths from the real PFD the pump delivers 0.04-0.09 fC of net up charge, more than the
-+0.007 ... +0.023 fC above with PFD-like drivers. The PFD's share is within 0.8 ps.
+widths from the real PFD the pump delivers net up charge of about 0.04 / 0.09 / 0.02 fC (tt / ss /
+ff, code 6), against +0.004 ... +0.023 fC above with PFD-like drivers at code 9 (at ss even
+-0.053 ... +0.005). The PFD's share is within 0.8 ps.
 

@@ -4,17 +4,18 @@
 (cp-spe-flow-runs.md). With the redesigned vco its probe (benches/spe_vco.sp) finds 4.8 GHz inside
 vwin's window at every corner (band 2 at tt and ff, band 1 at ss). The oscillator bench's own sweep
 (tools/rbench/vco_table.hpp) was not taken over: it sweeps every band over the window, 160-200 s a
-corner (runs/osc-ci.txt), against 11-15 s for the probe's two runs, and the bench's budget is five
-minutes a corner. The probe now starts from band 2 (the 4.8 GHz band of the osc bench's table) with
+corner (runs/osc-ci.txt), against 7-15 s for the probe's one or two runs, and the bench's budget
+is five minutes a corner. The probe now starts from band 2 (the 4.8 GHz band of the osc bench's table) with
 byp low, the bias filter at its operating point as in lock. In a design-time run at tt, band 2
 (`rbench dev benches/spe_vco.sp tt ...`, ckp, ckn and ring nodes saved) the ring ran in its
 differential mode, ckp and ckn half a period apart; it ran at 4.56 GHz at 0.346 V, about 4 %
 below the osc bench's figure in runs/osc-ci.txt, whose run predates the bias block's redesign
 (the probe with byp high gave the same period within 0.7 %).
 
-**First run: over budget.** `signoff sim signoff/rannoch.toml spe --corner tt` with the bench as it
-stood (20 ps largest step, a four-cycle search, nine closed cycles, first probe at band 7) took
-366 s at a load average of 8-10 (budget 300 s): 3 probes 22 s, 30-50 s a seed.
+**First run: over budget.** `signoff sim signoff/rannoch.toml spe --corner tt` (pump code 9 and
+the former filter, as then on main) with the bench as it stood (20 ps largest step, a four-cycle
+search, nine closed cycles, first probe at band 7) took 366 s at a load average of 8-10 (budget
+300 s): 3 probes 22 s, 30-50 s a seed.
 
 **Cause.** Between the PFD's edges the step sat at its 20 ps limit: 2096 steps for the nine-cycle
 closed run, about 70 % of them set by that limit alone.
@@ -86,7 +87,8 @@ Of these the pump's share is -2.85 / -4.85 / -1.44 ps and the PFD's -0.70 / +0.3
   corners I_up/I_dn stays within -4.2 ... +1.5 % (L4 feared a sigma of 18-30 %); at the both-on
   time of about 30 ps that is about 1 ps of static error at most;
 - its fixed charge is not cancelled with the real PFD in front: with equal pulse widths at its pins
-  it delivers net up charge, about 0.04 fC at tt (2.85 ps at 14.3 uA) and 0.09 fC at ss; the
+  it delivers net up charge, about 0.04 fC at tt (2.85 ps at 14.3 uA), 0.09 fC at ss and 0.02 fC
+  at ff; the
   design-time deck benches/cp_dev_tran.sp, with equal pulses from PFD-like drivers, had read
   +0.007 ... +0.023 fC at code 9 (cp-injection-offset.md). The nominal static error is therefore
   -2.3 to -4.5 ps, not near zero;
