@@ -29,10 +29,10 @@
 *   code 6, the redesigned vco's gain, ten seeds with mismatch): I_up/I_dn at the lock point within
 *   -4.2 ... +1.5 % over the three corners; static phase error (with the PFD) at worst 8.9 / 9.8 /
 *   8.5 ps at tt / ss / ff. Nominal seed (no mismatch; design-time runs in the same file): -3.5 /
-*   -4.5 / -2.3 ps, of which -2.8 / -4.8 /
-*   -1.4 ps is the pump's share (the pulse-width difference at its pins that it needs for zero net
-*   charge: with equal widths from the real PFD it delivers 0.04 / 0.09 / 0.02 fC of net up charge),
-*   so the fixed charge is not cancelled with the real PFD's edges (docs/notes/cp-spe-real-vco.md).
+*   -4.5 / -2.3 ps, of which -2.8 / -4.8 / -1.4 ps is the pump's share (the pulse-width difference
+*   at its pins that it needs for zero net charge: with equal widths from the real PFD it delivers
+*   0.04 / 0.09 / 0.02 fC of net up charge), so the fixed charge is not cancelled with the real
+*   PFD's edges (docs/notes/cp-spe-real-vco.md).
 * ---------------------------------------------------------------------------------------------
 * cp_ota: complementary-input (NMOS + PMOS pair) symmetric OTA, so the input works from 0.2 V to
 * vdd-0.2 V at 0.665 V. Each pair's differential current is summed into two diodes (pa, na) that
