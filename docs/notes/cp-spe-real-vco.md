@@ -108,7 +108,21 @@ steering switches 4 fins instead of 8: -4.64 ps. A driver step moves the offset 
 so cancelling 3-5 ps by driver skew would take several steps, and smaller drivers would add to the
 timing mismatch that already sets the spread; nothing was changed in spice/cp.sp.
 
-**Left** (pending pump-injection): a pump whose fixed charge with the real PFD's edges is
-cancelled (e.g. the dn switch driven through the same gate type as the up switch, or dummy
-switches) and larger switch drivers for their matching, each checked with this bench's nominal
-seed and with the pfdcp bench.
+**Where the pump's fixed charge comes from** (design-time: the nominal seed's closed deck at tt
+from the run at commit 985981f, run again with a 5 ps largest step and the pump's inner nodes
+saved; cycles 3-5 at equilibrium, fb 3.7 ps ahead). The pulses at the pins: up high 25.3-26.0 ps,
+dnb low 28.3-28.8 ps. The switch gates at vdd/2: guo low (up switch) 24.7-25.7 ps, gdo high (dn
+switch) 29.7-30.1 ps, with I_up 0.9 % below I_dn. The handovers are not clean: at the up switch's
+turn-on the sources' node sp rises from 0.441 to 0.491 V (both up-side switches briefly off; the
+source current piles onto sp and then goes into vctrl), and at the dn switch's turn-on and
+turn-off the sinks' node sn falls from 0.380 to 0.360 and to 0.323 V; only the up switch's
+turn-off is clean. The dump node sat 0.68 mV below vctrl, too little to matter. So the up side,
+on for about 5 ps less than the dn side by its gate, still delivers as much charge: the
+break-before-make gaps between each steering pair's two gates (four separate NAND2/NOR2 gates
+with their own delays) set the fixed charge, and their devices' mismatch its spread.
+
+**Left** (pending pump-injection): a pump whose steering pairs hand over make-before-break on
+both sides (each pair's two gates from one gate and its complement, crossing where neither switch
+is off), so that its fixed charge with the real PFD's edges cancels, and larger switch drivers for
+their matching; each checked with this bench's nominal seed and with the pfdcp bench. spice/cp.sp
+is unchanged here: its planted fault's patch and the other benches' recorded figures rest on it.
