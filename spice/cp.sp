@@ -124,11 +124,17 @@ Ngu4 guo en vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.3
 * gud = NOR(upb, enb): PMOS switch to dump, on (low) while upb or not en
 Ngd1 gud upb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Ngd2 gud enb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Ngd3 gud upb gds vdd pmos_lvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07
-Ngd4 gds enb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08
+* pull-up stack l=40n: gud's rise (dump switch off) comes after guo's fall has turned the vctrl
+* switch on, so the up pair hands over make-before-break (at l=20n the sources' node sp rose 50 mV
+* in the gap and then emptied into vctrl: a fixed up charge; docs/notes/cp-spe-real-vco.md)
+Ngd3 gud upb gds vdd pmos_lvt l=40n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07
+Ngd4 gds enb vdd vdd pmos_lvt l=40n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08
 * gdo = NOR(dnb, enb): NMOS switch to vctrl, on (high) while dn and en
-Nho1 gdo dnb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nho2 gdo enb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+* pull-downs l=40n: gdo's fall (vctrl switch off) waits for gdd's rise to turn the dump switch on,
+* so the dn pair hands over make-before-break at turn-off (at l=20n the sinks' node sn fell 57 mV in
+* the gap and was refilled from dump, not vctrl)
+Nho1 gdo dnb vss vss nmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nho2 gdo enb vss vss nmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Nho3 gdo dnb hos vdd pmos_lvt l=20n nfin=5 asej=1.822e-15 adej=3.645e-15 psej=2.7e-08 pdej=1.89e-07
 Nho4 hos enb vdd vdd pmos_lvt l=20n nfin=5 asej=3.645e-15 adej=1.822e-15 psej=1.89e-07 pdej=2.7e-08
 * gdd = NAND(dn, en): NMOS switch to dump, on (high) while dnb or not en
