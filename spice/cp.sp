@@ -25,9 +25,14 @@
 *   -0.133/-0.041/-0.018 fC (the first cut's net charge with the PFD was about 0.2 fC).
 *  A 1 ns up-alone pulse (dump node 2-18 mV off) settles back to 0.05 mV in 140-250 ns at codes
 *   1, 9, 15, tt/ss/ff, with no ringing (a design-time deck, not kept).
-*  spe bench with mismatch (ten seeds, stand-in oscillator, docs/notes/cp-spe-flow-runs.md):
-*   up/dn mismatch at the lock point -5.3 ... +2.4 % over the three corners; static phase error
-*   (with the PFD) at worst 8.9 / 10.1 / 8.1 ps at tt / ss / ff.
+*  spe bench (signoff sim signoff/rannoch.toml spe --corner C at commit 466ab56, runs/spe-flow-runs.txt;
+*   code 6, the redesigned vco's gain, ten seeds with mismatch): I_up/I_dn at the lock point within
+*   -4.2 ... +1.5 % over the three corners; static phase error (with the PFD) at worst 8.9 / 9.8 /
+*   8.5 ps at tt / ss / ff. Nominal seed (no mismatch; design-time runs in the same file): -3.5 /
+*   -4.5 / -2.3 ps, of which -2.8 / -4.8 / -1.4 ps is the pump's share (the pulse-width difference
+*   at its pins that it needs for zero net charge: with equal widths from the real PFD it delivers
+*   0.04 / 0.09 / 0.02 fC of net up charge), so the fixed charge is not cancelled with the real
+*   PFD's edges (docs/notes/cp-spe-real-vco.md).
 * ---------------------------------------------------------------------------------------------
 * cp_ota: complementary-input (NMOS + PMOS pair) symmetric OTA, so the input works from 0.2 V to
 * vdd-0.2 V at 0.665 V. Each pair's differential current is summed into two diodes (pa, na) that
@@ -119,11 +124,17 @@ Ngu4 guo en vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.3
 * gud = NOR(upb, enb): PMOS switch to dump, on (low) while upb or not en
 Ngd1 gud upb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Ngd2 gud enb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Ngd3 gud upb gds vdd pmos_lvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07
-Ngd4 gds enb vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08
+* pull-up stack l=40n: gud's rise (dump switch off) comes after guo's fall has turned the vctrl
+* switch on, so the up pair hands over make-before-break (at l=20n the sources' node sp rose 50 mV
+* in the gap and then emptied into vctrl: a fixed up charge; docs/notes/cp-spe-real-vco.md)
+Ngd3 gud upb gds vdd pmos_lvt l=40n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07
+Ngd4 gds enb vdd vdd pmos_lvt l=40n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08
 * gdo = NOR(dnb, enb): NMOS switch to vctrl, on (high) while dn and en
-Nho1 gdo dnb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nho2 gdo enb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+* pull-downs l=40n: gdo's fall (vctrl switch off) waits for gdd's rise to turn the dump switch on,
+* so the dn pair hands over make-before-break at turn-off (at l=20n the sinks' node sn fell 57 mV in
+* the gap and was refilled from dump, not vctrl)
+Nho1 gdo dnb vss vss nmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nho2 gdo enb vss vss nmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Nho3 gdo dnb hos vdd pmos_lvt l=20n nfin=5 asej=1.822e-15 adej=3.645e-15 psej=2.7e-08 pdej=1.89e-07
 Nho4 hos enb vdd vdd pmos_lvt l=20n nfin=5 asej=3.645e-15 adej=1.822e-15 psej=1.89e-07 pdej=2.7e-08
 * gdd = NAND(dn, en): NMOS switch to dump, on (high) while dnb or not en
