@@ -9,12 +9,14 @@
 * the loop filter, whose preset switches hold vctrl and C1 at vmid from the bias block (the window's
 * middle), so that every cycle sees the same control voltage. cp_en rises through 1 kOhm before the
 * first reference edge; codes and static controls come from a tie supply through 1 kOhm.
-* Step pilot (Vpg, Vph, Bpil, Cpil below): a sine gated by a window after every source edge, its
-* phase restarting at each window (Vph, in ps), on a capacitor of its own, connected to nothing of
-* the IP. Its truncation error keeps the solver's steps near {{step_note}} inside the windows and lets
-* them grow to the maximum step between edges. ngspice stops on this kit (no convergence at any
-* step) after a step of 3-4 ps or more across a fast edge, and the kit's devices add no truncation
-* error of their own to limit the step (docs/notes/pfd-bench-solver-steps.md).
+* Step pilot (the B-sources and 1 pF capacitors the bench writes below): a sine and a cosine on
+* capacitors of their own, connected to nothing of the IP, gated on in windows after every source
+* edge; a second, faster pair in windows around the dead-zone cycles' edges. Their truncation error
+* keeps the solver's steps near {{step_note}} inside the windows and lets them grow to
+* the maximum step between edges. The gates are pwl() expressions of B-sources, which set no
+* breakpoints. ngspice stops on this kit (no convergence at any step) after too long a step across
+* a fast edge, and the kit's devices add no truncation error of their own to limit the step
+* (docs/notes/pfd-bench-solver-steps.md).
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param tref = {1/300e6}

@@ -320,12 +320,13 @@ UNIT_CASE(pfd_grid_of_the_bench) {
         if (p.kind == PfdKind::Sign || p.kind == PfdKind::Lockwin) (p.phi > 0 ? pos : neg).push_back(std::fabs(p.phi));
     }
     // both signs reach T - 20 ps; 5 ps steps over the last 100 ps and T/2 +- 10 ps; the dead-zone
-    // grid covers +-10 ps in steps of 0.4 ps
+    // grid covers +-10 ps in steps of 0.43 ps
     CHECK(grid_step_max(pos, T - 120 * ps, T - 20 * ps) <= 5.0001 * ps);
     CHECK(grid_step_max(neg, T - 120 * ps, T - 20 * ps) <= 5.0001 * ps);
     CHECK(grid_step_max(pos, T / 2 - 10 * ps, T / 2 + 10 * ps) <= 5.0001 * ps);
     CHECK(grid_step_max(neg, T / 2 - 10 * ps, T / 2 + 10 * ps) <= 5.0001 * ps);
-    CHECK(grid_step_max(dz, -10 * ps, 10 * ps) <= 0.4001 * ps);
+    CHECK(grid_step_max(dz, -10 * ps, 10 * ps) <= 0.4301 * ps);
+    CHECK(g.size() <= 137);
     // feedback edges never come closer than 300 ps (T + phi_k - phi_{k-1})
     for (std::size_t k = 1; k < g.size(); ++k) CHECK(T + g[k].phi - g[k - 1].phi >= 300 * ps);
     CHECK(g.back().kind == PfdKind::Trailing);

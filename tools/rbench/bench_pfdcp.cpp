@@ -28,8 +28,9 @@
 //                         lockwin_clear_dead_zone (1 = as it must be); lockwin_tau_pos_ps (the
 //                         threshold for fb lagging, between neighbours of 50, 75, 100, 125, 150 ps);
 //                         lockwin_tau_neg_ps (fb leading, between 50 and 150 ps only)
-//   vctrl_min_v, vctrl_max_v, pin_offset_ps, pfd_latency_ps, pilot_step_ps, cycles, timepoints,
-//   wall_cal_s, wall_run_s
+//   vctrl_min_v, vctrl_max_v, pin_offset_ps, pfd_latency_ps, pilot_step_ps (dead-zone cycles),
+//   pilot_step_coarse_ps (the rest), solver_retries (runs made again at the fine step after ngspice
+//   stalled at the coarse one), cycles, timepoints, wall_cal_s, wall_run_s
 // The rows pfd_range and pfd_dead_zone judge sign_range_ps and dead_zone_ps; no row judges the
 // lagging pulse, the reset pulse or lockwin, whose figures are printed. The bench fails only when
 // a run or a measurement fails.
@@ -100,6 +101,8 @@ void bench_pfdcp(Context& cx) {
     cx.figure("pin_offset_ps", m.run.pin_offset * ps);
     cx.figure("pfd_latency_ps", m.run.latency * ps);
     cx.figure("pilot_step_ps", m.run.step * ps);
+    cx.figure("pilot_step_coarse_ps", m.run.step_coarse * ps);
+    cx.figure("solver_retries", double(m.run.retries));
     cx.figure("pilot_window_scale", m.run.window_scale);
     cx.figure("cycles", double(m.run.cycles.size()));
     cx.figure("timepoints", double(m.run.timepoints));
@@ -113,7 +116,33 @@ void bench_pfdcp(Context& cx) {
     }
 }
 
+// The model's short grid alone (measure_pfd with PfdGrid::Model), as the model bench runs it: a
+// design-time check of its figures and its time (`rbench dev bench:pfdcp_model CORNER RUNDIR
+// refbuf pfd cp lpf bias lockwin`); no row names it.
+void bench_pfdcp_model(Context& cx) {
+    using namespace rannoch::bench;
+    const PfdMeasurement m = measure_pfd(cx, kIcpCode, PfdGrid::Model);
+    const rannoch::model::Lockwin lw = lockwin_model(m);
+    const double ps = 1e12;
+    cx.figure("points", double(m.transfer.phi_s.size()));
+    cx.figure("reset_pulse_ps", m.reset_pulse * ps);
+    cx.figure("up_zero_ps", m.up_zero * ps);
+    cx.figure("dn_zero_ps", m.dn_zero * ps);
+    cx.figure("lockwin_tau_ps", lw.tau_s * ps);
+    cx.figure("i_plateau_up_ua", m.i_plateau_up * 1e6);
+    cx.figure("i_plateau_dn_ua", m.i_plateau_dn * 1e6);
+    cx.figure("lag_pulse_max_ps", m.lag_pulse_max * ps);
+    cx.figure("solver_retries", double(m.run.retries));
+    cx.figure("wall_cal_s", m.run.seconds_cal);
+    cx.figure("wall_run_s", m.run.seconds_run);
+    for (std::size_t k = 0; k < m.transfer.phi_s.size(); ++k)
+        std::fprintf(stderr, "pfdcp_model phi %10.3f ps up %8.2f ps dn %8.2f ps\n", m.transfer.phi_s[k] * ps,
+                     m.transfer.t_up_s[k] * ps, m.transfer.t_dn_s[k] * ps);
+}
+
 }  // namespace
 
+RBENCH_REGISTER("pfdcp_model", "the PFD's transfer on the loop model's short grid (design time; benches/pfdcp.sp)",
+                bench_pfdcp_model);
 RBENCH_REGISTER("pfdcp", "PFD and pump: sign range, dead zone, reset and lagging pulses, lockwin (benches/pfdcp.sp)",
                 bench_pfdcp);

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <functional>
 #include <string>
 
 namespace rannoch::bench {
@@ -20,7 +21,7 @@ constexpr double kTedge = 25e-12;     // source edges (benches/pfdcp.sp: tedge)
 constexpr double kTref0 = 1e-9;       // first reference source edge
 constexpr double kTcpen = 0.5e-9;     // cp_en's edge, before the first reference edge
 constexpr double kMinFbGap = 300e-12; // least spacing of feedback edges
-constexpr double kTmax = 50e-12;      // the solver's largest step, between edge windows
+constexpr double kTmax = 100e-12;     // the solver's largest step, between edge windows (200 ps stopped ngspice)
 
 std::string num(double x) {
     char b[64];
@@ -50,15 +51,63 @@ struct Deck {
     double tstop = 0;
 };
 
+// A B-source's gate: 0 outside the windows, 1 inside, ramps of `open` and `close` at their ends,
+// as a pwl() of time inside the expression (which extrapolates its end segments, so both ends are
+// flat). A B-source sets no breakpoints, so the gate's corners
+// never cut the step (a PWL source's corner restarts the step at a tenth, and corners a hair from
+// a source's own corner stalled ngspice).
+std::string gate_source(const std::string& name, const std::vector<std::pair<double, double>>& win, double tstop,
+                        double open, double close) {
+    std::vector<std::pair<double, std::string>> pts = {{0.0, "0"}};
+    for (auto& w : win) {
+        if (w.first >= tstop) break;
+        pts.push_back({w.first, "0"});
+        pts.push_back({w.first + open, "1"});
+        pts.push_back({w.second, "1"});
+        pts.push_back({w.second + close, "0"});
+    }
+    // pwl() extrapolates its last segment: end on a flat one
+    pts.push_back({std::max(pts.back().first, tstop) + 1e-9, "0"});
+    std::string out = "B" + name + " " + name + " 0 V='pwl(time, ", line;
+    for (std::size_t k = 0; k < pts.size(); ++k) {
+        std::string item = num(pts[k].first) + ", " + pts[k].second + (k + 1 < pts.size() ? ", " : ")'");
+        if (line.size() + item.size() > 100) {
+            out += line + "\n+ ";
+            line.clear();
+        }
+        line += item;
+    }
+    return out + line;
+}
+
+std::vector<std::pair<double, double>> merged(std::vector<std::pair<double, double>> win) {
+    std::sort(win.begin(), win.end());
+    std::vector<std::pair<double, double>> m;
+    for (auto& w : win) {
+        if (!m.empty() && w.first <= m.back().second + 20e-12) m.back().second = std::max(m.back().second, w.second);
+        else m.push_back(w);
+    }
+    return m;
+}
+
 // The feedback source and the step pilot for a plan. fb's source edge k starts at the reference
 // source's edge k plus pin_offset plus the target (both sources' edges last 25 ps, so the spacing
 // of their mid-points is the same).
-// Windows after each source edge, times scale: reference rise 360 ps (PFD, lockwin's set, capture
-// and clear), reference fall 300 ps, feedback rise 320 ps, feedback fall 250 ps. A design-time run at
-// ss showed activity above 5 mV/ps on some node up to 356, 249, 315 and 131 ps after them; the
-// falling edges' windows are longer than that, because a faulty detector (the planted window fault)
-// still switched 130 ps after fb's falling edge at tt, and a step left to grow there stops ngspice.
-Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double step, double scale) {
+// The pilot holds the solver's step in two levels (docs/notes/pfd-bench-solver-steps.md):
+//  - coarse windows after every source edge, times scale: reference rise 360 ps (PFD, lockwin's
+//    set, capture and clear), reference fall 260 ps, feedback rise 320 ps, feedback fall 180 ps; a
+//    design-time run at ss showed activity above 5 mV/ps on some node up to 356, 249, 315 and 131
+//    ps after them (the falling edges' windows keep a margin: a faulty detector, the planted window
+//    fault, still switched 130 ps after fb's falling edge at tt). Step `coarse`.
+//  - fine windows around the dead-zone cycles' two rising edges, from the earlier edge to 220 ps
+//    (times scale) after the later one: the PFD's set, reset pulse and the pump's pulse. Step
+//    `fine`. Charges there differ by 0.01 fC from one grid point to the next, and a coarse step's
+//    error (about 0.02 fC at 5 ps) would make a dead zone of its own.
+// Each level is a sine and a cosine on capacitors of their own (the larger of the two truncation
+// errors is near constant, so the step stays near its target whatever the phase); between windows
+// the step grows to kTmax.
+Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double fine, double coarse, double scale,
+               bool fine_all = false) {
     const std::size_t n = plan.size();
     Vec fb_start(n);
     for (std::size_t k = 0; k < n; ++k) fb_start[k] = ref_rise_src(k) + pin_offset + plan[k].phi;
@@ -81,12 +130,11 @@ Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double step
     d.fb_source = pwl_line("Vfb fbsrc 0", pts);
     d.tstop = ref_rise_src(n) + 0.05e-9;
 
-    // pilot windows
-    const double w_rr = 360e-12 * scale, w_rf = 300e-12 * scale, w_fr = 320e-12 * scale, w_ff = 250e-12 * scale;
-    std::vector<std::pair<double, double>> win;
-    // a window opens 13 ps before its edge and the gate is fully on 3 ps before it: the gate's
-    // corners never fall on a source's own corner (two breakpoints a hair apart stall ngspice)
-    auto add = [&](double e, double w) { win.push_back({e - 13e-12, e + kTedge + w}); };
+    const double w_rr = 360e-12 * scale, w_rf = 260e-12 * scale, w_fr = 320e-12 * scale, w_ff = 180e-12 * scale;
+    const double w_fine = 220e-12 * scale;
+    std::vector<std::pair<double, double>> cw, fw;
+    // a window opens 13 ps before its edge, and its gate is fully on 3 ps before it
+    auto add = [&](double e, double w) { cw.push_back({e - 13e-12, e + kTedge + w}); };
     for (std::size_t k = 0; k <= n; ++k) {
         add(ref_rise_src(k), w_rr);
         add(ref_rise_src(k) + kT / 2, w_rf);
@@ -94,34 +142,22 @@ Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double step
     for (std::size_t k = 0; k < n; ++k) {
         add(fb_start[k], w_fr);
         add(fb_fall[k], w_ff);
-    }
-    std::sort(win.begin(), win.end());
-    std::vector<std::pair<double, double>> merged;
-    for (auto& w : win) {
-        if (!merged.empty() && w.first <= merged.back().second + 20e-12) merged.back().second = std::max(merged.back().second, w.second);
-        else merged.push_back(w);
-    }
-    // the gate (0 outside, 1 inside a window) and the sine's phase, which restarts at each window's
-    // opening, so that every edge sees the same steps relative to its window
-    std::vector<std::pair<double, std::string>> g = {{0.0, "0"}}, ph = {{0.0, "0"}};
-    for (auto& w : merged) {
-        if (w.first >= d.tstop) break;
-        const double len = (w.second - w.first) * 1e12;  // ps
-        g.push_back({w.first, "0"});
-        g.push_back({w.first + 10e-12, "1"});
-        g.push_back({w.second, "1"});
-        g.push_back({w.second + 10e-12, "0"});
-        ph.push_back({w.first, "0"});
-        ph.push_back({w.second + 10e-12, num(len + 10)});
-        ph.push_back({w.second + 15e-12, "0"});  // back to 0 only once the gate is off
+        if (fine_all || plan[k].kind == PfdKind::DeadZone) {
+            const double a = std::min(ref_rise_src(k), fb_start[k]), b = std::max(ref_rise_src(k), fb_start[k]);
+            fw.push_back({a - 13e-12, b + kTedge + w_fine});
+        }
     }
     // The sine's frequency for a given mean step, from its truncation error (trap, reltol 1e-3,
-    // trtol 7): 100 GHz gives about 1.3 ps.
-    const double f = 100e9 * 1.31e-12 / step;
-    d.pilot = pwl_line("Vpg pg 0", g) + "\n" + pwl_line("Vph ph 0", ph) + "\nBpil pil 0 V='v(pg)*sin(" +
-              num(2 * M_PI * f * 1e-12) + "*v(ph))'\nCpil pil 0 1p";
-    char note[64];
-    std::snprintf(note, sizeof note, "%.2g ps", step * 1e12);
+    // trtol 7): 100 GHz gives about 1.3 ps (a sine and a cosine: 0.94 of the target, measured).
+    auto level = [&](const std::string& g, const std::string& a, double step) {
+        const std::string w = num(2 * M_PI * 100e9 * 1.31e-12 / step);
+        return "B" + a + "s " + a + "s 0 V='v(" + g + ")*sin(" + w + "*time)'\nC" + a + "s " + a + "s 0 1p\nB" + a + "c " +
+               a + "c 0 V='v(" + g + ")*cos(" + w + "*time)'\nC" + a + "c " + a + "c 0 1p";
+    };
+    d.pilot = gate_source("pgc", merged(cw), d.tstop, 10e-12, 20e-12) + "\n" + level("pgc", "pc", coarse);
+    if (!fw.empty()) d.pilot += "\n" + gate_source("pgf", merged(fw), d.tstop, 10e-12, 20e-12) + "\n" + level("pgf", "pf", fine);
+    char note[96];
+    std::snprintf(note, sizeof note, "%.2g ps (dead-zone cycles) and %.2g ps", fine * 1e12, coarse * 1e12);
     d.step_note = note;
     return d;
 }
@@ -172,6 +208,23 @@ const PfdCycle& cycle_near(const std::vector<PfdCycle>& c, const std::vector<Pfd
     return *best;
 }
 
+// Runs a deck; when ngspice stops with "Timestep too small" and the coarse step is above the fine
+// one, renders the deck again with the coarse windows at the fine step and runs it once more (the
+// run is whole again, from its operating point; `retries` counts it). Any other failure, or a stall
+// at the fine step, throws.
+RunResult run_deck(const Context& cx, const std::function<Deck(double)>& deck, double fine, double coarse, int icp_code,
+                   const std::string& tag, int& retries) {
+    try {
+        return cx.run("pfdcp", deck_vars(deck(coarse), icp_code), tag);
+    } catch (const Error& e) {
+        if (coarse <= fine || std::string(e.what()).find("Timestep too small") == std::string::npos) throw;
+        std::fprintf(stderr, "pfdcp: %s stopped at the coarse step (%s); run again at %.2g ps throughout\n", tag.c_str(),
+                     e.what(), fine * 1e12);
+        ++retries;
+        return cx.run("pfdcp", deck_vars(deck(fine), icp_code), tag);
+    }
+}
+
 }  // namespace
 
 std::vector<PfdPoint> pfdcp_grid() {
@@ -180,7 +233,7 @@ std::vector<PfdPoint> pfdcp_grid() {
     const double T = kT * 1e12;
     add(0, PfdKind::Warmup);
     add(0, PfdKind::Warmup);
-    for (int k = -27; k <= 27; ++k) add(0.38 * k, PfdKind::DeadZone);
+    for (int k = -24; k <= 24; ++k) add(0.43 * k, PfdKind::DeadZone);
     // lockwin: a cycle's pulse is seen at the first reference edge after it starts, so a large
     // fb-leading error (its pulse starts before its own reference edge) shares its sample with the
     // cycle before it unless that one is small: a zero-error cycle stands before each
@@ -189,15 +242,30 @@ std::vector<PfdPoint> pfdcp_grid() {
     add(-150, PfdKind::Lockwin);
     add(0, PfdKind::Warmup);
     add(-50, PfdKind::Lockwin);
+    // The coarse points of each sign (12 ps, just outside the dead-zone grid; 300, 1000, 1300 ps
+    // for the pump's current) come before the long sweeps, each sign after a zero-error cycle: a
+    // sweep of outputs high for most of each cycle moves the held control voltage (up to 0.386 V
+    // and down to 0.18 V at tt) and winds the pump's dump-node servo, and the pump's current and
+    // its up/down balance move with them (docs/notes/pfd-bench-pump-servo-windup.md).
+    for (double p : {12.0, 300.0, 1000.0, 1300.0}) add(p, PfdKind::Sign);
+    add(0, PfdKind::Warmup);
+    for (double p : {12.0, 300.0, 1000.0, 1300.0}) add(-p, PfdKind::Sign);
+    add(0, PfdKind::Warmup);
+    // each sign's sweep: 4.5 ps steps over T/2 +- 11.25 ps, 2100 and 2700 ps, and 4.7 ps steps from
+    // T - 122.9 ps to T - 19.5 ps: a point beyond each end of the spans that the steps are judged on
     auto side = [&](double s) {
-        for (double p : {12.0, 30.0, 300.0, 1000.0, 1300.0}) add(s * p, PfdKind::Sign);
-        for (int k = -3; k <= 3; ++k) add(s * (T / 2 + 4.5 * k), PfdKind::Sign);
+        for (int k = 0; k < 6; ++k) add(s * (T / 2 - 11.25 + 4.5 * k), PfdKind::Sign);
         for (double p : {2100.0, 2700.0}) add(s * p, PfdKind::Sign);
-        for (int k = 22; k >= 0; --k) add(s * (T - 19.5 - 4.6 * k), PfdKind::Sign);
+        for (int k = 22; k >= 0; --k) add(s * (T - 19.5 - 4.7 * k), PfdKind::Sign);
     };
+    // After each sweep, a small error of the other sign: the pump's dump-node servo has been
+    // integrating one side's current for some thirty cycles (its sinks wound down after the
+    // fb-lagging sweep, up after the fb-leading one), and the sign must hold there too.
     side(+1);
     add(290, PfdKind::Sign);  // back down from T - 19.5 ps before the sign changes
+    add(-12, PfdKind::Sign);
     side(-1);
+    add(12, PfdKind::Sign);
     add(0, PfdKind::Trailing);
     add(0, PfdKind::Trailing);
     return g;
@@ -211,7 +279,9 @@ std::vector<PfdPoint> pfd_model_grid() {
     add(0, PfdKind::Warmup);
     for (double p : {-8.0, -3.0, 0.0, 3.0, 8.0}) add(p, PfdKind::DeadZone);
     for (double p : {150.0, 50.0, 75.0, 100.0, 125.0}) add(p, PfdKind::Lockwin);
-    for (double p : {1000.0, T - 19.5, 290.0, -1000.0, -(T - 19.5)}) add(p, PfdKind::Sign);
+    for (double p : {1000.0, -1000.0, -(T - 19.5)}) add(p, PfdKind::Sign);
+    add(0, PfdKind::Warmup);
+    for (double p : {T - 19.5, 290.0}) add(p, PfdKind::Sign);
     add(0, PfdKind::Trailing);
     add(0, PfdKind::Trailing);
     return g;
@@ -284,8 +354,9 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
         // fb's source edges 7 ps after ref's: never on a corner of ref's source (two breakpoints a
         // hair apart, from the two sources' own arithmetic, stall ngspice)
         const double cal_shift = 7e-12;
-        const Deck d = make_deck(cal, cal_shift, 1.8e-12, 1.15);
-        RunResult r = cx.run("pfdcp", deck_vars(d, icp_code), "pfdcp_cal");
+        const double fine = 1.8e-12;
+        RunResult r = run_deck(cx, [&](double c) { return make_deck(cal, cal_shift, fine, c, 1.15, true); }, fine,
+                               3e-12, icp_code, "pfdcp_cal", run.retries);
         run.seconds_cal = r.seconds;
         const Waves w = waves(r);
         const double th = vdd / 2, hy = 0.1 * vdd;
@@ -313,8 +384,11 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
     run.step = std::min(2.2e-12, std::max(1.5e-12, run.latency / 40));
     // windows scale with the PFD's latency (129 ps at ss, where they were measured), 0.65 to 1.15
     run.window_scale = std::min(1.15, std::max(0.65, run.latency / 125e-12));
-    const Deck d = make_deck(run.plan, run.pin_offset, run.step, run.window_scale);
-    RunResult r = cx.run("pfdcp", deck_vars(d, icp_code), "pfdcp_run");
+    // the coarse windows' step: a 20th of the latency, 3 to 5 ps (5 ps stopped a calibration run at
+    // ff, latency 69 ps, 37 ps after a reference edge)
+    run.step_coarse = std::min(5e-12, std::max(3e-12, run.latency / 20));
+    RunResult r = run_deck(cx, [&](double c) { return make_deck(run.plan, run.pin_offset, run.step, c, run.window_scale); },
+                           run.step, run.step_coarse, icp_code, "pfdcp_run", run.retries);
     run.seconds_run = r.seconds;
     const Waves w = waves(r);
     run.timepoints = w.t.size();

@@ -35,17 +35,20 @@ struct PfdPoint {
 // figure), or the short grid that the model bench needs for the loop model's parameters.
 enum class PfdGrid { Bench, Model };
 
-// The grid of the pfdcp bench: warm-up; the dead-zone grid (0.38 ps steps over +-10.26 ps); the
-// lockwin points (+-150, +-50, and 75, 100, 125 ps of fb lagging for the threshold); then each
-// sign's sign-range grid up to T - 19.5 ps: coarse points, 4.5 ps steps over T/2 +- 13.5 ps and
-// 4.6 ps steps from T - 120.7 ps to the end (targets: the measured errors at the pins move by a
-// few tenths of a ps, and the steps must stay within 5 ps); trailing cycles. Consecutive feedback
-// edges stay at least 300 ps apart.
+// The grid of the pfdcp bench (137 cycles): warm-up; the dead-zone grid (0.43 ps steps over
+// +-10.32 ps); the lockwin points (+-150, +-50, and 75, 100, 125 ps of fb lagging for the
+// threshold); each sign's coarse points (12, 300, 1000, 1300 ps) while the held control voltage is
+// at rest; then each sign's sweep up to T - 19.5 ps: 4.5 ps steps over T/2 +- 11.25 ps, 2100 and
+// 2700 ps, and 4.7 ps steps from T - 122.9 ps to the end (targets: the measured errors at the pins
+// move by a few tenths of a ps, and the steps must stay within 5 ps, with a point beyond each end
+// of the judged spans), each sweep followed by a 12 ps error of the other sign; trailing cycles.
+// Consecutive feedback edges stay at least 300 ps apart.
 std::vector<PfdPoint> pfdcp_grid();
 
-// The model's grid (PfdGrid::Model): warm-up; five points over +-8 ps for the transfer's gain and
-// reset pulse near zero; the lockwin points 150, 50, 75, 100, 125 ps (fb lagging: the model's
-// threshold); +-1000 ps (the pump's plateau) and T - 19.5 ps of each sign; trailing cycles.
+// The model's grid (PfdGrid::Model, 20 cycles): warm-up; five points over +-8 ps for the
+// transfer's gain and reset pulse near zero; the lockwin points 150, 50, 75, 100, 125 ps (fb
+// lagging: the model's threshold); +-1000 ps (the pump's plateau) and T - 19.5 ps of each sign;
+// trailing cycles.
 std::vector<PfdPoint> pfd_model_grid();
 
 struct PfdRun {
@@ -54,7 +57,9 @@ struct PfdRun {
     std::vector<meas::LockwinSample> lockwin;    // one per reference cycle
     double pin_offset = 0;   // ref's source-to-pin delay less fb's (s), from the calibration run
     double latency = 0;      // ref's edge to up's rise at zero phase error (s), calibration run
-    double step = 0;         // the pilot's step inside edge windows (s)
+    double step = 0;         // the pilot's step inside the dead-zone cycles' windows (s)
+    double step_coarse = 0;  // the pilot's step inside the other edge windows (s)
+    int retries = 0;         // runs rendered again at the fine step after a solver stall
     double window_scale = 0; // the edge windows' length, as a share of those measured at ss
     double seconds_cal = 0, seconds_run = 0;  // ngspice wall times
     std::size_t timepoints = 0;
