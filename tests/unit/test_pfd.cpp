@@ -348,10 +348,10 @@ UNIT_CASE(pfd_grid_of_the_model) {
     CHECK(pos >= T - 20 * ps && pos < T);
     CHECK(neg >= T - 20 * ps && neg < T);
     CHECK(grid_step_max(lw, 50 * ps, 150 * ps) <= 25.0001 * ps);
-    CHECK(*std::min_element(dz.begin(), dz.end()) < -5 * ps && *std::max_element(dz.begin(), dz.end()) > 5 * ps);
+    CHECK(*std::min_element(dz.begin(), dz.end()) <= -5 * ps && *std::max_element(dz.begin(), dz.end()) >= 5 * ps);
     CHECK(std::count(dz.begin(), dz.end(), 0.0) == 1);
     for (std::size_t k = 1; k < g.size(); ++k) CHECK(T + g[k].phi - g[k - 1].phi >= 300 * ps);
-    CHECK(g.size() <= 21);  // the model's part must stay short: <= 90 s a corner
+    CHECK(g.size() <= 16);  // the model's part must stay short: <= 90 s a corner
     CHECK(g[g.size() - 1].kind == PfdKind::Trailing && g[g.size() - 2].kind == PfdKind::Trailing);
 }
 

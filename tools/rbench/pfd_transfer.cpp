@@ -106,8 +106,7 @@ std::vector<std::pair<double, double>> merged(std::vector<std::pair<double, doub
 // Each level is a sine and a cosine on capacitors of their own (the larger of the two truncation
 // errors is near constant, so the step stays near its target whatever the phase); between windows
 // the step grows to kTmax.
-Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double fine, double coarse, double scale,
-               bool fine_all = false) {
+Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double fine, double coarse, double scale) {
     const std::size_t n = plan.size();
     Vec fb_start(n);
     for (std::size_t k = 0; k < n; ++k) fb_start[k] = ref_rise_src(k) + pin_offset + plan[k].phi;
@@ -142,7 +141,7 @@ Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double fine
     for (std::size_t k = 0; k < n; ++k) {
         add(fb_start[k], w_fr);
         add(fb_fall[k], w_ff);
-        if (fine_all || plan[k].kind == PfdKind::DeadZone) {
+        if (plan[k].kind == PfdKind::DeadZone) {
             const double a = std::min(ref_rise_src(k), fb_start[k]), b = std::max(ref_rise_src(k), fb_start[k]);
             fw.push_back({a - 13e-12, b + kTedge + w_fine});
         }
@@ -276,12 +275,9 @@ std::vector<PfdPoint> pfd_model_grid() {
     auto add = [&](double phi_ps, PfdKind k) { g.push_back({phi_ps * 1e-12, k}); };
     const double T = kT * 1e12;
     add(0, PfdKind::Warmup);
-    add(0, PfdKind::Warmup);
-    for (double p : {-8.0, -3.0, 0.0, 3.0, 8.0}) add(p, PfdKind::DeadZone);
+    for (double p : {-5.0, 0.0, 5.0}) add(p, PfdKind::DeadZone);
     for (double p : {150.0, 50.0, 75.0, 100.0, 125.0}) add(p, PfdKind::Lockwin);
-    for (double p : {1000.0, -1000.0, -(T - 19.5)}) add(p, PfdKind::Sign);
-    add(0, PfdKind::Warmup);
-    for (double p : {T - 19.5, 290.0}) add(p, PfdKind::Sign);
+    for (double p : {1000.0, T - 19.5, 290.0, -1000.0, -(T - 19.5)}) add(p, PfdKind::Sign);
     add(0, PfdKind::Trailing);
     add(0, PfdKind::Trailing);
     return g;
@@ -347,15 +343,17 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
     const bool bench = grid == PfdGrid::Bench;
     PfdRun& run = m.run;
 
-    // 1. calibration: three cycles with the feedback's source edge next to the reference's
+    // 1. calibration: three cycles with the feedback's source edge next to the reference's (edges 1
+    // and 2 measured; the run stops 50 ps after edge 3); the last one in a fine window (the PFD's
+    // latency), the others in coarse windows of 3 ps
     {
-        std::vector<PfdPoint> cal(4, PfdPoint{0.0, PfdKind::Warmup});
-        cal.back().kind = PfdKind::Trailing;
+        std::vector<PfdPoint> cal(3, PfdPoint{0.0, PfdKind::Warmup});
+        cal.back().kind = PfdKind::DeadZone;
         // fb's source edges 7 ps after ref's: never on a corner of ref's source (two breakpoints a
         // hair apart, from the two sources' own arithmetic, stall ngspice)
         const double cal_shift = 7e-12;
         const double fine = 1.8e-12;
-        RunResult r = run_deck(cx, [&](double c) { return make_deck(cal, cal_shift, fine, c, 1.15, true); }, fine,
+        RunResult r = run_deck(cx, [&](double c) { return make_deck(cal, cal_shift, fine, c, 1.15); }, fine,
                                3e-12, icp_code, "pfdcp_cal", run.retries);
         run.seconds_cal = r.seconds;
         const Waves w = waves(r);

@@ -45,7 +45,7 @@ enum class PfdGrid { Bench, Model };
 // Consecutive feedback edges stay at least 300 ps apart.
 std::vector<PfdPoint> pfdcp_grid();
 
-// The model's grid (PfdGrid::Model, 20 cycles): warm-up; five points over +-8 ps for the
+// The model's grid (PfdGrid::Model, 16 cycles): a warm-up cycle; -5, 0 and 5 ps for the
 // transfer's gain and reset pulse near zero; the lockwin points 150, 50, 75, 100, 125 ps (fb
 // lagging: the model's threshold); +-1000 ps (the pump's plateau) and T - 19.5 ps of each sign;
 // trailing cycles.
