@@ -25,3 +25,9 @@ same codes (ff's bandwidth is 1.4–1.7× ss's at every ratio: 10.8 MHz at N = 1
 filter at ss (R10 small enough that the worst leakage × R10 stays near 1 mV, or a buffered drive of
 pg), so that the step after `byp` falls is near tt's. Left open here: the lock_time row at ss stays
 unmet with its figure, 4.92 µs, until the oscillator's bias step is reduced.
+
+**Later: the step itself was mis-measured.** A 14 µs transient at ss after `byp` falls and the
+operating points with `byp` high and low put the step near −0.35 … −0.41 %, not −3.44 %: the short
+transient's drift fit read the solver's noise (`docs/notes/vco-bias-filter.md`). With the
+operating-point step the model's lock at ss takes 1.33 µs at worst (design-time run on the ss
+parameters with that step); the model bench now measures the step that way.
