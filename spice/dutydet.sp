@@ -4,10 +4,10 @@
 * judged at its vdd/2 crossings) is above 50 %, in both chop phases.
 *
 * How it judges the crossing, not the mean:
-*   input network: gi = 0.40 clk_out + 0.37 vdd (Ri1-3: 0.40 of its swing, centred at 0.57 vdd);
+*   input network: gi = 0.70 clk_out + 0.22 vdd (Ri1-3: 0.70 of its swing, centred at 0.57 vdd);
 *     gr = the same network with clk_out replaced by vdd/2 (Rr1-4, bypassed by Cgr): gi = gr
 *     exactly when clk_out crosses vdd/2, at every corner (equal resistors, one spread).
-*   threshold stage: two NMOS devices (16 fins) on ga and gb, each with its own 1 k source
+*   threshold stage: two NMOS devices (32 fins) on ga and gb, each with its own 1 k source
 *     resistor to vss: no shared tail, so each current follows its own gate on both edges and no
 *     node couples them (a tailed pair made the edge where the reference device turns on late, by
 *     an amount that moved with the tail current: docs/notes/dutydet-crossing-stage.md). Their drain
@@ -16,13 +16,19 @@
 *     against NMOS copies of the other) swing in opposite directions and switch where the drain
 *     currents are equal, whatever the copies' mismatch. Two inverters per side give x (high while
 *     clk_out is above vdd/2, chop 0) and xb.
-*   integrator: x and xb each through a window switch and 20 k into 60 fF (A, B), reset to vss
-*     before each window: A - B grows with mean(x) - mean(xb) = vdd (2 duty - 1) over whole cycles.
-*     x and xb make one rising and one falling edge per cycle each, from identical paths, so their
-*     edge shapes and their inverters' thresholds cancel in the difference. About 9 mV of A - B per
-*     1 % of duty at tt.
-*   comparator: PMOS-input StrongARM latch on A, B (near 0.25 V at the decision), an SR latch, the
-*     chop multiplexer and an output inverter.
+*   integrator: x and xb each through a window switch and 23 k / 20 k into 60 fF (A, B), reset to
+*     vss before each window: A - B grows with mean(x) - mean(xb) = vdd (2 duty - 1) over whole
+*     cycles. x and xb make one rising and one falling edge per cycle each, so their inverters'
+*     thresholds cancel in the difference; what their two paths do not share (z1 and z2 switch
+*     with different edge shapes) left A - B 11.5 mV high in both chop phases with equal
+*     resistors at tt, and the larger resistor on A takes it out (it moves both flip codes apart,
+*     not their midpoint). About 9 mV of A - B per 1 % of duty at tt.
+*   comparator: PMOS-input StrongARM latch on A, B (near 0.25 V at the decision; 32-fin inputs,
+*     8-fin latch pairs), an SR latch, the chop multiplexer and an output inverter.
+*   matching: every offset after the chop swap moves the two chop phases' flip codes apart by the
+*     same amount; the copies' mismatch, referred to the gates, was the largest
+*     (docs/notes/dutydet-matching.md), so the gates see 0.70 of clk_out's swing and the threshold
+*     devices and every copy have 32 fins.
 *   chop = 0: ga = gi, gb = gr; chop = 1: ga = gr, gb = gi. The swap sits at the threshold
 *     devices' gates, so every offset after it (those devices, the copies, inverters, integrator,
 *     comparator) changes
@@ -58,17 +64,17 @@
 *   ff; integrator gain 8.8 mV per % (tt), 10.9 (ff) (runs/dcc-times.txt).
 
 .subckt dutydet clk_out chop clk ibias dec vdd vss
-* --- input network: gi = (clk_out/7.5k + vdd/8.2k) / (1/7.5k + 1/8.2k + 1/13k): 0.40 of clk_out's
-* swing around 0.57 vdd; gr: clk_out replaced by the Thevenin equivalent of vdd/2 through 7.5 k
-* (15 k to vdd and 15 k to vss)
-Ri1 clk_out gi {7.5k*rfac}                 $ 0.40 of clk_out's swing: +-140 mV, the pair steers fully
-Ri2 vdd gi {8.2k*rfac}                     $ sets the gates' middle at 0.57 vdd (0.40 V)
-Ri3 gi vss {13k*rfac}
-Rr1 vdd gr {15k*rfac}                      $ Rr1 || Rr2 = 7.5 k from vdd/2: gr = gi at clk_out = vdd/2
-Rr2 gr vss {15k*rfac}
-Rr3 vdd gr {8.2k*rfac}
-Rr4 gr vss {13k*rfac}
-Cgr gr vss {30f*cfac}                      $ holds gr against the pair's kickback (90 ps with 3 k)
+* --- input network: gi = (clk_out/2.86k + vdd/9.09k) / (1/2.86k + 1/9.09k + 1/25k) = 0.70 clk_out +
+* 0.22 vdd (2 k Thevenin): 0.70 of clk_out's swing around 0.57 vdd; gr: clk_out replaced by the
+* Thevenin equivalent of vdd/2 through 2.86 k (5.71 k to vdd and 5.71 k to vss)
+Ri1 clk_out gi {2.86k*rfac}                 $ 0.70 of clk_out's swing (+-245 mV): every offset after the gates, referred to them, costs time in inverse to this slope
+Ri2 vdd gi {9.09k*rfac}                     $ sets the gates' middle at 0.57 vdd (0.40 V); 2 k Thevenin keeps the gates' RC at a few ps
+Ri3 gi vss {25k*rfac}
+Rr1 vdd gr {5.71k*rfac}                      $ Rr1 || Rr2 = 2.86 k from vdd/2: gr = gi at clk_out = vdd/2
+Rr2 gr vss {5.71k*rfac}
+Rr3 vdd gr {9.09k*rfac}
+Rr4 gr vss {25k*rfac}
+Cgr gr vss {30f*cfac}                      $ holds gr against the pair's kickback (about 60 ps with the 2 k network)
 * --- chop swap at the pair's gates
 Nci_p chopb chop vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chop inverse, static
 Nci_n chopb chop vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
@@ -84,25 +90,25 @@ Nc4p gr chopb ga vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.
 * each device's current follows its own gate on both edges, and no node couples the two); their
 * drain currents are equal exactly when ga = gb
 Nib ibias ibias vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ diode: the bias block's 5 uA load (nothing mirrors it, see the header)
-Npa da ga sa vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ 16 fins: sigma(dVt) ~ 7 mV (chopped; it moves the two flip codes apart)
-Npb db gb sb vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
-Rsa sa vss {1k*rfac}                            $ degeneration: about 60 uA at the crossing
+Npa da ga sa vss nmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ 32 fins: sigma(dVt) of the pair 5 mV (chopped; it moves the two flip codes apart)
+Npb db gb sb vss nmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07
+Rsa sa vss {1k*rfac}                            $ degeneration: about 70 uA at the crossing
 Rsb sb vss {1k*rfac}
-Nla da da vdd vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ diode loads: hold the drains near vdd - 0.25 V, above the source
-Nlb db db vdd vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
+Nla da da vdd vdd pmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ diode loads, 32 fins like every copy: a copy's mismatch moves its comparator's switching point (docs/notes/dutydet-matching.md)
+Nlb db db vdd vdd pmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07
 * --- current comparators: z1 = +I(a) - I(b), z2 = +I(b) - I(a), each a PMOS copy of one drain current
 * against an NMOS copy of the other, on a node with no other load but the next inverter: z1 and z2
 * swing rail to rail in opposite directions and switch where the two drain currents are equal,
 * whatever the tail carries in each state and whatever the copies' mismatch (it moves the switching
 * point, and chopping takes it out)
-Nua z1 da vdd vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ +I(a) into z1
-Nub z2 db vdd vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ +I(b) into z2
-Nva na da vdd vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ I(a) into the NMOS diode na
-Nvb nc db vdd vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ I(b) into the NMOS diode nc
-Nwa na na vss vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ NMOS diodes
-Nwb nc nc vss vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
-Nsa z1 nc vss vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ -I(b) from z1
-Nsb z2 na vss vss nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ -I(a) from z2
+Nua z1 da vdd vdd pmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ +I(a) into z1
+Nub z2 db vdd vdd pmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ +I(b) into z2
+Nva na da vdd vdd pmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ I(a) into the NMOS diode na
+Nvb nc db vdd vdd pmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ I(b) into the NMOS diode nc
+Nwa na na vss vss nmos_lvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ NMOS diodes
+Nwb nc nc vss vss nmos_lvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07
+Nsa z1 nc vss vss nmos_lvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ -I(b) from z1
+Nsb z2 na vss vss nmos_lvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ -I(a) from z2
 * --- regeneration: two inverters per side; x = z1 squared (high while clk_out is above vdd/2, chop 0)
 Nr1p ia z1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Nr1n ia z1 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
@@ -122,8 +128,8 @@ Nwa1 x w ax vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-0
 Nwa2 x wb ax vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Nwb1 xb w bx vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ window TG, xb side
 Nwb2 xb wb bx vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Ria ax a {20k*rfac}                             $ tau = 1.2 ns against the 1.67 ns window
-Rib bx b {20k*rfac}
+Ria ax a {23k*rfac}                             $ tau = 1.4 ns against the 1.67 ns window; 23 k against Rib's 20 k takes out the x path's systematic excess (A - B +11.5 mV at tt with equal resistors, in both chop phases)
+Rib bx b {20k*rfac}                             $ tau = 1.2 ns
 Cia a vss {60f*cfac}
 Cib b vss {60f*cfac}
 Nza a rst vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ reset: 60 fF to vss in well under 0.5 ns
@@ -155,13 +161,13 @@ Nq2 rst dp q1 vdd pmos_rvt l=20n nfin=4 asej=1.458e-15 adej=2.916e-15 psej=2.7e-
 Nq3 rst w vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 Nq4 rst dp vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
 * --- StrongARM, PMOS inputs (A, B near 0.25 V), outputs reset low while lat is low
-Nk0 tp latb vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ tail switch, on while lat is high
-Nk1 pa a tp vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ input pair: 16 fins, sigma(dVt) ~ 7 mV (chopped)
-Nk2 pb b tp vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
-Nk3 oa ob pa vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ cross-coupled pair
-Nk4 ob oa pb vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nk5 oa ob vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Nk6 ob oa vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Nk0 tp latb vdd vdd pmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07   $ tail switch, on while lat is high; sized with the 32-fin pair
+Nk1 pa a tp vdd pmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ input pair: 32 fins, sigma(dVt) of the pair 5 mV (chopped)
+Nk2 pb b tp vdd pmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07
+Nk3 oa ob pa vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ cross-coupled pairs: 8 fins (with 2 fins the dcc bench bounded the comparator's offset at up to 15 mV in a seed)
+Nk4 ob oa pb vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nk5 oa ob vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nk6 ob oa vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
 Nk7 oa latb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ reset while lat is low
 Nk8 ob latb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
 Nk9 pa latb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08

@@ -9,14 +9,19 @@
 // about two decisions of the detector per seed: the deck costs 5-7 s of wall time per ns and a
 // decision takes most of a reference cycle.
 //   1. Preset and calibration, seed 0, one transistor run: the band (stepped by the measured step
-//      per band) and the control voltage for 4.8 GHz, the oscillator's gain; then two decision
+//      per band) and the control voltage for 4.8 GHz, the oscillator's gain; the band table (each
+//      band's frequency at that control voltage, four bands either side); then two decision
 //      cycles of the detector (chop 0, codes 20 and 44): the duty curve's slope and the
 //      integrator's gain g (mV of A - B per % of duty).
 //   2. Each seed 1..10, one transistor run with every device's threshold offset for that seed:
-//      the oscillator brought within 2 % of 4.8 GHz (control voltage and, if needed, band: the
-//      loop would lock each part there); then the detector's first decision of each chop phase,
-//      code 32 (the logic's decisions 1 and 7), each a whole decision cycle driven as the logic
-//      drives it; clk_out's duty in the first one's window is the untrimmed duty; A - B at each
+//      one 0.5 ns probe of the oscillator at the preset's band and control voltage; the seed's
+//      frequencies taken as the table's times one factor (and the preset's gain per unit of
+//      frequency), which predicts the band and control voltage for 4.8 GHz (the loop would lock
+//      each part there); then the detector's first decision of each chop phase, code 32 (the
+//      logic's decisions 1 and 7), each a whole decision cycle driven as the logic drives it. The
+//      first decision's window measures the oscillator: outside 2 % of 4.8 GHz, the setting is
+//      predicted again from that window and the decision run again (printed: retunes_seed).
+//      clk_out's duty in the first decision's window is the untrimmed duty; A - B at each
 //      window's close is kept; after the search, the logic's final code and the trimmed duty.
 //   3. The search (the Verilated logic, both chop phases): decisions 1 and 7 are the transistor
 //      decisions of step 2. The other 10 are NOT simulated: they come from the integrator as
@@ -33,7 +38,8 @@
 // the flip codes on the seed's duty curve), detector_centre_pct (the threshold chopping leaves),
 // decisions_transistor (2), decisions_from_integrator (10), integrator_mv_chop0/1,
 // comparator_offset_mv, model_duty_error_pct (the duty curve's prediction at the final code less
-// the measured duty), flip_at_range_end, fout_ghz_seed, band_seed, vctrl_v_seed; then the corner's
+// the measured duty), flip_at_range_end, fout_ghz_seed (in the first decision's window),
+// fprobe_ghz_seed, retunes_seed, band_seed, vctrl_v_seed; then the corner's
 // worst seeds and figures, and wall times. A duty curve that is not monotone, two transistor
 // decisions that no single comparator offset explains, an oscillator not brought to 4.8 GHz, a
 // raw file that differs from the live vectors, or any failed run is an error.
@@ -79,6 +85,11 @@ constexpr double kFreqMeas = 0.5e-9;   // a frequency measurement: two cycles do
 constexpr double kBandSettle = 0.15e-9;// after a band change
 constexpr double kVctrlSettle = 0.3e-9;// after a control-voltage step: 200 ohm into 0.45 pF, 3.3 time constants
 constexpr int kFirstBand = 6;
+constexpr int kTableBands = 5;         // the band table: the preset band and up to five either side
+constexpr double kTableSpan = 1.4;     // ... out to the first band beyond 4.8 GHz x / 1.4
+constexpr double kTableMeas = 0.7e-9;  // a table point: two whole periods down to 2.9 GHz
+constexpr double kProbe = 0.55e-9;     // a seed's probe: two whole periods down to 3.7 GHz
+constexpr double kVMargin = 0.01;      // a predicted control voltage stays this far inside the control window
 constexpr double kBandStep = 1.075;    // the band bank's near-geometric step
 
 std::string num(double x) {
@@ -141,6 +152,7 @@ public:
         bool dec = false;
         double duty = 0;     // clk_out's crossing duty inside the window
         double ab_mv = 0;    // A - B at the window's close
+        double freq = 0;     // the oscillator's frequency inside the window (ckp's rising edges)
         int code = 0;
         bool chop = false;
     };
@@ -160,7 +172,7 @@ public:
         run(w.t_read);
         try {
             measure(s_.vec("time"), s_.vec("v(dec)"), s_.vec("v(xdd.w)"), s_.vec("v(xdd.a)"), s_.vec("v(xdd.b)"),
-                    s_.vec("v(clk_out)"), w);
+                    s_.vec("v(clk_out)"), s_.vec("v(ckp)"), w);
         } catch (const Error&) {
             s_.write_raw(cx_.dir() + "/" + tag_ + "_failed.raw");  // kept for the diagnosis
             throw;
@@ -168,7 +180,8 @@ public:
         return w;
     }
     // The window's figures from a set of vectors (the live ones, or the raw file's)
-    void measure(const Vec& t, const Vec& dec, const Vec& wv, const Vec& a, const Vec& b, const Vec& clk, Window& w) const {
+    void measure(const Vec& t, const Vec& dec, const Vec& wv, const Vec& a, const Vec& b, const Vec& clk, const Vec& ckp,
+                 Window& w) const {
         w.dec = meas::value_at(t, dec, w.t_read - 2e-12) > vdd_ / 2;
         const Vec up = meas::edge_times(t, wv, Slope::Rising, vdd_ / 2, 0.1 * vdd_, w.t_edge);
         const Vec dn = meas::edge_times(t, wv, Slope::Falling, vdd_ / 2, 0.1 * vdd_, w.t_edge);
@@ -177,6 +190,8 @@ public:
                         num(w.t_edge) + " s");
         w.ab_mv = 1e3 * (meas::value_at(t, a, dn[0]) - meas::value_at(t, b, dn[0]));
         w.duty = meas::crossing_duty(t, clk, vdd_ / 2, 0.1 * vdd_, up[0], dn[0]).pct;
+        const Vec ck = meas::window(meas::edge_times(t, ckp, Slope::Rising, vdd_ / 2, 0.1 * vdd_), up[0], dn[0]);
+        w.freq = 1.0 / meas::periods(ck).mean;
     }
     double vdd() const { return vdd_; }
 
@@ -318,12 +333,15 @@ void bench_dcc(Context& cx) {
     const double vdd = cx.vdd();
     const auto t_bench = std::chrono::steady_clock::now();
     SharedSpice s;
-    const double vlo = 0.25, vhi = vdd - 0.25, v0 = vdd / 2;  // the window comparators' thresholds
+    // the control window of the limits file (0.2 V to vdd - 0.2 V): the loop holds vctrl anywhere in
+    // it (vwin's thresholds, 0.25 V and vdd - 0.25 V, lie inside it and only step the band)
+    const double vlo = 0.2, vhi = vdd - 0.2, v0 = vdd / 2;
 
     // 1, 2. preset and calibration (seed 0), one run
     Curve curve;
     double gain = 0, fout = 0, kvco = 0, vstar = v0, step_log = std::log(kBandStep), preset_s = 0, cal_s = 0;
     int band = kFirstBand, nsteps = 0;
+    std::map<int, double> ftab;  // band -> frequency at vstar (seed 0)
     {
         const auto t0 = std::chrono::steady_clock::now();
         Deck d(cx, s, band, v0, "dcc_preset");
@@ -363,6 +381,20 @@ void bench_dcc(Context& cx) {
         d.set_vctrl(vstar, t + 10e-12);
         d.run(t + kVctrlSettle + kFreqMeas);
         fout = tune(d, band, vstar, kvco, step_log, vlo, vhi, v0, "seed 0");
+        // the band table: each band's frequency at vstar, kTableBands either side of the preset band
+        // (outward from the preset band; a side stops at a band beyond kTableSpan of 4.8 GHz, which
+        // no seed needs)
+        ftab[band] = fout;
+        for (int dir : {-1, 1}) {
+            for (int b = band + dir; b >= 0 && b <= 15 && std::abs(b - band) <= kTableBands; b += dir) {
+                double tb = d.now();
+                d.set_band(b, tb + 10e-12);
+                tb = d.run(tb + kBandSettle + kTableMeas);
+                ftab[b] = d.freq(tb - kTableMeas, tb);
+                if (ftab[b] > kFout * kTableSpan || ftab[b] < kFout / kTableSpan) break;
+            }
+        }
+        d.set_band(band, d.now() + 10e-12);  // back to the preset band: it settles before the next window opens
         preset_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
         // calibration: the duty curve's slope and the integrator's gain, from two decision cycles
         const auto t1 = std::chrono::steady_clock::now();
@@ -389,11 +421,54 @@ void bench_dcc(Context& cx) {
         Deck d(cx, s, sband, sv, tag);
         std::size_t ndev = 0;
         apply_mismatch(cx, s, d.path(), seed, &ndev);
-        d.run(kSettle + kFreqMeas);
-        const double sf = tune(d, sband, sv, kvco, step_log, vlo, vhi, v0, tag);
+        // one short probe at the preset setting; the seed's frequencies are taken as the table's
+        // times one factor, f(b, v) = delta ftab(b) exp(kl (v - vstar)), and the band and control
+        // voltage for 4.8 GHz are predicted from it; the first decision's window checks the
+        // frequency, and a seed off by more than kFreqTol is set again from that window and its
+        // first decision run again
+        const double tp = d.run(kSettle + kProbe);
+        const double fprobe = d.freq(tp - kProbe, tp);
+        const double kl = kvco / fout;  // the gain per unit of frequency, 1/V
+        auto predict = [&](double delta) {
+            int bb = -1;
+            double vb = 0, dist = 1e9;
+            for (const auto& [b, fb] : ftab) {
+                const double v = vstar + std::log(kFout / (delta * fb)) / kl;
+                if (v < vlo + kVMargin || v > vhi - kVMargin) continue;
+                if (std::fabs(v - v0) < dist) dist = std::fabs(v - v0), bb = b, vb = v;
+            }
+            if (bb < 0) {  // none reaches 4.8 GHz inside the window: the nearest band at the window's edge, so
+                           // that the first decision's window measures how far the seed falls short
+                for (const auto& [b, fb] : ftab) {
+                    const double v = vstar + std::log(kFout / (delta * fb)) / kl;
+                    const double vc = std::min(vhi - kVMargin, std::max(vlo + kVMargin, v));
+                    if (std::fabs(v - vc) < dist) dist = std::fabs(v - vc), bb = b, vb = vc;
+                }
+                std::fprintf(stderr, "dcc: %s: no band of the table (bands %d-%d) reaches 4.8 GHz inside the control window "
+                             "(frequency factor %.4f); band %d at %.3f V\n", tag.c_str(), ftab.begin()->first,
+                             ftab.rbegin()->first, delta, bb, vb);
+            }
+            sband = bb;
+            sv = vb;
+        };
+        predict(fprobe / fout);
+        d.set_band(sband, tp + 10e-12);
+        d.set_vctrl(sv, tp + 10e-12);
         // untrimmed duty, then the first decision of each chop phase on transistors
         Deck::Window w0 = d.decide(32, false);
+        int retunes = 0;
+        while (std::fabs(w0.freq / kFout - 1) > kFreqTol) {
+            if (++retunes > 2)
+                throw Error("dcc: " + tag + ": the oscillator was not brought within 2 % of 4.8 GHz (" + num(w0.freq * 1e-9) + " GHz)");
+            predict(w0.freq / (ftab.at(sband) * std::exp(kl * (sv - vstar))));
+            d.set_band(sband, d.now() + 10e-12);
+            d.set_vctrl(sv, d.now() + 10e-12);
+            w0 = d.decide(32, false);
+        }
         Deck::Window w1 = d.decide(32, true);
+        if (std::fabs(w1.freq / kFout - 1) > kFreqTol)
+            throw Error("dcc: " + tag + ": the oscillator left 2 % of 4.8 GHz in the second decision (" + num(w1.freq * 1e-9) + " GHz)");
+        const double sf = w0.freq;
         const double d32 = 0.5 * (w0.duty + w1.duty);
         const bool q0 = w0.dec, q1 = !w1.dec;  // the comparator's own output in each phase
         const double offset = comparator_offset(w0.ab_mv, q0, w1.ab_mv, q1);
@@ -421,8 +496,10 @@ void bench_dcc(Context& cx) {
         const double tri = meas::crossing_duty(t, clk, vdd / 2, 0.1 * vdd, t_code + kCodeSettle, t_end).pct;
         for (Deck::Window* w : {&w0, &w1}) {
             Deck::Window again = *w;
-            d.measure(t, tr.real("v(dec)"), tr.real("v(xdd.w)"), tr.real("v(xdd.a)"), tr.real("v(xdd.b)"), clk, again);
-            if (again.dec != w->dec || std::fabs(again.ab_mv - w->ab_mv) > 1e-6 || std::fabs(again.duty - w->duty) > 1e-6)
+            d.measure(t, tr.real("v(dec)"), tr.real("v(xdd.w)"), tr.real("v(xdd.a)"), tr.real("v(xdd.b)"), clk,
+                      tr.real("v(ckp)"), again);
+            if (again.dec != w->dec || std::fabs(again.ab_mv - w->ab_mv) > 1e-6 || std::fabs(again.duty - w->duty) > 1e-6 ||
+                std::fabs(again.freq / w->freq - 1) > 1e-9)
                 throw Error("dcc: " + tag + ": the raw file's window differs from the live one");
         }
         // the threshold between the flip code and the next; at code 63 (every decision "below") half
@@ -450,6 +527,8 @@ void bench_dcc(Context& cx) {
         cx.figure("model_duty_error_pct", dhat.at(sr.trim) - tri);
         cx.figure("flip_at_range_end", at_end ? 1 : 0);
         cx.figure("fout_ghz_seed", sf * 1e-9);
+        cx.figure("fprobe_ghz_seed", fprobe * 1e-9);
+        cx.figure("retunes_seed", retunes);
         cx.figure("band_seed", sband);
         cx.figure("vctrl_v_seed", sv);
         cx.figure("seed_devices", static_cast<double>(ndev));
@@ -468,6 +547,7 @@ void bench_dcc(Context& cx) {
     cx.figure("fout_ghz", fout * 1e-9);
     cx.figure("integrator_gain_mv_per_pct", gain);
     for (auto& [c, dc] : curve.pts) cx.figure("cal_duty_code" + std::to_string(c) + "_pct", dc);
+    for (auto& [b, fb] : ftab) cx.figure("table_band" + std::to_string(b) + "_ghz", fb * 1e-9);
     cx.figure("preset_wall_s", preset_s);
     cx.figure("calibration_wall_s", cal_s);
     cx.figure("seeds_wall_s", seeds_s);
