@@ -10,16 +10,18 @@
 // decision takes most of a reference cycle.
 //   1. Preset and calibration, seed 0, one transistor run: the band (stepped by the measured step
 //      per band) and the control voltage for 4.8 GHz, the oscillator's gain; the band table (each
-//      band's frequency at that control voltage, four bands either side); then two decision
-//      cycles of the detector (chop 0, codes 20 and 44): the duty curve's slope and the
-//      integrator's gain g (mV of A - B per % of duty).
+//      band's frequency at that control voltage, outward from the preset band to the first band
+//      beyond 4.8 GHz x / 1.4, at most five either side); then two cycles of the detector (chop 0,
+//      codes 20 and 44; only the integrator's reading at the window's close is used, so dclk's
+//      low half is 0.6 ns): the duty curve's slope and the integrator's gain g (mV of A - B per %
+//      of duty).
 //   2. Each seed 1..10, one transistor run with every device's threshold offset for that seed:
-//      one 0.5 ns probe of the oscillator at the preset's band and control voltage; the seed's
+//      one 0.55 ns probe of the oscillator at the preset's band and control voltage; the seed's
 //      frequencies taken as the table's times one factor (and the preset's gain per unit of
 //      frequency), which predicts the band and control voltage for 4.8 GHz (the loop would lock
 //      each part there); then the detector's first decision of each chop phase, code 32 (the
 //      logic's decisions 1 and 7), each a whole decision cycle driven as the logic drives it. The
-//      first decision's window measures the oscillator: outside 2 % of 4.8 GHz, the setting is
+//      first decision's window measures the oscillator: outside 3 % of 4.8 GHz, the setting is
 //      predicted again from that window and the decision run again (printed: retunes_seed).
 //      clk_out's duty in the first decision's window is the untrimmed duty; A - B at each
 //      window's close is kept; after the search, the logic's final code and the trimmed duty.
@@ -80,7 +82,10 @@ constexpr double kSettle = 0.25e-9;    // start: the ring and the output gate se
 constexpr double kLowHalf = 1.0e-9;    // dclk's low half in the deck (the logic's is 1.67 ns; see above)
 constexpr double kCodeSettle = 0.15e-9;// after a code change, before measuring
 constexpr double kFinal = 0.6e-9;      // the trimmed duty's measurement: two cycles at least
-constexpr double kFreqTol = 0.02;      // each seed's oscillator within 2 % of 4.8 GHz (printed)
+constexpr double kFreqTol = 0.03;      // each seed's oscillator within 3 % of 4.8 GHz (printed): the duty at a
+                                       // fixed code moves by (duty - 50 %) x df / f, under 0.2 % of duty here
+constexpr double kCalLow = 0.6e-9;     // a calibration cycle's low half: the window has closed (about 0.45 ns
+                                       // after dclk falls) and the integrator resets before the next window
 constexpr double kFreqMeas = 0.5e-9;   // a frequency measurement: two cycles down to 4 GHz
 constexpr double kBandSettle = 0.15e-9;// after a band change
 constexpr double kVctrlSettle = 0.3e-9;// after a control-voltage step: 200 ohm into 0.45 pF, 3.3 time constants
@@ -159,7 +164,7 @@ public:
     // One reference cycle of the detector, as the logic drives it: at the edge, trim and chop take
     // their values and dclk rises; dclk falls half a period later; the logic reads dec at the
     // next edge.
-    Window decide(int code, bool chop) {
+    Window decide(int code, bool chop, double low_half = kLowHalf) {
         Window w;
         w.code = code;
         w.chop = chop;
@@ -168,7 +173,7 @@ public:
         pin("x_chop", chop, w.t_edge + kTcq);
         pin("x_dclk", true, w.t_edge + kTcq);
         pin("x_dclk", false, w.t_edge + kTcq + kTref / 2);
-        w.t_read = w.t_edge + kTcq + kTref / 2 + kLowHalf;
+        w.t_read = w.t_edge + kTcq + kTref / 2 + low_half;
         run(w.t_read);
         try {
             measure(s_.vec("time"), s_.vec("v(dec)"), s_.vec("v(xdd.w)"), s_.vec("v(xdd.a)"), s_.vec("v(xdd.b)"),
@@ -248,7 +253,7 @@ double tune(Deck& d, int& band, double& vctrl, double kvco, double step_log, dou
         f = d.freq(t - kFreqMeas, t);
     }
     if (std::fabs(f / kFout - 1) > kFreqTol)
-        throw Error("dcc: " + what + ": the oscillator was not brought within 2 % of 4.8 GHz (" + num(f * 1e-9) + " GHz)");
+        throw Error("dcc: " + what + ": the oscillator was not brought within 3 % of 4.8 GHz (" + num(f * 1e-9) + " GHz)");
     return f;
 }
 
@@ -398,8 +403,8 @@ void bench_dcc(Context& cx) {
         preset_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
         // calibration: the duty curve's slope and the integrator's gain, from two decision cycles
         const auto t1 = std::chrono::steady_clock::now();
-        const Deck::Window w20 = d.decide(20, false);
-        const Deck::Window w44 = d.decide(44, false);
+        const Deck::Window w20 = d.decide(20, false, kCalLow);  // the integrator's reading, not a decision of the search
+        const Deck::Window w44 = d.decide(44, false, kCalLow);
         curve.pts[20] = w20.duty;
         curve.pts[44] = w44.duty;
         curve.check_monotone();
@@ -459,7 +464,7 @@ void bench_dcc(Context& cx) {
         int retunes = 0;
         while (std::fabs(w0.freq / kFout - 1) > kFreqTol) {
             if (++retunes > 2)
-                throw Error("dcc: " + tag + ": the oscillator was not brought within 2 % of 4.8 GHz (" + num(w0.freq * 1e-9) + " GHz)");
+                throw Error("dcc: " + tag + ": the oscillator was not brought within 3 % of 4.8 GHz (" + num(w0.freq * 1e-9) + " GHz)");
             predict(w0.freq / (ftab.at(sband) * std::exp(kl * (sv - vstar))));
             d.set_band(sband, d.now() + 10e-12);
             d.set_vctrl(sv, d.now() + 10e-12);
@@ -467,7 +472,7 @@ void bench_dcc(Context& cx) {
         }
         Deck::Window w1 = d.decide(32, true);
         if (std::fabs(w1.freq / kFout - 1) > kFreqTol)
-            throw Error("dcc: " + tag + ": the oscillator left 2 % of 4.8 GHz in the second decision (" + num(w1.freq * 1e-9) + " GHz)");
+            throw Error("dcc: " + tag + ": the oscillator left 3 % of 4.8 GHz in the second decision (" + num(w1.freq * 1e-9) + " GHz)");
         const double sf = w0.freq;
         const double d32 = 0.5 * (w0.duty + w1.duty);
         const bool q0 = w0.dec, q1 = !w1.dec;  // the comparator's own output in each phase
