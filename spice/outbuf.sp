@@ -58,7 +58,7 @@ Cbd bd vss {3f*cfac}                         $ dummy load, about c's gate load s
 Nc_p c b vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ drives both skewed inverters
 Nc_n c b vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
 * --- skewed pair: pH early rise / late fall (duty up), pL late rise / early fall (duty down)
-NsH_p pH c vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ strong pull-up: 8 against 3 sets the upper end (about +9.5 % at tt; 6 fins gave +7.5 %, too little range at ff for the detector's offsets)
+NsH_p pH c vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ strong pull-up: 8 against 3 sets the upper end (+9.8 % at tt; 6 fins gave +7.5 %, too little range at ff: docs/notes/outbuf-trim-range-for-offsets.md)
 NsH_n pH c vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ weak pull-down
 NsL_p pL c vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ weak pull-up
 NsL_n pL c vss vss nmos_lvt l=20n nfin=11 asej=8.019e-15 adej=8.019e-15 psej=3.51e-07 pdej=3.51e-07   $ strong pull-down: 11 against 3 sets the lower end (8 fins with pH's 6); the asymmetry against pH centres code 32

@@ -71,3 +71,7 @@ in `benches/dutydet_dev.sp` and `benches/dcc.sp`.
 Left open: the chop-dependent part is large even without mismatch (the two phases' thresholds
 0.5-2.2 % apart at tt-ff), which chopping removes but which moves both flip codes away from the
 midpoint; with mismatch the dcc bench saw offsets up to +-3 % of duty (about 12 trim codes).
+
+Later: the offsets with mismatch were traced to the copies and reduced (0.70 of the swing at the
+gates, 32-fin threshold devices and copies, 8-fin latch pairs), and the chop-independent part with
+no mismatch was taken out at the integrator: `dutydet-matching.md`.
