@@ -2,13 +2,13 @@
 * ckp/ckn (VCO pseudo-differential, 3.0-6.9 GHz) -> differential-to-single stage -> 6-bit duty trim
 * -> glitch-free output gate on oe -> driver into clk_out (20 fF load + 1 fF crossing wire).
 *
-* Signal path (all CMOS, full swing):
-*   ckp -> inverter -> ap,  ckn -> inverter -> an   (1-fin gates: small load on the VCO)
-*   ap <-> an weak cross-coupled inverter pair      (pulls the two halves into antiphase, so
-*                                                    clk_out's edges follow both ckp and ckn)
-*   ap -> b -> c (buffers; an drives a matched dummy so both halves see about the same load)
-*   c  -> two skewed inverters: pH (strong pull-up, weak pull-down: duty about +8 % at tt) and
-*         pL (weak pull-up, strong pull-down: duty about -8 % at tt)
+* Signal path (all CMOS, full swing after the first stage):
+*   ckp, ckn -> NMOS pair with a PMOS mirror load -> ap (high while ckp is below ckn): ap switches
+*               where ckp and ckn cross, so its duty is that of ckp - ckn, which is half a period
+*               whatever the ring's own output duty (docs/notes/outbuf-input-crossing.md)
+*   ap -> b -> c (buffers up to the skewed pair's gate load)
+*   c  -> two skewed inverters: pH (strong pull-up, weak pull-down: duty about +10 % at tt) and
+*         pL (weak pull-up, strong pull-down: duty about -10 % at tt)
 *   pH, pL -> trim interpolator -> x -> inverter -> y (internal clock, in phase with ckp)
 *   clk_out = y AND en,  en = oe resynchronised by two flip-flops on y's falling edge
 *
@@ -27,34 +27,27 @@
 * flip-flops' clock-to-q (plus the NAND) must stay below y's low phase at the top frequency.
 * When oe is low, clk_out is held low (after at most two clock cycles).
 *
-* Sizes are a first cut from design-time runs of benches/outbuf_dev.sp (schematic, tt, ss, ff at
-* 4.8 GHz); the trim range and step spread widely over corners (docs/notes/outbuf-trim-corner-spread.md).
-* A range of +-8 % with steps of at most 0.25 % does not fit in six bits (63 steps x 0.25 % =
-* 15.75 %), at any corner (docs/notes/outbuf-trim-six-bits.md).
-* Driven by the oscillator's own outputs (build/bin/rbench dcc, design-time runs with a stand-in
-* oscillator, since spice/vco.sp as committed reaches about 3.6 GHz; runs/dcc-times.txt): clk_out's
-* crossing duty at trim codes 20 / 44, seed 0: tt 48.4 / 54.8 % (0.27 % a code), ss 47.8 / 58.0 %
-* (0.43 %), ff 49.5 / 54.4 % (0.21 %); untrimmed (code 32), seeds 1-10: tt 51.1-53.3 %, ff
-* 51.3-53.8 %, ss 53.1 and 55.9 % (seeds 1-2); after the logic's trim: tt 50.4-51.5 %, ff 50.0-52.2 %,
-* ss 51.7-52.0 % (seeds 1-2).
+* Sizes: design-time runs of benches/outbuf_dev.sp and benches/dcc_outbuf_dev.sp (schematic, tt,
+* ss, ff at 4.8 GHz); the trim range and step spread widely over corners
+* (docs/notes/outbuf-trim-corner-spread.md, outbuf-trim-range-for-offsets.md). A range of +-8 % with
+* steps of at most 0.25 % does not fit in six bits (63 steps x 0.25 % = 15.75 %), at any corner
+* (docs/notes/outbuf-trim-six-bits.md).
+* Figures: runs/dcc-times.txt.
 
 .subckt outbuf ckp ckn trim0 trim1 trim2 trim3 trim4 trim5 oe clk_out vdd vss
-* --- input stage: one fin each side so ckp/ckn see about 1 fin of gate each
-Nia_p ap ckp vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ minimum input load on the VCO
-Nia_n ap ckp vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ minimum input load on the VCO
-Nib_p an ckn vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ mirror of the ckp side
-Nib_n an ckn vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ mirror of the ckp side
-* weak cross-coupled pair: about half the input inverter, aligns ap/an without fighting the VCO
-Nxa_p an ap vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak (rvt) so the input inverters win
-Nxa_n an ap vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak (rvt) so the input inverters win
-Nxb_p ap an vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak (rvt) so the input inverters win
-Nxb_n ap an vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak (rvt) so the input inverters win
-* second stage: ap -> b -> c (buffers up to the skewed pair's gate load); an drives a matched dummy
-Nb_p b ap vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ fan-out ~3 from the 1-fin input inverter
+* --- input stage: a differential pair compares ckp with ckn, so ap switches where ckp and ckn cross.
+* For a ring whose ckn is ckp half a period later, ckp - ckn is positive for exactly half a period
+* whatever the shape of each, so clk_out's duty does not follow the ring's own output duty (which
+* reached 21 % at ckp in a seed at ff: docs/notes/outbuf-input-crossing.md). ap is high while ckp is
+* below ckn (the former inverter's sense).
+Nia ap ckp tl vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ 2 fins: about the gate load that the former 1-fin inverter put on ckp
+Nib ad ckn tl vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ the same on ckn: both ring outputs see one load
+Nla ad ad vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ mirror load: the diode on ckn's side
+Nlb ap ad vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ its copy pulls ap high while ckn is above ckp
+Nt tl vdd vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ tail, gate at vdd: the pair steers it fully with rail-to-rail inputs
+* second stage: ap -> b -> c (buffers up to the skewed pair's gate load)
+Nb_p b ap vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07   $ fan-out ~3 from the input stage
 Nb_n b ap vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
-Nbd_p bd an vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08   $ dummy: same load on an as on ap
-Nbd_n bd an vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08
-Cbd bd vss {3f*cfac}                         $ dummy load, about c's gate load seen by b
 Nc_p c b vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ drives both skewed inverters
 Nc_n c b vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
 * --- skewed pair: pH early rise / late fall (duty up), pL late rise / early fall (duty down)
@@ -171,9 +164,9 @@ Ndr_p clk_out z vdd vdd pmos_lvt l=20n nfin=22 asej=1.604e-14 adej=1.604e-14 pse
 Ndr_n clk_out z vss vss nmos_lvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=5.4e-07 pdej=5.4e-07   $ NMOS a little stronger per fin: 18 against 22
 * internal wire loads
 Cw1 ap vss {cwl*cfac}
-Cw2 an vss {cwl*cfac}
+Cw2 ad vss {cwl*cfac}
 Cw3 b vss {cwl*cfac}
-Cw4 bd vss {cwl*cfac}
+Cw4 tl vss {cwl*cfac}
 Cw5 x vss {cwl*cfac}
 Cw6 y vss {cwl*cfac}
 Cw7 z vss {cwl*cfac}
