@@ -32,15 +32,22 @@
 //      offset placed where both transistor decisions put it (nearest to zero). That offset enters
 //      both chop phases alike, so it moves the two flip codes apart and leaves their midpoint, the
 //      trimmed code, where it is, unless a flip code reaches the end of the range (flagged).
+//   4. The first search's code is set and clk_out's duty measured there on transistors; the seed's
+//      duty curve is then drawn through its two measured codes (32 and that one), and the search
+//      (the same logic, the same two transistor decisions) runs again on it, so that the 10 model
+//      decisions rest on the seed's own slope, not the calibration's (at ss that curve had put the
+//      duty at the first code up to 1 % low). The code the logic ends on is measured on
+//      transistors again if it moved: that is the trimmed duty.
 // Timing: dclk is high for half a reference period as the logic drives it; the deck then holds it
 // low for 1.0 ns (the logic: 1.67 ns) before dec is read and the next decision starts. The
 // detector has less time to decide and reset than in the product, never more.
 // Printed per seed (in this order): seed, duty_untrimmed_pct, duty_trimmed_pct (transistors), flip0,
-// flip1, trim_code (the logic's), detector_offset_pct (half the chop-0 minus chop-1 threshold, from
-// the flip codes on the seed's duty curve), detector_centre_pct (the threshold chopping leaves),
-// decisions_transistor (2), decisions_from_integrator (10), integrator_mv_chop0/1,
-// comparator_offset_mv, model_duty_error_pct (the duty curve's prediction at the final code less
-// the measured duty), flip_at_range_end, fout_ghz_seed (in the first decision's window),
+// flip1, trim_code (the logic's, second search), trim_code_first, duty_first_pct (transistors, at
+// the first search's code), curve_refined, detector_offset_pct (half the chop-0 minus chop-1
+// threshold, from the flip codes on the seed's duty curve), detector_centre_pct (the threshold
+// chopping leaves), decisions_transistor (2), decisions_from_integrator (10), integrator_mv_chop0/1,
+// comparator_offset_mv, model_duty_error_pct (the calibration's curve at the first search's code
+// less the duty measured there), flip_at_range_end, fout_ghz_seed (in the first decision's window),
 // fprobe_ghz_seed, retunes_seed, band_seed, vctrl_v_seed; then the corner's
 // worst seeds and figures, and wall times. A duty curve that is not monotone, two transistor
 // decisions that no single comparator offset explains, an oscillator not brought to 4.8 GHz, a
@@ -483,14 +490,43 @@ void bench_dcc(Context& cx) {
         Curve dhat;
         for (int c : {0, 32, 63}) dhat.pts[c] = d32 + slope * (c - 32);
         std::map<std::pair<int, bool>, bool> tdec = {{{32, false}, w0.dec}, {{32, true}, w1.dec}};
-        const SearchResult sr = run_search(tdec, w0.ab_mv, w1.ab_mv, gain, d32, dhat, offset);
-        if (sr.transistor != 2 || sr.model != 10)
-            throw Error("dcc: the search took " + std::to_string(sr.transistor) + " transistor and " +
-                        std::to_string(sr.model) + " integrator-model decisions, not 2 and 10");
-        // the trimmed code on transistors
-        const double t_code = d.now() + 10e-12;
-        d.set_code(sr.trim, t_code + kTcq);
-        const double t_end = d.run(t_code + kCodeSettle + kFinal);
+        const SearchResult sr1 = run_search(tdec, w0.ab_mv, w1.ab_mv, gain, d32, dhat, offset);
+        if (sr1.transistor != 2 || sr1.model != 10)
+            throw Error("dcc: the search took " + std::to_string(sr1.transistor) + " transistor and " +
+                        std::to_string(sr1.model) + " integrator-model decisions, not 2 and 10");
+        // the first search's code on transistors
+        const double t_code1 = d.now() + 10e-12;
+        d.set_code(sr1.trim, t_code1 + kTcq);
+        const double t_end1 = d.run(t_code1 + kCodeSettle + kFinal);
+        const double tri1 = d.duty(t_code1 + kCodeSettle, t_end1);
+        // The seed's duty curve again, through its two measured codes (32 and the first search's),
+        // and the search run again on it: the integrator model's decisions then rest on the seed's
+        // own slope. Kept only when that code differs from 32 and the slope is positive; the code the
+        // logic ends on is measured on transistors again when it moved.
+        SearchResult sr = sr1;
+        Curve dcur = dhat;
+        bool refined = false;
+        double t_code = t_code1, t_end = t_end1;
+        if (sr1.trim != 32) {
+            const double sl = (tri1 - d32) / (sr1.trim - 32);
+            if (sl > 0) {
+                Curve d2;
+                for (int c : {0, 32, 63}) d2.pts[c] = d32 + sl * (c - 32);
+                d2.pts[sr1.trim] = tri1;
+                d2.check_monotone();
+                dcur = d2;
+                refined = true;
+                sr = run_search(tdec, w0.ab_mv, w1.ab_mv, gain, d32, dcur, offset);
+                if (sr.transistor != 2 || sr.model != 10)
+                    throw Error("dcc: the second search took " + std::to_string(sr.transistor) + " transistor and " +
+                                std::to_string(sr.model) + " integrator-model decisions, not 2 and 10");
+                if (sr.trim != sr1.trim) {
+                    t_code = d.now() + 10e-12;
+                    d.set_code(sr.trim, t_code + kTcq);
+                    t_end = d.run(t_code + kCodeSettle + kFinal);
+                }
+            }
+        }
 
         // every figure again from the raw file, and checked against the live values
         const meas::RawFile raw = s.write_raw(cx.dir() + "/" + tag + ".raw");
@@ -499,6 +535,8 @@ void bench_dcc(Context& cx) {
         const Vec& t = tr.scale();
         const Vec& clk = tr.real("v(clk_out)");
         const double tri = meas::crossing_duty(t, clk, vdd / 2, 0.1 * vdd, t_code + kCodeSettle, t_end).pct;
+        if (std::fabs(meas::crossing_duty(t, clk, vdd / 2, 0.1 * vdd, t_code1 + kCodeSettle, t_end1).pct - tri1) > 1e-6)
+            throw Error("dcc: " + tag + ": the raw file's duty at the first search's code differs from the live one");
         for (Deck::Window* w : {&w0, &w1}) {
             Deck::Window again = *w;
             d.measure(t, tr.real("v(dec)"), tr.real("v(xdd.w)"), tr.real("v(xdd.a)"), tr.real("v(xdd.b)"), clk,
@@ -510,8 +548,8 @@ void bench_dcc(Context& cx) {
         // the threshold between the flip code and the next; at code 63 (every decision "below") half
         // a step above, from the curve's last step
         auto threshold = [&](int fc) {
-            return fc < 63 ? meas::flip_threshold(dhat.at(fc), dhat.at(fc + 1))
-                           : dhat.at(63) + 0.5 * (dhat.at(63) - dhat.at(62));
+            return fc < 63 ? meas::flip_threshold(dcur.at(fc), dcur.at(fc + 1))
+                           : dcur.at(63) + 0.5 * (dcur.at(63) - dcur.at(62));
         };
         const meas::DetectorOffset off = meas::detector_offset(threshold(sr.flip0), threshold(sr.flip1));
         const bool at_end = sr.flip0 == 0 || sr.flip0 == 63 || sr.flip1 == 0 || sr.flip1 == 63;
@@ -522,6 +560,9 @@ void bench_dcc(Context& cx) {
         cx.figure("flip0", sr.flip0);
         cx.figure("flip1", sr.flip1);
         cx.figure("trim_code", sr.trim);
+        cx.figure("trim_code_first", sr1.trim);
+        cx.figure("duty_first_pct", tri1);
+        cx.figure("curve_refined", refined ? 1 : 0);
         cx.figure("detector_offset_pct", off.offset);
         cx.figure("detector_centre_pct", off.centre);
         cx.figure("decisions_transistor", sr.transistor);
@@ -529,7 +570,7 @@ void bench_dcc(Context& cx) {
         cx.figure("integrator_mv_chop0", w0.ab_mv);
         cx.figure("integrator_mv_chop1", w1.ab_mv);
         cx.figure("comparator_offset_mv", offset);
-        cx.figure("model_duty_error_pct", dhat.at(sr.trim) - tri);
+        cx.figure("model_duty_error_pct", dhat.at(sr1.trim) - tri1);  // the calibration's curve at the first code
         cx.figure("flip_at_range_end", at_end ? 1 : 0);
         cx.figure("fout_ghz_seed", sf * 1e-9);
         cx.figure("fprobe_ghz_seed", fprobe * 1e-9);
