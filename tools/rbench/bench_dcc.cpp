@@ -25,6 +25,8 @@
 //      predicted again from that window and the decision run again (printed: retunes_seed).
 //      clk_out's duty in the first decision's window is the untrimmed duty; A - B at each
 //      window's close is kept; after the search, the logic's final code and the trimmed duty.
+//      A seed whose transient stops on "Timestep too small" is run once more from its start with
+//      a 3 ps step (printed: seed_attempts); any other failure, or a second one, ends the bench.
 //   3. The search (the Verilated logic, both chop phases): decisions 1 and 7 are the transistor
 //      decisions of step 2. The other 10 are NOT simulated: they come from the integrator as
 //      measured at code 32 in that chop phase, moved by g times the duty change from code 32 to the
@@ -81,6 +83,7 @@ constexpr double kTref = 1.0 / 300e6;  // the reference period: the logic's cycl
 constexpr double kFout = 4.8e9;
 constexpr int kSeeds = 10;             // seeds 1..10
 constexpr double kTstep = 1e-12;
+constexpr double kTmaxAgain = 3e-12;   // a seed run again after "Timestep too small"
 constexpr double kTmax = 4e-12;        // 4 ps moved duties by < 0.1 % and A - B by < 0.5 mV against 3 ps        // about 70 points a 4.8 GHz cycle
 constexpr double kTstop = 80e-9;       // never reached: runs halt earlier
 constexpr double kEdge = 20e-12;       // the logic's pins: 20 ps edges through 1 kohm
@@ -150,7 +153,8 @@ public:
         Vec ck = meas::window(meas::edge_times(s_.vec("time"), s_.vec("v(ckp)"), Slope::Rising, vdd_ / 2, 0.1 * vdd_), t0, t1);
         return 1.0 / meas::periods(ck).mean;
     }
-    double run(double t) { return now_ = s_.run_until(t, kTstep, kTstop, kTmax); }
+    double run(double t) { return now_ = s_.run_until(t, kTstep, kTstop, tmax_); }
+    void set_tmax(double t) { tmax_ = t; }
     double now() const { return now_; }
 
     // clk_out's crossing duty over [t0, t1] from the live vectors
@@ -213,6 +217,7 @@ private:
     double vdd_;
     std::string tag_;
     double now_ = 0;
+    double tmax_ = kTmax;
     std::string path_;
 };
 
@@ -425,12 +430,12 @@ void bench_dcc(Context& cx) {
     // 3, 4. seeds
     std::vector<double> trimmed, untrimmed;
     double seeds_s = 0;
-    for (int seed = 1; seed <= kSeeds; ++seed) {
-        const auto t_seed = std::chrono::steady_clock::now();
-        const std::string tag = "dcc_seed" + std::to_string(seed);
+    auto seed_body = [&](int seed, int attempt, std::chrono::steady_clock::time_point t_seed) {
+        const std::string tag = "dcc_seed" + std::to_string(seed) + (attempt > 1 ? "_again" : "");
         int sband = band;
         double sv = vstar;
         Deck d(cx, s, sband, sv, tag);
+        if (attempt > 1) d.set_tmax(kTmaxAgain);
         std::size_t ndev = 0;
         apply_mismatch(cx, s, d.path(), seed, &ndev);
         // one short probe at the preset setting; the seed's frequencies are taken as the table's
@@ -580,9 +585,24 @@ void bench_dcc(Context& cx) {
         cx.figure("seed_devices", static_cast<double>(ndev));
         const double sec = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_seed).count();
         cx.figure("seed_wall_s", sec);
+        cx.figure("seed_attempts", attempt);
         seeds_s += sec;
         trimmed.push_back(tri);
         untrimmed.push_back(w0.duty);
+    };
+    // A seed whose transient stops on "Timestep too small" is run once more from its start with a
+    // 3 ps step (printed: seed_attempts); any other failure, or a second one, ends the bench.
+    for (int seed = 1; seed <= kSeeds; ++seed) {
+        const auto t_seed = std::chrono::steady_clock::now();
+        for (int attempt = 1;; ++attempt) {
+            try {
+                seed_body(seed, attempt, t_seed);
+                break;
+            } catch (const Error& e) {
+                if (attempt > 1 || std::string(e.what()).find("Timestep too small") == std::string::npos) throw;
+                std::fprintf(stderr, "dcc: seed %d: %s; run again with a 3 ps step\n", seed, e.what());
+            }
+        }
     }
     cx.figure("duty_trimmed_worst_pct", meas::worst_duty(trimmed));
     cx.figure("duty_untrimmed_worst_pct", meas::worst_duty(untrimmed));
