@@ -54,14 +54,19 @@
 * stage's currents are set by its source resistors (a bias-mirrored tail is what moved the threshold
 * with mismatch), the comparator and the logic take no bias current.
 *
-* Figures (schematic, design-time runs; docs/notes/dutydet-crossing-stage.md):
-*   benches/dutydet_dev.sp, no mismatch, a duty staircase in 0.5 % steps: the threshold that
-*   chopping leaves (midpoint of the two phases' thresholds) +0.4 / +1.3 / +0.2 % at tt / ss / ff,
-*   the two phases' thresholds 1.0 / 0.6 / 2.0 % apart; dec settles 0.4-0.7 ns after dclk falls.
-*   build/bin/rbench dcc, 10 seeds, with a stand-in oscillator (spice/vco.sp as committed reaches
-*   about 3.6 GHz): the centre per seed 50.4-51.2 % (tt), 50.1-52.1 % (ff), 51.2 % (ss, seeds 1-2);
-*   offsets up to 7 % of duty, which put one seed's flip code at the end of the range at tt and at
-*   ff; integrator gain 8.8 mV per % (tt), 10.9 (ff) (runs/dcc-times.txt).
+* Figures (schematic; no layout):
+*   benches/dcc_offset_dev.sp (design-time runs, a clean clk_out; docs/notes/dutydet-matching.md),
+*   no mismatch: the centre (the duty where chopping leaves the decision) 49.54 / 49.78 / 49.59 %
+*   at tt / ss / ff; the offset common to both chop phases -0.01 / -0.23 / +0.34 %; integrator gain
+*   9.0 / 6.4 / 10.6 mV per %; supply current 0.96 / 0.81 / 1.20 mA. With mismatch (four instances
+*   a seed; offset less the design's own): tt seed 1 -0.9, +0.5, -3.0 %, seed 2 -0.4, +0.2, -1.6 %;
+*   ss seed 1 -1.6, +0.5, -3.6 % (first cut, tt seed 1: -1.3, +0.9, -5.0, +7.7 %).
+*   The dcc bench, 10 seeds on the redesigned oscillator (runs/dcc-times.txt, signoff sim at the
+*   commits named there): the detector's offset per seed (half the distance of the two chop
+*   phases' flip points) -3.6 to +3.5 % at tt, -4.2 to +5.2 % at ss (seed 4's comparator offset
+*   bounded at 19.5 mV), -3.1 to +2.6 % at ff; the centre per seed 50.0-50.4 % (tt), 50.1-51.2 % (ss),
+*   49.5-50.1 % (ff, less seed 2 whose flip codes both sat at code 0-1); integrator gain 8.4 / 6.4 /
+*   10.5 mV per % (tt / ss / ff).
 
 .subckt dutydet clk_out chop clk ibias dec vdd vss
 * --- input network: gi = (clk_out/2.86k + vdd/9.09k) / (1/2.86k + 1/9.09k + 1/25k) = 0.70 clk_out +

@@ -32,7 +32,17 @@
 * (docs/notes/outbuf-trim-corner-spread.md, outbuf-trim-range-for-offsets.md). A range of +-8 % with
 * steps of at most 0.25 % does not fit in six bits (63 steps x 0.25 % = 15.75 %), at any corner
 * (docs/notes/outbuf-trim-six-bits.md).
-* Figures: runs/dcc-times.txt.
+* Figures (schematic, no layout). benches/dcc_outbuf_dev.sp (outbuf alone, ideal-edged ckp/ckn
+* through two inverters, design-time runs), code 32 and the range from it, largest step:
+*   tt 52.2 %, -10.6 / +9.8 %, 0.34 %;
+*   ss 54.9 %, -17.7 / +16.0 %, 0.60 %;  ff 51.4 %, -8.2 / +7.5 %, 0.27 %
+* ckp and ckn of 25 % duty instead of 50 % (each the other half a period later) move clk_out at
+* code 32 by +0.9 / +1.7 / +0.7 % (tt / ss / ff); the former input stage moved it by -3.1 % at ff
+* (docs/notes/outbuf-input-crossing.md).
+* Driven by the oscillator (signoff sim ... dcc, 10 seeds with mismatch, runs/dcc-times.txt):
+*   untrimmed (code 32) tt 48.6-57.7 %, ss 53.2-62.0 %, ff 41.8-59.1 %; after the logic's trim
+*   tt 49.8-50.4 %, ss 49.7-51.0 %, ff 48.7-51.6 % (ff: seeds 2 and 9 had both flip codes at an end
+*   of the range: the range at ff, -8.2 / +7.5 %, is short of the oscillator's spread).
 
 .subckt outbuf ckp ckn trim0 trim1 trim2 trim3 trim4 trim5 oe clk_out vdd vss
 * --- input stage: a differential pair compares ckp with ckn, so ap switches where ckp and ckn cross.

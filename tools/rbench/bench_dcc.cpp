@@ -6,8 +6,9 @@
 // trim, chop, dclk, oe through 1 kohm; vctrl through 200 ohm into the filter's 0.45 pF).
 //
 // What runs on transistors and what does not. The budget (8 minutes a corner, one thread) holds
-// about two decisions of the detector per seed: the deck costs 5-7 s of wall time per ns and a
-// decision takes most of a reference cycle.
+// about two decisions of the detector per seed: the deck (419 devices) costs 7-10 s of wall time
+// per ns on this machine under load and a decision takes most of a reference cycle; a corner took
+// 11-12 minutes in the runs of runs/dcc-times.txt, over the budget.
 //   1. Preset and calibration, seed 0, one transistor run: the band (stepped by the measured step
 //      per band) and the control voltage for 4.8 GHz, the oscillator's gain; the band table (each
 //      band's frequency at that control voltage, outward from the preset band to the first band
@@ -39,7 +40,10 @@
 //      (the same logic, the same two transistor decisions) runs again on it, so that the 10 model
 //      decisions rest on the seed's own slope, not the calibration's (at ss that curve had put the
 //      duty at the first code up to 1 % low). The code the logic ends on is measured on
-//      transistors again if it moved: that is the trimmed duty.
+//      transistors again if it moved: that is the trimmed duty. Open: when the first code lies
+//      only a few codes from 32, that slope can be far off (ff seed 5 in runs/dcc-times.txt: codes
+//      32 and 29 gave 0.08 % a code against the calibration's 0.26 %, and the second search moved
+//      the duty from 50.34 % to 48.72 %); a guard on the codes' distance is not built yet.
 // Timing: dclk is high for half a reference period as the logic drives it; the deck then holds it
 // low for 1.0 ns (the logic: 1.67 ns) before dec is read and the next decision starts. The
 // detector has less time to decide and reset than in the product, never more.

@@ -25,3 +25,18 @@ flip codes then sit at that bound).
 **Times measured** (runs/dcc-times.txt): with a stand-in oscillator whose per-seed spread moved
 seeds across up to eight bands, each seed's retuning to 4.8 GHz took most of the time, and tt took
 852 s. The budget holds only if each seed's oscillator stays near the corner's setting.
+
+**On the redesigned oscillator.** Mismatch moves a seed's frequency at the preset setting by -24 to
++42 % (tt and ff probes; most seeds run fast), up to six bands. Iterative retuning (0.8 ns a step)
+failed outright at tt (seed 9 not brought to 4.8 GHz in six steps). The bench now measures a band
+table once (each band's frequency at the preset's control voltage, outward to 4.8 GHz x / 1.4),
+probes each seed once for 0.55 ns, predicts the band and control voltage from the table times the
+probe's factor, and checks the frequency in the first decision's own window (3 %; a miss costs one
+more decision cycle). Per seed that is 0.8 ns of start and probe, two decision cycles of 2.7 ns,
+and one or two 0.75 ns measurements of the trimmed duty: about 7 ns, 49-76 s of wall time on this
+machine under a load of 9-10 processes on 8 cores (the oscillator, the buffer and the detector are
+419 devices). The corners took 682 s (tt; 537 s of CPU), 682 s (ss; 552 s of CPU) and 695 s (ff; 689 s of CPU)
+(runs/dcc-times.txt): over the budget of 480 s by about 40 %, and over it in CPU time too. The
+levers left are the time step (4 ps; 3 ps was checked against it in the first cut, 5 ps never),
+the decision cycle's low half (1.0 ns; the detector decides within 0.4-0.7 ns of dclk's fall in
+the first cut, not measured again) and the preset's band table (about 6 ns).

@@ -24,3 +24,11 @@ moves the middle by only 0.25 % and makes ss's steps coarser still.
 **Cost.** Every step is a quarter larger: at ss up to 0.63 % (half a step, 0.31 %, is what the
 search leaves at most), against the first-cut budget of 0.25 %, which six bits could not meet with
 a range of +-8 % anyway (`outbuf-trim-six-bits.md`). The row is the duty after trim, 48-52 %.
+
+**Then.** With the input stage that compares ckp with ckn (`outbuf-input-crossing.md`), code 32 in
+the same deck sits at 52.2 / 54.9 / 51.4 % (tt / ss / ff) with the same ranges (tt -10.6 / +9.8 %,
+ss -17.7 / +16.0 %, ff -8.2 / +7.5 %), and the oscillator's seeds spread the untrimmed duty over
+41.8-59.1 % at ff (runs/dcc-times.txt): two of ten seeds had both flip codes at an end of the range
+at ff (trimmed 51.6 % and 49.4 %, inside the row only because the clipped midpoints fell near the
+flip). The range at ff is short of that spread; a seventh bit, or a spread that the oscillator
+does not make, is what it needs.
