@@ -58,8 +58,9 @@
 *   benches/dcc_offset_dev.sp (design-time runs, a clean clk_out; docs/notes/dutydet-matching.md),
 *   no mismatch: the centre (the duty where chopping leaves the decision) 49.54 / 49.78 / 49.59 %
 *   at tt / ss / ff; the offset common to both chop phases -0.01 / -0.23 / +0.34 %; integrator gain
-*   9.0 / 6.4 / 10.6 mV per %; supply current 0.96 / 0.81 / 1.20 mA. With mismatch (four instances
-*   a seed; offset less the design's own): tt seed 1 -0.9, +0.5, -3.0 %, seed 2 -0.4, +0.2, -1.6 %;
+*   9.0 / 6.4 / 10.6 mV per %; supply current 0.96 / 0.81 / 1.20 mA. With mismatch (three instances
+*   a seed, the fourth with its offsets removed from the rendered deck; offset less the design's
+*   own): tt seed 1 -0.9, +0.5, -3.0 %, seed 2 -0.4, +0.2, -1.6 %;
 *   ss seed 1 -1.6, +0.5, -3.6 % (first cut, tt seed 1: -1.3, +0.9, -5.0, +7.7 %).
 *   The dcc bench, 10 seeds on the redesigned oscillator (runs/dcc-times.txt, signoff sim at the
 *   commits named there): the detector's offset per seed (half the distance of the two chop
