@@ -6,18 +6,28 @@
 // trim, chop, dclk, oe through 1 kohm; vctrl through 200 ohm into the filter's 0.45 pF).
 //
 // What runs on transistors and what does not. The budget (8 minutes a corner, one thread) holds
-// about two decisions of the detector per seed: the deck costs 5-7 s of wall time per ns and a
-// decision takes most of a reference cycle.
+// about two decisions of the detector per seed: the deck (419 devices) costs 7-10 s of wall time
+// per ns on this machine under load and a decision takes most of a reference cycle; a corner took
+// 11-12 minutes in the runs of runs/dcc-times.txt, over the budget.
 //   1. Preset and calibration, seed 0, one transistor run: the band (stepped by the measured step
-//      per band) and the control voltage for 4.8 GHz, the oscillator's gain; then two decision
-//      cycles of the detector (chop 0, codes 20 and 44): the duty curve's slope and the
-//      integrator's gain g (mV of A - B per % of duty).
+//      per band) and the control voltage for 4.8 GHz, the oscillator's gain; the band table (each
+//      band's frequency at that control voltage, outward from the preset band to the first band
+//      beyond 4.8 GHz x / 1.4, at most five either side); then two cycles of the detector (chop 0,
+//      codes 20 and 44; only the integrator's reading at the window's close is used, so dclk's
+//      low half is 0.6 ns): the duty curve's slope and the integrator's gain g (mV of A - B per %
+//      of duty).
 //   2. Each seed 1..10, one transistor run with every device's threshold offset for that seed:
-//      the oscillator brought within 2 % of 4.8 GHz (control voltage and, if needed, band: the
-//      loop would lock each part there); then the detector's first decision of each chop phase,
-//      code 32 (the logic's decisions 1 and 7), each a whole decision cycle driven as the logic
-//      drives it; clk_out's duty in the first one's window is the untrimmed duty; A - B at each
+//      one 0.55 ns probe of the oscillator at the preset's band and control voltage; the seed's
+//      frequencies taken as the table's times one factor (and the preset's gain per unit of
+//      frequency), which predicts the band and control voltage for 4.8 GHz (the loop would lock
+//      each part there); then the detector's first decision of each chop phase, code 32 (the
+//      logic's decisions 1 and 7), each a whole decision cycle driven as the logic drives it. The
+//      first decision's window measures the oscillator: outside 3 % of 4.8 GHz, the setting is
+//      predicted again from that window and the decision run again (printed: retunes_seed).
+//      clk_out's duty in the first decision's window is the untrimmed duty; A - B at each
 //      window's close is kept; after the search, the logic's final code and the trimmed duty.
+//      A seed whose transient stops on "Timestep too small" is run once more from its start with
+//      a 3 ps step (printed: seed_attempts); any other failure, or a second one, ends the bench.
 //   3. The search (the Verilated logic, both chop phases): decisions 1 and 7 are the transistor
 //      decisions of step 2. The other 10 are NOT simulated: they come from the integrator as
 //      measured at code 32 in that chop phase, moved by g times the duty change from code 32 to the
@@ -25,15 +35,26 @@
 //      offset placed where both transistor decisions put it (nearest to zero). That offset enters
 //      both chop phases alike, so it moves the two flip codes apart and leaves their midpoint, the
 //      trimmed code, where it is, unless a flip code reaches the end of the range (flagged).
+//   4. The first search's code is set and clk_out's duty measured there on transistors; the seed's
+//      duty curve is then drawn through its two measured codes (32 and that one), and the search
+//      (the same logic, the same two transistor decisions) runs again on it, so that the 10 model
+//      decisions rest on the seed's own slope, not the calibration's (at ss that curve had put the
+//      duty at the first code up to 1 % low). The code the logic ends on is measured on
+//      transistors again if it moved: that is the trimmed duty. Open: when the first code lies
+//      only a few codes from 32, that slope can be far off (ff seed 5 in runs/dcc-times.txt: codes
+//      32 and 29 gave 0.08 % a code against the calibration's 0.26 %, and the second search moved
+//      the duty from 50.34 % to 48.72 %); a guard on the codes' distance is not built yet.
 // Timing: dclk is high for half a reference period as the logic drives it; the deck then holds it
 // low for 1.0 ns (the logic: 1.67 ns) before dec is read and the next decision starts. The
 // detector has less time to decide and reset than in the product, never more.
 // Printed per seed (in this order): seed, duty_untrimmed_pct, duty_trimmed_pct (transistors), flip0,
-// flip1, trim_code (the logic's), detector_offset_pct (half the chop-0 minus chop-1 threshold, from
-// the flip codes on the seed's duty curve), detector_centre_pct (the threshold chopping leaves),
-// decisions_transistor (2), decisions_from_integrator (10), integrator_mv_chop0/1,
-// comparator_offset_mv, model_duty_error_pct (the duty curve's prediction at the final code less
-// the measured duty), flip_at_range_end, fout_ghz_seed, band_seed, vctrl_v_seed; then the corner's
+// flip1, trim_code (the logic's, second search), trim_code_first, duty_first_pct (transistors, at
+// the first search's code), curve_refined, detector_offset_pct (half the chop-0 minus chop-1
+// threshold, from the flip codes on the seed's duty curve), detector_centre_pct (the threshold
+// chopping leaves), decisions_transistor (2), decisions_from_integrator (10), integrator_mv_chop0/1,
+// comparator_offset_mv, model_duty_error_pct (the calibration's curve at the first search's code
+// less the duty measured there), flip_at_range_end, fout_ghz_seed (in the first decision's window),
+// fprobe_ghz_seed, retunes_seed, band_seed, vctrl_v_seed; then the corner's
 // worst seeds and figures, and wall times. A duty curve that is not monotone, two transistor
 // decisions that no single comparator offset explains, an oscillator not brought to 4.8 GHz, a
 // raw file that differs from the live vectors, or any failed run is an error.
@@ -66,6 +87,7 @@ constexpr double kTref = 1.0 / 300e6;  // the reference period: the logic's cycl
 constexpr double kFout = 4.8e9;
 constexpr int kSeeds = 10;             // seeds 1..10
 constexpr double kTstep = 1e-12;
+constexpr double kTmaxAgain = 3e-12;   // a seed run again after "Timestep too small"
 constexpr double kTmax = 4e-12;        // 4 ps moved duties by < 0.1 % and A - B by < 0.5 mV against 3 ps        // about 70 points a 4.8 GHz cycle
 constexpr double kTstop = 80e-9;       // never reached: runs halt earlier
 constexpr double kEdge = 20e-12;       // the logic's pins: 20 ps edges through 1 kohm
@@ -74,11 +96,19 @@ constexpr double kSettle = 0.25e-9;    // start: the ring and the output gate se
 constexpr double kLowHalf = 1.0e-9;    // dclk's low half in the deck (the logic's is 1.67 ns; see above)
 constexpr double kCodeSettle = 0.15e-9;// after a code change, before measuring
 constexpr double kFinal = 0.6e-9;      // the trimmed duty's measurement: two cycles at least
-constexpr double kFreqTol = 0.02;      // each seed's oscillator within 2 % of 4.8 GHz (printed)
+constexpr double kFreqTol = 0.03;      // each seed's oscillator within 3 % of 4.8 GHz (printed): the duty at a
+                                       // fixed code moves by (duty - 50 %) x df / f, under 0.2 % of duty here
+constexpr double kCalLow = 0.6e-9;     // a calibration cycle's low half: the window has closed (about 0.45 ns
+                                       // after dclk falls) and the integrator resets before the next window
 constexpr double kFreqMeas = 0.5e-9;   // a frequency measurement: two cycles down to 4 GHz
 constexpr double kBandSettle = 0.15e-9;// after a band change
 constexpr double kVctrlSettle = 0.3e-9;// after a control-voltage step: 200 ohm into 0.45 pF, 3.3 time constants
 constexpr int kFirstBand = 6;
+constexpr int kTableBands = 5;         // the band table: the preset band and up to five either side
+constexpr double kTableSpan = 1.4;     // ... out to the first band beyond 4.8 GHz x / 1.4
+constexpr double kTableMeas = 0.7e-9;  // a table point: two whole periods down to 2.9 GHz
+constexpr double kProbe = 0.55e-9;     // a seed's probe: two whole periods down to 3.7 GHz
+constexpr double kVMargin = 0.01;      // a predicted control voltage stays this far inside the control window
 constexpr double kBandStep = 1.075;    // the band bank's near-geometric step
 
 std::string num(double x) {
@@ -127,7 +157,8 @@ public:
         Vec ck = meas::window(meas::edge_times(s_.vec("time"), s_.vec("v(ckp)"), Slope::Rising, vdd_ / 2, 0.1 * vdd_), t0, t1);
         return 1.0 / meas::periods(ck).mean;
     }
-    double run(double t) { return now_ = s_.run_until(t, kTstep, kTstop, kTmax); }
+    double run(double t) { return now_ = s_.run_until(t, kTstep, kTstop, tmax_); }
+    void set_tmax(double t) { tmax_ = t; }
     double now() const { return now_; }
 
     // clk_out's crossing duty over [t0, t1] from the live vectors
@@ -141,13 +172,14 @@ public:
         bool dec = false;
         double duty = 0;     // clk_out's crossing duty inside the window
         double ab_mv = 0;    // A - B at the window's close
+        double freq = 0;     // the oscillator's frequency inside the window (ckp's rising edges)
         int code = 0;
         bool chop = false;
     };
     // One reference cycle of the detector, as the logic drives it: at the edge, trim and chop take
     // their values and dclk rises; dclk falls half a period later; the logic reads dec at the
     // next edge.
-    Window decide(int code, bool chop) {
+    Window decide(int code, bool chop, double low_half = kLowHalf) {
         Window w;
         w.code = code;
         w.chop = chop;
@@ -156,11 +188,11 @@ public:
         pin("x_chop", chop, w.t_edge + kTcq);
         pin("x_dclk", true, w.t_edge + kTcq);
         pin("x_dclk", false, w.t_edge + kTcq + kTref / 2);
-        w.t_read = w.t_edge + kTcq + kTref / 2 + kLowHalf;
+        w.t_read = w.t_edge + kTcq + kTref / 2 + low_half;
         run(w.t_read);
         try {
             measure(s_.vec("time"), s_.vec("v(dec)"), s_.vec("v(xdd.w)"), s_.vec("v(xdd.a)"), s_.vec("v(xdd.b)"),
-                    s_.vec("v(clk_out)"), w);
+                    s_.vec("v(clk_out)"), s_.vec("v(ckp)"), w);
         } catch (const Error&) {
             s_.write_raw(cx_.dir() + "/" + tag_ + "_failed.raw");  // kept for the diagnosis
             throw;
@@ -168,7 +200,8 @@ public:
         return w;
     }
     // The window's figures from a set of vectors (the live ones, or the raw file's)
-    void measure(const Vec& t, const Vec& dec, const Vec& wv, const Vec& a, const Vec& b, const Vec& clk, Window& w) const {
+    void measure(const Vec& t, const Vec& dec, const Vec& wv, const Vec& a, const Vec& b, const Vec& clk, const Vec& ckp,
+                 Window& w) const {
         w.dec = meas::value_at(t, dec, w.t_read - 2e-12) > vdd_ / 2;
         const Vec up = meas::edge_times(t, wv, Slope::Rising, vdd_ / 2, 0.1 * vdd_, w.t_edge);
         const Vec dn = meas::edge_times(t, wv, Slope::Falling, vdd_ / 2, 0.1 * vdd_, w.t_edge);
@@ -177,6 +210,8 @@ public:
                         num(w.t_edge) + " s");
         w.ab_mv = 1e3 * (meas::value_at(t, a, dn[0]) - meas::value_at(t, b, dn[0]));
         w.duty = meas::crossing_duty(t, clk, vdd_ / 2, 0.1 * vdd_, up[0], dn[0]).pct;
+        const Vec ck = meas::window(meas::edge_times(t, ckp, Slope::Rising, vdd_ / 2, 0.1 * vdd_), up[0], dn[0]);
+        w.freq = 1.0 / meas::periods(ck).mean;
     }
     double vdd() const { return vdd_; }
 
@@ -186,6 +221,7 @@ private:
     double vdd_;
     std::string tag_;
     double now_ = 0;
+    double tmax_ = kTmax;
     std::string path_;
 };
 
@@ -233,7 +269,7 @@ double tune(Deck& d, int& band, double& vctrl, double kvco, double step_log, dou
         f = d.freq(t - kFreqMeas, t);
     }
     if (std::fabs(f / kFout - 1) > kFreqTol)
-        throw Error("dcc: " + what + ": the oscillator was not brought within 2 % of 4.8 GHz (" + num(f * 1e-9) + " GHz)");
+        throw Error("dcc: " + what + ": the oscillator was not brought within 3 % of 4.8 GHz (" + num(f * 1e-9) + " GHz)");
     return f;
 }
 
@@ -318,12 +354,15 @@ void bench_dcc(Context& cx) {
     const double vdd = cx.vdd();
     const auto t_bench = std::chrono::steady_clock::now();
     SharedSpice s;
-    const double vlo = 0.25, vhi = vdd - 0.25, v0 = vdd / 2;  // the window comparators' thresholds
+    // the control window of the limits file (0.2 V to vdd - 0.2 V): the loop holds vctrl anywhere in
+    // it (vwin's thresholds, 0.25 V and vdd - 0.25 V, lie inside it and only step the band)
+    const double vlo = 0.2, vhi = vdd - 0.2, v0 = vdd / 2;
 
     // 1, 2. preset and calibration (seed 0), one run
     Curve curve;
     double gain = 0, fout = 0, kvco = 0, vstar = v0, step_log = std::log(kBandStep), preset_s = 0, cal_s = 0;
     int band = kFirstBand, nsteps = 0;
+    std::map<int, double> ftab;  // band -> frequency at vstar (seed 0)
     {
         const auto t0 = std::chrono::steady_clock::now();
         Deck d(cx, s, band, v0, "dcc_preset");
@@ -363,11 +402,25 @@ void bench_dcc(Context& cx) {
         d.set_vctrl(vstar, t + 10e-12);
         d.run(t + kVctrlSettle + kFreqMeas);
         fout = tune(d, band, vstar, kvco, step_log, vlo, vhi, v0, "seed 0");
+        // the band table: each band's frequency at vstar, kTableBands either side of the preset band
+        // (outward from the preset band; a side stops at a band beyond kTableSpan of 4.8 GHz, which
+        // no seed needs)
+        ftab[band] = fout;
+        for (int dir : {-1, 1}) {
+            for (int b = band + dir; b >= 0 && b <= 15 && std::abs(b - band) <= kTableBands; b += dir) {
+                double tb = d.now();
+                d.set_band(b, tb + 10e-12);
+                tb = d.run(tb + kBandSettle + kTableMeas);
+                ftab[b] = d.freq(tb - kTableMeas, tb);
+                if (ftab[b] > kFout * kTableSpan || ftab[b] < kFout / kTableSpan) break;
+            }
+        }
+        d.set_band(band, d.now() + 10e-12);  // back to the preset band: it settles before the next window opens
         preset_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
         // calibration: the duty curve's slope and the integrator's gain, from two decision cycles
         const auto t1 = std::chrono::steady_clock::now();
-        const Deck::Window w20 = d.decide(20, false);
-        const Deck::Window w44 = d.decide(44, false);
+        const Deck::Window w20 = d.decide(20, false, kCalLow);  // the integrator's reading, not a decision of the search
+        const Deck::Window w44 = d.decide(44, false, kCalLow);
         curve.pts[20] = w20.duty;
         curve.pts[44] = w44.duty;
         curve.check_monotone();
@@ -381,19 +434,62 @@ void bench_dcc(Context& cx) {
     // 3, 4. seeds
     std::vector<double> trimmed, untrimmed;
     double seeds_s = 0;
-    for (int seed = 1; seed <= kSeeds; ++seed) {
-        const auto t_seed = std::chrono::steady_clock::now();
-        const std::string tag = "dcc_seed" + std::to_string(seed);
+    auto seed_body = [&](int seed, int attempt, std::chrono::steady_clock::time_point t_seed) {
+        const std::string tag = "dcc_seed" + std::to_string(seed) + (attempt > 1 ? "_again" : "");
         int sband = band;
         double sv = vstar;
         Deck d(cx, s, sband, sv, tag);
+        if (attempt > 1) d.set_tmax(kTmaxAgain);
         std::size_t ndev = 0;
         apply_mismatch(cx, s, d.path(), seed, &ndev);
-        d.run(kSettle + kFreqMeas);
-        const double sf = tune(d, sband, sv, kvco, step_log, vlo, vhi, v0, tag);
+        // one short probe at the preset setting; the seed's frequencies are taken as the table's
+        // times one factor, f(b, v) = delta ftab(b) exp(kl (v - vstar)), and the band and control
+        // voltage for 4.8 GHz are predicted from it; the first decision's window checks the
+        // frequency, and a seed off by more than kFreqTol is set again from that window and its
+        // first decision run again
+        const double tp = d.run(kSettle + kProbe);
+        const double fprobe = d.freq(tp - kProbe, tp);
+        const double kl = kvco / fout;  // the gain per unit of frequency, 1/V
+        auto predict = [&](double delta) {
+            int bb = -1;
+            double vb = 0, dist = 1e9;
+            for (const auto& [b, fb] : ftab) {
+                const double v = vstar + std::log(kFout / (delta * fb)) / kl;
+                if (v < vlo + kVMargin || v > vhi - kVMargin) continue;
+                if (std::fabs(v - v0) < dist) dist = std::fabs(v - v0), bb = b, vb = v;
+            }
+            if (bb < 0) {  // none reaches 4.8 GHz inside the window: the nearest band at the window's edge, so
+                           // that the first decision's window measures how far the seed falls short
+                for (const auto& [b, fb] : ftab) {
+                    const double v = vstar + std::log(kFout / (delta * fb)) / kl;
+                    const double vc = std::min(vhi - kVMargin, std::max(vlo + kVMargin, v));
+                    if (std::fabs(v - vc) < dist) dist = std::fabs(v - vc), bb = b, vb = vc;
+                }
+                std::fprintf(stderr, "dcc: %s: no band of the table (bands %d-%d) reaches 4.8 GHz inside the control window "
+                             "(frequency factor %.4f); band %d at %.3f V\n", tag.c_str(), ftab.begin()->first,
+                             ftab.rbegin()->first, delta, bb, vb);
+            }
+            sband = bb;
+            sv = vb;
+        };
+        predict(fprobe / fout);
+        d.set_band(sband, tp + 10e-12);
+        d.set_vctrl(sv, tp + 10e-12);
         // untrimmed duty, then the first decision of each chop phase on transistors
         Deck::Window w0 = d.decide(32, false);
+        int retunes = 0;
+        while (std::fabs(w0.freq / kFout - 1) > kFreqTol) {
+            if (++retunes > 2)
+                throw Error("dcc: " + tag + ": the oscillator was not brought within 3 % of 4.8 GHz (" + num(w0.freq * 1e-9) + " GHz)");
+            predict(w0.freq / (ftab.at(sband) * std::exp(kl * (sv - vstar))));
+            d.set_band(sband, d.now() + 10e-12);
+            d.set_vctrl(sv, d.now() + 10e-12);
+            w0 = d.decide(32, false);
+        }
         Deck::Window w1 = d.decide(32, true);
+        if (std::fabs(w1.freq / kFout - 1) > kFreqTol)
+            throw Error("dcc: " + tag + ": the oscillator left 3 % of 4.8 GHz in the second decision (" + num(w1.freq * 1e-9) + " GHz)");
+        const double sf = w0.freq;
         const double d32 = 0.5 * (w0.duty + w1.duty);
         const bool q0 = w0.dec, q1 = !w1.dec;  // the comparator's own output in each phase
         const double offset = comparator_offset(w0.ab_mv, q0, w1.ab_mv, q1);
@@ -403,14 +499,43 @@ void bench_dcc(Context& cx) {
         Curve dhat;
         for (int c : {0, 32, 63}) dhat.pts[c] = d32 + slope * (c - 32);
         std::map<std::pair<int, bool>, bool> tdec = {{{32, false}, w0.dec}, {{32, true}, w1.dec}};
-        const SearchResult sr = run_search(tdec, w0.ab_mv, w1.ab_mv, gain, d32, dhat, offset);
-        if (sr.transistor != 2 || sr.model != 10)
-            throw Error("dcc: the search took " + std::to_string(sr.transistor) + " transistor and " +
-                        std::to_string(sr.model) + " integrator-model decisions, not 2 and 10");
-        // the trimmed code on transistors
-        const double t_code = d.now() + 10e-12;
-        d.set_code(sr.trim, t_code + kTcq);
-        const double t_end = d.run(t_code + kCodeSettle + kFinal);
+        const SearchResult sr1 = run_search(tdec, w0.ab_mv, w1.ab_mv, gain, d32, dhat, offset);
+        if (sr1.transistor != 2 || sr1.model != 10)
+            throw Error("dcc: the search took " + std::to_string(sr1.transistor) + " transistor and " +
+                        std::to_string(sr1.model) + " integrator-model decisions, not 2 and 10");
+        // the first search's code on transistors
+        const double t_code1 = d.now() + 10e-12;
+        d.set_code(sr1.trim, t_code1 + kTcq);
+        const double t_end1 = d.run(t_code1 + kCodeSettle + kFinal);
+        const double tri1 = d.duty(t_code1 + kCodeSettle, t_end1);
+        // The seed's duty curve again, through its two measured codes (32 and the first search's),
+        // and the search run again on it: the integrator model's decisions then rest on the seed's
+        // own slope. Kept only when that code differs from 32 and the slope is positive; the code the
+        // logic ends on is measured on transistors again when it moved.
+        SearchResult sr = sr1;
+        Curve dcur = dhat;
+        bool refined = false;
+        double t_code = t_code1, t_end = t_end1;
+        if (sr1.trim != 32) {
+            const double sl = (tri1 - d32) / (sr1.trim - 32);
+            if (sl > 0) {
+                Curve d2;
+                for (int c : {0, 32, 63}) d2.pts[c] = d32 + sl * (c - 32);
+                d2.pts[sr1.trim] = tri1;
+                d2.check_monotone();
+                dcur = d2;
+                refined = true;
+                sr = run_search(tdec, w0.ab_mv, w1.ab_mv, gain, d32, dcur, offset);
+                if (sr.transistor != 2 || sr.model != 10)
+                    throw Error("dcc: the second search took " + std::to_string(sr.transistor) + " transistor and " +
+                                std::to_string(sr.model) + " integrator-model decisions, not 2 and 10");
+                if (sr.trim != sr1.trim) {
+                    t_code = d.now() + 10e-12;
+                    d.set_code(sr.trim, t_code + kTcq);
+                    t_end = d.run(t_code + kCodeSettle + kFinal);
+                }
+            }
+        }
 
         // every figure again from the raw file, and checked against the live values
         const meas::RawFile raw = s.write_raw(cx.dir() + "/" + tag + ".raw");
@@ -419,17 +544,21 @@ void bench_dcc(Context& cx) {
         const Vec& t = tr.scale();
         const Vec& clk = tr.real("v(clk_out)");
         const double tri = meas::crossing_duty(t, clk, vdd / 2, 0.1 * vdd, t_code + kCodeSettle, t_end).pct;
+        if (std::fabs(meas::crossing_duty(t, clk, vdd / 2, 0.1 * vdd, t_code1 + kCodeSettle, t_end1).pct - tri1) > 1e-6)
+            throw Error("dcc: " + tag + ": the raw file's duty at the first search's code differs from the live one");
         for (Deck::Window* w : {&w0, &w1}) {
             Deck::Window again = *w;
-            d.measure(t, tr.real("v(dec)"), tr.real("v(xdd.w)"), tr.real("v(xdd.a)"), tr.real("v(xdd.b)"), clk, again);
-            if (again.dec != w->dec || std::fabs(again.ab_mv - w->ab_mv) > 1e-6 || std::fabs(again.duty - w->duty) > 1e-6)
+            d.measure(t, tr.real("v(dec)"), tr.real("v(xdd.w)"), tr.real("v(xdd.a)"), tr.real("v(xdd.b)"), clk,
+                      tr.real("v(ckp)"), again);
+            if (again.dec != w->dec || std::fabs(again.ab_mv - w->ab_mv) > 1e-6 || std::fabs(again.duty - w->duty) > 1e-6 ||
+                std::fabs(again.freq / w->freq - 1) > 1e-9)
                 throw Error("dcc: " + tag + ": the raw file's window differs from the live one");
         }
         // the threshold between the flip code and the next; at code 63 (every decision "below") half
         // a step above, from the curve's last step
         auto threshold = [&](int fc) {
-            return fc < 63 ? meas::flip_threshold(dhat.at(fc), dhat.at(fc + 1))
-                           : dhat.at(63) + 0.5 * (dhat.at(63) - dhat.at(62));
+            return fc < 63 ? meas::flip_threshold(dcur.at(fc), dcur.at(fc + 1))
+                           : dcur.at(63) + 0.5 * (dcur.at(63) - dcur.at(62));
         };
         const meas::DetectorOffset off = meas::detector_offset(threshold(sr.flip0), threshold(sr.flip1));
         const bool at_end = sr.flip0 == 0 || sr.flip0 == 63 || sr.flip1 == 0 || sr.flip1 == 63;
@@ -440,6 +569,9 @@ void bench_dcc(Context& cx) {
         cx.figure("flip0", sr.flip0);
         cx.figure("flip1", sr.flip1);
         cx.figure("trim_code", sr.trim);
+        cx.figure("trim_code_first", sr1.trim);
+        cx.figure("duty_first_pct", tri1);
+        cx.figure("curve_refined", refined ? 1 : 0);
         cx.figure("detector_offset_pct", off.offset);
         cx.figure("detector_centre_pct", off.centre);
         cx.figure("decisions_transistor", sr.transistor);
@@ -447,17 +579,34 @@ void bench_dcc(Context& cx) {
         cx.figure("integrator_mv_chop0", w0.ab_mv);
         cx.figure("integrator_mv_chop1", w1.ab_mv);
         cx.figure("comparator_offset_mv", offset);
-        cx.figure("model_duty_error_pct", dhat.at(sr.trim) - tri);
+        cx.figure("model_duty_error_pct", dhat.at(sr1.trim) - tri1);  // the calibration's curve at the first code
         cx.figure("flip_at_range_end", at_end ? 1 : 0);
         cx.figure("fout_ghz_seed", sf * 1e-9);
+        cx.figure("fprobe_ghz_seed", fprobe * 1e-9);
+        cx.figure("retunes_seed", retunes);
         cx.figure("band_seed", sband);
         cx.figure("vctrl_v_seed", sv);
         cx.figure("seed_devices", static_cast<double>(ndev));
         const double sec = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_seed).count();
         cx.figure("seed_wall_s", sec);
+        cx.figure("seed_attempts", attempt);
         seeds_s += sec;
         trimmed.push_back(tri);
         untrimmed.push_back(w0.duty);
+    };
+    // A seed whose transient stops on "Timestep too small" is run once more from its start with a
+    // 3 ps step (printed: seed_attempts); any other failure, or a second one, ends the bench.
+    for (int seed = 1; seed <= kSeeds; ++seed) {
+        const auto t_seed = std::chrono::steady_clock::now();
+        for (int attempt = 1;; ++attempt) {
+            try {
+                seed_body(seed, attempt, t_seed);
+                break;
+            } catch (const Error& e) {
+                if (attempt > 1 || std::string(e.what()).find("Timestep too small") == std::string::npos) throw;
+                std::fprintf(stderr, "dcc: seed %d: %s; run again with a 3 ps step\n", seed, e.what());
+            }
+        }
     }
     cx.figure("duty_trimmed_worst_pct", meas::worst_duty(trimmed));
     cx.figure("duty_untrimmed_worst_pct", meas::worst_duty(untrimmed));
@@ -468,6 +617,7 @@ void bench_dcc(Context& cx) {
     cx.figure("fout_ghz", fout * 1e-9);
     cx.figure("integrator_gain_mv_per_pct", gain);
     for (auto& [c, dc] : curve.pts) cx.figure("cal_duty_code" + std::to_string(c) + "_pct", dc);
+    for (auto& [b, fb] : ftab) cx.figure("table_band" + std::to_string(b) + "_ghz", fb * 1e-9);
     cx.figure("preset_wall_s", preset_s);
     cx.figure("calibration_wall_s", cal_s);
     cx.figure("seeds_wall_s", seeds_s);
