@@ -439,7 +439,10 @@ void bench_dcc(Context& cx) {
         int sband = band;
         double sv = vstar;
         Deck d(cx, s, sband, sv, tag);
-        if (attempt > 1) d.set_tmax(kTmaxAgain);
+        // ff's faster edges: at 4 ps seed 8 stopped on "Timestep too small" (node trim2, 2.89 ns,
+        // commit e3f5430), and signoff voids a run with a failed simulation in it: every ff seed
+        // runs at 3 ps from the start
+        if (attempt > 1 || cx.corner() == "ff") d.set_tmax(kTmaxAgain);
         std::size_t ndev = 0;
         apply_mismatch(cx, s, d.path(), seed, &ndev);
         // one short probe at the preset setting; the seed's frequencies are taken as the table's
