@@ -13,6 +13,9 @@
 #   make settle-ss  the vco's filtered bias after byp falls, f(t) for 14 us (over five time
 #                 constants) at the slow corner (bench settle: about two hours, outside CI); the
 #                 bench's printout is recorded in runs/osc-settle-ss.txt, a failure too
+#   make params   tests/cases/params-{tt,ss,ff}.txt (the logic bench's and `make long`'s inputs) from
+#                 the model bench's parameter files of `signoff sim signoff/rannoch.toml model --corner C`
+#                 run in this tree; fails when a corner's file is missing
 #   make plots    docs/plots/*.png from the last recorded runs (needs gnuplot)
 #   make clean    remove build/
 #
@@ -46,7 +49,7 @@ MEAS_TESTS := $(BUILD)/bin/meas_tests
 JRULE      := $(BUILD)/bin/jrule
 JRULE_OBJ  := $(call obj,tools/jrule/main.cpp)
 
-.PHONY: all unit test lock-tt loop-tt settle-ss plots clean
+.PHONY: all unit test lock-tt loop-tt settle-ss params plots clean
 all: $(LIBMEAS) $(RBENCH) $(MEAS_TESTS) $(JRULE)
 
 -include $(sort $(wildcard mk/*.mk))
@@ -101,6 +104,21 @@ settle-ss: all
 	RANNOCH_SETTLE_BAND=15 RANNOCH_SETTLE_AFTER=14e-6 RANNOCH_SETTLE_TMAX=1e-11 \
 	  signoff sim signoff/rannoch.toml settle --corner ss >> runs/osc-settle-ss.txt 2>&1; \
 	  rc=$$?; echo "# exit status $$rc" >> runs/osc-settle-ss.txt; exit $$rc
+
+MODEL_RUNS := $(BUILD)/signoff/rannoch.sim.model/spec/model
+params:
+	@set -e; for c in tt ss ff; do \
+	  src=$(MODEL_RUNS)/$$c/params-$$c.txt; \
+	  test -f $$src || { echo "params: $$src is missing (run signoff sim signoff/rannoch.toml model --corner $$c)" >&2; exit 1; }; \
+	  { echo "# Generated file: the model bench's parameter file at corner $$c, copied unchanged below this header by"; \
+	    echo "# make params (Makefile) from $$src, written by"; \
+	    echo "# signoff sim signoff/rannoch.toml model --corner $$c (build/bin/rbench model, tools/rbench/bench_model.cpp)"; \
+	    echo "# at commit $$(git rev-parse --short HEAD), $$(date -u '+%Y-%m-%d'). Every value is from block simulations on transistors"; \
+	    echo "# (schematic) in that run, but the filter (spice/lpf.sp's values at the corner's rfac, cfac), the pump"; \
+	    echo "# codes (the logic's ICP_RESET) and the pump codes outside pump.measured_codes (each the sum of its legs'"; \
+	    echo "# measured currents)."; cat $$src; } > tests/cases/params-$$c.txt; \
+	  echo "params: tests/cases/params-$$c.txt"; \
+	done
 
 plots:
 	gnuplot docs/plots/lock-transient.gp
