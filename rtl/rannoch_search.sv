@@ -8,7 +8,14 @@
 //      cal_fail when even that band leaves the count more than CAL_WIN counts from W_CHECK.
 // Ratio change (start_ratio), preset on and the pump off, the new modulus already selected:
 //   1. the band predicted from the present one, the old and new N and the table (every band);
-//   2. after PRESET_CYCLES (vctrl back at vmid, the new modulus loaded), steps 3 and 4 above.
+//   2. after PRESET_CYCLES (vctrl back at vmid, the new modulus loaded), steps 3 and 4 above;
+//   3. when that check misses by more than CAL_WIN counts, the cold start's search from the
+//      predicted band instead of cal_fail: its check count (W_CHECK >= W_COARSE, at vmid with the
+//      pump off, as a coarse count is) serves as the coarse count, the band is computed from it
+//      over every band, and steps 3 and 4 above follow; cal_fail only when that check misses too.
+//      The table is the oscillator's at tt: at another corner the bands' spacing differs, and the
+//      prediction over a large change can land two or more bands off, out of the ±1 step's reach
+//      (docs/notes/logic-relock-fallback.md).
 // A count is the difference of two reads of rannoch_count_read W cycles apart: exactly W at lock.
 module rannoch_search #(
     parameter logic [159:0] BAND_RATIO    = 160'd0,
@@ -41,6 +48,7 @@ module rannoch_search #(
     logic [7:0]  timer;
     logic [7:0]  snap;
     logic [3:0]  band_chk;   // the band of the check count
+    logic        retry;      // a missed check may fall back to the search (ratio change only)
 
     // band_calc operands
     logic        calc_start, calc_done;
@@ -70,6 +78,7 @@ module rannoch_search #(
             timer       <= '0;
             snap        <= '0;
             band_chk    <= BAND_MID;
+            retry       <= 1'b0;
             band_load   <= 1'b0;
             band_val    <= BAND_MID;
             done        <= 1'b0;
@@ -89,6 +98,7 @@ module rannoch_search #(
                 band_val  <= BAND_MID;
                 band_chk  <= BAND_MID;
                 checking  <= 1'b0;
+                retry     <= 1'b0;
                 fail      <= 1'b0;
                 timer     <= 8'(SETTLE);
                 st        <= S_WAIT;
@@ -99,6 +109,7 @@ module rannoch_search #(
                 calc_first  <= 4'd0;
                 calc_last   <= 4'd15;
                 checking    <= 1'b1;
+                retry       <= 1'b1;
                 fail        <= 1'b0;
                 st          <= S_PREDICT;
             end else begin
@@ -139,16 +150,26 @@ module rannoch_search #(
                         end
                     end
                     S_CALC: if (calc_done) begin
-                        band_load <= 1'b1;
-                        band_val  <= calc_best;
-                        if (checking) begin
-                            fail <= (calc_err > cal_limit);
-                            st   <= S_DONE;
+                        if (checking && retry && (calc_err > cal_limit)) begin
+                            // fallback: the same count (calc_a) against the same target
+                            // (W_CHECK x r[band_chk]) over every band, taken as a coarse count
+                            retry      <= 1'b0;
+                            checking   <= 1'b0;
+                            calc_start <= 1'b1;
+                            calc_first <= 4'd0;
+                            calc_last  <= 4'd15;
+                        end else if (checking) begin
+                            band_load <= 1'b1;
+                            band_val  <= calc_best;
+                            fail      <= (calc_err > cal_limit);
+                            st        <= S_DONE;
                         end else begin
-                            band_chk <= calc_best;
-                            checking <= 1'b1;
-                            timer    <= 8'(SETTLE);
-                            st       <= S_WAIT;
+                            band_load <= 1'b1;
+                            band_val  <= calc_best;
+                            band_chk  <= calc_best;
+                            checking  <= 1'b1;
+                            timer     <= 8'(SETTLE);
+                            st        <= S_WAIT;
                         end
                     end
                     S_DONE: begin

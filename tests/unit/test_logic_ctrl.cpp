@@ -24,6 +24,13 @@ using rannoch::model::VerilatedController;
 const double kVcoGHz[16] = {7.123, 6.637, 6.183, 5.747, 5.344, 4.974, 4.627, 4.303,
                             4.002, 3.715, 3.461, 3.211, 2.990, 2.788, 2.590, 2.407};
 
+// f(band, vmid) of the oscillator at ss, GHz: tests/cases/params-ss.txt (the model bench's file,
+// generated at e941464) read by linear interpolation at its vmid, 0.335 V. Its bands lie 3-7 %
+// apart where the table's (tt) lie 7-8 % apart, so a large ratio change's prediction lands two or
+// more bands off (docs/notes/model-relock-prediction.md).
+const double kVcoSsGHz[16] = {5.017, 4.760, 4.526, 4.319, 4.123, 3.949, 3.788, 3.641,
+                              3.501, 3.374, 3.255, 3.147, 3.043, 2.946, 2.855, 2.771};
+
 constexpr double kTref = 1.0 / 300e6;
 
 int n_of(int div_sel) { return 2 * (5 + div_sel); }
@@ -35,6 +42,7 @@ struct Bench {
     CtrlInputs in;
     double t = 0;
     double scale = 1.0;         // oscillator frequency x scale
+    const double* vco = kVcoGHz;  // f(band, vmid) in GHz, 16 bands
     bool follow = false;        // fb locked to ref
     double offset = 0;          // fb's rising edge after ref's, when following
     std::function<double()> jitter = [] { return 0.0; };
@@ -59,7 +67,7 @@ struct Bench {
     double fb_hz() const {
         CtrlOutputs o = c.outputs();
         if (!o.aen) return 0;
-        return kVcoGHz[o.band & 15] * 1e9 * scale / n_of(o.div_sel);
+        return vco[o.band & 15] * 1e9 * scale / n_of(o.div_sel);
     }
 
     void set(const CtrlInputs& x) {
@@ -463,4 +471,86 @@ UNIT_CASE(logic_ctrl_register_pump_code_through_ratio_change) {
     b.set(x);
     b.run(b.t + 2 * kTref);
     CHECK((b.out().rdata & 0x10) == 0);  // no lock during the ratio change
+}
+
+// A ratio change whose prediction lands out of the check's +-1 reach: the oscillator at ss (its
+// bands closer together than the table's), every change. The search falls back to the cold
+// start's search from the predicted band: no cal_fail, ACQUIRE starts within two bands of the
+// nearest one (the check passes within CAL_WIN = 4 counts of 64, 6.3 %, which spans two of ss's
+// bands; ACQUIRE's steps take the rest in the closed loop), and the changes 10 -> 16 and
+// 16 -> 10 take the fallback (three band loads or more in RATIO: prediction, computed band,
+// +-1; without it: prediction, +-1, cal_fail).
+UNIT_CASE(logic_ctrl_ratio_change_falls_back_to_search) {
+    auto dist = [](int band, int div_sel) { return std::fabs(kVcoSsGHz[band] * 1e9 / n_of(div_sel) / 300e6 - 1); };
+    for (int from = 0; from < 4; ++from) {
+        for (int to = 0; to < 4; ++to) {
+            if (from == to) continue;
+            const std::string name = "ratio " + std::to_string(from) + " -> " + std::to_string(to);
+            Bench b;
+            b.vco = kVcoSsGHz;
+            CHECK(cold_search(b, from));
+            b.follow = true;
+            b.run(b.t + 200e-9);
+            CHECK(b.out().lock);
+            CtrlInputs x = b.in;
+            x.ratio = to;
+            b.set(x);
+            b.follow = false;
+            b.t_fb = b.t + 0.1e-9;
+            bool dropped = false, back = false, failed = false;
+            int loads = 0, band_prev = b.out().band;
+            b.run(b.t + 1.2e-6, [&](Bench& y) {
+                CtrlOutputs z = y.out();
+                if (z.cal_fail) failed = true;
+                if (!z.lock && !z.oe) dropped = true;
+                if (dropped && !back && z.band != band_prev) ++loads;
+                band_prev = z.band;
+                if (dropped && z.cp_en && !z.preset) back = true;
+            });
+            if (failed) throw unit::Failure{name + ": cal_fail"};
+            if (!(dropped && back)) throw unit::Failure{name + ": ACQUIRE not reached"};
+            CtrlOutputs o = b.out();
+            CHECK(o.div_sel == to);
+            int nearest = 0;
+            for (int k = 1; k < 16; ++k)
+                if (dist(k, to) < dist(nearest, to)) nearest = k;
+            if (std::abs(o.band - nearest) > 2)
+                throw unit::Failure{name + ": band " + std::to_string(o.band) + ", nearest " + std::to_string(nearest)};
+            if ((from == 0 && to == 3) || (from == 3 && to == 0)) {
+                if (loads < 3)
+                    throw unit::Failure{name + ": " + std::to_string(loads) + " band loads in RATIO: no fallback seen"};
+            }
+        }
+    }
+}
+
+// The fallback's own check misses too (the oscillator at 0.6 of the table: N = 10 in reach, no
+// band reaches 4.8 GHz): cal_fail, as at cold start, but only after the fallback's check count
+// (more than 150 reference cycles after the change; the prediction's check alone ends near 110),
+// and never lock afterwards.
+UNIT_CASE(logic_ctrl_ratio_change_cal_fail_after_fallback) {
+    Bench b;
+    b.scale = 0.6;
+    CHECK(cold_search(b, 0));
+    b.follow = true;
+    b.run(b.t + 200e-9);
+    CHECK(b.out().lock);
+    CtrlInputs x = b.in;
+    x.ratio = 3;
+    b.set(x);
+    b.follow = false;
+    b.t_fb = b.t + 0.1e-9;
+    const double t0 = b.t;
+    double t_fail = -1;
+    bool lock_after = false;
+    b.run(t0 + 2e-6, [&](Bench& y) {
+        CtrlOutputs z = y.out();
+        if (t_fail < 0 && z.cal_fail) t_fail = y.t;
+        if (t_fail >= 0 && (z.lock || z.oe || z.cp_en)) lock_after = true;
+    });
+    if (t_fail < 0) throw unit::Failure{"no cal_fail"};
+    const double cycles = (t_fail - t0) / kTref;
+    if (cycles < 150 || cycles > 400)
+        throw unit::Failure{"cal_fail " + unit::fmt(cycles) + " cycles after the change (fallback: 150-400)"};
+    CHECK(!lock_after);
 }
