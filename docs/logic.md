@@ -18,7 +18,7 @@ review case names the case (`docs/design-review.md`).
 | `rannoch_count_read.sv` | count reader | ref | the Gray code sampled on ref's falling edge (two flip-flops), binary on the rising edge (R3) |
 | `rannoch_watchdog.sv` | reference watchdog | both | 3-bit Gray count of ref edges sampled by fb; sticky `ref_lost` after 16 quiet fb cycles (R5) |
 | `rannoch_band_calc.sv` | band arithmetic | ref | the band whose ratio brings a count nearest its target, one band a cycle |
-| `rannoch_search.sv` | band search | ref | coarse count, computed band, check count, ±1, `cal_fail` check; ratio-change prediction (R2) |
+| `rannoch_search.sv` | band search | ref | coarse count, computed band, check count, ±1, `cal_fail` check; ratio-change prediction (R2), with the search as its fallback |
 | `rannoch_acquire.sv` | acquisition | ref | band steps on `lo`/`hi` held 8 cycles; ignore window (C3); no reversal (C4) |
 | `rannoch_lock_det.sv` | lock detector | ref | lock after 16 cycles with no `wide` and a count within ±1; loss on `wide` in 4 of 8 or a count off by ≥ 2 (R3) |
 | `rannoch_regs.sv` | registers | ref | the register map below |
@@ -94,7 +94,7 @@ reference was lost), FAIL (calibration failed). `en` low returns to OFF from any
 | LOCKED | 4 | 1 | 0 | 1 | 0 | 1 | 1 | 0 | 0 | OE_SETTLE → TRIM; loss → ACQUIRE |
 | TRIM | 5 | 1 | 0 | 1 | 0 | 1 | 1 | 0 | 0 | duty search done (or trim fixed) → READY; loss → ACQUIRE |
 | READY | 6 | 1 | 0 | 1 | 0 | 1 | 1 | 1 | 0 | loss → ACQUIRE |
-| RATIO | 7 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | prediction and check done → ACQUIRE, or FAIL |
+| RATIO | 7 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | prediction and check (or the fallback search) done → ACQUIRE, or FAIL |
 | HOLD | 8 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `ref_lost` released → ACQUIRE (BIAS if no band was found yet) |
 | FAIL | 9 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | only `en` low |
 
@@ -140,6 +140,17 @@ SEARCH counts.
 at vmid; `div_sel` takes the new ratio at once (fbdiv loads the modulus at its terminal count);
 the band is predicted from the stored one, the old and new N and the band-ratio table; after
 PRESET_CYCLES, one check count (W_CHECK) and ±1, as in SEARCH; then ACQUIRE with the rules above.
+When that check misses (the band after the ±1 step more than CAL_WIN counts off), the logic does
+not raise `cal_fail`: it falls back to the cold start's search, started from the predicted band.
+The check count just made (W_CHECK ≥ W_COARSE cycles at vmid with the pump off, as a coarse count
+is) serves as the coarse count: the band computed from it over every band, SETTLE cycles, a
+second check count and ±1, and `cal_fail` only when that check misses too, as at cold start. The
+prediction is made from the table (tt), and at another corner the bands lie closer or farther
+apart (osc bench: steps of 3.0–5.4 % at ss, 4.4–11.6 % at ff, 3.7–7.7 % at tt), so over a large
+change it can land two or more bands off, beyond the ±1 step (ss 10 → 16 and 16 → 10, ff 10 → 16:
+`docs/notes/model-relock-prediction.md`, `docs/notes/logic-relock-fallback.md`). The fallback costs
+about 87 reference cycles (a 16-cycle computation, SETTLE, W_CHECK, the ±1 step's 3 cycles):
+290 ns, only on a change whose prediction missed.
 
 **Loss of lock** (LOCKED, TRIM, READY): `wide` in 4 of the last 8 cycles, or a 16-cycle count off
 by 2 or more. `lock`, `ready` and `oe` drop and ACQUIRE starts again (the ignore window and the
@@ -229,6 +240,11 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   `wide` (kept at 3 of 8, lost at 4 of 8) and by count; fb jittered ±50 ps around ref's rising and
   falling edges for 10⁴ cycles with no loss; reference stopped 1 µs (lock, oe, cp_en low while
   stopped, one rise of oe after, never without lock); every ratio change's predicted band;
+  every ratio change with the oscillator at ss (`tests/cases/params-ss.txt` at its vmid, whose
+  bands lie closer than the table's): no `cal_fail`, the fallback taken at 10 → 16 and 16 → 10,
+  ACQUIRE starting within two bands of the nearest (`logic_ctrl_ratio_change_falls_back_to_search`);
+  a change with no band in reach: `cal_fail` only after the fallback's check
+  (`logic_ctrl_ratio_change_cal_fail_after_fallback`); both fail on the logic without the fallback;
   ACQUIRE's step, the refused reversal and lock after it; a step past band 15 refused, lock
   allowed there, and ACQUIRE's time limit raising `cal_fail`; the
   watchdog quiet with fb at 1/3, 1/2, 1 and 2 times ref; a pump-code write followed through a
@@ -283,13 +299,29 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   - wrong_band at tt, ss and ff: tt N = 10, first band 11 (search 9): ACQUIRE ends at band 11;
     ss N = 14 steps away from the searched band (ss's oscillator bias step, below: with the step
     set to 0 in a design-time copy of ss's file the case passes); ff N = 10 ends at its first band 9;
-  - ratio_changes at ss: N = 10 → 16 raises `cal_fail` at 397 ns (the ratio change's band
-    prediction, made from the tt table, lands more than one band off at ss:
-    docs/notes/model-relock-prediction.md), and the changes after it fail with it;
+  - ratio_changes at ss (mended since, below): N = 10 → 16 raised `cal_fail` at 397 ns (the
+    ratio change's band prediction, made from the tt table, lands more than one band off at ss:
+    docs/notes/model-relock-prediction.md), and the changes after it failed with it;
   - fb_jitter at ss: lock fell at 3240 ns (ss's oscillator bias step after `byp` falls, −3.4 %,
     moves vctrl out of the window during the run: docs/notes/model-lock-ss-bias-step.md; with the
     step set to 0 in a design-time copy of ss's file the case passes, and freq_step at ss then
     misses: "lock not regained").
+
+  With the ratio change's fallback to the search (above, "Ratio change"), at the same three
+  parameter files (model; `runs/logic-relock-fallback.txt`): ratio_changes passes at tt, ss and
+  ff, and 10 misses of 40 remain, kept in the bench and listed above: vwin_offset, band_edges and
+  wrong_band at tt, ss and ff, and fb_jitter at ss. With ss's file carrying the bias step that the
+  model bench's operating-point measurement now gives (`vco_bias.rel_step = -0.00411` in a
+  design-time copy; the committed file still holds −0.0344): 9 misses: fb_jitter and wrong_band
+  at ss pass, and freq_step at ss misses ("lock not regained"): its +10 % step asks for 5.28 GHz at
+  N = 16, above the ss oscillator's top (band 0: 5.19 GHz at vhi, 5.27 GHz at the table's end,
+  0.471 V; read from the file, not a further run), so no band can hold it once the bias step has
+  settled; with −0.0344 the case passed only while the bias step's transient (τ 2.7 µs) still ran
+  the oscillator fast. The case stays in as a listed miss; the spec's range ends at 4.8 GHz. The model bench's relock at the
+  three files (worst of the twelve changes; `rbench model-params`, model): tt 0.712 µs, ss 1.398 µs
+  (10 → 16, which takes the fallback; the copy of ss's file above), ff 0.915 µs (10 → 16, the
+  fallback); every change relocks. Before the fallback the same runs gave tt 0.712 µs, and no
+  relock within 10 µs at ss 10 → 16, 16 → 10 and ff 10 → 16.
 - **Planted fault** (`tests/cases/faults/band-search.patch`, row logic_bench): ACQUIRE's band
   steps reversed. Run on a copy (bench as above): wrong_band, vwin_offset and freq_step miss,
   `failures = 3`; the directed test `logic_ctrl_acquire_steps_and_reversal` fails too.
