@@ -17,6 +17,11 @@
 * set, 66 ps ff / 90 ps tt / 123 ps ss; ref to rck 65 / 89 / 127 ps against ref to up 56 / 75 / 104 ps.
 * wide set for phi = +-150 ps, clear for +-50 ps and for dead-zone pulses (phi = 0, +-5 ps) at tt, ss
 * and ff. The widest pulse that must not flag is the ss dead-zone leader at phi = 50 ps (86 ps).
+* pfdcp bench (benches/pfdcp.sp, lockwin on the PFD's outputs as in spice/pll.sp; `signoff sim
+* signoff/rannoch.toml pfdcp` at commit 8fe3477, tt / ss / ff, runs/pfdcp-times.txt), schematic: no
+* judged sample wrong (lockwin_errors 0 of 126 / 122 / 127), wide set at +-150 ps and clear at
+* +-50 ps and for every dead-zone pulse; the threshold for fb lagging lies between 100 and 125 /
+* 125 and 150 / 50 and 75 ps (the 25 ps points), for fb leading between 50 and 150 ps.
 * Not run: mismatch, supply noise, frequency error (two edges of one input between the other's).
 
 .subckt lockwin_dff d ck q vdd vss

@@ -32,13 +32,13 @@
 *   en low (tt, variant of pfd_dev with en tied low): up, dn below 1 uV.
 *   Not run: mismatch, frequency error, the pump's full switch-gate load.
 * pfdcp bench (benches/pfdcp.sp: refbuf, cp at code 9, lpf held at vmid, bias, lockwin, every
-* crossing wire; `signoff sim signoff/rannoch.toml pfdcp` at commit 8696d8b, tt / ss / ff,
-* runs/pfdcp-times.txt), schematic: dead zone 0 / 0 / 0.45 ps over +-10 ps (grid steps 0.46 / 0.47 /
-* 0.45 ps); reset pulse at zero error 24.2 / 34.2 / 17.9 ps; no lagging pulse outside the dead zone
+* crossing wire; `signoff sim signoff/rannoch.toml pfdcp` at commit 8fe3477, tt / ss / ff,
+* runs/pfdcp-times.txt), schematic: dead zone 0 / 0 / 0.43 ps over +-10 ps (grid steps 0.46 / 0.47 /
+* 0.46 ps); reset pulse at zero error 24.2 / 34.2 / 17.8 ps; no lagging pulse outside the dead zone
 * (the lagging output pulsed only up to |phi| = 50 / 75 / 12 ps); right sign at every tested error up
 * to +-(T - 19.5 ps) but two: -12 ps right after the 31-cycle fb-lagging sweep and +12 ps right
 * after the fb-leading one (the pump's dump-node servo winds up under a one-sided error,
-* docs/notes/pfd-bench-pump-servo-windup.md), so pfd_range is missed there (0 ps).
+* docs/notes/pfd-bench-pump-servo-windup.md), so pfd_range is missed there.
 
 .subckt pfd_half ck oth en killi killo rstn ui o ob vdd vss
 * input: NAND with en, then an inverter: one light gate on the clock line, edge squared

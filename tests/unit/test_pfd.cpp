@@ -5,6 +5,8 @@
 #include <algorithm>
 #include <cmath>
 #include <functional>
+#include <sstream>
+#include <string>
 #include <vector>
 
 #include "pfd_transfer.hpp"
@@ -353,6 +355,32 @@ UNIT_CASE(pfd_grid_of_the_model) {
     for (std::size_t k = 1; k < g.size(); ++k) CHECK(T + g[k].phi - g[k - 1].phi >= 300 * ps);
     CHECK(g.size() <= 16);  // the model's part must stay short: <= 90 s a corner
     CHECK(g[g.size() - 1].kind == PfdKind::Trailing && g[g.size() - 2].kind == PfdKind::Trailing);
+}
+
+UNIT_CASE(pfd_pilot_gate_ascending_and_flat_at_the_ends) {
+    using namespace rannoch::bench;
+    // two windows closer than 20 ps merge; a third stays apart; one past tstop is dropped
+    const auto m = merged({{300 * ps, 400 * ps}, {100 * ps, 200 * ps}, {215 * ps, 250 * ps}, {900 * ps, 950 * ps}});
+    CHECK(m.size() == 3);
+    CHECK_NEAR(m[0].first, 100 * ps, 1e-18);
+    CHECK_NEAR(m[0].second, 250 * ps, 1e-18);
+    CHECK_NEAR(m[1].first, 300 * ps, 1e-18);
+    const std::string g = gate_source("pg", m, 800 * ps, 10 * ps, 20 * ps);
+    // the pwl() list: strictly ascending times (ngspice refuses any other), values 0 and 1, ending
+    // on a flat 0 segment past tstop (pwl() extrapolates its end segments)
+    std::string body = g.substr(g.find("pwl(time,") + 9);
+    std::vector<double> x;
+    for (char& c : body)
+        if (c == ',' || c == '+' || c == '\n' || c == ')' || c == '\'') c = ' ';
+    std::istringstream in(body);
+    for (double v; in >> v;) x.push_back(v);
+    CHECK(x.size() % 2 == 0 && x.size() >= 4);
+    for (std::size_t k = 2; k < x.size(); k += 2) CHECK(x[k] > x[k - 2]);
+    for (std::size_t k = 1; k < x.size(); k += 2) CHECK(x[k] == 0 || x[k] == 1);
+    CHECK(x[x.size() - 1] == 0 && x[x.size() - 3] == 0);
+    CHECK(x[x.size() - 2] >= 800 * ps + 1e-9);
+    // the window after tstop opens no gate: 2 windows x 4 corners, the start and the end
+    CHECK(x.size() == 2 * (2 * 4 + 2));
 }
 
 UNIT_CASE(pfd_transfer_sorted_and_merged) {
