@@ -20,19 +20,20 @@
 *   vctrl) -0.2 ... -3.1 mV; the pump's own supply power 28-33 uW; en low (up = dn = 0): leakage
 *   into vctrl at most 14 pA (tt), 0.29 nA (ss), 25 pA (ff).
 *  rbench pump (tt, every code, 5 points over the window): worst up/dn mismatch 2.5 % (code 1).
-*  benches/cp_dev_tran.sp, equal up/dn pulses of 25/35/45 ps at vctrl 0.35 V: net +0.007/+0.019/
-*   +0.023 fC (tt), -0.053/-0.008/+0.005 (ss), +0.004/+0.010/+0.013 (ff); at ss and 0.2 V
-*   -0.133/-0.041/-0.018 fC (the first cut's net charge with the PFD was about 0.2 fC).
+*  benches/cp_dev_tran.sp (equal up/dn pulses from PFD-like drivers, code 9, vctrl 0.35 V), net charge
+*   of 25/35/45 ps pulses: -0.044/-0.031/-0.027 fC (tt), -0.160/-0.115/-0.102 (ss), -0.020/-0.015/
+*   -0.013 (ff) with the drivers' l=40n devices (rbench dev, commit f950242); with the real PFD in
+*   front (the spe bench) the pump's fixed charge is about 0.02 fC at most (below).
 *  A 1 ns up-alone pulse (dump node 2-18 mV off) settles back to 0.05 mV in 140-250 ns at codes
 *   1, 9, 15, tt/ss/ff, with no ringing (a design-time deck, not kept).
-*  spe bench (signoff sim signoff/rannoch.toml spe --corner C at commit 466ab56, runs/spe-flow-runs.txt;
+*  spe bench (signoff sim signoff/rannoch.toml spe --corner C at commit f950242, runs/spe-flow-runs.txt;
 *   code 6, the redesigned vco's gain, ten seeds with mismatch): I_up/I_dn at the lock point within
-*   -4.2 ... +1.5 % over the three corners; static phase error (with the PFD) at worst 8.9 / 9.8 /
-*   8.5 ps at tt / ss / ff. Nominal seed (no mismatch; design-time runs in the same file): -3.5 /
-*   -4.5 / -2.3 ps, of which -2.8 / -4.8 / -1.4 ps is the pump's share (the pulse-width difference
-*   at its pins that it needs for zero net charge: with equal widths from the real PFD it delivers
-*   0.04 / 0.09 / 0.02 fC of net up charge), so the fixed charge is not cancelled with the real
-*   PFD's edges (docs/notes/cp-spe-real-vco.md).
+*   -4.4 ... +1.4 % over the three corners; static phase error (with the PFD) at worst 6.7 / 6.1 /
+*   7.2 ps at tt / ss / ff. Nominal seed (no mismatch, RANNOCH_SPE_NOMINAL=1): -1.3 / -0.2 ps at
+*   tt / ss, of which the pump's share (the pulse-width difference at its pins that it needs for
+*   zero net charge) -0.4 / +0.1 ps; ff's open-loop zero -1.0 ps. Before the drivers' l=40n devices
+*   (commit 466ab56) the nominal seed read -3.5 / -4.5 / -2.3 ps: the steering pairs handed over
+*   break-before-make (docs/notes/cp-spe-real-vco.md).
 * ---------------------------------------------------------------------------------------------
 * cp_ota: complementary-input (NMOS + PMOS pair) symmetric OTA, so the input works from 0.2 V to
 * vdd-0.2 V at 0.665 V. Each pair's differential current is summed into two diodes (pa, na) that

@@ -67,8 +67,9 @@ second search only for the first seed), the probe's pair counts as near within 4
 / 291 s of bench at tt / ss / ff, 4.7 / 4.0 / 4.9 minutes in all, at a load average of 9-11;
 runs/spe-times.txt.
 
-**Figures** (schematic; `signoff sim signoff/rannoch.toml spe --corner C`, commit 466ab56;
-runs/spe-flow-runs.txt): pump code 6 from the logic; ten seeds with mismatch.
+**Figures with the pump's former drivers** (schematic; `signoff sim signoff/rannoch.toml spe
+--corner C`, commit 466ab56; runs/spe-flow-runs.txt): pump code 6 from the logic; ten seeds with
+mismatch. The figures after the fix below are in the last section.
 
 | corner | oscillator point | static error, signed, seeds 1-10 (ps, fb lagging +) | worst | up/dn current mismatch | I_up | spur, worst seed |
 |---|---|---|---|---|---|---|
@@ -80,8 +81,9 @@ Every closed run held at its first start (span at most 0.55 ps, drift at most 0.
 the five judged cycles); no deck was rerun with other numerics. vctrl's ripple at 300 MHz was 2.6 to
 14.9 uV.
 
-**The nominal seed and review L4.** Seed 0 (no mismatch): -3.55 ps at tt and -4.51 ps at ss (runs
-at commit 985981f, where the bench ran it first), -2.26 ps at ff (RANNOCH_SPE_NOMINAL=1 at 466ab56).
+**The nominal seed and review L4, with the former drivers.** Seed 0 (no mismatch): -3.55 ps at tt
+and -4.51 ps at ss (runs at commit 985981f, where the bench ran it first), -2.26 ps at ff
+(RANNOCH_SPE_NOMINAL=1 at 466ab56).
 Of these the pump's share is -2.85 / -4.85 / -1.44 ps and the PFD's -0.70 / +0.33 / -0.82 ps. So:
 - the pump's current ratio no longer rests on a replica pair: over the ten seeds at the three
   corners I_up/I_dn stays within -4.2 ... +1.5 % (L4 feared a sigma of 18-30 %); at the both-on
@@ -105,8 +107,8 @@ search deck at tt from the run at commit 985981f, cp varied in the netlist, zero
 snapped window charges): as it stands -3.59 ps; the up switch's NAND2 pull-down stack 2 fins
 instead of 3: -2.96 ps; the dn switch's NOR2 pull-up stack 7 fins instead of 5: -2.87 ps; all four
 steering switches 4 fins instead of 8: -4.64 ps. A driver step moves the offset by about 0.7 ps,
-so cancelling 3-5 ps by driver skew would take several steps, and smaller drivers would add to the
-timing mismatch that already sets the spread; nothing was changed in spice/cp.sp.
+so cancelling 3-5 ps by driver skew alone would take several steps, and smaller drivers would add
+to the timing mismatch that already sets the spread. The run below shows why a skew helps at all.
 
 **Where the pump's fixed charge comes from** (design-time: the nominal seed's closed deck at tt
 from the run at commit 985981f, run again with a 5 ps largest step and the pump's inner nodes
@@ -121,8 +123,49 @@ on for about 5 ps less than the dn side by its gate, still delivers as much char
 break-before-make gaps between each steering pair's two gates (four separate NAND2/NOR2 gates
 with their own delays) set the fixed charge, and their devices' mismatch its spread.
 
-**Left** (pending pump-injection): a pump whose steering pairs hand over make-before-break on
-both sides (each pair's two gates from one gate and its complement, crossing where neither switch
-is off), so that its fixed charge with the real PFD's edges cancels, and larger switch drivers for
-their matching; each checked with this bench's nominal seed and with the pfdcp bench. spice/cp.sp
-is unchanged here: its planted fault's patch and the other benches' recorded figures rest on it.
+**Fix** (commit f950242). The two gates whose edges opened the gaps are slowed on exactly those
+edges, by length, not by fewer fins (the mismatch model's sigma goes with the fin count): gud's
+pull-up stack (Ngd3, Ngd4: the up pair's dump switch turns off after the vctrl switch is on) and
+gdo's pull-downs (Nho1, Nho2: the dn pair's vctrl switch turns off after the dump switch is on),
+l = 20 nm to 40 nm. The nominal seed's open-loop zero (the second search deck of each corner's
+nominal run, cp varied in the netlist, design-time): tt -3.59 -> -1.27 ps, ss -4.48 -> -0.65 ps,
+ff -2.02 -> -1.01 ps. Also tried: the same devices with one fin less, -0.69 / +0.05 / +0.40 ps (but
+sigma up by 22-41 %); at l = 60 nm, +0.51 / +2.82 / -0.57 ps (ss overshoots). benches/cp_dev_tran.sp
+(equal pulses from PFD-like drivers, code 9, vctrl 0.35 V; `rbench dev benches/cp_dev_tran.sp C
+...`): now -0.044 / -0.031 / -0.027 fC at 25 / 35 / 45 ps (tt), -0.160 / -0.115 / -0.102 (ss),
+-0.020 / -0.015 / -0.013 (ff): its drivers are not the PFD's, and the spe bench's nominal seed, with
+the real PFD, is what the fix is judged on.
+
+**Figures after the fix** (schematic; `signoff sim signoff/rannoch.toml spe --corner C`, commit
+f950242; runs/spe-flow-runs.txt, first sections): pump code 6; ten seeds with mismatch.
+
+| corner | oscillator point | static error, signed, seeds 1-10 (ps, fb lagging +) | worst | up/dn current mismatch | I_up | spur, worst seed |
+|---|---|---|---|---|---|---|
+| tt | band 2, 0.417 V, 3.23 GHz/V | -0.63 -0.45 4.15 -1.05 -3.39 -6.75 -5.69 -3.77 -3.84 -4.00 | 6.75 | -3.0 ... +1.3 % | 10.5 ... 21.5 uA | -85.7 dBc |
+| ss | band 1, 0.349 V, 1.96 GHz/V | 0.85 -1.48 3.21 -0.14 -3.61 -6.07 -4.21 -3.16 -2.31 -1.47 | 6.07 | -4.0 ... +1.0 % | 14.9 ... 23.4 uA | -90.5 dBc |
+| ff | band 2, 0.404 V, 4.80 GHz/V | -1.66 0.98 6.24 -1.87 -3.55 -7.21 -5.22 -2.90 -2.78 -5.22 | 7.21 | -4.4 ... +1.4 % | 8.7 ... 23.3 uA | -83.3 dBc |
+
+Every closed run held (span at most 0.58 ps, drift at most 0.15 ps a cycle; one restart, at ss);
+no deck was rerun with other numerics. Seed means -2.5 / -1.8 / -2.3 ps at tt / ss / ff (before:
+-4.8 / -5.8 / -3.4). The nominal seed (RANNOCH_SPE_NOMINAL=1 at f950242): -1.32 ps at tt, -0.17 ps
+at ss, of which the pump's share -0.41 / +0.08 ps and the PFD's -0.91 / -0.25 ps; at ff only its open-loop
+zero was run (design-time, above): -1.01 ps. In the ss run with the nominal seed, seed 4's closed
+run needed both restarts (the secant's), and then held.
+
+**Review L4 answered so:** the pump's up/down current ratio rests on its servo, not on a replica
+pair, and stays within -4.4 ... +1.4 % over the seeds and corners; its fixed charge with the real
+PFD in front, which the first loop saw as about 0.2 fC and the redesigned oscillator's runs above
+as 0.02-0.09 fC, is now cancelled to within 0.02 fC (nominal seed -1.3 / -0.2 / -1.0 ps at tt / ss /
+ff); what is left of the static
+error is the seeds' spread, from mismatch (about +-5 ps: the pump's switch drivers and the PFD's
+output stages, shared out in the shares printed per seed). Worst seed 6.1-7.2 ps against 20 ps.
+
+**Time after the fix.** 265 / 285 / 378 s of bench at tt / ss / ff (4.4 / 4.8 / 6.3 minutes in
+all) at a load average of 7.6-11: the ff run took as many steps as the one at 466ab56 (1206 and
+1195 for seed 3's closed run) and 30 % longer, the machine's load, not the bench. The five-minute
+budget holds at tt and ss and not at ff under that load; runs/spe-times.txt.
+
+**Left.** The dn pair's turn-on still leaves a gap (sn dips 20 mV); the spread from the drivers'
+and the PFD's mismatch stays (larger switch drivers would cut it, at more load on the PFD's
+outputs). The other benches that hold cp (pfdcp, model, loop) recorded their figures with the
+former drivers; their owners' next runs carry the change.
