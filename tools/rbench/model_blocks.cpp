@@ -8,6 +8,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <cstdio>
 #include <ctime>
 #include <memory>
 #include <string>
@@ -33,6 +34,8 @@ namespace rannoch::bench {
 using meas::Error;
 
 namespace {
+constexpr double kVwinStep = 2e-3;  // V a reference cycle on vwin's ramps: trip points to +-1 mV
+
 [[maybe_unused]] double seconds_since(std::chrono::steady_clock::time_point t0) {
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 }
@@ -70,7 +73,7 @@ model::CornerParams measure_params(const Context& cx) {
         auto t0 = std::chrono::steady_clock::now();
         p.delays = measure_delays(cx);
         p.bias = measure_bias(cx);
-        const VwinTrips v = measure_vwin(cx, 0);
+        const VwinTrips v = measure_vwin(cx, 0, kVwinStep);
         // the thresholds the logic sees: each comparator's trip, the mean of rising and falling
         // vctrl (the model's vwin has no hysteresis; the bias block's outputs are printed too)
         const double vlo_bias = p.bias.vlo_v, vhi_bias = p.bias.vhi_v;
@@ -92,15 +95,22 @@ model::CornerParams measure_params(const Context& cx) {
 #endif
     {
         auto t0 = std::chrono::steady_clock::now();
-        p.pump = measure_pump_table(cx, pump_grid(cx.vdd()));
+        p.pump = measure_pump_table(cx, pump_grid(cx.vdd()),
+                                    std::vector<int>(p.icp_code.begin(), p.icp_code.end()));
+        std::string codes;
+        for (int c : p.pump.measured_codes) codes += " " + std::to_string(c);
+        std::fprintf(stderr, "rbench %s: pump codes measured:%s (the others: the sums of their legs)\n", cx.bench().c_str(),
+                     codes.c_str());
         cx.figure("p_pump_leak_na", p.pump.leak_a * 1e9);
         cx.figure("p_pump_wall_s", seconds_since(t0));
     }
 #ifdef RANNOCH_HAVE_PFD_TRANSFER
     {
-        // the transfer at the pump code of N = 16 (the on-times are the PFD's; the code sets the load)
+        // the transfer at the pump code of N = 16 (the on-times are the PFD's; the code sets the load),
+        // on the PFD's short grid for the model (pfd_model_grid: near zero, lockwin's points, the
+        // pump's plateau and T - 19.5 ps of each sign)
         auto t0 = std::chrono::steady_clock::now();
-        const PfdMeasurement m = measure_pfd(cx, p.icp_code[3]);
+        const PfdMeasurement m = measure_pfd(cx, p.icp_code[3], PfdGrid::Model);
         p.pfd = m.transfer;
         p.lockwin = lockwin_model(m);
         cx.figure("p_pfd_points", static_cast<double>(p.pfd.phi_s.size()));
@@ -114,9 +124,26 @@ model::CornerParams measure_params(const Context& cx) {
 #ifdef RANNOCH_HAVE_VCO_TABLE
     {
         auto t0 = std::chrono::steady_clock::now();
-        p.vco = measure_vco_table(cx);
-        const VcoBiasRun b = measure_vco_bias_settling(cx);
-        p.vco_bias = b.settling;
+        // the sweep on the bias-settling deck (no outbuf: half the devices, the same f; vco_table.hpp)
+        VcoSweepOptions so;
+        so.deck = "osc_byp";
+        so.tag = "vco_sweep";
+        p.vco = measure_vco_table(cx, so);
+        // the bias step from two operating points (vco_table.hpp); where the ring's operating point
+        // with en high has no solution (ff at -40 C: ngspice's gmin and source stepping fail on the
+        // static ring), from the short transient's drift instead, and the bench says which
+        try {
+            const VcoBiasDc b = measure_vco_bias_dc(cx);
+            p.vco_bias = b.settling;
+            cx.figure("p_vco_bias_from_op", 1);
+            cx.figure("p_vco_bias_pg_offset_mv", b.pg_pk_lo * 1e3);
+        } catch (const Error& e) {
+            std::fprintf(stderr, "rbench model: the vco's bias step from operating points failed (%s); "
+                                 "taken from the short transient after byp falls\n", e.what());
+            const VcoBiasRun b = measure_vco_bias_settling(cx);
+            p.vco_bias = b.settling;
+            cx.figure("p_vco_bias_from_op", 0);
+        }
         cx.figure("p_vco_points", static_cast<double>(p.vco.vctrl.size()));
         cx.figure("p_vco_fmax_ghz", *std::max_element(p.vco.f_hz[0].begin(), p.vco.f_hz[0].end()) * 1e-9);
         cx.figure("p_vco_fmin_ghz", *std::min_element(p.vco.f_hz[15].begin(), p.vco.f_hz[15].end()) * 1e-9);
