@@ -4,13 +4,14 @@
 (cp-spe-flow-runs.md). With the redesigned vco its probe (benches/spe_vco.sp) finds 4.8 GHz inside
 vwin's window at every corner (band 2 at tt and ff, band 1 at ss). The oscillator bench's own sweep
 (tools/rbench/vco_table.hpp) was not taken over: it sweeps every band over the window, 160-200 s a
-corner (runs/osc-ci.txt), against 7-15 s for the probe's one or two runs, and the bench's budget
-is five minutes a corner. The probe now starts from band 2 (the 4.8 GHz band of the osc bench's table) with
-byp low, the bias filter at its operating point as in lock. In a design-time run at tt, band 2
+corner (runs/osc-ci.txt), against 7-15 s for the probe's one or two runs, and the bench's budget is
+five minutes a corner. The probe now starts from band 2 (the 4.8 GHz band of the osc bench's table)
+with byp low, the bias filter at its operating point as in lock. In a design-time run at tt, band 2
 (`rbench dev benches/spe_vco.sp tt ...`, ckp, ckn and ring nodes saved) the ring ran in its
-differential mode, ckp and ckn half a period apart; it ran at 4.56 GHz at 0.346 V, about 4 %
-below the osc bench's figure in runs/osc-ci.txt, whose run predates the bias block's redesign
-(the probe with byp high gave the same period within 0.7 %).
+differential mode, ckp and ckn half a period apart; it ran at 4.56 GHz at 0.346 V, about 4 % below
+the osc bench's figure in runs/osc-ci.txt, which was run at an earlier commit (4d39e25, before
+the bias block's last changes were merged; not checked further here). The probe with byp high gave
+the same period within 0.7 %.
 
 **First run: over budget.** `signoff sim signoff/rannoch.toml spe --corner tt` (pump code 9 and
 the former filter, as then on main) with the bench as it stood (20 ps largest step, a four-cycle
@@ -90,10 +91,9 @@ Of these the pump's share is -2.85 / -4.85 / -1.44 ps and the PFD's -0.70 / +0.3
   time of about 30 ps that is about 1 ps of static error at most;
 - its fixed charge is not cancelled with the real PFD in front: with equal pulse widths at its pins
   it delivers net up charge, about 0.04 fC at tt (2.85 ps at 14.3 uA), 0.09 fC at ss and 0.02 fC
-  at ff; the
-  design-time deck benches/cp_dev_tran.sp, with equal pulses from PFD-like drivers, had read
-  +0.007 ... +0.023 fC at code 9 (cp-injection-offset.md). The nominal static error is therefore
-  -2.3 to -4.5 ps, not near zero;
+  at ff; the design-time deck benches/cp_dev_tran.sp, with equal pulses from PFD-like drivers, had
+  read +0.007 ... +0.023 fC at code 9 (cp-injection-offset.md). The nominal static error is
+  therefore -2.3 to -4.5 ps, not near zero;
 - the seeds spread about +-5 ps around it (seed mean -4.8 / -5.8 / -3.4 ps at tt / ss / ff), and
   most of that spread is in the pump's share (-12.1 ... +6.9 ps over the three corners), which the
   current mismatch does not explain (seed 8 at ss: +0.4 % of current, -12.1 ps of share): it is
@@ -145,20 +145,20 @@ f950242; runs/spe-flow-runs.txt, first sections): pump code 6; ten seeds with mi
 | ss | band 1, 0.349 V, 1.96 GHz/V | 0.85 -1.48 3.21 -0.14 -3.61 -6.07 -4.21 -3.16 -2.31 -1.47 | 6.07 | -4.0 ... +1.0 % | 14.9 ... 23.4 uA | -90.5 dBc |
 | ff | band 2, 0.404 V, 4.80 GHz/V | -1.66 0.98 6.24 -1.87 -3.55 -7.21 -5.22 -2.90 -2.78 -5.22 | 7.21 | -4.4 ... +1.4 % | 8.7 ... 23.3 uA | -83.3 dBc |
 
-Every closed run held (span at most 0.58 ps, drift at most 0.15 ps a cycle; one restart, at ss);
-no deck was rerun with other numerics. Seed means -2.5 / -1.8 / -2.3 ps at tt / ss / ff (before:
--4.8 / -5.8 / -3.4). The nominal seed (RANNOCH_SPE_NOMINAL=1 at f950242): -1.32 ps at tt, -0.17 ps
-at ss, of which the pump's share -0.41 / +0.08 ps and the PFD's -0.91 / -0.25 ps; at ff only its open-loop
+Every closed run held (span at most 0.58 ps, drift at most 0.15 ps a cycle; one restart, at ss); no
+deck was rerun with other numerics. Seed means -2.5 / -1.8 / -2.3 ps at tt / ss / ff (before: -4.8 /
+-5.8 / -3.4). The nominal seed (RANNOCH_SPE_NOMINAL=1 at f950242): -1.32 ps at tt, -0.17 ps at ss,
+of which the pump's share -0.41 / +0.08 ps and the PFD's -0.91 / -0.25 ps; at ff only its open-loop
 zero was run (design-time, above): -1.01 ps. In the ss run with the nominal seed, seed 4's closed
 run needed both restarts (the secant's), and then held.
 
 **Review L4 answered so:** the pump's up/down current ratio rests on its servo, not on a replica
 pair, and stays within -4.4 ... +1.4 % over the seeds and corners; its fixed charge with the real
 PFD in front, which the first loop saw as about 0.2 fC and the redesigned oscillator's runs above
-as 0.02-0.09 fC, is now cancelled to within 0.02 fC (nominal seed -1.3 / -0.2 / -1.0 ps at tt / ss /
-ff); what is left of the static
-error is the seeds' spread, from mismatch (about +-5 ps: the pump's switch drivers and the PFD's
-output stages, shared out in the shares printed per seed). Worst seed 6.1-7.2 ps against 20 ps.
+as 0.02-0.09 fC, is now cancelled to within 0.02 fC (nominal seed -1.3 / -0.2 / -1.0 ps at tt /
+ss / ff); what is left of the static error is the seeds' spread, from mismatch (about +-5 ps: the
+pump's switch drivers and the PFD's output stages, shared out in the shares printed per seed).
+Worst seed 6.1-7.2 ps against 20 ps.
 
 **Time after the fix.** 265 / 285 / 378 s of bench at tt / ss / ff (4.4 / 4.8 / 6.3 minutes in
 all) at a load average of 7.6-11: the ff run took as many steps as the one at 466ab56 (1206 and
