@@ -165,7 +165,17 @@ all) at a load average of 7.6-11: the ff run took as many steps as the one at 46
 1195 for seed 3's closed run) and 30 % longer, the machine's load, not the bench. The five-minute
 budget holds at tt and ss and not at ff under that load; runs/spe-times.txt.
 
+**The pfdcp bench with the new drivers** (`signoff sim signoff/rannoch.toml pfdcp --corner ss`, the
+bench as merged at 985981f, cp at f950242, from a copy of this tree; 24 minutes): dead zone 0 ps,
+reset pulse at zero error 34.3 ps (34.2 ps in spice/pfd.sp's record at 8696d8b with the former
+drivers), no lagging pulse outside the dead zone, lockwin's 129 checks without error; sign range
+12.0 ps, the one wrong sign at -12.0 ps right after the fb-lagging sweep with the sink current at
+48.7 uA against 26.4 uA up: the pump servo's wind-up under a one-sided error that
+pfd-bench-pump-servo-windup.md found at tt and ff with the former drivers, not a change of this
+fix. Run at ss only; tt and ff not run with the new drivers.
+
 **Left.** The dn pair's turn-on still leaves a gap (sn dips 20 mV); the spread from the drivers'
 and the PFD's mismatch stays (larger switch drivers would cut it, at more load on the PFD's
-outputs). The other benches that hold cp (pfdcp, model, loop) recorded their figures with the
-former drivers; their owners' next runs carry the change.
+outputs); the servo's wind-up under a one-sided error (above) is the pump's and open. The other
+benches that hold cp (pfdcp, model, loop) recorded their figures with the former drivers; their
+next runs carry the change.
