@@ -35,6 +35,8 @@
 
 #include "driver.hpp"
 #include "loop_parts.hpp"
+#include "rannoch/lock_runs.hpp"
+#include "rannoch/loop.hpp"
 #include "rannoch/meas.hpp"
 #include "rannoch/param_sources.hpp"
 #include "rannoch/settling.hpp"
@@ -71,11 +73,16 @@ constexpr double kFbDriver = 12e-12;
 // (docs/notes/loop-settling-steps.md).
 constexpr double kSettleTmax = 50e-12;
 constexpr double kSettleChgtol = 3e-16;
-// the ten transistor cycles: the largest step that the whole deck takes at 4.8 GHz; the probe's
-// length, and the earliest fb edge taken (the pump's enable comes 0.3 T before it, with fb low)
+// the ten transistor cycles: the largest step that the whole deck takes at 4.8 GHz; the earliest
+// fb edge taken (the ring starts at once from its .ic); the pump's enable, this long before that
+// edge (fb is low for half its period before it, and the reference has not yet risen); the probe
+// runs until one whole fb period after the earliest edge and a little more; the run ends this long
+// after the last reference edge (its phase error needs the fb edge next to it)
 constexpr double kTenTmax = 3e-12;
-constexpr double kProbeStop = 4.8e-9;
-constexpr double kProbeEarliest = 1.2e-9;
+constexpr double kProbeEarliest = 0.6e-9;
+constexpr double kCpenLead = 0.5e-9;
+constexpr double kProbeStop = kProbeEarliest + kTref + 0.15e-9;
+constexpr double kTenTail = 0.2e-9;
 
 double first_rise(const Vec& t, const Vec& y, double th, const std::string& what) {
     Vec e = meas::edge_times(t, y, Slope::Rising, th, 0.1 * th * 2);
@@ -99,12 +106,13 @@ void bench_loop(Context& cx) {
     // the filter, the preset
     model::ControllerMaker rtl = model::find_controller("rtl");
     if (!rtl) throw Error("loop: the preset pump code is the logic's; no controller 'rtl' is linked");
-    int icp_code = 0;
+    std::array<int, 4> icp_codes{};
     {
         model::CornerParams none;
         std::unique_ptr<model::Controller> c = rtl(none);
-        icp_code = model::icp_codes_from_logic(*c)[3];
+        icp_codes = model::icp_codes_from_logic(*c);
     }
+    const int icp_code = icp_codes[3];
     const std::string cosim = cx.root() + "/build/cosim/loop_cosim.so";
     if (std::FILE* f = std::fopen(cosim.c_str(), "rb")) std::fclose(f);
     else throw Error("loop: " + cosim + " is missing (make builds it from rtl/ with mk/cosim.mk)");
@@ -114,6 +122,11 @@ void bench_loop(Context& cx) {
     const model::Filter filt =
         model::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(), cx.cfac(),
                                    cx.cwl(), cx.cwx());
+
+    // the model's parameters for the comparison (3.): the parts not given by the law and the
+    // netlist, measured here before the long runs
+    const bench::ModelSide ms = bench::measure_model_side(cx, law, pre, icp_codes, filt, kSettleTmax, kSettleChgtol);
+    wall += ms.pump_seconds + ms.pfd.seconds;
 
     // ---- 1. settling run
     const double rc1 = filt.r_ohm * filt.c1_f;
@@ -194,6 +207,7 @@ void bench_loop(Context& cx) {
     const double vctrl_end = meas::value_at(t, vctrl, t_state);
     const double vnc1_end = meas::value_at(t, st.real("v(xlpf.nc1)"), t_state);
     const double pe_end = pe.back();
+    const double vctrl_start = meas::value_at(t, vctrl, ref.front() - 0.3 * kTref);
 
     cx.figure("lock_error_ps", lock_err * 1e12);
     std::printf("loop: lock_error_ps, settle_ns, start_error_ps, static_error_ps, lock_flag_ns from the settling run "
@@ -256,8 +270,8 @@ void bench_loop(Context& cx) {
     const double f_law = law.fit[band_end](vctrl_end);
     const double t_src = t_fbk - pe_end - refbuf_delay - kTedge / 2;
     tv["t_ref"] = num(t_src);
-    tv["t_cpen"] = num(t_fbk - 0.3 * kTref);
-    tv["tstop"] = num(t_src + (kTenCycles + 0.2) * kTref);
+    tv["t_cpen"] = num(t_fbk - kCpenLead);
+    tv["tstop"] = num(t_src + kTenCycles * kTref + kTenTail);
     auto trun = cx.run("loop", tv, "ten");
     wall += trun.seconds;
     const auto& tt = trun.data.plot("transient");
@@ -308,11 +322,38 @@ void bench_loop(Context& cx) {
         std::printf("\n");
     }
 
-    // ---- 3. the model on the same start (needs the corner's block parameters, measured here)
-    std::printf("loop: step_mismatch_pct not measured: the model's parameters at the corner need the block "
-                "benches' functions for the oscillator's table over every band, the PFD's transfer and the "
-                "dividers' delay (tools/rbench/vco_table.*, pfd_transfer.*, blocks_meas.*), which are not built "
-                "here\n");
+    // ---- 3. the model on the same start: the preset codes held, vctrl and C1's node at the
+    // settling run's vctrl before its first pumped reference edge, fb that edge's phase error behind
+    model::StepStart ss;
+    ss.band = pre.band;
+    ss.icp_code = icp_code;
+    ss.div_sel = 3;
+    ss.vctrl_v = vctrl_start;
+    ss.phi0_s = pe[0];
+    const std::vector<model::CycleRecord> mrec = model::step_response(ms.params, ss, static_cast<int>(n));
+    Vec tm, pm, tx;
+    for (const model::CycleRecord& r : mrec) {
+        tm.push_back(r.t - mrec.front().t);
+        pm.push_back(r.phase_error_s);
+    }
+    for (std::size_t k = 0; k < n; ++k) tx.push_back(ref[k] - ref[0]);
+    const double mismatch = meas::step_mismatch_pct(tx, pe, tm, pm, pe[0]);
+    std::size_t k_gap = 0;
+    for (std::size_t k = 0; k < n; ++k)
+        if (std::fabs(pe[k] - pm[k]) > std::fabs(pe[k_gap] - pm[k_gap])) k_gap = k;
+    std::printf("loop: step_mismatch_pct and model_* from the loop model (librannoch_model.a) on the settling run's "
+                "start, against the settling run; its parameters: %s\n", ms.params.origin.c_str());
+    cx.figure("step_mismatch_pct", mismatch);
+    cx.figure("model_start_error_ps", pm.front() * 1e12);
+    cx.figure("model_lock_error_ps", meas::max_abs_last(pm, kLast) * 1e12);
+    cx.figure("model_static_error_ps", meas::static_error(pm, kLast).mean * 1e12);
+    cx.figure("model_gap_cycle", static_cast<double>(k_gap));
+    cx.figure("model_gap_ps", (pe[k_gap] - pm[k_gap]) * 1e12);
+    cx.figure("model_pump_up_ua", ms.i_up * 1e6);
+    cx.figure("model_pump_dn_ua", ms.i_dn * 1e6);
+    cx.figure("model_refbuf_delay_ps", ms.pfd.refbuf_s * 1e12);
+    cx.figure("model_pfd_points", static_cast<double>(ms.params.pfd.phi_s.size()));
+    cx.figure("model_parts_wall_s", ms.pump_seconds + ms.pfd.seconds);
     cx.figure("vco_wall_s", law.seconds);
     cx.figure("settle_wall_s", srun.seconds);
     cx.figure("ten_wall_s", prun.seconds + trun.seconds);
@@ -321,10 +362,13 @@ void bench_loop(Context& cx) {
     // the phase error of every reference cycle of the settling run, for the lock-transient plot
     std::FILE* f = std::fopen((cx.dir() + "/loop_phase_error.txt").c_str(), "w");
     if (!f) throw Error("loop: cannot write loop_phase_error.txt");
-    std::fprintf(f, "# settling run of the loop bench (two-run form), corner %s: t_ns phase_error_ps (fb lagging positive) vctrl_v\n",
+    std::fprintf(f, "# settling run of the loop bench (two-run form), corner %s, and the loop model on its start:\n"
+                    "# t_ns phase_error_ps (settling run, fb lagging positive) vctrl_v (settling run) model_t_ns "
+                    "model_phase_error_ps\n",
                  cx.corner().c_str());
     for (std::size_t k = 0; k < n; ++k)
-        std::fprintf(f, "%.4f %.3f %.5f\n", (ref[k] - ref[0]) * 1e9, pe[k] * 1e12, meas::value_at(t, vctrl, ref[k]));
+        std::fprintf(f, "%.4f %.3f %.5f %.4f %.3f\n", (ref[k] - ref[0]) * 1e9, pe[k] * 1e12, meas::value_at(t, vctrl, ref[k]),
+                     tm[k] * 1e9, pm[k] * 1e12);
     std::fclose(f);
 }
 

@@ -9,6 +9,7 @@
 
 #include "driver.hpp"
 #include "rannoch/params.hpp"
+#include "rannoch/pfd.hpp"
 #include "rannoch/settling.hpp"
 
 namespace rannoch::bench {
@@ -36,10 +37,11 @@ VcoLaw law_from_table(const model::VcoTable& table, const std::string& source);
 // (fewer points than four: order points - 1).
 void fit_vco_law(VcoLaw& law);
 
-// Measures the law at the corner on benches/loop_vco.sp (vco, bias, loaded as in pll.sp): band 7
-// at the middle of the window first, then the band predicted to reach f_target there and its two
-// neighbours, each at three control voltages across the window [v_lo, v_hi], then the preset band
-// (choose_preset) at its f_target voltage and 15 mV either side.
+// Measures the law at the corner on benches/loop_vco.sp (vco, bias, loaded as in pll.sp): bands 0 and 4
+// at the middle of the window first (the band step between them taken as geometric), then the band
+// predicted to reach f_target there at three control voltages across the window [v_lo, v_hi] and its
+// two neighbours at the window's ends, then the preset band (choose_preset) at its f_target voltage
+// and 15 mV either side. Three staircases, 13.5 ns of the oscillator deck in all.
 VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v_hi);
 
 struct Preset {
@@ -57,5 +59,42 @@ Preset choose_preset(const VcoLaw& law, double f_target, double v_lo, double v_h
 std::string fctl_expression(const VcoLaw& law);
 
 std::string num(double x);
+
+// ---- the model's side of the step comparison (loop_model.cpp)
+
+// The PFD's transfer from benches/loop_pfd.sp: the settling run's transistor blocks and loads with
+// the loop open, fb from its driver at one phase error a reference cycle (two warm-up cycles at 0,
+// then -60 .. +160 ps with the dead zone resolved), the pump at icp_code, vctrl and C1's node
+// starting at vctrl0, the settling run's step control (tmax, chgtol). Throws when the pins do not
+// show one fb edge for each reference edge placed.
+struct LoopPfd {
+    model::PfdTransfer transfer;            // the model's table (pfd_transfer.hpp: pfd_transfer)
+    std::vector<meas::PfdCycle> cycles;     // the planned cycles, warm-up left out
+    double refbuf_s = 0;                    // refbuf's delay: the source's 50 % point to ref at vdd/2
+    double vmid_v = 0, vlo_v = 0, vhi_v = 0;  // the bias block's outputs at the end of the run
+    double seconds = 0;                     // ngspice wall time
+};
+LoopPfd measure_loop_pfd(const Context& cx, int icp_code, double vctrl0, double tmax, double chgtol);
+
+// The loop model's parameters for the comparison with the settling run, at this corner:
+//   vco       the settling run's own oscillator law (measured in this run), every fitted band on
+//             one grid of 41 points over the span the measured bands share; bands with no law 0 Hz
+//             (the comparison holds the logic, so the band stays the preset's);
+//   pump      I_up, I_dn of the preset code at the window's ends and at the preset voltage, and the
+//             leakage there, by the pump bench's function (pump_table.hpp: measure_pump); other
+//             codes 0 (not used: the code is held);
+//   pfd       measure_loop_pfd; delays: refbuf's from that run, div_s 0 (the settling run's fb is
+//             its behavioural oscillator's edge through fb's driver);
+//   filter    from the netlist at the corner; bias: vmid, vlo, vhi from the PFD run, start-up and
+//             preset times 0 (not used: the bias starts settled and preset stays off); lockwin 0
+//             (not used: the held logic reads no `wide`); icp_code the logic's reset codes.
+struct ModelSide {
+    model::CornerParams params;
+    LoopPfd pfd;
+    double i_up = 0, i_dn = 0;   // the preset code's currents at the preset voltage (A)
+    double pump_seconds = 0;     // ngspice wall time of the pump's run
+};
+ModelSide measure_model_side(const Context& cx, const VcoLaw& law, const Preset& pre, const std::array<int, 4>& icp_codes,
+                             const model::Filter& filt, double tmax, double chgtol);
 
 }  // namespace rannoch::bench

@@ -164,24 +164,36 @@ Vec run_levels(const Context& cx, const std::vector<Level>& levels, const std::s
 VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v_hi) {
     VcoLaw law;
     const double mid = 0.5 * (v_lo + v_hi);
-    // the band that reaches f_target at the middle of the window, from band 7 and the band bank's
-    // near-geometric step (about 7.5 % a code; docs/logic.md's band-ratio table)
-    const Vec f7 = run_levels(cx, {{7, mid}}, "vco_probe", law.seconds);
-    if (!(f7[0] > 0)) throw Error("loop: the oscillator ran fewer than two cycles in band 7 at " + num(mid) + " V");
-    int guess = 7 + static_cast<int>(std::lround(std::log(f7[0] / f_target) / std::log(1.075)));
+    // the band that reaches f_target at the middle of the window, from two bands at the middle: the
+    // bank's step between them taken as geometric (it is near-geometric, but its size changes with
+    // the corner: about 7 % a code at tt, 5 % at ss, 10 % at ff near 4.8 GHz, runs/osc-ci.txt)
+    constexpr int kProbeA = 0, kProbeB = 4;
+    const Vec fp = run_levels(cx, {{kProbeA, mid}, {kProbeB, mid}}, "vco_probe", law.seconds);
+    if (!(fp[0] > 0) || !(fp[1] > 0) || !(fp[0] > fp[1]))
+        throw Error("loop: the oscillator's probe at " + num(mid) + " V gave " + num(fp[0] * 1e-9) + " GHz in band " +
+                    std::to_string(kProbeA) + " and " + num(fp[1] * 1e-9) + " GHz in band " + std::to_string(kProbeB) +
+                    " (the lower code must be the faster)");
+    const double step = std::log(fp[0] / fp[1]) / (kProbeB - kProbeA);
+    int guess = kProbeA + static_cast<int>(std::lround(std::log(fp[0] / f_target) / step));
     guess = std::clamp(guess, 1, 14);
     std::vector<Level> levels;
+    // the predicted band across the window; its neighbours at the window's ends, a straight law
+    // that stands in only if the logic steps the band (the loop then runs away from the preset)
     for (int b = guess - 1; b <= guess + 1; ++b)
-        for (double v : {v_lo, mid, v_hi}) levels.push_back({b, v});
+        for (double v : {v_lo, mid, v_hi})
+            if (b == guess || v != mid) levels.push_back({b, v});
     const Vec f = run_levels(cx, levels, "vco_law", law.seconds);
     for (std::size_t k = 0; k < levels.size(); ++k) {
         if (!(f[k] > 0)) continue;
         law.v[levels[k].band].push_back(levels[k].vctrl);
         law.f[levels[k].band].push_back(f[k]);
     }
-    if (guess - 1 <= 7 && 7 <= guess + 1) {
-        law.v[7].push_back(mid);
-        law.f[7].push_back(f7[0]);
+    for (int k = 0; k < 2; ++k) {
+        const int b = k == 0 ? kProbeA : kProbeB;
+        if (guess - 1 <= b && b <= guess + 1) {
+            law.v[b].push_back(mid);
+            law.f[b].push_back(fp[k]);
+        }
     }
     for (int b = 0; b < 16; ++b)
         if (law.v[b].size() < 2) {  // one point is no law
