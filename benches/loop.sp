@@ -63,7 +63,7 @@ Cload clk_out 0 {20f*cfac}
 * (.ic), so that the ring starts at once with its filtered bias settled; KLU and 1 GOhm from every
 * node to ground (rshunt) for the nodes of dynamic logic that have no DC path.
 .ic v(vctrl)={{vctrl0}} v(xpll.xlpf.nc1)={{vnc10}} v(xpll.xvco.a1r)=0 v(xpll.xvco.b1r)=0.5
-.options method=trap klu rshunt=1e9
+.options method=trap klu rshunt=1e9 {{options}}
 .save v(ref) v(fb) v(refsrc) v(vctrl) v(xpll.xlpf.nc1) i(vdd) v(cp_en) v(xpll.ckp) v(xpll.up) v(xpll.dn)
 .tran 1p {{tstop}} 0 {{tmax}}
 .end

@@ -16,16 +16,19 @@
 //    lock: the settling run's band, vctrl, C1's node and last phase error; the logic's codes held.
 //    They show the count (fb edges per reference edge, each edge's own period) and the correction's
 //    sign (the pump's net charge per cycle against the phase error), and give the power.
-// 3. The model (librannoch_model.a) on the same start, compared with the settling run's phase-error
-//    response (rannoch::meas::step_mismatch_pct), with the corner's block parameters measured in
-//    this run. Not made yet: the block functions that it needs (tools/rbench/vco_table.*,
-//    pfd_transfer.*, blocks_meas.*) are not in the tree; the bench says so and prints no
-//    step_mismatch_pct.
+// 3. The model (librannoch_model.a, model::step_response) on the settling run's start: the preset
+//    codes held, vctrl and C1's node at the settling run's vctrl before its first pumped reference
+//    edge, fb that edge's measured phase error behind; compared with the settling run's phase-error
+//    response cycle by cycle (rannoch::meas::step_mismatch_pct, as a share of that first error).
+//    Its parameters at this corner (loop_model.cpp, measure_model_side) come from this run: the
+//    settling run's own oscillator law, the pump's currents at the preset code by the pump bench's
+//    function (pump_table.hpp), the PFD's transfer from a short open-loop run of the settling run's
+//    transistor blocks (benches/loop_pfd.sp), the filter from the netlist.
 //
 // Figures, each naming its run: lock_error_ps (settling run: largest |phase error| at the PFD's
 // inputs over the last 10 reference cycles), settle_ns, start_error_ps, static_error_ps (only when
-// settled), lock_flag_ns, power_mw (ten-cycle run), ten_* (ten-cycle run), step_mismatch_pct
-// (model against the settling run), and each run's wall time.
+// settled), lock_flag_ns, power_mw (ten-cycle run), ten_* (ten-cycle run), step_mismatch_pct and
+// model_* (model against the settling run), and each part's wall time.
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -83,6 +86,8 @@ constexpr double kProbeEarliest = 0.6e-9;
 constexpr double kCpenLead = 0.5e-9;
 constexpr double kProbeStop = kProbeEarliest + kTref + 0.15e-9;
 constexpr double kTenTail = 0.2e-9;
+// the ten cycles' solver options beyond the deck's own (method, KLU, rshunt)
+const char* const kTenOptions = "";
 
 double first_rise(const Vec& t, const Vec& y, double th, const std::string& what) {
     Vec e = meas::edge_times(t, y, Slope::Rising, th, 0.1 * th * 2);
@@ -250,6 +255,7 @@ void bench_loop(Context& cx) {
     tv["vctrl0"] = num(vctrl_end);
     tv["vnc10"] = num(vnc1_end);
     tv["tmax"] = num(kTenTmax);
+    tv["options"] = kTenOptions;
     tv["t_ref"] = "1e-6";
     tv["t_cpen"] = "1e-6";
     tv["tstop"] = num(kProbeStop);
