@@ -5,9 +5,10 @@
 * through a 0 V sense source (Vsns, current positive into vctrl). fb comes from a driver with 20 ps
 * edges through 1 kOhm (the settling run's fb driver), one rising edge a reference cycle, each at its
 * own phase error, placed by the bench; the pump code and the static controls come from a tie supply
-* through 1 kOhm, the pump enabled from the operating point (ref and fb both low there).
+* through 1 kOhm, the pump enabled by an edge before the first reference edge.
 * Template for build/bin/rbench loop (tools/rbench/loop_model.cpp), which fills the double-braced
-* fields: the pump code, the preset voltage, fb's source, the stop time and the step control.
+* fields: the pump code, the preset voltage, the pump's enable, fb's source, the stop time and the
+* step control.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
@@ -26,7 +27,10 @@ Xi2 icp2 tie 0 looppfd_tie v={{icp2}}
 Xi3 icp3 tie 0 looppfd_tie v={{icp3}}
 Xen aen tie 0 looppfd_tie v={vdd}
 Xpre preset tie 0 looppfd_tie v=0
-Xcpen cp_en tie 0 looppfd_tie v={vdd}
+* pump enable: low through the operating point (as in the settling run, where the logic raises it),
+* then a real edge through 1 kOhm while ref and fb are both low
+Vcpen cpsrc 0 PWL(0 0 {{t_cpen}} 0 {{{t_cpen}}+tedge} {vdd})
+Rcpen cpsrc cp_en 1k
 
 * ---- reference: 300 MHz from a source with real edges through the 50 Ohm of the line
 Vref refsrc 0 PULSE(0 {vdd} {{t_ref}} {tedge} {tedge} {tref/2-tedge} {tref})

@@ -62,6 +62,7 @@ LoopPfd measure_loop_pfd(const Context& cx, int icp_code, double vctrl0, double 
     Vars v;
     for (int b = 0; b < 4; ++b) v["icp" + std::to_string(b)] = (icp_code >> b) & 1 ? "{vdd}" : "0";
     v["t_ref"] = num(t_ref);
+    v["t_cpen"] = num(0.4 * t_ref);
     v["fb_pwl"] = pwl;
     v["vctrl0"] = num(vctrl0);
     v["tstop"] = num(t_ref + (n - 1) * kT + 0.5 * kT);
