@@ -135,7 +135,7 @@ void bench_loop(Context& cx) {
 
     // the model's parameters for the comparison (3.): the parts not given by the law and the
     // netlist, measured here before the long runs
-    const bench::ModelSide ms = bench::measure_model_side(cx, law, pre, icp_codes, filt, kSettleTmax, kSettleChgtol);
+    const bench::ModelSide ms = bench::measure_model_side(cx, law, pre, icp_codes, filt, kSettleTmax);
     wall += ms.pump_seconds + ms.pfd.seconds;
 
     // ---- 1. settling run

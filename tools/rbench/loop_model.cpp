@@ -30,15 +30,18 @@ constexpr double kTedge = 25e-12;        // the reference source's edges (benche
 constexpr double kFbEdge = 20e-12;       // fb's source edges
 constexpr double kRefbufGuess = 20e-12;  // for placing fb's edges; the phase errors are measured
 constexpr double kFbDriver = 12e-12;     // fb's half edge and its 1 kOhm into the PFD's input
-constexpr int kWarm = 2;                 // cycles at zero error before the plan
+constexpr int kWarm = 1;                 // cycles at zero error before the plan
 constexpr double kWindowOffset = 10e-12; // pfd_cycles' window start after each pair's first edge
+// the PFD run's charge tolerance: the settling run's 3e-16 C stopped this deck at tt in its second
+// cycle (zero error, both outputs pulsing: "Timestep too small"); 1e-16 C ran it (largest step 50 ps)
+constexpr double kPfdChgtol = 1e-16;
 constexpr int kGrid = 41;                // the model's oscillator table: points over the law's span
 
 // The phase errors at the PFD's pins (targets, s, fb lagging positive): the settling run's span
-// (a start near +100 ps, settling through zero) with the dead zone resolved, and both signs.
+// (a start near +100 ps, settling through zero to a few ps), both signs and the dead zone. Each
+// cycle of this deck costs about as much as a settling cycle (6 s at tt), so the list is short.
 const std::vector<double>& pfd_plan() {
-    static const std::vector<double> p = {-60e-12, -25e-12, -10e-12, -4e-12, -1.5e-12, 0.0,   1.5e-12,
-                                          4e-12,   10e-12,  25e-12,  60e-12, 120e-12,  160e-12};
+    static const std::vector<double> p = {-40e-12, -10e-12, -3e-12, 0.0, 3e-12, 10e-12, 40e-12, 110e-12};
     return p;
 }
 
@@ -104,7 +107,7 @@ LoopPfd measure_loop_pfd(const Context& cx, int icp_code, double vctrl0, double 
 }
 
 ModelSide measure_model_side(const Context& cx, const VcoLaw& law, const Preset& pre, const std::array<int, 4>& icp_codes,
-                             const model::Filter& filt, double tmax, double chgtol) {
+                             const model::Filter& filt, double tmax) {
     const int icp = icp_codes[3];
     const double vdd = cx.vdd();
     ModelSide m;
@@ -152,7 +155,7 @@ ModelSide measure_model_side(const Context& cx, const VcoLaw& law, const Preset&
     m.i_dn = model::interp(grid, p.pump.i_dn[icp], pre.vctrl);
 
     // PFD: its transfer from this run's own deck, with the settling run's loads and step control
-    m.pfd = measure_loop_pfd(cx, icp, pre.vctrl, tmax, chgtol);
+    m.pfd = measure_loop_pfd(cx, icp, pre.vctrl, tmax, kPfdChgtol);
     p.pfd = m.pfd.transfer;
 
     p.filter = filt;
@@ -193,7 +196,7 @@ void bench_loop_model(rannoch::bench::Context& cx) {
     const bench::Preset pre = bench::choose_preset(law, 16 * 300e6, 0.25, vdd - 0.25);
     const model::Filter filt = model::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(),
                                                           cx.cfac(), cx.cwl(), cx.cwx());
-    const bench::ModelSide ms = bench::measure_model_side(cx, law, pre, codes, filt, 50e-12, 3e-16);
+    const bench::ModelSide ms = bench::measure_model_side(cx, law, pre, codes, filt, 50e-12);
     model::StepStart s;
     s.band = pre.band;
     s.icp_code = codes[3];

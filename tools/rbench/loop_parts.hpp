@@ -63,10 +63,10 @@ std::string num(double x);
 // ---- the model's side of the step comparison (loop_model.cpp)
 
 // The PFD's transfer from benches/loop_pfd.sp: the settling run's transistor blocks and loads with
-// the loop open, fb from its driver at one phase error a reference cycle (two warm-up cycles at 0,
-// then -60 .. +160 ps with the dead zone resolved), the pump at icp_code, vctrl and C1's node
-// starting at vctrl0, the settling run's step control (tmax, chgtol). Throws when the pins do not
-// show one fb edge for each reference edge placed.
+// the loop open, fb from its driver at one phase error a reference cycle (a warm-up cycle at 0,
+// then -40, -10, -3, 0, 3, 10, 40, 110 ps), the pump at icp_code, vctrl and C1's node starting at
+// vctrl0, the largest step tmax and the charge tolerance chgtol. Throws when the pins do not show
+// one fb edge for each reference edge placed.
 struct LoopPfd {
     model::PfdTransfer transfer;            // the model's table (pfd_transfer.hpp: pfd_transfer)
     std::vector<meas::PfdCycle> cycles;     // the planned cycles, warm-up left out
@@ -95,6 +95,6 @@ struct ModelSide {
     double pump_seconds = 0;     // ngspice wall time of the pump's run
 };
 ModelSide measure_model_side(const Context& cx, const VcoLaw& law, const Preset& pre, const std::array<int, 4>& icp_codes,
-                             const model::Filter& filt, double tmax, double chgtol);
+                             const model::Filter& filt, double tmax);
 
 }  // namespace rannoch::bench
