@@ -82,10 +82,14 @@ Cx_cpen cp_en 0 {cwx*cfac}
 Cx_aen aen 0 {cwx*cfac}
 
 * Start as the settling run does: the preset voltage on vctrl and C1's node (.ic), 1 GOhm from every
-* node to ground for the dynamic nodes (rshunt), and the settling run's step control
-* (docs/notes/loop-settling-steps.md).
+* node to ground for the dynamic nodes (rshunt); the PFD's and lockwin's storage nodes in their reset
+* state, as the pfdcp bench starts them (benches/pfdcp.sp: without them the operating point failed at
+* ff). Step control from the bench (docs/notes/loop-settling-steps.md); {{numerics}} is the solver
+* (KLU, or Sparse when KLU finds no operating point).
 .ic v(vctrl)={{vctrl0}} v(xlpf.nc1)={{vctrl0}}
-.options method=trap klu rshunt=1e9 {{options}}
+.ic v(xpfd.xu.ub)={vdd} v(xpfd.xd.ub)={vdd} v(xpfd.xu.xd)={vdd} v(xpfd.xd.xd)={vdd}
++ v(xpfd.xu.xs)={vdd} v(xpfd.xd.xs)={vdd} v(xlockwin.sb)={vdd} v(xlockwin.xff.sl)={vdd}
+.options {{numerics}} rshunt=1e9 {{options}}
 .save v(ref) v(fb) v(refsrc) v(up) v(dn) i(vsns) v(vctrl) v(vmid) v(vlo) v(vhi)
 .tran 1p {{tstop}} 0 {{tmax}}
 .end

@@ -71,7 +71,9 @@ LoopPfd measure_loop_pfd(const Context& cx, int icp_code, double vctrl0, double 
     v["tstop"] = num(t_ref + (n - 1) * kT + 0.5 * kT);
     v["tmax"] = num(tmax);
     v["options"] = "chgtol=" + num(chgtol);
-    RunResult run = cx.run("loop_pfd", v, "model_pfd");
+    // KLU first, Sparse when the operating point fails; a 10 ps largest step when the transient
+    // stops on "Timestep too small" (pump_table.hpp: run_with_fallback)
+    RunResult run = run_with_fallback(cx, "loop_pfd", v, "model_pfd", RunOptions{});
     const auto& tr = run.data.plot("transient");
     const Vec& t = tr.scale();
     const Vec ref = meas::edge_times(t, tr.real("v(ref)"), Slope::Rising, vh, 0.1 * vdd);
@@ -83,8 +85,8 @@ LoopPfd measure_loop_pfd(const Context& cx, int icp_code, double vctrl0, double 
     LoopPfd out;
     out.seconds = run.seconds;
     out.refbuf_s = ref.front() - src.front();
-    const std::vector<meas::PfdCycle> all =
-        meas::pfd_cycles(t, ref, fb, tr.real("v(up)"), tr.real("v(dn)"), tr.real("i(vsns)"), vdd, kWindowOffset, n - 1);
+    const std::vector<meas::PfdCycle> all = meas::pfd_cycles(t, tr.real("v(ref)"), tr.real("v(fb)"), tr.real("v(up)"),
+                                                             tr.real("v(dn)"), tr.real("i(vsns)"), vdd, kWindowOffset, n - 1);
     out.cycles.assign(all.begin() + kWarm, all.end());
     out.transfer = pfd_transfer(out.cycles);
     const double tb = t.back() - 0.2 * kT;
