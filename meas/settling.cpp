@@ -171,4 +171,92 @@ double poly_solve(const Poly& p, double target, double lo, double hi) {
     return 0.5 * (a + b);
 }
 
+namespace {
+
+// final and amp for one tau by linear least squares on (1, e); returns the sum of squared residuals
+double tail_sse(const Vec& t, const Vec& y, double tau, double& final_value, double& amp) {
+    const std::size_t n = t.size();
+    double se = 0, see = 0, sy = 0, sey = 0;
+    for (std::size_t k = 0; k < n; ++k) {
+        const double e = std::exp(-(t[k] - t.front()) / tau);
+        se += e;
+        see += e * e;
+        sy += y[k];
+        sey += e * y[k];
+    }
+    const double nn = static_cast<double>(n);
+    const double det = nn * see - se * se;
+    if (!(std::fabs(det) > 1e-300)) {
+        final_value = sy / nn;
+        amp = 0;
+    } else {
+        amp = (nn * sey - se * sy) / det;
+        final_value = (sy - amp * se) / nn;
+    }
+    double sse = 0;
+    for (std::size_t k = 0; k < n; ++k) {
+        const double r = y[k] - final_value - amp * std::exp(-(t[k] - t.front()) / tau);
+        sse += r * r;
+    }
+    return sse;
+}
+
+}  // namespace
+
+TailFit fit_exp_tail(const Vec& t, const Vec& y, double tau_lo, double tau_hi) {
+    if (t.size() != y.size()) throw Error("fit_exp_tail: t and y differ in length");
+    if (t.size() < 4) throw Error("fit_exp_tail: fewer than 4 points");
+    check_finite(t, "fit_exp_tail");
+    check_finite(y, "fit_exp_tail");
+    for (std::size_t k = 1; k < t.size(); ++k)
+        if (!(t[k] > t[k - 1])) throw Error("fit_exp_tail: t does not increase");
+    if (!(std::isfinite(tau_lo) && std::isfinite(tau_hi) && tau_lo > 0 && tau_hi > tau_lo))
+        throw Error("fit_exp_tail: needs 0 < tau_lo < tau_hi");
+    constexpr int kN = 400;
+    const double l0 = std::log(tau_lo), l1 = std::log(tau_hi);
+    auto tau_at = [&](double u) { return std::exp(l0 + (l1 - l0) * u); };
+    int best = 0;
+    double best_sse = 0, f = 0, a = 0;
+    for (int i = 0; i < kN; ++i) {
+        const double sse = tail_sse(t, y, tau_at(i / double(kN - 1)), f, a);
+        if (i == 0 || sse < best_sse) {
+            best_sse = sse;
+            best = i;
+        }
+    }
+    // golden section on the log grid between the best point's neighbours
+    double ua = std::max(0, best - 1) / double(kN - 1), ub = std::min(kN - 1, best + 1) / double(kN - 1);
+    const double g = 0.5 * (std::sqrt(5.0) - 1);
+    double uc = ub - g * (ub - ua), ud = ua + g * (ub - ua);
+    double fc = tail_sse(t, y, tau_at(uc), f, a), fd = tail_sse(t, y, tau_at(ud), f, a);
+    for (int it = 0; it < 60; ++it) {
+        if (fc < fd) {
+            ub = ud;
+            ud = uc;
+            fd = fc;
+            uc = ub - g * (ub - ua);
+            fc = tail_sse(t, y, tau_at(uc), f, a);
+        } else {
+            ua = uc;
+            uc = ud;
+            fc = fd;
+            ud = ua + g * (ub - ua);
+            fd = tail_sse(t, y, tau_at(ud), f, a);
+        }
+    }
+    double u = 0.5 * (ua + ub);
+    double sse = tail_sse(t, y, tau_at(u), f, a);
+    if (sse > best_sse) {  // the grid point itself was better (flat or edge)
+        u = best / double(kN - 1);
+        sse = tail_sse(t, y, tau_at(u), f, a);
+    }
+    TailFit r;
+    r.final_value = f;
+    r.amp = a;
+    r.tau = tau_at(u);
+    r.rms = std::sqrt(sse / static_cast<double>(t.size()));
+    r.at_bound = best == 0 || best == kN - 1;
+    return r;
+}
+
 }  // namespace rannoch::meas

@@ -11,9 +11,10 @@
 //    phase, through a driver with real edges); the logic rannoch_ctrl through d_cosim, started in
 //    ACQUIRE with the preset codes (benches/cosim/loop_cosim.v), reading wide, lo and hi. It starts
 //    from the preset control voltage with fb lagging the reference by about 100 ps at the PFD, and
-//    runs from the first reference edge that the pump acts on for 1.5 times the cycles that the
-//    model (3.) needs on the same start to settle (10-cycle means within 0.5 ps of the previous 10,
-//    the last 10 errors within 10 ps), at least 30 cycles and at most 3 R C1 (R, C1 at the corner).
+//    runs 1.5 R C1 (R, C1 at the corner; at least 30 cycles) from the first reference edge that the
+//    pump acts on; its slow tail (the second half of the run) is fitted with one exponential and
+//    the value it tends to printed (tail_*), beside the mean of its last 10 errors once settled
+//    (static_error_ps: the last 10 within 1 ps of the 10 before).
 // 2. Ten reference cycles of the whole transistor deck (spice/pll.sp, benches/loop.sp) started in
 //    lock: the settling run's band, vctrl, C1's node and last phase error; the logic's codes held.
 //    They show the count (fb edges per reference edge, each edge's own period) and the correction's
@@ -29,7 +30,7 @@
 //
 // Figures, each naming its run: lock_error_ps (settling run: largest |phase error| at the PFD's
 // inputs over the last 10 reference cycles), settle_ns, start_error_ps, static_error_ps (only when
-// settled), lock_flag_ns, power_mw (ten-cycle run), ten_* (ten-cycle run), step_mismatch_pct and
+// settled), tail_* (the fitted tail), lock_flag_ns, power_mw (ten-cycle run), ten_* (ten-cycle run), step_mismatch_pct and
 // model_* (model against the settling run), and each part's wall time.
 #include <algorithm>
 #include <cmath>
@@ -65,10 +66,9 @@ constexpr double kTedge = 25e-12;     // the reference source's edges (benches/l
 constexpr int kN = 16;                // N = 2 x (5 + 3)
 constexpr double kFout = kN * kFref;  // 4.8 GHz
 constexpr double kPhi0 = 100e-12;     // starting phase error at the PFD, fb lagging
-constexpr double kSettleRc = 3.0;     // the settling run lasts at most this many R C1 after the pump starts
-constexpr double kPredDrift = 0.5e-12;  // the model's settling: 10-cycle means within this of the previous 10
-constexpr double kPredMargin = 1.5;   // the settling run: this many times the model's settling cycles
-constexpr int kMinSettle = 30;        // and at least this many
+constexpr double kSettleRc = 1.5;     // the settling run lasts this many R C1 after the pump starts,
+constexpr int kMinSettle = 30;        // and at least this many reference cycles
+constexpr double kTailFrom = 0.5;     // the tail fit takes the run's cycles from this share of it on
 constexpr int kLast = 10;             // cycles judged at the end
 constexpr double kTol = 20e-12;       // the lock row's limit, for the settling time
 constexpr int kTenCycles = 10;
@@ -138,32 +138,11 @@ void bench_loop(Context& cx) {
     const bench::ModelSide ms = bench::measure_model_side(cx, law, pre, icp_codes, filt, kSettleTmax);
     wall += ms.pump_seconds + ms.pfd.seconds;
 
-    // ---- 1. settling run
-    // its length: the model's response to the bench's start (the preset, kPhi0) gives the cycles
-    // the loop needs until its 10-cycle means move by at most kPredDrift and its last 10 errors stay
-    // within half the lock limit; the run lasts kPredMargin times that, at least kMinSettle cycles
-    // and at most 3 R C1 (R, C1 at the corner). Whether the transistors settled in it is judged on
-    // the run itself (settled, static_drift_ps).
+    // ---- 1. settling run: kSettleRc R C1 (R, C1 at the corner) from the pump's first reference
+    // edge, at least kMinSettle cycles; its slow tail is fitted (below) and printed with the
+    // static error it tends to
     const double rc1 = filt.r_ohm * filt.c1_f;
-    const int n_rc = static_cast<int>(std::ceil(kSettleRc * rc1 / kTref));
-    int n_pred = -1;
-    {
-        model::StepStart s0;
-        s0.band = pre.band;
-        s0.icp_code = icp_code;
-        s0.div_sel = 3;
-        s0.vctrl_v = pre.vctrl;
-        s0.phi0_s = kPhi0;
-        Vec pp;
-        for (const model::CycleRecord& r : model::step_response(ms.params, s0, n_rc)) pp.push_back(r.phase_error_s);
-        for (std::size_t j = 2 * kLast; j <= pp.size() && n_pred < 0; ++j) {
-            const Vec head(pp.begin(), pp.begin() + j);
-            if (std::fabs(meas::static_error(head, kLast).drift) <= kPredDrift && meas::max_abs_last(head, kLast) <= kTol / 2)
-                n_pred = static_cast<int>(j);
-        }
-    }
-    const int n_settle =
-        n_pred < 0 ? n_rc : std::min(n_rc, std::max(kMinSettle, static_cast<int>(std::ceil(kPredMargin * n_pred))));
+    const int n_settle = std::max(kMinSettle, static_cast<int>(std::ceil(kSettleRc * rc1 / kTref)));
     const double t_ref0 = 0.25 * kTref;  // the reference source's first rising edge
     // fb's rising edges at the PFD kPhi0 after the reference's: the oscillator runs at exactly
     // 4.8 GHz at the preset (its own law), so every held cycle keeps that offset
@@ -257,9 +236,23 @@ void bench_loop(Context& cx) {
     if (!lock_rise.empty()) cx.figure("lock_flag_ns", (lock_rise.front() - ref[0]) * 1e9);
     else std::printf("loop: the lock flag did not rise in the settling run\n");
     cx.figure("settle_cycles", static_cast<double>(n));
-    cx.figure("settle_cycles_3rc1", n_rc);
-    if (n_pred >= 0) cx.figure("settle_cycles_model", n_pred);
-    else std::printf("loop: the model did not settle within 3 R C1 from the bench's start; the settling run lasts 3 R C1\n");
+    {
+        // the slow tail: final + amp exp(-t / tau) over the run's second half (the fast modes, a few
+        // cycles at a 4-16 MHz bandwidth, are gone there), tau searched over 0.1 .. 10 R C1
+        Vec tt_, yy_;
+        for (std::size_t k = static_cast<std::size_t>(kTailFrom * n); k < n; ++k) {
+            tt_.push_back(ref[k] - ref[0]);
+            yy_.push_back(pe[k]);
+        }
+        const meas::TailFit tf = meas::fit_exp_tail(tt_, yy_, 0.1 * rc1, 10 * rc1);
+        if (tf.at_bound)
+            std::printf("loop: the tail fit's time constant lies at its range's end (%.1f ns); no tail_final_ps\n", tf.tau * 1e9);
+        else cx.figure("tail_final_ps", tf.final_value * 1e12);
+        cx.figure("tail_amp_ps", tf.amp * 1e12);
+        cx.figure("tail_tau_ns", tf.tau * 1e9);
+        cx.figure("tail_rms_ps", tf.rms * 1e12);
+        cx.figure("tail_from_ns", tt_.front() * 1e9);
+    }
     cx.figure("held_cycles", static_cast<double>(meas::window(ref_all, 0, t_handover).size()));
     cx.figure("wide_cycles", n_wide);
     cx.figure("lo_cycles", n_lo);
