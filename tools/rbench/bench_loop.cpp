@@ -11,10 +11,13 @@
 //    phase, through a driver with real edges); the logic rannoch_ctrl through d_cosim, started in
 //    ACQUIRE with the preset codes (benches/cosim/loop_cosim.v), reading wide, lo and hi. It starts
 //    from the preset control voltage with fb lagging the reference by about 100 ps at the PFD, and
-//    runs 1.5 R C1 (R, C1 at the corner; at least 30 cycles) from the first reference edge that the
+//    runs 3 R C1 (R, C1 at the corner; at least 30 cycles) from the first reference edge that the
 //    pump acts on; its slow tail (the second half of the run) is fitted with one exponential and
-//    the value it tends to printed (tail_*), beside the mean of its last 10 errors once settled
-//    (static_error_ps: the last 10 within 1 ps of the 10 before).
+//    the value it tends to printed (tail_*, an estimate: at tt it moved by 0.9 ps between fits from
+//    the run's half and from its last 40 %), beside the mean of its last 10 errors once settled
+//    (static_error_ps: the last 10 within 1 ps of the 10 before). 1.5 R C1 was tried: at tt the
+//    error undershoots to -22 ps near 28 cycles and is still -16 ps at 1.5 R C1 (41 cycles), so the
+//    lock row would judge the transient (docs/notes/loop-budget.md).
 // 2. Ten reference cycles of the whole transistor deck (spice/pll.sp, benches/loop.sp) started in
 //    lock: the settling run's band, vctrl, C1's node and last phase error; the logic's codes held.
 //    They show the count (fb edges per reference edge, each edge's own period) and the correction's
@@ -66,7 +69,7 @@ constexpr double kTedge = 25e-12;     // the reference source's edges (benches/l
 constexpr int kN = 16;                // N = 2 x (5 + 3)
 constexpr double kFout = kN * kFref;  // 4.8 GHz
 constexpr double kPhi0 = 100e-12;     // starting phase error at the PFD, fb lagging
-constexpr double kSettleRc = 1.5;     // the settling run lasts this many R C1 after the pump starts,
+constexpr double kSettleRc = 3.0;     // the settling run lasts this many R C1 after the pump starts,
 constexpr int kMinSettle = 30;        // and at least this many reference cycles
 constexpr double kTailFrom = 0.5;     // the tail fit takes the run's cycles from this share of it on
 constexpr int kLast = 10;             // cycles judged at the end
