@@ -1,35 +1,50 @@
-# loop: the two-run form takes about 24 minutes at ss, not 15
+# loop: the two-run form takes 28-30 minutes a corner on the shared machine, not 15
 
-**Run.** The loop bench (tools/rbench/bench_loop.cpp) at ss, whole, by `signoff sim
-signoff/rannoch.toml loop --corner ss`, one ngspice thread a run, on the shared 8-core machine
-(load about 5), with the filter as on main (R = 12 kOhm, C1 = 15 pF: R C1 = 228 ns at ss) and the
-servo pump. Design-time run outside the repository, with two stand-ins: the logic from its own
-branch (rtl/ is not on main yet), and the oscillator without junction areas, because the
-oscillator on main reaches no 4.8 GHz band since the junction rule (review L6). The timings depend
-on the decks' device counts and steps, not on those.
+**Runs.** The loop bench (tools/rbench/bench_loop.cpp) whole, by `signoff sim signoff/rannoch.toml loop
+--corner C`, one ngspice thread a run, on the shared 8-core machine with the other benches running
+(load 8.5-10, 10-12 ngspice processes), on the redesigned oscillator and the filter of R 11 kOhm,
+C1 8.2 pF, pump code 6 (R C1 = 90 ns at tt). Part times per corner are in runs/loop-times.txt; this
+note is where the time goes and what was tried.
+
+**Where the time goes (tt, design-time run at 763ca90 with the filter applied, 1712 s):**
 
 | part | what | wall time |
 |---|---|---|
-| oscillator's law | three staircases of vco, bias, div2, outbuf (band 7; three bands x three voltages; the preset band near its voltage) | 85 s |
-| settling run | 224 reference cycles (15 held while the logic comes up, then 3 R C1 = 683 ns = 205 cycles, rounded up), 424 transistors, 50 ps largest step, chgtol 3e-16 | 799 s (3.6 s a cycle) |
-| ten cycles | probe 4.8 ns and run 38 ns of the whole deck (1130 transistors, 3 ps step) | 93 s + 457 s |
-| whole bench | | 1433 s of ngspice, 23.9 min in all |
+| oscillator's law | three staircases of vco, bias, div2, outbuf (13.5 ns of that deck) | 79 s |
+| model's parts | the pump at the preset code (3 points, 5 s); the PFD's transfer, 8 points + 2 cycles on the settling run's transistor blocks (43 s) | 48 s |
+| settling run | 3 R C1 = 82 cycles from the pump's first edge, 10 held while the logic comes up: 94 cycles, 258 accepted steps a cycle, 7.8 s a cycle | 735 s |
+| ten cycles | probe 4.1 ns (99 s) and run 35.8 ns of the whole deck (751 s), 3 ps step | 850 s |
 
-With the first filter (C1 = 30 pF, R C1 = 380 ns at ss, 342 cycles) the same bench took 33.8 min.
-The wrapper now holds 10 cycles instead of 15 (about 18 s less; not timed whole since).
+The same parts at load 5 (runs/loop-two-run-design.txt, earlier blocks) cost about 0.5-0.6 of these
+times a step: a settling cycle 3.6 s, the whole deck 12-15 s a ns. On an idle machine the bench would
+take about 15-17 minutes; under CI, where every bench runs at once, these loaded figures are the ones
+to plan with.
 
-**Cause.** Both transistor runs cost what their devices cost. The ten cycles of the whole deck at
-4.8 GHz take 12-15 s of wall time a nanosecond (the first loop's figure was 15-18): a 5 ps step there
-already moved the ring's edges by 16 ps in 8 ns (0.2 % of frequency), 8 ps by 50 ps, so the 3 ps step
-stays. The settling run has no 4.8 GHz node, but its step cannot grow past 50 ps
-(docs/notes/loop-settling-steps.md) and each cycle holds four switching cascades (both edges of ref
-and of fb through the PFD's delay chains, lockwin's and vwin's latches): 247 accepted and 57 rejected
-steps a cycle at 3.2 Newton iterations each (tt, design-time run of 40 cycles).
+**Tried.**
+- A shorter settling run. The settling run is sized by 3 R C1 (review L2). With this filter the
+  error from +100 ps undershoots to -22 ps at 28 cycles (93 ns) and is still -16 ps at 1.5 R C1
+  (41 cycles), so a shorter run would make the lock row judge the transient; at 3 R C1 the last 10
+  cycles lie within 3.8 ps but still drift by 1.5 ps between the last two 10-cycle means. A run
+  length from the model's settling on the same start (1.5 times the cycles its 10-cycle means need to
+  move by 0.5 ps) was built and dropped: the model itself did not settle so within 3 R C1. An
+  exponential fit of the tail (meas::fit_exp_tail) is printed (tail_*), as an estimate: the fitted
+  final value moved by 0.9 ps between fits from the run's half and from its last 40 %.
+- reltol 2e-3 on the whole deck (3 ns, probe form, tt): 89.0 s against 89.8 s with the default; no
+  gain, so the Newton iterations are not set by reltol. A 5 ps step moved the ring's edges by 16 ps
+  in 8 ns (runs/loop-two-run-design.txt's note); the 3 ps step stays.
+- The probe and the run's lead-in: the earliest fb edge taken moved from 1.2 to 0.6 ns, the pump's
+  enable 0.5 ns before it (fb is low for half its period there), the probe stopped one fb period
+  after that, and the run 0.2 ns after its last reference edge: about 1.2 ns of the whole deck less
+  (about 18 s). The probe cannot go: pausing the whole deck's transient to place the reference fails
+  (docs/notes/loop-ten-start.md).
+- The law: two probe levels find the band at every corner (docs/notes/loop-band-guess-ss.md); the
+  predicted band's neighbours are measured at the window's ends only (7 levels, was 9).
 
-**What would fit.** With the ten cycles (about 9 minutes) and the law (about 1.5 minutes), 15 minutes
-leave about 4.5 minutes, 75 settling cycles at this rate: 3 R C1 would have to be below 250 ns at ss,
-or the settling run 3 times cheaper a cycle. Not tried: a second thread (the rules give each bench
-one), fewer transistors (every block of the settling run is one that the review keeps, L5).
+**Not tried.** A second thread (the rules give each run one); fewer transistors in the settling run
+(every block in it is one that review L5 keeps); the PFD's transfer from the settling run's own
+cycles (it would save the 43 s run but make the comparison with the model partly circular).
 
-**State.** Recorded as unmet with its measured time (runs/loop-times.txt); the bench entry's
-time-out is 60 minutes.
+**State.** The budget of 15 minutes a corner is unmet: 28-30 minutes a corner under load. The
+bench's entry allows 45 minutes. The two-run form's lengths are the specification's (ten reference
+cycles of the whole deck) and the review's (3 R C1); the remaining lever is the loop itself: a
+settling tail that ends sooner (the filter's zero) shortens the settling run by the same factor.
