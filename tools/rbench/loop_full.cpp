@@ -11,7 +11,8 @@
 // 2. Start: the last probe, at the preset voltage, gives fb's edges and the reference buffer's
 //    delay; the closed run places the reference's first edge so that fb lags ref by phi0 at the
 //    PFD's inputs, and enables the pump between two edges.
-// 3. Closed run: the same deck with the pump enabled, for settle_cycles reference periods.
+// 3. Closed run: the same deck with the pump enabled (the logic's ICP16 reset code), for 3 R C1 (R, C1 at the
+//    corner from the netlist), at least 35 reference periods.
 //
 // Figures (all from transistors, this corner): lock_error_ps (largest |phase error| at the PFD's
 // inputs over the last 10 reference cycles), power_mw (mean supply power of the IP over those
@@ -19,12 +20,15 @@
 // start_error_ps, static_error_ps (mean over the last 10 cycles), preset_error_mv (preset control
 // voltage less the mean at lock), vctrl_lock_v, fout_ghz, fb_count_last10, band, icp_code,
 // kvco_ghz_per_v, refbuf_delay_ps, and the wall times of the probes and of the closed run.
+#include <algorithm>
 #include <cmath>
+#include <memory>
 #include <cstdio>
 #include <string>
 #include <vector>
 
 #include "driver.hpp"
+#include "rannoch/param_sources.hpp"
 
 namespace {
 
@@ -35,16 +39,17 @@ using rannoch::meas::Error;
 using rannoch::meas::Slope;
 using rannoch::meas::Vec;
 namespace meas = rannoch::meas;
+namespace model = rannoch::model;
 
 constexpr double kTref = 1.0 / 300e6;  // reference period
 constexpr double kTedge = 25e-12;      // the reference source's edges (as in benches/loop_full.sp)
 constexpr int kN = 16;                 // N = 2 x 8: sel = 11
 constexpr double kFout = 4.8e9;        // target output
 constexpr double kPhi0 = 100e-12;      // starting phase error, fb lagging
-constexpr int kIcpCode = 15;           // register value for N = 16: 15 x 2.5 uA = 37.5 uA (docs/notes/loop-tail-and-offset.md)
 constexpr int kFirstBand = 7;          // a middle band to start the preset search
 constexpr double kBandStep = 1.075;    // the band bank's near-geometric step
-constexpr int kSettleCycles = 35;      // closed run length, reference periods
+constexpr double kSettleRc = 3.0;      // closed run length: this many R C1 (at the corner) ...
+constexpr int kMinCycles = 35;         // ... and at least this many reference periods
 constexpr int kLastCycles = 10;        // cycles judged at the end
 constexpr double kProbeStop = 4e-9;    // open-loop frequency probe length
 constexpr double kStartStop = 9e-9;    // the start probe's length: two fb edges at least
@@ -65,11 +70,11 @@ struct Probe {
 };
 
 // Deck fields shared by probes and the closed run.
-Vars deck_vars(const Context& cx, int band, double vctrl0, double t_ref, double t_cpen, double tstop) {
+Vars deck_vars(const Context& cx, int band, int icp_code, double vctrl0, double t_ref, double t_cpen, double tstop) {
     const std::string hi = "{vdd}", lo = "0";
     Vars v;
     for (int b = 0; b < 4; ++b) v["band" + std::to_string(b)] = (band >> b) & 1 ? hi : lo;
-    for (int b = 0; b < 4; ++b) v["icp" + std::to_string(b)] = (kIcpCode >> b) & 1 ? hi : lo;
+    for (int b = 0; b < 4; ++b) v["icp" + std::to_string(b)] = (icp_code >> b) & 1 ? hi : lo;
     v["vctrl0"] = num(vctrl0);
     // C1 holds the preset voltage too; one ring pair starts apart so that the ring starts at once
     v["ic_extra"] = "v(xpll.xlpf.nc1)=" + num(vctrl0) + " v(xpll.xvco.a1r)=0 v(xpll.xvco.b1r)=0.5";
@@ -86,10 +91,10 @@ Vars deck_vars(const Context& cx, int band, double vctrl0, double t_ref, double 
 // An open-loop run of the whole deck with the pump never enabled (its enable edge lies after the
 // stop time). A frequency probe (start = false) measures the oscillator alone; the start probe
 // also gives fb's edges, checks the division by N and measures the reference buffer's delay.
-Probe probe(const Context& cx, int band, double vctrl0, const std::string& tag, bool start) {
+Probe probe(const Context& cx, int band, int icp_code, double vctrl0, const std::string& tag, bool start) {
     const double vdd = cx.vdd();
     const double t_ref = 1e-9;
-    auto run = cx.run("loop_full", deck_vars(cx, band, vctrl0, t_ref, 1.0, start ? kStartStop : kProbeStop), tag);
+    auto run = cx.run("loop_full", deck_vars(cx, band, icp_code, vctrl0, t_ref, 1.0, start ? kStartStop : kProbeStop), tag);
     const auto& tr = run.data.plot("transient");
     const auto& t = tr.scale();
     Probe p;
@@ -114,10 +119,19 @@ void bench_loopfull(Context& cx) {
     const double vdd = cx.vdd();
     const double vlo = 0.25, vhi = vdd - 0.25;  // the window comparators' thresholds
     const double v0 = vdd / 2;                   // preset voltage of the band search
+    // the pump code for N = 16: the logic's ICP16 reset value
+    model::ControllerMaker rtl = model::find_controller("rtl");
+    if (!rtl) throw Error("loopfull: the pump code is the logic's; no controller 'rtl' is linked");
+    int icp_code = 0;
+    {
+        model::CornerParams none;
+        std::unique_ptr<model::Controller> c = rtl(none);
+        icp_code = model::icp_codes_from_logic(*c)[3];
+    }
     double probe_seconds = 0;
     int nprobe = 0;
     auto do_probe = [&](int band, double v, bool start = false) {
-        Probe p = probe(cx, band, v, "probe" + std::to_string(nprobe++), start);
+        Probe p = probe(cx, band, icp_code, v, "probe" + std::to_string(nprobe++), start);
         probe_seconds += p.seconds;
         return p;
     };
@@ -156,15 +170,18 @@ void bench_loopfull(Context& cx) {
     const double t_fb = ps.fb_rise.back();
     const double t_ref = t_fb - kPhi0 - ps.ref_delay - kTedge / 2;
     const double t_cpen = t_fb - 0.3 * kTref;  // fb and ref both low here
-    const double tstop = t_ref + (kSettleCycles + 0.5) * kTref;
+    const model::Filter filt = model::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(),
+                                                          cx.cfac(), cx.cwl(), cx.cwx());
+    const int n_cycles = std::max(kMinCycles, static_cast<int>(std::ceil(kSettleRc * filt.r_ohm * filt.c1_f / kTref)));
+    const double tstop = t_ref + (n_cycles + 0.5) * kTref;
 
     // 3. closed run
-    auto run = cx.run("loop_full", deck_vars(cx, band, vstar, t_ref, t_cpen, tstop), "closed");
+    auto run = cx.run("loop_full", deck_vars(cx, band, icp_code, vstar, t_ref, t_cpen, tstop), "closed");
     const auto& tr = run.data.plot("transient");
     const auto& t = tr.scale();
     Vec ref = meas::edge_times(t, tr.real("v(ref)"), Slope::Rising, vdd / 2, 0.1 * vdd, t_cpen);
     Vec fb = meas::edge_times(t, tr.real("v(fb)"), Slope::Rising, vdd / 2, 0.1 * vdd, t_cpen);
-    if (ref.size() < static_cast<std::size_t>(kSettleCycles))
+    if (ref.size() < static_cast<std::size_t>(n_cycles))
         throw Error("loopfull: only " + std::to_string(ref.size()) + " reference edges in the closed run");
     Vec pe = meas::phase_errors(ref, fb);
     const std::size_t n = pe.size();
@@ -194,7 +211,7 @@ void bench_loopfull(Context& cx) {
     cx.figure("fout_ghz", fout * 1e-9);
     cx.figure("fb_count_last10", static_cast<double>(fb_last.size()));
     cx.figure("band", band);
-    cx.figure("icp_code", kIcpCode);
+    cx.figure("icp_code", icp_code);
     cx.figure("kvco_ghz_per_v", kvco * 1e-9);
     cx.figure("refbuf_delay_ps", ps.ref_delay * 1e12);
     cx.figure("probes", nprobe);
