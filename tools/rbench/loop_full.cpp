@@ -1,7 +1,8 @@
 // loopfull: the whole closed loop on transistors from preset at N = 16 (4.8 GHz), every analog
-// block of spice/pll.sp, from benches/loop_full.sp. It takes 28-35 minutes a corner (runs/loop-ci.txt),
-// so it stays outside CI: no row of the limits file names its figures, so `signoff run` leaves it out,
-// and `make loop-tt` runs it at the typical corner. The CI's closed-loop bench is `loop`
+// block of spice/pll.sp, from benches/loop_full.sp. With 35 closed cycles it took 28-35 minutes a corner
+// (runs/loop-ci.txt); at 3 R C1 it takes about twice to three times that (not run since), so it stays
+// outside CI: no row of the limits file names its figures, so `signoff run` leaves it out, and
+// `make loop-tt` runs it at the typical corner. The CI's closed-loop bench is `loop`
 // (bench_loop.cpp), the specification's two-run form.
 //
 // 1. Preset (open-loop probes, pump disabled): the oscillator's frequency at a preset control
