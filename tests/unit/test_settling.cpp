@@ -109,34 +109,3 @@ UNIT_CASE(settling_polyfit) {
     CHECK_THROWS(polyfit({0.3, 0.4, 0.5}, {1, nan_, 3}, 1, 0.35));
     CHECK_THROWS(polyfit({0.3, 0.4, 0.5}, {1, 2, 3}, 5, 0.35));
 }
-
-UNIT_CASE(settling_fit_exp_tail) {
-    // a known tail: -3 ps final, -6 ps at the first point, tau 90 ns, sampled every 3.33 ns
-    std::vector<double> t, y, yr;
-    for (int k = 0; k < 40; ++k) {
-        t.push_back(30e-9 + k * 3.333e-9);
-        y.push_back(-3 * ps - 6 * ps * std::exp(-(t.back() - 30e-9) / 90e-9));
-    }
-    const TailFit f = fit_exp_tail(t, y, 9e-9, 900e-9);
-    CHECK_NEAR(f.final_value, -3 * ps, 0.01 * ps);   // a factor of 2 or a sign would miss by ps
-    CHECK_NEAR(f.amp, -6 * ps, 0.01 * ps);
-    CHECK_NEAR(f.tau, 90e-9, 0.5e-9);
-    CHECK(f.rms < 1e-3 * ps);
-    CHECK(!f.at_bound);
-    // a rising tail of the other sign: final above the start
-    for (std::size_t k = 0; k < t.size(); ++k) yr.push_back(2 * ps - 5 * ps * std::exp(-(t[k] - t[0]) / 40e-9));
-    const TailFit g = fit_exp_tail(t, yr, 9e-9, 900e-9);
-    CHECK_NEAR(g.final_value, 2 * ps, 0.01 * ps);
-    CHECK_NEAR(g.amp, -5 * ps, 0.01 * ps);
-    CHECK_NEAR(g.tau, 40e-9, 0.3e-9);
-    // a tail slower than the range allows is flagged
-    const TailFit h = fit_exp_tail(t, y, 9e-9, 30e-9);
-    CHECK(h.at_bound);
-    // bad input
-    CHECK_THROWS(fit_exp_tail({0, 1, 2}, {0, 1, 2}, 1, 2));
-    CHECK_THROWS(fit_exp_tail({0, 1, 1, 2}, {0, 1, 2, 3}, 1, 2));
-    CHECK_THROWS(fit_exp_tail({0, 1, 2, 3}, {0, 1, nan_, 3}, 1, 2));
-    CHECK_THROWS(fit_exp_tail({0, 1, 2, 3}, {0, 1, 2}, 1, 2));
-    CHECK_THROWS(fit_exp_tail({0, 1, 2, 3}, {0, 1, 2, 3}, 2, 1));
-    CHECK_THROWS(fit_exp_tail({0, 1, 2, 3}, {0, 1, 2, 3}, 0, 1));
-}

@@ -12,12 +12,10 @@
 //    ACQUIRE with the preset codes (benches/cosim/loop_cosim.v), reading wide, lo and hi. It starts
 //    from the preset control voltage with fb lagging the reference by about 100 ps at the PFD, and
 //    runs 3 R C1 (R, C1 at the corner; at least 30 cycles) from the first reference edge that the
-//    pump acts on; its slow tail (the second half of the run) is fitted with one exponential and
-//    the value it tends to printed (tail_*, an estimate: at tt it moved by 0.9 ps between fits from
-//    the run's half and from its last 40 %), beside the mean of its last 10 errors once settled
-//    (static_error_ps: the last 10 within 1 ps of the 10 before). 1.5 R C1 was tried: at tt the
-//    error undershoots to -22 ps near 28 cycles and is still -16 ps at 1.5 R C1 (41 cycles), so the
-//    lock row would judge the transient (docs/notes/loop-budget.md).
+//    pump acts on; the static error (the mean of its last 10 errors) is printed only once settled
+//    (the last 10 within 1 ps of the 10 before). 1.5 R C1 was tried: at tt the error undershoots to
+//    -22 ps near 28 cycles and is still -16 ps at 1.5 R C1 (41 cycles), so the lock row would judge
+//    the transient; an exponential fit of the tail was tried and dropped (docs/notes/loop-budget.md).
 // 2. Ten reference cycles of the whole transistor deck (spice/pll.sp, benches/loop.sp) started in
 //    lock: the settling run's band, vctrl, C1's node and last phase error; the logic's codes held.
 //    They show the count (fb edges per reference edge, each edge's own period) and the correction's
@@ -33,7 +31,7 @@
 //
 // Figures, each naming its run: lock_error_ps (settling run: largest |phase error| at the PFD's
 // inputs over the last 10 reference cycles), settle_ns, start_error_ps, static_error_ps (only when
-// settled), tail_* (the fitted tail), lock_flag_ns, power_mw (ten-cycle run), ten_* (ten-cycle run), step_mismatch_pct and
+// settled), lock_flag_ns, power_mw (ten-cycle run), ten_* (ten-cycle run), step_mismatch_pct and
 // model_* (model against the settling run), and each part's wall time.
 #include <algorithm>
 #include <cmath>
@@ -71,7 +69,6 @@ constexpr double kFout = kN * kFref;  // 4.8 GHz
 constexpr double kPhi0 = 100e-12;     // starting phase error at the PFD, fb lagging
 constexpr double kSettleRc = 3.0;     // the settling run lasts this many R C1 after the pump starts,
 constexpr int kMinSettle = 30;        // and at least this many reference cycles
-constexpr double kTailFrom = 0.5;     // the tail fit takes the run's cycles from this share of it on
 constexpr int kLast = 10;             // cycles judged at the end
 constexpr double kTol = 20e-12;       // the lock row's limit, for the settling time
 constexpr int kTenCycles = 10;
@@ -142,8 +139,7 @@ void bench_loop(Context& cx) {
     wall += ms.pump_seconds + ms.pfd.seconds;
 
     // ---- 1. settling run: kSettleRc R C1 (R, C1 at the corner) from the pump's first reference
-    // edge, at least kMinSettle cycles; its slow tail is fitted (below) and printed with the
-    // static error it tends to
+    // edge, at least kMinSettle cycles
     const double rc1 = filt.r_ohm * filt.c1_f;
     const int n_settle = std::max(kMinSettle, static_cast<int>(std::ceil(kSettleRc * rc1 / kTref)));
     const double t_ref0 = 0.25 * kTref;  // the reference source's first rising edge
@@ -239,23 +235,6 @@ void bench_loop(Context& cx) {
     if (!lock_rise.empty()) cx.figure("lock_flag_ns", (lock_rise.front() - ref[0]) * 1e9);
     else std::printf("loop: the lock flag did not rise in the settling run\n");
     cx.figure("settle_cycles", static_cast<double>(n));
-    {
-        // the slow tail: final + amp exp(-t / tau) over the run's second half (the fast modes, a few
-        // cycles at a 4-16 MHz bandwidth, are gone there), tau searched over 0.1 .. 10 R C1
-        Vec tt_, yy_;
-        for (std::size_t k = static_cast<std::size_t>(kTailFrom * n); k < n; ++k) {
-            tt_.push_back(ref[k] - ref[0]);
-            yy_.push_back(pe[k]);
-        }
-        const meas::TailFit tf = meas::fit_exp_tail(tt_, yy_, 0.1 * rc1, 10 * rc1);
-        if (tf.at_bound)
-            std::printf("loop: the tail fit's time constant lies at its range's end (%.1f ns); no tail_final_ps\n", tf.tau * 1e9);
-        else cx.figure("tail_final_ps", tf.final_value * 1e12);
-        cx.figure("tail_amp_ps", tf.amp * 1e12);
-        cx.figure("tail_tau_ns", tf.tau * 1e9);
-        cx.figure("tail_rms_ps", tf.rms * 1e12);
-        cx.figure("tail_from_ns", tt_.front() * 1e9);
-    }
     cx.figure("held_cycles", static_cast<double>(meas::window(ref_all, 0, t_handover).size()));
     cx.figure("wide_cycles", n_wide);
     cx.figure("lo_cycles", n_lo);

@@ -52,19 +52,4 @@ double poly_residual(const Poly& p, const Vec& x, const Vec& y);
 // Throws when p(lo) - target and p(hi) - target have the same sign.
 double poly_solve(const Poly& p, double target, double lo, double hi);
 
-// The slow tail of a settling run: y(t) = final + amp exp(-(t - t.front()) / tau), fitted by least
-// squares; tau is searched on a logarithmic grid of 400 points over [tau_lo, tau_hi] (final and amp
-// solved exactly for each tau), then refined by golden section between the best point's
-// neighbours. at_bound is set when the best tau lies at an end of the range (the tail is slower or
-// faster than the range allows: final is then not an extrapolation to trust). rms is the fit's
-// residual. Needs at least 4 points, strictly increasing t, finite values, 0 < tau_lo < tau_hi.
-struct TailFit {
-    double final_value = 0;  // the fitted value as t grows without bound
-    double amp = 0;          // the tail's size at t.front()
-    double tau = 0;          // s
-    double rms = 0;          // root-mean-square residual
-    bool at_bound = false;
-};
-TailFit fit_exp_tail(const Vec& t, const Vec& y, double tau_lo, double tau_hi);
-
 }  // namespace rannoch::meas

@@ -27,8 +27,11 @@ to plan with.
   cycles lie within 3.8 ps but still drift by 1.5 ps between the last two 10-cycle means. A run
   length from the model's settling on the same start (1.5 times the cycles its 10-cycle means need to
   move by 0.5 ps) was built and dropped: the model itself did not settle so within 3 R C1. An
-  exponential fit of the tail (meas::fit_exp_tail) is printed (tail_*), as an estimate: the fitted
-  final value moved by 0.9 ps between fits from the run's half and from its last 40 %.
+  exponential fit of the tail over the run's second half (the review's other way, "fits and prints
+  its tail") was built, run at the three corners and dropped: its final value moved by 0.9 ps at tt
+  between fits from the run's half and from its last 40 %, and at ff, where the tail's fitted time
+  constant (108 ns) is longer than R C1 (69 ns) and the fitted window spans only about one of it, it
+  extrapolated to +12.8 ps from a run ending at -3.3 ps and rising.
 - reltol 2e-3 on the whole deck (3 ns, probe form, tt): 89.0 s against 89.8 s with the default; no
   gain, so the Newton iterations are not set by reltol. A 5 ps step moved the ring's edges by 16 ps
   in 8 ns (runs/loop-two-run-design.txt's note); the 3 ps step stays.
