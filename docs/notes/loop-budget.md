@@ -1,4 +1,4 @@
-# loop: the two-run form takes 28-30 minutes a corner on the shared machine, not 15
+# loop: the two-run form takes 23-31 minutes a corner on the shared machine, not 15
 
 **Runs.** The loop bench (tools/rbench/bench_loop.cpp) whole, by `signoff sim signoff/rannoch.toml loop
 --corner C`, one ngspice thread a run, on the shared 8-core machine with the other benches running
@@ -47,7 +47,15 @@ to plan with.
 (every block in it is one that review L5 keeps); the PFD's transfer from the settling run's own
 cycles (it would save the 43 s run but make the comparison with the model partly circular).
 
-**State.** The budget of 15 minutes a corner is unmet: 28-30 minutes a corner under load. The
+**Settled?** At 3 R C1 the settling run is not settled by the bench's own test (the last 10 errors'
+mean within 1 ps of the 10 before) at any corner: drift 1.49 ps at tt, 1.02 ps at ss, 5.58 ps at ff,
+so static_error_ps is not printed; the lock row (largest error over the last 10 cycles) is met with
+3.8 / 4.5 / 5.5 ps. The loop's slow tail is not 1/(R C1): at ff the error is still rising by about
+0.5 ps a cycle at the end (-3.3 ps at 200 ns). Settling until the test passes would lengthen the run
+further (the model on the same start, which agrees within 3-5 % at tt and ss, can say how far).
+
+**State.** The budget of 15 minutes a corner is unmet: 28.2 / 31.4 / 23.0 minutes at tt / ss / ff
+under load (runs/loop-times.txt). The
 bench's entry allows 45 minutes. The two-run form's lengths are the specification's (ten reference
 cycles of the whole deck) and the review's (3 R C1); the remaining lever is the loop itself: a
 settling tail that ends sooner (the filter's zero) shortens the settling run by the same factor.
