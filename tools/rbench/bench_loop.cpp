@@ -314,7 +314,12 @@ void bench_loop(Context& cx) {
                     filt.c2_f * (meas::value_at(t2, v2, tb) - meas::value_at(t2, v2, ta)));
         phi.push_back(pe2[k]);
     }
-    const double slope = meas::ls_slope(phi, q);  // dQ/dphi: the pump current, positive for the right sign
+    // dQ/dphi over cycles 1..9, positive for the right sign: cycle 0's window holds the pump's
+    // enable (kCpenLead before fb's first edge), whose own charge is not a correction; at ff that
+    // cycle's charge alone turned the slope over all ten negative while every cycle's charge had
+    // its error's sign (docs/notes/loop-ten-enable-cycle.md)
+    const Vec phi_c(phi.begin() + 1, phi.end()), q_c(q.begin() + 1, q.end());
+    const double slope = meas::ls_slope(phi_c, q_c);
     const double power = meas::mean_power(t2, vdd, tt.real("i(vdd)"), ref10.front(), ref10.back());
     std::printf("loop: power_mw and ten_* from ten reference cycles of the whole transistor deck (spice/pll.sp)\n");
     cx.figure("power_mw", power * 1e3);
