@@ -11,21 +11,28 @@
 //    phase, through a driver with real edges); the logic rannoch_ctrl through d_cosim, started in
 //    ACQUIRE with the preset codes (benches/cosim/loop_cosim.v), reading wide, lo and hi. It starts
 //    from the preset control voltage with fb lagging the reference by about 100 ps at the PFD, and
-//    runs 3 R C1 (R, C1 at the corner) from the first reference edge that the pump acts on.
+//    runs 3 R C1 (R, C1 at the corner; at least 30 cycles) from the first reference edge that the
+//    pump acts on; the static error (the mean of its last 10 errors) is printed only once settled
+//    (the last 10 within 1 ps of the 10 before). 1.5 R C1 was tried: at tt the error undershoots to
+//    -22 ps near 28 cycles and is still -16 ps at 1.5 R C1 (41 cycles), so the lock row would judge
+//    the transient; an exponential fit of the tail was tried and dropped (docs/notes/loop-budget.md).
 // 2. Ten reference cycles of the whole transistor deck (spice/pll.sp, benches/loop.sp) started in
 //    lock: the settling run's band, vctrl, C1's node and last phase error; the logic's codes held.
 //    They show the count (fb edges per reference edge, each edge's own period) and the correction's
 //    sign (the pump's net charge per cycle against the phase error), and give the power.
-// 3. The model (librannoch_model.a) on the same start, compared with the settling run's phase-error
-//    response (rannoch::meas::step_mismatch_pct), with the corner's block parameters measured in
-//    this run. Not made yet: the block functions that it needs (tools/rbench/vco_table.*,
-//    pfd_transfer.*, blocks_meas.*) are not in the tree; the bench says so and prints no
-//    step_mismatch_pct.
+// 3. The model (librannoch_model.a, model::step_response) on the settling run's start: the preset
+//    codes held, vctrl and C1's node at the settling run's vctrl before its first pumped reference
+//    edge, fb that edge's measured phase error behind; compared with the settling run's phase-error
+//    response cycle by cycle (rannoch::meas::step_mismatch_pct, as a share of that first error).
+//    Its parameters at this corner (loop_model.cpp, measure_model_side) come from this run: the
+//    settling run's own oscillator law, the pump's currents at the preset code by the pump bench's
+//    function (pump_table.hpp), the PFD's transfer from a short open-loop run of the settling run's
+//    transistor blocks (benches/loop_pfd.sp), the filter from the netlist.
 //
 // Figures, each naming its run: lock_error_ps (settling run: largest |phase error| at the PFD's
 // inputs over the last 10 reference cycles), settle_ns, start_error_ps, static_error_ps (only when
-// settled), lock_flag_ns, power_mw (ten-cycle run), ten_* (ten-cycle run), step_mismatch_pct
-// (model against the settling run), and each run's wall time.
+// settled), lock_flag_ns, power_mw (ten-cycle run), ten_* (ten-cycle run), step_mismatch_pct and
+// model_* (model against the settling run), and each part's wall time.
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -35,6 +42,8 @@
 
 #include "driver.hpp"
 #include "loop_parts.hpp"
+#include "rannoch/lock_runs.hpp"
+#include "rannoch/loop.hpp"
 #include "rannoch/meas.hpp"
 #include "rannoch/param_sources.hpp"
 #include "rannoch/settling.hpp"
@@ -58,7 +67,8 @@ constexpr double kTedge = 25e-12;     // the reference source's edges (benches/l
 constexpr int kN = 16;                // N = 2 x (5 + 3)
 constexpr double kFout = kN * kFref;  // 4.8 GHz
 constexpr double kPhi0 = 100e-12;     // starting phase error at the PFD, fb lagging
-constexpr double kSettleRc = 3.0;     // the settling run lasts this many R C1 after the pump starts
+constexpr double kSettleRc = 3.0;     // the settling run lasts this many R C1 after the pump starts,
+constexpr int kMinSettle = 30;        // and at least this many reference cycles
 constexpr int kLast = 10;             // cycles judged at the end
 constexpr double kTol = 20e-12;       // the lock row's limit, for the settling time
 constexpr int kTenCycles = 10;
@@ -71,11 +81,18 @@ constexpr double kFbDriver = 12e-12;
 // (docs/notes/loop-settling-steps.md).
 constexpr double kSettleTmax = 50e-12;
 constexpr double kSettleChgtol = 3e-16;
-// the ten transistor cycles: the largest step that the whole deck takes at 4.8 GHz; the probe's
-// length, and the earliest fb edge taken (the pump's enable comes 0.3 T before it, with fb low)
+// the ten transistor cycles: the largest step that the whole deck takes at 4.8 GHz; the earliest
+// fb edge taken (the ring starts at once from its .ic); the pump's enable, this long before that
+// edge (fb is low for half its period before it, and the reference has not yet risen); the probe
+// runs until one whole fb period after the earliest edge and a little more; the run ends this long
+// after the last reference edge (its phase error needs the fb edge next to it)
 constexpr double kTenTmax = 3e-12;
-constexpr double kProbeStop = 4.8e-9;
-constexpr double kProbeEarliest = 1.2e-9;
+constexpr double kProbeEarliest = 0.6e-9;
+constexpr double kCpenLead = 0.5e-9;
+constexpr double kProbeStop = kProbeEarliest + kTref + 0.15e-9;
+constexpr double kTenTail = 0.2e-9;
+// the ten cycles' solver options beyond the deck's own (method, KLU, rshunt)
+const char* const kTenOptions = "";
 
 double first_rise(const Vec& t, const Vec& y, double th, const std::string& what) {
     Vec e = meas::edge_times(t, y, Slope::Rising, th, 0.1 * th * 2);
@@ -99,12 +116,13 @@ void bench_loop(Context& cx) {
     // the filter, the preset
     model::ControllerMaker rtl = model::find_controller("rtl");
     if (!rtl) throw Error("loop: the preset pump code is the logic's; no controller 'rtl' is linked");
-    int icp_code = 0;
+    std::array<int, 4> icp_codes{};
     {
         model::CornerParams none;
         std::unique_ptr<model::Controller> c = rtl(none);
-        icp_code = model::icp_codes_from_logic(*c)[3];
+        icp_codes = model::icp_codes_from_logic(*c);
     }
+    const int icp_code = icp_codes[3];
     const std::string cosim = cx.root() + "/build/cosim/loop_cosim.so";
     if (std::FILE* f = std::fopen(cosim.c_str(), "rb")) std::fclose(f);
     else throw Error("loop: " + cosim + " is missing (make builds it from rtl/ with mk/cosim.mk)");
@@ -115,16 +133,22 @@ void bench_loop(Context& cx) {
         model::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(), cx.cfac(),
                                    cx.cwl(), cx.cwx());
 
-    // ---- 1. settling run
+    // the model's parameters for the comparison (3.): the parts not given by the law and the
+    // netlist, measured here before the long runs
+    const bench::ModelSide ms = bench::measure_model_side(cx, law, pre, icp_codes, filt, kSettleTmax);
+    wall += ms.pump_seconds + ms.pfd.seconds;
+
+    // ---- 1. settling run: kSettleRc R C1 (R, C1 at the corner) from the pump's first reference
+    // edge, at least kMinSettle cycles
     const double rc1 = filt.r_ohm * filt.c1_f;
-    const int n_settle = static_cast<int>(std::ceil(kSettleRc * rc1 / kTref));
+    const int n_settle = std::max(kMinSettle, static_cast<int>(std::ceil(kSettleRc * rc1 / kTref)));
     const double t_ref0 = 0.25 * kTref;  // the reference source's first rising edge
     // fb's rising edges at the PFD kPhi0 after the reference's: the oscillator runs at exactly
     // 4.8 GHz at the preset (its own law), so every held cycle keeps that offset
     const double t_target = t_ref0 + kTedge / 2 + kRefbufGuess + kPhi0 - kFbDriver;
     double frac = std::fmod(t_target * kFref, 1.0);
     const double init_phase = std::fmod(0.5 - frac + 2.0, 1.0) * 360.0;  // d_osc rises at phase 0.5
-    const int n_held_max = 12;  // the wrapper's bring-up holds 10 reference cycles (checked below)
+    const int n_held_max = 11;  // the wrapper's bring-up holds 10 reference cycles (checked below)
     Vars sv;
     sv["t_ref"] = num(t_ref0);
     sv["fctl"] = bench::fctl_expression(law);
@@ -154,7 +178,7 @@ void bench_loop(Context& cx) {
     const Vec ref = meas::window(ref_all, t_cpen, t.back());
     if (ref.size() < static_cast<std::size_t>(n_settle))
         throw Error("loop: the settling run holds " + std::to_string(ref.size()) + " reference edges after the pump's enable, " +
-                    std::to_string(n_settle) + " asked for (3 R C1)");
+                    std::to_string(n_settle) + " asked for");
     const Vec pe = meas::phase_errors(ref, fb_all);
     const std::size_t n = pe.size();
     const double lock_err = meas::max_abs_last(pe, kLast);
@@ -194,6 +218,7 @@ void bench_loop(Context& cx) {
     const double vctrl_end = meas::value_at(t, vctrl, t_state);
     const double vnc1_end = meas::value_at(t, st.real("v(xlpf.nc1)"), t_state);
     const double pe_end = pe.back();
+    const double vctrl_start = meas::value_at(t, vctrl, ref.front() - 0.3 * kTref);
 
     cx.figure("lock_error_ps", lock_err * 1e12);
     std::printf("loop: lock_error_ps, settle_ns, start_error_ps, static_error_ps, lock_flag_ns from the settling run "
@@ -236,6 +261,7 @@ void bench_loop(Context& cx) {
     tv["vctrl0"] = num(vctrl_end);
     tv["vnc10"] = num(vnc1_end);
     tv["tmax"] = num(kTenTmax);
+    tv["options"] = kTenOptions;
     tv["t_ref"] = "1e-6";
     tv["t_cpen"] = "1e-6";
     tv["tstop"] = num(kProbeStop);
@@ -256,8 +282,8 @@ void bench_loop(Context& cx) {
     const double f_law = law.fit[band_end](vctrl_end);
     const double t_src = t_fbk - pe_end - refbuf_delay - kTedge / 2;
     tv["t_ref"] = num(t_src);
-    tv["t_cpen"] = num(t_fbk - 0.3 * kTref);
-    tv["tstop"] = num(t_src + (kTenCycles + 0.2) * kTref);
+    tv["t_cpen"] = num(t_fbk - kCpenLead);
+    tv["tstop"] = num(t_src + kTenCycles * kTref + kTenTail);
     auto trun = cx.run("loop", tv, "ten");
     wall += trun.seconds;
     const auto& tt = trun.data.plot("transient");
@@ -288,7 +314,12 @@ void bench_loop(Context& cx) {
                     filt.c2_f * (meas::value_at(t2, v2, tb) - meas::value_at(t2, v2, ta)));
         phi.push_back(pe2[k]);
     }
-    const double slope = meas::ls_slope(phi, q);  // dQ/dphi: the pump current, positive for the right sign
+    // dQ/dphi over cycles 1..9, positive for the right sign: cycle 0's window holds the pump's
+    // enable (kCpenLead before fb's first edge), whose own charge is not a correction; at ff that
+    // cycle's charge alone turned the slope over all ten negative while every cycle's charge had
+    // its error's sign (docs/notes/loop-ten-enable-cycle.md)
+    const Vec phi_c(phi.begin() + 1, phi.end()), q_c(q.begin() + 1, q.end());
+    const double slope = meas::ls_slope(phi_c, q_c);
     const double power = meas::mean_power(t2, vdd, tt.real("i(vdd)"), ref10.front(), ref10.back());
     std::printf("loop: power_mw and ten_* from ten reference cycles of the whole transistor deck (spice/pll.sp)\n");
     cx.figure("power_mw", power * 1e3);
@@ -308,11 +339,38 @@ void bench_loop(Context& cx) {
         std::printf("\n");
     }
 
-    // ---- 3. the model on the same start (needs the corner's block parameters, measured here)
-    std::printf("loop: step_mismatch_pct not measured: the model's parameters at the corner need the block "
-                "benches' functions for the oscillator's table over every band, the PFD's transfer and the "
-                "dividers' delay (tools/rbench/vco_table.*, pfd_transfer.*, blocks_meas.*), which are not built "
-                "here\n");
+    // ---- 3. the model on the same start: the preset codes held, vctrl and C1's node at the
+    // settling run's vctrl before its first pumped reference edge, fb that edge's phase error behind
+    model::StepStart ss;
+    ss.band = pre.band;
+    ss.icp_code = icp_code;
+    ss.div_sel = 3;
+    ss.vctrl_v = vctrl_start;
+    ss.phi0_s = pe[0];
+    const std::vector<model::CycleRecord> mrec = model::step_response(ms.params, ss, static_cast<int>(n));
+    Vec tm, pm, tx;
+    for (const model::CycleRecord& r : mrec) {
+        tm.push_back(r.t - mrec.front().t);
+        pm.push_back(r.phase_error_s);
+    }
+    for (std::size_t k = 0; k < n; ++k) tx.push_back(ref[k] - ref[0]);
+    const double mismatch = meas::step_mismatch_pct(tx, pe, tm, pm, pe[0]);
+    std::size_t k_gap = 0;
+    for (std::size_t k = 0; k < n; ++k)
+        if (std::fabs(pe[k] - pm[k]) > std::fabs(pe[k_gap] - pm[k_gap])) k_gap = k;
+    std::printf("loop: step_mismatch_pct and model_* from the loop model (librannoch_model.a) on the settling run's "
+                "start, against the settling run; its parameters: %s\n", ms.params.origin.c_str());
+    cx.figure("step_mismatch_pct", mismatch);
+    cx.figure("model_start_error_ps", pm.front() * 1e12);
+    cx.figure("model_lock_error_ps", meas::max_abs_last(pm, kLast) * 1e12);
+    cx.figure("model_static_error_ps", meas::static_error(pm, kLast).mean * 1e12);
+    cx.figure("model_gap_cycle", static_cast<double>(k_gap));
+    cx.figure("model_gap_ps", (pe[k_gap] - pm[k_gap]) * 1e12);
+    cx.figure("model_pump_up_ua", ms.i_up * 1e6);
+    cx.figure("model_pump_dn_ua", ms.i_dn * 1e6);
+    cx.figure("model_refbuf_delay_ps", ms.pfd.refbuf_s * 1e12);
+    cx.figure("model_pfd_points", static_cast<double>(ms.params.pfd.phi_s.size()));
+    cx.figure("model_parts_wall_s", ms.pump_seconds + ms.pfd.seconds);
     cx.figure("vco_wall_s", law.seconds);
     cx.figure("settle_wall_s", srun.seconds);
     cx.figure("ten_wall_s", prun.seconds + trun.seconds);
@@ -321,10 +379,13 @@ void bench_loop(Context& cx) {
     // the phase error of every reference cycle of the settling run, for the lock-transient plot
     std::FILE* f = std::fopen((cx.dir() + "/loop_phase_error.txt").c_str(), "w");
     if (!f) throw Error("loop: cannot write loop_phase_error.txt");
-    std::fprintf(f, "# settling run of the loop bench (two-run form), corner %s: t_ns phase_error_ps (fb lagging positive) vctrl_v\n",
+    std::fprintf(f, "# settling run of the loop bench (two-run form), corner %s, and the loop model on its start:\n"
+                    "# t_ns phase_error_ps (settling run, fb lagging positive) vctrl_v (settling run) model_t_ns "
+                    "model_phase_error_ps\n",
                  cx.corner().c_str());
     for (std::size_t k = 0; k < n; ++k)
-        std::fprintf(f, "%.4f %.3f %.5f\n", (ref[k] - ref[0]) * 1e9, pe[k] * 1e12, meas::value_at(t, vctrl, ref[k]));
+        std::fprintf(f, "%.4f %.3f %.5f %.4f %.3f\n", (ref[k] - ref[0]) * 1e9, pe[k] * 1e12, meas::value_at(t, vctrl, ref[k]),
+                     tm[k] * 1e9, pm[k] * 1e12);
     std::fclose(f);
 }
 
