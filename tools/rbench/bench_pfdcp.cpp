@@ -37,18 +37,29 @@
 #include <cmath>
 #include <cstdio>
 
+#include <memory>
+
 #include "driver.hpp"
 #include "pfd_transfer.hpp"
+#include "rannoch/controller.hpp"
+#include "rannoch/param_sources.hpp"
 
 namespace {
 
 using rannoch::bench::Context;
 
-constexpr int kIcpCode = 9;  // 9 x 2.5 uA = 22.5 uA
+// The pump code for N = 16 as the logic holds it after reset (ICP_RESET), as in the loop.
+int logic_icp_code() {
+    rannoch::model::ControllerMaker rtl = rannoch::model::find_controller("rtl");
+    if (!rtl) throw rannoch::meas::Error("pfdcp: the pump code is the logic's; no controller 'rtl' is linked");
+    rannoch::model::CornerParams none;
+    std::unique_ptr<rannoch::model::Controller> c = rtl(none);
+    return rannoch::model::icp_codes_from_logic(*c)[3];
+}
 
 void bench_pfdcp(Context& cx) {
     using namespace rannoch::bench;
-    const PfdMeasurement m = measure_pfd(cx, kIcpCode);
+    const PfdMeasurement m = measure_pfd(cx, logic_icp_code());
     const double ps = 1e12;
     cx.figure("sign_range_ps", m.sign.range * ps);
     cx.figure("sign_tested", double(m.sign.tested));
@@ -121,7 +132,7 @@ void bench_pfdcp(Context& cx) {
 // refbuf pfd cp lpf bias lockwin`); no row names it.
 void bench_pfdcp_model(Context& cx) {
     using namespace rannoch::bench;
-    const PfdMeasurement m = measure_pfd(cx, kIcpCode, PfdGrid::Model);
+    const PfdMeasurement m = measure_pfd(cx, logic_icp_code(), PfdGrid::Model);
     const rannoch::model::Lockwin lw = lockwin_model(m);
     const double ps = 1e12;
     cx.figure("points", double(m.transfer.phi_s.size()));

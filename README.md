@@ -6,8 +6,10 @@ edge-detector phase-frequency detector that resets only inside its dead zone, so
 ±2π range with no blind zone (M. Divya and K. Sundaram, "A Novel Blind Zone Free, Low Power Phase
 Frequency Detector for Fast Locking of Charge Pump Phase Locked Loops", Section 2). The feedback
 divides by N = 10, 12, 14 or 16 for 3.0, 3.6, 4.2 or 4.8 GHz. Every analog block is a hand-written
-SPICE subcircuit on the kit's BSIM-CMG models, simulated in ngspice; the logic (SystemVerilog) and the
-event-driven C++ loop model are not built yet (see "Open items").
+SPICE subcircuit on the kit's BSIM-CMG models, simulated in ngspice; the logic (`rtl/`, SystemVerilog,
+top `rannoch_ctrl`: sequencer, band search, lock and loss of lock, reference watchdog, duty trim,
+registers; `docs/logic.md`) runs at the reference rate; an event-driven C++ loop model (`model/`,
+`librannoch_model.a`) runs around the Verilated logic on block parameters measured on transistors.
 
 ```
  refclk_in ─50Ω─►[refbuf]──ref──►┌────┐ up ►┌────┐       ┌─────┐ vctrl ┌─────────────┐ ckp,ckn ┌────────┐
@@ -17,7 +19,7 @@ event-driven C++ loop model are not built yet (see "Open items").
                      │     │    [lockwin]     │            │ vmid   │ lo,hi     │ band[3:0]     [dutydet]◄┘
                      │  [fbdiv ÷5..8]◄─[div2 ÷2]◄───────────────────────────────┘                  │ dec
                      │     │ sel[1:0]    │ wide             │                                     │
-                     └──►[ rannoch_ctrl (SystemVerilog, not built yet) ]◄───────────────────────────┘
+                     └──►[ rannoch_ctrl (SystemVerilog, rtl/)         ]◄───────────────────────────┘
           [bias] ─► ibias to cp and vco (one branch), dutydet;  vmid (buffered), vlo, vhi
 ```
 
@@ -66,15 +68,23 @@ line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing
 
 ## Use
 
-Needs g++, make, ngspice 45 with the kit under `$PDK_ROOT` (ASAP7's BSIM-CMG OSDI) and `signoff`.
+Needs g++, make, ngspice 45 with the kit under `$PDK_ROOT` (ASAP7's BSIM-CMG OSDI), Verilator,
+Icarus Verilog and `signoff`.
 
-    make loop-tt     # the main job: the closed loop on transistors at the typical corner
+    make lock-tt     # the main job at tt: the loop from cold start in the model with the logic
+                     # (seconds), then the two-run transistor loop (bench loop: about 15-25 minutes)
     make test        # what CI runs (.ci/run): build, unit tests, signoff run, open items
+    make long        # the model for 10^6 reference cycles with seeded noise at each corner (runs/long-*.txt)
+    make params      # tests/cases/params-*.txt from the model bench's runs in this tree
+    make settle-ss   # the vco's filtered bias after byp falls, 14 us on transistors at ss (about 3 h)
+    make loop-tt     # the whole closed loop on transistors from preset at tt (bench loopfull, 30+ min)
+    make lib         # librannoch_model.a and its headers in build/include, for a program of one's own
 
-`make` builds the measurement library (`meas/`), the bench driver `build/bin/rbench` (`tools/rbench/`)
-and the unit tests. Design-time decks of each block are in `benches/*_dev.sp`, run with
-`tools/simdeck.sh DECK CORNER RUNDIR CELL...`; design failures and their fixes are in `docs/notes/`,
-the review findings and their state in `docs/design-review.md`.
+`make` builds the measurement library (`meas/`), the model (`model/`), the Verilated logic, the bench
+driver `build/bin/rbench` (`tools/rbench/`), the junction-rule tool `build/bin/jrule` and the unit
+tests. Design-time decks of each block are in `benches/*_dev.sp`, run with `build/bin/rbench dev DECK
+CORNER RUNDIR CELL...`; design failures and their fixes are in `docs/notes/`, the review findings and
+their state in `docs/design-review.md`.
 
 ## Open items
 
