@@ -18,7 +18,8 @@ module rannoch_ctrl #(
     parameter int           W_CHECK       = 64,    // check count window
     parameter int           W_LOCK        = 16,    // lock flag: cycles with no wide and a match
     parameter int           SETTLE        = 4,     // after a band change, before a count
-    parameter int           CAL_WIN       = 4,     // check count: counts from W_CHECK still in reach
+    parameter int           CAL_WIN       = 10,    // last check: counts from W_CHECK a band can still reach
+    parameter int           RETRY_WIN     = 4,     // a check further off than this searches again, once
     parameter int           BIAS_CYCLES   = 40,    // bias and preset settling from en
     parameter int           PRESET_CYCLES = 24,    // ratio change: preset settling and modulus load
     parameter int           IGNORE        = 64,    // ACQUIRE: lo/hi ignored after release or a step
@@ -134,7 +135,8 @@ module rannoch_ctrl #(
     logic [4:0] n_old, n_new;
     rannoch_search #(
         .BAND_RATIO(BAND_RATIO), .BAND_MID(BAND_MID), .W_COARSE(W_COARSE), .W_CHECK(W_CHECK),
-        .SETTLE(SETTLE), .PRESET_CYCLES(PRESET_CYCLES), .CAL_WIN(CAL_WIN)
+        .SETTLE(SETTLE), .PRESET_CYCLES(PRESET_CYCLES), .CAL_WIN(CAL_WIN),
+        .RETRY_WIN(RETRY_WIN)
     ) u_search (
         .clk(clk_ref), .rst_n(rst_ref_n), .start_cold(search_cold), .start_ratio(search_ratio),
         .band_now(band_q), .n_old(n_old), .n_new(n_new), .count(count), .band_load(search_load),

@@ -5,14 +5,17 @@
 //   2. the band computed from C1 and the band-ratio table (rannoch_band_calc, every band);
 //   3. after SETTLE cycles, a check count over W_CHECK cycles at that band: C2;
 //   4. the nearest centre among the band and its two neighbours (a step of at most 1), and
-//      cal_fail when even that band leaves the count more than CAL_WIN counts from W_CHECK.
+//      cal_fail when even that band leaves the count more than CAL_WIN counts from W_CHECK: the
+//      most that a band's own reach in vctrl can make up (an end band may hold the target near
+//      its window's end, 12 % from its vmid frequency at ff: docs/logic.md).
 // Ratio change (start_ratio), preset on and the pump off, the new modulus already selected:
 //   1. the band predicted from the present one, the old and new N and the table (every band);
 //   2. after PRESET_CYCLES (vctrl back at vmid, the new modulus loaded), steps 3 and 4 above;
-//   3. when that check misses by more than CAL_WIN counts, the cold start's search from the
+//   3. when that check misses by more than RETRY_WIN counts, the cold start's search from the
 //      predicted band instead of cal_fail: its check count (W_CHECK >= W_COARSE, at vmid with the
 //      pump off, as a coarse count is) serves as the coarse count, the band is computed from it
-//      over every band, and steps 3 and 4 above follow; cal_fail only when that check misses too.
+//      over every band, and steps 3 and 4 above follow; cal_fail only when that check misses by
+//      more than CAL_WIN.
 //      The table is the oscillator's at tt: at another corner the bands' spacing differs, and the
 //      prediction over a large change can land two or more bands off, out of the ±1 step's reach
 //      (docs/notes/logic-relock-fallback.md).
@@ -24,7 +27,8 @@ module rannoch_search #(
     parameter int           W_CHECK       = 64,
     parameter int           SETTLE        = 4,
     parameter int           PRESET_CYCLES = 24,
-    parameter int           CAL_WIN       = 4
+    parameter int           CAL_WIN       = 10,
+    parameter int           RETRY_WIN     = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -67,9 +71,12 @@ module rannoch_search #(
         return BAND_RATIO[b*10 +: 10];
     endfunction
 
-    // The limit of a passing check: CAL_WIN counts, in the units of calc_err (x r[band_chk]).
-    logic [17:0] cal_limit;
-    assign cal_limit = 18'(CAL_WIN) * {8'd0, ratio_of(band_chk)};
+    // The limits of a check, in the units of calc_err (x r[band_chk]): RETRY_WIN counts, beyond
+    // which the first check searches again from its own count; CAL_WIN counts, beyond which the
+    // last check raises cal_fail.
+    logic [17:0] cal_limit, retry_limit;
+    assign cal_limit   = 18'(CAL_WIN) * {8'd0, ratio_of(band_chk)};
+    assign retry_limit = 18'(RETRY_WIN) * {8'd0, ratio_of(band_chk)};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -150,7 +157,7 @@ module rannoch_search #(
                         end
                     end
                     S_CALC: if (calc_done) begin
-                        if (checking && retry && (calc_err > cal_limit)) begin
+                        if (checking && retry && (calc_err > retry_limit)) begin
                             // fallback: the same count (calc_a) against the same target
                             // (W_CHECK x r[band_chk]) over every band, taken as a coarse count
                             retry      <= 1'b0;

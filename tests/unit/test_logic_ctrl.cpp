@@ -228,6 +228,27 @@ UNIT_CASE(logic_ctrl_cal_fail_out_of_reach) {
     CHECK(b.out().cal_fail && !b.out().cp_en);
 }
 
+// The end band's check count may lie further from W_CHECK than a neighbour's step and still hold
+// the target: a band reaches 7-12 % below its vmid frequency (tests/cases/params-{tt,ss,ff}.txt),
+// up to 8.6 counts of 64 above W_CHECK. The slowest band 10 % fast at N = 10 (count 70, 6 above):
+// no cal_fail, SEARCH ends at band 15 (the logic with cal_fail at 4 counts failed here). The same
+// band 18 % fast (count 75-76, more than CAL_WIN = 10 above): cal_fail.
+UNIT_CASE(logic_ctrl_search_end_band_within_reach) {
+    {
+        Bench b;
+        b.scale = 3.0 * 1.10 / kVcoGHz[15];
+        if (!cold_search(b, 0)) throw unit::Failure{"end band 10 % fast: cal_fail or no end of SEARCH"};
+        CHECK(b.out().band == 15);
+        CHECK(!b.out().cal_fail);
+    }
+    {
+        Bench b;
+        b.scale = 3.0 * 1.18 / kVcoGHz[15];
+        CHECK(!cold_search(b, 0));
+        CHECK(b.out().cal_fail);
+    }
+}
+
 UNIT_CASE(logic_ctrl_lock_flag_and_oe) {
     Bench b;
     CHECK(cold_search(b, 3));
@@ -524,13 +545,13 @@ UNIT_CASE(logic_ctrl_ratio_change_falls_back_to_search) {
     }
 }
 
-// The fallback's own check misses too (the oscillator at 0.6 of the table: N = 10 in reach, no
-// band reaches 4.8 GHz): cal_fail, as at cold start, but only after the fallback's check count
+// The fallback's own check misses too (the oscillator at 0.55 of the table: N = 10 in reach, no
+// band reaches 4.8 GHz: band 0's count 52 of 64, more than CAL_WIN = 10 counts off): cal_fail, as at cold start, but only after the fallback's check count
 // (more than 150 reference cycles after the change; the prediction's check alone ends near 110),
 // and never lock afterwards.
 UNIT_CASE(logic_ctrl_ratio_change_cal_fail_after_fallback) {
     Bench b;
-    b.scale = 0.6;
+    b.scale = 0.55;
     CHECK(cold_search(b, 0));
     b.follow = true;
     b.run(b.t + 200e-9);
