@@ -342,14 +342,27 @@ std::string case_vwin_offset(const CaseEnv& env) {
             m = join(m, tag + ": " + std::to_string(b.steps.size()) + " band steps in one acquisition");
         miss = join(miss, m);
     }
-    // A target in the gap that the shifted thresholds leave between band 7's top and band 6's
-    // bottom (the oscillator's table scaled to put 4.8 GHz there): one band has vctrl above vhi,
-    // the other below vlo, and the reversal rule must stop the hopping and let the loop lock.
-    const double f_top7 = vco_f(q, 7, q.bias.vhi_v), f_bot6 = vco_f(q, 6, q.bias.vlo_v);
-    if (f_bot6 > f_top7) {
-        const double scale = n_of(3) * q.f_ref_hz / (0.5 * (f_top7 + f_bot6));
+    // A target in the gap that the shifted thresholds leave between two neighbouring bands (the
+    // oscillator's table scaled to put 4.8 GHz there): one band has vctrl above vhi, the other
+    // below vlo, and the reversal rule must stop the hopping and let the loop lock. The pair is
+    // the one with the widest gap at the corner (bands 6 and 7 in the hand-made table this case
+    // was first made for); where every pair still overlaps, there is no gap to test.
+    int pair = -1;
+    double widest = -1e99;
+    for (int b = 0; b + 1 < 16; ++b) {
+        const double gap = vco_f(q, b, q.bias.vlo_v) / vco_f(q, b + 1, q.bias.vhi_v) - 1;
+        if (gap > widest) {
+            widest = gap;
+            pair = b;
+        }
+    }
+    if (widest > 0) {
+        const int fast = pair, slow = pair + 1;
+        const double f_top = vco_f(q, slow, q.bias.vhi_v), f_bot = vco_f(q, fast, q.bias.vlo_v);
+        const double scale = n_of(3) * q.f_ref_hz / (0.5 * (f_top + f_bot));
         const CornerParams g = scaled_vco(q, scale);
-        const std::string tag = "target between bands 6 and 7 (x" + fmt("%.4f", scale) + "), N=16";
+        const std::string tag = "target between bands " + std::to_string(fast) + " and " + std::to_string(slow) +
+                                " (gap " + fmt("%.2f", widest * 100) + " %, x" + fmt("%.4f", scale) + "), N=16";
         Run r(env.make, g);
         r.start(3);
         r.run_for(4e-6);
@@ -363,7 +376,9 @@ std::string case_vwin_offset(const CaseEnv& env) {
         if (b.steps.size() > 2) m = join(m, tag + ": " + std::to_string(b.steps.size()) + " band steps");
         miss = join(miss, m);
     } else {
-        miss = join(miss, "bands 6 and 7 still overlap inside the shifted thresholds: no gap to test");
+        miss = join(miss, "every pair of neighbouring bands still overlaps inside the shifted thresholds (the least "
+                          "overlap " + fmt("%.2f", -widest * 100) + " %, bands " + std::to_string(pair) + " and " +
+                          std::to_string(pair + 1) + "): no gap to test");
     }
     return miss;
 }
