@@ -140,11 +140,12 @@ SEARCH counts.
 at vmid; `div_sel` takes the new ratio at once (fbdiv loads the modulus at its terminal count);
 the band is predicted from the stored one, the old and new N and the band-ratio table; after
 PRESET_CYCLES, one check count (W_CHECK) and ±1, as in SEARCH; then ACQUIRE with the rules above.
-When that check misses (the band after the ±1 step more than CAL_WIN counts off), the logic does
+When that check misses (the band after the ±1 step more than RETRY_WIN counts off), the logic does
 not raise `cal_fail`: it falls back to the cold start's search, started from the predicted band.
 The check count just made (W_CHECK ≥ W_COARSE cycles at vmid with the pump off, as a coarse count
 is) serves as the coarse count: the band computed from it over every band, SETTLE cycles, a
-second check count and ±1, and `cal_fail` only when that check misses too, as at cold start. The
+second check count and ±1, and `cal_fail` only when that check misses by more than CAL_WIN, as at
+cold start. The
 prediction is made from the table (tt), and at another corner the bands lie closer or farther
 apart (osc bench: steps of 3.0–5.4 % at ss, 4.4–11.6 % at ff, 3.7–7.7 % at tt), so over a large
 change it can land two or more bands off, beyond the ±1 step (ss 10 → 16 and 16 → 10, ff 10 → 16:
@@ -198,7 +199,8 @@ All are module parameters of `rannoch_ctrl` (defaults below), passed down to the
 | W_CHECK | 64 | one count is 1.56 %: choosing between neighbours 7.5 % apart errs by at most one count, so the chosen centre lies within 3.75 + 1.56 = 5.3 % of the target, inside a band's ±6.6 % reach at ss (R2); 213 ns |
 | W_LOCK | 16 | the specification of the lock flag (16 cycles); 53 ns |
 | SETTLE | 4 | the count reader's latency is 2.5 cycles (two falling-edge samples and a rising-edge register), so a read 4 cycles after a band change counts the new band only; the band bank switches in well under a cycle |
-| CAL_WIN | 4 | counts from W_CHECK = 6.25 %: the target lies within the band's reach (±6.6 % at ss, R2) less nothing; beyond it no band can hold the loop in its window |
+| CAL_WIN | 10 | `cal_fail` at the last check beyond 10 counts from W_CHECK (15.6 %): an end band holds the target up to its window's end, 11.9 % below its vmid frequency at ff (8.6 counts), 7-8 % at tt, 4 % at ss (tests/cases/params-*.txt), plus one count of the read's error, rounded up; the cal_fail case's oscillators (x0.5, x1.8) lie far beyond it (`docs/notes/logic-cal-win-reach.md`) |
+| RETRY_WIN | 4 | a ratio change's check further than 4 counts (6.25 %) off takes the fallback to the search: more than about one band step at tt and ss (the value CAL_WIN had before) |
 | BIAS_CYCLES | 40 | 133 ns: the preset of C1 settles in 47 ns at ss for 15 pF (`docs/notes/lpf-preset-settle-ss.md`, schematic), about twice that with C1 = 30 pF, plus the bias block's start-up; the corner's measured `bias.t_settle_s + bias.t_preset_s` must fit (the bench's check) |
 | PRESET_CYCLES | 24 | 80 ns: preset from a locked vctrl back to vmid (at most half the window) and the modulus load (≤ 8 ck2 cycles); the corner's measured `bias.t_preset_s` must fit |
 | IGNORE | 64 | review C3 |
@@ -270,7 +272,7 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   | ref_lost | reference stopped 1 µs: `lock`, `oe`, `cp_en` low within 100 ns and held; after it `oe` rises once, never without `lock`; lock regained (R5) |
   | fb_jitter | fb's edges jittered ±50 ps (uniform, seeded) for 10⁴ cycles at lock: `lock` never falls (R3). The same jitter around ref's falling edge, where the count is read, is a directed test (`logic_ctrl_jitter_at_read_edge_keeps_lock`) |
   | start_phase | the reference's phase at the start swept over a period in eight steps: each locks, and no step away from a searched band that holds the target inside the window (C3) |
-  | vwin_offset | both thresholds 42 mV inwards (3σ of a 4-fin input pair's difference; no vwin seeds run yet): lock at every ratio, at most two steps; and a target put in the gap that the shifted thresholds leave between bands 6 and 7, where the reversal rule must stop the hopping (C4; without the rule the same run hops 14 times and never locks) |
+  | vwin_offset | both thresholds 42 mV inwards (3σ of a 4-fin input pair's difference; no vwin seeds run yet): lock at every ratio, at most two steps; and a target put in the widest gap that the shifted thresholds leave between two neighbouring bands at the corner, where the reversal rule must stop the hopping (C4; with the hand-made table, bands 6 and 7: without the rule that run hopped 14 times and never locked); where every pair still overlaps there is no gap to test, and the case misses |
   | trim_chop | the model's duty detector with an offset of 2.9 % of a period and an untrimmed duty of 53 %: the trimmed duty within 1.5 codes of 50 %, the two flip codes apart by the offset (R8) |
   | band_edges | the oscillator's table scaled so that 4.8 GHz lies 5 mV inside either end of each band's window (32 cold starts): lock with vctrl inside the window at the end (R2) |
   | wrong_band | a stored first band two codes off the searched one, above and below, at every ratio: every ACQUIRE step moves toward the searched band, lock (R2) |
@@ -322,6 +324,35 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   (10 → 16, which takes the fallback; the copy of ss's file above), ff 0.915 µs (10 → 16, the
   fallback); every change relocks. Before the fallback the same runs gave tt 0.712 µs, and no
   relock within 10 µs at ss 10 → 16, 16 → 10 and ff 10 → 16.
+
+  With the parameter files regenerated at c9897ed (ss's bias step −0.0041 now in the file; model;
+  `runs/logic-misses-cal-win.txt`): 9 misses of 40 before, at b0944d1 (vwin_offset and band_edges at
+  tt, ss and ff, wrong_band at tt and ff, freq_step at ss); 5 after the check's two windows (CAL_WIN
+  for `cal_fail`, RETRY_WIN for the fallback: `docs/notes/logic-cal-win-reach.md`) and vwin_offset's
+  gap taken at the corner's widest pair. band_edges passes at all three (96 cold starts, each locked
+  with vctrl inside the window), and vwin_offset at ss (bands 0 and 1 leave a 0.91 % gap; ACQUIRE
+  began at band 2, stepped to 1 and 0, the reversal refused, locked at band 0 in 1.75 µs). The model's
+  lock and relock (`rbench model-params`, worst ratio and worst change) are unchanged by the fix: tt
+  0.948 / 0.712 µs, ss 1.325 / 1.402 µs, ff 0.982 / 0.918 µs. The misses that remain, kept in the
+  bench (the row logic_bench fails with them), each a case that this oscillator can't give as
+  written, the logic doing what it should:
+  - vwin_offset at tt and ff: every pair of neighbouring bands still overlaps inside the thresholds
+    moved 42 mV inwards (the least overlap 1.20 % at tt, 2.09 % at ff, bands 0 and 1): no target can
+    sit in a gap, so the reversal rule's scenario (C4) does not arise there;
+  - wrong_band at tt and ff, N = 10, the first band two slower than the searched one (tt: band 11,
+    search 9; ff: band 9, search 7): that band holds 3.0 GHz inside the window (tt band 11 at vctrl
+    0.434 V, window to 0.451 V; ff band 9 at 0.461 V, window to 0.474 V; read from the files), so
+    ACQUIRE sees neither `lo` nor `hi`, takes no step and locks there, which is right; the case's
+    demand to end within one band of the searched one can't be met by a logic that steps only on
+    `lo`/`hi`. Neighbouring bands' ranges in the window overlap by 47-76 % of a band's range at tt
+    and 46-80 % at ff (computed from the files), so a band two off may hold the target;
+  - freq_step at ss: the +10 % step asks for 5.28 GHz at N = 16; the ss oscillator's band 0 reaches
+    5.19 GHz at vhi (4.83 GHz at vlo), so no band can hold it and no logic can regain lock (the
+    specification's range ends at 4.8 GHz).
+  A variant with BAND_RATIO from the oscillator's table at tt (design time, not taken) shortened ss's
+  lock to 1.06 µs and relock to 1.09 µs but made tt's worst relock 3 ns and ff's 30 ns longer, and
+  left 7 misses (`runs/logic-misses-cal-win.txt`, section 3); the table stays the hand-made one, whose
+  largest gap from each corner's ratios the bench prints.
 - **Planted fault** (`tests/cases/faults/band-search.patch`, row logic_bench): ACQUIRE's band
   steps reversed. Run on a copy (bench as above): wrong_band, vwin_offset and freq_step miss,
   `failures = 3`; the directed test `logic_ctrl_acquire_steps_and_reversal` fails too.
