@@ -497,7 +497,7 @@ UNIT_CASE(logic_ctrl_register_pump_code_through_ratio_change) {
 // A ratio change whose prediction lands out of the check's +-1 reach: the oscillator at ss (its
 // bands closer together than the table's), every change. The search falls back to the cold
 // start's search from the predicted band: no cal_fail, ACQUIRE starts within two bands of the
-// nearest one (the check passes within CAL_WIN = 4 counts of 64, 6.3 %, which spans two of ss's
+// nearest one (the first check passes within RETRY_WIN = 4 counts of 64, 6.3 %, which spans two of ss's
 // bands; ACQUIRE's steps take the rest in the closed loop), and the changes 10 -> 16 and
 // 16 -> 10 take the fallback (three band loads or more in RATIO: prediction, computed band,
 // +-1; without it: prediction, +-1, cal_fail).

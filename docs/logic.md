@@ -247,6 +247,8 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   ACQUIRE starting within two bands of the nearest (`logic_ctrl_ratio_change_falls_back_to_search`);
   a change with no band in reach: `cal_fail` only after the fallback's check
   (`logic_ctrl_ratio_change_cal_fail_after_fallback`); both fail on the logic without the fallback;
+  the slowest band 10 % fast at N = 10 (6 counts over W_CHECK, inside its reach): no `cal_fail`,
+  SEARCH ends at band 15, and 18 % fast: `cal_fail` (`logic_ctrl_search_end_band_within_reach`);
   ACQUIRE's step, the refused reversal and lock after it; a step past band 15 refused, lock
   allowed there, and ACQUIRE's time limit raising `cal_fail`; the
   watchdog quiet with fb at 1/3, 1/2, 1 and 2 times ref; a pump-code write followed through a
@@ -356,5 +358,8 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
 - **Planted fault** (`tests/cases/faults/band-search.patch`, row logic_bench): ACQUIRE's band
   steps reversed. Run on a copy (bench as above): wrong_band, vwin_offset and freq_step miss,
   `failures = 3`; the directed test `logic_ctrl_acquire_steps_and_reversal` fails too.
+  At fb5eb67 with the patch applied (bench as above, the three parameter files; then reverted):
+  `failures = 17` against 5 without it (band_edges at tt, every case at ss but cal_fail, and
+  vwin_offset and wrong_band at tt and ff).
 - **Synthesis**: `make lint-rtl` runs Verilator's lint (-Wall) and Yosys (`read_slang`,
   `synth -top rannoch_ctrl`, `check -assert`).
