@@ -19,7 +19,8 @@
 // 2. Ten reference cycles of the whole transistor deck (spice/pll.sp, benches/loop.sp) started in
 //    lock: the settling run's band, vctrl, C1's node and last phase error; the logic's codes held.
 //    They show the count (fb edges per reference edge, each edge's own period) and the correction's
-//    sign (the pump's net charge per cycle against the phase error), and give the power.
+//    sign (the slope of the pump's net charge per cycle against the phase error, over cycles 1-9:
+//    cycle 0 holds the pump's enable), and give the power.
 // 3. The model (librannoch_model.a, model::step_response) on the settling run's start: the preset
 //    codes held, vctrl and C1's node at the settling run's vctrl before its first pumped reference
 //    edge, fb that edge's measured phase error behind; compared with the settling run's phase-error
