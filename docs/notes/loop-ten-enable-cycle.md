@@ -16,8 +16,9 @@ close to its settled error that the phase error moved by only 0.5 ps over the te
 over cycles 1-9), so that one odd point set the least-squares slope.
 
 **Fix.** tools/rbench/bench_loop.cpp: the slope is taken over cycles 1-9; cycle 0's charge is still
-printed. Recomputed from the printed charges of the three runs (not a bench run of the changed code):
-tt 19.2 uA, ss 20.9 uA, ff 13.7 uA, all positive (the pump at code 6: 14.6 / 18.0 / 13.3 uA up at
+printed. A run of the changed bench at ff (c43f1e8, runs/loop-two-run.txt) gave 13.75 uA and
+`ten_correction_sign_ok = 1`, every other figure as before. Recomputed from the printed charges of
+the 2186b6d runs (not bench runs of the changed code): tt 19.2 uA, ss 20.9 uA, ff 13.7 uA, all positive (the pump at code 6: 14.6 / 18.0 / 13.3 uA up at
 the preset voltage, model_pump_up_ua). Open: at ff the span of error is small, so the slope rests on
 0.3 ps of movement; a start offset from the settled error by a few ps, still inside the lock limit,
 would make the correction plain.
