@@ -13,7 +13,7 @@ has one point where the PFD lost the lagging edge: at +43.4 ps (fb lagging) `up`
 whole reference period (3276 ps) and `dn` never rose, a net charge of 42.8 fC against 0.66 fC for
 +40.5 ps at tt. The next point, +113 ps, was normal (up 173 ps). The model interpolates between its
 points, so every error between +13 and +113 ps drew far too much charge. The same rendered deck with
-a 10 ps largest step (chk run in the run folder) gave the same lost edge (up 3276 ps at +43.5 ps), so
+a 10 ps largest step (a design-time rerun, outside the repository) gave the same lost edge (up 3276 ps at +43.5 ps), so
 it is not the step control. In the settling run at ff the PFD's two mechanisms meet near there: at
 +40.1 ps both outputs pulsed (up 62.7 ps, dn 18.8 ps, the dead-zone reset), at +48.7 ps only up
 (51.9 ps, the lagger killed); the run stepped from +48.7 to +40.1 ps and never sampled the gap
