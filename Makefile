@@ -9,7 +9,8 @@
 #                 logic (Verilated rannoch_ctrl, parameters tests/cases/params-tt.txt, seconds), then
 #                 the two-run transistor loop (bench loop: settling run and ten cycles, minutes)
 #   make loop-tt  the whole closed loop on transistors from preset at the typical corner (bench
-#                 loopfull: 28-35 minutes, outside CI; CI runs the two-run form, bench loop)
+#                 loopfull, closed run of 3 R C1: an estimated 60-95 minutes, outside CI, not run
+#                 since the filter's change; CI runs the two-run form, bench loop)
 #   make settle-ss  the vco's filtered bias after byp falls, f(t) for 14 us (over five time
 #                 constants) at the slow corner (bench settle: about two hours, outside CI); the
 #                 bench's printout is recorded in runs/osc-settle-ss.txt, a failure too

@@ -77,7 +77,7 @@ Icarus Verilog and `signoff`.
     make long        # the model for 10^6 reference cycles with seeded noise at each corner (runs/long-*.txt)
     make params      # tests/cases/params-*.txt from the model bench's runs in this tree
     make settle-ss   # the vco's filtered bias after byp falls, 14 us on transistors at ss (about 3 h)
-    make loop-tt     # the whole closed loop on transistors from preset at tt (bench loopfull, 30+ min)
+    make loop-tt     # the whole closed loop on transistors from preset at tt (bench loopfull, about 1-1.5 h)
     make lib         # librannoch_model.a and its headers in build/include, for a program of one's own
 
 `make` builds the measurement library (`meas/`), the model (`model/`), the Verilated logic, the bench
