@@ -13,6 +13,9 @@
 * (NAND2 / NOR2), so the switches' edges do not depend on the PFD's drivers, and the PFD sees one
 * small gate per output. en low parks both sides on the dump node (no current into vctrl); the legs
 * keep running, so the servo stays settled for the next enable.
+* Park: while one side alone steers to vctrl, the other side's current goes to a follower of vctrl
+* (park) instead of dump, so the servo integrates the legs' imbalance only while both sides are off
+* vctrl and does not wind up under a one-sided error (docs/notes/cp-servo-windup.md).
 * Bulk of NMOS to vss, of PMOS to vdd. Every internal net carries {cwl*cfac}.
 * Schematic runs (ibias from the bias block; notes docs/notes/cp-*.md, pump-table-pulses.md):
 *  benches/cp_dev.sp, code 9, vctrl 0.2 V / vdd/2 / vdd-0.2 V: I_up 24.0/23.8/22.3 uA (tt),
@@ -34,6 +37,10 @@
 *   zero net charge) -0.4 / +0.1 ps; ff's open-loop zero -1.0 ps. Before the drivers' l=40n devices
 *   (commit 466ab56) the nominal seed read -3.5 / -4.5 / -2.3 ps: the steering pairs handed over
 *   break-before-make (docs/notes/cp-spe-real-vco.md).
+*  benches/cp_dev_windup.sp (30 cycles with up high 3.025 ns of each, then two 12 ps dn-leading
+*   cycles; rbench dev, tt): net charge of the two -0.210 / -0.276 fC with the park (dn's sign; at
+*   rest -0.303), +0.471 / +0.241 fC before it; vbn within 0.281-0.294 V (0.198-0.291 before).
+*   The runs above this one were made before the park was added.
 * ---------------------------------------------------------------------------------------------
 * cp_ota: complementary-input (NMOS + PMOS pair) symmetric OTA, so the input works from 0.2 V to
 * vdd-0.2 V at 0.665 V. Each pair's differential current is summed into two diodes (pa, na) that
@@ -146,9 +153,35 @@ Nhd4 gdd en vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.0
 * --- steering switches: lvt l=20n (slvt leaks 5x more at ss, 125 C, through the off switch while
 * dump sits an offset away from vctrl); 8 fins carry 37.5 uA at either end of the window
 Nsuo sp guo vctrl vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
-Nsud sp gud dump vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nsud sp gud dl vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
 Nsdo sn gdo vctrl vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
-Nsdd sn gdd dump vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nsdd sn gdd dl vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+* --- park: while one side alone steers to vctrl (up alone or dn alone), the other side's current
+* leaves the servo's sensor: the legs' off node dl moves from dump to park, a follower of vctrl that
+* sources or sinks it. So dump integrates I_src - I_snk only while both sides are off vctrl, and
+* the sinks' current does not follow the duty of up and dn (docs/notes/cp-servo-windup.md).
+* pk = up alone or dn alone, from the switch gates: gud.gdd = up.en.!(dn.en), guo.gdo = the same
+* for dn (AOI22 and an inverter, 1 fin each: one small load on each gate net)
+Npk1 pkb gud k1 vss nmos_lvt l=20n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Npk2 k1 gdd vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Npk3 pkb guo k2 vss nmos_lvt l=20n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08
+Npk4 k2 gdo vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Npk5 k3 gud vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npk6 k3 gdd vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npk7 pkb guo k3 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npk8 pkb gdo k3 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npk9 pk pkb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+Npk10 pk pkb vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
+* dl to dump (on unless pk) and to park (on while pk): transmission gates of 8 fins a half, as the
+* steering switches, carrying a leg's whole current (37.5 uA at code 15) with a small drop
+Ns1n dl pkb dump vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Ns1p dl pk dump vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Ns2n dl pk park vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Ns2p dl pkb park vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+* park follower: the servo's amplifier as a unity-gain buffer of vctrl, tails of 8 units (20 uA),
+* so that it can source or sink a side's whole current at up to code 15 (its output goes to about
+* twice a tail); it holds no charge that reaches vctrl (park never connects to vctrl)
+Xpb vctrl park park ibias vbnf vdd vss cp_ota tm=8
 * --- dump node and balance servo: dump above vctrl -> vbn up -> more sink current
 Cd dump vss {2p*cfac}
 Xsv dump vctrl vbn ibias vbnf vdd vss cp_ota tm=1
@@ -178,4 +211,11 @@ Cw20 eb2 vss {cwl*cfac}
 Cw21 e3 vss {cwl*cfac}
 Cw22 eb3 vss {cwl*cfac}
 Cw23 z vss {cwl*cfac}
+Cw24 dl vss {cwl*cfac}
+Cw25 pk vss {cwl*cfac}
+Cw26 pkb vss {cwl*cfac}
+Cw27 k1 vss {cwl*cfac}
+Cw28 k2 vss {cwl*cfac}
+Cw29 k3 vss {cwl*cfac}
+Cw30 park vss {cwl*cfac}
 .ends cp
