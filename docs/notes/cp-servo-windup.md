@@ -68,7 +68,7 @@ balance alone, and the follower's offset only sets the parked node's voltage.
   45 ps pulses -0.045 / -0.031 / -0.028 fC, as recorded before the fix (-0.044 / -0.031 / -0.027);
   35 ps of up alone +0.720 fC, of dn alone -0.750 fC (20.6 and 21.4 uA).
 - `signoff sim signoff/rannoch.toml pfdcp --corner tt` at commit 18a601b (schematic; cal 19.8 s,
-  run 529.9 s of ngspice, about 9.5 minutes in all at a load average of 8-10): row pfd_range met,
+  run 529.9 s of ngspice, about 9.5 minutes in all on the shared machine): row pfd_range met,
   sign range 3313.6 ps (80 errors tested, none of the wrong sign); row pfd_dead_zone met, 0 ps
   (grid 0.46 ps, smallest slope 0.252); offset 1.32 ps (0.050 fC); reset pulse 24.2 ps; no lagging
   pulse outside the dead zone; lockwin 126 checks without error. Pump currents it prints: i_up
@@ -78,8 +78,8 @@ balance alone, and the follower's offset only sets the parked node's voltage.
 **Left (pump).** The pfdcp bench still reads the dn current about 50 % above up's (above). A
 likely cause, not yet run: while dump is parked its voltage is frozen, but the servo still
 compares it with the moving vctrl; in that bench vctrl is held only through the filter's preset
-and moves by tens of mV within a long pulse (0.178-0.386 V over the run), so the servo still
-raises the sinks during a long dn pulse. The next step is to freeze the servo's vctrl input during
+and moves (0.178-0.386 V over the run; not read within a pulse), so the servo would still raise
+the sinks during a long dn pulse. The next step is to freeze the servo's vctrl input during
 the window as well (a gate from vctrl to the amplifier's input with a small hold capacitance, on
 unless pk), then rerun the deck and the pfdcp bench.
 
