@@ -42,7 +42,7 @@
 *   rest -0.303), +0.471 / +0.241 fC before it; vbn within 0.281-0.294 V (0.198-0.291 before).
 *   benches/cp_dev_tran.sp (tt) with the park: equal pulses -0.045/-0.031/-0.028 fC, as before it.
 *   pfdcp bench at tt (signoff sim, commit 18a601b): sign range 3313.6 ps, dead zone 0 ps; it reads
-*   i_up 21.6 uA against i_dn 32.8 uA (dn plateau 38.1 uA; the note says why and what is next).
+*   i_up 21.6 uA against i_dn 32.8 uA (dn plateau 38.1 uA; the note gives a likely cause, not yet run).
 *   The other runs above were made before the park was added.
 * ---------------------------------------------------------------------------------------------
 * cp_ota: complementary-input (NMOS + PMOS pair) symmetric OTA, so the input works from 0.2 V to
