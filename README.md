@@ -29,34 +29,56 @@ is the top level.
 
 ## Results
 
-Figures from the loop bench (`tools/rbench/bench_loop.cpp`, `benches/loop.sp`) in a CI run of
-`signoff run signoff/rannoch.toml` on a clean clone (recorded in `runs/loop-ci.txt`). All come from
-the **schematic** (every block's SPICE with estimated wire loads; no layout is drawn on this kit);
-nothing here comes from the model, which is not built yet.
+Figures from a CI run of `signoff run signoff/rannoch.toml` on a clean clone at commit 1751572
+("CI run 1", 2026-12-21, recorded in `runs/ci-times.txt`; each bench's own part times in
+`runs/*-times.txt`), unless the row says otherwise. "Schematic": every block's SPICE with junction
+areas and estimated wire loads (no layout is drawn on this kit); "model": the C++ loop model around
+the Verilated logic, on block parameters measured on transistors in the same run. Seeds: ten fixed
+mismatch seeds a corner, the worst printed.
 
-| row | figure | limit | corner | from | run | state |
-|---|---|---|---|---|---|---|
-| lock_typical | 8.97 ps (largest phase error, last 10 of 35 reference cycles) | ≤ 20 ps | tt | schematic | loop bench, CI run | met |
-| power | 2.20 mW (analog blocks; the logic is not built) | ≤ 12 mW | tt | schematic | loop bench, CI run | met |
-| lock | tt 8.97 ps; ss 75.0 ps (not settled in 35 cycles); ff no figure (the start probe's operating point failed) | ≤ 20 ps | every corner | schematic | loop bench, CI run | pending |
-| model_agreement | — | ≤ 20 % | every corner | — | model not built | pending |
-| range_low, range_high, band_overlap | — | ≤ 3.0 GHz, ≥ 4.8 GHz, ≥ 10 % | every corner | — | osc bench not built | pending |
-| pfd_range, pfd_dead_zone | — | ≥ 3313.33 ps, ≤ 2 ps | every corner | — | pfdcp bench not built | pending |
-| static_phase_error | — (tt, no seeds: −8.5 ps in the loop run) | ≤ 20 ps | every corner, seeds | — | spe bench not built | pending |
-| duty_trimmed | — | 48–52 % | every corner, seeds | — | dcc bench not built | pending |
-| bandwidth_low/high, phase_margin, lock_time, relock_time, random_jitter | — | 4–16 MHz, ≥ 50°, ≤ 2 µs, ≤ 1.5 µs, ≤ 5 ps | every corner | — | model not built | pending |
-| logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | — | 0, 0, 0, ≥ 0 ns, ≥ 0 ns | tt | — | logic not built | pending |
+| row | limit | tt | ss | ff | from | run | state |
+|---|---|---|---|---|---|---|---|
+| range_low | ≤ 3.0 GHz | 2.11 | 2.61 | 1.63 | schematic | osc bench | met |
+| range_high | ≥ 4.8 GHz | 5.77 | 5.26 | 6.49 | schematic | osc bench | met |
+| band_overlap | ≥ 10 % | 63.3 | 47.0 | 64.5 | schematic | osc bench | met |
+| pfd_range | ≥ 3313.33 ps | 12.0 | 0 | 11.9 | schematic | pfdcp bench | pending: the pump's servo wound up after the one-sided sweeps; the pump's fix (`docs/notes/cp-servo-windup.md`) gave 3313.6 ps at tt in a design-time run of the bench after CI run 1 |
+| pfd_dead_zone | ≤ 2 ps | 0.46 | 0 | 0.44 | schematic | pfdcp bench | met |
+| static_phase_error | ≤ 20 ps (seeds) | 6.75 | 6.07 | 7.21 | schematic | spe bench | met |
+| reference_spur (stretch) | ≤ −35 dBc | −85.7 | −90.5 | −83.3 | schematic | spe bench | met |
+| duty_trimmed | 48–52 % (seeds) | 49.81–50.41 | 49.67–50.99 | 49.39–51.56 | schematic | dcc bench | met |
+| duty_untrimmed (printed) | — | 48.6–57.7 | 53.2–62.0 | 41.7–59.0 | schematic | dcc bench | printed |
+| bandwidth_low | ≥ 4 MHz | 9.23 | 5.82 | 9.95 | model | model bench | met |
+| bandwidth_high | ≤ 16 MHz | 9.33 | 7.75 | 10.70 | model | model bench | met |
+| phase_margin | ≥ 50° | 59.9 | 59.5 | 58.1 | model | model bench | met |
+| lock_time | ≤ 2 µs | 0.95 | 1.33 | 0.98 | model | model bench | met |
+| relock_time | ≤ 1.5 µs | 0.71 | 1.40 | 0.92 | model | model bench | met |
+| random_jitter | ≤ 5 ps | — | — | — | — | not built | pending: later work (`.noise` and the impulse sensitivity function) |
+| lock_typical | ≤ 20 ps | 1.80 | | | schematic | loop bench, settling run | met |
+| lock | ≤ 20 ps | 1.80 | no figure | 4.36 | schematic | loop bench, settling run | pending: at ss the ten cycles' operating point of the whole deck was not found in CI run 1 (found with the pump as now, design-time) |
+| power | ≤ 12 mW | 2.91 | | | schematic | loop bench, ten cycles of the whole deck | met |
+| model_agreement | ≤ 20 % | 2.5 | no figure | 272 | model against schematic | loop bench | pending: at ff the PFD lost fb's edge near +43 ps in the bench's PFD run (`docs/notes/loop-ff-pfd-lost-edge.md`) |
+| logic_bench | 0 | 9 | | | model and logic | logic bench (every case at tt, ss and ff parameters) | pending: 5 misses after CI run 1's commit (`docs/logic.md`) |
+| logic_reset | 0 | 0 | | | RTL in Icarus | logic bench | met |
+| flow_routed, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | — | | | — | not built | pending |
 
-The loop at tt (the same CI run): started 100 ps off (fb lagging) with band 6 and the control voltage
-the probes found for 4.8 GHz (0.3785 V, 0.05 % off in frequency), it was within 20 ps after 23 ns and
-settled to a static error of −8.5 ps, at 4.7999 GHz; Kvco measured 2.68 GHz/V. Wall time at tt:
-328 s of open-loop probes and 1699 s for the 117 ns closed run, **34 minutes, over the 30 minutes a
-corner** that the specification allows the whole transistor loop: the two-run form (behavioural
-oscillator and dividers for the settling, `benches/loop_behav.sp`, and ten cycles on transistors) is
-to take its place once the model stands. The lock transient is `docs/plots/lock-transient.png`
-(generator `docs/plots/lock-transient.gp`, data `runs/loop-tt-phase-error.txt`).
+Faults planted by signoff in a copy: band search stepping the wrong way (must fail logic_bench), pump
+mirror of the wrong ratio (must fail bandwidth_low: 3.0 MHz at tt in a design-time run,
+`runs/model-fault-pump-mirror.txt`), edge-detector window too wide (must fail pfd_range: sign range
+11.9 ps at tt in a design-time run, `runs/pfdcp-times.txt`). Their results in CI are in
+`runs/ci-times.txt`.
+
+The main job, at tt: `make lock-tt` prints the model's cold start with the logic (lock 0.95 µs, worst
+of the ratios and of 16 starting phases) and runs the two-run loop (settling run from 100 ps of
+reference offset: within 20 ps after about 30 ns, 1.80 ps over its last ten cycles; ten cycles of the
+whole transistor deck started in lock: one fb edge a reference edge, a correction of the right sign,
+2.91 mW). The lock transient, settling run against the model on the same start:
 
 ![lock transient at tt](docs/plots/lock-transient.png)
+
+What was not run: the layout (none is drawn on this kit), the random-jitter estimate, the logic's
+flow, doubled wire loads (`make wires`) and the crossings of the ranges (`make crossings`); the whole
+transistor loop from preset (`make loop-tt`) was not run since the filter's change; `make long` ran
+on the parameter files before the last model-bench run (`runs/long-*.txt`).
 
 ## Sign-off
 
