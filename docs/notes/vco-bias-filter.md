@@ -20,10 +20,12 @@ that error to stay within 1 mV at ss.
 
   So the DC error across the filter is 0.57 mV at ss, inside L3's 1 mV.
 - f(t) for 14 µs after `byp` falls at ss (band 15, vctrl = vdd/2, 10 ps largest step), `make
-  settle-ss` (bench `settle`, `runs/osc-settle-ss.txt`). Read from its raw file while it ran:
-  2.7585 GHz before the fall; −0.10 % at 1 µs, −0.18 % at 2 µs, −0.22 % at 3 µs, −0.27 % at 4 µs,
-  −0.29 % at 5 µs, −0.31 % at 6 µs, with pg − pk rising to 0.5 mV: an exponential with τ near 2.7 µs
-  towards about −0.35 %. The run's own fit is in `runs/osc-settle-ss.txt` once it ends.
+  settle-ss` (bench `settle`, `runs/osc-settle-ss.txt`). Read from its raw file (the ring's rising
+  crossings of ckp, mean frequency over ±5 ns around each time): 2.7585 GHz before the fall;
+  −0.10 % at 1 µs, −0.18 % at 2 µs, −0.22 % at 3 µs, −0.27 % at 4 µs, −0.29 % at 5 µs, −0.31 % at
+  6 µs, −0.32 % at 7 and 8 µs, −0.33 % at 9 to 11 µs, −0.34 % at 12 µs (4.5 τ), with pg − pk
+  rising to 0.55 mV: the step settles at about −0.34 % with τ near 2.7 µs. The bench's own fit is
+  in `runs/osc-settle-ss.txt` once the run ends.
 
 **The failure.** The model bench first took the step from a short transient (10 ns before the fall,
 25 ns after): two straight-line fits of the ring's period against time, the step read as the jump
@@ -36,7 +38,7 @@ solver places an edge to. The rate it read was the solver's noise, multiplied by
 
 **Fix.** The model bench takes the step from the two operating points (`measure_vco_bias_dc`,
 `tools/rbench/vco_table.hpp`): the header's drain current and the ring supply with `byp` high and
-low, and the current-starved ring's law f = I/(k·C·V). At ss it reads −0.41 % against about −0.35 %
+low, and the current-starved ring's law f = I/(k·C·V). At ss it reads −0.41 % against −0.34 %
 in the long run (the law leaves out the ring's load changing with its swing); the model's lock at ss
 with it is 1.33 µs (design-time `rbench model-params` on tests/cases/params-ss.txt with that step).
 At ff, where the operating point is not found, the bench falls back to the short transient and
