@@ -77,8 +77,10 @@ whole transistor deck started in lock: one fb edge a reference edge, a correctio
 
 What was not run: the layout (none is drawn on this kit), the random-jitter estimate, the logic's
 flow, doubled wire loads (`make wires`) and the crossings of the ranges (`make crossings`); the whole
-transistor loop from preset (`make loop-tt`) was not run since the filter's change; `make long` ran
-on the parameter files before the last model-bench run (`runs/long-*.txt`).
+transistor loop from preset (`make loop-tt`) was not run since the filter's change. `make long`
+(model, 10⁶ reference cycles with seeded noise) passes at tt, ss and ff on the committed parameter
+files: worst error 19.3 / −16.6 / −17.4 ps, each at cycle 0 after lock, 12 s a corner
+(`runs/long-*.txt`).
 
 ## Sign-off
 
