@@ -27,7 +27,7 @@ results table, with the run that made them.
 | C4 | small comparator offsets leave frequencies where ACQUIRE hops between two bands | a step that would reverse the previous one is not taken (`docs/logic.md`) | the logic bench's vwin_offset case: both thresholds shifted inwards by their worst offset, the target in the widest gap between neighbouring bands | answered on the model at ss (steps 2 → 1 → 0, the reversal refused, lock in 1.75 µs); at tt and ff every pair of bands still overlaps inside the shifted thresholds, so no gap exists to test: a listed miss of the logic bench |
 | L1 | the closed-loop −3 dB bandwidth sat at the 16 MHz limit at tt, with no room for the gain's spread | pump code 6 (15 µA) at every ratio (the logic's ICP_RESET = 0x6666), `spice/lpf.sp`: R = 11 kΩ, C1 = 8.2 pF, C2 = 0.45 pF, chosen with the model from the measured Kvco of every band at tt, ss, ff (`docs/notes/loop-design-filter.md`) | the `model` bench at tt, ss, ff prints the −3 dB bandwidth, margin and gain room (R6) per ratio | answered on the model: 9.16–9.28 MHz at tt, 5.82–7.75 at ss, 10.10–10.84 at ff, margin ≥ 58.1°, model bench runs at commits 81d3b7c (tt) and e941464 (ss, ff); CI figures in the README |
 | L2 | C1 = 30 pF gave a 300–380 ns settling tail: lock and relock near or over their limits at ss | R·C1 = 90 ns (was 300 ns, then 180 ns); the loop bench's settling run lasts 3·R·C1 and prints a fit of its tail as an estimate only | the model's lock (worst of 16 starting phases a ratio) and relock (twelve changes) at each corner; the loop bench's settling run | lock answered on the model at tt and ff (≤ 0.98 µs) and at ss once L3's step was measured right (1.33 µs, design-time run of the model on the ss parameters with the operating-point step, `docs/notes/vco-bias-filter.md`); relock at ss and ff failed through the logic's band prediction after a ratio change (`docs/notes/model-relock-prediction.md`): see the README for where it stands |
-| L3 | the VCO's filtered bias shifts when `byp` falls | `spice/vco.sp`: the filter's input is a 64× replica node pk, R10 = 400 kΩ, C10 = 5.3 pF (τ = 2.7 µs at ss), leakage into pg kept small (the en pull-up as two 1-fin rvt devices in series), `byp` a transmission gate whose halves cancel their kicks | operating points with `byp` high and low (pg − pk: 0.57 mV at ss, 0.11 mV at tt); `make settle-ss`: f(t) on transistors for 14 µs at ss after `byp` falls (`runs/osc-settle-ss.txt`); the model bench takes the step from the two operating points (`docs/notes/vco-bias-filter.md`) | answered on the schematic at ss and tt (DC error ≤ 1 mV; f step about −0.35 % at ss in the long run, −0.41 % by the operating points); at ff the operating point with en high is not found, so the model bench takes ff's step from the short transient and says so |
+| L3 | the VCO's filtered bias shifts when `byp` falls | `spice/vco.sp`: the filter's input is a 64× replica node pk, R10 = 400 kΩ, C10 = 5.3 pF (τ = 2.7 µs at ss), leakage into pg kept small (the en pull-up as two 1-fin rvt devices in series), `byp` a transmission gate whose halves cancel their kicks | operating points with `byp` high and low (pg − pk: 0.57 mV at ss, 0.11 mV at tt); `make settle-ss`: f(t) on transistors for 14 µs at ss after `byp` falls (`runs/osc-settle-ss.txt`); the model bench takes the step from the two operating points (`docs/notes/vco-bias-filter.md`) | answered on the schematic at ss and tt (DC error ≤ 1 mV; f step −0.33 % at ss in the long run (τ 2.63 µs, fit over 14 µs), −0.41 % by the operating points); at ff the operating point with en high is not found, so the model bench takes ff's step from the short transient and says so |
 | L4 | the pump's up/down ratio rested on one 4-fin replica pair | `spice/cp.sp`: no replica; a dump-node balance servo sets the sinks so that source and sink carry the same current at the present vctrl; the steering pairs hand over make-before-break (`docs/notes/cp-replica-mismatch.md`, `cp-spe-real-vco.md`) | the `spe` bench: ten seeds a corner, each printing I_up/I_dn and its static error | answered on the schematic: I_up/I_dn within −4.2 … +1.5 % over ten seeds at tt, ss, ff (design-time spe runs, `docs/notes/cp-spe-real-vco.md`); the pump's fixed charge with the real PFD in front is not fully cancelled: the nominal static error is −2.3 … −4.5 ps (limit 20 ps) |
 | L5 | the two-run form's settling deck had an ideal PFD and pump | `benches/loop_behav.sp`: refbuf, pfd, cp, lpf, bias, lockwin, vwin on transistors; only the oscillator (f(band, vctrl) fitted at the corner by the bench's own transistor runs) and the dividers (their measured delay) are behavioural; the logic through `d_cosim` | the loop bench at tt, ss, ff; the deck's header lists its behavioural elements | answered: see the README for the bench's figures and its time (over the 15 minutes a corner planned: `docs/notes/loop-budget.md`) |
 | L6 | no device carried junction areas | one geometric rule for every transistor's `asej adej psej pdej` (`spice/README.md`, "Junction rule"), applied to every netlist by `build/bin/jrule apply` and held by a unit test that fails on any transistor off the rule; the VCO, dividers and timing windows redesigned to it | `benches/osc_junction_dev.sp` before and after (first-cut VCO −38.4 % at tt, `docs/notes/junction-areas.md`); the osc bench at tt, ss, ff on the redesigned VCO; the loop bench at tt with the rule | answered on the schematic: the redesigned VCO covers 2.25–5.99 GHz (tt), 2.63–5.29 (ss), 1.78–6.79 (ff) with ≥ 46 % overlap (osc bench, `runs/osc-ci.txt`) |

@@ -24,8 +24,10 @@ that error to stay within 1 mV at ss.
   crossings of ckp, mean frequency over ±5 ns around each time): 2.7585 GHz before the fall;
   −0.10 % at 1 µs, −0.18 % at 2 µs, −0.22 % at 3 µs, −0.27 % at 4 µs, −0.29 % at 5 µs, −0.31 % at
   6 µs, −0.32 % at 7 and 8 µs, −0.33 % at 9 to 11 µs, −0.34 % at 12 µs (4.5 τ), with pg − pk
-  rising to 0.55 mV: the step settles at about −0.34 % with τ near 2.7 µs. The bench's own fit is
-  in `runs/osc-settle-ss.txt` once the run ends.
+  rising to 0.55 mV: the step settles at about −0.34 % with τ near 2.7 µs. The bench's own exponential fit to
+  f(t) over the 14 µs (`runs/osc-settle-ss.txt`, 3 h 20 min of one thread): step −0.329 %,
+  τ = 2.63 µs (R10·C10 at ss: 2.68 µs); pg − pk 0.54 mV at the end. The same run's short-span
+  estimate, the model bench's former method, printed −3.53 %.
 
 **The failure.** The model bench first took the step from a short transient (10 ns before the fall,
 25 ns after): two straight-line fits of the ring's period against time, the step read as the jump
