@@ -29,35 +29,35 @@ is the top level.
 
 ## Results
 
-Figures from a CI run of `signoff run signoff/rannoch.toml` on a clean clone at commit 1751572
-("CI run 1", 2026-12-21, recorded in `runs/ci-times.txt`; each bench's own part times in
-`runs/*-times.txt`), unless the row says otherwise. "Schematic": every block's SPICE with junction
-areas and estimated wire loads (no layout is drawn on this kit); "model": the C++ loop model around
-the Verilated logic, on block parameters measured on transistors in the same run. Seeds: ten fixed
-mismatch seeds a corner, the worst printed.
+Figures from a CI run of `signoff run signoff/rannoch.toml` on a clean clone at commit b5ed24d
+("CI run 2", 2026-12-21, recorded in `runs/ci-times.txt`; each bench's own part times in
+`runs/*-times.txt`). "Schematic": every block's SPICE with junction areas and estimated wire loads
+(no layout is drawn on this kit); "model": the C++ loop model around the Verilated logic, on block
+parameters measured on transistors in the same run. Seeds: ten fixed mismatch seeds a corner, the
+worst printed (duty: the range over the seeds).
 
 | row | limit | tt | ss | ff | from | run | state |
 |---|---|---|---|---|---|---|---|
 | range_low | ≤ 3.0 GHz | 2.11 | 2.61 | 1.63 | schematic | osc bench | met |
 | range_high | ≥ 4.8 GHz | 5.77 | 5.26 | 6.49 | schematic | osc bench | met |
 | band_overlap | ≥ 10 % | 63.3 | 47.0 | 64.5 | schematic | osc bench | met |
-| pfd_range | ≥ 3313.33 ps | 12.0 | 0 | 11.9 | schematic | pfdcp bench | pending: the pump's servo wound up after the one-sided sweeps; the pump's fix (`docs/notes/cp-servo-windup.md`) gave 3313.6 ps at tt in a design-time run of the bench after CI run 1 |
-| pfd_dead_zone | ≤ 2 ps | 0.46 | 0 | 0.44 | schematic | pfdcp bench | met |
-| static_phase_error | ≤ 20 ps (seeds) | 6.75 | 6.07 | 7.21 | schematic | spe bench | met |
-| reference_spur (stretch) | ≤ −35 dBc | −85.7 | −90.5 | −83.3 | schematic | spe bench | met |
+| pfd_range | ≥ 3313.33 ps | 3313.6 | 3313.6 | 11.9 | schematic | pfdcp bench | pending at ff: one judged error of the wrong sign, at +11.9 ps |
+| pfd_dead_zone | ≤ 2 ps | 0.45 | 0 | 0.86 | schematic | pfdcp bench | met |
+| static_phase_error | ≤ 20 ps (seeds) | 7.37 | 5.88 | 7.80 | schematic | spe bench | met |
+| reference_spur (stretch) | ≤ −35 dBc | −85.4 | −89.3 | −77.5 | schematic | spe bench | met |
 | duty_trimmed | 48–52 % (seeds) | 49.81–50.41 | 49.67–50.99 | 49.39–51.56 | schematic | dcc bench | met |
 | duty_untrimmed (printed) | — | 48.6–57.7 | 53.2–62.0 | 41.7–59.0 | schematic | dcc bench | printed |
-| bandwidth_low | ≥ 4 MHz | 9.23 | 5.82 | 9.95 | model | model bench | met |
-| bandwidth_high | ≤ 16 MHz | 9.33 | 7.75 | 10.70 | model | model bench | met |
-| phase_margin | ≥ 50° | 59.9 | 59.5 | 58.1 | model | model bench | met |
+| bandwidth_low | ≥ 4 MHz | 9.31 | 5.81 | 10.15 | model | model bench | met |
+| bandwidth_high | ≤ 16 MHz | 9.42 | 7.74 | 10.90 | model | model bench | met |
+| phase_margin | ≥ 50° | 59.9 | 59.5 | 58.2 | model | model bench | met |
 | lock_time | ≤ 2 µs | 0.95 | 1.33 | 0.98 | model | model bench | met |
 | relock_time | ≤ 1.5 µs | 0.71 | 1.40 | 0.92 | model | model bench | met |
 | random_jitter | ≤ 5 ps | — | — | — | — | not built | pending: later work (`.noise` and the impulse sensitivity function) |
-| lock_typical | ≤ 20 ps | 1.80 | | | schematic | loop bench, settling run | met |
-| lock | ≤ 20 ps | 1.80 | no figure | 4.36 | schematic | loop bench, settling run | pending: at ss the ten cycles' operating point of the whole deck was not found in CI run 1 (found with the pump as now, design-time) |
-| power | ≤ 12 mW | 2.91 | | | schematic | loop bench, ten cycles of the whole deck | met |
-| model_agreement | ≤ 20 % | 2.5 | no figure | 272 | model against schematic | loop bench | pending: at ff the PFD lost fb's edge near +43 ps in the bench's PFD run (`docs/notes/loop-ff-pfd-lost-edge.md`) |
-| logic_bench | 0 | 9 | | | model and logic | logic bench (every case at tt, ss and ff parameters) | pending: 5 misses after CI run 1's commit (`docs/logic.md`) |
+| lock_typical | ≤ 20 ps | 1.86 | | | schematic | loop bench, settling run | met |
+| lock | ≤ 20 ps | 1.86 | 0.90 | 5.97 | schematic | loop bench, settling run | met |
+| power | ≤ 12 mW | 2.97 | | | schematic | loop bench, ten cycles of the whole deck | met |
+| model_agreement | ≤ 20 % | 6.2 | 7.1 | 274 | model against schematic | loop bench | pending at ff: the PFD lost fb's edge near +43 ps in the bench's PFD run (`docs/notes/loop-ff-pfd-lost-edge.md`) |
+| logic_bench | 0 | 5 | | | model and logic | logic bench (every case at tt, ss and ff parameters) | pending: five cases this oscillator can't stage as written (`docs/logic.md`) |
 | logic_reset | 0 | 0 | | | RTL in Icarus | logic bench | met |
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | — | | | — | not built | pending |
 
@@ -69,9 +69,8 @@ mirror of the wrong ratio (must fail bandwidth_low: 3.0 MHz at tt in a design-ti
 
 The main job, at tt: `make lock-tt` prints the model's cold start with the logic (lock 0.95 µs, worst
 of the ratios and of 16 starting phases) and runs the two-run loop (settling run from 100 ps of
-reference offset: within 20 ps after about 30 ns, 1.80 ps over its last ten cycles; ten cycles of the
-whole transistor deck started in lock: one fb edge a reference edge, a correction of the right sign,
-2.91 mW). The lock transient, settling run against the model on the same start:
+reference offset: 1.86 ps over its last ten cycles; ten cycles of the whole transistor deck started
+in lock: one fb edge a reference edge, a correction of the right sign, 2.97 mW). The lock transient, settling run against the model on the same start:
 
 ![lock transient at tt](docs/plots/lock-transient.png)
 

@@ -12,7 +12,7 @@ results table, with the run that made them.
 
 | # | finding | answer in the design | test or run | state |
 |---|---|---|---|---|
-| R1 | the lagging PFD output sets after the leader is cleared, giving the wrong sign below T/2 | `spice/pfd.sp`: each half freezes its decision on a node precharged while its clock is low (one evaluation per edge); the set path needs that node high, the kill of the other output needs it low; a PMOS gated by the half's own set window keeps an edge 20 ps after the other's from being killed; its reset loop resized for the pump's switch gates (`docs/notes/pfd-reset-pulse-load.md`) | the `pfdcp` bench at tt, ss, ff: refbuf into pfd, pfd loaded by cp and lockwin, one phase error a reference cycle up to ±(T − 19.5 ps), the lagging output's widest pulse outside the dead zone | the PFD answered on the schematic: no lagging pulse outside the dead zone at any corner (`lag_pulse_max_ps` 0), dead zone 0 / 0 / 0.43 ps (`runs/pfdcp-times.txt`); row pfd_range open: the two points judged right after the one-sided sweeps take the wrong sign through the pump's servo wind-up (`docs/notes/pfd-bench-pump-servo-windup.md`); at ff the loop bench's PFD run lost fb's edge at +43 ps (`docs/notes/loop-ff-pfd-lost-edge.md`): open |
+| R1 | the lagging PFD output sets after the leader is cleared, giving the wrong sign below T/2 | `spice/pfd.sp`: each half freezes its decision on a node precharged while its clock is low (one evaluation per edge); the set path needs that node high, the kill of the other output needs it low; a PMOS gated by the half's own set window keeps an edge 20 ps after the other's from being killed; its reset loop resized for the pump's switch gates (`docs/notes/pfd-reset-pulse-load.md`) | the `pfdcp` bench at tt, ss, ff: refbuf into pfd, pfd loaded by cp and lockwin, one phase error a reference cycle up to ±(T − 19.5 ps), the lagging output's widest pulse outside the dead zone | the PFD answered on the schematic: no lagging pulse outside the dead zone at any corner (`lag_pulse_max_ps` 0), dead zone 0.45 / 0 / 0.86 ps; row pfd_range met at tt and ss (3313.6 ps, CI run 2, `runs/ci-times.txt`) once the pump's servo wind-up was mended (`docs/notes/pfd-bench-pump-servo-windup.md`, `cp-servo-windup.md`); open at ff: one judged error of the wrong sign at +11.9 ps, and the loop bench's PFD run lost fb's edge at +43 ps (`docs/notes/loop-ff-pfd-lost-edge.md`) |
 | R2 | band search too coarse for the control window; relock can't fit its checks | `spice/vco.sp` (redesigned): binary PMOS band bank, 16 bands with 46–62 % overlap at every corner; `spice/vwin.sp`: window comparators; the logic's search (coarse count, band from the count, check, ±1), ratio changes predicted and, when the check misses, searched again; `cal_fail` only beyond a band's measured reach (`docs/logic.md`, `docs/notes/logic-relock-fallback.md`, `logic-cal-win-reach.md`) | the osc bench at tt, ss, ff; the logic bench's band_edges, wrong_band and ratio_changes cases at each corner's parameters; the model's relock over the twelve ratio changes | answered on the schematic (osc) and the model: every ratio's frequency lies in a band with vctrl 44–112 mV inside vwin's window; relock 0.71 / 1.40 / 0.92 µs at tt / ss / ff (model, tests/cases/params-*.txt); wrong_band at tt and ff stays a listed miss (a band two off holds the target inside the window, so the logic rightly takes no step) |
 | R3 | the lock count is read while fb's counter changes | read on ref's falling edge, ±1 matches, loss needs ±2 or `wide` (`docs/logic.md`) | the logic bench's fb_jitter case at tt, ss, ff | answered on the model: the case passes at each corner's parameters |
 | R4 | `wide` cleared before the logic reads it | `spice/lockwin.sp`: the sticky stage is captured by a flip-flop on ref's rising edge (ref delayed past the PFD's pulse, four stages later since the pump's load) and only then cleared | the `pfdcp` bench at tt, ss, ff checks lockwin on every cycle | answered on the schematic: `lockwin_errors` 0 at every corner; `wide` set at ±150 ps, clear at ±50 ps and on every dead-zone pulse; threshold with fb lagging 112 / 137 / 62 ps (`runs/pfdcp-times.txt`) |
@@ -26,8 +26,8 @@ results table, with the run that made them.
 | C3 | a large starting phase error makes ACQUIRE step away from a correct band | `lo`/`hi` ignored for 64 cycles after preset release and after each band step (`docs/logic.md`) | the model's lock runs over 16 starting phases a ratio at each corner; the logic bench's start_phase case | answered on the model: every start locks (model bench lock_time; logic bench start_phase passes at each corner's parameters) |
 | C4 | small comparator offsets leave frequencies where ACQUIRE hops between two bands | a step that would reverse the previous one is not taken (`docs/logic.md`) | the logic bench's vwin_offset case: both thresholds shifted inwards by their worst offset, the target in the widest gap between neighbouring bands | answered on the model at ss (steps 2 → 1 → 0, the reversal refused, lock in 1.75 µs); at tt and ff every pair of bands still overlaps inside the shifted thresholds, so no gap exists to test: a listed miss of the logic bench |
 | L1 | the closed-loop −3 dB bandwidth sat at the 16 MHz limit at tt, with no room for the gain's spread | pump code 6 (15 µA) at every ratio (the logic's ICP_RESET = 0x6666), `spice/lpf.sp`: R = 11 kΩ, C1 = 8.2 pF, C2 = 0.45 pF, chosen with the model from the measured Kvco of every band at tt, ss, ff (`docs/notes/loop-design-filter.md`) | the `model` bench at tt, ss, ff prints the −3 dB bandwidth, margin and gain room (R6) per ratio | answered on the model: 9.16–9.28 MHz at tt, 5.82–7.75 at ss, 10.10–10.84 at ff, margin ≥ 58.1°, model bench runs at commits 81d3b7c (tt) and e941464 (ss, ff); CI figures in the README |
-| L2 | C1 = 30 pF gave a 300–380 ns settling tail: lock and relock near or over their limits at ss | R·C1 = 90 ns (was 300 ns, then 180 ns); the loop bench's settling run lasts 3·R·C1 and prints a fit of its tail as an estimate only | the model's lock (worst of 16 starting phases a ratio) and relock (twelve changes) at each corner; the loop bench's settling run | lock answered on the model at tt and ff (≤ 0.98 µs) and at ss once L3's step was measured right (1.33 µs, design-time run of the model on the ss parameters with the operating-point step, `docs/notes/vco-bias-filter.md`); relock at ss and ff failed through the logic's band prediction after a ratio change (`docs/notes/model-relock-prediction.md`): see the README for where it stands |
+| L2 | C1 = 30 pF gave a 300–380 ns settling tail: lock and relock near or over their limits at ss | R·C1 = 90 ns (was 300 ns, then 180 ns); the loop bench's settling run lasts 3·R·C1 and prints a fit of its tail as an estimate only | the model's lock (worst of 16 starting phases a ratio) and relock (twelve changes) at each corner; the loop bench's settling run | answered on the model: lock 0.95 / 1.33 / 0.98 µs and relock 0.71 / 1.40 / 0.92 µs at tt / ss / ff (model bench, CI run 2), once L3's step was measured right (`docs/notes/vco-bias-filter.md`) and a ratio change whose prediction misses falls back to the search (`docs/notes/logic-relock-fallback.md`); the loop bench's settling run meets the lock row at every corner (1.86 / 0.90 / 5.97 ps) but is not settled to its own 1 ps test within 3·R·C1 |
 | L3 | the VCO's filtered bias shifts when `byp` falls | `spice/vco.sp`: the filter's input is a 64× replica node pk, R10 = 400 kΩ, C10 = 5.3 pF (τ = 2.7 µs at ss), leakage into pg kept small (the en pull-up as two 1-fin rvt devices in series), `byp` a transmission gate whose halves cancel their kicks | operating points with `byp` high and low (pg − pk: 0.57 mV at ss, 0.11 mV at tt); `make settle-ss`: f(t) on transistors for 14 µs at ss after `byp` falls (`runs/osc-settle-ss.txt`); the model bench takes the step from the two operating points (`docs/notes/vco-bias-filter.md`) | answered on the schematic at ss and tt (DC error ≤ 1 mV; f step −0.33 % at ss in the long run (τ 2.63 µs, fit over 14 µs), −0.41 % by the operating points); at ff the operating point with en high is not found, so the model bench takes ff's step from the short transient and says so |
-| L4 | the pump's up/down ratio rested on one 4-fin replica pair | `spice/cp.sp`: no replica; a dump-node balance servo sets the sinks so that source and sink carry the same current at the present vctrl; the steering pairs hand over make-before-break (`docs/notes/cp-replica-mismatch.md`, `cp-spe-real-vco.md`) | the `spe` bench: ten seeds a corner, each printing I_up/I_dn and its static error | answered on the schematic: I_up/I_dn within −4.2 … +1.5 % over ten seeds at tt, ss, ff (design-time spe runs, `docs/notes/cp-spe-real-vco.md`); the pump's fixed charge with the real PFD in front is not fully cancelled: the nominal static error is −2.3 … −4.5 ps (limit 20 ps) |
+| L4 | the pump's up/down ratio rested on one 4-fin replica pair | `spice/cp.sp`: no replica; a dump-node balance servo sets the sinks so that source and sink carry the same current at the present vctrl; the steering pairs hand over make-before-break; while one side alone steers to vctrl the other parks on a follower of vctrl, so the servo does not wind up (`docs/notes/cp-replica-mismatch.md`, `cp-spe-real-vco.md`, `cp-servo-windup.md`) | the `spe` bench: ten seeds a corner, each printing I_up/I_dn and its static error | answered on the schematic: I_up/I_dn within −4.4 … +1.4 % over ten seeds at tt, ss, ff (design-time spe runs, `docs/notes/cp-spe-real-vco.md`); static error worst seed 7.37 / 5.88 / 7.80 ps (spe bench, CI run 2); the pump's fixed charge with the real PFD in front is reduced (nominal seed −1.3 / −0.2 ps at tt / ss, was −3.6 / −4.5), not cancelled |
 | L5 | the two-run form's settling deck had an ideal PFD and pump | `benches/loop_behav.sp`: refbuf, pfd, cp, lpf, bias, lockwin, vwin on transistors; only the oscillator (f(band, vctrl) fitted at the corner by the bench's own transistor runs) and the dividers (their measured delay) are behavioural; the logic through `d_cosim` | the loop bench at tt, ss, ff; the deck's header lists its behavioural elements | answered: see the README for the bench's figures and its time (over the 15 minutes a corner planned: `docs/notes/loop-budget.md`) |
 | L6 | no device carried junction areas | one geometric rule for every transistor's `asej adej psej pdej` (`spice/README.md`, "Junction rule"), applied to every netlist by `build/bin/jrule apply` and held by a unit test that fails on any transistor off the rule; the VCO, dividers and timing windows redesigned to it | `benches/osc_junction_dev.sp` before and after (first-cut VCO −38.4 % at tt, `docs/notes/junction-areas.md`); the osc bench at tt, ss, ff on the redesigned VCO; the loop bench at tt with the rule | answered on the schematic: the redesigned VCO covers 2.25–5.99 GHz (tt), 2.63–5.29 (ss), 1.78–6.79 (ff) with ≥ 46 % overlap (osc bench, `runs/osc-ci.txt`) |
