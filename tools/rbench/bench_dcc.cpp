@@ -120,7 +120,7 @@ std::string num(double x) {
 const char* kTrimSrc[6] = {"x_trim0", "x_trim1", "x_trim2", "x_trim3", "x_trim4", "x_trim5"};
 const char* kBandSrc[4] = {"x_band0", "x_band1", "x_band2", "x_band3"};
 
-// One load of the deck in the session, and the pins' state.
+// One load of the deck in the shared-library instance, and the pins' state.
 class Deck {
 public:
     Deck(const Context& cx, SharedSpice& s, int band, double vctrl, const std::string& tag)

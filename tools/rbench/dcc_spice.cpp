@@ -1,4 +1,4 @@
-// One ngspice session in ngspice's shared library (dcc_spice.hpp).
+// One ngspice instance in ngspice's shared library (dcc_spice.hpp).
 #include "dcc_spice.hpp"
 
 #include <dlfcn.h>
@@ -41,7 +41,7 @@ using GetSyncData = int(double, double*, double, int, int, int, void*);
 using InitFn = int(SendChar*, SendStat*, ControlledExit*, SendData*, SendInitData*, BGThreadRunning*, void*);
 using InitSyncFn = int(GetVSRCData*, GetISRCData*, GetSyncData*, int*, void*);
 
-SharedSpice* g_session = nullptr;  // ngspice's library holds one simulator per process
+SharedSpice* g_instance = nullptr;  // ngspice's library holds one simulator per process
 
 int cb_text(char* s, int, void* user) {
     static_cast<SharedSpice*>(user)->on_text(s);
@@ -84,7 +84,7 @@ bool is_interrupt_line(const std::string& line) {
 }  // namespace
 
 SharedSpice::SharedSpice() {
-    if (g_session) throw Error("SharedSpice: one ngspice session per process");
+    if (g_instance) throw Error("SharedSpice: one ngspice instance per process");
     const std::string name = Context::env_or("LIBNGSPICE", "libngspice.so.0");
     lib_ = ::dlopen(name.c_str(), RTLD_NOW | RTLD_LOCAL);
     if (!lib_) throw Error("SharedSpice: cannot load ngspice's shared library " + name + ": " + ::dlerror());
@@ -97,7 +97,7 @@ SharedSpice::SharedSpice() {
     auto init_sync = reinterpret_cast<InitSyncFn*>(sym("ngSpice_Init_Sync"));
     cmd_ = reinterpret_cast<int (*)(char*)>(sym("ngSpice_Command"));
     vec_info_ = reinterpret_cast<void* (*)(char*)>(sym("ngGet_Vec_Info"));
-    g_session = this;
+    g_instance = this;
     init(cb_text, cb_stat, cb_exit, nullptr, nullptr, cb_bg, this);
     int ident = 0;
     init_sync(cb_vsrc, nullptr, nullptr, &ident, this);
@@ -110,7 +110,7 @@ SharedSpice::SharedSpice() {
 SharedSpice::~SharedSpice() {
     // the library stays loaded (ngspice's own threads and handlers may outlive a quit); the
     // process ends soon after a bench
-    g_session = nullptr;
+    g_instance = nullptr;
 }
 
 void SharedSpice::on_text(const char* s) {

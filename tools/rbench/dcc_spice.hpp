@@ -1,4 +1,4 @@
-// dcc_spice.hpp: one ngspice session in ngspice's shared library (libngspice, loaded at run time),
+// dcc_spice.hpp: one ngspice instance in ngspice's shared library (libngspice, loaded at run time),
 // for a bench that steps logic against a transient: the transient halts at times the bench
 // chooses, the bench sets the deck's EXTERNAL voltage sources for the times ahead, and resumes.
 //

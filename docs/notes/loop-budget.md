@@ -35,7 +35,7 @@ to plan with.
 - reltol 2e-3 on the whole deck (3 ns, probe form, tt): 89.0 s against 89.8 s with the default; no
   gain, so the Newton iterations are not set by reltol. A 5 ps step moved the ring's edges by 16 ps
   in 8 ns (runs/loop-two-run-design.txt's note); the 3 ps step stays.
-- The probe and the run's lead-in: the earliest fb edge taken moved from 1.2 to 0.6 ns, the pump's
+- the probe and the start of the run: the earliest fb edge taken moved from 1.2 to 0.6 ns, the pump's
   enable 0.5 ns before it (fb is low for half its period there), the probe stopped one fb period
   after that, and the run 0.2 ns after its last reference edge: about 1.2 ns of the whole deck less
   (about 18 s). The probe cannot go: pausing the whole deck's transient to place the reference fails

@@ -9,7 +9,7 @@ and 20.8 uA. Every cycle's pump charge had its phase error's sign (errors -2.09 
 
 **Cause.** Two things together. (1) The first cycle's charge window (0.3 T before reference edge 0 to
 0.3 T before edge 1) holds the pump's enable, which the bench places 0.5 ns before fb's first edge
-(since the lead-in was shortened; it was 1 ns, at the window's start): its charge is not a
+(since the start before it was shortened; it was 1 ns, at the window's start): its charge is not a
 correction. At every corner that cycle's charge is about half the next one's (tt -0.0085 against
 -0.0224 fC, ss -0.0055 against -0.0135, ff -0.0101 against -0.0204). (2) At ff the loop started so
 close to its settled error that the phase error moved by only 0.5 ps over the ten cycles (0.31 ps
