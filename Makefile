@@ -27,6 +27,7 @@
 
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+CXXFLAGS += -pthread  # rbench runs some ngspice processes from threads (driver: run_parallel)
 CPPFLAGS += -Imeas/include -Itools/rbench
 BUILD    := build
 

@@ -11,6 +11,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <atomic>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -20,6 +21,7 @@
 #include <regex>
 #include <set>
 #include <sstream>
+#include <thread>
 
 namespace rannoch::bench {
 
@@ -183,7 +185,43 @@ void Context::write_spiceinit() const {
     const std::string osdi = pdk + "/asap7/models/osdi/bsimcmg.osdi";
     if (!is_file(osdi)) throw Error("the kit's OSDI model " + osdi + " is missing");
     mkdirs(dir());
-    write_file(dir() + "/.spiceinit", "set num_threads=1\nset norefvalue\nosdi " + osdi + "\n");
+    // written beside and renamed into place, so that an ngspice starting in another thread never
+    // reads a half-written file
+    std::ostringstream tmp;
+    tmp << dir() << "/.spiceinit." << ::getpid() << "." << std::hash<std::thread::id>{}(std::this_thread::get_id());
+    write_file(tmp.str(), "set num_threads=1\nset norefvalue\nosdi " + osdi + "\n");
+    if (::rename(tmp.str().c_str(), (dir() + "/.spiceinit").c_str()) != 0)
+        throw Error("could not write " + dir() + "/.spiceinit: " + std::strerror(errno));
+}
+
+int Context::jobs() {
+    const std::string s = env_or("RANNOCH_JOBS", "");
+    if (s.empty()) return 3;
+    const double x = env_number("RANNOCH_JOBS");
+    if (x < 1 || x != std::floor(x) || x > 64) throw Error("RANNOCH_JOBS = '" + s + "' is not a whole number in 1..64");
+    return static_cast<int>(x);
+}
+
+void run_parallel(const std::vector<std::function<void()>>& tasks, int jobs) {
+    if (jobs < 1) throw Error("run_parallel: jobs must be at least 1");
+    std::vector<std::exception_ptr> errors(tasks.size());
+    std::atomic<std::size_t> next{0};
+    auto worker = [&]() {
+        for (std::size_t i; (i = next.fetch_add(1)) < tasks.size();) {
+            try {
+                tasks[i]();
+            } catch (...) {
+                errors[i] = std::current_exception();
+            }
+        }
+    };
+    const std::size_t n = std::min<std::size_t>(static_cast<std::size_t>(jobs), tasks.size());
+    std::vector<std::thread> pool;
+    for (std::size_t k = 1; k < n; ++k) pool.emplace_back(worker);
+    if (n > 0) worker();
+    for (std::thread& t : pool) t.join();
+    for (const std::exception_ptr& e : errors)
+        if (e) std::rethrow_exception(e);
 }
 
 std::string Context::render(const std::string& name, const Vars& vars, const std::string& out_name) const {
@@ -228,6 +266,9 @@ RunResult Context::run(const std::string& name, const Vars& vars, const std::str
         args.push_back("-r");
         args.push_back(raw_name);
     }
+    std::vector<char*> argv;  // built before fork: the child of a threaded process must not allocate
+    for (std::string& a : args) argv.push_back(a.data());
+    argv.push_back(nullptr);
     std::fflush(stdout);
     std::fflush(stderr);
     const auto t0 = std::chrono::steady_clock::now();
@@ -241,9 +282,6 @@ RunResult Context::run(const std::string& name, const Vars& vars, const std::str
         ::dup2(in, 0);
         ::dup2(fd, 1);
         ::dup2(fd, 2);
-        std::vector<char*> argv;
-        for (std::string& a : args) argv.push_back(a.data());
-        argv.push_back(nullptr);
         ::execvp("ngspice", argv.data());
         _exit(127);
     }

@@ -9,6 +9,7 @@
 #pragma once
 
 #include <cstdint>
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -96,7 +97,9 @@ public:
     // Renders benches/<name>.sp (out name <tag or name>.run.sp), writes .spiceinit, and runs
     // `ngspice -b DECK -r RAW` in SIGNOFF_DIR with its output in <tag or name>.log. Throws when
     // ngspice exits non-zero, the log shows an error or abort (see log_error), or the raw file is
-    // missing, short or garbled. One ngspice at a time: runs are sequential.
+    // missing, short or garbled. Safe to call from several threads at once with distinct names or
+    // tags (each run has its own deck, log and raw file; .spiceinit is replaced atomically): see
+    // run_parallel below.
     RunResult run(const std::string& name, const Vars& vars = {}, const std::string& tag = "",
                   const RunOptions& opt = {}) const;
 
@@ -107,6 +110,10 @@ public:
     // the template's rendered copy). n_devices, when given, receives the transistor count.
     std::string mismatch_alters(const std::string& deck_path, std::uint64_t seed,
                                 std::size_t* n_devices = nullptr) const;
+
+    // How many ngspice processes a bench may run at once (run_parallel): $RANNOCH_JOBS when set (a
+    // whole number >= 1), else 3. Each process is one thread (.spiceinit sets num_threads=1).
+    static int jobs();
 
     // Prints "name = value" (%.6g) on stdout; a non-finite value is an Error.
     void figure(const std::string& name, double value) const;
@@ -121,6 +128,12 @@ private:
 // holding "error:", unknown commands, ignored lines, undefined parameters, missing input files,
 // wrong subcircuit parameter counts.
 std::string log_error(const std::string& log_text);
+
+// Runs the tasks on at most `jobs` threads at once and waits for all of them. Each task is
+// typically one Context::run and its measurement, writing its result into its own slot. When tasks
+// throw, every task still runs to its end, and the first failure (in the tasks' order) is
+// rethrown: a failed run is never dropped.
+void run_parallel(const std::vector<std::function<void()>>& tasks, int jobs);
 
 // Replaces every occurrence of `from` in text.
 std::string replace_all(std::string text, const std::string& from, const std::string& to);
