@@ -164,12 +164,16 @@ PumpRun measure_pump(const Context& cx, const std::vector<std::pair<int, double>
     return out;
 }
 
-model::PumpTable measure_pump_table(const Context& cx, const std::vector<double>& grid) {
+namespace {
+
+// The table's measured codes (each in 1..15, in increasing order) on the grid, in one run; every
+// other code left at zero. The two measure_pump_table forms below share it.
+model::PumpTable measured_table(const Context& cx, const std::vector<double>& grid, const std::vector<int>& codes) {
     if (grid.size() < 2) throw Error("measure_pump_table: fewer than two grid points");
     for (std::size_t k = 1; k < grid.size(); ++k)
         if (!(grid[k] > grid[k - 1])) throw Error("measure_pump_table: the grid does not increase");
     std::vector<std::pair<int, double>> pts;
-    for (int code = 1; code <= 15; ++code)
+    for (int code : codes)
         for (double v : grid) pts.emplace_back(code, v);
     const PumpRun run = measure_pump(cx, pts, grid, 0, "pump_table");
     model::PumpTable t;
@@ -179,7 +183,7 @@ model::PumpTable measure_pump_table(const Context& cx, const std::vector<double>
         t.i_dn[code].assign(grid.size(), 0.0);
     }
     std::size_t k = 0;
-    for (int code = 1; code <= 15; ++code)
+    for (int code : codes)
         for (std::size_t g = 0; g < grid.size(); ++g, ++k) {
             t.i_up[code][g] = run.points[k].i_up;
             t.i_dn[code][g] = run.points[k].i_dn;
@@ -188,32 +192,21 @@ model::PumpTable measure_pump_table(const Context& cx, const std::vector<double>
     return t;
 }
 
+}  // namespace
+
+model::PumpTable measure_pump_table(const Context& cx, const std::vector<double>& grid) {
+    std::vector<int> all;
+    for (int code = 1; code <= 15; ++code) all.push_back(code);
+    return measured_table(cx, grid, all);
+}
+
 model::PumpTable measure_pump_table(const Context& cx, const std::vector<double>& grid, std::vector<int> codes) {
-    if (grid.size() < 2) throw Error("measure_pump_table: fewer than two grid points");
-    for (std::size_t k = 1; k < grid.size(); ++k)
-        if (!(grid[k] > grid[k - 1])) throw Error("measure_pump_table: the grid does not increase");
     for (int c : codes)
         if (c < 1 || c > 15) throw Error("measure_pump_table: code " + std::to_string(c) + " outside 1..15");
     codes.insert(codes.end(), {1, 2, 4, 8});
     std::sort(codes.begin(), codes.end());
     codes.erase(std::unique(codes.begin(), codes.end()), codes.end());
-    std::vector<std::pair<int, double>> pts;
-    for (int code : codes)
-        for (double v : grid) pts.emplace_back(code, v);
-    const PumpRun run = measure_pump(cx, pts, grid, 0, "pump_table");
-    model::PumpTable t;
-    t.vctrl = grid;
-    for (int code = 0; code < 16; ++code) {
-        t.i_up[code].assign(grid.size(), 0.0);
-        t.i_dn[code].assign(grid.size(), 0.0);
-    }
-    std::size_t k = 0;
-    for (int code : codes)
-        for (std::size_t g = 0; g < grid.size(); ++g, ++k) {
-            t.i_up[code][g] = run.points[k].i_up;
-            t.i_dn[code][g] = run.points[k].i_dn;
-        }
-    t.leak_a = meas::worst(run.leak_a);
+    model::PumpTable t = measured_table(cx, grid, codes);
     t.measured_codes = codes;
     model::pump_codes_from_legs(t);
     return t;
