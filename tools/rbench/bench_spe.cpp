@@ -34,6 +34,10 @@
 //       run_seed), and the last run is judged.
 //    Largest time step 40 ps in b and c (docs/notes/cp-spe-real-vco.md: against 10 ps it moves a
 //    seed's static error by 0.2 ps and takes half the time).
+//    The seeds' runs go at once, at most $RANNOCH_JOBS ngspice runs (3 when unset; driver.hpp,
+//    run_parallel): the searches one after another (each needs the zeros before it), each seed's
+//    closed run as soon as its search has ended, the pumps at any time; the figures are printed
+//    after the runs in the serial order, so RANNOCH_JOBS=1 and 3 print the same.
 // Figures: static_error_ps (|mean|, once per seed 1..kSeeds), spur_dbc (once per seed 1..kSeeds),
 // static_error_nominal_ps (seed 0, when run; signed: the offset that mismatch does not explain), and
 // per seed sK: static_error_signed_ps_sK (fb lagging positive), pump_share_ps_sK (up's high
@@ -45,8 +49,12 @@
 // kvco_ghz_per_v, icp_code, vco_wall_s, numerics_retries (decks run again with Sparse 1.3 or a 10 ps
 // step, pump_table.hpp), wall_s.
 #include <algorithm>
+#include <atomic>
 #include <cctype>
 #include <chrono>
+#include <exception>
+#include <functional>
+#include <future>
 #include <memory>
 #include <cmath>
 #include <cstdio>
@@ -66,6 +74,7 @@ namespace {
 
 using rannoch::bench::Context;
 using rannoch::bench::RunOptions;
+using rannoch::bench::run_parallel;
 using rannoch::bench::Vars;
 using rannoch::meas::Error;
 using rannoch::meas::Slope;
@@ -92,7 +101,7 @@ constexpr int kJudged = 5;            // the last cycles judged for the hold and
 constexpr double kHoldSpan = 1.5e-12; // the phase error must stay within this span over them ...
 constexpr double kHoldDrift = 0.15e-12;  // ... and drift less than this a cycle
 
-int g_retries = 0;  // decks run a second time with other numerics (pump_table.hpp)
+std::atomic<int> g_retries{0};  // decks run a second time with other numerics (pump_table.hpp; counted from every task)
 int g_icp_code = 0; // the logic's pump code for N = 16
 std::string g_lpf_params;  // the lpf instance's parameters in spice/pll.sp ("name=value ...")
 
@@ -352,54 +361,70 @@ std::string pll_lpf_params(const Context& cx) {
     return out;
 }
 
-struct SeedResult {
-    double theta0 = 0;    // the search's zero
-    bool held = false;
-    double mean = 0;      // s, the closed run's mean phase error
-    double ripple = 0;    // V
+// A seed's three stages (0: nominal), each its own task: the pump's currents at the lock point, the
+// open-loop search, and the closed run from the search's zero. Only the search depends on other
+// seeds (its centre is the mean of the earlier seeds' zeros), and the closed run on its own seed's
+// search; the pump depends on nothing but the oscillator's point.
+struct SeedPump {
+    bench::PumpRun run;
+    meas::UpDn ud{};
 };
 
-// One seed (0: nominal): pump currents, search, closed run; prints the seed's figures.
-SeedResult run_seed(const Context& cx, const VcoPoint& vp, int s, double theta_c) {
-    const std::string sk = "_s" + std::to_string(s);
-    double seconds = 0;
-    // a. pump currents at the lock point
-    const bench::PumpRun pr = bench::measure_pump(cx, {{g_icp_code, vp.v0}}, {}, s, "pump" + sk);
-    seconds += pr.seconds;
-    const meas::UpDn ud = meas::up_dn(pr.points[0].i_up, pr.points[0].i_dn);
-    cx.figure("iup_ua" + sk, pr.points[0].i_up * 1e6);
-    cx.figure("idn_ua" + sk, pr.points[0].i_dn * 1e6);
-    cx.figure("updn_mismatch_pct" + sk, ud.mismatch_pct);
-    // b. open-loop search (again, centred on its result, when the zero lies outside its steps)
-    Search se = search_once(cx, vp.v0, theta_c, s, "search" + sk);
-    seconds += se.seconds;
-    if (std::fabs(se.theta0 - theta_c) * kTref > kSearchStep) {
-        se = search_once(cx, vp.v0, se.theta0, s, "search2" + sk);
-        seconds += se.seconds;
-    }
-    cx.figure("zero_charge_phase_ps" + sk, se.phi0 * 1e12);
-    cx.figure("search_gain_ua" + sk, se.gain * 1e6);
-    // c. closed run from that equilibrium. The open-loop zero can lie a few ps from the closed
-    //    run's equilibrium (the per-cycle charges carry some 0.02 fC of numerical noise, and vctrl
-    //    rides on the filter), and seven cycles hold only part of the loop's settling from there
-    //    (its slow pole is R C1), so the judged cycles may still drift: when the phase error does
-    //    not hold, the run is made once more from its own mean phase error. When that one does not
-    //    hold either, the two runs give the equilibrium by a secant: every run starts with the
-    //    oscillator on frequency and only the phase differs, so the judged mean is, to first
-    //    order, eq + a (p - eq) for a start p (the first cycle's phase error) with one a; the
-    //    third run starts at that eq and is judged.
-    auto holds = [](const Closed& x) {
-        return !(x.hold.span > kHoldSpan || std::fabs(x.hold.drift_per_cycle) > kHoldDrift);
-    };
-    Closed c = closed_run(cx, vp.v0, vp.kvco, se.theta0, s, "closed" + sk);
-    seconds += c.seconds;
+struct SeedSearch {
+    Search se;
+    double seconds = 0;  // both searches when the second ran
+};
+
+struct SeedClosed {
+    Closed c;
     int restarts = 0;
+    bool held = false;
+};
+
+// a. pump currents at the lock point
+SeedPump seed_pump(const Context& cx, const VcoPoint& vp, int s) {
+    SeedPump r;
+    r.run = bench::measure_pump(cx, {{g_icp_code, vp.v0}}, {}, s, "pump_s" + std::to_string(s));
+    r.ud = meas::up_dn(r.run.points[0].i_up, r.run.points[0].i_dn);
+    return r;
+}
+
+// b. open-loop search (again, centred on its result, when the zero lies outside its steps)
+SeedSearch seed_search(const Context& cx, const VcoPoint& vp, int s, double theta_c) {
+    const std::string sk = "_s" + std::to_string(s);
+    SeedSearch r;
+    r.se = search_once(cx, vp.v0, theta_c, s, "search" + sk);
+    r.seconds += r.se.seconds;
+    if (std::fabs(r.se.theta0 - theta_c) * kTref > kSearchStep) {
+        r.se = search_once(cx, vp.v0, r.se.theta0, s, "search2" + sk);
+        r.seconds += r.se.seconds;
+    }
+    return r;
+}
+
+bool holds(const Closed& x) { return !(x.hold.span > kHoldSpan || std::fabs(x.hold.drift_per_cycle) > kHoldDrift); }
+
+// c. closed run from that equilibrium. The open-loop zero can lie a few ps from the closed
+//    run's equilibrium (the per-cycle charges carry some 0.02 fC of numerical noise, and vctrl
+//    rides on the filter), and seven cycles hold only part of the loop's settling from there
+//    (its slow pole is R C1), so the judged cycles may still drift: when the phase error does
+//    not hold, the run is made once more from its own mean phase error. When that one does not
+//    hold either, the two runs give the equilibrium by a secant: every run starts with the
+//    oscillator on frequency and only the phase differs, so the judged mean is, to first
+//    order, eq + a (p - eq) for a start p (the first cycle's phase error) with one a; the
+//    third run starts at that eq and is judged.
+SeedClosed seed_closed(const Context& cx, const VcoPoint& vp, int s, const Search& se) {
+    const std::string sk = "_s" + std::to_string(s);
+    SeedClosed r;
+    Closed& c = r.c;
+    c = closed_run(cx, vp.v0, vp.kvco, se.theta0, s, "closed" + sk);
+    double seconds = c.seconds;
     if (!holds(c)) {
         const Closed c1 = c;
         const double theta1 = se.theta0 + (c1.hold.mean - c1.pe.front()) / se.dphi_dtheta;
         c = closed_run(cx, vp.v0, vp.kvco, theta1, s, "closed2" + sk);
         seconds += c.seconds;
-        restarts = 1;
+        r.restarts = 1;
         const double dp = c.pe.front() - c1.pe.front();
         if (!holds(c) && std::fabs(dp) > 0.1e-12) {
             const double a = (c.hold.mean - c1.hold.mean) / dp;
@@ -408,32 +433,42 @@ SeedResult run_seed(const Context& cx, const VcoPoint& vp, int s, double theta_c
                 const double theta2 = theta1 + (eq - c.pe.front()) / se.dphi_dtheta;
                 c = closed_run(cx, vp.v0, vp.kvco, theta2, s, "closed3" + sk);
                 seconds += c.seconds;
-                restarts = 2;
+                r.restarts = 2;
             }
         }
     }
-    cx.figure("closed_restarts" + sk, restarts);
+    c.seconds = seconds;  // every closed run of the seed
+    r.held = holds(c);
+    return r;
+}
+
+// One seed's figures, in the order of the stages; a run that did not hold prints no static error
+// (and the phase errors per cycle on stderr). Returns whether it held.
+bool print_seed(const Context& cx, int s, const SeedPump& pu, const SeedSearch& sr, const SeedClosed& cl) {
+    const std::string sk = "_s" + std::to_string(s);
+    cx.figure("iup_ua" + sk, pu.run.points[0].i_up * 1e6);
+    cx.figure("idn_ua" + sk, pu.run.points[0].i_dn * 1e6);
+    cx.figure("updn_mismatch_pct" + sk, pu.ud.mismatch_pct);
+    cx.figure("zero_charge_phase_ps" + sk, sr.se.phi0 * 1e12);
+    cx.figure("search_gain_ua" + sk, sr.se.gain * 1e6);
+    const Closed& c = cl.c;
+    cx.figure("closed_restarts" + sk, cl.restarts);
     cx.figure("hold_span_ps" + sk, c.hold.span * 1e12);
     cx.figure("hold_drift_ps_per_cycle" + sk, c.hold.drift_per_cycle * 1e12);
     cx.figure("ripple_uv" + sk, c.ripple * 1e6);
-    cx.figure("seed_wall_s" + sk, seconds);
-    SeedResult r;
-    r.theta0 = se.theta0;
-    r.held = holds(c);
-    r.mean = c.hold.mean;
-    r.ripple = c.ripple;
-    if (!r.held) {
+    cx.figure("seed_wall_s" + sk, pu.run.seconds + sr.seconds + c.seconds);  // its ngspice runs' time
+    if (!cl.held) {
         std::string errs;
         for (double e : c.pe) errs += " " + num(e * 1e12);
         std::fprintf(stderr, "spe: seed %d: the phase error did not hold (ps, per cycle):%s\n", s, errs.c_str());
-        return r;  // no static error for a run that did not settle
+        return false;  // no static error for a run that did not settle
     }
     cx.figure("static_error_signed_ps" + sk, c.hold.mean * 1e12);
     // static error = pump's share + PFD's share: the pulses' width difference at the pump's pins,
     // and the rest (the PFD's and its input edges' skew between its two paths)
     cx.figure("pump_share_ps" + sk, c.width_diff * 1e12);
     cx.figure("pfd_share_ps" + sk, (c.hold.mean - c.width_diff) * 1e12);
-    return r;
+    return true;
 }
 
 void bench_spe(Context& cx) {
@@ -451,31 +486,99 @@ void bench_spe(Context& cx) {
     // 2. the seeds with mismatch, each search centred on the mean of the zeros so far; first the nominal
     //    seed 0 when RANNOCH_SPE_NOMINAL=1 (a design-time run: it costs a seed's time, and the
     //    bench's five minutes a corner do not hold it at this machine's load)
-    std::vector<std::string> unsettled;
-    double theta_c = 0;
-    std::vector<double> zeros;  // the seeds' zeros (theta), nominal seed excluded
     const char* nom = std::getenv("RANNOCH_SPE_NOMINAL");
-    if (nom && std::string(nom) == "1") {
-        const SeedResult nominal = run_seed(cx, vp, 0, theta_c);
-        if (nominal.held) cx.figure("static_error_nominal_ps", nominal.mean * 1e12);
-        else unsettled.push_back("0");
-        theta_c = nominal.theta0;
-    } else if (nom && *nom && std::string(nom) != "0") {
+    const bool nominal = nom && std::string(nom) == "1";
+    if (nom && *nom && !nominal && std::string(nom) != "0")
         throw Error("spe: RANNOCH_SPE_NOMINAL must be 0 or 1, not '" + std::string(nom) + "'");
+    std::vector<int> seeds;
+    if (nominal) seeds.push_back(0);
+    for (int s = 1; s <= kSeeds; ++s) seeds.push_back(s);
+    const std::size_t n = seeds.size();
+
+    // The stages run as tasks (run_parallel, at most Context::jobs() ngspice runs at once), listed
+    // so that a task waits only for tasks listed before it (which have then started, so the wait
+    // always ends): the first search, every pump, then each search followed by the closed run of
+    // the seed before. The searches stay one after another, each centred as in a serial run (the
+    // nominal seed's zero for seed 1 when it ran, else zero; then the mean of the zeros of seeds
+    // 1..k-1), while the closed runs and pumps fill the other jobs. Every figure is printed after
+    // the runs, seed by seed, in the serial run's order.
+    std::vector<SeedPump> pumps(n);
+    std::vector<SeedSearch> searches(n);
+    std::vector<SeedClosed> closed(n);
+    std::vector<char> pumps_ok(n, 0), closed_ok(n, 0);  // set by each task as its last step
+    std::vector<std::promise<void>> searched(n);
+    std::vector<std::shared_future<void>> search_done;
+    for (auto& pr : searched) search_done.push_back(pr.get_future().share());
+    auto search_task = [&](std::size_t i) {
+        return [&, i] {
+            try {
+                double theta_c = 0;
+                if (i > 0) {
+                    search_done[i - 1].get();  // rethrows the earlier search's failure
+                    if (seeds[i - 1] == 0) {
+                        theta_c = searches[i - 1].se.theta0;  // after the nominal seed: its zero
+                    } else {
+                        std::vector<double> zeros;  // the seeds' zeros so far, nominal seed excluded
+                        for (std::size_t j = 0; j < i; ++j)
+                            if (seeds[j] != 0) zeros.push_back(searches[j].se.theta0);
+                        for (double z : zeros) theta_c += z / zeros.size();
+                    }
+                }
+                searches[i] = seed_search(cx, vp, seeds[i], theta_c);
+                searched[i].set_value();
+            } catch (...) {
+                searched[i].set_exception(std::current_exception());
+                throw;
+            }
+        };
+    };
+    auto closed_task = [&](std::size_t i) {
+        return [&, i] {
+            search_done[i].get();
+            closed[i] = seed_closed(cx, vp, seeds[i], searches[i].se);
+            closed_ok[i] = 1;
+        };
+    };
+    std::vector<std::function<void()>> tasks;
+    tasks.push_back(search_task(0));
+    for (std::size_t i = 0; i < n; ++i) tasks.push_back([&, i] {
+            pumps[i] = seed_pump(cx, vp, seeds[i]);
+            pumps_ok[i] = 1;
+        });
+    for (std::size_t i = 1; i < n; ++i) {
+        tasks.push_back(search_task(i));
+        tasks.push_back(closed_task(i - 1));
     }
-    for (int s = 1; s <= kSeeds; ++s) {
-        const SeedResult r = run_seed(cx, vp, s, theta_c);
-        zeros.push_back(r.theta0);
-        theta_c = 0;  // the next search's centre: the mean of the zeros so far
-        for (double z : zeros) theta_c += z / zeros.size();
-        if (!r.held) {
+    tasks.push_back(closed_task(n - 1));
+    const int jobs = Context::jobs();
+    std::fprintf(stderr, "spe: %zu seeds' runs, at most %d ngspice runs at once (RANNOCH_JOBS)\n", n, jobs);
+
+    // the seeds' figures in order, up to the first seed with a failed task (as a serial run prints
+    // them before it stops), then the failure
+    std::exception_ptr failure;
+    try {
+        run_parallel(tasks, jobs);
+    } catch (...) {
+        failure = std::current_exception();
+    }
+    std::vector<std::string> unsettled;
+    for (std::size_t i = 0; i < n; ++i) {
+        if (!pumps_ok[i] || !closed_ok[i]) break;
+        const int s = seeds[i];
+        const bool held = print_seed(cx, s, pumps[i], searches[i], closed[i]);
+        if (!held) {
             unsettled.push_back(std::to_string(s));
             continue;
         }
-        cx.figure("static_error_ps", std::fabs(r.mean) * 1e12);
-        cx.figure("spur_dbc", meas::ripple_spur_dbc(r.ripple, vp.kvco, kFref));
+        if (s == 0) {
+            cx.figure("static_error_nominal_ps", closed[i].c.hold.mean * 1e12);
+            continue;
+        }
+        cx.figure("static_error_ps", std::fabs(closed[i].c.hold.mean) * 1e12);
+        cx.figure("spur_dbc", meas::ripple_spur_dbc(closed[i].c.ripple, vp.kvco, kFref));
     }
-    cx.figure("numerics_retries", g_retries);
+    if (failure) std::rethrow_exception(failure);
+    cx.figure("numerics_retries", g_retries.load());
     cx.figure("wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count());
     if (!unsettled.empty()) {
         std::string list;
