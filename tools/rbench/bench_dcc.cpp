@@ -44,6 +44,12 @@
 //      only a few codes from 32, that slope can be far off (ff seed 5 in runs/dcc-times.txt: codes
 //      32 and 29 gave 0.08 % a code against the calibration's 0.26 %, and the second search moved
 //      the duty from 50.34 % to 48.72 %); a guard on the codes' distance is not built yet.
+// Seeds at once: each seed (steps 2 to 4) runs in a process of its own (`rbench dcc-seed`, the same
+// code; ngspice's shared library holds one simulator per process), from the preset's and
+// calibration's results, which this bench writes to dcc_preset.txt at full precision; at most
+// $RANNOCH_JOBS seeds at once (3 when unset; driver.hpp, run_parallel). Their figures are printed
+// after every seed has ended, in the seeds' order, so RANNOCH_JOBS=1 and 3 print the same;
+// seeds_wall_s is the elapsed time of all seeds, seed_wall_s each seed's own.
 // Timing: dclk is high for half a reference period as the logic drives it; the deck then holds it
 // low for 1.0 ns (the logic: 1.67 ns) before dec is read and the next decision starts. The
 // detector has less time to decide and reset than in the product, never more.
@@ -62,7 +68,11 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <exception>
+#include <fstream>
+#include <functional>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -350,6 +360,253 @@ SearchResult run_search(const std::map<std::pair<int, bool>, bool>& tdec, double
     throw Error("dcc: the logic's search did not finish in 40 reference cycles");
 }
 
+// The preset's and calibration's results that every seed starts from (seed 0, step 1 and 2), as
+// the bench hands them to a seed's own process (write_preset, read_preset: %.17g, exact).
+struct Preset {
+    int band = 0;
+    double vstar = 0, kvco = 0, fout = 0, gain = 0;
+    double vlo = 0, vhi = 0, v0 = 0;
+    Curve curve;                 // the calibration's duty at codes 20 and 44
+    std::map<int, double> ftab;  // band -> frequency at vstar (seed 0)
+};
+
+using Figures = std::vector<std::pair<std::string, double>>;
+
+// One seed (steps 2 to 4) in the shared-library instance `s`, from the preset; returns the seed's
+// figures in the order printed. Throws on any failure (see the header).
+Figures dcc_seed(const Context& cx, SharedSpice& s, const Preset& P, int seed, int attempt,
+                 std::chrono::steady_clock::time_point t_seed) {
+    const double vdd = cx.vdd();
+    const int band = P.band;
+    const double vstar = P.vstar, kvco = P.kvco, fout = P.fout, gain = P.gain, vlo = P.vlo, vhi = P.vhi, v0 = P.v0;
+    const Curve& curve = P.curve;
+    const std::map<int, double>& ftab = P.ftab;
+    Figures out;
+    auto fig = [&out](const std::string& name, double value) { out.emplace_back(name, value); };
+    const std::string tag = "dcc_seed" + std::to_string(seed) + (attempt > 1 ? "_again" : "");
+    int sband = band;
+    double sv = vstar;
+    Deck d(cx, s, sband, sv, tag);
+    // ff's faster edges: at 4 ps seed 8 stopped on "Timestep too small" (node trim2, 2.89 ns,
+    // commit e3f5430), and signoff voids a run with a failed simulation in it: every ff seed
+    // runs at 3 ps from the start
+    if (attempt > 1 || cx.corner() == "ff") d.set_tmax(kTmaxAgain);
+    std::size_t ndev = 0;
+    apply_mismatch(cx, s, d.path(), seed, &ndev);
+    // one short probe at the preset setting; the seed's frequencies are taken as the table's
+    // times one factor, f(b, v) = delta ftab(b) exp(kl (v - vstar)), and the band and control
+    // voltage for 4.8 GHz are predicted from it; the first decision's window checks the
+    // frequency, and a seed off by more than kFreqTol is set again from that window and its
+    // first decision run again
+    const double tp = d.run(kSettle + kProbe);
+    const double fprobe = d.freq(tp - kProbe, tp);
+    const double kl = kvco / fout;  // the gain per unit of frequency, 1/V
+    auto predict = [&](double delta) {
+        int bb = -1;
+        double vb = 0, dist = 1e9;
+        for (const auto& [b, fb] : ftab) {
+            const double v = vstar + std::log(kFout / (delta * fb)) / kl;
+            if (v < vlo + kVMargin || v > vhi - kVMargin) continue;
+            if (std::fabs(v - v0) < dist) dist = std::fabs(v - v0), bb = b, vb = v;
+        }
+        if (bb < 0) {  // none reaches 4.8 GHz inside the window: the nearest band at the window's edge, so
+                       // that the first decision's window measures how far the seed falls short
+            for (const auto& [b, fb] : ftab) {
+                const double v = vstar + std::log(kFout / (delta * fb)) / kl;
+                const double vc = std::min(vhi - kVMargin, std::max(vlo + kVMargin, v));
+                if (std::fabs(v - vc) < dist) dist = std::fabs(v - vc), bb = b, vb = vc;
+            }
+            std::fprintf(stderr, "dcc: %s: no band of the table (bands %d-%d) reaches 4.8 GHz inside the control window "
+                         "(frequency factor %.4f); band %d at %.3f V\n", tag.c_str(), ftab.begin()->first,
+                         ftab.rbegin()->first, delta, bb, vb);
+        }
+        sband = bb;
+        sv = vb;
+    };
+    predict(fprobe / fout);
+    d.set_band(sband, tp + 10e-12);
+    d.set_vctrl(sv, tp + 10e-12);
+    // untrimmed duty, then the first decision of each chop phase on transistors
+    Deck::Window w0 = d.decide(32, false);
+    int retunes = 0;
+    while (std::fabs(w0.freq / kFout - 1) > kFreqTol) {
+        if (++retunes > 2)
+            throw Error("dcc: " + tag + ": the oscillator was not brought within 3 % of 4.8 GHz (" + num(w0.freq * 1e-9) + " GHz)");
+        predict(w0.freq / (ftab.at(sband) * std::exp(kl * (sv - vstar))));
+        d.set_band(sband, d.now() + 10e-12);
+        d.set_vctrl(sv, d.now() + 10e-12);
+        w0 = d.decide(32, false);
+    }
+    Deck::Window w1 = d.decide(32, true);
+    if (std::fabs(w1.freq / kFout - 1) > kFreqTol)
+        throw Error("dcc: " + tag + ": the oscillator left 3 % of 4.8 GHz in the second decision (" + num(w1.freq * 1e-9) + " GHz)");
+    const double sf = w0.freq;
+    const double d32 = 0.5 * (w0.duty + w1.duty);
+    const bool q0 = w0.dec, q1 = !w1.dec;  // the comparator's own output in each phase
+    const double offset = comparator_offset(w0.ab_mv, q0, w1.ab_mv, q1);
+    // the seed's duty curve: its duty at 32, and the calibration's slope (codes 20 and 44)
+    // through it, extended to codes 0 and 63
+    const double slope = (curve.pts.at(44) - curve.pts.at(20)) / 24.0;
+    Curve dhat;
+    for (int c : {0, 32, 63}) dhat.pts[c] = d32 + slope * (c - 32);
+    std::map<std::pair<int, bool>, bool> tdec = {{{32, false}, w0.dec}, {{32, true}, w1.dec}};
+    const SearchResult sr1 = run_search(tdec, w0.ab_mv, w1.ab_mv, gain, d32, dhat, offset);
+    if (sr1.transistor != 2 || sr1.model != 10)
+        throw Error("dcc: the search took " + std::to_string(sr1.transistor) + " transistor and " +
+                    std::to_string(sr1.model) + " integrator-model decisions, not 2 and 10");
+    // the first search's code on transistors
+    const double t_code1 = d.now() + 10e-12;
+    d.set_code(sr1.trim, t_code1 + kTcq);
+    const double t_end1 = d.run(t_code1 + kCodeSettle + kFinal);
+    const double tri1 = d.duty(t_code1 + kCodeSettle, t_end1);
+    // The seed's duty curve again, through its two measured codes (32 and the first search's),
+    // and the search run again on it: the integrator model's decisions then rest on the seed's
+    // own slope. Kept only when that code differs from 32 and the slope is positive; the code the
+    // logic ends on is measured on transistors again when it moved.
+    SearchResult sr = sr1;
+    Curve dcur = dhat;
+    bool refined = false;
+    double t_code = t_code1, t_end = t_end1;
+    if (sr1.trim != 32) {
+        const double sl = (tri1 - d32) / (sr1.trim - 32);
+        if (sl > 0) {
+            Curve d2;
+            for (int c : {0, 32, 63}) d2.pts[c] = d32 + sl * (c - 32);
+            d2.pts[sr1.trim] = tri1;
+            d2.check_monotone();
+            dcur = d2;
+            refined = true;
+            sr = run_search(tdec, w0.ab_mv, w1.ab_mv, gain, d32, dcur, offset);
+            if (sr.transistor != 2 || sr.model != 10)
+                throw Error("dcc: the second search took " + std::to_string(sr.transistor) + " transistor and " +
+                            std::to_string(sr.model) + " integrator-model decisions, not 2 and 10");
+            if (sr.trim != sr1.trim) {
+                t_code = d.now() + 10e-12;
+                d.set_code(sr.trim, t_code + kTcq);
+                t_end = d.run(t_code + kCodeSettle + kFinal);
+            }
+        }
+    }
+
+    // every figure again from the raw file, and checked against the live values
+    const meas::RawFile raw = s.write_raw(cx.dir() + "/" + tag + ".raw");
+    s.save_log(cx.dir() + "/" + tag + ".log");
+    const auto& tr = raw.plot("transient");
+    const Vec& t = tr.scale();
+    const Vec& clk = tr.real("v(clk_out)");
+    const double tri = meas::crossing_duty(t, clk, vdd / 2, 0.1 * vdd, t_code + kCodeSettle, t_end).pct;
+    if (std::fabs(meas::crossing_duty(t, clk, vdd / 2, 0.1 * vdd, t_code1 + kCodeSettle, t_end1).pct - tri1) > 1e-6)
+        throw Error("dcc: " + tag + ": the raw file's duty at the first search's code differs from the live one");
+    for (Deck::Window* w : {&w0, &w1}) {
+        Deck::Window again = *w;
+        d.measure(t, tr.real("v(dec)"), tr.real("v(xdd.w)"), tr.real("v(xdd.a)"), tr.real("v(xdd.b)"), clk,
+                  tr.real("v(ckp)"), again);
+        if (again.dec != w->dec || std::fabs(again.ab_mv - w->ab_mv) > 1e-6 || std::fabs(again.duty - w->duty) > 1e-6 ||
+            std::fabs(again.freq / w->freq - 1) > 1e-9)
+            throw Error("dcc: " + tag + ": the raw file's window differs from the live one");
+    }
+    // the threshold between the flip code and the next; at code 63 (every decision "below") half
+    // a step above, from the curve's last step
+    auto threshold = [&](int fc) {
+        return fc < 63 ? meas::flip_threshold(dcur.at(fc), dcur.at(fc + 1))
+                       : dcur.at(63) + 0.5 * (dcur.at(63) - dcur.at(62));
+    };
+    const meas::DetectorOffset off = meas::detector_offset(threshold(sr.flip0), threshold(sr.flip1));
+    const bool at_end = sr.flip0 == 0 || sr.flip0 == 63 || sr.flip1 == 0 || sr.flip1 == 63;
+
+    fig("seed", seed);
+    fig("duty_untrimmed_pct", w0.duty);  // code 32, in the first decision's window
+    fig("duty_trimmed_pct", tri);
+    fig("flip0", sr.flip0);
+    fig("flip1", sr.flip1);
+    fig("trim_code", sr.trim);
+    fig("trim_code_first", sr1.trim);
+    fig("duty_first_pct", tri1);
+    fig("curve_refined", refined ? 1 : 0);
+    fig("detector_offset_pct", off.offset);
+    fig("detector_centre_pct", off.centre);
+    fig("decisions_transistor", sr.transistor);
+    fig("decisions_from_integrator", sr.model);
+    fig("integrator_mv_chop0", w0.ab_mv);
+    fig("integrator_mv_chop1", w1.ab_mv);
+    fig("comparator_offset_mv", offset);
+    fig("model_duty_error_pct", dhat.at(sr1.trim) - tri1);  // the calibration's curve at the first code
+    fig("flip_at_range_end", at_end ? 1 : 0);
+    fig("fout_ghz_seed", sf * 1e-9);
+    fig("fprobe_ghz_seed", fprobe * 1e-9);
+    fig("retunes_seed", retunes);
+    fig("band_seed", sband);
+    fig("vctrl_v_seed", sv);
+    fig("seed_devices", static_cast<double>(ndev));
+    const double sec = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_seed).count();
+    fig("seed_wall_s", sec);
+    fig("seed_attempts", attempt);
+    return out;
+}
+
+// The preset's file: one "key value" a line, every number at %.17g so that it reads back exactly.
+void write_preset(const Preset& P, const std::string& path) {
+    std::FILE* f = std::fopen(path.c_str(), "w");
+    if (!f) throw Error("dcc: cannot write " + path);
+    std::fprintf(f, "# dcc bench: the preset and calibration (seed 0) that each seed starts from\n");
+    std::fprintf(f, "band %d\n", P.band);
+    for (const auto& [k, v] : std::vector<std::pair<const char*, double>>{
+             {"vstar", P.vstar}, {"kvco", P.kvco}, {"fout", P.fout}, {"gain", P.gain}, {"vlo", P.vlo}, {"vhi", P.vhi}, {"v0", P.v0}})
+        std::fprintf(f, "%s %.17g\n", k, v);
+    for (const auto& [c, d] : P.curve.pts) std::fprintf(f, "curve %d %.17g\n", c, d);
+    for (const auto& [b, fb] : P.ftab) std::fprintf(f, "ftab %d %.17g\n", b, fb);
+    if (std::fclose(f) != 0) throw Error("dcc: cannot write " + path);
+}
+
+Preset read_preset(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw Error("dcc: cannot read the preset file " + path);
+    Preset P;
+    std::map<std::string, double*> scalars = {{"vstar", &P.vstar}, {"kvco", &P.kvco}, {"fout", &P.fout}, {"gain", &P.gain},
+                                              {"vlo", &P.vlo},     {"vhi", &P.vhi},   {"v0", &P.v0}};
+    std::map<std::string, int> seen;
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream ls(line);
+        std::string key, rest;
+        ls >> key;
+        bool good = false;
+        if (key == "band") {
+            good = static_cast<bool>(ls >> P.band);
+        } else if (scalars.count(key)) {
+            good = static_cast<bool>(ls >> *scalars[key]) && std::isfinite(*scalars[key]);
+        } else if (key == "curve" || key == "ftab") {
+            int k = 0;
+            double v = 0;
+            good = static_cast<bool>(ls >> k >> v) && std::isfinite(v);
+            if (good) (key == "curve" ? P.curve.pts : P.ftab)[k] = v;
+        }
+        if (!good || (ls >> rest)) throw Error("dcc: the preset file " + path + " has a line it cannot read: '" + line + "'");
+        ++seen[key];
+    }
+    for (const char* k : {"band", "vstar", "kvco", "fout", "gain", "vlo", "vhi", "v0"})
+        if (seen[k] != 1) throw Error("dcc: the preset file " + path + " gives '" + k + "' " + std::to_string(seen[k]) + " times, not once");
+    if (P.curve.pts.size() < 2 || P.ftab.empty()) throw Error("dcc: the preset file " + path + " lacks the duty curve or the band table");
+    return P;
+}
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) return "";
+    std::ostringstream ss;
+    ss << in.rdbuf();
+    return ss.str();
+}
+
+std::string last_line_with(const std::string& text, const std::string& what) {
+    std::istringstream in(text);
+    std::string line, found;
+    while (std::getline(in, line))
+        if (line.find(what) != std::string::npos) found = line;
+    return found;
+}
+
 void bench_dcc(Context& cx) {
     const double vdd = cx.vdd();
     const auto t_bench = std::chrono::steady_clock::now();
@@ -431,186 +688,71 @@ void bench_dcc(Context& cx) {
         cal_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t1).count();
     }
 
-    // 3, 4. seeds
-    std::vector<double> trimmed, untrimmed;
-    double seeds_s = 0;
-    auto seed_body = [&](int seed, int attempt, std::chrono::steady_clock::time_point t_seed) {
-        const std::string tag = "dcc_seed" + std::to_string(seed) + (attempt > 1 ? "_again" : "");
-        int sband = band;
-        double sv = vstar;
-        Deck d(cx, s, sband, sv, tag);
-        // ff's faster edges: at 4 ps seed 8 stopped on "Timestep too small" (node trim2, 2.89 ns,
-        // commit e3f5430), and signoff voids a run with a failed simulation in it: every ff seed
-        // runs at 3 ps from the start
-        if (attempt > 1 || cx.corner() == "ff") d.set_tmax(kTmaxAgain);
-        std::size_t ndev = 0;
-        apply_mismatch(cx, s, d.path(), seed, &ndev);
-        // one short probe at the preset setting; the seed's frequencies are taken as the table's
-        // times one factor, f(b, v) = delta ftab(b) exp(kl (v - vstar)), and the band and control
-        // voltage for 4.8 GHz are predicted from it; the first decision's window checks the
-        // frequency, and a seed off by more than kFreqTol is set again from that window and its
-        // first decision run again
-        const double tp = d.run(kSettle + kProbe);
-        const double fprobe = d.freq(tp - kProbe, tp);
-        const double kl = kvco / fout;  // the gain per unit of frequency, 1/V
-        auto predict = [&](double delta) {
-            int bb = -1;
-            double vb = 0, dist = 1e9;
-            for (const auto& [b, fb] : ftab) {
-                const double v = vstar + std::log(kFout / (delta * fb)) / kl;
-                if (v < vlo + kVMargin || v > vhi - kVMargin) continue;
-                if (std::fabs(v - v0) < dist) dist = std::fabs(v - v0), bb = b, vb = v;
-            }
-            if (bb < 0) {  // none reaches 4.8 GHz inside the window: the nearest band at the window's edge, so
-                           // that the first decision's window measures how far the seed falls short
-                for (const auto& [b, fb] : ftab) {
-                    const double v = vstar + std::log(kFout / (delta * fb)) / kl;
-                    const double vc = std::min(vhi - kVMargin, std::max(vlo + kVMargin, v));
-                    if (std::fabs(v - vc) < dist) dist = std::fabs(v - vc), bb = b, vb = vc;
-                }
-                std::fprintf(stderr, "dcc: %s: no band of the table (bands %d-%d) reaches 4.8 GHz inside the control window "
-                             "(frequency factor %.4f); band %d at %.3f V\n", tag.c_str(), ftab.begin()->first,
-                             ftab.rbegin()->first, delta, bb, vb);
-            }
-            sband = bb;
-            sv = vb;
-        };
-        predict(fprobe / fout);
-        d.set_band(sband, tp + 10e-12);
-        d.set_vctrl(sv, tp + 10e-12);
-        // untrimmed duty, then the first decision of each chop phase on transistors
-        Deck::Window w0 = d.decide(32, false);
-        int retunes = 0;
-        while (std::fabs(w0.freq / kFout - 1) > kFreqTol) {
-            if (++retunes > 2)
-                throw Error("dcc: " + tag + ": the oscillator was not brought within 3 % of 4.8 GHz (" + num(w0.freq * 1e-9) + " GHz)");
-            predict(w0.freq / (ftab.at(sband) * std::exp(kl * (sv - vstar))));
-            d.set_band(sband, d.now() + 10e-12);
-            d.set_vctrl(sv, d.now() + 10e-12);
-            w0 = d.decide(32, false);
-        }
-        Deck::Window w1 = d.decide(32, true);
-        if (std::fabs(w1.freq / kFout - 1) > kFreqTol)
-            throw Error("dcc: " + tag + ": the oscillator left 3 % of 4.8 GHz in the second decision (" + num(w1.freq * 1e-9) + " GHz)");
-        const double sf = w0.freq;
-        const double d32 = 0.5 * (w0.duty + w1.duty);
-        const bool q0 = w0.dec, q1 = !w1.dec;  // the comparator's own output in each phase
-        const double offset = comparator_offset(w0.ab_mv, q0, w1.ab_mv, q1);
-        // the seed's duty curve: its duty at 32, and the calibration's slope (codes 20 and 44)
-        // through it, extended to codes 0 and 63
-        const double slope = (curve.pts.at(44) - curve.pts.at(20)) / 24.0;
-        Curve dhat;
-        for (int c : {0, 32, 63}) dhat.pts[c] = d32 + slope * (c - 32);
-        std::map<std::pair<int, bool>, bool> tdec = {{{32, false}, w0.dec}, {{32, true}, w1.dec}};
-        const SearchResult sr1 = run_search(tdec, w0.ab_mv, w1.ab_mv, gain, d32, dhat, offset);
-        if (sr1.transistor != 2 || sr1.model != 10)
-            throw Error("dcc: the search took " + std::to_string(sr1.transistor) + " transistor and " +
-                        std::to_string(sr1.model) + " integrator-model decisions, not 2 and 10");
-        // the first search's code on transistors
-        const double t_code1 = d.now() + 10e-12;
-        d.set_code(sr1.trim, t_code1 + kTcq);
-        const double t_end1 = d.run(t_code1 + kCodeSettle + kFinal);
-        const double tri1 = d.duty(t_code1 + kCodeSettle, t_end1);
-        // The seed's duty curve again, through its two measured codes (32 and the first search's),
-        // and the search run again on it: the integrator model's decisions then rest on the seed's
-        // own slope. Kept only when that code differs from 32 and the slope is positive; the code the
-        // logic ends on is measured on transistors again when it moved.
-        SearchResult sr = sr1;
-        Curve dcur = dhat;
-        bool refined = false;
-        double t_code = t_code1, t_end = t_end1;
-        if (sr1.trim != 32) {
-            const double sl = (tri1 - d32) / (sr1.trim - 32);
-            if (sl > 0) {
-                Curve d2;
-                for (int c : {0, 32, 63}) d2.pts[c] = d32 + sl * (c - 32);
-                d2.pts[sr1.trim] = tri1;
-                d2.check_monotone();
-                dcur = d2;
-                refined = true;
-                sr = run_search(tdec, w0.ab_mv, w1.ab_mv, gain, d32, dcur, offset);
-                if (sr.transistor != 2 || sr.model != 10)
-                    throw Error("dcc: the second search took " + std::to_string(sr.transistor) + " transistor and " +
-                                std::to_string(sr.model) + " integrator-model decisions, not 2 and 10");
-                if (sr.trim != sr1.trim) {
-                    t_code = d.now() + 10e-12;
-                    d.set_code(sr.trim, t_code + kTcq);
-                    t_end = d.run(t_code + kCodeSettle + kFinal);
-                }
-            }
-        }
-
-        // every figure again from the raw file, and checked against the live values
-        const meas::RawFile raw = s.write_raw(cx.dir() + "/" + tag + ".raw");
-        s.save_log(cx.dir() + "/" + tag + ".log");
-        const auto& tr = raw.plot("transient");
-        const Vec& t = tr.scale();
-        const Vec& clk = tr.real("v(clk_out)");
-        const double tri = meas::crossing_duty(t, clk, vdd / 2, 0.1 * vdd, t_code + kCodeSettle, t_end).pct;
-        if (std::fabs(meas::crossing_duty(t, clk, vdd / 2, 0.1 * vdd, t_code1 + kCodeSettle, t_end1).pct - tri1) > 1e-6)
-            throw Error("dcc: " + tag + ": the raw file's duty at the first search's code differs from the live one");
-        for (Deck::Window* w : {&w0, &w1}) {
-            Deck::Window again = *w;
-            d.measure(t, tr.real("v(dec)"), tr.real("v(xdd.w)"), tr.real("v(xdd.a)"), tr.real("v(xdd.b)"), clk,
-                      tr.real("v(ckp)"), again);
-            if (again.dec != w->dec || std::fabs(again.ab_mv - w->ab_mv) > 1e-6 || std::fabs(again.duty - w->duty) > 1e-6 ||
-                std::fabs(again.freq / w->freq - 1) > 1e-9)
-                throw Error("dcc: " + tag + ": the raw file's window differs from the live one");
-        }
-        // the threshold between the flip code and the next; at code 63 (every decision "below") half
-        // a step above, from the curve's last step
-        auto threshold = [&](int fc) {
-            return fc < 63 ? meas::flip_threshold(dcur.at(fc), dcur.at(fc + 1))
-                           : dcur.at(63) + 0.5 * (dcur.at(63) - dcur.at(62));
-        };
-        const meas::DetectorOffset off = meas::detector_offset(threshold(sr.flip0), threshold(sr.flip1));
-        const bool at_end = sr.flip0 == 0 || sr.flip0 == 63 || sr.flip1 == 0 || sr.flip1 == 63;
-
-        cx.figure("seed", seed);
-        cx.figure("duty_untrimmed_pct", w0.duty);  // code 32, in the first decision's window
-        cx.figure("duty_trimmed_pct", tri);
-        cx.figure("flip0", sr.flip0);
-        cx.figure("flip1", sr.flip1);
-        cx.figure("trim_code", sr.trim);
-        cx.figure("trim_code_first", sr1.trim);
-        cx.figure("duty_first_pct", tri1);
-        cx.figure("curve_refined", refined ? 1 : 0);
-        cx.figure("detector_offset_pct", off.offset);
-        cx.figure("detector_centre_pct", off.centre);
-        cx.figure("decisions_transistor", sr.transistor);
-        cx.figure("decisions_from_integrator", sr.model);
-        cx.figure("integrator_mv_chop0", w0.ab_mv);
-        cx.figure("integrator_mv_chop1", w1.ab_mv);
-        cx.figure("comparator_offset_mv", offset);
-        cx.figure("model_duty_error_pct", dhat.at(sr1.trim) - tri1);  // the calibration's curve at the first code
-        cx.figure("flip_at_range_end", at_end ? 1 : 0);
-        cx.figure("fout_ghz_seed", sf * 1e-9);
-        cx.figure("fprobe_ghz_seed", fprobe * 1e-9);
-        cx.figure("retunes_seed", retunes);
-        cx.figure("band_seed", sband);
-        cx.figure("vctrl_v_seed", sv);
-        cx.figure("seed_devices", static_cast<double>(ndev));
-        const double sec = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_seed).count();
-        cx.figure("seed_wall_s", sec);
-        cx.figure("seed_attempts", attempt);
-        seeds_s += sec;
-        trimmed.push_back(tri);
-        untrimmed.push_back(w0.duty);
-    };
-    // A seed whose transient stops on "Timestep too small" is run once more from its start with a
-    // 3 ps step (printed: seed_attempts); any other failure, or a second one, ends the bench.
+    // 3, 4. seeds, each in a process of its own (`rbench dcc-seed`: ngspice's shared library holds one
+    // simulator per process), at most Context::jobs() at once (run_parallel); each reads the preset
+    // from dcc_preset.txt and prints its figures into dcc_seedK.out, its messages into dcc_seedK.err.
+    // Here they are printed after every seed has ended, seed by seed as a serial run prints them:
+    // the figures of the seeds before the first that failed, then the failure.
+    Preset P;
+    P.band = band;
+    P.vstar = vstar;
+    P.kvco = kvco;
+    P.fout = fout;
+    P.gain = gain;
+    P.vlo = vlo;
+    P.vhi = vhi;
+    P.v0 = v0;
+    P.curve = curve;
+    P.ftab = ftab;
+    const std::string preset_path = cx.dir() + "/dcc_preset.txt";
+    write_preset(P, preset_path);
+    std::vector<Figures> figs(kSeeds);
+    std::vector<std::string> errs(kSeeds);
+    std::vector<char> ok(kSeeds, 0);
+    std::vector<std::function<void()>> tasks;
     for (int seed = 1; seed <= kSeeds; ++seed) {
-        const auto t_seed = std::chrono::steady_clock::now();
-        for (int attempt = 1;; ++attempt) {
-            try {
-                seed_body(seed, attempt, t_seed);
-                break;
-            } catch (const Error& e) {
-                if (attempt > 1 || std::string(e.what()).find("Timestep too small") == std::string::npos) throw;
-                std::fprintf(stderr, "dcc: seed %d: %s; run again with a 3 ps step\n", seed, e.what());
+        tasks.push_back([&, seed] {
+            const std::size_t i = static_cast<std::size_t>(seed - 1);
+            const std::string base = cx.dir() + "/dcc_seed" + std::to_string(seed);
+            const int rc = rannoch::bench::run_self("dcc-seed",
+                                                    {"RANNOCH_DCC_SEED=" + std::to_string(seed), "RANNOCH_DCC_PRESET=" + preset_path},
+                                                    base + ".out", base + ".err");
+            errs[i] = read_text(base + ".err");
+            if (rc != 0) {
+                std::string why = last_line_with(errs[i], "FAILED");
+                throw Error("dcc: seed " + std::to_string(seed) + ": its process (rbench dcc-seed) exited with " +
+                            std::to_string(rc) + (why.empty() ? std::string(" and no message") : ": " + why) + " (" + base + ".err)");
             }
-        }
+            figs[i] = rannoch::bench::parse_figures(read_text(base + ".out"), base + ".out");
+            if (figs[i].empty() || figs[i].front().first != "seed" || figs[i].front().second != seed)
+                throw Error("dcc: " + base + ".out does not start with seed = " + std::to_string(seed));
+            ok[i] = 1;
+        });
     }
+    const int jobs = Context::jobs();
+    std::fprintf(stderr, "dcc: %d seeds, at most %d at once (RANNOCH_JOBS)\n", kSeeds, jobs);
+    const auto t_seeds = std::chrono::steady_clock::now();
+    std::exception_ptr failure;
+    try {
+        rannoch::bench::run_parallel(tasks, jobs);
+    } catch (...) {
+        failure = std::current_exception();
+    }
+    const double seeds_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_seeds).count();
+    std::vector<double> trimmed, untrimmed;
+    for (int i = 0; i < kSeeds; ++i) {
+        if (!errs[i].empty()) std::fputs(errs[i].c_str(), stderr);
+        if (!ok[i]) break;
+        bool has_trim = false, has_untrim = false;
+        for (const auto& [name, value] : figs[i]) {
+            cx.figure(name, value);
+            if (name == "duty_trimmed_pct") trimmed.push_back(value), has_trim = true;
+            if (name == "duty_untrimmed_pct") untrimmed.push_back(value), has_untrim = true;
+        }
+        if (!has_trim || !has_untrim)
+            throw Error("dcc: seed " + std::to_string(i + 1) + "'s figures lack its trimmed or untrimmed duty");
+    }
+    if (failure) std::rethrow_exception(failure);
     cx.figure("duty_trimmed_worst_pct", meas::worst_duty(trimmed));
     cx.figure("duty_untrimmed_worst_pct", meas::worst_duty(untrimmed));
     cx.figure("band", band);
@@ -627,6 +769,32 @@ void bench_dcc(Context& cx) {
     cx.figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_bench).count());
 }
 
+
+// One seed of the dcc bench in a process of its own, started by the dcc bench (RANNOCH_DCC_SEED, the
+// seed; RANNOCH_DCC_PRESET, the preset file it wrote). A seed whose transient stops on "Timestep too
+// small" is run once more from its start with a 3 ps step (printed: seed_attempts); any other
+// failure, or a second one, fails it. Not a sign-off bench of its own.
+void bench_dcc_seed(Context& cx) {
+    const std::string seed_text = Context::env("RANNOCH_DCC_SEED");
+    const double x = Context::env_number("RANNOCH_DCC_SEED");
+    if (!(x >= 1) || x != std::floor(x) || x > 1e6) throw Error("dcc-seed: RANNOCH_DCC_SEED = '" + seed_text + "' is not a seed >= 1");
+    const int seed = static_cast<int>(x);
+    const Preset P = read_preset(Context::env("RANNOCH_DCC_PRESET"));
+    SharedSpice s;
+    const auto t_seed = std::chrono::steady_clock::now();
+    for (int attempt = 1;; ++attempt) {
+        try {
+            for (const auto& [name, value] : dcc_seed(cx, s, P, seed, attempt, t_seed)) cx.figure(name, value);
+            return;
+        } catch (const Error& e) {
+            if (attempt > 1 || std::string(e.what()).find("Timestep too small") == std::string::npos) throw;
+            std::fprintf(stderr, "dcc: seed %d: %s; run again with a 3 ps step\n", seed, e.what());
+        }
+    }
+}
+
 }  // namespace
 
 RBENCH_REGISTER("dcc", "duty cycle at 4.8 GHz before and after the logic's trim search, 10 seeds", bench_dcc);
+RBENCH_REGISTER("dcc-seed", "one seed of the dcc bench, run by it in a process of its own (RANNOCH_DCC_SEED, RANNOCH_DCC_PRESET)",
+                bench_dcc_seed);

@@ -10,8 +10,13 @@
 // back with the strict raw reader, so figures come from the raw file.
 #pragma once
 
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
 #include <map>
+#include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "rannoch/raw.hpp"
@@ -81,5 +86,37 @@ private:
     double now_ = 0;
     std::map<std::string, std::vector<Point>> sources_;
 };
+
+
+// ngspice's library holds one simulator per process, so a bench that runs several shared-library
+// decks at once runs each in a process of its own: this program again (/proc/self/exe) with the one
+// argument `arg` (a bench's name), the environment plus `env` ("NAME=value", replacing a variable of
+// that name), its stdout written to out_path and its stderr to err_path. Waits for it and returns
+// its exit status; throws when it cannot be started or ends on a signal. Safe from several threads.
+int run_self(const std::string& arg, const std::vector<std::string>& env, const std::string& out_path,
+             const std::string& err_path);
+
+// The figures a bench printed ("name = value" a line, as Context::figure prints them), in order.
+// Throws, naming `what`, on any other line, a value that is not a whole finite number, or no line.
+inline std::vector<std::pair<std::string, double>> parse_figures(const std::string& text, const std::string& what) {
+    std::vector<std::pair<std::string, double>> out;
+    std::istringstream in(text);
+    std::string line;
+    while (std::getline(in, line)) {
+        const std::size_t eq = line.find(" = ");
+        const std::string name = eq == std::string::npos ? "" : line.substr(0, eq);
+        const std::string value = eq == std::string::npos ? "" : line.substr(eq + 3);
+        char* end = nullptr;
+        const double v = value.empty() ? NAN : std::strtod(value.c_str(), &end);
+        bool name_ok = !name.empty();
+        for (char c : name)
+            if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_')) name_ok = false;
+        if (!name_ok || value.empty() || *end != '\0' || !std::isfinite(v))
+            throw meas::Error("figures of " + what + ": a line that is not 'name = number': '" + line + "'");
+        out.emplace_back(name, v);
+    }
+    if (out.empty()) throw meas::Error("figures of " + what + ": none");
+    return out;
+}
 
 }  // namespace rannoch::bench
