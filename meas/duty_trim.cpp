@@ -1,5 +1,6 @@
 // Measurements of the duty-cycle trim (rannoch/duty_trim.hpp).
 #include "rannoch/duty_trim.hpp"
+#include "rannoch/text.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -7,14 +8,6 @@
 #include <string>
 
 namespace rannoch::meas {
-
-namespace {
-std::string num(double x) {
-    char b[40];
-    std::snprintf(b, sizeof b, "%.6g", x);
-    return b;
-}
-}  // namespace
 
 WindowDuty crossing_duty(const Vec& t, const Vec& y, double threshold, double hysteresis, double t0, double t1) {
     if (!(t1 > t0)) throw Error("crossing_duty: the window [" + num(t0) + ", " + num(t1) + "] is empty");

@@ -1,5 +1,6 @@
 // kvco.cpp: tuning-curve measurements of a banded oscillator (rannoch/kvco.hpp).
 #include "rannoch/kvco.hpp"
+#include "rannoch/text.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -9,12 +10,6 @@
 namespace rannoch::meas {
 
 namespace {
-
-std::string num(double x) {
-    char b[40];
-    std::snprintf(b, sizeof b, "%.6g", x);
-    return b;
-}
 
 void check_window(double v_lo, double v_hi) {
     if (!std::isfinite(v_lo) || !std::isfinite(v_hi) || !(v_lo < v_hi))

@@ -331,29 +331,15 @@ int dev_main(int argc, char** argv) {
         static const std::regex control(R"((^|\n)\s*\.control\b)", std::regex::icase);
         const bool has_control = std::regex_search(rendered, control);
 
+        std::vector<std::string> args = {"ngspice", "-b", name + ".run.sp"};
+        if (!has_control) {
+            args.push_back("-r");
+            args.push_back(name + ".raw");
+        }
         std::fflush(stdout);
         std::fflush(stderr);
         const auto t0 = std::chrono::steady_clock::now();
-        pid_t pid = ::fork();
-        if (pid < 0) throw Error("fork failed");
-        if (pid == 0) {
-            if (::chdir(run.c_str()) != 0) _exit(126);
-            int fd = ::open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0666);
-            int in = ::open("/dev/null", O_RDONLY);
-            if (fd < 0 || in < 0) _exit(126);
-            ::dup2(in, 0);
-            ::dup2(fd, 1);
-            ::dup2(fd, 2);
-            const std::string file = name + ".run.sp", raw = name + ".raw";
-            if (has_control)
-                ::execlp("ngspice", "ngspice", "-b", file.c_str(), static_cast<char*>(nullptr));
-            else
-                ::execlp("ngspice", "ngspice", "-b", file.c_str(), "-r", raw.c_str(), static_cast<char*>(nullptr));
-            _exit(127);
-        }
-        int status = 0;
-        while (::waitpid(pid, &status, 0) < 0)
-            if (errno != EINTR) throw Error("waitpid failed");
+        const int status = run_process(run, args, log_path);
         const double secs = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
         std::fprintf(stderr, "rbench dev: %s at %s%s: ngspice took %.1f s (log %s)\n", deck.c_str(),
                      corner.name.c_str(), moved.c_str(), secs, log_path.c_str());

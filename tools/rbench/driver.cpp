@@ -194,6 +194,30 @@ void Context::write_spiceinit() const {
         throw Error("could not write " + dir() + "/.spiceinit: " + std::strerror(errno));
 }
 
+int run_process(const std::string& folder, std::vector<std::string> args, const std::string& log_path) {
+    std::vector<char*> argv;  // built before fork: the child of a threaded process must not allocate
+    for (std::string& a : args) argv.push_back(a.data());
+    argv.push_back(nullptr);
+    pid_t pid = ::fork();
+    if (pid < 0) throw Error("fork failed: " + std::string(std::strerror(errno)));
+    if (pid == 0) {
+        if (::chdir(folder.c_str()) != 0) _exit(126);
+        int fd = ::open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0666);
+        int in = ::open("/dev/null", O_RDONLY);
+        if (fd < 0 || in < 0) _exit(126);
+        ::dup2(in, 0);
+        ::dup2(fd, 1);
+        ::dup2(fd, 2);
+        ::execvp(argv[0], argv.data());
+        _exit(127);
+    }
+    int status = 0;
+    while (::waitpid(pid, &status, 0) < 0) {
+        if (errno != EINTR) throw Error("waitpid failed: " + std::string(std::strerror(errno)));
+    }
+    return status;
+}
+
 int Context::jobs() {
     const std::string s = env_or("RANNOCH_JOBS", "");
     if (s.empty()) return 3;
@@ -266,29 +290,10 @@ RunResult Context::run(const std::string& name, const Vars& vars, const std::str
         args.push_back("-r");
         args.push_back(raw_name);
     }
-    std::vector<char*> argv;  // built before fork: the child of a threaded process must not allocate
-    for (std::string& a : args) argv.push_back(a.data());
-    argv.push_back(nullptr);
     std::fflush(stdout);
     std::fflush(stderr);
     const auto t0 = std::chrono::steady_clock::now();
-    pid_t pid = ::fork();
-    if (pid < 0) throw Error("fork failed: " + std::string(std::strerror(errno)));
-    if (pid == 0) {
-        if (::chdir(folder.c_str()) != 0) _exit(126);
-        int fd = ::open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0666);
-        int in = ::open("/dev/null", O_RDONLY);
-        if (fd < 0 || in < 0) _exit(126);
-        ::dup2(in, 0);
-        ::dup2(fd, 1);
-        ::dup2(fd, 2);
-        ::execvp("ngspice", argv.data());
-        _exit(127);
-    }
-    int status = 0;
-    while (::waitpid(pid, &status, 0) < 0) {
-        if (errno != EINTR) throw Error("waitpid failed: " + std::string(std::strerror(errno)));
-    }
+    const int status = run_process(folder, args, log_path);
     res.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     res.log = is_file(log_path) ? read_file(log_path) : "";
     std::fprintf(stderr, "rbench %s: ngspice %s took %.1f s\n", bench_.c_str(), (base + ".run.sp").c_str(), res.seconds);

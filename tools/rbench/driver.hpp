@@ -129,6 +129,12 @@ private:
 // wrong subcircuit parameter counts.
 std::string log_error(const std::string& log_text);
 
+// Starts `args` (args[0] looked up on PATH) in `folder` with stdin from /dev/null and stdout and
+// stderr into log_path, waits for it, and returns its wait status. Throws when it can't fork;
+// exit status 127 means the program could not be started, 126 that the folder or the log could
+// not be opened.
+int run_process(const std::string& folder, std::vector<std::string> args, const std::string& log_path);
+
 // Runs the tasks on at most `jobs` threads at once and waits for all of them. Each task is
 // typically one Context::run and its measurement, writing its result into its own slot. When tasks
 // throw, every task still runs to its end, and the first failure (in the tasks' order) is
