@@ -18,6 +18,7 @@
 
 #include "driver.hpp"
 #include "rannoch/meas.hpp"
+#include "grid.hpp"
 #include "unit.hpp"
 
 namespace fs = std::filesystem;
@@ -28,16 +29,7 @@ namespace {
 
 // ---- synthetic waveforms ------------------------------------------------------------------
 
-// Non-uniform time grid: steps alternate between 0.6 and 1.4 times dt.
-Vec grid(double t_end, double dt) {
-    Vec t;
-    double x = 0;
-    for (int k = 0; x <= t_end; ++k) {
-        t.push_back(x);
-        x += (k % 2 ? 1.4 : 0.6) * dt;
-    }
-    return t;
-}
+using unit_grid::grid;
 
 // Trapezoidal clock: period T, duty d (high time at mid-level / T), edges of rise time tr, low 0,
 // high v, first rising edge's mid-point at t0.

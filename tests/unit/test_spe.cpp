@@ -7,22 +7,14 @@
 #include <vector>
 
 #include "rannoch/spe.hpp"
+#include "grid.hpp"
 #include "unit.hpp"
 
 using namespace rannoch::meas;
 
 namespace {
 
-// Non-uniform grid: steps alternate between 0.6 and 1.4 times dt.
-Vec grid(double t_end, double dt) {
-    Vec t;
-    double x = 0;
-    for (int k = 0; x <= t_end; ++k) {
-        t.push_back(x);
-        x += (k % 2 ? 1.4 : 0.6) * dt;
-    }
-    return t;
-}
+using unit_grid::grid;
 
 // A pump's current: a 20 uA pulse of 50 ps (up, positive) at 1 ns and one of -20 uA (down) and
 // 30 ps at 4 ns, each with 5 ps linear edges inside its width, zero elsewhere.
