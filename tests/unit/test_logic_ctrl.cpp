@@ -170,6 +170,20 @@ bool cold_search(Bench& b, int ratio, double t_max = 2e-6) {
     return false;
 }
 
+// A cold start at ratio `from` locked (fb following ref for 200 ns), then the ratio pins moved to
+// `to` and fb left to run free at the oscillator's frequency, for a ratio change's tests.
+void lock_then_change_ratio(Bench& b, int from, int to) {
+    CHECK(cold_search(b, from));
+    b.follow = true;
+    b.run(b.t + 200e-9);
+    CHECK(b.out().lock);
+    CtrlInputs x = b.in;
+    x.ratio = to;
+    b.set(x);
+    b.follow = false;
+    b.t_fb = b.t + 0.1e-9;
+}
+
 }  // namespace
 
 UNIT_CASE(logic_ctrl_reset_outputs) {
@@ -359,15 +373,7 @@ UNIT_CASE(logic_ctrl_ratio_change_predicts_band) {
         for (int to = 0; to < 4; ++to) {
             if (from == to) continue;
             Bench b;
-            CHECK(cold_search(b, from));
-            b.follow = true;
-            b.run(b.t + 200e-9);
-            CHECK(b.out().lock);
-            CtrlInputs x = b.in;
-            x.ratio = to;
-            b.set(x);
-            b.follow = false;
-            b.t_fb = b.t + 0.1e-9;
+            lock_then_change_ratio(b, from, to);
             bool dropped = false, back = false;
             b.run(b.t + 600e-9, [&](Bench& y) {
                 CtrlOutputs z = y.out();
@@ -509,15 +515,7 @@ UNIT_CASE(logic_ctrl_ratio_change_falls_back_to_search) {
             const std::string name = "ratio " + std::to_string(from) + " -> " + std::to_string(to);
             Bench b;
             b.vco = kVcoSsGHz;
-            CHECK(cold_search(b, from));
-            b.follow = true;
-            b.run(b.t + 200e-9);
-            CHECK(b.out().lock);
-            CtrlInputs x = b.in;
-            x.ratio = to;
-            b.set(x);
-            b.follow = false;
-            b.t_fb = b.t + 0.1e-9;
+            lock_then_change_ratio(b, from, to);
             bool dropped = false, back = false, failed = false;
             int loads = 0, band_prev = b.out().band;
             b.run(b.t + 1.2e-6, [&](Bench& y) {
@@ -552,15 +550,7 @@ UNIT_CASE(logic_ctrl_ratio_change_falls_back_to_search) {
 UNIT_CASE(logic_ctrl_ratio_change_cal_fail_after_fallback) {
     Bench b;
     b.scale = 0.55;
-    CHECK(cold_search(b, 0));
-    b.follow = true;
-    b.run(b.t + 200e-9);
-    CHECK(b.out().lock);
-    CtrlInputs x = b.in;
-    x.ratio = 3;
-    b.set(x);
-    b.follow = false;
-    b.t_fb = b.t + 0.1e-9;
+    lock_then_change_ratio(b, 0, 3);
     const double t0 = b.t;
     double t_fail = -1;
     bool lock_after = false;
@@ -575,3 +565,4 @@ UNIT_CASE(logic_ctrl_ratio_change_cal_fail_after_fallback) {
         throw unit::Failure{"cal_fail " + unit::fmt(cycles) + " cycles after the change (fallback: 150-400)"};
     CHECK(!lock_after);
 }
+
