@@ -130,7 +130,7 @@ module rannoch_ctrl #(
         .flip0(flip0), .flip1(flip1), .check_count(check_count));
 
     // ---- band search
-    logic       search_cold, search_ratio, search_load, search_done, search_fail;
+    logic       search_cold, search_ratio, search_check, search_load, search_done, search_fail;
     logic [3:0] search_band;
     logic [4:0] n_old, n_new;
     rannoch_search #(
@@ -139,6 +139,7 @@ module rannoch_ctrl #(
         .RETRY_WIN(RETRY_WIN)
     ) u_search (
         .clk(clk_ref), .rst_n(rst_ref_n), .start_cold(search_cold), .start_ratio(search_ratio),
+        .start_check(search_check),
         .band_now(band_q), .n_old(n_old), .n_new(n_new), .count(count), .band_load(search_load),
         .band_val(search_band), .done(search_done), .fail(search_fail), .check_count(check_count));
 
@@ -170,7 +171,8 @@ module rannoch_ctrl #(
     ) u_seq (
         .clk(clk_ref), .rst_n(rst_ref_n), .en(en_s), .ratio_want(ratio_want), .ref_lost(ref_lost_s),
         .band_fixed(band_fixed), .band_store(band_store), .trim_fixed(trim_fixed),
-        .search_cold(search_cold), .search_ratio(search_ratio), .n_old(n_old), .n_new(n_new),
+        .search_cold(search_cold), .search_ratio(search_ratio), .search_check(search_check),
+        .n_old(n_old), .n_new(n_new),
         .search_load(search_load), .search_band(search_band), .search_done(search_done),
         .search_fail(search_fail), .acq_start(acq_start), .acq_step(acq_step),
         .acq_band(acq_band), .lock_set(lock_set), .loss(loss),

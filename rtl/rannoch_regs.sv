@@ -2,8 +2,9 @@
 //   0x0 RATIO  rw  [1:0] ratio; [7] 1 = the ratio in use follows [1:0], 0 = it follows the `ratio`
 //                  pins. Read: [1:0] as written, [3:2] the ratio in use, [7] as written.
 //   0x1..0x4 ICP rw [3:0] the pump code for N = 10, 12, 14, 16; reset ICP_RESET (one nibble each)
-//   0x5 BAND   rw  write: [3:0] a stored band, [7] 1 = a cold start takes the stored band and skips
-//                  the search. Read: [3:0] the band in use, [7] as written.
+//   0x5 BAND   rw  write: [3:0] a stored band, [7] 1 = a cold start begins at the stored band and
+//                  checks it by one count (the search only when it misses). Read: [3:0] the band
+//                  in use, [7] as written.
 //   0x6 TRIM   rw  write: [5:0] a trim code, [7] 1 = the trim code is fixed and the duty search is
 //                  skipped. Read: [5:0] the trim code in use, [7] as written.
 //   0x7 STATUS ro  [3:0] sequencer state, [4] lock, [5] ready, [6] cal_fail, [7] ref_lost

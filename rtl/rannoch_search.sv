@@ -19,6 +19,10 @@
 //      The table is the oscillator's at tt: at another corner the bands' spacing differs, and the
 //      prediction over a large change can land two or more bands off, out of the ±1 step's reach
 //      (docs/notes/logic-relock-fallback.md).
+// A stored band (start_check: the register BAND's band, given for a cold start), preset on and
+// the pump off, vctrl at vmid since BIAS: the band is checked as a ratio change's prediction is
+// (steps 3 and 4 above and the fallback of 3), never trusted unchecked: a band stored at another
+// temperature, supply or ratio may lie bands away (docs/notes/logic-stored-band-check.md).
 // A count is the difference of two reads of rannoch_count_read W cycles apart: exactly W at lock.
 module rannoch_search #(
     parameter logic [159:0] BAND_RATIO    = 160'd0,
@@ -34,7 +38,8 @@ module rannoch_search #(
     input  logic       rst_n,
     input  logic       start_cold,   // one-cycle pulse
     input  logic       start_ratio,  // one-cycle pulse
-    input  logic [3:0] band_now,     // the band in use when start_ratio comes
+    input  logic       start_check,  // one-cycle pulse: check the band in use (a stored band)
+    input  logic [3:0] band_now,     // the band in use when start_ratio or start_check comes
     input  logic [4:0] n_old,        // 10, 12, 14, 16
     input  logic [4:0] n_new,
     input  logic [7:0] count,        // rannoch_count_read
@@ -119,6 +124,15 @@ module rannoch_search #(
                 retry       <= 1'b1;
                 fail        <= 1'b0;
                 st          <= S_PREDICT;
+            end else if (start_check) begin
+                band_load <= 1'b1;
+                band_val  <= band_now;
+                band_chk  <= band_now;
+                checking  <= 1'b1;
+                retry     <= 1'b1;
+                fail      <= 1'b0;
+                timer     <= 8'(SETTLE);
+                st        <= S_WAIT;
             end else begin
                 case (st)
                     S_PREDICT: if (calc_done) begin

@@ -2,6 +2,8 @@
 //
 //   OFF -> BIAS -> SEARCH -> ACQUIRE -> LOCKED -> TRIM -> READY
 //   RATIO (a ratio change), HOLD (the reference was lost), FAIL (calibration failed).
+// With a stored band (register BAND, bit 7) SEARCH begins at it and checks it by one count
+// (rannoch_search's start_check) instead of the coarse count at BAND_MID.
 //
 // Every output to the analog blocks and the SoC is a flip-flop loaded from the next state, so no
 // output glitches on a state change (oe drives outbuf's glitch-free gate). rannoch_ctrl gates lock,
@@ -23,7 +25,7 @@ module rannoch_seq #(
     parameter logic [3:0] BAND_MID    = 4'd7,
     parameter int         BIAS_CYCLES = 40,    // bias and preset settling from en (see docs)
     parameter int         OE_SETTLE   = 16,    // LOCKED: cycles of clk_out before the duty search
-    parameter int         ACQ_LIMIT   = 1200   // ACQUIRE longer than this: calibration failed
+    parameter int         ACQ_LIMIT   = 1200   // ACQUIRE longer than this with no lock held to READY: calibration failed
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -37,6 +39,7 @@ module rannoch_seq #(
     // band search
     output logic       search_cold,  // one-cycle pulses
     output logic       search_ratio,
+    output logic       search_check,
     output logic [4:0] n_old,
     output logic [4:0] n_new,
     input  logic       search_load,
@@ -72,8 +75,10 @@ module rannoch_seq #(
                            TRIM = 4'd5, READY = 4'd6, RATIO = 4'd7, HOLD = 4'd8, FAIL = 4'd9;
 
     logic [3:0]  state_d;
-    logic [11:0] timer;         // BIAS, LOCKED dwell, ACQUIRE time
-    logic        band_valid;    // a band has been found (or given) since OFF
+    logic [11:0] timer;         // BIAS, LOCKED dwell
+    logic [11:0] acq_t;         // cycles in ACQUIRE since the acquisition began or its last step
+    logic        band_valid;    // a band has been found (searched or checked) since OFF
+    logic        band_given;    // BIAS began with a stored band (register BAND, bit 7)
     logic        trim_started;
     logic        ratio_change;
 
@@ -92,10 +97,10 @@ module rannoch_seq #(
         end else begin
             case (state)
                 OFF:     state_d = BIAS;
-                BIAS:    if (timer == 0) state_d = band_fixed ? ACQUIRE : SEARCH;
+                BIAS:    if (timer == 0) state_d = SEARCH;
                 SEARCH:  if (search_done) state_d = search_fail ? FAIL : ACQUIRE;
                 ACQUIRE: if (ratio_change) state_d = RATIO;
-                         else if (timer == 12'(ACQ_LIMIT)) state_d = FAIL;
+                         else if (acq_t == 12'(ACQ_LIMIT)) state_d = FAIL;
                          else if (lock_set) state_d = LOCKED;
                 LOCKED:  if (ratio_change) state_d = RATIO;
                          else if (loss) state_d = ACQUIRE;
@@ -117,12 +122,15 @@ module rannoch_seq #(
         if (!rst_n) begin
             state        <= OFF;
             timer        <= '0;
+            acq_t        <= '0;
             band         <= BAND_MID;
             band_valid   <= 1'b0;
+            band_given   <= 1'b0;
             ratio_use    <= 2'd3;
             trim_started <= 1'b0;
             search_cold  <= 1'b0;
             search_ratio <= 1'b0;
+            search_check <= 1'b0;
             n_old        <= 5'd16;
             n_new        <= 5'd16;
             acq_start    <= 1'b0;
@@ -140,6 +148,7 @@ module rannoch_seq #(
             state        <= state_d;
             search_cold  <= 1'b0;
             search_ratio <= 1'b0;
+            search_check <= 1'b0;
             acq_start    <= 1'b0;
             trim_start   <= 1'b0;
 
@@ -150,11 +159,20 @@ module rannoch_seq #(
                     LOCKED:  timer <= 12'(OE_SETTLE - 1);
                     default: timer <= '0;
                 endcase
-            end else if (state == ACQUIRE) begin
-                if (acq_step) timer <= '0;  // each band step restarts the time allowed
-                else if (timer != 12'(ACQ_LIMIT)) timer <= timer + 12'd1;
             end else if (timer != 0) begin
                 timer <= timer - 12'd1;
+            end
+
+            // ACQUIRE's time: restarted when an acquisition begins (after SEARCH, RATIO, HOLD, or
+            // a loss from READY) and by each band step. A lock lost again before READY (LOCKED or
+            // TRIM back to ACQUIRE) was no lock: the time runs on, so a target that the
+            // oscillator misses by less than the lock flag can see in W_LOCK cycles ends in FAIL
+            // instead of an endless round of brief locks (docs/notes/logic-acquire-time-brief-locks.md).
+            if (state_d == ACQUIRE && state != ACQUIRE && state != LOCKED && state != TRIM) begin
+                acq_t <= '0;
+            end else if (state == ACQUIRE) begin
+                if (acq_step) acq_t <= '0;  // each band step restarts the time allowed
+                else if (acq_t != 12'(ACQ_LIMIT)) acq_t <= acq_t + 12'd1;
             end
 
             // actions on entering a state
@@ -164,9 +182,12 @@ module rannoch_seq #(
                     BIAS: begin
                         ratio_use  <= ratio_want;
                         band       <= band_fixed ? band_store : BAND_MID;
-                        band_valid <= band_fixed;
+                        band_valid <= 1'b0;
+                        band_given <= band_fixed;
                     end
-                    SEARCH: search_cold <= 1'b1;
+                    // a band given in BIAS is checked by a count, else searched
+                    SEARCH: if (band_given) search_check <= 1'b1;
+                            else search_cold <= 1'b1;
                     ACQUIRE: acq_start <= 1'b1;
                     RATIO: begin
                         search_ratio <= 1'b1;

@@ -566,3 +566,117 @@ UNIT_CASE(logic_ctrl_ratio_change_cal_fail_after_fallback) {
     CHECK(!lock_after);
 }
 
+// A stored band (register BAND, bit 7) two codes off the nearest band, above and below, at every
+// ratio: SEARCH begins at the stored band and checks it by one count (the logic that took a stored
+// band unchecked went from BIAS straight to ACQUIRE at it); the band at the end of SEARCH lies
+// nearer the nearest band than the stored one, and within the check's window of the target, as
+// after a ratio change's check. The right band stored: kept, with no coarse count (SEARCH ends
+// sooner than a cold search).
+UNIT_CASE(logic_ctrl_stored_band_checked_by_count) {
+    auto store = [](Bench& b, int band) {
+        b.run(b.t + 4 * kTref);  // the reset's release through its synchroniser
+        CtrlInputs x = b.in;
+        x.we = true;
+        x.addr = 5;
+        x.wdata = static_cast<std::uint8_t>(0x80 | band);
+        b.set(x);
+        b.run(b.t + 2 * kTref);
+        x.we = false;
+        x.addr = 7;
+        b.set(x);
+        b.run(b.t + kTref);
+    };
+    for (int ratio = 0; ratio < 4; ++ratio) {
+        const int want = nearest_band(ratio, 1.0);
+        for (int off : {-2, 2, 0}) {
+            const int first = want + off;
+            if (first < 0 || first > 15) continue;
+            const std::string name = "ratio " + std::to_string(ratio) + " stored band " + std::to_string(first);
+            Bench b;
+            store(b, first);
+            int band_in_search = -1;
+            const double t_en = b.t;
+            CtrlInputs x = b.in;
+            x.en = true;
+            x.ratio = ratio;
+            b.set(x);
+            bool seen_byp = false, done = false;
+            double t_done = -1;
+            b.run(t_en + 2e-6, [&](Bench& y) {
+                const CtrlOutputs o = y.out();
+                if (done) return;
+                if (o.byp) {
+                    seen_byp = true;
+                    if ((o.rdata & 0x0F) == 2 && band_in_search < 0) band_in_search = o.band;
+                }
+                if (seen_byp && !o.byp) {
+                    done = true;
+                    t_done = y.t;
+                }
+            });
+            if (!done) throw unit::Failure{name + ": SEARCH never ended"};
+            if (band_in_search != first)
+                throw unit::Failure{name + ": SEARCH began at band " + std::to_string(band_in_search) +
+                                    " (a stored band must be checked by a count)"};
+            const CtrlOutputs o = b.log.back().second;
+            if (o.cal_fail) throw unit::Failure{name + ": cal_fail"};
+            // after the check: nearer the nearest band than the stored one, and within RETRY_WIN
+            // = 4 counts of 64 and a count's resolution of the target (else the search follows)
+            if (off != 0 && (std::abs(o.band - want) >= std::abs(first - want) ||
+                             band_distance(o.band, ratio, 1.0) > 5.0 / 64))
+                throw unit::Failure{name + ": band " + std::to_string(o.band) + " after the check, nearest " +
+                                    std::to_string(want)};
+            if (off == 0) {
+                CHECK(o.band == first);
+                // BIAS (40) + SETTLE (4) + W_CHECK (64) + the +-1 computation: under 150 cycles;
+                // a cold search adds a coarse count (48) and its computation
+                if ((t_done - t_en) / kTref > 150)
+                    throw unit::Failure{name + ": SEARCH ended " + unit::fmt((t_done - t_en) / kTref) + " cycles after en"};
+            }
+        }
+    }
+}
+
+// ACQUIRE's time limit runs on through locks that are lost again before READY: the loop locks
+// (fb following ref), `wide` then comes in 4 of 8 cycles and drops it, ACQUIRE starts again, and so
+// on, as when the reference asks for a frequency just beyond the oscillator's reach
+// (docs/notes/logic-acquire-time-brief-locks.md). cal_fail once ACQUIRE's own cycles reach
+// ACQ_LIMIT = 1200, and no lock after it. (The logic that restarted the limit at each re-entry went
+// round for ever.)
+UNIT_CASE(logic_ctrl_acquire_time_runs_through_brief_locks) {
+    Bench b;
+    CHECK(cold_search(b, 3));
+    CtrlInputs x0 = b.in;
+    x0.addr = 7;  // rdata shows STATUS: the state in [3:0]
+    b.set(x0);
+    b.follow = true;
+    const double t_acq = b.t;
+    int locks = 0, acquire_cycles = 0;
+    bool prev_lock = false;
+    double t_fail = -1;
+    b.run(t_acq + 3000 * kTref, [&](Bench& y) {
+        const CtrlOutputs o = y.out();
+        if (t_fail >= 0) {
+            if (o.lock || o.oe) throw unit::Failure{"lock or oe after cal_fail"};
+            return;
+        }
+        if (o.cal_fail) {
+            t_fail = y.t;
+            return;
+        }
+        if ((o.rdata & 0x0F) == 3) ++acquire_cycles;
+        if (o.lock && !prev_lock) ++locks;
+        prev_lock = o.lock;
+        if (o.ready) throw unit::Failure{"READY reached"};
+        // wide while locked: the loss of lock (4 of 8) drops it within a few cycles
+        CtrlInputs x = y.in;
+        x.wide = o.lock;
+        y.set(x);
+    });
+    if (t_fail < 0)
+        throw unit::Failure{"no cal_fail in 3000 cycles (" + std::to_string(locks) + " brief locks, " +
+                            std::to_string(acquire_cycles) + " cycles in ACQUIRE)"};
+    if (locks < 10) throw unit::Failure{"only " + std::to_string(locks) + " brief locks before cal_fail"};
+    if (acquire_cycles < 1150 || acquire_cycles > 1260)
+        throw unit::Failure{"cal_fail after " + std::to_string(acquire_cycles) + " cycles in ACQUIRE (limit 1200)"};
+}
