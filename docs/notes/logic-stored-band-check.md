@@ -17,19 +17,22 @@ been stored at another temperature, supply or ratio, was not.
 
 **Fix** (`rtl/rannoch_seq.sv`, `rtl/rannoch_search.sv`). BIAS always goes to SEARCH; with a stored
 band, SEARCH begins at it and checks it as a ratio change's prediction is checked: after SETTLE
-cycles one check count over W_CHECK, the nearest centre among the band and its two neighbours,
-and when that still misses by more than RETRY_WIN counts the search from the check count over
-every band, a second check and ±1, `cal_fail` only beyond CAL_WIN (new input `start_check` of
-`rannoch_search`). The check costs SETTLE + W_CHECK + the ±1 computation, about 87 reference
-cycles (290 ns) more than the unchecked start and about 68 fewer than a cold search (no coarse
-count at BAND_MID); the fallback adds about 87 more only when the stored band is more than
-RETRY_WIN off. HOLD returns to ACQUIRE only once a band has been searched or checked (a
-reference lost during BIAS or SEARCH restarts at BIAS, as before).
+cycles one check count over W_CHECK, the nearest centre among the band and its two neighbours, and
+when that still misses by more than RETRY_WIN counts the search from the check count over every
+band, a second check and ±1, `cal_fail` only beyond CAL_WIN (new input `start_check` of
+`rannoch_search`). The check costs SETTLE + W_CHECK + the ±1 computation, about 76 reference cycles
+(253 ns) more than the unchecked start and about 75 fewer than a cold search (no coarse count at
+BAND_MID); the fallback adds 92 more (307 ns) only when the stored band is more than RETRY_WIN off
+(Verilated RTL, open loop, the tt stand-in table of the directed test: SEARCH ends 119.5 reference
+cycles after `en` with a stored band kept by its check, 211.5 through the fallback, 195 for a cold
+search; design-time printout, not a committed test). HOLD returns to ACQUIRE only once a band has
+been searched or checked: a reference lost during BIAS or SEARCH now restarts at BIAS with a stored
+band too (it went to ACQUIRE before).
 
 **Result** (model; `runs/logic-bench.txt`). wrong_band passes at tt, ss and ff: each stored band is
 checked, the check's ±1 or the search from its count takes the band nearer the searched one
-(e.g. tt N = 10: stored 11, the check's ±1 gives 10; ff N = 16: stored 4, the search gives 1,
-ACQUIRE steps to 2, the searched band) and the loop locks within one band of the searched band.
+(e.g. tt N = 10: stored 11, the check's ±1 gives 10; ff N = 16: stored 4, more than RETRY_WIN
+off, the search from its count gives 1 and the second check's ±1 gives 2, the searched band) and the loop locks within one band of the searched band.
 Directed test `logic_ctrl_stored_band_checked_by_count` (Verilated RTL, open loop: a stored band
 two off either way at every ratio, and the right band kept with no coarse count); it and
 wrong_band fail on the logic before the fix (run on a copy with the previous RTL: "SEARCH began
