@@ -346,7 +346,12 @@ std::string case_vwin_offset(const CaseEnv& env) {
     // oscillator's table scaled to put 4.8 GHz there): one band has vctrl above vhi, the other
     // below vlo, and the reversal rule must stop the hopping and let the loop lock. The pair is
     // the one with the widest gap at the corner (bands 6 and 7 in the hand-made table this case
-    // was first made for); where every pair still overlaps, there is no gap to test.
+    // was first made for). Where every pair still overlaps inside the shifted thresholds, the
+    // scenario is staged: the faster band of the least-overlapping pair and every band faster than
+    // it are scaled up until the pair leaves a gap of kStagedGap (about the gap that ss's measured
+    // table leaves, 0.91 % at bands 0 and 1), the other bands kept; the control window's reach
+    // (thresholds 42 mV further out) still overlaps, so the target stays within a band's reach.
+    constexpr double kStagedGap = 0.01;
     int pair = -1;
     double widest = -1e99;
     for (int b = 0; b + 1 < 16; ++b) {
@@ -356,13 +361,32 @@ std::string case_vwin_offset(const CaseEnv& env) {
             pair = b;
         }
     }
-    if (widest > 0) {
+    CornerParams h = q;
+    std::string staged;
+    if (!(widest > 0)) {
+        const double stretch = (1 + kStagedGap) / (1 + widest);
+        for (int b = 0; b <= pair; ++b)
+            for (double& x : h.vco.f_hz[b]) x *= stretch;
+        staged = "staged: bands 0.." + std::to_string(pair) + " x" + fmt("%.4f", stretch) + " (measured overlap " +
+                 fmt("%.2f", -widest * 100) + " %), ";
+        widest = vco_f(h, pair, h.bias.vlo_v) / vco_f(h, pair + 1, h.bias.vhi_v) - 1;
+    }
+    {
         const int fast = pair, slow = pair + 1;
-        const double f_top = vco_f(q, slow, q.bias.vhi_v), f_bot = vco_f(q, fast, q.bias.vlo_v);
-        const double scale = n_of(3) * q.f_ref_hz / (0.5 * (f_top + f_bot));
-        const CornerParams g = scaled_vco(q, scale);
+        const double f_top = vco_f(h, slow, h.bias.vhi_v), f_bot = vco_f(h, fast, h.bias.vlo_v);
+        const double scale = n_of(3) * h.f_ref_hz / (0.5 * (f_top + f_bot));
+        const CornerParams g = scaled_vco(h, scale);
+        // the target must stay within reach of one of the pair inside the unshifted thresholds
+        const double target = n_of(3) * g.f_ref_hz;
+        const CornerParams& p0 = *env.tt;
+        CornerParams g0 = g;
+        g0.bias.vlo_v = p0.bias.vlo_v;
+        g0.bias.vhi_v = p0.bias.vhi_v;
+        if (!band_holds(g0, fast, target) && !band_holds(g0, slow, target))
+            miss = join(miss, "the gap's target lies out of both bands' reach inside the unshifted thresholds");
         const std::string tag = "target between bands " + std::to_string(fast) + " and " + std::to_string(slow) +
-                                " (gap " + fmt("%.2f", widest * 100) + " %, x" + fmt("%.4f", scale) + "), N=16";
+                                " (" + staged + "gap " + fmt("%.2f", widest * 100) + " %, x" + fmt("%.4f", scale) +
+                                "), N=16";
         Run r(env.make, g);
         r.start(3);
         r.run_for(4e-6);
@@ -375,10 +399,6 @@ std::string case_vwin_offset(const CaseEnv& env) {
                 " V at the end (thresholds " + fmt("%.3f", g.bias.vlo_v) + ", " + fmt("%.3f", g.bias.vhi_v) + " V)");
         if (b.steps.size() > 2) m = join(m, tag + ": " + std::to_string(b.steps.size()) + " band steps");
         miss = join(miss, m);
-    } else {
-        miss = join(miss, "every pair of neighbouring bands still overlaps inside the shifted thresholds (the least "
-                          "overlap " + fmt("%.2f", -widest * 100) + " %, bands " + std::to_string(pair) + " and " +
-                          std::to_string(pair + 1) + "): no gap to test");
     }
     return miss;
 }
@@ -416,6 +436,12 @@ std::string case_trim_chop(const CaseEnv& env) {
     return miss;
 }
 
+// R2: a stored first band (register BAND, bit 7) two codes off the band that the search finds,
+// above and below, at every ratio. The logic checks a stored band by one count before it trusts
+// it (a ratio change's prediction is checked the same way): SEARCH begins at the stored band, the
+// check's +-1 step or, beyond RETRY_WIN, the search from its count never takes the band further
+// from the searched band than the stored one, every ACQUIRE step moves toward the searched band,
+// and the loop locks within one band of it.
 std::string case_wrong_band(const CaseEnv& env) {
     const CornerParams& p = *env.tt;
     std::string miss;
@@ -437,10 +463,29 @@ std::string case_wrong_band(const CaseEnv& env) {
             r.start(ratio, [first](Run& x) { x.write_reg(0x5, static_cast<std::uint8_t>(0x80 | first)); });
             r.run_for(4e-6);
             std::string m = cold_start_checks(r, p, tag, env);
+            // the band in use through SEARCH (state 2): it begins at the stored band, and no load
+            // takes it further from the searched band than the stored band was (the check's +-1
+            // and the search from its count are the count's own choices, as at a cold start)
+            int search_first = -1, at = -1;
+            std::string path;
+            for (const RefSample& s : r.samples()) {
+                if (s.t < r.t0() || (s.out.rdata & 0x0F) != 2) continue;
+                if (search_first < 0) {
+                    search_first = at = s.out.band;
+                    path = std::to_string(at);
+                } else if (s.out.band != at) {
+                    at = s.out.band;
+                    path += " " + std::to_string(at);
+                    if (std::abs(at - good) > std::abs(first - good))
+                        m = join(m, tag + ": the check moved to band " + std::to_string(at) + ", further from " +
+                                        std::to_string(good) + " than the stored band");
+                }
+            }
+            if (search_first != first)
+                m = join(m, tag + ": SEARCH began at band " + std::to_string(search_first) + ", not the stored one");
             // every step in ACQUIRE moves toward the searched band
             const Bands b = acquire_bands(r, r.t0());
-            int at = b.searched;
-            if (at != first) m = join(m, tag + ": ACQUIRE began at band " + std::to_string(at));
+            at = b.searched;
             for (int s : b.steps) {
                 if (std::abs(s - good) >= std::abs(at - good)) {
                     m = join(m, tag + ": stepped from band " + std::to_string(at) + " to " + std::to_string(s) +
@@ -449,7 +494,10 @@ std::string case_wrong_band(const CaseEnv& env) {
                     break;
                 }
                 at = s;
+                path += " " + std::to_string(s);
             }
+            env.log(tag + ": bands in SEARCH and ACQUIRE: " + path + " (ACQUIRE began at " +
+                    std::to_string(b.searched) + "); end band " + std::to_string(r.out().band));
             if (std::abs(r.out().band - good) > 1)
                 m = join(m, tag + ": ended at band " + std::to_string(r.out().band));
             miss = join(miss, m);
@@ -517,6 +565,84 @@ std::string loss_and_relock(const CaseEnv& env, const std::function<void(Run&)>&
         } catch (const Error& e) {
             miss = join(miss, e.what());
         }
+    }
+    return miss;
+}
+
+// The frequency range that the oscillator reaches at these parameters once its bias has settled:
+// every band over its whole table (the table spans the control window, 0.2 V to vdd - 0.2 V).
+std::pair<double, double> vco_reach(const CornerParams& p) {
+    double lo = 1e99, hi = -1e99;
+    for (const auto& f : p.vco.f_hz)
+        for (double x : f) {
+            lo = std::min(lo, x);
+            hi = std::max(hi, x);
+        }
+    if (!(lo > 0) || !(hi >= lo)) throw Error("the oscillator's table of the parameters is empty or not positive");
+    return {lo, hi};
+}
+
+// A reference frequency step of +10 % at lock, N = 16. Where the stepped target lies inside the
+// oscillator's reach (vco_reach), the band must step and lock return. Where it lies beyond it (the
+// specification's range ends at 4.8 GHz, and a corner's oscillator may stop short of 5.28 GHz), no
+// band can hold it: lock drops, the band steps to the end band toward the target, lock is never
+// held again (no READY), and ACQUIRE's time limit raises cal_fail, after which lock and oe stay
+// low. A lock flag may still come and go: a target beyond reach by less than the lock flag's
+// resolution in W_LOCK = 16 cycles (2 tau / (16 T), about 0.5 %) passes the flag's checks for a
+// while, and the loss of lock drops it again.
+std::string case_freq_step(const CaseEnv& env) {
+    constexpr double kStep = 1.10;
+    const CornerParams& p = *env.tt;
+    const double f_target = n_of(3) * p.f_ref_hz * kStep;
+    const auto [f_min, f_max] = vco_reach(p);
+    const bool inside = f_target >= f_min && f_target <= f_max;
+    env.log("target after the step " + fmt("%.4f", f_target * 1e-9) + " GHz; the oscillator's settled reach " +
+            fmt("%.4f", f_min * 1e-9) + " .. " + fmt("%.4f", f_max * 1e-9) + " GHz: " +
+            (inside ? "inside (lock must return)" : "beyond (cal_fail, no lock held)"));
+    const auto disturb = [](Run& r) { r.sim().ref_period(kT / kStep); };
+    if (inside) return loss_and_relock(env, disturb, 5e-6, true);
+    Run r(env.make, p);
+    r.start(3);
+    if (!run_to_ready(r, 4e-6)) return "no READY before the step";
+    const double td = r.now();
+    disturb(r);
+    r.run_for(6e-6);
+    double t_drop = -1, t_fail = -1;
+    int flags = 0;
+    bool lock = true;
+    for (const auto& [t, o] : r.changes()) {
+        if (t < td) continue;
+        if (t_drop < 0 && !o.lock) t_drop = t;
+        if (t_fail < 0 && o.cal_fail) t_fail = t;
+        if (o.lock && !lock) ++flags;
+        lock = o.lock;
+    }
+    // the sequencer's states after the step, for the log (STATUS through rdata)
+    std::string states;
+    int prev = -1;
+    for (const RefSample& s : r.samples()) {
+        if (s.t < td || (s.out.rdata & 0x0F) == prev) continue;
+        prev = s.out.rdata & 0x0F;
+        states += " " + std::to_string(prev) + " at " + fmt("%.0f", (s.t - td) * 1e9) + " ns (band " +
+                  std::to_string(s.out.band) + ")";
+    }
+    env.log("states after the step:" + states);
+    if (t_drop < 0) return "lock never dropped";
+    env.log("lock dropped " + fmt("%.1f", (t_drop - td) * 1e9) + " ns after the step; " + std::to_string(flags) +
+            " lock flags after it");
+    const double after = std::nextafter(t_drop, 1.0);
+    std::string miss = r.never("ready", &CtrlOutputs::ready, after);
+    miss = join(miss, r.oe_only_with_lock(td));
+    const int end_band = f_target > f_max ? 0 : 15;
+    if (r.out().band != end_band)
+        miss = join(miss, "ended at band " + std::to_string(r.out().band) + ", not the end band " +
+                              std::to_string(end_band) + " toward the target");
+    if (t_fail < 0) miss = join(miss, "cal_fail not raised within 6 us of the step");
+    else {
+        env.log("cal_fail " + fmt("%.3f", (t_fail - td) * 1e6) + " us after the step, band " +
+                std::to_string(r.out().band));
+        miss = join(miss, r.never("lock", &CtrlOutputs::lock, t_fail));
+        miss = join(miss, r.never("oe", &CtrlOutputs::oe, t_fail));
     }
     return miss;
 }
@@ -692,15 +818,16 @@ std::vector<Case> logic_cases() {
         {"trim_chop", "duty trim in both chop phases with a detector offset (R8)", case_trim_chop},
         {"band_edges", "the target 5 mV inside either end of each band's window: lock inside the window (R2)",
          case_band_edges},
-        {"wrong_band", "a first band two off: ACQUIRE steps toward the right one and locks (R2)", case_wrong_band},
+        {"wrong_band", "a stored first band two off: its check and ACQUIRE move toward the right one, lock (R2)",
+         case_wrong_band},
         {"phase_jump", "a reference phase jump of T/4 drops lock and regains it",
          [](const CaseEnv& e) {
              return loss_and_relock(e, [](Run& r) { r.sim().ref_phase_jump(kT / 4); }, 3e-6, false);
          }},
-        {"freq_step", "a reference frequency step of +10 %, past the band: lock drops, the band steps, lock again",
-         [](const CaseEnv& e) {
-             return loss_and_relock(e, [](Run& r) { r.sim().ref_period(kT / 1.10); }, 5e-6, true);
-         }},
+        {"freq_step",
+         "a reference frequency step of +10 %, past the band: lock drops; inside the oscillator's reach the band "
+         "steps and lock returns, beyond it cal_fail and no lock",
+         case_freq_step},
         {"register_icp", "a pump code written for N=12 is used after the change to N=12", case_register_icp},
     };
 }
