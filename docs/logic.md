@@ -18,7 +18,7 @@ review case names the case (`docs/design-review.md`).
 | `rannoch_count_read.sv` | count reader | ref | the Gray code sampled on ref's falling edge (two flip-flops), binary on the rising edge (R3) |
 | `rannoch_watchdog.sv` | reference watchdog | both | 3-bit Gray count of ref edges sampled by fb; sticky `ref_lost` after 16 quiet fb cycles (R5) |
 | `rannoch_band_calc.sv` | band arithmetic | ref | the band whose ratio brings a count nearest its target, one band a cycle |
-| `rannoch_search.sv` | band search | ref | coarse count, computed band, check count, ±1, `cal_fail` check; ratio-change prediction (R2), with the search as its fallback |
+| `rannoch_search.sv` | band search | ref | coarse count, computed band, check count, ±1, `cal_fail` check; ratio-change prediction and a stored band, each checked by a count (R2), with the search as their fallback |
 | `rannoch_acquire.sv` | acquisition | ref | band steps on `lo`/`hi` held 8 cycles; ignore window (C3); no reversal (C4) |
 | `rannoch_lock_det.sv` | lock detector | ref | lock after 16 cycles with no `wide` and a count within ±1; loss on `wide` in 4 of 8 or a count off by ≥ 2 (R3) |
 | `rannoch_regs.sv` | registers | ref | the register map below |
@@ -88,14 +88,14 @@ reference was lost), FAIL (calibration failed). `en` low returns to OFF from any
 | state | code | aen | preset | cp_en | byp | oe | lock | ready | cal_fail | leaves on |
 |---|---|---|---|---|---|---|---|---|---|---|
 | OFF | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `en` high → BIAS |
-| BIAS | 1 | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | BIAS_CYCLES → SEARCH (ACQUIRE with a stored band) |
-| SEARCH | 2 | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | search done → ACQUIRE, or FAIL |
+| BIAS | 1 | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | BIAS_CYCLES → SEARCH |
+| SEARCH | 2 | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | search (or a stored band's check) done → ACQUIRE, or FAIL |
 | ACQUIRE | 3 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | lock → LOCKED; ACQ_LIMIT → FAIL |
 | LOCKED | 4 | 1 | 0 | 1 | 0 | 1 | 1 | 0 | 0 | OE_SETTLE → TRIM; loss → ACQUIRE |
 | TRIM | 5 | 1 | 0 | 1 | 0 | 1 | 1 | 0 | 0 | duty search done (or trim fixed) → READY; loss → ACQUIRE |
 | READY | 6 | 1 | 0 | 1 | 0 | 1 | 1 | 1 | 0 | loss → ACQUIRE |
 | RATIO | 7 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | prediction and check (or the fallback search) done → ACQUIRE, or FAIL |
-| HOLD | 8 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `ref_lost` released → ACQUIRE (BIAS if no band was found yet) |
+| HOLD | 8 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | `ref_lost` released → ACQUIRE (BIAS if no band was searched or checked yet) |
 | FAIL | 9 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | only `en` low |
 
 A ratio change (the ratio in use differs from the one asked for) is taken in ACQUIRE, LOCKED,
@@ -112,7 +112,14 @@ SEARCH counts.
   coarse count over W_COARSE = 48 reference cycles; the band computed from it and the band-ratio
   table; after SETTLE cycles a check count over W_CHECK = 64 cycles at that band; the nearest
   centre among that band and its two neighbours (a ±1 step); `cal_fail` if even that band leaves
-  the count more than CAL_WIN counts from W_CHECK.
+  the count more than CAL_WIN counts from W_CHECK. With a stored band (register BAND, bit 7) the
+  coarse count is skipped, never the check: SEARCH begins at the stored band and checks it as a
+  ratio change's prediction is checked (below): after SETTLE cycles one check count and ±1, and
+  when that misses by more than RETRY_WIN counts the search from the check's count over every
+  band, a second check and ±1, `cal_fail` only beyond CAL_WIN. A band stored at another
+  temperature, supply or ratio may hold the target near a window's end, where ACQUIRE, which
+  steps only on `lo` and `hi`, would keep it (`docs/notes/logic-stored-band-check.md`). The check
+  costs about 76 reference cycles (253 ns), 75 fewer than a cold search.
 - **ACQUIRE** (preset off, pump on; `rannoch_acquire`): the band steps when `lo` or `hi` holds
   for HOLD = 8 cycles: `lo` (vctrl below vlo: this band is too fast) one code slower, band + 1;
   `hi` one code faster, band − 1. Two rules:
@@ -132,9 +139,13 @@ SEARCH counts.
   the two flip codes (R8). With the TRIM register's fixed bit set, the search is skipped.
 - **READY**: locked and trimmed.
 - `cal_fail` when no band brings the count within its window: after the check count (more than
-  CAL_WIN counts off at the nearest band), or when ACQUIRE lasts ACQ_LIMIT cycles without lock
-  since it began or since its last band step; `lock` is never flagged then (FAIL holds until `en`
-  falls).
+  CAL_WIN counts off at the nearest band), or when ACQUIRE lasts ACQ_LIMIT cycles since the
+  acquisition began (after SEARCH, RATIO, HOLD or a loss from READY) or since its last band step;
+  a lock lost again before READY (LOCKED or TRIM back to ACQUIRE) does not restart that time, so
+  a target just beyond the oscillator's reach, which the 16-cycle lock flag can't tell from lock
+  (an error below 2τ/(16 T), about 0.5 %), ends in FAIL instead of a round of brief locks for ever
+  (`docs/notes/logic-acquire-time-brief-locks.md`); `lock` is never flagged then (FAIL holds until
+  `en` falls).
 
 **Ratio change** (RATIO): `lock`, `ready` and `oe` drop, the pump stops and preset puts vctrl back
 at vmid; `div_sel` takes the new ratio at once (fbdiv loads the modulus at its terminal count);
@@ -176,7 +187,7 @@ it shows the register that `addr` named on the previous rising edge.
 | 0x2 | ICP12 | rw | [3:0] pump code at N = 12 | ICP_RESET[7:4] |
 | 0x3 | ICP14 | rw | [3:0] pump code at N = 14 | ICP_RESET[11:8] |
 | 0x4 | ICP16 | rw | [3:0] pump code at N = 16 | ICP_RESET[15:12] |
-| 0x5 | BAND | rw | write: [3:0] a stored band, [7] 1 = a cold start takes the stored band and skips the search. Read: [3:0] the band in use, [7] as written | 0x00 (band in use BAND_MID) |
+| 0x5 | BAND | rw | write: [3:0] a stored band, [7] 1 = a cold start begins at the stored band and checks it by one count, searching only when it misses (SEARCH, above). Read: [3:0] the band in use, [7] as written | 0x00 (band in use BAND_MID) |
 | 0x6 | TRIM | rw | write: [5:0] a trim code, [7] 1 = the trim code is fixed and the duty search skipped. Read: [5:0] the trim code in use, [7] as written | 0x00 (code in use 32) |
 | 0x7 | STATUS | ro | [3:0] state (codes above), [4] lock, [5] ready, [6] cal_fail, [7] ref_lost | 0x00 |
 | 0x8 | FLIP0 | ro | [5:0] the duty search's flip code in chop phase 0 | the duty search's |
@@ -206,7 +217,7 @@ All are module parameters of `rannoch_ctrl` (defaults below), passed down to the
 | IGNORE | 64 | review C3 |
 | HOLD | 8 | the specification of ACQUIRE |
 | OE_SETTLE | 16 | 53 ns of clk_out after `oe` before the first duty decision |
-| ACQ_LIMIT | 1200 | 4 µs, twice the lock-time limit, restarted by each band step: an acquisition that long has failed (the band-edge cases lock within 1.92 µs of reset release with the hand-made typical parameters, `runs/logic-bench.txt`) |
+| ACQ_LIMIT | 1200 | 4 µs, twice the lock-time limit, restarted by each band step and not by a lock lost before READY: an acquisition that long has failed (the band-edge cases lock within 1.92 µs of reset release with the hand-made typical parameters, `runs/logic-bench.txt`) |
 | WATCH_LIMIT | 16 | the specification of the watchdog; with the 3-bit Gray count of ref edges, fb sees a change at least every 3 of its cycles while ref runs (fb ≤ 900 MHz), and reads the count unchanged only at fb = 37.5 MHz or a multiple of it (far below the slowest fb, about 140 MHz) |
 | ICP_RESET | 0x6666 | code 6 (15 µA) at every ratio: with the filter's 11 kΩ, 8.2 pF, 0.45 pF the loop model puts the −3 dB bandwidth near 9 MHz at tt and inside 4–16 MHz with margin ≥ 50° at every corner and ratio (review L1; docs/notes/loop-design-filter.md) |
 
@@ -250,7 +261,11 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   the slowest band 10 % fast at N = 10 (6 counts over W_CHECK, inside its reach): no `cal_fail`,
   SEARCH ends at band 15, and 18 % fast: `cal_fail` (`logic_ctrl_search_end_band_within_reach`);
   ACQUIRE's step, the refused reversal and lock after it; a step past band 15 refused, lock
-  allowed there, and ACQUIRE's time limit raising `cal_fail`; the
+  allowed there, and ACQUIRE's time limit raising `cal_fail`; that limit running on through locks
+  lost before READY (`logic_ctrl_acquire_time_runs_through_brief_locks`); a stored band two off
+  either way at every ratio checked by a count and moved nearer the nearest band, the right one
+  kept with no coarse count (`logic_ctrl_stored_band_checked_by_count`); both fail on the logic
+  before those fixes; the
   watchdog quiet with fb at 1/3, 1/2, 1 and 2 times ref; a pump-code write followed through a
   ratio change.
 - **Self-checking bench** (`rbench logic`, row logic_bench; `tools/rbench/bench_logic.cpp`, cases in
@@ -274,12 +289,12 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   | ref_lost | reference stopped 1 µs: `lock`, `oe`, `cp_en` low within 100 ns and held; after it `oe` rises once, never without `lock`; lock regained (R5) |
   | fb_jitter | fb's edges jittered ±50 ps (uniform, seeded) for 10⁴ cycles at lock: `lock` never falls (R3). The same jitter around ref's falling edge, where the count is read, is a directed test (`logic_ctrl_jitter_at_read_edge_keeps_lock`) |
   | start_phase | the reference's phase at the start swept over a period in eight steps: each locks, and no step away from a searched band that holds the target inside the window (C3) |
-  | vwin_offset | both thresholds 42 mV inwards (3σ of a 4-fin input pair's difference; no vwin seeds run yet): lock at every ratio, at most two steps; and a target put in the widest gap that the shifted thresholds leave between two neighbouring bands at the corner, where the reversal rule must stop the hopping (C4; with the hand-made table, bands 6 and 7: without the rule that run hopped 14 times and never locked); where every pair still overlaps there is no gap to test, and the case misses |
+  | vwin_offset | both thresholds 42 mV inwards (3σ of a 4-fin input pair's difference; no vwin seeds run yet): lock at every ratio, at most two steps; and a target put in the widest gap that the shifted thresholds leave between two neighbouring bands at the corner, where the reversal rule must stop the hopping (C4; with the hand-made table, bands 6 and 7: without the rule that run hopped 14 times and never locked); where every pair still overlaps inside the shifted thresholds the gap is staged: the faster band of the least-overlapping pair and every faster band scaled up until the pair leaves a 1 % gap (ss's measured table leaves 0.91 %), the rest of the table kept, and the target in that gap: lock with at most two steps |
   | trim_chop | the model's duty detector with an offset of 2.9 % of a period and an untrimmed duty of 53 %: the trimmed duty within 1.5 codes of 50 %, the two flip codes apart by the offset (R8) |
   | band_edges | the oscillator's table scaled so that 4.8 GHz lies 5 mV inside either end of each band's window (32 cold starts): lock with vctrl inside the window at the end (R2) |
-  | wrong_band | a stored first band two codes off the searched one, above and below, at every ratio: every ACQUIRE step moves toward the searched band, lock (R2) |
+  | wrong_band | a stored first band (register BAND, bit 7) two codes off the searched one, above and below, at every ratio: SEARCH begins at the stored band, its check never takes the band further from the searched one than the stored band, every ACQUIRE step moves toward the searched band, lock within one band of it (R2) |
   | phase_jump | a reference phase jump of T/4 at lock: lock drops and is regained |
-  | freq_step | a reference frequency step of +10 % (past the band's reach): lock drops, the band steps, lock again |
+  | freq_step | a reference frequency step of +10 % at N = 16 (5.28 GHz, past the band's reach): lock drops; where a band of the corner's oscillator reaches 5.28 GHz (its table over the control window, bias settled), the band steps and lock returns; where none does, the band steps to band 0, lock never lasts to READY, `cal_fail` is raised within 6 µs and `lock` and `oe` stay low after it |
   | register_icp | a pump code written for N = 12 while N = 16 is in use: read back, not used until the change to N = 12, then used, and the loop relocks |
 
   Results (model, hand-made typical parameters with pump code 9; `runs/logic-bench.txt`, with the
@@ -335,9 +350,9 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   with vctrl inside the window), and vwin_offset at ss (bands 0 and 1 leave a 0.91 % gap; ACQUIRE
   began at band 2, stepped to 1 and 0, the reversal refused, locked at band 0 in 1.75 µs). The model's
   lock and relock (`rbench model-params`, worst ratio and worst change) are unchanged by the fix: tt
-  0.948 / 0.712 µs, ss 1.325 / 1.402 µs, ff 0.982 / 0.918 µs. The misses that remain, kept in the
-  bench (the row logic_bench fails with them), each a case that this oscillator can't give as
-  written, the logic doing what it should:
+  0.948 / 0.712 µs, ss 1.325 / 1.402 µs, ff 0.982 / 0.918 µs. The misses that remained then (the row
+  logic_bench failed with them; each answered below, "The five misses answered"), each read then as
+  a case that this oscillator can't give as written:
   - vwin_offset at tt and ff: every pair of neighbouring bands still overlaps inside the thresholds
     moved 42 mV inwards (the least overlap 1.20 % at tt, 2.09 % at ff, bands 0 and 1): no target can
     sit in a gap, so the reversal rule's scenario (C4) does not arise there;
@@ -355,11 +370,58 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   lock to 1.06 µs and relock to 1.09 µs but made tt's worst relock 3 ns and ff's 30 ns longer, and
   left 7 misses (`runs/logic-misses-cal-win.txt`, section 3); the table stays the hand-made one, whose
   largest gap from each corner's ratios the bench prints.
+
+  **The five misses answered** (model; the same three parameter files; the bench through
+  `signoff sim signoff/rannoch.toml logic`, `runs/logic-bench.txt`): `failures = 0` of 40 cases.
+  Each miss was read against the specification and the design review; two were the logic's to
+  mend, and three cases asked for what the measured oscillator does not give, so their stimulus
+  stays and their oracle (or their staging) now follows what the specification asks:
+  - wrong_band at tt and ff (logic mended). The case: a stored first band two off the searched one
+    must end within one band of it (R2's "deliberately wrong first band"). It missed because the
+    logic took a stored band unchecked into ACQUIRE, which kept any band holding the target inside
+    the window, there near its end. A stored band is now checked by a count before it is trusted,
+    with the search as its fallback (SEARCH, above; `docs/notes/logic-stored-band-check.md`). The
+    case now checks that SEARCH begins at the stored band (its old check that ACQUIRE began there
+    no longer applies: the check moves it), that the check never takes the band further from the
+    searched one, that every ACQUIRE step moves toward it, and the end within one band, as before.
+    It passes at tt, ss and ff; on the previous RTL it misses at all three.
+  - freq_step at ss (oracle corrected, and the logic mended). The case: a +10 % reference step at
+    lock must drop lock, step the band and lock again. At N = 16 that asks for 5.28 GHz, beyond the
+    specification's 4.8 GHz and beyond the ss oscillator (band 0 reaches 5.268 GHz at the control
+    window's end once its bias step has settled; tests/cases/params-ss.txt), so no logic can lock
+    again there. The case now takes the oscillator's reach from the corner's table: inside it (tt,
+    ff) the old checks stand; beyond it (ss) the band must step to band 0, lock must never last to
+    READY, `cal_fail` must come within 6 µs and `lock` and `oe` stay low after it. The first run of
+    that oracle found a logic fault: the 16-cycle lock flag can't see a 0.2 % error, so brief locks
+    came and went, and each one restarted ACQUIRE's time limit, so `cal_fail` never came. ACQUIRE's
+    time now runs on through a lock lost before READY
+    (`docs/notes/logic-acquire-time-brief-locks.md`): at ss lock drops 24 ns after the step, one
+    brief lock (3.29-3.35 µs), `cal_fail` at 3.94 µs. On the previous RTL the case misses ("cal_fail
+    not raised within 6 us of the step").
+  - vwin_offset at tt and ff (scenario staged). The case: vwin's thresholds 42 mV inwards and a
+    target in the gap they leave between two neighbouring bands, where the reversal rule (C4) must
+    stop the hopping. The measured tables at tt and ff leave no gap (the least overlap 1.20 % and
+    2.09 %, bands 0 and 1), so the scenario did not arise and the case missed. As band_edges scales
+    its table, the case now stages the gap: band 0 scaled by 1.0223 at tt and 1.0315 at ff leaves
+    1 % between bands 0 and 1, the whole table then scaled to put 4.8 GHz in the gap (x0.9411,
+    x0.8908). tt: ACQUIRE began at band 0, stepped to 1, the reversal refused, lock with vctrl
+    0.417 V (shifted vhi 0.409 V); ff: began at 1, stepped to 0, refused, lock with vctrl 0.301 V
+    (shifted vlo 0.305 V); ss keeps its measured 0.91 % gap. With the reversal rule taken out of a
+    design-time copy of the RTL the staged cases hop 14 times and never lock at tt and ff (13 steps
+    at ss), so the case still tests the rule.
+  The wall time of the whole bench: 6.2 s (`runs/logic-bench.txt`). The model's lock and relock at
+  the three files are unchanged by both logic changes (`rbench model-params`, no stored band):
+  tt 0.948 / 0.712 µs, ss 1.325 / 1.402 µs, ff 0.982 / 0.918 µs; `make long`'s runs pass at tt, ss
+  and ff with the same figures as before (`runs/logic-long.txt`).
 - **Planted fault** (`tests/cases/faults/band-search.patch`, row logic_bench): ACQUIRE's band
   steps reversed. Run on a copy (bench as above): wrong_band, vwin_offset and freq_step miss,
   `failures = 3`; the directed test `logic_ctrl_acquire_steps_and_reversal` fails too.
   At fb5eb67 with the patch applied (bench as above, the three parameter files; then reverted):
   `failures = 17` against 5 without it (band_edges at tt, every case at ss but cal_fail, and
   vwin_offset and wrong_band at tt and ff).
+  At 0b7e197 (the five misses answered) with the patch applied to a plain copy (`git apply`,
+  `make -j2`, `build/bin/rbench logic`): `failures = 15` against 0 without it (vwin_offset and
+  band_edges at tt; every case at ss but cal_fail; vwin_offset at ff); the directed test
+  `logic_ctrl_acquire_steps_and_reversal` fails (`runs/logic-bench.txt`).
 - **Synthesis**: `make lint-rtl` runs Verilator's lint (-Wall) and Yosys (`read_slang`,
   `synth -top rannoch_ctrl`, `check -assert`).
