@@ -826,7 +826,7 @@ std::vector<Case> logic_cases() {
          }},
         {"freq_step",
          "a reference frequency step of +10 %, past the band: lock drops; inside the oscillator's reach the band "
-         "steps and lock returns, beyond it cal_fail and no lock",
+         "steps and lock returns, beyond it cal_fail and no lock held",
          case_freq_step},
         {"register_icp", "a pump code written for N=12 is used after the change to N=12", case_register_icp},
     };
