@@ -409,7 +409,7 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
     (shifted vlo 0.305 V); ss keeps its measured 0.91 % gap. With the reversal rule taken out of a
     design-time copy of the RTL the staged cases hop 14 times and never lock at tt and ff (13 steps
     at ss), so the case still tests the rule.
-  The wall time of the whole bench: 1.71 s (`wall_s`; 2.6 s through `signoff sim`, and 6.2 s in an
+  The wall time of the whole bench: 1.66 s (`wall_s`; 2.8 s through `signoff sim`, and 6.2 s in an
   earlier run under a load average near 8; `runs/logic-bench.txt`). The model's lock and relock at
   the three files are unchanged by both logic changes (`rbench model-params`, no stored band):
   tt 0.948 / 0.712 µs, ss 1.325 / 1.402 µs, ff 0.982 / 0.918 µs; `make long`'s runs pass at tt, ss
