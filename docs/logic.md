@@ -217,7 +217,7 @@ All are module parameters of `rannoch_ctrl` (defaults below), passed down to the
 | IGNORE | 64 | review C3 |
 | HOLD | 8 | the specification of ACQUIRE |
 | OE_SETTLE | 16 | 53 ns of clk_out after `oe` before the first duty decision |
-| ACQ_LIMIT | 1200 | 4 µs, twice the lock-time limit, restarted by each band step and not by a lock lost before READY: an acquisition that long has failed (the band-edge cases lock within 1.92 µs of reset release with the hand-made typical parameters, `runs/logic-bench.txt`) |
+| ACQ_LIMIT | 1200 | 4 µs, twice the lock-time limit, restarted by each band step and not by a lock lost before READY: an acquisition that long has failed (the band-edge cases lock within 1.92 µs of reset release with the hand-made typical parameters, `runs/logic-bench-hand-tt.txt`) |
 | WATCH_LIMIT | 16 | the specification of the watchdog; with the 3-bit Gray count of ref edges, fb sees a change at least every 3 of its cycles while ref runs (fb ≤ 900 MHz), and reads the count unchanged only at fb = 37.5 MHz or a multiple of it (far below the slowest fb, about 140 MHz) |
 | ICP_RESET | 0x6666 | code 6 (15 µA) at every ratio: with the filter's 11 kΩ, 8.2 pF, 0.45 pF the loop model puts the −3 dB bandwidth near 9 MHz at tt and inside 4–16 MHz with margin ≥ 50° at every corner and ratio (review L1; docs/notes/loop-design-filter.md) |
 
@@ -297,7 +297,7 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   | freq_step | a reference frequency step of +10 % at N = 16 (5.28 GHz, past the band's reach): lock drops; where a band of the corner's oscillator reaches 5.28 GHz (its table over the control window, bias settled), the band steps and lock returns; where none does, the band steps to band 0, lock never lasts to READY, `cal_fail` is raised within 6 µs and `lock` and `oe` stay low after it |
   | register_icp | a pump code written for N = 12 while N = 16 is in use: read back, not used until the change to N = 12, then used, and the loop relocks |
 
-  Results (model, hand-made typical parameters with pump code 9; `runs/logic-bench.txt`, with the
+  Results (model, hand-made typical parameters with pump code 9; `runs/logic-bench-hand-tt.txt`, with the
   duty search's stand-in noted there): every case passed, ss and ff skipped; lock from reset
   release 1.33–1.84 µs at the four ratios, worst relock of the twelve changes 1.60 µs (the
   filter's 300 ns R·C1 tail, review L2: the relock row is the model bench's), `lock`, `oe` and

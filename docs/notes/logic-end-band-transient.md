@@ -16,6 +16,6 @@ target; at an end band there is none, and the logic gave up although the band co
 be flagged with `lo` or `hi` high (`rtl/rannoch_acquire.sv`). `cal_fail` comes from the check
 count (CAL_WIN) or from ACQUIRE's time limit, now ACQ_LIMIT = 1200 cycles (4 µs, twice the
 lock-time limit, restarted by each step). band_edges now locks at all 32 edges, band 15's low end
-in 1.74 µs with the pump code first used (15) and 1.86 µs with code 9 (`runs/logic-bench.txt`);
+in 1.74 µs with the pump code first used (15) and 1.86 µs with code 9 (`runs/logic-bench-hand-tt.txt`);
 the directed test `logic_ctrl_acquire_past_slowest_band_stops_then_times_out` holds
 the limit.
