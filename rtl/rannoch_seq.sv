@@ -25,7 +25,8 @@ module rannoch_seq #(
     parameter logic [3:0] BAND_MID    = 4'd7,
     parameter int         BIAS_CYCLES = 40,    // bias and preset settling from en (see docs)
     parameter int         OE_SETTLE   = 16,    // LOCKED: cycles of clk_out before the duty search
-    parameter int         ACQ_LIMIT   = 1200   // ACQUIRE longer than this with no lock held to READY: calibration failed
+    parameter int         ACQ_LIMIT   = 1200,  // ACQUIRE longer than this: calibration failed
+    parameter int         LOCK_HELD   = 256    // a lock lost sooner does not restart ACQUIRE's time
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -77,6 +78,8 @@ module rannoch_seq #(
     logic [3:0]  state_d;
     logic [11:0] timer;         // BIAS, LOCKED dwell
     logic [11:0] acq_t;         // cycles in ACQUIRE since the acquisition began or its last step
+    logic [11:0] held_t;        // cycles since lock was flagged, up to LOCK_HELD
+    logic        lock_brief;    // locked, for fewer than LOCK_HELD cycles
     logic        band_valid;    // a band has been found (searched or checked) since OFF
     logic        band_given;    // BIAS began with a stored band (register BAND, bit 7)
     logic        trim_started;
@@ -87,6 +90,7 @@ module rannoch_seq #(
     endfunction
 
     assign ratio_change = (ratio_want != ratio_use);
+    assign lock_brief   = (state == LOCKED || state == TRIM || state == READY) && (held_t != 12'(LOCK_HELD));
 
     always_comb begin
         state_d = state;
@@ -123,6 +127,7 @@ module rannoch_seq #(
             state        <= OFF;
             timer        <= '0;
             acq_t        <= '0;
+            held_t       <= '0;
             band         <= BAND_MID;
             band_valid   <= 1'b0;
             band_given   <= 1'b0;
@@ -163,17 +168,20 @@ module rannoch_seq #(
                 timer <= timer - 12'd1;
             end
 
-            // ACQUIRE's time: restarted when an acquisition begins (after SEARCH, RATIO, HOLD, or
-            // a loss from READY) and by each band step. A lock lost again before READY (LOCKED or
-            // TRIM back to ACQUIRE) was no lock: the time runs on, so a target that the
-            // oscillator misses by less than the lock flag can see in W_LOCK cycles ends in FAIL
-            // instead of an endless round of brief locks (docs/notes/logic-acquire-time-brief-locks.md).
-            if (state_d == ACQUIRE && state != ACQUIRE && state != LOCKED && state != TRIM) begin
+            // ACQUIRE's time: restarted when an acquisition begins (after SEARCH, RATIO, HOLD, or a
+            // loss of a lock held LOCK_HELD cycles or more) and by each band step. A lock lost
+            // sooner was no lock: the time runs on, so a target that the oscillator misses by less
+            // than the lock flag can see in W_LOCK cycles ends in FAIL instead of an endless round
+            // of brief locks (docs/notes/logic-acquire-time-brief-locks.md).
+            if (state_d == ACQUIRE && state != ACQUIRE && !lock_brief) begin
                 acq_t <= '0;
             end else if (state == ACQUIRE) begin
                 if (acq_step) acq_t <= '0;  // each band step restarts the time allowed
                 else if (acq_t != 12'(ACQ_LIMIT)) acq_t <= acq_t + 12'd1;
             end
+            // the lock's age, from the flag
+            if (state_d == LOCKED && state != LOCKED) held_t <= '0;
+            else if (lock_brief) held_t <= held_t + 12'd1;
 
             // actions on entering a state
             if (state_d != state) begin

@@ -637,9 +637,9 @@ UNIT_CASE(logic_ctrl_stored_band_checked_by_count) {
     }
 }
 
-// ACQUIRE's time limit runs on through locks that are lost again before READY: the loop locks
-// (fb following ref), `wide` then comes in 4 of 8 cycles and drops it, ACQUIRE starts again, and so
-// on, as when the reference asks for a frequency just beyond the oscillator's reach
+// ACQUIRE's time limit runs on through locks that are lost again soon: the loop locks (fb following
+// ref), `wide` then comes in 4 of 8 cycles and drops it, ACQUIRE starts again, and so on, as when
+// the reference asks for a frequency just beyond the oscillator's reach
 // (docs/notes/logic-acquire-time-brief-locks.md). cal_fail once ACQUIRE's own cycles reach
 // ACQ_LIMIT = 1200, and no lock after it. (The logic that restarted the limit at each re-entry went
 // round for ever.)
@@ -679,4 +679,42 @@ UNIT_CASE(logic_ctrl_acquire_time_runs_through_brief_locks) {
     if (locks < 10) throw unit::Failure{"only " + std::to_string(locks) + " brief locks before cal_fail"};
     if (acquire_cycles < 1150 || acquire_cycles > 1260)
         throw unit::Failure{"cal_fail after " + std::to_string(acquire_cycles) + " cycles in ACQUIRE (limit 1200)"};
+}
+
+// Which loss restarts ACQUIRE's time: 1000 cycles of ACQUIRE with `wide` (no lock), then a lock held
+// for H cycles, lost, and 400 more cycles with `wide`. A lock held LOCK_HELD = 256 cycles or more
+// (H = 300) was a lock: the loss begins a new acquisition with the whole ACQ_LIMIT = 1200, so no
+// cal_fail. A lock lost sooner (H = 40, READY reached all the same: the duty search takes about 31
+// cycles) was not: the time runs on from 1000 and cal_fail comes within the 400 cycles.
+UNIT_CASE(logic_ctrl_acquire_time_restarts_only_after_a_held_lock) {
+    for (int held : {300, 40}) {
+        const std::string name = "lock held " + std::to_string(held) + " cycles";
+        Bench b;
+        CHECK(cold_search(b, 3));
+        CtrlInputs x = b.in;
+        x.addr = 7;
+        x.wide = true;
+        b.set(x);
+        b.follow = true;
+        b.run(b.t + 1000 * kTref);
+        if (b.out().cal_fail || b.out().lock) throw unit::Failure{name + ": cal_fail or lock in the first 1000 cycles"};
+        x.wide = false;
+        b.set(x);
+        double t_lock = -1;
+        b.run(b.t + 100 * kTref, [&](Bench& y) {
+            if (t_lock < 0 && y.out().lock) t_lock = y.t;
+        });
+        if (t_lock < 0) throw unit::Failure{name + ": no lock"};
+        b.run(t_lock + held * kTref);
+        const bool was_ready = b.out().ready;
+        x.wide = true;
+        b.set(x);
+        bool fail = false;
+        b.run(b.t + 400 * kTref, [&](Bench& y) {
+            if (y.out().cal_fail) fail = true;
+        });
+        if (!was_ready) throw unit::Failure{name + ": not READY before the loss"};
+        if (held == 300 && fail) throw unit::Failure{name + ": cal_fail: the held lock's loss did not restart the time"};
+        if (held == 40 && !fail) throw unit::Failure{name + ": no cal_fail: the brief lock restarted the time"};
+    }
 }

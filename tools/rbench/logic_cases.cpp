@@ -585,11 +585,12 @@ std::pair<double, double> vco_reach(const CornerParams& p) {
 // A reference frequency step of +10 % at lock, N = 16. Where the stepped target lies inside the
 // oscillator's reach (vco_reach), the band must step and lock return. Where it lies beyond it (the
 // specification's range ends at 4.8 GHz, and a corner's oscillator may stop short of 5.28 GHz), no
-// band can hold it: lock drops, the band steps to the end band toward the target, lock is never
-// held again (no READY), and ACQUIRE's time limit raises cal_fail, after which lock and oe stay
-// low. A lock flag may still come and go: a target beyond reach by less than the lock flag's
-// resolution in W_LOCK = 16 cycles (2 tau / (16 T), about 0.5 %) passes the flag's checks for a
-// while, and the loss of lock drops it again.
+// band can hold it: lock drops, the band steps to the end band toward the target, and ACQUIRE's
+// time limit raises cal_fail within 10 us, after which lock and oe stay low. A lock flag may come
+// and go before that: a target beyond reach by less than the lock flag's resolution in W_LOCK = 16
+// cycles (2 tau / (16 T), about 0.5 %) passes the flag's checks while the slipping phase crosses
+// zero, and the loss of lock drops it again (such a lock, shorter than LOCK_HELD, does not restart
+// ACQUIRE's time; docs/notes/logic-acquire-time-brief-locks.md).
 std::string case_freq_step(const CaseEnv& env) {
     constexpr double kStep = 1.10;
     const CornerParams& p = *env.tt;
@@ -598,7 +599,7 @@ std::string case_freq_step(const CaseEnv& env) {
     const bool inside = f_target >= f_min && f_target <= f_max;
     env.log("target after the step " + fmt("%.4f", f_target * 1e-9) + " GHz; the oscillator's settled reach " +
             fmt("%.4f", f_min * 1e-9) + " .. " + fmt("%.4f", f_max * 1e-9) + " GHz: " +
-            (inside ? "inside (lock must return)" : "beyond (cal_fail, no lock held)"));
+            (inside ? "inside (lock must return)" : "beyond (cal_fail, then no lock)"));
     const auto disturb = [](Run& r) { r.sim().ref_period(kT / kStep); };
     if (inside) return loss_and_relock(env, disturb, 5e-6, true);
     Run r(env.make, p);
@@ -606,7 +607,7 @@ std::string case_freq_step(const CaseEnv& env) {
     if (!run_to_ready(r, 4e-6)) return "no READY before the step";
     const double td = r.now();
     disturb(r);
-    r.run_for(6e-6);
+    r.run_for(10e-6);
     double t_drop = -1, t_fail = -1;
     int flags = 0;
     bool lock = true;
@@ -630,14 +631,12 @@ std::string case_freq_step(const CaseEnv& env) {
     if (t_drop < 0) return "lock never dropped";
     env.log("lock dropped " + fmt("%.1f", (t_drop - td) * 1e9) + " ns after the step; " + std::to_string(flags) +
             " lock flags after it");
-    const double after = std::nextafter(t_drop, 1.0);
-    std::string miss = r.never("ready", &CtrlOutputs::ready, after);
-    miss = join(miss, r.oe_only_with_lock(td));
+    std::string miss = r.oe_only_with_lock(td);
     const int end_band = f_target > f_max ? 0 : 15;
     if (r.out().band != end_band)
         miss = join(miss, "ended at band " + std::to_string(r.out().band) + ", not the end band " +
                               std::to_string(end_band) + " toward the target");
-    if (t_fail < 0) miss = join(miss, "cal_fail not raised within 6 us of the step");
+    if (t_fail < 0) miss = join(miss, "cal_fail not raised within 10 us of the step");
     else {
         env.log("cal_fail " + fmt("%.3f", (t_fail - td) * 1e6) + " us after the step, band " +
                 std::to_string(r.out().band));
@@ -826,7 +825,7 @@ std::vector<Case> logic_cases() {
          }},
         {"freq_step",
          "a reference frequency step of +10 %, past the band: lock drops; inside the oscillator's reach the band "
-         "steps and lock returns, beyond it cal_fail and no lock held",
+         "steps and lock returns, beyond it cal_fail, then no lock",
          case_freq_step},
         {"register_icp", "a pump code written for N=12 is used after the change to N=12", case_register_icp},
     };

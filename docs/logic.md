@@ -140,10 +140,10 @@ SEARCH counts.
 - **READY**: locked and trimmed.
 - `cal_fail` when no band brings the count within its window: after the check count (more than
   CAL_WIN counts off at the nearest band), or when ACQUIRE lasts ACQ_LIMIT cycles since the
-  acquisition began (after SEARCH, RATIO, HOLD or a loss from READY) or since its last band step;
-  a lock lost again before READY (LOCKED or TRIM back to ACQUIRE) does not restart that time, so
-  a target just beyond the oscillator's reach, which the 16-cycle lock flag can't tell from lock
-  (an error below 2τ/(16 T), about 0.5 %), ends in FAIL instead of a round of brief locks for ever
+  acquisition began (after SEARCH, RATIO or HOLD, or the loss of a lock held LOCK_HELD cycles or
+  more) or since its last band step; a lock lost sooner does not restart that time, so a target
+  just beyond the oscillator's reach, which the 16-cycle lock flag can't tell from lock (an error
+  below 2τ/(16 T), about 0.5 %), ends in FAIL instead of a round of brief locks for ever
   (`docs/notes/logic-acquire-time-brief-locks.md`); `lock` is never flagged then (FAIL holds until
   `en` falls).
 
@@ -217,7 +217,8 @@ All are module parameters of `rannoch_ctrl` (defaults below), passed down to the
 | IGNORE | 64 | review C3 |
 | HOLD | 8 | the specification of ACQUIRE |
 | OE_SETTLE | 16 | 53 ns of clk_out after `oe` before the first duty decision |
-| ACQ_LIMIT | 1200 | 4 µs, twice the lock-time limit, restarted by each band step and not by a lock lost before READY: an acquisition that long has failed (the band-edge cases lock within 1.92 µs of reset release with the hand-made typical parameters, `runs/logic-bench-hand-tt.txt`) |
+| ACQ_LIMIT | 1200 | 4 µs, twice the lock-time limit, restarted by each band step and not by the loss of a lock held less than LOCK_HELD: an acquisition that long has failed (the band-edge cases lock within 1.92 µs of reset release with the hand-made typical parameters, `runs/logic-bench-hand-tt.txt`) |
+| LOCK_HELD | 256 | a lock lost within 256 cycles (0.85 µs) of its flag was a brief lock of a slipping loop, and its loss does not restart ACQUIRE's time: with x = 2τ/T (0.09 at ss) such a lock lasts at most about x/(1 − x) × ACQ_LIMIT ≈ 120 cycles while the ACQUIRE time between locks stays under ACQ_LIMIT; 256 leaves twice that (`docs/notes/logic-acquire-time-brief-locks.md`) |
 | WATCH_LIMIT | 16 | the specification of the watchdog; with the 3-bit Gray count of ref edges, fb sees a change at least every 3 of its cycles while ref runs (fb ≤ 900 MHz), and reads the count unchanged only at fb = 37.5 MHz or a multiple of it (far below the slowest fb, about 140 MHz) |
 | ICP_RESET | 0x6666 | code 6 (15 µA) at every ratio: with the filter's 11 kΩ, 8.2 pF, 0.45 pF the loop model puts the −3 dB bandwidth near 9 MHz at tt and inside 4–16 MHz with margin ≥ 50° at every corner and ratio (review L1; docs/notes/loop-design-filter.md) |
 
@@ -261,11 +262,12 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   the slowest band 10 % fast at N = 10 (6 counts over W_CHECK, inside its reach): no `cal_fail`,
   SEARCH ends at band 15, and 18 % fast: `cal_fail` (`logic_ctrl_search_end_band_within_reach`);
   ACQUIRE's step, the refused reversal and lock after it; a step past band 15 refused, lock
-  allowed there, and ACQUIRE's time limit raising `cal_fail`; that limit running on through locks
-  lost before READY (`logic_ctrl_acquire_time_runs_through_brief_locks`); a stored band two off
+  allowed there, and ACQUIRE's time limit raising `cal_fail`; that limit running on through brief locks
+  (`logic_ctrl_acquire_time_runs_through_brief_locks`) and restarted by the loss of a lock held 300
+  cycles but not of one held 40 (`logic_ctrl_acquire_time_restarts_only_after_a_held_lock`); a stored band two off
   either way at every ratio checked by a count and moved nearer the nearest band, the right one
   kept with no coarse count (`logic_ctrl_stored_band_checked_by_count`); both fail on the logic
-  before those fixes; the
+  before those fixes (the last: the held-40 run); the
   watchdog quiet with fb at 1/3, 1/2, 1 and 2 times ref; a pump-code write followed through a
   ratio change.
 - **Self-checking bench** (`rbench logic`, row logic_bench; `tools/rbench/bench_logic.cpp`, cases in
@@ -390,14 +392,15 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
     specification's 4.8 GHz and beyond the ss oscillator (band 0 reaches 5.268 GHz at the control
     window's end once its bias step has settled; tests/cases/params-ss.txt), so no logic can lock
     again there. The case now takes the oscillator's reach from the corner's table: inside it (tt,
-    ff) the old checks stand; beyond it (ss) the band must step to band 0, lock must never last to
-    READY, `cal_fail` must come within 6 µs and `lock` and `oe` stay low after it. The first run of
-    that oracle found a logic fault: the 16-cycle lock flag can't see a 0.2 % error, so brief locks
-    came and went, and each one restarted ACQUIRE's time limit, so `cal_fail` never came. ACQUIRE's
-    time now runs on through a lock lost before READY
+    ff) the old checks stand; beyond it (ss) the band must step to band 0, `cal_fail` must come
+    within 10 µs and `lock` and `oe` stay low after it (`oe` only with `lock` throughout). The first
+    run of that oracle found a logic fault: the 16-cycle lock flag can't see a 0.2 % error, so
+    brief locks came and went, and each one restarted ACQUIRE's time limit, so `cal_fail` never
+    came. ACQUIRE's time now runs on through the loss of a lock held less than LOCK_HELD
     (`docs/notes/logic-acquire-time-brief-locks.md`): at ss lock drops 24 ns after the step, one
-    brief lock (3.29-3.35 µs), `cal_fail` at 3.94 µs. On the previous RTL the case misses ("cal_fail
-    not raised within 6 us of the step").
+    brief lock (3.29-3.35 µs), `cal_fail` at 3.94 µs; at steps of +9.8 to +15 % (design-time
+    copies) `cal_fail` within 9.62 µs. On the previous RTL the case misses ("cal_fail not raised
+    within 10 us of the step").
   - vwin_offset at tt and ff (scenario staged). The case: vwin's thresholds 42 mV inwards and a
     target in the gap they leave between two neighbouring bands, where the reversal rule (C4) must
     stop the hopping. The measured tables at tt and ff leave no gap (the least overlap 1.20 % and

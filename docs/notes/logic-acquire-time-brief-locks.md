@@ -17,16 +17,30 @@ drops it again, rightly. (2) ACQUIRE's time limit (ACQ_LIMIT = 1200 cycles, whic
 brief lock gave the failed acquisition a fresh 4 µs, and the round never ended.
 
 **Fix** (`rtl/rannoch_seq.sv`). ACQUIRE's time has its own counter, restarted when an acquisition
-begins (after SEARCH, RATIO, HOLD, or a loss from READY) and by each band step, and not by a lock
-that is lost again before READY (LOCKED or TRIM back to ACQUIRE): such a lock was no lock. A
-target beyond reach by less than the flag's resolution now ends in FAIL once ACQUIRE's own cycles
-reach ACQ_LIMIT. A brief lock flag before that can't be avoided by a count or a 16-cycle window
-(no finite window sees an arbitrarily small error); it never lasts to READY.
+begins (after SEARCH, RATIO or HOLD, or the loss of a lock that was held LOCK_HELD = 256 cycles or
+more) and by each band step, and not by the loss of a lock held for less: such a lock was no lock.
+A first version restarted the time on a loss from READY; it answered the case at a +10 % step, but
+READY comes about 31 cycles after the flag (OE_SETTLE 16, the duty search about 15), and a target
+nearer the oscillator's end gives longer brief locks: at a +9.9 % step at ss (0.14 % beyond reach)
+the locks lasted 137 and 227 cycles, through READY, with 262 cycles of ACQUIRE between them. The
+bound: with x = 2τ/T (0.09 at ss, less at tt and ff) a brief lock lasts at most about x/(1 − x) of
+the ACQUIRE time between locks, so as long as that time is under ACQ_LIMIT, a lock lasts under
+0.1 × 1200 = 120 cycles; LOCK_HELD = 256 leaves twice that (τ up to about 290 ps). A real loss in
+the first 256 cycles (0.85 µs) after a lock leaves the next acquisition only the rest of its
+ACQ_LIMIT. A target beyond reach by less than the flag's resolution now ends in FAIL once ACQUIRE's
+own cycles reach ACQ_LIMIT. A brief lock flag before that can't be avoided by a count or a 16-cycle
+window (no finite window sees an arbitrarily small error).
 
 **Result** (model; `runs/logic-bench.txt`). freq_step at ss: lock drops 24 ns after the step, the
-band steps 1 → 0, one brief lock (3.29 µs, lost at 3.35 µs, never READY), `cal_fail` 3.94 µs after
-the step, and lock and `oe` low from then on. The case's oracle at ss is now the beyond-reach one
-(docs/logic.md, "Verification"). Directed test `logic_ctrl_acquire_time_runs_through_brief_locks`
-(Verilated RTL, open loop: lock, then `wide` whenever locked): `cal_fail` after 1200 cycles in
-ACQUIRE and no lock after it; on the previous RTL it fails (no `cal_fail` in 3000 cycles, 125
-brief locks). The model's lock and relock at the three files are unchanged (`rbench model-params`).
+band steps 1 → 0, one brief lock (3.29-3.35 µs, 19 cycles), `cal_fail` 3.94 µs after the step, and
+lock and `oe` low from then on. The case's oracle at ss is now the beyond-reach one (docs/logic.md,
+"Verification"). The same case at steps of +9.8, +9.9, +10.5, +12 and +15 % (design-time copies of
+the case; `runs/logic-bench.txt`) ends in `cal_fail` 9.62, 4.99, 3.87, 3.82 and 3.72 µs after the
+step; at +9.8 % (0.05 % beyond reach) the oscillator still reaches the target while its bias step
+settles, so the lock then held 1.6 µs, its loss began a new acquisition, and FAIL came 3.6 µs
+later. Directed tests (Verilated RTL, open loop): `logic_ctrl_acquire_time_runs_through_brief_locks`
+(lock, then `wide` whenever locked: `cal_fail` after 1200 cycles in ACQUIRE, no lock after it; on
+the previous RTL no `cal_fail` in 3000 cycles, 125 brief locks) and
+`logic_ctrl_acquire_time_restarts_only_after_a_held_lock` (1000 cycles of ACQUIRE, a lock held 300
+cycles then lost: no `cal_fail` in 400 more; held 40 cycles, READY reached, then lost: `cal_fail`
+within them). The model's lock and relock at the three files are unchanged (`rbench model-params`).
