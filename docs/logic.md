@@ -412,9 +412,9 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
     (shifted vlo 0.305 V); ss keeps its measured 0.91 % gap. With the reversal rule taken out of a
     design-time copy of the RTL the staged cases hop 14 times and never lock at tt and ff (13 steps
     at ss), so the case still tests the rule.
-  The wall time of the whole bench: 1.66 s (`wall_s`; 2.8 s through `signoff sim`, and 6.2 s in an
-  earlier run under a load average near 8; `runs/logic-bench.txt`). The model's lock and relock at
-  the three files are unchanged by both logic changes (`rbench model-params`, no stored band):
+  The wall time of the whole bench: 2.76 s (`wall_s`; 4.4 s through `signoff sim`; 1.7-6.2 s in
+  earlier runs of the same checks on the shared machine; `runs/logic-bench.txt`). The model's lock
+  and relock at the three files are unchanged by both logic changes (`rbench model-params`, no stored band):
   tt 0.948 / 0.712 µs, ss 1.325 / 1.402 µs, ff 0.982 / 0.918 µs; `make long`'s runs pass at tt, ss
   and ff with the same figures as before (`runs/logic-long.txt`).
 - **Planted fault** (`tests/cases/faults/band-search.patch`, row logic_bench): ACQUIRE's band
@@ -423,7 +423,7 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   At fb5eb67 with the patch applied (bench as above, the three parameter files; then reverted):
   `failures = 17` against 5 without it (band_edges at tt, every case at ss but cal_fail, and
   vwin_offset and wrong_band at tt and ff).
-  At 0b7e197 (the five misses answered) with the patch applied to a plain copy (`git apply`,
+  At eded5ea (the five misses answered) with the patch applied to a plain copy (`git apply`,
   `make -j2`, `build/bin/rbench logic`): `failures = 15` against 0 without it (vwin_offset and
   band_edges at tt; every case at ss but cal_fail; vwin_offset at ff); the directed test
   `logic_ctrl_acquire_steps_and_reversal` fails (`runs/logic-bench.txt`).

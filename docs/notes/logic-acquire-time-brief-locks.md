@@ -37,8 +37,8 @@ lock and `oe` low from then on. The case's oracle at ss is now the beyond-reach 
 "Verification"). The same case at steps of +9.8, +9.9, +10.5, +12 and +15 % (design-time copies of
 the case; `runs/logic-bench.txt`) ends in `cal_fail` 9.62, 4.99, 3.87, 3.82 and 3.72 µs after the
 step; at +9.8 % (0.05 % beyond reach) the oscillator still reaches the target while its bias step
-settles, so the lock then held 1.6 µs, its loss began a new acquisition, and FAIL came 3.6 µs
-later. Directed tests (Verilated RTL, open loop): `logic_ctrl_acquire_time_runs_through_brief_locks`
+settles, so after one brief lock (0.51-0.61 µs) a lock held from 1.01 to 5.98 µs, its loss began a
+new acquisition, and FAIL came 3.65 µs later. Directed tests (Verilated RTL, open loop): `logic_ctrl_acquire_time_runs_through_brief_locks`
 (lock, then `wide` whenever locked: `cal_fail` after 1200 cycles in ACQUIRE, no lock after it; on
 the previous RTL no `cal_fail` in 3000 cycles, 125 brief locks) and
 `logic_ctrl_acquire_time_restarts_only_after_a_held_lock` (1000 cycles of ACQUIRE, a lock held 300
