@@ -375,9 +375,11 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
 
   **The five misses answered** (model; the same three parameter files; the bench through
   `signoff sim signoff/rannoch.toml logic`, `runs/logic-bench.txt`): `failures = 0` of 40 cases.
-  Each miss was read against the specification and the design review; two were the logic's to
-  mend, and three cases asked for what the measured oscillator does not give, so their stimulus
-  stays and their oracle (or their staging) now follows what the specification asks:
+  Each miss was read against the specification and the design review: two (wrong_band at tt and
+  ff) were the logic's to mend; one (freq_step at ss) asked for a frequency beyond the oscillator
+  and the specified range, so its oracle was corrected, and the corrected oracle found a logic
+  fault, mended too; two (vwin_offset at tt and ff) asked for a gap this oscillator doesn't have,
+  so the gap is staged. Each stimulus stays:
   - wrong_band at tt and ff (logic mended). The case: a stored first band two off the searched one
     must end within one band of it (R2's "deliberately wrong first band"). It missed because the
     logic took a stored band unchecked into ACQUIRE, which kept any band holding the target inside
