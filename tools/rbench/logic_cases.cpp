@@ -349,8 +349,9 @@ std::string case_vwin_offset(const CaseEnv& env) {
     // was first made for). Where every pair still overlaps inside the shifted thresholds, the
     // scenario is staged: the faster band of the least-overlapping pair and every band faster than
     // it are scaled up until the pair leaves a gap of kStagedGap (about the gap that ss's measured
-    // table leaves, 0.91 % at bands 0 and 1), the other bands kept; the control window's reach
-    // (thresholds 42 mV further out) still overlaps, so the target stays within a band's reach.
+    // table leaves, 0.91 % at bands 0 and 1), the other bands kept. Inside vwin's unshifted
+    // thresholds (42 mV further out) the pair must still reach the target (checked below), so the
+    // staged table leaves a gap only for the shifted comparators, as offsets would.
     constexpr double kStagedGap = 0.01;
     int pair = -1;
     double widest = -1e99;
