@@ -27,6 +27,7 @@ module rannoch_ctrl #(
     parameter int           OE_SETTLE     = 16,    // LOCKED: clk_out runs this long before the trim
     parameter int           ACQ_LIMIT     = 1200,  // ACQUIRE longer than this: calibration failed
     parameter int           LOCK_HELD     = 256,   // a lock lost sooner does not restart ACQUIRE's time
+    parameter bit           STORED_CHECK  = 1'b1,  // a stored band checked by a count (0: taken as given)
     parameter int           WATCH_LIMIT   = 16,    // fb cycles with no ref edge: reference lost
     parameter logic [15:0]  ICP_RESET     = 16'h6666  // pump code per ratio (nibble k: ratio k); code 6 = 15 uA, from the loop model (docs/notes/loop-design-filter.md)
 ) (
@@ -169,7 +170,7 @@ module rannoch_ctrl #(
     // ---- sequencer
     rannoch_seq #(
         .BAND_MID(BAND_MID), .BIAS_CYCLES(BIAS_CYCLES), .OE_SETTLE(OE_SETTLE), .ACQ_LIMIT(ACQ_LIMIT),
-        .LOCK_HELD(LOCK_HELD)
+        .LOCK_HELD(LOCK_HELD), .STORED_CHECK(STORED_CHECK)
     ) u_seq (
         .clk(clk_ref), .rst_n(rst_ref_n), .en(en_s), .ratio_want(ratio_want), .ref_lost(ref_lost_s),
         .band_fixed(band_fixed), .band_store(band_store), .trim_fixed(trim_fixed),

@@ -26,7 +26,10 @@ module rannoch_seq #(
     parameter int         BIAS_CYCLES = 40,    // bias and preset settling from en (see docs)
     parameter int         OE_SETTLE   = 16,    // LOCKED: cycles of clk_out before the duty search
     parameter int         ACQ_LIMIT   = 1200,  // ACQUIRE longer than this: calibration failed
-    parameter int         LOCK_HELD   = 256    // a lock lost sooner does not restart ACQUIRE's time
+    parameter int         LOCK_HELD   = 256,   // a lock lost sooner does not restart ACQUIRE's time
+    parameter bit         STORED_CHECK = 1'b1  // 1: a stored band is checked by a count; 0: taken as
+                                               // given, straight to ACQUIRE (a bench instance that
+                                               // starts from a band known at its corner)
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -101,7 +104,7 @@ module rannoch_seq #(
         end else begin
             case (state)
                 OFF:     state_d = BIAS;
-                BIAS:    if (timer == 0) state_d = SEARCH;
+                BIAS:    if (timer == 0) state_d = (band_given && !STORED_CHECK) ? ACQUIRE : SEARCH;
                 SEARCH:  if (search_done) state_d = search_fail ? FAIL : ACQUIRE;
                 ACQUIRE: if (ratio_change) state_d = RATIO;
                          else if (acq_t == 12'(ACQ_LIMIT)) state_d = FAIL;
@@ -190,7 +193,7 @@ module rannoch_seq #(
                     BIAS: begin
                         ratio_use  <= ratio_want;
                         band       <= band_fixed ? band_store : BAND_MID;
-                        band_valid <= 1'b0;
+                        band_valid <= band_fixed && !STORED_CHECK;
                         band_given <= band_fixed;
                     end
                     // a band given in BIAS is checked by a count, else searched

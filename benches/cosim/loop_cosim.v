@@ -4,12 +4,15 @@
 // bit, most significant first (benches/loop_behav.sp, Actrl).
 //
 // The run starts in ACQUIRE with the preset codes. The wrapper brings the logic there through its
-// own pins, as the SoC would: reset released, the preset band written to BAND with bit 7 (a cold
-// start takes the stored band and skips the search), the preset pump code to ICP16, the trim code
-// fixed at 32 through TRIM bit 7 (this run has no duty detector, so the duty search is skipped and
-// `dec` is held low), then `en` high with ratio 3 (N = 16). In this instance BIAS_CYCLES is 2 in
-// place of 40: the bias block and the filter start settled, from the operating point, and the
-// model's lock runs carry the bias start-up. Every other parameter is the logic's own.
+// own pins, as the SoC would: reset released, the preset band written to BAND with bit 7 (a stored
+// band for the cold start), the preset pump code to ICP16, the trim code fixed at 32 through TRIM
+// bit 7 (this run has no duty detector, so the duty search is skipped and `dec` is held low), then
+// `en` high with ratio 3 (N = 16). Two parameters differ from the logic's own in this instance:
+// BIAS_CYCLES is 2 in place of 40 (the bias block and the filter start settled, from the operating
+// point, and the model's lock runs carry the bias start-up), and STORED_CHECK is 0, so the stored
+// band goes from BIAS straight to ACQUIRE without the logic's check count (about 76 reference
+// cycles at vmid with the pump off, which would only delay the run: the preset band is the
+// oscillator's own law's band at this corner; the logic bench's wrong_band case runs the check).
 //
 // Until the logic stands in ACQUIRE, the wrapper holds the pins that the analog side sees at the
 // preset (pband, picp from the bench, pump and preset off, analog enabled, N = 16), so that the
@@ -43,7 +46,7 @@ module loop_cosim (
   wire [5:0] trim;
   wire [1:0] div_sel;
 
-  rannoch_ctrl #(.BIAS_CYCLES(2)) dut (
+  rannoch_ctrl #(.BIAS_CYCLES(2), .STORED_CHECK(1'b0)) dut (
     .clk_ref(clk_ref), .clk_fb(clk_fb), .rst_n(rst_n), .en(en), .ratio(2'd3),
     .we(we), .addr(addr), .wdata(wdata), .wide(wide), .lo(lo), .hi(hi), .dec(1'b0),
     .rdata(rdata), .lock(lock), .ready(ready), .cal_fail(cal_fail), .aen(aen), .band(band),

@@ -219,6 +219,7 @@ All are module parameters of `rannoch_ctrl` (defaults below), passed down to the
 | OE_SETTLE | 16 | 53 ns of clk_out after `oe` before the first duty decision |
 | ACQ_LIMIT | 1200 | 4 µs, twice the lock-time limit, restarted by each band step and not by the loss of a lock held less than LOCK_HELD: an acquisition that long has failed (the band-edge cases lock within 1.92 µs of reset release with the hand-made typical parameters, `runs/logic-bench-hand-tt.txt`) |
 | LOCK_HELD | 256 | a lock lost within 256 cycles (0.85 µs) of its flag was a brief lock of a slipping loop, and its loss does not restart ACQUIRE's time: with x = 2τ/T (0.09 at ss) such a lock lasts at most about x/(1 − x) × ACQ_LIMIT ≈ 120 cycles while the ACQUIRE time between locks stays under ACQ_LIMIT; 256 leaves twice that (`docs/notes/logic-acquire-time-brief-locks.md`) |
+| STORED_CHECK | 1 | a stored band (register BAND, bit 7) is checked by a count before ACQUIRE (`docs/notes/logic-stored-band-check.md`); 0 takes it as given and goes from BIAS straight to ACQUIRE: only the loop bench's d_cosim instance (benches/cosim/loop_cosim.v), which starts from the oscillator's own band at its corner, sets 0 |
 | WATCH_LIMIT | 16 | the specification of the watchdog; with the 3-bit Gray count of ref edges, fb sees a change at least every 3 of its cycles while ref runs (fb ≤ 900 MHz), and reads the count unchanged only at fb = 37.5 MHz or a multiple of it (far below the slowest fb, about 140 MHz) |
 | ICP_RESET | 0x6666 | code 6 (15 µA) at every ratio: with the filter's 11 kΩ, 8.2 pF, 0.45 pF the loop model puts the −3 dB bandwidth near 9 MHz at tt and inside 4–16 MHz with margin ≥ 50° at every corner and ratio (review L1; docs/notes/loop-design-filter.md) |
 
