@@ -13,7 +13,7 @@ results table, with the run that made them.
 | # | finding | answer in the design | test or run | state |
 |---|---|---|---|---|
 | R1 | the lagging PFD output sets after the leader is cleared, giving the wrong sign below T/2 | `spice/pfd.sp`: each half freezes its decision on a node precharged while its clock is low (one evaluation per edge); the set path needs that node high, the kill of the other output needs it low; a PMOS gated by the half's own set window keeps an edge 20 ps after the other's from being killed; its reset loop resized for the pump's switch gates (`docs/notes/pfd-reset-pulse-load.md`) | the `pfdcp` bench at tt, ss, ff: refbuf into pfd, pfd loaded by cp and lockwin, one phase error a reference cycle up to ±(T − 19.5 ps), the lagging output's widest pulse outside the dead zone | the PFD answered on the schematic: no lagging pulse outside the dead zone at any corner (`lag_pulse_max_ps` 0), dead zone 0.45 / 0 / 0.86 ps; row pfd_range met at tt and ss (3313.6 ps, CI run 2, `runs/ci-times.txt`) once the pump's servo wind-up was mended (`docs/notes/pfd-bench-pump-servo-windup.md`, `cp-servo-windup.md`); open at ff: one judged error of the wrong sign at +11.9 ps, and the loop bench's PFD run lost fb's edge at +43 ps (`docs/notes/loop-ff-pfd-lost-edge.md`) |
-| R2 | band search too coarse for the control window; relock can't fit its checks | `spice/vco.sp` (redesigned): binary PMOS band bank, 16 bands with 46–62 % overlap at every corner; `spice/vwin.sp`: window comparators; the logic's search (coarse count, band from the count, check, ±1), ratio changes predicted and, when the check misses, searched again; `cal_fail` only beyond a band's measured reach (`docs/logic.md`, `docs/notes/logic-relock-fallback.md`, `logic-cal-win-reach.md`) | the osc bench at tt, ss, ff; the logic bench's band_edges, wrong_band and ratio_changes cases at each corner's parameters; the model's relock over the twelve ratio changes | answered on the schematic (osc) and the model: every ratio's frequency lies in a band with vctrl 44–112 mV inside vwin's window; relock 0.71 / 1.40 / 0.92 µs at tt / ss / ff (model, tests/cases/params-*.txt); wrong_band at tt and ff stays a listed miss (a band two off holds the target inside the window, so the logic rightly takes no step) |
+| R2 | band search too coarse for the control window; relock can't fit its checks | `spice/vco.sp` (redesigned): binary PMOS band bank, 16 bands with 46–62 % overlap at every corner; `spice/vwin.sp`: window comparators; the logic's search (coarse count, band from the count, check, ±1), ratio changes predicted and, when the check misses, searched again; `cal_fail` only beyond a band's measured reach (`docs/logic.md`, `docs/notes/logic-relock-fallback.md`, `logic-cal-win-reach.md`) | the osc bench at tt, ss, ff; the logic bench's band_edges, wrong_band and ratio_changes cases at each corner's parameters; the model's relock over the twelve ratio changes | answered on the schematic (osc) and the model: every ratio's frequency lies in a band with vctrl 44–112 mV inside vwin's window; relock 0.71 / 1.40 / 0.92 µs at tt / ss / ff (model, tests/cases/params-*.txt); a stored band is checked by a count before it is trusted, with the search as its fallback (`docs/notes/logic-stored-band-check.md`): wrong_band passes at tt, ss and ff (logic bench at commit eded5ea, `runs/logic-bench.txt`); a target beyond the oscillator's reach ends in `cal_fail`, since ACQUIRE's time runs on through brief locks (`docs/notes/logic-acquire-time-brief-locks.md`; freq_step at ss) |
 | R3 | the lock count is read while fb's counter changes | read on ref's falling edge, ±1 matches, loss needs ±2 or `wide` (`docs/logic.md`) | the logic bench's fb_jitter case at tt, ss, ff | answered on the model: the case passes at each corner's parameters |
 | R4 | `wide` cleared before the logic reads it | `spice/lockwin.sp`: the sticky stage is captured by a flip-flop on ref's rising edge (ref delayed past the PFD's pulse, four stages later since the pump's load) and only then cleared | the `pfdcp` bench at tt, ss, ff checks lockwin on every cycle | answered on the schematic: `lockwin_errors` 0 at every corner; `wide` set at ±150 ps, clear at ±50 ps and on every dead-zone pulse; threshold with fb lagging 112 / 137 / 62 ps (`runs/pfdcp-times.txt`) |
 | R5 | reference loss freezes the ref-clocked sequencer | sticky `ref_lost` from an fb-domain watchdog (`docs/logic.md`) | logic-bench case: ref stopped 1 µs, at each corner's parameters | answered on the model: lock, oe and cp_en fall within 64 ns, relock after ref returns |
@@ -24,7 +24,7 @@ results table, with the run that made them.
 | C1 | the VCO's bias filter had no bypass control, and the lock-time row can't see it settle | `vco` has a `byp` port (a transmission gate across R10); the logic holds `byp` high through BIAS and SEARCH (`docs/logic.md`) | the model bench measures the bias block's start and the preset's settling from `en` rising on transistors and the filtered bias's step after `byp` falls (two operating points), and the model's lock time includes both; `make settle-ss` records f(t) for 14 µs at ss | answered on the model and the schematic: bias start 63 / 79 ns, preset 28 / 37 ns at tt / ss (model bench at c9897ed); bias step −0.15 / −0.41 % at tt / ss; lock 0.95 / 1.33 / 0.98 µs (model) |
 | C2 | a band chosen at one temperature or supply need not hold lock at another | none yet | a bench that picks the band at one extreme, holds it and moves to the other | not built yet: pending `case-band-drift` |
 | C3 | a large starting phase error makes ACQUIRE step away from a correct band | `lo`/`hi` ignored for 64 cycles after preset release and after each band step (`docs/logic.md`) | the model's lock runs over 16 starting phases a ratio at each corner; the logic bench's start_phase case | answered on the model: every start locks (model bench lock_time; logic bench start_phase passes at each corner's parameters) |
-| C4 | small comparator offsets leave frequencies where ACQUIRE hops between two bands | a step that would reverse the previous one is not taken (`docs/logic.md`) | the logic bench's vwin_offset case: both thresholds shifted inwards by their worst offset, the target in the widest gap between neighbouring bands | answered on the model at ss (steps 2 → 1 → 0, the reversal refused, lock in 1.75 µs); at tt and ff every pair of bands still overlaps inside the shifted thresholds, so no gap exists to test: a listed miss of the logic bench |
+| C4 | small comparator offsets leave frequencies where ACQUIRE hops between two bands | a step that would reverse the previous one is not taken (`docs/logic.md`) | the logic bench's vwin_offset case: both thresholds shifted inwards by their worst offset, the target in the widest gap between neighbouring bands | answered on the model at tt, ss and ff: ss's measured 0.91 % gap (2 → 1 → 0, the reversal refused, lock 1.75 µs); at tt and ff, where every pair overlaps inside the shifted thresholds, a 1 % gap staged between bands 0 and 1 (tt 0 → 1, ff 1 → 0, the reversal refused, lock 1.33 / 1.19 µs); with the rule removed the same runs hop 13–14 times and never lock (`runs/logic-bench.txt`) |
 | L1 | the closed-loop −3 dB bandwidth sat at the 16 MHz limit at tt, with no room for the gain's spread | pump code 6 (15 µA) at every ratio (the logic's ICP_RESET = 0x6666), `spice/lpf.sp`: R = 11 kΩ, C1 = 8.2 pF, C2 = 0.45 pF, chosen with the model from the measured Kvco of every band at tt, ss, ff (`docs/notes/loop-design-filter.md`) | the `model` bench at tt, ss, ff prints the −3 dB bandwidth, margin and gain room (R6) per ratio | answered on the model: 9.16–9.28 MHz at tt, 5.82–7.75 at ss, 10.10–10.84 at ff, margin ≥ 58.1°, model bench runs at commits 81d3b7c (tt) and e941464 (ss, ff); CI figures in the README |
 | L2 | C1 = 30 pF gave a 300–380 ns settling tail: lock and relock near or over their limits at ss | R·C1 = 90 ns (was 300 ns, then 180 ns); the loop bench's settling run lasts 3·R·C1 and prints a fit of its tail as an estimate only | the model's lock (worst of 16 starting phases a ratio) and relock (twelve changes) at each corner; the loop bench's settling run | answered on the model: lock 0.95 / 1.33 / 0.98 µs and relock 0.71 / 1.40 / 0.92 µs at tt / ss / ff (model bench, CI run 2), once L3's step was measured right (`docs/notes/vco-bias-filter.md`) and a ratio change whose prediction misses falls back to the search (`docs/notes/logic-relock-fallback.md`); the loop bench's settling run meets the lock row at every corner (1.86 / 0.90 / 5.97 ps) but is not settled to its own 1 ps test within 3·R·C1 |
 | L3 | the VCO's filtered bias shifts when `byp` falls | `spice/vco.sp`: the filter's input is a 64× replica node pk, R10 = 400 kΩ, C10 = 5.3 pF (τ = 2.7 µs at ss), leakage into pg kept small (the en pull-up as two 1-fin rvt devices in series), `byp` a transmission gate whose halves cancel their kicks | operating points with `byp` high and low (pg − pk: 0.57 mV at ss, 0.11 mV at tt); `make settle-ss`: f(t) on transistors for 14 µs at ss after `byp` falls (`runs/osc-settle-ss.txt`); the model bench takes the step from the two operating points (`docs/notes/vco-bias-filter.md`) | answered on the schematic at ss and tt (DC error ≤ 1 mV; f step −0.33 % at ss in the long run (τ 2.63 µs, fit over 14 µs), −0.41 % by the operating points); at ff the operating point with en high is not found, so the model bench takes ff's step from the short transient and says so |
