@@ -65,9 +65,12 @@
 // decisions that no single comparator offset explains, an oscillator not brought to 4.8 GHz, a
 // raw file that differs from the live vectors, or any failed run is an error.
 #include <algorithm>
+#include <cerrno>
 #include <chrono>
 #include <cmath>
+#include <csignal>
 #include <cstdio>
+#include <cstring>
 #include <exception>
 #include <fstream>
 #include <functional>
@@ -75,6 +78,10 @@
 #include <sstream>
 #include <string>
 #include <vector>
+
+#include <sys/prctl.h>
+#include <sys/wait.h>
+#include <unistd.h>
 
 #include "dcc_spice.hpp"
 #include "dcc_trim.hpp"
@@ -599,6 +606,37 @@ std::string read_text(const std::string& path) {
     return ss.str();
 }
 
+// The seed's figures for the bench that started it: "name = value" a line at %.17g (parse_figures).
+void write_figures(const Figures& f, const std::string& path) {
+    std::FILE* out = std::fopen(path.c_str(), "w");
+    if (!out) throw Error("dcc-seed: cannot write " + path);
+    for (const auto& [name, value] : f) std::fprintf(out, "%s = %.17g\n", name.c_str(), value);
+    if (std::fclose(out) != 0) throw Error("dcc-seed: cannot write " + path);
+}
+
+// This program's own path, to start a seed's process with.
+std::string self_path() {
+    char exe[4096];
+    const ssize_t n = ::readlink("/proc/self/exe", exe, sizeof exe - 1);
+    if (n <= 0) throw Error(std::string("dcc: cannot read /proc/self/exe: ") + std::strerror(errno));
+    return std::string(exe, static_cast<std::size_t>(n));
+}
+
+// A seed process's output less its figure lines (those come from its .fig file): its messages.
+std::string messages(const std::string& text) {
+    std::istringstream in(text);
+    std::string line, out;
+    while (std::getline(in, line)) {
+        bool figure = false;
+        try {
+            figure = !rannoch::bench::parse_figures(line, "").empty();
+        } catch (const Error&) {
+        }
+        if (!figure) out += line + "\n";
+    }
+    return out;
+}
+
 std::string last_line_with(const std::string& text, const std::string& what) {
     std::istringstream in(text);
     std::string line, found;
@@ -690,7 +728,8 @@ void bench_dcc(Context& cx) {
 
     // 3, 4. seeds, each in a process of its own (`rbench dcc-seed`: ngspice's shared library holds one
     // simulator per process), at most Context::jobs() at once (run_parallel); each reads the preset
-    // from dcc_preset.txt and prints its figures into dcc_seedK.out, its messages into dcc_seedK.err.
+    // from dcc_preset.txt, writes its figures at full precision into dcc_seedK.fig, and its whole
+    // output goes to dcc_seedK.out (whose messages are passed on to stderr here).
     // Here they are printed after every seed has ended, seed by seed as a serial run prints them:
     // the figures of the seeds before the first that failed, then the failure.
     Preset P;
@@ -710,22 +749,28 @@ void bench_dcc(Context& cx) {
     std::vector<std::string> errs(kSeeds);
     std::vector<char> ok(kSeeds, 0);
     std::vector<std::function<void()>> tasks;
+    const std::string exe = self_path();
     for (int seed = 1; seed <= kSeeds; ++seed) {
         tasks.push_back([&, seed] {
             const std::size_t i = static_cast<std::size_t>(seed - 1);
             const std::string base = cx.dir() + "/dcc_seed" + std::to_string(seed);
-            const int rc = rannoch::bench::run_self("dcc-seed",
-                                                    {"RANNOCH_DCC_SEED=" + std::to_string(seed), "RANNOCH_DCC_PRESET=" + preset_path},
-                                                    base + ".out", base + ".err");
-            errs[i] = read_text(base + ".err");
-            if (rc != 0) {
-                std::string why = last_line_with(errs[i], "FAILED");
-                throw Error("dcc: seed " + std::to_string(seed) + ": its process (rbench dcc-seed) exited with " +
-                            std::to_string(rc) + (why.empty() ? std::string(" and no message") : ": " + why) + " (" + base + ".err)");
+            std::remove((base + ".fig").c_str());
+            const int status = rannoch::bench::run_process(
+                cx.dir(),
+                {"env", "RANNOCH_DCC_SEED=" + std::to_string(seed), "RANNOCH_DCC_PRESET=" + preset_path,
+                 "RANNOCH_DCC_FIGURES=" + base + ".fig", exe, "dcc-seed"},
+                base + ".out");
+            errs[i] = messages(read_text(base + ".out"));
+            if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+                const std::string why = last_line_with(errs[i], "FAILED");
+                throw Error("dcc: seed " + std::to_string(seed) + ": its process (rbench dcc-seed) " +
+                            (WIFEXITED(status) ? "exited with " + std::to_string(WEXITSTATUS(status))
+                                               : std::string("ended on a signal")) +
+                            (why.empty() ? std::string(" and no message") : ": " + why) + " (" + base + ".out)");
             }
-            figs[i] = rannoch::bench::parse_figures(read_text(base + ".out"), base + ".out");
+            figs[i] = rannoch::bench::parse_figures(read_text(base + ".fig"), base + ".fig");
             if (figs[i].empty() || figs[i].front().first != "seed" || figs[i].front().second != seed)
-                throw Error("dcc: " + base + ".out does not start with seed = " + std::to_string(seed));
+                throw Error("dcc: " + base + ".fig does not start with seed = " + std::to_string(seed));
             ok[i] = 1;
         });
     }
@@ -771,7 +816,8 @@ void bench_dcc(Context& cx) {
 
 
 // One seed of the dcc bench in a process of its own, started by the dcc bench (RANNOCH_DCC_SEED, the
-// seed; RANNOCH_DCC_PRESET, the preset file it wrote). A seed whose transient stops on "Timestep too
+// seed; RANNOCH_DCC_PRESET, the preset file it wrote; RANNOCH_DCC_FIGURES, the file that receives
+// the seed's figures at full precision, written once the seed has ended well). A seed whose transient stops on "Timestep too
 // small" is run once more from its start with a 3 ps step (printed: seed_attempts); any other
 // failure, or a second one, fails it. Not a sign-off bench of its own.
 void bench_dcc_seed(Context& cx) {
@@ -779,12 +825,16 @@ void bench_dcc_seed(Context& cx) {
     const double x = Context::env_number("RANNOCH_DCC_SEED");
     if (!(x >= 1) || x != std::floor(x) || x > 1e6) throw Error("dcc-seed: RANNOCH_DCC_SEED = '" + seed_text + "' is not a seed >= 1");
     const int seed = static_cast<int>(x);
+    // ends with the dcc bench that started it (a time-out that stops the bench stops its seeds)
+    ::prctl(PR_SET_PDEATHSIG, SIGTERM);
     const Preset P = read_preset(Context::env("RANNOCH_DCC_PRESET"));
     SharedSpice s;
     const auto t_seed = std::chrono::steady_clock::now();
     for (int attempt = 1;; ++attempt) {
         try {
-            for (const auto& [name, value] : dcc_seed(cx, s, P, seed, attempt, t_seed)) cx.figure(name, value);
+            const Figures f = dcc_seed(cx, s, P, seed, attempt, t_seed);
+            write_figures(f, Context::env("RANNOCH_DCC_FIGURES"));
+            for (const auto& [name, value] : f) cx.figure(name, value);
             return;
         } catch (const Error& e) {
             if (attempt > 1 || std::string(e.what()).find("Timestep too small") == std::string::npos) throw;

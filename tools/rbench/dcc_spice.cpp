@@ -2,10 +2,6 @@
 #include "dcc_spice.hpp"
 
 #include <dlfcn.h>
-#include <fcntl.h>
-#include <spawn.h>
-#include <sys/wait.h>
-#include <unistd.h>
 
 #include <algorithm>
 #include <cctype>
@@ -13,8 +9,6 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
-#include <cerrno>
-#include <cstring>
 #include <sstream>
 
 #include "driver.hpp"
@@ -265,50 +259,6 @@ void SharedSpice::save_log(const std::string& path) const {
     std::ofstream f(path);
     if (!f) throw Error("cannot write " + path);
     f << log_;
-}
-
-
-int run_self(const std::string& arg, const std::vector<std::string>& env, const std::string& out_path,
-             const std::string& err_path) {
-    char exe[4096];
-    const ssize_t n = ::readlink("/proc/self/exe", exe, sizeof exe - 1);
-    if (n <= 0) throw Error(std::string("run_self: cannot read /proc/self/exe: ") + std::strerror(errno));
-    exe[n] = '\0';
-    // the environment: ours, less the names `env` sets, then `env`
-    std::vector<std::string> vars;
-    for (char** e = environ; e && *e; ++e) {
-        const std::string kv = *e;
-        bool replaced = false;
-        for (const std::string& x : env)
-            if (kv.compare(0, x.find('=') + 1, x, 0, x.find('=') + 1) == 0) replaced = true;
-        if (!replaced) vars.push_back(kv);
-    }
-    for (const std::string& x : env) {
-        if (x.find('=') == std::string::npos || x.find('=') == 0) throw Error("run_self: '" + x + "' is not NAME=value");
-        vars.push_back(x);
-    }
-    std::vector<char*> envp;
-    for (std::string& v : vars) envp.push_back(v.data());
-    envp.push_back(nullptr);
-    std::string a0 = exe, a1 = arg;
-    char* argv[] = {a0.data(), a1.data(), nullptr};
-    posix_spawn_file_actions_t fa;
-    posix_spawn_file_actions_init(&fa);
-    posix_spawn_file_actions_addopen(&fa, 1, out_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    posix_spawn_file_actions_addopen(&fa, 2, err_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    pid_t pid = 0;
-    const int rc = ::posix_spawn(&pid, exe, &fa, nullptr, argv, envp.data());
-    posix_spawn_file_actions_destroy(&fa);
-    if (rc != 0) throw Error("run_self: cannot start " + std::string(exe) + " " + arg + ": " + std::strerror(rc));
-    int status = 0;
-    while (::waitpid(pid, &status, 0) < 0) {
-        if (errno != EINTR) throw Error("run_self: waiting for " + arg + " (pid " + std::to_string(pid) + "): " + std::strerror(errno));
-    }
-    if (WIFSIGNALED(status))
-        throw Error("run_self: " + arg + " (pid " + std::to_string(pid) + ") ended on signal " + std::to_string(WTERMSIG(status)) +
-                    " (its messages: " + err_path + ")");
-    if (!WIFEXITED(status)) throw Error("run_self: " + arg + " (pid " + std::to_string(pid) + ") did not exit");
-    return WEXITSTATUS(status);
 }
 
 }  // namespace rannoch::bench

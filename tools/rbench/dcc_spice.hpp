@@ -87,17 +87,9 @@ private:
     std::map<std::string, std::vector<Point>> sources_;
 };
 
-
-// ngspice's library holds one simulator per process, so a bench that runs several shared-library
-// decks at once runs each in a process of its own: this program again (/proc/self/exe) with the one
-// argument `arg` (a bench's name), the environment plus `env` ("NAME=value", replacing a variable of
-// that name), its stdout written to out_path and its stderr to err_path. Waits for it and returns
-// its exit status; throws when it cannot be started or ends on a signal. Safe from several threads.
-int run_self(const std::string& arg, const std::vector<std::string>& env, const std::string& out_path,
-             const std::string& err_path);
-
-// The figures a bench printed ("name = value" a line, as Context::figure prints them), in order.
-// Throws, naming `what`, on any other line, a value that is not a whole finite number, or no line.
+// Figures as "name = value" lines (Context::figure's form; the dcc bench's seed processes write
+// them at %.17g for the bench that started them), in order. Throws, naming `what`, on any other
+// line, a value that is not a whole finite number, or no line.
 inline std::vector<std::pair<std::string, double>> parse_figures(const std::string& text, const std::string& what) {
     std::vector<std::pair<std::string, double>> out;
     std::istringstream in(text);
