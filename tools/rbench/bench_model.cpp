@@ -28,7 +28,9 @@
 // it in the model), the dividers' delay at the other ratios (111 ps at N = 16 against 111 ps at
 // N = 10 in blocks_meas' design runs). The filter's R, C1, C2 are spice/lpf.sp's values times the
 // corner's rfac and cfac, and the pump code of each ratio the logic's reset value, both read, not
-// simulated. Each part's wall time is printed (p_*_wall_s); runs/model-times.txt keeps them.
+// simulated. The parts run at once, at most $RANNOCH_JOBS ngspice runs (3 when unset; model_blocks.cpp),
+// and their figures are printed after all of them in a fixed order. Each part's own time is printed
+// (p_*_wall_s), and the elapsed time of them all (blocks_wall_s); runs/model-times.txt keeps them.
 //
 // model-params: the same model figures from a parameter file named by $RANNOCH_MODEL_PARAMS, with
 // no block simulated (for design work; the file's origin line says where its numbers come from and

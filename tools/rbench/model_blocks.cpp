@@ -2,9 +2,10 @@
 // measured by its block's own function, in this run at this corner; the part's key figures are
 // printed (names prefixed p_) so that each parameter traces to its run. A part whose function is
 // not in the tree yet (found with __has_include; mk/model.mk rebuilds this object when one of those
-// headers appears) makes the whole measurement throw, naming every missing part. The parts share
-// no inputs but the corner's, so they run at once (driver.hpp, run_parallel; $RANNOCH_JOBS runs at
-// most, 3 when unset); RANNOCH_JOBS=1 runs them one after another in the same order.
+// headers appears) makes the whole measurement throw, naming every missing part. No part needs
+// another's result (only the corner and the logic's pump codes), so they run at once (driver.hpp,
+// run_parallel; at most $RANNOCH_JOBS runs, 3 when unset); RANNOCH_JOBS=1 runs them one after
+// another in the same order.
 #include "model_blocks.hpp"
 
 #include <algorithm>
