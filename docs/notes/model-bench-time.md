@@ -46,3 +46,22 @@ over the 8-minute budget.
   charges for hundreds of ns and moves vctrl by about 1 mV, a frequency drift 4× the bias's own
   drift that the settling fit cannot tell apart.
 - The PFD's short grid still takes 280–300 s of ngspice here (the PFD's bench owns that run).
+
+## The parts at once
+
+**Change.** No block part needs another's result (only the corner and the logic's pump codes), so
+measure_params (tools/rbench/model_blocks.cpp) runs them as tasks of the driver's run_parallel, at
+most $RANNOCH_JOBS ngspice runs at once (3 when unset), longest first: the oscillator's sweep, the
+PFD (its calibration, then its run), the oscillator's bias step (a task of its own: at ff its
+operating point fails and the 10 + 25 ns transient stands in, 100-114 s that used to follow the
+sweep), the delays, vwin, the pump, the bias. Every figure is printed after all have ended, in
+the order of a serial run; p_*_wall_s is each part's own time, blocks_wall_s the elapsed time.
+
+**Result** (runs/model-times.txt; schematic; RANNOCH_JOBS=3, the machine loaded 8-12 deep with
+this bench's three runs counted): the block parts took 248 / 199 / 264 s at tt / ss / ff against
+CI run 2's 438 / 500 / 633 s one after another, and every figure but the wall times equals CI
+run 2's to the printed six digits. The sweep (168-227 s here) is the longest part, and the parts'
+sum over three jobs (554-745 s / 3) is about as long: splitting the sweep into runs per control
+voltage would add a start-up to each and shorten nothing at three jobs. Each deck took 0.95-2.4 times
+its time in CI run 2 (the machine's load, which three runs of ours deepen): on a machine with no
+core to spare the parts at once save little wall time, and they never save CPU time.
