@@ -312,39 +312,114 @@ UNIT_CASE(pfd_lockwin_samples_expectations) {
     CHECK_THROWS(lockwin_samples(t, wide, vdd, ref, c, T / 2, 50 * ps, 150 * ps));
 }
 
+namespace {
+// Checks that hold for every segment of either grid: warm-up cycles first, two trailing cycles
+// last and nowhere else, feedback edges at least 300 ps apart (T + phi_k - phi_{k-1}).
+void check_segments(const rannoch::bench::PfdPlan& plan, std::size_t warmups) {
+    using namespace rannoch::bench;
+    const double T = kPfdTref;
+    for (const auto& g : plan) {
+        CHECK(g.size() > warmups + 2);
+        for (std::size_t k = 0; k < warmups; ++k) CHECK(g[k].kind == PfdKind::Warmup && g[k].phi == 0);
+        CHECK(g[g.size() - 1].kind == PfdKind::Trailing && g[g.size() - 2].kind == PfdKind::Trailing);
+        for (std::size_t k = 0; k + 2 < g.size(); ++k) CHECK(g[k].kind != PfdKind::Trailing);
+        for (std::size_t k = 1; k < g.size(); ++k) CHECK(T + g[k].phi - g[k - 1].phi >= 300 * ps);
+    }
+}
+
+// The segment and position of the first point of this kind at phi (within 0.01 ps); {-1, -1} if none.
+std::pair<int, int> where(const rannoch::bench::PfdPlan& plan, double phi, rannoch::bench::PfdKind kind) {
+    for (std::size_t s = 0; s < plan.size(); ++s)
+        for (std::size_t k = 0; k < plan[s].size(); ++k)
+            if (plan[s][k].kind == kind && std::fabs(plan[s][k].phi - phi) < 0.01 * ps) return {int(s), int(k)};
+    return {-1, -1};
+}
+}  // namespace
+
 UNIT_CASE(pfd_grid_of_the_bench) {
     using namespace rannoch::bench;
-    const auto g = pfdcp_grid();
+    const auto plan = pfdcp_grid();
     const double T = kPfdTref;
+    check_segments(plan, 2);
+    // three segments, run side by side (RANNOCH_JOBS = 3): none longer than 53 cycles, and the
+    // judged points of the single run they replace (129) all there
+    CHECK(plan.size() == 3);
     Vec pos, neg, dz;
-    for (const auto& p : g) {
-        if (p.kind == PfdKind::DeadZone) dz.push_back(p.phi);
-        if (p.kind == PfdKind::Sign || p.kind == PfdKind::Lockwin) (p.phi > 0 ? pos : neg).push_back(std::fabs(p.phi));
+    std::size_t judged = 0, total = 0;
+    std::vector<std::size_t> dz_seg;
+    for (std::size_t s = 0; s < plan.size(); ++s) {
+        CHECK(plan[s].size() <= 53);
+        total += plan[s].size();
+        for (const auto& p : plan[s]) {
+            if (p.kind == PfdKind::DeadZone) {
+                dz.push_back(p.phi);
+                dz_seg.push_back(s);
+            }
+            if (p.kind == PfdKind::Sign || p.kind == PfdKind::Lockwin) (p.phi > 0 ? pos : neg).push_back(std::fabs(p.phi));
+            if (p.kind != PfdKind::Warmup && p.kind != PfdKind::Trailing) ++judged;
+        }
     }
+    CHECK(judged == 129);
+    CHECK(total <= 146);
     // both signs reach T - 20 ps; 5 ps steps over the last 100 ps and T/2 +- 10 ps; the dead-zone
-    // grid covers +-10 ps in steps of 0.43 ps
+    // grid covers +-10 ps in steps of 0.43 ps, in one segment, in ascending order
     CHECK(grid_step_max(pos, T - 120 * ps, T - 20 * ps) <= 5.0001 * ps);
     CHECK(grid_step_max(neg, T - 120 * ps, T - 20 * ps) <= 5.0001 * ps);
     CHECK(grid_step_max(pos, T / 2 - 10 * ps, T / 2 + 10 * ps) <= 5.0001 * ps);
     CHECK(grid_step_max(neg, T / 2 - 10 * ps, T / 2 + 10 * ps) <= 5.0001 * ps);
     CHECK(grid_step_max(dz, -10 * ps, 10 * ps) <= 0.4301 * ps);
-    CHECK(g.size() <= 137);
-    // feedback edges never come closer than 300 ps (T + phi_k - phi_{k-1})
-    for (std::size_t k = 1; k < g.size(); ++k) CHECK(T + g[k].phi - g[k - 1].phi >= 300 * ps);
-    CHECK(g.back().kind == PfdKind::Trailing);
+    CHECK(std::count(dz_seg.begin(), dz_seg.end(), dz_seg.front()) == long(dz_seg.size()));
+    CHECK(std::is_sorted(dz.begin(), dz.end()));
+    // each sweep's last point (T - 19.5 ps) and the judged small error of the other sign after it
+    // in the same segment, with nothing but the 290 ps step back between them
+    const auto up_end = where(plan, T - 19.5 * ps, PfdKind::Sign), dn_end = where(plan, -(T - 19.5 * ps), PfdKind::Sign);
+    const auto after_up = where(plan, -12 * ps, PfdKind::Sign);
+    CHECK(up_end.first >= 0 && dn_end.first >= 0);
+    CHECK(after_up.first == up_end.first && after_up.second == up_end.second + 2);
+    CHECK(std::fabs(plan[up_end.first][up_end.second + 1].phi - 290 * ps) < 0.01 * ps);
+    // the at-rest +12 ps point comes before the fb-lagging sweep: the judged one is the last +12
+    int last12_seg = -1, last12_pos = -1;
+    for (std::size_t s = 0; s < plan.size(); ++s)
+        for (std::size_t k = 0; k < plan[s].size(); ++k)
+            if (plan[s][k].kind == PfdKind::Sign && std::fabs(plan[s][k].phi - 12 * ps) < 0.01 * ps) {
+                last12_seg = int(s);
+                last12_pos = int(k);
+            }
+    CHECK(last12_seg == dn_end.first && last12_pos == dn_end.second + 1);
+    // each sweep runs unbroken: from T/2 - 11.25 ps up to T - 19.5 ps, 31 points of one sign
+    for (const auto& e : {up_end, dn_end}) {
+        const double s = plan[e.first][e.second].phi > 0 ? 1 : -1;
+        CHECK(e.second >= 30);
+        for (int k = e.second - 30; k <= e.second; ++k) CHECK(plan[e.first][k].kind == PfdKind::Sign && plan[e.first][k].phi * s > 0);
+        CHECK(std::fabs(plan[e.first][e.second - 30].phi - s * (T / 2 - 11.25 * ps)) < 0.01 * ps);
+    }
+    // lockwin's fb-leading points each after a zero-error cycle
+    for (double p : {-150.0, -50.0}) {
+        const auto w = where(plan, p * ps, PfdKind::Lockwin);
+        CHECK(w.first >= 0 && w.second >= 1);
+        CHECK(plan[w.first][w.second - 1].phi == 0);
+    }
 }
 
 UNIT_CASE(pfd_grid_of_the_model) {
     using namespace rannoch::bench;
-    const auto g = pfd_model_grid();
+    const auto plan = pfd_model_grid();
     const double T = kPfdTref;
+    check_segments(plan, 1);
+    CHECK(plan.size() == 3);
     double pos = 0, neg = 0;
     std::vector<double> lw, dz;
-    for (const auto& p : g) {
-        if (p.kind == PfdKind::Sign || p.kind == PfdKind::Lockwin) (p.phi > 0 ? pos : neg) = std::max(p.phi > 0 ? pos : neg, std::fabs(p.phi));
-        if (p.kind == PfdKind::Lockwin) lw.push_back(p.phi);
-        if (p.kind == PfdKind::DeadZone) dz.push_back(p.phi);
+    std::size_t judged = 0;
+    for (const auto& g : plan) {
+        CHECK(g.size() <= 8);  // the model's part must stay short
+        for (const auto& p : g) {
+            if (p.kind == PfdKind::Sign || p.kind == PfdKind::Lockwin) (p.phi > 0 ? pos : neg) = std::max(p.phi > 0 ? pos : neg, std::fabs(p.phi));
+            if (p.kind == PfdKind::Lockwin) lw.push_back(p.phi);
+            if (p.kind == PfdKind::DeadZone) dz.push_back(p.phi);
+            if (p.kind != PfdKind::Warmup && p.kind != PfdKind::Trailing) ++judged;
+        }
     }
+    CHECK(judged == 13);
     // out to T - 20 ps of each sign; the lockwin threshold bracketed in 25 ps steps from 50 to
     // 150 ps of fb lagging; points on both sides of zero and at zero
     CHECK(pos >= T - 20 * ps && pos < T);
@@ -352,9 +427,35 @@ UNIT_CASE(pfd_grid_of_the_model) {
     CHECK(grid_step_max(lw, 50 * ps, 150 * ps) <= 25.0001 * ps);
     CHECK(*std::min_element(dz.begin(), dz.end()) <= -5 * ps && *std::max_element(dz.begin(), dz.end()) >= 5 * ps);
     CHECK(std::count(dz.begin(), dz.end(), 0.0) == 1);
-    for (std::size_t k = 1; k < g.size(); ++k) CHECK(T + g[k].phi - g[k - 1].phi >= 300 * ps);
-    CHECK(g.size() <= 16);  // the model's part must stay short: <= 90 s a corner
-    CHECK(g[g.size() - 1].kind == PfdKind::Trailing && g[g.size() - 2].kind == PfdKind::Trailing);
+    // the pump's plateau at +-1000 ps of either sign
+    CHECK(where(plan, 1000 * ps, PfdKind::Sign).first >= 0 && where(plan, -1000 * ps, PfdKind::Sign).first >= 0);
+}
+
+UNIT_CASE(pfd_lockwin_bracket_combines) {
+    using namespace rannoch::bench;
+    LockwinBracket a, b;
+    a.max_clear = 75 * ps;
+    a.min_set = 150 * ps;
+    b.max_clear = 100 * ps;
+    b.min_set = 125 * ps;
+    LockwinBracket ab = a, ba = b;
+    ab.add(b);
+    ba.add(a);
+    CHECK_NEAR(ab.tau(), 112.5 * ps, 1e-18);
+    CHECK_NEAR(ba.tau(), 112.5 * ps, 1e-18);
+    CHECK_NEAR(a.tau(), 112.5 * ps, 1e-18);  // (75 + 150) / 2
+    LockwinBracket none;
+    CHECK(std::isnan(none.tau()));
+    none.add(a);
+    CHECK_NEAR(none.tau(), a.tau(), 1e-18);
+    // a clear sample above a set one brackets nothing
+    LockwinBracket bad;
+    bad.max_clear = 150 * ps;
+    bad.min_set = 100 * ps;
+    CHECK(std::isnan(bad.tau()));
+    LockwinBracket only_set;
+    only_set.min_set = 100 * ps;
+    CHECK(std::isnan(only_set.tau()));
 }
 
 UNIT_CASE(pfd_pilot_gate_ascending_and_flat_at_the_ends) {

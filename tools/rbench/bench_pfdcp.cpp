@@ -1,7 +1,8 @@
 // pfdcp: the PFD and the pump as in the top level (benches/pfdcp.sp, run by pfd_transfer.cpp):
 // net pump charge per reference cycle against the phase error at the PFD's pins (fb lagging
-// positive), one phase error a cycle, at the environment's corner, pump code 9 (22.5 uA, the
-// plan's current at N = 16).
+// positive), one phase error a cycle, at the environment's corner, at the pump code that the
+// logic holds for N = 16 after reset. The grid runs as three transients side by side, each from the
+// same start (pfd_transfer.hpp: pfdcp_grid), at most $RANNOCH_JOBS ngspice processes at once.
 //
 // Figures (transistors, this corner):
 //   sign_range_ps         largest |phi| up to which every tested error of either sign gives charge
@@ -28,9 +29,11 @@
 //                         lockwin_clear_dead_zone (1 = as it must be); lockwin_tau_pos_ps (the
 //                         threshold for fb lagging, between neighbours of 50, 75, 100, 125, 150 ps);
 //                         lockwin_tau_neg_ps (fb leading, between 50 and 150 ps only)
-//   vctrl_min_v, vctrl_max_v, pin_offset_ps, pfd_latency_ps, pilot_step_ps (dead-zone cycles),
-//   pilot_step_coarse_ps (the rest), solver_retries (runs made again at the fine step after ngspice
-//   stalled at the coarse one), cycles, timepoints, wall_cal_s, wall_run_s
+//   vctrl_min_v, vctrl_max_v, pin_offset_ps, pfd_latency_ps, refbuf_delay_ps, pilot_step_ps
+//   (dead-zone cycles), pilot_step_coarse_ps (the rest), solver_retries (runs made again at the
+//   fine step after ngspice stalled at the coarse one), cycles (judged and warm-up, every
+//   segment), segments, timepoints (every segment), wall_cal_s, wall_run_s (the segments side by
+//   side, start to the last one's end), wall_seg1_s.. (each segment's ngspice run)
 // The rows pfd_range and pfd_dead_zone judge sign_range_ps and dead_zone_ps; no row judges the
 // lagging pulse, the reset pulse or lockwin, whose figures are printed. The bench fails only when
 // a run or a measurement fails.
@@ -111,19 +114,25 @@ void bench_pfdcp(Context& cx) {
     cx.figure("vctrl_max_v", m.run.vctrl_max);
     cx.figure("pin_offset_ps", m.run.pin_offset * ps);
     cx.figure("pfd_latency_ps", m.run.latency * ps);
+    cx.figure("refbuf_delay_ps", m.run.ref_delay * ps);
     cx.figure("pilot_step_ps", m.run.step * ps);
     cx.figure("pilot_step_coarse_ps", m.run.step_coarse * ps);
     cx.figure("solver_retries", double(m.run.retries));
     cx.figure("pilot_window_scale", m.run.window_scale);
     cx.figure("cycles", double(m.run.cycles.size()));
+    cx.figure("segments", double(m.run.segments));
     cx.figure("timepoints", double(m.run.timepoints));
     cx.figure("wall_cal_s", m.run.seconds_cal);
     cx.figure("wall_run_s", m.run.seconds_run);
+    for (std::size_t s = 0; s < m.run.seconds_segment.size(); ++s)
+        cx.figure("wall_seg" + std::to_string(s + 1) + "_s", m.run.seconds_segment[s]);
     // every cycle, for the record (stderr: not figures)
     for (std::size_t k = 0; k < m.run.cycles.size(); ++k) {
         const auto& c = m.run.cycles[k];
-        std::fprintf(stderr, "pfdcp cycle %3zu phi %10.3f ps q %9.4f fC up %8.2f dn %8.2f both %6.2f lag %6.2f lead@lag %.2f\n",
-                     k, c.phi * ps, c.q * 1e15, c.t_up * ps, c.t_dn * ps, c.t_both * ps, c.lag_pulse * ps, c.lead_at_lag);
+        std::fprintf(stderr,
+                     "pfdcp cycle %3zu seg %zu phi %10.3f ps q %9.4f fC up %8.2f dn %8.2f both %6.2f lag %6.2f lead@lag %.2f\n",
+                     k, m.run.segment[k] + 1, c.phi * ps, c.q * 1e15, c.t_up * ps, c.t_dn * ps, c.t_both * ps,
+                     c.lag_pulse * ps, c.lead_at_lag);
     }
 }
 
@@ -146,6 +155,8 @@ void bench_pfdcp_model(Context& cx) {
     cx.figure("solver_retries", double(m.run.retries));
     cx.figure("wall_cal_s", m.run.seconds_cal);
     cx.figure("wall_run_s", m.run.seconds_run);
+    for (std::size_t s = 0; s < m.run.seconds_segment.size(); ++s)
+        cx.figure("wall_seg" + std::to_string(s + 1) + "_s", m.run.seconds_segment[s]);
     for (std::size_t k = 0; k < m.transfer.phi_s.size(); ++k)
         std::fprintf(stderr, "pfdcp_model phi %10.3f ps up %8.2f ps dn %8.2f ps\n", m.transfer.phi_s[k] * ps,
                      m.transfer.t_up_s[k] * ps, m.transfer.t_dn_s[k] * ps);

@@ -2,6 +2,7 @@
 #include "pfd_transfer.hpp"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -192,19 +193,20 @@ Waves waves(const RunResult& r) {
     return w;
 }
 
-const PfdCycle& cycle_near(const std::vector<PfdCycle>& c, const std::vector<PfdPoint>& plan, double target, PfdKind kind) {
-    const PfdCycle* best = nullptr;
+// The index of the plan's point of this kind nearest the target (within 1 ps), else Error.
+std::size_t cycle_near(const std::vector<PfdPoint>& plan, double target, PfdKind kind) {
+    std::size_t best = plan.size();
     double bd = INFINITY;
-    for (std::size_t k = 0; k < c.size(); ++k) {
+    for (std::size_t k = 0; k < plan.size(); ++k) {
         if (plan[k].kind != kind) continue;
         const double d = std::fabs(plan[k].phi - target);
         if (d < bd) {
             bd = d;
-            best = &c[k];
+            best = k;
         }
     }
-    if (!best || bd > 1e-12) throw Error("pfdcp: the plan has no point at " + num(target * 1e12) + " ps");
-    return *best;
+    if (best == plan.size() || bd > 1e-12) throw Error("pfdcp: the plan has no point at " + num(target * 1e12) + " ps");
+    return best;
 }
 
 // Runs a deck; when ngspice stops with "Timestep too small" and the coarse step is above the fine
@@ -226,30 +228,23 @@ RunResult run_deck(const Context& cx, const std::function<Deck(double)>& deck, d
 
 }  // namespace
 
-std::vector<PfdPoint> pfdcp_grid() {
-    std::vector<PfdPoint> g;
-    auto add = [&](double phi_ps, PfdKind k) { g.push_back({phi_ps * 1e-12, k}); };
+PfdPlan pfdcp_grid() {
+    PfdPlan plan;
+    std::vector<PfdPoint>* g = nullptr;
+    auto add = [&](double phi_ps, PfdKind k) { g->push_back({phi_ps * 1e-12, k}); };
+    // every segment starts as the whole run did (two zero-error cycles after cp_en) and ends with
+    // two trailing cycles, which only close the last judged cycle's window
+    auto begin = [&]() {
+        plan.emplace_back();
+        g = &plan.back();
+        add(0, PfdKind::Warmup);
+        add(0, PfdKind::Warmup);
+    };
+    auto end = [&]() {
+        add(0, PfdKind::Trailing);
+        add(0, PfdKind::Trailing);
+    };
     const double T = kT * 1e12;
-    add(0, PfdKind::Warmup);
-    add(0, PfdKind::Warmup);
-    for (int k = -24; k <= 24; ++k) add(0.43 * k, PfdKind::DeadZone);
-    // lockwin: a cycle's pulse is seen at the first reference edge after it starts, so a large
-    // fb-leading error (its pulse starts before its own reference edge) shares its sample with the
-    // cycle before it unless that one is small: a zero-error cycle stands before each
-    for (double p : {150.0, 50.0, 75.0, 100.0, 125.0}) add(p, PfdKind::Lockwin);
-    add(0, PfdKind::Warmup);
-    add(-150, PfdKind::Lockwin);
-    add(0, PfdKind::Warmup);
-    add(-50, PfdKind::Lockwin);
-    // The coarse points of each sign (12 ps, just outside the dead-zone grid; 300, 1000, 1300 ps
-    // for the pump's current) come before the long sweeps, each sign after a zero-error cycle: a
-    // sweep of outputs high for most of each cycle moves the held control voltage (up to 0.386 V
-    // and down to 0.18 V at tt) and winds the pump's dump-node servo, and the pump's current and
-    // its up/down balance move with them (docs/notes/pfd-bench-pump-servo-windup.md).
-    for (double p : {12.0, 300.0, 1000.0, 1300.0}) add(p, PfdKind::Sign);
-    add(0, PfdKind::Warmup);
-    for (double p : {12.0, 300.0, 1000.0, 1300.0}) add(-p, PfdKind::Sign);
-    add(0, PfdKind::Warmup);
     // each sign's sweep: 4.5 ps steps over T/2 +- 11.25 ps, 2100 and 2700 ps, and 4.7 ps steps from
     // T - 122.9 ps to T - 19.5 ps: a point beyond each end of the spans that the steps are judged on
     auto side = [&](double s) {
@@ -257,30 +252,64 @@ std::vector<PfdPoint> pfdcp_grid() {
         for (double p : {2100.0, 2700.0}) add(s * p, PfdKind::Sign);
         for (int k = 22; k >= 0; --k) add(s * (T - 19.5 - 4.7 * k), PfdKind::Sign);
     };
-    // After each sweep, a small error of the other sign: the pump's dump-node servo has been
-    // integrating one side's current for some thirty cycles (its sinks wound down after the
-    // fb-lagging sweep, up after the fb-leading one), and the sign must hold there too.
+
+    // 1. the dead-zone grid, in one run: neighbouring points' charges differ by about 0.01 fC, and
+    // every point must see the same history
+    begin();
+    for (int k = -24; k <= 24; ++k) add(0.43 * k, PfdKind::DeadZone);
+    end();
+
+    // 2. fb lagging. lockwin: a cycle's pulse is seen at the first reference edge after it starts.
+    // The coarse points (12 ps, just outside the dead-zone grid; 300, 1000, 1300 ps for the pump's
+    // current) come before the long sweep, after a zero-error cycle: a sweep of outputs high for
+    // most of each cycle moves the held control voltage and winds the pump's dump-node servo, and
+    // the pump's current and its up/down balance move with them
+    // (docs/notes/pfd-bench-pump-servo-windup.md). After the sweep, a small error of the other
+    // sign: the servo has been integrating one side's current for some thirty cycles, and the
+    // sign must hold there too (290 ps first, back down from T - 19.5 ps before the sign changes).
+    begin();
+    for (double p : {150.0, 50.0, 75.0, 100.0, 125.0}) add(p, PfdKind::Lockwin);
+    add(0, PfdKind::Warmup);
+    for (double p : {12.0, 300.0, 1000.0, 1300.0}) add(p, PfdKind::Sign);
+    add(0, PfdKind::Warmup);
     side(+1);
-    add(290, PfdKind::Sign);  // back down from T - 19.5 ps before the sign changes
+    add(290, PfdKind::Sign);
     add(-12, PfdKind::Sign);
+    end();
+
+    // 3. fb leading. A large fb-leading error's pulse starts before its own reference edge, so it
+    // shares its lockwin sample with the cycle before it unless that one is small: a zero-error
+    // cycle stands before each lockwin point. Then the coarse points at rest, the sweep, and the
+    // judged +12 ps after it.
+    begin();
+    add(-150, PfdKind::Lockwin);
+    add(0, PfdKind::Warmup);
+    add(-50, PfdKind::Lockwin);
+    add(0, PfdKind::Warmup);
+    for (double p : {12.0, 300.0, 1000.0, 1300.0}) add(-p, PfdKind::Sign);
+    add(0, PfdKind::Warmup);
     side(-1);
     add(12, PfdKind::Sign);
-    add(0, PfdKind::Trailing);
-    add(0, PfdKind::Trailing);
-    return g;
+    end();
+    return plan;
 }
 
-std::vector<PfdPoint> pfd_model_grid() {
-    std::vector<PfdPoint> g;
-    auto add = [&](double phi_ps, PfdKind k) { g.push_back({phi_ps * 1e-12, k}); };
+PfdPlan pfd_model_grid() {
+    PfdPlan plan;
     const double T = kT * 1e12;
-    add(0, PfdKind::Warmup);
-    for (double p : {-5.0, 0.0, 5.0}) add(p, PfdKind::DeadZone);
-    for (double p : {150.0, 50.0, 75.0, 100.0, 125.0}) add(p, PfdKind::Lockwin);
-    for (double p : {1000.0, T - 19.5, 290.0, -1000.0, -(T - 19.5)}) add(p, PfdKind::Sign);
-    add(0, PfdKind::Trailing);
-    add(0, PfdKind::Trailing);
-    return g;
+    auto seg = [&](std::initializer_list<std::pair<double, PfdKind>> pts) {
+        std::vector<PfdPoint> g = {{0.0, PfdKind::Warmup}};
+        for (const auto& p : pts) g.push_back({p.first * 1e-12, p.second});
+        g.push_back({0.0, PfdKind::Trailing});
+        g.push_back({0.0, PfdKind::Trailing});
+        plan.push_back(g);
+    };
+    seg({{-5, PfdKind::DeadZone}, {0, PfdKind::DeadZone}, {5, PfdKind::DeadZone}, {150, PfdKind::Lockwin},
+         {50, PfdKind::Lockwin}});
+    seg({{75, PfdKind::Lockwin}, {100, PfdKind::Lockwin}, {125, PfdKind::Lockwin}, {1000, PfdKind::Sign}});
+    // 290 ps: back down from T - 19.5 ps before the sign changes (feedback edges 300 ps apart)
+    seg({{T - 19.5, PfdKind::Sign}, {290, PfdKind::Sign}, {-1000, PfdKind::Sign}, {-(T - 19.5), PfdKind::Sign}});
+    return plan;
 }
 
 model::PfdTransfer pfd_transfer(const std::vector<PfdCycle>& cycles) {
@@ -309,8 +338,18 @@ model::PfdTransfer pfd_transfer(const std::vector<PfdCycle>& cycles) {
     return t;
 }
 
-double lockwin_tau(const std::vector<PfdCycle>& cycles, const std::vector<meas::LockwinSample>& samples,
-                   const std::vector<double>& ref_edges, int sign) {
+void LockwinBracket::add(const LockwinBracket& o) {
+    max_clear = std::max(max_clear, o.max_clear);
+    min_set = std::min(min_set, o.min_set);
+}
+
+double LockwinBracket::tau() const {
+    if (!std::isfinite(max_clear) || !std::isfinite(min_set) || !(max_clear < min_set)) return NAN;
+    return (max_clear + min_set) / 2;
+}
+
+LockwinBracket lockwin_bracket(const std::vector<PfdCycle>& cycles, const std::vector<meas::LockwinSample>& samples,
+                               const std::vector<double>& ref_edges, int sign) {
     // samples whose largest error is one cycle of this sign with 50 <= |phi| <= 150 ps, every
     // other cycle they see being 50 ps or less
     std::vector<const PfdCycle*> who(ref_edges.size(), nullptr);
@@ -321,17 +360,21 @@ double lockwin_tau(const std::vector<PfdCycle>& cycles, const std::vector<meas::
         const std::size_t j = static_cast<std::size_t>(it - ref_edges.begin());
         if (!who[j] || std::fabs(c.phi) > std::fabs(who[j]->phi)) who[j] = &c;
     }
-    double max_clear = -INFINITY, min_set = INFINITY;
+    LockwinBracket b;
     for (std::size_t j = 0; j < samples.size() && j < ref_edges.size(); ++j) {
         if (!who[j] || samples[j].above_clear > 1) continue;
         const PfdCycle& c = *who[j];
         const double m = std::fabs(c.phi);
         if ((sign > 0) != (c.phi > 0) || m < 49e-12 || m > 151e-12) continue;
-        if (samples[j].set) min_set = std::min(min_set, m);
-        else max_clear = std::max(max_clear, m);
+        if (samples[j].set) b.min_set = std::min(b.min_set, m);
+        else b.max_clear = std::max(b.max_clear, m);
     }
-    if (!std::isfinite(max_clear) || !std::isfinite(min_set) || !(max_clear < min_set)) return NAN;
-    return (max_clear + min_set) / 2;
+    return b;
+}
+
+double lockwin_tau(const std::vector<PfdCycle>& cycles, const std::vector<meas::LockwinSample>& samples,
+                   const std::vector<double>& ref_edges, int sign) {
+    return lockwin_bracket(cycles, samples, ref_edges, sign).tau();
 }
 
 PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
@@ -367,6 +410,13 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
         double off = 0;
         for (std::size_t k = 1; k < 3; ++k) off += (re[k] - ref_rise_src(k)) - (fe[k] - ref_rise_src(k) - cal_shift);
         run.pin_offset = off / 2;
+        // the reference buffer's delay, source mid-edge to the PFD's ref pin: the corner's device
+        // speed, apart from the PFD (whose latency a faulty detector changes)
+        double rd = 0;
+        for (std::size_t k = 1; k < 3; ++k) rd += re[k] - (ref_rise_src(k) + kTedge / 2);
+        run.ref_delay = rd / 2;
+        if (!(run.ref_delay > 2e-12 && run.ref_delay < 200e-12))
+            throw Error("pfdcp: calibration run: ref's buffer delay " + num(run.ref_delay * 1e12) + " ps is implausible");
         // the PFD's latency: ref's edge (cycle 2) to up's rise that follows it
         const auto it = std::lower_bound(ue.begin(), ue.end(), re[2]);
         if (it == ue.end()) throw Error("pfdcp: calibration run: up never rises after ref's third edge");
@@ -375,31 +425,87 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
             throw Error("pfdcp: calibration run: ref-to-up latency " + num(run.latency * 1e12) + " ps is implausible");
     }
 
-    // 2. the run
-    run.plan = bench ? pfdcp_grid() : pfd_model_grid();
+    // 2. the grid's segments, side by side
+    const PfdPlan segs = bench ? pfdcp_grid() : pfd_model_grid();
     // the step inside edge windows: a 40th of the PFD's latency, 1.5 to 2.2 ps (a 3.1 ps step
     // aborted at tt after 112 cycles; 3.8 ps at ff within two)
     run.step = std::min(2.2e-12, std::max(1.5e-12, run.latency / 40));
     // windows scale with the PFD's latency (129 ps at ss, where they were measured), 0.65 to 1.15
     run.window_scale = std::min(1.15, std::max(0.65, run.latency / 125e-12));
-    // the coarse windows' step: a 20th of the latency, 3 to 5 ps (5 ps stopped a calibration run at
-    // ff, latency 69 ps, 37 ps after a reference edge)
-    run.step_coarse = std::min(5e-12, std::max(3e-12, run.latency / 20));
-    RunResult r = run_deck(cx, [&](double c) { return make_deck(run.plan, run.pin_offset, run.step, c, run.window_scale); },
-                           run.step, run.step_coarse, icp_code, "pfdcp_run", run.retries);
-    run.seconds_run = r.seconds;
-    const Waves w = waves(r);
-    run.timepoints = w.t.size();
-    run.vctrl_min = *std::min_element(w.vctrl.begin(), w.vctrl.end());
-    run.vctrl_max = *std::max_element(w.vctrl.begin(), w.vctrl.end());
-    const std::size_t n = run.plan.size() - 2;  // the trailing points only close the last window
-    run.cycles = meas::pfd_cycles(w.t, w.ref, w.fb, w.up, w.dn, w.i, vdd, 0.4 * run.latency, n);
-    for (std::size_t k = 0; k < n; ++k)
-        if (std::fabs(run.cycles[k].phi - run.plan[k].phi) > 3e-12)
-            throw Error("pfdcp: cycle " + std::to_string(k) + " has phase error " + num(run.cycles[k].phi * 1e12) +
-                        " ps at the pins against a target of " + num(run.plan[k].phi * 1e12) + " ps");
+    // the coarse windows' step: a 20th of the latency, and no more than 0.21 of the reference
+    // buffer's delay (3.4 ps at ff: the fast corner's edges, which a faulty detector's longer
+    // latency does not slow; 4.48 ps from a slow detector's latency stopped an ff run,
+    // docs/notes/pfd-bench-fault-ff-stall.md), 3 to 5 ps (5 ps stopped a calibration run at ff,
+    // latency 69 ps, 37 ps after a reference edge)
+    run.step_coarse = std::min(5e-12, std::max(3e-12, std::min(run.latency / 20, 0.21 * run.ref_delay)));
+
+    struct Segment {
+        Waves w;
+        std::vector<PfdCycle> cycles;
+        std::vector<meas::LockwinSample> lockwin;
+        Vec ref_edges;
+        double seconds = 0;
+        int retries = 0;
+    };
+    std::vector<Segment> out(segs.size());
+    std::vector<std::function<void()>> tasks;
+    for (std::size_t s = 0; s < segs.size(); ++s) {
+        tasks.push_back([&, s]() {
+            const std::vector<PfdPoint>& plan = segs[s];
+            Segment& o = out[s];
+            const std::string tag = "pfdcp_run" + std::to_string(s + 1);
+            RunResult r = run_deck(
+                cx, [&](double c) { return make_deck(plan, run.pin_offset, run.step, c, run.window_scale); }, run.step,
+                run.step_coarse, icp_code, tag, o.retries);
+            o.seconds = r.seconds;
+            o.w = waves(r);
+            const std::size_t n = plan.size() - 2;  // the trailing points only close the last window
+            o.cycles = meas::pfd_cycles(o.w.t, o.w.ref, o.w.fb, o.w.up, o.w.dn, o.w.i, vdd, 0.4 * run.latency, n);
+            for (std::size_t k = 0; k < n; ++k)
+                if (std::fabs(o.cycles[k].phi - plan[k].phi) > 3e-12)
+                    throw Error("pfdcp: " + tag + ": cycle " + std::to_string(k) + " has phase error " +
+                                num(o.cycles[k].phi * 1e12) + " ps at the pins against a target of " +
+                                num(plan[k].phi * 1e12) + " ps");
+            o.ref_edges = meas::edge_times(o.w.t, o.w.ref, Slope::Rising, vdd / 2, 0.1 * vdd);
+            o.lockwin = meas::lockwin_samples(o.w.t, o.w.wide, vdd, o.ref_edges, o.cycles, kT / 2, 150e-12, 50e-12);
+        });
+    }
+    const auto t_run = std::chrono::steady_clock::now();
+    run_parallel(tasks, Context::jobs());
+    run.seconds_run = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_run).count();
+
+    // the segments joined in the plan's order: each cycle keeps its segment, its waveforms and its
+    // lockwin sample (the first one whose reference edge comes at or after its leading rise)
+    run.segments = segs.size();
+    std::vector<std::ptrdiff_t> sample_of_cycle;
+    run.vctrl_min = INFINITY;
+    run.vctrl_max = -INFINITY;
+    for (std::size_t s = 0; s < segs.size(); ++s) {
+        const Segment& o = out[s];
+        const std::size_t base = run.lockwin.size();
+        for (std::size_t k = 0; k < o.cycles.size(); ++k) {
+            run.plan.push_back(segs[s][k]);
+            run.cycles.push_back(o.cycles[k]);
+            run.segment.push_back(s);
+            std::ptrdiff_t j = -1;
+            if (!std::isnan(o.cycles[k].lead_rise)) {
+                auto it = std::lower_bound(o.ref_edges.begin(), o.ref_edges.end(), o.cycles[k].lead_rise);
+                const std::size_t i = static_cast<std::size_t>(it - o.ref_edges.begin());
+                if (i < o.lockwin.size()) j = static_cast<std::ptrdiff_t>(base + i);
+            }
+            sample_of_cycle.push_back(j);
+        }
+        run.lockwin.insert(run.lockwin.end(), o.lockwin.begin(), o.lockwin.end());
+        run.seconds_segment.push_back(o.seconds);
+        run.retries += o.retries;
+        run.timepoints += o.w.t.size();
+        run.vctrl_min = std::min(run.vctrl_min, *std::min_element(o.w.vctrl.begin(), o.w.vctrl.end()));
+        run.vctrl_max = std::max(run.vctrl_max, *std::max_element(o.w.vctrl.begin(), o.w.vctrl.end()));
+    }
+    const std::size_t n = run.cycles.size();
     const auto& cyc = run.cycles;
     const auto& plan = run.plan;
+    auto wave_of = [&](std::size_t k) -> const Waves& { return out[run.segment[k]].w; };
 
     // pump current from the charge's slope
     Vec phi_all, q_all;
@@ -411,10 +517,11 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
     m.i_dn = bench ? meas::charge_slope(phi_all, q_all, -1310e-12, -290e-12) : NAN;
     // the pump's current itself, inside the long pulses of +-1000 ps (500..900 ps into the window)
     {
-        const PfdCycle& a = cycle_near(cyc, plan, 1000e-12, PfdKind::Sign);
-        const PfdCycle& b = cycle_near(cyc, plan, -1000e-12, PfdKind::Sign);
-        m.i_plateau_up = meas::time_mean(w.t, w.i, a.w0 + 500e-12, a.w0 + 900e-12);
-        m.i_plateau_dn = -meas::time_mean(w.t, w.i, b.w0 + 500e-12, b.w0 + 900e-12);
+        const std::size_t a = cycle_near(plan, 1000e-12, PfdKind::Sign);
+        const std::size_t b = cycle_near(plan, -1000e-12, PfdKind::Sign);
+        const Waves &wa = wave_of(a), &wb = wave_of(b);
+        m.i_plateau_up = meas::time_mean(wa.t, wa.i, cyc[a].w0 + 500e-12, cyc[a].w0 + 900e-12);
+        m.i_plateau_dn = -meas::time_mean(wb.t, wb.i, cyc[b].w0 + 500e-12, cyc[b].w0 + 900e-12);
         const double ip = std::max(m.i_plateau_up, m.i_plateau_dn);
         m.i_pump = ip > 0 ? ip : NAN;
     }
@@ -449,6 +556,7 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
         m.reset_pulse_max = std::max(m.reset_pulse_max, cyc[k].t_both);
         if (!zero || std::fabs(cyc[k].phi) < std::fabs(zero->phi)) zero = &cyc[k];
     }
+    if (!zero) throw Error("pfdcp: the plan has no dead-zone point");
     m.dead_zone_measured = bench && std::isfinite(m.i_pump);
     if (m.dead_zone_measured) m.dead_zone = meas::dead_zone(dp, dq, m.i_pump, 10e-12, 0.1, 0.05e-12);
     else m.dead_zone.width = m.dead_zone.from = m.dead_zone.to = m.dead_zone.min_slope = m.dead_zone.grid_step = NAN;
@@ -461,7 +569,9 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
     // gate's crossing to the current's first crossing of 90 % of its plateau (400..800 ps after
     // the gate); its charge delay: the charge short of that plateau over the first 400 ps, as a time
     for (double target : {1000e-12, -1000e-12}) {
-        const PfdCycle& c = cycle_near(cyc, plan, target, PfdKind::Sign);
+        const std::size_t k = cycle_near(plan, target, PfdKind::Sign);
+        const PfdCycle& c = cyc[k];
+        const Waves& w = wave_of(k);
         if (std::isnan(c.lead_rise)) {  // the leading output never rose in this cycle: no figure
             m.pump_turn_on = m.pump_charge_delay = NAN;
             break;
@@ -469,7 +579,7 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
         const double p0 = c.lead_rise + 400e-12, p1 = c.lead_rise + 800e-12;
         const double plateau = meas::time_mean(w.t, w.i, p0, p1);
         Vec mag(w.i.size());
-        for (std::size_t k = 0; k < w.i.size(); ++k) mag[k] = target > 0 ? w.i[k] : -w.i[k];
+        for (std::size_t i = 0; i < w.i.size(); ++i) mag[i] = target > 0 ? w.i[i] : -w.i[i];
         const Vec x = meas::edge_times(w.t, mag, Slope::Rising, 0.9 * std::fabs(plateau), 0.0, c.lead_rise - 20e-12);
         if (x.empty() || x.front() > p0 || (target > 0) != (plateau > 0)) {
             m.pump_turn_on = m.pump_charge_delay = NAN;
@@ -488,23 +598,18 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
     }
 
     // lockwin (R4)
-    const Vec ref_edges = meas::edge_times(w.t, w.ref, Slope::Rising, vdd / 2, 0.1 * vdd);
-    run.lockwin = meas::lockwin_samples(w.t, w.wide, vdd, ref_edges, cyc, kT / 2, 150e-12, 50e-12);
     for (const auto& s : run.lockwin) {
         if (s.expect < 0) continue;
         ++m.lockwin_checked;
         if (s.set != (s.expect == 1)) ++m.lockwin_errors;
     }
-    auto sample_of = [&](const PfdCycle& c) -> const meas::LockwinSample* {
-        if (std::isnan(c.lead_rise)) return nullptr;
-        auto it = std::lower_bound(ref_edges.begin(), ref_edges.end(), c.lead_rise);
-        const std::size_t j = static_cast<std::size_t>(it - ref_edges.begin());
-        return j < run.lockwin.size() ? &run.lockwin[j] : nullptr;
+    auto sample_of = [&](std::size_t k) -> const meas::LockwinSample* {
+        return sample_of_cycle[k] < 0 ? nullptr : &run.lockwin[static_cast<std::size_t>(sample_of_cycle[k])];
     };
     // 1: the flag as R4 requires, 0: not, -1: not determined (the cycle has no pulse of its own, or
     // its sample also sees another error above 50 ps)
     auto flag = [&](double target, bool want_set) {
-        const meas::LockwinSample* s = sample_of(cycle_near(cyc, plan, target, PfdKind::Lockwin));
+        const meas::LockwinSample* s = sample_of(cycle_near(plan, target, PfdKind::Lockwin));
         if (!s || s->above_clear > 1) return -1;
         return s->set == want_set ? 1 : 0;
     };
@@ -517,12 +622,17 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
     m.lw_clear_dead_zone = 1;
     for (std::size_t k = 0; k < n; ++k) {
         if (plan[k].kind != PfdKind::DeadZone) continue;
-        const meas::LockwinSample* s = sample_of(cyc[k]);
+        const meas::LockwinSample* s = sample_of(k);
         if (!s || s->above_clear > 0) m.lw_clear_dead_zone = std::min(m.lw_clear_dead_zone, -1);
         else if (s->set) m.lw_clear_dead_zone = 0;
     }
-    m.lw_tau_pos = lockwin_tau(cyc, run.lockwin, ref_edges, +1);
-    m.lw_tau_neg = lockwin_tau(cyc, run.lockwin, ref_edges, -1);
+    LockwinBracket pos_b, neg_b;
+    for (const Segment& o : out) {
+        pos_b.add(lockwin_bracket(o.cycles, o.lockwin, o.ref_edges, +1));
+        neg_b.add(lockwin_bracket(o.cycles, o.lockwin, o.ref_edges, -1));
+    }
+    m.lw_tau_pos = pos_b.tau();
+    m.lw_tau_neg = neg_b.tau();
 
     m.transfer = pfd_transfer(cyc);
     return m;

@@ -1,14 +1,20 @@
 // pfd_transfer: the PFD-and-pump run shared by the pfdcp bench and the model bench.
 //
-// One transient (benches/pfdcp.sp) holds refbuf, pfd, cp, lpf (preset on: vctrl held at vmid),
-// bias and lockwin as in spice/pll.sp, with one phase error per reference cycle placed by the
-// feedback driver's edges; a short calibration run before it measures the two input paths' delays
-// so that the phase errors land on their targets at the PFD's pins, and the PFD's edge-to-output
-// delay, which scales the solver's step and windows. measure_pfd() runs both at the corner of the
-// environment and returns every cycle with the figures taken from them; pfd_transfer() and
-// lockwin_threshold() turn them into the loop model's parameters.
+// The run (benches/pfdcp.sp) holds refbuf, pfd, cp, lpf (preset on: vctrl held at vmid), bias and
+// lockwin as in spice/pll.sp, with one phase error per reference cycle placed by the feedback
+// driver's edges; a short calibration run before it measures the two input paths' delays so that
+// the phase errors land on their targets at the PFD's pins, and the PFD's edge-to-output delay and
+// the reference buffer's, which set the solver's step and windows. The grid is cut into segments
+// (PfdPlan): each segment is a transient of its own from the same start (operating point, cp_en's
+// edge, the filter's preset, warm-up cycles), and the segments run side by side (run_parallel, at
+// most Context::jobs() at once). Cycles whose order matters stay in one segment: the dead-zone
+// grid, and each one-sided sweep with the judged point of the other sign that follows it (the
+// pump's state after the sweep: docs/notes/pfd-bench-pump-servo-windup.md). measure_pfd() runs them
+// at the corner of the environment and returns every cycle with the figures taken from them;
+// pfd_transfer() and lockwin_model() turn them into the loop model's parameters.
 #pragma once
 
+#include <cmath>
 #include <cstddef>
 #include <string>
 #include <vector>
@@ -31,39 +37,52 @@ struct PfdPoint {
     PfdKind kind;
 };
 
+// A grid as its segments: each segment is one transient, its points in order (warm-up cycles
+// first, two trailing cycles last).
+using PfdPlan = std::vector<std::vector<PfdPoint>>;
+
 // Which grid a run uses: the pfdcp bench's (rows pfd_range and pfd_dead_zone, and every printed
 // figure), or the short grid that the model bench needs for the loop model's parameters.
 enum class PfdGrid { Bench, Model };
 
-// The grid of the pfdcp bench (137 cycles): warm-up; the dead-zone grid (0.43 ps steps over
-// +-10.32 ps); the lockwin points (+-150, +-50, and 75, 100, 125 ps of fb lagging for the
-// threshold); each sign's coarse points (12, 300, 1000, 1300 ps) while the held control voltage is
-// at rest; then each sign's sweep up to T - 19.5 ps: 4.5 ps steps over T/2 +- 11.25 ps, 2100 and
-// 2700 ps, and 4.7 ps steps from T - 122.9 ps to the end (targets: the measured errors at the pins
-// move by a few tenths of a ps, and the steps must stay within 5 ps, with a point beyond each end
-// of the judged spans), each sweep followed by a 12 ps error of the other sign; trailing cycles.
-// Consecutive feedback edges stay at least 300 ps apart.
-std::vector<PfdPoint> pfdcp_grid();
+// The grid of the pfdcp bench: the 129 judged cycles of the single run it replaces, in three
+// segments of 53, 48 and 45 cycles (each with two warm-up cycles first and two trailing ones).
+//  1. the dead-zone grid (0.43 ps steps over +-10.32 ps);
+//  2. the lockwin points of fb lagging (150, 50, 75, 100, 125 ps: the threshold); the coarse points
+//     of fb lagging (12, 300, 1000, 1300 ps) at rest after a zero-error cycle; the fb-lagging
+//     sweep up to T - 19.5 ps (4.5 ps steps over T/2 +- 11.25 ps, 2100 and 2700 ps, 4.7 ps steps
+//     from T - 122.9 ps to the end), then 290 ps and the judged -12 ps;
+//  3. the lockwin points of fb leading (-150, -50 ps, each after a zero-error cycle); the coarse
+//     points of fb leading at rest; the fb-leading sweep, then the judged +12 ps.
+// The sweeps' targets: the measured errors at the pins move by a few tenths of a ps, and the steps
+// must stay within 5 ps, with a point beyond each end of the judged spans. Consecutive feedback
+// edges stay at least 300 ps apart.
+PfdPlan pfdcp_grid();
 
-// The model's grid (PfdGrid::Model, 16 cycles): a warm-up cycle; -5, 0 and 5 ps for the
-// transfer's gain and reset pulse near zero; the lockwin points 150, 50, 75, 100, 125 ps (fb
-// lagging: the model's threshold); +-1000 ps (the pump's plateau) and T - 19.5 ps of each sign;
-// trailing cycles.
-std::vector<PfdPoint> pfd_model_grid();
+// The model's grid (PfdGrid::Model): 11 judged cycles in three segments of 8, 7 and 7 cycles
+// (one warm-up and two trailing cycles each): -5, 0, 5 ps for the transfer's gain and reset pulse
+// near zero with the lockwin points 150 and 50 ps; 75, 100, 125 ps (fb lagging: the model's
+// threshold) and +1000 ps (the pump's plateau); T - 19.5 ps, 290 ps, -1000 ps and -(T - 19.5 ps).
+PfdPlan pfd_model_grid();
 
 struct PfdRun {
-    std::vector<PfdPoint> plan;
-    std::vector<meas::PfdCycle> cycles;          // one per plan point but the trailing ones
-    std::vector<meas::LockwinSample> lockwin;    // one per reference cycle
+    std::vector<PfdPoint> plan;                  // the judged points of every segment, in order (no trailing ones)
+    std::vector<meas::PfdCycle> cycles;          // one per plan point
+    std::vector<std::size_t> segment;            // each cycle's segment (0-based)
+    std::vector<meas::LockwinSample> lockwin;    // one per reference cycle, segment after segment
+    std::size_t segments = 0;
     double pin_offset = 0;   // ref's source-to-pin delay less fb's (s), from the calibration run
     double latency = 0;      // ref's edge to up's rise at zero phase error (s), calibration run
+    double ref_delay = 0;    // ref's source (mid-edge) to the PFD's ref pin (s), calibration run
     double step = 0;         // the pilot's step inside the dead-zone cycles' windows (s)
     double step_coarse = 0;  // the pilot's step inside the other edge windows (s)
     int retries = 0;         // runs rendered again at the fine step after a solver stall
     double window_scale = 0; // the edge windows' length, as a share of those measured at ss
-    double seconds_cal = 0, seconds_run = 0;  // ngspice wall times
-    std::size_t timepoints = 0;
-    double vctrl_min = 0, vctrl_max = 0;      // control voltage over the run (V)
+    double seconds_cal = 0;  // the calibration's ngspice wall time
+    double seconds_run = 0;  // wall time of the segments' runs side by side (start to the last one's end)
+    std::vector<double> seconds_segment;     // each segment's ngspice wall time
+    std::size_t timepoints = 0;              // over every segment
+    double vctrl_min = 0, vctrl_max = 0;      // control voltage over the runs (V)
 };
 
 // Everything the pfdcp bench prints, from one run.
@@ -97,8 +116,9 @@ struct PfdMeasurement {
     model::PfdTransfer transfer;
 };
 
-// Runs the calibration and the main transient at the environment's corner with the pump at
-// icp_code (1..15) on the given grid and measures. On the model's grid only what that grid
+// Runs the calibration and then the grid's segments side by side (at most Context::jobs() ngspice
+// processes at once) at the environment's corner with the pump at icp_code (1..15), and measures;
+// every figure is taken after all the segments have ended, in the plan's order. On the model's grid only what that grid
 // supports is measured: the transfer, the pump's plateau and turn-on, the reset pulse and offset at
 // the cycle nearest zero, the lagging pulses and lockwin's fb-lagging threshold; the sign range,
 // the charge's slope, the grid steps and the dead zone stay NaN (dead_zone_measured false), and the
@@ -114,7 +134,15 @@ model::PfdTransfer pfd_transfer(const std::vector<meas::PfdCycle>& cycles);
 // The lockwin threshold of one sign (sign > 0: fb lagging): the midpoint between the largest |phi|
 // whose sample stayed clear and the smallest whose sample was set, among the samples that see
 // exactly one cycle, of that sign, with 50 ps <= |phi| <= 150 ps. NaN when they do not bracket it
-// (all set, all clear, or a clear one above a set one).
+// (all set, all clear, or a clear one above a set one). lockwin_bracket gives the two ends for one
+// run (segment); brackets of several segments combine with add().
+struct LockwinBracket {
+    double max_clear = -INFINITY, min_set = INFINITY;  // s
+    void add(const LockwinBracket& o);
+    double tau() const;  // NaN when not bracketed
+};
+LockwinBracket lockwin_bracket(const std::vector<meas::PfdCycle>& cycles, const std::vector<meas::LockwinSample>& samples,
+                               const std::vector<double>& ref_edges, int sign);
 double lockwin_tau(const std::vector<meas::PfdCycle>& cycles, const std::vector<meas::LockwinSample>& samples,
                    const std::vector<double>& ref_edges, int sign);
 
