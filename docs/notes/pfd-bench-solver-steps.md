@@ -67,3 +67,17 @@ of the 260 devices, and the longest activity after both reference edges) as an R
 inverters; fewer dead-zone cycles (a coarser grid away from zero only where a 2 ps flat span could
 not hide in it); a solver that skips quiet devices (ngspice evaluates every OSDI instance at every
 iteration).
+
+**Third pass: segments side by side.** The grid's cycles are cut into three transients of the same
+deck, each from the same start (operating point, cp_en's edge, the filter's preset and two
+zero-error cycles), run side by side (the driver's run_parallel, `$RANNOCH_JOBS` processes): the
+dead-zone grid (53 cycles, the fine windows), fb lagging (48: lockwin's fb-lagging points, the
+coarse points at rest, the sweep and the judged -12 ps after it), fb leading (45: the same of the
+other sign, with the judged +12 ps after its sweep). The windows and steps of each cycle are as in
+the single run, but the coarse step now has a second bound, 0.21 of the reference buffer's delay
+(docs/notes/pfd-bench-fault-ff-stall.md): 4.06 ps at tt in place of 4.46. signoff sim at tt, ss,
+ff (commit 8635b93, runs/pfdcp-times.txt): 419 / 294 / 319 s a corner against 573 / 672 / 699 s
+for the single run in CI run 2, the same figures within the grids' resolution, and the CPU time
+about that of the single run (each segment repeats the operating point and the warm-up; 140
+cycles against 135). The dead-zone segment is the longest (about 5 s a cycle against 4.7): it
+cannot be cut without judging neighbouring points' charges from different runs.
