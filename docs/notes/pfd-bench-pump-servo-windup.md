@@ -30,6 +30,8 @@ ps is already 46.5 / 50.1 / 53.2 uA against 21.6 / 26.4 / 20.0 uA up.
 **Fix (bench).** The coarse points of each sign (12, 300, 1000, 1300 ps: the pump's current and
 plateau) are measured at rest, each sign after a zero-error cycle, before the sweeps; the judged
 points after each sweep stay in: -12 ps after the fb-lagging sweep and +12 ps after the fb-leading
-one. The design is not changed for the bench. **Open (pump):** the servo's wind-up under a one-sided
+one. The design is not changed for the bench. Since the grid runs as three transients side by side
+(docs/notes/pfd-bench-solver-steps.md, third pass), each sign's coarse points, its sweep and the
+judged point after the sweep stay together in one of them, in that order. **Open (pump):** the servo's wind-up under a one-sided
 error is a property of spice/cp.sp (another block's file); it is on the project's list with the
 figures above.
