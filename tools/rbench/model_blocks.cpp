@@ -12,6 +12,7 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <ctime>
 #include <functional>
 #include <memory>
@@ -44,6 +45,28 @@ constexpr double kVwinStep = 2e-3;  // V a reference cycle on vwin's ramps: trip
 [[maybe_unused]] double seconds_since(std::chrono::steady_clock::time_point t0) {
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 }
+
+// RANNOCH_JOBS = 1 while it lives, then as it was (set or not). Made and ended only while this
+// process runs no other thread: the environment is not safe to change beside readers.
+class OneJobInside {
+public:
+    OneJobInside() {
+        const char* v = std::getenv("RANNOCH_JOBS");
+        had_ = v != nullptr;
+        if (had_) old_ = v;
+        ::setenv("RANNOCH_JOBS", "1", 1);
+    }
+    ~OneJobInside() {
+        if (had_) ::setenv("RANNOCH_JOBS", old_.c_str(), 1);
+        else ::unsetenv("RANNOCH_JOBS");
+    }
+    OneJobInside(const OneJobInside&) = delete;
+    OneJobInside& operator=(const OneJobInside&) = delete;
+
+private:
+    bool had_ = false;
+    std::string old_;
+};
 }  // namespace
 
 model::CornerParams measure_params(const Context& cx) {
@@ -98,7 +121,8 @@ model::CornerParams measure_params(const Context& cx) {
     tasks.push_back([&] {
         // the transfer at the pump code of N = 16 (the on-times are the PFD's; the code sets the load),
         // on the PFD's short grid for the model (pfd_model_grid: near zero, lockwin's points, the
-        // pump's plateau and T - 19.5 ps of each sign); its calibration run, then its main run
+        // pump's plateau and T - 19.5 ps of each sign); its calibration run, then its grid's
+        // segments (one after another here: see OneJobInside below)
         auto t0 = std::chrono::steady_clock::now();
         pfd = measure_pfd(cx, p.icp_code[3], PfdGrid::Model);
         t_pfd = seconds_since(t0);
@@ -167,7 +191,15 @@ model::CornerParams measure_params(const Context& cx) {
     const int jobs = Context::jobs();
     std::fprintf(stderr, "rbench %s: %zu block parts, at most %d ngspice runs at once (RANNOCH_JOBS)\n",
                  cx.bench().c_str(), tasks.size(), jobs);
-    run_parallel(tasks, jobs);
+    {
+        // measure_pfd runs its grid's segments with run_parallel(Context::jobs()): inside this pool
+        // that would add up to jobs - 1 runs to the pool's own. For the pool's time RANNOCH_JOBS is
+        // 1 (set before its threads start, restored after they have all ended), so the PFD's
+        // segments run one after another in their part's task and the bench never runs more than
+        // `jobs` ngspice processes at once.
+        OneJobInside inner;
+        run_parallel(tasks, jobs);
+    }
 
 #ifdef RANNOCH_HAVE_BLOCKS_MEAS
     {
