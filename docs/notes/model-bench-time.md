@@ -57,11 +57,20 @@ operating point fails and the 10 + 25 ns transient stands in, 100-114 s that use
 sweep), the delays, vwin, the pump, the bias. Every figure is printed after all have ended, in
 the order of a serial run; p_*_wall_s is each part's own time, blocks_wall_s the elapsed time.
 
-**Result** (runs/model-times.txt; schematic; RANNOCH_JOBS=3, the machine loaded 8-12 deep with
-this bench's three runs counted): the block parts took 248 / 199 / 264 s at tt / ss / ff against
+**Result** (runs/model-times.txt; schematic; commit 92c6a90, RANNOCH_JOBS=3, the machine loaded
+8-12 deep with this bench's three runs counted): the block parts took 248 / 199 / 264 s at tt / ss / ff against
 CI run 2's 438 / 500 / 633 s one after another, and every figure but the wall times equals CI
 run 2's to the printed six digits. The sweep (168-227 s here) is the longest part, and the parts'
 sum over three jobs (554-745 s / 3) is about as long: splitting the sweep into runs per control
 voltage would add a start-up to each and shorten nothing at three jobs. Each deck took 0.95-2.4 times
 its time in CI run 2 (the machine's load, which three runs of ours deepen): on a machine with no
 core to spare the parts at once save little wall time, and they never save CPU time.
+
+**With the PFD's grid in segments** (merged from the main line: measure_pfd runs the model's grid
+as three segments with a run_parallel of its own). Called inside the model's pool, that would add
+up to two ngspice runs to the pool's three; so the pool runs with RANNOCH_JOBS set to 1 (set before
+its threads start, restored after they end), and the segments run one after another inside the
+PFD's part. Calibration and segments take 151-163 s, about as long as the sweep, and the block
+parts 221 / 210 / 248 s at tt / ss / ff (load 4.5-7; at most three ngspice runs at once, sampled
+every 2 s; runs/model-times.txt). A process budget held by the driver across nested pools would let
+the segments fill the jobs that stand idle at the end (the pump ends 60-70 s after the sweep).
