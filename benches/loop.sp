@@ -1,15 +1,16 @@
 * rannoch-clock closed loop, N = 16 (4.8 GHz): ten reference cycles of the whole transistor deck
 * (every analog block of spice/pll.sp) started in lock, the second run of the specification's
 * two-run form. Nothing is behavioural; the logic is not in this run: its codes and controls are
-* held, each through 1 kOhm from a tie supply (band and pump code as the settling run ended, pump and
-* output enabled, preset and bypass off, trim code 32, N = 16).
-* Start in lock: vctrl and C1's node hold the settling run's values from the operating point, and
-* the ring starts at once. The bench runs this deck twice: a probe with the reference and the pump
-* parked beyond its end, which gives fb's edges; then the run itself, identical until the
-* reference's first edge, which the bench places so that fb lags it at the PFD by the settling
-* run's last phase error (refbuf's delay as measured there), with the pump enabled between two
-* edges (both low). Template for build/bin/rbench loop (tools/rbench/bench_loop.cpp), which fills
-* the double-braced fields.
+* held, each through 1 kOhm from a tie supply (the preset band and the logic's pump code for N = 16,
+* pump and output enabled, preset and bypass off, trim code 32, N = 16).
+* Start in lock, from the preset (it does not wait for the settling run, which runs beside it):
+* vctrl and C1's node hold the voltage at which the oscillator's law, measured in the same bench,
+* gives exactly 4.8 GHz in the preset band, from the operating point, and the ring starts at once.
+* The bench runs this deck twice: a probe with the reference and the pump parked beyond its end,
+* which gives fb's edges; then the run itself, identical until the reference's first edge, which
+* the bench places so that fb lags it at the PFD by a few ps (refbuf's delay taken as 20 ps; the
+* start error is measured), with the pump enabled between two edges (both low). Template for
+* build/bin/rbench loop (tools/rbench/bench_loop.cpp), which fills the double-braced fields.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/pll.sp
@@ -59,7 +60,7 @@ Xpll refclk_in clk_out b0 b1 b2 b3 i0 i1 i2 i3 t0 t1 t2 t3 t4 t5 s0 s1 en cp_en 
 * the SoC's clock load: 20 fF and a crossing wire
 Cload clk_out 0 {20f*cfac}
 
-* The operating point holds vctrl and C1's node at the settling run's values and one ring pair apart
+* The operating point holds vctrl and C1's node at the preset voltage and one ring pair apart
 * (.ic), so that the ring starts at once with its filtered bias settled; KLU and 1 GOhm from every
 * node to ground (rshunt) for the nodes of dynamic logic that have no DC path.
 .ic v(vctrl)={{vctrl0}} v(xpll.xlpf.nc1)={{vnc10}} v(xpll.xvco.a1r)=0 v(xpll.xvco.b1r)=0.5

@@ -2,10 +2,16 @@
 // whole transistor loop from preset takes 28-35 minutes a corner (runs/loop-ci.txt; it stays outside
 // CI as the bench loopfull), so two runs serve in its place.
 //
+// What starts from what, and what runs beside what (run_parallel, at most Context::jobs() ngspice
+// processes at once, $RANNOCH_JOBS, default 3):
+//
 // 0. The oscillator's law f(band, vctrl) at this corner, measured in this run (loop_vco.cpp,
 //    benches/loop_vco.sp) and fitted band by band; the filter's R, C1, C2 at the corner from the
 //    netlist; the preset: the band whose law reaches 4.8 GHz nearest the middle of the window, at
-//    the law's voltage there, and the logic's pump code for N = 16 (its ICP16 reset value).
+//    the law's voltage there, and the logic's pump code for N = 16 (its ICP16 reset value). Every
+//    later run starts from this preset, so the law comes first (its two middle staircases run side
+//    by side).
+// Then three independent chains, side by side:
 // 1. Settling run (benches/loop_behav.sp): refbuf, pfd, cp, lpf, bias, lockwin and vwin on
 //    transistors; only the oscillator and the dividers behavioural (the fitted law, integrated in
 //    phase, through a driver with real edges); the logic rannoch_ctrl through d_cosim, started in
@@ -17,26 +23,34 @@
 //    -22 ps near 28 cycles and is still -16 ps at 1.5 R C1 (41 cycles), so the lock row would judge
 //    the transient; an exponential fit of the tail was tried and dropped (docs/notes/loop-budget.md).
 // 2. Ten reference cycles of the whole transistor deck (spice/pll.sp, benches/loop.sp) started in
-//    lock: the settling run's band, vctrl, C1's node and last phase error; the logic's codes held.
-//    They show the count (fb edges per reference edge, each edge's own period) and the correction's
-//    sign (the slope of the pump's net charge per cycle against the phase error, over cycles 1-9:
-//    cycle 0 holds the pump's enable), and give the power.
-// 3. The model (librannoch_model.a, model::step_response) on the settling run's start: the preset
-//    codes held, vctrl and C1's node at the settling run's vctrl before its first pumped reference
-//    edge, fb that edge's measured phase error behind; compared with the settling run's phase-error
-//    response cycle by cycle (rannoch::meas::step_mismatch_pct, as a share of that first error).
-//    Its parameters at this corner (loop_model.cpp, measure_model_side) come from this run: the
-//    settling run's own oscillator law, the pump's currents at the preset code by the pump bench's
-//    function (pump_table.hpp), the PFD's transfer from a short open-loop run of the settling run's
-//    transistor blocks (benches/loop_pfd.sp), the filter from the netlist.
+//    lock from the preset, not from the settling run's end: the preset band at the law's voltage for
+//    exactly 4.8 GHz on vctrl and on C1's node (no current in R), the logic's pump code held, and fb
+//    placed kTenPhi behind the reference at the PFD (refbuf's delay taken as kRefbufGuess; the start
+//    error is measured and printed). kTenPhi lies off the loop's own static error (a few ps of fb
+//    leading at every corner so far), so that the ten cycles move plainly toward it. They show the
+//    count (fb edges per reference edge, each edge's own period) and the correction's sign (the
+//    slope of the pump's net charge per cycle against the phase error, over cycles 1-9: cycle 0
+//    holds the pump's enable), and give the power. A probe of the same deck first gives fb's edges.
+// 3. The model's parts at the preset (loop_model.cpp, measure_model_side): the pump's currents at
+//    the preset code by the pump bench's function (pump_table.hpp), the PFD's transfer from a short
+//    open-loop run of the settling run's transistor blocks (benches/loop_pfd.sp); with the settling
+//    run's own oscillator law and the filter from the netlist.
+// After all three: the model (librannoch_model.a, model::step_response) on the settling run's start:
+//    the preset codes held, vctrl and C1's node at the settling run's vctrl before its first pumped
+//    reference edge, fb that edge's measured phase error behind; compared with the settling run's
+//    phase-error response cycle by cycle (rannoch::meas::step_mismatch_pct, as a share of that first
+//    error).
 //
 // Figures, each naming its run: lock_error_ps (settling run: largest |phase error| at the PFD's
 // inputs over the last 10 reference cycles), settle_ns, start_error_ps, static_error_ps (only when
 // settled), lock_flag_ns, power_mw (ten-cycle run), ten_* (ten-cycle run), step_mismatch_pct and
-// model_* (model against the settling run), and each part's wall time.
+// model_* (model against the settling run), and each part's wall time: *_wall_s and sim_wall_s are
+// sums of ngspice's wall times (the core-seconds of the runs), bench_wall_s the bench's elapsed time.
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <functional>
 #include <memory>
 #include <string>
 #include <vector>
@@ -92,6 +106,10 @@ constexpr double kProbeEarliest = 0.6e-9;
 constexpr double kCpenLead = 0.5e-9;
 constexpr double kProbeStop = kProbeEarliest + kTref + 0.15e-9;
 constexpr double kTenTail = 0.2e-9;
+// the ten cycles start from the preset with fb this far behind the reference at the PFD: a quarter
+// of the lock row's limit, off the loop's own static error (fb leading by 2-7 ps in the settling
+// runs and the ten cycles so far, runs/loop-two-run.txt), so that the correction shows plainly
+constexpr double kTenPhi = 5e-12;
 // the ten cycles' solver options beyond the deck's own (method, KLU, rshunt)
 const char* const kTenOptions = "";
 
@@ -108,10 +126,11 @@ double first_fall(const Vec& t, const Vec& y, double th, const std::string& what
 }
 
 void bench_loop(Context& cx) {
+    const auto t_bench0 = std::chrono::steady_clock::now();
     const double vdd = cx.vdd();
     const double vh = vdd / 2;
     const double win_lo = 0.25, win_hi = vdd - 0.25;  // vwin's thresholds: the law spans them
-    double wall = 0;
+    const int jobs = Context::jobs();
 
     // ---- 0. the logic (its pump code for N = 16, and its d_cosim library), the oscillator's law,
     // the filter, the preset
@@ -127,21 +146,15 @@ void bench_loop(Context& cx) {
     const std::string cosim = cx.root() + "/build/cosim/loop_cosim.so";
     if (std::FILE* f = std::fopen(cosim.c_str(), "rb")) std::fclose(f);
     else throw Error("loop: " + cosim + " is missing (make builds it from rtl/ with mk/cosim.mk)");
-    bench::VcoLaw law = bench::measure_vco_law(cx, kFout, win_lo, win_hi);
-    wall += law.seconds;
+    const bench::VcoLaw law = bench::measure_vco_law(cx, kFout, win_lo, win_hi);
     const bench::Preset pre = bench::choose_preset(law, kFout, win_lo, win_hi);
     const model::Filter filt =
         model::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(), cx.cfac(),
                                    cx.cwl(), cx.cwx());
-
-    // the model's parameters for the comparison (3.): the parts not given by the law and the
-    // netlist, measured here before the long runs
-    const bench::ModelSide ms = bench::measure_model_side(cx, law, pre, icp_codes, filt, kSettleTmax);
-    wall += ms.pump_seconds + ms.pfd.seconds;
-
-    // ---- 1. settling run: kSettleRc R C1 (R, C1 at the corner) from the pump's first reference
-    // edge, at least kMinSettle cycles
     const double rc1 = filt.r_ohm * filt.c1_f;
+
+    // ---- 1. the settling run's deck: kSettleRc R C1 (R, C1 at the corner) from the pump's first
+    // reference edge, at least kMinSettle cycles
     const int n_settle = std::max(kMinSettle, static_cast<int>(std::ceil(kSettleRc * rc1 / kTref)));
     const double t_ref0 = 0.25 * kTref;  // the reference source's first rising edge
     // fb's rising edges at the PFD kPhi0 after the reference's: the oscillator runs at exactly
@@ -165,8 +178,57 @@ void bench_loop(Context& cx) {
         sv["inv_b" + std::to_string(b)] = pb ? "~" : "";
         sv["inv_i" + std::to_string(b)] = pi ? "~" : "";
     }
-    auto srun = cx.run("loop_behav", sv, "settle");
-    wall += srun.seconds;
+
+    // ---- 2. the ten cycles' deck, started in lock from the preset: a probe with the reference and
+    // the pump parked gives fb's edges; the run itself is the same deck until the reference's first
+    // edge, placed kTenPhi before an fb edge at the PFD
+    Vars tv;
+    for (int b = 0; b < 4; ++b) {
+        tv["band" + std::to_string(b)] = (pre.band >> b) & 1 ? "{vdd}" : "0";
+        tv["icp" + std::to_string(b)] = (icp_code >> b) & 1 ? "{vdd}" : "0";
+    }
+    tv["vctrl0"] = num(pre.vctrl);
+    tv["vnc10"] = num(pre.vctrl);
+    tv["tmax"] = num(kTenTmax);
+    tv["options"] = kTenOptions;
+
+    // ---- the three chains side by side (the longest first: with two jobs, the model's parts follow
+    // the settling run on its thread)
+    bench::RunResult srun, prun, trun;
+    double t_fbk = 0, f_probe = 0;
+    bench::ModelSide ms;
+    std::vector<std::function<void()>> tasks;
+    tasks.push_back([&]() {
+        Vars pv = tv;
+        pv["t_ref"] = "1e-6";
+        pv["t_cpen"] = "1e-6";
+        pv["tstop"] = num(kProbeStop);
+        prun = cx.run("loop", pv, "ten_probe");
+        const auto& pt = prun.data.plot("transient");
+        const Vec fbp = meas::edge_times(pt.scale(), pt.real("v(fb)"), Slope::Rising, vh, 0.1 * vdd);
+        const Vec fbk = meas::window(fbp, kProbeEarliest, kProbeStop);
+        if (fbk.empty())
+            throw Error("loop: fb did not rise between " + num(kProbeEarliest * 1e9) + " and " + num(kProbeStop * 1e9) +
+                        " ns of the ten-cycle run's probe");
+        t_fbk = fbk.front();
+        // the whole deck's oscillator at the preset, against the law that gave it
+        const Vec ckp = meas::window(meas::edge_times(pt.scale(), pt.real("v(xpll.ckp)"), Slope::Rising, vh, 0.1 * vdd),
+                                     kProbeEarliest, kProbeStop);
+        if (ckp.size() < 3) throw Error("loop: the oscillator ran fewer than two cycles in the ten-cycle run's probe");
+        f_probe = 1.0 / meas::periods(ckp).mean;
+        const double t_src = t_fbk - kTenPhi - kRefbufGuess - kTedge / 2;
+        Vars rv = tv;
+        rv["t_ref"] = num(t_src);
+        rv["t_cpen"] = num(t_fbk - kCpenLead);
+        rv["tstop"] = num(t_src + kTenCycles * kTref + kTenTail);
+        trun = cx.run("loop", rv, "ten");
+    });
+    tasks.push_back([&]() { srun = cx.run("loop_behav", sv, "settle"); });
+    // the model's parameters for the comparison (3.): the parts not given by the law and the netlist
+    tasks.push_back([&]() { ms = bench::measure_model_side(cx, law, pre, icp_codes, filt, kSettleTmax); });
+    bench::run_parallel(tasks, jobs);
+
+    // ---- 1. the settling run's figures
     const auto& st = srun.data.plot("transient");
     const Vec& t = st.scale();
     const Vec ref_all = meas::edge_times(t, st.real("v(ref)"), Slope::Rising, vh, 0.1 * vdd);
@@ -214,11 +276,10 @@ void bench_loop(Context& cx) {
     };
     const int n_wide = count_high("v(wide)"), n_lo = count_high("v(lo)"), n_hi = count_high("v(hi)");
     Vec lock_rise = meas::edge_times(t, st.real("v(lock)"), Slope::Rising, vh, 0.1 * vdd);
-    // the end state for the ten cycles: vctrl and C1's node just before the last reference edge
+    // the settling run's end state (printed beside the preset that the ten cycles start from):
+    // vctrl just before the last reference edge
     const double t_state = ref.back() - 0.3 * kTref;
     const double vctrl_end = meas::value_at(t, vctrl, t_state);
-    const double vnc1_end = meas::value_at(t, st.real("v(xlpf.nc1)"), t_state);
-    const double pe_end = pe.back();
     const double vctrl_start = meas::value_at(t, vctrl, ref.front() - 0.3 * kTref);
 
     cx.figure("lock_error_ps", lock_err * 1e12);
@@ -251,42 +312,8 @@ void bench_loop(Context& cx) {
     cx.figure("r_c1_ns", rc1 * 1e9);
     cx.figure("refbuf_delay_ps", refbuf_delay * 1e12);
 
-    // ---- 2. ten reference cycles of the whole transistor deck, started in lock
-    // a probe with the reference and the pump parked gives fb's edges; the run itself is the same
-    // deck until the reference's first edge, placed fb_lag before an fb edge at the PFD
-    Vars tv;
-    for (int b = 0; b < 4; ++b) {
-        tv["band" + std::to_string(b)] = (band_end >> b) & 1 ? "{vdd}" : "0";
-        tv["icp" + std::to_string(b)] = (icp_end >> b) & 1 ? "{vdd}" : "0";
-    }
-    tv["vctrl0"] = num(vctrl_end);
-    tv["vnc10"] = num(vnc1_end);
-    tv["tmax"] = num(kTenTmax);
-    tv["options"] = kTenOptions;
-    tv["t_ref"] = "1e-6";
-    tv["t_cpen"] = "1e-6";
-    tv["tstop"] = num(kProbeStop);
-    auto prun = cx.run("loop", tv, "ten_probe");
-    wall += prun.seconds;
-    const auto& pt = prun.data.plot("transient");
-    const Vec fbp = meas::edge_times(pt.scale(), pt.real("v(fb)"), Slope::Rising, vh, 0.1 * vdd);
-    const Vec fbk = meas::window(fbp, kProbeEarliest, kProbeStop);
-    if (fbk.empty())
-        throw Error("loop: fb did not rise between " + num(kProbeEarliest * 1e9) + " and " + num(kProbeStop * 1e9) +
-                    " ns of the ten-cycle run's probe");
-    const double t_fbk = fbk.front();
-    // the whole deck's oscillator at the settling run's end state, against the law that stood for it
-    const Vec ckp = meas::window(meas::edge_times(pt.scale(), pt.real("v(xpll.ckp)"), Slope::Rising, vh, 0.1 * vdd),
-                                 kProbeEarliest, kProbeStop);
-    if (ckp.size() < 3) throw Error("loop: the oscillator ran fewer than two cycles in the ten-cycle run's probe");
-    const double f_probe = 1.0 / meas::periods(ckp).mean;
-    const double f_law = law.fit[band_end](vctrl_end);
-    const double t_src = t_fbk - pe_end - refbuf_delay - kTedge / 2;
-    tv["t_ref"] = num(t_src);
-    tv["t_cpen"] = num(t_fbk - kCpenLead);
-    tv["tstop"] = num(t_src + kTenCycles * kTref + kTenTail);
-    auto trun = cx.run("loop", tv, "ten");
-    wall += trun.seconds;
+    // ---- 2. the ten cycles' figures
+    const double f_law = law.fit[pre.band](pre.vctrl);
     const auto& tt = trun.data.plot("transient");
     const Vec& t2 = tt.scale();
     const double t2_cpen = first_rise(t2, tt.real("v(cp_en)"), vh, "cp_en in the ten-cycle run");
@@ -328,6 +355,7 @@ void bench_loop(Context& cx) {
     cx.figure("law_error_pct", (f_probe / f_law - 1) * 100);
     cx.figure("ten_fb_per_ref_min", cmin);
     cx.figure("ten_fb_per_ref_max", cmax);
+    cx.figure("ten_phase_target_ps", kTenPhi * 1e12);
     cx.figure("ten_start_error_ps", pe2.front() * 1e12);
     cx.figure("ten_end_error_ps", pe2.back() * 1e12);
     cx.figure("ten_worst_error_ps", meas::worst(pe2) * 1e12);
@@ -373,9 +401,12 @@ void bench_loop(Context& cx) {
     cx.figure("model_pfd_points", static_cast<double>(ms.params.pfd.phi_s.size()));
     cx.figure("model_parts_wall_s", ms.pump_seconds + ms.pfd.seconds);
     cx.figure("vco_wall_s", law.seconds);
+    cx.figure("vco_elapsed_s", law.elapsed);
     cx.figure("settle_wall_s", srun.seconds);
     cx.figure("ten_wall_s", prun.seconds + trun.seconds);
-    cx.figure("sim_wall_s", wall);
+    cx.figure("sim_wall_s", law.seconds + ms.pump_seconds + ms.pfd.seconds + srun.seconds + prun.seconds + trun.seconds);
+    cx.figure("bench_jobs", jobs);
+    cx.figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_bench0).count());
 
     // the phase error of every reference cycle of the settling run, for the lock-transient plot
     std::FILE* f = std::fopen((cx.dir() + "/loop_phase_error.txt").c_str(), "w");

@@ -25,7 +25,8 @@ struct VcoLaw {
     std::array<double, 16> v_lo{}, v_hi{};  // each band's span of measured vctrl
     double worst_residual_hz = 0;     // largest |fit - point| over every band
     std::string source;               // the run that measured it
-    double seconds = 0;               // its ngspice wall time
+    double seconds = 0;               // its ngspice runs' wall times, summed
+    double elapsed = 0;               // its elapsed wall time (two staircases run side by side)
 };
 
 // The law from the oscillator's table as the oscillator's own bench measures it
@@ -41,7 +42,9 @@ void fit_vco_law(VcoLaw& law);
 // at the middle of the window first (the band step between them taken as geometric), then the band
 // predicted to reach f_target there at three control voltages across the window [v_lo, v_hi] and its
 // two neighbours at the window's ends, then the preset band (choose_preset) at its f_target voltage
-// and 15 mV either side. Three staircases, 13.5 ns of the oscillator deck in all.
+// and 15 mV either side. Four staircases, 14.5 ns of the oscillator deck in all: the predicted band's
+// and its neighbours' run side by side (at most Context::jobs() at once), so that the law takes the
+// time of 10.5 ns of that deck.
 VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v_hi);
 
 struct Preset {

@@ -1,5 +1,6 @@
 // The oscillator's law at the corner for the loop bench's behavioural oscillator (loop_parts.hpp).
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -162,6 +163,7 @@ Vec run_levels(const Context& cx, const std::vector<Level>& levels, const std::s
 }  // namespace
 
 VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v_hi) {
+    const auto t0 = std::chrono::steady_clock::now();
     VcoLaw law;
     const double mid = 0.5 * (v_lo + v_hi);
     // the band that reaches f_target at the middle of the window, from two bands at the middle: the
@@ -176,13 +178,24 @@ VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v
     const double step = std::log(fp[0] / fp[1]) / (kProbeB - kProbeA);
     int guess = kProbeA + static_cast<int>(std::lround(std::log(fp[0] / f_target) / step));
     guess = std::clamp(guess, 1, 14);
-    std::vector<Level> levels;
     // the predicted band across the window; its neighbours at the window's ends, a straight law
-    // that stands in only if the logic steps the band (the loop then runs away from the preset)
-    for (int b = guess - 1; b <= guess + 1; ++b)
-        for (double v : {v_lo, mid, v_hi})
-            if (b == guess || v != mid) levels.push_back({b, v});
-    const Vec f = run_levels(cx, levels, "vco_law", law.seconds);
+    // that stands in only if the logic steps the band (the loop then runs away from the preset).
+    // Two staircases side by side (each level's frequency is its own: the bias filter stays at its
+    // operating point, byp low, and each level skips kSkip before its edges count)
+    std::vector<Level> own, nb;
+    for (double v : {v_lo, mid, v_hi}) own.push_back({guess, v});
+    for (int b : {guess - 1, guess + 1})
+        for (double v : {v_lo, v_hi}) nb.push_back({b, v});
+    Vec f_own, f_nb;
+    double s_own = 0, s_nb = 0;
+    run_parallel({[&]() { f_own = run_levels(cx, own, "vco_law", s_own); },
+                  [&]() { f_nb = run_levels(cx, nb, "vco_law_nb", s_nb); }},
+                 std::min(Context::jobs(), 2));
+    law.seconds += s_own + s_nb;
+    std::vector<Level> levels = nb;
+    levels.insert(levels.end(), own.begin(), own.end());
+    Vec f = f_nb;
+    f.insert(f.end(), f_own.begin(), f_own.end());
     for (std::size_t k = 0; k < levels.size(); ++k) {
         if (!(f[k] > 0)) continue;
         law.v[levels[k].band].push_back(levels[k].vctrl);
@@ -214,6 +227,7 @@ VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v
         law.f[p.band].push_back(fn[k]);
     }
     fit_vco_law(law);
+    law.elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     law.source = "loop bench, benches/loop_vco.sp (vco and bias, loaded by div2 and outbuf), corner " + cx.corner();
     return law;
 }
