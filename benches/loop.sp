@@ -64,6 +64,13 @@ Cload clk_out 0 {20f*cfac}
 * (.ic), so that the ring starts at once with its filtered bias settled; KLU and 1 GOhm from every
 * node to ground (rshunt) for the nodes of dynamic logic that have no DC path.
 .ic v(vctrl)={{vctrl0}} v(xpll.xlpf.nc1)={{vnc10}} v(xpll.xvco.a1r)=0 v(xpll.xvco.b1r)=0.5
+* The feedback counter starts at count 2 (s2 s1 s0 = 010; each flip-flop's master node m at its
+* output's value, its slave node s at the inverse: spice/fbdiv.sp), so that fb rises on ck2's third
+* rising edge, about 1 ns in (1.04 ns at tt), and the probe and the wait before the reference's
+* first edge stay short; from the operating point's own count fb first rose anywhere up to one
+* reference period later (3.12 ns at tt).
+.ic v(xpll.xfbdiv.xf2.m)=0 v(xpll.xfbdiv.xf2.s)={{vdd_ic}} v(xpll.xfbdiv.xf1.m)={{vdd_ic}} v(xpll.xfbdiv.xf1.s)=0
++ v(xpll.xfbdiv.xf0.m)=0 v(xpll.xfbdiv.xf0.s)={{vdd_ic}}
 .options method=trap klu rshunt=1e9 {{options}}
 .save v(ref) v(fb) v(refsrc) v(vctrl) v(xpll.xlpf.nc1) i(vdd) v(cp_en) v(xpll.ckp) v(xpll.up) v(xpll.dn)
 .tran 1p {{tstop}} 0 {{tmax}}

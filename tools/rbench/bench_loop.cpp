@@ -30,7 +30,8 @@
 //    leading at every corner so far), so that the ten cycles move plainly toward it. They show the
 //    count (fb edges per reference edge, each edge's own period) and the correction's sign (the
 //    slope of the pump's net charge per cycle against the phase error, over cycles 1-9: cycle 0
-//    holds the pump's enable), and give the power. A probe of the same deck first gives fb's edges.
+//    holds the pump's enable), and give the power. A probe of the same deck first gives fb's edges
+//    (the deck starts the feedback counter at count 2, so fb first rises about 1 ns in).
 // 3. The model's parts at the preset (loop_model.cpp, measure_model_side): the pump's currents at
 //    the preset code by the pump bench's function (pump_table.hpp), the PFD's transfer from a short
 //    open-loop run of the settling run's transistor blocks (benches/loop_pfd.sp); with the settling
@@ -98,12 +99,15 @@ constexpr double kSettleTmax = 50e-12;
 constexpr double kSettleChgtol = 3e-16;
 // the ten transistor cycles: the largest step that the whole deck takes at 4.8 GHz; the earliest
 // fb edge taken (the ring starts at once from its .ic); the pump's enable, this long before that
-// edge (fb is low for half its period before it, and the reference has not yet risen); the probe
-// runs until one whole fb period after the earliest edge and a little more; the run ends this long
-// after the last reference edge (its phase error needs the fb edge next to it)
+// edge (fb is low before it, and the reference has not yet risen); the probe runs until kProbeShort:
+// the deck starts the feedback counter at count 2, so fb rises on ck2's third rising edge, about
+// 1 ns in (benches/loop.sp); should no fb edge come by then, the probe runs again until one whole
+// fb period after the earliest edge and a little more (kProbeStop); the run ends this long after
+// the last reference edge (its phase error needs the fb edge next to it)
 constexpr double kTenTmax = 3e-12;
 constexpr double kProbeEarliest = 0.6e-9;
 constexpr double kCpenLead = 0.5e-9;
+constexpr double kProbeShort = 1.8e-9;
 constexpr double kProbeStop = kProbeEarliest + kTref + 0.15e-9;
 constexpr double kTenTail = 0.2e-9;
 // the ten cycles start from the preset with fb this far behind the reference at the PFD: a quarter
@@ -191,29 +195,44 @@ void bench_loop(Context& cx) {
     tv["vnc10"] = num(pre.vctrl);
     tv["tmax"] = num(kTenTmax);
     tv["options"] = kTenOptions;
+    tv["vdd_ic"] = num(vdd);
 
     // ---- the three chains side by side (the longest first: with two jobs, the model's parts follow
     // the settling run on its thread)
     bench::RunResult srun, prun, trun;
-    double t_fbk = 0, f_probe = 0;
+    double t_fbk = 0, f_probe = 0, probe_seconds = 0;
     bench::ModelSide ms;
     std::vector<std::function<void()>> tasks;
     tasks.push_back([&]() {
         Vars pv = tv;
         pv["t_ref"] = "1e-6";
         pv["t_cpen"] = "1e-6";
-        pv["tstop"] = num(kProbeStop);
+        double stop = kProbeShort;
+        pv["tstop"] = num(stop);
         prun = cx.run("loop", pv, "ten_probe");
-        const auto& pt = prun.data.plot("transient");
-        const Vec fbp = meas::edge_times(pt.scale(), pt.real("v(fb)"), Slope::Rising, vh, 0.1 * vdd);
-        const Vec fbk = meas::window(fbp, kProbeEarliest, kProbeStop);
+        probe_seconds = prun.seconds;
+        Vec fbk = meas::window(meas::edge_times(prun.data.plot("transient").scale(), prun.data.plot("transient").real("v(fb)"),
+                                                Slope::Rising, vh, 0.1 * vdd),
+                               kProbeEarliest, stop);
+        if (fbk.empty()) {
+            std::fprintf(stderr, "rbench loop: ten_probe: fb did not rise between %.3g and %.3g ns; the probe runs again "
+                                 "until %.3g ns\n", kProbeEarliest * 1e9, stop * 1e9, kProbeStop * 1e9);
+            stop = kProbeStop;
+            pv["tstop"] = num(stop);
+            prun = cx.run("loop", pv, "ten_probe_long");
+            probe_seconds += prun.seconds;
+            fbk = meas::window(meas::edge_times(prun.data.plot("transient").scale(), prun.data.plot("transient").real("v(fb)"),
+                                                Slope::Rising, vh, 0.1 * vdd),
+                               kProbeEarliest, stop);
+        }
         if (fbk.empty())
-            throw Error("loop: fb did not rise between " + num(kProbeEarliest * 1e9) + " and " + num(kProbeStop * 1e9) +
+            throw Error("loop: fb did not rise between " + num(kProbeEarliest * 1e9) + " and " + num(stop * 1e9) +
                         " ns of the ten-cycle run's probe");
         t_fbk = fbk.front();
         // the whole deck's oscillator at the preset, against the law that gave it
+        const auto& pt = prun.data.plot("transient");
         const Vec ckp = meas::window(meas::edge_times(pt.scale(), pt.real("v(xpll.ckp)"), Slope::Rising, vh, 0.1 * vdd),
-                                     kProbeEarliest, kProbeStop);
+                                     kProbeEarliest, stop);
         if (ckp.size() < 3) throw Error("loop: the oscillator ran fewer than two cycles in the ten-cycle run's probe");
         f_probe = 1.0 / meas::periods(ckp).mean;
         const double t_src = t_fbk - kTenPhi - kRefbufGuess - kTedge / 2;
@@ -403,8 +422,8 @@ void bench_loop(Context& cx) {
     cx.figure("vco_wall_s", law.seconds);
     cx.figure("vco_elapsed_s", law.elapsed);
     cx.figure("settle_wall_s", srun.seconds);
-    cx.figure("ten_wall_s", prun.seconds + trun.seconds);
-    cx.figure("sim_wall_s", law.seconds + ms.pump_seconds + ms.pfd.seconds + srun.seconds + prun.seconds + trun.seconds);
+    cx.figure("ten_wall_s", probe_seconds + trun.seconds);
+    cx.figure("sim_wall_s", law.seconds + ms.pump_seconds + ms.pfd.seconds + srun.seconds + probe_seconds + trun.seconds);
     cx.figure("bench_jobs", jobs);
     cx.figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_bench0).count());
 
