@@ -351,12 +351,15 @@ void bench_loop(Context& cx) {
     const int cmin = *std::min_element(counts.begin(), counts.end());
     const int cmax = *std::max_element(counts.begin(), counts.end());
     // the pump's net charge in each cycle, from the filter's two nodes between quiet points (0.3 T
-    // before each reference edge): C1 dv(nc1) + C2 dv(vctrl), against that cycle's phase error
+    // before each reference edge): C1 dv(nc1) + C2 dv(vctrl), against that cycle's phase error.
+    // The reference's first edge comes about 1 ns into the run (fb's first edge, benches/loop.sp),
+    // so cycle 0's window starts at the later of that point and 0.1 ns before the pump's enable (the
+    // pump is off before it; at ff 0.3 T before the first edge fell before the run's start)
     Vec q, phi;
     const Vec& v2 = tt.real("v(vctrl)");
     const Vec& n2 = tt.real("v(xpll.xlpf.nc1)");
     for (int k = 0; k < kTenCycles; ++k) {
-        const double ta = ref10[k] - 0.3 * kTref, tb = ref10[k + 1] - 0.3 * kTref;
+        const double ta = std::max(ref10[k] - 0.3 * kTref, t2_cpen - 0.1e-9), tb = ref10[k + 1] - 0.3 * kTref;
         q.push_back(filt.c1_f * (meas::value_at(t2, n2, tb) - meas::value_at(t2, n2, ta)) +
                     filt.c2_f * (meas::value_at(t2, v2, tb) - meas::value_at(t2, v2, ta)));
         phi.push_back(pe2[k]);

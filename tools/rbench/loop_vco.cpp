@@ -180,8 +180,11 @@ VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v
     guess = std::clamp(guess, 1, 14);
     // the predicted band across the window; its neighbours at the window's ends, a straight law
     // that stands in only if the logic steps the band (the loop then runs away from the preset).
-    // Two staircases side by side (each level's frequency is its own: the bias filter stays at its
-    // operating point, byp low, and each level skips kSkip before its edges count)
+    // Two staircases side by side. A level's frequency carries its staircase's history by a few
+    // 1e-4 (the filtered bias, byp low, holds its operating point's value and what the earlier
+    // levels did to it): in the single staircase of seven levels the predicted band's three came
+    // after both of one neighbour's and read about 0.05 % higher at tt than they do here, opening
+    // their own staircase (runs/loop-times.txt, design-time runs of fb6b519).
     std::vector<Level> own, nb;
     for (double v : {v_lo, mid, v_hi}) own.push_back({guess, v});
     for (int b : {guess - 1, guess + 1})
