@@ -35,7 +35,8 @@
 // 3. The model's parts at the preset (loop_model.cpp, measure_model_side): the pump's currents at
 //    the preset code by the pump bench's function (pump_table.hpp), the PFD's transfer from a short
 //    open-loop run of the settling run's transistor blocks (benches/loop_pfd.sp); with the settling
-//    run's own oscillator law and the filter from the netlist.
+//    run's own oscillator law and the filter from the netlist. With two jobs they run after
+//    whichever of the other two chains ends first; with three, from the start.
 // After all three: the model (librannoch_model.a, model::step_response) on the settling run's start:
 //    the preset codes held, vctrl and C1's node at the settling run's vctrl before its first pumped
 //    reference edge, fb that edge's measured phase error behind; compared with the settling run's

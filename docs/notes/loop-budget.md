@@ -1,4 +1,4 @@
-# loop: the two-run form takes 23-31 minutes a corner on the shared machine, not 15
+# loop: the two-run form took 23-31 minutes a corner on the shared machine, its runs one after another
 
 **Runs.** The loop bench (tools/rbench/bench_loop.cpp) whole, by `signoff sim signoff/rannoch.toml loop
 --corner C`, one ngspice thread a run, on the shared 8-core machine with the other benches running
@@ -54,8 +54,30 @@ so static_error_ps is not printed; the lock row (largest error over the last 10 
 0.5 ps a cycle at the end (-3.3 ps at 200 ns). Settling until the test passes would lengthen the run
 further (the model on the same start, which agrees within 3-5 % at tt and ss, can say how far).
 
-**State.** The budget of 15 minutes a corner is unmet: 28.2 / 31.4 / 23.0 minutes at tt / ss / ff
-under load (runs/loop-times.txt). The
-bench's entry allows 45 minutes. The two-run form's lengths are the specification's (ten reference
-cycles of the whole deck) and the review's (3 R C1); the remaining lever is the loop itself: a
-settling tail that ends sooner (the filter's zero) shortens the settling run by the same factor.
+**Side by side (the bench as it stands).** The runs were made one after another although the ten
+cycles only took the settling run's end state as their start. They now start in lock from the
+preset (the law's voltage for exactly 4.8 GHz in the preset band on vctrl and C1's node, the
+logic's pump code, fb 5 ps behind the reference), so three chains run side by side after the law
+with the driver's run_parallel (tools/rbench/bench_loop.cpp's header says what starts from what):
+the settling run; the ten cycles' probe and run; the model's parts (pump, PFD transfer), which the
+work queue gives to whichever chain ends first. The law's two middle staircases run side by side
+too. The ten cycles' deck starts the feedback counter at count 2, so that its probe runs 1.8 ns in
+place of 4.08 ns and its run starts about 1 ns in (docs/notes/loop-ten-start.md). Measured on the
+probe deck at tt, one after the other: vntol 1e-5 with abstol 1e-10 took 5215 transient iterations
+against 5441 (4 %), not taken. So the bench's time is the law's plus the longer of the settling run
+and the ten cycles (each about 10 minutes under load); with two jobs the model's parts follow the
+shorter chain.
+
+**State.** With the runs side by side the bench took 12.0 / 10.7 / 12.8 minutes at tt / ss / ff
+(7a09e91, RANNOCH_JOBS=2, load average 3.5-7) and 11.4 / 12.7 minutes at tt / ss at a load of 7-10
+(fb6b519), against 22.9 / 25.3 / 22.6 minutes one after another in CI run 2 (runs/loop-times.txt):
+under the 13 minutes a corner asked, with little room at ff, and not yet measured under CI's own
+load. The rows' figures moved only by what the split staircases moved in the law (a few 1e-4 in
+its points): lock_error_ps 1.86 / 0.90 / 5.97 -> 1.88 / 0.84 / 6.06 ps, power_mw the same to
+0.1 %, step_mismatch_pct 6.2 / 7.1 / 274 -> 5.9 / 7.2 / 272 (runs/loop-two-run.txt). The bench's entry allows 25 minutes. What is left is the two-run form's
+own length: the settling run (3 R C1, review L2) and the ten reference cycles of the whole deck
+(the specification's), each about 10 minutes under load; a settling tail that ends sooner (the
+filter's zero) would shorten the first by the same factor.
+
+Before (the runs one after another): the budget of 15 minutes a corner was unmet, 28.2 / 31.4 /
+23.0 minutes at tt / ss / ff under load.

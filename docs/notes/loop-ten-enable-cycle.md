@@ -22,3 +22,9 @@ the 2186b6d runs (not bench runs of the changed code): tt 19.2 uA, ss 20.9 uA, f
 the preset voltage, model_pump_up_ua). Open: at ff the span of error is small, so the slope rests on
 0.3 ps of movement; a start offset from the settled error by a few ps, still inside the lock limit,
 would make the correction plain.
+
+**Later.** The ten cycles now start from the preset with fb placed 5 ps behind the reference
+(docs/notes/loop-ten-start.md), off the deck's own settled error: at ff (7a09e91, runs/loop-two-run.txt)
+the error moved from +8.41 to -0.34 ps over the ten cycles, every charge of cycles 0-8 positive and
+the slope over cycles 1-9 13.55 uA (tt +5.83 to -0.92 ps, 16.54 uA; ss +1.79 to -4.20 ps, 21.28 uA,
+fb6b519).

@@ -24,3 +24,23 @@ the reference's first edge, which the bench places so that fb lags it at the PFD
 run's last phase error, on fb's first rising edge after 1.2 ns, with the pump enabled 0.3 T before
 that edge (ref and fb both low). The probe costs about 1.3 minutes at tt; the wait for the first fb
 edge costs the same in either form.
+
+**Later: started from the preset, and the counter's start.** The ten cycles no longer start from
+the settling run's end state: they start from the preset (the band and the law's voltage for
+exactly 4.8 GHz on vctrl and C1's node, the logic's pump code, fb placed 5 ps behind the
+reference at the PFD with refbuf's delay taken as 20 ps), so that the probe and the run go beside
+the settling run instead of after it (docs/notes/loop-budget.md). The probe then found fb's first
+edge at 3.12 ns at tt: from the operating point's own count the counter could need up to a whole
+reference period, so the probe ran 4.08 ns (about 100 s of the whole deck under load) and the run
+waited as long before its first reference edge. The deck now starts the feedback counter at count 2
+by `.ic` on each flip-flop's master and slave nodes (benches/loop.sp), and fb rises on ck2's third
+rising edge: 1.04 / 1.31 / 1.00 ns at tt / ss / ff in design-time runs of the probe deck (the
+bench's tt deck with each corner's header and preset), so the probe runs 1.8 ns (28 s against 104 s
+at tt, run one after the other on the same deck; the operating point too took fewer iterations,
+828 against 1216) and the run starts about 2 ns earlier at tt. Should fb not rise by 1.8 ns, the
+bench runs the long probe as before and says so.
+With fb's first edge about 1 ns in, the reference's first edge came 0.99 ns into the run at ff
+(design-time run of fb6b519, runs/loop-times.txt), and cycle 0's charge window, which opened 0.3 T
+before it, began before the run: the bench stopped ("value_at: time -9.49e-12 outside the data").
+Cycle 0's window now opens at the later of that point and 0.1 ns before the pump's enable (the pump
+is off before it); cycles 1-9, which give the slope, are unchanged.
