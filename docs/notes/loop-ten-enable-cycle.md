@@ -27,4 +27,4 @@ would make the correction plain.
 (docs/notes/loop-ten-start.md), off the deck's own settled error: at ff (7a09e91, runs/loop-two-run.txt)
 the error moved from +8.41 to -0.34 ps over the ten cycles, every charge of cycles 0-8 positive and
 the slope over cycles 1-9 13.55 uA (tt +5.83 to -0.92 ps, 16.54 uA; ss +1.79 to -4.20 ps, 21.28 uA,
-fb6b519).
+the same commit).
