@@ -20,7 +20,7 @@ results table, with the run that made them.
 | R6 | phase margin and bandwidth have less room than claimed | pump code 6, 11 kΩ, 8.2 pF, 0.45 pF (L1); `spice/bias.sp`: `ibias_cp` and `ibias_vco` from one branch | the model bench prints the loop gain's room (lo_x … hi_x) at every corner and ratio | answered on the model: at tt the loop gain may fall to 0.39× or rise to 1.66× before a bandwidth limit; ss 0.49–0.65 … 1.98–2.65, ff 0.45–0.48 … 1.44–1.55 (`docs/notes/loop-design-filter.md`) |
 | R7 | the bias block's noise reaches the VCO unfiltered | `spice/vco.sp`: the fixed header's gate through R10 = 400 kΩ × C10 = 5.3 pF from a 64× replica node, bypassed by `byp` | a `.noise` run of the filtered node; the model's jitter by source | open: no `.noise` run yet, and the model prints no jitter (row random_jitter is later work) |
 | R8 | chopped decisions can't trim below the comparator's offset; trim range short | `spice/dutydet.sp`: crossing detector sized for matching (gates at 0.70 of the swing, 32-fin threshold devices, 8-fin latch pairs); `spice/outbuf.sp`: input compares ckp with ckn, 6-bit trim with wider skew; the logic's trim search in both chop phases (`rtl/rannoch_trim.sv`) | the `dcc` bench: ten seeds a corner, the Verilated search deciding on the transistor detector | answered on the schematic at tt and ss (trimmed 49.8–50.4 % and 49.7–51.0 %, detector offsets within ±5 %, `runs/dcc-times.txt`); see the README for ff; the architecture's trim budget (range ±8 %, step 0.25 %) is missed at ff and in step at every corner (`docs/notes/outbuf-trim-range-for-offsets.md`) |
-| R9 | the closed-loop bench and CI time; vmid's preset settling | the two-run loop bench (settling run with the logic through d_cosim, ten cycles of the whole deck); the model bench measures the bias block's start and the preset settling on transistors | loop and model bench wall times per corner (`runs/loop-times.txt`, `runs/model-times.txt`); CI time (`runs/ci-times.txt`) | open: the loop bench takes 23–28 minutes a corner under CI's load, over its 15; CI over 30 minutes (pending `ci-time`) |
+| R9 | the closed-loop bench and CI time; vmid's preset settling | the two-run loop bench (settling run with the logic through d_cosim, ten cycles of the whole deck); the model bench measures the bias block's start and the preset settling on transistors | loop and model bench wall times per corner (`runs/loop-times.txt`, `runs/model-times.txt`); CI time (`runs/ci-times.txt`) | the benches run their independent ngspice runs side by side (the driver's run_parallel, RANNOCH_JOBS, 3 by default), each printing what its serial run printed: the loop's settling run beside the ten cycles of the whole deck, which start in lock from the preset (12.0 / 10.7 / 12.8 min at tt / ss / ff at commit 7a09e91, RANNOCH_JOBS=2, load 3.5–7, against 22.9 / 25.3 / 22.6 min in CI run 2); pfdcp's grid in three segments (419 / 294 / 319 s against 573 / 672 / 699 s); the model's block parts (221 / 210 / 248 s against 438 / 500 / 633 s), dcc's seeds and spe's closed runs (`runs/*-times.txt`); CI's whole time in `runs/ci-times.txt` (pending `ci-time` while over 30 minutes) |
 | C1 | the VCO's bias filter had no bypass control, and the lock-time row can't see it settle | `vco` has a `byp` port (a transmission gate across R10); the logic holds `byp` high through BIAS and SEARCH (`docs/logic.md`) | the model bench measures the bias block's start and the preset's settling from `en` rising on transistors and the filtered bias's step after `byp` falls (two operating points), and the model's lock time includes both; `make settle-ss` records f(t) for 14 µs at ss | answered on the model and the schematic: bias start 63 / 79 ns, preset 28 / 37 ns at tt / ss (model bench at c9897ed); bias step −0.15 / −0.41 % at tt / ss; lock 0.95 / 1.33 / 0.98 µs (model) |
 | C2 | a band chosen at one temperature or supply need not hold lock at another | none yet | a bench that picks the band at one extreme, holds it and moves to the other | not built yet: pending `case-band-drift` |
 | C3 | a large starting phase error makes ACQUIRE step away from a correct band | `lo`/`hi` ignored for 64 cycles after preset release and after each band step (`docs/logic.md`) | the model's lock runs over 16 starting phases a ratio at each corner; the logic bench's start_phase case | answered on the model: every start locks (model bench lock_time; logic bench start_phase passes at each corner's parameters) |
@@ -29,5 +29,5 @@ results table, with the run that made them.
 | L2 | C1 = 30 pF gave a 300–380 ns settling tail: lock and relock near or over their limits at ss | R·C1 = 90 ns (was 300 ns, then 180 ns); the loop bench's settling run lasts 3·R·C1 and prints a fit of its tail as an estimate only | the model's lock (worst of 16 starting phases a ratio) and relock (twelve changes) at each corner; the loop bench's settling run | answered on the model: lock 0.95 / 1.33 / 0.98 µs and relock 0.71 / 1.40 / 0.92 µs at tt / ss / ff (model bench, CI run 2), once L3's step was measured right (`docs/notes/vco-bias-filter.md`) and a ratio change whose prediction misses falls back to the search (`docs/notes/logic-relock-fallback.md`); the loop bench's settling run meets the lock row at every corner (1.86 / 0.90 / 5.97 ps) but is not settled to its own 1 ps test within 3·R·C1 |
 | L3 | the VCO's filtered bias shifts when `byp` falls | `spice/vco.sp`: the filter's input is a 64× replica node pk, R10 = 400 kΩ, C10 = 5.3 pF (τ = 2.7 µs at ss), leakage into pg kept small (the en pull-up as two 1-fin rvt devices in series), `byp` a transmission gate whose halves cancel their kicks | operating points with `byp` high and low (pg − pk: 0.57 mV at ss, 0.11 mV at tt); `make settle-ss`: f(t) on transistors for 14 µs at ss after `byp` falls (`runs/osc-settle-ss.txt`); the model bench takes the step from the two operating points (`docs/notes/vco-bias-filter.md`) | answered on the schematic at ss and tt (DC error ≤ 1 mV; f step −0.33 % at ss in the long run (τ 2.63 µs, fit over 14 µs), −0.41 % by the operating points); at ff the operating point with en high is not found, so the model bench takes ff's step from the short transient and says so |
 | L4 | the pump's up/down ratio rested on one 4-fin replica pair | `spice/cp.sp`: no replica; a dump-node balance servo sets the sinks so that source and sink carry the same current at the present vctrl; the steering pairs hand over make-before-break; while one side alone steers to vctrl the other parks on a follower of vctrl, so the servo does not wind up (`docs/notes/cp-replica-mismatch.md`, `cp-spe-real-vco.md`, `cp-servo-windup.md`) | the `spe` bench: ten seeds a corner, each printing I_up/I_dn and its static error | answered on the schematic: I_up/I_dn within −4.4 … +1.4 % over ten seeds at tt, ss, ff (design-time spe runs, `docs/notes/cp-spe-real-vco.md`); static error worst seed 7.37 / 5.88 / 7.80 ps (spe bench, CI run 2); the pump's fixed charge with the real PFD in front is reduced (nominal seed −1.3 / −0.2 ps at tt / ss, was −3.6 / −4.5), not cancelled |
-| L5 | the two-run form's settling deck had an ideal PFD and pump | `benches/loop_behav.sp`: refbuf, pfd, cp, lpf, bias, lockwin, vwin on transistors; only the oscillator (f(band, vctrl) fitted at the corner by the bench's own transistor runs) and the dividers (their measured delay) are behavioural; the logic through `d_cosim` | the loop bench at tt, ss, ff; the deck's header lists its behavioural elements | answered: see the README for the bench's figures and its time (over the 15 minutes a corner planned: `docs/notes/loop-budget.md`) |
+| L5 | the two-run form's settling deck had an ideal PFD and pump | `benches/loop_behav.sp`: refbuf, pfd, cp, lpf, bias, lockwin, vwin on transistors; only the oscillator (f(band, vctrl) fitted at the corner by the bench's own transistor runs) and the dividers (their measured delay) are behavioural; the logic through `d_cosim` | the loop bench at tt, ss, ff; the deck's header lists its behavioural elements | answered: see the README for the bench's figures; 10.7–12.8 minutes a corner with its runs side by side (`runs/loop-times.txt`, `docs/notes/loop-budget.md`) |
 | L6 | no device carried junction areas | one geometric rule for every transistor's `asej adej psej pdej` (`spice/README.md`, "Junction rule"), applied to every netlist by `build/bin/jrule apply` and held by a unit test that fails on any transistor off the rule; the VCO, dividers and timing windows redesigned to it | `benches/osc_junction_dev.sp` before and after (first-cut VCO −38.4 % at tt, `docs/notes/junction-areas.md`); the osc bench at tt, ss, ff on the redesigned VCO; the loop bench at tt with the rule | answered on the schematic: the redesigned VCO covers 2.25–5.99 GHz (tt), 2.63–5.29 (ss), 1.78–6.79 (ff) with ≥ 46 % overlap (osc bench, `runs/osc-ci.txt`) |
