@@ -14,8 +14,9 @@
 //             binary legs (codes 1, 2, 4, 8); the off-state leakage (benches/spe_pump.sp)
 //   pfd       the PFD-and-pump transfer and lockwin's threshold at the N = 16 pump code, on the
 //             PFD's short grid for the model (benches/pfdcp.sp, measure_pfd with PfdGrid::Model:
-//             +-8 ps, lockwin's 50-150 ps points, +-1000 ps, T - 19.5 ps of each sign; the transfer
-//             is read by linear interpolation between them)
+//             -5, 0, 5 ps, lockwin's 50-150 ps points, 290 ps, +-1000 ps, T - 19.5 ps of each sign,
+//             run as three segments side by side (pfd_model_grid in pfd_transfer.hpp); the
+//             transfer is read by linear interpolation between them)
 //   vco       f of every band at 4 control voltages over the window with byp high, and the filtered
 //             bias's step after byp falls, band 7 at vdd/2, both on benches/osc_byp.sp (the vco with
 //             the bias block, div2 on ckp and an inverter on ckn standing for outbuf's input: the osc
