@@ -95,7 +95,8 @@ Needs g++, make, ngspice 45 with the kit under `$PDK_ROOT` (ASAP7's BSIM-CMG OSD
 Icarus Verilog and `signoff`.
 
     make lock-tt     # the main job at tt: the loop from cold start in the model with the logic
-                     # (seconds), then the two-run transistor loop (bench loop: about 15-25 minutes)
+                     # (seconds), then the two-run transistor loop (bench loop: about 11-13
+                     # minutes, its runs side by side)
     make test        # what CI runs (.ci/run): build, unit tests, signoff run, open items
     make long        # the model for 10^6 reference cycles with seeded noise at each corner (runs/long-*.txt)
     make params      # tests/cases/params-*.txt from the model bench's runs in this tree
@@ -105,7 +106,8 @@ Icarus Verilog and `signoff`.
 
 `make` builds the measurement library (`meas/`), the model (`model/`), the Verilated logic, the bench
 driver `build/bin/rbench` (`tools/rbench/`), the junction-rule tool `build/bin/jrule` and the unit
-tests. Design-time decks of each block are in `benches/*_dev.sp`, run with `build/bin/rbench dev DECK
+tests. A bench runs up to `RANNOCH_JOBS` ngspice processes at once (3 unless set; one thread each).
+Design-time decks of each block are in `benches/*_dev.sp`, run with `build/bin/rbench dev DECK
 CORNER RUNDIR CELL...`; design failures and their fixes are in `docs/notes/`, the review findings and
 their state in `docs/design-review.md`.
 
