@@ -1,0 +1,65 @@
+# pfd: at ff an fb edge about 42 ps behind ref's was lost (neither set nor kill)
+
+**Runs.** benches/pfd_ff_dev.sp (the PFD on the pump's switch drivers at code 6, with bias, lockwin's
+input NOR and every crossing wire; ref through refbuf, fb through 1 kOhm; one edge pair a run from
+the reset state, 1 ps largest step), `build/bin/rbench dev benches/pfd_ff_dev.sp ff RUNDIR refbuf pfd
+cp bias -- phis=... b0=0 b1=1 b2=1 b3=0 pin=14.67 tmax=1 save=PHI`, schematic, run folder only.
+phi is fb's pin crossing minus ref's (vdd/2).
+
+**Failure (spice/pfd.sp at commit eeeaa57).** Sweep +2 ... +60 ps in 2 ps steps at ff: every point
+right but +42 ps, where up stayed high to the end of the run (1004.5 ps of the 1.2 ns window, and at
+vdd at its end) and dn never rose (peak 0.001 vdd): the loop bench's lost edge at +43.4 ps
+(docs/notes/loop-ff-pfd-lost-edge.md), reproduced. +40 ps gave the dead-zone pair (up 62.2 ps, dn
+18.0 ps), +44 ps the kill (up 45.0 ps, dn 0).
+
+**Cause (inner nodes of the fb half at +42 ps).** The lagging half decides in its sampling window
+(c1 high, c4b high) whether the other output is already high: its decision node xd is discharged
+through the stack gated by upi. At +42 ps upi rose inside the window, and xd had fallen only to
+0.276 V when c4b closed the window. Nothing then decided it: the inverter xdb (1 fin, loaded by the
+kill NAND's 5 fins of gate and the keepers) reached only 0.23 V, and the weak keeper (rvt, 40 nm,
+1 fin) pulled xd back up, to 0.36-0.63 V while the set window (rh) was open. The set stack, gated by
+the half-way xd, pulled ub only to 0.30 V before rh closed and ub's keeper restored it: no set. The
+kill window needed xdb high: killd stayed above 0.72 V: no kill. Neither of the two mechanisms acted,
+so up was never cleared. The same deck at +80 ps showed how thin the decision was at ff (-40 C):
+even with upi high long before the window, xd was still at 0.22 V when the window closed, and only
+the weak keeper finished the fall, some 15 ps later.
+
+**Tried first (design-time only).** A full latch on xd after the window (2-fin pull-down enabled
+by c5, 2-fin pull-up enabled by c4b low) and a 2-fin inverter, the evaluation unchanged: the added
+capacitance slowed the evaluation, xd reached only 0.38-0.44 V in the window, the latch restored it
+high, and the lagging output pulsed (a dead-zone pair) at every tested error up to +-80 ps (runs
+f1-f3). With 1-fin latch devices: the same.
+
+**Fix (spice/pfd.sp).** The evaluation stack 6 fins (from 3), so that xd falls through the window
+when the other output is high at its start (0.05 V at +80 ps when the window closes); the inverter
+xdb 2 fins; a latch of 1-fin devices on xd, enabled once the window has closed (pull-down through
+c5 high, pull-up through c4b low), so that an xd left half-way by an upi rising inside the window
+resolves to one side within about two stages, before rh and the kill window read it.
+
+**After (ff, same deck).** 2 ps steps +34 ... +46, and +50, +60, +80 ps; then 0.1 ps steps over
++38.1 ... +39.9 ps: no lost edge. The lagger's decision now changes between +38.6 ps (dead-zone
+pair: up 62.9, dn 17.7 ps) and +38.7 ps (kill: up 43.1 ps, dn 0); at +40 ps xd fell to 0.22 V in the
+window and the latch took it to 0.10 V before rh opened. The up - dn time steps down by about 5 ps
+across that boundary (45.2 ps at +38.6, 39.9 ps at +38.8, the kill's timing), the pump's charge
+stays of the right sign and rises across it (0.511, 0.590, 0.547 fC). With the final netlist (commit e460649, the pump's held servo reference added), +30 ... +60 ps in
+1 ps steps at ff: every point of the right sign (0.352 ... 0.848 fC), no lost edge, the dead-zone
+pair up to +38 ps and the kill from +39 ps. The same deck with the final
+netlist, 2 ps steps, the pin-referenced error in brackets: ff -30 ... -50 ps: pair down to -42 ps,
+kill from -44 ps, every run right; tt +40 ... +60 (+36.7 ... +56.7 ps): pair up to +50.7, kill from
++52.7 ps; ss +40 ... +70 and then 1 ps steps +72 ... +88 (+32.4 ... +80.4 ps): pair up to +71.4 ps
+(there the leader's pulse is 121.5 ps long, the kill's late decision), kill from +72.4 ps: no lost
+edge and no wrong sign. Then 0.1 ps steps over -42.1 ... -43.9 ps at ff:
+**-43.9 ps lost ref's (the lagging) edge** (dn high 1043 ps of the run, q -13.9 fC; -43.8 ps was a
+dead-zone pair with dn 61.6 ps). Inner nodes of the ref half there: when its set window rh opened
+(368 ps) xd and xdb still stood at 0.36 and 0.32 V, next to the latch's balance point; the latch
+took xd high only by about 380 ps, while rh was already closing, so the set stack pulled ub only to
+0.455 V, and killu, with xdb at 0.3 V and falling, only to 0.71 V: neither set nor kill again. The
+latch narrows the band in which an edge is lost (at 2 ps steps the old netlist lost +42 ps; now no
+point of +38.1 ... +39.9 ps in 0.1 ps steps is lost and one of -42.1 ... -43.9 ps is), but it
+cannot close it: some errors leave the latch at its balance point for longer than the two stages
+between the sampling window and the set window. **Open.** The cure has to make one of the two
+actions certain whatever the decision, e.g. a kill at the end of the set window whenever this
+half's output did not set (a lagger that neither set nor killed then still ends the leader), or
+more stages between sampling and setting with the latch's time constant known at every corner;
+neither is built or run.
+The pfdcp bench at the three corners: docs/notes/pfd-ff-pump-windup.md and spice/pfd.sp's header.
