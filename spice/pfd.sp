@@ -5,13 +5,9 @@
 * outputs high) exists only inside the dead zone.
 * Per edge, in each half (pfd_half):
 *   xd  - decision node, precharged while the clock is low and evaluated once, in a sampling window
-*         on the clock's first 3 chain stages: it falls when the other output is already high. Once
-*         the window has closed, xd and xdb are a latch (enabled by c5 and c4b), so an xd left
-*         half-way by the other output rising inside the window resolves to one side before the
-*         set and kill windows read it, so that one of set or kill acts (an error that leaves the
-*         latch balanced into the set window still loses the edge: docs/notes/pfd-ff-lost-edge.md).
-*         It is then frozen until the clock falls, so the other output falling later cannot turn
-*         this edge into a set: the lagging output never sets outside the dead zone.
+*         on the clock's first 3 chain stages: it falls when the other output is already high. It is
+*         then frozen (full keeper) until the clock falls, so the other output falling later cannot
+*         turn this edge into a set: the lagging output never sets outside the dead zone.
 *   set window (rh, NOR2 of chain taps, ~3 stages, opens 2 stages after sampling ends) pulls ub low
 *         through xd and xs: sets the output when xd stayed high.
 *   kill window (NAND3 of chain taps and xdb) pulls the OTHER half's ub high when xd fell: the
@@ -26,43 +22,6 @@
 * en low: ub held high (up, dn low); the input NAND stops the clock, so no window opens.
 * Outputs up/upb, dn/dnb drive the pump's switch gates: up = ui buffered by two inverters, upb = ui
 * through an always-on transmission gate (one inverter's delay) and an inverter.
-* Mended design (decision latch, 6-fin evaluation, 2-fin xd inverter; docs/notes/pfd-ff-lost-edge.md),
-* schematic:
-*   benches/pfd_ff_dev.sp at ff (the PFD on the pump's switch drivers at code 6, bias, lockwin's
-*   input NOR, every crossing wire; one edge pair a run, 1 ps largest step; cells at 3209d45): no
-*   lost edge at +34 ... +46 ps in 2 ps steps, +38.1 ... +39.9 ps in 0.1 ps steps, +50, +60, +80 ps; the lagger's
-*   decision changes between +38.6 ps (dead-zone pair) and +38.7 ps (kill). Before the latch the
-*   same deck lost fb's edge at +42 ps (up high to the end of the run, dn never rose).
-*   Final netlist (commit e460649), same deck at ff, +30 ... +60 ps in 1 ps steps: every point of the
-*   right sign (q 0.352 ... 0.848 fC), no lost edge (up back to 0 at the end of every run); dead-zone
-*   pair up to +38 ps (dn 18.2 ps), kill from +39 ps (dn 0, up = phi + 1.1 ... 1.9 ps); up - dn
-*   steps from 41.96 ps (+38) to 40.08 ps (+39) across the boundary, the charge rises (0.473, 0.554 fC).
-*   Same deck, final netlist, pin-referenced errors: ff -30 ... -50 ps (2 ps steps): pair down to
-*   -42, kill from -44 ps; tt +36.7 ... +56.7 ps (2 ps): pair up to +50.7, kill from +52.7 ps; ss
-*   +32.4 ... +62.4 ps (2 ps) and +64.4 ... +80.4 ps (1 ps): pair up to +71.4, kill from +72.4 ps:
-*   every run of the right sign, no lost edge. ff -42.1 ... -43.9 ps in 0.1 ps steps: -43.9 ps LOST
-*   ref's edge (dn high 1043 ps, -13.9 fC): the latch, still at its balance point when rh opened,
-*   narrows the band of lost edges but does not close it (open; docs/notes/pfd-ff-lost-edge.md).
-*   pfdcp bench (`signoff sim signoff/rannoch.toml pfdcp --corner C` on copies of commit e460649,
-*   with the pump's held servo reference, docs/notes/pfd-ff-pump-windup.md, a pump change that this
-*   tree does not carry: its spice/cp.sp is the earlier one; RANNOCH_JOBS=1):
-*   tt: pfd_range met, 3313.6 ps (80 errors tested, none of the wrong sign); dead zone 0 ps (grid
-*   0.466 ps); reset pulse at zero error 24.5 ps; no lagging pulse outside the dead zone (both
-*   outputs pulse up to 50.2 ps); i_up / i_dn 14.47 / 14.99 uA; ngspice 23.4 + 749.4 s.
-*   ss: pfd_range met, 3313.6 ps (80 tested, none wrong); dead zone 0 ps (grid 0.464 ps); reset
-*   pulse 34.5 ps; no lagging pulse outside the dead zone (both pulse up to 50.2 ps); i_up / i_dn
-*   17.94 / 18.70 uA; ngspice 26.0 + 801.1 s.
-*   ff: under signoff the run stopped (ngspice "timestep too small" at 367.7 ns, on the pump's held
-*   reference: the same deck with the earlier cp.sp ran through) and the bench's retry at 1.7 ps
-*   throughout passed signoff's 25 minutes: not measured there. The same bench outside signoff
-*   (`rbench dev bench:pfdcp ff`, same copy): pfd_range 3313.8 ps (80 tested, none wrong; +12.06 ps
-*   after the fb-leading sweep +0.142 fC); dead zone 0.41 ps (grid 0.464 ps); reset pulse 18.1 ps;
-*   no lagging pulse outside the dead zone; i_up / i_dn 13.37 / 13.71 uA; ngspice 23.2 + 657.5 s
-*   (stalled coarse run) + 1052.7 s (retry).
-*   Planted fault tests/cases/faults/pfd-window.patch on a copy of the same commit, tt: pfd_range
-*   missed, 11.9 ps (25 of 80 errors of the wrong sign, lagging pulses up to 1687 ps); ngspice
-*   25.4 + 763.1 s.
-* Figures of the design before the latch follow (commit 8fe3477 and earlier).
 * Schematic runs (benches/pfd_dev.sp, each output loaded with 0.3 fF + cwx; 2 ps max step):
 *   right sign for every tested phi up to +-3313 ps at tt, ss, ff (ud = mean (up - dn) high time
 *   per cycle); |ud - phi| <= 2.5 ps, except ss at +-3313 ps, where up (dn) never drops in the
@@ -111,21 +70,13 @@ Np10 c10b c9 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e
 Nn10 c10b c9 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
 * decision node xd: precharged while c1 is low, evaluated only while c1 high and c4b still high
 Nxp xd c1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ precharge, restores xd well inside the clock's low half
-Nxe1 xd oth xe1 vss nmos_lvt l=20n nfin=6 asej=2.187e-15 adej=4.374e-15 psej=2.7e-08 pdej=2.16e-07   $ other output high -> this edge is the lagging one (top: no charge sharing)
-Nxe2 xe1 c1 xe2 vss nmos_lvt l=20n nfin=6 asej=2.187e-15 adej=2.187e-15 psej=2.7e-08 pdej=2.7e-08   $ eval stack of three, 6 fins: at ff (-40 C) 3 fins left xd at 0.22 V when the window closed, even with the other output long high
-Nxe3 xe2 c4b vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.7e-08   $ closes the sampling window
-Nxip xdb xd vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ xd's inverter, 2 fins: drives the kill NAND (5 fins of gate), the keeper and the latch
-Nxin xdb xd vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ as above
+Nxe1 xd oth xe1 vss nmos_lvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07   $ other output high -> this edge is the lagging one (top: no charge sharing)
+Nxe2 xe1 c1 xe2 vss nmos_lvt l=20n nfin=3 asej=1.093e-15 adej=1.093e-15 psej=2.7e-08 pdej=2.7e-08   $ eval stack of three: sized to discharge xd in ~2 stages
+Nxe3 xe2 c4b vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08   $ closes the sampling window
+Nxip xdb xd vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ xd's inverter, drives the kill NAND and the keeper
+Nxin xdb xd vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ as above
 Nxkp xd xdb vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak keeper (long): holds xd frozen, loses to eval/precharge
 Nxkn xd xdb vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ weak keeper (long), low side
-* latch: once sampling has closed (c4b low, c5 high) xd and xdb regenerate as a full latch, so that a
-* decision left half-way (the other output rising as the sampling window closes) resolves to one side
-* before the set window (rh) and the kill window read it; a half-way xd opened neither, and the edge
-* was lost (docs/notes/pfd-ff-lost-edge.md). Off while sampling: the evaluation meets only the keeper.
-Nxrn xd xdb xrn vss nmos_lvt l=20n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08   $ latch pull-down, 1 fin: 2 fins (and a 2-fin inverter) slowed the evaluation so that xd never fell at ff
-Nxre xrn c5 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08   $ enabled after sampling (c5 high)
-Nxrp xd xdb xrp vdd pmos_lvt l=20n nfin=1 asej=3.645e-16 adej=7.29e-16 psej=2.7e-08 pdej=8.1e-08   $ latch pull-up, 1 fin
-Nxrq xrp c4b vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08   $ enabled after sampling (c4b low)
 * one-shot set enable xs: discharged once this output is high after its own set window opened
 * (an output still high from the last cycle, being cleared by the other edge, does not count)
 Nsp xs c1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ precharge while the clock is low
@@ -187,8 +138,6 @@ C11 xd vss {cwl*cfac}
 C12 xe1 vss {cwl*cfac}
 C13 xe2 vss {cwl*cfac}
 C14 xdb vss {cwl*cfac}
-C30 xrn vss {cwl*cfac}
-C31 xrp vss {cwl*cfac}
 C15 xs vss {cwl*cfac}
 C16 se1 vss {cwl*cfac}
 C17 xsb vss {cwl*cfac}

@@ -30,7 +30,7 @@ capacitance slowed the evaluation, xd reached only 0.38-0.44 V in the window, th
 high, and the lagging output pulsed (a dead-zone pair) at every tested error up to +-80 ps (runs
 f1-f3). With 1-fin latch devices: the same.
 
-**Fix (spice/pfd.sp).** The evaluation stack 6 fins (from 3), so that xd falls through the window
+**Fix tried (spice/pfd.sp; not taken, see "State in the tree" below).** The evaluation stack 6 fins (from 3), so that xd falls through the window
 when the other output is high at its start (0.05 V at +80 ps when the window closes); the inverter
 xdb 2 fins; a latch of 1-fin devices on xd, enabled once the window has closed (pull-down through
 c5 high, pull-up through c4b low), so that an xd left half-way by an upi rising inside the window
@@ -63,3 +63,16 @@ half's output did not set (a lagger that neither set nor killed then still ends 
 more stages between sampling and setting with the latch's time constant known at every corner;
 neither is built or run.
 The pfdcp bench at the three corners: docs/notes/pfd-ff-pump-windup.md and spice/pfd.sp's header.
+
+**State in the tree: not taken.** With the latch (and the earlier pump) two ff runs stopped in the
+solver, on copies of the tree with this netlist, 2026-12-21, design-time: `signoff sim
+signoff/rannoch.toml pfdcp --corner ff` (RANNOCH_JOBS=3): the third segment stopped at the coarse
+step ("Timestep too small"), its retry at the fine step ran through (sign range 11.94 ps, one wrong
+sign at +12.05 ps from the pump, dead zone 0.45 ps), but the retry's printed ngspice error voids the
+corner under signoff, so pfd_dead_zone would have no value at ff; and `signoff sim
+signoff/rannoch.toml loop --corner ff` (RANNOCH_JOBS=2): the ten cycles' probe of the whole
+transistor deck found no operating point ("Timestep too small; initial timepoint: trouble with node
+cp_en"). spice/pfd.sp stays the design without the latch, and the lost edge near +43 ps at ff stays
+open (pending rows rannoch:spec:model_agreement and pfd-ff-lost-edge). Next: find why the latch's
+nodes stop the solver at ff (its enables c4b and c5 switching both latch halves at once at the
+operating point is a first suspect), or the kill at the end of the set window named above.

@@ -76,7 +76,7 @@ bandwidth and the loop, which must be rerun. The follower's offset now adds to t
 
 **State in the tree.** The held servo reference is not taken into spice/cp.sp: with it the pfdcp
 bench at ff stops in the solver and its retry overruns the bench's time, and the spe, model and
-loop benches have not been run with it. The tree carries the mended PFD (docs/notes/pfd-ff-lost-edge.md)
-with the earlier pump, so the +12 ps point after the fb-leading sweep at ff keeps its wrong sign
+loop benches have not been run with it. The tree carries neither this pump change nor the PFD's latch (docs/notes/pfd-ff-lost-edge.md,
+"State in the tree"), so the +12 ps point after the fb-leading sweep at ff keeps its wrong sign
 (pending rows rannoch:spec:pfd_range and pump-windup). The change is described above in full
 (the gate, its 2-fin halves, Chs of 2 pF, the reference taken from park) for the next attempt.
