@@ -29,8 +29,8 @@ is the top level.
 
 ## Results
 
-Figures from a CI run of `signoff run signoff/rannoch.toml` on a clean clone at commit b5ed24d
-("CI run 2", 2026-12-21, recorded in `runs/ci-times.txt`; each bench's own part times in
+Figures from a CI run of `signoff run signoff/rannoch.toml` on a clean clone at commit e3b3009
+("CI run 3", 2026-12-21, recorded in `runs/ci-times.txt`; each bench's own part times in
 `runs/*-times.txt`). "Schematic": every block's SPICE with junction areas and estimated wire loads
 (no layout is drawn on this kit); "model": the C++ loop model around the Verilated logic, on block
 parameters measured on transistors in the same run. Seeds: ten fixed mismatch seeds a corner, the
@@ -41,8 +41,8 @@ worst printed (duty: the range over the seeds).
 | range_low | ≤ 3.0 GHz | 2.11 | 2.61 | 1.63 | schematic | osc bench | met |
 | range_high | ≥ 4.8 GHz | 5.77 | 5.26 | 6.49 | schematic | osc bench | met |
 | band_overlap | ≥ 10 % | 63.3 | 47.0 | 64.5 | schematic | osc bench | met |
-| pfd_range | ≥ 3313.33 ps | 3313.6 | 3313.6 | 11.9 | schematic | pfdcp bench | pending at ff: one judged error of the wrong sign, at +11.9 ps |
-| pfd_dead_zone | ≤ 2 ps | 0.45 | 0 | 0.86 | schematic | pfdcp bench | met |
+| pfd_range | ≥ 3313.33 ps | 3313.6 | 3313.6 | 11.9 | schematic | pfdcp bench | pending at ff: the judged +12 ps point right after the fb-leading sweep takes −0.09 fC, through the pump's servo during the sweep (`docs/notes/pfd-ff-pump-windup.md`) |
+| pfd_dead_zone | ≤ 2 ps | 0 | 0 | 0.86 | schematic | pfdcp bench | met |
 | static_phase_error | ≤ 20 ps (seeds) | 7.37 | 5.88 | 7.80 | schematic | spe bench | met |
 | reference_spur (stretch) | ≤ −35 dBc | −85.4 | −89.3 | −77.5 | schematic | spe bench | met |
 | duty_trimmed | 48–52 % (seeds) | 49.81–50.41 | 49.67–50.99 | 49.39–51.56 | schematic | dcc bench | met |
@@ -53,24 +53,25 @@ worst printed (duty: the range over the seeds).
 | lock_time | ≤ 2 µs | 0.95 | 1.33 | 0.98 | model | model bench | met |
 | relock_time | ≤ 1.5 µs | 0.71 | 1.40 | 0.92 | model | model bench | met |
 | random_jitter | ≤ 5 ps | — | — | — | — | not built | pending: later work (`.noise` and the impulse sensitivity function) |
-| lock_typical | ≤ 20 ps | 1.86 | | | schematic | loop bench, settling run | met |
-| lock | ≤ 20 ps | 1.86 | 0.90 | 5.97 | schematic | loop bench, settling run | met |
+| lock_typical | ≤ 20 ps | 1.88 | | | schematic | loop bench, settling run | met |
+| lock | ≤ 20 ps | 1.88 | 0.84 | 6.06 | schematic | loop bench, settling run | met |
 | power | ≤ 12 mW | 2.97 | | | schematic | loop bench, ten cycles of the whole deck | met |
-| model_agreement | ≤ 20 % | 6.2 | 7.1 | 274 | model against schematic | loop bench | pending at ff: the PFD lost fb's edge near +43 ps in the bench's PFD run (`docs/notes/loop-ff-pfd-lost-edge.md`) |
-| logic_bench | 0 | 5 | | | model and logic | logic bench (every case at tt, ss and ff parameters) | pending: five cases this oscillator can't stage as written (`docs/logic.md`) |
+| model_agreement | ≤ 20 % | 5.9 | 7.2 | 272 | model against schematic | loop bench | pending at ff: the PFD lost fb's edge near +43 ps in the bench's PFD run (`docs/notes/loop-ff-pfd-lost-edge.md`; a latch that mends it stopped the solver at ff: `docs/notes/pfd-ff-lost-edge.md`) |
+| logic_bench | 0 | 0 | | | model and logic | logic bench (every case at tt, ss and ff parameters) | met (`docs/logic.md`: the five earlier misses and what each checks now) |
 | logic_reset | 0 | 0 | | | RTL in Icarus | logic bench | met |
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | — | | | — | not built | pending |
 
 Faults planted by signoff in a copy: band search stepping the wrong way (must fail logic_bench), pump
 mirror of the wrong ratio (must fail bandwidth_low: 3.0 MHz at tt in a design-time run,
 `runs/model-fault-pump-mirror.txt`), edge-detector window too wide (must fail pfd_range: sign range
-11.9 ps at tt in a design-time run, `runs/pfdcp-times.txt`). Their results in CI are in
-`runs/ci-times.txt`.
+11.9 ps at tt in a design-time run, `runs/pfdcp-times.txt`). In CI run 3: band-search caught
+(logic_bench 15 failures), pump_mirror caught (bandwidth_low 2.10–3.49 MHz over the corners);
+pfd_window fails pfd_range at every corner (sign range 12.0 / 0 / 0 ps, 58–59 of 80 judged errors of the wrong sign) but stays open, since pfd_range fails without it at ff. Details in `runs/ci-times.txt`.
 
 The main job, at tt: `make lock-tt` prints the model's cold start with the logic (lock 0.95 µs, worst
 of the ratios and of 16 starting phases) and runs the two-run loop (settling run from 100 ps of
-reference offset: 1.86 ps over its last ten cycles; ten cycles of the whole transistor deck started
-in lock: one fb edge a reference edge, a correction of the right sign, 2.97 mW). The lock transient, settling run against the model on the same start:
+reference offset: 1.88 ps over its last ten cycles; beside it, ten cycles of the whole transistor
+deck started in lock from the preset: one fb edge a reference edge, a correction of the right sign, 2.97 mW). The lock transient, settling run against the model on the same start:
 
 ![lock transient at tt](docs/plots/lock-transient.png)
 
