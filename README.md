@@ -30,7 +30,8 @@ is the top level.
 ## Results
 
 Figures from a CI run of `signoff run signoff/rannoch.toml` on a clean clone at commit e3b3009
-("CI run 3", 2026-12-21, recorded in `runs/ci-times.txt`; each bench's own part times in
+("CI run 3", 2026-12-21; CI run 4 at 5c4ea68 gave every figure the same, in 35.7 minutes on the
+otherwise idle 8-core machine; both recorded in `runs/ci-times.txt`; each bench's own part times in
 `runs/*-times.txt`). "Schematic": every block's SPICE with junction areas and estimated wire loads
 (no layout is drawn on this kit); "model": the C++ loop model around the Verilated logic, on block
 parameters measured on transistors in the same run. Seeds: ten fixed mismatch seeds a corner, the
