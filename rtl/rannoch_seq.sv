@@ -82,7 +82,7 @@ module rannoch_seq #(
     logic [11:0] timer;         // BIAS, LOCKED dwell
     logic [11:0] acq_t;         // cycles in ACQUIRE since the acquisition began or its last step
     logic [11:0] held_t;        // cycles since lock was flagged, up to LOCK_HELD
-    logic        lock_brief;    // locked, for fewer than LOCK_HELD cycles
+    logic        lock_short;    // locked, for fewer than LOCK_HELD cycles
     logic        band_valid;    // a band has been found (searched or checked) since OFF
     logic        band_given;    // BIAS began with a stored band (register BAND, bit 7)
     logic        trim_started;
@@ -93,7 +93,7 @@ module rannoch_seq #(
     endfunction
 
     assign ratio_change = (ratio_want != ratio_use);
-    assign lock_brief   = (state == LOCKED || state == TRIM || state == READY) && (held_t != 12'(LOCK_HELD));
+    assign lock_short   = (state == LOCKED || state == TRIM || state == READY) && (held_t != 12'(LOCK_HELD));
 
     always_comb begin
         state_d = state;
@@ -175,8 +175,8 @@ module rannoch_seq #(
             // loss of a lock held LOCK_HELD cycles or more) and by each band step. A lock lost
             // sooner was no lock: the time runs on, so a target that the oscillator misses by less
             // than the lock flag can see in W_LOCK cycles ends in FAIL instead of an endless round
-            // of brief locks (docs/notes/logic-acquire-time-brief-locks.md).
-            if (state_d == ACQUIRE && state != ACQUIRE && !lock_brief) begin
+            // of short locks (docs/notes/logic-acquire-time-short-locks.md).
+            if (state_d == ACQUIRE && state != ACQUIRE && !lock_short) begin
                 acq_t <= '0;
             end else if (state == ACQUIRE) begin
                 if (acq_step) acq_t <= '0;  // each band step restarts the time allowed
@@ -184,7 +184,7 @@ module rannoch_seq #(
             end
             // the lock's age, from the flag
             if (state_d == LOCKED && state != LOCKED) held_t <= '0;
-            else if (lock_brief) held_t <= held_t + 12'd1;
+            else if (lock_short) held_t <= held_t + 12'd1;
 
             // actions on entering a state
             if (state_d != state) begin

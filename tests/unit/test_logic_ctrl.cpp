@@ -640,10 +640,10 @@ UNIT_CASE(logic_ctrl_stored_band_checked_by_count) {
 // ACQUIRE's time limit runs on through locks that are lost again soon: the loop locks (fb following
 // ref), `wide` then comes in 4 of 8 cycles and drops it, ACQUIRE starts again, and so on, as when
 // the reference asks for a frequency just beyond the oscillator's reach
-// (docs/notes/logic-acquire-time-brief-locks.md). cal_fail once ACQUIRE's own cycles reach
+// (docs/notes/logic-acquire-time-short-locks.md). cal_fail once ACQUIRE's own cycles reach
 // ACQ_LIMIT = 1200, and no lock after it. (The logic that restarted the limit at each re-entry went
 // round for ever.)
-UNIT_CASE(logic_ctrl_acquire_time_runs_through_brief_locks) {
+UNIT_CASE(logic_ctrl_acquire_time_runs_through_short_locks) {
     Bench b;
     CHECK(cold_search(b, 3));
     CtrlInputs x0 = b.in;
@@ -674,9 +674,9 @@ UNIT_CASE(logic_ctrl_acquire_time_runs_through_brief_locks) {
         y.set(x);
     });
     if (t_fail < 0)
-        throw unit::Failure{"no cal_fail in 3000 cycles (" + std::to_string(locks) + " brief locks, " +
+        throw unit::Failure{"no cal_fail in 3000 cycles (" + std::to_string(locks) + " short locks, " +
                             std::to_string(acquire_cycles) + " cycles in ACQUIRE)"};
-    if (locks < 10) throw unit::Failure{"only " + std::to_string(locks) + " brief locks before cal_fail"};
+    if (locks < 10) throw unit::Failure{"only " + std::to_string(locks) + " short locks before cal_fail"};
     if (acquire_cycles < 1150 || acquire_cycles > 1260)
         throw unit::Failure{"cal_fail after " + std::to_string(acquire_cycles) + " cycles in ACQUIRE (limit 1200)"};
 }
@@ -715,6 +715,6 @@ UNIT_CASE(logic_ctrl_acquire_time_restarts_only_after_a_held_lock) {
         });
         if (!was_ready) throw unit::Failure{name + ": not READY before the loss"};
         if (held == 300 && fail) throw unit::Failure{name + ": cal_fail: the held lock's loss did not restart the time"};
-        if (held == 40 && !fail) throw unit::Failure{name + ": no cal_fail: the brief lock restarted the time"};
+        if (held == 40 && !fail) throw unit::Failure{name + ": no cal_fail: the short lock restarted the time"};
     }
 }

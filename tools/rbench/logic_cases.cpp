@@ -591,7 +591,7 @@ std::pair<double, double> vco_reach(const CornerParams& p) {
 // and go before that: a target beyond reach by less than the lock flag's resolution in W_LOCK = 16
 // cycles (2 tau / (16 T), about 0.5 %) passes the flag's checks while the slipping phase crosses
 // zero, and the loss of lock drops it again (such a lock, shorter than LOCK_HELD, does not restart
-// ACQUIRE's time; docs/notes/logic-acquire-time-brief-locks.md).
+// ACQUIRE's time; docs/notes/logic-acquire-time-short-locks.md).
 std::string case_freq_step(const CaseEnv& env) {
     constexpr double kStep = 1.10;
     const CornerParams& p = *env.tt;

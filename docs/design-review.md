@@ -13,7 +13,7 @@ results table, with the run that made them.
 | # | finding | answer in the design | test or run | state |
 |---|---|---|---|---|
 | R1 | the lagging PFD output sets after the leader is cleared, giving the wrong sign below T/2 | `spice/pfd.sp`: each half freezes its decision on a node precharged while its clock is low (one evaluation per edge); the set path needs that node high, the kill of the other output needs it low; a PMOS gated by the half's own set window keeps an edge 20 ps after the other's from being killed; its reset loop resized for the pump's switch gates (`docs/notes/pfd-reset-pulse-load.md`) | the `pfdcp` bench at tt, ss, ff: refbuf into pfd, pfd loaded by cp and lockwin, one phase error a reference cycle up to ±(T − 19.5 ps), the lagging output's widest pulse outside the dead zone | the PFD answered on the schematic: no lagging pulse outside the dead zone at any corner (`lag_pulse_max_ps` 0), dead zone 0 / 0 / 0.86 ps; row pfd_range met at tt and ss (3313.6 ps, CI run 3, `runs/ci-times.txt`) once the pump's servo wind-up was mended (`docs/notes/pfd-bench-pump-servo-windup.md`, `cp-servo-windup.md`); open at ff: the judged +12 ps point after the fb-leading sweep takes the wrong sign through the pump's servo (`docs/notes/pfd-ff-pump-windup.md`), and near +42 ps the decision node stays half-way and fb's edge is lost (`docs/notes/pfd-ff-lost-edge.md`, `loop-ff-pfd-lost-edge.md`); a decision latch and a held servo reference mend both in design-time runs but stop ngspice at ff, so neither is taken |
-| R2 | band search too coarse for the control window; relock can't fit its checks | `spice/vco.sp` (redesigned): binary PMOS band bank, 16 bands with 46–62 % overlap at every corner; `spice/vwin.sp`: window comparators; the logic's search (coarse count, band from the count, check, ±1), ratio changes predicted and, when the check misses, searched again; `cal_fail` only beyond a band's measured reach (`docs/logic.md`, `docs/notes/logic-relock-fallback.md`, `logic-cal-win-reach.md`) | the osc bench at tt, ss, ff; the logic bench's band_edges, wrong_band and ratio_changes cases at each corner's parameters; the model's relock over the twelve ratio changes | answered on the schematic (osc) and the model: every ratio's frequency lies in a band with vctrl 44–112 mV inside vwin's window; relock 0.71 / 1.40 / 0.92 µs at tt / ss / ff (model, tests/cases/params-*.txt); a stored band is checked by a count before it is trusted, with the search as its fallback (`docs/notes/logic-stored-band-check.md`): wrong_band passes at tt, ss and ff (logic bench at commit eded5ea, `runs/logic-bench.txt`); a target beyond the oscillator's reach ends in `cal_fail`, since ACQUIRE's time runs on through brief locks (`docs/notes/logic-acquire-time-brief-locks.md`; freq_step at ss) |
+| R2 | band search too coarse for the control window; relock can't fit its checks | `spice/vco.sp` (redesigned): binary PMOS band bank, 16 bands with 46–62 % overlap at every corner; `spice/vwin.sp`: window comparators; the logic's search (coarse count, band from the count, check, ±1), ratio changes predicted and, when the check misses, searched again; `cal_fail` only beyond a band's measured reach (`docs/logic.md`, `docs/notes/logic-relock-fallback.md`, `logic-cal-win-reach.md`) | the osc bench at tt, ss, ff; the logic bench's band_edges, wrong_band and ratio_changes cases at each corner's parameters; the model's relock over the twelve ratio changes | answered on the schematic (osc) and the model: every ratio's frequency lies in a band with vctrl 44–112 mV inside vwin's window; relock 0.71 / 1.40 / 0.92 µs at tt / ss / ff (model, tests/cases/params-*.txt); a stored band is checked by a count before it is trusted, with the search as its fallback (`docs/notes/logic-stored-band-check.md`): wrong_band passes at tt, ss and ff (logic bench at commit eded5ea, `runs/logic-bench.txt`); a target beyond the oscillator's reach ends in `cal_fail`, since ACQUIRE's time runs on through short locks (`docs/notes/logic-acquire-time-short-locks.md`; freq_step at ss) |
 | R3 | the lock count is read while fb's counter changes | read on ref's falling edge, ±1 matches, loss needs ±2 or `wide` (`docs/logic.md`) | the logic bench's fb_jitter case at tt, ss, ff | answered on the model: the case passes at each corner's parameters |
 | R4 | `wide` cleared before the logic reads it | `spice/lockwin.sp`: the sticky stage is captured by a flip-flop on ref's rising edge (ref delayed past the PFD's pulse, four stages later since the pump's load) and only then cleared | the `pfdcp` bench at tt, ss, ff checks lockwin on every cycle | answered on the schematic: `lockwin_errors` 0 at every corner; `wide` set at ±150 ps, clear at ±50 ps and on every dead-zone pulse; threshold with fb lagging 112 / 137 / 62 ps (`runs/pfdcp-times.txt`) |
 | R5 | reference loss freezes the ref-clocked sequencer | sticky `ref_lost` from an fb-domain watchdog (`docs/logic.md`) | logic-bench case: ref stopped 1 µs, at each corner's parameters | answered on the model: lock, oe and cp_en fall within 64 ns, relock after ref returns |

@@ -143,8 +143,8 @@ SEARCH counts.
   acquisition began (after SEARCH, RATIO or HOLD, or the loss of a lock held LOCK_HELD cycles or
   more) or since its last band step; a lock lost sooner does not restart that time, so a target
   just beyond the oscillator's reach, which the 16-cycle lock flag can't tell from lock (an error
-  below 2τ/(16 T), about 0.5 %), ends in FAIL instead of a round of brief locks for ever
-  (`docs/notes/logic-acquire-time-brief-locks.md`); `lock` is never flagged then (FAIL holds until
+  below 2τ/(16 T), about 0.5 %), ends in FAIL instead of a round of short locks for ever
+  (`docs/notes/logic-acquire-time-short-locks.md`); `lock` is never flagged then (FAIL holds until
   `en` falls).
 
 **Ratio change** (RATIO): `lock`, `ready` and `oe` drop, the pump stops and preset puts vctrl back
@@ -218,7 +218,7 @@ All are module parameters of `rannoch_ctrl` (defaults below), passed down to the
 | HOLD | 8 | the specification of ACQUIRE |
 | OE_SETTLE | 16 | 53 ns of clk_out after `oe` before the first duty decision |
 | ACQ_LIMIT | 1200 | 4 µs, twice the lock-time limit, restarted by each band step and not by the loss of a lock held less than LOCK_HELD: an acquisition that long has failed (the band-edge cases lock within 1.92 µs of reset release with the hand-made typical parameters, `runs/logic-bench-hand-tt.txt`) |
-| LOCK_HELD | 256 | a lock lost within 256 cycles (0.85 µs) of its flag was a brief lock of a slipping loop, and its loss does not restart ACQUIRE's time: with x = 2τ/T (0.09 at ss) such a lock lasts at most about x/(1 − x) × ACQ_LIMIT ≈ 120 cycles while the ACQUIRE time between locks stays under ACQ_LIMIT; 256 leaves twice that (`docs/notes/logic-acquire-time-brief-locks.md`) |
+| LOCK_HELD | 256 | a lock lost within 256 cycles (0.85 µs) of its flag was a short lock of a slipping loop, and its loss does not restart ACQUIRE's time: with x = 2τ/T (0.09 at ss) such a lock lasts at most about x/(1 − x) × ACQ_LIMIT ≈ 120 cycles while the ACQUIRE time between locks stays under ACQ_LIMIT; 256 leaves twice that (`docs/notes/logic-acquire-time-short-locks.md`) |
 | STORED_CHECK | 1 | a stored band (register BAND, bit 7) is checked by a count before ACQUIRE (`docs/notes/logic-stored-band-check.md`); 0 takes it as given and goes from BIAS straight to ACQUIRE: only the loop bench's d_cosim instance (benches/cosim/loop_cosim.v), which starts from the oscillator's own band at its corner, sets 0 |
 | WATCH_LIMIT | 16 | the specification of the watchdog; with the 3-bit Gray count of ref edges, fb sees a change at least every 3 of its cycles while ref runs (fb ≤ 900 MHz), and reads the count unchanged only at fb = 37.5 MHz or a multiple of it (far below the slowest fb, about 140 MHz) |
 | ICP_RESET | 0x6666 | code 6 (15 µA) at every ratio: with the filter's 11 kΩ, 8.2 pF, 0.45 pF the loop model puts the −3 dB bandwidth near 9 MHz at tt and inside 4–16 MHz with margin ≥ 50° at every corner and ratio (review L1; docs/notes/loop-design-filter.md) |
@@ -263,8 +263,8 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   the slowest band 10 % fast at N = 10 (6 counts over W_CHECK, inside its reach): no `cal_fail`,
   SEARCH ends at band 15, and 18 % fast: `cal_fail` (`logic_ctrl_search_end_band_within_reach`);
   ACQUIRE's step, the refused reversal and lock after it; a step past band 15 refused, lock
-  allowed there, and ACQUIRE's time limit raising `cal_fail`; that limit running on through brief locks
-  (`logic_ctrl_acquire_time_runs_through_brief_locks`) and restarted by the loss of a lock held 300
+  allowed there, and ACQUIRE's time limit raising `cal_fail`; that limit running on through short locks
+  (`logic_ctrl_acquire_time_runs_through_short_locks`) and restarted by the loss of a lock held 300
   cycles but not of one held 40 (`logic_ctrl_acquire_time_restarts_only_after_a_held_lock`); a stored band two off
   either way at every ratio checked by a count and moved nearer the nearest band, the right one
   kept with no coarse count (`logic_ctrl_stored_band_checked_by_count`); both fail on the logic
@@ -398,10 +398,10 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
     ff) the old checks stand; beyond it (ss) the band must step to band 0, `cal_fail` must come
     within 10 µs and `lock` and `oe` stay low after it (`oe` only with `lock` throughout). The first
     run of that oracle found a logic fault: the 16-cycle lock flag can't see a 0.2 % error, so
-    brief locks came and went, and each one restarted ACQUIRE's time limit, so `cal_fail` never
+    short locks came and went, and each one restarted ACQUIRE's time limit, so `cal_fail` never
     came. ACQUIRE's time now runs on through the loss of a lock held less than LOCK_HELD
-    (`docs/notes/logic-acquire-time-brief-locks.md`): at ss lock drops 24 ns after the step, one
-    brief lock (3.29-3.35 µs), `cal_fail` at 3.94 µs; at steps of +9.8 to +15 % (design-time
+    (`docs/notes/logic-acquire-time-short-locks.md`): at ss lock drops 24 ns after the step, one
+    short lock (3.29-3.35 µs), `cal_fail` at 3.94 µs; at steps of +9.8 to +15 % (design-time
     copies) `cal_fail` within 9.62 µs. On the previous RTL the case misses ("cal_fail not raised
     within 10 us of the step").
   - vwin_offset at tt and ff (scenario staged). The case: vwin's thresholds 42 mV inwards and a

@@ -115,7 +115,7 @@ from the run at commit 985981f, run again with a 5 ps largest step and the pump'
 saved; cycles 3-5 at equilibrium, fb 3.7 ps ahead). The pulses at the pins: up high 25.3-26.0 ps,
 dnb low 28.3-28.8 ps. The switch gates at vdd/2: guo low (up switch) 24.7-25.7 ps, gdo high (dn
 switch) 29.7-30.1 ps, with I_up 0.9 % below I_dn. The handovers are not clean: at the up switch's
-turn-on the sources' node sp rises from 0.441 to 0.491 V (both up-side switches briefly off; the
+turn-on the sources' node sp rises from 0.441 to 0.491 V (both up-side switches momentarily off; the
 source current piles onto sp and then goes into vctrl), and at the dn switch's turn-on and
 turn-off the sinks' node sn falls from 0.380 to 0.360 and to 0.323 V; only the up switch's
 turn-off is clean. The dump node sat 0.68 mV below vctrl, too little to matter. So the up side,
