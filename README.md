@@ -69,10 +69,13 @@ mirror of the wrong ratio (must fail bandwidth_low: 3.0 MHz at tt in a design-ti
 (logic_bench 15 failures), pump_mirror caught (bandwidth_low 2.10–3.49 MHz over the corners);
 pfd_window fails pfd_range at every corner (sign range 12.0 / 0 / 0 ps, 58–59 of 80 judged errors of the wrong sign) but stays open, since pfd_range fails without it at ff. Details in `runs/ci-times.txt`.
 
-The main job, at tt: `make lock-tt` prints the model's cold start with the logic (lock 0.95 µs, worst
-of the ratios and of 16 starting phases) and runs the two-run loop (settling run from 100 ps of
-reference offset: 1.88 ps over its last ten cycles; beside it, ten cycles of the whole transistor
-deck started in lock from the preset: one fb edge a reference edge, a correction of the right sign, 2.97 mW). The lock transient, settling run against the model on the same start:
+The main job, at tt: `make lock-tt` prints the model's cold start with the logic (model: lock 0.95 µs,
+worst of the ratios and of 16 starting phases, the model bench in CI run 3) and runs the two-run loop
+(schematic, the loop bench in CI run 3: settling run from 100 ps of reference offset, 1.88 ps over its
+last ten cycles; beside it, ten cycles of the whole transistor deck started in lock from the preset:
+one fb edge a reference edge, a correction of the right sign, 2.97 mW). The lock transient, settling
+run (schematic) against the model on the same start, from the loop bench's run at tt named in
+`runs/loop-tt-phase-error.txt` (`docs/plots/lock-transient.gp` makes the plot):
 
 ![lock transient at tt](docs/plots/lock-transient.png)
 
