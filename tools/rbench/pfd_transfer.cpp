@@ -22,7 +22,9 @@ constexpr double kTedge = 25e-12;     // source edges (benches/pfdcp.sp: tedge)
 constexpr double kTref0 = 1e-9;       // first reference source edge
 constexpr double kTcpen = 0.5e-9;     // cp_en's edge, before the first reference edge
 constexpr double kMinFbGap = 300e-12; // least spacing of feedback edges
-constexpr double kTmax = 100e-12;     // the solver's largest step, between edge windows (200 ps stopped ngspice)
+constexpr double kTmax = 10e-12;      // the solver's largest step, between edge windows: at most 10 ps in every deck with the
+                                      // PFD or the pump on transistors (100 ps stopped ngspice at ff with the pump's held
+                                      // reference, docs/notes/pfd-ff-pump-windup.md; 200 ps stopped it earlier)
 
 std::string num(double x) {
     char b[64];
