@@ -73,3 +73,16 @@ UNIT_CASE(context_jobs_reads_rannoch_jobs) {
     }
     ::unsetenv("RANNOCH_JOBS");
 }
+
+// core_seconds counts a waited-for child's processor time: a child that spins for about 0.3 s of
+// its own raises it by at least 0.2 s, and a child that sleeps as long raises it by less than 0.1 s.
+UNIT_CASE(core_seconds_counts_waited_children) {
+    const std::string folder = "/tmp";
+    const double c0 = rannoch::bench::core_seconds();
+    CHECK(rannoch::bench::run_process(folder, {"sh", "-c", "sleep 0.3"}, "/dev/null") == 0);
+    const double c1 = rannoch::bench::core_seconds();
+    CHECK(c1 - c0 < 0.1);
+    CHECK(rannoch::bench::run_process(folder, {"sh", "-c", "end=$(($(date +%s%N) + 300000000)); while [ $(date +%s%N) -lt $end ]; do :; done"}, "/dev/null") == 0);
+    const double c2 = rannoch::bench::core_seconds();
+    CHECK(c2 - c1 > 0.2);
+}

@@ -7,6 +7,7 @@
 
 #include <fcntl.h>
 #include <limits.h>
+#include <sys/resource.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -333,6 +334,15 @@ std::string Context::mismatch_alters(const std::string& deck_path, std::uint64_t
     if (n_devices) *n_devices = devices.size();
     if (seed == 0) return "";
     return meas::alter_lines(meas::draw_offsets(devices, seed));
+}
+
+double core_seconds() {
+    auto seconds = [](int who) {
+        struct rusage u;
+        if (getrusage(who, &u) != 0) throw Error("getrusage failed");
+        return u.ru_utime.tv_sec + u.ru_stime.tv_sec + 1e-6 * (u.ru_utime.tv_usec + u.ru_stime.tv_usec);
+    };
+    return seconds(RUSAGE_SELF) + seconds(RUSAGE_CHILDREN);
 }
 
 }  // namespace rannoch::bench

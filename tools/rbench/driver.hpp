@@ -141,6 +141,11 @@ int run_process(const std::string& folder, std::vector<std::string> args, const 
 // rethrown: a failed run is never dropped.
 void run_parallel(const std::vector<std::function<void()>>& tasks, int jobs);
 
+// The processor time of this process and of every child it has waited for (its ngspice runs,
+// through run_process), user + sys, in seconds: a bench's core-seconds, which on a machine of few
+// cores set its wall time more than its runs side by side do.
+double core_seconds();
+
 // Replaces every occurrence of `from` in text.
 std::string replace_all(std::string text, const std::string& from, const std::string& to);
 

@@ -35,6 +35,7 @@
  * The Makefile builds every tools/rbench/bench_*.cpp into rbench; nothing here needs editing.
  * The closed-loop bench `loop` belongs in tools/rbench/bench_loop.cpp, registered the same way.
  */
+#include <chrono>
 #include <cstdio>
 #include <exception>
 #include <string>
@@ -74,7 +75,12 @@ int main(int argc, char** argv) {
     }
     try {
         Context cx(bench->name);
+        const auto t0 = std::chrono::steady_clock::now();
         bench->fn(cx);
+        // the bench's own wall time and its core-seconds (user + sys of rbench and every ngspice
+        // run it waited for): what the bench costs a machine of few cores (runs/ci-times.txt)
+        cx.figure("rbench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count());
+        cx.figure("rbench_core_s", core_seconds());
     } catch (const std::exception& e) {
         std::fflush(stdout);
         std::fprintf(stderr, "rbench %s: FAILED: %s\n", bench->name.c_str(), e.what());
