@@ -7,19 +7,17 @@
 // the register port is in the reference domain; wide, lo and hi come from blocks clocked by ref
 // and are registered once.
 //
-// Timing parameters and the band-ratio table are derived in docs/logic.md.
+// Timing parameters and the band bank's law that the search and the ratio change's prediction use
+// are derived in docs/logic.md.
 module rannoch_ctrl #(
-    // f(band, vmid) / f(BAND_MID, vmid) x 256, band 0 in the lowest 10 bits (docs/logic.md)
-    parameter logic [159:0] BAND_RATIO = {10'd143, 10'd154, 10'd166, 10'd178, 10'd191, 10'd206,
-                                          10'd221, 10'd238, 10'd256, 10'd275, 10'd296, 10'd318,
-                                          10'd342, 10'd368, 10'd395, 10'd424},
     parameter logic [3:0]   BAND_MID      = 4'd7,
     parameter int           W_COARSE      = 48,    // coarse count window, reference cycles
     parameter int           W_CHECK       = 64,    // check count window
     parameter int           W_LOCK        = 16,    // lock flag: cycles with no wide and a match
     parameter int           SETTLE        = 4,     // after a band change, before a count
     parameter int           CAL_WIN       = 10,    // last check: counts from W_CHECK a band can still reach
-    parameter int           RETRY_WIN     = 4,     // a check further off than this searches again, once
+    parameter int           RETRY_BANDS   = 1,     // a first check whose step leaves the band further off (bands) searches again, once
+    parameter logic [8:0]   D0_DESIGN     = 9'd208, // the band bank's d0 until the search measures it (13.0 bands, tt's bank)
     parameter int           BIAS_CYCLES   = 40,    // bias and preset settling from en
     parameter int           PRESET_CYCLES = 24,    // ratio change: preset settling and modulus load
     parameter int           IGNORE        = 64,    // ACQUIRE: lo/hi ignored after release or a step
@@ -29,6 +27,7 @@ module rannoch_ctrl #(
     parameter int           LOCK_HELD     = 256,   // a lock lost sooner does not restart ACQUIRE's time
     parameter bit           STORED_CHECK  = 1'b1,  // a stored band checked by a count (0: taken as given)
     parameter int           WATCH_LIMIT   = 16,    // fb cycles with no ref edge: reference lost
+    parameter int           WATCH_GAP     = 3,     // fb cycles with no ref edge: the pump stops (cp_en)
     parameter logic [15:0]  ICP_RESET     = 16'h6666  // pump code per ratio (nibble k: ratio k); code 6 = 15 uA, from the loop model (docs/notes/loop-design-filter.md)
 ) (
     input  logic       clk_ref,
@@ -105,10 +104,10 @@ module rannoch_ctrl #(
                                                   .count(count));
 
     // ---- reference watchdog
-    logic ref_lost_fb, ref_lost_s, clr_req;
-    rannoch_watchdog #(.LIMIT(WATCH_LIMIT)) u_watchdog (
+    logic ref_lost_fb, ref_gap_fb, ref_lost_s, clr_req;
+    rannoch_watchdog #(.LIMIT(WATCH_LIMIT), .GAP(WATCH_GAP)) u_watchdog (
         .clk_ref(clk_ref), .rst_ref_n(rst_ref_n), .clk_fb(clk_fb), .rst_fb_n(rst_fb_n),
-        .clr_req(clr_req), .ref_lost(ref_lost_fb));
+        .clr_req(clr_req), .ref_lost(ref_lost_fb), .ref_gap(ref_gap_fb));
     rannoch_sync u_lost_sync (.clk(clk_ref), .rst_n(rst_ref_n), .d(ref_lost_fb), .q(ref_lost_s));
 
     // ---- registers
@@ -118,7 +117,8 @@ module rannoch_ctrl #(
     logic [3:0]  band_store, state, band_q;
     logic        band_fixed, trim_fixed;
     logic [5:0]  trim_store, trim_out, flip0, flip1;
-    logic [7:0]  check_count;
+    logic [7:0]  check_count, fallbacks;
+    logic [8:0]  d0;
     logic        lock_q, ready_q, cal_fail_q, oe_q, cp_en_q;
 
     assign ratio_want = ratio_sel ? ratio_reg : ratio_pins;
@@ -129,21 +129,23 @@ module rannoch_ctrl #(
         .band_store(band_store), .band_fixed(band_fixed), .trim_store(trim_store),
         .trim_fixed(trim_fixed), .ratio_use(ratio_use), .band_use(band_q), .trim_use(trim),
         .state(state), .lock(lock), .ready(ready), .cal_fail(cal_fail), .ref_lost(ref_lost_s),
-        .flip0(flip0), .flip1(flip1), .check_count(check_count));
+        .flip0(flip0), .flip1(flip1), .check_count(check_count), .d0(d0), .fallbacks(fallbacks));
 
     // ---- band search
     logic       search_cold, search_ratio, search_check, search_load, search_done, search_fail;
     logic [3:0] search_band;
-    logic [4:0] n_old, n_new;
+    logic [4:0] n_old, n_new, n_use;
+    assign n_use = 5'd10 + {2'd0, ratio_use, 1'b0};  // 10, 12, 14, 16
     rannoch_search #(
-        .BAND_RATIO(BAND_RATIO), .BAND_MID(BAND_MID), .W_COARSE(W_COARSE), .W_CHECK(W_CHECK),
-        .SETTLE(SETTLE), .PRESET_CYCLES(PRESET_CYCLES), .CAL_WIN(CAL_WIN),
-        .RETRY_WIN(RETRY_WIN)
+        .BAND_MID(BAND_MID), .W_COARSE(W_COARSE), .W_CHECK(W_CHECK), .SETTLE(SETTLE),
+        .PRESET_CYCLES(PRESET_CYCLES), .CAL_WIN(CAL_WIN), .RETRY_BANDS(RETRY_BANDS),
+        .D0_DESIGN(D0_DESIGN)
     ) u_search (
         .clk(clk_ref), .rst_n(rst_ref_n), .start_cold(search_cold), .start_ratio(search_ratio),
         .start_check(search_check),
-        .band_now(band_q), .n_old(n_old), .n_new(n_new), .count(count), .band_load(search_load),
-        .band_val(search_band), .done(search_done), .fail(search_fail), .check_count(check_count));
+        .band_now(band_q), .n_old(n_old), .n_new(n_new), .n_use(n_use), .count(count),
+        .band_load(search_load), .band_val(search_band), .done(search_done), .fail(search_fail),
+        .check_count(check_count), .d0(d0), .fallbacks(fallbacks));
 
     // ---- acquisition
     logic       acq_start, acq_step, acq_allow;
@@ -185,12 +187,15 @@ module rannoch_ctrl #(
         .clr_req(clr_req));
 
     // ---- outputs. lock, ready, oe and cp_en fall with the fb domain's ref_lost at once (ref may
-    // be stopped, and the reference domain with it); each is an AND of two flip-flops, which
-    // cannot glitch high: the sequencer lowers oe_q before ref_lost is released.
+    // be stopped, and the reference domain with it); each is an AND of flip-flops, which cannot
+    // glitch high: the sequencer lowers oe_q before ref_lost is released. cp_en also falls with
+    // ref_gap, WATCH_GAP fb cycles into a reference gap, so that the pump stops before the dn
+    // pulse that fb's first unanswered edge starts has moved vctrl far; ref_gap falls with the
+    // first ref edge seen (a gap shorter than WATCH_LIMIT then ends with the pump on again).
     assign lock     = lock_q  & ~ref_lost_fb;
     assign ready    = ready_q & ~ref_lost_fb;
     assign oe       = oe_q    & ~ref_lost_fb;
-    assign cp_en    = cp_en_q & ~ref_lost_fb;
+    assign cp_en    = cp_en_q & ~ref_lost_fb & ~ref_gap_fb;
     assign cal_fail = cal_fail_q;
     assign band     = band_q;
     assign div_sel  = ratio_use;

@@ -11,7 +11,10 @@
 //   0x8 FLIP0  ro  [5:0] the duty search's flip code in chop phase 0
 //   0x9 FLIP1  ro  [5:0] ... in chop phase 1
 //   0xA COUNT  ro  the last check count (W_CHECK cycles; W_CHECK at the target frequency)
-//   0xB..0xF   read 0
+//   0xB SLOPE  ro  the band bank's d0 in use, in eighths of a band (measured by the search)
+//   0xC FALLBACKS ro checks (of a ratio change or a stored band) that fell back to the search since
+//                  reset, saturating at 255
+//   0xD..0xF   read 0
 // A write takes effect on the rising edge of clk_ref on which `we` is high. rdata is registered:
 // it shows the register that `addr` named on the previous rising edge.
 module rannoch_regs #(
@@ -44,7 +47,11 @@ module rannoch_regs #(
     input  logic       ref_lost,
     input  logic [5:0] flip0,
     input  logic [5:0] flip1,
-    input  logic [7:0] check_count
+    input  logic [7:0] check_count,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [8:0] d0,           // sixteenths of a band; read in eighths (bit 0 unused)
+    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic [7:0] fallbacks
 );
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -85,6 +92,8 @@ module rannoch_regs #(
                 4'h8: rdata <= {2'd0, flip0};
                 4'h9: rdata <= {2'd0, flip1};
                 4'hA: rdata <= check_count;
+                4'hB: rdata <= d0[8:1];
+                4'hC: rdata <= fallbacks;
                 default: rdata <= '0;
             endcase
         end

@@ -1,9 +1,9 @@
 // Directed tests of the Verilated rannoch_ctrl (rtl/, through rannoch::model::VerilatedController).
 //
 // The loop is open here: ref is a 300 MHz clock and fb a clock whose frequency the test sets, from
-// a stand-in table of the oscillator's frequency per band at vmid (the first-cut table at tt,
-// runs/vco-tuning-first-cut.txt, times a scale), divided by the modulus the logic selects; or fb
-// follows ref at a set offset, as a locked loop would. wide, lo and hi are set by each test. The
+// a stand-in table of the oscillator's frequency per band at vmid (the band bank's at tt, ss or ff,
+// times a scale), divided by the modulus the logic selects; or fb follows ref at a set offset, as a
+// locked loop would. wide, lo and hi are set by each test. The
 // closed loop is the `logic` bench's (tools/rbench/bench_logic.cpp).
 #include <cmath>
 #include <cstdint>
@@ -20,16 +20,18 @@ using rannoch::model::CtrlInputs;
 using rannoch::model::CtrlOutputs;
 using rannoch::model::VerilatedController;
 
-// f(band, vmid) of the first-cut oscillator at tt, GHz (runs/vco-tuning-first-cut.txt, vctrl 0.35 V).
-const double kVcoGHz[16] = {7.123, 6.637, 6.183, 5.747, 5.344, 4.974, 4.627, 4.303,
-                            4.002, 3.715, 3.461, 3.211, 2.990, 2.788, 2.590, 2.407};
-
-// f(band, vmid) of the oscillator at ss, GHz: tests/cases/params-ss.txt (the model bench's file,
-// generated at e941464) read by linear interpolation at its vmid, 0.335 V. Its bands lie 3-7 %
-// apart where the table's (tt) lie 7-8 % apart, so a large ratio change's prediction lands two or
-// more bands off (docs/notes/model-relock-prediction.md).
+// f(band, vmid) of the oscillator, GHz: tests/cases/params-{tt,ss,ff}.txt (the model bench's
+// files, generated at c9897ed) read by linear interpolation at each corner's vmid (0.353, 0.335,
+// 0.370 V). The period is linear in the band code at every corner (the bank's law, docs/logic.md),
+// with d0 = 12.9, 18.4 and 8.5 bands: the bands lie 3.7-7.8 % apart at tt, 3.1-5.4 % at ss and
+// 4.4-11.7 % at ff, so a ratio change's prediction from a table of one corner lands bands off at
+// another (docs/notes/model-relock-prediction.md).
+const double kVcoGHz[16] = {5.248, 4.868, 4.537, 4.255, 3.996, 3.773, 3.573, 3.394,
+                            3.228, 3.080, 2.945, 2.823, 2.708, 2.603, 2.506, 2.417};
 const double kVcoSsGHz[16] = {5.017, 4.760, 4.526, 4.319, 4.123, 3.949, 3.788, 3.641,
                               3.501, 3.374, 3.255, 3.147, 3.043, 2.946, 2.855, 2.771};
+const double kVcoFfGHz[16] = {5.630, 5.039, 4.557, 4.168, 3.827, 3.546, 3.303, 3.093,
+                              2.902, 2.736, 2.588, 2.459, 2.338, 2.228, 2.130, 2.041};
 
 constexpr double kTref = 1.0 / 300e6;
 
@@ -132,24 +134,38 @@ struct Bench {
     CtrlOutputs out() const { return c.outputs(); }
 };
 
-// Distance of band b's frequency / N from 300 MHz (relative), for the stand-in table.
-double band_distance(int b, int div_sel, double scale) {
-    return std::fabs(kVcoGHz[b] * 1e9 * scale / n_of(div_sel) / 300e6 - 1);
+// Distance of band b's frequency / N from 300 MHz (relative), for a stand-in table.
+double band_distance(int b, int div_sel, double scale, const double* vco = kVcoGHz) {
+    return std::fabs(vco[b] * 1e9 * scale / n_of(div_sel) / 300e6 - 1);
 }
 
 // The band whose frequency / N lies nearest to 300 MHz.
-int nearest_band(int div_sel, double scale) {
+int nearest_band(int div_sel, double scale, const double* vco = kVcoGHz) {
     int best = 0;
     for (int b = 1; b < 16; ++b)
-        if (band_distance(b, div_sel, scale) < band_distance(best, div_sel, scale)) best = b;
+        if (band_distance(b, div_sel, scale, vco) < band_distance(best, div_sel, scale, vco)) best = b;
     return best;
 }
 
 // A band is nearest within a check count's resolution (one count in W_CHECK = 64, and the
 // neighbours' distances measured from the counted band): the chosen band's distance may exceed the
 // nearest one's by at most 2/64.
-bool near_enough(int band, int div_sel, double scale) {
-    return band_distance(band, div_sel, scale) <= band_distance(nearest_band(div_sel, scale), div_sel, scale) + 2.0 / 64;
+bool near_enough(int band, int div_sel, double scale, const double* vco = kVcoGHz) {
+    return band_distance(band, div_sel, scale, vco) <=
+           band_distance(nearest_band(div_sel, scale, vco), div_sel, scale, vco) + 2.0 / 64;
+}
+
+// Reads a register through the port (rdata is registered), then addr back to STATUS.
+int read_reg(Bench& b, int addr) {
+    CtrlInputs x = b.in;
+    x.addr = static_cast<std::uint8_t>(addr);
+    b.set(x);
+    b.run(b.t + 2 * kTref);
+    const int v = b.out().rdata;
+    x.addr = 7;
+    b.set(x);
+    b.run(b.t + kTref);
+    return v;
 }
 
 // Runs a cold start to the end of SEARCH (byp falls); returns false if it never gets there.
@@ -368,25 +384,97 @@ UNIT_CASE(logic_ctrl_reference_loss) {
     CHECK(oe_rises == 1);
 }
 
-UNIT_CASE(logic_ctrl_ratio_change_predicts_band) {
-    for (int from = 0; from < 4; ++from) {
-        for (int to = 0; to < 4; ++to) {
-            if (from == to) continue;
+// The pump stops within a few fb cycles of missing ref edges (R5). Locked (fb following ref), then
+// `missing` ref edges left out while fb runs on, one fb edge a reference period, then ref back.
+// Stepped edge by edge: fb's edge just after ref's (as at lock here) or just before it. The fb
+// domain stops the pump after 3 fb cycles without a ref edge behind its two-flip-flop synchroniser:
+// cp_en falls at the 4th fb edge after the first unanswered one (5th with fb just before ref, which
+// then reads each ref edge a cycle later), and not at all for one or two missing edges (the PFD's
+// matter); with ref back, the pump runs again at the 3rd fb edge (4th with fb before ref) when
+// ref_lost (16 fb cycles) was not reached. The logic before this rule dropped cp_en only with ref_lost, at the 17th fb edge.
+UNIT_CASE(logic_ctrl_pump_stops_on_missing_ref_edges) {
+    for (bool fb_first : {false, true}) {
+        for (int missing : {1, 2, 3, 8}) {
+            const std::string name = std::string(fb_first ? "fb before ref, " : "fb after ref, ") +
+                                     std::to_string(missing) + " missing ref edges";
             Bench b;
-            lock_then_change_ratio(b, from, to);
-            bool dropped = false, back = false;
-            b.run(b.t + 600e-9, [&](Bench& y) {
-                CtrlOutputs z = y.out();
-                if (!z.lock && !z.oe) dropped = true;
-                if (dropped && z.cp_en && !z.preset) back = true;
-            });
-            CHECK(dropped && back);
-            CtrlOutputs o = b.out();
-            CHECK(o.div_sel == to);
-            const int want = nearest_band(to, 1.0);
-            if (!near_enough(o.band, to, 1.0))
-                throw unit::Failure{"ratio " + std::to_string(from) + " -> " + std::to_string(to) + ": band " +
-                                    std::to_string(o.band) + ", nearest " + std::to_string(want)};
+            CHECK(cold_search(b, 3));
+            b.follow = true;
+            b.run(b.t + 300e-9);
+            CHECK(b.out().lock && b.out().cp_en);
+            auto cycle = [&](bool with_ref) {
+                if (fb_first) b.fb_pulse();
+                if (with_ref) b.c.ref_edge(true);
+                if (!fb_first) b.fb_pulse();
+                if (with_ref) b.c.ref_edge(false);
+            };
+            for (int k = 0; k < 4; ++k) cycle(true);
+            // the first unanswered fb edge is the first cycle without ref; count fb edges after it
+            int fell_at = -1, back_at = -1;
+            for (int k = 0; k < missing + 8; ++k) {
+                const bool ref = k >= missing;
+                cycle(ref);
+                const bool on = b.out().cp_en;
+                if (!on && fell_at < 0) fell_at = k;
+                if (fell_at >= 0 && on && back_at < 0) back_at = k - missing + 1;  // fb edges with ref back
+            }
+            if (missing <= 2) {
+                if (fell_at >= 0) throw unit::Failure{name + ": cp_en fell at fb edge " + std::to_string(fell_at)};
+                continue;
+            }
+            const int want = fb_first ? 5 : 4;
+            if (fell_at != want) throw unit::Failure{name + ": cp_en fell at fb edge " + std::to_string(fell_at) +
+                                                     " after the first unanswered one (" + std::to_string(want) + " expected)"};
+            if (back_at < 1 || back_at > want - 1)
+                throw unit::Failure{name + ": cp_en back at the " + std::to_string(back_at) + "th fb edge after ref returned"};
+        }
+    }
+}
+
+// Every ratio change at the oscillator of each corner (tt, ss, ff stand-in tables), each the first
+// after a cold start at the old ratio: the band is predicted from the cold search's check count
+// and the bank's d0 that the search measured (register SLOPE, eighths of a band: within two bands
+// of the corner's 12.9 / 18.4 / 8.5, the end count's resolution at N = 14 and 16), one check count, a step of at most one band (at most two band
+// loads in RATIO: the prediction and the step), no fallback (register FALLBACKS 0), ACQUIRE at the
+// nearest band within a count's resolution. The logic that predicted from a table of tt's
+// first-cut oscillator fell back to the search at ss (10 -> 16, 16 -> 10) and ff (10 -> 16).
+UNIT_CASE(logic_ctrl_ratio_change_predicts_band) {
+    const struct {
+        const char* name;
+        const double* vco;
+        double d0;
+    } corners[] = {{"tt", kVcoGHz, 12.9}, {"ss", kVcoSsGHz, 18.4}, {"ff", kVcoFfGHz, 8.5}};
+    for (const auto& k : corners) {
+        for (int from = 0; from < 4; ++from) {
+            for (int to = 0; to < 4; ++to) {
+                if (from == to) continue;
+                const std::string name = std::string(k.name) + " ratio " + std::to_string(from) + " -> " + std::to_string(to);
+                Bench b;
+                b.vco = k.vco;
+                lock_then_change_ratio(b, from, to);
+                bool dropped = false, back = false, failed = false;
+                int loads = 0, band_prev = b.out().band;
+                b.run(b.t + 600e-9, [&](Bench& y) {
+                    CtrlOutputs z = y.out();
+                    if (z.cal_fail) failed = true;
+                    if (!z.lock && !z.oe) dropped = true;
+                    if (dropped && !back && z.band != band_prev) ++loads;
+                    band_prev = z.band;
+                    if (dropped && z.cp_en && !z.preset) back = true;
+                });
+                if (failed) throw unit::Failure{name + ": cal_fail"};
+                if (!(dropped && back)) throw unit::Failure{name + ": ACQUIRE not reached within 600 ns"};
+                CtrlOutputs o = b.out();
+                CHECK(o.div_sel == to);
+                if (!near_enough(o.band, to, 1.0, k.vco))
+                    throw unit::Failure{name + ": band " + std::to_string(o.band) + ", nearest " +
+                                        std::to_string(nearest_band(to, 1.0, k.vco))};
+                if (loads > 2) throw unit::Failure{name + ": " + std::to_string(loads) + " band loads in RATIO"};
+                const int fallbacks = read_reg(b, 0xC);
+                if (fallbacks != 0) throw unit::Failure{name + ": FALLBACKS " + std::to_string(fallbacks)};
+                const double d0 = read_reg(b, 0xB) / 8.0;
+                if (std::fabs(d0 - k.d0) > 2.0) throw unit::Failure{name + ": SLOPE reads d0 " + unit::fmt(d0)};
+            }
         }
     }
 }
@@ -396,8 +484,11 @@ UNIT_CASE(logic_ctrl_acquire_steps_and_reversal) {
     CHECK(cold_search(b, 3));
     const int b0 = b.out().band;
     CtrlInputs x = b.in;
-    // lo held: after the 64 ignored cycles and 8 held ones, one step slower (band + 1)
+    // lo held: after the 64 ignored cycles and 8 held ones, one step slower (band + 1). wide stays
+    // high until the loop follows ref (fb runs free meanwhile, within a few % of ref in these
+    // bands: without wide its count alone could flag lock)
     x.lo = true;
+    x.wide = true;
     b.set(x);
     b.run(b.t + 60 * kTref);
     CHECK(b.out().band == b0);
@@ -411,14 +502,17 @@ UNIT_CASE(logic_ctrl_acquire_steps_and_reversal) {
     CHECK(b.out().band == b0 + 1);
     CHECK(!b.out().cal_fail);
     // stepping stopped: lock may be flagged with hi still high
+    x.wide = false;
+    b.set(x);
     b.follow = true;
     b.run(b.t + 100 * kTref);
     CHECK(b.out().lock);
+    CHECK(b.out().band == b0 + 1);
 }
 
 UNIT_CASE(logic_ctrl_acquire_past_slowest_band_stops_then_times_out) {
     Bench b;
-    b.scale = 3.0 / 2.407;  // band 15 gives 3.0 GHz at vmid: the search picks it for N = 10
+    b.scale = 3.0 / kVcoGHz[15];  // band 15 gives 3.0 GHz at vmid: the search picks it for N = 10
     CHECK(cold_search(b, 0));
     CHECK(b.out().band == 15);
     const double t_acq = b.t;
@@ -440,7 +534,7 @@ UNIT_CASE(logic_ctrl_acquire_past_slowest_band_stops_then_times_out) {
 UNIT_CASE(logic_ctrl_acquire_end_band_may_lock) {
     // the same end band, lo high but the loop locked: stepping has stopped, so lock is flagged
     Bench b;
-    b.scale = 3.0 / 2.407;
+    b.scale = 3.0 / kVcoGHz[15];
     CHECK(cold_search(b, 0));
     CtrlInputs x = b.in;
     x.lo = true;
@@ -452,9 +546,10 @@ UNIT_CASE(logic_ctrl_acquire_end_band_may_lock) {
 }
 
 UNIT_CASE(logic_ctrl_watchdog_quiet_while_ref_runs) {
-    // fb free at 1/2, 1, 2 and 1/3 of ref's rate (a 1-bit toggle would alias at 1/2): cp_en
-    // stays high through ACQUIRE
-    for (double ratio : {0.5, 1.0, 2.0, 1.0 / 3}) {
+    // fb free at 1/2, 1, 2, 2.5 and 1/3 of ref's rate (a 1-bit toggle would alias at 1/2): cp_en
+    // stays high through ACQUIRE (neither ref_lost nor the pump's stop after 3 fb cycles without a
+    // ref edge, which needs fb near three times ref's rate)
+    for (double ratio : {0.5, 1.0, 2.0, 2.5, 1.0 / 3}) {
         Bench b;
         CHECK(cold_search(b, 3));
         b.scale = ratio * 300e6 * 16 / (kVcoGHz[b.out().band] * 1e9);
@@ -500,56 +595,44 @@ UNIT_CASE(logic_ctrl_register_pump_code_through_ratio_change) {
     CHECK((b.out().rdata & 0x10) == 0);  // no lock during the ratio change
 }
 
-// A ratio change whose prediction lands out of the check's +-1 reach: the oscillator at ss (its
-// bands closer together than the table's), every change. The search falls back to the cold
-// start's search from the predicted band: no cal_fail, ACQUIRE starts within two bands of the
-// nearest one (the first check passes within RETRY_WIN = 4 counts of 64, 6.3 %, which spans two of ss's
-// bands; ACQUIRE's steps take the rest in the closed loop), and the changes 10 -> 16 and
-// 16 -> 10 take the fallback (three band loads or more in RATIO: prediction, computed band,
-// +-1; without it: prediction, +-1, cal_fail).
-UNIT_CASE(logic_ctrl_ratio_change_falls_back_to_search) {
-    auto dist = [](int band, int div_sel) { return std::fabs(kVcoSsGHz[band] * 1e9 / n_of(div_sel) / 300e6 - 1); };
-    for (int from = 0; from < 4; ++from) {
-        for (int to = 0; to < 4; ++to) {
-            if (from == to) continue;
-            const std::string name = "ratio " + std::to_string(from) + " -> " + std::to_string(to);
-            Bench b;
-            b.vco = kVcoSsGHz;
-            lock_then_change_ratio(b, from, to);
-            bool dropped = false, back = false, failed = false;
-            int loads = 0, band_prev = b.out().band;
-            b.run(b.t + 1.2e-6, [&](Bench& y) {
-                CtrlOutputs z = y.out();
-                if (z.cal_fail) failed = true;
-                if (!z.lock && !z.oe) dropped = true;
-                if (dropped && !back && z.band != band_prev) ++loads;
-                band_prev = z.band;
-                if (dropped && z.cp_en && !z.preset) back = true;
-            });
-            if (failed) throw unit::Failure{name + ": cal_fail"};
-            if (!(dropped && back)) throw unit::Failure{name + ": ACQUIRE not reached"};
-            CtrlOutputs o = b.out();
-            CHECK(o.div_sel == to);
-            int nearest = 0;
-            for (int k = 1; k < 16; ++k)
-                if (dist(k, to) < dist(nearest, to)) nearest = k;
-            if (std::abs(o.band - nearest) > 2)
-                throw unit::Failure{name + ": band " + std::to_string(o.band) + ", nearest " + std::to_string(nearest)};
-            if ((from == 0 && to == 3) || (from == 3 && to == 0)) {
-                if (loads < 3)
-                    throw unit::Failure{name + ": " + std::to_string(loads) + " band loads in RATIO: no fallback seen"};
-            }
-        }
-    }
+// A ratio change after the oscillator has moved since its last check (the whole table 17 % slower
+// once the loop locked at N = 10, as a large drift would make it): the prediction from the old
+// check count lands two bands or more from the nearest band (N = 14: band 3 predicted, band 0 or 1
+// needed), the check's +-1 step can't reach it, and the search falls back to the cold start's
+// search from that count: a second check count (ACQUIRE 150 reference cycles or more after the
+// change; the prediction's check alone ends near 115), FALLBACKS 1, no cal_fail, ACQUIRE at the
+// nearest band of the moved oscillator within a count's resolution.
+UNIT_CASE(logic_ctrl_ratio_change_falls_back_when_the_oscillator_moved) {
+    constexpr double kMoved = 0.83;
+    Bench b;
+    lock_then_change_ratio(b, 0, 2);
+    b.scale = kMoved;
+    const double t0 = b.t;
+    bool dropped = false, failed = false;
+    double t_back = -1;
+    b.run(b.t + 1.2e-6, [&](Bench& y) {
+        CtrlOutputs z = y.out();
+        if (z.cal_fail) failed = true;
+        if (!z.lock && !z.oe) dropped = true;
+        if (dropped && t_back < 0 && z.cp_en && !z.preset) t_back = y.t;
+    });
+    if (failed) throw unit::Failure{"cal_fail"};
+    if (t_back < 0) throw unit::Failure{"ACQUIRE not reached"};
+    if ((t_back - t0) / kTref < 150)
+        throw unit::Failure{"ACQUIRE " + unit::fmt((t_back - t0) / kTref) + " cycles after the change: no second check count"};
+    if (!near_enough(b.out().band, 2, kMoved))
+        throw unit::Failure{"band " + std::to_string(b.out().band) + ", nearest " + std::to_string(nearest_band(2, kMoved))};
+    const int fallbacks = read_reg(b, 0xC);
+    if (fallbacks != 1) throw unit::Failure{"FALLBACKS " + std::to_string(fallbacks)};
 }
 
-// The fallback's own check misses too (the oscillator at 0.55 of the table: N = 10 in reach, no
-// band reaches 4.8 GHz: band 0's count 52 of 64, more than CAL_WIN = 10 counts off): cal_fail, as at cold start, but only after the fallback's check count
-// (more than 150 reference cycles after the change; the prediction's check alone ends near 110),
-// and never lock afterwards.
+// The fallback's own check misses too (the oscillator at 0.70 of tt's table: N = 10 in reach, no
+// band reaches 4.8 GHz: band 0's count 49 of 64, more than CAL_WIN = 10 counts off): cal_fail, as
+// at cold start, but only after the fallback's check count (more than 150 reference cycles after
+// the change; the prediction's check alone ends near 110), and never lock afterwards.
 UNIT_CASE(logic_ctrl_ratio_change_cal_fail_after_fallback) {
     Bench b;
-    b.scale = 0.55;
+    b.scale = 0.70;
     lock_then_change_ratio(b, 0, 3);
     const double t0 = b.t;
     double t_fail = -1;
@@ -628,9 +711,10 @@ UNIT_CASE(logic_ctrl_stored_band_checked_by_count) {
                                     std::to_string(want)};
             if (off == 0) {
                 CHECK(o.band == first);
-                // BIAS (40) + SETTLE (4) + W_CHECK (64) + the +-1 computation: under 150 cycles;
-                // a cold search adds a coarse count (48) and its computation
-                if ((t_done - t_en) / kTref > 150)
+                // BIAS (40) + SETTLE (4) + W_CHECK (64) + the end count (SETTLE + W_COARSE = 52) + d0's
+                // division (11) + the +-1 computation: under 200 cycles; a cold search adds a
+                // coarse count (52) and its computation (18), and its last step runs over every band
+                if ((t_done - t_en) / kTref > 200)
                     throw unit::Failure{name + ": SEARCH ended " + unit::fmt((t_done - t_en) / kTref) + " cycles after en"};
             }
         }

@@ -152,6 +152,86 @@ bool run_to_ready(Run& r, double t_max) {
     return false;
 }
 
+// One ratio change at lock, from the ratio in use to `to`, and what it did (review R2). The
+// logic predicts the new band from its last check count and the band bank's d0 measured by the
+// cold search, makes one check count there and a step of at most one band; a check that leaves
+// the band more than one band from the target falls back to the search (a second count), which
+// the register FALLBACKS (0xC) counts and the band trace shows (a second band held for a count in
+// RATIO). Checks: lock and oe drop within 8 cycles, div_sel follows,
+// no cal_fail, oe only with lock, relock within the specification's 1.5 us, READY again, and no
+// fallback.
+constexpr double kRelockLimit = 1.5e-6;
+constexpr int kFallbacks = 0xC;
+constexpr int kSlope = 0xB;
+
+struct Change {
+    std::string miss;
+    double relock_s = -1;
+    int predicted = -1;  // the band of the check count in RATIO (the first band held 40 cycles)
+    int chosen = -1;     // the band when ACQUIRE began
+    int counts = 0;      // bands held 40 cycles or more in RATIO: check counts (2 with a fallback)
+    int fallbacks = 0;   // FALLBACKS' increase over the change
+};
+
+Change ratio_change(Run& r, int to) {
+    Change c;
+    const int fb_before = r.read_reg(kFallbacks);
+    const double tc = r.now();
+    r.soc().ratio = static_cast<std::uint8_t>(to);
+    r.apply_soc();
+    r.run_for(3e-6);
+    std::string& m = c.miss;
+    double t_drop = -1;
+    for (const auto& [t, o] : r.changes())
+        if (t >= tc && !o.lock && !o.oe) {
+            t_drop = t;
+            break;
+        }
+    if (t_drop < 0 || t_drop - tc > 8 * kT) m = join(m, "lock and oe did not drop within 8 cycles");
+    if (r.out().div_sel != to) m = join(m, "div_sel " + std::to_string(r.out().div_sel));
+    m = join(m, r.never("cal_fail", &CtrlOutputs::cal_fail, tc));
+    m = join(m, r.oe_only_with_lock(tc));
+    if (!r.out().lock) m = join(m, "no relock within 3 us");
+    else {
+        try {
+            c.relock_s = r.lock_time(tc).lock_s;
+            if (c.relock_s > kRelockLimit)
+                m = join(m, "relock " + fmt("%.3f", c.relock_s * 1e6) + " us, over the 1.5 us limit");
+        } catch (const Error& e) {
+            m = join(m, e.what());
+        }
+    }
+    // the bands in RATIO (state 7): the first band held 40 cycles or more is the one counted
+    int run_band = -1, run_len = 0;
+    for (const RefSample& s : r.samples()) {
+        if (s.t < tc || (s.out.rdata & 0x0F) != 7) continue;
+        if (s.out.band == run_band) ++run_len;
+        else {
+            run_band = s.out.band;
+            run_len = 1;
+        }
+        if (run_len == 40) {
+            ++c.counts;
+            if (c.predicted < 0) c.predicted = run_band;
+        }
+    }
+    c.chosen = acquire_bands(r, tc).searched;
+    if (!run_to_ready(r, 2e-6)) m = join(m, "no READY");
+    c.fallbacks = r.read_reg(kFallbacks) - fb_before;
+    if (c.fallbacks != 0 || c.counts > 1)
+        m = join(m, "the prediction's check fell back to the search (FALLBACKS +" + std::to_string(c.fallbacks) + ", " +
+                        std::to_string(c.counts) + " check counts in RATIO)");
+    return c;
+}
+
+std::string change_line(int from, int to, const Change& c, const Run& r) {
+    return "N=" + std::to_string(n_of(from)) + "->" + std::to_string(n_of(to)) + ": relock " +
+           (c.relock_s >= 0 ? fmt("%.3f", c.relock_s * 1e6) + " us" : std::string("none")) + ", predicted band " +
+           std::to_string(c.predicted) + ", ACQUIRE began at band " + std::to_string(c.chosen) + ", locked in band " +
+           std::to_string(r.out().band) + ", check counts " + std::to_string(c.counts) + ", fallbacks " +
+           std::to_string(c.fallbacks);
+}
+
 std::string case_ratio_changes(const CaseEnv& env) {
     const CornerParams& p = *env.tt;
     // every one of the twelve changes once: 0 1 0 2 0 3 1 2 1 3 2 3 0
@@ -159,38 +239,43 @@ std::string case_ratio_changes(const CaseEnv& env) {
     Run r(env.make, p);
     r.start(seq[0]);
     if (!run_to_ready(r, 4e-6)) return "no READY after the cold start at N=" + std::to_string(n_of(seq[0]));
+    env.log("d0 measured by the cold search at N=" + std::to_string(n_of(seq[0])) + ": " +
+            fmt("%.3f", r.read_reg(kSlope) / 8.0) + " bands");
     std::string miss;
     double worst = 0;
     for (std::size_t k = 1; k < sizeof seq / sizeof seq[0]; ++k) {
-        const std::string tag = "N=" + std::to_string(n_of(seq[k - 1])) + "->" + std::to_string(n_of(seq[k]));
-        const double tc = r.now();
-        r.soc().ratio = seq[k];
-        r.apply_soc();
-        r.run_for(3e-6);
-        std::string m;
-        // lock and oe fall within a few cycles of the change
-        double t_drop = -1;
-        for (const auto& [t, o] : r.changes())
-            if (t >= tc && !o.lock && !o.oe) {
-                t_drop = t;
-                break;
+        const Change c = ratio_change(r, seq[k]);
+        env.log("chain " + change_line(seq[k - 1], seq[k], c, r));
+        worst = std::max(worst, c.relock_s);
+        if (!c.miss.empty())
+            miss = join(miss, "N=" + std::to_string(n_of(seq[k - 1])) + "->" + std::to_string(n_of(seq[k])) + ": " + c.miss);
+    }
+    env.log("worst relock " + fmt("%.3f", worst * 1e6) + " us");
+    return miss;
+}
+
+// Each of the twelve changes as the first after a cold start at the old ratio: the prediction
+// then rests on the cold search's counts alone (its check count, and d0 from it and the end count).
+std::string case_ratio_first_change(const CaseEnv& env) {
+    const CornerParams& p = *env.tt;
+    std::string miss;
+    double worst = 0;
+    for (int from = 0; from < 4; ++from) {
+        for (int to = 0; to < 4; ++to) {
+            if (from == to) continue;
+            const std::string tag = "N=" + std::to_string(n_of(from)) + "->" + std::to_string(n_of(to));
+            Run r(env.make, p);
+            r.start(from);
+            if (!run_to_ready(r, 4e-6)) {
+                miss = join(miss, tag + ": no READY after the cold start");
+                continue;
             }
-        if (t_drop < 0 || t_drop - tc > 8 * kT) m = join(m, "lock and oe did not drop within 8 cycles");
-        if (r.out().div_sel != seq[k]) m = join(m, "div_sel " + std::to_string(r.out().div_sel));
-        m = join(m, r.never("cal_fail", &CtrlOutputs::cal_fail, tc));
-        m = join(m, r.oe_only_with_lock(tc));
-        if (!r.out().lock) m = join(m, "no relock within 3 us");
-        else {
-            try {
-                const meas::LockTiming lt = r.lock_time(tc);
-                worst = std::max(worst, lt.lock_s);
-                env.log(tag + ": relock " + fmt("%.3f", lt.lock_s * 1e6) + " us, band " + std::to_string(r.out().band));
-            } catch (const Error& e) {
-                m = join(m, e.what());
-            }
+            const double d0 = r.read_reg(kSlope) / 8.0;
+            const Change c = ratio_change(r, to);
+            env.log("first " + change_line(from, to, c, r) + " (d0 " + fmt("%.3f", d0) + ")");
+            worst = std::max(worst, c.relock_s);
+            if (!c.miss.empty()) miss = join(miss, tag + ": " + c.miss);
         }
-        if (!m.empty()) miss = join(miss, tag + ": " + m);
-        if (!run_to_ready(r, 2e-6)) miss = join(miss, tag + ": no READY");
     }
     env.log("worst relock " + fmt("%.3f", worst * 1e6) + " us");
     return miss;
@@ -234,32 +319,83 @@ std::string case_cal_fail(const CaseEnv& env) {
     return miss;
 }
 
+// R5: the reference stopped for 1 us at lock (READY). The fb domain stops the pump (cp_en) a few
+// fb cycles after the first missing ref edge, before the dn pulse that fb's unanswered edge starts
+// has moved vctrl far, then drops lock, oe (and cp_en, held) with the sticky ref_lost; when ref
+// returns the sequencer restarts from ACQUIRE. Printed: cp_en's delay after the missing edge (in
+// ns and in fb edges), vctrl before the stop, its extremes while ref is away (the dip while the
+// pump runs is mostly the current times the filter's R, on C2's node) and its value at ref's
+// return (C1's charge), and the relock after the return. Checks: cp_en low at the 5th fb edge
+// after the unanswered one or sooner (the gap detector: 3 fb cycles without a ref edge, behind a
+// two-flip-flop synchroniser: the 4th, or the 5th where fb's edge at lock comes just before ref's
+// and reads the last ref edge a cycle later), lock, oe and cp_en low within 100 ns and held while ref is away,
+// vctrl inside the control window (vlo..vhi) at ref's return, oe rising once after the return and
+// never without lock, lock regained.
 std::string case_ref_lost(const CaseEnv& env) {
-    Run r(env.make, *env.tt);
+    const CornerParams& p = *env.tt;
+    Run r(env.make, p);
     r.start(3);
     if (!run_to_ready(r, 4e-6)) return "no READY before the reference stops";
+    r.run_for(0.5 * kT);  // between two ref edges
     const double ts = r.now();
-    const double v_before = r.samples().back().vctrl;
+    double t_last = -1;  // the last ref rising edge at the logic before the stop
+    for (double t : r.ref_rises())
+        if (t <= ts) t_last = t;
+    const double t_miss = t_last + kT;  // the first missing edge
+    const double v_before = r.sim().vctrl();
+    double v_min = r.sim().vctrl(), v_max = v_min;
     r.sim().stop_ref(1e-6);
-    r.run_for(1e-6 + 3e-6);
+    // vctrl finely through the pump's stop, then every 5 ns
+    const double t_fine = ts + 40e-9, t_back = ts + 1e-6;
+    while (r.now() < t_back) {
+        r.run_until(std::min(t_back, r.now() + (r.now() < t_fine ? 0.05e-9 : 5e-9)));
+        v_min = std::min(v_min, r.sim().vctrl());
+        v_max = std::max(v_max, r.sim().vctrl());
+    }
+    const double v_back = r.sim().vctrl();
+    r.run_for(3e-6);
     std::string miss;
-    // lock, oe and cp_en low within 100 ns (16 fb cycles and the synchronisers), and held low
-    double t_low = -1;
-    for (const auto& [t, o] : r.changes())
-        if (t >= ts && !o.lock && !o.oe && !o.cp_en) {
-            t_low = t;
-            break;
+    // cp_en's fall after the missing edge, lock/oe/cp_en all low
+    double t_cp = -1, t_low = -1;
+    for (const auto& [t, o] : r.changes()) {
+        if (t < ts) continue;
+        if (t_cp < 0 && !o.cp_en) t_cp = t;
+        if (t_low < 0 && !o.lock && !o.oe && !o.cp_en) t_low = t;
+    }
+    if (t_cp < 0) miss = join(miss, "cp_en never fell");
+    else {
+        // the unanswered fb edge: fb's first rising edge at the logic past half a period after
+        // the last ref edge (at lock it sits on the missing ref edge); it sets dn. Then the fb
+        // edges after it up to and including the one at which cp_en fell.
+        double t_unans = -1;
+        int n_fb = 0;
+        for (double t : r.fb_rises()) {
+            if (t <= t_last + kT / 2) continue;
+            if (t_unans < 0) t_unans = t;
+            else if (t <= t_cp) ++n_fb;
         }
+        env.log("cp_en low " + fmt("%.1f", (t_cp - t_miss) * 1e9) + " ns after the first missing ref edge, at the " +
+                std::to_string(n_fb) + "th fb edge after the unanswered one (" + fmt("%.1f", (t_cp - t_unans) * 1e9) +
+                " ns after it)");
+        if (t_unans < 0 || n_fb > 5) miss = join(miss, "cp_en fell more than 5 fb edges after the unanswered one");
+    }
     if (t_low < 0 || t_low - ts > 100e-9) miss = join(miss, "lock, oe and cp_en not all low within 100 ns");
-    else env.log("lock, oe and cp_en low " + fmt("%.1f", (t_low - ts) * 1e9) + " ns after the last ref edge");
+    else env.log("lock, oe and cp_en low " + fmt("%.1f", (t_low - t_last) * 1e9) + " ns after the last ref edge");
     for (const auto& [t, o] : r.changes())
-        if (t > t_low && t < ts + 1e-6 && (o.lock || o.oe || o.cp_en)) {
+        if (t > t_low && t < t_back && (o.lock || o.oe || o.cp_en)) {
             miss = join(miss, "lock, oe or cp_en high while ref is stopped");
             break;
         }
+    env.log("vctrl " + fmt("%.4f", v_before) + " V before the stop; while ref is away " + fmt("%.4f", v_min) + " .. " +
+            fmt("%.4f", v_max) + " V (largest move " + fmt("%.1f", std::max(v_before - v_min, v_max - v_before) * 1e3) +
+            " mV); " + fmt("%.4f", v_back) + " V at ref's return (moved " + fmt("%.1f", (v_back - v_before) * 1e3) +
+            " mV)");
+    if (v_back < p.bias.vlo_v || v_back > p.bias.vhi_v)
+        miss = join(miss, "vctrl outside the control window (" + fmt("%.3f", p.bias.vlo_v) + " .. " +
+                              fmt("%.3f", p.bias.vhi_v) + " V) at ref's return");
     // after: oe rises once, never without lock; lock regained
     int oe_rises = 0;
-    bool oe = false;
+    bool oe = true;  // READY at the stop
     for (const auto& [t, o] : r.changes()) {
         if (t < ts) continue;
         if (o.oe && !oe) ++oe_rises;
@@ -270,18 +406,11 @@ std::string case_ref_lost(const CaseEnv& env) {
     if (!r.out().lock) miss = join(miss, "no lock 3 us after ref returned");
     else {
         try {
-            env.log("relock " + fmt("%.3f", r.lock_time(ts + 1e-6).lock_s * 1e6) + " us after ref returned");
+            env.log("relock " + fmt("%.3f", r.lock_time(t_back).lock_s * 1e6) + " us after ref returned");
         } catch (const Error& e) {
             miss = join(miss, e.what());
         }
     }
-    // vctrl held while stopped
-    for (const RefSample& s : r.samples())
-        if (s.t > ts + 1e-6) {
-            env.log("vctrl " + fmt("%.4f", v_before) + " V before the stop, " + fmt("%.4f", s.vctrl) +
-                    " V at ref's return");
-            break;
-        }
     return miss;
 }
 
@@ -439,10 +568,12 @@ std::string case_trim_chop(const CaseEnv& env) {
 
 // R2: a stored first band (register BAND, bit 7) two codes off the band that the search finds,
 // above and below, at every ratio. The logic checks a stored band by one count before it trusts
-// it (a ratio change's prediction is checked the same way): SEARCH begins at the stored band, the
-// check's +-1 step or, beyond RETRY_WIN, the search from its count never takes the band further
-// from the searched band than the stored one, every ACQUIRE step moves toward the searched band,
-// and the loop locks within one band of it.
+// it (a ratio change's prediction is checked the same way): SEARCH begins at the stored band and
+// counts there; then it counts at the end band farther from it (band 0 when the stored band is
+// BAND_MID = 7 or above, else band 15), a measurement of the band bank's d0 and not a choice;
+// then the check's +-1 step or, beyond one band, the search from its count, which never takes the
+// band further from the searched band than the stored one; every ACQUIRE step moves toward the
+// searched band, and the loop locks within one band of it.
 std::string case_wrong_band(const CaseEnv& env) {
     const CornerParams& p = *env.tt;
     std::string miss;
@@ -467,7 +598,8 @@ std::string case_wrong_band(const CaseEnv& env) {
             // the band in use through SEARCH (state 2): it begins at the stored band, and no load
             // takes it further from the searched band than the stored band was (the check's +-1
             // and the search from its count are the count's own choices, as at a cold start)
-            int search_first = -1, at = -1;
+            int search_first = -1, at = -1, loads = 0;
+            const int end_band = first >= 7 ? 0 : 15;
             std::string path;
             for (const RefSample& s : r.samples()) {
                 if (s.t < r.t0() || (s.out.rdata & 0x0F) != 2) continue;
@@ -477,6 +609,13 @@ std::string case_wrong_band(const CaseEnv& env) {
                 } else if (s.out.band != at) {
                     at = s.out.band;
                     path += " " + std::to_string(at);
+                    if (++loads == 1) {  // the end count
+                        path += "(end count)";
+                        if (at != end_band)
+                            m = join(m, tag + ": SEARCH's second band " + std::to_string(at) + ", not the end band " +
+                                            std::to_string(end_band));
+                        continue;
+                    }
                     if (std::abs(at - good) > std::abs(first - good))
                         m = join(m, tag + ": the check moved to band " + std::to_string(at) + ", further from " +
                                         std::to_string(good) + " than the stored band");
@@ -537,8 +676,10 @@ std::string case_band_edges(const CaseEnv& env) {
 }
 
 // A loss that must drop lock and regain it: `disturb` acts on the locked loop.
+// With f_step > 0 (a reference frequency step to f_step x N f_ref), the band must step when the
+// band at lock can't hold the new target inside the control window, and lock returns either way.
 std::string loss_and_relock(const CaseEnv& env, const std::function<void(Run&)>& disturb, double t_run,
-                            bool band_must_step) {
+                            double f_step = 0) {
     Run r(env.make, *env.tt);
     r.start(3);
     if (!run_to_ready(r, 4e-6)) return "no READY before the disturbance";
@@ -557,7 +698,15 @@ std::string loss_and_relock(const CaseEnv& env, const std::function<void(Run&)>&
     env.log("lock dropped " + fmt("%.1f", (t_drop - td) * 1e9) + " ns after the disturbance");
     miss = join(miss, r.oe_only_with_lock(td));
     miss = join(miss, r.never("cal_fail", &CtrlOutputs::cal_fail, td));
-    if (band_must_step && r.out().band == band0) miss = join(miss, "the band did not step");
+    if (f_step > 0) {
+        const double f_target = f_step * n_of(3) * env.tt->f_ref_hz;
+        if (!band_holds(*env.tt, band0, f_target)) {
+            if (r.out().band == band0) miss = join(miss, "the band did not step");
+        } else {
+            env.log("band " + std::to_string(band0) + " holds " + fmt("%.4f", f_target * 1e-9) +
+                    " GHz inside the control window: no step needed");
+        }
+    }
     if (!r.out().lock) miss = join(miss, "lock not regained");
     else {
         try {
@@ -602,7 +751,7 @@ std::string case_freq_step(const CaseEnv& env) {
             fmt("%.4f", f_min * 1e-9) + " .. " + fmt("%.4f", f_max * 1e-9) + " GHz: " +
             (inside ? "inside (lock must return)" : "beyond (cal_fail, then no lock)"));
     const auto disturb = [](Run& r) { r.sim().ref_period(kT / kStep); };
-    if (inside) return loss_and_relock(env, disturb, 5e-6, true);
+    if (inside) return loss_and_relock(env, disturb, 5e-6, kStep);
     Run r(env.make, p);
     r.start(3);
     if (!run_to_ready(r, 4e-6)) return "no READY before the step";
@@ -686,6 +835,8 @@ Run::Run(const LoopFactory& make, const CornerParams& p, const DutyStandIn& duty
     sim_->set_duty(duty);
     sim_->on_ref = [this](const RefSample& s) { samples_.push_back(s); };
     sim_->on_change = [this](double t, const CtrlOutputs& o) { changes_.emplace_back(t, o); };
+    ctrl_.on_ref_rise = [this] { ref_rises_.push_back(sim_->now()); };
+    ctrl_.on_fb_rise = [this] { fb_rises_.push_back(sim_->now()); };
 }
 
 void Run::start(int ratio, const std::function<void(Run&)>& before_en) {
@@ -720,6 +871,17 @@ void Run::write_reg(std::uint8_t addr, std::uint8_t value) {
     soc_.addr = kStatus;
     apply_soc();
     sim_->run_until(sim_->now() + kT);
+}
+
+int Run::read_reg(std::uint8_t addr) {
+    soc_.addr = addr;
+    apply_soc();
+    sim_->run_until(sim_->now() + 3 * kT);
+    const int v = ctrl_.outputs().rdata;
+    soc_.addr = kStatus;
+    apply_soc();
+    sim_->run_until(sim_->now() + 2 * kT);
+    return v;
 }
 
 std::vector<meas::FlagEvent> Run::lock_events(double from) const {
@@ -806,9 +968,14 @@ std::vector<Case> logic_cases() {
          [](const CaseEnv& e) { return cold_start(e, e.ss, "ss"); }},
         {"cold_start_ff", "cold start at the fast corner's parameters, every ratio",
          [](const CaseEnv& e) { return cold_start(e, e.ff, "ff"); }},
-        {"ratio_changes", "each of the twelve changes between the four ratios relocks", case_ratio_changes},
+        {"ratio_changes", "the twelve changes between the four ratios in one chain: each predicted, relocks, no fallback",
+         case_ratio_changes},
+        {"ratio_first_change",
+         "each of the twelve changes as the first after a cold start: predicted from the cold search, no fallback",
+         case_ratio_first_change},
         {"cal_fail", "calibration that can't succeed: cal_fail, no lock claimed", case_cal_fail},
-        {"ref_lost", "reference stopped 1 us and restarted: lock regained, no glitch on oe (R5)", case_ref_lost},
+        {"ref_lost", "reference stopped 1 us: the pump stops within 5 fb cycles, vctrl in the window at the return, lock regained, no glitch on oe (R5)",
+         case_ref_lost},
         {"fb_jitter", "fb jittered +-50 ps around coincidence for 10^4 cycles: no false loss of lock (R3)",
          case_fb_jitter},
         {"start_phase", "starting phase swept over a reference period: lock, no step away from a good band (C3)",
@@ -822,7 +989,7 @@ std::vector<Case> logic_cases() {
          case_wrong_band},
         {"phase_jump", "a reference phase jump of T/4 drops lock and regains it",
          [](const CaseEnv& e) {
-             return loss_and_relock(e, [](Run& r) { r.sim().ref_phase_jump(kT / 4); }, 3e-6, false);
+             return loss_and_relock(e, [](Run& r) { r.sim().ref_phase_jump(kT / 4); }, 3e-6);
          }},
         {"freq_step",
          "a reference frequency step of +10 %, past the band: lock drops; inside the oscillator's reach the band "

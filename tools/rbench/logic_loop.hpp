@@ -58,8 +58,15 @@ public:
         in_ = in;
         apply();
     }
-    void ref_edge(bool rising) override { logic_.ref_edge(rising); }
-    void fb_edge(bool rising) override { logic_.fb_edge(rising); }
+    void ref_edge(bool rising) override {
+        logic_.ref_edge(rising);
+        if (rising && on_ref_rise) on_ref_rise();
+    }
+    void fb_edge(bool rising) override {
+        logic_.fb_edge(rising);
+        if (rising && on_fb_rise) on_fb_rise();
+    }
+    std::function<void()> on_ref_rise, on_fb_rise;  // called at each rising edge of ref, of fb
     CtrlOutputs outputs() const override { return logic_.outputs(); }
 
 private:
@@ -89,6 +96,7 @@ class LoopSim {
 public:
     virtual ~LoopSim() = default;
     virtual double now() const = 0;
+    virtual double vctrl() const = 0;                        // the filter's output now, V
     virtual void set_reset(bool asserted) = 0;               // the logic's rst_n, at once
     // Runs to time t; calls on_ref at each rising edge of ref, on_change after each clock edge
     // that changed the logic's outputs.
@@ -122,10 +130,15 @@ public:
     void apply_soc();  // soc() to the logic's pins (and the model's)
     // Writes a register: we high for two reference periods, then low (addr back to STATUS).
     void write_reg(std::uint8_t addr, std::uint8_t value);
+    // Reads a register: addr for three reference periods (rdata is registered), then back to
+    // STATUS. The samples of those periods show that register in rdata, not the state.
+    int read_reg(std::uint8_t addr);
     double now() const { return sim_->now(); }
     double t0() const { return t0_; }
     const std::vector<RefSample>& samples() const { return samples_; }
     const std::vector<std::pair<double, CtrlOutputs>>& changes() const { return changes_; }
+    const std::vector<double>& ref_rises() const { return ref_rises_; }  // ref's rising edges at the logic
+    const std::vector<double>& fb_rises() const { return fb_rises_; }    // fb's rising edges at the logic
     CtrlOutputs out() const { return ctrl_.outputs(); }
 
     // The lock flag's changes from time `from` on, as lock_timing wants them.
@@ -150,6 +163,7 @@ private:
     std::array<int, 4> icp_code_;
     std::vector<RefSample> samples_;
     std::vector<std::pair<double, CtrlOutputs>> changes_;
+    std::vector<double> ref_rises_, fb_rises_;
 };
 
 // A case: a name, one line on what it holds, and its body, which returns "" on a pass and the

@@ -27,6 +27,7 @@ public:
         });
     }
     double now() const override { return loop_.now(); }
+    double vctrl() const override { return loop_.vctrl(); }
     void set_reset(bool asserted) override { loop_.set_reset(asserted); }
     void run_until(double t) override { loop_.run_until(t); }
     void set_soc(const SocInputs& soc) override {
