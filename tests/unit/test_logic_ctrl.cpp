@@ -595,6 +595,38 @@ UNIT_CASE(logic_ctrl_register_pump_code_through_ratio_change) {
     CHECK((b.out().rdata & 0x10) == 0);  // no lock during the ratio change
 }
 
+// The same on banks the corner files don't hold: period linear in the code with d0 = 6, 9, 13,
+// 18 and 22 bands (band 0 at 5.0 GHz; steps from 3.5 to 14 % between neighbours), so that the
+// prediction is not one that fits only the three corners' banks. Every change, each the first
+// after a cold start: no fallback (FALLBACKS 0), ACQUIRE at the nearest band within a count's
+// resolution, no cal_fail.
+UNIT_CASE(logic_ctrl_ratio_change_predicts_band_on_other_banks) {
+    for (double d0 : {6.0, 9.0, 13.0, 18.0, 22.0}) {
+        double vco[16];
+        for (int k = 0; k < 16; ++k) vco[k] = 5.0 * d0 / (k + d0);
+        for (int from = 0; from < 4; ++from) {
+            for (int to = 0; to < 4; ++to) {
+                if (from == to) continue;
+                const std::string name = "d0 " + unit::fmt(d0) + " ratio " + std::to_string(from) + " -> " + std::to_string(to);
+                Bench b;
+                b.vco = vco;
+                lock_then_change_ratio(b, from, to);
+                bool failed = false;
+                b.run(b.t + 600e-9, [&](Bench& y) {
+                    if (y.out().cal_fail) failed = true;
+                });
+                if (failed) throw unit::Failure{name + ": cal_fail"};
+                CHECK(b.out().cp_en && !b.out().preset);
+                if (!near_enough(b.out().band, to, 1.0, vco))
+                    throw unit::Failure{name + ": band " + std::to_string(b.out().band) + ", nearest " +
+                                        std::to_string(nearest_band(to, 1.0, vco))};
+                const int fallbacks = read_reg(b, 0xC);
+                if (fallbacks != 0) throw unit::Failure{name + ": FALLBACKS " + std::to_string(fallbacks)};
+            }
+        }
+    }
+}
+
 // A ratio change after the oscillator has moved since its last check (the whole table 17 % slower
 // once the loop locked at N = 10, as a large drift would make it): the prediction from the old
 // check count lands two bands or more from the nearest band (N = 14: band 3 predicted, band 0 or 1

@@ -733,7 +733,10 @@ std::pair<double, double> vco_reach(const CornerParams& p) {
 }
 
 // A reference frequency step of +10 % at lock, N = 16. Where the stepped target lies inside the
-// oscillator's reach (vco_reach), the band must step and lock return. Where it lies beyond it (the
+// oscillator's reach (vco_reach), lock must return, and the band must step where the band at lock
+// can't hold the target inside the control window (the search now ends at the nearest band, which
+// at ff, band 1, holds 5.28 GHz with vctrl inside the window; at tt band 1 does not, and steps to
+// 0). Where it lies beyond it (the
 // specification's range ends at 4.8 GHz, and a corner's oscillator may stop short of 5.28 GHz), no
 // band can hold it: lock drops, the band steps to the end band toward the target, and ACQUIRE's
 // time limit raises cal_fail within 10 us, after which lock and oe stay low. A lock flag may come
@@ -992,8 +995,8 @@ std::vector<Case> logic_cases() {
              return loss_and_relock(e, [](Run& r) { r.sim().ref_phase_jump(kT / 4); }, 3e-6);
          }},
         {"freq_step",
-         "a reference frequency step of +10 %, past the band: lock drops; inside the oscillator's reach the band "
-         "steps and lock returns, beyond it cal_fail, then no lock",
+         "a reference frequency step of +10 %: lock drops; inside the oscillator's reach lock returns, the band "
+         "stepping where the band at lock can't hold the new target; beyond it cal_fail, then no lock",
          case_freq_step},
         {"register_icp", "a pump code written for N=12 is used after the change to N=12", case_register_icp},
     };

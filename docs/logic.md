@@ -11,14 +11,15 @@ review case names the case (`docs/design-review.md`).
 
 | file | module | clock | what it does |
 |---|---|---|---|
-| `rannoch_ctrl.sv` | top | both | pins, synchronisers, wiring; lock, ready, oe, cp_en gated by `ref_lost` |
+| `rannoch_ctrl.sv` | top | both | pins, synchronisers, wiring; lock, ready, oe, cp_en gated by `ref_lost`, cp_en also by `ref_gap` |
 | `rannoch_rst_sync.sv` | reset | each | asynchronous assert, release two edges later on the domain's clock |
 | `rannoch_sync.sv` | synchroniser | each | two flip-flops for one level |
 | `rannoch_fb_count.sv` | feedback counter | fb | 8-bit count of fb's rising edges, published as a registered Gray code |
 | `rannoch_count_read.sv` | count reader | ref | the Gray code sampled on ref's falling edge (two flip-flops), binary on the rising edge (R3) |
-| `rannoch_watchdog.sv` | reference watchdog | both | 3-bit Gray count of ref edges sampled by fb; sticky `ref_lost` after 16 quiet fb cycles (R5) |
-| `rannoch_band_calc.sv` | band arithmetic | ref | the band whose ratio brings a count nearest its target, one band a cycle |
-| `rannoch_search.sv` | band search | ref | coarse count, computed band, check count, ±1, `cal_fail` check; ratio-change prediction and a stored band, each checked by a count (R2), with the search as their fallback |
+| `rannoch_watchdog.sv` | reference watchdog | both | 3-bit Gray count of ref edges sampled by fb; `ref_gap` (the pump's stop) after 3 quiet fb cycles, cleared by the next edge; sticky `ref_lost` after 16 (R5) |
+| `rannoch_band_calc.sv` | band arithmetic | ref | on the band bank's law (period linear in the code), the band nearest to the frequency a count asks for, one band a cycle |
+| `rannoch_slope.sv` | the bank's d0 | ref | d0 from two counts of the search (a check count and an end band's), by a restoring division, one bit a cycle |
+| `rannoch_search.sv` | band search | ref | coarse count, computed band, check count, end count and d0, the band from the check count, `cal_fail` check; ratio-change prediction from the last check count and d0, and a stored band, each checked by a count and ±1 (R2), with the search as their fallback |
 | `rannoch_acquire.sv` | acquisition | ref | band steps on `lo`/`hi` held 8 cycles; ignore window (C3); no reversal (C4) |
 | `rannoch_lock_det.sv` | lock detector | ref | lock after 16 cycles with no `wide` and a count within ±1; loss on `wide` in 4 of 8 or a count off by ≥ 2 (R3) |
 | `rannoch_regs.sv` | registers | ref | the register map below |
@@ -35,7 +36,8 @@ asserts every flip-flop at once and is released two edges later on each domain's
 |---|---|---|
 | fb → ref | feedback count | 8-bit Gray code, registered in fb; sampled on ref's falling edge by two flip-flops |
 | ref → fb | ref edges for the watchdog | 3-bit Gray count, registered in ref; two flip-flops in fb, a third to see it change |
-| fb → ref | `ref_lost` | two flip-flops (`rannoch_sync`); also gates lock, ready, oe and cp_en directly (an AND of two flip-flops, which acts while ref is stopped) |
+| fb → ref | `ref_lost` | two flip-flops (`rannoch_sync`); also gates lock, ready, oe and cp_en directly (an AND of flip-flops, which acts while ref is stopped) |
+| fb → pin | `ref_gap` | an fb-domain flip-flop from the same synchronised Gray count; it gates cp_en directly (an AND of flip-flops) and does not enter the reference domain |
 | ref → fb | `clr_req` (release of `ref_lost`) | two flip-flops |
 | SoC → ref | `en` | two flip-flops |
 | SoC → ref | `ratio[1:0]` | two flip-flops a bit, then taken when two samples agree |
@@ -71,8 +73,8 @@ which is why a count within ±1 matches (R3).
 | `preset`, `cp_en`, `byp`, `oe` | out | 1 each | lpf, pfd and cp, vco, outbuf |
 | `chop`, `dclk` | out | 1 each | dutydet |
 
-Every output is a flip-flop, or (lock, ready, oe, cp_en) an AND of two flip-flops, or (icp, trim)
-a multiplexer of register flip-flops selected by a register. The loop model drives the logic
+Every output is a flip-flop, or (lock, ready, oe) an AND of two flip-flops and (cp_en) of three,
+or (icp, trim) a multiplexer of register flip-flops selected by a register. The loop model drives the logic
 through `model/include/rannoch/controller.hpp` (the same pins); `model/include/rannoch/vctrl.hpp`
 is the Verilated logic behind that interface (`mk/logic.mk`).
 
@@ -109,17 +111,24 @@ SEARCH counts.
   and the preset's, as measured on transistors at each corner; the bench checks the corner's
   measured figures against it.
 - **SEARCH** (preset on, pump off; `rannoch_search`): band BAND_MID; after SETTLE cycles, one
-  coarse count over W_COARSE = 48 reference cycles; the band computed from it and the band-ratio
-  table; after SETTLE cycles a check count over W_CHECK = 64 cycles at that band; the nearest
-  centre among that band and its two neighbours (a ±1 step); `cal_fail` if even that band leaves
-  the count more than CAL_WIN counts from W_CHECK. With a stored band (register BAND, bit 7) the
-  coarse count is skipped, never the check: SEARCH begins at the stored band and checks it as a
-  ratio change's prediction is checked (below): after SETTLE cycles one check count and ±1, and
-  when that misses by more than RETRY_WIN counts the search from the check's count over every
-  band, a second check and ±1, `cal_fail` only beyond CAL_WIN. A band stored at another
+  coarse count over W_COARSE = 48 reference cycles; the band computed from it with the band
+  bank's law and the d0 in hand (D0_DESIGN until the first search has measured it: "The band
+  bank's law and the prediction", below); after SETTLE cycles a check count over W_CHECK = 64
+  cycles at that band, kept as the last check; then the end count: the end band farther from the
+  checked one (band 0 when the checked band is BAND_MID or above, else band 15), SETTLE cycles and
+  a count over W_COARSE; d0 from the check count and the end count (`rannoch_slope`, 11 cycles);
+  the band computed from the check count with that d0, over every band (a step of at most one
+  band when the coarse count's band was right, more when the d0 in hand was another corner's);
+  `cal_fail` if even that band leaves the count more than CAL_WIN counts from W_CHECK. With a
+  stored band (register BAND, bit 7) the coarse count is skipped, never the check: SEARCH begins at
+  the stored band and checks it as a ratio change's prediction is checked (below): after SETTLE
+  cycles one check count, the end count and d0, then ±1, and when the band after the step lies more
+  than RETRY_BANDS = 1 band from the band the count asks for, the search from the check's count
+  over every band, a second check and ±1, `cal_fail` only beyond CAL_WIN. A band stored at another
   temperature, supply or ratio may hold the target near a window's end, where ACQUIRE, which
-  steps only on `lo` and `hi`, would keep it (`docs/notes/logic-stored-band-check.md`). The check
-  costs about 76 reference cycles (253 ns), 75 fewer than a cold search.
+  steps only on `lo` and `hi`, would keep it (`docs/notes/logic-stored-band-check.md`). SEARCH
+  lasts about 215 reference cycles from a cold start (717 ns: 52 + 18 + 68 + 52 + 11 + 18 and the
+  hand-overs), about 145 from a stored band.
 - **ACQUIRE** (preset off, pump on; `rannoch_acquire`): the band steps when `lo` or `hi` holds
   for HOLD = 8 cycles: `lo` (vctrl below vlo: this band is too fast) one code slower, band + 1;
   `hi` one code faster, band − 1. Two rules:
@@ -149,32 +158,60 @@ SEARCH counts.
 
 **Ratio change** (RATIO): `lock`, `ready` and `oe` drop, the pump stops and preset puts vctrl back
 at vmid; `div_sel` takes the new ratio at once (fbdiv loads the modulus at its terminal count);
-the band is predicted from the stored one, the old and new N and the band-ratio table; after
-PRESET_CYCLES, one check count (W_CHECK) and ±1, as in SEARCH; then ACQUIRE with the rules above.
-When that check misses (the band after the ±1 step more than RETRY_WIN counts off), the logic does
-not raise `cal_fail`: it falls back to the cold start's search, started from the predicted band.
-The check count just made (W_CHECK ≥ W_COARSE cycles at vmid with the pump off, as a coarse count
-is) serves as the coarse count: the band computed from it over every band, SETTLE cycles, a
-second check count and ±1, and `cal_fail` only when that check misses by more than CAL_WIN, as at
-cold start. The
-prediction is made from the table (tt), and at another corner the bands lie closer or farther
-apart (osc bench: steps of 3.0–5.4 % at ss, 4.4–11.6 % at ff, 3.7–7.7 % at tt), so over a large
-change it can land two or more bands off, beyond the ±1 step (ss 10 → 16 and 16 → 10, ff 10 → 16:
-`docs/notes/model-relock-prediction.md`, `docs/notes/logic-relock-fallback.md`). The fallback costs
-about 87 reference cycles (a 16-cycle computation, SETTLE, W_CHECK, the ±1 step's 3 cycles):
-290 ns, only on a change whose prediction missed.
+the band is predicted from the last check count (its band, count and N) and the bank's d0 that the
+search measured at this corner (below), over every band; after PRESET_CYCLES, one check count
+(W_CHECK, kept as the last check) and ±1; then ACQUIRE with the rules above. When the band after
+the ±1 step still lies more than RETRY_BANDS = 1 band from the band that the check count asks for
+(the prediction missed by two bands or more), the logic does not raise `cal_fail`: it falls back
+to the cold start's search, started from the predicted band. The check count just made (W_CHECK
+≥ W_COARSE cycles at vmid with the pump off, as a coarse count is) serves as the coarse count:
+the band computed from it over every band, SETTLE cycles, a second check count and ±1, and
+`cal_fail` only when that check misses by more than CAL_WIN, as at cold start. The register
+FALLBACKS counts these fallbacks. With d0 measured at the corner the prediction lands on the
+nearest band or its neighbour at every change of the twelve at tt, ss and ff (logic bench,
+`runs/logic-relock.txt`), so a fallback marks an oscillator that has moved by more than about a
+band since its last check (a drift of temperature or supply; the directed test
+`logic_ctrl_ratio_change_falls_back_when_the_oscillator_moved`). A change costs about 113
+reference cycles in RATIO (a 18-cycle prediction, PRESET_CYCLES, W_CHECK, the ±1 step's 5 cycles,
+the hand-overs: 377 ns); a fallback about 87 more (290 ns). The table of the first-cut oscillator
+that the prediction used before (BAND_RATIO) landed two or more bands off at ss and ff, and the
+changes 10 → 14, 10 → 16 and 16 → 10 at ss and 10 → 16 at ff took the fallback
+(`docs/notes/logic-relock-prediction-d0.md`).
 
 **Loss of lock** (LOCKED, TRIM, READY): `wide` in 4 of the last 8 cycles, or a 16-cycle count off
 by 2 or more. `lock`, `ready` and `oe` drop and ACQUIRE starts again (the ignore window and the
 reversal rule start afresh); after the new lock the duty search runs again.
 
-**Reference loss** (R5): `rannoch_watchdog`, in the fb domain, sets a sticky `ref_lost` when no
-ref edge is seen in WATCH_LIMIT = 16 fb cycles; `lock`, `ready`, `oe` and `cp_en` drop at once
-(vctrl holds: the pump is off and preset stays off). When ref returns, the reference domain sees
-the flag through its synchroniser, parks the sequencer in HOLD (the registered oe, lock and cp_en
-already low), and asks for the flag's release; the fb domain clears it on the next ref edge it
-sees, and the sequencer restarts at ACQUIRE. Since the registered `oe` is low before `ref_lost`
-falls, `oe` cannot glitch high on the release.
+**Reference loss** (R5): with ref gone, fb's next edge finds no ref edge beside it and the PFD
+sets dn, which nothing ends but cp_en. `rannoch_watchdog`, in the fb domain, watches a 3-bit Gray
+count of ref edges through two flip-flops and counts the fb cycles in which it has not changed:
+- after WATCH_GAP = 3 such cycles it sets `ref_gap`, a flip-flop that drops `cp_en` directly;
+  with the synchroniser's two cycles, cp_en falls at the 4th fb edge after the unanswered one
+  (the 5th where fb's edge at lock comes just before ref's, which it then reads a cycle late).
+  The pump runs 4 to 5 fb cycles (14-19 ns in the model) instead of 17 to 18 (60-73 ns).
+  `ref_gap` falls with the first ref edge seen again, so a gap shorter than WATCH_LIMIT ends with
+  the pump on (after 3 fb edges, 4 with fb just before ref). One or two missing ref edges (a run
+  of at most two unchanged samples) never set it: the PFD takes them as a phase error. While ref
+  runs and fb is no faster than twice ref (the pump is on only in ACQUIRE and lock, within a
+  band's reach of ref), the count changes at least every second fb cycle, and a sample that lands
+  on a change and reads the old value delays it by one: at most two unchanged cycles in a row;
+- after WATCH_LIMIT = 16 such cycles it sets the sticky `ref_lost`; `lock`, `ready` and `oe` drop
+  at once (and `cp_en`, already low, is held low). When ref returns, the reference domain sees the
+  flag through its synchroniser, parks the sequencer in HOLD (the registered oe, lock and cp_en
+  already low), and asks for the flag's release; the fb domain clears it on the next ref edge it
+  sees, and the sequencer restarts at ACQUIRE. Since the registered `oe` is low before `ref_lost`
+  falls, `oe` cannot glitch high on the release.
+cp_en is the AND of three flip-flops (the sequencer's, `ref_lost`, `ref_gap`); `ref_gap` and
+`ref_lost` change on fb's edges and never rise together, and `ref_gap` rises only after three fb
+cycles with no ref edge, when the sequencer (on ref's edges) cannot change; so a pulse on cp_en
+shorter than the flip-flops' skew can only come where a gap shorter than WATCH_LIMIT ends in the
+very reference cycle in which the sequencer drops the pump for a reason of its own, and it then
+lets the pump run for no longer than that skew. vctrl while ref is away (logic bench, model,
+`runs/logic-relock.txt`): the dip while the pump runs is mostly the pump's current times the
+filter's R on C2's node (to 0.179 / 0.156 / 0.186 V at tt / ss / ff, from 0.333 / 0.347 / 0.327 V,
+for the 14-19 ns of the pump); what stays, C1's charge, moves vctrl by −24 / −26 / −32 mV by ref's
+return (−90 / −88 / −126 mV with the pump stopped by `ref_lost` alone), inside the control window;
+lock 0.30 / 0.42 / 0.29 µs after ref's return (`docs/notes/logic-ref-loss-pump.md`).
 
 ## Register map (ref domain)
 A write takes effect on the rising edge of `clk_ref` on which `we` is high. `rdata` is registered:
@@ -193,7 +230,9 @@ it shows the register that `addr` named on the previous rising edge.
 | 0x8 | FLIP0 | ro | [5:0] the duty search's flip code in chop phase 0 | the duty search's |
 | 0x9 | FLIP1 | ro | [5:0] ... in chop phase 1 | the duty search's |
 | 0xA | COUNT | ro | the last check count (W_CHECK at the target frequency) | 0x00 |
-| 0xB–0xF | — | ro | read 0 | 0x00 |
+| 0xB | SLOPE | ro | the band bank's d0 in use, in eighths of a band (measured by each search; D0_DESIGN until then) | 0x68 (13.0) |
+| 0xC | FALLBACKS | ro | the checks (of a ratio change or a stored band) that fell back to the search since reset, saturating at 255 | 0x00 |
+| 0xD–0xF | — | ro | read 0 | 0x00 |
 
 The pump code in use is the ICP register of the ratio in use; a write to it acts at once. Reset
 values after `rst_n`: the band in use BAND_MID (7), the trim code 32 (no correction), the ratio
@@ -204,14 +243,14 @@ All are module parameters of `rannoch_ctrl` (defaults below), passed down to the
 
 | parameter | default | derivation |
 |---|---|---|
-| BAND_RATIO | table below | f(band, vmid) / f(BAND_MID, vmid) × 256, from the oscillator's tuning table at tt |
-| BAND_MID | 7 | the middle of the bands that reach 3.0–4.8 GHz (bands 3–12 at tt in the table below) |
-| W_COARSE | 48 | one count is 2.1 % of the frequency: a count's ±1 moves the computed band by at most one, inside the ±1 that the check count corrects; 48 cycles = 160 ns |
-| W_CHECK | 64 | one count is 1.56 %: choosing between neighbours 7.5 % apart errs by at most one count, so the chosen centre lies within 3.75 + 1.56 = 5.3 % of the target, inside a band's ±6.6 % reach at ss (R2); 213 ns |
+| BAND_MID | 7 | the coarse count's band, the middle of the bank (bands 1 to 13 hold 3.0–4.8 GHz at vmid at tt, ss and ff: tests/cases/params-*.txt); the end count is made at band 0 after a check at BAND_MID or above, at band 15 below, so that the two counts lie 7 to 15 bands apart |
+| D0_DESIGN | 208 (13.0 bands) | the bank's d0 at tt (12.9, tests/cases/params-tt.txt at vmid), used only until the search has measured the corner's (the coarse count's band; a ratio change with no search since reset, as in the d_cosim instance) |
+| W_COARSE | 48 | one count is 2.1 % of the frequency, less than the smallest step between neighbours (3.1 % at ss, bands 14–15); with the corner's d0 the coarse count's band lands within one of the nearest, with D0_DESIGN at another corner within two or three (the check count's step takes it back); also the end count's window; 48 cycles = 160 ns |
+| W_CHECK | 64 | one count is 1.56 %, a third to a half of the smallest step: the band computed from a check count lies within half a band and a count's error of the target; 213 ns |
 | W_LOCK | 16 | the specification of the lock flag (16 cycles); 53 ns |
 | SETTLE | 4 | the count reader's latency is 2.5 cycles (two falling-edge samples and a rising-edge register), so a read 4 cycles after a band change counts the new band only; the band bank switches in well under a cycle |
 | CAL_WIN | 10 | `cal_fail` at the last check beyond 10 counts from W_CHECK (15.6 %): an end band holds the target up to its window's end, 11.9 % below its vmid frequency at ff (8.6 counts), 7-8 % at tt, 4 % at ss (tests/cases/params-*.txt), plus one count of the read's error, rounded up; the cal_fail case's oscillators (x0.5, x1.8) lie far beyond it (`docs/notes/logic-cal-win-reach.md`) |
-| RETRY_WIN | 4 | a ratio change's check further than 4 counts (6.25 %) off takes the fallback to the search: more than about one band step at tt and ss (the value CAL_WIN had before) |
+| RETRY_BANDS | 1 | a first check (of a ratio change or a stored band) whose ±1 step leaves the band more than one band from the band the count asks for takes the fallback to the search: the prediction missed by two bands or more (in bands rather than counts, since one band is 3.1 % at ss and 11.7 % at ff; RETRY_WIN, 4 counts, before) |
 | BIAS_CYCLES | 40 | 133 ns: the preset of C1 settles in 47 ns at ss for 15 pF (`docs/notes/lpf-preset-settle-ss.md`, schematic), about twice that with C1 = 30 pF, plus the bias block's start-up; the corner's measured `bias.t_settle_s + bias.t_preset_s` must fit (the bench's check) |
 | PRESET_CYCLES | 24 | 80 ns: preset from a locked vctrl back to vmid (at most half the window) and the modulus load (≤ 8 ck2 cycles); the corner's measured `bias.t_preset_s` must fit |
 | IGNORE | 64 | review C3 |
@@ -220,27 +259,60 @@ All are module parameters of `rannoch_ctrl` (defaults below), passed down to the
 | ACQ_LIMIT | 1200 | 4 µs, twice the lock-time limit, restarted by each band step and not by the loss of a lock held less than LOCK_HELD: an acquisition that long has failed (the band-edge cases lock within 1.92 µs of reset release with the hand-made typical parameters, `runs/logic-bench-hand-tt.txt`) |
 | LOCK_HELD | 256 | a lock lost within 256 cycles (0.85 µs) of its flag was a short lock of a slipping loop, and its loss does not restart ACQUIRE's time: with x = 2τ/T (0.09 at ss) such a lock lasts at most about x/(1 − x) × ACQ_LIMIT ≈ 120 cycles while the ACQUIRE time between locks stays under ACQ_LIMIT; 256 leaves twice that (`docs/notes/logic-acquire-time-short-locks.md`) |
 | STORED_CHECK | 1 | a stored band (register BAND, bit 7) is checked by a count before ACQUIRE (`docs/notes/logic-stored-band-check.md`); 0 takes it as given and goes from BIAS straight to ACQUIRE: only the loop bench's d_cosim instance (benches/cosim/loop_cosim.v), which starts from the oscillator's own band at its corner, sets 0 |
+| WATCH_GAP | 3 | fb cycles without a ref edge that stop the pump (`ref_gap`, cp_en low): the fewest that one or two missing ref edges, or fb up to twice ref's rate with a sample read late, never reach; cp_en falls at the 4th or 5th fb edge after the unanswered one (Reference loss, above) |
 | WATCH_LIMIT | 16 | the specification of the watchdog; with the 3-bit Gray count of ref edges, fb sees a change at least every 3 of its cycles while ref runs (fb ≤ 900 MHz), and reads the count unchanged only at fb = 37.5 MHz or a multiple of it (far below the slowest fb, about 140 MHz) |
 | ICP_RESET | 0x6666 | code 6 (15 µA) at every ratio: with the filter's 11 kΩ, 8.2 pF, 0.45 pF the loop model puts the −3 dB bandwidth near 9 MHz at tt and inside 4–16 MHz with margin ≥ 50° at every corner and ratio (review L1; docs/notes/loop-design-filter.md) |
 
-**Band-ratio table** (BAND_RATIO), r[b] = f(b, vmid) / f(7, vmid) × 256, from the oscillator's
-first-cut tuning table at tt, vctrl 0.35 V = vmid (`runs/vco-tuning-first-cut.txt`, schematic,
-benches/osc_dev.sp):
+## The band bank's law and the prediction
+The bank (`spice/vco.sp`) loads every ring node with a fixed capacitance and a binary bank of unit
+capacitors, one unit a code step, so at one control voltage the period is linear in the band code:
 
-| band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| f (GHz) | 7.123 | 6.637 | 6.183 | 5.747 | 5.344 | 4.974 | 4.627 | 4.303 | 4.002 | 3.715 | 3.461 | 3.211 | 2.990 | 2.788 | 2.590 | 2.407 |
-| r | 424 | 395 | 368 | 342 | 318 | 296 | 275 | 256 | 238 | 221 | 206 | 191 | 178 | 166 | 154 | 143 |
+    T(b) = T_u (b + d0),    d0 = (the node's fixed capacitance) / (one unit's)
 
-The table is the design's, not a corner's: the search's errors from a corner's different ratios
-are what the check count's ±1 and ACQUIRE's steps absorb. It must follow the oscillator when the
-oscillator is redesigned (the `logic` bench prints the table's largest gap from the corner's
-measured ratios).
+The model bench's tables at vmid follow it at every corner (tests/cases/params-*.txt, generated at
+c9897ed: 1/f rises by the same step from band to band within ±3 %), with d0 = 12.9 at tt, 18.4 at
+ss and 8.5 at ff: the corner moves d0, and with it every band's step (3.1–5.4 % at ss, 3.7–7.8 % at
+tt, 4.4–11.7 % at ff), so a table made at one corner predicts bands off at another. The first-cut
+oscillator's table that the logic used before (BAND_RATIO, f(0)/f(7) = 1.66) missed the redesigned
+bank's 1.54 / 1.38 / 1.82 at tt / ss / ff by up to six bands over a change from N = 10 to 16
+(`docs/notes/logic-relock-prediction-d0.md`).
 
-The search's arithmetic (`rannoch_band_calc`): for a count C over W cycles at band b (preset:
-vctrl = vmid), band x would give the count C · r[x] / r[b]; the band chosen minimises
-|r[x] · C − W · r[b]|, which is r[b] times the distance in counts. A ratio change from N_old to
-N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
+**The arithmetic** (`rannoch_band_calc`). A count C over W reference cycles at band b with modulus
+N_a gives f(b) = C N_a f_ref / W; the band x at which modulus N_x gives fb = f_ref satisfies
+C N_a (b + d0) = W N_x (x + d0). With d0 in sixteenths of a band (9 bits) the module forms, one
+band a cycle over the bands asked for,
+
+    err(x) = | a (16 b + d0) − bw (16 x + d0) | = 16 bw |x − x_target|,    a = C N_a,  bw = W N_x
+
+and keeps the least (a 12 × 10 and an 11 × 10 bit product once, then a 23-bit add, subtract and
+compare a cycle: no division). For a coarse or check count a = C and bw = W, and err / (16 x + d0)
+is band x's distance from W in counts, which CAL_WIN bounds; err / (16 W) is its distance in bands,
+which RETRY_BANDS bounds. For a ratio change from N_old to N_new the operands are the last check's:
+a = C N_old (its count and N), b its band, bw = W_CHECK N_new: the prediction is the band whose
+frequency, by the law and d0, is N_new f_ref, taken from a count made at vmid, not from the band
+in use (whose vctrl at lock lay anywhere in the window).
+
+**d0 at the corner** (`rannoch_slope`). Two counts at one N obey C (b + d0) / W = const: the check
+count C_k over W_CHECK at band b and the end count C_f over W_COARSE at band F give
+
+    F = 0:   d0 = b C_k W_COARSE / (C_f W_CHECK − C_k W_COARSE)
+    F = 15:  d0 = (15 C_f W_CHECK − b C_k W_COARSE) / (C_k W_COARSE − C_f W_CHECK)
+
+(numerator below 2^18, denominator below 2^14), a restoring division of 16 n by m, one quotient
+bit a cycle, 9 bits (11 cycles with the operands' and the clamp's), clamped to 2–30 bands; counts
+that give no positive d0 leave D0_DESIGN. d0 is measured by every SEARCH (cold or stored band) and
+kept until the next; the register SLOPE reads it. The logic bench's cold searches measured 12.88–
+13.63 at tt, 18.50–19.00 at ss, 8.25–8.50 at ff (N = 10 to 16; `runs/logic-relock.txt`).
+
+**Its accuracy.** A count's error (below one count) moves d0 by about (b + d0)² / (the counts'
+distance in bands × C) bands: up to about two bands with the end count at band 15 and N = 14 or
+16 (27–28 counts over W_COARSE), a fraction of a band from band 0. A ratio change's prediction
+moves by d0's error times |1 − N_old / N_new| (at most 0.6, at 16 → 10) and by the last check
+count's error times (b + d0) / W_CHECK (at most half a band at ss), so it lands within about a band
+of the target; the check count's ±1 step then reaches the nearest band, and RETRY_BANDS leaves a
+band of room before the fallback. The bench's changes (below) landed on the nearest band or its
+neighbour; the directed tests hold the same on banks with d0 from 6 to 22
+(`logic_ctrl_ratio_change_predicts_band_on_other_banks`).
 
 ## Verification
 
@@ -249,28 +321,34 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   `en` low, and after `en` high for 200 cycles; the `logic` bench counts the unknown bits
   (`reset_unknowns`, row logic_reset).
 - **Directed tests** (`tests/unit/test_logic_ctrl.cpp`, Verilated RTL, open loop: ref a clock, fb
-  a clock from a stand-in oscillator table or following ref): reset values; BIAS and SEARCH
-  outputs; the searched band at every ratio for the oscillator at 0.85, 1.0 and 1.12 of the table;
-  `cal_fail` with no band in reach and no lock after; the lock flag within 25 cycles; loss by
-  `wide` (kept at 3 of 8, lost at 4 of 8) and by count; fb jittered ±50 ps around ref's rising and
-  falling edges for 10⁴ cycles with no loss; reference stopped 1 µs (lock, oe, cp_en low while
-  stopped, one rise of oe after, never without lock); every ratio change's predicted band;
-  every ratio change with the oscillator at ss (`tests/cases/params-ss.txt` at its vmid, whose
-  bands lie closer than the table's): no `cal_fail`, the fallback taken at 10 → 16 and 16 → 10,
-  ACQUIRE starting within two bands of the nearest (`logic_ctrl_ratio_change_falls_back_to_search`);
-  a change with no band in reach: `cal_fail` only after the fallback's check
-  (`logic_ctrl_ratio_change_cal_fail_after_fallback`); both fail on the logic without the fallback;
-  the slowest band 10 % fast at N = 10 (6 counts over W_CHECK, inside its reach): no `cal_fail`,
-  SEARCH ends at band 15, and 18 % fast: `cal_fail` (`logic_ctrl_search_end_band_within_reach`);
-  ACQUIRE's step, the refused reversal and lock after it; a step past band 15 refused, lock
-  allowed there, and ACQUIRE's time limit raising `cal_fail`; that limit running on through short locks
-  (`logic_ctrl_acquire_time_runs_through_short_locks`) and restarted by the loss of a lock held 300
-  cycles but not of one held 40 (`logic_ctrl_acquire_time_restarts_only_after_a_held_lock`); a stored band two off
-  either way at every ratio checked by a count and moved nearer the nearest band, the right one
-  kept with no coarse count (`logic_ctrl_stored_band_checked_by_count`); both fail on the logic
-  before those fixes (the last: the held-40 run); the
-  watchdog quiet with fb at 1/3, 1/2, 1 and 2 times ref; a pump-code write followed through a
-  ratio change.
+  a clock from a stand-in table of the bank at vmid (tt, ss or ff, from tests/cases/params-*.txt)
+  or following ref): reset values; BIAS and SEARCH outputs; the searched band at every ratio for
+  the oscillator at 0.85, 1.0 and 1.12 of tt's table; `cal_fail` with no band in reach and no lock
+  after; the lock flag within 25 cycles; loss by `wide` (kept at 3 of 8, lost at 4 of 8) and by
+  count; fb jittered ±50 ps around ref's rising and falling edges for 10⁴ cycles with no loss;
+  reference stopped 1 µs (lock, oe, cp_en low while stopped, one rise of oe after, never without
+  lock); one, two, three and eight missing ref edges, fb just after and just before ref: cp_en
+  never falls for one or two, falls at the 4th (5th) fb edge after the unanswered one for three or
+  more and is back on within 3 (4) fb edges of ref's return
+  (`logic_ctrl_pump_stops_on_missing_ref_edges`; the logic before fell at the 17th); every ratio
+  change, each the first after a cold start, at tt's, ss's and ff's bank: the nearest band within
+  a count's resolution, at most two band loads in RATIO, FALLBACKS 0, SLOPE within two bands of the
+  corner's d0 (`logic_ctrl_ratio_change_predicts_band`; the logic that predicted from the
+  first-cut table fell back at ss and ff), and the same on banks with d0 = 6, 9, 13, 18, 22
+  (`logic_ctrl_ratio_change_predicts_band_on_other_banks`); a change after the oscillator has
+  moved 17 % since its last check: the fallback (a second check count, FALLBACKS 1), no
+  `cal_fail`, the nearest band (`logic_ctrl_ratio_change_falls_back_when_the_oscillator_moved`); a
+  change with no band in reach: `cal_fail` only after the fallback's check
+  (`logic_ctrl_ratio_change_cal_fail_after_fallback`); the slowest band 10 % fast at N = 10 (6 counts
+  over W_CHECK, inside its reach): no `cal_fail`, SEARCH ends at band 15, and 18 % fast: `cal_fail`
+  (`logic_ctrl_search_end_band_within_reach`); ACQUIRE's step, the refused reversal and lock after
+  it; a step past band 15 refused, lock allowed there, and ACQUIRE's time limit raising `cal_fail`;
+  that limit running on through short locks (`logic_ctrl_acquire_time_runs_through_short_locks`)
+  and restarted by the loss of a lock held 300 cycles but not of one held 40
+  (`logic_ctrl_acquire_time_restarts_only_after_a_held_lock`); a stored band two off either way at
+  every ratio checked by a count and moved nearer the nearest band, the right one kept with no
+  coarse count (`logic_ctrl_stored_band_checked_by_count`); the watchdog and the pump's stop quiet
+  with fb at 1/3, 1/2, 1, 2 and 2.5 times ref; a pump-code write followed through a ratio change.
 - **Self-checking bench** (`rbench logic`, row logic_bench; `tools/rbench/bench_logic.cpp`, cases in
   `tools/rbench/logic_cases.cpp`): each case runs the loop model's event engine
   (`model/loop_model.cpp`) around the Verilated logic (`tools/rbench/logic_model.cpp`), the SoC's
@@ -287,17 +365,18 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   | case | what it holds |
   |---|---|
   | cold_start_tt/ss/ff | every ratio from cold: lock reached and held, READY, no `cal_fail`, `oe` only with `lock`, `byp` and `preset` high through BIAS and SEARCH and low when the pump starts, BIAS at least the corner's bias and preset settling |
-  | ratio_changes | the twelve changes between the four ratios, one after another: lock and `oe` drop within 8 cycles, `div_sel` follows, relock, READY |
+  | ratio_changes | the twelve changes between the four ratios, one after another from a cold start at N = 10: lock and `oe` drop within 8 cycles, `div_sel` follows, no `cal_fail`, `oe` only with `lock`, relock within the specification's 1.5 µs, READY, and no fallback to the search (register FALLBACKS unchanged, and one band held for a count in RATIO); each change prints its relock, the predicted band, the band ACQUIRE began at and the locked one |
+  | ratio_first_change | each of the twelve changes as the first after a cold start at the old ratio (the prediction rests on the cold search's counts alone), with ratio_changes' checks |
   | cal_fail | the oscillator at 0.5 and 1.8 times its table: `cal_fail`, never `lock` or `oe` |
-  | ref_lost | reference stopped 1 µs: `lock`, `oe`, `cp_en` low within 100 ns and held; after it `oe` rises once, never without `lock`; lock regained (R5) |
+  | ref_lost | reference stopped 1 µs at lock: `cp_en` low at the 5th fb edge after the unanswered one or sooner; `lock`, `oe`, `cp_en` low within 100 ns and held; vctrl inside the control window at ref's return; after it `oe` rises once, never without `lock`; lock regained (R5). Prints cp_en's delay (ns, fb edges), vctrl before, its extremes while ref is away and at its return, and the relock after the return |
   | fb_jitter | fb's edges jittered ±50 ps (uniform, seeded) for 10⁴ cycles at lock: `lock` never falls (R3). The same jitter around ref's falling edge, where the count is read, is a directed test (`logic_ctrl_jitter_at_read_edge_keeps_lock`) |
   | start_phase | the reference's phase at the start swept over a period in eight steps: each locks, and no step away from a searched band that holds the target inside the window (C3) |
   | vwin_offset | both thresholds 42 mV inwards (3σ of a 4-fin input pair's difference; no vwin seeds run yet): lock at every ratio, at most two steps; and a target put in the widest gap that the shifted thresholds leave between two neighbouring bands at the corner, where the reversal rule must stop the hopping (C4; with the hand-made table, bands 6 and 7: without the rule that run hopped 14 times and never locked); where every pair still overlaps inside the shifted thresholds the gap is staged: the faster band of the least-overlapping pair and every faster band scaled up until the pair leaves a 1 % gap (ss's measured table leaves 0.91 %), the rest of the table kept, and the target in that gap: lock with at most two steps |
   | trim_chop | the model's duty detector with an offset of 2.9 % of a period and an untrimmed duty of 53 %: the trimmed duty within 1.5 codes of 50 %, the two flip codes apart by the offset (R8) |
   | band_edges | the oscillator's table scaled so that 4.8 GHz lies 5 mV inside either end of each band's window (32 cold starts): lock with vctrl inside the window at the end (R2) |
-  | wrong_band | a stored first band (register BAND, bit 7) two codes off the searched one, above and below, at every ratio: SEARCH begins at the stored band, its check never takes the band further from the searched one than the stored band, every ACQUIRE step moves toward the searched band, lock within one band of it (R2) |
+  | wrong_band | a stored first band (register BAND, bit 7) two codes off the searched one, above and below, at every ratio: SEARCH begins at the stored band, then counts at the end band farther from it (band 0 from a stored band of 7 or above, else 15: d0's measurement, not a choice), its check never takes the band further from the searched one than the stored band, every ACQUIRE step moves toward the searched band, lock within one band of it (R2) |
   | phase_jump | a reference phase jump of T/4 at lock: lock drops and is regained |
-  | freq_step | a reference frequency step of +10 % at N = 16 (5.28 GHz, past the band's reach): lock drops; where a band of the corner's oscillator reaches 5.28 GHz (its table over the control window, bias settled), the band steps and lock returns; where none does, the band steps to band 0, lock never lasts to READY, `cal_fail` is raised within 6 µs and `lock` and `oe` stay low after it |
+  | freq_step | a reference frequency step of +10 % at N = 16 (5.28 GHz): lock drops; where a band of the corner's oscillator reaches 5.28 GHz (its table over the control window, bias settled), lock returns, and the band steps where the band at lock can't hold 5.28 GHz inside the window (tt's band 1; ff's band 1 holds it, so no step is asked there); where none does, the band steps to band 0, lock never lasts to READY, `cal_fail` is raised within 6 µs and `lock` and `oe` stay low after it |
   | register_icp | a pump code written for N = 12 while N = 16 is in use: read back, not used until the change to N = 12, then used, and the loop relocks |
 
   Results (model, hand-made typical parameters with pump code 9; `runs/logic-bench-hand-tt.txt`, with the
@@ -420,6 +499,23 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   and relock at the three files are unchanged by both logic changes (`rbench model-params`, no stored band):
   tt 0.948 / 0.712 µs, ss 1.325 / 1.402 µs, ff 0.982 / 0.918 µs; `make long`'s runs pass at tt, ss
   and ff with the same figures as before (`runs/logic-long.txt`).
+  **The prediction from d0 and the pump's stop** (model; the same three parameter files;
+  `runs/logic-bench.txt`, `runs/logic-relock.txt`): `failures = 0` of 45 cases (ratio_first_change
+  added at each corner). Relock, worst of the twelve changes in the chain / as first changes after
+  a cold start: tt 0.713 / 0.717 µs, ss 0.787 / 0.810 µs, ff 0.687 / 0.743 µs; every change
+  predicted the nearest band or its neighbour, one check count, no fallback. On the logic before
+  (commit afa17b2, the same bench): the chain fell back at ss 10 → 14, 10 → 16 and 16 → 10 (relock
+  up to 1.317 µs), the first changes at ss 10 → 16 and 16 → 10 (up to 1.397 µs) and at ff 10 → 16
+  (0.913 µs). Reference loss: cp_en low 14.5 / 14.0 / 18.9 ns after the first missing ref edge at
+  tt / ss / ff (the 4th / 4th / 5th fb edge after the unanswered one), vctrl −24 / −26 / −32 mV at
+  ref's return, lock 0.303 / 0.423 / 0.287 µs after it; on the logic before, 63.1 / 60.2 / 72.8 ns
+  (17th / 17th / 18th fb edge), −90 / −88 / −126 mV, 0.343 / 0.437 / 0.393 µs, and ref_lost misses
+  at all three. The cold searches are longer by the end count and the division (about 63 cycles):
+  the cold_start cases lock in 1.17–1.36 µs (logic bench), and the model's lock at the three files
+  (`rbench model-params`, worst of 16 starting phases a ratio) is 1.225 / 1.332 / 1.208 µs against
+  0.948 / 1.325 / 0.982 µs before (ss's gains back what its fewer ACQUIRE steps save); relock
+  0.715 / 0.802 / 0.688 µs against 0.712 / 1.402 / 0.918 µs; `make long`'s runs pass at tt, ss and
+  ff (lock 1.142 / 1.312 / 1.128 µs; `runs/logic-relock.txt`).
 - **Planted fault** (`tests/cases/faults/band-search.patch`, row logic_bench): ACQUIRE's band
   steps reversed. Run on a copy (bench as above): wrong_band, vwin_offset and freq_step miss,
   `failures = 3`; the directed test `logic_ctrl_acquire_steps_and_reversal` fails too.
@@ -430,5 +526,10 @@ N_new at band b minimises |r[x] · N_old − N_new · r[b]| the same way.
   `make -j2`, `build/bin/rbench logic`): `failures = 15` against 0 without it (vwin_offset and
   band_edges at tt; every case at ss but cal_fail; vwin_offset at ff); the directed test
   `logic_ctrl_acquire_steps_and_reversal` fails (`runs/logic-bench.txt`).
+  At 0e27bc4 (the prediction from d0, the pump's stop; the patch applies unchanged, since
+  rannoch_acquire.sv did not move) on a plain copy (`git apply`, `make -j2`, `build/bin/rbench
+  logic`): `failures = 3` against 0 without it (vwin_offset at tt, ss and ff: with the search's
+  band now the nearest, only the staged gap makes ACQUIRE step, and there the reversed steps never
+  lock); `logic_ctrl_acquire_steps_and_reversal` fails (`runs/logic-bench.txt`).
 - **Synthesis**: `make lint-rtl` runs Verilator's lint (-Wall) and Yosys (`read_slang`,
   `synth -top rannoch_ctrl`, `check -assert`).
