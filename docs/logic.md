@@ -127,8 +127,9 @@ SEARCH counts.
   over every band, a second check and ±1, `cal_fail` only beyond CAL_WIN. A band stored at another
   temperature, supply or ratio may hold the target near a window's end, where ACQUIRE, which
   steps only on `lo` and `hi`, would keep it (`docs/notes/logic-stored-band-check.md`). SEARCH
-  lasts about 215 reference cycles from a cold start (717 ns: 52 + 18 + 68 + 52 + 11 + 18 and the
-  hand-overs), about 145 from a stored band.
+  lasts 229 reference cycles from a cold start (763 ns: the coarse count 52, its band 18, the check
+  69, the end count 52, d0 11, the last step 18, and the hand-overs; Verilated RTL, open loop),
+  about 143 from a stored band that its check keeps.
 - **ACQUIRE** (preset off, pump on; `rannoch_acquire`): the band steps when `lo` or `hi` holds
   for HOLD = 8 cycles: `lo` (vctrl below vlo: this band is too fast) one code slower, band + 1;
   `hi` one code faster, band − 1. Two rules:
@@ -510,7 +511,8 @@ neighbour; the directed tests hold the same on banks with d0 from 6 to 22
   tt / ss / ff (the 4th / 4th / 5th fb edge after the unanswered one), vctrl −24 / −26 / −32 mV at
   ref's return, lock 0.303 / 0.423 / 0.287 µs after it; on the logic before, 63.1 / 60.2 / 72.8 ns
   (17th / 17th / 18th fb edge), −90 / −88 / −126 mV, 0.343 / 0.437 / 0.393 µs, and ref_lost misses
-  at all three. The cold searches are longer by the end count and the division (about 63 cycles):
+  at all three. The cold searches are longer by the end count, the division and the longer last step (about 77
+  cycles, 257 ns):
   the cold_start cases lock in 1.17–1.36 µs (logic bench), and the model's lock at the three files
   (`rbench model-params`, worst of 16 starting phases a ratio) is 1.225 / 1.332 / 1.208 µs against
   0.948 / 1.325 / 0.982 µs before (ss's gains back what its fewer ACQUIRE steps save); relock

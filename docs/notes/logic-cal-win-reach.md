@@ -24,3 +24,7 @@ cal_fail case (x0.5, x1.8) still fails at the check. Directed test
 `logic_ctrl_search_end_band_within_reach` (fails with CAL_WIN = 4); the fallback's cal_fail test now
 runs at 0.55 of the stand-in table (band 0 11.8 counts short), out of the wider window. band_edges
 passes at tt, ss and ff; the model's lock and relock at the three files are unchanged.
+
+**Since.** RETRY_WIN (counts) became RETRY_BANDS = 1 (bands: the ±1 step's band more than one band
+from the band the count asks for), when the search began to work on the band bank's law with d0
+measured at the corner (`docs/notes/logic-relock-prediction-d0.md`); CAL_WIN is unchanged.

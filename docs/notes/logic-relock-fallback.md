@@ -37,3 +37,8 @@ fallback's check); both fail on the logic of commit 96d999b (run with that file 
 **Left.** ss's worst relock, 1.398 µs, leaves 0.10 µs to the 1.5 µs limit; the table is still the
 first-cut oscillator's at tt. A prediction from a per-corner scale (the ratio of the first check
 count to its prediction) or a coarse count made at once would shorten the fallback's path.
+
+**Since.** The prediction now comes from the last check count and the band bank's d0 measured by
+the search at the corner, and none of the twelve changes at tt, ss or ff takes this fallback
+(`docs/notes/logic-relock-prediction-d0.md`); the fallback stays, for an oscillator that has moved
+since its last check.
