@@ -517,7 +517,9 @@ neighbour; the directed tests hold the same on banks with d0 from 6 to 22
   (`rbench model-params`, worst of 16 starting phases a ratio) is 1.225 / 1.332 / 1.208 µs against
   0.948 / 1.325 / 0.982 µs before (ss's gains back what its fewer ACQUIRE steps save); relock
   0.715 / 0.802 / 0.688 µs against 0.712 / 1.402 / 0.918 µs; `make long`'s runs pass at tt, ss and
-  ff (lock 1.142 / 1.312 / 1.128 µs; `runs/logic-relock.txt`).
+  ff (lock 1.142 / 1.312 / 1.128 µs; `runs/logic-relock.txt`). The longest lock in the bench is
+  vwin_offset's gap target: 1.513 / 1.523 / 1.467 µs at tt / ss / ff (one step each, the reversal
+  refused).
 - **Planted fault** (`tests/cases/faults/band-search.patch`, row logic_bench): ACQUIRE's band
   steps reversed. Run on a copy (bench as above): wrong_band, vwin_offset and freq_step miss,
   `failures = 3`; the directed test `logic_ctrl_acquire_steps_and_reversal` fails too.
