@@ -530,7 +530,7 @@ neighbour; the directed tests hold the same on banks with d0 from 6 to 22
   `make -j2`, `build/bin/rbench logic`): `failures = 15` against 0 without it (vwin_offset and
   band_edges at tt; every case at ss but cal_fail; vwin_offset at ff); the directed test
   `logic_ctrl_acquire_steps_and_reversal` fails (`runs/logic-bench.txt`).
-  At 0e27bc4 (the prediction from d0, the pump's stop; the patch applies unchanged, since
+  At 31024a3 (the prediction from d0, the pump's stop; the patch applies unchanged, since
   rannoch_acquire.sv did not move) on a plain copy (`git apply`, `make -j2`, `build/bin/rbench
   logic`): `failures = 3` against 0 without it (vwin_offset at tt, ss and ff: with the search's
   band now the nearest, only the staged gap makes ACQUIRE step, and there the reversed steps never
