@@ -12,9 +12,10 @@
 // ratio change's prediction, whose error is d0's error times (1 - N_old / N_new), stays within a
 // band (docs/logic.md gives the figures).
 //
-// The quotient, in sixteenths of a band, comes from a restoring division, one bit a clock cycle
-// (9 cycles for 9 bits) after one cycle that forms the operands (16 n against m << i, i = 8..0),
-// and one that clamps it: 11 cycles from start to done.
+// The quotient, in sixteenths of a band, comes from a restoring long division, one bit a clock
+// cycle (9 cycles for 9 bits: the remainder, below 2 m, doubled with the next bit of 16 n and m
+// taken off where it goes), after one cycle that forms the operands and before one that clamps it:
+// 11 cycles from start to done; a 15-bit subtract and compare.
 // A quotient of 32 bands or more saturates; the result is clamped to D0_MIN..D0_MAX. Counts that
 // give no positive d0 (m <= 0 or n <= 0: no bank, or an oscillator not running) leave D0_DESIGN.
 // d0 holds the last result (D0_DESIGN from reset) and is used until the next one.
@@ -49,19 +50,23 @@ module rannoch_slope #(
     localparam logic [1:0] S_IDLE = 2'd0, S_SETUP = 2'd1, S_DIV = 2'd2, S_END = 2'd3;
     logic [1:0]  st;
     logic [3:0]  i;             // the quotient bit under way, 8..0
-    logic [22:0] rem;           // 16 n, then its remainder
+    logic [8:0]  low;           // 16 n's low 9 bits, shifted into the remainder one a cycle (MSB first)
+    logic [13:0] rem;           // the partial remainder, below m
     logic [13:0] m;             // the divisor (m_s > 0, < 2^14)
     logic [8:0]  q;
     logic        bad;           // no positive d0: D0_DESIGN
-    logic [22:0] trial_sub;
+    logic [22:0] num;           // 16 n
+    logic [14:0] shifted;
 
-    assign trial_sub = 23'(m) << i;
+    assign num     = {n_s[18:0], 4'd0};
+    assign shifted = {rem, low[8]};  // below 2 m
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st   <= S_IDLE;
             done <= 1'b0;
             i    <= '0;
+            low  <= '0;
             rem  <= '0;
             m    <= '0;
             q    <= '0;
@@ -76,21 +81,27 @@ module rannoch_slope #(
                     S_SETUP: begin
                         bad <= (m_s <= 0) || (n_s <= 0);
                         m   <= 14'(m_s);
-                        rem <= {n_s[18:0], 4'd0};
+                        // 16 n = num[22:9] x 512 + num[8:0]; with 16 n < 512 m, num[22:9] < m
+                        rem <= num[22:9];
+                        low <= num[8:0];
                         q   <= '0;
                         i   <= 4'd8;
                         st  <= S_DIV;
                         // 16 n >= 512 m: 32 bands or more, saturated
-                        if ((m_s > 0) && (n_s > 0) && ({n_s[18:0], 4'd0} >= (23'(14'(m_s)) << 9))) begin
+                        if ((m_s > 0) && (n_s > 0) && (num[22:9] >= 14'(m_s))) begin
                             q  <= 9'd511;
                             st <= S_END;
                         end
                     end
                     S_DIV: begin
-                        if (rem >= trial_sub) begin
-                            rem  <= rem - trial_sub;
+                        // one bit of long division: the remainder doubled with the next bit of 16 n
+                        if (shifted >= {1'b0, m}) begin
+                            rem  <= 14'(shifted - {1'b0, m});  // below m
                             q[i] <= 1'b1;
+                        end else begin
+                            rem <= shifted[13:0];  // below m
                         end
+                        low <= {low[7:0], 1'b0};
                         if (i == 4'd0) st <= S_END;
                         else           i  <= i - 4'd1;
                     end
