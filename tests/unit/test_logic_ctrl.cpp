@@ -735,8 +735,9 @@ UNIT_CASE(logic_ctrl_stored_band_checked_by_count) {
                                     " (a stored band must be checked by a count)"};
             const CtrlOutputs o = b.log.back().second;
             if (o.cal_fail) throw unit::Failure{name + ": cal_fail"};
-            // after the check: nearer the nearest band than the stored one, and within RETRY_WIN
-            // = 4 counts of 64 and a count's resolution of the target (else the search follows)
+            // after the check: nearer the nearest band than the stored one, and within 5 counts of
+            // 64 of the target (RETRY_BANDS: the band no more than one band from the one the count
+            // asks for, else the search follows; tt's neighbours lie 3.7-7.8 % apart)
             if (off != 0 && (std::abs(o.band - want) >= std::abs(first - want) ||
                              band_distance(o.band, ratio, 1.0) > 5.0 / 64))
                 throw unit::Failure{name + ": band " + std::to_string(o.band) + " after the check, nearest " +
