@@ -172,9 +172,9 @@ FALLBACKS counts these fallbacks. With d0 measured at the corner the prediction 
 nearest band or its neighbour at every change of the twelve at tt, ss and ff (logic bench,
 `runs/logic-relock.txt`), so a fallback marks an oscillator that has moved by more than about a
 band since its last check (a drift of temperature or supply; the directed test
-`logic_ctrl_ratio_change_falls_back_when_the_oscillator_moved`). A change costs about 113
-reference cycles in RATIO (a 18-cycle prediction, PRESET_CYCLES, W_CHECK, the ±1 step's 5 cycles,
-the hand-overs: 377 ns); a fallback about 87 more (290 ns). The table of the first-cut oscillator
+`logic_ctrl_ratio_change_falls_back_when_the_oscillator_moved`). A change spends 117
+reference cycles in RATIO (390 ns: an 18-cycle prediction, PRESET_CYCLES, W_CHECK, the ±1 step's 5
+cycles and the hand-overs; Verilated RTL, open loop), 211 with a fallback (94 more, 313 ns). The table of the first-cut oscillator
 that the prediction used before (BAND_RATIO) landed two or more bands off at ss and ff, and the
 changes 10 → 14, 10 → 16 and 16 → 10 at ss and 10 → 16 at ff took the fallback
 (`docs/notes/logic-relock-prediction-d0.md`).

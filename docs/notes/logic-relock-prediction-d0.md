@@ -6,7 +6,7 @@ and new N and BAND_RATIO, a table of f(b) / f(7) from the first-cut oscillator a
 start's search when the check missed by more than RETRY_WIN (`docs/notes/logic-relock-fallback.md`).
 The redesigned bank's f(0) / f(7) is 1.54 / 1.38 / 1.82 at tt / ss / ff against the table's 1.66,
 so the larger changes landed two to six bands off and took the fallback (a second check count,
-about 290 ns). The logic bench with a check that fails a fallback (below), run on that logic
+about 300 ns). The logic bench with a check that fails a fallback (below), run on that logic
 (commit afa17b2; the bench of this fix on a copy with the previous RTL; model, tests/cases/
 params-{tt,ss,ff}.txt, generated at c9897ed; `runs/logic-relock.txt`): the chain of twelve changes
 fell back at ss 10 → 14, 10 → 16 and 16 → 10 (relock 1.053, 1.317, 1.310 µs), the changes made
