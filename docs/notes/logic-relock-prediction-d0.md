@@ -68,6 +68,6 @@ holds 5.28 GHz inside the window, lock returns in 0.273 µs with no step, and th
 a step only where the band at lock can't hold the target (tt: band 1 → 0, as before).
 
 **Left.** The prediction assumes the oscillator has not moved by more than about a band since the
-last check; a larger drift (temperature, supply) costs the fallback (290 ns), not a failure
+last check; a larger drift (temperature, supply) costs the fallback (94 reference cycles, 313 ns), not a failure
 (review C2's drift bench is not built yet). d0 is measured only by SEARCH: a logic that never
 searched (STORED_CHECK = 0) keeps D0_DESIGN.
