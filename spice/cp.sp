@@ -185,9 +185,22 @@ Ns2p dl pkb park vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.
 * so that it can source or sink a side's whole current at up to code 15 (its output goes to about
 * twice a tail); it holds no charge that reaches vctrl (park never connects to vctrl)
 Xpb vctrl park park ibias vbnf vdd vss cp_ota tm=8
-* --- dump node and balance servo: dump above vctrl -> vbn up -> more sink current
-Cd dump vss {2p*cfac}
-Xsv dump vctrl vbn ibias vbnf vdd vss cp_ota tm=1
+* --- dump node and balance servo: dump above park -> vbn up -> more sink current
+* Cd's other plate is park, not vss, and the servo compares dump with park: dump - park is the legs'
+* integrated imbalance alone, whatever vctrl does. While one side alone drives vctrl, dl is on park,
+* no current reaches dump, and dump rides on Cd with park (which follows vctrl), so the servo's input
+* stays where it was and the sinks do not wind up, however far vctrl moves; after it, both inputs
+* have moved together and nothing has to be slewed back through the legs. With Cd to vss, dump stood
+* still while vctrl moved, and the servo then drove the sinks until the legs' imbalance had carried
+* dump after vctrl: 17.5 -> 133.5 uA over a one-sided sweep at ff, and with a reference held on a
+* capacitor while one side drives and taken from park between (the variant of
+* docs/notes/pfd-ff-pump-windup.md) still 14.7 -> 26.8 uA over a dn train at tt
+* (docs/notes/cp-servo-windup.md, runs/cp-onesided.txt). The imbalance current that reaches dump
+* flows through Cd into park, the follower's output, never into vctrl. 2 pF: the servo's
+* integrating capacitor (crossover below), and 200 times dump's own capacitance to vss (switch
+* junctions, input gates, wire), so that a move of park leaves dump - park within 0.5 % of it.
+Cd dump park {2p*cfac}
+Xsv dump park vbn ibias vbnf vdd vss cp_ota tm=1
 * loop zero: Rz, Cz at vbn (crossover about 3 MHz at code 1, 50 MHz at code 15; zero 1.6 MHz)
 Rz vbn z {20k*rfac}
 Cz z vss {5p*cfac}

@@ -2,6 +2,7 @@
 #include "pump_table.hpp"
 
 #include <algorithm>
+#include <chrono>
 
 #include <cmath>
 #include <cstdio>
@@ -43,9 +44,14 @@ RunResult run_with_fallback(const Context& cx, const std::string& deck, Vars var
     const std::string other = sparse_first ? "method=trap klu" : "method=trap sparse";
     vars["numerics"] = first;
     std::string numerics, suffix;
+    // the failed attempt's wall time is added to the retry's seconds, so that a bench's ngspice time
+    // counts both runs (at ff the pump table's first attempt lost 54-61 s before its retry)
+    const auto t0 = std::chrono::steady_clock::now();
+    double lost = 0;
     try {
         return cx.run(deck, vars, tag, opt);
     } catch (const Error& e) {
+        lost = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
         const std::string m = e.what();
         const bool op = m.find("op failed") != std::string::npos || m.find("initial timepoint") != std::string::npos ||
                         m.find("operating point") != std::string::npos;
@@ -80,7 +86,9 @@ RunResult run_with_fallback(const Context& cx, const std::string& deck, Vars var
         }
     }
     if (retried) *retried = true;
-    return cx.run(deck, vars, tag + suffix, o2);
+    RunResult r = cx.run(deck, vars, tag + suffix, o2);
+    r.seconds += lost;
+    return r;
 }
 
 std::vector<double> pump_grid(double vdd, int n) {

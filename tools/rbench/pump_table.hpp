@@ -47,7 +47,8 @@ PumpRun measure_pump(const Context& cx, const std::vector<std::pair<int, double>
 // a transient stops on "Timestep too small" after its operating point and the deck has a {{tmax}}
 // field (a 20 ps largest step can run over an isolated fast edge, e.g. fb's behavioural edge well
 // away from the reference's), once more with a 10 ps largest step (tag + "_step10"). It says so on
-// stderr; any other failure, or a second one, throws. retried (when given) is set on a retry.
+// stderr; any other failure, or a second one, throws. retried (when given) is set on a retry. The
+// result's seconds count both runs when there was a retry (the failed one's wall time added).
 RunResult run_with_fallback(const Context& cx, const std::string& deck, Vars vars, const std::string& tag,
                             const RunOptions& opt, bool* retried = nullptr, bool sparse_first = false);
 
