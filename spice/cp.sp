@@ -3,19 +3,23 @@
 * and an NMOS sink (lvt, l=100n, 4 fins). The sources mirror the reference diode Ndio (2 units,
 * carrying the 5 uA that the bias block sinks on ibias). All sources share one drain node (sp) and
 * all sinks one (sn); one steering pair per side sends the current to vctrl or to the dump node.
-* Up/down balance: the dump node is a capacitor that every unit's current reaches whenever it is
-* not steered to vctrl. The servo amplifier (cp_ota) compares dump with vctrl and sets the sinks'
-* gate (vbn) so that the dump node's charge stays constant, i.e. the very legs that drive vctrl
-* source and sink the same current at the present vctrl. So up/dn matching rests on the servo's
-* offset times the legs' output conductance, not on matching a replica to the legs: no device
-* pair's mismatch enters the up/dn ratio (review L4). A type-2 loop: Rz and Cz at vbn give the zero.
+* Up/down balance: the dump node is a capacitor (Cd, from dump to park) that every unit's current
+* reaches whenever it is not steered to vctrl. The servo amplifier (cp_ota) compares dump with park
+* and sets the sinks' gate (vbn) so that Cd's charge stays constant, i.e. the very legs that drive
+* vctrl source and sink the same current at the present vctrl. So up/dn matching rests on the
+* servo's offset times the legs' output conductance, not on matching a replica to the legs: no
+* device pair's mismatch enters the up/dn ratio (review L4). A type-2 loop: Rz and Cz at vbn give
+* the zero.
 * Switch drive: the four steering gates are made here from up, upb, dn, dnb and en by one gate each
 * (NAND2 / NOR2), so the switches' edges do not depend on the PFD's drivers, and the PFD sees one
 * small gate per output. en low parks both sides on the dump node (no current into vctrl); the legs
 * keep running, so the servo stays settled for the next enable.
-* Park: while one side alone steers to vctrl, the other side's current goes to a follower of vctrl
-* (park) instead of dump, so the servo integrates the legs' imbalance only while both sides are off
-* vctrl and does not wind up under a one-sided error (docs/notes/cp-servo-windup.md).
+* Park: park is a unity-gain follower of vctrl. While one side alone steers to vctrl, the other
+* side's current goes to park instead of dump, so the servo integrates the legs' imbalance only
+* while both sides are off vctrl (docs/notes/cp-servo-windup.md). And since Cd hangs from park and
+* the servo reads dump - park, a move of vctrl moves both of the servo's inputs together: the
+* servo's input is the legs' integrated imbalance alone, so a long one-sided pulse that carries
+* vctrl far does not wind the sinks up (docs/notes/pfd-ff-pump-windup.md).
 * Bulk of NMOS to vss, of PMOS to vdd. Every internal net carries {cwl*cfac}.
 * Schematic runs (ibias from the bias block; notes docs/notes/cp-*.md, pump-table-pulses.md):
 *  benches/cp_dev.sp, code 9, vctrl 0.2 V / vdd/2 / vdd-0.2 V: I_up 24.0/23.8/22.3 uA (tt),
@@ -37,23 +41,29 @@
 *   zero net charge) -0.4 / +0.1 ps; ff's open-loop zero -1.0 ps. Before the drivers' l=40n devices
 *   (commit 466ab56) the nominal seed read -3.5 / -4.5 / -2.3 ps: the steering pairs handed over
 *   break-before-make (docs/notes/cp-spe-real-vco.md).
-*  benches/cp_dev_windup.sp (30 cycles with up high 3.025 ns of each, then two 12 ps dn-leading
-*   cycles; rbench dev, tt): net charge of the two -0.210 / -0.276 fC with the park (dn's sign; at
-*   rest -0.303), +0.471 / +0.241 fC before it; vbn within 0.281-0.294 V (0.198-0.291 before).
-*   benches/cp_dev_tran.sp (tt) with the park: equal pulses -0.045/-0.031/-0.028 fC, as before it.
-*   pfdcp bench at tt (signoff sim, commit 18a601b): sign range 3313.6 ps, dead zone 0 ps; it reads
-*   i_up 21.6 uA against i_dn 32.8 uA (dn plateau 38.1 uA; the note gives a likely cause, not yet run).
-*   The other runs above were made before the park was added.
+*  With Cd from dump to park and the servo on dump - park (commit d54eb7c; the runs' records name it):
+*  benches/cp_dev_windup.sp (rbench dev; vctrl carried +0.10 V over 30 cycles of up alone for 3.0 ns,
+*   then -0.20 V over 30 of dn alone; runs/cp-onesided.txt): at code 6 every cycle's current within
+*   2.7 % (up) and 5.0 % (dn) of the short-pulse value at the settled point (tt), 6.5 / 9.9 % (ss),
+*   2.0 / 3.0 % (ff), most of it the current's own slope with vctrl; before (Cd to vss, servo on
+*   vctrl) dn went 11.1 -> 71.6 uA over the train at tt (387 %).
+*  pfdcp bench (signoff sim ... pfdcp --corner C, RANNOCH_JOBS=2, 10 ps largest step; runs/cp-pfdcp.txt):
+*   i_up / i_dn 14.49 / 14.51 uA (tt), 13.11 / 13.36 uA (ff); sign range 3313.6 / 3313.8 ps, none
+*   wrong; no solver stop.
+*  The other runs above (cp_dev, rbench pump, cp_dev_tran, the 1 ns pulse, the spe figures) were made
+*  before the park and this change, and were not rerun with them.
 * ---------------------------------------------------------------------------------------------
 * cp_ota: complementary-input (NMOS + PMOS pair) symmetric OTA, so the input works from 0.2 V to
 * vdd-0.2 V at 0.665 V. Each pair's differential current is summed into two diodes (pa, na) that
-* drive the output mirrors. Tails: PMOS from vbp (pump unit), NMOS from vbnf. tm = tail units.
-.subckt cp_ota inp inn out vbp vbnf vdd vss tm=1
+* drive the output mirrors. Tails: PMOS from vbp (pump unit), NMOS from vbnf. tm = tail units,
+* om = the output mirrors' multiplier.
+.subckt cp_ota inp inn out vbp vbnf vdd vss tm=1 om=1
 * tails: the pump's unit device, so they mirror the reference diode
 Ntp tp vbp vdd vdd pmos_lvt l=100n nfin=4 m={tm} asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Ntn tn vbnf vss vss nmos_lvt l=100n nfin=4 m={tm} asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 * input pairs: slvt for the lowest Vgs (range); 16 fins each for a small offset (sigma 7 mV a pair):
-* the offset sets dump - vctrl, which leaks through the off switches into vctrl
+* the offset sets dump - park (the follower's, park - vctrl), which leaks through the off switches
+* into vctrl
 Nn1 pa inp tn vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
 Nn2 pb inn tn vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
 Np1 na inp tp vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=4.86e-07 pdej=4.86e-07
@@ -66,9 +76,9 @@ Ndnb nb nb vss vss nmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.6
 * cross mirrors: PMOS pair's nb current flipped into pa, NMOS pair's pb current into na (1:1)
 Nxn pa nb vss vss nmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Nxp na pb vdd vdd pmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-* output mirrors: source = I(pa), sink = I(na)
-Nop out pa vdd vdd pmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-Non out na vss vss nmos_slvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+* output mirrors: source = om x I(pa), sink = om x I(na) (om = 1 for the servo; 2 for the follower)
+Nop out pa vdd vdd pmos_slvt l=40n nfin=4 m={om} asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
+Non out na vss vss nmos_slvt l=40n nfin=4 m={om} asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
 Cw1 tp vss {cwl*cfac}
 Cw2 tn vss {cwl*cfac}
 Cw3 pa vss {cwl*cfac}
@@ -182,9 +192,15 @@ Ns1p dl pk dump vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7
 Ns2n dl pk park vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
 Ns2p dl pkb park vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
 * park follower: the servo's amplifier as a unity-gain buffer of vctrl, tails of 8 units (20 uA),
-* so that it can source or sink a side's whole current at up to code 15 (its output goes to about
-* twice a tail); it holds no charge that reaches vctrl (park never connects to vctrl)
-Xpb vctrl park park ibias vbnf vdd vss cp_ota tm=8
+* output mirrors of 2 (om=2): it sources or sinks a side's whole current at up to code 15 (to about
+* four tails). Its loaded error (park - vctrl while it takes a parked side's current) is brought to
+* dump each cycle by dl, sp or sn when pk closes, and winds the sinks a little: with om=1 (about
+* twice a tail) 156 / -201 mV at ss, code 15, and dn's current over a 30-cycle dn train went to
+* 14 % off its settled short-pulse value; om=2 halves the input swing it needs (93 / -143 mV) and
+* gives 7.0 % (benches/cp_dev_windup.sp, runs/cp-onesided.txt) for 20 uA more. It holds no charge
+* that reaches vctrl (park never connects to vctrl). It also carries Cd's lower plate, so the legs'
+* imbalance current that reaches dump flows into it.
+Xpb vctrl park park ibias vbnf vdd vss cp_ota tm=8 om=2
 * --- dump node and balance servo: dump above park -> vbn up -> more sink current
 * Cd's other plate is park, not vss, and the servo compares dump with park: dump - park is the legs'
 * integrated imbalance alone, whatever vctrl does. While one side alone drives vctrl, dl is on park,
@@ -194,8 +210,8 @@ Xpb vctrl park park ibias vbnf vdd vss cp_ota tm=8
 * still while vctrl moved, and the servo then drove the sinks until the legs' imbalance had carried
 * dump after vctrl: 17.5 -> 133.5 uA over a one-sided sweep at ff, and with a reference held on a
 * capacitor while one side drives and taken from park between (the variant of
-* docs/notes/pfd-ff-pump-windup.md) still 14.7 -> 26.8 uA over a dn train at tt
-* (docs/notes/cp-servo-windup.md, runs/cp-onesided.txt). The imbalance current that reaches dump
+* docs/notes/pfd-ff-pump-windup.md) dn still went 8.7 -> 26.8 uA over a dn train at tt against
+* 14.7 uA from short pulses (docs/notes/cp-servo-windup.md, runs/cp-onesided.txt). The imbalance current that reaches dump
 * flows through Cd into park, the follower's output, never into vctrl. 2 pF: the servo's
 * integrating capacitor (crossover below), and 200 times dump's own capacitance to vss (switch
 * junctions, input gates, wire), so that a move of park leaves dump - park within 0.5 % of it.

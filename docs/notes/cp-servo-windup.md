@@ -1,4 +1,4 @@
-# cp: the balance servo wound up under a one-sided phase error (fixed: the idle side parks on a follower)
+# cp: the balance servo wound up under a one-sided phase error (fixed: the idle side parks on a follower, and Cd hangs from it)
 
 **Failure.** The pfdcp bench's row pfd_range fails at every corner (sign range 0 / 0 / 11.86 ps at
 tt / ss / ff, runs/pfdcp-times.txt): right after each of its sweeps towards +-T the judged 12 ps
@@ -90,3 +90,57 @@ offset and its error while it carries 37.5 uA (code 15) were not measured. The f
 about 4 tails' worth of current (80 uA, about 56 uW at 0.7 V) and a second 16-fin input pair on
 vctrl (gate leakage, as the servo's).
 
+
+## The second cause: the servo's reference moved with vctrl (fixed: Cd from dump to park)
+
+**Failure.** With the park, a one-sided stretch still wound the sinks whenever vctrl moved under
+it: the sink current along the pfdcp bench's fb-leading sweep grew from 17.5 to 133.5 uA at ff
+(code 6; docs/notes/pfd-ff-pump-windup.md), and the bench read i_dn 21.7 against i_up 14.5 uA at
+tt (CI run 2). benches/cp_dev_windup.sp held vctrl on a source and could not show it.
+
+**Deck.** benches/cp_dev_windup.sp now carries vctrl as a loop filter's node would: +0.10 V over
+30 cycles of up alone (3.0 ns high of each 3.33 ns, a 25 ps reset pulse of dn at its end), then
+-0.20 V over 30 cycles of dn alone, with four short-pulse cycles (60 and 120 ps, each side alone)
+before, between and after, which give the pump's short-pulse currents as the pump table reads
+them (the charge's slope against the width). Each train cycle's current is the mean of i(vvc)
+over 0.5-2.5 ns into its pulse. `build/bin/rbench dev benches/cp_dev_windup.sp CORNER RUNDIR bias
+cp -- code=N`, schematic, run folder outside the tree; every run and each cycle's current in
+runs/cp-onesided.txt. At tt, code 6 (short-pulse up / dn 14.56 / 14.7-14.9 uA at 0.35 V):
+
+| spice/cp.sp | dn over the dn train (uA) | dn from short pulses after the up train | worst vs short pulses | ngspice |
+|---|---|---|---|---|
+| afa17b2 (Cd to vss, servo on dump - vctrl) | 11.1 -> 71.6 | 9.57 | 387 % | 145 s |
+| held reference (gate of 2 fins a half opened by pk, Chs 2 pF, from park; Cd to vss) | 8.7 -> 26.8 | 8.24 | 82 % | 134 s |
+| d54eb7c (Cd from dump to park, servo on dump - park) | 14.16 -> 14.87 | 14.65 | 5.0 % | 132 s |
+
+**Cause.** dump is frozen while one side alone drives vctrl (dl is on park then), but the servo's
+reference moves with vctrl: the servo reads the move as an imbalance and drives the sinks until
+the legs' imbalance, in the few hundred ps a cycle that both sides are off vctrl, has carried
+dump's 2 pF after vctrl. With the reference held while one side drives and taken from park
+between (the variant of docs/notes/pfd-ff-pump-windup.md), the reference still reaches the new
+vctrl in those few hundred ps a cycle (the gate's 10 ns time constant only slows it) while dump
+again has to be carried there by imbalance: the wind-up is slower (vbn 0.291 -> 0.267 V over the
+up train against 0.286 -> 0.190) but of the same kind, 8.24 uA of dn after the up train against
+14.69 before it. It was judged on its circuit in this deck, at a 10 ps largest step: no solver
+stop; it is not taken because it still winds.
+
+**Fix (spice/cp.sp, commit d54eb7c).** Cd's lower plate goes from vss to park, and the servo
+compares dump with park: dump - park is the legs' integrated imbalance alone. While one side
+drives vctrl no current reaches dump and it rides on Cd with park, which follows vctrl; afterwards
+both inputs have moved together and there is nothing to slew back. The imbalance current that
+reaches dump flows through Cd into the follower's output, never into vctrl. No hold gate and no
+held capacitor: no node of MOhms, no charge traded when pk opens. The follower's offset moves
+dump and park together, so it leaves the servo's input alone; it only shifts the legs' drain
+voltage by a few mV from vctrl.
+
+**Runs (d54eb7c).** benches/cp_dev_windup.sp, code 6: worst cycle against the short-pulse value
+at 0.35 V up 2.7 / 6.5 / 2.0 %, dn 5.0 / 9.9 / 3.0 % at tt / ss / ff (ss is at 125 C, where the
+off switches' leakage is largest). Most of it is the current's own slope with vctrl (the up
+train ends at 0.45 V, the dn train at 0.25 V): against the short-pulse value at the same vctrl the
+trains' first and last cycles are within +5.4 / -3.3 / -1.6 % (tt), +4.5 / -7.1 / +1.7 % (ss),
++4.7 / -2.2 / -1.8 % (ff) (up's last, dn's first, dn's last). The residue (the sinks' gate still
+falls 9 mV over the up train at ss and rises back over the dn train) is the charge of dl, sp or
+sn brought from park's loaded voltage to dump each cycle when pk closes: the follower's loaded
+error times their few fF (park_hi_mv / park_lo_mv in the deck). Code 15: runs/cp-onesided.txt.
+pfdcp bench (runs/cp-pfdcp.txt): i_up / i_dn 14.49 / 14.51 uA at tt, 13.11 / 13.36 uA at ff, and
+along the fb-leading sweep at ff the sinks carried 13.35 -> 14.11 uA (133.5 before).

@@ -1,4 +1,4 @@
-# pfdcp at ff: the wrong sign at +12 ps came from the pump's sinks, wound up by the fb-leading sweep
+# pfdcp at ff: the wrong sign at +12 ps came from the pump's sinks, wound up by the fb-leading sweep (fixed: Cd from dump to park)
 
 **Run (before).** `signoff sim signoff/rannoch.toml pfdcp --corner ff` on a plain copy of the branch at
 commit eeeaa57 (spice/pfd.sp and spice/cp.sp as on main then), one ngspice thread, RANNOCH_JOBS=1,
@@ -25,7 +25,7 @@ period pulls vctrl down (to 0.225 V here), the servo reads dump (frozen near 0.3
 raises the sinks' gate for as long as the sweep lasts. This is the likely cause that
 docs/notes/cp-servo-windup.md left open; the figures above show it at ff.
 
-**Fix (spice/cp.sp).** The servo's reference is held too: a transmission gate (2 fins a half) opens
+**Tried first (not taken): a held reference.** The servo's reference is held too: a transmission gate (2 fins a half) opens
 while pk (one side alone on vctrl) and Chs (2 pF, equal to the sensor's Cd) holds the reference, so
 that dump and its reference freeze together. The gate takes the reference from park (the
 follower's copy of vctrl, idle while pk is low), not from vctrl.
@@ -74,9 +74,31 @@ bandwidth, and the loop bench at tt and ss: a pump change moves static_phase_err
 bandwidth and the loop, which must be rerun. The follower's offset now adds to the servo's in dump - vctrl
 (not measured with mismatch). Chs adds 2 pF of plain capacitor.
 
-**State in the tree.** The held servo reference is not taken into spice/cp.sp: with it the pfdcp
-bench at ff stops in the solver and its retry overruns the bench's time, and the spe, model and
-loop benches have not been run with it. The tree carries neither this pump change nor the PFD's latch (docs/notes/pfd-ff-lost-edge.md,
-"State in the tree"), so the +12 ps point after the fb-leading sweep at ff keeps its wrong sign
-(pending rows rannoch:spec:pfd_range and pump-windup). The change is described above in full
-(the gate, its 2-fin halves, Chs of 2 pF, the reference taken from park) for the next attempt.
+**Judged again at a 10 ps largest step (T6), and the fix taken.** The held reference above was
+built again on the tree of commit afa17b2 (the pfdcp bench's largest step 10 ps) and run in
+benches/cp_dev_windup.sp, which now carries vctrl through one-sided trains of both signs
+(docs/notes/cp-servo-windup.md, runs/cp-onesided.txt): at tt, code 6, no solver stop, but dn's
+current over the dn train went 8.7 -> 26.8 uA against 14.7 uA from short pulses (82 %), and 8.2 uA
+right after the up train. The reference, held while one side drives, still reaches the new vctrl
+in the few hundred ps a cycle that both sides are off it, while dump has to be carried there by the
+legs' imbalance: slower than before (11.1 -> 71.6 uA on the tree's own pump), the same wind-up.
+So it was not taken for its wind-up, not for the stop.
+
+Taken instead (commit d54eb7c): Cd hangs from park rather than vss, and the servo compares dump
+with park. A move of vctrl moves both of the servo's inputs together, so nothing winds however far
+vctrl goes; no hold gate, no held capacitor. Runs: runs/cp-onesided.txt (trains of both signs at
+tt, ss, ff), runs/cp-pfdcp.txt, runs/spe-cp-park.txt. pfdcp at ff (`RANNOCH_JOBS=2 signoff sim
+signoff/rannoch.toml pfdcp --corner ff`, 10 ps largest step, 376 s wall, 604 core s, no solver
+stop, solver_retries 0): row pfd_range met, 3313.75 ps (80 tested, none wrong), dead zone 0.43 ps,
+i_up 13.11 uA, i_dn 13.36 uA, the +12.1 ps point right after the fb-leading sweep +0.135 fC, the
+sinks along that sweep 13.35 -> 14.11 uA; vctrl 0.356-0.385 V. At tt: 3313.62 ps, none wrong,
+i_up / i_dn 14.49 / 14.51 uA. The lost edge near +-42 ps at ff (docs/notes/pfd-ff-lost-edge.md)
+is the PFD's; the pfdcp grid has no point there.
+
+**The solver stop at 100 ps.** The stop at 367.7 ns (trouble reported at i0) came with the held
+reference at the bench's former 100 ps largest step; at 10 ps the pump of d54eb7c runs every pfdcp
+corner through with no retry. Whether 10 ps alone removes the held reference's stop:
+runs/cp-pfdcp.txt says what was run.
+
+**State in the tree.** spice/cp.sp carries the fix of commit d54eb7c (above), not the held
+reference. The PFD's latch is not in the tree (docs/notes/pfd-ff-lost-edge.md).
