@@ -133,14 +133,28 @@ held capacitor: no node of MOhms, no charge traded when pk opens. The follower's
 dump and park together, so it leaves the servo's input alone; it only shifts the legs' drain
 voltage by a few mV from vctrl.
 
-**Runs (d54eb7c).** benches/cp_dev_windup.sp, code 6: worst cycle against the short-pulse value
-at 0.35 V up 2.7 / 6.5 / 2.0 %, dn 5.0 / 9.9 / 3.0 % at tt / ss / ff (ss is at 125 C, where the
-off switches' leakage is largest). Most of it is the current's own slope with vctrl (the up
-train ends at 0.45 V, the dn train at 0.25 V): against the short-pulse value at the same vctrl the
-trains' first and last cycles are within +5.4 / -3.3 / -1.6 % (tt), +4.5 / -7.1 / +1.7 % (ss),
-+4.7 / -2.2 / -1.8 % (ff) (up's last, dn's first, dn's last). The residue (the sinks' gate still
-falls 9 mV over the up train at ss and rises back over the dn train) is the charge of dl, sp or
-sn brought from park's loaded voltage to dump each cycle when pk closes: the follower's loaded
-error times their few fF (park_hi_mv / park_lo_mv in the deck). Code 15: runs/cp-onesided.txt.
-pfdcp bench (runs/cp-pfdcp.txt): i_up / i_dn 14.49 / 14.51 uA at tt, 13.11 / 13.36 uA at ff, and
-along the fb-leading sweep at ff the sinks carried 13.35 -> 14.11 uA (133.5 before).
+**The follower's loaded error (commit 4b8780d).** At code 15 a second, smaller wind-up showed:
+at ss the deck (in its second form: settled short-pulse sets at 0.35, 0.45 and 0.25 V, each cycle
+judged against the settled value at its own vctrl, which takes the pump's own slope with vctrl
+out) read dn's current over the dn train 14.1 % off (36.5 -> 48.9 uA against 42.5 -> 45.7), and
+park stood 156 / -201 mV off vctrl while it took a parked side's 43 uA. Cause: each cycle, when
+pk closes, dl and the parked side's drain node (sn or sp, a few fF) come from park's loaded
+voltage to dump and bring that charge with them; the servo reads it as imbalance. The follower
+(cp_ota with 8-unit tails) could give only about two tails (40 uA at tt) at its output, so near
+code 15 its input stood far apart. Its output mirrors doubled (om=2, 20 uA more): 93 / -143 mV,
+7.0 %. In the deck's first form (against the 0.35 V value alone, no settled sets at 0.45 / 0.25 V)
+the same three read 19.0 % (om=1), 10.4 % (om=2) and 8.6 % (om=4, park 61 / -96 mV; not taken for
+its 40 uA more); those runs' records: the run folder only, their figures here.
+
+**Runs (commit 4b8780d, the pump as it stands; runs/cp-onesided.txt).** Worst train cycle against
+the settled short-pulse value at its own vctrl, up / dn: code 6 0.32 / 1.93 % (tt), 0.59 / 4.25 %
+(ss, 125 C), 0.11 / 1.75 % (ff); code 15 0.40 / 3.80 %, 1.11 / 7.00 %, 0.24 / 2.10 %. Against the
+value at 0.35 V alone (the sources' headroom included): at most 6.98 % at code 6 and 10.39 % at
+ss, code 15 (dn's last cycle at 0.25 V). Each run 136-167 s of ngspice. The planted pump_mirror
+fault on a copy at tt, code 6: 3.77 / 3.75 uA from short pulses, 0.26 of the unpatched pump's.
+pfdcp bench: runs/cp-pfdcp.txt (i_up against i_dn at rest within 0.2-1.9 % at d54eb7c); spe:
+runs/spe-cp-park.txt.
+
+**Not run.** benches/cp_dev.sp (DC currents, en-low leakage) and benches/cp_dev_tran.sp with this
+pump; the follower's offset under mismatch on its own (the spe bench's seeds include it); codes
+other than 6 and 15 in the trains.
