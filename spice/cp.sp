@@ -41,17 +41,23 @@
 *   zero net charge) -0.4 / +0.1 ps; ff's open-loop zero -1.0 ps. Before the drivers' l=40n devices
 *   (commit 466ab56) the nominal seed read -3.5 / -4.5 / -2.3 ps: the steering pairs handed over
 *   break-before-make (docs/notes/cp-spe-real-vco.md).
-*  With Cd from dump to park and the servo on dump - park (commit d54eb7c; the runs' records name it):
-*  benches/cp_dev_windup.sp (rbench dev; vctrl carried +0.10 V over 30 cycles of up alone for 3.0 ns,
-*   then -0.20 V over 30 of dn alone; runs/cp-onesided.txt): at code 6 every cycle's current within
-*   2.7 % (up) and 5.0 % (dn) of the short-pulse value at the settled point (tt), 6.5 / 9.9 % (ss),
-*   2.0 / 3.0 % (ff), most of it the current's own slope with vctrl; before (Cd to vss, servo on
-*   vctrl) dn went 11.1 -> 71.6 uA over the train at tt (387 %).
-*  pfdcp bench (signoff sim ... pfdcp --corner C, RANNOCH_JOBS=2, 10 ps largest step; runs/cp-pfdcp.txt):
-*   i_up / i_dn 14.49 / 14.51 uA (tt), 13.11 / 13.36 uA (ff); sign range 3313.6 / 3313.8 ps, none
-*   wrong; no solver stop.
-*  The other runs above (cp_dev, rbench pump, cp_dev_tran, the 1 ns pulse, the spe figures) were made
-*  before the park and this change, and were not rerun with them.
+*  With Cd from dump to park, the servo on dump - park and the follower's om=2 (commit 4b8780d):
+*  benches/cp_dev_windup.sp (rbench dev; vctrl carried +0.10 V over 30 cycles of up alone for 3.0 ns
+*   of each, then -0.20 V over 30 of dn alone; runs/cp-onesided.txt): every cycle's current within
+*   1.93 / 4.25 / 1.75 % (code 6) and 3.80 / 7.00 / 2.10 % (code 15) of the settled short-pulse
+*   value at its vctrl at tt / ss / ff (up within 1.11 %); before (Cd to vss, servo on vctrl) dn
+*   went 11.1 -> 71.6 uA over the train at tt, code 6. Planted pump_mirror fault (copy, tt, code 6):
+*   3.77 uA, 0.26 of the pump's.
+*  pfdcp bench (signoff sim ... pfdcp --corner C, RANNOCH_JOBS=2, 10 ps largest step; runs/cp-pfdcp.txt,
+*   commit 4b8780d): i_up / i_dn 14.48 / 14.51 uA (tt), 17.95 / 18.15 (ss), 13.11 / 13.35 (ff);
+*   sign range 3313.6 / 3313.5 / 3313.8 ps, none wrong; no solver stop; the sinks along the
+*   fb-leading sweep at ff 13.35 -> 13.30 uA (17.5 -> 133.5 before).
+*  spe bench (signoff sim ... spe --corner C, RANNOCH_JOBS=2, 10 ps; runs/spe-cp-park.txt, commit
+*   d54eb7c): I_up/I_dn at the lock point over ten seeds -4.41 ... +2.81 % (tt), -4.92 ... +0.35 (ss),
+*   -5.01 ... +1.36 (ff); static phase error at worst 5.71 / 5.54 / 5.89 ps; spur at worst -79.4 /
+*   -86.5 / -79.8 dBc.
+*  The runs listed before these (cp_dev, rbench pump, cp_dev_tran, the 1 ns pulse, the spe figures of
+*  f950242) were made before the park and this change, and were not rerun with them.
 * ---------------------------------------------------------------------------------------------
 * cp_ota: complementary-input (NMOS + PMOS pair) symmetric OTA, so the input works from 0.2 V to
 * vdd-0.2 V at 0.665 V. Each pair's differential current is summed into two diodes (pa, na) that

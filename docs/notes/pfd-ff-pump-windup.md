@@ -84,21 +84,24 @@ in the few hundred ps a cycle that both sides are off it, while dump has to be c
 legs' imbalance: slower than before (11.1 -> 71.6 uA on the tree's own pump), the same wind-up.
 So it was not taken for its wind-up, not for the stop.
 
-Taken instead (commit d54eb7c): Cd hangs from park rather than vss, and the servo compares dump
-with park. A move of vctrl moves both of the servo's inputs together, so nothing winds however far
-vctrl goes; no hold gate, no held capacitor. Runs: runs/cp-onesided.txt (trains of both signs at
-tt, ss, ff), runs/cp-pfdcp.txt, runs/spe-cp-park.txt. pfdcp at ff (`RANNOCH_JOBS=2 signoff sim
-signoff/rannoch.toml pfdcp --corner ff`, 10 ps largest step, 376 s wall, 604 core s, no solver
-stop, solver_retries 0): row pfd_range met, 3313.75 ps (80 tested, none wrong), dead zone 0.43 ps,
-i_up 13.11 uA, i_dn 13.36 uA, the +12.1 ps point right after the fb-leading sweep +0.135 fC, the
-sinks along that sweep 13.35 -> 14.11 uA; vctrl 0.356-0.385 V. At tt: 3313.62 ps, none wrong,
-i_up / i_dn 14.49 / 14.51 uA. The lost edge near +-42 ps at ff (docs/notes/pfd-ff-lost-edge.md)
-is the PFD's; the pfdcp grid has no point there.
+Taken instead (commit d54eb7c, and 4b8780d for the follower's output mirrors): Cd hangs from park
+rather than vss, and the servo compares dump with park. A move of vctrl moves both of the servo's
+inputs together, so nothing winds however far vctrl goes; no hold gate, no held capacitor. Runs:
+runs/cp-onesided.txt (trains of both signs at tt, ss, ff, codes 6 and 15), runs/cp-pfdcp.txt,
+runs/spe-cp-park.txt. pfdcp at ff on 4b8780d (`RANNOCH_JOBS=2 signoff sim signoff/rannoch.toml
+pfdcp --corner ff`, 10 ps largest step, 391 s wall, 600 core s, no solver stop, solver_retries 0):
+row pfd_range met, 3313.75 ps (80 tested, none wrong), dead zone 0.43 ps, i_up 13.11 uA, i_dn
+13.35 uA, the +12.1 ps point right after the fb-leading sweep +0.148 fC, the sinks along that
+sweep 13.35 -> 13.30 uA; vctrl 0.356-0.385 V. At tt 3313.62 ps, i_up / i_dn 14.48 / 14.51 uA; at
+ss 3313.50 ps, 17.95 / 18.15 uA; none wrong. The lost edge near +-42 ps at ff
+(docs/notes/pfd-ff-lost-edge.md) is the PFD's; the pfdcp grid has no point there.
 
 **The solver stop at 100 ps.** The stop at 367.7 ns (trouble reported at i0) came with the held
-reference at the bench's former 100 ps largest step; at 10 ps the pump of d54eb7c runs every pfdcp
-corner through with no retry. Whether 10 ps alone removes the held reference's stop:
-runs/cp-pfdcp.txt says what was run.
+reference at the bench's former 100 ps largest step. At 10 ps the pump of d54eb7c and of 4b8780d
+ran every pfdcp corner through with no retry (six runs, runs/cp-pfdcp.txt), and the held
+reference ran the windup deck through at 10 ps. The held reference was not run in the pfdcp bench
+at 10 ps, so whether 10 ps alone removes its stop there is not known; its node and cause were not
+found. It is not taken for its wind-up (above), which no step size changes.
 
 **State in the tree.** spice/cp.sp carries the fix of commit d54eb7c (above), not the held
 reference. The PFD's latch is not in the tree (docs/notes/pfd-ff-lost-edge.md).
