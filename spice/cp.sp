@@ -53,9 +53,9 @@
 *   sign range 3313.6 / 3313.5 / 3313.8 ps, none wrong; no solver stop; the sinks along the
 *   fb-leading sweep at ff 13.35 -> 13.30 uA (17.5 -> 133.5 before).
 *  spe bench (signoff sim ... spe --corner C, RANNOCH_JOBS=2, 10 ps; runs/spe-cp-park.txt, commit
-*   d54eb7c): I_up/I_dn at the lock point over ten seeds -4.41 ... +2.81 % (tt), -4.92 ... +0.35 (ss),
-*   -5.01 ... +1.36 (ff); static phase error at worst 5.71 / 5.54 / 5.89 ps; spur at worst -79.4 /
-*   -86.5 / -79.8 dBc.
+*   4b8780d): I_up/I_dn at the lock point over ten seeds -4.44 ... +3.10 % (tt), -5.03 ... +0.53 (ss),
+*   -4.92 ... +1.54 (ff); static phase error at worst 6.21 / 5.62 / 9.30 ps (ff: seed 1, 5.89 ps at
+*   d54eb7c with om=1); spur at worst -81.4 / -86.7 / -77.0 dBc.
 *  The runs listed before these (cp_dev, rbench pump, cp_dev_tran, the 1 ns pulse, the spe figures of
 *  f950242) were made before the park and this change, and were not rerun with them.
 * ---------------------------------------------------------------------------------------------
