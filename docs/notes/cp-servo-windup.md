@@ -155,6 +155,14 @@ fault on a copy at tt, code 6: 3.77 / 3.75 uA from short pulses, 0.26 of the unp
 pfdcp bench: runs/cp-pfdcp.txt (i_up against i_dn at rest within 0.2-1.9 % at d54eb7c); spe:
 runs/spe-cp-park.txt.
 
+**Open: up/dn at the window's top at ss.** The pump table at ss (`rbench dev bench:pump ss`,
+runs/cp-pump-table.txt) reads up/dn -9.79 % at 0.465 V (code 15 -9.3 %, code 1 -6.3 %) with
+the servo on dump - park, against -2.53 % with afa17b2's pump (Cd to vss, servo on dump - vctrl):
+over the architecture's 5 % over the window. tt -4.89 %, ff -2.40 %. The legs balance at park's
+voltage; likely the follower's output falls short of vctrl there (not run). A servo input that
+keeps dump - park for the wind-up but reads the balance at vctrl, or a follower with more
+headroom at the top, is the next step.
+
 **Not run.** benches/cp_dev.sp (DC currents, en-low leakage) and benches/cp_dev_tran.sp with this
 pump; the follower's offset under mismatch on its own (the spe bench's seeds include it); codes
 other than 6 and 15 in the trains.
