@@ -56,6 +56,9 @@
 *   4b8780d): I_up/I_dn at the lock point over ten seeds -4.44 ... +3.10 % (tt), -5.03 ... +0.53 (ss),
 *   -4.92 ... +1.54 (ff); static phase error at worst 6.21 / 5.62 / 9.30 ps (ff: seed 1, 5.89 ps at
 *   d54eb7c with om=1); spur at worst -81.4 / -86.7 / -77.0 dBc.
+*  rbench pump (every code, five points over the window, no mismatch; runs/cp-pump-table.txt):
+*   worst up/dn -4.89 % (tt), -9.79 % (ss: at 0.465 V, the window's top; -2.53 % with the servo on
+*   dump - vctrl; open, docs/notes/cp-servo-windup.md), -2.40 % (ff).
 *  The runs listed before these (cp_dev, rbench pump, cp_dev_tran, the 1 ns pulse, the spe figures of
 *  f950242) were made before the park and this change, and were not rerun with them.
 * ---------------------------------------------------------------------------------------------
