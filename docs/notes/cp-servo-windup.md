@@ -1,4 +1,4 @@
-# cp: the balance servo wound up under a one-sided phase error (fixed: the idle side parks on a follower)
+# cp: the balance servo wound up under a one-sided phase error (fixed: the idle side parks on a follower, and Cd hangs from it)
 
 **Failure.** The pfdcp bench's row pfd_range fails at every corner (sign range 0 / 0 / 11.86 ps at
 tt / ss / ff, runs/pfdcp-times.txt): right after each of its sweeps towards +-T the judged 12 ps
@@ -90,3 +90,79 @@ offset and its error while it carries 37.5 uA (code 15) were not measured. The f
 about 4 tails' worth of current (80 uA, about 56 uW at 0.7 V) and a second 16-fin input pair on
 vctrl (gate leakage, as the servo's).
 
+
+## The second cause: the servo's reference moved with vctrl (fixed: Cd from dump to park)
+
+**Failure.** With the park, a one-sided stretch still wound the sinks whenever vctrl moved under
+it: the sink current along the pfdcp bench's fb-leading sweep grew from 17.5 to 133.5 uA at ff
+(code 6; docs/notes/pfd-ff-pump-windup.md), and the bench read i_dn 21.7 against i_up 14.5 uA at
+tt (CI run 2). benches/cp_dev_windup.sp held vctrl on a source and could not show it.
+
+**Deck.** benches/cp_dev_windup.sp now carries vctrl as a loop filter's node would: +0.10 V over
+30 cycles of up alone (3.0 ns high of each 3.33 ns, a 25 ps reset pulse of dn at its end), then
+-0.20 V over 30 cycles of dn alone, with four short-pulse cycles (60 and 120 ps, each side alone)
+before, between and after, which give the pump's short-pulse currents as the pump table reads
+them (the charge's slope against the width). Each train cycle's current is the mean of i(vvc)
+over 0.5-2.5 ns into its pulse. `build/bin/rbench dev benches/cp_dev_windup.sp CORNER RUNDIR bias
+cp -- code=N`, schematic, run folder outside the tree; every run and each cycle's current in
+runs/cp-onesided.txt. At tt, code 6 (short-pulse up / dn 14.56 / 14.7-14.9 uA at 0.35 V):
+
+| spice/cp.sp | dn over the dn train (uA) | dn from short pulses after the up train | worst vs short pulses | ngspice |
+|---|---|---|---|---|
+| afa17b2 (Cd to vss, servo on dump - vctrl) | 11.1 -> 71.6 | 9.57 | 387 % | 145 s |
+| held reference (gate of 2 fins a half opened by pk, Chs 2 pF, from park; Cd to vss) | 8.7 -> 26.8 | 8.24 | 82 % | 134 s |
+| d54eb7c (Cd from dump to park, servo on dump - park) | 14.16 -> 14.87 | 14.65 | 5.0 % | 132 s |
+
+**Cause.** dump is frozen while one side alone drives vctrl (dl is on park then), but the servo's
+reference moves with vctrl: the servo reads the move as an imbalance and drives the sinks until
+the legs' imbalance, in the few hundred ps a cycle that both sides are off vctrl, has carried
+dump's 2 pF after vctrl. With the reference held while one side drives and taken from park
+between (the variant of docs/notes/pfd-ff-pump-windup.md), the reference still reaches the new
+vctrl in those few hundred ps a cycle (the gate's 10 ns time constant only slows it) while dump
+again has to be carried there by imbalance: the wind-up is slower (vbn 0.291 -> 0.267 V over the
+up train against 0.286 -> 0.190) but of the same kind, 8.24 uA of dn after the up train against
+14.69 before it. It was judged on its circuit in this deck, at a 10 ps largest step: no solver
+stop; it is not taken because it still winds.
+
+**Fix (spice/cp.sp, commit d54eb7c).** Cd's lower plate goes from vss to park, and the servo
+compares dump with park: dump - park is the legs' integrated imbalance alone. While one side
+drives vctrl no current reaches dump and it rides on Cd with park, which follows vctrl; afterwards
+both inputs have moved together and there is nothing to slew back. The imbalance current that
+reaches dump flows through Cd into the follower's output, never into vctrl. No hold gate and no
+held capacitor: no node of MOhms, no charge traded when pk opens. The follower's offset moves
+dump and park together, so it leaves the servo's input alone; it only shifts the legs' drain
+voltage by a few mV from vctrl.
+
+**The follower's loaded error (commit 4b8780d).** At code 15 a second, smaller wind-up showed:
+at ss the deck (in its second form: settled short-pulse sets at 0.35, 0.45 and 0.25 V, each cycle
+judged against the settled value at its own vctrl, which takes the pump's own slope with vctrl
+out) read dn's current over the dn train 14.1 % off (36.5 -> 48.9 uA against 42.5 -> 45.7), and
+park stood 156 / -201 mV off vctrl while it took a parked side's 43 uA. Cause: each cycle, when
+pk closes, dl and the parked side's drain node (sn or sp, a few fF) come from park's loaded
+voltage to dump and bring that charge with them; the servo reads it as imbalance. The follower
+(cp_ota with 8-unit tails) could give only about two tails (40 uA at tt) at its output, so near
+code 15 its input stood far apart. Its output mirrors doubled (om=2, 20 uA more): 93 / -143 mV,
+7.0 %. In the deck's first form (against the 0.35 V value alone, no settled sets at 0.45 / 0.25 V)
+the same three read 19.0 % (om=1), 10.4 % (om=2) and 8.6 % (om=4, park 61 / -96 mV; not taken for
+its 40 uA more); those runs' records: the run folder only, their figures here.
+
+**Runs (commit 4b8780d, the pump as it stands; runs/cp-onesided.txt).** Worst train cycle against
+the settled short-pulse value at its own vctrl, up / dn: code 6 0.32 / 1.93 % (tt), 0.59 / 4.25 %
+(ss, 125 C), 0.11 / 1.75 % (ff); code 15 0.40 / 3.80 %, 1.11 / 7.00 %, 0.24 / 2.10 %. Against the
+value at 0.35 V alone (the sources' headroom included): at most 6.98 % at code 6 and 10.39 % at
+ss, code 15 (dn's last cycle at 0.25 V). Each run 136-167 s of ngspice. The planted pump_mirror
+fault on a copy at tt, code 6: 3.77 / 3.75 uA from short pulses, 0.26 of the unpatched pump's.
+pfdcp bench: runs/cp-pfdcp.txt (i_up against i_dn at rest within 0.2-1.9 % at d54eb7c); spe:
+runs/spe-cp-park.txt.
+
+**Open: up/dn at the window's top at ss.** The pump table at ss (`rbench dev bench:pump ss`,
+runs/cp-pump-table.txt) reads up/dn -9.79 % at 0.465 V (code 15 -9.3 %, code 1 -6.3 %) with
+the servo on dump - park, against -2.53 % with afa17b2's pump (Cd to vss, servo on dump - vctrl):
+over the architecture's 5 % over the window. tt -4.89 %, ff -2.40 %. The legs balance at park's
+voltage; likely the follower's output falls short of vctrl there (not run). A servo input that
+keeps dump - park for the wind-up but reads the balance at vctrl, or a follower with more
+headroom at the top, is the next step.
+
+**Not run.** benches/cp_dev.sp (DC currents, en-low leakage) and benches/cp_dev_tran.sp with this
+pump; the follower's offset under mismatch on its own (the spe bench's seeds include it); codes
+other than 6 and 15 in the trains.
