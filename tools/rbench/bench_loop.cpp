@@ -93,10 +93,11 @@ constexpr int kTenCycles = 10;
 // delay and fb's driver (bridge's half edge and the 1 kOhm into the PFD's input).
 constexpr double kRefbufGuess = 20e-12;
 constexpr double kFbDriver = 12e-12;
-// The settling run's step control: the largest step, and the charge tolerance that lets the
+// The settling run's step control: the largest step (10 ps, as in every deck with the PFD or the
+// pump on transistors: loop_parts.hpp, kLoopTmax), and the charge tolerance that lets the
 // truncation error of the blocks' small wire capacitances hold the step in their switching
 // (docs/notes/loop-settling-steps.md).
-constexpr double kSettleTmax = 50e-12;
+constexpr double kSettleTmax = bench::kLoopTmax;
 constexpr double kSettleChgtol = 3e-16;
 // the ten transistor cycles: the largest step that the whole deck takes at 4.8 GHz; the earliest
 // fb edge taken (the ring starts at once from its .ic); the pump's enable, this long before that
@@ -111,10 +112,27 @@ constexpr double kCpenLead = 0.5e-9;
 constexpr double kProbeShort = 1.8e-9;
 constexpr double kProbeStop = kProbeEarliest + kTref + 0.15e-9;
 constexpr double kTenTail = 0.2e-9;
-// the ten cycles start from the preset with fb this far behind the reference at the PFD: a quarter
-// of the lock row's limit, off the loop's own static error (fb leading by 2-7 ps in the settling
-// runs and the ten cycles so far, runs/loop-two-run.txt), so that the correction shows plainly
-constexpr double kTenPhi = 5e-12;
+// The ten cycles start from the preset with fb this far behind the reference at the PFD, a few ps
+// beyond the corner's PFD set/kill boundary for fb lagging (fb's edge sets its pulse below it and
+// kills the leader's above it), so that their correction walks the error down through the
+// boundary within the ten cycles (from +100 ps the settling run's error fell 6-10 ps a cycle at
+// tt, runs/loop-tt-phase-error.txt). The boundaries, from 1 ps sweeps of the PFD as it is in
+// spice/pfd.sp at the pins (benches/pfd_ff_dev.sp): tt the dead-zone pair up to +53.0 ps, fb's
+// edge lost at +54.0, the kill from +55.0 ps; ff the pair up to +40, lost at +42, kill from +44
+// ps; ss not swept on this PFD (about +72 ps in the sweep of the decision-latch variant). A
+// repaired PFD moves them, and this table with them.
+struct TenStart {
+    const char* corner;
+    double phi_s;
+};
+constexpr TenStart kTenStart[] = {{"tt", 60e-12}, {"ss", 78e-12}, {"ff", 50e-12}};
+
+double ten_start_phi(const std::string& corner) {
+    for (const TenStart& t : kTenStart)
+        if (corner == t.corner) return t.phi_s;
+    throw Error("loop: no start phase error for the ten cycles at corner " + corner +
+                " (kTenStart in tools/rbench/bench_loop.cpp holds tt, ss and ff)");
+}
 // the ten cycles' solver options beyond the deck's own (method, KLU, rshunt)
 const char* const kTenOptions = "";
 
@@ -130,7 +148,16 @@ double first_fall(const Vec& t, const Vec& y, double th, const std::string& what
     return e.front();
 }
 
-void bench_loop(Context& cx) {
+// What a run of the bench does: the loop bench (kPhi0, the ten cycles, the law over the window);
+// the large starts of rbench loop-start (no ten cycles, the preset band's law and the model's tables
+// widened, as the proportional path's step takes vctrl outside the window while a pulse lasts).
+struct LoopRunOptions {
+    double phi0 = kPhi0;
+    bool ten = true;
+    double wide_lo = 0, wide_hi = 0;  // the widened span (wide_lo < wide_hi), else none
+};
+
+void loop_run(Context& cx, const LoopRunOptions& ro) {
     const auto t_bench0 = std::chrono::steady_clock::now();
     const double vdd = cx.vdd();
     const double vh = vdd / 2;
@@ -151,8 +178,10 @@ void bench_loop(Context& cx) {
     const std::string cosim = cx.root() + "/build/cosim/loop_cosim.so";
     if (std::FILE* f = std::fopen(cosim.c_str(), "rb")) std::fclose(f);
     else throw Error("loop: " + cosim + " is missing (make builds it from rtl/ with mk/cosim.mk)");
-    const bench::VcoLaw law = bench::measure_vco_law(cx, kFout, win_lo, win_hi);
+    bench::VcoLaw law = bench::measure_vco_law(cx, kFout, win_lo, win_hi);
     const bench::Preset pre = bench::choose_preset(law, kFout, win_lo, win_hi);
+    const bool wide = ro.wide_lo < ro.wide_hi;
+    if (wide) bench::widen_vco_law(cx, law, pre.band, ro.wide_lo, ro.wide_hi, win_lo, win_hi);
     const model::Filter filt =
         model::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(), cx.cfac(),
                                    cx.cwl(), cx.cwx());
@@ -162,9 +191,9 @@ void bench_loop(Context& cx) {
     // reference edge, at least kMinSettle cycles
     const int n_settle = std::max(kMinSettle, static_cast<int>(std::ceil(kSettleRc * rc1 / kTref)));
     const double t_ref0 = 0.25 * kTref;  // the reference source's first rising edge
-    // fb's rising edges at the PFD kPhi0 after the reference's: the oscillator runs at exactly
+    // fb's rising edges at the PFD phi0 after the reference's: the oscillator runs at exactly
     // 4.8 GHz at the preset (its own law), so every held cycle keeps that offset
-    const double t_target = t_ref0 + kTedge / 2 + kRefbufGuess + kPhi0 - kFbDriver;
+    const double t_target = t_ref0 + kTedge / 2 + kRefbufGuess + ro.phi0 - kFbDriver;
     double frac = std::fmod(t_target * kFref, 1.0);
     const double init_phase = std::fmod(0.5 - frac + 2.0, 1.0) * 360.0;  // d_osc rises at phase 0.5
     const int n_held_max = 11;  // the wrapper's bring-up holds 10 reference cycles (checked below)
@@ -186,7 +215,7 @@ void bench_loop(Context& cx) {
 
     // ---- 2. the ten cycles' deck, started in lock from the preset: a probe with the reference and
     // the pump parked gives fb's edges; the run itself is the same deck until the reference's first
-    // edge, placed kTenPhi before an fb edge at the PFD
+    // edge, placed ten_phi before an fb edge at the PFD
     Vars tv;
     for (int b = 0; b < 4; ++b) {
         tv["band" + std::to_string(b)] = (pre.band >> b) & 1 ? "{vdd}" : "0";
@@ -203,8 +232,9 @@ void bench_loop(Context& cx) {
     bench::RunResult srun, prun, trun;
     double t_fbk = 0, f_probe = 0, probe_seconds = 0;
     bench::ModelSide ms;
+    const double ten_phi = ro.ten ? ten_start_phi(cx.corner()) : 0;
     std::vector<std::function<void()>> tasks;
-    tasks.push_back([&]() {
+    if (ro.ten) tasks.push_back([&]() {
         Vars pv = tv;
         pv["t_ref"] = "1e-6";
         pv["t_cpen"] = "1e-6";
@@ -236,7 +266,7 @@ void bench_loop(Context& cx) {
                                      kProbeEarliest, stop);
         if (ckp.size() < 3) throw Error("loop: the oscillator ran fewer than two cycles in the ten-cycle run's probe");
         f_probe = 1.0 / meas::periods(ckp).mean;
-        const double t_src = t_fbk - kTenPhi - kRefbufGuess - kTedge / 2;
+        const double t_src = t_fbk - ten_phi - kRefbufGuess - kTedge / 2;
         Vars rv = tv;
         rv["t_ref"] = num(t_src);
         rv["t_cpen"] = num(t_fbk - kCpenLead);
@@ -245,7 +275,10 @@ void bench_loop(Context& cx) {
     });
     tasks.push_back([&]() { srun = cx.run("loop_behav", sv, "settle"); });
     // the model's parameters for the comparison (3.): the parts not given by the law and the netlist
-    tasks.push_back([&]() { ms = bench::measure_model_side(cx, law, pre, icp_codes, filt, kSettleTmax); });
+    tasks.push_back([&]() {
+        ms = wide ? bench::measure_model_side(cx, law, pre, icp_codes, filt, kSettleTmax, law.v_lo[pre.band], law.v_hi[pre.band])
+                  : bench::measure_model_side(cx, law, pre, icp_codes, filt, kSettleTmax);
+    });
     bench::run_parallel(tasks, jobs);
 
     // ---- 1. the settling run's figures
@@ -284,6 +317,8 @@ void bench_loop(Context& cx) {
             vmin = std::min(vmin, vctrl[k]);
             vmax = std::max(vmax, vctrl[k]);
         }
+    cx.figure("vctrl_min_v", vmin);
+    cx.figure("vctrl_max_v", vmax);
     if (vmin < law.v_lo[band_end] || vmax > law.v_hi[band_end])
         throw Error("loop: vctrl left the measured span of the law (" + num(vmin) + " .. " + num(vmax) + " V against " +
                     num(law.v_lo[band_end]) + " .. " + num(law.v_hi[band_end]) + " V)");
@@ -295,6 +330,13 @@ void bench_loop(Context& cx) {
         return c;
     };
     const int n_wide = count_high("v(wide)"), n_lo = count_high("v(lo)"), n_hi = count_high("v(hi)");
+    // reference edges at which the band pins do not carry the preset band (the model holds it)
+    int n_band_moved = 0;
+    for (double tr : ref) {
+        int b = 0;
+        for (int i = 0; i < 4; ++i) b |= (meas::value_at(t, st.real("v(band" + std::to_string(i) + ")"), tr) > vh) << i;
+        n_band_moved += b != pre.band;
+    }
     Vec lock_rise = meas::edge_times(t, st.real("v(lock)"), Slope::Rising, vh, 0.1 * vdd);
     // the settling run's end state (printed beside the preset that the ten cycles start from):
     // vctrl just before the last reference edge
@@ -323,6 +365,7 @@ void bench_loop(Context& cx) {
     cx.figure("hi_cycles", n_hi);
     cx.figure("band", pre.band);
     cx.figure("band_end", band_end);
+    cx.figure("band_moved_cycles", n_band_moved);
     cx.figure("icp_code", icp_code);
     cx.figure("icp_end", icp_end);
     cx.figure("vctrl_preset_v", pre.vctrl);
@@ -332,63 +375,65 @@ void bench_loop(Context& cx) {
     cx.figure("r_c1_ns", rc1 * 1e9);
     cx.figure("refbuf_delay_ps", refbuf_delay * 1e12);
 
-    // ---- 2. the ten cycles' figures
-    const double f_law = law.fit[pre.band](pre.vctrl);
-    const auto& tt = trun.data.plot("transient");
-    const Vec& t2 = tt.scale();
-    const double t2_cpen = first_rise(t2, tt.real("v(cp_en)"), vh, "cp_en in the ten-cycle run");
-    const Vec ref2 = meas::window(meas::edge_times(t2, tt.real("v(ref)"), Slope::Rising, vh, 0.1 * vdd), t2_cpen, t2.back());
-    const Vec fb2 = meas::edge_times(t2, tt.real("v(fb)"), Slope::Rising, vh, 0.1 * vdd);
-    if (ref2.size() < static_cast<std::size_t>(kTenCycles + 1))
-        throw Error("loop: the ten-cycle run holds " + std::to_string(ref2.size()) + " reference edges after the pump's enable");
-    const Vec ref10(ref2.begin(), ref2.begin() + kTenCycles + 1);
-    const Vec pe2 = meas::phase_errors(ref10, fb2);
-    // fb edges per reference edge: each reference edge's own interval, from half way after the
-    // previous edge to half way before the next (the ends half a period out)
-    Vec bounds{ref10.front() - 0.5 * (ref10[1] - ref10[0])};
-    for (std::size_t k = 1; k < ref10.size(); ++k) bounds.push_back(0.5 * (ref10[k - 1] + ref10[k]));
-    bounds.push_back(ref10.back() + 0.5 * (ref10.back() - ref10[ref10.size() - 2]));
-    const std::vector<int> counts = meas::edges_per_interval(bounds, fb2);
-    const int cmin = *std::min_element(counts.begin(), counts.end());
-    const int cmax = *std::max_element(counts.begin(), counts.end());
-    // the pump's net charge in each cycle, from the filter's two nodes between quiet points (0.3 T
-    // before each reference edge): C1 dv(nc1) + C2 dv(vctrl), against that cycle's phase error.
-    // The reference's first edge comes about 1 ns into the run (fb's first edge, benches/loop.sp),
-    // so cycle 0's window starts at the later of that point and 0.1 ns before the pump's enable (the
-    // pump is off before it; at ff 0.3 T before the first edge fell before the run's start)
-    Vec q, phi;
-    const Vec& v2 = tt.real("v(vctrl)");
-    const Vec& n2 = tt.real("v(xpll.xlpf.nc1)");
-    for (int k = 0; k < kTenCycles; ++k) {
-        const double ta = std::max(ref10[k] - 0.3 * kTref, t2_cpen - 0.1e-9), tb = ref10[k + 1] - 0.3 * kTref;
-        q.push_back(filt.c1_f * (meas::value_at(t2, n2, tb) - meas::value_at(t2, n2, ta)) +
-                    filt.c2_f * (meas::value_at(t2, v2, tb) - meas::value_at(t2, v2, ta)));
-        phi.push_back(pe2[k]);
-    }
-    // dQ/dphi over cycles 1..9, positive for the right sign: cycle 0's window holds the pump's
-    // enable (kCpenLead before fb's first edge), whose own charge is not a correction; at ff that
-    // cycle's charge alone turned the slope over all ten negative while every cycle's charge had
-    // its error's sign (docs/notes/loop-ten-enable-cycle.md)
-    const Vec phi_c(phi.begin() + 1, phi.end()), q_c(q.begin() + 1, q.end());
-    const double slope = meas::ls_slope(phi_c, q_c);
-    const double power = meas::mean_power(t2, vdd, tt.real("i(vdd)"), ref10.front(), ref10.back());
-    std::printf("loop: power_mw and ten_* from ten reference cycles of the whole transistor deck (spice/pll.sp)\n");
-    cx.figure("power_mw", power * 1e3);
-    cx.figure("ten_probe_fvco_ghz", f_probe * 1e-9);
-    cx.figure("law_error_pct", (f_probe / f_law - 1) * 100);
-    cx.figure("ten_fb_per_ref_min", cmin);
-    cx.figure("ten_fb_per_ref_max", cmax);
-    cx.figure("ten_phase_target_ps", kTenPhi * 1e12);
-    cx.figure("ten_start_error_ps", pe2.front() * 1e12);
-    cx.figure("ten_end_error_ps", pe2.back() * 1e12);
-    cx.figure("ten_worst_error_ps", meas::worst(pe2) * 1e12);
-    cx.figure("ten_charge_slope_ua", slope * 1e6);
-    cx.figure("ten_correction_sign_ok", slope > 0 ? 1 : 0);
-    cx.figure("ten_fout_ghz", kN / meas::periods(meas::window(fb2, ref10.front() - 0.5 * kTref, ref10.back() + 0.5 * kTref)).mean * 1e-9);
-    for (int k = 0; k <= kTenCycles; ++k) {
-        std::printf("loop: ten, reference edge %d: phase error %.3f ps, fb edges %d", k, pe2[k] * 1e12, counts[k]);
-        if (k < kTenCycles) std::printf(", pump charge to the next %.4f fC", q[k] * 1e15);
-        std::printf("\n");
+    // ---- 2. the ten cycles' figures (the loop bench only)
+    if (ro.ten) {
+        const double f_law = law.fit[pre.band](pre.vctrl);
+        const auto& tt = trun.data.plot("transient");
+        const Vec& t2 = tt.scale();
+        const double t2_cpen = first_rise(t2, tt.real("v(cp_en)"), vh, "cp_en in the ten-cycle run");
+        const Vec ref2 = meas::window(meas::edge_times(t2, tt.real("v(ref)"), Slope::Rising, vh, 0.1 * vdd), t2_cpen, t2.back());
+        const Vec fb2 = meas::edge_times(t2, tt.real("v(fb)"), Slope::Rising, vh, 0.1 * vdd);
+        if (ref2.size() < static_cast<std::size_t>(kTenCycles + 1))
+            throw Error("loop: the ten-cycle run holds " + std::to_string(ref2.size()) + " reference edges after the pump's enable");
+        const Vec ref10(ref2.begin(), ref2.begin() + kTenCycles + 1);
+        const Vec pe2 = meas::phase_errors(ref10, fb2);
+        // fb edges per reference edge: each reference edge's own interval, from half way after the
+        // previous edge to half way before the next (the ends half a period out)
+        Vec bounds{ref10.front() - 0.5 * (ref10[1] - ref10[0])};
+        for (std::size_t k = 1; k < ref10.size(); ++k) bounds.push_back(0.5 * (ref10[k - 1] + ref10[k]));
+        bounds.push_back(ref10.back() + 0.5 * (ref10.back() - ref10[ref10.size() - 2]));
+        const std::vector<int> counts = meas::edges_per_interval(bounds, fb2);
+        const int cmin = *std::min_element(counts.begin(), counts.end());
+        const int cmax = *std::max_element(counts.begin(), counts.end());
+        // the pump's net charge in each cycle, from the filter's two nodes between quiet points (0.3 T
+        // before each reference edge): C1 dv(nc1) + C2 dv(vctrl), against that cycle's phase error.
+        // The reference's first edge comes about 1 ns into the run (fb's first edge, benches/loop.sp),
+        // so cycle 0's window starts at the later of that point and 0.1 ns before the pump's enable (the
+        // pump is off before it; at ff 0.3 T before the first edge fell before the run's start)
+        Vec q, phi;
+        const Vec& v2 = tt.real("v(vctrl)");
+        const Vec& n2 = tt.real("v(xpll.xlpf.nc1)");
+        for (int k = 0; k < kTenCycles; ++k) {
+            const double ta = std::max(ref10[k] - 0.3 * kTref, t2_cpen - 0.1e-9), tb = ref10[k + 1] - 0.3 * kTref;
+            q.push_back(filt.c1_f * (meas::value_at(t2, n2, tb) - meas::value_at(t2, n2, ta)) +
+                        filt.c2_f * (meas::value_at(t2, v2, tb) - meas::value_at(t2, v2, ta)));
+            phi.push_back(pe2[k]);
+        }
+        // dQ/dphi over cycles 1..9, positive for the right sign: cycle 0's window holds the pump's
+        // enable (kCpenLead before fb's first edge), whose own charge is not a correction; at ff that
+        // cycle's charge alone turned the slope over all ten negative while every cycle's charge had
+        // its error's sign (docs/notes/loop-ten-enable-cycle.md)
+        const Vec phi_c(phi.begin() + 1, phi.end()), q_c(q.begin() + 1, q.end());
+        const double slope = meas::ls_slope(phi_c, q_c);
+        const double power = meas::mean_power(t2, vdd, tt.real("i(vdd)"), ref10.front(), ref10.back());
+        std::printf("loop: power_mw and ten_* from ten reference cycles of the whole transistor deck (spice/pll.sp)\n");
+        cx.figure("power_mw", power * 1e3);
+        cx.figure("ten_probe_fvco_ghz", f_probe * 1e-9);
+        cx.figure("law_error_pct", (f_probe / f_law - 1) * 100);
+        cx.figure("ten_fb_per_ref_min", cmin);
+        cx.figure("ten_fb_per_ref_max", cmax);
+        cx.figure("ten_phase_target_ps", ten_phi * 1e12);
+        cx.figure("ten_start_error_ps", pe2.front() * 1e12);
+        cx.figure("ten_end_error_ps", pe2.back() * 1e12);
+        cx.figure("ten_worst_error_ps", meas::worst(pe2) * 1e12);
+        cx.figure("ten_charge_slope_ua", slope * 1e6);
+        cx.figure("ten_correction_sign_ok", slope > 0 ? 1 : 0);
+        cx.figure("ten_fout_ghz", kN / meas::periods(meas::window(fb2, ref10.front() - 0.5 * kTref, ref10.back() + 0.5 * kTref)).mean * 1e-9);
+        for (int k = 0; k <= kTenCycles; ++k) {
+            std::printf("loop: ten, reference edge %d: phase error %.3f ps, fb edges %d", k, pe2[k] * 1e12, counts[k]);
+            if (k < kTenCycles) std::printf(", pump charge to the next %.4f fC", q[k] * 1e15);
+            std::printf("\n");
+        }
     }
 
     // ---- 3. the model on the same start: the preset codes held, vctrl and C1's node at the
@@ -426,7 +471,7 @@ void bench_loop(Context& cx) {
     cx.figure("vco_wall_s", law.seconds);
     cx.figure("vco_elapsed_s", law.elapsed);
     cx.figure("settle_wall_s", srun.seconds);
-    cx.figure("ten_wall_s", probe_seconds + trun.seconds);
+    if (ro.ten) cx.figure("ten_wall_s", probe_seconds + trun.seconds);
     cx.figure("sim_wall_s", law.seconds + ms.pump_seconds + ms.pfd.seconds + srun.seconds + probe_seconds + trun.seconds);
     cx.figure("bench_jobs", jobs);
     cx.figure("bench_wall_s", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_bench0).count());
@@ -444,6 +489,30 @@ void bench_loop(Context& cx) {
     std::fclose(f);
 }
 
+void bench_loop(Context& cx) { loop_run(cx, LoopRunOptions{}); }
+
+// loop-start: the settling run and the model on the same start, from a start phase error of
+// $RANNOCH_LOOP_PHI0_PS (ps at the PFD, fb lagging positive; required, inside +-1650 ps), compared
+// as the loop bench compares its 100 ps start (step_mismatch_pct). Design-time, not a sign-off bench
+// (`make loop-large-start`, or `rbench dev bench:loop-start CORNER RUNDIR CELL...`); no ten cycles.
+// The preset band's law is widened to 0.1 V .. vdd - 0.1 V (widen_vco_law) and the model's
+// oscillator and pump tables span it, so that both read the same law where the proportional path's
+// step takes vctrl outside the window.
+void bench_loop_start(Context& cx) {
+    const double phi_ps = Context::env_number("RANNOCH_LOOP_PHI0_PS");
+    if (!(std::fabs(phi_ps) <= 1650) || phi_ps == 0)
+        throw Error("loop-start: RANNOCH_LOOP_PHI0_PS = " + num(phi_ps) + " ps: a non-zero start inside +-1650 ps");
+    LoopRunOptions o;
+    o.phi0 = phi_ps * 1e-12;
+    o.ten = false;
+    o.wide_lo = 0.1;
+    o.wide_hi = cx.vdd() - 0.1;
+    std::printf("loop-start: the settling run and the model from a start of %.1f ps (RANNOCH_LOOP_PHI0_PS)\n", phi_ps);
+    loop_run(cx, o);
+}
+
 }  // namespace
 
 RBENCH_REGISTER("loop", "closed loop at N = 16, two-run form: settling run and ten transistor cycles", bench_loop);
+RBENCH_REGISTER("loop-start", "design-time: the loop bench's settling run and model from a start of $RANNOCH_LOOP_PHI0_PS ps",
+                bench_loop_start);
