@@ -17,7 +17,8 @@
 //             -5, 0, 5 ps, lockwin's 50-150 ps points, 290 ps, +-1000 ps, T - 19.5 ps of each sign,
 //             run as three segments side by side (pfd_model_grid in pfd_transfer.hpp); the
 //             transfer is read by linear interpolation between them)
-//   vco       f of every band at 4 control voltages over the window with byp high, and the filtered
+//   vco       f of every band at 8 control voltages over the window with byp high (8 a band: the
+//             loop's gain is the table's local slope; vco_table.hpp, kModelVcoLevels), and the filtered
 //             bias's step after byp falls, band 7 at vdd/2, both on benches/osc_byp.sp (the vco with
 //             the bias block, div2 on ckp and an inverter on ckn standing for outbuf's input: the osc
 //             bench's deck with outbuf gave the same f at band 7, vdd/2 within 0.03 % at each corner, in half

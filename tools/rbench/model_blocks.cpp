@@ -111,7 +111,11 @@ model::CornerParams measure_params(const Context& cx) {
         VcoSweepOptions so;
         so.deck = "osc_byp";
         so.tag = "vco_sweep";
+        so.levels = kModelVcoLevels;
         vco = measure_vco_table(cx, so);
+        if (static_cast<int>(vco.vctrl.size()) < kModelVcoLevels)
+            throw Error("model parameters: the oscillator's table holds " + std::to_string(vco.vctrl.size()) +
+                        " points a band, " + std::to_string(kModelVcoLevels) + " asked for");
         t_sweep = seconds_since(t0);
     });
 #endif

@@ -26,8 +26,15 @@
 
 namespace rannoch::bench {
 
+// The model's table: vctrl levels over the window (the model bench's sweep). The loop's gain is the
+// table's local slope (model::operating_point reads Kvco between two neighbouring points), so the
+// table holds 8 points a band: a piece of about 40 mV (tt) against 100 mV with 4.
+constexpr int kModelVcoLevels = 8;
+
 struct VcoSweepOptions {
-    int levels = 4;            // vctrl levels from the window's slow end to its fast end
+    int levels = 4;            // vctrl levels from the window's slow end to its fast end (the osc
+                               // bench's rows read the window's ends only; the model bench asks
+                               // for kModelVcoLevels)
     double v_outside = 0.008;  // V: the end levels lie this far outside the window, so that the
                                // window's ends are read by interpolation, never extrapolation
     std::string tag = "osc";   // deck and raw file name in SIGNOFF_DIR
