@@ -25,13 +25,14 @@
 // 2. Ten reference cycles of the whole transistor deck (spice/pll.sp, benches/loop.sp) started in
 //    lock from the preset, not from the settling run's end: the preset band at the law's voltage for
 //    exactly 4.8 GHz on vctrl and on C1's node (no current in R), the logic's pump code held, and fb
-//    placed kTenPhi behind the reference at the PFD (refbuf's delay taken as kRefbufGuess; the start
-//    error is measured and printed). kTenPhi lies off the loop's own static error (a few ps of fb
-//    leading at every corner so far), so that the ten cycles move plainly toward it. They show the
-//    count (fb edges per reference edge, each edge's own period) and the correction's sign (the
-//    slope of the pump's net charge per cycle against the phase error, over cycles 1-9: cycle 0
-//    holds the pump's enable), and give the power. A probe of the same deck first gives fb's edges
-//    (the deck starts the feedback counter at count 2, so fb first rises about 1 ns in).
+//    placed behind the reference at the PFD by the corner's start (kTenStart: a few ps beyond the
+//    PFD's set/kill boundary for fb lagging, so that the correction walks the error down through it
+//    within the ten cycles; refbuf's delay taken as kRefbufGuess; the start error is measured and
+//    printed, with each cycle's). They show the count (fb edges per reference edge, each edge's own
+//    period) and the correction's sign (the slope of the pump's net charge per cycle against the
+//    phase error, over cycles 1-9: cycle 0 holds the pump's enable), and give the power. A probe of
+//    the same deck first gives fb's edges (the deck starts the feedback counter at count 2, so fb
+//    first rises about 1 ns in).
 // 3. The model's parts at the preset (loop_model.cpp, measure_model_side): the pump's currents at
 //    the preset code by the pump bench's function (pump_table.hpp), the PFD's transfer from a short
 //    open-loop run of the settling run's transistor blocks (benches/loop_pfd.sp); with the settling
@@ -42,6 +43,10 @@
 //    reference edge, fb that edge's measured phase error behind; compared with the settling run's
 //    phase-error response cycle by cycle (rannoch::meas::step_mismatch_pct, as a share of that first
 //    error).
+// Every deck here with the PFD or the pump on transistors takes a largest step of at most 10 ps
+// (kLoopTmax: the settling run, the model's PFD run; the ten cycles 3 ps).
+// `rbench loop-start` (design-time, at the end of this file) runs 0, 1 and 3 from a start of
+// $RANNOCH_LOOP_PHI0_PS instead of 100 ps (runs/loop-large-start.txt).
 //
 // Figures, each naming its run: lock_error_ps (settling run: largest |phase error| at the PFD's
 // inputs over the last 10 reference cycles), settle_ns, start_error_ps, static_error_ps (only when
