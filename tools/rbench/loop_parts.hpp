@@ -47,13 +47,6 @@ void fit_vco_law(VcoLaw& law);
 // time of 10.5 ns of that deck.
 VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v_hi);
 
-// The law of one band widened beyond the window, for a settling run from a large start (the
-// proportional path's step I R takes vctrl well outside the window while a pulse lasts): `band`
-// measured at three levels from v_lo up to the window's slow end and three from its fast end up to
-// v_hi (one staircase on benches/loop_vco.sp), the points added to the band's own and the law fitted
-// again (a cubic through them all). Throws when the oscillator stops at a level.
-void widen_vco_law(const Context& cx, VcoLaw& law, int band, double v_lo, double v_hi, double win_lo, double win_hi);
-
 struct Preset {
     int band = 0;
     double vctrl = 0;  // the fitted law's f_target voltage in this band
@@ -110,11 +103,7 @@ struct ModelSide {
     double i_up = 0, i_dn = 0;   // the preset code's currents at the preset voltage (A)
     double pump_seconds = 0;     // ngspice wall time of the pump's run
 };
-// wide_lo < wide_hi: the oscillator's grid spans [wide_lo, wide_hi] in the preset band alone (every
-// other band 0 Hz: the code is held), read from the preset band's fitted law as the settling run's
-// oscillator reads it, and the pump's grid adds wide_lo and wide_hi; for the settling runs from a
-// large start (rbench loop-start). Otherwise (the loop bench) as above.
 ModelSide measure_model_side(const Context& cx, const VcoLaw& law, const Preset& pre, const std::array<int, 4>& icp_codes,
-                             const model::Filter& filt, double tmax, double wide_lo = 0, double wide_hi = 0);
+                             const model::Filter& filt, double tmax);
 
 }  // namespace rannoch::bench

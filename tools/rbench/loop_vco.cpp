@@ -235,24 +235,4 @@ VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v
     return law;
 }
 
-void widen_vco_law(const Context& cx, VcoLaw& law, int band, double v_lo, double v_hi, double win_lo, double win_hi) {
-    if (band < 0 || band > 15 || !law.have[band]) throw Error("loop: no law to widen in band " + std::to_string(band));
-    if (!(v_lo < win_lo && win_lo < win_hi && win_hi < v_hi)) throw Error("loop: the widened span must hold the window");
-    const auto t0 = std::chrono::steady_clock::now();
-    std::vector<Level> lv;
-    for (int k = 0; k < 3; ++k) lv.push_back({band, v_lo + (win_lo - v_lo) * k / 3});
-    for (int k = 1; k <= 3; ++k) lv.push_back({band, win_hi + (v_hi - win_hi) * k / 3});
-    const Vec f = run_levels(cx, lv, "vco_wide", law.seconds);
-    for (std::size_t k = 0; k < lv.size(); ++k) {
-        if (!(f[k] > 0))
-            throw Error("loop: the oscillator ran under three cycles a level at " + num(lv[k].vctrl) + " V in band " +
-                        std::to_string(band));
-        law.v[band].push_back(lv[k].vctrl);
-        law.f[band].push_back(f[k]);
-    }
-    fit_vco_law(law);
-    law.elapsed += std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-    law.source += "; band " + std::to_string(band) + " widened to " + num(v_lo) + " .. " + num(v_hi) + " V";
-}
-
 }  // namespace rannoch::bench
