@@ -158,6 +158,7 @@ double first_fall(const Vec& t, const Vec& y, double th, const std::string& what
 struct LoopRunOptions {
     double phi0 = kPhi0;
     bool ten = true;
+    double settle_tmax = kSettleTmax;  // the settling run's largest step
 };
 
 void loop_run(Context& cx, const LoopRunOptions& ro) {
@@ -204,7 +205,7 @@ void loop_run(Context& cx, const LoopRunOptions& ro) {
     sv["init_phase"] = num(init_phase);
     sv["vctrl0"] = num(pre.vctrl);
     sv["tstop"] = num(t_ref0 + (n_held_max + n_settle + 0.5) * kTref);
-    sv["tmax"] = num(kSettleTmax);
+    sv["tmax"] = num(ro.settle_tmax);
     sv["options"] = "chgtol=" + num(kSettleChgtol);
     for (int b = 0; b < 4; ++b) {
         const bool pb = (pre.band >> b) & 1, pi = (icp_code >> b) & 1;
@@ -504,6 +505,17 @@ void bench_loop_start(Context& cx) {
     LoopRunOptions o;
     o.phi0 = phi_ps * 1e-12;
     o.ten = false;
+    // the settling run's largest step: 10 ps (kSettleTmax) unless $RANNOCH_LOOP_TMAX_PS names a
+    // smaller one (a solver stop's design-time check, docs/notes/loop-settling-steps.md)
+    const std::string tmax_ps = Context::env_or("RANNOCH_LOOP_TMAX_PS", "");
+    if (!tmax_ps.empty()) {
+        const double v = Context::env_number("RANNOCH_LOOP_TMAX_PS");
+        if (!(v > 0 && v <= kSettleTmax * 1e12))
+            throw Error("loop-start: RANNOCH_LOOP_TMAX_PS = " + tmax_ps + ": a largest step above 0 and at most " +
+                        num(kSettleTmax * 1e12) + " ps");
+        o.settle_tmax = v * 1e-12;
+    }
+    std::printf("loop-start: the settling run's largest step %.3g ps\n", o.settle_tmax * 1e12);
     std::printf("loop-start: the settling run and the model from a start of %.1f ps (RANNOCH_LOOP_PHI0_PS)\n", phi_ps);
     loop_run(cx, o);
 }
