@@ -153,11 +153,13 @@ double first_fall(const Vec& t, const Vec& y, double th, const std::string& what
     return e.front();
 }
 
-// What a run of the bench does: the loop bench (kPhi0 and the ten cycles); the large starts of
-// rbench loop-start (another start, no ten cycles).
+// What a run of the bench does: the loop bench (kPhi0, the ten cycles, the law over the window);
+// the large starts of rbench loop-start (another start, no ten cycles, the preset band's law and
+// the model's tables widened beyond the window).
 struct LoopRunOptions {
     double phi0 = kPhi0;
     bool ten = true;
+    double wide_lo = 0, wide_hi = 0;  // the widened span (wide_lo < wide_hi), else none
     double settle_tmax = kSettleTmax;  // the settling run's largest step
 };
 
@@ -182,8 +184,10 @@ void loop_run(Context& cx, const LoopRunOptions& ro) {
     const std::string cosim = cx.root() + "/build/cosim/loop_cosim.so";
     if (std::FILE* f = std::fopen(cosim.c_str(), "rb")) std::fclose(f);
     else throw Error("loop: " + cosim + " is missing (make builds it from rtl/ with mk/cosim.mk)");
-    const bench::VcoLaw law = bench::measure_vco_law(cx, kFout, win_lo, win_hi);
+    bench::VcoLaw law = bench::measure_vco_law(cx, kFout, win_lo, win_hi);
     const bench::Preset pre = bench::choose_preset(law, kFout, win_lo, win_hi);
+    const bool wide = ro.wide_lo < ro.wide_hi;
+    if (wide) bench::widen_vco_law(cx, law, pre.band, ro.wide_lo, ro.wide_hi, win_lo, win_hi);
     const model::Filter filt =
         model::filter_from_netlist(cx.root() + "/spice/lpf.sp", cx.root() + "/spice/pll.sp", cx.rfac(), cx.cfac(),
                                    cx.cwl(), cx.cwx());
@@ -277,7 +281,10 @@ void loop_run(Context& cx, const LoopRunOptions& ro) {
     });
     tasks.push_back([&]() { srun = cx.run("loop_behav", sv, "settle"); });
     // the model's parameters for the comparison (3.): the parts not given by the law and the netlist
-    tasks.push_back([&]() { ms = bench::measure_model_side(cx, law, pre, icp_codes, filt, kSettleTmax); });
+    tasks.push_back([&]() {
+        ms = wide ? bench::measure_model_side(cx, law, pre, icp_codes, filt, kSettleTmax, law.v_lo[pre.band], law.v_hi[pre.band])
+                  : bench::measure_model_side(cx, law, pre, icp_codes, filt, kSettleTmax);
+    });
     bench::run_parallel(tasks, jobs);
 
     // ---- 1. the settling run's figures
@@ -493,11 +500,14 @@ void bench_loop(Context& cx) { loop_run(cx, LoopRunOptions{}); }
 // loop-start: the settling run and the model on the same start, from a start phase error of
 // $RANNOCH_LOOP_PHI0_PS (ps at the PFD, fb lagging positive; required, inside +-1650 ps), compared
 // as the loop bench compares its 100 ps start (step_mismatch_pct), with the law, the preset and the
-// model's parts as the loop bench measures them; no ten cycles. Design-time, not a sign-off bench:
+// model's parts as the loop bench measures them, but the preset band's law widened to 0.1 V beyond
+// the window each side (widen_vco_law: at ss from +1.6 ns vctrl rose 35 mV above the window, where
+// the loop bench's law has no point) and the model's oscillator and pump tables over that span;
+// no ten cycles. Design-time, not a sign-off bench:
 //   RANNOCH_JOBS=1 RANNOCH_LOOP_PHI0_PS=1600 build/bin/rbench dev bench:loop-start CORNER RUNDIR
 //     refbuf pfd cp lpf vco div2 fbdiv bias outbuf dutydet lockwin vwin   (one line)
 // (runs/loop-large-start.txt). The settling run's vctrl must stay inside the law's measured span,
-// as in the loop bench (it moved 0.40-0.47 V at ff from +1.6 ns, inside the window).
+// as in the loop bench.
 void bench_loop_start(Context& cx) {
     const double phi_ps = Context::env_number("RANNOCH_LOOP_PHI0_PS");
     if (!(std::fabs(phi_ps) <= 1650) || phi_ps == 0)
@@ -505,6 +515,8 @@ void bench_loop_start(Context& cx) {
     LoopRunOptions o;
     o.phi0 = phi_ps * 1e-12;
     o.ten = false;
+    o.wide_lo = 0.25 - 0.1;  // the window (vwin's thresholds, as in loop_run) and 0.1 V beyond
+    o.wide_hi = cx.vdd() - 0.25 + 0.1;
     // the settling run's largest step: 10 ps (kSettleTmax) unless $RANNOCH_LOOP_TMAX_PS names a
     // smaller one (a solver stop's design-time check, docs/notes/loop-settling-steps.md)
     const std::string tmax_ps = Context::env_or("RANNOCH_LOOP_TMAX_PS", "");

@@ -110,7 +110,7 @@ LoopPfd measure_loop_pfd(const Context& cx, int icp_code, double vctrl0, double 
 }
 
 ModelSide measure_model_side(const Context& cx, const VcoLaw& law, const Preset& pre, const std::array<int, 4>& icp_codes,
-                             const model::Filter& filt, double tmax) {
+                             const model::Filter& filt, double tmax, double wide_lo, double wide_hi) {
     const int icp = icp_codes[3];
     const double vdd = cx.vdd();
     ModelSide m;
@@ -123,23 +123,34 @@ ModelSide measure_model_side(const Context& cx, const VcoLaw& law, const Preset&
     p.f_ref_hz = 1 / kT;
 
     // oscillator: the law's fits on one grid over the span every measured band shares; bands
-    // without a law get 0 Hz (the held logic never leaves the preset band, which has one)
+    // without a law get 0 Hz (the held logic never leaves the preset band, which has one). Widened
+    // (wide_lo < wide_hi): the preset band alone, on [wide_lo, wide_hi]
+    const bool wide = wide_lo < wide_hi;
     double lo = -1e9, hi = 1e9;
     for (int b = 0; b < 16; ++b)
-        if (law.have[b]) {
+        if (law.have[b] && (!wide || b == pre.band)) {
             lo = std::max(lo, law.v_lo[b]);
             hi = std::min(hi, law.v_hi[b]);
         }
     if (!law.have[pre.band] || !(hi > lo)) throw Error("loop: the law gives the model no span of vctrl");
-    for (int k = 0; k < kGrid; ++k) p.vco.vctrl.push_back(lo + (hi - lo) * k / (kGrid - 1));
+    if (wide && (wide_lo < lo - 1e-9 || wide_hi > hi + 1e-9))
+        throw Error("loop: the model's widened span " + num(wide_lo) + " .. " + num(wide_hi) + " V lies outside band " +
+                    std::to_string(pre.band) + "'s measured law (" + num(lo) + " .. " + num(hi) + " V)");
+    const double g_lo = wide ? wide_lo : lo, g_hi = wide ? wide_hi : hi;
+    for (int k = 0; k < kGrid; ++k) p.vco.vctrl.push_back(g_lo + (g_hi - g_lo) * k / (kGrid - 1));
     for (int b = 0; b < 16; ++b)
-        for (double v : p.vco.vctrl) p.vco.f_hz[b].push_back(law.have[b] ? law.fit[b](v) : 0.0);
+        for (double v : p.vco.vctrl) p.vco.f_hz[b].push_back(law.have[b] && (!wide || b == pre.band) ? law.fit[b](v) : 0.0);
     p.vco_bias = {};  // the settling run's oscillator is the law with its bias settled
 
     // pump: the pump bench's function at the preset code, at the window's ends and the preset
+    // (widened: six points evenly over the span, and the preset)
     std::vector<double> grid = {lo};
-    if (pre.vctrl - lo > 2e-3 && hi - pre.vctrl > 2e-3) grid.push_back(pre.vctrl);
+    if (wide)
+        for (int k = 1; k < 5; ++k) grid.push_back(lo + (hi - lo) * k / 5);
     grid.push_back(hi);
+    if (pre.vctrl - lo > 2e-3 && hi - pre.vctrl > 2e-3) grid.push_back(pre.vctrl);
+    std::sort(grid.begin(), grid.end());
+    grid.erase(std::unique(grid.begin(), grid.end(), [](double a, double b) { return b - a < 2e-3; }), grid.end());
     std::vector<std::pair<int, double>> pts;
     for (double v : grid) pts.emplace_back(icp, v);
     const PumpRun pr = measure_pump(cx, pts, {pre.vctrl}, 0, "model_pump");

@@ -34,8 +34,8 @@ struct VcoLaw {
 // called yet: it takes measure_vco_law's place once tools/rbench/vco_table.* is in the tree.
 VcoLaw law_from_table(const model::VcoTable& table, const std::string& source);
 
-// Fits each measured band about the middle of its points: a quadratic, a cubic from six points on
-// (fewer points than four: order points - 1).
+// Fits each measured band about the middle of its points: a quadratic, a cubic from six points on, a
+// quartic from nine (a widened law; fewer points than four: order points - 1).
 void fit_vco_law(VcoLaw& law);
 
 // Measures the law at the corner on benches/loop_vco.sp (vco, bias, loaded as in pll.sp): bands 0 and 4
@@ -46,6 +46,13 @@ void fit_vco_law(VcoLaw& law);
 // and its neighbours' run side by side (at most Context::jobs() at once), so that the law takes the
 // time of 10.5 ns of that deck.
 VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v_hi);
+
+// The law of one band widened beyond the window, for a settling run from a large start (at ss from
+// fb 1.6 ns behind, vctrl rose 35 mV above the window's top): `band` measured at v_lo, half way
+// from v_lo to the window's slow end, half way from its fast end to v_hi and at v_hi (one staircase
+// on benches/loop_vco.sp), the points added to the band's own and the law fitted again (a quartic
+// through its ten). Throws when the oscillator stops at a level.
+void widen_vco_law(const Context& cx, VcoLaw& law, int band, double v_lo, double v_hi, double win_lo, double win_hi);
 
 struct Preset {
     int band = 0;
@@ -103,7 +110,11 @@ struct ModelSide {
     double i_up = 0, i_dn = 0;   // the preset code's currents at the preset voltage (A)
     double pump_seconds = 0;     // ngspice wall time of the pump's run
 };
+// wide_lo < wide_hi: the oscillator's grid spans [wide_lo, wide_hi] in the preset band alone (every
+// other band 0 Hz: the code is held), read from the preset band's fitted law as the settling run's
+// oscillator reads it, and the pump's grid adds wide_lo and wide_hi; for the settling runs from a
+// large start (rbench loop-start). Otherwise (the loop bench) as above.
 ModelSide measure_model_side(const Context& cx, const VcoLaw& law, const Preset& pre, const std::array<int, 4>& icp_codes,
-                             const model::Filter& filt, double tmax);
+                             const model::Filter& filt, double tmax, double wide_lo = 0, double wide_hi = 0);
 
 }  // namespace rannoch::bench

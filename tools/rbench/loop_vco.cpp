@@ -28,7 +28,7 @@ void fit_vco_law(VcoLaw& law) {
         if (law.v[b].size() != law.f[b].size()) throw Error("loop: the oscillator's law has unequal lists for band " + std::to_string(b));
         const double lo = *std::min_element(law.v[b].begin(), law.v[b].end());
         const double hi = *std::max_element(law.v[b].begin(), law.v[b].end());
-        const int order = std::min<int>(law.v[b].size() >= 6 ? 3 : 2, static_cast<int>(law.v[b].size()) - 1);
+        const int order = std::min<int>(law.v[b].size() >= 9 ? 4 : law.v[b].size() >= 6 ? 3 : 2, static_cast<int>(law.v[b].size()) - 1);
         if (order < 1) throw Error("loop: one point is no law for band " + std::to_string(b));
         law.fit[b] = meas::polyfit(law.v[b], law.f[b], order, 0.5 * (lo + hi));
         law.worst_residual_hz = std::max(law.worst_residual_hz, meas::poly_residual(law.fit[b], law.v[b], law.f[b]));
@@ -233,6 +233,25 @@ VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v
     law.elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     law.source = "loop bench, benches/loop_vco.sp (vco and bias, loaded by div2 and outbuf), corner " + cx.corner();
     return law;
+}
+
+void widen_vco_law(const Context& cx, VcoLaw& law, int band, double v_lo, double v_hi, double win_lo, double win_hi) {
+    if (band < 0 || band > 15 || !law.have[band]) throw Error("loop: no law to widen in band " + std::to_string(band));
+    if (!(v_lo < win_lo && win_lo < win_hi && win_hi < v_hi)) throw Error("loop: the widened span must hold the window");
+    const auto t0 = std::chrono::steady_clock::now();
+    // two levels each side: the span's end and half way to the window
+    const std::vector<Level> lv = {{band, v_lo}, {band, 0.5 * (v_lo + win_lo)}, {band, 0.5 * (win_hi + v_hi)}, {band, v_hi}};
+    const Vec f = run_levels(cx, lv, "vco_wide", law.seconds);
+    for (std::size_t k = 0; k < lv.size(); ++k) {
+        if (!(f[k] > 0))
+            throw Error("loop: the oscillator ran under three cycles a level at " + num(lv[k].vctrl) + " V in band " +
+                        std::to_string(band));
+        law.v[band].push_back(lv[k].vctrl);
+        law.f[band].push_back(f[k]);
+    }
+    fit_vco_law(law);
+    law.elapsed += std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    law.source += "; band " + std::to_string(band) + " widened to " + num(v_lo) + " .. " + num(v_hi) + " V";
 }
 
 }  // namespace rannoch::bench
