@@ -51,7 +51,8 @@ VcoLaw measure_vco_law(const Context& cx, double f_target, double v_lo, double v
 // fb 1.6 ns behind, vctrl rose 35 mV above the window's top): `band` measured at v_lo, half way
 // from v_lo to the window's slow end, half way from its fast end to v_hi and at v_hi (one staircase
 // on benches/loop_vco.sp), the points added to the band's own and the law fitted again (a quartic
-// through its ten). Throws when the oscillator stops at a level.
+// through its ten). A level where the ring runs under three cycles gives no point (the law's span
+// ends at the last level measured).
 void widen_vco_law(const Context& cx, VcoLaw& law, int band, double v_lo, double v_hi, double win_lo, double win_hi);
 
 struct Preset {

@@ -242,10 +242,15 @@ void widen_vco_law(const Context& cx, VcoLaw& law, int band, double v_lo, double
     // two levels each side: the span's end and half way to the window
     const std::vector<Level> lv = {{band, v_lo}, {band, 0.5 * (v_lo + win_lo)}, {band, 0.5 * (win_hi + v_hi)}, {band, v_hi}};
     const Vec f = run_levels(cx, lv, "vco_wide", law.seconds);
+    // a level where the ring runs under three cycles in its window (at ff, -40 C, band 2 at 0.2 V:
+    // the V-I input nearly off) gives no point: the law's span then ends at the last level measured,
+    // and the settling run's vctrl must stay inside it
     for (std::size_t k = 0; k < lv.size(); ++k) {
-        if (!(f[k] > 0))
-            throw Error("loop: the oscillator ran under three cycles a level at " + num(lv[k].vctrl) + " V in band " +
-                        std::to_string(band));
+        if (!(f[k] > 0)) {
+            std::fprintf(stderr, "rbench %s: the oscillator ran under three cycles a level at %.4g V in band %d: no point there\n",
+                         cx.bench().c_str(), lv[k].vctrl, band);
+            continue;
+        }
         law.v[band].push_back(lv[k].vctrl);
         law.f[band].push_back(f[k]);
     }
