@@ -43,3 +43,20 @@ so fb's edges are breakpoints like the reference's. The settling run of the loop
 
 **Open.** Nothing bounds the step in a cascade except these tolerances, so a new block or corner can
 find the failure again; the bench then fails with ngspice's "Timestep too small" (never a figure).
+
+## The largest step at 10 ps
+
+**Runs.** The settling deck (benches/loop_behav.sp) from large starts at ff: fb 1.6 ns behind and
+1.2 ns ahead of the reference (`rbench loop-start`, runs/loop-large-start.txt), design-time, in the
+run folder.
+
+**Symptom.** With the largest step at 50 ps the deck stopped ("Timestep too small") at ff once dn's
+pulses grew to about 200 ps, after the loop's pull-in from a large start. The same deck with a
+10 ps largest step ran through in about the same wall time.
+
+**Fix.** Every loop deck with the PFD or the pump on transistors takes a largest step of at most
+10 ps (tools/rbench/loop_parts.hpp, kLoopTmax): the settling run (kSettleTmax) and the model's PFD
+run (measure_loop_pfd); the ten cycles keep 3 ps and the whole loop (loopfull) 3 ps. The charge
+tolerance stays 3e-16 C (1e-16 C in the PFD run). Cost at tt (runs/loop-times.txt): the settling
+run 441.5 s, the PFD run 37.9 s, in a run where the unchanged ten-cycle deck took 356.7 s against
+586.3 s in the morning's 50 ps run (settling run 600.0 s, PFD run 45.3 s then).

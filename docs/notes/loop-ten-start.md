@@ -44,3 +44,14 @@ With fb's first edge about 1 ns in, the reference's first edge came 0.99 ns into
 before it, began before the run: the bench stopped ("value_at: time -9.49e-12 outside the data").
 Cycle 0's window now opens at the later of that point and 0.1 ns before the pump's enable (the pump
 is off before it); cycles 1-9, which give the slope, are unchanged.
+
+**Later: started beyond the PFD's set/kill boundary.** A start 5 ps off held the ten cycles where
+every start lands near lock, and no grid looked between the dead zone's pair and the lagger's kill
+(where the PFD lost fb's edge at tt and ff: docs/notes/loop-ff-pfd-lost-edge.md). The ten cycles
+now start by corner a few ps beyond that boundary with fb lagging (bench_loop.cpp, kTenStart: tt
++60, ss +78, ff +50 ps), so that their correction walks the error down through it: at tt
+(820aeaa, runs/loop-two-run.txt) from +60.8 ps to 56.8, 50.8, 44.7 ... 11.5 ps, one fb edge a
+reference edge, the charge's slope 14.18 uA (the right sign), 2.969 mW. The error stepped across
+tt's boundary (pair up to +53.0, lost +54.0, kill from +55.0 ps) between two reference edges
+without landing in the lost band; the ten cycles show that the correction passes the boundary, not
+where the PFD loses an edge. The table follows the PFD: its repair moves the boundaries.
