@@ -60,3 +60,14 @@ run (measure_loop_pfd); the ten cycles keep 3 ps and the whole loop (loopfull) 3
 tolerance stays 3e-16 C (1e-16 C in the PFD run). Cost at tt (runs/loop-times.txt): the settling
 run 441.5 s, the PFD run 37.9 s, in a run where the unchanged ten-cycle deck took 356.7 s against
 586.3 s in the morning's 50 ps run (settling run 600.0 s, PFD run 45.3 s then).
+
+**Later: stops at 10 ps at ff from large starts** (runs/loop-large-start.txt; schematic, design-time).
+The 10 ps step did not carry every large start at ff through. From fb 1.2 ns ahead the settling run
+stopped ("Timestep too small", KLU: "cause unrecorded", no node named) at 97.3, 164.0 and 137.2 ns
+with three fits of the oscillator's law, and from fb 1.6 ns behind at 245.2 ns with one of them
+(with another it ran through). Every stop came 69-75 ps after dn rose (137-143 ps after fb's edge
+at the PFD), inside a dn pulse of 300-480 ps (fb leading, the loop pulling back after its
+overshoot), or, at 245.2 ns, after the PFD had lost the reference's edge at -46.7 ps (a dn pulse
+of the whole period: review T1 with fb leading). The pump's currents over those pulses stayed at
+12.4-14.5 uA (C1 and C2's charge a cycle against dn's on-time: no wind-up). The same deck with
+Sparse stopped at 50 ps (its operating point). NODE_AND_CAUSE

@@ -74,3 +74,22 @@ PFD's part. Calibration and segments take 151-163 s, about as long as the sweep,
 parts 221 / 210 / 248 s at tt / ss / ff (load 4.5-7; at most three ngspice runs at once, sampled
 every 2 s; runs/model-times.txt). A process budget held by the driver across nested pools would let
 the segments fill the jobs that stand idle at the end (the pump ends 60-70 s after the sweep).
+
+## The oscillator's table at 8 points a band
+
+**Change.** The model reads the loop's gain as the local slope of its oscillator table (the piece
+that holds the operating point, model::operating_point), and 4 points a band over the window made
+that piece about 100 mV wide at tt. The model bench's sweep now steps vctrl through 8 levels
+(vco_table.hpp, kModelVcoLevels; the osc bench keeps its 4, its rows read the window's ends), and
+the bench fails should the table hold fewer. The parameter file's format is unchanged (a grid of
+any length); files with 4 points read back as before.
+
+**What it moves** (model, schematic; tt, the run of 6c52874 in runs/model-times.txt): read from the
+same run's table, 8 points against its 4 points 0, 2, 5, 7 (the nearest to a 4-level sweep's), the
+bandwidth at N = 10 / 12 / 14 / 16 is 9.13 / 9.60 / 9.57 / 9.54 MHz against 9.41 / 9.26 / 9.24 /
+9.01 MHz: up to 5.8 % at N = 16 (Kvco 3.84 against 3.63 GHz/V), the margin within 0.13 degrees.
+Against the committed 4-point files (an earlier run, other parts changed since as well): tt
+bandwidth 9.13-9.60 against 9.23-9.33 MHz, ss 6.24-7.52 against 5.82-7.75 MHz.
+
+**Cost.** The sweep's simulated span grows from 62.0 to 109.6 ns (15 ns of start-up and 16 bands a
+level): at tt the 8-level sweep took 125.3 s of ngspice (RANNOCH_JOBS=2), ss 131.8 s (one job).
