@@ -70,4 +70,18 @@ at the PFD), inside a dn pulse of 300-480 ps (fb leading, the loop pulling back 
 overshoot), or, at 245.2 ns, after the PFD had lost the reference's edge at -46.7 ps (a dn pulse
 of the whole period: review T1 with fb leading). The pump's currents over those pulses stayed at
 12.4-14.5 uA (C1 and C2's charge a cycle against dn's on-time: no wind-up). The same deck with
-Sparse stopped at 50 ps (its operating point). NODE_AND_CAUSE
+Sparse stopped at 50 ps (its operating point).
+
+*Node.* The ff -1.2 ns deck (the run that stopped at 137.2 ns) run again to the same point with every
+node saved over its last 0.5 ns stopped at the same time: the nodes that moved in its last steps
+are lockwin's (spice/lockwin.sp): the threshold inverter on the slow R-C ramp q (q1 falling 0.63 ->
+0.17 V), its follower qd (0.02 -> 0.32 V) and the sticky stage's set stack (st1), that is lockwin
+flagging dn's pulse as wider than tau (66 ps at ff) 69-75 ps after dn rose; the step had grown to
+the 10 ps largest just before (6.4, 8.6, 10, 5.9 ps). *Cause:* Newton fails in that regenerative
+switching with the step at its largest, the failure this note began with (a switching cascade that
+no tolerance holds the step in), here in lockwin's delay line at the end of a long dn pulse.
+*What removed it:* a 5 ps largest step (RANNOCH_LOOP_TMAX_PS=5, design-time): the same start at ff
+ran its 249.2 ns through (529.1 s against 417.5 s of the 10 ps run that stopped at 137.2 ns). The
+loop bench keeps 10 ps (its +100 ps start gives dn pulses far shorter than lockwin's tau at ff); its
+settling run at ff at 10 ps was not run here, nor a 5 ps step in any bench. A run from a large start
+at ff needs 5 ps until lockwin's switching is held another way (e.g. a step limit in that cascade).

@@ -92,4 +92,7 @@ Against the committed 4-point files (an earlier run, other parts changed since a
 bandwidth 9.13-9.60 against 9.23-9.33 MHz, ss 6.24-7.52 against 5.82-7.75 MHz.
 
 **Cost.** The sweep's simulated span grows from 62.0 to 109.6 ns (15 ns of start-up and 16 bands a
-level): at tt the 8-level sweep took 125.3 s of ngspice (RANNOCH_JOBS=2), ss 131.8 s (one job).
+level): the 8-level sweep took 125.3 / 131.8 / 170.1 s of ngspice at tt / ss / ff, an estimated 54 /
+57 / 74 s more than 4 levels at the same rate (not run side by side), about 6 core-minutes of CI
+with the pump_mirror fault's second model run at each corner. The bench took 174 s of wall at tt
+with two jobs and 370 / 445 s at ss / ff with one (runs/model-times.txt), inside its 10 minutes.
