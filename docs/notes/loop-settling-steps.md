@@ -43,3 +43,45 @@ so fb's edges are breakpoints like the reference's. The settling run of the loop
 
 **Open.** Nothing bounds the step in a cascade except these tolerances, so a new block or corner can
 find the failure again; the bench then fails with ngspice's "Timestep too small" (never a figure).
+
+## The largest step at 10 ps
+
+**Runs.** The settling deck (benches/loop_behav.sp) from large starts at ff: fb 1.6 ns behind and
+1.2 ns ahead of the reference (`rbench loop-start`, runs/loop-large-start.txt), design-time, in the
+run folder.
+
+**Symptom.** With the largest step at 50 ps the deck stopped ("Timestep too small") at ff once dn's
+pulses grew to about 200 ps, after the loop's pull-in from a large start. The same deck with a
+10 ps largest step ran through in about the same wall time.
+
+**Fix.** Every loop deck with the PFD or the pump on transistors takes a largest step of at most
+10 ps (tools/rbench/loop_parts.hpp, kLoopTmax): the settling run (kSettleTmax) and the model's PFD
+run (measure_loop_pfd); the ten cycles keep 3 ps and the whole loop (loopfull) 3 ps. The charge
+tolerance stays 3e-16 C (1e-16 C in the PFD run). Cost at tt (runs/loop-times.txt): the settling
+run 441.5 s, the PFD run 37.9 s, in a run where the unchanged ten-cycle deck took 356.7 s against
+586.3 s in the morning's 50 ps run (settling run 600.0 s, PFD run 45.3 s then).
+
+**Later: stops at 10 ps at ff from large starts** (runs/loop-large-start.txt; schematic, design-time).
+The 10 ps step did not carry every large start at ff through. From fb 1.2 ns ahead the settling run
+stopped ("Timestep too small", KLU: "cause unrecorded", no node named) at 97.3, 164.0 and 137.2 ns
+with three fits of the oscillator's law, and from fb 1.6 ns behind at 245.2 ns with one of them
+(with another it ran through). Every stop came 69-75 ps after dn rose (137-143 ps after fb's edge
+at the PFD), inside a dn pulse of 300-480 ps (fb leading, the loop pulling back after its
+overshoot), or, at 245.2 ns, after the PFD had lost the reference's edge at -46.7 ps (a dn pulse
+of the whole period: review T1 with fb leading). The pump's currents over those pulses stayed at
+12.4-14.5 uA (C1 and C2's charge a cycle against dn's on-time: no wind-up). The same deck with
+Sparse stopped at 50 ps (its operating point).
+
+*Node.* The ff -1.2 ns deck (the run that stopped at 137.2 ns) run again to the same point with every
+node saved over its last 0.5 ns stopped at the same time: the nodes that moved in its last steps
+are lockwin's (spice/lockwin.sp): the threshold inverter on the slow R-C ramp q (q1 falling 0.63 ->
+0.17 V), its follower qd (0.02 -> 0.32 V) and the sticky stage's set stack (st1), that is lockwin
+flagging dn's pulse as wider than tau (66 ps at ff) 69-75 ps after dn rose; the step had grown to
+the 10 ps largest just before (6.4, 8.6, 10, 5.9 ps). *Cause:* Newton fails in that regenerative
+switching with the step at its largest, the failure this note began with (a switching cascade that
+no tolerance holds the step in), here in lockwin's delay line at the end of a long dn pulse.
+*What removed it:* a 5 ps largest step (RANNOCH_LOOP_TMAX_PS=5, design-time): the same start at ff
+ran its 249.2 ns through (529.1 s against 417.5 s of the 10 ps run that stopped at 137.2 ns). The
+loop bench keeps 10 ps (its +100 ps start gives dn pulses far shorter than lockwin's tau at ff); its
+settling run at ff at 10 ps was not run here, nor a 5 ps step in any bench. A run from a large start
+at ff needs 5 ps until lockwin's switching is held another way (e.g. a step limit in that cascade).
