@@ -17,7 +17,7 @@
 // Until the logic stands in ACQUIRE, the wrapper holds the pins that the analog side sees at the
 // preset (pband, picp from the bench, pump and preset off, analog enabled, N = 16), so that the
 // operating point and the first reference cycles are those of the preset. It then hands the pins
-// over to the logic on a falling edge of fb, when ref and fb are both low (the pump's enable must
+// over to the logic on the falling edge of fb or ref that leaves both low (the pump's enable must
 // not arrive while either is high: the PFD would take it for an edge). The output `held` shows the
 // cycles held.
 //
@@ -68,9 +68,12 @@ module loop_cosim (
     endcase
   end
 
-  // hand-over on fb's falling edge once the logic drives the pump in ACQUIRE
-  always @(negedge clk_fb)
-    if (step >= 4'd7 && cp_en && !preset) held <= 1'b0;
+  // hand-over once the logic drives the pump in ACQUIRE, on whichever falling edge leaves both
+  // clocks low: fb's when fb lags (as for the bench's +100 ps start), the reference's when fb leads
+  // (a hand-over on fb's falling edge then came while ref was still high, and the PFD took the
+  // pump's enable for a reference edge: docs/notes/loop-large-start-enable-edge.md)
+  always @(negedge clk_fb or negedge clk_ref)
+    if (step >= 4'd7 && cp_en && !preset && !clk_ref && !clk_fb) held <= 1'b0;
 
   wire [16:0] at_preset = {pband, picp, 2'd3, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1};
   wire [16:0] pins = {band, icp, div_sel, preset, cp_en, byp, aen, lock, cal_fail, held};
