@@ -40,7 +40,7 @@
 * after the fb-leading one (the pump's dump-node servo winds up under a one-sided error,
 * docs/notes/pfd-bench-pump-servo-windup.md), so pfd_range is missed there.
 
-.subckt pfd_half ck oth en killi killo rstn ui o ob vdd vss
+.subckt pfd_half ck oth en killi killo rstn ui o ob c13 oc13 xsb oxsb lao lai vdd vss
 * input: NAND with en, then an inverter: one light gate on the clock line, edge squared
 Np0 c0b ck vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ input NAND with en: light load on the clock net
 Np0e c0b en vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ en low: c0b high, no windows, nodes stay precharged
@@ -68,6 +68,12 @@ Np9 c9 c8b vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-0
 Nn9 c9 c8b vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
 Np10 c10b c9 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ closes the kill window (3 stages wide)
 Nn10 c10b c9 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
+Np11 c11 c10b vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage (c11 .. c13: the clear's window, and the tap that the other half reads)
+Nn11 c11 c10b vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
+Np12 c12b c11 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage: closes the clear's window, 3 stages after c9 opens it
+Nn12 c12b c11 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
+Np13 c13 c12b vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage: read by the other half (this edge older than its own by 4 stages: it is the leader)
+Nn13 c13 c12b vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ chain stage
 * decision node xd: precharged while c1 is low, evaluated only while c1 high and c4b still high
 Nxp xd c1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ precharge, restores xd well inside the clock's low half
 Nxe1 xd oth xe1 vss nmos_lvt l=20n nfin=3 asej=1.093e-15 adej=2.187e-15 psej=2.7e-08 pdej=1.35e-07   $ other output high -> this edge is the lagging one (top: no charge sharing)
@@ -102,6 +108,28 @@ Nkp3 killo xdb vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.
 Nkn1 killo xdb kn1 vss nmos_lvt l=20n nfin=4 asej=1.458e-15 adej=2.916e-15 psej=2.7e-08 pdej=1.62e-07   $ NAND3 stack, drives the other half's kill gate (xdb on top: no charge sharing)
 Nkn2 kn1 c7 kn2 vss nmos_lvt l=20n nfin=4 asej=1.458e-15 adej=1.458e-15 psej=2.7e-08 pdej=2.7e-08   $ NAND3 stack
 Nkn3 kn2 c10b vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=1.458e-15 psej=1.62e-07 pdej=2.7e-08   $ NAND3 stack
+* clear (certainty): la = NAND4(c9, c12b, oc13, oxsb) pulls BOTH ub high, whatever this half's own
+* decision xd did, in the window c9 .. c12b (it opens as the set window rh closes and lasts 3 stages),
+* when the other edge is the older (its c13 already high) and the other half has set in its present
+* clock phase (its xs discharged: oxsb high). For a lagging edge more than about 4 chain stages behind
+* the other, the other half set long before, so la acts for certain: a lagger that half-set,
+* half-killed or did neither still ends both outputs, about when a dead-zone pair's reset ends (la
+* opens one stage after the set window's last stage, the reset loop takes about as long after a set
+* at the window's start), and never leaves one output on alone (both pull-ups act together, and once
+* rh has closed ub has no pull-down left but its keeper). Closer edges are dead-zone pairs, reset by
+* rstn. A leading edge never acts (the other edge is younger: its c13 rises after this window
+* closes); nor does an edge that leads the next pair after the other edge lagged the previous one
+* (ref T - 20 ps behind fb): the other half did not set (oxsb low).
+Nlp1 lao c9 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ la = NAND4(c9, c12b, oc13, oxsb): pull-up
+Nlp2 lao c12b vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NAND4 pull-up
+Nlp3 lao oc13 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NAND4 pull-up
+Nlp4 lao oxsb vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ NAND4 pull-up
+Nln1 lao c9 ln1 vss nmos_lvt l=20n nfin=4 asej=1.458e-15 adej=2.916e-15 psej=2.7e-08 pdej=1.62e-07   $ NAND4 stack of four, 4 fins: drives two 4-fin pull-ups; c9 (the last to arrive) on top
+Nln2 ln1 c12b ln2 vss nmos_lvt l=20n nfin=4 asej=1.458e-15 adej=1.458e-15 psej=2.7e-08 pdej=2.7e-08   $ NAND4 stack
+Nln3 ln2 oc13 ln3 vss nmos_lvt l=20n nfin=4 asej=1.458e-15 adej=1.458e-15 psej=2.7e-08 pdej=2.7e-08   $ NAND4 stack
+Nln4 ln3 oxsb vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=1.458e-15 psej=1.62e-07 pdej=2.7e-08   $ NAND4 stack (oxsb settled first)
+Nla ub lao vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ clear of this output: 4 fins beat ub's keeper within a stage
+Nlb ub lai vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ clear from the other half
 * storage node ub (low = output set): pulled high by the other half's kill (unless this half's own
 * set window is open: set dominates, for an edge just after the other's), by reset, by en low
 Nkl ub killi kb vdd pmos_lvt l=20n nfin=7 asej=2.552e-15 adej=5.103e-15 psej=2.7e-08 pdej=2.43e-07   $ kill from the other edge, sized so the leader ends ~phi after its start
@@ -134,6 +162,13 @@ C9 c8b vss {cwl*cfac}
 C10 c9 vss {cwl*cfac}
 C28 c10b vss {cwl*cfac}
 C29 kb vss {cwl*cfac}
+C30 c11 vss {cwl*cfac}
+C37 lao vss {cwl*cfac}
+C33 ln1 vss {cwl*cfac}
+C34 ln2 vss {cwl*cfac}
+C35 ln3 vss {cwl*cfac}
+C31 c12b vss {cwl*cfac}
+C32 c13 vss {cwl*cfac}
 C11 xd vss {cwl*cfac}
 C12 xe1 vss {cwl*cfac}
 C13 xe2 vss {cwl*cfac}
@@ -154,8 +189,8 @@ C27 t1 vss {cwl*cfac}
 .ends pfd_half
 
 .subckt pfd ref fb en up upb dn dnb vdd vss
-Xu ref dni en killd killu rstn upi up upb vdd vss pfd_half   $ ref half: sets up, kills dn
-Xd fb upi en killu killd rstn dni dn dnb vdd vss pfd_half    $ fb half: sets dn, kills up
+Xu ref dni en killd killu rstn upi up upb c13u c13d xsbu xsbd lau lad vdd vss pfd_half   $ ref half: sets up, kills dn
+Xd fb upi en killu killd rstn dni dn dnb c13d c13u xsbd xsbu lad lau vdd vss pfd_half    $ fb half: sets dn, kills up
 * dead-zone reset: both outputs high -> NAND, then two inverters: the reset pulse is the time for
 * this loop (NAND, 2 inverters, ub pull-up, output buffers), kept above the pump's turn-on time and
 * within 40 ps; resized for the pump's load (docs/notes/pfd-reset-pulse-load.md)
@@ -175,4 +210,10 @@ C5 rstn vss {cwl*cfac}
 C7 r0 vss {cwl*cfac}
 C8 r0s vss {cwl*cfac}
 C9 r1 vss {cwl*cfac}
+C16 c13u vss {cwl*cfac}
+C17 c13d vss {cwl*cfac}
+C12 xsbu vss {cwl*cfac}
+C13 xsbd vss {cwl*cfac}
+C14 lau vss {cwl*cfac}
+C15 lad vss {cwl*cfac}
 .ends pfd
