@@ -341,14 +341,14 @@ UNIT_CASE(pfd_grid_of_the_bench) {
     const auto plan = pfdcp_grid();
     const double T = kPfdTref;
     check_segments(plan, 2);
-    // three segments, run side by side (RANNOCH_JOBS = 3): none longer than 53 cycles, and the
-    // judged points of the single run they replace (129) all there
+    // three segments, run side by side (RANNOCH_JOBS = 3): none longer than 61 cycles, the judged
+    // points of the single run they replaced (129) and 27 across the set/kill boundary
     CHECK(plan.size() == 3);
     Vec pos, neg, dz;
     std::size_t judged = 0, total = 0;
     std::vector<std::size_t> dz_seg;
     for (std::size_t s = 0; s < plan.size(); ++s) {
-        CHECK(plan[s].size() <= 53);
+        CHECK(plan[s].size() <= 61);
         total += plan[s].size();
         for (const auto& p : plan[s]) {
             if (p.kind == PfdKind::DeadZone) {
@@ -359,8 +359,21 @@ UNIT_CASE(pfd_grid_of_the_bench) {
             if (p.kind != PfdKind::Warmup && p.kind != PfdKind::Trailing) ++judged;
         }
     }
-    CHECK(judged == 129);
-    CHECK(total <= 146);
+    CHECK(judged == 156);
+    CHECK(total <= 173);
+    // the set/kill boundary (runs/pfd-boundary.txt: +44 / +56 / +77 ps and -49 / -61 / -80 ps at
+    // ff / tt / ss): judged points within 6 ps on each side of each, of both signs
+    for (double b : {44.0, 56.0, 77.0, -49.0, -61.0, -80.0}) {
+        bool below = false, above = false;
+        for (const auto& g : plan)
+            for (const auto& p : g) {
+                if (p.kind != PfdKind::Sign && p.kind != PfdKind::Lockwin) continue;
+                const double x = p.phi / ps * (b > 0 ? 1 : -1), m = std::fabs(b);
+                if (x < m && x >= m - 6) below = true;
+                if (x > m && x <= m + 6) above = true;
+            }
+        CHECK(below && above);
+    }
     // both signs reach T - 20 ps; 5 ps steps over the last 100 ps and T/2 +- 10 ps; the dead-zone
     // grid covers +-10 ps in steps of 0.43 ps, in one segment, in ascending order
     CHECK(grid_step_max(pos, T - 120 * ps, T - 20 * ps) <= 5.0001 * ps);
@@ -406,7 +419,7 @@ UNIT_CASE(pfd_grid_of_the_model) {
     const auto plan = pfd_model_grid();
     const double T = kPfdTref;
     check_segments(plan, 1);
-    CHECK(plan.size() == 3);
+    CHECK(plan.size() == 5);
     double pos = 0, neg = 0;
     std::vector<double> lw, dz;
     std::size_t judged = 0;
@@ -419,7 +432,19 @@ UNIT_CASE(pfd_grid_of_the_model) {
             if (p.kind != PfdKind::Warmup && p.kind != PfdKind::Trailing) ++judged;
         }
     }
-    CHECK(judged == 13);
+    CHECK(judged == 23);
+    // a judged point within 12 ps on each side of the set/kill boundary of each sign at ff, tt and ss
+    for (double b : {44.0, 56.0, 77.0, -49.0, -61.0, -80.0}) {
+        bool below = false, above = false;
+        for (const auto& g : plan)
+            for (const auto& p : g) {
+                if (p.kind != PfdKind::Sign && p.kind != PfdKind::Lockwin) continue;
+                const double x = p.phi / ps * (b > 0 ? 1 : -1), m = std::fabs(b);
+                if (x < m && x >= m - 12) below = true;
+                if (x > m && x <= m + 12) above = true;
+            }
+        CHECK(below && above);
+    }
     // out to T - 20 ps of each sign; the lockwin threshold bracketed in 25 ps steps from 50 to
     // 150 ps of fb lagging; points on both sides of zero and at zero
     CHECK(pos >= T - 20 * ps && pos < T);
@@ -502,4 +527,41 @@ UNIT_CASE(pfd_transfer_sorted_and_merged) {
     std::vector<PfdCycle> far(2);
     far[1].phi = 4000 * ps;
     CHECK_THROWS(pfd_transfer(far));
+}
+
+UNIT_CASE(pfd_transfer_error_outside_the_dead_zone) {
+    using namespace rannoch::bench;
+    // four cycles: inside the dead zone (ignored), a right one of each sign, and one whose leader
+    // stayed on 30 ps too long (the worst, fb leading)
+    std::vector<PfdCycle> c(4);
+    c[0].phi = 2 * ps, c[0].t_up = 40 * ps, c[0].t_dn = 20 * ps;      // error 18 ps, but inside +-10 ps
+    c[1].phi = 60 * ps, c[1].t_up = 63 * ps, c[1].t_dn = 0;           // error 3 ps
+    c[2].phi = -80 * ps, c[2].t_up = 0, c[2].t_dn = 110 * ps;         // error 30 ps
+    c[3].phi = 500 * ps, c[3].t_up = 499 * ps, c[3].t_dn = 0;         // error 1 ps
+    const auto e = transfer_error(c, 10 * ps, 3300 * ps);
+    CHECK_NEAR(e.max, 30 * ps, 1e-18);
+    CHECK_NEAR(e.phi, -80 * ps, 1e-18);
+    CHECK(e.points == 3);
+    // the same cycles in the other order pick the same worst
+    std::vector<PfdCycle> r(c.rbegin(), c.rend());
+    CHECK_NEAR(transfer_error(r, 10 * ps, 3300 * ps).max, 30 * ps, 1e-18);
+    // a swapped sign (up and dn exchanged in the -80 ps cycle) is an error of twice the phase error
+    // less the 30 ps
+    std::vector<PfdCycle> s = c;
+    std::swap(s[2].t_up, s[2].t_dn);
+    const auto es = transfer_error(s, 10 * ps, 3300 * ps);
+    CHECK_NEAR(es.max, 190 * ps, 1e-18);
+    CHECK_NEAR(es.phi, -80 * ps, 1e-18);
+    // the span: only the 60 ps cycle within 10..70 ps
+    CHECK_NEAR(transfer_error(c, 10 * ps, 70 * ps).max, 3 * ps, 1e-18);
+    // nothing in the span, a missing high time, a missing phase error, a bad span: each throws
+    CHECK_THROWS(transfer_error(c, 600 * ps, 3300 * ps));
+    CHECK_THROWS(transfer_error({}, 10 * ps, 3300 * ps));
+    std::vector<PfdCycle> m = c;
+    m[1].t_dn = NAN;
+    CHECK_THROWS(transfer_error(m, 10 * ps, 3300 * ps));
+    m = c;
+    m[3].phi = NAN;
+    CHECK_THROWS(transfer_error(m, 10 * ps, 3300 * ps));
+    CHECK_THROWS(transfer_error(c, 70 * ps, 10 * ps));
 }

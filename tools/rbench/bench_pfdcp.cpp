@@ -21,6 +21,10 @@
 //                         crossing vdd/2 to the pump current's first 90 % of its plateau, the
 //                         worse); pump_charge_delay_ps (the charge that the pump falls short of its
 //                         plateau after the gate rises, over that current; the worse)
+//   transfer_err_max_ps   largest |(up - dn) - phi| (high times) over the judged cycles with 10 ps <=
+//                         |phi| <= T - 20 ps (outside the dead zone), transfer_err_phi_ps where, and
+//                         transfer_err_points; transfer_err_near_ps, transfer_err_near_phi_ps the same
+//                         over 10..300 ps (the set/kill boundary's region)
 //   lag_pulse_max_ps      widest pulse of the lagging output in cycles whose leading output was
 //                         already high at the lagging edge (R1); outside_cycles; both_pulse_phi_max_ps
 //   lockwin_errors        judged lockwin samples that disagree (set for |phi| >= 150 ps, clear when
@@ -93,6 +97,11 @@ void bench_pfdcp(Context& cx) {
         cx.figure("pump_turn_on_ps", m.pump_turn_on * ps);
         cx.figure("pump_charge_delay_ps", m.pump_charge_delay * ps);
     }
+    cx.figure("transfer_err_max_ps", m.transfer_err.max * ps);
+    cx.figure("transfer_err_phi_ps", m.transfer_err.phi * ps);
+    cx.figure("transfer_err_points", double(m.transfer_err.points));
+    cx.figure("transfer_err_near_ps", m.transfer_err_near.max * ps);
+    cx.figure("transfer_err_near_phi_ps", m.transfer_err_near.phi * ps);
     cx.figure("lag_pulse_max_ps", m.lag_pulse_max * ps);
     cx.figure("outside_cycles", double(m.outside_cycles));
     cx.figure("both_pulse_phi_max_ps", m.both_pulse_phi_max * ps);
@@ -151,6 +160,8 @@ void bench_pfdcp_model(Context& cx) {
     cx.figure("lockwin_tau_ps", lw.tau_s * ps);
     cx.figure("i_plateau_up_ua", m.i_plateau_up * 1e6);
     cx.figure("i_plateau_dn_ua", m.i_plateau_dn * 1e6);
+    cx.figure("transfer_err_max_ps", m.transfer_err.max * ps);
+    cx.figure("transfer_err_phi_ps", m.transfer_err.phi * ps);
     cx.figure("lag_pulse_max_ps", m.lag_pulse_max * ps);
     cx.figure("solver_retries", double(m.run.retries));
     cx.figure("wall_cal_s", m.run.seconds_cal);

@@ -230,6 +230,10 @@ RunResult run_deck(const Context& cx, const std::function<Deck(double)>& deck, d
 
 }  // namespace
 
+// The pfdcp grid's points across the set/kill boundary of each sign (ps), at rest before the sweeps.
+constexpr double kBoundaryLag[] = {20, 30, 36, 40, 44, 48, 54, 58, 62, 66, 70, 80, 88};
+constexpr double kBoundaryLead[] = {-20, -30, -40, -46, -52, -58, -64, -70, -76, -82, -88, -95, -110, -125};
+
 PfdPlan pfdcp_grid() {
     PfdPlan plan;
     std::vector<PfdPoint>* g = nullptr;
@@ -273,6 +277,9 @@ PfdPlan pfdcp_grid() {
     for (double p : {150.0, 50.0, 75.0, 100.0, 125.0}) add(p, PfdKind::Lockwin);
     add(0, PfdKind::Warmup);
     for (double p : {12.0, 300.0, 1000.0, 1300.0}) add(p, PfdKind::Sign);
+    // the set/kill boundary (where the lagger's decision turns from a dead-zone pair to a kill:
+    // +44 / +56 / +77 ps at ff / tt / ss, runs/pfd-boundary.txt): points on both sides at every corner
+    for (double p : kBoundaryLag) add(p, PfdKind::Sign);
     add(0, PfdKind::Warmup);
     side(+1);
     add(290, PfdKind::Sign);
@@ -289,6 +296,8 @@ PfdPlan pfdcp_grid() {
     add(-50, PfdKind::Lockwin);
     add(0, PfdKind::Warmup);
     for (double p : {12.0, 300.0, 1000.0, 1300.0}) add(-p, PfdKind::Sign);
+    // the set/kill boundary of fb leading (-49 / -61 / -80 ps at ff / tt / ss)
+    for (double p : kBoundaryLead) add(p, PfdKind::Sign);
     add(0, PfdKind::Warmup);
     side(-1);
     add(12, PfdKind::Sign);
@@ -311,7 +320,32 @@ PfdPlan pfd_model_grid() {
     seg({{75, PfdKind::Lockwin}, {100, PfdKind::Lockwin}, {125, PfdKind::Lockwin}, {1000, PfdKind::Sign}});
     // 290 ps: back down from T - 19.5 ps before the sign changes (feedback edges 300 ps apart)
     seg({{T - 19.5, PfdKind::Sign}, {290, PfdKind::Sign}, {-1000, PfdKind::Sign}, {-(T - 19.5), PfdKind::Sign}});
+    // the set/kill boundary, both signs, a point on each side of it at ff, tt and ss (+44 / +56 /
+    // +77 ps and -49 / -61 / -80 ps, runs/pfd-boundary.txt; 50 and 75 ps above count too)
+    seg({{40, PfdKind::Sign}, {60, PfdKind::Sign}, {85, PfdKind::Sign}, {-46, PfdKind::Sign}, {-55, PfdKind::Sign}});
+    seg({{-66, PfdKind::Sign}, {-75, PfdKind::Sign}, {-85, PfdKind::Sign}, {-30, PfdKind::Sign}, {30, PfdKind::Sign}});
     return plan;
+}
+
+TransferError transfer_error(const std::vector<PfdCycle>& cycles, double lo, double hi) {
+    if (!(lo >= 0 && hi > lo)) throw Error("transfer_error: needs 0 <= lo < hi");
+    TransferError e;
+    for (const PfdCycle& c : cycles) {
+        if (!std::isfinite(c.phi)) throw Error("transfer_error: a cycle has no phase error");
+        const double a = std::fabs(c.phi);
+        if (a < lo || a > hi) continue;
+        if (!std::isfinite(c.t_up) || !std::isfinite(c.t_dn))
+            throw Error("transfer_error: the cycle at " + num(c.phi * 1e12) + " ps has no high time");
+        const double err = std::fabs((c.t_up - c.t_dn) - c.phi);
+        if (e.points == 0 || err > e.max) {
+            e.max = err;
+            e.phi = c.phi;
+        }
+        ++e.points;
+    }
+    if (e.points == 0)
+        throw Error("transfer_error: no cycle with " + num(lo * 1e12) + " ps <= |phi| <= " + num(hi * 1e12) + " ps");
+    return e;
 }
 
 model::PfdTransfer pfd_transfer(const std::vector<PfdCycle>& cycles) {
@@ -636,6 +670,14 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
     m.lw_tau_pos = pos_b.tau();
     m.lw_tau_neg = neg_b.tau();
 
+    // the transfer's error outside the dead zone, over the judged cycles
+    {
+        std::vector<PfdCycle> judged;
+        for (std::size_t k = 0; k < n; ++k)
+            if (plan[k].kind != PfdKind::Warmup && plan[k].kind != PfdKind::Trailing) judged.push_back(cyc[k]);
+        m.transfer_err = transfer_error(judged, 10e-12, kT - 20e-12);
+        m.transfer_err_near = transfer_error(judged, 10e-12, 300e-12);
+    }
     m.transfer = pfd_transfer(cyc);
     return m;
 }

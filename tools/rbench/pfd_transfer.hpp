@@ -45,24 +45,29 @@ using PfdPlan = std::vector<std::vector<PfdPoint>>;
 // figure), or the short grid that the model bench needs for the loop model's parameters.
 enum class PfdGrid { Bench, Model };
 
-// The grid of the pfdcp bench: the 129 judged cycles of the single run it replaces, in three
-// segments of 53, 48 and 45 cycles (each with two warm-up cycles first and two trailing ones).
+// The grid of the pfdcp bench: 156 judged cycles in three segments of 53, 61 and 59 cycles (each
+// with two warm-up cycles first and two trailing ones): the 129 of the single run it replaced and
+// 27 across the set/kill boundary.
 //  1. the dead-zone grid (0.43 ps steps over +-10.32 ps);
 //  2. the lockwin points of fb lagging (150, 50, 75, 100, 125 ps: the threshold); the coarse points
-//     of fb lagging (12, 300, 1000, 1300 ps) at rest after a zero-error cycle; the fb-lagging
+//     of fb lagging (12, 300, 1000, 1300 ps) at rest after a zero-error cycle; 13 points across the
+//     set/kill boundary (20 ... 88 ps: both sides of it at ff, tt and ss); the fb-lagging
 //     sweep up to T - 19.5 ps (4.5 ps steps over T/2 +- 11.25 ps, 2100 and 2700 ps, 4.7 ps steps
 //     from T - 122.9 ps to the end), then 290 ps and the judged -12 ps;
 //  3. the lockwin points of fb leading (-150, -50 ps, each after a zero-error cycle); the coarse
-//     points of fb leading at rest; the fb-leading sweep, then the judged +12 ps.
+//     points of fb leading at rest; 14 points across its set/kill boundary (-20 ... -125 ps); the
+//     fb-leading sweep, then the judged +12 ps.
 // The sweeps' targets: the measured errors at the pins move by a few tenths of a ps, and the steps
 // must stay within 5 ps, with a point beyond each end of the judged spans. Consecutive feedback
 // edges stay at least 300 ps apart.
 PfdPlan pfdcp_grid();
 
-// The model's grid (PfdGrid::Model): 11 judged cycles in three segments of 8, 7 and 7 cycles
+// The model's grid (PfdGrid::Model): 23 judged cycles in five segments of 8, 7, 7, 8 and 8 cycles
 // (one warm-up and two trailing cycles each): -5, 0, 5 ps for the transfer's gain and reset pulse
 // near zero with the lockwin points 150 and 50 ps; 75, 100, 125 ps (fb lagging: the model's
-// threshold) and +1000 ps (the pump's plateau); T - 19.5 ps, 290 ps, -1000 ps and -(T - 19.5 ps).
+// threshold) and +1000 ps (the pump's plateau); T - 19.5 ps, 290 ps, -1000 ps and -(T - 19.5 ps);
+// then 40, 60, 85, -46, -55 and -66, -75, -85, -30, 30 ps: with 50 and 75 ps, a point on each side
+// of the set/kill boundary of either sign at ff, tt and ss.
 PfdPlan pfd_model_grid();
 
 struct PfdRun {
@@ -84,6 +89,18 @@ struct PfdRun {
     std::size_t timepoints = 0;              // over every segment
     double vctrl_min = 0, vctrl_max = 0;      // control voltage over the runs (V)
 };
+
+// The transfer's error outside the dead zone: the largest |(t_up - t_dn) - phi| over the cycles
+// with lo <= |phi| <= hi (the detector's up - dn time should equal the phase error; a lost edge
+// or a late clear shows as an error of tens to hundreds of ps). points counts the cycles taken; phi
+// is the worst cycle's error (s). Throws when no cycle lies in the span, or when a cycle in it has a
+// non-finite phase error or high time.
+struct TransferError {
+    double max = 0;   // s
+    double phi = 0;   // s
+    std::size_t points = 0;
+};
+TransferError transfer_error(const std::vector<meas::PfdCycle>& cycles, double lo, double hi);
 
 // Everything the pfdcp bench prints, from one run.
 struct PfdMeasurement {
@@ -113,6 +130,8 @@ struct PfdMeasurement {
     // 1: as R4 requires, 0: not, -1: not determined (no pulse of its own, or a shared sample)
     int lw_set_pos150 = -1, lw_set_neg150 = -1, lw_clear_pos50 = -1, lw_clear_neg50 = -1, lw_clear_dead_zone = -1;
     double lw_tau_pos = 0, lw_tau_neg = 0;  // lockwin threshold of each sign (s; NaN when not bracketed)
+    TransferError transfer_err;       // over the judged cycles with 10 ps <= |phi| <= T - 20 ps
+    TransferError transfer_err_near;  // the same over 10 ps <= |phi| <= 300 ps (the set/kill boundary)
     model::PfdTransfer transfer;
 };
 
