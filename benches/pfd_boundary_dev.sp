@@ -8,9 +8,9 @@
 * node reset.
 * One edge pair a cycle of {{tb}} ps: ref's source edge k at 300 ps + k tb; fb's source edge k at
 * 300 ps + k tb + pin + phi_k. Both sources are PWL, their corners written out in ps by the commands
-* recorded in runs/pfd-boundary.txt (fields refpwl and fbpwl; each high for tb/2, edges of 25 ps): a
-* PULSE source's own corner arithmetic put two breakpoints 3e-24 s apart at a falling edge and
-* stopped ngspice (docs/notes/pfd-boundary-deck-solver-stop.md). Each
+* recorded in runs/pfd-boundary.txt (fields refpwl and fbpwl; each high for tb/2, edges of 25 ps).
+* Largest step: 1 ps (tmax=1). At 2 ps, four runs of about 60 stopped in the solver on a source's
+* corner (docs/notes/pfd-boundary-deck-solver-stop.md). Each
 * pair's pulses end well inside its cycle (|phi| <= tb/4), so every cycle starts from the reset
 * state and the cycles are independent points.
 * Printed per cycle k (window from 300 ps + k tb - tb/4 to the next one): the pins' rising
