@@ -24,7 +24,9 @@
 //   transfer_err_max_ps   largest |(up - dn) - phi| (high times) over the judged cycles with 10 ps <=
 //                         |phi| <= T - 20 ps (outside the dead zone), transfer_err_phi_ps where, and
 //                         transfer_err_points; transfer_err_near_ps, transfer_err_near_phi_ps the same
-//                         over 10..300 ps (the set/kill boundary's region)
+//                         over 10..300 ps (the set/kill boundary's region); transfer_err_skipped
+//                         cycles left out (right after one within 100 ps of T, whose pulse ends in
+//                         their window)
 //   lag_pulse_max_ps      widest pulse of the lagging output in cycles whose leading output was
 //                         already high at the lagging edge (R1); outside_cycles; both_pulse_phi_max_ps
 //   lockwin_errors        judged lockwin samples that disagree (set for |phi| >= 150 ps, clear when
@@ -100,6 +102,7 @@ void bench_pfdcp(Context& cx) {
     cx.figure("transfer_err_max_ps", m.transfer_err.max * ps);
     cx.figure("transfer_err_phi_ps", m.transfer_err.phi * ps);
     cx.figure("transfer_err_points", double(m.transfer_err.points));
+    cx.figure("transfer_err_skipped", double(m.transfer_err_skipped));
     cx.figure("transfer_err_near_ps", m.transfer_err_near.max * ps);
     cx.figure("transfer_err_near_phi_ps", m.transfer_err_near.phi * ps);
     cx.figure("lag_pulse_max_ps", m.lag_pulse_max * ps);

@@ -278,7 +278,8 @@ PfdPlan pfdcp_grid() {
     add(0, PfdKind::Warmup);
     for (double p : {12.0, 300.0, 1000.0, 1300.0}) add(p, PfdKind::Sign);
     // the set/kill boundary (where the lagger's decision turns from a dead-zone pair to a kill:
-    // +44 / +56 / +77 ps at ff / tt / ss, runs/pfd-boundary.txt): points on both sides at every corner
+    // +41.9 / +55.6 / +75.9 ps at ff / tt / ss with the nominal devices, +29.9 ... +77.9 ps with
+    // mismatch seeds 1-3, runs/pfd-boundary.txt): points on both sides at every corner
     for (double p : kBoundaryLag) add(p, PfdKind::Sign);
     add(0, PfdKind::Warmup);
     side(+1);
@@ -296,7 +297,7 @@ PfdPlan pfdcp_grid() {
     add(-50, PfdKind::Lockwin);
     add(0, PfdKind::Warmup);
     for (double p : {12.0, 300.0, 1000.0, 1300.0}) add(-p, PfdKind::Sign);
-    // the set/kill boundary of fb leading (-49 / -61 / -80 ps at ff / tt / ss)
+    // the set/kill boundary of fb leading (-47.9 / -60.4 / -79.5 ps at ff / tt / ss, nominal)
     for (double p : kBoundaryLead) add(p, PfdKind::Sign);
     add(0, PfdKind::Warmup);
     side(-1);
@@ -320,8 +321,8 @@ PfdPlan pfd_model_grid() {
     seg({{75, PfdKind::Lockwin}, {100, PfdKind::Lockwin}, {125, PfdKind::Lockwin}, {1000, PfdKind::Sign}});
     // 290 ps: back down from T - 19.5 ps before the sign changes (feedback edges 300 ps apart)
     seg({{T - 19.5, PfdKind::Sign}, {290, PfdKind::Sign}, {-1000, PfdKind::Sign}, {-(T - 19.5), PfdKind::Sign}});
-    // the set/kill boundary, both signs, a point on each side of it at ff, tt and ss (+44 / +56 /
-    // +77 ps and -49 / -61 / -80 ps, runs/pfd-boundary.txt; 50 and 75 ps above count too)
+    // the set/kill boundary, both signs, a point on each side of it at ff, tt and ss (+41.9 /
+    // +55.6 / +75.9 ps and -47.9 / -60.4 / -79.5 ps, runs/pfd-boundary.txt; 50 and 75 ps above count too)
     seg({{40, PfdKind::Sign}, {60, PfdKind::Sign}, {85, PfdKind::Sign}, {-46, PfdKind::Sign}, {-55, PfdKind::Sign}});
     seg({{-66, PfdKind::Sign}, {-75, PfdKind::Sign}, {-85, PfdKind::Sign}, {-30, PfdKind::Sign}, {30, PfdKind::Sign}});
     return plan;
@@ -670,11 +671,21 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
     m.lw_tau_pos = pos_b.tau();
     m.lw_tau_neg = neg_b.tau();
 
-    // the transfer's error outside the dead zone, over the judged cycles
+    // the transfer's error outside the dead zone, over the judged cycles. A cycle right after one
+    // within 100 ps of T is left out (counted in transfer_err_skipped): that cycle's leading pulse
+    // ends after the next reference edge, inside this cycle's window, so the window's high time holds
+    // the end of the earlier pulse (e.g. +55 ps at tt after T - 19.5 ps), which is no error of this
+    // edge's transfer.
     {
         std::vector<PfdCycle> judged;
-        for (std::size_t k = 0; k < n; ++k)
-            if (plan[k].kind != PfdKind::Warmup && plan[k].kind != PfdKind::Trailing) judged.push_back(cyc[k]);
+        for (std::size_t k = 0; k < n; ++k) {
+            if (plan[k].kind == PfdKind::Warmup || plan[k].kind == PfdKind::Trailing) continue;
+            if (k > 0 && run.segment[k - 1] == run.segment[k] && std::fabs(plan[k - 1].phi) > kT - 100e-12) {
+                ++m.transfer_err_skipped;
+                continue;
+            }
+            judged.push_back(cyc[k]);
+        }
         m.transfer_err = transfer_error(judged, 10e-12, kT - 20e-12);
         m.transfer_err_near = transfer_error(judged, 10e-12, 300e-12);
     }

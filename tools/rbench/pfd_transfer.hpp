@@ -132,6 +132,7 @@ struct PfdMeasurement {
     double lw_tau_pos = 0, lw_tau_neg = 0;  // lockwin threshold of each sign (s; NaN when not bracketed)
     TransferError transfer_err;       // over the judged cycles with 10 ps <= |phi| <= T - 20 ps
     TransferError transfer_err_near;  // the same over 10 ps <= |phi| <= 300 ps (the set/kill boundary)
+    std::size_t transfer_err_skipped = 0;  // judged cycles left out: right after a cycle within 100 ps of T
     model::PfdTransfer transfer;
 };
 
