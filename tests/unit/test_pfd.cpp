@@ -361,9 +361,9 @@ UNIT_CASE(pfd_grid_of_the_bench) {
     }
     CHECK(judged == 156);
     CHECK(total <= 173);
-    // the set/kill boundary (runs/pfd-boundary.txt: +44 / +56 / +77 ps and -49 / -61 / -80 ps at
-    // ff / tt / ss): judged points within 6 ps on each side of each, of both signs
-    for (double b : {44.0, 56.0, 77.0, -49.0, -61.0, -80.0}) {
+    // the set/kill boundary (runs/pfd-boundary.txt, nominal devices: +41.9 / +55.6 / +75.9 ps and
+    // -47.9 / -60.4 / -79.5 ps at ff / tt / ss): judged points within 6 ps on each side of each, of both signs
+    for (double b : {41.9, 55.6, 75.9, -47.9, -60.4, -79.5}) {
         bool below = false, above = false;
         for (const auto& g : plan)
             for (const auto& p : g) {
@@ -434,7 +434,7 @@ UNIT_CASE(pfd_grid_of_the_model) {
     }
     CHECK(judged == 23);
     // a judged point within 12 ps on each side of the set/kill boundary of each sign at ff, tt and ss
-    for (double b : {44.0, 56.0, 77.0, -49.0, -61.0, -80.0}) {
+    for (double b : {41.9, 55.6, 75.9, -47.9, -60.4, -79.5}) {
         bool below = false, above = false;
         for (const auto& g : plan)
             for (const auto& p : g) {
@@ -564,4 +564,26 @@ UNIT_CASE(pfd_transfer_error_outside_the_dead_zone) {
     m[3].phi = NAN;
     CHECK_THROWS(transfer_error(m, 10 * ps, 3300 * ps));
     CHECK_THROWS(transfer_error(c, 70 * ps, 10 * ps));
+}
+
+UNIT_CASE(pfd_transfer_cycles_leave_out_the_wrap_tail) {
+    using namespace rannoch::bench;
+    const double T = kPfdTref;
+    // segment 0: warm-up, T - 19.5 ps, 290 ps (left out: right after the wrap), 12 ps; segment 1:
+    // 290 ps first (kept: a new segment), trailing
+    const std::vector<PfdPoint> plan = {{0, PfdKind::Warmup},        {T - 19.5 * ps, PfdKind::Sign}, {290 * ps, PfdKind::Sign},
+                                        {12 * ps, PfdKind::Sign},    {290 * ps, PfdKind::Sign},      {0, PfdKind::Trailing}};
+    const std::vector<std::size_t> seg = {0, 0, 0, 0, 1, 1};
+    std::vector<PfdCycle> c(plan.size());
+    for (std::size_t k = 0; k < c.size(); ++k) c[k].phi = plan[k].phi + 0.1 * ps * double(k);
+    std::size_t skipped = 99;
+    const auto j = transfer_cycles(plan, seg, c, &skipped);
+    CHECK(skipped == 1);
+    CHECK(j.size() == 3);
+    CHECK_NEAR(j[0].phi, c[1].phi, 1e-18);
+    CHECK_NEAR(j[1].phi, c[3].phi, 1e-18);
+    CHECK_NEAR(j[2].phi, c[4].phi, 1e-18);
+    // a wrong-length input throws
+    std::vector<PfdCycle> short_c(c.begin(), c.end() - 1);
+    CHECK_THROWS(transfer_cycles(plan, seg, short_c, &skipped));
 }

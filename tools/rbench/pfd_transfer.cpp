@@ -328,6 +328,24 @@ PfdPlan pfd_model_grid() {
     return plan;
 }
 
+std::vector<PfdCycle> transfer_cycles(const std::vector<PfdPoint>& plan, const std::vector<std::size_t>& segment,
+                                      const std::vector<PfdCycle>& cycles, std::size_t* skipped) {
+    if (plan.size() != cycles.size() || segment.size() != cycles.size())
+        throw Error("transfer_cycles: plan, segments and cycles differ in length");
+    std::vector<PfdCycle> out;
+    std::size_t skip = 0;
+    for (std::size_t k = 0; k < cycles.size(); ++k) {
+        if (plan[k].kind == PfdKind::Warmup || plan[k].kind == PfdKind::Trailing) continue;
+        if (k > 0 && segment[k - 1] == segment[k] && std::fabs(plan[k - 1].phi) > kT - 100e-12) {
+            ++skip;
+            continue;
+        }
+        out.push_back(cycles[k]);
+    }
+    if (skipped) *skipped = skip;
+    return out;
+}
+
 TransferError transfer_error(const std::vector<PfdCycle>& cycles, double lo, double hi) {
     if (!(lo >= 0 && hi > lo)) throw Error("transfer_error: needs 0 <= lo < hi");
     TransferError e;
@@ -677,15 +695,7 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
     // the end of the earlier pulse (e.g. +55 ps at tt after T - 19.5 ps), which is no error of this
     // edge's transfer.
     {
-        std::vector<PfdCycle> judged;
-        for (std::size_t k = 0; k < n; ++k) {
-            if (plan[k].kind == PfdKind::Warmup || plan[k].kind == PfdKind::Trailing) continue;
-            if (k > 0 && run.segment[k - 1] == run.segment[k] && std::fabs(plan[k - 1].phi) > kT - 100e-12) {
-                ++m.transfer_err_skipped;
-                continue;
-            }
-            judged.push_back(cyc[k]);
-        }
+        const std::vector<PfdCycle> judged = transfer_cycles(plan, run.segment, cyc, &m.transfer_err_skipped);
         m.transfer_err = transfer_error(judged, 10e-12, kT - 20e-12);
         m.transfer_err_near = transfer_error(judged, 10e-12, 300e-12);
     }

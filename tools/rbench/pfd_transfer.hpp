@@ -102,6 +102,13 @@ struct TransferError {
 };
 TransferError transfer_error(const std::vector<meas::PfdCycle>& cycles, double lo, double hi);
 
+// The cycles that transfer_error judges: the plan's judged points (not warm-up or trailing), less
+// any right after a cycle of the same segment within 100 ps of T (that cycle's leading pulse ends
+// after the next reference edge, inside this cycle's window); *skipped counts those left out. Throws
+// when plan, segment and cycles differ in length.
+std::vector<meas::PfdCycle> transfer_cycles(const std::vector<PfdPoint>& plan, const std::vector<std::size_t>& segment,
+                                            const std::vector<meas::PfdCycle>& cycles, std::size_t* skipped);
+
 // Everything the pfdcp bench prints, from one run.
 struct PfdMeasurement {
     PfdGrid grid = PfdGrid::Bench;
