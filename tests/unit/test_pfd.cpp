@@ -569,20 +569,22 @@ UNIT_CASE(pfd_transfer_error_outside_the_dead_zone) {
 UNIT_CASE(pfd_transfer_cycles_leave_out_the_wrap_tail) {
     using namespace rannoch::bench;
     const double T = kPfdTref;
-    // segment 0: warm-up, T - 19.5 ps, 290 ps (left out: right after the wrap), 12 ps; segment 1:
-    // 290 ps first (kept: a new segment), trailing
-    const std::vector<PfdPoint> plan = {{0, PfdKind::Warmup},        {T - 19.5 * ps, PfdKind::Sign}, {290 * ps, PfdKind::Sign},
-                                        {12 * ps, PfdKind::Sign},    {290 * ps, PfdKind::Sign},      {0, PfdKind::Trailing}};
-    const std::vector<std::size_t> seg = {0, 0, 0, 0, 1, 1};
+    // segment 0: warm-up, T - 24.2 ps, T - 19.5 ps (kept: both near T), 290 ps (left out: right
+    // after the wrap), 12 ps; segment 1: 290 ps first (kept: a new segment), trailing
+    const std::vector<PfdPoint> plan = {{0, PfdKind::Warmup},     {T - 24.2 * ps, PfdKind::Sign}, {T - 19.5 * ps, PfdKind::Sign},
+                                        {290 * ps, PfdKind::Sign}, {12 * ps, PfdKind::Sign},       {290 * ps, PfdKind::Sign},
+                                        {0, PfdKind::Trailing}};
+    const std::vector<std::size_t> seg = {0, 0, 0, 0, 0, 1, 1};
     std::vector<PfdCycle> c(plan.size());
     for (std::size_t k = 0; k < c.size(); ++k) c[k].phi = plan[k].phi + 0.1 * ps * double(k);
     std::size_t skipped = 99;
     const auto j = transfer_cycles(plan, seg, c, &skipped);
     CHECK(skipped == 1);
-    CHECK(j.size() == 3);
+    CHECK(j.size() == 4);
     CHECK_NEAR(j[0].phi, c[1].phi, 1e-18);
-    CHECK_NEAR(j[1].phi, c[3].phi, 1e-18);
+    CHECK_NEAR(j[1].phi, c[2].phi, 1e-18);
     CHECK_NEAR(j[2].phi, c[4].phi, 1e-18);
+    CHECK_NEAR(j[3].phi, c[5].phi, 1e-18);
     // a wrong-length input throws
     std::vector<PfdCycle> short_c(c.begin(), c.end() - 1);
     CHECK_THROWS(transfer_cycles(plan, seg, short_c, &skipped));

@@ -103,9 +103,10 @@ struct TransferError {
 TransferError transfer_error(const std::vector<meas::PfdCycle>& cycles, double lo, double hi);
 
 // The cycles that transfer_error judges: the plan's judged points (not warm-up or trailing), less
-// any right after a cycle of the same segment within 100 ps of T (that cycle's leading pulse ends
-// after the next reference edge, inside this cycle's window); *skipped counts those left out. Throws
-// when plan, segment and cycles differ in length.
+// any right after a cycle of the same segment within 100 ps of T while itself not within 100 ps of
+// T (the earlier cycle's leading pulse ends after the next reference edge, inside this cycle's
+// window, and nothing of this cycle's own pulse goes the same way); *skipped counts those left out.
+// Throws when plan, segment and cycles differ in length.
 std::vector<meas::PfdCycle> transfer_cycles(const std::vector<PfdPoint>& plan, const std::vector<std::size_t>& segment,
                                             const std::vector<meas::PfdCycle>& cycles, std::size_t* skipped);
 
@@ -139,7 +140,7 @@ struct PfdMeasurement {
     double lw_tau_pos = 0, lw_tau_neg = 0;  // lockwin threshold of each sign (s; NaN when not bracketed)
     TransferError transfer_err;       // over the judged cycles with 10 ps <= |phi| <= T - 20 ps
     TransferError transfer_err_near;  // the same over 10 ps <= |phi| <= 300 ps (the set/kill boundary)
-    std::size_t transfer_err_skipped = 0;  // judged cycles left out: right after a cycle within 100 ps of T
+    std::size_t transfer_err_skipped = 0;  // judged cycles left out (transfer_cycles)
     model::PfdTransfer transfer;
 };
 
