@@ -16,29 +16,51 @@
 *         kill while its own set window is open (set dominates: an edge 20 ps after the other's
 *         still sets).
 *   xs  - one-shot set enable: precharged while the clock is low, discharged once this output is
-*         high after its own set window opened, so an edge sets its output at most once.
+*         high after its own set window opened, so an edge sets its output at most once; its
+*         complement xsb tells the other half that this half has set in this clock phase.
+*   la  - the clear (certainty): as the set window closes, the later of two edges pulls BOTH ub high
+*         when the other half has set in its present clock phase, whatever this half's own decision
+*         xd did. An xd left half-way (the other output rising inside the sampling window) can leave
+*         the set stack and the kill both too weak to act; then la still ends both outputs, so every
+*         lagging edge ends in a set (a dead-zone pair: reset by rstn or by la) or a kill, never in
+*         neither, and never in one output on alone. la closes before the other edge's own tap
+*         rises when this edge is the older, so a leading edge never acts.
 * Inside the dead zone both decisions stay high, both outputs set, the NAND of both plus two inverters
 * (rstn) clears both; xs keeps either from setting again in what is left of its window.
 * en low: ub held high (up, dn low); the input NAND stops the clock, so no window opens.
 * Outputs up/upb, dn/dnb drive the pump's switch gates: up = ui buffered by two inverters, upb = ui
 * through an always-on transmission gate (one inverter's delay) and an inverter.
-* Schematic runs (benches/pfd_dev.sp, each output loaded with 0.3 fF + cwx; 2 ps max step):
-*   right sign for every tested phi up to +-3313 ps at tt, ss, ff (ud = mean (up - dn) high time
-*   per cycle); |ud - phi| <= 2.5 ps, except ss at +-3313 ps, where up (dn) never drops in the
-*   20 ps gap (ud = +-3332 ps); lagging output never above 0.01 vdd outside the dead zone.
-*   Dead zone (both outputs pulse): |phi| < 20..40 ps ff, 40..50 tt, 50..200 ss; reset pulse at
-*   phi = 0: 19 ps ff, 25 ps tt, 35 ps ss. Slope d(ud)/dphi over -10..+10 ps in 1 ps steps:
-*   >= 0.83 tt, 1.06 ss, 0.94 ff (no zero-gain region). ref to up ~56 / 75 / 104 ps (ff/tt/ss).
-*   en low (tt, variant of pfd_dev with en tied low): up, dn below 1 uV.
-*   Not run: mismatch, frequency error, the pump's full switch-gate load.
-* pfdcp bench (benches/pfdcp.sp: refbuf, cp at code 9, lpf held at vmid, bias, lockwin, every
-* crossing wire; `signoff sim signoff/rannoch.toml pfdcp` at commit 8fe3477, tt / ss / ff,
-* runs/pfdcp-times.txt), schematic: dead zone 0 / 0 / 0.43 ps over +-10 ps (grid steps 0.46 / 0.47 /
-* 0.46 ps); reset pulse at zero error 24.2 / 34.2 / 17.8 ps; no lagging pulse outside the dead zone
-* (the lagging output pulsed only up to |phi| = 50 / 75 / 12 ps); right sign at every tested error up
-* to +-(T - 19.5 ps) but two: -12 ps right after the 31-cycle fb-lagging sweep and +12 ps right
-* after the fb-leading one (the pump's dump-node servo winds up under a one-sided error,
-* docs/notes/pfd-bench-pump-servo-windup.md), so pfd_range is missed there.
+* Schematic runs with this netlist (the clear la added at commit 16233f2):
+*   benches/pfd_boundary_dev.sp (the PFD on the pump's load, 800 ps cycles, one edge pair each, 2 ps
+*   largest step; runs/pfd-boundary.txt): the set/kill boundary at tt, ss and ff, both signs, the
+*   nominal devices and mismatch seeds 1-3 (coarse sweep, bisection below 0.05 ps, 0.1 ps steps
+*   across): the lagging output pulses (a dead-zone pair) up to +41.9 / +55.6 / +75.9 ps and down to
+*   -47.9 / -60.4 / -79.5 ps at ff / tt / ss with the nominal devices (pins; +29.9 ... +44.5 and
+*   -35.1 ... -51.1 ps at ff, +50.6 ... +56.8 and -58.5 ... -63.1 at tt, +69.4 ... +77.9 and -78.9 ...
+*   -83.2 at ss over the three seeds); beyond, a kill. No edge lost at any point (both outputs low at
+*   every cycle's end). Just past the boundary, a band of a few ps where la, not the kill, ends the
+*   leader: there the leader is on past |phi| by up to 16.8 / 23.1 / 32.4 ps (ff / tt / ss, any seed),
+*   below each corner and seed's reset pulse (17.6-18.6 / 23.6-25.5 / 32.7-36.2 ps). Inside the pairs
+*   near the boundary la clears both a little before rstn would (the lagger set late in its window):
+*   the lagging pulse shortens toward the boundary (2.5 / 9.1 / 15.4 ps at ff / tt / ss, nominal, 2 to
+*   4 ps short of it) and (up - dn) - phi grows there (12.9 / 12.2 / 13.7 ps at those points). Kills:
+*   (up - dn) - phi 0.6-4 ps.
+* pfdcp bench (benches/pfdcp.sp: refbuf, cp at the logic's code, lpf held at vmid, bias, lockwin,
+* every crossing wire; 10 ps largest step; `RANNOCH_JOBS=3 signoff sim signoff/rannoch.toml pfdcp
+* --corner C`, runs/pfdcp-times.txt), tt / ss / ff: pfd_range met at tt and ss (3313.6 ps, none of
+* the 107 tested errors of the wrong sign); at ff the fb-leading segment stopped in the solver and
+* the retry's message voided the corner (docs/notes/pfd-bench-ff-stop-10ps.md); the retry's figures
+* there: sign range 11.98 ps, the one wrong sign the judged +12.04 ps right after the fb-leading
+* sweep (its up and dn 35.0 and 18.6 ps, the sign from the pump's wind-up,
+* docs/notes/pfd-ff-pump-windup.md). Dead zone 0 / 0 / 0.44 ps (grid 0.47 / 0.46 / 0.45 ps); reset
+* pulse at zero error 25.0 / 35.4 / 18.4 ps (widest over +-10 ps 26.1 / 36.2 / 19.3); no lagging
+* pulse outside the dead zone (lag_pulse_max 0); the lagging output pulsed (above vdd/2) up to
+* |phi| = 58.2 / 76.1 / 30.0 ps; largest |(up - dn) - phi| over 10 ps .. T - 20 ps 11.6 / 24.4 /
+* 15.7 ps (ss: at +3308.8 ps, where up does not drop between two cycles; over 10 .. 300 ps 11.6 /
+* 16.4 / 15.7 ps, at the pairs near the boundary and the band ended by la; kills 1-3 ps).
+* Earlier runs of the design before la (benches/pfd_dev.sp's light load, the pfdcp bench at commit
+* 8fe3477) no longer hold for the boundary's region and are in git history; the lost edge they missed
+* is in docs/notes/pfd-ff-lost-edge.md.
 
 .subckt pfd_half ck oth en killi killo rstn ui o ob c13 oc13 xsb oxsb lao lai vdd vss
 * input: NAND with en, then an inverter: one light gate on the clock line, edge squared
@@ -131,7 +153,8 @@ Nln4 ln3 oxsb vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=1.458e-15 psej=1
 Nla ub lao vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ clear of this output: 4 fins beat ub's keeper within a stage
 Nlb ub lai vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ clear from the other half
 * storage node ub (low = output set): pulled high by the other half's kill (unless this half's own
-* set window is open: set dominates, for an edge just after the other's), by reset, by en low
+* set window is open: set dominates, for an edge just after the other's), by reset, by either half's
+* clear la, by en low
 Nkl ub killi kb vdd pmos_lvt l=20n nfin=7 asej=2.552e-15 adej=5.103e-15 psej=2.7e-08 pdej=2.43e-07   $ kill from the other edge, sized so the leader ends ~phi after its start
 Nkb kb rh vdd vdd pmos_lvt l=20n nfin=7 asej=5.103e-15 adej=2.552e-15 psej=2.43e-07 pdej=2.7e-08   $ own set window blocks the kill: an edge 20 ps after the other's still sets
 Nrs ub rstn vdd vdd pmos_lvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=1.89e-07 pdej=1.89e-07   $ dead-zone reset, 5 fins: clears ub within one stage

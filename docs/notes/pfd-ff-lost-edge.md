@@ -1,5 +1,49 @@
 # pfd: at ff an fb edge about 42 ps behind ref's was lost (neither set nor kill)
 
+**Repair taken (spice/pfd.sp, commit 16233f2): a clear of both outputs that does not wait for the
+decision.** Each half has a clear la = NAND4(c9, c12b, oc13, oxsb) that pulls BOTH storage nodes ub
+high (two 4-fin PMOS, Nla on its own ub, Nlb on the other's) in a window of its edge from c9 (one
+stage after the set window's last tap) to c12b (3 stages), when the other edge is the older (the
+other half's chain tap c13 already high) and the other half has set in its present clock phase (its
+one-shot xs discharged, exported as xsb). For a lagging edge the leader set long before, so the clear
+acts whatever the lagger's decision node xd did: a half-way xd that leaves the set stack and the kill
+both too weak still ends both outputs, about when a dead-zone pair's reset would have ended, and as
+both outputs are cleared together no output is left on alone (once rh has closed, ub has no
+pull-down left but its keeper). As in the paper's circuit (Section 2.1, the lagging edge's pulse FH
+discharges the leader's node whatever the lagger's node does), only the lagger's own set is
+contested. A leading edge never acts: when this edge is the older, the other's c13 rises only after
+this window has closed (c12b < c13, with the NAND's own delay to spare). An edge that leads the next
+pair after the other edge lagged the previous one (ref up to T - 20 ps behind fb) does not act
+either: the other half did not set (it killed), so oxsb is low. Closer than about 4 chain stages
+(the other's c13 rising after this edge's window opens) the clear comes after the pair's own reset.
+What it costs: dead-zone pairs near the boundary, whose lagger sets late in its window, are cleared
+by la a little before rstn would have, so the lagging pulse there is shorter (nominal, 2 to 4 ps
+short of the boundary: 2.5 / 9.1 / 15.4 ps at ff / tt / ss against 18 / 24 / 34 ps at zero error)
+and (up - dn) - phi grows there (12.9 / 12.2 / 13.7 ps; the short lagging pulse loses more at the
+output buffer than the leader's); the band where la, not the kill, ends a lagger (a few ps wide,
+right past the boundary) has the leader on for up to 14.9-32.4 ps past |phi| beyond the lagger's
+own pulse, below that corner and seed's reset pulse at every tested point (runs below). Tried and not kept (design-time, run folder): the same clear opening as the kill
+window closes (c10b, NOR window and NAND3: the half-way band's leader on for 39.4 ps past phi at
+tt, above the reset pulse); opening at c8b through a NOR (lagging pulses of the pairs cut to 2-5 ps
+over most of the dead zone at ff); the decision stack at 6 fins (the boundary moved inward by about
+6 ps, the band's errors the same).
+
+**Runs (runs/pfd-boundary.txt).** benches/pfd_boundary_dev.sp, the PFD on the pump's load with many
+edge pairs a run, at tt, ss and ff with the nominal devices and mismatch seeds 1-3: a coarse sweep
+(4 ps), bisection below 0.05 ps (0.031 ps) and 0.1 ps steps over +-0.5 ps across the boundary of each
+sign (pins, ps):
+
+| corner | fb lagging, pair up to: nominal / seeds 1-3 | fb leading, pair down to: nominal / seeds 1-3 | largest \|(up-dn)-phi\|, \|phi\| >= 10 ps | reset pulse |
+|---|---|---|---|---|
+| ff | +41.9 / +44.5, +29.9, +41.9 | -47.9 / -35.1, -51.1, -46.4 | 14.9-16.8 | 17.6-18.6 |
+| tt | +55.6 / +56.8, +50.6, +54.1 | -60.4 / -58.5, -63.1, -59.8 | 21.4-23.1 | 23.6-25.5 |
+| ss | +75.9 / +77.9, +69.4, +73.6 | -79.5 / -78.9, -83.2, -79.0 | 29.3-32.4 | 32.7-36.2 |
+
+No point lost an edge: every cycle's outputs were low at its end, and the largest |(up - dn) - phi|
+outside +-10 ps (the leader on past the lagging edge beyond the lagger's own pulse) stayed below
+that corner and seed's reset pulse, by 0.8 ps at the least (tt, seed 3). The old +42 ps (ff) and +54 ps (tt) lost edges lie in the band now
+ended by la. The pfdcp bench at the three corners: spice/pfd.sp's header and runs/pfdcp-times.txt.
+
 **Runs.** benches/pfd_ff_dev.sp (the PFD on the pump's switch drivers at code 6, with bias, lockwin's
 input NOR and every crossing wire; ref through refbuf, fb through 1 kOhm; one edge pair a run from
 the reset state, 1 ps largest step), `build/bin/rbench dev benches/pfd_ff_dev.sp ff RUNDIR refbuf pfd
@@ -64,7 +108,7 @@ more stages between sampling and setting with the latch's time constant known at
 neither is built or run.
 The pfdcp bench at the three corners: docs/notes/pfd-ff-pump-windup.md and spice/pfd.sp's header.
 
-**State in the tree: not taken.** With the latch (and the earlier pump) two ff runs stopped in the
+**State in the tree (before the repair above): not taken.** With the latch (and the earlier pump) two ff runs stopped in the
 solver, on copies of the tree with this netlist, 2026-12-21, design-time: `signoff sim
 signoff/rannoch.toml pfdcp --corner ff` (RANNOCH_JOBS=3): the third segment stopped at the coarse
 step ("Timestep too small"), its retry at the fine step ran through (sign range 11.94 ps, one wrong
