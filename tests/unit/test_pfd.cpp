@@ -585,6 +585,17 @@ UNIT_CASE(pfd_transfer_cycles_leave_out_the_wrap_tail) {
     CHECK_NEAR(j[1].phi, c[2].phi, 1e-18);
     CHECK_NEAR(j[2].phi, c[4].phi, 1e-18);
     CHECK_NEAR(j[3].phi, c[5].phi, 1e-18);
+    // a cycle right before one whose fb edge leads by more than T - 100 ps is left out (its window is
+    // cut by that edge); one right after it stays (that dn pulse ended inside its own window)
+    const std::vector<PfdPoint> p2 = {{-1000 * ps, PfdKind::Sign}, {-(T - 19.5 * ps), PfdKind::Sign}, {1000 * ps, PfdKind::Sign},
+                                      {T - 19.5 * ps, PfdKind::Sign}};
+    std::vector<PfdCycle> c2(p2.size());
+    for (std::size_t k = 0; k < c2.size(); ++k) c2[k].phi = p2[k].phi;
+    const auto j2 = transfer_cycles(p2, {0, 0, 0, 0}, c2, &skipped);
+    CHECK(skipped == 1);
+    CHECK(j2.size() == 3);
+    CHECK_NEAR(j2[0].phi, -(T - 19.5 * ps), 1e-18);
+    CHECK_NEAR(j2[1].phi, 1000 * ps, 1e-18);
     // a wrong-length input throws
     std::vector<PfdCycle> short_c(c.begin(), c.end() - 1);
     CHECK_THROWS(transfer_cycles(plan, seg, short_c, &skipped));

@@ -336,8 +336,10 @@ std::vector<PfdCycle> transfer_cycles(const std::vector<PfdPoint>& plan, const s
     std::size_t skip = 0;
     for (std::size_t k = 0; k < cycles.size(); ++k) {
         if (plan[k].kind == PfdKind::Warmup || plan[k].kind == PfdKind::Trailing) continue;
-        if (k > 0 && segment[k - 1] == segment[k] && std::fabs(plan[k - 1].phi) > kT - 100e-12 &&
-            std::fabs(plan[k].phi) <= kT - 100e-12) {
+        const bool near = std::fabs(plan[k].phi) > kT - 100e-12;
+        const bool after = k > 0 && segment[k - 1] == segment[k] && plan[k - 1].phi > kT - 100e-12;
+        const bool before = k + 1 < cycles.size() && segment[k + 1] == segment[k] && plan[k + 1].phi < -(kT - 100e-12);
+        if (!near && (after || before)) {
             ++skip;
             continue;
         }
@@ -690,12 +692,15 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
     m.lw_tau_pos = pos_b.tau();
     m.lw_tau_neg = neg_b.tau();
 
-    // the transfer's error outside the dead zone, over the judged cycles. A cycle right after one
-    // within 100 ps of T, itself not so close, is left out (counted in transfer_err_skipped): the
-    // earlier cycle's leading pulse ends after the next reference edge, inside this cycle's window,
-    // so the window's high time holds the end of the earlier pulse (+55 ps at tt at 290 ps after
-    // T - 19.5 ps), which is no error of this edge's transfer. Inside the sweep near T each window
-    // gets the earlier pulse's end and gives its own end to the next, about the same.
+    // the transfer's error outside the dead zone, over the judged cycles. A cycle, itself not within
+    // 100 ps of T, right after an fb-lagging one within 100 ps of T is left out (counted in
+    // transfer_err_skipped): the earlier cycle's up pulse ends after the next reference edge,
+    // inside this cycle's window, so the window's high time holds the end of the earlier pulse (+55 ps at tt at 290 ps after
+    // T - 19.5 ps), which is no error of this edge's transfer; and a cycle right before one whose fb
+    // edge leads by more than T - 100 ps: that edge comes less than 100 ps after this cycle's
+    // reference edge and its window opens before this cycle's pulse ends (-37 ps at -1000 ps before
+    // -(T - 19.5 ps) in the model's grid). Inside the sweep near T each window gets the earlier
+    // pulse's end and gives its own end to the next, about the same.
     {
         const std::vector<PfdCycle> judged = transfer_cycles(plan, run.segment, cyc, &m.transfer_err_skipped);
         m.transfer_err = transfer_error(judged, 10e-12, kT - 20e-12);

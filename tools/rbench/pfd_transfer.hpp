@@ -103,9 +103,11 @@ struct TransferError {
 TransferError transfer_error(const std::vector<meas::PfdCycle>& cycles, double lo, double hi);
 
 // The cycles that transfer_error judges: the plan's judged points (not warm-up or trailing), less
-// any right after a cycle of the same segment within 100 ps of T while itself not within 100 ps of
-// T (the earlier cycle's leading pulse ends after the next reference edge, inside this cycle's
-// window, and nothing of this cycle's own pulse goes the same way); *skipped counts those left out.
+// any, itself not within 100 ps of T, right after a cycle of the same segment whose fb edge lags
+// by more than T - 100 ps (the earlier cycle's up pulse ends after the next reference edge, inside
+// this cycle's window) or right before one whose fb edge leads by more than T - 100 ps (that fb edge comes less
+// than 100 ps after this cycle's reference edge, and its window opens before this cycle's pulse
+// ends); *skipped counts those left out.
 // Throws when plan, segment and cycles differ in length.
 std::vector<meas::PfdCycle> transfer_cycles(const std::vector<PfdPoint>& plan, const std::vector<std::size_t>& segment,
                                             const std::vector<meas::PfdCycle>& cycles, std::size_t* skipped);
