@@ -102,9 +102,9 @@ std::vector<std::pair<double, double>> merged(std::vector<std::pair<double, doub
 //    design-time run at ss showed activity above 5 mV/ps on some node up to 356, 249, 315 and 131
 //    ps after them (the falling edges' windows keep a margin: a faulty detector, the planted window
 //    fault, still switched 130 ps after fb's falling edge at tt). Step `coarse`.
-//  - fine windows around the dead-zone cycles' two rising edges, from the earlier edge to 220 ps
-//    (times scale) after the later one: the PFD's set, reset pulse and the pump's pulse. Step
-//    `fine`. Charges there differ by 0.01 fC from one grid point to the next, and a coarse step's
+//  - fine windows around the dead-zone cycles' two rising edges (and those of every judged cycle
+//    within 100 ps), from the earlier edge to 220 ps (times scale) after the later one: the PFD's
+//    set, reset pulse and the pump's pulse. Step `fine`. Charges there differ by 0.01 fC from one grid point to the next, and a coarse step's
 //    error (about 0.02 fC at 5 ps) would make a dead zone of its own.
 // Each level is a sine and a cosine on capacitors of their own (the larger of the two truncation
 // errors is near constant, so the step stays near its target whatever the phase); between windows
@@ -144,7 +144,11 @@ Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double fine
     for (std::size_t k = 0; k < n; ++k) {
         add(fb_start[k], w_fr);
         add(fb_fall[k], w_ff);
-        if (plan[k].kind == PfdKind::DeadZone) {
+        // the fine step also over every judged cycle within 100 ps, where both outputs may set and
+        // reset with the pump switching (at ff a +12 ps point after the fb-leading sweep stopped
+        // ngspice at the coarse 3.35 ps step, docs/notes/pfd-bench-ff-stop-10ps.md)
+        const bool judged = plan[k].kind != PfdKind::Warmup && plan[k].kind != PfdKind::Trailing;
+        if (plan[k].kind == PfdKind::DeadZone || (judged && std::fabs(plan[k].phi) <= 100e-12)) {
             const double a = std::min(ref_rise_src(k), fb_start[k]), b = std::max(ref_rise_src(k), fb_start[k]);
             fw.push_back({a - 13e-12, b + kTedge + w_fine});
         }
