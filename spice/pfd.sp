@@ -48,11 +48,11 @@
 * pfdcp bench (benches/pfdcp.sp: refbuf, cp at the logic's code, lpf held at vmid, bias, lockwin,
 * every crossing wire; 10 ps largest step; `RANNOCH_JOBS=3 signoff sim signoff/rannoch.toml pfdcp
 * --corner C`, runs/pfdcp-times.txt), tt / ss / ff: pfd_range met at tt and ss (3313.6 ps, none of
-* the 107 tested errors of the wrong sign); at ff the fb-leading segment stopped in the solver and
-* the retry's message voided the corner (docs/notes/pfd-bench-ff-stop-10ps.md); the retry's figures
-* there: sign range 11.98 ps, the one wrong sign the judged +12.04 ps right after the fb-leading
-* sweep (its up and dn 35.0 and 18.6 ps, the sign from the pump's wind-up,
-* docs/notes/pfd-ff-pump-windup.md). Dead zone 0 / 0 / 0.44 ps (grid 0.47 / 0.46 / 0.45 ps); reset
+* the 107 tested errors of the wrong sign), missed at ff (12.04 ps: the one wrong sign is the judged
+* +12.04 ps right after the fb-leading sweep, its up and dn 35.0 and 18.6 ps, the sign from the
+* pump's wind-up, docs/notes/pfd-ff-pump-windup.md; ff with the bench's fine step over every cycle
+* within 100 ps, commit c79e6a6, after a solver stop at the coarse step,
+* docs/notes/pfd-bench-ff-stop-10ps.md). Dead zone 0 / 0 / 0.44 ps (grid 0.47 / 0.46 / 0.45 ps); reset
 * pulse at zero error 25.0 / 35.4 / 18.4 ps (widest over +-10 ps 26.1 / 36.2 / 19.3); no lagging
 * pulse outside the dead zone (lag_pulse_max 0); the lagging output pulsed (above vdd/2) up to
 * |phi| = 58.2 / 76.1 / 30.0 ps; largest |(up - dn) - phi| over 10 ps .. T - 20 ps 11.6 / 24.4 /
