@@ -102,9 +102,9 @@ std::vector<std::pair<double, double>> merged(std::vector<std::pair<double, doub
 //    design-time run at ss showed activity above 5 mV/ps on some node up to 356, 249, 315 and 131
 //    ps after them (the falling edges' windows keep a margin: a faulty detector, the planted window
 //    fault, still switched 130 ps after fb's falling edge at tt). Step `coarse`.
-//  - fine windows around the dead-zone cycles' two rising edges, from the earlier edge to 220 ps
-//    (times scale) after the later one: the PFD's set, reset pulse and the pump's pulse. Step
-//    `fine`. Charges there differ by 0.01 fC from one grid point to the next, and a coarse step's
+//  - fine windows around the dead-zone cycles' two rising edges (and those of every judged cycle
+//    within 100 ps), from the earlier edge to 220 ps (times scale) after the later one: the PFD's
+//    set, reset pulse and the pump's pulse. Step `fine`. Charges there differ by 0.01 fC from one grid point to the next, and a coarse step's
 //    error (about 0.02 fC at 5 ps) would make a dead zone of its own.
 // Each level is a sine and a cosine on capacitors of their own (the larger of the two truncation
 // errors is near constant, so the step stays near its target whatever the phase); between windows
@@ -144,7 +144,11 @@ Deck make_deck(const std::vector<PfdPoint>& plan, double pin_offset, double fine
     for (std::size_t k = 0; k < n; ++k) {
         add(fb_start[k], w_fr);
         add(fb_fall[k], w_ff);
-        if (plan[k].kind == PfdKind::DeadZone) {
+        // the fine step also over every judged cycle within 100 ps, where both outputs may set and
+        // reset with the pump switching (at ff a +12 ps point after the fb-leading sweep stopped
+        // ngspice at the coarse 3.35 ps step, docs/notes/pfd-bench-ff-stop-10ps.md)
+        const bool judged = plan[k].kind != PfdKind::Warmup && plan[k].kind != PfdKind::Trailing;
+        if (plan[k].kind == PfdKind::DeadZone || (judged && std::fabs(plan[k].phi) <= 100e-12)) {
             const double a = std::min(ref_rise_src(k), fb_start[k]), b = std::max(ref_rise_src(k), fb_start[k]);
             fw.push_back({a - 13e-12, b + kTedge + w_fine});
         }
@@ -230,6 +234,10 @@ RunResult run_deck(const Context& cx, const std::function<Deck(double)>& deck, d
 
 }  // namespace
 
+// The pfdcp grid's points across the set/kill boundary of each sign (ps), at rest before the sweeps.
+constexpr double kBoundaryLag[] = {20, 30, 36, 40, 44, 48, 54, 58, 62, 66, 70, 80, 88};
+constexpr double kBoundaryLead[] = {-20, -30, -40, -46, -52, -58, -64, -70, -76, -82, -88, -95, -110, -125};
+
 PfdPlan pfdcp_grid() {
     PfdPlan plan;
     std::vector<PfdPoint>* g = nullptr;
@@ -273,6 +281,10 @@ PfdPlan pfdcp_grid() {
     for (double p : {150.0, 50.0, 75.0, 100.0, 125.0}) add(p, PfdKind::Lockwin);
     add(0, PfdKind::Warmup);
     for (double p : {12.0, 300.0, 1000.0, 1300.0}) add(p, PfdKind::Sign);
+    // the set/kill boundary (where the lagger's decision turns from a dead-zone pair to a kill:
+    // +41.9 / +55.6 / +75.9 ps at ff / tt / ss with the nominal devices, +29.9 ... +77.9 ps with
+    // mismatch seeds 1-3, runs/pfd-boundary.txt): points on both sides at every corner
+    for (double p : kBoundaryLag) add(p, PfdKind::Sign);
     add(0, PfdKind::Warmup);
     side(+1);
     add(290, PfdKind::Sign);
@@ -289,6 +301,8 @@ PfdPlan pfdcp_grid() {
     add(-50, PfdKind::Lockwin);
     add(0, PfdKind::Warmup);
     for (double p : {12.0, 300.0, 1000.0, 1300.0}) add(-p, PfdKind::Sign);
+    // the set/kill boundary of fb leading (-47.9 / -60.4 / -79.5 ps at ff / tt / ss, nominal)
+    for (double p : kBoundaryLead) add(p, PfdKind::Sign);
     add(0, PfdKind::Warmup);
     side(-1);
     add(12, PfdKind::Sign);
@@ -311,7 +325,53 @@ PfdPlan pfd_model_grid() {
     seg({{75, PfdKind::Lockwin}, {100, PfdKind::Lockwin}, {125, PfdKind::Lockwin}, {1000, PfdKind::Sign}});
     // 290 ps: back down from T - 19.5 ps before the sign changes (feedback edges 300 ps apart)
     seg({{T - 19.5, PfdKind::Sign}, {290, PfdKind::Sign}, {-1000, PfdKind::Sign}, {-(T - 19.5), PfdKind::Sign}});
+    // the set/kill boundary, both signs, a point on each side of it at ff, tt and ss (+41.9 /
+    // +55.6 / +75.9 ps and -47.9 / -60.4 / -79.5 ps, runs/pfd-boundary.txt; 50 and 75 ps above count too)
+    seg({{40, PfdKind::Sign}, {60, PfdKind::Sign}, {85, PfdKind::Sign}, {-46, PfdKind::Sign}, {-55, PfdKind::Sign}});
+    seg({{-66, PfdKind::Sign}, {-75, PfdKind::Sign}, {-85, PfdKind::Sign}, {-30, PfdKind::Sign}, {30, PfdKind::Sign}});
     return plan;
+}
+
+std::vector<PfdCycle> transfer_cycles(const std::vector<PfdPoint>& plan, const std::vector<std::size_t>& segment,
+                                      const std::vector<PfdCycle>& cycles, std::size_t* skipped) {
+    if (plan.size() != cycles.size() || segment.size() != cycles.size())
+        throw Error("transfer_cycles: plan, segments and cycles differ in length");
+    std::vector<PfdCycle> out;
+    std::size_t skip = 0;
+    for (std::size_t k = 0; k < cycles.size(); ++k) {
+        if (plan[k].kind == PfdKind::Warmup || plan[k].kind == PfdKind::Trailing) continue;
+        const bool near = std::fabs(plan[k].phi) > kT - 100e-12;
+        const bool after = k > 0 && segment[k - 1] == segment[k] && plan[k - 1].phi > kT - 100e-12;
+        const bool before = k + 1 < cycles.size() && segment[k + 1] == segment[k] && plan[k + 1].phi < -(kT - 100e-12);
+        if (!near && (after || before)) {
+            ++skip;
+            continue;
+        }
+        out.push_back(cycles[k]);
+    }
+    if (skipped) *skipped = skip;
+    return out;
+}
+
+TransferError transfer_error(const std::vector<PfdCycle>& cycles, double lo, double hi) {
+    if (!(lo >= 0 && hi > lo)) throw Error("transfer_error: needs 0 <= lo < hi");
+    TransferError e;
+    for (const PfdCycle& c : cycles) {
+        if (!std::isfinite(c.phi)) throw Error("transfer_error: a cycle has no phase error");
+        const double a = std::fabs(c.phi);
+        if (a < lo || a > hi) continue;
+        if (!std::isfinite(c.t_up) || !std::isfinite(c.t_dn))
+            throw Error("transfer_error: the cycle at " + num(c.phi * 1e12) + " ps has no high time");
+        const double err = std::fabs((c.t_up - c.t_dn) - c.phi);
+        if (e.points == 0 || err > e.max) {
+            e.max = err;
+            e.phi = c.phi;
+        }
+        ++e.points;
+    }
+    if (e.points == 0)
+        throw Error("transfer_error: no cycle with " + num(lo * 1e12) + " ps <= |phi| <= " + num(hi * 1e12) + " ps");
+    return e;
 }
 
 model::PfdTransfer pfd_transfer(const std::vector<PfdCycle>& cycles) {
@@ -636,6 +696,20 @@ PfdMeasurement measure_pfd(const Context& cx, int icp_code, PfdGrid grid) {
     m.lw_tau_pos = pos_b.tau();
     m.lw_tau_neg = neg_b.tau();
 
+    // the transfer's error outside the dead zone, over the judged cycles. A cycle, itself not within
+    // 100 ps of T, right after an fb-lagging one within 100 ps of T is left out (counted in
+    // transfer_err_skipped): the earlier cycle's up pulse ends after the next reference edge,
+    // inside this cycle's window, so the window's high time holds the end of the earlier pulse (+55 ps at tt at 290 ps after
+    // T - 19.5 ps), which is no error of this edge's transfer; and a cycle right before one whose fb
+    // edge leads by more than T - 100 ps: that edge comes less than 100 ps after this cycle's
+    // reference edge and its window opens before this cycle's pulse ends (-37 ps at -1000 ps before
+    // -(T - 19.5 ps) in the model's grid). Inside the sweep near T each window gets the earlier
+    // pulse's end and gives its own end to the next, about the same.
+    {
+        const std::vector<PfdCycle> judged = transfer_cycles(plan, run.segment, cyc, &m.transfer_err_skipped);
+        m.transfer_err = transfer_error(judged, 10e-12, kT - 20e-12);
+        m.transfer_err_near = transfer_error(judged, 10e-12, 300e-12);
+    }
     m.transfer = pfd_transfer(cyc);
     return m;
 }
