@@ -121,16 +121,16 @@ constexpr double kTenTail = 0.2e-9;
 // beyond the corner's PFD set/kill boundary for fb lagging (fb's edge sets its pulse below it and
 // kills the leader's above it), so that their correction walks the error down through the
 // boundary within the ten cycles (from +100 ps the settling run's error fell 6-10 ps a cycle at
-// tt, runs/loop-tt-phase-error.txt). The boundaries, from 1 ps sweeps of the PFD as it is in
-// spice/pfd.sp at the pins (benches/pfd_ff_dev.sp): tt the dead-zone pair up to +53.0 ps, fb's
-// edge lost at +54.0, the kill from +55.0 ps; ff the pair up to +40, lost at +42, kill from +44
-// ps; ss not swept on this PFD (about +72 ps in the sweep of the decision-latch variant). A
-// repaired PFD moves them, and this table with them.
+// tt, runs/loop-tt-phase-error.txt). The boundaries of spice/pfd.sp with its clear (the last
+// error, fb lagging, at which both outputs still pulse; runs/pfd-boundary.txt, benches/
+// pfd_boundary_dev.sp, nominal devices, and the worst of three mismatch seeds): tt +55.6 (+56.8),
+// ss +75.9 (+77.9), ff +41.9 (+44.5) ps; the pfdcp bench's grid kills cleanly from +57.8 / +79.9 /
+// +48.0 ps (runs/pfdcp-times.txt). The starts lie beyond both.
 struct TenStart {
     const char* corner;
     double phi_s;
 };
-constexpr TenStart kTenStart[] = {{"tt", 60e-12}, {"ss", 78e-12}, {"ff", 50e-12}};
+constexpr TenStart kTenStart[] = {{"tt", 60e-12}, {"ss", 82e-12}, {"ff", 50e-12}};
 
 double ten_start_phi(const std::string& corner) {
     for (const TenStart& t : kTenStart)
