@@ -10,9 +10,10 @@
 // `en` high with ratio 3 (N = 16). Two parameters differ from the logic's own in this instance:
 // BIAS_CYCLES is 2 in place of 40 (the bias block and the filter start settled, from the operating
 // point, and the model's lock runs carry the bias start-up), and STORED_CHECK is 0, so the stored
-// band goes from BIAS straight to ACQUIRE without the logic's check count (about 76 reference
-// cycles at vmid with the pump off, which would only delay the run: the preset band is the
-// oscillator's own law's band at this corner; the logic bench's wrong_band case runs the check).
+// band goes from BIAS straight to ACQUIRE without the logic's check count (SEARCH from a stored
+// band that its check keeps takes about 143 reference cycles at vmid with the pump off, docs/logic.md,
+// which would only delay the run: the preset band is the oscillator's own law's band at this
+// corner; the logic bench's wrong_band case runs the check).
 //
 // Until the logic stands in ACQUIRE, the wrapper holds the pins that the analog side sees at the
 // preset (pband, picp from the bench, pump and preset off, analog enabled, N = 16), so that the
