@@ -90,6 +90,26 @@ Synth synth(const Vec& phis, double T, double lat, double dz, double reset, doub
 
 }  // namespace
 
+// The PFD's set/kill boundaries (runs/pfd-boundary.txt, nominal devices, ps at the pins): fb lagging
+// +41.9 / +55.6 / +75.9 and fb leading -47.9 / -60.4 / -79.5 at ff / tt / ss.
+const double kBoundaries[] = {41.9, 55.6, 75.9, -47.9, -60.4, -79.5};
+
+// True when the plan judges a point (sign or lockwin) within `within` ps below the boundary b and
+// one within `within` ps above it, on b's side of zero.
+static bool brackets(const rannoch::bench::PfdPlan& plan, double b, double within) {
+    using rannoch::bench::PfdKind;
+    const double ps = 1e-12;
+    bool below = false, above = false;
+    for (const auto& g : plan)
+        for (const auto& p : g) {
+            if (p.kind != PfdKind::Sign && p.kind != PfdKind::Lockwin) continue;
+            const double x = p.phi / ps * (b > 0 ? 1 : -1), m = std::fabs(b);
+            if (x < m && x >= m - within) below = true;
+            if (x > m && x <= m + within) above = true;
+        }
+    return below && above;
+}
+
 UNIT_CASE(pfd_running_integral_known_answers) {
     const Vec t = grid(10.0, 0.01);
     const RunningIntegral lin = RunningIntegral::integral(t, t);  // y = t: exact for the trapezoid
@@ -363,17 +383,7 @@ UNIT_CASE(pfd_grid_of_the_bench) {
     CHECK(total <= 173);
     // the set/kill boundary (runs/pfd-boundary.txt, nominal devices: +41.9 / +55.6 / +75.9 ps and
     // -47.9 / -60.4 / -79.5 ps at ff / tt / ss): judged points within 6 ps on each side of each, of both signs
-    for (double b : {41.9, 55.6, 75.9, -47.9, -60.4, -79.5}) {
-        bool below = false, above = false;
-        for (const auto& g : plan)
-            for (const auto& p : g) {
-                if (p.kind != PfdKind::Sign && p.kind != PfdKind::Lockwin) continue;
-                const double x = p.phi / ps * (b > 0 ? 1 : -1), m = std::fabs(b);
-                if (x < m && x >= m - 6) below = true;
-                if (x > m && x <= m + 6) above = true;
-            }
-        CHECK(below && above);
-    }
+    for (double b : kBoundaries) CHECK(brackets(plan, b, 6));
     // both signs reach T - 20 ps; 5 ps steps over the last 100 ps and T/2 +- 10 ps; the dead-zone
     // grid covers +-10 ps in steps of 0.43 ps, in one segment, in ascending order
     CHECK(grid_step_max(pos, T - 120 * ps, T - 20 * ps) <= 5.0001 * ps);
@@ -434,17 +444,7 @@ UNIT_CASE(pfd_grid_of_the_model) {
     }
     CHECK(judged == 23);
     // a judged point within 12 ps on each side of the set/kill boundary of each sign at ff, tt and ss
-    for (double b : {41.9, 55.6, 75.9, -47.9, -60.4, -79.5}) {
-        bool below = false, above = false;
-        for (const auto& g : plan)
-            for (const auto& p : g) {
-                if (p.kind != PfdKind::Sign && p.kind != PfdKind::Lockwin) continue;
-                const double x = p.phi / ps * (b > 0 ? 1 : -1), m = std::fabs(b);
-                if (x < m && x >= m - 12) below = true;
-                if (x > m && x <= m + 12) above = true;
-            }
-        CHECK(below && above);
-    }
+    for (double b : kBoundaries) CHECK(brackets(plan, b, 12));
     // out to T - 20 ps of each sign; the lockwin threshold bracketed in 25 ps steps from 50 to
     // 150 ps of fb lagging; points on both sides of zero and at zero
     CHECK(pos >= T - 20 * ps && pos < T);
