@@ -17,6 +17,10 @@
 #   make params   tests/cases/params-{tt,ss,ff}.txt (the logic bench's and `make long`'s inputs) from
 #                 the model bench's parameter files of `signoff sim signoff/rannoch.toml model --corner C`
 #                 run in this tree; fails when a corner's file is missing
+#   make large-starts  the loop model against the settling run from large starts (fb 1.6 ns behind,
+#                 1.2 ns ahead) at tt, ss and ff (design-time bench loop-start, six runs, about 10
+#                 minutes and 10 CPU minutes each, RANNOCH_JOBS of them at once); each run's printout
+#                 and exit status are recorded in runs/loop-large-start-runs.txt, failures too
 #   make plots    docs/plots/*.png from the last recorded runs (needs gnuplot)
 #   make clean    remove build/
 #
@@ -51,7 +55,7 @@ MEAS_TESTS := $(BUILD)/bin/meas_tests
 JRULE      := $(BUILD)/bin/jrule
 JRULE_OBJ  := $(call obj,tools/jrule/main.cpp)
 
-.PHONY: all unit test lock-tt loop-tt settle-ss params plots clean
+.PHONY: all unit test lock-tt loop-tt settle-ss params large-starts plots clean
 all: $(LIBMEAS) $(RBENCH) $(MEAS_TESTS) $(JRULE)
 
 -include $(sort $(wildcard mk/*.mk))
@@ -121,6 +125,21 @@ params:
 	    echo "# measured currents)."; cat $$src; } > tests/cases/params-$$c.txt; \
 	  echo "params: tests/cases/params-$$c.txt"; \
 	done
+
+LARGE_STARTS := tt:1600 tt:-1200 ss:1600 ss:-1200 ff:1600 ff:-1200
+LOOP_CELLS := refbuf pfd cp lpf vco div2 fbdiv bias outbuf dutydet lockwin vwin
+large-starts: all
+	@mkdir -p $(BUILD)/large-starts
+	@echo $(LARGE_STARTS) | tr ' ' '\n' | xargs -P $${RANNOCH_JOBS:-3} -I{} sh -c \
+	  'c=$${1%%:*}; p=$${1#*:}; d=$(BUILD)/large-starts/$${c}_$$p; rm -rf $$d; mkdir -p $$d; \
+	   RANNOCH_JOBS=1 RANNOCH_LOOP_PHI0_PS=$$p $(RBENCH) dev bench:loop-start $$c $$d $(LOOP_CELLS) > $$d.out 2>&1; \
+	   echo "exit status $$?" >> $$d.out' sh {}
+	@{ echo "# Generated file: make large-starts (Makefile), commit $$(git rev-parse --short HEAD), $$(date -u '+%Y-%m-%d %H:%M UTC'):"; \
+	   echo "# each run's printout (rbench dev bench:loop-start CORNER RUNDIR cells, RANNOCH_LOOP_PHI0_PS = start in ps, fb"; \
+	   echo "# lagging positive), schematic settling run against the model; summary in runs/loop-large-start.txt"; \
+	   for s in $(LARGE_STARTS); do c=$${s%%:*}; p=$${s#*:}; echo; echo "[$$c $$p ps]"; cat $(BUILD)/large-starts/$${c}_$$p.out; done; } \
+	  > runs/loop-large-start-runs.txt
+	@! grep -q "exit status [1-9]" runs/loop-large-start-runs.txt || { echo "large-starts: a run failed (runs/loop-large-start-runs.txt)" >&2; exit 1; }
 
 plots:
 	gnuplot docs/plots/lock-transient.gp
