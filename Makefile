@@ -19,7 +19,8 @@
 #                 run in this tree; fails when a corner's file is missing
 #   make large-starts  the loop model against the settling run from large starts (fb 1.6 ns behind,
 #                 1.2 ns ahead) at tt, ss and ff (design-time bench loop-start, six runs, about 10
-#                 minutes and 10 CPU minutes each, RANNOCH_JOBS of them at once); each run's printout
+#                 minutes and 10 CPU minutes each, RANNOCH_JOBS of them at once; the settling run's
+#                 largest step 10 ps at tt and ss, 5 ps at ff); each run's printout
 #                 and exit status are recorded in runs/loop-large-start-runs.txt, failures too
 #   make plots    docs/plots/*.png from the last recorded runs (needs gnuplot)
 #   make clean    remove build/
@@ -126,18 +127,22 @@ params:
 	  echo "params: tests/cases/params-$$c.txt"; \
 	done
 
-LARGE_STARTS := tt:1600 tt:-1200 ss:1600 ss:-1200 ff:1600 ff:-1200
+# corner:start (ps, fb lagging positive):largest step of the settling run (ps; at ff 10 ps stopped in
+# lockwin from both large starts, 5 ps ran through: runs/loop-large-start.txt)
+LARGE_STARTS := tt:1600:10 tt:-1200:10 ss:1600:10 ss:-1200:10 ff:1600:5 ff:-1200:5
 LOOP_CELLS := refbuf pfd cp lpf vco div2 fbdiv bias outbuf dutydet lockwin vwin
 large-starts: all
 	@mkdir -p $(BUILD)/large-starts
 	@echo $(LARGE_STARTS) | tr ' ' '\n' | xargs -P $${RANNOCH_JOBS:-3} -I{} sh -c \
-	  'c=$${1%%:*}; p=$${1#*:}; d=$(BUILD)/large-starts/$${c}_$$p; rm -rf $$d; mkdir -p $$d; \
-	   RANNOCH_JOBS=1 RANNOCH_LOOP_PHI0_PS=$$p $(RBENCH) dev bench:loop-start $$c $$d $(LOOP_CELLS) > $$d.out 2>&1; \
+	  'c=$$(echo $$1 | cut -d: -f1); p=$$(echo $$1 | cut -d: -f2); m=$$(echo $$1 | cut -d: -f3); \
+	   d=$(BUILD)/large-starts/$${c}_$$p; rm -rf $$d; mkdir -p $$d; \
+	   RANNOCH_JOBS=1 RANNOCH_LOOP_PHI0_PS=$$p RANNOCH_LOOP_TMAX_PS=$$m $(RBENCH) dev bench:loop-start $$c $$d $(LOOP_CELLS) > $$d.out 2>&1; \
 	   echo "exit status $$?" >> $$d.out' sh {}
 	@{ echo "# Generated file: make large-starts (Makefile), commit $$(git rev-parse --short HEAD), $$(date -u '+%Y-%m-%d %H:%M UTC'):"; \
 	   echo "# each run's printout (rbench dev bench:loop-start CORNER RUNDIR cells, RANNOCH_LOOP_PHI0_PS = start in ps, fb"; \
 	   echo "# lagging positive), schematic settling run against the model; summary in runs/loop-large-start.txt"; \
-	   for s in $(LARGE_STARTS); do c=$${s%%:*}; p=$${s#*:}; echo; echo "[$$c $$p ps]"; cat $(BUILD)/large-starts/$${c}_$$p.out; done; } \
+	   for s in $(LARGE_STARTS); do c=$$(echo $$s | cut -d: -f1); p=$$(echo $$s | cut -d: -f2); m=$$(echo $$s | cut -d: -f3); \
+	     echo; echo "[$$c, start $$p ps, largest step $$m ps]"; cat $(BUILD)/large-starts/$${c}_$$p.out; done; } \
 	  > runs/loop-large-start-runs.txt
 	@! grep -q "exit status [1-9]" runs/loop-large-start-runs.txt || { echo "large-starts: a run failed (runs/loop-large-start-runs.txt)" >&2; exit 1; }
 
