@@ -82,6 +82,10 @@ Clf lf 0 {cwl*cfac}
 + v(xfb.s1)=0 v(xfb.s1b)={vdd} v(xfb.xf1.s)={vdd} v(xfb.xf1.m)=0 v(xfb.xf1.mb)={vdd}
 + v(xfb.s2)=0 v(xfb.s2b)={vdd} v(xfb.xf2.s)={vdd} v(xfb.xf2.m)=0 v(xfb.xf2.mb)={vdd} v(fb)=0
 + v(vctrl)={vdd/2} v(vlo)={0.357*vdd} v(vhi)={0.643*vdd}
+* The PFD's two halves start in their reset state (ub, xd, xs high: both outputs low, both decisions
+* precharged), as pfdcp.sp starts them: with the clear la the operating point otherwise found no
+* solution in some decks (docs/notes/pfd-op-start-state.md).
+.ic v(xpfd.xu.ub)={vdd} v(xpfd.xd.ub)={vdd} v(xpfd.xu.xd)={vdd} v(xpfd.xd.xd)={vdd} v(xpfd.xu.xs)={vdd} v(xpfd.xd.xs)={vdd}
 .options method=trap
 .save v(ckp) v(ck2) v(fb) v(refsrc) v(refclk_in) v(ref)
 * the step is held at 1 ps (2 ps stopped ngspice at a clock edge in the dividers' design deck)

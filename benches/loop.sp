@@ -71,6 +71,10 @@ Cload clk_out 0 {20f*cfac}
 * reference period later (3.12 ns at tt).
 .ic v(xpll.xfbdiv.xf2.m)=0 v(xpll.xfbdiv.xf2.s)={{vdd_ic}} v(xpll.xfbdiv.xf1.m)={{vdd_ic}} v(xpll.xfbdiv.xf1.s)=0
 + v(xpll.xfbdiv.xf0.m)=0 v(xpll.xfbdiv.xf0.s)={{vdd_ic}}
+* The PFD's two halves start in their reset state (ub, xd, xs high: both outputs low, both decisions
+* precharged), as pfdcp.sp starts them: with the clear la the operating point otherwise found no
+* solution in some decks (docs/notes/pfd-op-start-state.md).
+.ic v(xpll.xpfd.xu.ub)={{vdd_ic}} v(xpll.xpfd.xd.ub)={{vdd_ic}} v(xpll.xpfd.xu.xd)={{vdd_ic}} v(xpll.xpfd.xd.xd)={{vdd_ic}} v(xpll.xpfd.xu.xs)={{vdd_ic}} v(xpll.xpfd.xd.xs)={{vdd_ic}}
 .options method=trap klu rshunt=1e9 {{options}}
 .save v(ref) v(fb) v(refsrc) v(vctrl) v(xpll.xlpf.nc1) i(vdd) v(cp_en) v(xpll.ckp) v(xpll.up) v(xpll.dn)
 .tran 1p {{tstop}} 0 {{tmax}}

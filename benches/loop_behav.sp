@@ -135,6 +135,10 @@ Cx_held held 0 {cwx*cfac}
 * capacitances hold the step down through each switching cascade; with the default tolerance the
 * step grows through a cascade and Newton fails (docs/notes/loop-settling-steps.md).
 .ic v(vctrl)={{vctrl0}} v(xlpf.nc1)={{vctrl0}}
+* The PFD's two halves start in their reset state (ub, xd, xs high: both outputs low, both decisions
+* precharged), as pfdcp.sp starts them: with the clear la the operating point otherwise found no
+* solution in some decks (docs/notes/pfd-op-start-state.md).
+.ic v(xpfd.xu.ub)={vdd} v(xpfd.xd.ub)={vdd} v(xpfd.xu.xd)={vdd} v(xpfd.xd.xd)={vdd} v(xpfd.xu.xs)={vdd} v(xpfd.xd.xs)={vdd}
 .options method=trap klu rshunt=1e9 {{options}}
 .save v(ref) v(fb) v(refsrc) v(vctrl) v(xlpf.nc1) i(vdd) v(up) v(dn) v(wide) v(lo) v(hi) v(cp_en)
 + v(preset) v(aen) v(band3) v(band2) v(band1) v(band0) v(icp3) v(icp2) v(icp1) v(icp0) v(lock)

@@ -57,6 +57,10 @@ Cload clk_out 0 {20f*cfac}
 * one ring pair held apart (.ic), so the VCO's filtered bias starts settled. The operating point
 * needs KLU, and 1 GOhm from every node to ground (rshunt) for the nodes of dynamic logic that
 * have no DC path; on vctrl that leaks 0.35 nA against the pump's 20 uA.
+* The PFD's two halves start in their reset state (ub, xd, xs high: both outputs low, both decisions
+* precharged), as pfdcp.sp starts them: with the clear la the operating point otherwise found no
+* solution in some decks (docs/notes/pfd-op-start-state.md).
+.ic v(xpll.xpfd.xu.ub)={vdd} v(xpll.xpfd.xd.ub)={vdd} v(xpll.xpfd.xu.xd)={vdd} v(xpll.xpfd.xd.xd)={vdd} v(xpll.xpfd.xu.xs)={vdd} v(xpll.xpfd.xd.xs)={vdd}
 .options method=trap klu rshunt=1e9
 .save v(ref) v(fb) v(vctrl) i(vdd) v(clk_out) {{save_extra}}
 .tran {{tstep}} {{tstop}} 0 {{tmax}}

@@ -86,6 +86,10 @@ Rfb fbsrc fb 1k
 * terminal nodes included: the design-time decks read it as 6-7 nS from vctrl and C1's node to
 * ground (benches/cp_dev.sp, lpf_dev.sp with and without it), about 2.5 nA at 0.37 V, which shifts the
 * static error by about +0.4 ps at 22.5 uA (fb later).
+* The PFD's two halves start in their reset state (ub, xd, xs high: both outputs low, both decisions
+* precharged), as pfdcp.sp starts them: with the clear la the operating point otherwise found no
+* solution in some decks (docs/notes/pfd-op-start-state.md).
+.ic v(xpfd.xu.ub)={vdd} v(xpfd.xd.ub)={vdd} v(xpfd.xu.xd)={vdd} v(xpfd.xd.xd)={vdd} v(xpfd.xu.xs)={vdd} v(xpfd.xd.xs)={vdd}
 .options {{numerics}} rshunt=1e9 chgtol=1e-16
 .control
 {{alters}}

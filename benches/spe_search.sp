@@ -81,6 +81,10 @@ Rfb fbsrc fb 1k
 * rshunt: 1 GOhm from every node to ground for the PFD's dynamic nodes at the operating point;
 * chgtol: the kit's fF-scale charges need it for the step control (the default lets the step run
 * over the PFD's delay chain and the run aborts)
+* The PFD's two halves start in their reset state (ub, xd, xs high: both outputs low, both decisions
+* precharged), as pfdcp.sp starts them: with the clear la the operating point otherwise found no
+* solution in some decks (docs/notes/pfd-op-start-state.md).
+.ic v(xpfd.xu.ub)={vdd} v(xpfd.xd.ub)={vdd} v(xpfd.xu.xd)={vdd} v(xpfd.xd.xd)={vdd} v(xpfd.xu.xs)={vdd} v(xpfd.xd.xs)={vdd}
 .options {{numerics}} rshunt=1e9 chgtol=1e-16
 .control
 {{alters}}

@@ -107,11 +107,14 @@ Icarus Verilog and `signoff`.
     make params      # tests/cases/params-*.txt from the model bench's runs in this tree
     make settle-ss   # the vco's filtered bias after byp falls, 14 us on transistors at ss (about 3 h)
     make loop-tt     # the whole closed loop on transistors from preset at tt (bench loopfull, about 1-1.5 h)
+    make large-starts  # the model against the settling run from fb 1.6 ns behind and 1.2 ns ahead at
+                     # tt, ss and ff (six runs of about 10 minutes; runs/loop-large-start-runs.txt)
     make lib         # librannoch_model.a and its headers in build/include, for a program of one's own
 
 `make` builds the measurement library (`meas/`), the model (`model/`), the Verilated logic, the bench
 driver `build/bin/rbench` (`tools/rbench/`), the junction-rule tool `build/bin/jrule` and the unit
-tests. A bench runs up to `RANNOCH_JOBS` ngspice processes at once (3 unless set; one thread each).
+tests. A bench runs up to `RANNOCH_JOBS` ngspice processes at once (3 unless set; one thread each), and
+prints its own wall time and core-seconds (`rbench_wall_s`, `rbench_core_s`).
 Design-time decks of each block are in `benches/*_dev.sp`, run with `build/bin/rbench dev DECK
 CORNER RUNDIR CELL...`; design failures and their fixes are in `docs/notes/`, the review findings and
 their state in `docs/design-review.md`.
