@@ -61,15 +61,15 @@ RunResult run_with_fallback(const Context& cx, const std::string& deck, Vars var
             suffix = sparse_first ? "_klu" : "_sparse";
         } else if (step && vars.count("tmax")) {
             numerics = first;
-            suffix = "_step10";
-            vars["tmax"] = "10e-12";
+            suffix = "_step2";
+            vars["tmax"] = "2e-12";
         } else {
             throw;
         }
         std::fprintf(stderr, "rbench %s: %s: %s; running it again with %s\n", cx.bench().c_str(), tag.c_str(),
                      op ? (sparse_first ? "no operating point with Sparse 1.3" : "no operating point with KLU")
                         : "the transient stopped (timestep too small)",
-                     op ? (sparse_first ? "KLU" : "Sparse 1.3") : "a 10 ps largest step");
+                     op ? (sparse_first ? "KLU" : "Sparse 1.3") : "a 2 ps largest step");
     }
     vars["numerics"] = numerics;
     RunOptions o2 = opt;

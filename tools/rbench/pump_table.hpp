@@ -45,8 +45,9 @@ PumpRun measure_pump(const Context& cx, const std::vector<std::pair<int, double>
 // Sparse 1.3 converges, e.g. the PFD's keepers at ff with some seeds' mismatch) it runs once more
 // with the other solver (tag + "_sparse" or "_klu"); when
 // a transient stops on "Timestep too small" after its operating point and the deck has a {{tmax}}
-// field (a 20 ps largest step can run over an isolated fast edge, e.g. fb's behavioural edge well
-// away from the reference's), once more with a 10 ps largest step (tag + "_step10"). It says so on
+// field, once more with a 2 ps largest step (tag + "_step2"): the decks take 10 ps, and in CI run 7
+// the spe bench's seed-2 closed run at ff stopped at 10 ps (and again at 5 ps) as both of
+// the PFD's chains fell together, and ran through at 2 ps (docs/notes/spe-ff-closed-stop.md). It says so on
 // stderr; any other failure, or a second one, throws. retried (when given) is set on a retry. The
 // result's seconds count both runs when there was a retry (the failed one's wall time added).
 RunResult run_with_fallback(const Context& cx, const std::string& deck, Vars vars, const std::string& tag,
