@@ -98,6 +98,8 @@ constexpr double kSearchStep = 12e-12; // the search's phase steps, seconds of f
                                        // PFD's dead zone (both outputs pulse; 20-40 ps wide at ff, more
                                        // elsewhere) around a zero within the seeds' spread
 constexpr int kClosedCycles = 7;      // reference edges in the closed run
+constexpr int kClosedCyclesLong = 21; // the last closed run, when three short ones did not hold: about
+                                      // one R C1 at ff (docs/notes/spe-ff-closed-stop.md, "Hold")
 constexpr int kJudged = 5;            // the last cycles judged for the hold and the mean
 constexpr double kHoldSpan = 1.5e-12; // the phase error must stay within this span over them ...
 constexpr double kHoldDrift = 0.15e-12;  // ... and drift less than this a cycle
@@ -296,7 +298,8 @@ struct Closed {
     Vec pe;
 };
 
-Closed closed_run(const Context& cx, double v0, double kvco, double theta0, std::uint64_t seed, const std::string& tag) {
+Closed closed_run(const Context& cx, double v0, double kvco, double theta0, std::uint64_t seed, const std::string& tag,
+                  int cycles = kClosedCycles) {
     const double vdd = cx.vdd();
     Vars v = code_vars();
     v["t_en"] = num(kTen);
@@ -305,16 +308,16 @@ Closed closed_run(const Context& cx, double v0, double kvco, double theta0, std:
     v["kvn"] = num(kvco / kN);
     v["theta0"] = num(theta0);
     v["lpf_params"] = g_lpf_params;
-    v["tstop"] = num((kClosedCycles - 1 + 0.25 + 0.35) * kTref);  // the last edge's pulses end about 0.15 ns after it
+    v["tstop"] = num((cycles - 1 + 0.25 + 0.35) * kTref);  // the last edge's pulses end about 0.15 ns after it
     v["tmax"] = num(kTmax);
     const auto run = run_seeded(cx, "spe_loop", v, seed, tag);
     const auto& tr = run.data.plot("transient");
     Vec ref;
     Closed c;
     c.pe = pfd_phase_errors(tr, vdd, 0.5 * kTref / 4, &ref);
-    if (c.pe.size() != static_cast<std::size_t>(kClosedCycles))
+    if (c.pe.size() != static_cast<std::size_t>(cycles))
         throw Error("spe: " + std::to_string(c.pe.size()) + " reference edges in closed run " + tag + ", expected " +
-                    std::to_string(kClosedCycles));
+                    std::to_string(cycles));
     const Vec judged(c.pe.end() - kJudged, c.pe.end());
     c.hold = meas::hold_stats(judged);
     // vctrl's ripple over the judged cycles: a whole number of periods, from half a period before
@@ -413,7 +416,10 @@ bool holds(const Closed& x) { return !(x.hold.span > kHoldSpan || std::fabs(x.ho
 //    hold either, the two runs give the equilibrium by a secant: every run starts with the
 //    oscillator on frequency and only the phase differs, so the judged mean is, to first
 //    order, eq + a (p - eq) for a start p (the first cycle's phase error) with one a; the
-//    third run starts at that eq and is judged.
+//    third run starts at that eq and is judged. When that one does not hold either (the loop's
+//    slow settling runs on past seven cycles: ff seed 3 drifted 0.25 ps a cycle after its three
+//    runs), a last run of kClosedCyclesLong cycles from the last run's start is judged on its
+//    last kJudged cycles.
 SeedClosed seed_closed(const Context& cx, const VcoPoint& vp, int s, const Search& se) {
     const std::string sk = "_s" + std::to_string(s);
     SeedClosed r;
@@ -426,6 +432,7 @@ SeedClosed seed_closed(const Context& cx, const VcoPoint& vp, int s, const Searc
         c = closed_run(cx, vp.v0, vp.kvco, theta1, s, "closed2" + sk);
         seconds += c.seconds;
         r.restarts = 1;
+        double theta_last = theta1;
         const double dp = c.pe.front() - c1.pe.front();
         if (!holds(c) && std::fabs(dp) > 0.1e-12) {
             const double a = (c.hold.mean - c1.hold.mean) / dp;
@@ -435,7 +442,13 @@ SeedClosed seed_closed(const Context& cx, const VcoPoint& vp, int s, const Searc
                 c = closed_run(cx, vp.v0, vp.kvco, theta2, s, "closed3" + sk);
                 seconds += c.seconds;
                 r.restarts = 2;
+                theta_last = theta2;
             }
+        }
+        if (!holds(c)) {
+            c = closed_run(cx, vp.v0, vp.kvco, theta_last, s, "closed4" + sk, kClosedCyclesLong);
+            seconds += c.seconds;
+            r.restarts = 3;
         }
     }
     c.seconds = seconds;  // every closed run of the seed
