@@ -25,3 +25,14 @@ fail to converge there, or why at this seed alone.
 tools/rbench/pump_table.cpp, used by spe and the pump table) runs the deck again at a 2 ps largest
 step (it was 10 ps, no change once the decks took 10 ps), says so on stderr, and fails on a second
 stop. The first run keeps trap and 10 ps.
+
+**Hold.** With the stop removed, the same bench at ff (design-time, `signoff sim signoff/rannoch.toml
+spe --corner ff`, commit 751e7f3) failed on seed 3: its closed run, then the run from its own mean
+and the secant's third run, each of seven cycles, did not hold (the last: span 0.99 ps, drift 0.25
+ps a cycle against the bench's 0.15; phase errors 2.98, 2.62, 2.63, 2.26, 2.26, 2.14, 1.70 ps),
+with and without the PFD's reset-state `.ic` in spe_loop.sp (without it: -2.12 ... -0.63 ps, and
+five retries at other seeds). Seven cycles are a fifth of the loop's slow pole (R C1 about 69 ns, 21
+cycles, at ff), and near zero error the PFD's transfer with the clear settles the loop more slowly
+at this seed. Fix: when the three short runs do not hold, a last run of 21 cycles from the last
+run's start is judged on its last five (bench_spe.cpp, kClosedCyclesLong); the bench prints
+closed_restarts_sK = 3 for such a seed. The hold's own limits are unchanged.
