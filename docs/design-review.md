@@ -37,5 +37,5 @@ results table, with the run that made them.
 | T3 | the band prediction after a ratio change used the first-cut oscillator's table, so large changes missed by 3–6 bands and fell back to the search | `rtl/rannoch_search.sv`, `rannoch_slope.sv`, `rannoch_band_calc.sv`: every search adds a count at the end band farther from the checked one; d0 of the bank's law T(b) = T_u·(b + d0) comes from the two counts by a restoring division; a ratio change solves C·N_old·(b + d0) = W·N_new·(x + d0) from the last check count: a predicted band, one check count and ±1 (`docs/logic.md`, `docs/notes/logic-relock-prediction-d0.md`) | the logic bench's ratio_changes (a chain of the twelve changes) and ratio_first_change (each change the first after a cold start) at tt, ss, ff parameters fail any change that took the fallback (register FALLBACKS); the model bench's relock (`runs/logic-relock.txt`) | answered on the model: no fallback at any corner; relock 0.54–0.72 µs (tt), 0.60–0.81 (ss), 0.57–0.74 (ff) over the twelve changes; the cold lock takes the end count's 77 cycles more (1.23 / 1.33 / 1.21 µs on the committed parameter files) |
 | T4 | on reference loss the pump ran 60–75 ns before the watchdog stopped it, and vctrl fell out of the window | `rtl/rannoch_watchdog.sv`: an fb-domain flip-flop `ref_gap` drops cp_en after 3 fb cycles with no change in the synchronised reference count; `ref_lost`, the hold and the restart are as before (`docs/notes/logic-ref-loss-pump.md`) | the logic bench's ref_lost case at tt, ss, ff parameters: cp_en's delay, vctrl's move while the reference is away, the relock after its return (`runs/logic-relock.txt`) | answered on the model: cp_en low 14.5 / 14.0 / 18.9 ns after the missing edge (4th / 4th / 5th fb edge; 63 / 60 / 73 ns before); vctrl at the reference's return −24 / −26 / −32 mV (−90 / −88 / −126 before); relock 0.30 / 0.42 / 0.29 µs after the return |
 | T5 | the VCO's V-I mirror brings noise into the ring unfiltered | none yet | the random-jitter estimate by source | not built yet: pending `rannoch:spec:random_jitter` |
-| T6 | decks with the PFD or the pump on transistors stopped in the solver at large steps, and two repairs were dropped for such stops | a largest step of at most 10 ps in every such deck: pfdcp (from 100 ps), spe (from 40), the loop bench's settling run and its PFD run (from 50); a stop is a fact about the deck: pfdcp at ff stopped at node i0 in a +12 ps dead-zone pair taken at its coarse step (3.35 ps), cured by the fine step over every judged cycle within 100 ps (`docs/notes/pfd-bench-ff-stop-10ps.md`); the boundary deck stopped on a source's corner at 2 ps, cured at 1 ps (`pfd-boundary-deck-solver-stop.md`); large starts of the settling run at ff stopped at 10 ps in lockwin's threshold stage during long dn pulses, cured at 5 ps in one run (`docs/notes/loop-settling-steps.md`); the held pump reference ran through at 10 ps and was judged on its circuit (T2) | each deck's cost before and after (`runs/pfdcp-times.txt`, `runs/spe-times.txt`, `runs/loop-times.txt`) | answered on the schematic for the sign-off decks: pfdcp 776 / 771 / 844 core-s a corner at 10 ps (647 / 718 at ss / ff before), spe 164 / 112 / 189 s wall (243 / 219 / 292 in CI run 4), the settling run about 20 % more at tt; no retry and no stop in the design-time runs of the merged tree at ff (pfdcp, loop); the large starts at ff: `runs/loop-large-start.txt` |
-| T7 | CI on a two-core machine | every bench prints `rbench_wall_s` and `rbench_core_s`; `.ci/run` prints its cores, wall and `times`; faults stand on the only benches that print their rows (pump_mirror: model; pfd_window: pfdcp; band-search: logic) | `taskset -c 0,1 bash .ci/run` on a clean clone, recorded in `runs/ci-times.txt` | see `runs/ci-times.txt` (CI run 6) |
+| T6 | decks with the PFD or the pump on transistors stopped in the solver at large steps, and two repairs were dropped for such stops | a largest step of at most 10 ps in every such deck: pfdcp (from 100 ps), spe (from 40), the loop bench's settling run and its PFD run (from 50); a stop is a fact about the deck: pfdcp at ff stopped at node i0 in a +12 ps dead-zone pair taken at its coarse step (3.35 ps), cured by the fine step over every judged cycle within 100 ps (`docs/notes/pfd-bench-ff-stop-10ps.md`); the boundary deck stopped on a source's corner at 2 ps, cured at 1 ps (`pfd-boundary-deck-solver-stop.md`); large starts of the settling run at ff stopped at 10 ps in lockwin's threshold stage during long dn pulses, cured at 5 ps in one run (`docs/notes/loop-settling-steps.md`); the held pump reference ran through at 10 ps and was judged on its circuit (T2) | each deck's cost before and after (`runs/pfdcp-times.txt`, `runs/spe-times.txt`, `runs/loop-times.txt`) | answered on the schematic for the sign-off decks: pfdcp 776 / 771 / 844 core-s a corner at 10 ps (647 / 718 at ss / ff before), spe 164 / 112 / 189 s wall (243 / 219 / 292 in CI run 4), the settling run about 20 % more at tt; no stop in the design-time runs of the merged tree at ff in pfdcp and the loop's +100 ps start; found since: operating points lost in decks with the PFD (its keeper loops, mended by starting its halves in their reset state, `docs/notes/pfd-op-start-state.md`), spe's closed runs at ff stopping at 10 ps for some seeds, run again at 2 ps (`docs/notes/spe-ff-closed-stop.md`, pending `spe-ff-solver-stops`), and the large starts at ff stopping at 10 ps in lockwin and running at 5 ps (`runs/loop-large-start.txt`, pending `loop-large-start-ff-step`) |
+| T7 | CI on a two-core machine | every bench prints `rbench_wall_s` and `rbench_core_s`; `.ci/run` prints its cores, wall and `times`; faults stand on the only benches that print their rows (pump_mirror: model; pfd_window: pfdcp; band-search: logic) | `taskset -c 0,1 bash .ci/run` on a clean clone, recorded in `runs/ci-times.txt` | open: CI run 6, pinned to two cores, took about 106.5 minutes and failed two benches early (a whole run about 120 minutes: spec phase about 165 core-minutes, faults' phase set by pfd_window's three pfdcp corners on one core); the benches' core-seconds there were 1.4–1.9 times those of CI run 7 on six cores; CI run 8 on eight cores in `runs/ci-times.txt` (pending `ci-time`) |
