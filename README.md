@@ -30,7 +30,7 @@ is the top level.
 ## Results
 
 Figures from CI run 8: `.ci/run` (`signoff run signoff/rannoch.toml`) on a clean clone at commit
-CI8COMMIT, 2026-12-21, on the 8-core machine (`runs/ci-times.txt`; each bench's wall time and
+525bddd, 2026-12-21, on the 8-core machine (`runs/ci-times.txt`; each bench's wall time and
 core-seconds a corner there and in `runs/*-times.txt`). "Schematic": every block's SPICE with
 junction areas and estimated wire loads (no layout is drawn on this kit); "model": the C++ loop
 model around the Verilated logic, on block parameters measured on transistors in the same run.
@@ -43,8 +43,8 @@ Seeds: ten fixed mismatch seeds a corner, the worst printed (duty: the range ove
 | band_overlap | ≥ 10 % | 63.3 | 47.0 | 64.5 | schematic | osc bench | met |
 | pfd_range | ≥ 3313.33 ps | 3313.6 | 3313.6 | 3313.8 | schematic | pfdcp bench | met |
 | pfd_dead_zone | ≤ 2 ps | 0 | 0 | 0.45 | schematic | pfdcp bench | met |
-| static_phase_error | ≤ 20 ps (seeds) | SPE_TT | SPE_SS | SPE_FF | schematic | spe bench | met |
-| reference_spur (stretch) | ≤ −35 dBc | SPUR_TT | SPUR_SS | SPUR_FF | schematic | spe bench | met |
+| static_phase_error | ≤ 20 ps (seeds) | 6.05 | 5.69 | 9.26 | schematic | spe bench | met |
+| reference_spur (stretch) | ≤ −35 dBc | −81.4 | −84.8 | −76.5 | schematic | spe bench | met |
 | duty_trimmed | 48–52 % (seeds) | 49.81–50.41 | 49.67–50.99 | 49.39–51.56 | schematic | dcc bench | met |
 | duty_untrimmed (printed) | — | 48.6–57.7 | 53.2–62.0 | 41.7–59.0 | schematic | dcc bench | printed |
 | bandwidth_low | ≥ 4 MHz | 9.10 | 6.27 | 10.02 | model | model bench | met |
@@ -62,8 +62,8 @@ Seeds: ten fixed mismatch seeds a corner, the worst printed (duty: the range ove
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | — | | | — | not built | pending |
 
 Faults planted by signoff in a copy, each caught in CI run 8: band search stepping the wrong way
-(logic_bench FAULT_BS failures), pump mirror of the wrong ratio (bandwidth_low FAULT_PM MHz at
-tt / ss / ff), edge-detector window too wide (pfd_range FAULT_PW ps at tt / ss / ff).
+(logic_bench 3 failures), pump mirror of the wrong ratio (bandwidth_low 2.99 / 2.22 / 3.43 MHz at
+tt / ss / ff), edge-detector window too wide (pfd_range 0 / 11.99 / 0 ps at tt / ss / ff).
 
 **The corners' repairs** (review T1–T7 in `docs/design-review.md`, each with its runs):
 - The PFD's certain action (T1): each half clears both outputs after its own set window when the
@@ -73,7 +73,7 @@ tt / ss / ff), edge-detector window too wide (pfd_range FAULT_PW ps at tt / ss /
   (`runs/pfd-boundary.txt`, schematic): fb lagging / leading +55.6 / −60.4 ps at tt, +75.9 / −79.5
   at ss, +41.9 / −47.9 at ff (seeds +29.9 … +77.9 and −35.1 … −83.2). The pfdcp bench holds points on
   both sides of each boundary and prints the transfer's largest error outside the dead zone
-  (`transfer_err_max_ps` TERR_TT / TERR_SS / TERR_FF ps in CI run 8); the loop bench's ten cycles of
+  (`transfer_err_max_ps` 13.2 / 24.4 (at +3308.8 ps, near T) / 15.7 ps in CI run 8); the loop bench's ten cycles of
   the whole deck start beyond the boundary (+60 / +82 / +50 ps) and walk through it with the right
   count and sign.
 - The pump (T2): the servo compares the dump node with park, the follower's copy of vctrl, with the
