@@ -64,7 +64,7 @@ UNIT_CASE(run_parallel_finishes_all_and_rethrows_the_first_failure) {
 
 UNIT_CASE(context_jobs_reads_rannoch_jobs) {
     ::unsetenv("RANNOCH_JOBS");
-    CHECK(rannoch::bench::Context::jobs() == 3);
+    CHECK(rannoch::bench::Context::jobs() == rannoch::bench::default_jobs(rannoch::bench::affinity_cores()));
     ::setenv("RANNOCH_JOBS", "5", 1);
     CHECK(rannoch::bench::Context::jobs() == 5);
     for (const char* bad : {"0", "2.5", "x", "-1"}) {
@@ -85,4 +85,19 @@ UNIT_CASE(core_seconds_counts_waited_children) {
     CHECK(rannoch::bench::run_process(folder, {"sh", "-c", "end=$(($(date +%s%N) + 300000000)); while [ $(date +%s%N) -lt $end ]; do :; done"}, "/dev/null") == 0);
     const double c2 = rannoch::bench::core_seconds();
     CHECK(c2 - c1 > 0.2);
+}
+
+// Unset RANNOCH_JOBS: half the cores, at least one and at most three, in both directions of the
+// clamp; a machine of no cores is an error.
+UNIT_CASE(default_jobs_half_the_cores) {
+    using rannoch::bench::default_jobs;
+    CHECK(default_jobs(1) == 1);
+    CHECK(default_jobs(2) == 1);
+    CHECK(default_jobs(3) == 1);
+    CHECK(default_jobs(4) == 2);
+    CHECK(default_jobs(6) == 3);
+    CHECK(default_jobs(8) == 3);
+    CHECK(default_jobs(64) == 3);
+    CHECK_THROWS(default_jobs(0));
+    CHECK(rannoch::bench::affinity_cores() >= 1);
 }

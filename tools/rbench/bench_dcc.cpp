@@ -47,7 +47,7 @@
 // Seeds at once: each seed (steps 2 to 4) runs in a process of its own (`rbench dcc-seed`, the same
 // code; ngspice's shared library holds one simulator per process), from the preset's and
 // calibration's results, which this bench writes to dcc_preset.txt at full precision; at most
-// $RANNOCH_JOBS seeds at once (3 when unset; driver.hpp, run_parallel). Their figures are printed
+// $RANNOCH_JOBS seeds at once (when unset half the cores, 1 to 3; driver.hpp, run_parallel). Their figures are printed
 // after every seed has ended, in the seeds' order, so RANNOCH_JOBS=1 and 3 print the same;
 // seeds_wall_s is the elapsed time of all seeds, seed_wall_s each seed's own.
 // Timing: dclk is high for half a reference period as the logic drives it; the deck then holds it

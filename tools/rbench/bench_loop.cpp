@@ -3,7 +3,7 @@
 // CI as the bench loopfull), so two runs serve in its place.
 //
 // What starts from what, and what runs beside what (run_parallel, at most Context::jobs() ngspice
-// processes at once, $RANNOCH_JOBS, default 3):
+// processes at once, $RANNOCH_JOBS, when unset half the cores, 1 to 3):
 //
 // 0. The oscillator's law f(band, vctrl) at this corner, measured in this run (loop_vco.cpp,
 //    benches/loop_vco.sp) and fitted band by band; the filter's R, C1, C2 at the corner from the

@@ -30,7 +30,7 @@
 // it in the model), the dividers' delay at the other ratios (111 ps at N = 16 against 111 ps at
 // N = 10 in blocks_meas' design runs). The filter's R, C1, C2 are spice/lpf.sp's values times the
 // corner's rfac and cfac, and the pump code of each ratio the logic's reset value, both read, not
-// simulated. The parts run at once, at most $RANNOCH_JOBS ngspice runs (3 when unset; model_blocks.cpp),
+// simulated. The parts run at once, at most $RANNOCH_JOBS ngspice runs (when unset half the cores, 1 to 3; model_blocks.cpp),
 // and their figures are printed after all of them in a fixed order. Each part's own time is printed
 // (p_*_wall_s), and the elapsed time of them all (blocks_wall_s); runs/model-times.txt keeps them.
 //

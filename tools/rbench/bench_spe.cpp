@@ -35,7 +35,7 @@
 //    Largest time step 10 ps in b and c, as in every deck with the PFD or the pump on transistors
 //    (40 ps before: a coarse step can stop ngspice where a 10 ps step runs through, and a stop is a
 //    fact about the deck, not the circuit; runs/spe-times.txt holds the cost of each).
-//    The seeds' runs go at once, at most $RANNOCH_JOBS ngspice runs (3 when unset; driver.hpp,
+//    The seeds' runs go at once, at most $RANNOCH_JOBS ngspice runs (when unset half the cores, 1 to 3; driver.hpp,
 //    run_parallel): the searches one after another (each needs the zeros before it), each seed's
 //    closed run as soon as its search has ended, the pumps at any time; the figures are printed
 //    after the runs in the serial order, so RANNOCH_JOBS=1 and 3 print the same.

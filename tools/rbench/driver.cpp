@@ -6,12 +6,14 @@
 #include "rannoch/text.hpp"
 
 #include <fcntl.h>
+#include <sched.h>
 #include <limits.h>
 #include <sys/resource.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <atomic>
 #include <chrono>
 #include <cmath>
@@ -221,10 +223,24 @@ int run_process(const std::string& folder, std::vector<std::string> args, const 
 
 int Context::jobs() {
     const std::string s = env_or("RANNOCH_JOBS", "");
-    if (s.empty()) return 3;
+    if (s.empty()) return default_jobs(affinity_cores());
     const double x = env_number("RANNOCH_JOBS");
     if (x < 1 || x != std::floor(x) || x > 64) throw Error("RANNOCH_JOBS = '" + s + "' is not a whole number in 1..64");
     return static_cast<int>(x);
+}
+
+int affinity_cores() {
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    if (sched_getaffinity(0, sizeof set, &set) != 0) throw Error("sched_getaffinity failed");
+    const int n = CPU_COUNT(&set);
+    if (n < 1) throw Error("sched_getaffinity gave no core");
+    return n;
+}
+
+int default_jobs(int cores) {
+    if (cores < 1) throw Error("default_jobs: cores must be at least 1");
+    return std::max(1, std::min(3, cores / 2));
 }
 
 void run_parallel(const std::vector<std::function<void()>>& tasks, int jobs) {

@@ -112,7 +112,8 @@ public:
                                 std::size_t* n_devices = nullptr) const;
 
     // How many ngspice processes a bench may run at once (run_parallel): $RANNOCH_JOBS when set (a
-    // whole number >= 1), else 3. Each process is one thread (.spiceinit sets num_threads=1).
+    // whole number >= 1), else default_jobs(affinity_cores()). Each process is one thread
+    // (.spiceinit sets num_threads=1).
     static int jobs();
 
     // Prints "name = value" (%.6g) on stdout; a non-finite value is an Error.
@@ -145,6 +146,16 @@ void run_parallel(const std::vector<std::function<void()>>& tasks, int jobs);
 // through run_process), user + sys, in seconds: a bench's core-seconds, which on a machine of few
 // cores set its wall time more than its runs side by side do.
 double core_seconds();
+
+// The cores this process may run on (its CPU affinity, as `nproc` counts them; signoff schedules
+// as many benches at once).
+int affinity_cores();
+
+// A bench's ngspice processes when RANNOCH_JOBS is unset: half the cores, at least 1 and at most 3.
+// signoff runs a bench on each core, so a bench that ran three processes on a two-core machine put
+// six on two cores, where the benches took 1.4-1.9 times the core-seconds that they took on six or
+// eight cores (runs/ci-times.txt, CI runs 6 to 8).
+int default_jobs(int cores);
 
 // Replaces every occurrence of `from` in text.
 std::string replace_all(std::string text, const std::string& from, const std::string& to);

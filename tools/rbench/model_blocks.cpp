@@ -4,7 +4,7 @@
 // not in the tree yet (found with __has_include; mk/model.mk rebuilds this object when one of those
 // headers appears) makes the whole measurement throw, naming every missing part. No part needs
 // another's result (only the corner and the logic's pump codes), so they run at once (driver.hpp,
-// run_parallel; at most $RANNOCH_JOBS runs, 3 when unset); RANNOCH_JOBS=1 runs them one after
+// run_parallel; at most $RANNOCH_JOBS runs, when unset half the cores, 1 to 3); RANNOCH_JOBS=1 runs them one after
 // another in the same order.
 #include "model_blocks.hpp"
 

@@ -141,7 +141,7 @@ Icarus Verilog and `signoff`.
 
 `make` builds the measurement library (`meas/`), the model (`model/`), the Verilated logic, the bench
 driver `build/bin/rbench` (`tools/rbench/`), the junction-rule tool `build/bin/jrule` and the unit
-tests. A bench runs up to `RANNOCH_JOBS` ngspice processes at once (3 unless set; one thread each), and
+tests. A bench runs up to `RANNOCH_JOBS` ngspice processes at once (unless set, half the cores, 1 to 3; one thread each), and
 prints its own wall time and core-seconds (`rbench_wall_s`, `rbench_core_s`).
 Design-time decks of each block are in `benches/*_dev.sp`, run with `build/bin/rbench dev DECK
 CORNER RUNDIR CELL...`; design failures and their fixes are in `docs/notes/`, the review findings and

@@ -21,7 +21,7 @@ results table, with the run that made them.
 | R6 | phase margin and bandwidth have less room than claimed | pump code 6, 11 kΩ, 8.2 pF, 0.45 pF (L1); `spice/bias.sp`: `ibias_cp` and `ibias_vco` from one branch | the model bench prints the loop gain's room (lo_x … hi_x) at every corner and ratio | answered on the model: at tt the loop gain may fall to 0.39× or rise to 1.66× before a bandwidth limit; ss 0.49–0.65 … 1.98–2.65, ff 0.45–0.48 … 1.44–1.55 (`docs/notes/loop-design-filter.md`) |
 | R7 | the bias block's noise reaches the VCO unfiltered | `spice/vco.sp`: the fixed header's gate through R10 = 400 kΩ × C10 = 5.3 pF from a 64× replica node, bypassed by `byp` | a `.noise` run of the filtered node; the model's jitter by source | open: no `.noise` run yet, and the model prints no jitter (row random_jitter is later work) |
 | R8 | chopped decisions can't trim below the comparator's offset; trim range short | `spice/dutydet.sp`: crossing detector sized for matching (gates at 0.70 of the swing, 32-fin threshold devices, 8-fin latch pairs); `spice/outbuf.sp`: input compares ckp with ckn, 6-bit trim with wider skew; the logic's trim search in both chop phases (`rtl/rannoch_trim.sv`) | the `dcc` bench: ten seeds a corner, the Verilated search deciding on the transistor detector | answered on the schematic at tt and ss (trimmed 49.8–50.4 % and 49.7–51.0 %, detector offsets within ±5 %, `runs/dcc-times.txt`); see the README for ff; the architecture's trim budget (range ±8 %, step 0.25 %) is missed at ff and in step at every corner (`docs/notes/outbuf-trim-range-for-offsets.md`) |
-| R9 | the closed-loop bench and CI time; vmid's preset settling | the two-run loop bench (settling run with the logic through d_cosim, ten cycles of the whole deck); the model bench measures the bias block's start and the preset settling on transistors | loop and model bench wall times per corner (`runs/loop-times.txt`, `runs/model-times.txt`); CI time (`runs/ci-times.txt`) | the benches run their independent ngspice runs side by side (the driver's run_parallel, RANNOCH_JOBS, 3 by default), each printing what its serial run printed: the loop's settling run beside the ten cycles of the whole deck, which start in lock from the preset (12.0 / 10.7 / 12.8 min at tt / ss / ff at commit 7a09e91, RANNOCH_JOBS=2, load 3.5–7, against 22.9 / 25.3 / 22.6 min in CI run 2); pfdcp's grid in three segments (419 / 294 / 319 s against 573 / 672 / 699 s); the model's block parts (221 / 210 / 248 s against 438 / 500 / 633 s), dcc's seeds and spe's closed runs (`runs/*-times.txt`); CI's whole time in `runs/ci-times.txt` (pending `ci-time` while over 30 minutes) |
+| R9 | the closed-loop bench and CI time; vmid's preset settling | the two-run loop bench (settling run with the logic through d_cosim, ten cycles of the whole deck); the model bench measures the bias block's start and the preset settling on transistors | loop and model bench wall times per corner (`runs/loop-times.txt`, `runs/model-times.txt`); CI time (`runs/ci-times.txt`) | the benches run their independent ngspice runs side by side (the driver's run_parallel, RANNOCH_JOBS, when unset half the cores, 1 to 3), each printing what its serial run printed: the loop's settling run beside the ten cycles of the whole deck, which start in lock from the preset (12.0 / 10.7 / 12.8 min at tt / ss / ff at commit 7a09e91, RANNOCH_JOBS=2, load 3.5–7, against 22.9 / 25.3 / 22.6 min in CI run 2); pfdcp's grid in three segments (419 / 294 / 319 s against 573 / 672 / 699 s); the model's block parts (221 / 210 / 248 s against 438 / 500 / 633 s), dcc's seeds and spe's closed runs (`runs/*-times.txt`); CI's whole time in `runs/ci-times.txt` (pending `ci-time` while over 30 minutes) |
 | C1 | the VCO's bias filter had no bypass control, and the lock-time row can't see it settle | `vco` has a `byp` port (a transmission gate across R10); the logic holds `byp` high through BIAS and SEARCH (`docs/logic.md`) | the model bench measures the bias block's start and the preset's settling from `en` rising on transistors and the filtered bias's step after `byp` falls (two operating points), and the model's lock time includes both; `make settle-ss` records f(t) for 14 µs at ss | answered on the model and the schematic: bias start 63 / 79 ns, preset 28 / 37 ns at tt / ss (model bench at c9897ed); bias step −0.15 / −0.41 % at tt / ss; lock 0.95 / 1.33 / 0.98 µs (model) |
 | C2 | a band chosen at one temperature or supply need not hold lock at another | none yet | a bench that picks the band at one extreme, holds it and moves to the other | not built yet: pending `case-band-drift` |
 | C3 | a large starting phase error makes ACQUIRE step away from a correct band | `lo`/`hi` ignored for 64 cycles after preset release and after each band step (`docs/logic.md`) | the model's lock runs over 16 starting phases a ratio at each corner; the logic bench's start_phase case | answered on the model: every start locks (model bench lock_time; logic bench start_phase passes at each corner's parameters) |

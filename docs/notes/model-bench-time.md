@@ -51,7 +51,7 @@ over the 8-minute budget.
 
 **Change.** No block part needs another's result (only the corner and the logic's pump codes), so
 measure_params (tools/rbench/model_blocks.cpp) runs them as tasks of the driver's run_parallel, at
-most $RANNOCH_JOBS ngspice runs at once (3 when unset), longest first: the oscillator's sweep, the
+most $RANNOCH_JOBS ngspice runs at once (when unset half the cores, 1 to 3), longest first: the oscillator's sweep, the
 PFD (its calibration, then its run), the oscillator's bias step (a task of its own: at ff its
 operating point fails and the 10 + 25 ns transient stands in, 100-114 s that used to follow the
 sweep), the delays, vwin, the pump, the bias. Every figure is printed after all have ended, in
