@@ -88,8 +88,8 @@ tt / ss / ff), edge-detector window too wide (pfd_range 0 / 11.99 / 0 ps at tt /
 - Reference loss (T4): the pump stops 14–19 ns (the 4th or 5th fb edge) after a missing reference
   edge; vctrl is 24–32 mV off at the reference's return (model, `runs/logic-relock.txt`).
 - Step control (T6): every deck with the PFD or pump on transistors takes at most 10 ps; each stop
-  has a note with its node and cause; the model against the settling run from fb 1.6 ns behind and
-  1.2 ns ahead: 2.2 / 5.8 % (tt), 1.5 / 3.6 % (ss), 3.1 / 9.0 % (ff, at 5 ps: at 10 ps both stopped
+  has a note with its node and cause; the model against the settling run (schematic) from fb 1.6 ns
+  behind and 1.2 ns ahead, design-time: 2.2 / 5.8 % (tt), 1.5 / 3.6 % (ss), 3.1 / 9.0 % (ff, at 5 ps: at 10 ps both stopped
   in lockwin) (`runs/loop-large-start.txt`, `make large-starts`).
 - CI on two cores (T7): CI run 6, pinned to two cores, took about 106.5 minutes and failed two
   benches early; a whole run would take about 120, over the 100 aimed at (pending `ci-time`).
