@@ -22,6 +22,26 @@
 #                 minutes and 10 CPU minutes each, RANNOCH_JOBS of them at once; the settling run's
 #                 largest step 10 ps at tt and ss, 5 ps at ff); each run's printout
 #                 and exit status are recorded in runs/loop-large-start-runs.txt, failures too
+#   make wires    the wire study, outside CI: each bench that a row names (loop, pfdcp, model, spe,
+#                 dcc, osc; logic has no corners and no wire load) at tt, ss and ff, once with the
+#                 corner's own loads and once with cwl and cwx doubled (--at cwl=0.3e-15 --at
+#                 cwx=2e-15): `signoff sim signoff/rannoch.toml BENCH --corner C -j 1 --out
+#                 build/wires/LOADS/BENCH-C [--at ...]`, 36 runs, WIRES_JOBS of them at once (default
+#                 2; each bench's ngspice processes set by RANNOCH_JOBS), each timed by GNU time into
+#                 build/wires/LOADS/BENCH-C.status; then runs/wires.md (build/bin/wirestab wires:
+#                 each row's figure, margins with both loads and their move, the worst moves first)
+#                 and each run's printout and status in runs/wires-runs.txt, failures too. Fails when
+#                 a figure has no value. About 3.5 core-hours (runs/ci-times.txt); WIRES_BENCHES,
+#                 WIRES_CORNERS, WIRES_TABLE and WIRES_RECORD narrow a run or move its record
+#   make crossings  each block's shortest bench (model: fbdiv, lockwin, vwin; spe: refbuf, pfd, cp;
+#                 dcc: dutydet; osc: vco, div2, bias, outbuf, lpf) at the four crossings of the ranges
+#                 (ss at -40 C; ff at 125 C and 0.665 V; ss with rfac 0.85, cfac 0.90; ff with rfac
+#                 1.15, cfac 1.10: `signoff sim ... --corner ss --at temp=-40` and so on), 16 runs,
+#                 CROSS_JOBS at once (default 2), into build/crossings/BENCH-CROSSING; then
+#                 runs/crossings.md (build/bin/wirestab crossings: each row against its limit at each
+#                 crossing, pass or fail, the cells each bench covers) and runs/crossings-runs.txt.
+#                 Fails when a figure has no value or a leaf cell is in no bench. About 70 core-minutes;
+#                 CROSS_BENCHES, CROSSINGS, CROSS_TABLE and CROSS_RECORD narrow a run or move its record
 #   make plots    docs/plots/*.png from the last recorded runs (needs gnuplot)
 #   make clean    remove build/
 #
@@ -56,7 +76,7 @@ MEAS_TESTS := $(BUILD)/bin/meas_tests
 JRULE      := $(BUILD)/bin/jrule
 JRULE_OBJ  := $(call obj,tools/jrule/main.cpp)
 
-.PHONY: all unit test lock-tt loop-tt settle-ss params large-starts plots clean
+.PHONY: all unit test lock-tt loop-tt settle-ss params large-starts wires crossings plots clean
 all: $(LIBMEAS) $(RBENCH) $(MEAS_TESTS) $(JRULE)
 
 -include $(sort $(wildcard mk/*.mk))
@@ -145,6 +165,78 @@ large-starts: all
 	     echo; echo "[$$c, start $$p ps, largest step $$m ps]"; cat $(BUILD)/large-starts/$${c}_$$p.out; done; } \
 	  > runs/loop-large-start-runs.txt
 	@! grep -q "exit status [1-9]" runs/loop-large-start-runs.txt || { echo "large-starts: a run failed (runs/loop-large-start-runs.txt)" >&2; exit 1; }
+
+# The wire study and the crossings (outside CI). Each run is one `signoff sim` of one bench at one
+# point into its own --out folder (signoff empties only that folder), timed by GNU time into
+# FOLDER.status ("exit N wall S user S sys S"; core time = user + sys of signoff, rbench and every
+# ngspice run they waited for); its printout goes to FOLDER.out. A run that fails is recorded as
+# it is, and wirestab then reports the figures it left without a value and exits 1. The commit is
+# taken when the runs start; uncommitted changes are said.
+STUDY_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . 2>/dev/null || echo ' with uncommitted changes')
+# one run: $$1 = folder, $$2 = bench, $$3 = corner, $$4... = --at arguments
+STUDY_RUN = d=$$1; b=$$2; c=$$3; shift 3; rm -rf $$d $$d.status $$d.out; \
+  /usr/bin/time -o $$d.status -f "exit %x wall %e user %U sys %S" \
+    signoff sim signoff/rannoch.toml $$b --corner $$c -j 1 --out $$d "$$@" > $$d.out 2>&1; \
+  echo "$$d: $$(tail -1 $$d.status)"
+
+# longest first (CI run 8's core-seconds a corner: loop and pfdcp about 580, model 330, spe 190-520,
+# dcc 190-250, osc 115)
+WIRES_BENCHES ?= loop pfdcp model spe dcc osc
+WIRES_CORNERS ?= tt ss ff
+WIRES_JOBS    ?= 2
+WIRES_TABLE   ?= runs/wires.md
+WIRES_RECORD  ?= runs/wires-runs.txt
+WIRES_DIR     := $(BUILD)/wires
+# twice the limits file's cwl (0.15e-15) and cwx (1.0e-15), the same at every corner; wirestab
+# checks each doubled run's values.csv against twice the corner's own
+WIRES_DOUBLE  := --at cwl=0.3e-15 --at cwx=2e-15
+wires: all
+	@rm -rf $(WIRES_DIR); mkdir -p $(WIRES_DIR)/single $(WIRES_DIR)/double
+	@echo "$(STUDY_COMMIT)" > $(WIRES_DIR)/commit; date -u '+%Y-%m-%d %H:%M UTC' > $(WIRES_DIR)/start
+	@for b in $(WIRES_BENCHES); do for c in $(WIRES_CORNERS); do echo single:$$b:$$c; echo double:$$b:$$c; done; done | \
+	  xargs -P $(WIRES_JOBS) -I{} sh -c 'IFS=:; set -- $$1; unset IFS; \
+	    if [ $$1 = double ]; then set -- $(WIRES_DIR)/$$1/$$2-$$3 $$2 $$3 $(WIRES_DOUBLE); \
+	    else set -- $(WIRES_DIR)/$$1/$$2-$$3 $$2 $$3; fi; $(STUDY_RUN)' sh {}
+	@{ echo "# Generated file: make wires (Makefile), runs from $$(cat $(WIRES_DIR)/start) to $$(date -u '+%Y-%m-%d %H:%M UTC'),"; \
+	   echo "# commit $$(cat $(WIRES_DIR)/commit): each run's printout (signoff sim signoff/rannoch.toml BENCH --corner C"; \
+	   echo "# -j 1 --out build/wires/LOADS/BENCH-C, doubled loads: $(WIRES_DOUBLE)) and its status"; \
+	   echo "# (GNU time: exit status, wall, user and sys seconds); the table is $(WIRES_TABLE)"; \
+	   for b in $(WIRES_BENCHES); do for c in $(WIRES_CORNERS); do for l in single double; do d=$(WIRES_DIR)/$$l/$$b-$$c; \
+	     echo; echo "[$$b at $$c, $$l loads]"; cat $$d.out; cat $$d.status; done; done; done; } > $(WIRES_RECORD)
+	$(WIRESTAB) wires --limits signoff/rannoch.limits.toml --config signoff/rannoch.toml \
+	  --benches "$(WIRES_BENCHES)" --corners "$(WIRES_CORNERS)" --single $(WIRES_DIR)/single --double $(WIRES_DIR)/double \
+	  --commit "$$(cat $(WIRES_DIR)/commit)" --date "runs from $$(cat $(WIRES_DIR)/start) to $$(date -u '+%Y-%m-%d %H:%M UTC')" \
+	  --out $(WIRES_TABLE)
+
+# Each leaf cell's shortest bench among those that list it in signoff/rannoch.toml (CI run 8's
+# core-seconds): refbuf, pfd, cp spe; vco, div2, bias, outbuf, lpf osc; dutydet dcc; fbdiv, lockwin,
+# vwin model (pfdcp and loop, which list some of them too, take longer). wirestab fails when a cell
+# is in none of CROSS_BENCHES. A crossing is NAME:CORNER:CHANGES, the changes joined by '+', each
+# given to signoff as --at NAME=VALUE (which sets the header's .temp or .param and SIGNOFF_<NAME>).
+CROSS_BENCHES ?= model spe dcc osc
+CROSSINGS     ?= ss-cold:ss:temp=-40 ff-hot-low:ff:temp=125+vdd=0.665 ss-rc-low:ss:rfac=0.85+cfac=0.90 \
+                 ff-rc-high:ff:rfac=1.15+cfac=1.10
+CROSS_JOBS    ?= 2
+CROSS_TABLE   ?= runs/crossings.md
+CROSS_RECORD  ?= runs/crossings-runs.txt
+CROSS_DIR     := $(BUILD)/crossings
+crossings: all
+	@rm -rf $(CROSS_DIR); mkdir -p $(CROSS_DIR)
+	@echo "$(STUDY_COMMIT)" > $(CROSS_DIR)/commit; date -u '+%Y-%m-%d %H:%M UTC' > $(CROSS_DIR)/start
+	@for b in $(CROSS_BENCHES); do for x in $(CROSSINGS); do echo $$b:$$x; done; done | \
+	  xargs -P $(CROSS_JOBS) -I{} sh -c 'IFS=:; set -- $$1; unset IFS; b=$$1; n=$$2; c=$$3; \
+	    IFS=+; set -- $$4; unset IFS; for a in "$$@"; do set -- "$$@" --at "$$a"; shift; done; \
+	    set -- $(CROSS_DIR)/$$b-$$n $$b $$c "$$@"; $(STUDY_RUN)' sh {}
+	@{ echo "# Generated file: make crossings (Makefile), runs from $$(cat $(CROSS_DIR)/start) to $$(date -u '+%Y-%m-%d %H:%M UTC'),"; \
+	   echo "# commit $$(cat $(CROSS_DIR)/commit): each run's printout (signoff sim signoff/rannoch.toml BENCH --corner C"; \
+	   echo "# --at ... -j 1 --out build/crossings/BENCH-CROSSING) and its status (GNU time: exit status, wall,"; \
+	   echo "# user and sys seconds); the table is $(CROSS_TABLE)"; \
+	   for b in $(CROSS_BENCHES); do for x in $(CROSSINGS); do n=$${x%%:*}; d=$(CROSS_DIR)/$$b-$$n; \
+	     echo; echo "[$$b at $$x]"; cat $$d.out; cat $$d.status; done; done; } > $(CROSS_RECORD)
+	$(WIRESTAB) crossings --limits signoff/rannoch.limits.toml --config signoff/rannoch.toml \
+	  --benches "$(CROSS_BENCHES)" --crossings "$(CROSSINGS)" --runs $(CROSS_DIR) \
+	  --commit "$$(cat $(CROSS_DIR)/commit)" --date "runs from $$(cat $(CROSS_DIR)/start) to $$(date -u '+%Y-%m-%d %H:%M UTC')" \
+	  --out $(CROSS_TABLE)
 
 plots:
 	gnuplot docs/plots/lock-transient.gp
