@@ -181,6 +181,10 @@ STUDY_RUN = d=$$1; b=$$2; c=$$3; shift 3; rm -rf $$d $$d.status $$d.out; \
 
 # longest first (CI run 8's core-seconds a corner: loop and pfdcp about 580, model 330, spe 190-520,
 # dcc 190-250, osc 115)
+# On N cores: WIRES_JOBS x RANNOCH_JOBS about N. Each run keeps its bench's signoff time-out
+# (minutes in signoff/rannoch.toml) on its wall time: with RANNOCH_JOBS=1 the spe bench at ff (518
+# core-seconds in CI run 8, the loaded machine of CI run 6 took 1.4-1.9 times the core-seconds)
+# comes near its 12 minutes; RANNOCH_JOBS=2 or 3 keeps it clear.
 WIRES_BENCHES ?= loop pfdcp model spe dcc osc
 WIRES_CORNERS ?= tt ss ff
 WIRES_JOBS    ?= 2
