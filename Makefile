@@ -148,6 +148,7 @@ large-starts: all
 
 plots:
 	gnuplot docs/plots/lock-transient.gp
+	gnuplot docs/plots/vco-noise.gp
 
 clean:
 	rm -rf $(BUILD)

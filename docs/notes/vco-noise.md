@@ -1,0 +1,85 @@
+# vco-noise: the oscillator's free-running phase noise by source (the VCO part of random jitter)
+
+What the random-jitter estimate takes from the oscillator (rannoch/phase_noise.hpp, Entry::Vco):
+S_phi(f) of the free-running output phase, one-sided, 1 kHz to 1 GHz at 10 points a decade, for
+three sources: `vco_ring` (the ring's own devices), `vco_bias_header` (the bias block, its replica,
+the filter R10 C10 and the header N14) and `vco_vi_mirror` (the V-I stage: R20, R21, their input
+devices, diodes and 40:1 mirrors into vr, review T5). The loop filter's own noise on vctrl is not
+counted here. Code: tools/rbench/vco_noise.cpp (measure_vco_noise, called by the model bench at its
+N = 16 operating point), meas/isf.cpp (the arithmetic, tests/unit/test_isf.cpp), the design-time
+bench `rbench vco-noise` (tools/rbench/bench_vco_noise.cpp; `signoff sim signoff/rannoch.toml
+vco-noise --corner C`). All of it an estimate from simulated sensitivities and .noise, schematic with
+wire loads, no mismatch; never the jitter of a noiseless run.
+
+## Method (each step's equation is in the code's comments)
+
+- **ISF.** 24 charge kicks of 0.2 fC into ring node a2r in one transient (1 ps largest step, 208
+  steps a cycle at 4.8 GHz), kick k at phase k s / 24 of the cycle (s = 11: each phase once), 2.458
+  periods apart. Each kick's phase shift is read from the ring's 16 edge trains (8 nodes, rising and
+  falling): one period and an offset a train fitted over the window before the kick and the window
+  from 1.25 periods after it; the shift is the mean offset change. h(theta) = dphi / dq (rad/C);
+  normalised, Gamma = h q_max with q_max = I_ring / (8 f), a node's charge a cycle from the supply.
+- **Device noise.** Ring stage 2 frozen at 32 points of one unkicked cycle (its inputs, outputs,
+  the next stage's outputs and vr held by sources at the transient's values), .noise of the current
+  into a2r at each point, every device's part (white = total - 1/f; 1/f = BSIM-CMG's 1overf part).
+  S_phi = 8 sum_dev [mean(h_d^2 S_w) + (mean(h_d sqrt(S_fl)))^2] / (2 pi f)^2: white through the
+  rms of the effective ISF, flicker through its DC part; the 8 nodes are alike and independent.
+- **The supply's share of the ring's noise.** A PMOS of the ring sits between vr and the node: its
+  noise current leaves vr as it enters the node, so it moves the phase by (h - h_vr) i, not h i. vr
+  is fed by current sources, so a charge into vr moves the phase: h_vr = 2 pi K_I for a slow
+  current. The kicks show it: while a2r is high, its PMOS passes a kick's charge on to vr, and Gamma
+  there sits at 0.4-0.5, next to 2 pi K_I q_max = 0.47 (tt). A design run with the kicks into vr
+  itself (RANNOCH_VCO_NOISE_KICK_NODE=vr, tt, band 2, vctrl 0.43 V, 2026-12-21) gave vr's ISF rms
+  0.4599 and mean 0.4598 against 2 pi K_I q_max = 0.4682: vr's ISF is flat over the cycle to 2 % and
+  its DC value is the sensitivity run's within 1.8 %; the PMOS devices use h - 2 pi K_I. Counted
+  through h alone, the ring's noise came out at -89.2 dBc/Hz at 1 MHz (tt, band 2, 0.43 V, the
+  design runs below); with the return, the bench's point (tt, band 1, 0.334 V) gives -93.4.
+- **Header and mirror.** K_I = df / dI of a current into vr: +-10 uA steps in a transient (3 ps
+  largest step), K_I = (f+ - f-) / 20 uA. The noise current into vr from each device with vr held
+  (.noise of the vco with the bias block, byp low so the filter is in, vctrl from an ideal source),
+  summed over the header's devices and over the V-I's; S_phi = K_I^2 S_i / f^2.
+
+## Checks (design-time runs, 2026-12-21, tt, band 2, vctrl 0.43 V, f 4.806 GHz)
+
+- Linearity: kicks of 0.1 fC and 0.2 fC: gamma_rms 0.39518 / 0.39454, gamma_dc 0.23133 / 0.23089,
+  L(1 MHz) of the ring -89.135 / -89.152 dBc/Hz (before the vr return was counted): within 0.2 %.
+  The largest shift at 0.2 fC is 0.0036 rad (0.12 ps).
+- Settling: each kick's shift read from 1.0, 1.25, 1.5, 2.0 and 2.5 periods after it (the same run
+  read again) agreed within 1e-5 rad, except the first kick while the period still drifted after
+  the start (hence the 12 ns start now).
+- Sensitivity: the mean of f at +-10 uA lies 45 ppm (tt) from f0 against a step of about 3000 ppm.
+
+## Figures and budgets
+
+Figures by corner: runs/vco-noise.txt (the bench's printout, commit, wall and core time). The
+budgets (architecture: vco 2.5 ps, bias->vco header 1.0, V-I mirror 1.0, RSS 3.9 of 5 ps) apply to
+the locked loop; the bench's `rj_hp8m_*` figures pass each source through x^4 / (1 + x^4), x = f /
+8 MHz, a rough stand-in for a type-II loop's |1/(1+G)|^2 without peaking, to judge a source against
+its budget. The model's noise transfer gives the row's figure.
+
+| corner | band, vctrl | f (GHz) | gamma_rms, gamma_dc | L(1 MHz) ring / header / V-I (dBc/Hz) | rj_hp8m ring / header / V-I / sum (ps) |
+|---|---|---|---|---|---|
+| tt | 1, 0.334 V | 4.808 | 0.397, 0.236 | -93.4 / -72.2 / -81.3 | 0.36 / 0.63 / 1.39 / 1.57 |
+| ss | 1, 0.355 V | 4.804 | 0.382, 0.204 | -93.2 / -78.2 / -85.1 | 0.36 / 0.36 / 0.90 / 1.03 |
+| ff | 1, 0.326 V | 4.810 | 0.407, 0.254 | -93.4 / -68.0 / -79.4 | 0.36 / 0.96 / 1.74 / 2.02 |
+
+(schematic, bench vco-noise at commit 11a2766, runs/vco-noise.txt; measure_vco_noise took 110 / 115 /
+131 core seconds at tt / ss / ff.)
+
+**The V-I mirror is over its 1.0 ps budget** by that rough figure at tt (1.39 ps) and ff (1.74 ps,
+the worst corner), under it at ss (0.90 ps); the ring is well under its 2.5 ps, the header just
+under its 1.0 ps at ff (0.96 ps). The three together (2.0 ps at ff) stay inside the RSS of their
+three budgets (2.9 ps).
+The V-I's noise current into vr at 10 MHz (tt, supply deck): the diodes N28 (bleed) 36 % and N20 26 %
+of its power, R21 and R20 10 % each, the rest (inputs, switches, mirror outputs) under 2 % each; the
+same shares at ff. Each diode's noise reaches vr multiplied by the mirror's 40 (1600 in power).
+
+Proposed mend (not made here: it moves the control window's knees and vctrl's leakage, so it needs
+the osc, spe and model benches again): lower the mirror's ratio, e.g. 40:1 to 10:1 with each diode
+at 4 units and R20, R21 at a quarter (6.75 kOhm), so the V-I's gain 40 / 27 kOhm stays; the diodes'
+and resistors' noise at vr then falls about 4 times in power (the V-I near 0.7 ps at tt by the rough
+figure). The input devices N21, N26 then carry 4 times the current; to keep their Vgs (the knees of
+the two halves) they would be 4 times wider, which puts 4 times their gate leakage on vctrl (the
+static phase error's budget has 3 ps for vctrl's leakage). A pole on the mirror's gate far above the
+loop's bandwidth buys little here: the source is white, and a 1/f^2 source's jitter through the loop
+comes mostly from just above the bandwidth (a pole at 4 times it removes about a fifth of the power).
