@@ -2,8 +2,8 @@
 * binary band bank of PMOS capacitors on every ring node and a complementary V-I control input.
 *
 * Ring current = header (ibias mirrored 360:1 through a replica and a filter below 100 kHz)
-*              + V-I (NMOS half: (vctrl - Vgs)/R20 mirrored 40:1 into the ring supply vr)
-*              - bleed (PMOS half: (vdd - vctrl - Vsg)/R21 mirrored 40:1 out of vr).
+*              + V-I (NMOS half: (vctrl - Vgs)/R20 mirrored 10:1 into the ring supply vr)
+*              - bleed (PMOS half: (vdd - vctrl - Vsg)/R21 mirrored 10:1 out of vr).
 * The two halves' knees lie at opposite ends of the control window, so their sum tunes evenly over
 * it. The V-I's gain is 1/R (x rfac) and the header's current the bias unit's (PTAT / R), so Kvco/f
 * goes as 1/(unit x rfac), as the pump current times the filter's R goes the other way: the loop
@@ -117,20 +117,23 @@ N54 a3r enb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.0
 N55 b3r enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ holds b3r low
 N56 a4 enb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ holds a4 low
 N57 b4 enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ holds b4 low
-* --- V-I, NMOS half: adds (vctrl - Vgs)/R20 x 40 into vr; conducts from the window's low end ---
-N21 pv vctrl sv vss nmos_slvt l=40n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=7.02e-07 pdej=7.02e-07   $ input: wide, so its gm (~0.2 mS) is large against 1/R20; gate only, no DC path from vctrl
-R20 sv sw {27k*rfac}   $ degeneration: the half's gain is about 1/R20
-N22 sw en vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ en switch, small against R20
+* --- V-I, NMOS half: adds (vctrl - Vgs)/R20 x 10 into vr; conducts from the window's low end. The mirror
+* is 10:1 (a 4-unit diode into the 40-unit header), not 40:1: its diode's and R20's noise reach vr
+* 10 times, not 40 (review T5; docs/notes/vco-vi-mirror-noise.md) ---
+N21 pv vctrl sv vss nmos_slvt l=40n nfin=24 m=4 asej=1.75e-14 adej=1.75e-14 psej=7.02e-07 pdej=7.02e-07   $ input, 4 x 24 fins: at the 10:1 mirror's 4x current its Vgs (the half's knee) stays where it was and its gm (~0.8 mS) stays large against 1/R20; gate only, no DC path from vctrl (both halves' gate leakage onto vctrl 17 pA at ss, 125 C, against 4 pA at 1 x 24 fins)
+R20 sv sw {6.75k*rfac}   $ degeneration, a quarter of the 40:1 mirror's 27k: the half's gain 10/R20 is unchanged
+N22 sw en vss vss nmos_lvt l=20n nfin=4 m=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ en switch, 4x with R20 a quarter: still small against it
 N33 sv en vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ en low: holds the source high (input off)
-N20 pv pv vdd vdd pmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ V-I diode, the header's device
-N24 vr pv vdd vdd pmos_lvt l=40n nfin=4 m=40 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ V-I header, 40:1
-* --- V-I, PMOS half: bleeds (vdd - vctrl - Vsg)/R21 x 40 out of vr; conducts to the window's top ---
-N26 nv vctrl sp vdd pmos_slvt l=40n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=7.02e-07 pdej=7.02e-07   $ input, as the NMOS half's
-R21 sq sp {27k*rfac}   $ degeneration, equal to R20: the halves' gains add evenly over the window
-N27 sq enb vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ en switch
+N20 pv pv vdd vdd pmos_lvt l=40n nfin=4 m=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ V-I diode, 4 units of the header's device: the mirror is 10:1
+N24 vr pv vdd vdd pmos_lvt l=40n nfin=4 m=40 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ V-I header, 40 units: 10:1 of the diode
+* --- V-I, PMOS half: bleeds (vdd - vctrl - Vsg)/R21 x 10 out of vr; conducts to the window's top; 10:1
+* as the NMOS half ---
+N26 nv vctrl sp vdd pmos_slvt l=40n nfin=24 m=4 asej=1.75e-14 adej=1.75e-14 psej=7.02e-07 pdej=7.02e-07   $ input, as the NMOS half's (4 x 24 fins)
+R21 sq sp {6.75k*rfac}   $ degeneration, equal to R20: the halves' gains add evenly over the window
+N27 sq enb vdd vdd pmos_lvt l=20n nfin=4 m=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ en switch, 4x with R21 a quarter
 N32 sp enb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08   $ en low: holds the source low (input off)
-N28 nv nv vss vss nmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ bleed diode
-N29 vr nv vss vss nmos_lvt l=40n nfin=4 m=40 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ bleed, 40:1
+N28 nv nv vss vss nmos_lvt l=40n nfin=4 m=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ bleed diode, 4 units: the bleed mirror is 10:1
+N29 vr nv vss vss nmos_lvt l=40n nfin=4 m=40 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ bleed, 40 units: 10:1 of the diode
 * --- ring: a-path and b-path, twisted at the closure (inverting differentially) ---
 Xs1 b4 a4 a1r b1r vr vdd vss vco_stage
 Xs2 a1r b1r a2r b2r vr vdd vss vco_stage

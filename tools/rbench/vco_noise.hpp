@@ -48,9 +48,10 @@ struct VcoNoiseOptions {
                                     // the supply's ISF (the noise figures then mean nothing)
     std::string tag = "vco_noise";  // run files' prefix in SIGNOFF_DIR
 };
-VcoNoiseResult measure_vco_noise(const Context& cx, int band, double vctrl_v, const VcoNoiseOptions& opt);
 
 // Throws rannoch::meas::Error when a run fails or a measurement can't be made.
 VcoNoiseResult measure_vco_noise(const Context& cx, int band, double vctrl_v);
+// The same with settings other than the defaults (design runs).
+VcoNoiseResult measure_vco_noise(const Context& cx, int band, double vctrl_v, const VcoNoiseOptions& opt);
 
 }  // namespace rannoch::bench
