@@ -57,29 +57,30 @@ the locked loop; the bench's `rj_hp8m_*` figures pass each source through x^4 / 
 8 MHz, a rough stand-in for a type-II loop's |1/(1+G)|^2 without peaking, to judge a source against
 its budget. The model's noise transfer gives the row's figure.
 
+With the V-I mirrors at 10:1 (commit b5c5d70, docs/notes/vco-vi-mirror-noise.md):
+
+| corner | band, vctrl | f (GHz) | gamma_rms, gamma_dc | L(1 MHz) ring / header / V-I (dBc/Hz) | rj_hp8m ring / header / V-I / sum (ps) |
+|---|---|---|---|---|---|
+| tt | 1, 0.334 V | 4.807 | 0.395, 0.237 | -93.5 / -72.2 / -87.1 | 0.35 / 0.63 / 0.71 / 1.02 |
+| ss | 1, 0.355 V | 4.804 | 0.383, 0.207 | -93.3 / -78.2 / -90.9 | 0.36 / 0.36 / 0.46 / 0.69 |
+| ff | 1, 0.326 V | 4.807 | 0.408, 0.255 | -93.6 / -68.0 / -85.2 | 0.35 / 0.96 / 0.89 / 1.36 |
+
+(schematic, bench vco-noise, runs/vco-noise.txt; measure_vco_noise took 134 / 127 / 157 core seconds
+at tt / ss / ff, with other runs on the machine.) Free-running jitter 10 kHz-150 MHz (no loop), ring
+/ header / V-I: tt 14.6 / 1619 / 50.3 ps, ss 17.9 / 1057 / 34.1 ps, ff 12.7 / 1968 / 59.2 ps (the
+header's flicker from the bias block dominates the free-running figure; the loop removes it).
+
+Before the change (mirrors 40:1, commit 11a2766):
+
 | corner | band, vctrl | f (GHz) | gamma_rms, gamma_dc | L(1 MHz) ring / header / V-I (dBc/Hz) | rj_hp8m ring / header / V-I / sum (ps) |
 |---|---|---|---|---|---|
 | tt | 1, 0.334 V | 4.808 | 0.397, 0.236 | -93.4 / -72.2 / -81.3 | 0.36 / 0.63 / 1.39 / 1.57 |
 | ss | 1, 0.355 V | 4.804 | 0.382, 0.204 | -93.2 / -78.2 / -85.1 | 0.36 / 0.36 / 0.90 / 1.03 |
 | ff | 1, 0.326 V | 4.810 | 0.407, 0.254 | -93.4 / -68.0 / -79.4 | 0.36 / 0.96 / 1.74 / 2.02 |
 
-(schematic, bench vco-noise at commit 11a2766, runs/vco-noise.txt; measure_vco_noise took 110 / 115 /
-131 core seconds at tt / ss / ff.)
-
-**The V-I mirror is over its 1.0 ps budget** by that rough figure at tt (1.39 ps) and ff (1.74 ps,
-the worst corner), under it at ss (0.90 ps); the ring is well under its 2.5 ps, the header just
-under its 1.0 ps at ff (0.96 ps). The three together (2.0 ps at ff) stay inside the RSS of their
-three budgets (2.9 ps).
-The V-I's noise current into vr at 10 MHz (tt, supply deck): the diodes N28 (bleed) 36 % and N20 26 %
-of its power, R21 and R20 10 % each, the rest (inputs, switches, mirror outputs) under 2 % each; the
-same shares at ff. Each diode's noise reaches vr multiplied by the mirror's 40 (1600 in power).
-
-Proposed mend (not made here: it moves the control window's knees and vctrl's leakage, so it needs
-the osc, spe and model benches again): lower the mirror's ratio, e.g. 40:1 to 10:1 with each diode
-at 4 units and R20, R21 at a quarter (6.75 kOhm), so the V-I's gain 40 / 27 kOhm stays; the diodes'
-and resistors' noise at vr then falls about 4 times in power (the V-I near 0.7 ps at tt by the rough
-figure). The input devices N21, N26 then carry 4 times the current; to keep their Vgs (the knees of
-the two halves) they would be 4 times wider, which puts 4 times their gate leakage on vctrl (the
-static phase error's budget has 3 ps for vctrl's leakage). A pole on the mirror's gate far above the
-loop's bandwidth buys little here: the source is white, and a 1/f^2 source's jitter through the loop
-comes mostly from just above the bandwidth (a pole at 4 times it removes about a fifth of the power).
+**The V-I mirror was over its 1.0 ps budget** at 40:1 by the rough figure at tt (1.39 ps) and ff
+(1.74 ps), and the mirrors went to 10:1 (docs/notes/vco-vi-mirror-noise.md): 0.71 / 0.46 / 0.89 ps
+now. The ring is well under its 2.5 ps; the header is at 0.96 ps of its 1.0 at ff, the closest to
+its budget: its noise at 1-10 MHz is the filter resistor R10's (400 kOhm, the filter's pole near
+75 kHz leaves it 13 times down at 1 MHz) and the header device N14's own; a larger C10 or a second
+filter pole would lower it, not needed by these figures.

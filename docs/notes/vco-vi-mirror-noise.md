@@ -26,5 +26,11 @@ white, and a 1/f^2 source's jitter through the loop comes mostly from just above
 **Design runs before the change** (spice/vco.sp edited in the working tree, the same edit, bench
 vco-noise, 2026-12-21): ff: the V-I 1.74 -> 0.89 ps, the sum of the three 2.02 -> 1.36 ps, band 1
 at 0.3256 V against 0.3261 V, K_I 1.932 against 1.933 MHz/uA; tt: the V-I 1.39 -> 0.71 ps, the sum
-1.57 -> 1.02 ps, vctrl 0.3340 against 0.3343 V. The committed change's figures: runs/vco-noise.txt
-(all three corners) and runs/osc-vi-mirror-tt.txt (the osc bench's range rows at tt).
+1.57 -> 1.02 ps, vctrl 0.3340 against 0.3343 V.
+
+**After the change** (commit b5c5d70, runs/vco-noise.txt): the V-I 0.71 / 0.46 / 0.89 ps at tt / ss /
+ff, the three sources together 1.02 / 0.69 / 1.36 ps by the rough figure; L(1 MHz) of the V-I
+-87.1 / -90.9 / -85.2 dBc/Hz (was -81.3 / -85.1 / -79.4). The osc bench at tt (runs/osc-vi-mirror-tt.txt):
+range_low 2.11 GHz, range_high 5.77 GHz, band_overlap 63.3 %, all three rows met on the schematic;
+4.8 GHz in band 1 at 0.334 V, Kvco 3.70 GHz/V. Not rerun on this change: the osc bench at ss and ff,
+spe (vctrl's leakage, the gain), dcc and the model.
