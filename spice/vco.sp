@@ -35,10 +35,11 @@
 *   at 4.8 GHz 1.83 / 1.90 / 1.87 mW (tt / ss / ff). byp falling (ss, band 7, vdd/2; osc-settle, same
 *   commit): f moves by -0.33 % with tau = 2.7 us (docs/notes/vco-bias-filter.md).
 *
-* After the V-I mirrors went to 10:1 (review T5, docs/notes/vco-vi-mirror-noise.md), the osc bench at tt
-* only (commit b5c5d70, runs/osc-vi-mirror-tt.txt): f 2.11 GHz at 0.2 V in the slowest band, 5.77 GHz at
-* vdd - 0.2 V in the fastest, least overlap 63.3 %, 4.8 GHz in band 1 at 0.334 V with Kvco 3.70 GHz/V,
-* supply power there 1.71 mW; ss and ff not rerun since.
+* After the V-I mirrors went to 10:1 (review T5, docs/notes/vco-vi-mirror-noise.md), the osc bench
+* (commits b5c5d70 / 55b8674, same circuit; runs/osc-vi-mirror.txt), tt / ss / ff: f at 0.2 V in the
+* slowest band 2.11 / 2.61 / 1.63 GHz, at vdd - 0.2 V in the fastest 5.77 / 5.26 / 6.49 GHz, least
+* overlap 63.3 / 47.2 / 64.6 %; 4.8 GHz in band 1 at 0.334 / 0.355 / 0.326 V, Kvco 3.70 / 2.01 / 5.35
+* GHz/V, supply power there 1.71 / 1.91 / 1.72 mW.
 *
 * Conventions: spice/README.md. Sizes: each device's comment. Ports: vctrl band0 band1 band2 band3
 * ibias en byp ckp ckn vdd vss.

@@ -30,3 +30,10 @@ its noise, 4kT/R = 1.3e-16 A/rtHz a node, lies five orders below the currents th
 (1e-11 A/rtHz and more), and none of its resistors is in the figures' device lists. The node that
 loses its path was not found; the vco's own note on the ff operating point stays open for decks
 without rshunt.
+
+**The same option elsewhere (a find, not used here).** `.options rshunt=1e12` also gives the osc
+bias-step deck (benches/osc_byp.sp) its operating point with the vco's en high at ff, the case that
+signoff/pending's vco-bias-ff leaves open: band 2, vctrl 0.40 V, byp high pg = pk = 0.4157 V, byp
+low pg - pk = -0.025 mV (scratch runs of the rendered deck, 2026-12-21). At pg, rshunt's 0.4 pA
+is under 1 % of the leakage that sets pg - pk there (about 70 pA). A candidate for the model bench's
+measure_vco_bias_dc at ff; not made or checked further here.

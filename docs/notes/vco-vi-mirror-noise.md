@@ -30,7 +30,8 @@ at 0.3256 V against 0.3261 V, K_I 1.932 against 1.933 MHz/uA; tt: the V-I 1.39 -
 
 **After the change** (commit b5c5d70, runs/vco-noise.txt): the V-I 0.71 / 0.46 / 0.89 ps at tt / ss /
 ff, the three sources together 1.02 / 0.69 / 1.36 ps by the rough figure; L(1 MHz) of the V-I
--87.1 / -90.9 / -85.2 dBc/Hz (was -81.3 / -85.1 / -79.4). The osc bench at tt (runs/osc-vi-mirror-tt.txt):
-range_low 2.11 GHz, range_high 5.77 GHz, band_overlap 63.3 %, all three rows met on the schematic;
-4.8 GHz in band 1 at 0.334 V, Kvco 3.70 GHz/V. Not rerun on this change: the osc bench at ss and ff,
-spe (vctrl's leakage, the gain), dcc and the model.
+-87.1 / -90.9 / -85.2 dBc/Hz (was -81.3 / -85.1 / -79.4). The osc bench (runs/osc-vi-mirror.txt),
+tt / ss / ff: range_low 2.11 / 2.61 / 1.63 GHz, range_high 5.77 / 5.26 / 6.49 GHz, band_overlap
+63.3 / 47.2 / 64.6 %, every row met on the schematic; 4.8 GHz in band 1 at 0.334 / 0.355 / 0.326 V,
+Kvco 3.70 / 2.01 / 5.35 GHz/V. Not rerun on this change: spe (vctrl's leakage, the gain), dcc, the
+model and the loop.
