@@ -244,6 +244,7 @@ crossings: all
 
 plots:
 	gnuplot docs/plots/lock-transient.gp
+	gnuplot docs/plots/vco-noise.gp
 
 clean:
 	rm -rf $(BUILD)
