@@ -43,6 +43,7 @@
 
 #include "driver.hpp"
 #include "model_blocks.hpp"
+#include "model_jitter.hpp"
 #include "model_run.hpp"
 
 namespace {
@@ -65,6 +66,7 @@ void bench_model(Context& cx) {
     }
     cx.figure("blocks_wall_s", blocks_s);
     rannoch::bench::run_model(cx, p, rannoch::model::find_controller("rtl"));
+    rannoch::bench::run_jitter(cx, p);
 }
 
 void bench_model_params(Context& cx) {
