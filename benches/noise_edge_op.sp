@@ -55,16 +55,16 @@ Cx_rin refclk_in 0 {cwx*cfac}
 Xrb refclk_in ref vdd 0 refbuf
 Cx_ref ref 0 {cwx*cfac}
 * --- ref's and fb's loads: each block's gates on the net as an inverter of the same devices
-Npfr1 lpr ref vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Npfr2 lpr ref 0 0 nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
-Nlwr1 llw ref vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nlwr2 llw ref 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08
-Nvwr1 lvw ref vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=2.16e-07 pdej=2.16e-07
-Nvwr2 lvw ref 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-Nvwc1 lvc ref vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-Nvwc2 lvc ref 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07
-Npff1 lpf fb vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Npff2 lpf fb 0 0 nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07
+Npfr1 lpr ref vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+Npfr2 lpr ref 0 0 nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08
+Nlwr1 llw ref vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nlwr2 llw ref 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08
+Nvwr1 lvw ref vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.7e-08
+Nvwr2 lvw ref 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=1.458e-15 psej=1.62e-07 pdej=2.7e-08
+Nvwc1 lvc ref vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=1.458e-15 psej=1.62e-07 pdej=2.7e-08
+Nvwc2 lvc ref 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=1.458e-15 psej=1.62e-07 pdej=2.7e-08
+Npff1 lpf fb vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=7.29e-16 psej=1.08e-07 pdej=2.7e-08
+Npff2 lpf fb 0 0 nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=1.093e-15 psej=1.35e-07 pdej=2.7e-08
 Clpr lpr 0 {cwl*cfac}
 Cllw llw 0 {cwl*cfac}
 Clvw lvw 0 {cwl*cfac}
