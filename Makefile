@@ -22,7 +22,8 @@
 #                 minutes and 10 CPU minutes each, RANNOCH_JOBS of them at once; the settling run's
 #                 largest step 10 ps at tt and ss, 5 ps at ff); each run's printout
 #                 and exit status are recorded in runs/loop-large-start-runs.txt, failures too
-#   make plots    docs/plots/*.png from the last recorded runs (needs gnuplot)
+#   make plots    docs/plots/*.png from the last recorded runs (needs gnuplot): the lock transient,
+#                 the phase noise by source (runs/phase-noise-tt.txt)
 #   make clean    remove build/
 #
 # Sources are found by wildcard: a new meas/*.cpp, tools/rbench/*.cpp or tests/unit/*.cpp is built
@@ -148,6 +149,7 @@ large-starts: all
 
 plots:
 	gnuplot docs/plots/lock-transient.gp
+	gnuplot docs/plots/phase-noise.gp
 
 clean:
 	rm -rf $(BUILD)

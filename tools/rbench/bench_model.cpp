@@ -1,8 +1,10 @@
 // model: every block measured at the corner by its bench's function (model_blocks.hpp), the
 // parameters written to $SIGNOFF_DIR/params-CORNER.txt, then the loop model's figures
 // (model_run.hpp): bandwidth and margin at each ratio, the loop gain's room (R6), lock and relock
-// times around the Verilated logic. Rows bandwidth_low, bandwidth_high, phase_margin, lock_time,
-// relock_time.
+// times around the Verilated logic; then the jitter stage (model_jitter.hpp): the random-jitter
+// estimate at N = 16 from .noise and the oscillator's impulse sensitivity function at the measured
+// operating point. Rows bandwidth_low, bandwidth_high, phase_margin, lock_time, relock_time,
+// random_jitter.
 //
 // What the run measures on transistors at the corner (schematic with wire loads, no mismatch):
 //   delays    div2 -> fbdiv at N = 16 from a stand-in 4.8 GHz clock with the oscillator's driver
@@ -25,8 +27,8 @@
 //             the devices; docs/notes/model-bench-time.md)
 // What it does not measure: the pump codes other than those (each is the sum of its legs'
 // measured currents; the parameter file's pump.measured_codes names the measured ones), mismatch
-// (no seeds: the model's figures are the nominal loop's), device noise (no random-jitter figure
-// here), the oscillator's table with byp low (the sweep's f times the measured bias step stands for
+// (no seeds: the model's figures are the nominal loop's), device noise in the block parts (the
+// jitter stage takes it from .noise, model_jitter.hpp), the oscillator's table with byp low (the sweep's f times the measured bias step stands for
 // it in the model), the dividers' delay at the other ratios (111 ps at N = 16 against 111 ps at
 // N = 10 in blocks_meas' design runs). The filter's R, C1, C2 are spice/lpf.sp's values times the
 // corner's rfac and cfac, and the pump code of each ratio the logic's reset value, both read, not
