@@ -52,7 +52,12 @@ Cx_dn dn 0 {cwx*cfac}
 Cx_dnb dnb 0 {cwx*cfac}
 Cx_vctrl vctrl 0 {cwx*cfac}
 Cx_ibcp ibias_cp 0 {cwx*cfac}
-.options method=trap sparse
+* rshunt: 1 nS from every node to ground, noiseless (a conductance, not a resistor device): at ff
+* (-40 C) the operating point with both sides on and vbn held found no solution without it (gmin
+* and source stepping failed, nan on the code pins; the first, with both sides off, solved); with it
+* the deck ran in 2.7 s. 1 nS is below the pump's output conductance (its output resistance is some
+* MOhm) and vctrl is held through 10 ohm.
+.options method=trap sparse rshunt=1e9
 .control
 set appendwrite
 op

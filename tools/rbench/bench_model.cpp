@@ -41,6 +41,7 @@
 // is printed first on stderr). Not a sign-off bench.
 #include <chrono>
 #include <cstdio>
+#include <exception>
 #include <fstream>
 
 #include "driver.hpp"
@@ -68,7 +69,15 @@ void bench_model(Context& cx) {
     }
     cx.figure("blocks_wall_s", blocks_s);
     rannoch::bench::run_model(cx, p, rannoch::model::find_controller("rtl"));
-    rannoch::bench::run_jitter(cx, p);
+    // The jitter stage comes last; a failure in it leaves the row random_jitter without a figure
+    // (so it fails) and is printed, but does not take the figures already printed with it: the
+    // bench's exit status would void every row of the corner.
+    try {
+        rannoch::bench::run_jitter(cx, p);
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "rbench %s: jitter stage FAILED, no rj_ps (the row random_jitter has no figure): %s\n",
+                     cx.bench().c_str(), e.what());
+    }
 }
 
 void bench_model_params(Context& cx) {

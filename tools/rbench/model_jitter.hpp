@@ -20,9 +20,9 @@
 //   rj_loop_ngspice_s    the loop's own parts' ngspice time (one thread each: their core-seconds)
 //   rj_vco_wall_s        measure_vco_noise's own time
 //   rj_wall_s, rj_core_s the stage's elapsed time and core-seconds (this process and its runs)
-// and writes $SIGNOFF_DIR/phase_noise-CORNER.txt: a line an offset (20 a decade), the output's
-// S_phi (rad^2/Hz, one-sided) from each source and the total (docs/plots/phase-noise.gp plots L(f)
-// from it).
+// and writes $SIGNOFF_DIR/phase_noise-CORNER.txt: a line an offset (the integration grid, 200 a
+// decade), the output's S_phi (rad^2/Hz, one-sided) from each source and the total
+// (docs/plots/phase-noise.gp plots L(f) from it).
 //
 // The oscillator's part is wired in one place (model_jitter.cpp, vco_sources): when
 // measure_vco_noise is not linked into rbench, the stage prints the loop's own sources and
