@@ -4,8 +4,10 @@
 # folder, with the run named in the file's first lines). Each column after the offset is the
 # output's one-sided S_phi (rad^2/Hz) from one source through the loop; L(f) = 10 log10(S_phi / 2).
 # An estimate from .noise and the oscillator's impulse sensitivity function (model), not a noisy
-# simulation: ngspice's devices are silent in transient.
+# simulation: ngspice's devices are silent in transient. Not run yet (gnuplot was not available where
+# it was written): docs/plots/phase-noise.png is not made yet.
 file = "runs/phase-noise-tt.txt"
+set key autotitle columnhead  # the first line after the comments names the columns
 stats file using 1 nooutput
 ncol = STATS_columns
 set terminal pngcairo size 760,460 font "sans,10"
