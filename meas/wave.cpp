@@ -183,6 +183,33 @@ double value_at(const Vec& t, const Vec& y, double tx) {
     return y[k - 1] + (y[k] - y[k - 1]) * (tx - t[k - 1]) / (t[k] - t[k - 1]);
 }
 
+double crossing_slope(const Vec& t, const Vec& y, Slope slope, double level, double t0, double* when) {
+    check_wave(t, y, "crossing_slope");
+    const bool rising = slope == Slope::Rising;
+    for (std::size_t k = 0; k + 1 < t.size(); ++k) {
+        if (t[k] < t0) continue;
+        const bool cross = rising ? (y[k] < level && y[k + 1] >= level) : (y[k] > level && y[k + 1] <= level);
+        if (!cross) continue;
+        const double dt = t[k + 1] - t[k];
+        if (!(dt > 0)) throw Error("crossing_slope: a repeated time point at the crossing");
+        if (when) *when = t[k] + dt * (level - y[k]) / (y[k + 1] - y[k]);
+        return (y[k + 1] - y[k]) / dt;
+    }
+    throw Error(std::string("crossing_slope: no ") + (rising ? "rising" : "falling") + " crossing of " + num(level) +
+                " at or after " + num(t0));
+}
+
+double first_crossing(const Vec& x, const Vec& y, double level) {
+    if (x.size() != y.size() || x.size() < 2) throw Error("first_crossing: needs two or more points, as many x as y");
+    for (std::size_t k = 0; k + 1 < x.size(); ++k) {
+        const double a = y[k] - level, b = y[k + 1] - level;
+        if (!std::isfinite(a) || !std::isfinite(b)) throw Error("first_crossing: a value is not finite");
+        if (a == 0) return x[k];
+        if ((a < 0) != (b < 0)) return x[k] + (x[k + 1] - x[k]) * a / (a - b);
+    }
+    throw Error("first_crossing: no crossing of " + num(level));
+}
+
 double time_mean(const Vec& t, const Vec& y, double t0, double t1) {
     check_wave(t, y, "time_mean");
     if (!(t0 < t1)) throw Error("time_mean: window [" + num(t0) + ", " + num(t1) + "] is empty");

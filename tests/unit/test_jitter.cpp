@@ -10,6 +10,7 @@
 
 #include "rannoch/jitter.hpp"
 #include "rannoch/linear.hpp"
+#include "rannoch/wave.hpp"
 #include "test_model_standin.hpp"
 #include "unit.hpp"
 
@@ -165,4 +166,33 @@ UNIT_CASE(jitter_conversions) {
     CHECK_THROWS(gated_current_density(fw, sw, 0, 3e8, 1e6));
     CHECK_THROWS(gated_current_density(fw, sw, 1, 3e8, 1e6));
     CHECK_THROWS(gated_current_density({}, {}, 0.01, 3e8, 1e6));
+}
+
+UNIT_CASE(jitter_edge_crossings) {
+    using rannoch::meas::Slope;
+    // a triangle: up at 0.05 V/ps from 0 to 14 ps, down at -0.035 V/ps to 34 ps, up again at 0.07 V/ps
+    std::vector<double> t, y;
+    for (int k = 0; k <= 60; ++k) {
+        const double ps = k;
+        t.push_back(ps * 1e-12);
+        y.push_back(ps <= 14 ? 0.05 * ps : ps <= 34 ? 0.7 - 0.035 * (ps - 14) : 0.07 * (ps - 34));
+    }
+    double when = 0;
+    CHECK_NEAR(rannoch::meas::crossing_slope(t, y, Slope::Rising, 0.35, 0, &when), 0.05e12, 1e3);
+    CHECK_NEAR(when, 7e-12, 1e-16);
+    CHECK_NEAR(rannoch::meas::crossing_slope(t, y, Slope::Falling, 0.35, 0, &when), -0.035e12, 1e3);
+    CHECK_NEAR(when, 24e-12, 1e-16);
+    // after t0 the first rising crossing is the second edge, at its own slope
+    CHECK_NEAR(rannoch::meas::crossing_slope(t, y, Slope::Rising, 0.35, 10e-12, &when), 0.07e12, 1e3);
+    CHECK_NEAR(when, 39e-12, 1e-16);
+    CHECK_THROWS(rannoch::meas::crossing_slope(t, y, Slope::Falling, 0.35, 30e-12));  // none after
+    CHECK_THROWS(rannoch::meas::crossing_slope(t, y, Slope::Rising, 2.0, 0));         // never reached (top 1.82 V)
+    std::vector<double> short_y(y.begin(), y.end() - 1);
+    CHECK_THROWS(rannoch::meas::crossing_slope(t, short_y, Slope::Rising, 0.35, 0));
+    // a sweep's switching point: an inverter-like fall from 0.7 to 0 between 0.30 and 0.40 V in
+    CHECK_NEAR(rannoch::meas::first_crossing({0.2, 0.3, 0.4, 0.5}, {0.7, 0.7, 0.0, 0.0}, 0.35), 0.35, 1e-12);
+    CHECK_NEAR(rannoch::meas::first_crossing({0.2, 0.3, 0.4, 0.5}, {0.0, 0.1, 0.5, 0.7}, 0.35), 0.3625, 1e-12);
+    CHECK_THROWS(rannoch::meas::first_crossing({0.2, 0.3}, {0.7, 0.6}, 0.35));
+    CHECK_THROWS(rannoch::meas::first_crossing({0.2}, {0.7}, 0.35));
+    CHECK_THROWS(rannoch::meas::first_crossing({0.2, 0.3}, {0.7, std::numeric_limits<double>::quiet_NaN()}, 0.35));
 }

@@ -10,6 +10,7 @@
 #include "rannoch/jitter.hpp"
 #include "rannoch/raw.hpp"
 #include "rannoch/tables.hpp"
+#include "rannoch/wave.hpp"
 
 namespace rannoch::bench {
 
@@ -37,32 +38,6 @@ std::string num(double x) {
     char b[40];
     std::snprintf(b, sizeof b, "%.9g", x);
     return b;
-}
-
-// The level of the first crossing of `level` in y against x (linear between samples).
-double first_crossing(const std::vector<double>& x, const std::vector<double>& y, double level, const std::string& what) {
-    if (x.size() != y.size() || x.size() < 2) throw Error(what + ": too few points");
-    for (std::size_t k = 0; k + 1 < x.size(); ++k) {
-        const double a = y[k] - level, b = y[k + 1] - level;
-        if (a == 0) return x[k];
-        if ((a < 0) != (b < 0)) return x[k] + (x[k + 1] - x[k]) * a / (a - b);
-    }
-    throw Error(what + ": no crossing of " + num(level));
-}
-
-// The slope at the first crossing of `level` in the given direction after t0.
-double slope_after(const std::vector<double>& t, const std::vector<double>& y, double level, bool rising, double t0,
-                   const std::string& what, double* when = nullptr) {
-    for (std::size_t k = 0; k + 1 < t.size(); ++k) {
-        if (t[k] < t0) continue;
-        const bool cross = rising ? (y[k] < level && y[k + 1] >= level) : (y[k] > level && y[k + 1] <= level);
-        if (!cross) continue;
-        const double dt = t[k + 1] - t[k];
-        if (!(dt > 0)) throw Error(what + ": repeated time point at its crossing");
-        if (when) *when = t[k] + dt * (level - y[k]) / (y[k + 1] - y[k]);
-        return (y[k + 1] - y[k]) / dt;
-    }
-    throw Error(what + ": no " + (rising ? "rising" : "falling") + " crossing after " + num(t0 * 1e9) + " ns");
 }
 
 // The onoise_spectrum of a noise plot, squared: V^2/Hz.
@@ -294,8 +269,13 @@ EdgeNoise measure_edge_noise(const Context& cx, const model::CornerParams& p) {
         sn.name = st.name;
         const bool after_fb = st.out_hold == "s" || st.out_hold == "s2" || st.out_hold == "s2b" || st.out_hold == "fb";
         const double t0 = i < n_ref ? kRefT0 - 0.1e-9 : (after_fb ? t_fb : t_ck2) - kDivLead;
-        sn.slope_v_per_s = slope_after(tr.scale(), tr.real("v(" + st.out + ")"), mid, st.rising, t0, "edge noise, " + st.name);
-        sn.threshold_v = first_crossing(dcs[i]->scale(), dcs[i]->real("v(" + st.out + ")"), mid, "edge noise, " + st.name + "'s DC sweep");
+        try {
+            sn.slope_v_per_s = meas::crossing_slope(tr.scale(), tr.real("v(" + st.out + ")"),
+                                                    st.rising ? meas::Slope::Rising : meas::Slope::Falling, mid, t0);
+            sn.threshold_v = meas::first_crossing(dcs[i]->scale(), dcs[i]->real("v(" + st.out + ")"), mid);
+        } catch (const Error& e) {
+            throw Error("edge noise, stage " + st.name + ": " + e.what() + " (" + ra.raw + ", " + rd.raw + ")");
+        }
         stages.push_back(sn);
     }
 

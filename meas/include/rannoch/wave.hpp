@@ -84,6 +84,16 @@ Stats stats(const Vec& v);  // throws on empty or non-finite
 // whole waveform (O(n)): fine for a few look-ups, not for one per sample of a long run.
 double value_at(const Vec& t, const Vec& y, double tx);
 
+// The slope dy/dt at the first crossing of `level` in the given direction at or after t0: the slope
+// of the segment between the two samples around it; `when`, if given, receives the crossing's time
+// (linear between them). Throws when the waveform is malformed or has no such crossing.
+double crossing_slope(const Vec& t, const Vec& y, Slope slope, double level, double t0, double* when = nullptr);
+
+// The abscissa of the first crossing of `level` by y(x), either direction, linear between samples
+// (a sweep's switching point). Throws when the sizes differ, there are fewer than two points, or y
+// never crosses.
+double first_crossing(const Vec& x, const Vec& y, double level);
+
 // Time-weighted mean of y over [t0, t1]: trapezoidal integral over the (non-uniform) samples,
 // with the values at t0 and t1 interpolated, divided by (t1 - t0). Needs t0 < t1 inside the data.
 double time_mean(const Vec& t, const Vec& y, double t0, double t1);
