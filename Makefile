@@ -42,7 +42,8 @@
 #                 crossing, pass or fail, the cells each bench covers) and runs/crossings-runs.txt.
 #                 Fails when a figure has no value or a leaf cell is in no bench. About 70 core-minutes;
 #                 CROSS_BENCHES, CROSSINGS, CROSS_TABLE and CROSS_RECORD narrow a run or move its record
-#   make plots    docs/plots/*.png from the last recorded runs (needs gnuplot)
+#   make plots    docs/plots/*.png from the last recorded runs (needs gnuplot): the lock transient,
+#                 the phase noise by source (runs/phase-noise-tt.txt)
 #   make clean    remove build/
 #
 # Sources are found by wildcard: a new meas/*.cpp, tools/rbench/*.cpp or tests/unit/*.cpp is built
@@ -245,6 +246,7 @@ crossings: all
 plots:
 	gnuplot docs/plots/lock-transient.gp
 	gnuplot docs/plots/vco-noise.gp
+	gnuplot docs/plots/phase-noise.gp
 
 clean:
 	rm -rf $(BUILD)

@@ -1,8 +1,10 @@
 // model: every block measured at the corner by its bench's function (model_blocks.hpp), the
 // parameters written to $SIGNOFF_DIR/params-CORNER.txt, then the loop model's figures
 // (model_run.hpp): bandwidth and margin at each ratio, the loop gain's room (R6), lock and relock
-// times around the Verilated logic. Rows bandwidth_low, bandwidth_high, phase_margin, lock_time,
-// relock_time.
+// times around the Verilated logic; then the jitter stage (model_jitter.hpp): the random-jitter
+// estimate at N = 16 from .noise and the oscillator's impulse sensitivity function at the measured
+// operating point. Rows bandwidth_low, bandwidth_high, phase_margin, lock_time, relock_time,
+// random_jitter.
 //
 // What the run measures on transistors at the corner (schematic with wire loads, no mismatch):
 //   delays    div2 -> fbdiv at N = 16 from a stand-in 4.8 GHz clock with the oscillator's driver
@@ -25,8 +27,8 @@
 //             the devices; docs/notes/model-bench-time.md)
 // What it does not measure: the pump codes other than those (each is the sum of its legs'
 // measured currents; the parameter file's pump.measured_codes names the measured ones), mismatch
-// (no seeds: the model's figures are the nominal loop's), device noise (no random-jitter figure
-// here), the oscillator's table with byp low (the sweep's f times the measured bias step stands for
+// (no seeds: the model's figures are the nominal loop's), device noise in the block parts (the
+// jitter stage takes it from .noise, model_jitter.hpp), the oscillator's table with byp low (the sweep's f times the measured bias step stands for
 // it in the model), the dividers' delay at the other ratios (111 ps at N = 16 against 111 ps at
 // N = 10 in blocks_meas' design runs). The filter's R, C1, C2 are spice/lpf.sp's values times the
 // corner's rfac and cfac, and the pump code of each ratio the logic's reset value, both read, not
@@ -39,10 +41,12 @@
 // is printed first on stderr). Not a sign-off bench.
 #include <chrono>
 #include <cstdio>
+#include <exception>
 #include <fstream>
 
 #include "driver.hpp"
 #include "model_blocks.hpp"
+#include "model_jitter.hpp"
 #include "model_run.hpp"
 
 namespace {
@@ -65,6 +69,15 @@ void bench_model(Context& cx) {
     }
     cx.figure("blocks_wall_s", blocks_s);
     rannoch::bench::run_model(cx, p, rannoch::model::find_controller("rtl"));
+    // The jitter stage comes last; a failure in it leaves the row random_jitter without a figure
+    // (so it fails) and is printed, but does not take the figures already printed with it: the
+    // bench's exit status would void every row of the corner.
+    try {
+        rannoch::bench::run_jitter(cx, p);
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "rbench %s: jitter stage FAILED, no rj_ps (the row random_jitter has no figure): %s\n",
+                     cx.bench().c_str(), e.what());
+    }
 }
 
 void bench_model_params(Context& cx) {
