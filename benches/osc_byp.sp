@@ -68,5 +68,6 @@ Cx_b3 b3 0 {cwx*cfac}
 
 .options method=trap klu
 .save v(ckp) v(vctrl) i(vdd) v(xvco.pg) v(xvco.pk) {{save_extra}}
+{{nodeset}}
 .tran 1p {{tstop}} 0 {{tmax}}
 .end

@@ -137,6 +137,7 @@ VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt) {
     v["tstop"] = num(tstop);
     v["tmax"] = num(kTmax);
     v["save_extra"] = "v(xvco.a1r) v(xvco.a2r) v(xvco.a3r) v(xvco.a4)";
+    v["nodeset"] = "";
     RunResult run = cx.run(opt.deck, v, opt.tag);
     s.seconds = run.seconds;
 
@@ -233,6 +234,7 @@ VcoBiasRun measure_vco_bias_settling(const Context& cx, const VcoBiasOptions& op
     v["tstop"] = num(tstop);
     v["tmax"] = num(opt.tmax);
     v["save_extra"] = "v(xvco.a1r) v(xvco.a2r) v(xvco.a3r) v(xvco.a4)";
+    v["nodeset"] = "";
     RunResult run = cx.run("osc_byp", v, "osc_byp");
     r.seconds = run.seconds;
     const meas::Plot& tr = run.data.plot("transient");
@@ -323,7 +325,14 @@ VcoBiasDc measure_vco_bias_dc(const Context& cx, int band, double vctrl) {
         v["vc_pwl"] = "0 " + num(vctrl);
         v["tstop"] = "1e-12";
         v["tmax"] = "1e-12";
-        v["save_extra"] = "v(xvco.vr) @n.xvco.n14[ids]";
+        v["save_extra"] = "v(xvco.vr) @n.xvco.n14[ids] v(xvco.a1r) v(xvco.b1r) v(xvco.a4) v(xvco.b4)";
+        // Every ring node guessed at its balance point: the ring's DC equations also have latched
+        // solutions (a path high, b path low, or the reverse), whose vr differs from the balance
+        // point's by up to 28 % (after the V-I mirrors went to 10:1 the byp-low run found one at tt,
+        // and the step read +31.9 %: docs/notes/vco-bias-step-ring-state.md); both runs must hold
+        // the same state, and the law below is the balanced ring's.
+        v["nodeset"] = ".nodeset v(xvco.a1r)=0.2 v(xvco.b1r)=0.2 v(xvco.a2r)=0.2 v(xvco.b2r)=0.2 "
+                       "v(xvco.a3r)=0.2 v(xvco.b3r)=0.2 v(xvco.a4)=0.2 v(xvco.b4)=0.2";
         const std::string tag = hi ? "vco_bias_op_byp_high" : "vco_bias_op_byp_low";
         RunResult run = cx.run("osc_byp", v, tag);
         r.seconds += run.seconds;
@@ -332,6 +341,14 @@ VcoBiasDc measure_vco_bias_dc(const Context& cx, int band, double vctrl) {
         const double pg = tr.real("v(xvco.pg)")[0], pk = tr.real("v(xvco.pk)")[0];
         const double vr = tr.real("v(xvco.vr)")[0], id = std::fabs(tr.real(header_ids)[0]);
         if (!(id > 0) || !(vr > 0)) throw Error("vco bias step: " + tag + " gives no header current or ring supply");
+        // the balance point: each stage's two outputs equal (a latched state differs by ~0.3 V)
+        for (const char* pair : {"1r", "4"}) {
+            const double va = tr.real(std::string("v(xvco.a") + pair + ")")[0];
+            const double vb = tr.real(std::string("v(xvco.b") + pair + ")")[0];
+            if (!(std::fabs(va - vb) < 5e-3))
+                throw Error("vco bias step: " + tag + " found a latched ring (a" + pair + " " + num(va) + " V, b" + pair +
+                            " " + num(vb) + " V), not its balance point");
+        }
         (hi ? r.pg_pk_hi : r.pg_pk_lo) = pg - pk;
         (hi ? r.i_hi : r.i_lo) = id;
         (hi ? r.vr_hi : r.vr_lo) = vr;
