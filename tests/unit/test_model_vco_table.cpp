@@ -10,6 +10,7 @@
 #include "rannoch/kvco.hpp"
 #include "rannoch/params.hpp"
 #include "rannoch/tables.hpp"
+#include "vco_table.hpp"
 #include "test_model_standin.hpp"
 #include "unit.hpp"
 
@@ -103,4 +104,27 @@ UNIT_CASE(model_vco_table_file_round_trip) {
     const std::size_t last = text.rfind(' ', end);
     text.erase(last, end - last);
     CHECK_THROWS(read_params(text, "short band"));
+}
+
+// The osc sweep's window floors (tools/rbench/vco_table.hpp, band_floors): the probe's f of bands 0
+// and 15 at the slow end, the period on the straight line between them, times the share.
+UNIT_CASE(band_floors_follow_the_period_line) {
+    // a ring whose period is 0.2 ns + 0.01 ns a code: 5 GHz at band 0, 1/0.35 ns at band 15
+    const auto fl = rannoch::bench::band_floors(5e9, 1 / 0.35e-9, 0.8);
+    for (int b = 0; b < 16; ++b) CHECK_NEAR(fl[b], 0.8 / (0.2e-9 + 0.01e-9 * b), 1e3);
+    CHECK(fl[0] > fl[15]);  // band 0 is the fastest: a swap of the two inputs would turn this round
+    CHECK_NEAR(fl[0], 4e9, 1e3);
+    // the other order of unequal inputs: the line goes the other way
+    const auto up = rannoch::bench::band_floors(1 / 0.35e-9, 5e9, 0.8);
+    CHECK_NEAR(up[0], 0.8 / 0.35e-9, 1e3);
+    CHECK_NEAR(up[15], 4e9, 1e3);
+    CHECK_NEAR(up[7], 0.8 / (0.35e-9 - 0.01e-9 * 7), 1e3);
+}
+
+UNIT_CASE(band_floors_refuse_bad_inputs) {
+    CHECK_THROWS(rannoch::bench::band_floors(0, 3e9, 0.8));
+    CHECK_THROWS(rannoch::bench::band_floors(5e9, -3e9, 0.8));
+    CHECK_THROWS(rannoch::bench::band_floors(std::nan(""), 3e9, 0.8));
+    CHECK_THROWS(rannoch::bench::band_floors(5e9, 3e9, 0));
+    CHECK_THROWS(rannoch::bench::band_floors(5e9, 3e9, 1.5));
 }

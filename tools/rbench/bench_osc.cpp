@@ -1,7 +1,8 @@
-// osc: the oscillator bench (rows range_low, range_high, band_overlap). One transient of
+// osc: the oscillator bench (rows range_low, range_high, band_overlap). Two transients of
 // benches/osc.sp at the corner (run_vco_sweep, vco_table.hpp): the vco with the bias block, loaded
-// by div2 and outbuf, vctrl through the filter's network, every band over the control window
-// 0.2 V .. vdd - 0.2 V.
+// by div2 and outbuf, vctrl through the filter's network; a probe that measures when the filtered
+// bias has settled and how fast the ring runs at the window's slow end, then every band over the
+// control window 0.2 V .. vdd - 0.2 V in windows sized from the probe.
 //
 // Figures (transistors, this corner):
 //   fmin_ghz, fmax_ghz        the slowest band at 0.2 V, the fastest at vdd - 0.2 V
@@ -15,8 +16,11 @@
 //     that reach R inside vwin's window (0.25 V .. vdd - 0.25 V), where, how far from the window's
 //     nearer end, and the gain there; ratios_found counts the ratios that some band reaches
 //   p_vco_mw_4g8              the vco's supply power at the 4.8 GHz choice (interpolated)
-//   pg_settle_mv              |pg - pk| when byp falls (the filtered bias's start-up)
-//   sweep_wall_s              ngspice's wall time
+//   pg_settle_mv              pg's move over the sweep, byp high (the filtered bias's start-up)
+//   probe_pg_settle_ns        the probe's settling time of pg to 0.25 mV after the run's start (en
+//                             rises at 0.5 ns); the sweep starts 1 ns later
+//   probe_f0_ghz, probe_f15_ghz  the probe's f of bands 0 and 15 at the sweep's slow-end level
+//   sweep_wall_s, probe_wall_s   ngspice's wall time of the sweep and of the probe
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -84,7 +88,11 @@ void bench_osc(Context& cx) {
     }
     cx.figure("ratios_found", found);
     cx.figure("pg_settle_mv", s.pg_error_v * 1e3);
+    cx.figure("probe_pg_settle_ns", s.probe_pg_settle * 1e9);
+    cx.figure("probe_f0_ghz", s.probe_f0 * 1e-9);
+    cx.figure("probe_f15_ghz", s.probe_f15 * 1e-9);
     cx.figure("sweep_wall_s", s.seconds);
+    cx.figure("probe_wall_s", s.probe_seconds);
 }
 
 // osc-settle: the filtered bias's settling after byp falls (review L3), measure_vco_bias_settling,

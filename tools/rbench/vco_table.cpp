@@ -8,6 +8,7 @@
 #include <cstdio>
 #include <string>
 
+#include "rannoch/delay.hpp"
 #include "rannoch/netlist.hpp"
 #include "rannoch/wave.hpp"
 
@@ -23,12 +24,10 @@ constexpr int kBands = 16;
 constexpr double kEdge = 20e-12;      // the drivers' source edges
 constexpr double kEnRise = 0.5e-9;    // the vco's en rises here (the run starts with it low; the bias
                                       // block is on from the start)
-constexpr double kSweep = 15e-9;      // the first window starts here: the replica has slewed pg and
-                                      // settled (checked: pg's move over the sweep)
 constexpr double kSettleLine = 0.15e-9;  // after a band change of line 0 or 1, before the measured cycles
 constexpr double kSettleBig = 0.25e-9;   // after a change of line 2 or 3 (their drivers move more charge)
 constexpr double kLevelSettle = 0.6e-9;  // extra after a vctrl step (the source's 100 Ohm on C2)
-constexpr double kPeriods = 1.2;      // periods of the slowest expected f in a window: the ring's four
+constexpr double kPeriods = 1.2;      // periods of the band's slowest f in a window: the ring's four
                                       // a-side nodes, rising and falling, give 8 phases a period, so
                                       // any span of 1.125 periods holds a full period of one of them
 constexpr double kNodeLevel = 0.2;    // V: the ring nodes' crossing level (they swing 0 .. vr, vr >= 0.33 V)
@@ -38,12 +37,25 @@ constexpr double kTmax = 3e-12;       // largest time step: 50 a cycle at 6.7 GH
 constexpr double kPgSettled = 1e-3;   // V: pg's largest move over the sweep
 constexpr double kBypFall = 15e-9;    // the settling run: byp falls after a span from here
 
-// The slowest f that each band shows at the window's slow end: 0.85 times the ff corner's (the
-// slowest corner there) at 0.2 V in the osc bench's run of this design (runs/osc-ci.txt). It sets
-// the band's window length only; a window that holds no full period fails the run.
-const double kFloorGhz[kBands] = {4.24, 3.79, 3.42, 3.12, 2.86, 2.65, 2.46, 2.30,
-                                  2.17, 2.04, 1.93, 1.83, 1.74, 1.66, 1.58, 1.51};
-double f_floor(int band) { return kFloorGhz[band] * 1e9; }
+// The probe: a first, short transient of the same deck at the sweep's slow-end level, which measures
+// what the sweep's schedule needs instead of assuming it for a corner. Band 0 runs from the start;
+// for the last kProbeTail, band 15 (all four lines switched); each band's f is read over kProbeWin,
+// which holds a full period of the ring down to 1.125 / kProbeWin = 0.56 GHz (a band slower than
+// that at its slow end fails the run). pg has settled at the first time after which its 0.25 ns
+// means stay within kPgProbeTol of its mean over the last ns of band 0; the sweep starts
+// kStartMargin after that, and no earlier than kSweepMin. The probe runs for kProbeFirst; when pg
+// has not settled by then, again for twice as long, up to kBiasSpan: the logic's BIAS state (40
+// reference cycles of 3.33 ns, rtl/rannoch_seq.sv), which holds byp high before the band search's
+// first count. pg not settled within it is the circuit's failure, and the run says so.
+constexpr double kProbeFirst = 30e-9;
+constexpr double kBiasSpan = 40 / 300e6;
+constexpr double kProbeTail = 2.5e-9;     // band 15: 0.5 ns for the lines, then its window
+constexpr double kProbeWin = 2e-9;
+constexpr double kPgProbeTol = 0.25e-3;   // V: a quarter of the sweep's allowance kPgSettled
+constexpr double kStartMargin = 1e-9;
+constexpr double kSweepMin = 5e-9;        // the loads' supply ramp (1 ns) and en's rise lie before it
+constexpr double kFloorShare = 0.8;       // a band's windows are sized for 0.8 times the f that the
+                                          // probe predicts at its slow end (band_floors)
 
 std::string num(double x) {
     char b[40];
@@ -89,6 +101,95 @@ void filter_values(const Context& cx, double& r10, double& c10) {
     if (!(r10 > 0) || !(c10 > 0)) throw Error("spice/vco.sp: R10 or C10 of the bias filter not found");
 }
 
+// The ring's phases from start on: the rising and falling edges of its four a-side nodes.
+std::vector<Vec> phase_trains(const meas::Plot& tr, double start) {
+    meas::EdgeOptions eo;
+    eo.threshold = kNodeLevel;
+    eo.hysteresis = kNodeHyst;
+    eo.t_start = start;
+    std::vector<Vec> trains;
+    for (const char* n : {"v(xvco.a1r)", "v(xvco.a2r)", "v(xvco.a3r)", "v(xvco.a4)"}) {
+        const meas::Edges e = meas::find_edges(tr.scale(), tr.real(n), eo);
+        trains.push_back(e.rising);
+        trains.push_back(e.falling);
+    }
+    return trains;
+}
+
+// Every full period of every phase inside t0 .. t1: their count, the sum of their spans, and the
+// first and last edge used (a0 > a1 when there is none).
+struct Periods {
+    int cycles = 0;
+    double span = 0, a0 = 1, a1 = 0;
+};
+Periods periods_in(const std::vector<Vec>& trains, double t0, double t1) {
+    Periods p;
+    for (const Vec& tr_edges : trains) {
+        const Vec e = meas::window(tr_edges, t0, t1);
+        if (e.size() < 2) continue;
+        p.cycles += static_cast<int>(e.size()) - 1;
+        p.span += e.back() - e.front();
+        p.a0 = std::min(p.a0, e.front());
+        p.a1 = std::max(p.a1, e.back());
+    }
+    return p;
+}
+
+// The probe (see kProbeFirst): pg's settling time and the f of bands 0 and 15 at vctrl level vc0.
+void run_probe(const Context& cx, const VcoSweepOptions& opt, double vc0, VcoSweep& s) {
+    for (double tp = kProbeFirst;; tp = std::min(2 * tp, kBiasSpan + kProbeTail)) {
+        const double t15 = tp - kProbeTail;  // band 15 from here
+        Vars v;
+        v["en_pwl"] = "0 0 " + num(kEnRise) + " 0 " + num(kEnRise + kEdge) + " " + num(s.vdd);
+        v["byp_pwl"] = "0 " + num(s.vdd);
+        for (int i = 0; i < 4; ++i) v["b" + std::to_string(i) + "_pwl"] = pwl({0.0, t15}, {0.0, s.vdd});
+        v["vc_pwl"] = "0 " + num(vc0);
+        v["tstop"] = num(tp);
+        v["tmax"] = num(kTmax);
+        v["save_extra"] = "v(xvco.a1r) v(xvco.a2r) v(xvco.a3r) v(xvco.a4)";
+        RunResult run = cx.run(opt.deck, v, opt.tag + "_probe");
+        s.probe_seconds += run.seconds;
+        const meas::Plot& tr = run.data.plot("transient");
+        const Vec& time = tr.scale();
+        const Vec& pg = tr.real("v(xvco.pg)");
+        // pg over band 0's part: its final value the mean over the last ns before band 15
+        Vec t0v, pg0;
+        for (std::size_t k = 0; k < time.size() && time[k] <= t15; ++k) {
+            t0v.push_back(time[k]);
+            pg0.push_back(pg[k]);
+        }
+        const double pg_end = meas::time_mean(time, pg, t15 - 1e-9, t15);
+        double settle = -1;
+        try {
+            settle = meas::settle_time(t0v, pg0, 0.0, pg_end, kPgProbeTol);
+        } catch (const Error&) {
+            settle = -1;  // still outside the band at band 15's start
+        }
+        const bool settled = settle >= 0 && settle <= t15 - kProbeWin - 1e-9;
+        if (!settled) {
+            if (tp >= kBiasSpan + kProbeTail)
+                throw Error("vco sweep at " + s.corner + ": the filtered bias pg has not settled to " +
+                            num(kPgProbeTol * 1e3) + " mV within " + num((t15 - kProbeWin - 1e-9) * 1e9) +
+                            " ns of the run's start (byp high, band 0, vctrl " + num(vc0) +
+                            " V): the logic's BIAS state holds byp high for " + num(kBiasSpan * 1e9) +
+                            " ns before the band search counts");
+            continue;
+        }
+        s.probe_pg_settle = settle;
+        const std::vector<Vec> trains = phase_trains(tr, kEnRise);
+        const Periods p0 = periods_in(trains, t15 - kProbeWin, t15);
+        const Periods p15 = periods_in(trains, t15 + kProbeTail - kProbeWin, tp);
+        for (const auto& [b, p] : {std::pair<int, Periods>{0, p0}, std::pair<int, Periods>{15, p15}})
+            if (p.cycles == 0)
+                throw Error("vco sweep at " + s.corner + ": band " + std::to_string(b) + " at vctrl " + num(vc0) +
+                            " V shows no full period of the ring in the probe's " + num(kProbeWin * 1e9) +
+                            " ns: the ring runs below " + num(1.125 / kProbeWin * 1e-9) + " GHz or has stopped");
+        s.probe_f0 = p0.cycles / p0.span;
+        s.probe_f15 = p15.cycles / p15.span;
+        return;
+    }
+}
+
 }  // namespace
 
 VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt) {
@@ -101,10 +202,14 @@ VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt) {
     const double a = s.v_lo - opt.v_outside, z = s.v_hi + opt.v_outside;
     for (int j = 0; j < opt.levels; ++j) s.levels.push_back(a + (z - a) * j / (opt.levels - 1));
 
+    // the probe: when pg has settled, and each band's slowest f
+    run_probe(cx, opt, s.levels[0], s);
+    s.f_floor = band_floors(s.probe_f0, s.probe_f15, kFloorShare);
+
     // the schedule: window k holds band_at(level, k % 16) at level k / 16
     std::vector<double> t_start, t_meas, t_end, vc;
     std::vector<int> band;
-    double t = kSweep;
+    double t = std::max(kSweepMin, s.probe_pg_settle + kStartMargin);
     s.t_sweep = t;
     for (int j = 0; j < opt.levels; ++j) {
         for (int k = 0; k < kBands; ++k) {
@@ -114,7 +219,7 @@ VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt) {
                 (changed & 0xC ? kSettleBig : kSettleLine) + (k == 0 && j > 0 ? kLevelSettle : 0.0);
             t_start.push_back(t);
             t_meas.push_back(t + settle);
-            t += settle + kPeriods / f_floor(b);
+            t += settle + kPeriods / s.f_floor[b];
             t_end.push_back(t);
             band.push_back(b);
             vc.push_back(s.levels[j]);
@@ -151,16 +256,7 @@ VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt) {
         throw Error("vco sweep at " + s.corner + ": the filtered bias pg moves by " + num(s.pg_error_v * 1e3) +
                     " mV over the sweep (allowed " + num(kPgSettled * 1e3) + " mV): not settled when it starts");
     // every period of every phase: the ring's a-side nodes, each rising and falling
-    meas::EdgeOptions eo;
-    eo.threshold = kNodeLevel;
-    eo.hysteresis = kNodeHyst;
-    eo.t_start = s.t_sweep;
-    std::vector<Vec> trains;
-    for (const char* n : {"v(xvco.a1r)", "v(xvco.a2r)", "v(xvco.a3r)", "v(xvco.a4)"}) {
-        const meas::Edges e = meas::find_edges(time, tr.real(n), eo);
-        trains.push_back(e.rising);
-        trains.push_back(e.falling);
-    }
+    const std::vector<Vec> trains = phase_trains(tr, s.t_sweep);
     // ckp must follow the ring: its rising edges over the sweep, one a period
     const Vec ckr = meas::edge_times(time, ck, Slope::Rising, s.vdd / 2, 0.1 * s.vdd, s.t_sweep);
     if (ckr.size() + 2 < trains[0].size() || ckr.size() > trains[0].size() + 2)
@@ -171,19 +267,14 @@ VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt) {
         // every full period of every phase inside the window
         const int j = static_cast<int>(w) / kBands;
         VcoPoint p;
-        double span = 0, a0 = 1, a1 = 0;
-        for (const Vec& tr_edges : trains) {
-            const Vec e = meas::window(tr_edges, t_meas[w], t_end[w]);
-            if (e.size() < 2) continue;
-            p.cycles += static_cast<int>(e.size()) - 1;
-            span += e.back() - e.front();
-            a0 = std::min(a0, e.front());
-            a1 = std::max(a1, e.back());
-        }
+        const Periods pw = periods_in(trains, t_meas[w], t_end[w]);
+        p.cycles = pw.cycles;
+        const double span = pw.span, a0 = pw.a0, a1 = pw.a1;
         if (p.cycles == 0)
             throw Error("vco sweep at " + s.corner + ": band " + std::to_string(band[w]) + " at vctrl " +
                         num(vc[w]) + " V shows no full period of the ring in its window (" + num(t_meas[w] * 1e9) +
-                        " .. " + num(t_end[w] * 1e9) + " ns): slower than the window allows for");
+                        " .. " + num(t_end[w] * 1e9) + " ns, sized for " + num(s.f_floor[band[w]] * 1e-9) +
+                        " GHz from the probe): slower than the probe predicts");
         p.f = p.cycles / span;
         p.v = meas::time_mean(time, vct, a0, a1);
         p.i_vdd = -meas::time_mean(time, idd, a0, a1);

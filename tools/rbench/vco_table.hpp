@@ -2,11 +2,13 @@
 // osc bench (bench_osc.cpp) and the benches that need the oscillator's gain (model, loop); each
 // calls them in its own run (benches share no results).
 //
-//   run_vco_sweep        one transient of benches/osc.sp: the vco with the bias block, loaded by
-//                        div2 and outbuf, vctrl through the filter's network; after the start-up
-//                        (en rising, byp high while the filtered bias slews, then low), vctrl steps
-//                        over the control window 0.2 V .. vdd - 0.2 V and, at each level, every band
-//                        code is held for a window; f from ckp's rising edges after each change
+//   run_vco_sweep        two transients of benches/osc.sp: the vco with the bias block, loaded by
+//                        div2 and outbuf, vctrl through the filter's network, byp high throughout.
+//                        A probe at the window's slow end measures when the filtered bias pg has
+//                        settled after en rises and the f of bands 0 and 15; the sweep then starts
+//                        once pg has settled, steps vctrl over the control window 0.2 V .. vdd - 0.2 V
+//                        and, at each level, holds every band code for a window sized from the
+//                        probe's f (band_floors); f from the ring's phases in each window
 //   tuning_curves        each band's f against the vctrl measured in its windows
 //   vco_table            those curves on one vctrl grid (rannoch::model::VcoTable)
 //   measure_vco_table    run_vco_sweep, then vco_table (f with byp high, as in the band search)
@@ -17,8 +19,11 @@
 #pragma once
 
 #include <array>
+#include <cmath>
 #include <string>
 #include <vector>
+
+#include "rannoch/wave.hpp"
 
 #include "driver.hpp"
 #include "rannoch/kvco.hpp"
@@ -45,6 +50,20 @@ struct VcoSweepOptions {
                                // within 0.03 % at tt, ss and ff, docs/notes/model-bench-time.md)
 };
 
+// Each band's slowest f for the sweep's windows, from the probe's f of band 0 and band 15 at the
+// sweep's slow-end level (run_vco_sweep): the band bank adds its capacitance in equal units a code,
+// so the ring's period is close to a straight line in the code (the osc bench at tt, ss and ff,
+// runs/osc-ci.txt: band 7's period within 0.1 % of the line through bands 0 and 15), and each band's
+// floor is share times the f on that line. Throws on a non-positive or non-finite f or share.
+inline std::array<double, 16> band_floors(double f0, double f15, double share) {
+    if (!(f0 > 0) || !(f15 > 0) || !std::isfinite(f0) || !std::isfinite(f15))
+        throw meas::Error("band_floors: the probe's f of band 0 and band 15 must be positive and finite");
+    if (!(share > 0) || !(share <= 1)) throw meas::Error("band_floors: share must lie in (0, 1]");
+    std::array<double, 16> r{};
+    for (int b = 0; b < 16; ++b) r[b] = share / (1 / f0 + (1 / f15 - 1 / f0) * b / 15.0);
+    return r;
+}
+
 struct VcoPoint {
     double v = 0;       // vctrl, time mean over the measured cycles (V)
     double f = 0;       // Hz, from ckp's rising edges
@@ -58,9 +77,14 @@ struct VcoSweep {
     double v_lo = 0, v_hi = 0;                   // the control window: 0.2 V, vdd - 0.2 V
     std::vector<double> levels;                  // the vctrl source's levels (V)
     std::array<std::vector<VcoPoint>, 16> pts;   // [band][level]
-    double pg_error_v = 0;                       // |pg - pk| just before byp falls
-    double t_sweep = 0;                          // s, when the first window starts
-    double seconds = 0;                          // ngspice wall time
+    double pg_error_v = 0;                       // |pg at the sweep's start - pg at its end| (byp high)
+    double t_sweep = 0;                          // s, when the first window starts: the probe's
+                                                 // settling time of pg plus a margin
+    double probe_f0 = 0, probe_f15 = 0;          // Hz, the probe's f of bands 0 and 15 at the slow end
+    double probe_pg_settle = 0;                  // s, from the run's start, pg within 0.25 mV for good
+    std::array<double, 16> f_floor{};            // Hz, each band's windows are sized for this f
+    double seconds = 0;                          // ngspice wall time of the sweep
+    double probe_seconds = 0;                    // ngspice wall time of the probe (all its runs)
 };
 
 VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt = {});
