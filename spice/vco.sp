@@ -58,10 +58,11 @@ N8 ob oa vss vss nmos_slvt l=40n nfin=8 m=6 asej=5.832e-15 adej=5.832e-15 psej=2
 
 * --- band bank on one ring node: PMOS capacitors, gate on the node, source and drain on line lk ---
 * line at vdd: the channel is inverted over the node's swing (Vsg = vdd - v(node) >= 0.2 V); line at
-* 0: overlap only. l = 200 nm: 0.41 / 0.023 fF per fin on / off (tt). Binary units 20 / 40 / 80 /
-* 160 fins; Cf, a plain capacitor, is the fixed part that sets the top band.
+* 0: overlap only. l = 200 nm: 0.41 / 0.023 fF per fin on / off (tt). Units 19 / 40 / 80 / 160
+* fins: binary but for unit 1, one fin short (the top bands' overlap at ff, 125 C, 0.665 V); Cf, a
+* plain capacitor, is the fixed part that sets the top band.
 .subckt vco_bank n l0 l1 l2 l3 vdd vss
-N1 l0 n l0 vdd pmos_slvt l=200n nfin=20 m=1 asej=1.458e-14 adej=1.458e-14 psej=5.94e-07 pdej=5.94e-07   $ unit 1
+N1 l0 n l0 vdd pmos_slvt l=200n nfin=19 m=1 asej=1.385e-14 adej=1.385e-14 psej=5.67e-07 pdej=5.67e-07   $ unit 1, 19 fins (5 % under the binary 20): at ff, 125 C, 0.665 V the step from band 0 to 1 (9.2 %) nearly filled band 0's span (10 %); 19 fins share the room evenly between pairs 0/1 and 1/2 (docs/notes/vco-crossings.md)
 N2 l1 n l1 vdd pmos_slvt l=200n nfin=20 m=2 asej=1.458e-14 adej=1.458e-14 psej=5.94e-07 pdej=5.94e-07   $ unit 2
 N3 l2 n l2 vdd pmos_slvt l=200n nfin=20 m=4 asej=1.458e-14 adej=1.458e-14 psej=5.94e-07 pdej=5.94e-07   $ unit 4
 N4 l3 n l3 vdd pmos_slvt l=200n nfin=20 m=8 asej=1.458e-14 adej=1.458e-14 psej=5.94e-07 pdej=5.94e-07   $ unit 8
@@ -76,7 +77,7 @@ Xibp byp bypb vdd vss vco_inv   $ bypb for the bypass's PMOS half
 * 20 x 2^k fins) so that a line settles in about 0.15 ns ---
 N60 l0b band0 vdd vdd pmos_lvt l=20n nfin=4 m=1 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver, 1/4 of the driver
 N61 l0b band0 vss vss nmos_lvt l=20n nfin=4 m=1 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver
-N62 l0 l0b vdd vdd pmos_lvt l=20n nfin=8 m=2 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ line 0 driver, 16 fins for 160 fins of bank
+N62 l0 l0b vdd vdd pmos_lvt l=20n nfin=8 m=2 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ line 0 driver, 16 fins for 152 fins of bank
 N63 l0 l0b vss vss nmos_lvt l=20n nfin=8 m=2 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ line 0 driver
 N64 l1b band1 vdd vdd pmos_lvt l=20n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver
 N65 l1b band1 vss vss nmos_lvt l=20n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver
