@@ -48,6 +48,10 @@ The loads are div2 on ckp and outbuf on ckp and ckn; they are powered up from 0 
 as neither has an operating point of its own at −40 C. outbuf is about 60 % of the run's time (a
 design-time comparison at tt, 45 ns with and without it: 133 s and 54 s; f moved by 6.5e-5). Wall
 time: 163 / 160 / 201 s at tt / ss / ff (`runs/osc-times.txt`), against 6 minutes.
+Since commit c8f508e a probe run comes first: it measures when pg has settled and bands 0 and 15 at
+the slow end, the sweep starts once pg has settled and each band's window is sized from the probe
+in place of the fixed 15 ns and the slowest f expected at ff (docs/notes/vco-bench-start-ss-cold.md,
+docs/notes/vco-bench-windows-ff-rc-high.md).
 
 **Not done or open.** A deck that starts with the vco's en high finds no operating point at ff
 (`vco-op-ff.md`). Phase noise is not simulated here (the model's estimate). The crossings (ss cold,
