@@ -24,16 +24,21 @@
 * when en rises starts the ring in its differential mode with no kick from outside.
 *
 * Figures (schematic, no layout): the osc bench (build/bin/rbench osc: with the bias block, loaded
-* by div2 and outbuf, vctrl through the filter's network, byp high), signoff sim at commit 4d39e25,
-* runs/osc-ci.txt:
+* by div2 and outbuf, vctrl through the filter's network, byp high), signoff sim, this circuit at
+* commit 3338ef2, runs/osc-crossings.txt:
 *   corner  f at 0.2 V, slowest band  f at vdd-0.2 V, fastest band  least overlap  Kvco at 4.8 GHz
-*   tt      2.25 GHz                   5.99 GHz                      60.5 %         3.34 GHz/V (0.70 f/V)
-*   ss      2.63 GHz                   5.29 GHz                      46.2 %         2.00 GHz/V (0.42 f/V)
-*   ff      1.78 GHz                   6.79 GHz                      61.6 %         4.71 GHz/V (0.98 f/V)
-*   band steps at vdd/2: tt 7.7 % (codes 0/1) .. 3.7 %, ss 5.4 .. 3.0 %, ff 11.6 .. 4.4 %; each ratio's
-*   frequency lies in a band with vctrl 44-112 mV inside vwin's window at every corner; supply power
-*   at 4.8 GHz 1.83 / 1.90 / 1.87 mW (tt / ss / ff). byp falling (ss, band 7, vdd/2; osc-settle, same
-*   commit): f moves by -0.33 % with tau = 2.7 us (docs/notes/vco-bias-filter.md).
+*   tt      2.12 GHz                   5.77 GHz                      64.5 %         3.74 GHz/V (0.78 f/V)
+*   ss      2.62 GHz                   5.26 GHz                      47.6 %         2.02 GHz/V (0.42 f/V)
+*   ff      1.64 GHz                   6.49 GHz                      66.2 %         5.40 GHz/V (1.13 f/V)
+*   band steps at vdd/2 (codes 0/1, 1/2 .. 14/15): tt 7.4, 7.7 .. 3.5 %, ss 5.1, 5.4 .. 2.9 %, ff 11.2,
+*   11.1 .. 4.2 %; each ratio's frequency lies in a band with vctrl 37-111 mV inside vwin's window
+*   at every corner; supply power at 4.8 GHz 1.68 / 1.88 / 1.69 mW (tt / ss / ff).
+*   At the crossings of the ranges (same record): ss -40 C 1.52 .. 4.07 GHz (range_high unmet: the
+*   ring's current follows the bias unit's T / R, docs/notes/vco-crossings.md); ff 125 C 0.665 V
+*   2.90 .. 7.68 GHz, least overlap 13.4 % (bands 0/1); ss R, C low 3.08 .. 6.29 GHz (range_low
+*   unmet, same cause); ff R, C high 1.30 .. 5.02 GHz.
+*   byp falling (ss, band 7, vdd/2; osc-settle at commit 4d39e25): f moves by -0.33 % with tau =
+*   2.7 us (docs/notes/vco-bias-filter.md).
 *
 * Conventions: spice/README.md. Sizes: each device's comment. Ports: vctrl band0 band1 band2 band3
 * ibias en byp ckp ckn vdd vss.

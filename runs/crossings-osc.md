@@ -1,17 +1,11 @@
 # Crossings: each block's shortest bench at the crossings of the ranges
 
-Generated file: written by build/bin/wirestab crossings (tools/wires/), run by make crossings (Makefile) at commit 52c46a4, runs from 2026-12-21 23:04 UTC to 2026-12-21 23:17 UTC, from the runs build/crossings/BENCH-CROSSING (signoff sim signoff/rannoch.toml BENCH --corner CORNER --at ...), benches osc. Each run's exit status and times are in the last table.
+Generated file: written by build/bin/wirestab crossings (tools/wires/), run by make crossings (Makefile) at commit d98fc7c, runs from 2026-12-22 00:12 UTC to 2026-12-22 00:27 UTC, from the runs build/crossings/BENCH-CROSSING (signoff sim signoff/rannoch.toml BENCH --corner CORNER --at ...), benches osc. Each run's exit status and times are in the last table.
 
 Crossings: ss-cold (ss temp=-40); ff-hot-low (ff temp=125 vdd=0.665); ss-rc-low (ss cfac=0.9 rfac=0.85); ff-rc-high (ff cfac=1.1 rfac=1.15). A row's figure at a crossing is its worst value there (the least margin, as signoff judges a row); "pass" is a figure within its limits, "FAIL" one outside. "schematic" and "model" as each row's about in the limits file says.
 
-**Incomplete: 6 figures have no value.**
+**Incomplete: 0 figures have no value.**
 
-- range_low at ss-cold: run osc-ss-cold printed no value (exit status 1)
-- range_low at ff-rc-high: run osc-ff-rc-high printed no value (exit status 1)
-- range_high at ss-cold: run osc-ss-cold printed no value (exit status 1)
-- range_high at ff-rc-high: run osc-ff-rc-high printed no value (exit status 1)
-- band_overlap at ss-cold: run osc-ss-cold printed no value (exit status 1)
-- band_overlap at ff-rc-high: run osc-ff-rc-high printed no value (exit status 1)
 
 ## Leaf cells and the benches that cover them
 
@@ -36,9 +30,9 @@ Crossings: ss-cold (ss temp=-40); ff-hot-low (ff temp=125 vdd=0.665); ss-rc-low 
 
 | Row | From | Limit | ss-cold | ff-hot-low | ss-rc-low | ff-rc-high |
 |---|---|---|---|---|---|---|
-| range_low | schematic | at most 3 GHz | no value: run osc-ss-cold printed no value (exit status 1) | 2.8889 GHz, pass (margin +0.1111 GHz (+3.70 %)) | 3.0713 GHz, **FAIL** (margin -0.07132 GHz (-2.38 %)) | no value: run osc-ff-rc-high printed no value (exit status 1) |
-| range_high | schematic | at least 4.8 GHz | no value: run osc-ss-cold printed no value (exit status 1) | 7.6744 GHz, pass (margin +2.874 GHz (+59.88 %)) | 6.2932 GHz, pass (margin +1.493 GHz (+31.11 %)) | no value: run osc-ff-rc-high printed no value (exit status 1) |
-| band_overlap | schematic | at least 10 % | no value: run osc-ss-cold printed no value (exit status 1) | 9.1056 %, **FAIL** (margin -0.8944 % (-8.94 %)) | 37.009 %, pass (margin +27.01 % (+270.09 %)) | no value: run osc-ff-rc-high printed no value (exit status 1) |
+| range_low | schematic | at most 3 GHz | 1.5227 GHz, pass (margin +1.477 GHz (+49.24 %)) | 2.8965 GHz, pass (margin +0.1035 GHz (+3.45 %)) | 3.0775 GHz, **FAIL** (margin -0.07752 GHz (-2.58 %)) | 1.2985 GHz, pass (margin +1.702 GHz (+56.72 %)) |
+| range_high | schematic | at least 4.8 GHz | 4.0682 GHz, **FAIL** (margin -0.7318 GHz (-15.25 %)) | 7.676 GHz, pass (margin +2.876 GHz (+59.92 %)) | 6.2947 GHz, pass (margin +1.495 GHz (+31.14 %)) | 5.0235 GHz, pass (margin +0.2235 GHz (+4.66 %)) |
+| band_overlap | schematic | at least 10 % | 78.87 %, pass (margin +68.87 % (+688.70 %)) | 13.422 %, pass (margin +3.422 % (+34.22 %)) | 38.087 %, pass (margin +28.09 % (+280.87 %)) | 68.886 %, pass (margin +58.89 % (+588.86 %)) |
 
 2 figures outside their limits (stretch rows not counted).
 
@@ -70,7 +64,7 @@ Crossings: ss-cold (ss temp=-40); ff-hot-low (ff temp=125 vdd=0.665); ss-rc-low 
 
 | Loads | Run | Where | Exit status | Wall (s) | Core (s, user + sys) | values.csv |
 |---|---|---|---|---|---|---|
-| corner's own | osc-ss-cold | ss temp=-40 | 1 | 212.8 | 212.7 | build/crossings/osc-ss-cold/spec/values.csv |
-| corner's own | osc-ff-hot-low | ff temp=125 vdd=0.665 | 1 | 227.0 | 226.8 | build/crossings/osc-ff-hot-low/spec/values.csv |
-| corner's own | osc-ss-rc-low | ss cfac=0.9 rfac=0.85 | 1 | 185.9 | 185.8 | build/crossings/osc-ss-rc-low/spec/values.csv |
-| corner's own | osc-ff-rc-high | ff cfac=1.1 rfac=1.15 | 1 | 160.7 | 160.6 | build/crossings/osc-ff-rc-high/spec/values.csv |
+| corner's own | osc-ss-cold | ss temp=-40 | 1 | 250.3 | 250.2 | build/crossings/osc-ss-cold/spec/values.csv |
+| corner's own | osc-ff-hot-low | ff temp=125 vdd=0.665 | 0 | 202.5 | 202.4 | build/crossings/osc-ff-hot-low/spec/values.csv |
+| corner's own | osc-ss-rc-low | ss cfac=0.9 rfac=0.85 | 1 | 200.5 | 200.4 | build/crossings/osc-ss-rc-low/spec/values.csv |
+| corner's own | osc-ff-rc-high | ff cfac=1.1 rfac=1.15 | 0 | 253.0 | 252.9 | build/crossings/osc-ff-rc-high/spec/values.csv |

@@ -41,6 +41,29 @@ curves (the model bench's table and the logic's count compare), so nothing relie
 being exactly binary; the steps and Kvco before and after are in runs/osc-crossings.txt and in the
 table below for the loop rows' review.
 
+**The loop's gain, before and after** (runs base-* at c8f508e and after-* at 3338ef2 / d98fc7c,
+runs/osc-crossings.txt). Band steps at vdd/2, codes 0/1, 1/2, 2/3, 3/4 .. 14/15, in %:
+
+| corner | before | after |
+|---|---|---|
+| tt | 7.82, 7.29, 6.66, 6.47 .. 3.67 | 7.42, 7.69, 6.32, 6.81 .. 3.51 |
+| ss | 5.40, 5.16, 4.78, 4.78 .. 3.04 | 5.13, 5.43, 4.54, 5.02 .. 2.86 |
+| ff | 11.75, 10.55, 9.37, 8.87 .. 4.38 | 11.17, 11.13, 8.92, 9.33 .. 4.20 |
+
+The band each ratio's frequency takes is unchanged (3.0 / 3.6 / 4.2 / 4.8 GHz: tt bands 10, 6, 3, 1;
+ss 12, 7, 4, 1; ff 7, 5, 3, 1), and so is Kvco / f there, per V:
+
+| corner | before | after |
+|---|---|---|
+| tt | 0.797, 0.795, 0.786, 0.777 | 0.797, 0.795, 0.790, 0.778 |
+| ss | 0.467, 0.437, 0.355, 0.420 | 0.467, 0.435, 0.424, 0.420 |
+| ff | 1.153, 1.081, 1.083, 1.120 | 1.152, 1.088, 1.085, 1.125 |
+
+At ss the 4.2 GHz point (band 4, vctrl 0.378 V both times) lies on the sweep's third level (0.379 V),
+where the bench's piecewise slope changes from one piece to the next: its 0.355 and 0.424 are the
+two pieces' slopes, not a change of the circuit (band 4's central Kvco is 1.712 and 1.710 GHz/V,
+its f at vdd/2 4.118 and 4.119 GHz). Band 4 has no unit 1, so the change does not reach it.
+
 ## range_high at ss-cold: 4.067 GHz (at least 4.8): open
 
 Found once the bench measured there (commit c8f508e; the bench had stopped before). At ss, -40 C
@@ -48,14 +71,14 @@ the unit is 0.68 of tt's (0.585 of ss's, 233 K against 398 K, R +15 % at both): 
 4.067 GHz at vdd - 0.2 V against 5.257 GHz at ss (0.77 times); band 15 at 0.2 V 1.520 GHz against
 2.611 GHz (0.58 times). Kvco / f is high there (1.19 /V at 3.6 GHz: the V-I's share is large), but no
 band reaches 4.2 or 4.8 GHz inside vwin's window (ratios_found 2 of 4): the loop could lock at N = 10
-and 12 only. The run after the mend: AFTER_SS_COLD.
+and 12 only. After the mend (make crossings at commit d98fc7c, runs/crossings-osc.md): 4.068 GHz, the same.
 
 ## range_low at ss-rc-low: 3.073 GHz (at most 3): open
 
 At ss with R -15 % and C -10 % the unit is 1.57 of tt's (1.35 of ss's): band 15 at 0.2 V runs at
 3.073 GHz against 2.611 GHz at ss (1.18 times), band 0 at the top at 6.293 GHz against 5.257 GHz
 (1.20 times). No band reaches 3.0 GHz inside vwin's window (ratios_found 3 of 4: N = 10 cannot
-lock there). The run after the mend: AFTER_SS_RC_LOW.
+lock there). After the mend (same run): 3.078 GHz; unit 1 one fin smaller makes band 15 0.15 % faster.
 
 ## Why no small mend of the bank mends the range
 
