@@ -24,16 +24,21 @@
 * when en rises starts the ring in its differential mode with no kick from outside.
 *
 * Figures (schematic, no layout): the osc bench (build/bin/rbench osc: with the bias block, loaded
-* by div2 and outbuf, vctrl through the filter's network, byp high), signoff sim at commit 4d39e25,
-* runs/osc-ci.txt:
+* by div2 and outbuf, vctrl through the filter's network, byp high), signoff sim, this circuit at
+* commit 3338ef2, runs/osc-crossings.txt:
 *   corner  f at 0.2 V, slowest band  f at vdd-0.2 V, fastest band  least overlap  Kvco at 4.8 GHz
-*   tt      2.25 GHz                   5.99 GHz                      60.5 %         3.34 GHz/V (0.70 f/V)
-*   ss      2.63 GHz                   5.29 GHz                      46.2 %         2.00 GHz/V (0.42 f/V)
-*   ff      1.78 GHz                   6.79 GHz                      61.6 %         4.71 GHz/V (0.98 f/V)
-*   band steps at vdd/2: tt 7.7 % (codes 0/1) .. 3.7 %, ss 5.4 .. 3.0 %, ff 11.6 .. 4.4 %; each ratio's
-*   frequency lies in a band with vctrl 44-112 mV inside vwin's window at every corner; supply power
-*   at 4.8 GHz 1.83 / 1.90 / 1.87 mW (tt / ss / ff). byp falling (ss, band 7, vdd/2; osc-settle, same
-*   commit): f moves by -0.33 % with tau = 2.7 us (docs/notes/vco-bias-filter.md).
+*   tt      2.12 GHz                   5.77 GHz                      64.5 %         3.74 GHz/V (0.78 f/V)
+*   ss      2.62 GHz                   5.26 GHz                      47.6 %         2.02 GHz/V (0.42 f/V)
+*   ff      1.64 GHz                   6.49 GHz                      66.2 %         5.40 GHz/V (1.13 f/V)
+*   band steps at vdd/2 (codes 0/1, 1/2 .. 14/15): tt 7.4, 7.7 .. 3.5 %, ss 5.1, 5.4 .. 2.9 %, ff 11.2,
+*   11.1 .. 4.2 %; each ratio's frequency lies in a band with vctrl 37-111 mV inside vwin's window
+*   at every corner; supply power at 4.8 GHz 1.68 / 1.88 / 1.69 mW (tt / ss / ff).
+*   At the crossings of the ranges (same record): ss -40 C 1.52 .. 4.07 GHz (range_high unmet: the
+*   ring's current follows the bias unit's T / R, docs/notes/vco-crossings.md); ff 125 C 0.665 V
+*   2.90 .. 7.68 GHz, least overlap 13.4 % (bands 0/1); ss R, C low 3.08 .. 6.29 GHz (range_low
+*   unmet, same cause); ff R, C high 1.30 .. 5.02 GHz.
+*   byp falling (ss, band 7, vdd/2; osc-settle at commit 4d39e25): f moves by -0.33 % with tau =
+*   2.7 us (docs/notes/vco-bias-filter.md).
 *
 * After the V-I mirrors went to 10:1 (review T5, docs/notes/vco-vi-mirror-noise.md), the osc bench
 * (commits b5c5d70 / 55b8674, same circuit; runs/osc-vi-mirror.txt), tt / ss / ff: f at 0.2 V in the
@@ -64,10 +69,11 @@ N8 ob oa vss vss nmos_slvt l=40n nfin=8 m=6 asej=5.832e-15 adej=5.832e-15 psej=2
 
 * --- band bank on one ring node: PMOS capacitors, gate on the node, source and drain on line lk ---
 * line at vdd: the channel is inverted over the node's swing (Vsg = vdd - v(node) >= 0.2 V); line at
-* 0: overlap only. l = 200 nm: 0.41 / 0.023 fF per fin on / off (tt). Binary units 20 / 40 / 80 /
-* 160 fins; Cf, a plain capacitor, is the fixed part that sets the top band.
+* 0: overlap only. l = 200 nm: 0.41 / 0.023 fF per fin on / off (tt). Units 19 / 40 / 80 / 160
+* fins: binary but for unit 1, one fin short (the top bands' overlap at ff, 125 C, 0.665 V); Cf, a
+* plain capacitor, is the fixed part that sets the top band.
 .subckt vco_bank n l0 l1 l2 l3 vdd vss
-N1 l0 n l0 vdd pmos_slvt l=200n nfin=20 m=1 asej=1.458e-14 adej=1.458e-14 psej=5.94e-07 pdej=5.94e-07   $ unit 1
+N1 l0 n l0 vdd pmos_slvt l=200n nfin=19 m=1 asej=1.385e-14 adej=1.385e-14 psej=5.67e-07 pdej=5.67e-07   $ unit 1, 19 fins (5 % under the binary 20): at ff, 125 C, 0.665 V the step from band 0 to 1 (9.2 %) nearly filled band 0's span (10 %); 19 fins share the room evenly between pairs 0/1 and 1/2 (docs/notes/vco-crossings.md)
 N2 l1 n l1 vdd pmos_slvt l=200n nfin=20 m=2 asej=1.458e-14 adej=1.458e-14 psej=5.94e-07 pdej=5.94e-07   $ unit 2
 N3 l2 n l2 vdd pmos_slvt l=200n nfin=20 m=4 asej=1.458e-14 adej=1.458e-14 psej=5.94e-07 pdej=5.94e-07   $ unit 4
 N4 l3 n l3 vdd pmos_slvt l=200n nfin=20 m=8 asej=1.458e-14 adej=1.458e-14 psej=5.94e-07 pdej=5.94e-07   $ unit 8
@@ -82,7 +88,7 @@ Xibp byp bypb vdd vss vco_inv   $ bypb for the bypass's PMOS half
 * 20 x 2^k fins) so that a line settles in about 0.15 ns ---
 N60 l0b band0 vdd vdd pmos_lvt l=20n nfin=4 m=1 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver, 1/4 of the driver
 N61 l0b band0 vss vss nmos_lvt l=20n nfin=4 m=1 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver
-N62 l0 l0b vdd vdd pmos_lvt l=20n nfin=8 m=2 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ line 0 driver, 16 fins for 160 fins of bank
+N62 l0 l0b vdd vdd pmos_lvt l=20n nfin=8 m=2 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ line 0 driver, 16 fins for 152 fins of bank
 N63 l0 l0b vss vss nmos_lvt l=20n nfin=8 m=2 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07   $ line 0 driver
 N64 l1b band1 vdd vdd pmos_lvt l=20n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver
 N65 l1b band1 vss vss nmos_lvt l=20n nfin=4 m=2 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ pre-driver
