@@ -147,6 +147,7 @@ void run_probe(const Context& cx, const VcoSweepOptions& opt, double vc0, VcoSwe
         v["tstop"] = num(tp);
         v["tmax"] = num(kTmax);
         v["save_extra"] = "v(xvco.a1r) v(xvco.a2r) v(xvco.a3r) v(xvco.a4)";
+        v["nodeset"] = "";
         RunResult run = cx.run(opt.deck, v, opt.tag + "_probe");
         s.probe_seconds += run.seconds;
         const meas::Plot& tr = run.data.plot("transient");
