@@ -2,6 +2,8 @@
 #
 #   make          build/lib/libmeas.a, build/bin/rbench, build/bin/meas_tests, build/bin/jrule
 #                 (the junction rule of spice/README.md: `jrule apply FILE...`, `jrule check FILE...`)
+#                 and, from mk/*.mk, build/cosim/loop_cosim.so and build/osdi/step_window.osdi (the
+#                 spe bench's step window, OpenVAF)
 #   make unit     run the unit tests (they need ngspice on PATH; without it they fail)
 #   make test     what CI runs: build, unit tests, `signoff run` whole on each configuration in
 #                 signoff/, then signoff/pending printed; fails on SIGNOFF FAIL or ERROR

@@ -80,6 +80,13 @@ Bph 0 ph I={{kvn}}*(v(vctrl)-{{v0}})
 Cph ph 0 1
 Bfb fbsrc 0 V={vdd}/2*(1+tanh(50*sin(2*pi*({fref}*time-0.25+{{theta0}}+v(ph)))))
 Rfb fbsrc fb 1k
+* the delay chains' run after ref's falling edge (both PFD halves together in lock): a 2 ps largest
+* step from 20 ps before its mid-point for 250 ps (about twice the chains' run at ss), the deck's
+* <tmax> elsewhere. At a coarser step there the fb half's clear stack (nodes ln1..ln3) made ngspice's
+* Newton iteration run away at ff and stop the run (benches/step_window.va,
+* docs/notes/spe-ff-closed-stop.md)
+.model spe_stepwin step_window period={tref} tw={3*tref/4-20p+({{t_ref_shift}})} width=250p hmax=2p
+Nsw 0 spe_stepwin
 
 .ic v(vctrl)={{v0}} v(xlpf.nc1)={{v0}} v(ph)=0
 * rshunt and chgtol as in spe_search.sp. rshunt puts 1 GOhm on every node, the devices' internal
@@ -92,6 +99,7 @@ Rfb fbsrc fb 1k
 .ic v(xpfd.xu.ub)={vdd} v(xpfd.xd.ub)={vdd} v(xpfd.xu.xd)={vdd} v(xpfd.xd.xd)={vdd} v(xpfd.xu.xs)={vdd} v(xpfd.xd.xs)={vdd}
 .options {{numerics}} rshunt=1e9 chgtol=1e-16
 .control
+pre_osdi $ROOT/build/osdi/step_window.osdi
 {{alters}}
 tran 1p {{tstop}} 0 {{tmax}}
 write {{raw}} v(ref) v(fb) v(vctrl) v(ph) v(up) v(dnb)

@@ -77,6 +77,13 @@ Vvc vctrl 0 {{vctrl}}
 Vth thp 0 PWL({{theta_pwl}})
 Bfb fbsrc 0 V={vdd}/2*(1+tanh(50*sin(2*pi*({fref}*time-0.25+v(thp)))))
 Rfb fbsrc fb 1k
+* the delay chains' run after ref's falling edge (both PFD halves together in lock): a 2 ps largest
+* step from 20 ps before its mid-point for 250 ps (about twice the chains' run at ss), the deck's
+* <tmax> elsewhere. At a coarser step there the fb half's clear stack (nodes ln1..ln3) made ngspice's
+* Newton iteration run away at ff and stop the run (benches/step_window.va,
+* docs/notes/spe-ff-closed-stop.md)
+.model spe_stepwin step_window period={tref} tw={3*tref/4-20p+({{t_ref_shift}})} width=250p hmax=2p
+Nsw 0 spe_stepwin
 
 * rshunt: 1 GOhm from every node to ground for the PFD's dynamic nodes at the operating point;
 * chgtol: the kit's fF-scale charges need it for the step control (the default lets the step run
@@ -87,6 +94,7 @@ Rfb fbsrc fb 1k
 .ic v(xpfd.xu.ub)={vdd} v(xpfd.xd.ub)={vdd} v(xpfd.xu.xd)={vdd} v(xpfd.xd.xd)={vdd} v(xpfd.xu.xs)={vdd} v(xpfd.xd.xs)={vdd}
 .options {{numerics}} rshunt=1e9 chgtol=1e-16
 .control
+pre_osdi $ROOT/build/osdi/step_window.osdi
 {{alters}}
 tran 1p {{tstop}} 0 {{tmax}}
 write {{raw}} v(ref) v(fb) i(vvc) v(thp)

@@ -111,6 +111,9 @@ std::vector<Logical> logical_lines(const std::string& text) {
     return out;
 }
 
+// The kit's transistor models: nmos_lvt, pmos_slvt, ...
+bool is_mos_model(const std::string& model) { return model.rfind("nmos", 0) == 0 || model.rfind("pmos", 0) == 0; }
+
 Element parse_element(const Logical& l, const std::string& file) {
     std::vector<std::string> tok = tokens(l.text);
     Element e;
@@ -130,9 +133,17 @@ Element parse_element(const Logical& l, const std::string& file) {
         }
     }
     if (kind == 'n') {
-        if (pos.size() != 5) throw Error("netlist: " + file + ":" + std::to_string(l.line) + ": a transistor needs d g s b and a model");
-        e.nodes.assign(pos.begin(), pos.begin() + 4);
-        e.model = lower(pos[4]);
+        // a transistor (a kit model nmos_* or pmos_*) has d g s b and its model; any other N line is
+        // an OSDI device of a bench (nodes, then its model), which holds no transistor
+        if (pos.size() >= 2 && !is_mos_model(lower(pos.back()))) {
+            e.nodes.assign(pos.begin(), pos.end() - 1);
+            e.model = lower(pos.back());
+        } else {
+            if (pos.size() != 5)
+                throw Error("netlist: " + file + ":" + std::to_string(l.line) + ": a transistor needs d g s b and a model");
+            e.nodes.assign(pos.begin(), pos.begin() + 4);
+            e.model = lower(pos[4]);
+        }
     } else if (kind == 'x') {
         if (pos.size() < 2) throw Error("netlist: " + file + ":" + std::to_string(l.line) + ": an instance needs nodes and a subcircuit");
         e.nodes.assign(pos.begin(), pos.end() - 1);
@@ -350,7 +361,9 @@ double param_or(const Element& e, const std::string& name, double fallback, cons
 }
 
 bool is_cap(const Element& e) { return std::tolower(static_cast<unsigned char>(e.name[0])) == 'c'; }
-bool is_fet(const Element& e) { return std::tolower(static_cast<unsigned char>(e.name[0])) == 'n'; }
+bool is_fet(const Element& e) {
+    return std::tolower(static_cast<unsigned char>(e.name[0])) == 'n' && is_mos_model(e.model);
+}
 
 // Junctions of one scope's transistors (ports: the scope's ports; none at top level).
 void rule_scope(const std::vector<Element>& elems, const std::vector<std::string>& ports,
@@ -525,7 +538,7 @@ void flatten_into(const Netlist& net, const std::vector<Element>& elems, const s
     if (depth > 32) throw Error("netlist: subcircuits nested deeper than 32 (a loop?)");
     for (const Element& e : elems) {
         const char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(e.name[0])));
-        if (kind == 'n') {
+        if (is_fet(e)) {
             FlatDevice d;
             d.path = path.empty() ? lower(e.name) : "n." + path + "." + lower(e.name);
             d.nfin = param_or(e, "nfin", 1, scope, globals);

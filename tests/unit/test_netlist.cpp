@@ -136,6 +136,22 @@ UNIT_CASE(flatten_names_and_multipliers) {
     CHECK_NEAR(d[4].nfin, 4, 0);
 }
 
+UNIT_CASE(flatten_skips_osdi_devices_that_are_not_transistors) {
+    // a bench's OSDI device (benches/step_window.va: one node and its model) is no transistor: no
+    // offset, no junction; a transistor line short of a node still fails
+    Netlist n = parse("Nsw 0 stepwin\nN1 y a 0 0 nmos_lvt nfin=2\nNw2 a b stepwin2 period=1n\nN2 y a vdd vdd pmos_lvt nfin=3\n");
+    std::vector<FlatDevice> d = flatten_transistors(n);
+    CHECK(d.size() == 2);
+    CHECK(d[0].path == "n1");
+    CHECK(d[1].path == "n2");
+    CHECK_NEAR(d[1].nfin, 3, 0);
+    CHECK(junction_rule(n).size() == 2);
+    CHECK(n.top[0].nodes.size() == 1);
+    CHECK(n.top[0].model == "stepwin");
+    CHECK_THROWS(parse("N1 y a 0 nmos_lvt nfin=2\n"));
+    CHECK_THROWS(parse("N1 y a 0 0 0 pmos_lvt nfin=2\n"));
+}
+
 UNIT_CASE(flatten_bad_inputs) {
     CHECK_THROWS(flatten_transistors(parse("X1 a b nosuch\n")));
     CHECK_THROWS(flatten_transistors(parse(".subckt s a b\nN1 a b a a nmos_rvt\n.ends\nX1 a s\n")));      // port count

@@ -34,7 +34,10 @@
 //       run_seed), and the last run is judged.
 //    Largest time step 10 ps in b and c, as in every deck with the PFD or the pump on transistors
 //    (40 ps before: a coarse step can stop ngspice where a 10 ps step runs through, and a stop is a
-//    fact about the deck, not the circuit; runs/spe-times.txt holds the cost of each).
+//    fact about the deck, not the circuit; runs/spe-times.txt holds the cost of each), and 2 ps over
+//    the 250 ps of the PFD's delay chains' run after each falling reference edge (the decks' step
+//    window, benches/step_window.va: at ff a coarser step there stopped the runs of several seeds,
+//    docs/notes/spe-ff-closed-stop.md).
 //    The seeds' runs go at once, at most $RANNOCH_JOBS ngspice runs (when unset half the cores, 1 to 3; driver.hpp,
 //    run_parallel): the searches one after another (each needs the zeros before it), each seed's
 //    closed run as soon as its search has ended, the pumps at any time; the figures are printed
@@ -93,7 +96,7 @@ constexpr double kBandStep = 1.075;   // the band bank's near-geometric step (co
 constexpr double kVwinMargin = 0.25;  // vwin's thresholds: 0.25 V and vdd - 0.25 V
 constexpr double kProbeHalf = 0.02;   // half the voltage step of the gain probe
 constexpr double kTen = 0.35e-9;      // cp_en rises (before the first reference edge at tref/4)
-constexpr double kTmax = 10e-12;      // largest step of the PFD decks: at most 10 ps (see the header)
+constexpr double kTmax = 10e-12;      // largest step of the PFD decks outside their step window (see the header)
 constexpr double kSearchStep = 12e-12; // the search's phase steps, seconds of fb's edge: inside the
                                        // PFD's dead zone (both outputs pulse; 20-40 ps wide at ff, more
                                        // elsewhere) around a zero within the seeds' spread

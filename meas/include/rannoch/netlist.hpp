@@ -22,7 +22,7 @@ namespace rannoch::meas {
 // One element line after continuation lines are joined and comments dropped.
 struct Element {
     std::string name;                          // as written, e.g. "N1", "Xs1"
-    std::vector<std::string> nodes;            // N: d g s b; X: the ports; R, C, V...: two nodes
+    std::vector<std::string> nodes;            // N: d g s b (any other OSDI device: its nodes); X: the ports; R, C, V...: two nodes
     std::string model;                         // N: the model; X: the subcircuit's name
     std::vector<std::pair<std::string, std::string>> params;  // name=value, in order, names lower case
     int line = 0;                              // first physical line (1-based) in its file
@@ -76,7 +76,7 @@ struct Junctions {
     double asej, adej, psej, pdej;
 };
 
-// The rule's values for every N element of the netlist's subcircuits and top level, keyed by
+// The rule's values for every transistor (an N element of a kit model, nmos_* or pmos_*) of the netlist's subcircuits and top level, keyed by
 // "file:line". Devices whose nfin or nf can't be evaluated throw.
 std::map<std::string, Junctions> junction_rule(const Netlist& net);
 

@@ -1,30 +1,58 @@
-# spe at ff: seed 2's closed run stopped in the solver at a 10 ps largest step
+# spe at ff: the PFD decks stopped in the solver ("timestep too small")
 
-**Run.** CI run 7 (`.ci/run` on a clean clone of commit 9892c3e, 2026-12-21, runs/ci-times.txt),
-schematic: the spe bench at ff, seed 2's closed run (benches/spe_loop.sp: refbuf, pfd, cp, lpf, bias
-on transistors with seed 2's mismatch, the oscillator's gain closed behaviourally, trap, KLU,
-rshunt 1 GOhm, largest step 10 ps) stopped: "Timestep too small; time = 12.5895 ns, timestep =
-1.25e-23: trouble with node i0". The bench's retry ran the same deck again at "a 10 ps largest
-step", which the deck already had since its step was cut to 10 ps (T6), and stopped at the same
-time: the corner had no static_phase_error.
+**Runs.** CI run 7 (commit 9892c3e): the spe bench at ff, seed 2's closed run (benches/spe_loop.sp:
+refbuf, pfd, cp, lpf, bias on transistors with seed 2's mismatch, the oscillator closed
+behaviourally, trap, KLU, rshunt 1 GOhm, largest step 10 ps) stopped: "Timestep too small; time =
+12.5895 ns, timestep = 1.25e-23: trouble with node i0". CI run 9 (a copy of its ff run folder, two
+cores with other work on the machine): five decks stopped at 10 ps and ran through at the retry's
+2 ps: closed_s2 (12.59 ns), closed_s3 (5.92 ns), closed4_s3 (the 21-cycle run, 55.92 ns),
+search_s8 (2.59 ns), closed_s9 (2.59 ns), each named "i0".
 
-**Where.** The deck copied to a run folder and cut to 12.0-12.62 ns with every node saved: the stop
-comes as both halves of the PFD run their chains on the clocks' falling edges together (in lock ref
-and fb fall within a few ps): the fastest nodes over the last 30 ps are the chain taps c11, c9, c12b
-of the ref half and c8b, c11 of the fb half at 73-86 mV/ps; the step was 4.2-4.7 ps, not at its
-largest. The step fell to 1.25e-23 s without convergence: Newton did not converge there at any step.
-i0 (the pump code's tie) is only the node where the iteration is reported.
+**Node.** The same in all five: the inner nodes ln1, ln2, ln3 of the fb half's clear stack
+(xpfd.xd.ln1..ln3: la = NAND4 of c9, c12b, oc13, oxsb in spice/pfd.sp; ln1 between the c9 and
+c12b devices, ln2 between c12b and oc13, ln3 between oc13 and oxsb). Found by rerunning each deck
+alone from the run folder (its .run.sp, ngspice -b, design-time) with a wrapper library around the
+kit's BSIM-CMG OSDI model that printed, for every Newton iteration near the stop, the largest
+terminal voltage of any transistor and where it sat (a design-time instrument, not kept): the
+first iterate to leave the rails was always one of these nodes (closed_s2 at 12.5939 ns: ln1 -0.38
+V, then ln2 -0.93 V, ln1 -4.1 V, ln3 259 V, then every node; search_s8 ln1 -4.7 V, ln2 -1479 V;
+closed_s9 ln1 -1.5 V, ln2 -172 V; closed_s3 ln1 -4.1 V, ln2 49 V; closed4_s3 ln2 -5.8 V), while
+the stack's gates, lao and every other node were still within 0.2 V of the rails.
 
-**What removes it (design-time, the same deck, whole run to 22 ns).** A 5 ps largest step: stops
-later (15.92 ns, the same node named). A 2 ps largest step: runs through (11137 points). Gear in
-place of trap: runs through. rshunt 100 MOhm in place of 1 GOhm: runs through (not taken: 100 MOhm
-on vctrl would leak about 4 nA, a picosecond of static error). Not found: which device's equations
-fail to converge there, or why at this seed alone.
+**Cause.** Each stop came about 92 ps after a falling edge of ref (2.5 + 0.09, 5.83 + 0.09, 12.5 +
+0.09, 55.83 + 0.09 ns). In lock both halves run the falling edge down their delay chains together.
+At that moment in the fb half c9 and oxsb are low, so ln1..ln3 are cut off at both ends (only
+capacitance ties them, and at ff and -40 C the off devices leak next to nothing), while the two
+middle gates swing in opposite directions: the half's own c12b rising and the ref half's c13 (oc13)
+falling, the ref half's chain being a stage or so ahead when fb lags by a few ps (the seeds that
+stopped). The ref half's stack sees the fb half's c13 well after its own c12b, which is why only
+the fb half's stack ran away. From the step's start the Newton iteration on those floating nodes,
+at steps of 4.4-4.7 ps (below the 10 ps largest step), ran off to volts, then to 1e19 V and NaN
+within ten iterations. The stop itself then follows from the simulator: ngspice gives an OSDI
+device the last iterate as its next linearisation point (no predictor, no reset after a failed
+step), so every retry at a smaller step began from the NaN (all 2060 device terminals NaN in every
+later iteration) and the step fell to 1.25e-23 s. "i0" is only the first node of the deck's list
+(the pump code's tie after vdd), where ngspice's convergence test first met the NaN; it has no part
+in the stop. With `set ngdebug` ngspice says so: "non-convergence, node i0 is nan".
 
-**Fix.** The benches' retry after a transient's "Timestep too small" (run_with_fallback in
-tools/rbench/pump_table.cpp, used by spe and the pump table) runs the deck again at a 2 ps largest
-step (it was 10 ps, no change once the decks took 10 ps), says so on stderr, and fails on a second
-stop. The first run keeps trap and 10 ps.
+**Before.** A 5 ps largest step stopped later (seed 2, 15.92 ns), a 2 ps step ran through (the
+bench's retry, 5 times the deck's time), so did gear and rshunt 100 MOhm (not taken). A 3 ps
+largest step over the whole run also ran through for closed_s2, closed_s3, search_s8 and closed_s9
+(46.7, 37.9, 16.3, 40.1 s on one quiet core against about 18 s for a whole closed run at 10 ps):
+too dear for the bench's budget.
+
+**Fix.** The step at the event: benches/step_window.va (a bench helper, compiled by OpenVAF by
+mk/stepwin.mk into build/osdi/step_window.osdi, loaded by benches/spe_loop.sp and spe_search.sp
+with pre_osdi) bounds the step to 2 ps from 20 ps before each falling reference edge's mid-point
+for 250 ps (the chains' run at ff is about 100 ps, at ss about twice), and lets it grow to the
+deck's 10 ps elsewhere. The circuit is unchanged, and so are the solver's tolerances. Seed 1's
+closed run at ff with and without it (design-time, the CI run's deck): 19.3 s against 17.7 s, and
+the phase errors at its seven edges within 0.15 ps of each other (last two 9.109 / 9.112 and 8.994
+/ 9.007 ps). The project's netlist reader (meas/netlist.cpp) reads an N element whose model is not
+one of the kit's nmos_* / pmos_* as an OSDI device with no transistor in it, so the mismatch
+generator gives the window no offset. The retry at 2 ps (run_with_fallback in
+tools/rbench/pump_table.cpp) stays for a stop elsewhere; the bench counts it in numerics_retries.
+Runs of the whole bench before and after: runs/spe-times.txt.
 
 **Hold.** With the stop removed, the same bench at ff (design-time, `signoff sim signoff/rannoch.toml
 spe --corner ff`, commit 751e7f3) failed on seed 3: its closed run, then the run from its own mean
