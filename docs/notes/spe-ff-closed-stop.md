@@ -28,10 +28,10 @@ falling, the ref half's chain being a stage or so ahead when fb lags by a few ps
 stopped). The ref half's stack sees the fb half's c13 well after its own c12b, which is why only
 the fb half's stack ran away. From the step's start the Newton iteration on those floating nodes,
 at steps of 4.4-4.7 ps (below the 10 ps largest step), ran off to volts, then to 1e19 V and NaN
-within ten iterations. The stop itself then follows from the simulator: ngspice gives an OSDI
-device the last iterate as its next linearisation point (no predictor, no reset after a failed
-step), so every retry at a smaller step began from the NaN (all 2060 device terminals NaN in every
-later iteration) and the step fell to 1.25e-23 s. "i0" is only the first node of the deck's list
+within ten iterations. The stop itself then follows from the simulator: ngspice evaluates an OSDI
+device at the last iterate, and that iterate was not reset after the failed step, so every retry
+at a smaller step began from the NaN (all 2060 transistor terminals NaN in every later iteration,
+by the same wrapper) and the step fell to 1.25e-23 s. "i0" is only the first node of the deck's list
 (the pump code's tie after vdd), where ngspice's convergence test first met the NaN; it has no part
 in the stop. With `set ngdebug` ngspice says so: "non-convergence, node i0 is nan".
 
@@ -52,7 +52,9 @@ the phase errors at its seven edges within 0.15 ps of each other (last two 9.109
 one of the kit's nmos_* / pmos_* as an OSDI device with no transistor in it, so the mismatch
 generator gives the window no offset. The retry at 2 ps (run_with_fallback in
 tools/rbench/pump_table.cpp) stays for a stop elsewhere; the bench counts it in numerics_retries.
-Runs of the whole bench before and after: runs/spe-times.txt.
+Runs of the whole bench, one ngspice run at a time on one core (runs/spe-times.txt): at ff
+before, five stops and their retries ran it out of its 12 minutes (656 core-seconds, no figures);
+after, no stop at ff, tt or ss over the ten seeds, 482 / 310 / 275 core-seconds at ff / tt / ss.
 
 **Hold.** With the stop removed, the same bench at ff (design-time, `signoff sim signoff/rannoch.toml
 spe --corner ff`, commit 751e7f3) failed on seed 3: its closed run, then the run from its own mean
