@@ -124,7 +124,7 @@ line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing
 
 ## Use
 
-Needs g++, make, ngspice 45 with the kit under `$PDK_ROOT` (ASAP7's BSIM-CMG OSDI), Verilator,
+Needs g++, make, ngspice 45 with the kit under `$PDK_ROOT` (ASAP7's BSIM-CMG OSDI), OpenVAF, Verilator,
 Icarus Verilog and `signoff`.
 
     make lock-tt     # the main job at tt: the loop from cold start in the model with the logic
