@@ -17,6 +17,8 @@
 //   p_vco_mw_4g8              the vco's supply power at the 4.8 GHz choice (interpolated)
 //   pg_settle_mv              |pg - pk| when byp falls (the filtered bias's start-up)
 //   sweep_wall_s              ngspice's wall time
+// Every measured point, f(band, vctrl) with byp high, goes to osc_tuning_curves.txt in the run
+// folder (write_tuning_table; docs/plots/tuning-curves.gp plots its copy).
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -33,6 +35,8 @@ namespace meas = rannoch::meas;
 void bench_osc(Context& cx) {
     const rannoch::bench::VcoSweep s = rannoch::bench::run_vco_sweep(cx);
     const std::vector<meas::TuningCurve> c = rannoch::bench::tuning_curves(s);
+    rannoch::bench::write_tuning_table(cx.dir() + "/osc_tuning_curves.txt", s,
+                                       "rbench osc (tools/rbench/bench_osc.cpp, benches/osc.sp): every band over the control window");
     const double vmid = s.vdd / 2, h = (s.v_hi - s.v_lo) / 4;
 
     const meas::Range r = meas::tuning_range(c, s.v_lo, s.v_hi);

@@ -265,7 +265,8 @@ void run_parallel(const std::vector<std::function<void()>>& tasks, int jobs) {
         if (e) std::rethrow_exception(e);
 }
 
-std::string Context::render(const std::string& name, const Vars& vars, const std::string& out_name) const {
+std::string Context::render(const std::string& name, const Vars& vars, const std::string& out_name,
+                            const std::string& header) const {
     const std::string src = root_ + "/benches/" + name + ".sp";
     if (!is_file(src)) throw Error("deck template " + src + " is missing");
     const std::string text = read_file(src);
@@ -276,6 +277,9 @@ std::string Context::render(const std::string& name, const Vars& vars, const std
     for (const char* token : {"SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"}) {
         if (text.find(std::string("$") + token) != std::string::npos) fixed[std::string("$") + token] = env(token);
     }
+    if (!header.empty() && fixed.count("$SIGNOFF_HEADER")) fixed["$SIGNOFF_HEADER"] = header;
+    if (!header.empty() && !fixed.count("$SIGNOFF_HEADER"))
+        throw Error("deck template " + src + " includes no $SIGNOFF_HEADER, but a header " + header + " was given");
     fixed["$ROOT"] = root_;
     for (const char* token : {"$SIGNOFF_HEADER", "$SIGNOFF_NETLIST"}) {
         auto it = fixed.find(token);
@@ -295,7 +299,7 @@ RunResult Context::run(const std::string& name, const Vars& vars, const std::str
     mkdirs(folder);
     write_spiceinit();
     RunResult res;
-    res.deck = render(name, vars, base + ".run.sp");
+    res.deck = render(name, vars, base + ".run.sp", opt.header);
     const std::string log_path = folder + "/" + base + ".log";
     const std::string raw_name = opt.raw_name.empty() ? base + ".raw" : opt.raw_name;
     const std::string raw_path = folder + "/" + raw_name;

@@ -47,6 +47,9 @@ struct RunOptions {
     std::string raw_name;   // raw file written in SIGNOFF_DIR; default "<deck>.raw"
     bool pass_r = true;     // pass `-r raw_name` to ngspice; false when the deck writes it itself
     bool read_raw = true;   // read (and so check) the raw file after the run
+    std::string header;     // when set: the header file that $SIGNOFF_HEADER names in this run, in
+                            // place of the environment's (the drift bench's runs at a temperature
+                            // and supply other than the corner's: rannoch/drift.hpp, condition_header)
 };
 
 struct RunResult {
@@ -91,8 +94,10 @@ public:
 
     // Renders benches/<name>.sp into SIGNOFF_DIR/<out_name> (default <name>.run.sp) and returns its
     // path. Replaces $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $ROOT and every {{key}} of vars.
-    // A {{key}} left without a value, or a value no {{key}} uses, is an Error.
-    std::string render(const std::string& name, const Vars& vars = {}, const std::string& out_name = "") const;
+    // A {{key}} left without a value, or a value no {{key}} uses, is an Error. header, when not
+    // empty, is the file that $SIGNOFF_HEADER names in place of the environment's.
+    std::string render(const std::string& name, const Vars& vars = {}, const std::string& out_name = "",
+                       const std::string& header = "") const;
 
     // Renders benches/<name>.sp (out name <tag or name>.run.sp), writes .spiceinit, and runs
     // `ngspice -b DECK -r RAW` in SIGNOFF_DIR with its output in <tag or name>.log. Throws when

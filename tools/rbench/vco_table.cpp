@@ -8,7 +8,9 @@
 #include <cstdio>
 #include <string>
 
+#include "rannoch/drift.hpp"
 #include "rannoch/netlist.hpp"
+#include "rannoch/text.hpp"
 #include "rannoch/wave.hpp"
 
 namespace rannoch::bench {
@@ -91,11 +93,37 @@ void filter_values(const Context& cx, double& r10, double& c10) {
 
 }  // namespace
 
+std::string condition_header_file(const Context& cx, const VcoCondition& cond, const std::string& tag) {
+    if (!cond.set) return "";
+    const std::string path = cx.dir() + "/" + tag + ".header.spice";
+    meas::write_file(path, "* " + tag + ": the corner's header at " + num(cond.temp_c) + " C, vdd " + num(cond.vdd_v) +
+                               " V (rannoch/drift.hpp, condition_header)\n" +
+                               meas::condition_header(meas::read_file(cx.header()), cond.temp_c, cond.vdd_v));
+    return path;
+}
+
+void write_tuning_table(const std::string& path, const VcoSweep& s, const std::string& about) {
+    std::string t = "# " + about + "\n# corner " + s.corner + ", " + num(s.temp) + " C, vdd " + num(s.vdd) +
+                    " V; byp high (the band search's bias); f from ckp's rising edges\n# band vctrl_v f_ghz\n";
+    char b[80];
+    for (int k = 0; k < kBands; ++k) {
+        if (k > 0) t += "\n\n";
+        for (const VcoPoint& p : s.pts[k]) {
+            if (!(p.f > 0)) throw Error("write_tuning_table: band " + std::to_string(k) + " has a point with no frequency");
+            std::snprintf(b, sizeof b, "%d %.5f %.5f\n", k, p.v, p.f * 1e-9);
+            t += b;
+        }
+    }
+    meas::write_file(path, t);
+}
+
 VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt) {
     if (opt.levels < 3) throw Error("vco sweep: at least 3 vctrl levels");
+    if (!(opt.floor_scale > 0.2 && opt.floor_scale <= 1.5)) throw Error("vco sweep: floor_scale outside 0.2 .. 1.5");
     VcoSweep s;
     s.corner = cx.corner();
-    s.vdd = cx.vdd();
+    s.vdd = opt.cond.set ? opt.cond.vdd_v : cx.vdd();
+    s.temp = opt.cond.set ? opt.cond.temp_c : cx.temp();
     s.v_lo = 0.2;
     s.v_hi = s.vdd - 0.2;
     const double a = s.v_lo - opt.v_outside, z = s.v_hi + opt.v_outside;
@@ -114,7 +142,7 @@ VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt) {
                 (changed & 0xC ? kSettleBig : kSettleLine) + (k == 0 && j > 0 ? kLevelSettle : 0.0);
             t_start.push_back(t);
             t_meas.push_back(t + settle);
-            t += settle + kPeriods / f_floor(b);
+            t += settle + kPeriods / (opt.floor_scale * f_floor(b));
             t_end.push_back(t);
             band.push_back(b);
             vc.push_back(s.levels[j]);
@@ -136,8 +164,10 @@ VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt) {
     v["vc_pwl"] = pwl(tt, vcs);
     v["tstop"] = num(tstop);
     v["tmax"] = num(kTmax);
-    v["save_extra"] = "v(xvco.a1r) v(xvco.a2r) v(xvco.a3r) v(xvco.a4)";
-    RunResult run = cx.run(opt.deck, v, opt.tag);
+    v["save_extra"] = "v(xvco.a1r) v(xvco.a2r) v(xvco.a3r) v(xvco.a4) v(vlo) v(vhi) v(vmid)";
+    RunOptions ro;
+    ro.header = condition_header_file(cx, opt.cond, opt.tag);
+    RunResult run = cx.run(opt.deck, v, opt.tag, ro);
     s.seconds = run.seconds;
 
     const meas::Plot& tr = run.data.plot("transient");
@@ -147,6 +177,9 @@ VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt) {
     const Vec& idd = tr.real("i(vdd)");
     const Vec& pg = tr.real("v(xvco.pg)");
     s.pg_error_v = std::fabs(meas::value_at(time, pg, s.t_sweep) - pg.back());
+    s.vlo_bias = meas::time_mean(time, tr.real("v(vlo)"), s.t_sweep, tstop);
+    s.vhi_bias = meas::time_mean(time, tr.real("v(vhi)"), s.t_sweep, tstop);
+    s.vmid_bias = meas::time_mean(time, tr.real("v(vmid)"), s.t_sweep, tstop);
     if (s.pg_error_v > kPgSettled)
         throw Error("vco sweep at " + s.corner + ": the filtered bias pg moves by " + num(s.pg_error_v * 1e3) +
                     " mV over the sweep (allowed " + num(kPgSettled * 1e3) + " mV): not settled when it starts");
@@ -308,10 +341,11 @@ VcoBiasRun measure_vco_bias_settling(const Context& cx, const VcoBiasOptions& op
     return r;
 }
 
-VcoBiasDc measure_vco_bias_dc(const Context& cx, int band, double vctrl) {
+VcoBiasDc measure_vco_bias_dc(const Context& cx, int band, double vctrl, const VcoCondition& cond,
+                              const std::string& prefix) {
     if (band < 0 || band >= kBands) throw Error("vco bias step: band out of range");
     VcoBiasDc r;
-    const double vdd = cx.vdd();
+    const double vdd = cond.set ? cond.vdd_v : cx.vdd();
     if (vctrl < 0) vctrl = vdd / 2;
     filter_values(cx, r.r10, r.c10);
     const char* header_ids = "i(@n.xvco.n14[ids])";  // spice/vco.sp's header device
@@ -324,8 +358,10 @@ VcoBiasDc measure_vco_bias_dc(const Context& cx, int band, double vctrl) {
         v["tstop"] = "1e-12";
         v["tmax"] = "1e-12";
         v["save_extra"] = "v(xvco.vr) @n.xvco.n14[ids]";
-        const std::string tag = hi ? "vco_bias_op_byp_high" : "vco_bias_op_byp_low";
-        RunResult run = cx.run("osc_byp", v, tag);
+        const std::string tag = prefix + (hi ? "vco_bias_op_byp_high" : "vco_bias_op_byp_low");
+        RunOptions ro;
+        ro.header = condition_header_file(cx, cond, tag);
+        RunResult run = cx.run("osc_byp", v, tag, ro);
         r.seconds += run.seconds;
         const meas::Plot& tr = run.data.plot("transient");
         if (tr.scale().empty()) throw Error("vco bias step: " + tag + " has no points");

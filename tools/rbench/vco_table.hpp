@@ -14,6 +14,10 @@
 //                        the filtered fixed bias after byp falls (review L3), for the model
 //                        (rannoch::model::VcoBiasSettling): see its comment
 //   measure_vco          both, and the table with byp low and the bias settled
+//   write_tuning_table   a sweep's f(band, vctrl) as a plain text table (the osc and drift benches
+//                        write it into their run folder; docs/plots/tuning-curves.gp plots it)
+//
+// Each runs at the corner's temperature and supply, or at a VcoCondition's (the drift bench).
 #pragma once
 
 #include <array>
@@ -31,6 +35,16 @@ namespace rannoch::bench {
 // table holds 8 points a band: a piece of about 40 mV (tt) against 100 mV with 4.
 constexpr int kModelVcoLevels = 8;
 
+// A temperature and supply other than the corner's (the drift bench, bench_drift.cpp): the run
+// includes the header that signoff hands the bench ($SIGNOFF_HEADER) with its .temp and .param vdd
+// lines replaced (meas::condition_header), written beside the deck as <tag>.header.spice. The
+// corner's process, rfac, cfac and wire loads stay. set = false: the corner's own.
+struct VcoCondition {
+    bool set = false;
+    double temp_c = 0;  // C
+    double vdd_v = 0;   // V
+};
+
 struct VcoSweepOptions {
     int levels = 4;            // vctrl levels from the window's slow end to its fast end (the osc
                                // bench's rows read the window's ends only; the model bench asks
@@ -43,6 +57,11 @@ struct VcoSweepOptions {
                                // inverter on ckn in outbuf's place, about half the devices; the
                                // model bench's sweep: f at band 7, vdd/2 equal to the osc deck's
                                // within 0.03 % at tt, ss and ff, docs/notes/model-bench-time.md)
+    VcoCondition cond;         // the corner's temperature and supply when not set
+    double floor_scale = 1.0;  // each band's window holds 1.2 periods of this times its floor
+                               // frequency (kFloorGhz in vco_table.cpp): below 1 for a condition or
+                               // a level outside the window where the ring may run slower than the
+                               // corners of the osc bench (the drift bench)
 };
 
 struct VcoPoint {
@@ -54,7 +73,10 @@ struct VcoPoint {
 
 struct VcoSweep {
     std::string corner;
-    double vdd = 0;
+    double vdd = 0;                              // V, the run's supply
+    double temp = 0;                             // C, the run's temperature
+    double vlo_bias = 0, vhi_bias = 0;           // V, the bias block's vwin thresholds (vlo, vhi)
+    double vmid_bias = 0;                        // and vmid, each its mean over the sweep
     double v_lo = 0, v_hi = 0;                   // the control window: 0.2 V, vdd - 0.2 V
     std::vector<double> levels;                  // the vctrl source's levels (V)
     std::array<std::vector<VcoPoint>, 16> pts;   // [band][level]
@@ -130,7 +152,9 @@ struct VcoBiasDc {
     double r10 = 0, c10 = 0;            // Ohm, F at the corner
     double seconds = 0;
 };
-VcoBiasDc measure_vco_bias_dc(const Context& cx, int band = 7, double vctrl = -1);
+// cond and prefix (put before the runs' tags) serve the drift bench's runs at several conditions.
+VcoBiasDc measure_vco_bias_dc(const Context& cx, int band = 7, double vctrl = -1, const VcoCondition& cond = {},
+                              const std::string& prefix = "");
 
 // The oscillator's measurements for the model at the context's corner: the sweep (byp high, as in
 // the band search), the bias settling at band 7 and vdd/2, and the table of f with byp low and its
@@ -141,5 +165,15 @@ struct VcoMeasure {
     model::VcoTable table;
 };
 VcoMeasure measure_vco(const Context& cx, const VcoSweepOptions& opt = {});
+
+// The sweep's every point as a plain text table: lines starting with '#' (`about`, then the run's
+// corner, temperature, supply and the column names), then one block a band, in band order, of
+// lines "band vctrl_v f_ghz" (vctrl the measured mean, f with byp high), blocks parted by two
+// blank lines (gnuplot's `index`). Throws when the file can't be written.
+void write_tuning_table(const std::string& path, const VcoSweep& s, const std::string& about);
+
+// The header file for a run at `cond` (written into SIGNOFF_DIR as <tag>.header.spice), or "" when
+// cond is not set (the environment's header).
+std::string condition_header_file(const Context& cx, const VcoCondition& cond, const std::string& tag);
 
 }  // namespace rannoch::bench
