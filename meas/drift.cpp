@@ -135,4 +135,13 @@ std::size_t worst_drift(const std::vector<BandDrift>& cases) {
     return w;
 }
 
+double drift_at(const TuningCurve& a, const TuningCurve& b, double v) {
+    return curve_at(b, v) / curve_at(a, v) - 1;
+}
+
+double window_reach(const TuningCurve& c, const Window& w) {
+    check_window(w, "window_reach");
+    return curve_at(c, w.hi) / curve_at(c, w.lo) - 1;
+}
+
 }  // namespace rannoch::meas

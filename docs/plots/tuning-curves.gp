@@ -19,9 +19,9 @@ unset colorbox
 set palette defined (0 "#08306b", 0.5 "#2c7fb8", 0.75 "#41ab5d", 1 "#d95f0e")
 do for [c in "tt ss ff"] {
     vdd = (c eq "tt") ? 0.70 : ((c eq "ss") ? 0.665 : 0.735)
-    cond = (c eq "tt") ? "25 C, 0.70 V" : ((c eq "ss") ? "125 C, 0.665 V" : "-40 C, 0.735 V")
+    state = (c eq "tt") ? "25 C, 0.70 V" : ((c eq "ss") ? "125 C, 0.665 V" : "-40 C, 0.735 V")
     f = "docs/plots/tuning-curves-".c.".txt"
-    set title c." (".cond.")"
+    set title sprintf("%s (%s)", c, state)
     unset arrow
     set arrow from 0.2, graph 0 to 0.2, graph 1 nohead dt 2 lc rgb "#aa0000"
     set arrow from vdd - 0.2, graph 0 to vdd - 0.2, graph 1 nohead dt 2 lc rgb "#aa0000"

@@ -132,6 +132,22 @@ UNIT_CASE(drift_worst_both_orders) {
     CHECK(worst_drift({p, p}) == 0);  // the first on a tie
 }
 
+UNIT_CASE(drift_budget_known_answer) {
+    const TuningCurve a = line(4e9, 0.6), b = line(1.3 * 4e9, 0.6);
+    CHECK_NEAR(drift_at(a, b, 0.35), 0.30, 1e-12);           // 30 % faster at b
+    CHECK_NEAR(drift_at(b, a, 0.35), 1 / 1.3 - 1, 1e-12);     // the other way: -23 %
+    CHECK_NEAR(drift_at(a, b, 0.2), 0.30, 1e-12);            // a scaled curve moves by the same share everywhere
+    // f(0.5) / f(0.2) - 1 = (1 + 0.6 * 0.15) / (1 - 0.6 * 0.15) - 1 = 0.19780
+    CHECK_NEAR(window_reach(a, Window{0.2, 0.5}), 1.09 / 0.91 - 1, 1e-12);
+    CHECK_NEAR(window_reach(a, Window{0.2, 0.465}), (1 + 0.6 * 0.115) / 0.91 - 1, 1e-12);
+    CHECK_THROWS(window_reach(a, Window{0.5, 0.2}));
+    CHECK_THROWS(window_reach(a, Window{0.1, 0.5}));  // outside the curve
+    CHECK_THROWS(drift_at(a, b, 0.65));
+    TuningCurve g = b;
+    g.f[2] = NAN;
+    CHECK_THROWS(drift_at(a, g, 0.35));
+}
+
 UNIT_CASE(drift_bad_input) {
     const std::vector<TuningCurve> a = bank(6e9);
     const Window ctrl{0.2, 0.5}, vwin{0.25, 0.45};

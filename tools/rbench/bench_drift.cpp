@@ -12,7 +12,7 @@
 // block, loaded by div2 and outbuf, vctrl through the filter's network; byp high) with the corner's
 // header moved to the condition (meas::condition_header), every band at 5 vctrl levels from
 // 0.12 V to vdd - 0.12 V (80 mV beyond each end of the control window, so that a vctrl outside it
-// is read, not extrapolated), each band's window 1.2 periods of 0.7 times its floor frequency (the
+// is read, not extrapolated), each band's window 1.2 periods of 0.6 times its floor frequency (the
 // ring runs slower at -40 C and 0.665 V than at any corner of the osc bench); then the bias
 // block's filtered-bias step when byp falls (measure_vco_bias_dc, band 7, vdd/2), which turns the
 // table into the locked loop's (f with byp low, the bias settled), as the model bench's table is.
@@ -39,18 +39,20 @@
 //     vctrl_F_X_Y (at Y; with beyond_F_X_Y = -1 or +1 the sweep's end, a bound), margin_mv_F_X_Y
 //     (control window at Y, negative outside), vwin_margin_mv_F_X_Y, shift_mv_F_X_Y,
 //     kept_worst_margin_mv_F_X_Y and kept_worst_band_F_X_Y
-//   per frequency: worst_margin_mv_F over the four directions; temp_shift_mv_F and
-//     supply_shift_mv_F (the largest |vctrl| move of a picked band from temperature alone, -40 to
-//     125 C at either supply, and from supply alone, 0.665 to 0.735 V at either temperature) and
-//     temp_share_pct_F, supply_share_pct_F (those as a share of the narrower control window,
-//     0.265 V at 0.665 V)
+//   per frequency: worst_margin_mv_F over the four directions; the drift budget of the picked bands
+//     (the largest of each, signed) at vctrl = 0.35 V: temp_drift_pct_F (f's move from -40 to
+//     125 C at either supply), supply_drift_pct_F (from 0.735 to 0.665 V at either temperature),
+//     total_drift_pct_F (coldhi to hotlo), reach_pct_F (f(vdd - 0.2 V) / f(0.2 V) - 1 of the band,
+//     the least over the four conditions: all that the control window can take up), and
+//     temp_share_pct_F, supply_share_pct_F (|drift| as a share of the reach). A drift is read
+//     at one vctrl, so it is found where vctrl itself would leave the sweep.
 //   worst_margin_mv, outside_cases (picked cases with vctrl outside the control window),
 //     vwin_outside_cases (outside vwin's window: lo or hi high, which LOCKED ignores), unpicked,
 //     core_s (this process and its ngspice runs)
 // The bench fails when vctrl leaves the control window in any picked case, or when a target has no
 // band inside vwin's window at a condition.
 //
-// Cost: four sweeps of about 92 ns simulated (4.5 to 6 minutes of one thread each on this machine)
+// Cost: four sweeps of about 97 ns simulated (4.5 to 6 minutes of one thread each on this machine)
 // and four 1 ps operating points, at most $RANNOCH_JOBS ngspice runs at once (half the cores, 1 to 3,
 // when unset): about 20 minutes a corner on one core (runs/band-drift.txt). No row names its
 // figures, so `signoff run` leaves it out; `make band-drift` runs it at tt, ss and ff.
@@ -95,7 +97,8 @@ constexpr int kLevels = 5;            // vctrl levels 0.12 .. vdd - 0.12 V: 0.1 
                                       // curves' bend reads vctrl within about 2 mV between them
                                       // (f'' about -2.5 GHz/V^2 at tt, runs/osc-ci.txt)
 constexpr double kOutside = 0.08;     // V beyond each end of the control window
-constexpr double kFloorScale = 0.7;
+constexpr double kFloorScale = 0.6;  // windows hold a full period down to 0.56 of the floor
+constexpr double kVref = 0.35;       // V: where the budget reads each band's drift
 
 struct Measured {
     rb::VcoSweep sweep;
@@ -205,31 +208,28 @@ void bench_drift(Context& cx) {
             worst_all = cases[w].margin_ctrl;
             worst_all_name = names[w];
         }
-        // the budget: each picked band's vctrl at all four conditions, read on the locked tables
+        // the budget, at vctrl = 0.35 V (inside every sweep) in each picked band: the frequency's
+        // move from temperature alone and from supply alone, against what the control window can
+        // take up in that band (its reach, the least over the four conditions)
         if (n_conds == 4) {
-            double t_shift = 0, s_shift = 0;
+            double t_drift = 0, s_drift = 0, total = 0, reach = 1e9;
             for (int b : picked_bands) {
-                std::array<double, 4> v{};
-                bool all = true;
-                for (int c = 0; c < 4; ++c) {
-                    const meas::TuningCurve& tc = m[c].locked[b];
-                    if (tg.f < tc.f.front() || tg.f > tc.f.back()) all = false;
-                    else v[c] = meas::solve_curve(tc, tg.f);
-                }
-                if (!all) {
-                    std::fprintf(stderr, "drift: %.1f GHz, band %d: beyond a sweep at some condition; left out of the budget\n",
-                                 tg.f * 1e-9, b);
-                    continue;
-                }
-                // temperature alone: coldhi -> hothi, coldlo -> hotlo; supply alone: coldhi -> coldlo, hothi -> hotlo
-                t_shift = std::max({t_shift, std::fabs(v[3] - v[0]), std::fabs(v[1] - v[2])});
-                s_shift = std::max({s_shift, std::fabs(v[2] - v[0]), std::fabs(v[1] - v[3])});
+                auto larger = [](double x, double y) { return std::fabs(y) > std::fabs(x) ? y : x; };
+                // temperature alone: coldhi -> hothi, coldlo -> hotlo; supply alone (0.735 -> 0.665 V):
+                // coldhi -> coldlo, hothi -> hotlo; both: coldhi -> hotlo
+                t_drift = larger(t_drift, larger(meas::drift_at(m[0].locked[b], m[3].locked[b], kVref),
+                                                 meas::drift_at(m[2].locked[b], m[1].locked[b], kVref)));
+                s_drift = larger(s_drift, larger(meas::drift_at(m[0].locked[b], m[2].locked[b], kVref),
+                                                 meas::drift_at(m[3].locked[b], m[1].locked[b], kVref)));
+                total = larger(total, meas::drift_at(m[0].locked[b], m[1].locked[b], kVref));
+                for (int c = 0; c < 4; ++c) reach = std::min(reach, meas::window_reach(m[c].locked[b], ctrl(c)));
             }
-            const double narrow = 0.665 - 2 * kCtrlEnd;
-            cx.figure(std::string("temp_shift_mv_") + tg.tag, 1e3 * t_shift);
-            cx.figure(std::string("supply_shift_mv_") + tg.tag, 1e3 * s_shift);
-            cx.figure(std::string("temp_share_pct_") + tg.tag, 100 * t_shift / narrow);
-            cx.figure(std::string("supply_share_pct_") + tg.tag, 100 * s_shift / narrow);
+            cx.figure(std::string("temp_drift_pct_") + tg.tag, 100 * t_drift);
+            cx.figure(std::string("supply_drift_pct_") + tg.tag, 100 * s_drift);
+            cx.figure(std::string("total_drift_pct_") + tg.tag, 100 * total);
+            cx.figure(std::string("reach_pct_") + tg.tag, 100 * reach);
+            cx.figure(std::string("temp_share_pct_") + tg.tag, 100 * std::fabs(t_drift) / reach);
+            cx.figure(std::string("supply_share_pct_") + tg.tag, 100 * std::fabs(s_drift) / reach);
         }
     }
     if (worst_all < 1e9) cx.figure("worst_margin_mv", 1e3 * worst_all);

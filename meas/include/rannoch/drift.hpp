@@ -13,6 +13,8 @@
 //   kept_band_drifts  drift_of_band for every band whose vctrl at the first condition lies inside
 //                     vwin's window there (every band that the acquisition would keep)
 //   worst_drift       the case with the least margin to the control window at the second condition
+//   drift_at          a band's relative frequency move between two conditions at one vctrl
+//   window_reach      a band's relative tuning over a window: what vctrl can take up in that band
 #pragma once
 
 #include <cstddef>
@@ -69,5 +71,12 @@ std::vector<BandDrift> kept_band_drifts(const std::vector<TuningCurve>& first, c
 // The index of the case with the least margin_ctrl (the first on a tie). Throws on an empty list or
 // a case with found = false.
 std::size_t worst_drift(const std::vector<BandDrift>& cases);
+
+// f_b(v) / f_a(v) - 1: the move of one band's frequency from condition a to condition b at the
+// control voltage v (read with curve_at on both; throws outside either curve).
+double drift_at(const TuningCurve& a, const TuningCurve& b, double v);
+
+// f(w.hi) / f(w.lo) - 1 of one band (throws on a window with lo >= hi or outside the curve).
+double window_reach(const TuningCurve& c, const Window& w);
 
 }  // namespace rannoch::meas
