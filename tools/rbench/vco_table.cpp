@@ -177,9 +177,10 @@ VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt) {
     const Vec& idd = tr.real("i(vdd)");
     const Vec& pg = tr.real("v(xvco.pg)");
     s.pg_error_v = std::fabs(meas::value_at(time, pg, s.t_sweep) - pg.back());
-    s.vlo_bias = meas::time_mean(time, tr.real("v(vlo)"), s.t_sweep, tstop);
-    s.vhi_bias = meas::time_mean(time, tr.real("v(vhi)"), s.t_sweep, tstop);
-    s.vmid_bias = meas::time_mean(time, tr.real("v(vmid)"), s.t_sweep, tstop);
+    // over the sweep, to the run's last point (tstop is written to the deck with six digits)
+    s.vlo_bias = meas::time_mean(time, tr.real("v(vlo)"), s.t_sweep, time.back());
+    s.vhi_bias = meas::time_mean(time, tr.real("v(vhi)"), s.t_sweep, time.back());
+    s.vmid_bias = meas::time_mean(time, tr.real("v(vmid)"), s.t_sweep, time.back());
     if (s.pg_error_v > kPgSettled)
         throw Error("vco sweep at " + s.corner + ": the filtered bias pg moves by " + num(s.pg_error_v * 1e3) +
                     " mV over the sweep (allowed " + num(kPgSettled * 1e3) + " mV): not settled when it starts");
