@@ -26,9 +26,9 @@
 #                 supply extreme, vctrl at the opposite, 3.0-4.8 GHz) at tt, ss and ff one after
 #                 another (design-time, about 20 minutes of one thread a corner, outside CI); each
 #                 run's printout, wall and core time and exit status in runs/band-drift.txt, failures too
-#   make tuning-tables  docs/plots/tuning-curves-{tt,ss,ff}.txt (the plot's data) from the osc
-#                 bench's osc_tuning_curves.txt of `signoff sim signoff/rannoch.toml osc --corner C`
-#                 run in this tree; fails when a corner's file is missing
+#   make tuning-tables  docs/plots/tuning-curves-tt.txt (the plot's data) from the osc bench's
+#                 osc_tuning_curves.txt of `signoff sim signoff/rannoch.toml osc --corner tt --out
+#                 build/osc-tt` run in this tree; fails when the file is missing
 #   make plots    docs/plots/*.png from the last recorded runs and tables (needs gnuplot)
 #   make clean    remove build/
 #
@@ -153,35 +153,41 @@ large-starts: all
 	  > runs/loop-large-start-runs.txt
 	@! grep -q "exit status [1-9]" runs/loop-large-start-runs.txt || { echo "large-starts: a run failed (runs/loop-large-start-runs.txt)" >&2; exit 1; }
 
-# One corner after another (each a whole signoff sim, which empties the bench's run folder first);
-# wall time from the clock, core time from /usr/bin/time (user + sys of signoff sim and every child).
+# One corner after another, each in its own run folder (signoff sim --out build/band-drift/C, so that
+# no run empties another's); the printout is signoff's summary and the bench's own (its folder's
+# command.log: every figure, and the reason when it fails), paths made relative to the project.
+# Wall time from the clock, core time from /usr/bin/time (user + sys of signoff sim and every child).
 DRIFT_CORNERS := tt ss ff
 band-drift: all
 	@test -x /usr/bin/time || { echo "band-drift: /usr/bin/time is missing (it measures the core time)" >&2; exit 1; }
 	@mkdir -p $(BUILD)/band-drift
 	@{ echo "# Generated file: make band-drift (Makefile), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes'), $$(date -u '+%Y-%m-%d %H:%M UTC'):"; \
-	   echo "# signoff sim signoff/rannoch.toml drift --corner C for C in $(DRIFT_CORNERS), one after another, RANNOCH_JOBS=$${RANNOCH_JOBS:-unset}"; \
-	   echo "# (build/bin/rbench drift, tools/rbench/bench_drift.cpp; schematic, pre-layout); each run's printout, its"; \
-	   echo "# wall and core time (s; core: user + sys of signoff sim and its children) and exit status, failures too."; \
-	   echo "# Summary: docs/notes/vco-band-drift.md"; } > runs/band-drift.txt
+	   echo "# signoff sim signoff/rannoch.toml drift --corner C --out build/band-drift/C for C in $(DRIFT_CORNERS), one after"; \
+	   echo "# another, RANNOCH_JOBS=$${RANNOCH_JOBS:-unset} (build/bin/rbench drift, tools/rbench/bench_drift.cpp; schematic,"; \
+	   echo "# pre-layout); each run's printout and the bench's (command.log), its wall and core time (s; core:"; \
+	   echo "# user + sys of signoff sim and its children) and exit status, failures too. Summary: docs/notes/vco-band-drift.md"; } \
+	  > runs/band-drift.txt
 	@rc=0; for c in $(DRIFT_CORNERS); do \
-	  t0=$$(date +%s); \
-	  /usr/bin/time -f "%U %S" -o $(BUILD)/band-drift/$$c.time signoff sim signoff/rannoch.toml drift --corner $$c \
-	    > $(BUILD)/band-drift/$$c.out 2>&1; s=$$?; t1=$$(date +%s); \
-	  { echo; echo "[$$c] $$(date -u -d @$$t0 '+%Y-%m-%d %H:%M UTC')"; cat $(BUILD)/band-drift/$$c.out; \
-	    echo "# wall $$((t1 - t0)) s, core $$(tail -1 $(BUILD)/band-drift/$$c.time | awk '{printf "%.0f", $$1 + $$2}') s, exit status $$s"; } \
-	    >> runs/band-drift.txt; \
+	  d=$(BUILD)/band-drift/$$c; rm -rf $$d; t0=$$(date +%s); \
+	  /usr/bin/time -f "%U %S" -o $$d.time signoff sim signoff/rannoch.toml drift --corner $$c --out $$d > $$d.out 2>&1; \
+	  s=$$?; t1=$$(date +%s); log=$$d/spec/drift/$$c/command.log; \
+	  { echo; echo "[$$c] $$(date -u -d @$$t0 '+%Y-%m-%d %H:%M UTC')"; cat $$d.out; \
+	    echo "# the bench's printout ($$log):"; if test -f $$log; then cat $$log; else echo "# (none: no command.log)"; fi; \
+	    echo "# wall $$((t1 - t0)) s, core $$(tail -1 $$d.time | awk '{printf "%.0f", $$1 + $$2}') s, exit status $$s"; } \
+	    | sed "s|$(CURDIR)/||g" >> runs/band-drift.txt; \
 	  test $$s -eq 0 || rc=1; \
 	done; test $$rc -eq 0 || { echo "band-drift: a run failed (runs/band-drift.txt)" >&2; exit 1; }
 
-OSC_RUNS := $(BUILD)/signoff/rannoch.sim.osc/spec/osc
+# The corners drawn (docs/plots/tuning-curves.gp reads the same list); each from the osc bench's run
+# folder of `signoff sim signoff/rannoch.toml osc --corner C --out build/osc-C`.
+TUNING_CORNERS := tt
 tuning-tables:
-	@set -e; for c in tt ss ff; do \
-	  src=$(OSC_RUNS)/$$c/osc_tuning_curves.txt; \
-	  test -f $$src || { echo "tuning-tables: $$src is missing (run signoff sim signoff/rannoch.toml osc --corner $$c)" >&2; exit 1; }; \
+	@set -e; for c in $(TUNING_CORNERS); do \
+	  src=$(BUILD)/osc-$$c/spec/osc/$$c/osc_tuning_curves.txt; \
+	  test -f $$src || { echo "tuning-tables: $$src is missing (run signoff sim signoff/rannoch.toml osc --corner $$c --out build/osc-$$c)" >&2; exit 1; }; \
 	  { echo "# Generated file: the osc bench's tuning table at corner $$c, copied unchanged below this header by"; \
 	    echo "# make tuning-tables (Makefile) from $$src, written by"; \
-	    echo "# signoff sim signoff/rannoch.toml osc --corner $$c (build/bin/rbench osc, tools/rbench/bench_osc.cpp)"; \
+	    echo "# signoff sim signoff/rannoch.toml osc --corner $$c --out build/osc-$$c (build/bin/rbench osc, tools/rbench/bench_osc.cpp)"; \
 	    echo "# at commit $$(git rev-parse --short HEAD), $$(date -u '+%Y-%m-%d'); schematic (pre-layout). Plotted by"; \
 	    echo "# docs/plots/tuning-curves.gp."; cat $$src; } > docs/plots/tuning-curves-$$c.txt; \
 	  echo "tuning-tables: docs/plots/tuning-curves-$$c.txt"; \
