@@ -157,16 +157,20 @@ large-starts: all
 # no run empties another's); the printout is signoff's summary and the bench's own (its folder's
 # command.log: every figure, and the reason when it fails), paths made relative to the project.
 # Wall time from the clock, core time from /usr/bin/time (user + sys of signoff sim and every child).
-DRIFT_CORNERS := tt ss ff
+# DRIFT_RECORD names the record (another file for a partial run, e.g. DRIFT_CORNERS="ss ff"
+# RANNOCH_DRIFT_PAIRS=1: the first pair only, two sweeps a corner).
+DRIFT_CORNERS ?= tt ss ff
+DRIFT_RECORD ?= runs/band-drift.txt
 band-drift: all
 	@test -x /usr/bin/time || { echo "band-drift: /usr/bin/time is missing (it measures the core time)" >&2; exit 1; }
 	@mkdir -p $(BUILD)/band-drift
 	@{ echo "# Generated file: make band-drift (Makefile), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes'), $$(date -u '+%Y-%m-%d %H:%M UTC'):"; \
 	   echo "# signoff sim signoff/rannoch.toml drift --corner C --out build/band-drift/C for C in $(DRIFT_CORNERS), one after"; \
-	   echo "# another, RANNOCH_JOBS=$${RANNOCH_JOBS:-unset} (build/bin/rbench drift, tools/rbench/bench_drift.cpp; schematic,"; \
+	   echo "# another, RANNOCH_JOBS=$${RANNOCH_JOBS:-unset}, RANNOCH_DRIFT_PAIRS=$${RANNOCH_DRIFT_PAIRS:-unset (2)} (build/bin/rbench drift,"; \
+	   echo "# tools/rbench/bench_drift.cpp; schematic,"; \
 	   echo "# pre-layout); each run's printout and the bench's (command.log), its wall and core time (s; core:"; \
 	   echo "# user + sys of signoff sim and its children) and exit status, failures too. Summary: docs/notes/vco-band-drift.md"; } \
-	  > runs/band-drift.txt
+	  > $(DRIFT_RECORD)
 	@rc=0; for c in $(DRIFT_CORNERS); do \
 	  d=$(BUILD)/band-drift/$$c; rm -rf $$d; t0=$$(date +%s); \
 	  /usr/bin/time -f "%U %S" -o $$d.time signoff sim signoff/rannoch.toml drift --corner $$c --out $$d > $$d.out 2>&1; \
@@ -174,9 +178,9 @@ band-drift: all
 	  { echo; echo "[$$c] $$(date -u -d @$$t0 '+%Y-%m-%d %H:%M UTC')"; cat $$d.out; \
 	    echo "# the bench's printout ($$log):"; if test -f $$log; then cat $$log; else echo "# (none: no command.log)"; fi; \
 	    echo "# wall $$((t1 - t0)) s, core $$(tail -1 $$d.time | awk '{printf "%.0f", $$1 + $$2}') s, exit status $$s"; } \
-	    | sed "s|$(CURDIR)/||g" >> runs/band-drift.txt; \
+	    | sed "s|$(CURDIR)/||g" >> $(DRIFT_RECORD); \
 	  test $$s -eq 0 || rc=1; \
-	done; test $$rc -eq 0 || { echo "band-drift: a run failed (runs/band-drift.txt)" >&2; exit 1; }
+	done; test $$rc -eq 0 || { echo "band-drift: a run failed ($(DRIFT_RECORD))" >&2; exit 1; }
 
 # The corners drawn (docs/plots/tuning-curves.gp reads the same list); each from the osc bench's run
 # folder of `signoff sim signoff/rannoch.toml osc --corner C --out build/osc-C`.

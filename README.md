@@ -137,6 +137,9 @@ Icarus Verilog and `signoff`.
     make loop-tt     # the whole closed loop on transistors from preset at tt (bench loopfull, about 1-1.5 h)
     make large-starts  # the model against the settling run from fb 1.6 ns behind and 1.2 ns ahead at
                      # tt, ss and ff (six runs of about 10 minutes; runs/loop-large-start-runs.txt)
+    make band-drift  # the band picked at one temperature-and-supply extreme, vctrl at the opposite, at
+                     # tt, ss and ff (bench drift, about 20 minutes a corner; runs/band-drift.txt)
+    make tuning-tables plots  # docs/plots/: the osc bench's tuning table at tt, then the plots (gnuplot)
     make lib         # librannoch_model.a and its headers in build/include, for a program of one's own
 
 `make` builds the measurement library (`meas/`), the model (`model/`), the Verilated logic, the bench
