@@ -24,7 +24,7 @@
 #                 and exit status are recorded in runs/loop-large-start-runs.txt, failures too
 #   make band-drift  the oscillator's band drift (bench drift: the band picked at one temperature-and-
 #                 supply extreme, vctrl at the opposite, 3.0-4.8 GHz) at tt, ss and ff one after
-#                 another (design-time, about 20 minutes of one thread a corner, outside CI); each
+#                 another (design-time, about 19 minutes of one thread a corner, outside CI); each
 #                 run's printout, wall and core time and exit status in runs/band-drift.txt, failures too
 #   make tuning-tables  docs/plots/tuning-curves-tt.txt (the plot's data) from the osc bench's
 #                 osc_tuning_curves.txt of `signoff sim signoff/rannoch.toml osc --corner tt --out

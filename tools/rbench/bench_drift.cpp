@@ -52,9 +52,15 @@
 // The bench fails when vctrl leaves the control window in any picked case, or when a target has no
 // band inside vwin's window at a condition.
 //
-// Cost: four sweeps of about 97 ns simulated (4.5 to 6 minutes of one thread each on this machine)
-// and four 1 ps operating points, at most $RANNOCH_JOBS ngspice runs at once (half the cores, 1 to 3,
-// when unset): about 20 minutes a corner on one core (runs/band-drift.txt). No row names its
+// The oscillator's drift budget (tt, schematic, runs/band-drift.txt; docs/notes/vco-band-drift.md):
+// at vctrl = 0.35 V in the picked bands, -40 -> 125 C moves f by +47 to +54 % and 0.735 -> 0.665 V
+// by -3.2 to -4.1 %, against a band's reach over the control window of 10.2-10.9 %: temperature
+// takes about 470-490 % of the window, supply 29-41 %. Every picked case leaves the window.
+//
+// Cost: four sweeps of about 97 ns simulated (4.1 to 5.8 minutes of one thread each on this
+// machine) and four 1 ps operating points, at most $RANNOCH_JOBS ngspice runs at once (half the
+// cores, 1 to 3, when unset): 19 minutes wall and core a corner at tt on one core
+// (runs/band-drift.txt); RANNOCH_DRIFT_PAIRS=1 about half that. No row names its
 // figures, so `signoff run` leaves it out; `make band-drift` runs it at tt, ss and ff.
 // RANNOCH_DRIFT_PAIRS=1 runs the first pair only (coldhi <-> hotlo: two sweeps).
 //

@@ -105,6 +105,15 @@ repairs above (`docs/plots/lock-transient.gp` makes the plot):
 
 ![lock transient at tt](docs/plots/lock-transient.png)
 
+The oscillator's tuning curves at tt (osc bench, schematic, byp high; run named in
+`docs/plots/tuning-curves-tt.txt`, `docs/plots/tuning-curves.gp` makes the plot):
+
+![tuning curves at tt](docs/plots/tuning-curves.png)
+
+A band picked at one temperature-and-supply extreme does not hold at the other (review C2, bench
+`drift`, `make band-drift`, schematic): vctrl leaves the control window in every case at tt
+(`docs/notes/vco-band-drift.md`, pending `case-band-drift`).
+
 What was not run: the layout (none is drawn on this kit), the random-jitter estimate, the logic's
 flow, doubled wire loads (`make wires`) and the crossings of the ranges (`make crossings`); the whole
 transistor loop from preset (`make loop-tt`) was not run since the filter's change; `make params`
@@ -138,7 +147,7 @@ Icarus Verilog and `signoff`.
     make large-starts  # the model against the settling run from fb 1.6 ns behind and 1.2 ns ahead at
                      # tt, ss and ff (six runs of about 10 minutes; runs/loop-large-start-runs.txt)
     make band-drift  # the band picked at one temperature-and-supply extreme, vctrl at the opposite, at
-                     # tt, ss and ff (bench drift, about 20 minutes a corner; runs/band-drift.txt)
+                     # tt, ss and ff (bench drift, about 19 minutes a corner; runs/band-drift.txt)
     make tuning-tables plots  # docs/plots/: the osc bench's tuning table at tt, then the plots (gnuplot)
     make lib         # librannoch_model.a and its headers in build/include, for a program of one's own
 
