@@ -80,7 +80,7 @@ struct VcoSweep {
     double v_lo = 0, v_hi = 0;                   // the control window: 0.2 V, vdd - 0.2 V
     std::vector<double> levels;                  // the vctrl source's levels (V)
     std::array<std::vector<VcoPoint>, 16> pts;   // [band][level]
-    double pg_error_v = 0;                       // |pg - pk| just before byp falls
+    double pg_error_v = 0;                       // pg's move over the sweep (1 ns means at its two ends)
     double t_sweep = 0;                          // s, when the first window starts
     double seconds = 0;                          // ngspice wall time
 };
