@@ -104,6 +104,7 @@ constexpr int kLevels = 5;            // vctrl levels 0.12 .. vdd - 0.12 V: 0.1 
                                       // (f'' about -2.5 GHz/V^2 at tt, runs/osc-ci.txt)
 constexpr double kOutside = 0.08;     // V beyond each end of the control window
 constexpr double kFloorScale = 0.6;  // windows hold a full period down to 0.56 of the floor
+constexpr double kSweepStart = 25e-9;  // s: at ss, -40 C the replica settles pg later than 15 ns
 constexpr double kVref = 0.35;       // V: where the budget reads each band's drift
 
 struct Measured {
@@ -130,6 +131,7 @@ void bench_drift(Context& cx) {
             o.levels = kLevels;
             o.v_outside = kOutside;
             o.floor_scale = kFloorScale;
+            o.t_sweep = kSweepStart;
             o.tag = std::string("drift_") + k.name;
             o.cond.set = true;
             o.cond.temp_c = k.temp_c;

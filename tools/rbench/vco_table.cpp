@@ -132,7 +132,8 @@ VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt) {
     // the schedule: window k holds band_at(level, k % 16) at level k / 16
     std::vector<double> t_start, t_meas, t_end, vc;
     std::vector<int> band;
-    double t = kSweep;
+    if (!(opt.t_sweep >= kSweep)) throw Error("vco sweep: t_sweep below " + num(kSweep) + " s");
+    double t = opt.t_sweep;
     s.t_sweep = t;
     for (int j = 0; j < opt.levels; ++j) {
         for (int k = 0; k < kBands; ++k) {
@@ -176,11 +177,7 @@ VcoSweep run_vco_sweep(const Context& cx, const VcoSweepOptions& opt) {
     const Vec& vct = tr.real("v(vctrl)");
     const Vec& idd = tr.real("i(vdd)");
     const Vec& pg = tr.real("v(xvco.pg)");
-    // pg's move over the sweep: its mean over the nanosecond before the sweep against the run's last
-    // nanosecond. The ring's edges put a ripple on pg that two single samples read as a move (1.46 mV
-    // at ss, 125 C, 0.665 V, where the 0.5 ns means moved by 0.1 mV: docs/notes/vco-band-drift.md).
-    s.pg_error_v = std::fabs(meas::time_mean(time, pg, s.t_sweep - 1e-9, s.t_sweep) -
-                             meas::time_mean(time, pg, time.back() - 1e-9, time.back()));
+    s.pg_error_v = std::fabs(meas::value_at(time, pg, s.t_sweep) - pg.back());
     // over the sweep, to the run's last point (tstop is written to the deck with six digits)
     s.vlo_bias = meas::time_mean(time, tr.real("v(vlo)"), s.t_sweep, time.back());
     s.vhi_bias = meas::time_mean(time, tr.real("v(vhi)"), s.t_sweep, time.back());

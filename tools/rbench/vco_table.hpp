@@ -58,6 +58,9 @@ struct VcoSweepOptions {
                                // model bench's sweep: f at band 7, vdd/2 equal to the osc deck's
                                // within 0.03 % at tt, ss and ff, docs/notes/model-bench-time.md)
     VcoCondition cond;         // the corner's temperature and supply when not set
+    double t_sweep = 15e-9;    // s: the first window starts here, once the replica has slewed pg
+                               // (15 ns: settled at the corners; at ss, -40 C, pg was still 2 mV off at
+                               // 15 ns and within 0.05 mV at 20 ns, so the drift bench starts at 25 ns)
     double floor_scale = 1.0;  // each band's window holds 1.2 periods of this times its floor
                                // frequency (kFloorGhz in vco_table.cpp): below 1 for a condition or
                                // a level outside the window where the ring may run slower than the
@@ -80,7 +83,7 @@ struct VcoSweep {
     double v_lo = 0, v_hi = 0;                   // the control window: 0.2 V, vdd - 0.2 V
     std::vector<double> levels;                  // the vctrl source's levels (V)
     std::array<std::vector<VcoPoint>, 16> pts;   // [band][level]
-    double pg_error_v = 0;                       // pg's move over the sweep (1 ns means at its two ends)
+    double pg_error_v = 0;                       // |pg - pk| just before byp falls
     double t_sweep = 0;                          // s, when the first window starts
     double seconds = 0;                          // ngspice wall time
 };
