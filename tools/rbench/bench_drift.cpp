@@ -10,7 +10,8 @@
 //   coldlo  -40 C, 0.665 V      hothi  125 C, 0.735 V
 // At each, one transient of benches/osc.sp (run_vco_sweep, vco_table.hpp: the vco with the bias
 // block, loaded by div2 and outbuf, vctrl through the filter's network; byp high) with the corner's
-// header moved to the condition (meas::condition_header), every band at 5 vctrl levels from
+// header moved to the condition (meas::condition_header), started at 25 ns (at ss, -40 C the
+// replica settles the filtered bias pg later than the corners' 15 ns), every band at 5 vctrl levels from
 // 0.12 V to vdd - 0.12 V (80 mV beyond each end of the control window, so that a vctrl outside it
 // is read, not extrapolated), each band's window 1.2 periods of 0.6 times its floor frequency (the
 // ring runs slower at -40 C and 0.665 V than at any corner of the osc bench); then the bias

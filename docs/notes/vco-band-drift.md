@@ -39,7 +39,26 @@ Worst margin at each frequency: at most −80 mV (a bound: the sweep ends 80 mV 
 window). Every band that ACQUIRE would keep at the first condition fails the same way
 (`kept_worst_margin_mv_…`).
 
-SS_FF_RESULTS
+ff (`runs/band-drift-ss-ff.txt`, commit cc1077b, the first pair only, RANNOCH_DRIFT_PAIRS=1): all
+8 picked cases leave the window, beyond the sweep: 3.0 GHz band 7 (0.344 V at coldhi, below
+0.12 V at hotlo) and band 15 (0.288 V at hotlo, above 0.612 V at coldhi); 3.6 GHz bands 5 (0.384 V)
+and 11 (0.318 V); 4.2 GHz bands 3 (0.377 V) and 8 (0.332 V); 4.8 GHz bands 1 (0.326 V) and 6
+(0.383 V, above 0.611 V). Read from that run's tables (byp high, `drift_C_tuning_curves.txt` in its
+folder) at 0.35 V, coldhi → hotlo moves those bands' frequency by +37 to +55 %, against a reach of
+10.2–11.9 % at hotlo (tt's picked bands, the same way: +35 to +51 %).
+
+ss: no figures yet. Both ss runs failed before any decision (below); the run with the repair is `runs/band-drift-ss.txt`.
+
+**Bench repairs on the way.** (1) The bias block's thresholds were first averaged to the deck's
+stop time, which the deck carries with six digits, so the run ended just before it and the mean
+failed (commit 0040589 averages to the run's last point). (2) At ss the cold sweep failed the
+sweep's own guard (the filtered bias pg must move by less than 1 mV over the sweep): at −40 °C the
+replica slews pg more slowly, and pg was still 2.1 mV above its end value at 15 ns, the sweep's
+start at the corners (within 0.05 mV by 20 ns; read from that run's raw file). The first ss run
+(`runs/band-drift-ss-ff.txt`) and a second with the guard read from 1 ns means
+(`runs/band-drift-ss-pg-start.txt`, commit e644beb; that change was taken back, since the move was
+real) failed so; the drift bench now starts its sweeps at 25 ns (commit 6249b58, `runs/band-drift-ss.txt`).
+tt and ff ran with the 15 ns start and passed the guard.
 
 **The drift budget** (tt, the same run; each picked band read at vctrl = 0.35 V, the largest of
 the picked bands; the band's reach is f(vdd − 0.2 V) / f(0.2 V) − 1, the least over the four
@@ -88,7 +107,7 @@ corner hides it too, since it picks afresh.
 The band overlap (46–64 %) does not help: the drift exceeds any one band's reach, and the overlap
 only governs which band is picked.
 
-**Not run.** ss and ff at the second pair (coldlo ↔ hothi) and so their budgets: the runs were cut
-to the first pair to fit the time set for this work (`runs/band-drift.txt`, last line). The bench's
+**Not run.** ss and ff at the second pair (coldlo ↔ hothi), and so their budgets: the runs were
+cut to the first pair to fit the time set for this work (`runs/band-drift.txt`, last line). The bench's
 figures come from byp-high sweeps scaled by the operating points' step; no closed-loop run at two
 temperatures was made.
