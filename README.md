@@ -111,8 +111,8 @@ The oscillator's tuning curves at tt (osc bench, schematic, byp high; run named 
 ![tuning curves at tt](docs/plots/tuning-curves.png)
 
 A band picked at one temperature-and-supply extreme does not hold at the other (review C2, bench
-`drift`, `make band-drift`, schematic): vctrl leaves the control window in every case at tt and
-ff (`docs/notes/vco-band-drift.md`, pending `case-band-drift`).
+`drift`, `make band-drift`, schematic): vctrl leaves the control window in every case at tt, ss
+and ff (`docs/notes/vco-band-drift.md`, pending `case-band-drift`).
 
 What was not run: the layout (none is drawn on this kit), the random-jitter estimate, the logic's
 flow, doubled wire loads (`make wires`) and the crossings of the ranges (`make crossings`); the whole

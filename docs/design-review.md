@@ -23,7 +23,7 @@ results table, with the run that made them.
 | R8 | chopped decisions can't trim below the comparator's offset; trim range short | `spice/dutydet.sp`: crossing detector sized for matching (gates at 0.70 of the swing, 32-fin threshold devices, 8-fin latch pairs); `spice/outbuf.sp`: input compares ckp with ckn, 6-bit trim with wider skew; the logic's trim search in both chop phases (`rtl/rannoch_trim.sv`) | the `dcc` bench: ten seeds a corner, the Verilated search deciding on the transistor detector | answered on the schematic at tt and ss (trimmed 49.8–50.4 % and 49.7–51.0 %, detector offsets within ±5 %, `runs/dcc-times.txt`); see the README for ff; the architecture's trim budget (range ±8 %, step 0.25 %) is missed at ff and in step at every corner (`docs/notes/outbuf-trim-range-for-offsets.md`) |
 | R9 | the closed-loop bench and CI time; vmid's preset settling | the two-run loop bench (settling run with the logic through d_cosim, ten cycles of the whole deck); the model bench measures the bias block's start and the preset settling on transistors | loop and model bench wall times per corner (`runs/loop-times.txt`, `runs/model-times.txt`); CI time (`runs/ci-times.txt`) | the benches run their independent ngspice runs side by side (the driver's run_parallel, RANNOCH_JOBS, when unset half the cores, 1 to 3), each printing what its serial run printed: the loop's settling run beside the ten cycles of the whole deck, which start in lock from the preset (12.0 / 10.7 / 12.8 min at tt / ss / ff at commit 7a09e91, RANNOCH_JOBS=2, load 3.5–7, against 22.9 / 25.3 / 22.6 min in CI run 2); pfdcp's grid in three segments (419 / 294 / 319 s against 573 / 672 / 699 s); the model's block parts (221 / 210 / 248 s against 438 / 500 / 633 s), dcc's seeds and spe's closed runs (`runs/*-times.txt`); CI's whole time in `runs/ci-times.txt` (pending `ci-time` while over 30 minutes) |
 | C1 | the VCO's bias filter had no bypass control, and the lock-time row can't see it settle | `vco` has a `byp` port (a transmission gate across R10); the logic holds `byp` high through BIAS and SEARCH (`docs/logic.md`) | the model bench measures the bias block's start and the preset's settling from `en` rising on transistors and the filtered bias's step after `byp` falls (two operating points), and the model's lock time includes both; `make settle-ss` records f(t) for 14 µs at ss | answered on the model and the schematic: bias start 63 / 79 ns, preset 28 / 37 ns at tt / ss (model bench at c9897ed); bias step −0.15 / −0.41 % at tt / ss; lock 0.95 / 1.33 / 0.98 µs (model) |
-| C2 | a band chosen at one temperature or supply need not hold lock at another | none yet: the logic steps the band only in ACQUIRE | the `drift` bench (`make band-drift`): the band picked at one temperature-and-supply extreme, vctrl for the same band at the other, at 3.0–4.8 GHz | open, failing on the schematic: vctrl leaves the control window in every case at tt and ff (beyond the sweep, at most −80 mV), temperature moving the free-running frequency by +47 to +54 % against a band's reach of about 10 %; mend proposed in `docs/notes/vco-band-drift.md` (pending `case-band-drift`) |
+| C2 | a band chosen at one temperature or supply need not hold lock at another | none yet: the logic steps the band only in ACQUIRE | the `drift` bench (`make band-drift`): the band picked at one temperature-and-supply extreme, vctrl for the same band at the other, at 3.0–4.8 GHz | open, failing on the schematic: vctrl leaves the control window in every case at tt, ss and ff (beyond the sweep, at most −80 mV), temperature moving the free-running frequency by +47 to +54 % against a band's reach of about 10 %; mend proposed in `docs/notes/vco-band-drift.md` (pending `case-band-drift`) |
 | C3 | a large starting phase error makes ACQUIRE step away from a correct band | `lo`/`hi` ignored for 64 cycles after preset release and after each band step (`docs/logic.md`) | the model's lock runs over 16 starting phases a ratio at each corner; the logic bench's start_phase case | answered on the model: every start locks (model bench lock_time; logic bench start_phase passes at each corner's parameters) |
 | C4 | small comparator offsets leave frequencies where ACQUIRE hops between two bands | a step that would reverse the previous one is not taken (`docs/logic.md`) | the logic bench's vwin_offset case: both thresholds shifted inwards by their worst offset, the target in the widest gap between neighbouring bands | answered on the model at tt, ss and ff: ss's measured 0.91 % gap (2 → 1 → 0, the reversal refused, lock 1.75 µs); at tt and ff, where every pair overlaps inside the shifted thresholds, a 1 % gap staged between bands 0 and 1 (tt 0 → 1, ff 1 → 0, the reversal refused, lock 1.33 / 1.19 µs); with the rule removed the same runs hop 13–14 times and never lock (`runs/logic-bench.txt`) |
 | L1 | the closed-loop −3 dB bandwidth sat at the 16 MHz limit at tt, with no room for the gain's spread | pump code 6 (15 µA) at every ratio (the logic's ICP_RESET = 0x6666), `spice/lpf.sp`: R = 11 kΩ, C1 = 8.2 pF, C2 = 0.45 pF, chosen with the model from the measured Kvco of every band at tt, ss, ff (`docs/notes/loop-design-filter.md`) | the `model` bench at tt, ss, ff prints the −3 dB bandwidth, margin and gain room (R6) per ratio | answered on the model: 9.16–9.28 MHz at tt, 5.82–7.75 at ss, 10.10–10.84 at ff, margin ≥ 58.1°, model bench runs at commits 81d3b7c (tt) and e941464 (ss, ff); CI figures in the README |

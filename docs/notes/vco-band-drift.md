@@ -23,8 +23,8 @@ in the same run: 263 / 473 mV at 0.735 V, 238 / 428 mV at 0.665 V, tt), the vctr
 band needs at the second condition, and its margin to the control window. A vctrl beyond the sweep
 is printed as the sweep's end with `beyond_…` = ±1, and its margin is then a bound.
 
-**Failure** (schematic; tt: `runs/band-drift.txt`, commit d4fafee; ss and ff, first pair:
-`runs/band-drift-ss-ff.txt`). At tt every one of the 15 picked cases leaves the control window, and
+**Failure** (schematic; tt: `runs/band-drift.txt`, commit d4fafee; ff and ss, first pair:
+`runs/band-drift-ss-ff.txt`, `runs/band-drift-ss.txt`). At tt every one of the 15 picked cases leaves the control window, and
 beyond the sweep (vctrl below 0.12 V going hot, above vdd − 0.12 V going cold); 4.8 GHz at coldlo
 has no band inside vwin's window at all (band 0 does not reach it below vhi = 428 mV):
 
@@ -47,7 +47,13 @@ and 11 (0.318 V); 4.2 GHz bands 3 (0.377 V) and 8 (0.332 V); 4.8 GHz bands 1 (0.
 folder) at 0.35 V, coldhi → hotlo moves those bands' frequency by +37 to +55 %, against a reach of
 10.2–11.9 % at hotlo (tt's picked bands, the same way: +35 to +51 %).
 
-ss: no figures yet. Both ss runs failed before any decision (below); the run with the repair is `runs/band-drift-ss.txt`.
+ss (`runs/band-drift-ss.txt`, commit 6249b58, the first pair only): all 7 picked cases leave the
+window, beyond the sweep: 3.0 GHz band 4 (0.357 V at coldhi, below 0.12 V at hotlo) and band 12
+(0.312 V at hotlo, above 0.612 V at coldhi); 3.6 GHz bands 1 (0.369 V) and 7 (0.319 V); 4.2 GHz
+bands 0 (0.460 V) and 3 (0.279 V); 4.8 GHz band 1 (0.367 V at hotlo); and 4.8 GHz has no band
+inside vwin's window at coldhi (−40 °C, 0.735 V): a range failure at that crossing. From that
+run's tables at 0.35 V, coldhi → hotlo moves those bands by +35 to +45 %, reach 10.3–11.4 % at
+hotlo.
 
 **Bench repairs on the way.** (1) The bias block's thresholds were first averaged to the deck's
 stop time, which the deck carries with six digits, so the run ended just before it and the mean
