@@ -44,8 +44,15 @@
 #                 crossing, pass or fail, the cells each bench covers) and runs/crossings-runs.txt.
 #                 Fails when a figure has no value or a leaf cell is in no bench. About 70 core-minutes;
 #                 CROSS_BENCHES, CROSSINGS, CROSS_TABLE and CROSS_RECORD narrow a run or move its record
-#   make plots    docs/plots/*.png from the last recorded runs (needs gnuplot): the lock transient,
-#                 the phase noise by source (runs/phase-noise-tt.txt)
+#   make band-drift  the oscillator's band drift (bench drift: the band picked at one temperature-and-
+#                 supply extreme, vctrl at the opposite, 3.0-4.8 GHz) at tt, ss and ff one after
+#                 another (design-time, about 19 minutes of one thread a corner, outside CI); each
+#                 run's printout, wall and core time and exit status in runs/band-drift.txt, failures too
+#   make tuning-tables  docs/plots/tuning-curves-tt.txt (the plot's data) from the osc bench's
+#                 osc_tuning_curves.txt of `signoff sim signoff/rannoch.toml osc --corner tt --out
+#                 build/osc-tt` run in this tree; fails when the file is missing
+#   make plots    docs/plots/*.png from the last recorded runs and tables (needs gnuplot): the lock
+#                 transient, the tuning curves, the oscillator's and the loop's phase noise by source
 #   make clean    remove build/
 #
 # Sources are found by wildcard: a new meas/*.cpp, tools/rbench/*.cpp or tests/unit/*.cpp is built
@@ -79,7 +86,7 @@ MEAS_TESTS := $(BUILD)/bin/meas_tests
 JRULE      := $(BUILD)/bin/jrule
 JRULE_OBJ  := $(call obj,tools/jrule/main.cpp)
 
-.PHONY: all unit test lock-tt loop-tt settle-ss params large-starts wires crossings plots clean
+.PHONY: all unit test lock-tt loop-tt settle-ss params large-starts wires crossings band-drift tuning-tables plots clean
 all: $(LIBMEAS) $(RBENCH) $(MEAS_TESTS) $(JRULE)
 
 -include $(sort $(wildcard mk/*.mk))
@@ -245,8 +252,54 @@ crossings: all
 	  --commit "$$(cat $(CROSS_DIR)/commit)" --date "runs from $$(cat $(CROSS_DIR)/start) to $$(date -u '+%Y-%m-%d %H:%M UTC')" \
 	  --out $(CROSS_TABLE)
 
+
+# One corner after another, each in its own run folder (signoff sim --out build/band-drift/C, so that
+# no run empties another's); the printout is signoff's summary and the bench's own (its folder's
+# command.log: every figure, and the reason when it fails), paths made relative to the project.
+# Wall time from the clock, core time from /usr/bin/time (user + sys of signoff sim and every child).
+# DRIFT_RECORD names the record (another file for a partial run, e.g. DRIFT_CORNERS="ss ff"
+# RANNOCH_DRIFT_PAIRS=1: the first pair only, two sweeps a corner).
+DRIFT_CORNERS ?= tt ss ff
+DRIFT_RECORD ?= runs/band-drift.txt
+band-drift: all
+	@test -x /usr/bin/time || { echo "band-drift: /usr/bin/time is missing (it measures the core time)" >&2; exit 1; }
+	@mkdir -p $(BUILD)/band-drift
+	@{ echo "# Generated file: make band-drift (Makefile), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes'), $$(date -u '+%Y-%m-%d %H:%M UTC'):"; \
+	   echo "# signoff sim signoff/rannoch.toml drift --corner C --out build/band-drift/C for C in $(DRIFT_CORNERS), one after"; \
+	   echo "# another, RANNOCH_JOBS=$${RANNOCH_JOBS:-unset}, RANNOCH_DRIFT_PAIRS=$${RANNOCH_DRIFT_PAIRS:-unset (2)} (build/bin/rbench drift,"; \
+	   echo "# tools/rbench/bench_drift.cpp; schematic,"; \
+	   echo "# pre-layout); each run's printout and the bench's (command.log), its wall and core time (s; core:"; \
+	   echo "# user + sys of signoff sim and its children) and exit status, failures too. Summary: docs/notes/vco-band-drift.md"; } \
+	  > $(DRIFT_RECORD)
+	@rc=0; for c in $(DRIFT_CORNERS); do \
+	  d=$(BUILD)/band-drift/$$c; rm -rf $$d; t0=$$(date +%s); \
+	  /usr/bin/time -f "%U %S" -o $$d.time signoff sim signoff/rannoch.toml drift --corner $$c --out $$d > $$d.out 2>&1; \
+	  s=$$?; t1=$$(date +%s); log=$$d/spec/drift/$$c/command.log; \
+	  { echo; echo "[$$c] $$(date -u -d @$$t0 '+%Y-%m-%d %H:%M UTC')"; cat $$d.out; \
+	    echo "# the bench's printout ($$log):"; if test -f $$log; then cat $$log; else echo "# (none: no command.log)"; fi; \
+	    echo "# wall $$((t1 - t0)) s, core $$(tail -1 $$d.time | awk '{printf "%.0f", $$1 + $$2}') s, exit status $$s"; } \
+	    | sed "s|$(CURDIR)/||g" >> $(DRIFT_RECORD); \
+	  test $$s -eq 0 || rc=1; \
+	done; test $$rc -eq 0 || { echo "band-drift: a run failed ($(DRIFT_RECORD))" >&2; exit 1; }
+
+# The corners drawn (docs/plots/tuning-curves.gp reads the same list); each from the osc bench's run
+# folder of `signoff sim signoff/rannoch.toml osc --corner C --out build/osc-C`.
+TUNING_CORNERS := tt
+tuning-tables:
+	@set -e; for c in $(TUNING_CORNERS); do \
+	  src=$(BUILD)/osc-$$c/spec/osc/$$c/osc_tuning_curves.txt; \
+	  test -f $$src || { echo "tuning-tables: $$src is missing (run signoff sim signoff/rannoch.toml osc --corner $$c --out build/osc-$$c)" >&2; exit 1; }; \
+	  { echo "# Generated file: the osc bench's tuning table at corner $$c, copied unchanged below this header by"; \
+	    echo "# make tuning-tables (Makefile) from $$src, written by"; \
+	    echo "# signoff sim signoff/rannoch.toml osc --corner $$c --out build/osc-$$c (build/bin/rbench osc, tools/rbench/bench_osc.cpp)"; \
+	    echo "# at commit $$(git rev-parse --short HEAD), $$(date -u '+%Y-%m-%d'); schematic (pre-layout). Plotted by"; \
+	    echo "# docs/plots/tuning-curves.gp."; cat $$src; } > docs/plots/tuning-curves-$$c.txt; \
+	  echo "tuning-tables: docs/plots/tuning-curves-$$c.txt"; \
+	done
+
 plots:
 	gnuplot docs/plots/lock-transient.gp
+	gnuplot docs/plots/tuning-curves.gp
 	gnuplot docs/plots/vco-noise.gp
 	gnuplot docs/plots/phase-noise.gp
 

@@ -21,6 +21,8 @@
 //                             rises at 0.5 ns); the sweep starts 1 ns later
 //   probe_f0_ghz, probe_f15_ghz  the probe's f of bands 0 and 15 at the sweep's slow-end level
 //   sweep_wall_s, probe_wall_s   ngspice's wall time of the sweep and of the probe
+// Every measured point, f(band, vctrl) with byp high, goes to osc_tuning_curves.txt in the run
+// folder (write_tuning_table; docs/plots/tuning-curves.gp plots its copy).
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -37,6 +39,8 @@ namespace meas = rannoch::meas;
 void bench_osc(Context& cx) {
     const rannoch::bench::VcoSweep s = rannoch::bench::run_vco_sweep(cx);
     const std::vector<meas::TuningCurve> c = rannoch::bench::tuning_curves(s);
+    rannoch::bench::write_tuning_table(cx.dir() + "/osc_tuning_curves.txt", s,
+                                       "rbench osc (tools/rbench/bench_osc.cpp, benches/osc.sp): every band over the control window");
     const double vmid = s.vdd / 2, h = (s.v_hi - s.v_lo) / 4;
 
     const meas::Range r = meas::tuning_range(c, s.v_lo, s.v_hi);
