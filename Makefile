@@ -86,7 +86,7 @@ MEAS_TESTS := $(BUILD)/bin/meas_tests
 JRULE      := $(BUILD)/bin/jrule
 JRULE_OBJ  := $(call obj,tools/jrule/main.cpp)
 
-.PHONY: all unit test lock-tt loop-tt settle-ss params large-starts wires crossings band-drift tuning-tables plots clean
+.PHONY: all unit test lock-tt loop-tt settle-ss params large-starts wires wires-runs wires-table crossings band-drift tuning-tables plots clean
 all: $(LIBMEAS) $(RBENCH) $(MEAS_TESTS) $(JRULE)
 
 -include $(sort $(wildcard mk/*.mk))
@@ -204,22 +204,37 @@ WIRES_DIR     := $(BUILD)/wires
 # twice the limits file's cwl (0.15e-15) and cwx (1.0e-15), the same at every corner; wirestab
 # checks each doubled run's values.csv against twice the corner's own
 WIRES_DOUBLE  := --at cwl=0.3e-15 --at cwx=2e-15
-wires: all
+# WIRES_SINGLE_FROM=DIR: the corners' own loads are not run again but read from a whole `signoff run`
+# of the same commit (DIR its log folder, e.g. a CI clone's build/signoff/rannoch): wirestab split
+# writes its values.csv lines of each bench and corner, and the bench's rbench_wall_s and
+# rbench_core_s from its command.log, as that run's folder and status
+WIRES_SINGLE_FROM ?=
+WIRES_LOADS   := $(if $(WIRES_SINGLE_FROM),double,single double)
+# wires = wires-runs, then wires-table (each may be made alone: the runs while a CI run of the same
+# commit is still to come, the table from both once it has ended)
+wires: wires-runs
+	$(MAKE) wires-table
+wires-runs: all
 	@rm -rf $(WIRES_DIR); mkdir -p $(WIRES_DIR)/single $(WIRES_DIR)/double
 	@echo "$(STUDY_COMMIT)" > $(WIRES_DIR)/commit; date -u '+%Y-%m-%d %H:%M UTC' > $(WIRES_DIR)/start
-	@for b in $(WIRES_BENCHES); do for c in $(WIRES_CORNERS); do echo single:$$b:$$c; echo double:$$b:$$c; done; done | \
+	@for b in $(WIRES_BENCHES); do for c in $(WIRES_CORNERS); do for l in $(WIRES_LOADS); do echo $$l:$$b:$$c; done; done; done | \
 	  xargs -P $(WIRES_JOBS) -I{} sh -c 'IFS=:; set -- $$1; unset IFS; \
 	    if [ $$1 = double ]; then set -- $(WIRES_DIR)/$$1/$$2-$$3 $$2 $$3 $(WIRES_DOUBLE); \
 	    else set -- $(WIRES_DIR)/$$1/$$2-$$3 $$2 $$3; fi; $(STUDY_RUN)' sh {}
-	@{ echo "# Generated file: make wires (Makefile), runs from $$(cat $(WIRES_DIR)/start) to $$(date -u '+%Y-%m-%d %H:%M UTC'),"; \
+	@date -u '+%Y-%m-%d %H:%M UTC' > $(WIRES_DIR)/end
+wires-table: all
+	$(if $(WIRES_SINGLE_FROM),$(WIRESTAB) split --limits signoff/rannoch.limits.toml --run $(WIRES_SINGLE_FROM) \
+	  --benches "$(WIRES_BENCHES)" --corners "$(WIRES_CORNERS)" --out $(WIRES_DIR)/single)
+	@{ echo "# Generated file: make wires (Makefile), runs from $$(cat $(WIRES_DIR)/start) to $$(cat $(WIRES_DIR)/end),"; \
 	   echo "# commit $$(cat $(WIRES_DIR)/commit): each run's printout (signoff sim signoff/rannoch.toml BENCH --corner C"; \
 	   echo "# -j 1 --out build/wires/LOADS/BENCH-C, doubled loads: $(WIRES_DOUBLE)) and its status"; \
 	   echo "# (GNU time: exit status, wall, user and sys seconds); the table is $(WIRES_TABLE)"; \
+	   $(if $(WIRES_SINGLE_FROM),echo "# The corners' own loads: read from the whole signoff run $(WIRES_SINGLE_FROM) (wirestab split), not run here";) \
 	   for b in $(WIRES_BENCHES); do for c in $(WIRES_CORNERS); do for l in single double; do d=$(WIRES_DIR)/$$l/$$b-$$c; \
 	     echo; echo "[$$b at $$c, $$l loads]"; cat $$d.out; cat $$d.status; done; done; done; } > $(WIRES_RECORD)
 	$(WIRESTAB) wires --limits signoff/rannoch.limits.toml --config signoff/rannoch.toml \
 	  --benches "$(WIRES_BENCHES)" --corners "$(WIRES_CORNERS)" --single $(WIRES_DIR)/single --double $(WIRES_DIR)/double \
-	  --commit "$$(cat $(WIRES_DIR)/commit)" --date "runs from $$(cat $(WIRES_DIR)/start) to $$(date -u '+%Y-%m-%d %H:%M UTC')" \
+	  --commit "$$(cat $(WIRES_DIR)/commit)" --date "runs from $$(cat $(WIRES_DIR)/start) to $$(cat $(WIRES_DIR)/end)" \
 	  --out $(WIRES_TABLE)
 
 # Each leaf cell's shortest bench among those that list it in signoff/rannoch.toml (CI run 8's
