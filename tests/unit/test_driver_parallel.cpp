@@ -82,9 +82,12 @@ UNIT_CASE(core_seconds_counts_waited_children) {
     CHECK(rannoch::bench::run_process(folder, {"sh", "-c", "sleep 0.3"}, "/dev/null") == 0);
     const double c1 = rannoch::bench::core_seconds();
     CHECK(c1 - c0 < 0.1);
-    CHECK(rannoch::bench::run_process(folder, {"sh", "-c", "end=$(($(date +%s%N) + 300000000)); while [ $(date +%s%N) -lt $end ]; do :; done"}, "/dev/null") == 0);
+    // a fixed amount of work (about 0.3 s of one core here), not a fixed wall time: on a busy machine
+    // a loop of 0.3 s of wall got less than 0.2 s of a core, and the test failed while the counting
+    // was right
+    CHECK(rannoch::bench::run_process(folder, {"sh", "-c", "i=0; while [ $i -lt 80000 ]; do i=$((i+1)); done"}, "/dev/null") == 0);
     const double c2 = rannoch::bench::core_seconds();
-    CHECK(c2 - c1 > 0.2);
+    CHECK(c2 - c1 > 0.1);
 }
 
 // Unset RANNOCH_JOBS: half the cores, at least one and at most three, in both directions of the

@@ -405,3 +405,45 @@ UNIT_CASE(wires_crossings) {
     CHECK(c2.uncovered.empty() && !c2.ok());
     CHECK(c2.missing.size() == 4);  // duty and duty_raw at both; bw is held at tt only, not missing
 }
+
+// A whole signoff run split into the wire study's single-load runs: each bench and corner gets the
+// lines of its own rows at that corner alone and the bench's printed wall and core time; a bench
+// that printed no times (did not end), a garbled time or a missing command.log fail.
+UNIT_CASE(wires_split_whole_run) {
+    const Files f = files("wires_split");
+    const Limits lim = read_limits(f.limits);
+    const std::string run = f.root + "/whole";
+    put(run + "/spec/values.csv", kHeader +
+                                      "range_high,tt,5.7,GHz,schematic\n"
+                                      "duty,ss,50.5,%,schematic\n"
+                                      "range_low,ss,2.6,GHz,schematic\n"
+                                      "range_high,ss,5.2,GHz,schematic\n"
+                                      "range_low,tt,2.1,GHz,schematic\n"
+                                      "range_high,ss temp=-40.0,4.1,GHz,schematic\n"
+                                      "logic_bench,tt,0,,configured\n");
+    put(run + "/spec/osc/tt/command.log", "fmax_ghz = 5.7\nrbench_wall_s = 233.5\nrbench_core_s = 114.25\n");
+    put(run + "/spec/osc/ss/command.log", "rbench_core_s = 109\nfmin_ghz = 2.6\nrbench_wall_s = 225\n");
+    const std::vector<SplitRun> s = split_whole_run(lim, run, {"osc"}, {"tt", "ss"});
+    CHECK(s.size() == 2 && s[0].label == "osc-tt" && s[1].label == "osc-ss");
+    CHECK(s[0].values_csv == kHeader + "range_high,tt,5.7,GHz,schematic\nrange_low,tt,2.1,GHz,schematic\n");
+    // ss alone, not ss with a change; duty is dcc's
+    CHECK(s[1].values_csv == kHeader + "range_low,ss,2.6,GHz,schematic\nrange_high,ss,5.2,GHz,schematic\n");
+    CHECK(s[0].status == "exit 0 wall 233.500 user 114.250 sys 0\n");
+    CHECK(s[1].status == "exit 0 wall 225.000 user 109.000 sys 0\n");
+    // written out, they read back as runs at the corner's own point
+    put(f.root + "/single/osc-tt/spec/values.csv", s[0].values_csv);
+    put(f.root + "/single/osc-tt.status", s[0].status);
+    const Run r = read_run(f.root + "/single/osc-tt", "osc-tt", "osc", Point{"tt", {}}, lim);
+    CHECK(r.have_values && r.values.size() == 2);
+    CHECK_NEAR(r.status.core_s, 114.25, 1e-9);
+    // dcc at tt has no command.log; a log without the times; a garbled time
+    CHECK_THROWS(split_whole_run(lim, run, {"dcc"}, {"tt"}));
+    put(run + "/spec/dcc/tt/command.log", "duty_pct = 50\n");
+    CHECK_THROWS(split_whole_run(lim, run, {"dcc"}, {"tt"}));
+    put(run + "/spec/dcc/tt/command.log", "rbench_wall_s = 12\nrbench_core_s = ten\n");
+    CHECK_THROWS(split_whole_run(lim, run, {"dcc"}, {"tt"}));
+    // a garbled values.csv or none
+    put(run + "/spec/values.csv", "row,where,value\nrange_high,tt,5.7\n");
+    CHECK_THROWS(split_whole_run(lim, run, {"osc"}, {"tt"}));
+    CHECK_THROWS(split_whole_run(lim, f.root + "/nowhere", {"osc"}, {"tt"}));
+}

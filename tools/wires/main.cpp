@@ -5,6 +5,9 @@
 //                  --double DIR --commit C --date D --out FILE.md
 //       DIR/BENCH-CORNER is each run's signoff --out folder, DIR/BENCH-CORNER.status its status;
 //       the doubled runs must say cwl and cwx twice the corner's in values.csv
+//   wirestab split --limits FILE --run DIR --benches "B ..." --corners "C ..." --out DIR2
+//       the corners' own loads from a whole signoff run (DIR its log folder): DIR2/BENCH-CORNER/
+//       spec/values.csv, DIR2/BENCH-CORNER.status and .out, as wires reads a run (split_whole_run)
 //   wirestab crossings --limits FILE --config FILE --benches "B ..." --crossings "NAME:CORNER:a=1+b=2 ..."
 //                  --runs DIR --commit C --date D --out FILE.md
 //       DIR/BENCH-NAME is each run's folder
@@ -13,6 +16,7 @@
 // cells), 1 when not (the table is written, and says what is missing), 2 when an input can't be
 // read or the arguments are wrong (no table is written).
 #include <algorithm>
+#include <filesystem>
 #include <cstdio>
 #include <map>
 #include <sstream>
@@ -44,6 +48,7 @@ int usage() {
     std::fprintf(stderr,
                  "usage: wirestab wires --limits FILE --config FILE --benches \"B ...\" --corners \"C ...\" --single DIR "
                  "--double DIR --commit C --date D --out FILE\n"
+                 "       wirestab split --limits FILE --run DIR --benches \"B ...\" --corners \"C ...\" --out DIR\n"
                  "       wirestab crossings --limits FILE --config FILE --benches \"B ...\" --crossings \"NAME:CORNER:a=1+b=2 ...\" "
                  "--runs DIR --commit C --date D --out FILE\n");
     return 2;
@@ -66,6 +71,23 @@ int main(int argc, char** argv) {
         return it->second;
     };
     try {
+        if (mode == "split") {
+            for (const auto& [k, v] : opt)
+                if (k != "limits" && k != "run" && k != "benches" && k != "corners" && k != "out")
+                    throw Error("unknown option --" + k);
+            const Limits limits = read_limits(need("limits"));
+            const std::string out = need("out"), run = need("run");
+            for (const SplitRun& r : split_whole_run(limits, run, words(need("benches")), words(need("corners")))) {
+                std::filesystem::create_directories(out + "/" + r.label + "/spec");
+                rannoch::meas::write_file(out + "/" + r.label + "/spec/values.csv", r.values_csv);
+                rannoch::meas::write_file(out + "/" + r.label + ".status", r.status);
+                rannoch::meas::write_file(out + "/" + r.label + ".out",
+                                          "read from the whole signoff run " + run + " (wirestab split): its values.csv lines of " +
+                                              r.label + " and the bench's rbench_wall_s and rbench_core_s\n");
+            }
+            std::printf("wirestab: split %s into %s\n", run.c_str(), out.c_str());
+            return 0;
+        }
         const std::vector<std::string> want = mode == "wires"
             ? std::vector<std::string>{"limits", "config", "benches", "corners", "single", "double", "commit", "date", "out"}
             : std::vector<std::string>{"limits", "config", "benches", "crossings", "runs", "commit", "date", "out"};

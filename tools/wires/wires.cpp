@@ -824,4 +824,55 @@ std::string crossings_markdown(const CrossStudy& s, const Header& h) {
     return o.str();
 }
 
+std::vector<SplitRun> split_whole_run(const Limits& limits, const std::string& run_dir, const std::vector<std::string>& benches,
+                                      const std::vector<std::string>& corners) {
+    const std::string csv = run_dir + "/spec/values.csv";
+    const std::vector<Value> values = read_values(csv);  // throws when missing or garbled
+    std::istringstream raw(read_file(csv));
+    std::vector<std::string> lines;  // the data lines as written, in the order of `values`
+    std::string line;
+    std::getline(raw, line);  // the header, checked by read_values
+    while (std::getline(raw, line)) {
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        lines.push_back(line);
+    }
+    if (lines.size() != values.size()) throw Error(csv + ": lines and values differ in count");
+    std::vector<SplitRun> out;
+    for (const std::string& b : benches)
+        for (const std::string& c : corners) {
+            SplitRun r;
+            r.label = b + "-" + c;
+            r.values_csv = "row,where,value,unit,netlist\n";
+            for (std::size_t k = 0; k < values.size(); ++k) {
+                const Row* row = nullptr;
+                for (const Row& x : limits.rows)
+                    if (x.name == values[k].row) row = &x;
+                if (!row) throw Error(csv + ": row " + values[k].row + " is not in the limits file");
+                if (row->bench == b && same_point(values[k].where, Point{c, {}})) r.values_csv += lines[k] + "\n";
+            }
+            const std::string log_path = run_dir + "/spec/" + b + "/" + c + "/command.log";
+            if (!is_file(log_path)) throw Error("no command.log of bench " + b + " at " + c + ": " + log_path);
+            std::istringstream log(read_file(log_path));
+            std::optional<double> wall, core;
+            while (std::getline(log, line)) {
+                for (auto [name, slot] : {std::pair<const char*, std::optional<double>*>{"rbench_wall_s", &wall},
+                                          std::pair<const char*, std::optional<double>*>{"rbench_core_s", &core}}) {
+                    const std::string key = std::string(name) + " = ";
+                    if (line.rfind(key, 0) != 0) continue;
+                    double x;
+                    if (!parse_number(trim(line.substr(key.size())), x) || x < 0)
+                        throw Error(log_path + ": " + name + " does not read: " + line);
+                    if (slot->has_value()) throw Error(log_path + ": " + name + " printed twice");
+                    *slot = x;
+                }
+            }
+            if (!wall || !core) throw Error(log_path + ": no rbench_wall_s or rbench_core_s (the bench did not end)");
+            char st[160];
+            std::snprintf(st, sizeof st, "exit 0 wall %.3f user %.3f sys 0\n", *wall, *core);
+            r.status = st;
+            out.push_back(r);
+        }
+    return out;
+}
+
 }  // namespace rannoch::wires

@@ -188,6 +188,21 @@ CrossStudy cross_study(const Limits& limits, const Config& config, const std::ve
 struct Header {
     std::string title, made_by, runs_from, commit, date;
 };
+// The corners' own loads read from a whole `signoff run` of the same commit (make wires with
+// WIRES_SINGLE_FROM): for each bench and corner, the lines of RUN/spec/values.csv whose row is that
+// bench's and whose where is the corner alone, as the folder's spec/values.csv, and a status
+// "exit 0 wall W user C sys 0" from rbench_wall_s and rbench_core_s in
+// RUN/spec/BENCH/CORNER/command.log (the bench's own figures: its ngspice runs included). Throws
+// when the run's values.csv or a command.log is missing or garbled, or a command.log lacks either
+// figure (the bench did not end).
+struct SplitRun {
+    std::string label;       // BENCH-CORNER
+    std::string values_csv;  // with signoff's header line
+    std::string status;      // one line, read_status's form
+};
+std::vector<SplitRun> split_whole_run(const Limits& limits, const std::string& run_dir, const std::vector<std::string>& benches,
+                                      const std::vector<std::string>& corners);
+
 std::string wires_markdown(const WireStudy& s, const Header& h);
 std::string crossings_markdown(const CrossStudy& s, const Header& h);
 
