@@ -6,9 +6,9 @@
 * high throughout (pg equals the replica's node pk; with byp low it sits 0.6 mV or less off it,
 * docs/notes/vco-bias-filter.md). pg starts at pg_ic, the operating point's pk of
 * benches/vco_supply_noise.sp at the same corner, band and vctrl, so that the replica need not slew
-* the filter's 5.3 pF from vdd: the ring runs from about 0.2 ns, and its period has settled to 0.001 ps
-* a cycle by 12 ns (the ring's start lifts vr, whose Miller kick on pg the replica takes ~10 ns to
-* take back; tt and ff, 2026-12-21).
+* the filter's 15.9 pF from vdd: the ring runs from about 0.2 ns; its start lifts vr, whose Miller
+* kick on pg (12 mV at tt) the replica takes back through the bypass with tau = 3.3 ns at tt, so the
+* measurement starts at 40 ns (tools/rbench/vco_noise.cpp, kStart; with the first 5.3 pF, 12 ns).
 * Template for build/bin/rbench (tools/rbench/vco_noise.cpp), which fills the double-braced fields:
 *   kick_pwl   the charge kicks (A, short pulses) into kick_node, ring node a2r (the impulse
 *              sensitivity function) or, in design runs, the ring supply vr

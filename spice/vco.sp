@@ -18,6 +18,11 @@
 * slews with the replica's 340 uA. byp low: the only DC current through R10 is the leakage into pg
 * (the header's gate, the pull-up, the switch), so pg moves off pk by that times R10, about 0.6 mV
 * at ss (docs/notes/vco-bias-filter.md); the gate's two halves cancel each other's kick on pg.
+* C10 is 15.9 pF, three times the first 5.3 pF: R10's thermal noise on pg was 78 % of the header's
+* noise current into vr at 1 MHz (tt), and above the filter's pole it falls as C10^2; the header's own
+* channel noise (18 pA/rtHz) is the floor above ~10 MHz (docs/notes/vco-header-noise.md). R10 C10 =
+* 6.4 us at tt; the bias step after byp falls is a DC figure and stays; with byp high the replica slews
+* pg within 1 mV in about 35 ns at ss (the controller's BIAS state lasts 133 ns).
 * en low: the ring supply vr is grounded, every ring node held low, the header gate and the V-I's
 * diodes pulled to their off rails, so every node has a DC path at -40 C and the operating point
 * is found without help; ckp = ckn = 0. The a-side hold-downs are twice the b-side's: their release
@@ -40,6 +45,12 @@
 * slowest band 2.11 / 2.61 / 1.63 GHz, at vdd - 0.2 V in the fastest 5.77 / 5.26 / 6.49 GHz, least
 * overlap 63.3 / 47.2 / 64.6 %; 4.8 GHz in band 1 at 0.334 / 0.355 / 0.326 V, Kvco 3.70 / 2.01 / 5.35
 * GHz/V, supply power there 1.71 / 1.91 / 1.72 mW.
+*
+* With C10 at 15.9 pF (docs/notes/vco-header-noise.md; runs/vco-noise.txt, section "C10 15.9 pF"): the
+* header's L(1 MHz) -81.4 / -87.1 / -77.2 dBc/Hz at tt / ss / ff (-72.2 / -78.2 / -68.0 with 5.3 pF),
+* L(10 MHz) -113.1 / -116.4 / -111.0, through the rough 8 MHz high-pass 0.39 / 0.26 / 0.51 ps (0.63 /
+* 0.36 / 0.96); the osc bench at tt: every band's f within 0.063 % of the 5.3 pF run, 4.8 GHz in band
+* 1 at 0.3341 V, range rows met (2.112 / 5.770 GHz, overlap 63.4 %).
 *
 * Conventions: spice/README.md. Sizes: each device's comment. Ports: vctrl band0 band1 band2 band3
 * ibias en byp ckp ckn vdd vss.
@@ -103,7 +114,7 @@ N16 nb nb vss vss nmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e
 N18 pk nb vss vss nmos_lvt l=40n nfin=2 m=64 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07   $ replica sink, 64 units (340 uA at tt): slews pg, and its low impedance makes the filter's input
 N19 pk pk vdd vdd pmos_lvt l=40n nfin=4 m=64 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07   $ replica diode, 64x the diode at 64x its current: pk sits at the diode's voltage
 R10 pk pg {400k*rfac}   $ filter R: small, so that the leakage into pg moves pg by under 1 mV at ss
-C10 pg vdd {5.3p*cfac}   $ filter C to vdd (the header's Vsg tracks vdd): R10 C10 = 2.1 us, 98 kHz at ff (R, C -15 %, -10 %)
+C10 pg vdd {15.9p*cfac}   $ filter C to vdd (the header's Vsg tracks vdd); 3x the first 5.3 pF: R10's noise on pg (78 % of the header's at 1 MHz) falls as C10^2 above the pole, the header's L(1 MHz) 9 dB (docs/notes/vco-header-noise.md); R10 C10 = 6.4 us, 33 kHz at ff (R, C -15 %, -10 %); a metal capacitor: a MOS one's gate leakage would add to pg's through R10 (L3)
 N12 pk byp pg vss nmos_slvt l=20n nfin=32 m=8 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ bypass (byp high), NMOS half: 256 fins, its gate only ~0.3 V above pg
 N11 pk bypb pg vdd pmos_slvt l=20n nfin=32 m=8 asej=2.333e-14 adej=2.333e-14 psej=9.18e-07 pdej=9.18e-07   $ bypass, PMOS half, the same size: its gate's rise cancels the NMOS gate's fall on pg when byp falls
 N13 pu en vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=3.645e-16 psej=8.1e-08 pdej=2.7e-08   $ en low: header gate to vdd; two small rvt devices in series leak 0.2 nA into pg at ss (one 4-fin device: 1.5 nA)

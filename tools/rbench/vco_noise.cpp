@@ -67,11 +67,15 @@ using meas::Vec;
 namespace {
 
 constexpr double kTwoPi = 6.283185307179586;
-constexpr double kStart = 12e-9;        // the ring has started and its period settled (first window):
+constexpr double kStart = 40e-9;        // the ring has started and its period settled (first window):
                                         // benches/vco_isf.sp starts with en low, pg at its operating
-                                        // value; by 12 ns the period drifts by under 0.001 ps a cycle
-                                        // (tt, ff: 2026-12-21; a drift of 0.002 ps a cycle moved a
-                                        // kick's shift by 3e-4 rad, 10 % of the largest)
+                                        // value; the ring's start lifts vr, whose kick on pg (12 mV at
+                                        // tt) the replica takes back through the bypass with tau =
+                                        // 3.3 ns at tt with C10 = 15.9 pF (1.1 ns with 5.3 pF, when 12 ns
+                                        // was enough: the period drifted by under 0.001 ps a cycle; a
+                                        // drift of 0.002 ps a cycle moved a kick's shift by 3e-4 rad,
+                                        // 10 % of the largest). At 12 ns with 15.9 pF pg was 0.5 mV
+                                        // off and f 0.57 % low (docs/notes/vco-header-noise.md)
 constexpr double kFirstWindow = 2.6;    // periods before the first kick: one whole cycle of a2r for
                                         // the noise points, and the first kick's line
 constexpr double kSettle = 1.25;        // periods from a kick to its after-window

@@ -23,8 +23,11 @@ constexpr int kBands = 16;
 constexpr double kEdge = 20e-12;      // the drivers' source edges
 constexpr double kEnRise = 0.5e-9;    // the vco's en rises here (the run starts with it low; the bias
                                       // block is on from the start)
-constexpr double kSweep = 15e-9;      // the first window starts here: the replica has slewed pg and
-                                      // settled (checked: pg's move over the sweep)
+constexpr double kSweep = 40e-9;      // the first window starts here: the replica has slewed pg and
+                                      // settled (checked: pg's move over the sweep). With C10 = 15.9 pF
+                                      // pg is 0.12 mV from its end at 40 ns at ss (0.4 mV at 35 ns,
+                                      // 26 mV at 15 ns); the controller's BIAS state lasts 133 ns
+                                      // (docs/notes/vco-header-noise.md)
 constexpr double kSettleLine = 0.15e-9;  // after a band change of line 0 or 1, before the measured cycles
 constexpr double kSettleBig = 0.25e-9;   // after a change of line 2 or 3 (their drivers move more charge)
 constexpr double kLevelSettle = 0.6e-9;  // extra after a vctrl step (the source's 100 Ohm on C2)
@@ -36,7 +39,8 @@ constexpr double kNodeHyst = 0.04;    // V: its hysteresis
 constexpr double kTmax = 3e-12;       // largest time step: 50 a cycle at 6.7 GHz (f reads 0.16 % low
                                       // at 6 GHz against 1 ps steps, 0.05 % at 3.3 GHz)
 constexpr double kPgSettled = 1e-3;   // V: pg's largest move over the sweep
-constexpr double kBypFall = 15e-9;    // the settling run: byp falls after a span from here
+constexpr double kBypFall = 40e-9;    // the settling run: byp falls after a span from here (pg
+                                      // settled, as kSweep)
 
 // The slowest f that each band shows at the window's slow end: 0.85 times the ff corner's (the
 // slowest corner there) at 0.2 V in the osc bench's run of this design (runs/osc-ci.txt). It sets

@@ -79,7 +79,7 @@ model::VcoTable measure_vco_table(const Context& cx, const VcoSweepOptions& opt 
 // the sweep; byp falls at t_byp and the ring runs on. With byp high pg equals the replica's node pk;
 // after it falls, pg first moves by the bypass switch's charge (a jump of f) and then relaxes as
 // exp(-t / tau), tau = R10 C10 at the corner (spice/vco.sp's values times rfac and cfac; the header's
-// gate capacitance, about 3 % of C10, left out), towards pk plus the leakage into pg times R10.
+// gate capacitance, about 1 % of C10, left out), towards pk plus the leakage into pg times R10.
 // f(t) comes from the ring's periods (every phase of its a-side nodes, meas::phase_periods). Two
 // straight-line fits of the period against time (meas::period_drift), over the last 8 ns before
 // byp falls (ending 0.5 ns early) and from 2 ns after it over at most tau / 20, give f_before, the

@@ -7,6 +7,9 @@ the band; when `byp` falls the only DC current through R10 is the leakage into p
 gate, the en pull-up stack, the gate's own channels), and pg settles at pk + I_leak·R10. L3 asks for
 that error to stay within 1 mV at ss.
 
+Since: C10 is 15.9 pF (R10's noise, docs/notes/vco-header-noise.md); τ = 6.36 µs at tt, 8.05 µs at
+ss. The figures below were taken with 5.3 pF; the DC error and the step do not depend on C10.
+
 **Runs (schematic, no layout).**
 - Operating points of `benches/osc_byp.sp` (the vco with the bias block, div2 and an inverter as
   loads, band 7 and band 15, vctrl = vdd/2) with `byp` high and with `byp` low, by the design bench

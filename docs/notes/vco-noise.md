@@ -46,7 +46,7 @@ wire loads, no mismatch; never the jitter of a noiseless run.
   The largest shift at 0.2 fC is 0.0036 rad (0.12 ps).
 - Settling: each kick's shift read from 1.0, 1.25, 1.5, 2.0 and 2.5 periods after it (the same run
   read again) agreed within 1e-5 rad, except the first kick while the period still drifted after
-  the start (hence the 12 ns start now).
+  the start (hence the 12 ns start then; 40 ns since C10 went to 15.9 pF, docs/notes/vco-header-noise.md).
 - Sensitivity: the mean of f at +-10 uA lies 45 ppm (tt) from f0 against a step of about 3000 ppm.
 
 ## Figures and budgets
@@ -82,5 +82,7 @@ Before the change (mirrors 40:1, commit 11a2766):
 (1.74 ps), and the mirrors went to 10:1 (docs/notes/vco-vi-mirror-noise.md): 0.71 / 0.46 / 0.89 ps
 now. The ring is well under its 2.5 ps; the header is at 0.96 ps of its 1.0 at ff, the closest to
 its budget: its noise at 1-10 MHz is the filter resistor R10's (400 kOhm, the filter's pole near
-75 kHz leaves it 13 times down at 1 MHz) and the header device N14's own; a larger C10 or a second
-filter pole would lower it, not needed by these figures.
+75 kHz leaves it 13 times down at 1 MHz) and the header device N14's own. The model bench's estimate
+then put the header at 2.02 ps at tt, twice its budget, and C10 went from 5.3 to 15.9 pF
+(docs/notes/vco-header-noise.md): the header's L(1 MHz) -81.4 / -87.1 / -77.2 dBc/Hz, rj_hp8m 0.39 /
+0.26 / 0.51 ps at tt / ss / ff (runs/vco-noise.txt, section "C10 15.9 pF").
