@@ -1,7 +1,8 @@
 # vco: the filtered bias header's noise over its jitter budget, C10 5.3 pF -> 15.9 pF
 
-**Symptom.** The model bench's random-jitter estimate at tt (design-time run on the tree with the V-I
-mirrors at 10:1, row random_jitter) put the bias->vco header at 2.02 ps of the row's 2.60 ps, against
+**Symptom.** The model bench's random-jitter estimate at tt (row random_jitter; a design-time run of
+the model bench on the tree with the V-I mirrors at 10:1 and the jitter stage merged, whose record is
+not in runs/ at this commit) put the bias->vco header at 2.02 ps of the row's 2.60 ps, against
 the architecture's budget of 1.0 ps for it (Budgets: "bias->vco header (filtered)"). The oscillator
 bench vco-noise (docs/notes/vco-noise.md; runs/vco-noise.txt, commit b5c5d70, and again at 9f42054
 below) gave the header's L(1 MHz) -72.2 / -78.2 / -68.0 dBc/Hz at tt / ss / ff, L(10 MHz) -109.9 at
