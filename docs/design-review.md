@@ -19,7 +19,7 @@ results table, with the run that made them.
 | R4 | `wide` cleared before the logic reads it | `spice/lockwin.sp`: the sticky stage is captured by a flip-flop on ref's rising edge (ref delayed past the PFD's pulse, four stages later since the pump's load) and only then cleared | the `pfdcp` bench at tt, ss, ff checks lockwin on every cycle | answered on the schematic: `lockwin_errors` 0 at every corner; `wide` set at ±150 ps, clear at ±50 ps and on every dead-zone pulse; threshold with fb lagging 112 / 137 / 62 ps (`runs/pfdcp-times.txt`) |
 | R5 | reference loss freezes the ref-clocked sequencer | sticky `ref_lost` from an fb-domain watchdog (`docs/logic.md`) | logic-bench case: ref stopped 1 µs, at each corner's parameters | answered on the model: lock, oe and cp_en fall within 64 ns, relock after ref returns; since T4 the pump stops within 14–19 ns (the 4th or 5th fb edge) of the missing edge |
 | R6 | phase margin and bandwidth have less room than claimed | pump code 6, 11 kΩ, 8.2 pF, 0.45 pF (L1); `spice/bias.sp`: `ibias_cp` and `ibias_vco` from one branch | the model bench prints the loop gain's room (lo_x … hi_x) at every corner and ratio | answered on the model: at tt the loop gain may fall to 0.39× or rise to 1.66× before a bandwidth limit; ss 0.49–0.65 … 1.98–2.65, ff 0.45–0.48 … 1.44–1.55 (`docs/notes/loop-design-filter.md`) |
-| R7 | the bias block's noise reaches the VCO unfiltered | `spice/vco.sp`: the fixed header's gate through R10 = 400 kΩ × C10 = 5.3 pF from a 64× replica node, bypassed by `byp` | a `.noise` run of the filtered node; the model's jitter by source | open: no `.noise` run yet, and the model prints no jitter (row random_jitter is later work) |
+| R7 | the bias block's noise reaches the VCO unfiltered | `spice/vco.sp`: the fixed header's gate through R10 = 400 kΩ × C10 = 5.3 pF from a 64× replica node, bypassed by `byp` | the oscillator's noise by source (`measure_vco_noise`, tools/rbench/vco_noise.cpp: the header's noise current into the ring supply from `.noise`, the filter included, times the ring's measured df/dI); the model's jitter by source (model bench) | answered on the model, in part: the header's share of the random-jitter estimate is 2.05 / 1.50 / 2.53 ps at tt / ss / ff (design-time model benches, `runs/jitter.txt`), over its 1.0 ps budget; R10's thermal noise through C10 is 78 % of it at 1 MHz; C10 = 15.9 pF lowers its L(1 MHz) by 9 dB on a trial tree, not taken yet (`docs/notes/vco-header-noise.md`, pending `vco-header-noise`) |
 | R8 | chopped decisions can't trim below the comparator's offset; trim range short | `spice/dutydet.sp`: crossing detector sized for matching (gates at 0.70 of the swing, 32-fin threshold devices, 8-fin latch pairs); `spice/outbuf.sp`: input compares ckp with ckn, 6-bit trim with wider skew; the logic's trim search in both chop phases (`rtl/rannoch_trim.sv`) | the `dcc` bench: ten seeds a corner, the Verilated search deciding on the transistor detector | answered on the schematic at tt and ss (trimmed 49.8–50.4 % and 49.7–51.0 %, detector offsets within ±5 %, `runs/dcc-times.txt`); see the README for ff; the architecture's trim budget (range ±8 %, step 0.25 %) is missed at ff and in step at every corner (`docs/notes/outbuf-trim-range-for-offsets.md`) |
 | R9 | the closed-loop bench and CI time; vmid's preset settling | the two-run loop bench (settling run with the logic through d_cosim, ten cycles of the whole deck); the model bench measures the bias block's start and the preset settling on transistors | loop and model bench wall times per corner (`runs/loop-times.txt`, `runs/model-times.txt`); CI time (`runs/ci-times.txt`) | the benches run their independent ngspice runs side by side (the driver's run_parallel, RANNOCH_JOBS, when unset half the cores, 1 to 3), each printing what its serial run printed: the loop's settling run beside the ten cycles of the whole deck, which start in lock from the preset (12.0 / 10.7 / 12.8 min at tt / ss / ff at commit 7a09e91, RANNOCH_JOBS=2, load 3.5–7, against 22.9 / 25.3 / 22.6 min in CI run 2); pfdcp's grid in three segments (419 / 294 / 319 s against 573 / 672 / 699 s); the model's block parts (221 / 210 / 248 s against 438 / 500 / 633 s), dcc's seeds and spe's closed runs (`runs/*-times.txt`); CI's whole time in `runs/ci-times.txt` (pending `ci-time` while over 30 minutes) |
 | C1 | the VCO's bias filter had no bypass control, and the lock-time row can't see it settle | `vco` has a `byp` port (a transmission gate across R10); the logic holds `byp` high through BIAS and SEARCH (`docs/logic.md`) | the model bench measures the bias block's start and the preset's settling from `en` rising on transistors and the filtered bias's step after `byp` falls (two operating points), and the model's lock time includes both; `make settle-ss` records f(t) for 14 µs at ss | answered on the model and the schematic: bias start 63 / 79 ns, preset 28 / 37 ns at tt / ss (model bench at c9897ed); bias step −0.15 / −0.41 % at tt / ss; lock 0.95 / 1.33 / 0.98 µs (model) |
@@ -36,6 +36,6 @@ results table, with the run that made them.
 | T2 | the pump's balance servo took the moving vctrl as its reference and wound the sinks up over one-sided stretches (17.5 → 133.5 µA at ff) | `spice/cp.sp`: the sensor capacitor Cd hangs from dump to park (the follower's copy of vctrl) and the servo compares dump with park, so a move of vctrl moves both of the servo's inputs and nothing winds; the follower's output mirrors doubled (om = 2) for its loaded error at code 15; the held reference (a gate and 2 pF from park, opened while one side drives) was built and judged at a 10 ps step: it ran through, but a 30-cycle dn train still wound the sinks 8.7 → 26.8 µA (82 % over the short-pulse value), so it is not taken (`docs/notes/cp-servo-windup.md`, `pfd-ff-pump-windup.md`) | the pump's current over 30 one-sided cycles of each sign with vctrl moving, at tt, ss, ff, codes 6 and 15, each cycle against the settled short-pulse value at its own vctrl (`benches/cp_dev_windup.sp`, `runs/cp-onesided.txt`); i_up against i_dn at rest in pfdcp (`runs/cp-pfdcp.txt`); spe at tt, ss, ff (`runs/spe-cp-park.txt`) | answered on the schematic: worst cycle up / dn 0.32 / 1.93 % (tt), 0.59 / 4.25 % (ss), 0.11 / 1.75 % (ff) at code 6, at most 7.0 % at code 15 (ss); pfdcp i_up / i_dn at rest 14.49 / 14.51, 17.95 / 18.15, 13.11 / 13.35 µA (+0.2, +1.1, +1.8 %); the sinks along pfdcp's fb-leading sweep at ff 13.35 → 14.11 µA; spe static error 6.21 / 5.62 / 9.30 ps over ten seeds; open: the pump table at ss reads up/dn −9.79 % at the window's top (0.465 V), over the 5 % budget (pending `pump-table-ss-top`) |
 | T3 | the band prediction after a ratio change used the first-cut oscillator's table, so large changes missed by 3–6 bands and fell back to the search | `rtl/rannoch_search.sv`, `rannoch_slope.sv`, `rannoch_band_calc.sv`: every search adds a count at the end band farther from the checked one; d0 of the bank's law T(b) = T_u·(b + d0) comes from the two counts by a restoring division; a ratio change solves C·N_old·(b + d0) = W·N_new·(x + d0) from the last check count: a predicted band, one check count and ±1 (`docs/logic.md`, `docs/notes/logic-relock-prediction-d0.md`) | the logic bench's ratio_changes (a chain of the twelve changes) and ratio_first_change (each change the first after a cold start) at tt, ss, ff parameters fail any change that took the fallback (register FALLBACKS); the model bench's relock (`runs/logic-relock.txt`) | answered on the model: no fallback at any corner; relock 0.54–0.72 µs (tt), 0.60–0.81 (ss), 0.57–0.74 (ff) over the twelve changes; the cold lock takes the end count's 77 cycles more (1.23 / 1.33 / 1.21 µs on the committed parameter files) |
 | T4 | on reference loss the pump ran 60–75 ns before the watchdog stopped it, and vctrl fell out of the window | `rtl/rannoch_watchdog.sv`: an fb-domain flip-flop `ref_gap` drops cp_en after 3 fb cycles with no change in the synchronised reference count; `ref_lost`, the hold and the restart are as before (`docs/notes/logic-ref-loss-pump.md`) | the logic bench's ref_lost case at tt, ss, ff parameters: cp_en's delay, vctrl's move while the reference is away, the relock after its return (`runs/logic-relock.txt`) | answered on the model: cp_en low 14.5 / 14.0 / 18.9 ns after the missing edge (4th / 4th / 5th fb edge; 63 / 60 / 73 ns before); vctrl at the reference's return −24 / −26 / −32 mV (−90 / −88 / −126 before); relock 0.30 / 0.42 / 0.29 µs after the return |
-| T5 | the VCO's V-I mirror brings noise into the ring unfiltered | none yet | the random-jitter estimate by source | not built yet: pending `rannoch:spec:random_jitter` |
+| T5 | the VCO's V-I mirror brings noise into the ring unfiltered | `spice/vco.sp`: the V-I mirrors 10:1 (4-unit diodes, R20 and R21 a quarter, inputs 4 × 24 fins), not 40:1: the diodes were 62 % of the V-I's noise and reached the ring 40 times (`docs/notes/vco-vi-mirror-noise.md`) | the random-jitter estimate by source in the model bench (row random_jitter): the ring from 24 charge kicks in one transient and `.noise` at 32 points of the cycle, the header and the V-I mirror from `.noise` of the supply deck times df/dI, pump, filter resistor, refbuf and dividers from `.noise` at their operating points, through the loop's noise transfer, 10 kHz–150 MHz at 4.8 GHz (`model/jitter.cpp`, `runs/jitter.txt`, `runs/vco-noise.txt`) | answered on the model: the row met, 2.63 / 2.03 / 3.04 ps at tt / ss / ff (design-time model benches at c090203, 8ffcda6; CI figures in the README); the V-I mirror 1.20 / 0.88 / 1.25 ps after its mend (1.39 / 0.90 / 1.74 ps free-running stand-in before), still over its 1.0 ps budget at tt and ff; the largest source the header (R7; pending `vco-header-noise`) |
 | T6 | decks with the PFD or the pump on transistors stopped in the solver at large steps, and two repairs were dropped for such stops | a largest step of at most 10 ps in every such deck: pfdcp (from 100 ps), spe (from 40), the loop bench's settling run and its PFD run (from 50); a stop is a fact about the deck: pfdcp at ff stopped at node i0 in a +12 ps dead-zone pair taken at its coarse step (3.35 ps), cured by the fine step over every judged cycle within 100 ps (`docs/notes/pfd-bench-ff-stop-10ps.md`); the boundary deck stopped on a source's corner at 2 ps, cured at 1 ps (`pfd-boundary-deck-solver-stop.md`); large starts of the settling run at ff stopped at 10 ps in lockwin's threshold stage during long dn pulses, cured at 5 ps in one run (`docs/notes/loop-settling-steps.md`); the held pump reference ran through at 10 ps and was judged on its circuit (T2) | each deck's cost before and after (`runs/pfdcp-times.txt`, `runs/spe-times.txt`, `runs/loop-times.txt`) | answered on the schematic for the sign-off decks: pfdcp 776 / 771 / 844 core-s a corner at 10 ps (647 / 718 at ss / ff before), spe 164 / 112 / 189 s wall (243 / 219 / 292 in CI run 4), the settling run about 20 % more at tt; no stop in the design-time runs of the merged tree at ff in pfdcp and the loop's +100 ps start; found since: operating points lost in decks with the PFD (its keeper loops, mended by starting its halves in their reset state, `docs/notes/pfd-op-start-state.md`), spe's closed runs at ff stopping at 10 ps for some seeds, run again at 2 ps (`docs/notes/spe-ff-closed-stop.md`, pending `spe-ff-solver-stops`), and the large starts at ff stopping at 10 ps in lockwin and running at 5 ps (`runs/loop-large-start.txt`, pending `loop-large-start-ff-step`) |
 | T7 | CI on a two-core machine | every bench prints `rbench_wall_s` and `rbench_core_s`; `.ci/run` prints its cores, wall and `times`; faults stand on the only benches that print their rows (pump_mirror: model; pfd_window: pfdcp; band-search: logic) | `taskset -c 0,1 bash .ci/run` on a clean clone, recorded in `runs/ci-times.txt` | open: CI run 6, pinned to two cores, took about 106.5 minutes and failed two benches early (a whole run about 120 minutes: spec phase about 165 core-minutes, faults' phase set by pfd_window's three pfdcp corners on one core); the benches' core-seconds there were 1.4–1.9 times those of CI run 7 on six cores; CI run 8 on eight cores in `runs/ci-times.txt` (pending `ci-time`) |
