@@ -4,13 +4,12 @@
 # folder, with the run named in the file's first lines). Each column after the offset is the
 # output's one-sided S_phi (rad^2/Hz) from one source through the loop; L(f) = 10 log10(S_phi / 2).
 # An estimate from .noise and the oscillator's impulse sensitivity function (model), not a noisy
-# simulation: ngspice's devices are silent in transient. Not run yet (gnuplot was not available where
-# it was written): docs/plots/phase-noise.png is not made yet.
+# simulation: ngspice's devices are silent in transient.
 file = "runs/phase-noise-tt.txt"
 set key autotitle columnhead  # the first line after the comments names the columns
 stats file using 1 nooutput
 ncol = STATS_columns
-set terminal pngcairo size 760,460 font "sans,10"
+set terminal pngcairo size 760,460 font "sans,10" noenhanced
 set output "docs/plots/phase-noise.png"
 set title "rannoch-clock: output phase noise by source at 4.8 GHz, tt (model estimate;\nsources from .noise and the impulse sensitivity function; run named in runs/phase-noise-tt.txt)" font "sans,10"
 set logscale x
