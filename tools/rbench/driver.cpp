@@ -365,4 +365,16 @@ double core_seconds() {
     return seconds(RUSAGE_SELF) + seconds(RUSAGE_CHILDREN);
 }
 
+OneJobInside::OneJobInside() {
+    const char* v = std::getenv("RANNOCH_JOBS");
+    had_ = v != nullptr;
+    if (had_) old_ = v;
+    ::setenv("RANNOCH_JOBS", "1", 1);
+}
+
+OneJobInside::~OneJobInside() {
+    if (had_) ::setenv("RANNOCH_JOBS", old_.c_str(), 1);
+    else ::unsetenv("RANNOCH_JOBS");
+}
+
 }  // namespace rannoch::bench

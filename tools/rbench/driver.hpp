@@ -162,6 +162,22 @@ int affinity_cores();
 // eight cores (runs/ci-times.txt, CI runs 6 to 8).
 int default_jobs(int cores);
 
+// RANNOCH_JOBS = 1 while it lives, then as it was (set or not): a bench's runs inside a pool of its
+// own (the model bench's parts, the jitter stage's) run one after another, so that the pool's
+// processes are all there are. Made and ended only while this process runs no other thread: the
+// environment is not safe to change beside readers.
+class OneJobInside {
+public:
+    OneJobInside();
+    ~OneJobInside();
+    OneJobInside(const OneJobInside&) = delete;
+    OneJobInside& operator=(const OneJobInside&) = delete;
+
+private:
+    bool had_ = false;
+    std::string old_;
+};
+
 // Replaces every occurrence of `from` in text.
 std::string replace_all(std::string text, const std::string& from, const std::string& to);
 

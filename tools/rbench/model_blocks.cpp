@@ -46,27 +46,6 @@ constexpr double kVwinStep = 2e-3;  // V a reference cycle on vwin's ramps: trip
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 }
 
-// RANNOCH_JOBS = 1 while it lives, then as it was (set or not). Made and ended only while this
-// process runs no other thread: the environment is not safe to change beside readers.
-class OneJobInside {
-public:
-    OneJobInside() {
-        const char* v = std::getenv("RANNOCH_JOBS");
-        had_ = v != nullptr;
-        if (had_) old_ = v;
-        ::setenv("RANNOCH_JOBS", "1", 1);
-    }
-    ~OneJobInside() {
-        if (had_) ::setenv("RANNOCH_JOBS", old_.c_str(), 1);
-        else ::unsetenv("RANNOCH_JOBS");
-    }
-    OneJobInside(const OneJobInside&) = delete;
-    OneJobInside& operator=(const OneJobInside&) = delete;
-
-private:
-    bool had_ = false;
-    std::string old_;
-};
 }  // namespace
 
 model::CornerParams measure_params(const Context& cx) {

@@ -23,28 +23,6 @@ namespace {
 
 constexpr int kRatio = 3;  // N = 16, 4.8 GHz
 
-// RANNOCH_JOBS = 1 while it lives, then as it was (model_blocks.cpp keeps the same guard around its
-// pool): made and ended while this process runs no other thread.
-class OneJobInside {
-public:
-    OneJobInside() {
-        const char* v = std::getenv("RANNOCH_JOBS");
-        had_ = v != nullptr;
-        if (had_) old_ = v;
-        ::setenv("RANNOCH_JOBS", "1", 1);
-    }
-    ~OneJobInside() {
-        if (had_) ::setenv("RANNOCH_JOBS", old_.c_str(), 1);
-        else ::unsetenv("RANNOCH_JOBS");
-    }
-    OneJobInside(const OneJobInside&) = delete;
-    OneJobInside& operator=(const OneJobInside&) = delete;
-
-private:
-    bool had_ = false;
-    std::string old_;
-};
-
 double since(std::chrono::steady_clock::time_point t0) {
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 }
