@@ -29,41 +29,40 @@ is the top level.
 
 ## Results
 
-Figures from CI run 8: `.ci/run` (`signoff run signoff/rannoch.toml`) on a clean clone at commit
-525bddd, 2026-12-21, on the 8-core machine (`runs/ci-times.txt`; each bench's wall time and
-core-seconds a corner there and in `runs/*-times.txt`). "Schematic": every block's SPICE with
-junction areas and estimated wire loads (no layout is drawn on this kit); "model": the C++ loop
-model around the Verilated logic, on block parameters measured on transistors in the same run.
-Seeds: ten fixed mismatch seeds a corner, the worst printed (duty: the range over the seeds).
+Figures from CI run 12: `.ci/run` (`signoff run signoff/rannoch.toml`) on a clean clone at commit
+7e18a21, 2026-12-22, on the 8-core machine, unpinned (`runs/ci-times.txt`, each bench's wall time and
+core-seconds a corner there). "Schematic": every block's SPICE with junction areas and estimated wire
+loads (no layout is drawn on this kit); "model": the C++ loop model around the Verilated logic, on
+block parameters measured on transistors in the same run. Seeds: ten fixed mismatch seeds a corner,
+the worst printed (duty: the range over the seeds). The datasheet's first page (`docs/datasheet.md`)
+gives the same figures with each row's wording.
 
 | row | limit | tt | ss | ff | from | run | state |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 3.0 GHz | 2.11 | 2.61 | 1.63 | schematic | osc bench | met |
+| range_low | ≤ 3.0 GHz | 2.12 | 2.62 | 1.64 | schematic | osc bench | met |
 | range_high | ≥ 4.8 GHz | 5.77 | 5.26 | 6.49 | schematic | osc bench | met |
-| band_overlap | ≥ 10 % | 63.3 | 47.0 | 64.5 | schematic | osc bench | met |
+| band_overlap | ≥ 10 % | 64.6 | 47.7 | 66.3 | schematic | osc bench | met |
 | pfd_range | ≥ 3313.33 ps | 3313.6 | 3313.6 | 3313.8 | schematic | pfdcp bench | met |
 | pfd_dead_zone | ≤ 2 ps | 0 | 0 | 0.45 | schematic | pfdcp bench | met |
-| static_phase_error | ≤ 20 ps (seeds) | 6.05 | 5.69 | 9.26 | schematic | spe bench | met |
-| reference_spur (stretch) | ≤ −35 dBc | −81.4 | −84.8 | −76.5 | schematic | spe bench | met |
-| duty_trimmed | 48–52 % (seeds) | 49.81–50.41 | 49.67–50.99 | 49.39–51.56 | schematic | dcc bench | met |
-| duty_untrimmed (printed) | — | 48.6–57.7 | 53.2–62.0 | 41.7–59.0 | schematic | dcc bench | printed |
-| bandwidth_low | ≥ 4 MHz | 9.10 | 6.27 | 10.02 | model | model bench | met |
-| bandwidth_high | ≤ 16 MHz | 9.56 | 7.54 | 10.78 | model | model bench | met |
-| phase_margin | ≥ 50° | 59.9 | 60.0 | 58.1 | model | model bench | met |
-| lock_time | ≤ 2 µs | 1.22 | 1.32 | 1.19 | model | model bench | met |
-| relock_time | ≤ 1.5 µs | 0.71 | 0.80 | 0.67 | model | model bench | met |
-| random_jitter | ≤ 5 ps | — | — | — | — | not built | pending: later work (`.noise` and the impulse sensitivity function) |
-| lock_typical | ≤ 20 ps | 2.26 | | | schematic | loop bench, settling run | met |
-| lock | ≤ 20 ps | 2.26 | 0.50 | 4.23 | schematic | loop bench, settling run | met |
-| power | ≤ 12 mW | 2.98 | | | schematic | loop bench, ten cycles of the whole deck | met |
-| model_agreement | ≤ 20 % | 6.5 | 6.4 | 9.1 | model against schematic | loop bench | met |
+| static_phase_error | ≤ 20 ps (seeds) | 6.06 | 5.65 | 9.43 | schematic | spe bench | met |
+| reference_spur (stretch) | ≤ −35 dBc | −81.8 | −86.0 | −78.4 | schematic | spe bench | met |
+| duty_trimmed | 48–52 % (seeds) | 49.77–50.55 | 49.62–50.95 | — | schematic | dcc bench | pending: at ff seed 8's deck stops in the solver (signoff: not measured, the bench failed at ff) |
+| duty_untrimmed (printed) | — | 48.6–57.7 | 53.2–61.7 | — | schematic | dcc bench | printed |
+| bandwidth_low | ≥ 4 MHz | 9.08 | 6.67 | 9.17 | model | model bench | met |
+| bandwidth_high | ≤ 16 MHz | 9.43 | 7.70 | 10.29 | model | model bench | met |
+| phase_margin | ≥ 50° | 59.9 | 60.4 | 57.5 | model | model bench | met |
+| lock_time | ≤ 2 µs | 1.22 | 1.32 | 1.20 | model | model bench | met |
+| relock_time | ≤ 1.5 µs | 0.71 | 0.81 | 0.66 | model | model bench | met |
+| random_jitter | ≤ 5 ps | 2.63 | 2.03 | 3.04 | model (estimate) | model bench | met |
+| lock_typical | ≤ 20 ps | 2.13 | | | schematic | loop bench, settling run | met |
+| lock | ≤ 20 ps | 2.13 | 0.39 | 4.21 | schematic | loop bench, settling run | met |
+| power | ≤ 12 mW | 3.01 | | | schematic | loop bench, ten cycles of the whole deck | met |
+| model_agreement | ≤ 20 % | 6.2 | 6.2 | 9.1 | model against schematic | loop bench | met |
 | logic_bench | 0 | 0 | | | model and logic | logic bench (every case at tt, ss and ff parameters) | met |
 | logic_reset | 0 | 0 | | | RTL in Icarus | logic bench | met |
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | — | | | — | not built | pending |
 
-Faults planted by signoff in a copy, each caught in CI run 8: band search stepping the wrong way
-(logic_bench 3 failures), pump mirror of the wrong ratio (bandwidth_low 2.99 / 2.22 / 3.43 MHz at
-tt / ss / ff), edge-detector window too wide (pfd_range 0 / 11.99 / 0 ps at tt / ss / ff).
+@FAULTS@
 
 **The corners' repairs** (review T1–T7 in `docs/design-review.md`, each with its runs):
 - The PFD's certain action (T1): each half clears both outputs after its own set window when the
@@ -73,14 +72,14 @@ tt / ss / ff), edge-detector window too wide (pfd_range 0 / 11.99 / 0 ps at tt /
   (`runs/pfd-boundary.txt`, schematic): fb lagging / leading +55.6 / −60.4 ps at tt, +75.9 / −79.5
   at ss, +41.9 / −47.9 at ff (seeds +29.9 … +77.9 and −35.1 … −83.2). The pfdcp bench holds points on
   both sides of each boundary and prints the transfer's largest error outside the dead zone
-  (`transfer_err_max_ps` 13.2 / 24.4 (at +3308.8 ps, near T) / 15.7 ps in CI run 8); the loop bench's ten cycles of
+  (`transfer_err_max_ps` 13.2 / 24.4 (at +3308.8 ps, near T) / 15.7 ps in CI run 12); the loop bench's ten cycles of
   the whole deck start beyond the boundary (+60 / +82 / +50 ps) and walk through it with the right
   count and sign.
 - The pump (T2): the servo compares the dump node with park, the follower's copy of vctrl, with the
   sensor capacitor hung between them, so a one-sided stretch winds nothing; over 30 one-sided cycles
   of each sign with vctrl moving the current stays within 1.9 / 4.3 / 1.8 % (code 6) and 3.8 / 7.0 /
   2.1 % (code 15) of its short-pulse value at tt / ss / ff (`runs/cp-onesided.txt`, schematic); at rest
-  in pfdcp i_up / i_dn 14.48 / 14.50, 17.95 / 18.15, 13.10 / 13.35 µA (CI run 8). The held reference
+  in pfdcp i_up / i_dn 14.48 / 14.50, 17.95 / 18.15, 13.10 / 13.35 µA (CI run 12). The held reference
   was built and judged: it still wound 82 % (`docs/notes/cp-servo-windup.md`).
 - Relock by prediction (T3): the search measures the band bank's law at its corner (d0 from two
   counts) and a ratio change predicts its band from it: no fallback to the search in any of the
@@ -91,15 +90,21 @@ tt / ss / ff), edge-detector window too wide (pfd_range 0 / 11.99 / 0 ps at tt /
   has a note with its node and cause; the model against the settling run (schematic) from fb 1.6 ns
   behind and 1.2 ns ahead, design-time: 2.2 / 5.8 % (tt), 1.5 / 3.6 % (ss), 3.1 / 9.0 % (ff, at 5 ps: at 10 ps both stopped
   in lockwin) (`runs/loop-large-start.txt`, `make large-starts`).
-- CI on two cores (T7): CI run 6, pinned to two cores, took about 106.5 minutes and failed two
-  benches early; a whole run would take about 120, over the 100 aimed at (pending `ci-time`).
+- CI on two cores (T7): one ngspice process a bench on a two-core machine (RANNOCH_JOBS unset =
+  half the cores, 1 to 3) and the spe decks' solver stops removed (a 2 ps step window at the PFD
+  chains' falling-edge run: no retry at any corner). The two-core time is not measured at this
+  commit: pinned to two cores, CI run 9 ran beside six design-time runs and the spe bench at ff ran
+  out of its 12 minutes; CI run 10, on the quiet machine, was stopped after 20 minutes, the benches
+  taking about 1.6 times the core-seconds they took before the machine's restart (its memory, by a
+  fixed test program), which would have made the run about 150 minutes (`runs/ci-times.txt`,
+  `docs/notes/ci-two-cores.md`, pending `ci-time`).
 
 The main job, at tt: `make lock-tt` prints the model's cold start with the logic (model: lock 1.22 µs,
-worst of the ratios and of 16 starting phases, the model bench in CI run 8) and runs the two-run loop
-(schematic, the loop bench in CI run 8: settling run from 100 ps of reference offset, 2.26 ps over
+worst of the ratios and of 16 starting phases, the model bench in CI run 12) and runs the two-run loop
+(schematic, the loop bench in CI run 12: settling run from 100 ps of reference offset, 2.13 ps over
 its last ten cycles; beside it, ten cycles of the whole transistor deck started in lock from the
 preset 60 ps beyond the PFD's boundary: one fb edge a reference edge, a correction of the right sign,
-2.98 mW). The lock transient below, settling run (schematic) against the model on the same start,
+3.01 mW). The lock transient below, settling run (schematic) against the model on the same start,
 is from an earlier loop bench run at tt, named in `runs/loop-tt-phase-error.txt`, before the
 repairs above (`docs/plots/lock-transient.gp` makes the plot):
 
@@ -114,14 +119,39 @@ A band picked at one temperature-and-supply extreme does not hold at the other (
 `drift`, `make band-drift`, schematic): vctrl leaves the control window in every case at tt, ss
 and ff (`docs/notes/vco-band-drift.md`, pending `case-band-drift`).
 
-What was not run: the layout (none is drawn on this kit), the random-jitter estimate, the logic's
-flow, doubled wire loads (`make wires`) and the crossings of the ranges (`make crossings`); the whole
-transistor loop from preset (`make loop-tt`) was not run since the filter's change; `make params`
-was not run again since the repairs (the committed parameter files are from commit c9897ed: pending
-`params-files`), so `make long` (model, 10⁶ reference cycles with seeded noise), run with the
-logic's repairs at commit 0e27bc4 on those files, passes at tt, ss and ff (`runs/logic-relock.txt`,
-part 4) but has not seen the repaired PFD's and pump's parameters; the lock-transient plot was not
-redrawn.
+**The jitter estimate, the wire loads, the crossings and the drift** (review T5, second review C2):
+- Random jitter (row `random_jitter`, model, an estimate): the oscillator's impulse sensitivity
+  function from 24 charge kicks in one transient and `.noise` at 32 points of its cycle, the
+  filtered bias header's and the V-I mirror's noise currents into the ring supply from `.noise`
+  times the ring's measured df/dI, and the pump, loop-filter resistor, reference buffer and
+  dividers from `.noise` at their operating points, each through the loop's noise transfer
+  (`model/jitter.cpp`), integrated from 10 kHz to 150 MHz at 4.8 GHz. By source at tt / ss / ff
+  (ps): header 2.05 / 1.50 / 2.53, V-I mirror 1.20 / 0.88 / 1.25, filter resistor 0.89 / 0.68 /
+  0.93, ring 0.61 / 0.69 / 0.53, dividers 0.21 / 0.31 / 0.12, pump 0.29 / 0.26 / 0.27, refbuf
+  0.04 / 0.05 / 0.03; total 2.63 / 2.03 / 3.04 ps (limit 5). The V-I mirror went from 40:1 to 10:1
+  for it (T5, `docs/notes/vco-vi-mirror-noise.md`); the header is still twice its budget (R10's
+  thermal noise through C10; a 3× C10 measured on a trial tree, not taken yet: pending
+  `vco-header-noise`). The phase noise by source at tt (model; run named in
+  `runs/phase-noise-tt.txt`; `docs/plots/phase-noise.gp`):
+
+![phase noise by source at tt](docs/plots/phase-noise.png)
+
+- Doubled wire loads (`make wires`) and the crossings of the ranges (`make crossings`) are built
+  (`build/bin/wirestab` tabulates them from signoff's own values.csv); the whole studies did not run
+  at this commit (pending `wires`, `crossings`). The osc bench alone ran at the four crossings
+  (`runs/crossings-osc.md`, `runs/osc-crossings.txt`): band_overlap at ff, 125 °C, 0.665 V was 9.35 %
+  and is 13.4 % since band unit 1 has 19 fins; range_high at ss, −40 °C (4.07 GHz) and range_low
+  at ss with R and C low (3.08 GHz) miss (pending `vco-crossing-range-high`, `-low`), the same cause
+  as the drift: the ring's current follows the bias unit's T / R law. With doubled loads at tt the
+  osc bench's margins moved by under 0.5 % of their limits (`runs/wires-osc-tt.md`).
+
+What was not run: the layout (none is drawn on this kit); the logic's flow; doubled wire loads and
+the crossings for every bench (`make wires`, `make crossings`: built, run for the osc bench only);
+CI pinned to two cores to its end at this commit; the whole transistor loop from preset (`make
+loop-tt`) since the filter's change; `make long` (model, 10⁶ reference cycles with seeded noise) on
+the parameter files that `make params` wrote from the merged tree's model runs (`tests/cases/
+params-*.txt`; its last run, at commit 0e27bc4, passed at tt, ss and ff on the earlier files); the
+lock-transient plot was not redrawn.
 
 ## Sign-off
 

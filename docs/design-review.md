@@ -38,4 +38,4 @@ results table, with the run that made them.
 | T4 | on reference loss the pump ran 60–75 ns before the watchdog stopped it, and vctrl fell out of the window | `rtl/rannoch_watchdog.sv`: an fb-domain flip-flop `ref_gap` drops cp_en after 3 fb cycles with no change in the synchronised reference count; `ref_lost`, the hold and the restart are as before (`docs/notes/logic-ref-loss-pump.md`) | the logic bench's ref_lost case at tt, ss, ff parameters: cp_en's delay, vctrl's move while the reference is away, the relock after its return (`runs/logic-relock.txt`) | answered on the model: cp_en low 14.5 / 14.0 / 18.9 ns after the missing edge (4th / 4th / 5th fb edge; 63 / 60 / 73 ns before); vctrl at the reference's return −24 / −26 / −32 mV (−90 / −88 / −126 before); relock 0.30 / 0.42 / 0.29 µs after the return |
 | T5 | the VCO's V-I mirror brings noise into the ring unfiltered | `spice/vco.sp`: the V-I mirrors 10:1 (4-unit diodes, R20 and R21 a quarter, inputs 4 × 24 fins), not 40:1: the diodes were 62 % of the V-I's noise and reached the ring 40 times (`docs/notes/vco-vi-mirror-noise.md`) | the random-jitter estimate by source in the model bench (row random_jitter): the ring from 24 charge kicks in one transient and `.noise` at 32 points of the cycle, the header and the V-I mirror from `.noise` of the supply deck times df/dI, pump, filter resistor, refbuf and dividers from `.noise` at their operating points, through the loop's noise transfer, 10 kHz–150 MHz at 4.8 GHz (`model/jitter.cpp`, `runs/jitter.txt`, `runs/vco-noise.txt`) | answered on the model: the row met, 2.63 / 2.03 / 3.04 ps at tt / ss / ff (design-time model benches at c090203, 8ffcda6; CI figures in the README); the V-I mirror 1.20 / 0.88 / 1.25 ps after its mend (1.39 / 0.90 / 1.74 ps free-running stand-in before), still over its 1.0 ps budget at tt and ff; the largest source the header (R7; pending `vco-header-noise`) |
 | T6 | decks with the PFD or the pump on transistors stopped in the solver at large steps, and two repairs were dropped for such stops | a largest step of at most 10 ps in every such deck: pfdcp (from 100 ps), spe (from 40), the loop bench's settling run and its PFD run (from 50); a stop is a fact about the deck: pfdcp at ff stopped at node i0 in a +12 ps dead-zone pair taken at its coarse step (3.35 ps), cured by the fine step over every judged cycle within 100 ps (`docs/notes/pfd-bench-ff-stop-10ps.md`); the boundary deck stopped on a source's corner at 2 ps, cured at 1 ps (`pfd-boundary-deck-solver-stop.md`); large starts of the settling run at ff stopped at 10 ps in lockwin's threshold stage during long dn pulses, cured at 5 ps in one run (`docs/notes/loop-settling-steps.md`); the held pump reference ran through at 10 ps and was judged on its circuit (T2) | each deck's cost before and after (`runs/pfdcp-times.txt`, `runs/spe-times.txt`, `runs/loop-times.txt`) | answered on the schematic for the sign-off decks: pfdcp 776 / 771 / 844 core-s a corner at 10 ps (647 / 718 at ss / ff before), spe 164 / 112 / 189 s wall (243 / 219 / 292 in CI run 4), the settling run about 20 % more at tt; no stop in the design-time runs of the merged tree at ff in pfdcp and the loop's +100 ps start; found since: operating points lost in decks with the PFD (its keeper loops, mended by starting its halves in their reset state, `docs/notes/pfd-op-start-state.md`), spe's closed runs at ff stopping at 10 ps for some seeds, run again at 2 ps (`docs/notes/spe-ff-closed-stop.md`, pending `spe-ff-solver-stops`), and the large starts at ff stopping at 10 ps in lockwin and running at 5 ps (`runs/loop-large-start.txt`, pending `loop-large-start-ff-step`) |
-| T7 | CI on a two-core machine | every bench prints `rbench_wall_s` and `rbench_core_s`; `.ci/run` prints its cores, wall and `times`; faults stand on the only benches that print their rows (pump_mirror: model; pfd_window: pfdcp; band-search: logic) | `taskset -c 0,1 bash .ci/run` on a clean clone, recorded in `runs/ci-times.txt` | open: CI run 6, pinned to two cores, took about 106.5 minutes and failed two benches early (a whole run about 120 minutes: spec phase about 165 core-minutes, faults' phase set by pfd_window's three pfdcp corners on one core); the benches' core-seconds there were 1.4–1.9 times those of CI run 7 on six cores; CI run 8 on eight cores in `runs/ci-times.txt` (pending `ci-time`) |
+| T7 | CI on a two-core machine | every bench prints `rbench_wall_s` and `rbench_core_s`; `.ci/run` prints its cores, wall and `times`; faults stand on the only benches that print their rows (pump_mirror: model; pfd_window: pfdcp; band-search: logic); RANNOCH_JOBS unset = half the cores, 1 to 3, so a two-core machine runs one ngspice process a bench (`tools/rbench/driver.hpp`); the spe decks' solver stops at ff found and removed (a 2 ps step window, `docs/notes/spe-ff-closed-stop.md`) | `taskset -c 0,1 bash .ci/run` on a clean clone, recorded in `runs/ci-times.txt` | open: not measured to its end at the last commit. CI run 9 (pinned, six design-time runs beside it) was stopped when the spe bench at ff ran out of its 12 minutes; CI run 10 (pinned, quiet machine) was stopped after 20.5 minutes: since its restart this machine runs the benches at about 1.6 times the core-seconds (a fixed memory-bound test program 1.6 times slower), so the run would take about 150 minutes; CI run 12 on eight cores in `runs/ci-times.txt` (`docs/notes/ci-two-cores.md`, pending `ci-time`) |
