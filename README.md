@@ -62,7 +62,11 @@ gives the same figures with each row's wording.
 | logic_reset | 0 | 0 | | | RTL in Icarus | logic bench | met |
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | — | | | — | not built | pending |
 
-@FAULTS@
+Faults planted by signoff in a copy, each caught in CI run 12: band search stepping the wrong way
+(logic_bench 3 failures), pump mirror of the wrong ratio (bandwidth_low 2.99 / 2.32 / 3.23 MHz at
+tt / ss / ff), edge-detector window too wide (pfd_range 0 / 11.99 / 0 ps at tt / ss / ff). CI run 12
+took 51.9 minutes on eight cores (exit 0, SIGNOFF OPEN); pinned to two cores it was not measured to
+its end at this commit (below, T7).
 
 **The corners' repairs** (review T1–T7 in `docs/design-review.md`, each with its runs):
 - The PFD's certain action (T1): each half clears both outputs after its own set window when the
