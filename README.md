@@ -147,7 +147,9 @@ and ff (`docs/notes/vco-band-drift.md`, pending `case-band-drift`).
   and is 13.4 % since band unit 1 has 19 fins; range_high at ss, −40 °C (4.07 GHz) and range_low
   at ss with R and C low (3.08 GHz) miss (pending `vco-crossing-range-high`, `-low`), the same cause
   as the drift: the ring's current follows the bias unit's T / R law. With doubled loads at tt the
-  osc bench's margins moved by under 0.5 % of their limits (`runs/wires-osc-tt.md`).
+  osc bench's margins moved by under 0.5 % of their limits (`runs/wires-osc-tt.md`). The spe and dcc benches ran
+  at the four crossings too (`runs/crossings-spe-dcc.md`): met wherever they gave a figure; at ss,
+  −40 °C neither did (no band reaches 4.8 GHz there), nor dcc at ff with R and C high.
 
 What was not run: the layout (none is drawn on this kit); the logic's flow; doubled wire loads and
 the crossings for every bench (`make wires`, `make crossings`: built, run for the osc bench only);
