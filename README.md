@@ -129,7 +129,7 @@ and ff (`docs/notes/vco-band-drift.md`, pending `case-band-drift`).
   filtered bias header's and the V-I mirror's noise currents into the ring supply from `.noise`
   times the ring's measured df/dI, and the pump, loop-filter resistor, reference buffer and
   dividers from `.noise` at their operating points, each through the loop's noise transfer
-  (`model/jitter.cpp`), integrated from 10 kHz to 150 MHz at 4.8 GHz. By source at tt / ss / ff
+  (`model/jitter.cpp`), integrated from 10 kHz to 150 MHz at 4.8 GHz. By source at tt / ss / ff (model bench, CI run 12)
   (ps): header 2.05 / 1.50 / 2.53, V-I mirror 1.20 / 0.88 / 1.25, filter resistor 0.89 / 0.68 /
   0.93, ring 0.61 / 0.69 / 0.53, dividers 0.21 / 0.31 / 0.12, pump 0.29 / 0.26 / 0.27, refbuf
   0.04 / 0.05 / 0.03; total 2.63 / 2.03 / 3.04 ps (limit 5). The V-I mirror went from 40:1 to 10:1
